@@ -1,0 +1,1 @@
+"""Benches, measurements and model of the quadrature fabric-clock PLL."""

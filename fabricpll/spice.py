@@ -1,0 +1,153 @@
+"""ngspice runs on the ASAP7 kit, with the corner header signoff would give."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "fabricpll.limits.toml"
+CELLS = ROOT / "cells"
+LEAVES = ("bias", "vtoi", "vco", "qdiv", "release", "qbuf", "tspc", "pfd", "cp", "lpf", "wincmp")
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# ngspice keeps exit code 0 on most of these, so the log decides
+FATAL = (
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"^\s*error\b", re.I | re.M),
+    re.compile(r"\berror:", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown (subckt|model|parameter)", re.I),
+    re.compile(r"no such vector", re.I),
+    re.compile(r"measure .* failed", re.I),
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SpiceError("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+def corners():
+    if not LIMITS.is_file():
+        raise SpiceError(f"missing {LIMITS}")
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name, **overrides):
+    """The header signoff writes for a corner, for runs made outside signoff."""
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner '{name}' (known: {', '.join(table)})")
+    corner = table[name]
+    params = dict(corner["params"])
+    params.update(overrides)
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [f"* {name}", f".include {model}", ".option seed=1", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def header():
+    """Header text: signoff's for this run, else the corner named by FABRICPLL_CORNER."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return corner_header(os.environ.get("FABRICPLL_CORNER", "typical"))
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("FABRICPLL_CORNER", "typical")
+
+
+def corner_value(key):
+    """A corner figure (vdd, temp, or a parameter such as cload) for this run."""
+    env = os.environ.get("SIGNOFF_" + key.upper())
+    if env not in (None, ""):
+        return float(env)
+    corner = corners()[corner_name()]
+    if key in corner:
+        return float(corner[key])
+    return float(corner["params"][key])
+
+
+def netlist(extra=()):
+    """Leaf cells as signoff gives them, else read from cells/, then any extra files."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        text = Path(path).read_text()
+    else:
+        text = "".join((CELLS / f"{leaf}.sp").read_text() + "\n"
+                       for leaf in LEAVES if (CELLS / f"{leaf}.sp").is_file())
+    for item in extra:
+        text += Path(item).read_text() + "\n"
+    return text
+
+
+def spiceinit():
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+            f"osdi {osdi}\n")
+
+
+def check_log(text, returncode):
+    if returncode != 0:
+        raise SpiceError(f"ngspice exit code {returncode}")
+    for pattern in FATAL:
+        found = pattern.search(text)
+        if found:
+            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+            raise SpiceError(f"ngspice log: {line.strip()}")
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in batch mode in its own folder; returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    log.write_text(proc.stdout)
+    check_log(proc.stdout, proc.returncode)
+    return proc.stdout
+
+
+def read_table(path):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing waveform {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as exc:
+            raise SpiceError(f"garbled waveform {path}: {exc}") from None
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise SpiceError(f"garbled waveform {path}")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"non-finite values in {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# The fast corner's operating point fails at -40 C without a shunt on every node;
+# 1 Tohm leaks under a picoampere.
+OPTIONS = ".option method=trap rshunt=1e12\n"
+
+WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
