@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tomllib
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -128,6 +129,14 @@ def run(deck, folder, name="run"):
     return proc.stdout
 
 
+def _number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_table(path):
     """Columns written by wrdata with wr_singlescale and wr_vecnames set."""
     path = Path(path)
@@ -136,11 +145,16 @@ def read_table(path):
     with open(path) as handle:
         names = handle.readline().split()
         try:
-            data = np.loadtxt(handle, ndmin=2)
+            # Report an empty table below as garbled, not as loadtxt's warning.
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", UserWarning)
+                data = np.loadtxt(handle, ndmin=2)
         except ValueError as exc:
             raise SpiceError(f"garbled waveform {path}: {exc}") from None
     if not names or data.size == 0 or data.shape[1] != len(names):
         raise SpiceError(f"garbled waveform {path}")
+    if any(_number(name) for name in names):
+        raise SpiceError(f"no vector names on the first line of {path} (set wr_vecnames)")
     if not np.all(np.isfinite(data)):
         raise SpiceError(f"non-finite values in {path}")
     return {name: data[:, index] for index, name in enumerate(names)}

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""cycles bench: ten reference cycles on transistors alone, ratio 18, started in lock with a 20 ps offset."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fabricpll import loop, measure, pump, spice  # noqa: E402
+
+RATIO = 18
+OFFSET = 20e-12
+CYCLES = 10
+C1 = 80e-12
+C2 = 2.7e-12
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cycles" / spice.corner_name())
+    point = loop.lock_point(folder / "lockpoint", RATIO)
+    print(f"preset_band = {point['band']}")
+    print(f"preset_vctl_v = {point['vctl']:.6f}")
+
+    # tight tolerance: the net pump charge is a few fC on 83 pF
+    result = loop.transient(folder / "run", RATIO, point["band"], point["vctl"], OFFSET,
+                            CYCLES + 1, reltol=1e-4)
+    edges = result["edges"]
+    reference = edges["ref"][:CYCLES + 1]
+    if reference.size < CYCLES + 1:
+        raise loop.LoopError("run ended before eleven reference edges")
+    half = loop.REFERENCE_PERIOD / 2
+
+    expected = {"op": RATIO, "yi": RATIO // 2, "fb": 1}
+    worst = 0
+    for name, count in expected.items():
+        counts = measure.cycle_counts(edges[name], reference, offset=half)
+        print(f"count_{name}_min = {min(counts)}")
+        worst = max(worst, measure.count_error(edges[name], reference, count, offset=half))
+    print(f"count_error = {worst}")
+
+    # net charge into the filter from the capacitor voltages, around the ten edges
+    wave = result["wave"]
+    start, stop = reference[0] - half, reference[CYCLES - 1] + half
+    scale = spice.corner_value("cscale")
+    charge = 0.0
+    for node, capacitance in (("v(xpll.xlpf.zero)", C1), ("v(xpll.vctl)", C2)):
+        level = measure.mean(wave["time"], wave[node], stop - 20e-12, stop) - \
+            measure.mean(wave["time"], wave[node], start - 20e-12, start)
+        charge += capacitance * scale * level
+    _, errors = measure.edge_errors(reference[:CYCLES], edges["fb"])
+    current = pump.pump_current(folder / "pump", RATIO, point["vctl"])
+    print(f"pump_current_ua = {current * 1e6:.3f}")
+    print(f"net_charge_fc = {charge * 1e15:.4f}")
+    print(f"summed_error_ps = {errors.sum() * 1e12:.3f}")
+    print(f"correction_ratio = {charge / (current * errors.sum()):.4f}")
+
+    print(f"power_mw = {measure.power(wave['time'], wave['v(vdd)'], wave['i(vdd)'], reference[0], reference[CYCLES]) * 1e3:.3f}")
+    print(f"cpu_seconds = {result['cpu_seconds']:.0f}")
+    print(f"points_per_period = {result['points_per_period']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

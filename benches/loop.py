@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""loop bench: the whole PLL on transistors, ratio 16, from preset codes with a 100 ps phase error."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fabricpll import loop, measure, spice  # noqa: E402
+
+RATIO = 16
+OFFSET = 100e-12
+CYCLES = 90
+LAST = 16
+
+
+def plot(result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    reference, errors = measure.edge_errors(result["edges"]["ref"], result["edges"]["fb"])
+    wave = result["wave"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(4.8, 3.8), dpi=110, sharex=True)
+    top.plot(reference * 1e9, errors * 1e12, marker=".", markersize=3, linewidth=0.8)
+    top.axhspan(-20, 20, color="0.9")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"lock transient, ratio {RATIO}, {spice.corner_name()} (transistors)", fontsize=9)
+    bottom.plot(wave["time"] * 1e9, wave["v(xpll.vctl)"] * 1e3, linewidth=0.6)
+    bottom.set_ylabel("vctl (mV)")
+    bottom.set_xlabel("time (ns)")
+    for axes in (top, bottom):
+        axes.tick_params(labelsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the lock-transient PNG here")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / spice.corner_name())
+    point = loop.lock_point(folder / "lockpoint", RATIO)
+    print(f"preset_band = {point['band']}")
+    print(f"preset_vctl_v = {point['vctl']:.6f}")
+    print(f"preset_error_ppm = {point['error_ppm']:.2f}")
+
+    result = loop.transient(folder / "run", RATIO, point["band"], point["vctl"], OFFSET, args.cycles)
+    edges = result["edges"]
+    target = RATIO * loop.REFERENCE_HZ / 2
+    reference, errors = measure.edge_errors(edges["ref"], edges["fb"])
+    inside = [error for time, error in zip(reference, errors) if abs(error) > 20e-12]
+    settled = reference[-1] if not inside else max(
+        time for time, error in zip(reference, errors) if abs(error) > 20e-12)
+
+    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"lock_error_ps = {measure.lock_error(edges['ref'], edges['fb'], LAST) * 1e12:.3f}")
+    print(f"freq_error_ppm = {abs(measure.freq_error_ppm(edges['yi'], edges['ref'], target, LAST)):.3f}")
+    print(f"static_phase_ps = {abs(measure.static_phase(edges['ref'], edges['fb'], LAST)) * 1e12:.3f}")
+    print(f"last_error_above_20ps_ns = {(settled - result['first']) * 1e9:.1f}")
+    print(f"cpu_seconds = {result['cpu_seconds']:.0f}")
+    print(f"points_per_period = {result['points_per_period']:.1f}")
+    if args.plot:
+        plot(result, args.plot)
+
+
+if __name__ == "__main__":
+    main()

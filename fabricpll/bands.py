@@ -1,0 +1,197 @@
+"""Oscillator band table on transistors: bias, vtoi and vco with the divider as load."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from fabricpll import measure, spice
+
+WINDOW = (0.22, 0.48)
+MIDDLE = 0.35
+RATIOS = {14: 3.5, 16: 4.0, 18: 4.5}
+VCTL_POINTS = (0.18, 0.22, 0.35, 0.48, 0.52)
+
+# transient plan for one band, in seconds
+START = 0.8e-9
+SETTLE = 0.25e-9
+WINDOW_TIME = 1.4e-9
+EDGE = 20e-12
+MAX_STEP = 2.5e-12
+MIN_EDGES = 3
+
+
+class BandError(RuntimeError):
+    pass
+
+
+def ring_nodes():
+    return [f"{side}{k}" for side in ("ra", "rb") for k in range(1, 5)]
+
+
+def start_state(vdd):
+    """A differential kick: side a alternates, side b is its complement."""
+    state = {}
+    for k in range(1, 5):
+        high = k % 2 == 0
+        state[f"ra{k}"] = vdd if high else 0.0
+        state[f"rb{k}"] = 0.0 if high else vdd
+    return state
+
+
+def vctl_wave(points):
+    """PWL for vctl: the first point through the start, then one step per point."""
+    pairs = [(0.0, points[0])]
+    t = START + SETTLE + WINDOW_TIME
+    for value in points[1:]:
+        pairs += [(t, pairs[-1][1]), (t + EDGE, value)]
+        t += SETTLE + WINDOW_TIME
+    return " ".join(f"{a:.4g} {b:.4g}" for a, b in pairs), t
+
+
+def windows(count):
+    first = START
+    return [(first + index * (SETTLE + WINDOW_TIME) + (SETTLE if index else 0.0),
+             first + (index + 1) * (SETTLE + WINDOW_TIME)) for index in range(count)]
+
+
+def load_text():
+    """The divider as the outputs' load, or two injection-sized gates until it exists."""
+    if "qdiv" in spice.netlist():
+        return ["xqdiv vdd 0 nb b0 b1 b2 b3 slow op on qi qib qq qqb qdiv"] + [
+            line for node in ("qi", "qib", "qq", "qqb") for line in (
+                f"Nlp_{node} ql_{node} {node} vdd vdd pmos_lvt l=20n nfin=4",
+                f"Nln_{node} ql_{node} {node} 0 0 nmos_lvt l=20n nfin=4",
+                f"Cl_{node} ql_{node} 0 2f")]
+    return [f"Ninj{index}_{node} 0 {node} 0 0 nmos_lvt l=20n nfin=4"
+            for node in ("op", "on") for index in (1, 2)]
+
+
+def band_bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def deck(bands, points, vdd):
+    wave, stop = vctl_wave(points)
+    state = start_state(vdd)
+    lines = ["* oscillator band table", spice.header(), spice.OPTIONS, spice.netlist(),
+             "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}",
+             "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
+             *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(band_bits(bands[0]))],
+             f"vctl vctl 0 pwl({wave})",
+             "xbias vdd 0 pd fast nb pb nbf bias",
+             "xvtoi vddo 0 nbf vctl itune vtoi",
+             "xvco vddo 0 nbf itune b0 b1 b2 b3 slow op on vco",
+             *load_text(),
+             ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
+             ".control", spice.WRDATA_SETUP.strip()]
+    for band in bands:
+        lines += [f"alter vb{bit} dc={level * vdd:.4g}" for bit, level in enumerate(band_bits(band))]
+        lines += [f"tran 1p {stop:.4g} 0 {MAX_STEP:.4g}",
+                  f"wrdata band{band}.txt v(op) i(vddo)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def band_figures(table, points, vdd):
+    t = table["time"]
+    op = table["v(op)"]
+    supply = -table["i(vddo)"]
+    freqs, powers = [], []
+    for start, stop in windows(len(points)):
+        inside = (t >= start) & (t <= stop)
+        edges = measure.crossings(t[inside], op[inside], vdd / 2, "rise")
+        if edges.size < MIN_EDGES:
+            raise BandError(f"no oscillation on op between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+        freqs.append(measure.frequency(edges) / 1e9)
+        span = (t >= edges[0]) & (t <= edges[-1])
+        powers.append(np.trapezoid(supply[span], t[span]) / (t[span][-1] - t[span][0]) * vdd * 1e3)
+    return freqs, powers
+
+
+def lock_point(curve, points, target):
+    """vctl where a band's curve reaches target, or None outside the measured points."""
+    curve = np.asarray(curve)
+    if np.any(np.diff(curve) <= 0):
+        return None
+    if not curve[0] <= target <= curve[-1]:
+        return None
+    return float(np.interp(target, curve, points))
+
+
+def derive(freq, points):
+    """Range, overlap, gain and search picks from a table {band: [GHz at each vctl]}."""
+    bands = sorted(freq)
+    for band, curve in freq.items():
+        if np.any(np.diff(curve) <= 0):
+            raise BandError(f"band {band} is not monotonic in vctl: {np.round(curve, 3)}")
+    result = {}
+    if all(v in points for v in WINDOW):
+        low, high = points.index(WINDOW[0]), points.index(WINDOW[1])
+        span = {band: freq[band][high] - freq[band][low] for band in bands}
+        result["vco_fmin_ghz"] = freq[bands[0]][low]
+        result["vco_fmax_ghz"] = freq[bands[-1]][high]
+        result["kvco_ghz_per_v"] = {band: span[band] / (WINDOW[1] - WINDOW[0]) for band in bands}
+        result["span_ghz"] = span
+        pairs = [(band, band + 1) for band in bands if band + 1 in freq]
+        if pairs:
+            overlap = [(freq[a][high] - freq[b][low]) / max(span[a], span[b]) * 100 for a, b in pairs]
+            result["band_overlap_pct"] = min(overlap)
+            result["step_ghz"] = {b: freq[b][low] - freq[a][low] for a, b in pairs}
+    picks = {}
+    for ratio, target in RATIOS.items():
+        found = [(abs(vctl - MIDDLE), band, vctl) for band in bands
+                 for vctl in [lock_point(freq[band], points, target)] if vctl is not None]
+        if not found:
+            raise BandError(f"no band reaches {target} GHz")
+        _, band, vctl = min(found)
+        picks[ratio] = {"band": band, "vctl": vctl}
+    result["search"] = picks
+    return result
+
+
+def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS):
+    """Frequency of op per band and vctl (GHz) with the figures derived from it."""
+    bands = list(bands)
+    points = [float(v) for v in vctl]
+    if not bands or len(points) < 2 or np.any(np.diff(points) <= 0):
+        raise BandError("need one band or more and rising vctl points")
+    vdd = spice.corner_value("vdd")
+    folder = Path(folder)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(deck(bands, points, vdd), folder, "bands")
+    if "IC on non-existent node" in log:
+        raise BandError("an .ic names a node the oscillator does not have")
+    freq, power = {}, {}
+    for band in bands:
+        freq[band], power[band] = band_figures(spice.read_table(folder / f"band{band}.txt"), points, vdd)
+    result = {"vctl": points, "freq_ghz": freq, "power_mw": power, "corner": spice.corner_name(),
+              "cpu_s": child_cpu(started)}
+    result.update(derive(freq, points))
+    return result
+
+
+def child_cpu(started):
+    """CPU seconds of the ngspice runs since started."""
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
+
+
+def plot_bands(result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(4.5, 3.4), dpi=110)
+    for band, curve in sorted(result["freq_ghz"].items()):
+        axes.plot(result["vctl"], curve, marker=".", linewidth=0.8, label=str(band))
+    for edge in WINDOW:
+        axes.axvline(edge, color="0.6", linewidth=0.6, linestyle="--")
+    for target in RATIOS.values():
+        axes.axhline(target, color="0.8", linewidth=0.6)
+    axes.set_xlabel("vctl (V)")
+    axes.set_ylabel("op frequency (GHz)")
+    axes.set_title(f"oscillator bands, {result['corner']} (transistors)", fontsize=9)
+    axes.tick_params(labelsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

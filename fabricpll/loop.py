@@ -1,0 +1,196 @@
+"""Whole-PLL transient decks on transistors: the loop and cycles benches."""
+
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from fabricpll import bands, measure, spice
+
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+REFERENCE_EDGE = 20e-12
+REFERENCE_OHMS = 500.0
+# ratio: (s1, s0)
+RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
+# TSPC reset held while the oscillator and divider start
+RELEASE = 6e-9
+# oscillator-alone runs for the lock point
+OSC_START = 1.5e-9
+OSC_WINDOW = 2.5e-9
+SAVED = ("v(ref)", "v(fb)", "v(yi)", "v(yq)", "v(xpll.op)", "v(xpll.vctl)",
+         "v(xpll.xlpf.zero)", "v(vdd)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)")
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def band_bits(band):
+    if not 0 <= band <= 15:
+        raise LoopError(f"band {band} outside 0..15")
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def ring_start(prefix):
+    """Initial conditions that start the oscillator ring away from its latch."""
+    state = bands.start_state(spice.corner_value("vdd"))
+    return ".ic " + " ".join(f"v({prefix}.xvco.{node})={value:.4g}" for node, value in state.items())
+
+
+def oscillator_deck(band, vctl, stop):
+    """Bias, vtoi and vco with the divider as load, vctl held by a bench source."""
+    vdd = spice.corner_value("vdd")
+    bits = band_bits(band)
+    lines = [f"* oscillator at band {band}, vctl {vctl:.6f}", spice.header(), spice.OPTIONS,
+             spice.netlist(), f"vdd vdd 0 {vdd}", "vpd pd 0 0", "vfast fast 0 0",
+             f"vslow slow 0 0", *[f"vb{bit} b{bit} 0 {level * vdd}" for bit, level in enumerate(bits)],
+             f"vctl vctl 0 {vctl:.6f}",
+             "xbias vdd 0 pd fast nb pb nbf bias",
+             "xvtoi vdd 0 nbf vctl itune vtoi",
+             "xvco vdd 0 nbf itune b0 b1 b2 b3 slow op on vco",
+             *bands.load_text(),
+             ring_start("x").replace("v(x.xvco.", "v(xvco."),
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"tran 1p {stop:.4e} 0 {bands.MAX_STEP:.4e}",
+             "wrdata wave.txt v(op)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_frequency(folder, band, vctl, name):
+    """Frequency of op over the last OSC_WINDOW of a run at a fixed vctl, in Hz."""
+    stop = OSC_START + OSC_WINDOW
+    spice.run(oscillator_deck(band, vctl, stop), folder, name)
+    wave = spice.read_table(Path(folder) / "wave.txt")
+    vdd = spice.corner_value("vdd")
+    edges = measure.crossings(wave["time"], wave["v(op)"], vdd / 2, "rise")
+    edges = edges[edges >= OSC_START]
+    if edges.size < 4:
+        raise LoopError(f"band {band} does not oscillate at vctl {vctl:.4f} V")
+    return measure.frequency(edges)
+
+
+def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
+    """Band a search would pick and the vctl that puts the oscillator on ratio x 250 MHz."""
+    folder = Path(folder)
+    target = ratio * REFERENCE_HZ
+    table = bands.measure_bands(folder / "bands", vctl=(0.22, bands.MIDDLE, 0.48))
+    pick = table["search"][ratio]
+    band, vctl = pick["band"], pick["vctl"]
+    gain = table["kvco_ghz_per_v"][band] * 1e9
+    history = []
+    for attempt in range(tries):
+        frequency = oscillator_frequency(folder / "refine", band, vctl, f"refine{attempt}")
+        history.append((vctl, frequency))
+        error = (frequency - target) / target * 1e6
+        if abs(error) <= tolerance_ppm:
+            return {"band": band, "vctl": vctl, "error_ppm": error, "history": history,
+                    "table": table}
+        if len(history) >= 2 and history[-1][0] != history[-2][0]:
+            (v0, f0), (v1, f1) = history[-2], history[-1]
+            if f1 != f0:
+                gain = (f1 - f0) / (v1 - v0)
+        vctl += (target - frequency) / gain
+    raise LoopError(f"vctl for {target / 1e9:g} GHz not found within {tolerance_ppm} ppm "
+                    f"in {tries} runs: {history}")
+
+
+def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
+    """Whole PLL with outputs released; reference held low until reference_first."""
+    if ratio not in RATIO_SELECT:
+        raise LoopError(f"unknown ratio {ratio}")
+    vdd = spice.corner_value("vdd")
+    s1, s0 = RATIO_SELECT[ratio]
+    bits = band_bits(band)
+    oscillator = ratio * REFERENCE_HZ
+    step = step or 1 / oscillator / 50
+    if reference_first is None:
+        reference = "vref refsrc 0 0"
+    else:
+        delay = reference_first - REFERENCE_EDGE / 2
+        if delay <= 0:
+            raise LoopError("first reference edge before time zero")
+        width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+        reference = (f"vref refsrc 0 pulse(0 {vdd} {delay:.6e} {REFERENCE_EDGE:.3e} "
+                     f"{REFERENCE_EDGE:.3e} {width:.6e} {REFERENCE_PERIOD:.6e})")
+    levels = {"pd": 0, "fast": 0, "preset": 0, "rel": 1, "byp": 0, "slow": 1,
+              "s0": s0, "s1": s1, "b0": bits[0], "b1": bits[1], "b2": bits[2], "b3": bits[3]}
+    controls = "\n".join(f"v{name} {name} 0 {value * vdd}" for name, value in levels.items())
+    options = f".option reltol={reltol}\n" if reltol else ""
+    return f"""* fabricpll whole loop, ratio {ratio}, band {band}
+{spice.header()}
+{spice.OPTIONS}{options}
+{spice.netlist()}
+{(spice.CELLS / "pll.sp").read_text()}
+vdd vdd 0 {vdd}
+
+* reference through a real source impedance
+{reference}
+rref refsrc ref {REFERENCE_OHMS}
+
+* static controls: loop closed, outputs released
+{controls}
+vfbsync fbsync 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 20e-12:.4e} 0)
+
+xpll vdd 0 ref pd fast preset fbsync rel byp slow s0 s1 b0 b1 b2 b3 yi yq yib yqb fb hi lo pll
+cyi yi 0 {{cload}}
+cyq yq 0 {{cload}}
+cyib yib 0 {{cload}}
+cyqb yqb 0 {{cload}}
+
+.ic v(xpll.vctl)={vctl:.6f} v(xpll.xlpf.zero)={vctl:.6f}
+{ring_start("xpll")}
+.save {" ".join(SAVED)}
+.control
+{spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata wave.txt {" ".join(SAVED)}
+rusage all
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    """Run a deck, returning its waveforms, CPU seconds and accepted time points."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = spice.run(text, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    found = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    if not found:
+        raise LoopError(f"{name}: no accepted time-point count in the log")
+    wave = spice.read_table(Path(folder) / "wave.txt")
+    (Path(folder) / "wave.txt").rename(Path(folder) / f"{name}.txt")
+    return wave, cpu, int(found.group(1))
+
+
+def first_feedback(folder, ratio, band, vctl):
+    """Probe run with the reference held low: the first fb rising edge after release."""
+    stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
+    wave, cpu, points = run(folder, "probe", deck(ratio, band, vctl, stop))
+    vdd = spice.corner_value("vdd")
+    edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    edges = edges[edges > RELEASE]
+    if edges.size == 0:
+        raise LoopError("probe run: no fb edge after the divider's reset is released")
+    return edges[0], cpu, points
+
+
+def transient(folder, ratio, band, vctl, offset, cycles, reltol=None):
+    """Closed-loop run starting with the reference offset ahead of fb by offset seconds."""
+    feedback, probe_cpu, probe_points = first_feedback(folder, ratio, band, vctl)
+    first = feedback - offset
+    stop = first + (cycles + 0.5) * REFERENCE_PERIOD
+    wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, first, reltol=reltol))
+    vdd = spice.corner_value("vdd")
+    time = wave["time"]
+    edges = {name: measure.crossings(time, wave[f"v({node})"], vdd / 2, "rise")
+             for name, node in (("ref", "ref"), ("fb", "fb"), ("yi", "yi"),
+                                ("op", "xpll.op"))}
+    edges["ref"] = edges["ref"][edges["ref"] >= first - REFERENCE_PERIOD / 4]
+    if edges["ref"].size < cycles:
+        raise LoopError(f"only {edges['ref'].size} reference edges in the run")
+    return {"wave": wave, "edges": edges, "first": first, "stop": stop,
+            "cpu_seconds": cpu + probe_cpu, "points": points,
+            "points_per_period": points / (stop * ratio * REFERENCE_HZ)}
