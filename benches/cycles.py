@@ -50,7 +50,7 @@ def main():
             measure.mean(wave["time"], wave[node], start - 20e-12, start)
         charge += capacitance * scale * level
     _, errors = measure.edge_errors(reference[:CYCLES], edges["fb"])
-    current = pump.pump_current(folder / "pump", RATIO, point["vctl"])
+    current = pump.measure_currents(folder / "pump")[f"cp_icp_r{RATIO}_ua"] * 1e-6
     print(f"pump_current_ua = {current * 1e6:.3f}")
     print(f"net_charge_fc = {charge * 1e15:.4f}")
     print(f"summed_error_ps = {errors.sum() * 1e12:.3f}")

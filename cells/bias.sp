@@ -26,13 +26,10 @@ Npu pb pdb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pulls pb to vdd
 Nnd nb pd vss vss nmos_lvt l=20n nfin=2 ; 2 fins: pulls nb to vss
 Nnk core pd vss vss nmos_lvt l=20n nfin=2 ; 2 fins: pulls the core diode to vss
 
-* filter bypass while fast or pd is high
-Npo1 orn1 fast vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: NOR(fast, pd)
-Npo2 orn pd orn1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: NOR(fast, pd)
-Nno1 orn fast vss vss nmos_lvt l=20n nfin=1 ; 1 fin: NOR(fast, pd)
-Nno2 orn pd vss vss nmos_lvt l=20n nfin=1 ; 1 fin: NOR(fast, pd)
-Npo3 short orn vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nno3 short orn vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
+* filter bypass while fast or pd is high, as a mux so that no stacked node floats
+Npo short pdb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls short high in power-down
+Ntn short pdb fast vss nmos_lvt l=20n nfin=1 ; 1 fin: passes fast while pd is low
+Ntp short pd fast vdd pmos_lvt l=20n nfin=1 ; 1 fin: passes fast while pd is low
 Nsw nb short nbf vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rfilt, 1.2 pF settles in ns
 
 * nbf low-pass, 3 us at typical (1.9 us and 83 kHz at the fast corner)
@@ -48,7 +45,5 @@ Cw_core core vss {cwire*cscale}
 Cw_sense sense vss {cwire*cscale}
 Cw_supa supa vss {cwire*cscale}
 Cw_pdb pdb vss {cwire*cscale}
-Cw_orn1 orn1 vss {cwire*cscale}
-Cw_orn orn vss {cwire*cscale}
 Cw_short short vss {cwire*cscale}
 .ends bias

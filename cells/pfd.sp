@@ -26,12 +26,12 @@ Nqupb qu yu qu_s vdd pmos_lvt l=20n nfin=4 ; stacked pull-up, twice the fins
 * up and upb drivers, aligned
 Nbun qub qu vss vss nmos_lvt l=20n nfin=2 ; first of two inversions
 Nbup qub qu vdd vdd pmos_lvt l=20n nfin=2 ; first of two inversions
-Noun up qub vss vss nmos_lvt l=20n nfin=4 ; drives an 8-fin pump switch
-Noup up qub vdd vdd pmos_lvt l=20n nfin=4 ; drives an 8-fin pump switch
+Noun up qub vss vss nmos_lvt l=20n nfin=2 ; 2 fins: slower edges on the pmos switch even out the up and dn charge at zero phase error
+Noup up qub vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: slower edges on the pmos switch even out the up and dn charge at zero phase error
 Nutn qut vdd qu vss nmos_lvt l=20n nfin=2 ; pass gate: delay like one inverter
 Nutp qut vss qu vdd pmos_lvt l=20n nfin=2 ; pass gate: delay like one inverter
-Nobun upb qut vss vss nmos_lvt l=20n nfin=4 ; drives an 8-fin pump switch
-Nobup upb qut vdd vdd pmos_lvt l=20n nfin=4 ; drives an 8-fin pump switch
+Nobun upb qut vss vss nmos_lvt l=20n nfin=2 ; 2 fins: slower edges on the pmos switch even out the up and dn charge at zero phase error
+Nobup upb qut vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: slower edges on the pmos switch even out the up and dn charge at zero phase error
 Nkun upb up vss vss nmos_lvt l=20n nfin=1 ; weak cross-coupling aligns the complements
 Nkup upb up vdd vdd pmos_lvt l=20n nfin=1 ; weak cross-coupling aligns the complements
 Nkbun up upb vss vss nmos_lvt l=20n nfin=1 ; weak cross-coupling aligns the complements

@@ -8,7 +8,7 @@ Nf1np3 f1a p3 vss vss nmos_lvt l=20n nfin=1 ; feedback term for the 7 and 8 loop
 Nf1ne2 x1 e2 f1b vss nmos_lvt l=20n nfin=1 ; static enable next to x, no charge sharing
 Nf1np2 f1b p2 f1c vss nmos_lvt l=20n nfin=1 ; feedback term for the 8 and 9 loops
 Nf1np5 f1c p5 vss vss nmos_lvt l=20n nfin=1 ; feedback term for the 8 and 9 loops
-Nf1pt f1d t vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: four-high stack must charge x in half a 4.2 GHz cycle at slow
+Nf1pt f1d t vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: four-high stack, x is up 78 ps before the edge at slow, 4.2 GHz
 Nf1pe1 f1e e1 f1d vdd pmos_lvt l=20n nfin=2 ; dual of the enable, same stack width
 Nf1pp3 f1e p3 f1d vdd pmos_lvt l=20n nfin=2 ; dual of the feedback term, same stack width
 Nf1pe2 f1f e2 f1e vdd pmos_lvt l=20n nfin=2 ; dual of the enable, same stack width
@@ -20,7 +20,7 @@ Nevx1 y1 x1 ym1 vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevc1 ym1 clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nup1 p1 y1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnc1 p1 clk pm1 vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndny1 pm1 y1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndny1 pm1 y1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 
 * counter flip-flops 2 to 5
 Nsp2 xm2 p1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master node charges in half a cycle at slow
@@ -31,7 +31,7 @@ Nevx2 y2 x2 ym2 vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevc2 ym2 clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nup2 p2 y2 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnc2 p2 clk pm2 vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndny2 pm2 y2 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndny2 pm2 y2 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 Nsp3 xm3 p2 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master node charges in half a cycle at slow
 Nsc3 x3 clk xm3 vdd pmos_lvt l=20n nfin=2 ; series with the data device, clock next to x
 Nsn3 x3 p2 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pull-down only needs to beat a half cycle
@@ -40,7 +40,7 @@ Nevx3 y3 x3 ym3 vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevc3 ym3 clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nup3 p3 y3 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnc3 p3 clk pm3 vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndny3 pm3 y3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndny3 pm3 y3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 Nsp4 xm4 p3 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master node charges in half a cycle at slow
 Nsc4 x4 clk xm4 vdd pmos_lvt l=20n nfin=2 ; series with the data device, clock next to x
 Nsn4 x4 p3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pull-down only needs to beat a half cycle
@@ -49,7 +49,7 @@ Nevx4 y4 x4 ym4 vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevc4 ym4 clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nup4 p4 y4 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnc4 p4 clk pm4 vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndny4 pm4 y4 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndny4 pm4 y4 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 Nsp5 xm5 p4 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master node charges in half a cycle at slow
 Nsc5 x5 clk xm5 vdd pmos_lvt l=20n nfin=2 ; series with the data device, clock next to x
 Nsn5 x5 p4 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pull-down only needs to beat a half cycle
@@ -58,7 +58,7 @@ Nevx5 y5 x5 ym5 vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevc5 ym5 clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nup5 p5 y5 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnc5 p5 clk pm5 vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndny5 pm5 y5 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndny5 pm5 y5 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 
 * output flip-flop, high for one clock cycle per period
 Nonp2 xo p2 vss vss nmos_lvt l=20n nfin=1 ; decode term
@@ -71,7 +71,7 @@ Nevxo yo xo ymo vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevco ymo clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nupo po yo vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnco po clk pmo vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndnyo pmo yo vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndnyo pmo yo vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 
 * fb driver
 Nb1n fbn po vss vss nmos_lvt l=20n nfin=1 ; 1 fin: light load on the output flip-flop
@@ -90,7 +90,7 @@ Nevxa ya xa yma vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevca yma clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nupa pa ya vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndnca pa clk pma vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndnya pma ya vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndnya pma ya vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 Nrmn rb pa vss vss nmos_lvt l=20n nfin=1 ; minimum, keeps the second stage idle out of reset
 Nrmp rb pa vdd vdd pmos_lvt l=20n nfin=1 ; minimum, keeps the second stage idle out of reset
 Nspb xmb rb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master node charges in half a cycle at slow
@@ -101,7 +101,7 @@ Nevxb yb xb ymb vss nmos_lvt l=20n nfin=2 ; 2 fins: y falls well before the outp
 Nevcb ymb clk vss vss nmos_lvt l=20n nfin=2 ; same as the device above, clock at the rail
 Nupb pb yb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path through two stages
 Ndncb pb clk pmb vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
-Ndnyb pmb yb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: small to limit the dip while y falls
+Ndnyb pmb yb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 Nron rsb pb vss vss nmos_lvt l=20n nfin=1 ; minimum, static between resets
 Nrop rsb pb vdd vdd pmos_lvt l=20n nfin=1 ; minimum, static between resets
 

@@ -10,21 +10,21 @@ Nrd rg rg vdd vdd pmos_lvt l=40n nfin=16 ; diode, 0.625 uA/fin
 Crg rg vdd {1p*cscale}
 
 * hi threshold: 23 fins into 32 kohm is 0.46 V, one fin steered away with hi high gives 20 mV hysteresis
-* Each hysteresis fin is steered by a pmos pair with one gate held at tlo, so its drain node never
-* floats. Switches that opened that node made ngspice abort at the trip.
+* Each hysteresis fin is steered by a pmos and an nmos on one gate, so the two overlap and the
+* fin's drain node never floats.
 Nhs thi rg vdd vdd pmos_lvt l=40n nfin=22 ; fixed part of the threshold current
 Nhh hs rg vdd vdd pmos_lvt l=40n nfin=1 ; hysteresis fin
 Nhon thi hi hs vdd pmos_lvt l=20n nfin=1 ; into the ladder while hi is low
-Nhoff vss tlo hs vdd pmos_lvt l=20n nfin=1 ; to vss while hi is high
+Nhoff hs hi vss vss nmos_lvt l=20n nfin=1 ; to vss while hi is high
 Rhi thi vss {32k*rscale}
 Cthi thi vss {0.5p*cscale}
 
-* lo threshold: 12 fins into 32 kohm is 0.24 V, the hysteresis fin added with lo high
+* lo threshold: 12 fins into 30.3 kohm is 0.24 V, the hysteresis fin added with lo high
 Nls tlo rg vdd vdd pmos_lvt l=40n nfin=12 ; fixed part of the threshold current
 Nlh ls rg vdd vdd pmos_lvt l=40n nfin=1 ; hysteresis fin
 Nlon tlo lob ls vdd pmos_lvt l=20n nfin=1 ; into the ladder while lo is high
-Nloff vss tlo ls vdd pmos_lvt l=20n nfin=1 ; to vss while lo is low
-Rlo tlo vss {32k*rscale}
+Nloff ls lob vss vss nmos_lvt l=20n nfin=1 ; to vss while lo is low
+Rlo tlo vss {30.3k*rscale} ; 30.3 kohm: the mirror runs 5 % high with its drain at 0.24 V
 Ctlo tlo vss {0.5p*cscale}
 
 * hi comparator, nmos pair for an input near 0.46 V
@@ -35,8 +35,8 @@ Nh3 hd hd vdd vdd pmos_lvt l=40n nfin=48 ; mirror load
 Nh4 ho hd vdd vdd pmos_lvt l=40n nfin=48 ; mirror load
 Nhi1n hib ho vss vss nmos_lvt l=40n nfin=1 ; weak pull-down: ho only falls to about 0.26 V
 Nhi1p hib ho vdd vdd pmos_lvt l=20n nfin=4 ; strong pull-up raises the trip point
-* The inverter's Miller kick pushed ho below ht, reversing Nh2, and ngspice's time step
-* collapsed at the crossing. 20 fF on ho absorbs the kick.
+* 20 fF on ho and lout absorbs the first inverter's Miller kick, which otherwise pushes
+* the pair's output past its tail node at the trip.
 Cho ho vss {20f*cscale}
 Nhi2n hi hib vss vss nmos_lvt l=40n nfin=1 ; output inverter, slow edges are fine here
 Nhi2p hi hib vdd vdd pmos_lvt l=40n nfin=1 ; output inverter

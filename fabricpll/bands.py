@@ -94,9 +94,17 @@ def deck(bands, points, vdd):
 
 
 def band_figures(table, points, vdd):
+    """Frequency (GHz) and power (mW) of op in each vctl window of one band's run."""
+    missing = [name for name in ("time", "v(op)", "i(vddo)") if name not in table]
+    if missing:
+        raise BandError(f"band run lacks {', '.join(missing)}")
     t = table["time"]
     op = table["v(op)"]
     supply = -table["i(vddo)"]
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise BandError("band run time axis is not rising")
+    if t[-1] < windows(len(points))[-1][1]:
+        raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its last window")
     freqs, powers = [], []
     for start, stop in windows(len(points)):
         inside = (t >= start) & (t <= stop)
@@ -109,11 +117,18 @@ def band_figures(table, points, vdd):
     return freqs, powers
 
 
+def check_curve(band, curve, points):
+    curve = np.asarray(curve, dtype=float)
+    if curve.shape != (len(points),) or not np.all(np.isfinite(curve)):
+        raise BandError(f"band {band} has {curve.size} finite points, {len(points)} expected")
+    if np.any(np.diff(curve) <= 0):
+        raise BandError(f"band {band} is not monotonic in vctl: {np.round(curve, 3)}")
+    return curve
+
+
 def lock_point(curve, points, target):
     """vctl where a band's curve reaches target, or None outside the measured points."""
-    curve = np.asarray(curve)
-    if np.any(np.diff(curve) <= 0):
-        return None
+    curve = check_curve("", curve, points)
     if not curve[0] <= target <= curve[-1]:
         return None
     return float(np.interp(target, curve, points))
@@ -122,16 +137,19 @@ def lock_point(curve, points, target):
 def derive(freq, points):
     """Range, overlap, gain and search picks from a table {band: [GHz at each vctl]}."""
     bands = sorted(freq)
-    for band, curve in freq.items():
-        if np.any(np.diff(curve) <= 0):
-            raise BandError(f"band {band} is not monotonic in vctl: {np.round(curve, 3)}")
+    if not bands:
+        raise BandError("empty band table")
+    freq = {band: check_curve(band, freq[band], points) for band in bands}
     result = {}
     if all(v in points for v in WINDOW):
         low, high = points.index(WINDOW[0]), points.index(WINDOW[1])
         span = {band: freq[band][high] - freq[band][low] for band in bands}
         result["vco_fmin_ghz"] = freq[bands[0]][low]
         result["vco_fmax_ghz"] = freq[bands[-1]][high]
-        result["kvco_ghz_per_v"] = {band: span[band] / (WINDOW[1] - WINDOW[0]) for band in bands}
+        kvco = {band: span[band] / (WINDOW[1] - WINDOW[0]) for band in bands}
+        result["kvco_ghz_per_v"] = kvco
+        result["kvco_min_ghz_per_v"] = min(kvco.values())
+        result["kvco_max_ghz_per_v"] = max(kvco.values())
         result["span_ghz"] = span
         pairs = [(band, band + 1) for band in bands if band + 1 in freq]
         if pairs:
@@ -160,19 +178,24 @@ def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS):
     folder = Path(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(deck(bands, points, vdd), folder, "bands")
+    cpu = spice_cpu(started)
     if "IC on non-existent node" in log:
         raise BandError("an .ic names a node the oscillator does not have")
     freq, power = {}, {}
     for band in bands:
         freq[band], power[band] = band_figures(spice.read_table(folder / f"band{band}.txt"), points, vdd)
     result = {"vctl": points, "freq_ghz": freq, "power_mw": power, "corner": spice.corner_name(),
-              "cpu_s": child_cpu(started)}
+              "cpu_s": cpu}
     result.update(derive(freq, points))
     return result
 
 
-def child_cpu(started):
-    """CPU seconds of the ngspice runs since started."""
+def spice_cpu(started):
+    """CPU seconds of the child processes (the ngspice runs) that ended since started.
+
+    ngspice's own "Total analysis time" leaves out parsing and the operating point, so
+    the figure comes from the kernel's accounting of finished children.
+    """
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
 

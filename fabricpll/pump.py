@@ -202,26 +202,33 @@ def measure_pfd(folder, icp_ua, offsets=OFFSETS_PS):
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     figures = {}
+    charges = {}
     for offset in offsets:
-        work = folder / f"pfd_{offset:+d}ps".replace("+", "p").replace("-", "m")
+        tag = f"{offset:+d}ps".replace("+", "p").replace("-", "m")
+        work = folder / f"pfd_{tag}"
         spice.run(pfd_deck(offset), work, "pfd")
         table = spice.read_table(work / "pfd.txt")
         time = _column(table, "time")
         current = -_column(table, "i(vsense)")
         # the first cycle follows rst and the matching loop's start, so it is left out
-        charges = cycle_charge(time, current, 2e-9 + REF_PERIOD, CYCLES - 1)
-        charge = float(np.mean(charges[1:]))
-        tag = f"{offset:+d}ps".replace("+", "p").replace("-", "m")
-        figures[f"pfd_charge_{tag}_fc"] = charge * 1e15
-        if offset:
-            figures[f"pfd_gain_{tag}"] = charge / (icp_ua * 1e-6 * offset * 1e-12)
-        else:
+        charges[offset] = float(np.mean(cycle_charge(time, current, 2e-9 + REF_PERIOD, CYCLES - 1)[1:]))
+        figures[f"pfd_charge_{tag}_fc"] = charges[offset] * 1e15
+        if offset == 0:
             figures["pfd_up_min_ps"] = float(np.min(pulse_widths(time, _column(table, "v(up)"), vdd / 2))) * 1e12
             figures["pfd_dn_min_ps"] = float(np.min(pulse_widths(time, _column(table, "v(dn)"), vdd / 2))) * 1e12
             late = time >= 2e-9 + REF_PERIOD
             supply = -(_column(table, "i(vddp)") + _column(table, "i(vddc)"))
             figures["pfd_cp_power_uw"] = float(np.trapezoid(supply[late], time[late])
                                                / (time[late][-1] - time[late][0])) * vdd * 1e6
+    icp = icp_ua * 1e-6
+    zero = charges.get(0, 0.0)
+    if 0 in charges:
+        figures["pfd_static_offset_ps"] = zero / icp * 1e12
+    for offset, charge in charges.items():
+        if offset:
+            tag = f"{offset:+d}ps".replace("+", "p").replace("-", "m")
+            # gain about the zero-offset charge, so injection does not read as gain error
+            figures[f"pfd_gain_{tag}"] = (charge - zero) / (icp * offset * 1e-12)
     return figures
 
 

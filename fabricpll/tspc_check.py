@@ -146,13 +146,10 @@ def count_division(t, clk, fb, rst, vdd, ratio, counted=COUNTED):
     missing = counted - len(counts)
     wrong = sum(count != ratio for count in counts) + missing
 
-    # full-swing check over the counted window: every 50 % rise must reach 90 %
-    runts = 0
-    if window.size >= 2:
-        inside = (t >= window[0] - period) & (t <= window[-1] + period)
-        tw, fw = t[inside], fb[inside]
-        rises = [crossings(tw, fw, level * vdd, "rise").size for level in (0.1, 0.5, 0.9)]
-        runts = max(abs(rises[0] - rises[1]), abs(rises[2] - rises[1]))
+    # every rise from the release on must run rail to rail, the first one too
+    after = t > release[0]
+    rises = [crossings(t[after], fb[after], level * vdd, "rise").size for level in (0.1, 0.5, 0.9)]
+    runts = max(abs(rises[0] - rises[1]), abs(rises[2] - rises[1]))
     if len(counts):
         measured = float(np.sum(counts) / len(counts))
     else:
@@ -169,16 +166,17 @@ def count_division(t, clk, fb, rst, vdd, ratio, counted=COUNTED):
 
 
 def check_tspc(folder, clk_ghz=4.2, ratios=(7, 8, 9), corner=None, counted=COUNTED,
-               release_periods=RELEASE_PERIODS):
+               release_periods=RELEASE_PERIODS, header=None):
     """Run each ratio at clk_ghz; returns per ratio the wrong divisions and the measured ratio."""
     folder = Path(folder)
-    header = spice.corner_header(corner) if corner else spice.header()
+    if header is None:
+        header = spice.corner_header(corner) if corner else spice.header()
     netlist = spice.netlist()
     result = {"clk_ghz": clk_ghz, "corner": corner or spice.corner_name(),
               "driver": _driver(netlist)[0], "ratios": {}}
     for ratio in ratios:
         start = os.times()
-        log = spice.run(deck(ratio, clk_ghz, header, netlist, counted, release_periods), folder, f"tspc_{ratio}")
+        spice.run(deck(ratio, clk_ghz, header, netlist, counted, release_periods), folder, f"tspc_{ratio}")
         table = spice.read_table(folder / f"tspc_{ratio}.dat")
         cpu = os.times()
         cpu_s = (cpu.children_user + cpu.children_system) - (start.children_user + start.children_system)
@@ -189,18 +187,16 @@ def check_tspc(folder, clk_ghz=4.2, ratios=(7, 8, 9), corner=None, counted=COUNT
         vdd = float(np.median(table["v(vdd)"]))
         entry = count_division(t, table["v(clk)"], table["v(fb)"], table["v(rst)"], vdd, ratio, counted)
 
-        # supply power over the counted window, whole clock periods
+        # supply power over the counted fb periods, or from the release on when fb is dead
         release = crossings(t, table["v(rst)"], vdd / 2, "fall")[0]
         fb_edges = crossings(t, table["v(fb)"], vdd / 2, "rise")
         fb_edges = fb_edges[fb_edges > release][SKIPPED:SKIPPED + counted + 1]
-        if fb_edges.size >= 2:
-            inside = (t >= fb_edges[0]) & (t <= fb_edges[-1])
-            current = np.trapezoid(-table["i(vdut)"][inside], t[inside]) / (fb_edges[-1] - fb_edges[0])
-            entry["power_mw"] = float(current * vdd * 1e3)
+        begin, end = (fb_edges[0], fb_edges[-1]) if fb_edges.size >= 2 else (release, t[-1])
+        inside = (t >= begin) & (t <= end)
+        current = np.trapezoid(-table["i(vdut)"][inside], t[inside]) / (end - begin)
+        entry["power_mw"] = float(current * vdd * 1e3)
         entry["points"] = int(t.size)
         entry["cpu_s"] = round(cpu_s, 1)
-        if "warning" in log.lower() and "timestep" in log.lower():
-            entry["log_note"] = "timestep warning in log"
         result["ratios"][ratio] = entry
     result["wrong"] = sum(entry["wrong"] for entry in result["ratios"].values())
     return result

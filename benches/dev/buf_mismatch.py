@@ -44,12 +44,14 @@ def shifted(cell, name, devices):
                       text)
 
 
-def deck(corner, seed, probe=None):
+def deck(corner, seed, probe=None, step=2e-12, wire2x=False):
     vdd = spice.corners()[corner]["vdd"]
     sigma = spice.corners()[corner]["params"]["vt_sigma_1fin"]
     rng = np.random.default_rng(seed)
     period = 1 / FREQUENCY
-    lines = [f"* release and qbuf mismatch seed {seed} {corner}", spice.corner_header(corner), spice.OPTIONS]
+    overrides = {"cwire_quad": 2 * spice.corners()[corner]["params"]["cwire_quad"]} if wire2x else {}
+    lines = [f"* release and qbuf mismatch seed {seed} {corner}", spice.corner_header(corner, **overrides),
+             spice.OPTIONS]
     if probe is not None:
         # one role stepped in each path: role 4*probe+k on path k
         roles = {phase: ROLES[4 * probe + k] for k, phase in enumerate(PHASES)}
@@ -84,7 +86,7 @@ def deck(corner, seed, probe=None):
     states = {n: vdd for n in ("sync", "en_i", "en_q", "en_ib", "en_qb")} | {"refsync": 0, "refen": 0}
     lines.append(".ic " + " ".join(f"v(xrelease.{n})={v} v(xrelease.{n}_m)={v}" for n, v in states.items()))
     probes = [f"v({p})" for p in PHASES] + [f"v(y{p})" for p in PHASES] + [f"i(vsrc_{p})" for p in PHASES]
-    lines += [".control", spice.WRDATA_SETUP.strip(), f"tran 0.5p {(CYCLES + 2) * period:.6e} 0 2p",
+    lines += [".control", spice.WRDATA_SETUP.strip(), f"tran 0.5p {(CYCLES + 2) * period:.6e} 0 {step:.3e}",
               "wrdata wave.txt " + " ".join(probes + ["i(vsup)"]), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -148,24 +150,28 @@ def main():
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--sensitivity", action="store_true", help="delay and duty per 10 mV on each role")
+    parser.add_argument("--max-step", type=float, default=2e-12)
+    parser.add_argument("--wire2x", action="store_true", help="cwire_quad doubled")
     args = parser.parse_args()
     vdd = spice.corners()[args.corner]["vdd"]
-    folder = FOLDER / args.corner / "mismatch"
+    folder = FOLDER / args.corner / ("mismatch_wire2x" if args.wire2x else "mismatch")
     if args.sensitivity:
         return sensitivity(args.corner, vdd, folder)
     runs = []
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for seed in range(args.seeds + 1):
-        spice.run(deck(args.corner, seed), folder, "mismatch")
+        spice.run(deck(args.corner, seed, step=args.max_step, wire2x=args.wire2x), folder, "mismatch")
         result = figures(spice.read_table(folder / "wave.txt"), vdd)
         result["seed"] = seed
         runs.append(result)
         print(seed, json.dumps(result), flush=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - used
     samples = runs[1:]
+    if not samples:
+        return 0
     quarter = [abs(v) for r in samples for v in r["quarter_added_deg"].values()]
     duty = [v for r in samples for v in r["duty_added_pct"].values()]
-    summary = {"corner": args.corner, "seeds": len(samples),
+    summary = {"corner": args.corner, "wire2x": args.wire2x, "seeds": len(samples),
                "nominal": runs[0],
                "quarter_added_worst_deg": max(quarter),
                "quarter_added_sigma_deg": float(np.std([v for r in samples for v in r["quarter_added_deg"].values()])),

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import resource
 import sys
 from pathlib import Path
@@ -28,6 +29,9 @@ REL_EDGES = [(2.0e-9, 0.10, 1), (6.0e-9, 0.37, 0), (9.0e-9, 0.50, 1), (13.0e-9, 
 BYP_EDGES = [(24.0e-9, 0.25, 1), (38.0e-9, 0.60, 0)]
 STOP = 49e-9
 
+# crossings of the corner ranges: (corner, vdd, temperature)
+CROSSINGS = {"slow_cold": ("slow", 0.665, -40), "fast_hot": ("fast", 0.665, 125)}
+
 
 def snap(time, fraction, period):
     """The first time after `time` where i is at `fraction` of its cycle."""
@@ -44,10 +48,23 @@ def pwl(edges, vdd, rise=30e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(corner, stop, rel_edges, byp_edges):
-    vdd = spice.corners()[corner]["vdd"]
+def header(corner, wire2x=False):
+    """Corner header, or a crossing built from a corner with its supply and temperature replaced."""
+    overrides = {"cwire_quad": 2 * spice.corners()[CROSSINGS.get(corner, (corner,))[0]]["params"]["cwire_quad"]} \
+        if wire2x else {}
+    if corner not in CROSSINGS:
+        return spice.corner_header(corner, **overrides), spice.corners()[corner]["vdd"]
+    base, vdd, temp = CROSSINGS[corner]
+    text = spice.corner_header(base, **overrides)
+    text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
+    text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
+    return text, vdd
+
+
+def deck(corner, stop, rel_edges, byp_edges, initial=True, wire2x=False):
+    text, vdd = header(corner, wire2x)
     period = 1 / FREQUENCY
-    lines = [f"* release and qbuf bench {corner}", spice.corner_header(corner), spice.OPTIONS,
+    lines = [f"* release and qbuf bench {corner}", text, spice.OPTIONS,
              spice.netlist(), f"vdd vdd 0 {vdd}", f"vsup sup 0 {vdd}"]
 
     # divider phases through a real source impedance
@@ -71,7 +88,8 @@ def deck(corner, stop, rel_edges, byp_edges):
 
     # flops start cleared, as they are after two cycles with rel and byp low
     flops = ("sync", "en_i", "en_q", "en_ib", "en_qb", "refsync", "refen")
-    lines.append(".ic " + " ".join(f"v(xrelease.{name})=0 v(xrelease.{name}_m)=0" for name in flops))
+    if initial:
+        lines.append(".ic " + " ".join(f"v(xrelease.{name})=0 v(xrelease.{name}_m)=0" for name in flops))
 
     probes = ["v(i)", "v(q)", "v(ib)", "v(qb)", "v(ref)", "v(rel)", "v(byp)", "i(vsup)"]
     probes += [f"v(g{p})" for p in PHASES] + [f"v(y{p})" for p in PHASES]
@@ -87,16 +105,6 @@ def pulses(t, v, vdd):
     full = all(measure.crossings(t, v, vdd * level, edge).size == count
                for level in (0.1, 0.9) for edge, count in (("rise", rises.size), ("fall", falls.size)))
     return rises, falls, full
-
-
-def windows(edges, stop):
-    """(start, end, level) spans of a control signal from its edge list."""
-    spans, start, level = [], 0.0, 0
-    for time, _, value in edges:
-        spans.append((start, time, level))
-        start, level = time, value
-    spans.append((start, stop, level))
-    return spans
 
 
 def check(data, vdd, rel_edges, byp_edges, stop):
@@ -183,6 +191,8 @@ def check(data, vdd, rel_edges, byp_edges, stop):
         nxt = PHASES[(k + 1) % 4]
         iq[f"{phase}->{nxt}"] = (delay[f"{nxt}_rise"] - delay[f"{phase}_rise"]) * FREQUENCY * 360
     report["quarter_added_deg"] = iq
+    if not all(np.isfinite(list(delay.values()) + list(duty.values()) + list(duty_in.values()))):
+        fail("delay or duty could not be measured")
     mask = (t > span[0]) & (t < span[1])
     report["power_uw"] = float(-np.trapezoid(data["i(vsup)"][mask], t[mask]) / (span[1] - span[0]) * vdd * 1e6)
 
@@ -205,18 +215,21 @@ def check(data, vdd, rel_edges, byp_edges, stop):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--corner", default="typical", help="a corner or a crossing")
     parser.add_argument("--short", action="store_true", help="rel edges only, no bypass")
+    parser.add_argument("--power-up", action="store_true", help="flops left to the operating point")
+    parser.add_argument("--wire2x", action="store_true", help="cwire_quad doubled")
     args = parser.parse_args()
-    vdd = spice.corners()[args.corner]["vdd"]
+    vdd = header(args.corner)[1]
     period = 1 / FREQUENCY
     rel_edges = [(snap(time, fraction, period), fraction, level) for time, fraction, level in REL_EDGES]
     byp_edges = [] if args.short else [(snap(time, fraction, period), fraction, level)
                                        for time, fraction, level in BYP_EDGES]
     stop = 22e-9 if args.short else STOP
-    folder = FOLDER / args.corner
+    folder = FOLDER / (args.corner + ("_power_up" if args.power_up else "") + ("_wire2x" if args.wire2x else ""))
     text = deck(args.corner, stop, [(time, level) for time, _, level in rel_edges],
-                [(time, level) for time, _, level in byp_edges])
+                [(time, level) for time, _, level in byp_edges], initial=not args.power_up,
+                wire2x=args.wire2x)
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder, "release")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - used

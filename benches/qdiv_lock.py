@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""qdiv_lock bench: divider lock range against the measured oscillator bands (transistors)."""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fabricpll import qdiv_lock, spice  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bands", type=int, nargs="*", default=list(range(16)))
+    parser.add_argument("--nominal-bands", action="store_true",
+                        help="use the band plan's typical figures instead of measuring the oscillator")
+    parser.add_argument("--ends", type=Path,
+                        help="band ends from an earlier run's band_ends.json (design runs only)")
+    parser.add_argument("--startup", action="store_true",
+                        help="lock time from the equal state after nb comes up, then stop")
+    parser.add_argument("--quality", type=float, nargs="*", metavar="GHZ",
+                        help="I/Q, duty, swing and power at these input frequencies, then stop")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "qdiv" / spice.corner_name())
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # design runs outside the signoff figures
+    if args.startup:
+        result = qdiv_lock.startup(folder / "startup")
+        print(" ".join(f"{key} = {value}" for key, value in result.items()))
+        return
+    if args.quality:
+        for ghz in args.quality:
+            band = min(range(16), key=lambda k: abs(2.71 + 0.25 * k - ghz))
+            result = qdiv_lock.quality(folder / f"quality_{ghz:g}", band, ghz)
+            print(" ".join(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}"
+                           for key, value in result.items()))
+        return
+
+    # oscillator band ends
+    if (args.nominal_bands or args.ends) and os.environ.get("SIGNOFF_DIR"):
+        sys.exit("nominal or stored band ends are for design runs only")
+    if args.ends:
+        stored = json.loads(args.ends.read_text())
+        ends, band_cpu = {band: stored[str(band)] for band in args.bands}, 0.0
+    elif args.nominal_bands:
+        ends, band_cpu = qdiv_lock.nominal_ends(args.bands), 0.0
+    else:
+        ends, band_cpu = qdiv_lock.band_ends(folder / "bands", args.bands)
+    (folder / "band_ends.json").write_text(json.dumps(ends, indent=1))
+
+    # divider lock, one transient per band
+    result = qdiv_lock.lock_ranges(folder / "lock", ends)
+    (folder / "steps.txt").write_text(qdiv_lock.report(result))
+    print(f"cpu: bands {band_cpu:.0f} s, divider {result['cpu_s']:.0f} s", file=sys.stderr)
+
+    print(f"margin_pct = {result['margin_pct']:g}")
+    print(f"compliance_margin_pct = {result['compliance_margin_pct']:g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by working concrete cases through
+it, then fixed. The table keeps each finding, its severity, the fix (or why
+there is none) and the bench or test that covers it now. Where the covering
+part is not built yet, the test is named and stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Pump current 50 uA, R 6.5 kohm, C1 25 pF: 6.4 MHz bandwidth at ratio 18 and 2.1 to 2.3 dB peaking at the fast corner, because Kvco grew with N
+     - serious
+     - Same fine-tune range in Hz in every band (Kvco 1.6 GHz/V), pump 18.4, 21 and 23.6 uA, R 8.5 kohm, C1 80 pF, C2 2.7 pF
+     - Filter and pump values are in cells/lpf.sp and cells/cp.sp. The blocks bench prints Kvco for every band (``kvco_bNN_ghz_per_v``) and the pump current for every ratio (``cp_icp_rNN_ua``). Bandwidth and peaking rows need the model (pending)
+   * - DR-2
+     - Reference-current noise into the ring with no filter: 10 to 17 ps rms at ratio 18
+     - serious
+     - vco and vtoi take nbf, the bias through a low-pass of at most 100 kHz, shorted by fast during bias settle
+     - nbf filter in cells/bias.sp. The jitter row needs the noise model (pending)
+   * - DR-3
+     - Binary DAC with span proportional to frequency: 18 % overlap at the bottom band, end ratios at the window edges at slow and fast
+     - serious
+     - Span about 0.42 GHz, step 0.25 GHz, unary DAC, range set from the measured corner spread
+     - blocks bench: ``vco_fmin_ghz``, ``vco_fmax_ghz``, ``band_overlap_pct`` at every corner (rows vco_low_edge, vco_high_edge, band_overlap)
+   * - DR-4
+     - Pump active during the band search, moving vctl by up to 0.25 V
+     - serious
+     - preset holds the PFD in reset, the preset buffer settles C1 within bias settle, fbsync realigns the TSPC
+     - PFD reset and lpf preset buffer are built. The loop and cycles benches start from preset codes and vctl. The search case needs the logic bench (pending)
+   * - DR-5
+     - Divider drop-out beyond the span runs the loop away
+     - serious
+     - At least 3 % lock margin beyond each span and over the pump's compliance, model divider that drops out, search reading a falling count as too fast
+     - qdiv_lock bench: ``margin_pct`` (row divider_lock) and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Model and logic cases pending
+   * - DR-6
+     - TSPC rated to 2.25 GHz while search trials put I at up to 4.2 GHz
+     - serious
+     - TSPC and tap buffer divide correctly with I at 4.2 GHz at every corner
+     - blocks bench: ``tspc_wrong_divisions`` at 4.2 GHz, every corner
+   * - DR-7
+     - One count in 128 cycles tolerated, so a part 0.5 % short of band 15 locks and releases at the wrong frequency
+     - serious
+     - Zero count error in two windows, hi and lo low, no slip; calibration failure at a code end
+     - logic bench cases with 0.5, 1.2 and 3 % shortfalls (logic not built, pending)
+   * - DR-8
+     - Released band step of 0.7 span moved the outputs by 5 to 8 %
+     - serious
+     - Changing cell ramps through an RC while released; hold-off 2048 cycles
+     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench case with a released step (pending)
+   * - DR-9
+     - Hysteresis of 27 mV at 0.665 V from a ladder across vdd
+     - moderate
+     - Thresholds from the 1/R bias current into resistors, offset sigma at most 5 mV
+     - cells/wincmp.sp. The wincmp bench at both supply ends is not built (pending)
+   * - DR-10
+     - 200 ps start needed 410 ns at slow, a whole-loop deck needs 40 CPU minutes for 360 ns
+     - serious
+     - vctl preset to its measured lock value with 100 ps phase error, whole loop at typical only, two-run form at every corner
+     - loop bench (rows lock_typical, lock_typical_frequency) and cycles bench (cycles_count, cycles_correction, power). The settle bench is pending
+   * - DR-11
+     - Up source and switch share 145 mV at 0.52 V, 0.665 V, 125 C
+     - moderate
+     - Matching within 2 % over the window and right sign to 0.18..0.52 V, l=40n sources
+     - blocks bench: ``cp_mismatch_pct`` and ``cp_sign_ok`` at every corner
+   * - DR-12
+     - Plain successive approximation can end a full step off
+     - moderate
+     - Chosen code recounted over 128 cycles and moved by one if more than half a step off
+     - logic bench case near a band boundary (pending)

@@ -1,0 +1,318 @@
+"""Lock range of the quadrature divider against the oscillator's measured bands (transistors)."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from fabricpll import bands, measure, spice
+
+# span offsets and compliance offsets beyond each end, in %
+SPAN_OFFSETS = (0.0, 1.0, 3.0)
+COMPLIANCE_OFFSETS = (0.0, 3.0)
+COMPLIANCE_VCTL = (0.18, 0.52)
+UNLOCKED = -1.0
+
+# stimulus shaped like the oscillator's output buffer (4-fin inverter)
+EDGE = 15e-12
+SOURCE_OHMS = 1500
+
+# step lengths in input cycles; the window count must be even
+ACQUIRE = 24
+SETTLE = 8
+WINDOW = 12
+POINTS_PER_CYCLE = 30
+PHASE_TOLERANCE = 0.05
+
+OUTPUTS = ("i", "ib", "q", "qb")
+
+
+class LockError(RuntimeError):
+    pass
+
+
+def band_ends(folder, band_list=range(16)):
+    """Oscillator frequency (GHz) per band at 0.18, 0.22, 0.48 and 0.52 V, on transistors."""
+    points = (COMPLIANCE_VCTL[0], bands.WINDOW[0], bands.WINDOW[1], COMPLIANCE_VCTL[1])
+    table = bands.measure_bands(folder, bands=band_list, vctl=points)
+    ends = {}
+    for band, curve in table["freq_ghz"].items():
+        low_comp, low, high, high_comp = curve
+        ends[band] = {"low": low, "high": high, "low_comp": low_comp, "high_comp": high_comp}
+    return ends, table.get("cpu_s", 0.0)
+
+
+def nominal_ends(band_list=range(16)):
+    """The band plan's typical figures, for design runs before the oscillator is measured."""
+    span_per_volt = 0.42 / (bands.WINDOW[1] - bands.WINDOW[0])
+    ends = {}
+    for band in band_list:
+        low = 2.5 + 0.25 * band
+        ends[band] = {"low": low, "high": low + 0.42,
+                      "low_comp": low - span_per_volt * (bands.WINDOW[0] - COMPLIANCE_VCTL[0]),
+                      "high_comp": low + 0.42 + span_per_volt * (COMPLIANCE_VCTL[1] - bands.WINDOW[1])}
+    return ends
+
+
+def side_steps(end, compliance, direction):
+    """Test points beyond one end, ordered outward: (kind, offset %, GHz)."""
+    steps = [("span", offset, end * (1 + direction * offset / 100)) for offset in SPAN_OFFSETS]
+    steps += [("compliance", offset, compliance * (1 + direction * offset / 100))
+              for offset in COMPLIANCE_OFFSETS]
+    return sorted(steps, key=lambda step: direction * step[2])
+
+
+def plan(ends):
+    """Steps for one band: centre, low side outward, centre again, high side outward."""
+    centre = 0.5 * (ends["low"] + ends["high"])
+    steps = [("centre", 0.0, centre, "acquire")]
+    steps += [(kind, offset, freq, "low") for kind, offset, freq in
+              side_steps(ends["low"], ends["low_comp"], -1)]
+    steps.append(("centre", 0.0, centre, "acquire"))
+    steps += [(kind, offset, freq, "high") for kind, offset, freq in
+              side_steps(ends["high"], ends["high_comp"], +1)]
+    return [{"kind": kind, "offset": offset, "ghz": freq, "side": side,
+             "cycles": (ACQUIRE if side == "acquire" else SETTLE) + WINDOW}
+            for kind, offset, freq, side in steps]
+
+
+def stimulus(steps, vdd, start=0.2e-9):
+    """PWL points of op; the phase runs on across every step."""
+    times, values = [0.0], [0.0]
+    t = start
+    for step in steps:
+        period = 1e-9 / step["ghz"]
+        step["start"] = t
+        for _ in range(step["cycles"]):
+            times += [t, t + EDGE, t + period / 2, t + period / 2 + EDGE]
+            values += [0.0, vdd, vdd, 0.0]
+            t += period
+        step["stop"] = t
+    return np.array(times), np.array(values), t
+
+
+def pwl(times, values):
+    # twelve digits keep edges apart late in a 100 ns run
+    return " ".join(f"{time:.12e} {value:.4f}" for time, value in zip(times, values))
+
+
+def source_lines(steps, vdd):
+    """op and on with linear edges of EDGE, each behind SOURCE_OHMS."""
+    times, values, stop = stimulus(steps, vdd)
+    lines = [f"vop op_src 0 pwl({pwl(times, values)})",
+             f"von on_src 0 pwl({pwl(times, vdd - values)})",
+             f"Rop op_src injp {SOURCE_OHMS}", f"Ron on_src injn {SOURCE_OHMS}"]
+    return lines, stop
+
+
+def load_lines(netlist):
+    """Each output drives a qbuf and a copy of the release gate's input pair."""
+    lines = []
+    for node in OUTPUTS:
+        if ".subckt qbuf" in netlist:
+            lines.append(f"xbuf_{node} vdd 0 {node} buf_{node} qbuf")
+        else:
+            lines += [f"Nlp_{node} buf_{node} {node} vdd vdd pmos_lvt l=20n nfin=4",
+                      f"Nln_{node} buf_{node} {node} 0 0 nmos_lvt l=20n nfin=4",
+                      f"Cl_{node} {node} 0 2f"]
+        lines += [f"Nrp_{node} rel_{node} {node} vdd vdd pmos_lvt l=20n nfin=1",
+                  f"Nrn_{node} rel_{node} {node} 0 0 nmos_lvt l=20n nfin=1",
+                  f"Cwr_{node} rel_{node} 0 {{cwire_quad*cscale}}"]
+    return lines
+
+
+def bias_lines(netlist):
+    """nb as the bias convention gives it: 10 uA (as 1/R) into the reference diode.
+
+    The bias cell itself is left out because its unloaded pb node stops the transient at the
+    first input edge (timestep too small) in this deck.
+    """
+    return ["Iref 0 nb {10u/rscale}", "Nref nb nb 0 0 nmos_lvt l=40n nfin=2"]
+
+
+def deck(band, steps, vdd):
+    netlist = spice.netlist()
+    if ".subckt qdiv" not in netlist:
+        raise LockError("the netlist has no qdiv")
+    sources, stop = source_lines(steps, vdd)
+    fastest = max(step["ghz"] for step in steps) * 1e9
+    max_step = 1 / (fastest * POINTS_PER_CYCLE)
+    bits = [(band >> bit) & 1 for bit in range(4)]
+    lines = [f"* qdiv lock, band {band}", spice.header(), spice.OPTIONS, netlist,
+             "vdd vdd 0 {vdd}", *bias_lines(netlist),
+             *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
+             "vslow slow 0 0",
+             *sources,
+             "xqdiv vdd 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv",
+             *load_lines(netlist),
+             # The operating point leaves the ring balanced on its unstable point, and the first
+             # injection edge then stops the transient (timestep too small), so start it decided.
+             f".ic v(i)={vdd} v(ib)=0 v(q)={vdd} v(qb)=0",
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
+             "wrdata lock.txt v(injp) v(i) v(q) i(vdd)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_lock(t, injp, out, step, vdd):
+    """Lock in a step's window: exactly one output period per two input periods, steady phase."""
+    period = 1e-9 / step["ghz"]
+    begin = step["stop"] - WINDOW * period
+    inside = (t >= begin - period) & (t <= step["stop"])
+    if np.count_nonzero(inside) < 2 * WINDOW:
+        raise LockError(f"too few points in the window at {step['ghz']:.3f} GHz")
+    inputs = measure.crossings(t[inside], injp[inside], vdd / 2, "rise")
+    outputs = measure.crossings(t[inside], out[inside], vdd / 2, "rise")
+    outputs = outputs[(outputs >= begin) & (outputs < step["stop"])]
+    if inputs.size < WINDOW:
+        raise LockError(f"the input source lost edges at {step['ghz']:.3f} GHz")
+    step["count"] = int(outputs.size)
+    if outputs.size != WINDOW // 2:
+        step["locked"] = False
+        return False
+    before = np.searchsorted(inputs, outputs) - 1
+    if np.any(before < 0):
+        step["locked"] = False
+        return False
+    phase = (outputs - inputs[before]) / period
+    # phase against the input, in input periods, unwrapped over the two-period cycle
+    unwrapped = np.unwrap(phase * np.pi) / np.pi
+    step["phase_spread"] = float(np.ptp(unwrapped))
+    step["locked"] = bool(step["phase_spread"] < PHASE_TOLERANCE)
+    return step["locked"]
+
+
+def side_margin(steps, side, kind):
+    """Largest offset that stays locked with every smaller offset on that side, else UNLOCKED."""
+    chosen = sorted((step for step in steps if step["side"] == side and step["kind"] == kind),
+                    key=lambda step: step["offset"])
+    if not chosen:
+        raise LockError(f"no {kind} step on the {side} side")
+    margin = UNLOCKED
+    for step in chosen:
+        if not step["locked"]:
+            break
+        margin = step["offset"]
+    return margin
+
+
+def run_band(band, ends, folder):
+    vdd = spice.corner_value("vdd")
+    steps = plan(ends)
+    spice.run(deck(band, steps, vdd), folder, f"band{band}")
+    table = spice.read_table(Path(folder) / "lock.txt")
+    (Path(folder) / "lock.txt").rename(Path(folder) / f"band{band}.txt")
+    for step in steps:
+        step_lock(table["time"], table["v(injp)"], table["v(i)"], step, vdd)
+    return {"band": band, "steps": steps,
+            "span_low": side_margin(steps, "low", "span"),
+            "span_high": side_margin(steps, "high", "span"),
+            "comp_low": side_margin(steps, "low", "compliance"),
+            "comp_high": side_margin(steps, "high", "compliance")}
+
+
+def lock_ranges(folder, ends):
+    """Per-band results and the two figures: smallest span and compliance margins (%)."""
+    folder = Path(folder)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results = [run_band(band, ends[band], folder) for band in sorted(ends)]
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
+    margin = min(min(r["span_low"], r["span_high"]) for r in results)
+    compliance = min(min(r["comp_low"], r["comp_high"]) for r in results)
+    return {"margin_pct": margin, "compliance_margin_pct": compliance,
+            "bands": results, "cpu_s": cpu}
+
+
+def report(result):
+    """Text table of every step, for the run folder."""
+    rows = ["band side kind offset_pct ghz count phase_spread locked"]
+    for entry in result["bands"]:
+        for step in entry["steps"]:
+            rows.append(f"{entry['band']} {step['side']} {step['kind']} {step['offset']:g} "
+                        f"{step['ghz']:.4f} {step.get('count', -1)} "
+                        f"{step.get('phase_spread', float('nan')):.4f} {int(step.get('locked', False))}")
+    return "\n".join(rows) + "\n"
+
+
+# start-up from the equal state and output quality at one frequency
+
+def _fixed_deck(title, band, ghz, cycles, vdd, bias, initial=""):
+    """One band at one input frequency, qdiv on its own supply so its power can be read."""
+    netlist = spice.netlist()
+    steps = [{"kind": "fixed", "offset": 0.0, "ghz": ghz, "side": "fixed", "cycles": cycles}]
+    sources, stop = source_lines(steps, vdd)
+    bits = [(band >> bit) & 1 for bit in range(4)]
+    max_step = 1 / (ghz * 1e9 * POINTS_PER_CYCLE)
+    lines = [f"* {title}", spice.header(), spice.OPTIONS, netlist,
+             "vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", *bias,
+             *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
+             "vslow slow 0 0", *sources,
+             "xqdiv vddq 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv",
+             *load_lines(netlist),
+             initial or f".ic v(i)={vdd} v(ib)=0 v(q)={vdd} v(qb)=0",
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}" + (" uic" if initial else ""),
+             "wrdata fixed.txt v(injp) v(i) v(ib) v(q) v(qb) v(buf_i) v(buf_q) v(nb) i(vddq)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", steps[0]
+
+
+def quality(folder, band, ghz, cycles=96):
+    """I/Q phase, duty and swing over the last 32 input cycles, and the divider's power."""
+    vdd = spice.corner_value("vdd")
+    netlist = spice.netlist()
+    text, step = _fixed_deck(f"qdiv quality, band {band}, {ghz} GHz", band, ghz, cycles, vdd,
+                             bias_lines(netlist))
+    spice.run(text, folder, "quality")
+    table = spice.read_table(Path(folder) / "fixed.txt")
+    t = table["time"]
+    begin = step["stop"] - 32e-9 / ghz
+    inside = t >= begin
+    figures = {"ghz_in": ghz, "band": band}
+    for node in ("i", "q", "buf_i", "buf_q"):
+        rises = measure.crossings(t[inside], table[f"v({node})"][inside], vdd / 2, "rise")
+        falls = measure.crossings(t[inside], table[f"v({node})"][inside], vdd / 2, "fall")
+        figures[f"duty_{node}"] = measure.duty_cycle(rises, falls)
+        figures[f"rises_{node}"] = rises
+    figures["iq_deg"] = float(np.mean(measure.phases_deg(figures.pop("rises_i"), figures.pop("rises_q"))))
+    # the buffer inverts, so its q edge still trails its i edge by a quarter period
+    figures["iq_buf_deg"] = float(np.mean(measure.phases_deg(figures.pop("rises_buf_i"),
+                                                             figures.pop("rises_buf_q"))))
+    for node in ("i", "ib", "q", "qb"):
+        wave = table[f"v({node})"][inside]
+        figures[f"swing_{node}"] = (float(wave.min()), float(wave.max()))
+    figures["power_uw"] = measure.power(t, np.full_like(t, vdd), -table["i(vddq)"], begin, step["stop"]) * 1e6
+    return figures
+
+
+def startup(folder, band=5, ghz=4.0, release=10e-9, cycles=1200):
+    """Lock time after nb comes up, from the equal state (i = ib high, q = qb low)."""
+    vdd = spice.corner_value("vdd")
+    netlist = spice.netlist()
+    bias = [f"Iref 0 nb pwl(0 0 {release:.4g} 0 {release + 1e-9:.4g} {{10u/rscale}})",
+            "Nref nb nb 0 0 nmos_lvt l=40n nfin=2"]
+    initial = f".ic v(i)={vdd} v(ib)={vdd} v(q)=0 v(qb)=0"
+    text, step = _fixed_deck(f"qdiv start-up, band {band}, {ghz} GHz", band, ghz, cycles, vdd,
+                             bias, initial)
+    spice.run(text, folder, "startup")
+    table = spice.read_table(Path(folder) / "fixed.txt")
+    t = table["time"]
+    period = 1e-9 / ghz
+    inputs = measure.crossings(t, table["v(injp)"], vdd / 2, "rise")
+    outputs = measure.crossings(t, table["v(i)"], vdd / 2, "rise")
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size < 8:
+        return {"locked": False, "lock_ns": float("nan"), "release_ns": release * 1e9}
+    before = np.searchsorted(inputs, outputs) - 1
+    phase = (outputs - inputs[before]) / period
+    final = phase[-1]
+    steady = np.abs(((phase - final + 1) % 2) - 1) < PHASE_TOLERANCE
+    periods_ok = np.abs(np.diff(outputs) - 2 * period) < PHASE_TOLERANCE * period
+    good = steady[1:] & periods_ok
+    bad = np.nonzero(~good)[0]
+    first = outputs[bad[-1] + 1] if bad.size else outputs[0]
+    locked = bool(good[-16:].all())
+    return {"locked": locked, "lock_ns": (first - release) * 1e9, "release_ns": release * 1e9,
+            "stop_ns": step["stop"] * 1e9}

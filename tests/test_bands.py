@@ -1,0 +1,124 @@
+import resource
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from fabricpll import bands
+from fabricpll.bands import BandError, band_figures, derive, lock_point, spice_cpu
+
+POINTS = [0.18, 0.22, 0.35, 0.48, 0.52]
+VDD = 0.7
+
+
+def plan(count=16, gain=1.6):
+    """Band k runs 2.5 + 0.25 k GHz at 0.22 V and rises by gain GHz/V."""
+    return {k: [2.5 + 0.25 * k + gain * (v - 0.22) for v in POINTS] for k in range(count)}
+
+
+def run_table(periods_ps, vdd=VDD, step=0.5e-12, supply_ma=2.0):
+    """A square op whose period changes per vctl window, and a steady supply current."""
+    windows = bands.windows(len(periods_ps))
+    t = np.arange(0.0, windows[-1][1] + 50e-12, step)
+    phase = np.zeros_like(t)
+    for index, (start, stop) in enumerate(windows):
+        period = periods_ps[index] * 1e-12
+        inside = t >= (start - bands.SETTLE if index else 0.0)
+        phase[inside] = (t[inside] - t[inside][0]) / period
+    op = np.where(np.sin(2 * np.pi * phase) > 0, vdd, 0.0)
+    return {"time": t, "v(op)": op, "i(vddo)": np.full_like(t, -supply_ma * 1e-3)}
+
+
+def test_derive_known_plan():
+    result = derive(plan(), POINTS)
+    assert result["vco_fmin_ghz"] == pytest.approx(2.5)
+    assert result["vco_fmax_ghz"] == pytest.approx(2.5 + 3.75 + 1.6 * 0.26)
+    assert result["kvco_ghz_per_v"][7] == pytest.approx(1.6)
+    # overlap: (span - step) / span = (0.416 - 0.25) / 0.416
+    assert result["band_overlap_pct"] == pytest.approx(39.90, abs=0.01)
+    assert result["step_ghz"][5] == pytest.approx(0.25)
+    # 3.5 GHz: band 3 at 0.22 + 0.25 / 1.6 is nearest the middle
+    assert result["search"][14] == {"band": 3, "vctl": pytest.approx(0.22 + 0.25 / 1.6)}
+    assert result["search"][18]["band"] == 7
+
+
+@pytest.mark.parametrize("weak", [1, 13])
+def test_derive_worst_overlap_either_end(weak):
+    table = plan()
+    table[weak + 1] = [f + 0.1 for f in table[weak + 1]]
+    result = derive(table, POINTS)
+    assert result["band_overlap_pct"] == pytest.approx((0.416 - 0.35) / 0.416 * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("steep", [0, 15])
+def test_derive_kvco_range_either_end(steep):
+    table = plan()
+    table[steep] = [2.5 + 0.25 * steep + 2.0 * (v - 0.22) for v in POINTS]
+    result = derive(table, POINTS)
+    assert result["kvco_max_ghz_per_v"] == pytest.approx(2.0)
+    assert result["kvco_min_ghz_per_v"] == pytest.approx(1.6)
+
+
+def test_derive_rejects_garbled():
+    table = plan()
+    table[4] = [3.5, 3.6, 3.55, 3.9, 4.0]
+    with pytest.raises(BandError, match="monotonic"):
+        derive(table, POINTS)
+    table = plan()
+    table[4] = table[4][:-1]
+    with pytest.raises(BandError, match="expected"):
+        derive(table, POINTS)
+    table = plan()
+    table[4][2] = float("nan")
+    with pytest.raises(BandError):
+        derive(table, POINTS)
+    with pytest.raises(BandError, match="no band reaches"):
+        derive(plan(count=2), POINTS)
+    with pytest.raises(BandError):
+        derive({}, POINTS)
+
+
+def test_lock_point():
+    curve = [3.0, 3.1, 3.5, 3.9, 4.0]
+    assert lock_point(curve, POINTS, 3.7) == pytest.approx(0.415)
+    assert lock_point(curve, POINTS, 4.1) is None
+    assert lock_point(curve, POINTS, 2.9) is None
+    with pytest.raises(BandError):
+        lock_point([4.0, 3.9, 3.5, 3.1, 3.0], POINTS, 3.7)
+    with pytest.raises(BandError):
+        lock_point(curve[:3], POINTS, 3.7)
+
+
+def test_band_figures_known_periods():
+    periods = [400.0, 380.0, 330.0, 290.0, 280.0]
+    freqs, powers = band_figures(run_table(periods), POINTS, VDD)
+    assert freqs == pytest.approx([1e3 / p for p in periods], rel=2e-3)
+    assert powers == pytest.approx([1.4] * len(periods), rel=1e-6)
+
+
+def test_band_figures_rejects_garbled():
+    table = run_table([400.0] * 5)
+    with pytest.raises(BandError, match="no oscillation"):
+        band_figures({**table, "v(op)": np.zeros_like(table["time"])}, POINTS, VDD)
+    with pytest.raises(BandError, match="lacks"):
+        band_figures({key: value for key, value in table.items() if key != "i(vddo)"}, POINTS, VDD)
+    short = {key: value[: value.size // 2] for key, value in table.items()}
+    with pytest.raises(BandError, match="before its last window"):
+        band_figures(short, POINTS, VDD)
+
+
+def test_spice_cpu_counts_children():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+                    "while time.process_time() < end: pass"], check=True)
+    assert 0.25 < spice_cpu(started) < 5.0
+
+
+def test_start_state_is_differential():
+    state = bands.start_state(VDD)
+    assert sorted(state) == sorted(bands.ring_nodes())
+    for k in range(1, 5):
+        assert state[f"ra{k}"] + state[f"rb{k}"] == pytest.approx(VDD)
+    for k in range(1, 4):
+        assert state[f"ra{k}"] != state[f"ra{k + 1}"]
