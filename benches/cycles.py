@@ -13,8 +13,6 @@ from fabricpll import loop, measure, pump, spice  # noqa: E402
 RATIO = 18
 OFFSET = 20e-12
 CYCLES = 10
-C1 = 80e-12
-C2 = 2.7e-12
 
 
 def main():
@@ -43,12 +41,8 @@ def main():
     # net charge into the filter from the capacitor voltages, around the ten edges
     wave = result["wave"]
     start, stop = reference[0] - half, reference[CYCLES - 1] + half
-    scale = spice.corner_value("cscale")
-    charge = 0.0
-    for node, capacitance in (("v(xpll.xlpf.zero)", C1), ("v(xpll.vctl)", C2)):
-        level = measure.mean(wave["time"], wave[node], stop - 20e-12, stop) - \
-            measure.mean(wave["time"], wave[node], start - 20e-12, start)
-        charge += capacitance * scale * level
+    charge = loop.filter_charge(wave["time"], wave["v(xpll.xlpf.zero)"], wave["v(xpll.vctl)"],
+                                start, stop, spice.corner_value("cscale"))
     _, errors = measure.edge_errors(reference[:CYCLES], edges["fb"])
     current = pump.measure_currents(folder / "pump")[f"cp_icp_r{RATIO}_ua"] * 1e-6
     print(f"pump_current_ua = {current * 1e6:.3f}")

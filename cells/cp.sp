@@ -35,9 +35,9 @@ Nsn0 nsrc gn0 vss vss nmos_lvt l=40n nfin=4 ; 1 segment
 Nsn1 nsrc gn1 vss vss nmos_lvt l=40n nfin=8 ; 2 segments
 
 * steering switches
-Nwu out upb psrc vdd pmos_lvt l=20n nfin=8 ; 8 fins: about 10 mV drop at 24 uA
+Nwu out upb psrc vdd pmos_lvt l=20n nfin=8 ; 8 fins: 30 to 50 mV drop in the window, copied by the replica
 Nwud steer up psrc vdd pmos_lvt l=20n nfin=8 ; dummy side, matches the main switch
-Nwd out dn nsrc vss nmos_lvt l=20n nfin=8 ; 8 fins: about 10 mV drop at 24 uA
+Nwd out dn nsrc vss nmos_lvt l=20n nfin=8 ; 8 fins: 30 to 50 mV drop in the window, copied by the replica
 Nwdd steer dnb nsrc vss nmos_lvt l=20n nfin=8 ; dummy side, matches the main switch
 
 * replica of one segment, switches closed

@@ -1,11 +1,13 @@
-* vtoi: degenerated nmos pair comparing vctl with a 0.35 V reference made from the bias current
+* vtoi: degenerated nmos pair comparing vctl with a 0.34 V diode reference
 .subckt vtoi vdd vss nbf vctl itune
 
 * 10 uA copies of nbf
 Nrn rp nbf vss vss nmos_lvt l=40n nfin=2 ; 2 fins: 10 uA copy of nbf
 Nrd rp rp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: low density so that the copies keep a small knee
-Nrp vref rp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: 10 uA into Rref
-Rref vref vss {35k*rscale}
+Nrp vref rp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: 10 uA into the reference diode
+* The reference is a diode, not 10 uA into a resistor, because the bias unit is PTAT over R and
+* I*R moved vref by 0.2 V over temperature. At 3 fins the diode sits near its zero-TC current.
+Nrr vref vref vss vss nmos_lvt l=40n nfin=3 ; 3 fins: 0.34 V at 10 uA
 Cref vref vss {2p*cscale}
 
 * level shift, the same on both inputs
@@ -17,7 +19,7 @@ Nfrs vsr rp vdd vdd pmos_lvt l=40n nfin=4 ; 4 fins: 5 uA follower current
 * pair, 1/Rdeg plus 2/gm sets the gain
 Nin vdd vs s1 vss nmos_lvt l=40n nfin=1024 ; 1024 fins: weak inversion, so the source stays above the tail's knee at vctl 0.22 V
 Nrf md vsr s2 vss nmos_lvt l=40n nfin=1024 ; 1024 fins: matches the input device
-Rdeg s1 s2 {2k*rscale}
+Rdeg s1 s2 {1.5k*rscale}
 Nt1 s1 nbf vss vss nmos_lvt l=40n nfin=32 ; 32 fins: 160 uA tail, linear range +-0.3 V
 Nt2 s2 nbf vss vss nmos_lvt l=40n nfin=32 ; 32 fins: 160 uA tail
 

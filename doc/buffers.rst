@@ -22,7 +22,7 @@ Stage      nmos    pmos    Reason
 predriver  4 fins  5 fins  fan-out 4.4, input 0.52 fF at typical
 output     18      21      15 to 16 ps edge (20-80 %) into 20 fF at
                            typical, 24 ps at slow, rise and fall delays
-                           within 0.3 ps at every corner
+                           within 0.35 ps at every corner
 =========  ======  ======  ============================================
 
 Release gate
@@ -158,6 +158,10 @@ The 0.11 ps spread at fast is the time step, not the circuit. With a 0.5 ps
 maximum step (``benches/dev/buf_mismatch.py --corner fast --seeds 0
 --max-step 0.5e-12``) the four delays agree within 0.005 ps.
 
+With cwire_quad doubled at slow (``--wire2x``) every check still passes. The
+delay grows to 46.4 ps, the duty cycle added is -0.13 %, the quarter error
+added 0.006 degrees, the bypass delay 61.9 ps and the power 137 uW (CPU 102 s).
+
 Power is the supply of the release gate, the four output qbufs into 20 fF and
 the four tap and dummy qbufs into 2 fF, at 2.25 GHz with all phases running.
 It leaves out the charge that the divider delivers into the inputs.
@@ -193,34 +197,41 @@ sigma vt_sigma_1fin/sqrt(nfin) from fixed seeds 1 to 20, and runs ten released
 cycles. The figures are only what these cells add to ideal inputs. The
 divider's own error comes on top.
 
-=================================  ==============  ==============
-Figure (20 seeds)                  slow            typical
-=================================  ==============  ==============
-Quarter error added, worst (deg)   0.86            0.79
-Quarter error added, sigma (deg)   0.47            0.39
-Duty cycle added, range (%)        -0.55 to +0.14  -0.42 to +0.15
-CPU (s)                            230             237
-=================================  ==============  ==============
+=================================  ==============  ==============  ==============
+Figure (20 seeds)                  slow            typical         slow, wire 2x
+=================================  ==============  ==============  ==============
+Quarter error added, worst (deg)   0.86            0.79            0.94
+Quarter error added, sigma (deg)   0.47            0.39            0.52
+Duty cycle added, range (%)        -0.55 to +0.14  -0.42 to +0.15  -0.55 to +0.17
+CPU (s)                            230             237             237
+=================================  ==============  ==============  ==============
+
+The wire 2x column has cwire_quad doubled (``--wire2x``). The worst pair at
+slow takes about a third of the 3 degree I/Q limit, which leaves the rest for
+the divider.
 
 Failures met
 ------------
 
-===============================  ====================================  =====================================
-What failed                      Cause                                 Fix
-===============================  ====================================  =====================================
-First qbuf (3/4 and 12/16 fins)  output nmos weak against the pmos     output stage 14/17, later 18/21 with
-added +0.37 % duty at typical,   for this load, and too small a        a 4/5 predriver: duty within 0.1 %
-and edges were 30 ps at slow     stage for 20 fF at slow               and 24 ps at slow
-First output NAND (4/3 fins)     stacked nmos fall slower than the     stack raised to 8 fins against a
-added +0.13 % duty at typical    single pmos rise                      6-fin pmos
-Mismatch at slow: 0.63 deg       3-fin phase nmos in the first NAND    phase NAND 4/3, output NAND 8/6,
-sigma, 1.23 deg worst of 20,     and 3-fin predriver nmos, both        predriver 4/5, output 18/21: worst
-too large a share of the 3 deg   with 8.7 mV sigma on a 25 ps edge     0.86 deg and sigma 0.47 deg
-limit
-Testbench: released flip-flops   .ic set only the slave output, and    .ic sets both latches of every
-started cleared                  the open master overwrote it at the   flip-flop
-                                 first clock edge
-===============================  ====================================  =====================================
+==========================  ==========================================  ==========================================
+What failed                 Cause                                       Fix
+==========================  ==========================================  ==========================================
+First qbuf, duty and edge   With 3/4 and 12/16 fins it added +0.37 %    Output stage 14/17, then 18/21 with a 4/5
+                            duty at typical, because the output nmos    predriver. Duty added is now within
+                            was weak against the pmos, and its edges    0.1 % and the slow edge is 24 ps.
+                            were 30 ps at slow.
+First output NAND, duty     With 4/3 fins it added +0.13 % duty at      Stack raised to 8 fins against a 6-fin
+                            typical, because the stacked nmos fall      pmos.
+                            was slower than the pmos rise.
+Mismatch at slow            The first sizes gave 0.63 degrees sigma     Phase NAND 4/3, output NAND 8/6,
+                            and 1.23 degrees worst of 20, too large a   predriver 4/5, output stage 18/21. Worst
+                            share of the 3 degree limit. The 3-fin      of 20 is now 0.86 degrees and sigma
+                            phase nmos and 3-fin predriver nmos each    0.47 degrees.
+                            gave about 0.27 ps per sigma.
+Testbench flip-flop state   .ic set only the slave outputs, and the     .ic sets both latches of every
+                            open master latch overwrote them at the     flip-flop.
+                            first clock edge.
+==========================  ==========================================  ==========================================
 
 Not covered
 -----------
@@ -230,8 +241,7 @@ pulse sources with a 25 ps edge through 1 kohm, and the 0.25 ps per sigma of
 the phase NAND's input scales with the divider's real edge time. The tap
 buffer's load is a 2 fF capacitor for the tspc clk pin (48 fins), and the
 dummies in the top level have no load, which changes the dummies' own power
-but not their input. Mismatch was not run at fast or with doubled wire
-loads. Metastability of the synchronizer was only exercised by rel edges
-near the sampling instant (0.46 and 0.50 of the i cycle) and not by a
-bisection onto the flip-flop's own balance point. Random jitter of the
-buffers has not been estimated.
+but not their input. Mismatch was not run at fast. Metastability of the
+synchronizer was only exercised by rel edges near the sampling instant (0.46
+and 0.50 of the i cycle), not by a bisection onto the flip-flop's balance
+point. Random jitter of the buffers has not been estimated.

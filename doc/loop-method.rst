@@ -1,9 +1,9 @@
 Closing the loop block by block
 ===============================
 
-We close the loop at ratio 16 on behavioural blocks first and then replace one block
-at a time by its transistor cell, so that a loop that stops locking points at the last
-block swapped. Every run here is a development run. None of them is used by a
+We close the loop at ratio 16 on behavioural blocks first and then replace blocks by
+their transistor cells a few at a time, so that a loop that stops locking points at the
+blocks just swapped. Every run here is a development run. None of them is used by a
 signed-off row, because the behavioural blocks are ideal sources.
 
 The deck
@@ -11,49 +11,62 @@ The deck
 
 ``benches/behavioural/loop.py`` writes one deck that wires the blocks as the top level
 does. Each block is instantiated either as its cell from ``cells/`` or as its behavioural
-twin from ``benches/behavioural/`` (same ports, name with ``_beh``), so a swap changes one
-instance line. The cells used in a run are copied into the deck and their hashes are kept
-in ``result.json``.
+twin from ``benches/behavioural/`` (same ports, name ending in ``_beh``), so a swap changes
+one instance line. The cells used in a run are copied into the deck, and the first ten
+hex digits of their SHA-1 are kept in the run's ``result.json``. This matters because the
+cells change while we run (see the failures below).
 
 Every run starts from the same state:
 
-* ratio 16 (s1 s0 = 01), band 5, vctl and the filter's C1 node set by ``.ic`` to the lock
-  value (0.375 V on the behavioural oscillator)
-* reference 250 MHz, 20 ps edges, through 200 ohm
-* TSPC held by fbsync for the first 2 ns, PFD held in reset until 1 ns before the first
-  counted reference edge
+* ratio 16 (s1 s0 = 01), a fixed band, and vctl and the filter's C1 node set by ``.ic``
+  to the lock value of the oscillator in use
+* reference 250 MHz with 20 ps edges through 200 ohm
+* TSPC held by fbsync for the first 2 ns
+* PFD held in reset by its own source until 1 ns before the first counted reference edge
 * the reference placed 100 ps ahead of the feedback edge
 
-The alignment needs the feedback timing, so each run is two transients. A short one
-(14 ns) holds the PFD in reset and finds the first feedback edge after 6 ns. The loop run
-then places the reference edge 100 ps ahead of it and releases the PFD 1 ns earlier.
-Note that the deck holds the PFD with its own source on ``rst`` rather than with preset,
-because preset would also start the filter's preset buffer.
+Pinned start states (``.ic``) come in where the operating point needs them: the
+behavioural oscillator's phase node, the behavioural divider's latches, the release
+gate's flip-flops (released), the transistor ring's nodes (the differential kick the
+band bench uses) and, from run g on, i and ib of the transistor divider. From run g on
+the behavioural oscillator also starts with on high rather than op high.
 
-The figures are measured with ``fabricpll.measure`` at vdd/2 on the PFD inputs (ref, fb)
-and on the loaded I output:
+The deck holds the PFD through ``rst`` with its own source rather than with preset,
+because preset would also start the filter's preset buffer. Placing the reference needs
+the feedback timing, so each run is two transients. A 14 ns alignment run holds the PFD
+and finds the first feedback edge after 6 ns. The loop run then places the reference
+100 ps ahead of that edge.
+
+The figures come from ``fabricpll.measure`` at vdd/2, on the PFD inputs (ref, fb) and on
+the loaded I output (the qbuf after gi):
 
 * edge error: fb minus ref for each reference edge, positive when fb is late
 * lock error: the largest edge error over the last 16 reference cycles
-* frequency error of the I output against 2.0 GHz over the last 16 cycles
-* settling: time from the first edge until the edge error stays within 20 ps
+* static phase: the mean edge error over the same cycles
+* frequency error of the I output against 2.0 GHz over the same cycles
+* settling: time from the first counted edge until the edge error stays within 20 ps
 
-The behavioural blocks
-----------------------
+CPU is the ngspice process's own time. Points are accepted time points per oscillator
+period (250 ps) in the loop run. Every run holds the step to 2 ps at most, so no run has
+fewer than 125 points a period.
+
+Behavioural blocks
+------------------
 
 =============  ==========================================================================
-Block          Behavioural model
+Block          Model
 =============  ==========================================================================
 vco_beh        Phase integrator, f = 2.71 GHz + 0.25 GHz x band + 1.6 GHz/V x (vctl -
-               0.35 V), with vctl read as the current vtoi_beh sinks from a header node
-               held 0.25 V below vdd. Outputs are tanh(3 sin) shaped, about 30 ps edges
+               0.35 V). It reads vctl as the current that vtoi_beh sinks from a header
+               node held 0.25 V below vdd. Outputs are shaped as tanh(3 sin), about 30 ps
+               edges, through 300 ohm
 vtoi_beh       20 uA + 50 uA/V x (vctl - 0.35 V)
 qdiv_beh       Two latches in a ring, one transparent while op is high and one while on
                is high
-tspc_beh       Three toggle flip-flops in ripple (divide by 8 only)
+tspc_beh       Three toggle flip-flops in ripple (divide by 8 only, s0 s1 are ignored)
 pfd_beh        Two flip-flops with D high and a 30 ps RC in the reset path
 cp_beh         18.4, 21 or 23.6 uA by s1 s0, limited softly near the rails
-lpf_beh        The real R 8.5 kohm, C1 80 pF and C2 2.7 pF, with a behavioural preset
+lpf_beh        The real R 8.5 kohm, C1 80 pF and C2 2.7 pF with a behavioural preset
 bias_beh       10 uA into the diode devices of the bias convention, nbf through an RC
 release_beh    Gates each phase with rel, or passes ref with byp
 qbuf_beh       Output stage with an 8 ps RC and 400 ohm
@@ -61,68 +74,257 @@ wincmp_beh     Thresholds at 0.46 and 0.24 V, no hysteresis
 =============  ==========================================================================
 
 The flip-flops and latches are analog track-and-hold stages made of B sources and small
-capacitors. Two details matter, and both were found the hard way:
-
-* The master and slave of a flip-flop, and the two latches of qdiv_beh, must never be
-  transparent together. With both switching at vdd/2 the two qdiv latches raced through
-  on the crossing of op and on, and the divider divided by 1 every few cycles. The
-  master now tracks below 0.3 vdd and the slave (or the latch) above 0.7 vdd.
-* The logic threshold must be soft (tanh over about 0.15 V). With a steep one every
-  edge switched within one time step, and the edge error came out quantized to the
-  2 ps step grid, much as XSPICE bridges do.
-
-The oscillator's phase node must start at zero by ``.ic``. Its operating point is
-otherwise set by the shunt resistance alone, and it came out near 4e9 V, which left
-the phase with too little precision and the divider chain toggling at random.
+capacitors, so they drive and load transistor cells like any other analog net. The
+oscillator's phase node must start at zero by ``.ic``. Otherwise its operating point is
+set by the shunt resistance alone.
 
 Results
 -------
 
-Times are measured from the first counted reference edge. CPU is the ngspice process's
-own time. Points are accepted time points per oscillator period (4 GHz) of the loop run,
-with the step held to 2 ps at most. All figures are at the typical corner.
+All runs are at the typical corner. The transistor swaps keep the behavioural oscillator
+for as long as possible, because the oscillator is the most costly cell to simulate.
 
-.. list-table::
+.. list-table:: Loop runs
    :header-rows: 1
 
    * - Run
-     - Cells (rest behavioural)
+     - Cells (the rest behavioural)
      - Length
+     - Start error
+     - Error at 40, 80, 120 ns
      - Settle to 20 ps
-     - Error at 120 ns
-     - Lock error, last 16
-     - Frequency error, last 16
-     - CPU (probe + loop)
-     - Points per period
+     - CPU, alignment + loop
+     - Points a period
    * - beh_all
      - none
      - 360 ns
+     - +100.1 ps
+     - 63.1, 21.5, -0.3 ps
      - 84 ns
-     - -0.3 ps
-     - 6.2 ps (mean -5.7 ps)
-     - -17 ppm
      - 5 + 135 s
      - 126
    * - a_pfd_cp_lpf
      - pfd, cp, lpf
      - 160 ns
+     - +100.1 ps
+     - 64.7, 24.4, 2.8 ps
      - 88 ns
-     - 2.8 ps
-     - see note
-     - see note
      - 24 + 249 s
      - 126
+   * - b_tspc_bias
+     - pfd, cp, lpf, tspc, bias, wincmp
+     - 160 ns
+     - +100.0 ps
+     - 65.9, 26.6, 5.0 ps
+     - 92 ns
+     - 41 + 446 s
+     - 126
+   * - e_qdiv_buf
+     - qdiv, qbuf, release
+     - 120 ns
+     - +100.0 ps
+     - 63.0, 21.5, 2.5 ps
+     - 84 ns
+     - 40 + 349 s
+     - 126
+   * - f_vco_qdiv
+     - bias, vtoi, vco, qdiv (band 4, vctl 0.3237 V)
+     - 120 ns
+     - -149.8 ps
+     - -101.8, -39.7, -15.9 ps
+     - 104 ns
+     - 54 + 439 s
+     - 126
+   * - g_all_but_vco
+     - all but vco and vtoi
+     - 280 ns
+     - +99.9 ps
+     - 65.5, 25.7, 4.0 ps
+     - 88 ns
+     - 94 + 1697 s
+     - 126
 
-The linear phase-domain model of the loop (Icp 21 uA, Kvco 1.6 GHz/V, N 16, the filter
-above, continuous time) gives 83 ns to within 20 ps for the same 100 ps start, -0.2 ps at
-120 ns and -6.1 ps at 360 ns, a 4.0 MHz bandwidth and 65 degrees of phase margin. The
-behavioural loop (run beh_all, model blocks only) agrees within 1 ps over the whole run.
+Two runs are long enough to give lock figures over their last 16 cycles:
 
-A 160 ns run ends while the error is still in its slow undershoot (about -8 ps at 160 ns
-in the model), so its last 16 cycles start at 96 ns and hold part of the settling. Its
-lock error and frequency error are not lock figures, and we compare such runs by the
-edge error at fixed times instead.
+.. list-table:: Lock figures (last 16 reference cycles)
+   :header-rows: 1
 
-With the transistor PFD, pump and filter (run a_pfd_cp_lpf) the response follows the
-behavioural one with an offset of about +3 ps (fb late), which is the static phase
-offset of the transistor PFD and pump.
+   * - Run
+     - Window
+     - Lock error
+     - Static phase
+     - Frequency error at I
+     - Count error
+   * - beh_all (models only)
+     - 296..360 ns
+     - 6.2 ps
+     - -5.7 ps
+     - -17 ppm
+     - 0
+   * - g_all_but_vco (transistors, behavioural vco and vtoi)
+     - 216..280 ns
+     - 5.4 ps
+     - -4.8 ps
+     - -20 ppm
+     - 0
+
+Both are inside 20 ps and 100 ppm. The frequency figure resolves about 16 ppm, since
+one picosecond over the 64 ns window is 16 ppm. In both runs the edge error over the
+window is still the loop's slow undershoot (the model gives -6.1 ps at 360 ns), not a
+static offset. The shorter runs end while the error is still settling, so their last
+16 cycles hold part of the settling and we compare them by the error at fixed times.
+
+The linear phase-domain model of the loop (Icp 21 uA, N 16, the filter above, continuous
+time, ``benches/behavioural/linear.py``) gives these figures for the same 100 ps start:
+
+==============  ===========  =======================  =========  ==========
+Kvco            Settle       Error at 40, 80, 120 ns  At 360 ns  Bandwidth
+==============  ===========  =======================  =========  ==========
+1.6 GHz/V       83 ns        65.4, 22.7, -0.2 ps      -6.1 ps    4.0 MHz
+2.0 GHz/V       70 ns        57.8, 10.8, -8.1 ps      -4.6 ps    5.0 MHz
+==============  ===========  =======================  =========  ==========
+
+The behavioural loop agrees with the model within 2 ps over the whole run. With the
+transistor PFD, pump and filter the response keeps its shape and moves by about +3 ps
+(fb late), and by about +5 ps once the bias cell and the TSPC are in as well. This is the
+static offset of the transistor detector and pump, seen on the tail of the settling. The
+divider, the release gate and the buffers change nothing that we can see, because the
+alignment run absorbs their delay. With every block but the oscillator and vtoi on
+transistors (run g_all_but_vco) the undershoot bottoms at -5.4 ps against -9.8 ps for the
+behavioural loop, the same offset of about +4 ps, and the loop is otherwise unchanged.
+
+Oscillator lock values
+----------------------
+
+The lock value of vctl comes from alignment runs alone (``--probe-only``, 5 ns, PFD
+held), with the bias, vtoi and vco cells and the behavioural divider as load. Each run
+costs about 24 s of CPU at a 1 ps step.
+
+=====================  ====  ======  ==========
+vco cell (SHA-1)       Band  vctl    Frequency
+=====================  ====  ======  ==========
+first version          5     0.350   3.689 GHz
+first version          6     0.350   3.933 GHz
+first version          6     0.378   3.999 GHz
+first version          6     0.400   4.052 GHz
+67a92079ee             3     0.350   3.774 GHz
+67a92079ee             4     0.323   3.999 GHz
+67a92079ee             4     0.350   4.053 GHz
+67a92079ee             6     0.350   4.607 GHz
+67a92079ee             6     0.400   4.706 GHz
+=====================  ====  ======  ==========
+
+The current cell has Kvco 2.0 GHz/V on band 4 and band 6 at typical, 1.25 times the
+1.6 GHz/V the loop filter was designed for, and its bands sit about 0.35 GHz (1.4 band
+steps) above the plan of 2.71 + 0.25 k GHz. The step from band 3 to band 4 is 0.28 GHz.
+With the transistor divider as load the oscillator runs 600 ppm faster (4.0024 GHz at
+0.3237 V), so the lock value on band 4 is about 0.3225 V.
+
+Failures and their causes
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - qdiv_beh divided by 1 every few cycles
+     - Both latches switched at vdd/2, so on the crossing of op and on both were half
+       transparent and the ring raced through
+     - Each latch (and the master and slave of every flip-flop) opens beyond 0.7 vdd
+       only, so the two are never transparent together
+   * - Edge errors came out in 2 ps steps
+     - A steep logic threshold switched every B-source stage within one time step, so
+       each edge time fell on the step grid, as with XSPICE bridges
+     - Soft thresholds (tanh over about 0.15 V) and 5 fF hold capacitors, so edge times
+       are interpolated by the integration
+   * - The behavioural oscillator ran at random
+     - The phase integrator's operating point was left to the 1 Tohm shunt, about 4e9 V,
+       and the phase lost its precision
+     - ``.ic`` sets the phase node to zero
+   * - Operating point failed with the transistor TSPC on the tap buffer
+     - The behavioural divider's latches are held by 5 fF only and are undefined at DC,
+       and with the TSPC's input on the tap Newton found no solution
+     - ``.ic`` pins the two latch nodes of qdiv_beh
+   * - First oscillator run at 4.67 GHz instead of 4.0 GHz
+     - The vco, vtoi and bias cells were rewritten between the lock-value runs and the
+       loop run, so the preset was stale. The run was stopped
+     - Lock values measured again on the new cells. The deck now records each cell's
+       hash, and a lock value is valid only for the hashes it was measured with
+   * - f_vco_qdiv started at -150 ps instead of +100 ps
+     - The transistor divider came up in the other of its two phase states in the loop
+       run than in the alignment run (one oscillator period, 250 ps), because the two
+       runs differ only by their time steps and the start is decided by that detail
+     - ``.ic`` on q and qb pins the divider's start state (tried in run g). The loop still
+       locked from -150 ps
+   * - Operating point failed with pfd, cp, lpf, tspc, bias, wincmp, qdiv, qbuf and
+       release together, while every smaller set of them solved
+     - Gmin and source stepping end in a singular matrix at the release gate's
+       flip-flop nodes. Pinning the release flip-flops by ``.ic`` (as the whole-loop deck
+       does) is not enough with the default solver
+     - ``.option klu`` (``--klu``). The same set then solves at once. The whole-loop deck
+       can meet the same failure
+   * - The same failure with tspc, qdiv and the transistor tap buffer alone
+     - Most likely the start state. The behavioural oscillator started with op high,
+       so the divider's first injection device shorted i to ib at the operating point,
+       which leaves the tap buffer and the TSPC's clock near mid-rail. The two changes
+       in the next column were made together, so this is not isolated
+     - The behavioural oscillator now starts with on high, and ``.ic`` sets i and ib
+       apart. Stage 2 is then the one held by its injection device
+   * - f_vco_qdiv settled in 104 ns where the model gives about 70 ns
+     - The preset vctl of 0.3237 V was measured with the behavioural divider, which does
+       not load op and on. With the transistor divider the oscillator runs 600 ppm fast
+       there, and the loop has to move about 100 fC off C1, which it does only by
+       holding a phase error for many cycles
+     - Measure the lock value with the transistor divider on the oscillator (0.3225 V)
+       before a run that is judged on its settling
+
+Cell owners
+-----------
+
+These need a change in a cell, or a figure from its owner. None of them stopped the loop
+from locking.
+
+* vco and vtoi: Kvco is 2.0 GHz/V at typical on bands 4 and 6 (the lock-value runs
+  above), 1.25 times the design value. The linear model then gives a 5.0 MHz bandwidth
+  at typical, which leaves little room under the 6 MHz limit once Kvco rises further at
+  a corner. The bands also sit about 0.35 GHz above the plan, so ratio 16 locks on band 4
+  at 0.3225 V rather than on band 5 near 0.375 V. Either the fine-tune gain of vtoi
+  comes down by about 20 %, or the pump current is scaled to the measured Kvco.
+* qdiv: its tail follows the band code on the plan's frequencies, while the oscillator
+  now runs 0.35 GHz higher on the same code. On band 4 at 4.0 GHz the divider locked in
+  run f_vco_qdiv, but its lock range should be checked against the oscillator's real
+  bands, not against the plan's.
+* qdiv: the divider's phase state at start-up (which output comes up as I) is decided by
+  numerical detail. For the loop either state is fine, because fbsync realigns the
+  TSPC, but a deck that needs a repeatable start must pin i and ib by ``.ic``.
+* pfd and cp: the transistor detector and pump add a static offset of about +3 ps
+  (fb late) to the behavioural response, +4 to +5 ps with every block but the oscillator
+  and vtoi on transistors (runs b_tspc_bias and g_all_but_vco). This is
+  near the 3 ps stretch limit on static phase error, and a figure from a settled run is
+  needed before it is judged.
+
+Cost of the whole loop
+----------------------
+
+The cells now hold 879 FinFETs (vco 232, release 184, qdiv 110, tspc 106, pfd 82, cp 56,
+qbuf 32 in eight instances, wincmp 28, bias 20, lpf 16,
+vtoi 13), more than twice the plan's 370. In these runs each FinFET cost 18 to 20 us
+of CPU per accepted point, less than half the 45 us the plan assumed, and the 2 ps step
+limit gave 126 points per oscillator period rather than 80. Together these put a 360 ns
+whole-transistor run near 50 CPU minutes at typical. Run g_all_but_vco (634 FinFETs,
+141 thousand points) took 28 CPU minutes for 280 ns.
+
+Not done yet
+------------
+
+* No run has the transistor oscillator together with the transistor PFD, pump, TSPC,
+  release gate and buffers. That is the whole-transistor loop, left to the loop bench.
+* Run f_vco_qdiv has not been repeated with the lock value measured under the
+  transistor divider (0.3225 V), so its settling is not yet a figure for the real
+  oscillator.
+* Runs a_pfd_cp_lpf and b_tspc_bias used earlier versions of pfd, cp, bias, tspc and
+  wincmp (hashes in their ``result.json``). Run g_all_but_vco covers the versions
+  current at its start.
+* Only the typical corner and ratio 16 were run.

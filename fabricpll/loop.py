@@ -14,8 +14,11 @@ REFERENCE_EDGE = 20e-12
 REFERENCE_OHMS = 500.0
 # ratio: (s1, s0)
 RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
-# TSPC reset held while the oscillator and divider start
+# TSPC reset held while the oscillator and divider start, release gate opened early
 RELEASE = 6e-9
+RELEASE_GATE = 0.5e-9
+# a 5 ps step ends in "Timestep too small" on ref within the first nanosecond
+MAX_STEP = 2e-12
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
 OSC_WINDOW = 2.5e-9
@@ -23,8 +26,28 @@ SAVED = ("v(ref)", "v(fb)", "v(yi)", "v(yq)", "v(xpll.op)", "v(xpll.vctl)",
          "v(xpll.xlpf.zero)", "v(vdd)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)")
 
 
+C1 = 80e-12
+C2 = 2.7e-12
+
+
 class LoopError(RuntimeError):
     pass
+
+
+def filter_charge(time, zero, vctl, start, stop, cscale=1.0, average=20e-12):
+    """Net charge into the loop filter from start to stop, from its two capacitor voltages.
+
+    zero is C1's node and vctl C2's. Each level is averaged over the last `average`
+    seconds before the instant, so one time point of numerical noise doesn't count.
+    """
+    if stop <= start:
+        raise LoopError("charge window must run forward")
+    charge = 0.0
+    for wave, capacitance in ((zero, C1), (vctl, C2)):
+        level = (measure.mean(time, wave, stop - average, stop)
+                 - measure.mean(time, wave, start - average, start))
+        charge += capacitance * cscale * level
+    return charge
 
 
 def band_bits(band):
@@ -37,6 +60,12 @@ def ring_start(prefix):
     """Initial conditions that start the oscillator ring away from its latch."""
     state = bands.start_state(spice.corner_value("vdd"))
     return ".ic " + " ".join(f"v({prefix}.xvco.{node})={value:.4g}" for node, value in state.items())
+
+
+def release_start(prefix):
+    """Release-gate flip-flops cleared, as after two cycles with rel and byp low."""
+    names = ("sync", "en_i", "en_q", "en_ib", "en_qb", "refsync", "refen")
+    return ".ic " + " ".join(f"v({prefix}.xrel.{name})=0 v({prefix}.xrel.{name}_m)=0" for name in names)
 
 
 def oscillator_deck(band, vctl, stop):
@@ -97,14 +126,13 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
 
 
 def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
-    """Whole PLL with outputs released; reference held low until reference_first."""
+    """Whole PLL, outputs released after RELEASE_GATE; reference held low until reference_first."""
     if ratio not in RATIO_SELECT:
         raise LoopError(f"unknown ratio {ratio}")
     vdd = spice.corner_value("vdd")
     s1, s0 = RATIO_SELECT[ratio]
     bits = band_bits(band)
-    oscillator = ratio * REFERENCE_HZ
-    step = step or 1 / oscillator / 50
+    step = step or MAX_STEP
     if reference_first is None:
         reference = "vref refsrc 0 0"
     else:
@@ -114,10 +142,13 @@ def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
         width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
         reference = (f"vref refsrc 0 pulse(0 {vdd} {delay:.6e} {REFERENCE_EDGE:.3e} "
                      f"{REFERENCE_EDGE:.3e} {width:.6e} {REFERENCE_PERIOD:.6e})")
-    levels = {"pd": 0, "fast": 0, "preset": 0, "rel": 1, "byp": 0, "slow": 1,
+    levels = {"pd": 0, "fast": 0, "preset": 0, "rel": 0, "byp": 0, "slow": 1,
               "s0": s0, "s1": s1, "b0": bits[0], "b1": bits[1], "b2": bits[2], "b3": bits[3]}
     controls = "\n".join(f"v{name} {name} 0 {value * vdd}" for name, value in levels.items())
     options = f".option reltol={reltol}\n" if reltol else ""
+    controls = controls.replace("vrel rel 0 0.0", f"vrel rel 0 pwl(0 0 {RELEASE_GATE:.4e} 0 "
+                                                  f"{RELEASE_GATE + 20e-12:.4e} {vdd})")
+    probes = " ".join(SAVED)
     return f"""* fabricpll whole loop, ratio {ratio}, band {band}
 {spice.header()}
 {spice.OPTIONS}{options}
@@ -139,12 +170,16 @@ cyq yq 0 {{cload}}
 cyib yib 0 {{cload}}
 cyqb yqb 0 {{cload}}
 
+* Starting state. The latches of the release gate, the PFD and the window comparator
+* are pinned, because the operating point does not converge with them left free.
 .ic v(xpll.vctl)={vctl:.6f} v(xpll.xlpf.zero)={vctl:.6f}
 {ring_start("xpll")}
-.save {" ".join(SAVED)}
+{release_start("xpll")}
+.ic v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(hi)=0 v(lo)=0
+.save {probes}
 .control
 {spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata wave.txt {" ".join(SAVED)}
+wrdata wave.txt {probes}
 rusage all
 .endc
 .end

@@ -29,18 +29,18 @@ def _cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def bias_lines(cells_text):
-    """The bias cell when the netlist has one, else a bench diode carrying 10 uA."""
-    if ".subckt bias " in cells_text.lower():
+def bias_lines(cells_text, bench=False):
+    """The bias cell when the netlist has one (unless bench is set), else a bench diode carrying 10 uA."""
+    if not bench and ".subckt bias " in cells_text.lower():
         return ["vpd pd 0 0", "vfast fast 0 0", "xbias vdd 0 pd fast nb pb nbf bias"]
     # the bench current follows 1/R like the bias cell's unit
     return ["ibias vdd nb {10u/rscale}", "Nbias nb nb 0 0 nmos_lvt l=40n nfin=2"]
 
 
-def _deck(title, body, control):
+def _deck(title, body, control, bench_bias=False):
     cells = spice.netlist()
     lines = [f"* {title}", spice.header(), spice.OPTIONS, cells, "vdd vdd 0 {vdd}"]
-    lines += bias_lines(cells) + body + [".control", spice.WRDATA_SETUP.strip()] + control
+    lines += bias_lines(cells, bench_bias) + body + [".control", spice.WRDATA_SETUP.strip()] + control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -232,6 +232,102 @@ def measure_pfd(folder, icp_ua, offsets=OFFSETS_PS):
     return figures
 
 
+PRESET_STARTS = (0.0, 0.52)
+PRESET_END = 400e-9
+SETTLE_TIME = 256e-9
+WINDOW_RAMP = ((0, 0.15), (50e-9, 0.20), (400e-9, 0.29), (450e-9, 0.36), (800e-9, 0.49), (850e-9, 0.55),
+               (900e-9, 0.49), (1250e-9, 0.40), (1300e-9, 0.29), (1650e-9, 0.20), (1700e-9, 0.15))
+
+
+def preset_deck(start, bench_bias=False):
+    """Filter with C1 and vctl starting at start, preset high, then low."""
+    vdd = spice.corner_value("vdd")
+    body = [
+        "vddl vddl 0 {vdd}",
+        f"vpre presetx 0 pwl(0 {vdd} {PRESET_END:.4e} {vdd} {PRESET_END + 20e-12:.4e} 0)",
+        f"rpre presetx preset {SOURCE_OHMS}",
+        "xlpf vddl 0 nb vctl preset lpf",
+        f".ic v(xlpf.zero)={start} v(vctl)={start}",
+    ]
+    control = [f"tran 0.1n {PRESET_END + 200e-9:.4e} 0 0.5n uic",
+               "wrdata preset.txt v(vctl) v(xlpf.zero) i(vddl)"]
+    return _deck(f"filter preset from {start} V", body, control, bench_bias)
+
+
+def measure_preset(folder, bench_bias=False):
+    """Preset level, C1 error at the end of bias settle, and leakage into C1 once released."""
+    folder = Path(folder)
+    cscale = spice.corner_value("cscale")
+    vdd = spice.corner_value("vdd")
+    figures = {}
+    errors = []
+    leaks = []
+    for start in PRESET_STARTS:
+        work = folder / f"preset_{round(start * 1000)}mv"
+        spice.run(preset_deck(start, bench_bias), work, "preset")
+        table = spice.read_table(work / "preset.txt")
+        time = _column(table, "time")
+        zero = _column(table, "v(xlpf.zero)")
+        held = float(np.interp(PRESET_END - 1e-9, time, zero))
+        errors.append(float(np.interp(SETTLE_TIME, time, zero)) - held)
+        late = time > PRESET_END + 100e-9
+        if np.count_nonzero(late) < 10:
+            raise PumpError("too few points after preset")
+        leaks.append(np.polyfit(time[late], zero[late], 1)[0] * 80e-12 * cscale)
+        figures["lpf_preset_v"] = held
+        during = (time > PRESET_END - 50e-9) & (time < PRESET_END - 1e-9)
+        figures["lpf_preset_power_uw"] = -float(np.mean(_column(table, "i(vddl)")[during])) * vdd * 1e6
+        after = time > PRESET_END + 100e-9
+        figures["lpf_power_uw"] = -float(np.mean(_column(table, "i(vddl)")[after])) * vdd * 1e6
+    figures["lpf_settle_error_mv"] = worst(errors) * 1e3
+    figures["lpf_leak_na"] = worst(leaks) * 1e9
+    return figures
+
+
+def window_deck(bench_bias=False):
+    """vctl ramped slowly through each trip point and back, outputs loaded by logic inputs."""
+    ramp = " ".join(f"{time:.4g} {volts}" for time, volts in WINDOW_RAMP)
+    body = [
+        "vddw vddw 0 {vdd}",
+        f"vc vcx 0 pwl({ramp})", f"rc vcx vctl {SOURCE_OHMS}",
+        "xwin vddw 0 nb vctl hi lo wincmp",
+        "Nhin hix hi 0 0 nmos_lvt l=20n nfin=1", "Nhip hix hi vdd vdd pmos_lvt l=20n nfin=1",
+        "Nlon lox lo 0 0 nmos_lvt l=20n nfin=1", "Nlop lox lo vdd vdd pmos_lvt l=20n nfin=1",
+    ]
+    # 10 ps at most: with larger steps ngspice aborted at the comparators' trips
+    control = [f"tran 1p {WINDOW_RAMP[-1][0]:.4e} 0 10p",
+               "wrdata window.txt v(vctl) v(hi) v(lo) i(vddw)"]
+    return _deck("window comparator thresholds", body, control, bench_bias)
+
+
+def _trip(time, vctl, wave, level, edge):
+    found = measure.crossings(time, wave, level, edge)
+    if found.size != 1:
+        raise PumpError(f"expected one {edge} edge, found {found.size}")
+    return float(np.interp(found[0], time, vctl))
+
+
+def measure_window(folder, bench_bias=False):
+    folder = Path(folder)
+    vdd = spice.corner_value("vdd")
+    work = folder / "window"
+    spice.run(window_deck(bench_bias), work, "window")
+    table = spice.read_table(work / "window.txt")
+    time = _column(table, "time")
+    vctl = _column(table, "v(vctl)")
+    hi = _column(table, "v(hi)")
+    lo = _column(table, "v(lo)")
+    figures = {
+        "win_hi_on_v": _trip(time, vctl, hi, vdd / 2, "rise"),
+        "win_hi_off_v": _trip(time, vctl, hi, vdd / 2, "fall"),
+        "win_lo_on_v": _trip(time, vctl, lo, vdd / 2, "rise"),
+        "win_lo_off_v": _trip(time, vctl, lo, vdd / 2, "fall"),
+    }
+    quiet = (time > 420e-9) & (time < 440e-9)
+    figures["win_power_uw"] = -float(np.mean(_column(table, "i(vddw)")[quiet])) * vdd * 1e6
+    return figures
+
+
 def measure_pump(folder, offsets=OFFSETS_PS):
     """Every pump figure for the corner of this run; any failed simulation raises."""
     before = _cpu()
@@ -245,5 +341,20 @@ if __name__ == "__main__":
     import json
     import sys
 
-    result = measure_pump(sys.argv[1] if len(sys.argv) > 1 else spice.ROOT / "build" / "pump")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else spice.ROOT / "build" / "pump")
+    parts = sys.argv[2:] or ["pump"]
+    result = {}
+    before = _cpu()
+    for part in parts:
+        if part == "pump":
+            result.update(measure_pump(folder))
+        elif part in ("preset", "preset-bench"):
+            found = measure_preset(folder / part, part.endswith("bench"))
+            result.update({f"{key}{'_bench' if part.endswith('bench') else ''}": value for key, value in found.items()})
+        elif part in ("window", "window-bench"):
+            found = measure_window(folder / part, part.endswith("bench"))
+            result.update({f"{key}{'_bench' if part.endswith('bench') else ''}": value for key, value in found.items()})
+        else:
+            raise SystemExit(f"unknown part {part}")
+    result["cpu_total_s"] = _cpu() - before
     print(json.dumps(result, indent=1))

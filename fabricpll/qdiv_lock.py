@@ -11,6 +11,7 @@ from fabricpll import bands, measure, spice
 SPAN_OFFSETS = (0.0, 1.0, 3.0)
 COMPLIANCE_OFFSETS = (0.0, 3.0)
 COMPLIANCE_VCTL = (0.18, 0.52)
+BAND_POINTS = (COMPLIANCE_VCTL[0], bands.WINDOW[0], bands.WINDOW[1], COMPLIANCE_VCTL[1])
 UNLOCKED = -1.0
 
 # stimulus shaped like the oscillator's output buffer (4-fin inverter)
@@ -32,14 +33,29 @@ class LockError(RuntimeError):
 
 
 def band_ends(folder, band_list=range(16)):
-    """Oscillator frequency (GHz) per band at 0.18, 0.22, 0.48 and 0.52 V, on transistors."""
-    points = (COMPLIANCE_VCTL[0], bands.WINDOW[0], bands.WINDOW[1], COMPLIANCE_VCTL[1])
-    table = bands.measure_bands(folder, bands=band_list, vctl=points)
+    """Oscillator frequency (GHz) per band at 0.18, 0.22, 0.48 and 0.52 V, on transistors.
+
+    The band deck and its figures come from fabricpll.bands, but the band search is left out:
+    a corner where the search finds no band must still give its band ends here.
+    """
+    folder = Path(folder)
+    band_list = list(band_list)
+    vdd = spice.corner_value("vdd")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(bands.deck(band_list, list(BAND_POINTS), vdd), folder, "bands")
+    ends = read_band_ends(folder, band_list, vdd)
+    return ends, bands.spice_cpu(started)
+
+
+def read_band_ends(folder, band_list, vdd):
     ends = {}
-    for band, curve in table["freq_ghz"].items():
-        low_comp, low, high, high_comp = curve
-        ends[band] = {"low": low, "high": high, "low_comp": low_comp, "high_comp": high_comp}
-    return ends, table.get("cpu_s", 0.0)
+    for band in band_list:
+        curve, _ = bands.band_figures(spice.read_table(Path(folder) / f"band{band}.txt"),
+                                      BAND_POINTS, vdd)
+        if np.any(np.diff(curve) <= 0):
+            raise LockError(f"band {band} is not monotonic in vctl: {np.round(curve, 3)}")
+        ends[band] = dict(zip(("low_comp", "low", "high", "high_comp"), curve))
+    return ends
 
 
 def nominal_ends(band_list=range(16)):
@@ -175,10 +191,11 @@ def step_lock(t, injp, out, step, vdd):
     if np.any(before < 0):
         step["locked"] = False
         return False
-    phase = (outputs - inputs[before]) / period
-    # phase against the input, in input periods, unwrapped over the two-period cycle
-    unwrapped = np.unwrap(phase * np.pi) / np.pi
-    step["phase_spread"] = float(np.ptp(unwrapped))
+    # Output edges counted in input periods, so a slipped input cycle shows as a step of 1
+    # or 3 and an edge near the input edge doesn't wrap.
+    position = before + (outputs - inputs[before]) / period
+    drift = position - 2 * np.arange(position.size)
+    step["phase_spread"] = float(np.ptp(drift))
     step["locked"] = bool(step["phase_spread"] < PHASE_TOLERANCE)
     return step["locked"]
 
@@ -283,7 +300,7 @@ def quality(folder, band, ghz, cycles=96):
     for node in ("i", "ib", "q", "qb"):
         wave = table[f"v({node})"][inside]
         figures[f"swing_{node}"] = (float(wave.min()), float(wave.max()))
-    figures["power_uw"] = measure.power(t, np.full_like(t, vdd), -table["i(vddq)"], begin, step["stop"]) * 1e6
+    figures["power_uw"] = measure.power(t, np.full_like(t, vdd), table["i(vddq)"], begin, min(step["stop"], t[-1])) * 1e6
     return figures
 
 

@@ -4,14 +4,16 @@ from pathlib import Path
 
 CELL = Path(__file__).resolve().parents[1] / "cells" / "vco.sp"
 
-# every current path of the ring scales together, so frequencies hold and power follows SCALE
-SCALE = 6
+# ring and header scale together, and the base and cells set the band plan
+SCALE = 9
 SOURCE_FINS = 12 * SCALE
 HEADER_FINS = 96 * SCALE
-BASE_FINS = 236
-CELL_FINS = 2 * SCALE
+LATCH_SOURCE_FINS = 3 * SCALE
+BASE_FINS = 177
+CELL_FINS = 11
 SWITCH_FINS = 4 * SCALE
 LATCH_FINS = 2 * SCALE
+KICK_FINS = 12
 RAMP_R = "100meg"
 RAMP_C = "0.1p"
 
@@ -96,6 +98,9 @@ def build():
     lines.append("")
 
     lines.append("* ring")
+    lines.append("* The cross-coupled pair of each node has its own sources at a quarter of the main ones. "
+                 "On shared sources it took the whole source current from the node it fought, so the edges "
+                 "waited on the switches' thresholds instead of the current.")
     for side, other in (("ra", "rb"), ("rb", "ra")):
         for k in range(1, 5):
             node = f"{side}{k}"
@@ -109,12 +114,30 @@ def build():
                 "l=20n keeps the switch delay small beside the current-limited ramp",
                 f"Nmn{node} {node} {feed} nt{node} vss nmos_lvt l=20n nfin={SWITCH_FINS} ; {fins(SWITCH_FINS)}: "
                 "l=20n switch",
-                f"Nxp{node} {node} {other}{k} pt{node} vdd pmos_lvt l=20n nfin={LATCH_FINS} ; {fins(LATCH_FINS)}: "
-                "cross-coupling at half the main switch",
-                f"Nxn{node} {node} {other}{k} nt{node} vss nmos_lvt l=20n nfin={LATCH_FINS} ; {fins(LATCH_FINS)}: "
-                "cross-coupling",
+                f"Nlp{node} pl{node} itune vdd vdd pmos_lvt l=40n nfin={LATCH_SOURCE_FINS} ; "
+                f"{fins(LATCH_SOURCE_FINS)}: latch source, a quarter of the main one",
+                f"Nln{node} nl{node} nbr vss vss nmos_lvt l=40n nfin={LATCH_SOURCE_FINS} ; "
+                f"{fins(LATCH_SOURCE_FINS)}: latch source",
+                f"Nxp{node} {node} {other}{k} pl{node} vdd pmos_lvt l=20n nfin={LATCH_FINS} ; "
+                f"{fins(LATCH_FINS)}: cross-coupling at half the main switch",
+                f"Nxn{node} {node} {other}{k} nl{node} vss nmos_lvt l=20n nfin={LATCH_FINS} ; "
+                f"{fins(LATCH_FINS)}: cross-coupling",
             ]
-            nets |= {node, f"pt{node}", f"nt{node}"}
+            nets |= {node, f"pt{node}", f"nt{node}", f"pl{node}", f"nl{node}"}
+    lines.append("")
+
+    lines.append("* Common-mode kick on ra1. With the latch weaker than the main path, a ring held with both sides "
+                 "equal stays latched, so each stack feeds ra1 from its own idle source only while ra1 and rb1 agree.")
+    lines += [f"Nstp1 stp ra1 ptra1 vdd pmos_lvt l=20n nfin={KICK_FINS} ; {fins(KICK_FINS)}: "
+              "passes more than the latch lacks, at full gate drive",
+              f"Nstp2 ra1 rb1 stp vdd pmos_lvt l=20n nfin={KICK_FINS} ; {fins(KICK_FINS)}: second of the stack",
+              f"Nstn1 stn ra1 ntra1 vss nmos_lvt l=20n nfin={KICK_FINS} ; {fins(KICK_FINS)}: "
+              "pulls ra1 down while both sides are high",
+              f"Nstn2 ra1 rb1 stn vss nmos_lvt l=20n nfin={KICK_FINS} ; {fins(KICK_FINS)}: second of the stack"]
+    lines.append("* With both gates of a stack off its middle node floats, and at -40 C the model then returns NaN "
+                 "in the operating point, so each middle node is tied to its source through 1 Mohm.")
+    lines += ["Rstp stp ptra1 {1meg*rscale}", "Rstn stn ntra1 {1meg*rscale}"]
+    nets |= {"stp", "stn"}
     lines.append("")
 
     lines.append("* output buffers")

@@ -52,13 +52,13 @@ def library(cells):
     return text, hashes
 
 
-def deck(cells, stop, tmax, ref_delay, release, vctl, initial=(), band=BAND):
+def deck(cells, stop, tmax, ref_delay, release, vctl, initial=(), band=BAND, klu=False):
     vdd = spice.corner_value("vdd")
     name = {block: subckt(block, cells) for block in BLOCKS}
     text, _ = library(cells)
     band = [(band >> bit) & 1 for bit in range(4)]
     lines = [f"* PLL loop at ratio 16, cells: {' '.join(sorted(cells)) or 'none'}",
-             spice.header(), spice.OPTIONS, text,
+             spice.header(), spice.OPTIONS, ".option klu\n" if klu else "", text,
              "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
 
     # static controls through a source resistance
@@ -108,9 +108,15 @@ def deck(cells, stop, tmax, ref_delay, release, vctl, initial=(), band=BAND):
     if "vco" not in cells:
         ic.append("v(xvco.phase)=0")
     # The latch states are pinned because the operating point otherwise fails with the
-    # transistor TSPC on the tap.
+    # transistor TSPC on the tap. On is high at the start, so b follows a.
     if "qdiv" not in cells:
-        ic += [f"v(xqdiv.a)={vdd}", "v(xqdiv.b)=0"]
+        ic += [f"v(xqdiv.a)={vdd}", f"v(xqdiv.b)={vdd}"]
+    # The release flip-flops start released, since their static latches have no clean
+    # operating point otherwise.
+    if "release" in cells:
+        flops = {flop: vdd for flop in ("sync", "en_i", "en_q", "en_ib", "en_qb")}
+        flops.update({flop: 0.0 for flop in ("refsync", "refen")})
+        ic += [f"v(xrelease.{flop})={level} v(xrelease.{flop}_m)={level}" for flop, level in flops.items()]
     ic += list(initial)
     lines.append(".ic " + " ".join(ic))
 
@@ -194,6 +200,8 @@ def main():
     parser.add_argument("--vctl", type=float, default=VCTL_LOCK_BEH)
     parser.add_argument("--ic", action="append", default=[], help="extra .ic terms")
     parser.add_argument("--band", type=int, default=BAND)
+    parser.add_argument("--klu", action="store_true",
+                        help="KLU solver; the operating point of the larger decks converges only with it")
     parser.add_argument("--probe-only", action="store_true",
                         help="stop after the alignment run and report the oscillator frequency")
     parser.add_argument("--work", default=str(spice.ROOT / "build" / "loop"))
@@ -207,12 +215,13 @@ def main():
     _, hashes = library(cells)
 
     # Alignment: hold the PFD, find a feedback edge, then place the reference ahead of it.
-    probe_deck = deck(cells, args.probe, args.tmax, 0.0, args.probe, args.vctl, args.ic, args.band)
+    probe_deck = deck(cells, args.probe, args.tmax, 0.0, args.probe, args.vctl, args.ic, args.band, args.klu)
     wave, probe_figures = simulate(probe_deck, folder, "probe")
     if args.probe_only:
         osc = measure.crossings(wave["time"], wave["v(op)"], vdd / 2, "rise")
         osc = osc[osc > args.probe / 2]
-        report = {"name": args.name, "band": args.band, "vctl": args.vctl,
+        report = {"name": args.name, "cells": sorted(cells), "cell_sha1": hashes,
+                  "band": args.band, "vctl": args.vctl,
                   "vco_ghz": measure.frequency(osc) / 1e9, "probe": probe_figures,
                   "points_per_vco_period": probe_figures["accepted"] / (args.probe * VCO_HZ)}
         (folder / "probe.json").write_text(json.dumps(report, indent=1))
@@ -226,7 +235,7 @@ def main():
     ref_delay = target - REF_EDGE / 2 - np.floor((target - REF_EDGE / 2) / REF_PERIOD) * REF_PERIOD
     release = target - REF_PERIOD / 4
 
-    loop_deck = deck(cells, args.stop, args.tmax, ref_delay, release, args.vctl, args.ic, args.band)
+    loop_deck = deck(cells, args.stop, args.tmax, ref_delay, release, args.vctl, args.ic, args.band, args.klu)
     wave, run_figures = simulate(loop_deck, folder, "loop")
     result = figures_from(wave, vdd, release)
     result.update({

@@ -2,7 +2,7 @@
 * The header node sits 0.25 V below vdd, and the current vtoi sinks from it sets the
 * frequency: f = f0 + k fstep + kvco (itune - inom)/gtune.
 .subckt vco_beh vdd vss nbf itune b0 b1 b2 b3 slow op on f0=2.71g fstep=0.25g kvco=1.6g
-+ inom=20u gtune=50u phase0=0.1 sharpness=3
++ inom=20u gtune=50u phase0=0.6 sharpness=3
 Vheader vdd itune 0.25
 
 * band code

@@ -1,0 +1,234 @@
+Phase detector, charge pump, loop filter and window comparator
+===============================================================
+
+These four cells turn the phase error between ref and fb into the control voltage vctl and
+watch vctl for the drift tracker. Every figure below comes from ngspice runs of the schematic
+(transistors, ASAP7 low-threshold devices) made by ``python -m fabricpll.pump`` at the corner
+named, with the bias cell from ``cells/bias.sp`` unless the row says "bench current". The bench
+current is an ideal 10 uA/rscale into a diode, which is what the bias convention promises.
+
+Design
+------
+
+PFD
+~~~
+
+Each side is a flip-flop with D tied high, built from transistor gates. A NOR latch (m) is armed
+while its clock is low, and an AOI/NOR latch (q) is set when the clock rises with m armed. The
+reset r clears both latches, so a clock that is still high after reset cannot set q again. The
+reset is NAND(qu, qd) through four l=40n inverters and a NAND with the inverted rst, so rst high
+holds both outputs low. The delay gives a minimum pulse of 47 to 95 ps on both up and dn (table
+below), well past the 20 ps the pump current takes to settle after an edge, so there is no dead
+zone.
+
+up is q through two inverters and upb is q through a pass gate and one inverter, so the two
+complements cross together. A weak cross-coupled inverter pair between them keeps the crossings
+aligned. The up drivers have 2 fins against 4 on dn. We found that the pmos switch's slower turn-on
+left up short by about 3 ps at zero phase error, and slowing its drive evens the charge out.
+
+Charge pump
+~~~~~~~~~~~
+
+The pump is current steering. The up source (psrc) is steered either to out or to a steering node
+(steer), and so is the down sink (nsrc). A unity-gain buffer holds steer at out, so a source's drain
+does not jump when it is switched. A 1 pF capacitor on steer holds it while a one-sided pulse is
+on, because the buffer is far slower than the pulse.
+
+Currents are built from segments of 2.6 uA. The up side has 7 fixed segments of 5 fins plus one
+for s0 and two for s1, all l=40n at about 0.5 uA a fin, so the source stays saturated down to
+about 0.1 V. Disabled segments have their gate pulled to the rail. The down side has the same
+segments of 4 nmos fins.
+
+Up and down match through a replica. One up segment and one down segment are joined through
+1-fin copies of the switches (1/8 of the 8-fin main switches at 1/8 of the current at ratio 16),
+and an amplifier drives the down gate (vn) until the replica's midpoint (rep) sits at out. Both
+sides then carry equal current at the actual vctl, even where the up source leaves saturation
+near 0.5 V at the slow corner. The amplifier has an nmos pair, folded through mirrors, and a pmos
+pair in parallel, so one of them works anywhere from 0.15 to 0.55 V. 4 pF on vn sets its
+dominant pole.
+
+=========  =================  ================================
+s1 s0      Ratio              Segments (up and down)
+=========  =================  ================================
+0 0        14                 7
+0 1        16                 8
+1 0        18                 9
+=========  =================  ================================
+
+Loop filter and preset
+~~~~~~~~~~~~~~~~~~~~~~
+
+R (8.5 kohm) and C1 (80 pF) in series and C2 (2.7 pF) run from vctl to vss. Through R, C1 would
+take 8.5 kohm times 80 pF (680 ns) to settle, so the preset buffer drives the top of C1 directly.
+It is a single-stage amplifier with a 400 uA tail (80 fins on nb), wide nmos inputs (200 fins) to
+leave the tail 0.12 V at a 0.35 V input, and a 60-fin mirror. Its reference is 10 uA into
+34.3 kohm of the filter's kind.
+
+With preset low the tail gate goes to vss, the mirror gate to vdd and the output node (bo) to vdd,
+and a 100-fin nmos pass device between bo and C1 has its gate at vss. That device's gate then sits
+below both of its terminals by at least vctl, so it leaks under a nanoampere even at 125 C. A
+plain off pmos on C1 leaked 190 nA there (see the failures below).
+
+Window comparator
+~~~~~~~~~~~~~~~~~
+
+The thresholds are a reference current (0.625 uA a fin) into 32 kohm (thi) and 30.3 kohm (tlo).
+hi compares vctl with thi through an nmos pair, lo with tlo through a pmos pair, each with 48 fins
+in the pair and 48 in the mirror load. In weak inversion both pairs contribute alike, so the offset
+sigma is 15 mV times sqrt(2 (1/48 + 1/48)), or 4.3 mV. One fin of threshold current is steered
+onto or off the ladder by the comparator's own output, which gives about 21 mV of hysteresis. The
+steering uses a pmos and an nmos on the same gate, so the fin's drain never floats.
+
+Ports
+-----
+
+======  ===================================  ==========================================
+Cell    Ports                                Notes
+======  ===================================  ==========================================
+pfd     vdd vss rst ref fb up upb dn dnb     rst high holds up and dn low
+cp      vdd vss nb up upb dn dnb s0 s1 out   out is vctl
+lpf     vdd vss nb vctl preset               preset high holds vctl at 0.35 V
+wincmp  vdd vss nb vctl hi lo                hi above 0.46 V, lo below 0.24 V
+======  ===================================  ==========================================
+
+Results
+-------
+
+Pump currents
+~~~~~~~~~~~~~
+
+Static up and down currents into out, with up/upb and dn/dnb driven by logic levels through
+1 kohm and out held by a bench source (pump run, ``measure_currents``). Each cell gives up/down
+in uA.
+
+=======  =====  ===========  ===========  ===========  ===========  ===========
+Corner   Ratio  0.18 V       0.22 V       0.35 V       0.48 V       0.52 V
+=======  =====  ===========  ===========  ===========  ===========  ===========
+typical  14     18.11/18.10  18.08/18.06  17.76/17.75  17.06/17.06  16.70/16.70
+typical  16     20.66/20.65  20.62/20.62  20.27/20.27  19.46/19.47  19.04/19.05
+typical  18     23.19/23.20  23.16/23.17  22.77/22.78  21.86/21.87  21.38/21.40
+slow     14     18.26/18.23  18.20/18.16  17.75/17.71  16.54/16.48  15.62/15.53
+slow     16     20.80/20.77  20.72/20.71  20.21/20.20  18.80/18.79  17.69/17.71
+slow     18     23.32/23.29  23.24/23.24  22.66/22.68  21.01/21.10  19.72/19.88
+fast     14     18.81/18.79  18.79/18.77  18.50/18.49  17.79/17.80  17.52/17.53
+fast     16     21.45/21.45  21.43/21.43  21.11/21.11  20.32/20.32  20.00/20.01
+fast     18     24.09/24.11  24.07/24.09  23.72/23.73  22.84/22.83  22.48/22.48
+=======  =====  ===========  ===========  ===========  ===========  ===========
+
+========================================  =========  =========  =========
+Figure                                    typical    slow       fast
+========================================  =========  =========  =========
+Worst up/down mismatch, 0.22 to 0.48 V    +0.11 %    -0.41 %    +0.13 %
+Right sign at 0.18 and 0.52 V             yes        yes        yes
+Idle current into out (nA)                -0.02      +0.57      -0.03
+========================================  =========  =========  =========
+
+The current at 0.35 V is 3.5 % under the targets (18.4, 21, 23.6 uA) at typical, and follows
+the ratio within 0.2 %.
+
+PFD and pump
+~~~~~~~~~~~~
+
+The PFD drives the pump at ratio 16, ref and fb come from 15 ps edges through 500 ohm, and fb is
+offset from ref. The charge is the net charge into out per reference cycle, averaged over the
+last two of four cycles (pump run, ``measure_pfd``). The gain is the charge less the charge at
+zero offset, divided by Icp times the offset, and the static offset is the zero-offset charge
+divided by Icp.
+
+==========================  ============  ============  ============
+Figure                      typical       slow          fast
+==========================  ============  ============  ============
+Charge at -100 ps (fC)      -2.069        -2.075        -2.136
+Charge at -20 ps (fC)       -0.451        -0.462        -0.451
+Charge at 0 ps (fC)         -0.044        -0.054        -0.030
+Charge at +20 ps (fC)       +0.364        +0.354        +0.396
+Charge at +100 ps (fC)      +1.984        +1.971        +2.084
+Gain, -100 to +100 ps       0.999-1.006   1.000-1.012   0.997-1.008
+Static offset (ps)          -2.2          -2.7          -1.4
+Minimum up / dn pulse (ps)  64 / 65       94 / 95       47 / 47
+PFD and pump power (uW)     42            40            47
+==========================  ============  ============  ============
+
+Preset and window comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The preset run starts C1 and vctl at 0 V and at 0.52 V, holds preset high for 400 ns and then
+releases it (``measure_preset``). The C1 error is taken at 256 ns against the level held at
+400 ns, worst of the two starts, and the leakage is the drift of C1 after release. The window run
+ramps vctl at 0.2 mV/ns through each trip and back, with each output driving a logic inverter
+(``measure_window``). The fast corner's window run ramps on down to 0.15 V, because lo trips
+below 0.20 V there with the bias cell.
+
+==========================================  ===============  ===============  ===============
+Figure                                      typical          slow             fast
+==========================================  ===============  ===============  ===============
+Preset level, bias cell (V)                 0.341            0.392            0.290
+Preset level, bench current (V)             0.349            0.351            0.351
+C1 error at 256 ns, bias cell (mV)          -0.2             -1.1             -0.3
+C1 error at 256 ns, bench current (mV)      -0.0             -1.7             -0.0
+Leakage into C1 after release (nA)          0.01             -0.22            0.26
+hi on / off, bench current (V)              0.460 / 0.438    0.456 / 0.438    0.462 / 0.441
+lo on / off, bench current (V)              0.237 / 0.261    0.239 / 0.262    0.240 / 0.262
+hi on / off, bias cell (V)                  0.454 / 0.432    0.502 / 0.487    0.387 / 0.358
+lo on / off, bias cell (V)                  0.234 / 0.257    0.277 / 0.310    0.195 / 0.217
+==========================================  ===============  ===============  ===============
+
+Power
+~~~~~
+
+With the bias cell and preset low, the four cells draw 85 uW at typical: 42 uW in the PFD and pump
+at 250 MHz (pump run), 14 uW in the filter's reference and 29 uW in the window comparator (preset
+and window runs). While preset is high the preset buffer adds 217 uW at typical (preset run).
+
+Each corner's pump run took 145 to 148 s of CPU, and its preset and window runs 136 to 150 s.
+
+Failures met
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Up/down mismatch -2.7 % at 0.47 V at the slow corner, with rep 24 mV below out
+     - The matching amplifier's nmos pair had its drain on vn (0.25 V), in triode at high out, so the loop had little gain
+     - The nmos pair is folded through mirrors, so only mirror devices sit on vn. Now -0.4 % worst
+   * - PFD-plus-pump gain 0.87
+     - steer was left to the buffer, which cannot follow a one-sided pulse, and the charge came back as sharing at the next edge
+     - 1 pF on steer. The gain is now 0.997 to 1.012
+   * - Pump transient aborted (timestep too small) at the second ref edge
+     - The bench source sat directly on out and the maximum step was 2 ps
+     - 100 ohm in the holding source and a 1 ps maximum step
+   * - Static offset -3.4 ps at typical
+     - The pmos switch turns on later and off earlier than the nmos switch
+     - 2-fin up drivers against 4 on dn. Half-size compensation devices on out changed nothing and were taken out
+   * - Preset buffer leaked 190 nA into C1 at 125 C, about 40 ps of static phase error
+     - A stacked off pmos on C1, at Vgs = 0 and 125 C
+     - An nmos pass device whose gate sits below both terminals when off. Now under 1 nA
+   * - Preset level 6 % low at the slow corner
+     - 2-fin mirrors at high density lost current to their drain voltages
+     - 8-fin mirrors and 34.3 kohm
+   * - Window comparator aborted ngspice at its trips, and chattered on release
+     - Hysteresis switches that opened the fin's drain node, and the fin's gate charge kicking rg and both thresholds with it
+     - pmos and nmos steering on one gate, 20 fF on the pair outputs, 1 pF on rg, and a 10 ps maximum step in its bench
+   * - Hysteresis 3 mV at the slow corner
+     - A pmos steering pair with one gate at tlo could not turn its off side off at 125 C
+     - Replaced by the pmos and nmos steering above
+   * - lo threshold 0.254 V
+     - The mirror runs 5 % high with its drain at 0.24 V
+     - 30.3 kohm for tlo
+
+Open items
+----------
+
+The bias cell's current does not follow 1/R over the corners. The pump current at ratio 16 is
+20.3, 20.2 and 21.1 uA at typical, slow and fast, where 1/R would give 16.9 uA at slow and
+25.3 uA at fast, so Icp times R moves with the resistor spread. The comparator thresholds and the
+preset level, which assume an I times R that holds, move with it (table above).
+
+The comparator offset is the calculation above and has not been simulated with mismatch. The
+crossings (slow and cold, fast and hot at low supply) have not been run. The reference spur has
+not been derived from these figures yet. Measurement tests for ``fabricpll/pump.py`` are not
+written.

@@ -1,0 +1,348 @@
+import numpy as np
+import pytest
+
+from fabricpll import qdiv_lock, spice
+from fabricpll.measure import MeasureError
+from fabricpll.qdiv_lock import UNLOCKED, LockError, side_margin, step_lock
+from test_bands import run_table
+from test_measure import PS, VDD, square
+
+GHZ = 4.0
+PERIOD = 1e-9 / GHZ
+
+
+@pytest.fixture
+def typical(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("FABRICPLL_CORNER", "typical")
+
+
+def write_table(path, table):
+    """A waveform file as wrdata writes it with wr_singlescale and wr_vecnames."""
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.12e",
+               header=" ".join(names), comments="")
+
+
+def output_wave(t, edges, width):
+    _, wave = square(edges, width, step=t[1] - t[0], stop=t[-1] + (t[1] - t[0]) / 2)
+    return wave
+
+
+def one_step(positions, cycles=20):
+    """Judge one step's window with output rises at positions, in input periods after the first input rise."""
+    step = {"kind": "span", "offset": 0.0, "ghz": GHZ, "side": "low", "cycles": cycles}
+    times, values, stop = qdiv_lock.stimulus([step], VDD)
+    t = np.arange(0.0, stop + 2 * PERIOD, 0.5 * PS)
+    injp = np.interp(t, times, values)
+    first = step["start"] + qdiv_lock.EDGE / 2
+    out = output_wave(t, first + np.asarray(positions) * PERIOD, 0.4 * PERIOD)
+    return step_lock(t, injp, out, step, VDD), step, (t, injp, out)
+
+
+# Lock decision on one step
+
+def test_divide_by_two_reads_locked():
+    locked, step, _ = one_step(0.3 + 2 * np.arange(10))
+
+    assert locked is True
+    assert step["locked"] is True
+    assert step["count"] == 6
+    assert step["phase_spread"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio, count", [(1, 12), (3, 4)])
+def test_wrong_division_reads_unlocked(ratio, count):
+    locked, step, _ = one_step(np.arange(0.3, 20, ratio))
+
+    assert locked is False
+    assert step["count"] == count
+
+
+@pytest.mark.parametrize("drift, locked", [(0.002, True), (0.008, False), (-0.008, False)])
+def test_drifting_phase_reads_unlocked(drift, locked):
+    # the phase moves 2 * drift input periods per output period, 10 * drift over the window
+    result, step, _ = one_step(0.3 + 2 * (1 + drift) * np.arange(10))
+
+    assert step["count"] == 6
+    assert step["phase_spread"] == pytest.approx(10 * abs(drift), abs=1e-3)
+    assert result is locked
+
+
+# Window opens 8 input periods in. One output period of three or one input periods
+# slips a cycle, which either moves an edge out of the window or keeps the count at 6.
+SLIPS = {
+    "slow, count 6": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 15.3, 17.3, 19.3],
+    "slow, count 5": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 16.3, 18.3],
+    "fast, count 7": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 13.3, 15.3, 17.3, 19.3],
+    "fast, count 6": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 14.3, 16.3, 18.3],
+}
+
+
+@pytest.mark.parametrize("positions", SLIPS.values(), ids=SLIPS.keys())
+def test_a_slipped_cycle_reads_unlocked(positions):
+    locked, step, _ = one_step(positions)
+
+    assert locked is False
+    assert step["locked"] is False
+
+
+def test_output_on_the_input_edge_reads_locked():
+    # 2.5 ps either side of the input rise, so the phase sits on the wrap point
+    locked, step, _ = one_step(1 + 2 * np.arange(10) + 0.01 * (-1) ** np.arange(10))
+
+    assert step["count"] == 6
+    assert step["phase_spread"] == pytest.approx(0.02, abs=1e-3)
+    assert locked is True
+
+
+def test_dead_output_reads_unlocked():
+    locked, step, _ = one_step([])
+
+    assert locked is False
+    assert step["count"] == 0
+
+
+# Missing and garbled waveforms
+
+def test_sparse_waveform_fails():
+    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
+    with pytest.raises(LockError, match="too few points"):
+        step_lock(t[::400], injp[::400], out[::400], step, VDD)
+
+
+def test_input_that_stops_fails():
+    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
+    injp = np.where(t < step["stop"] - 6 * PERIOD, injp, 0.0)
+    with pytest.raises(LockError, match="lost edges"):
+        step_lock(t, injp, out, step, VDD)
+
+
+def garbled(t, injp, out):
+    inside = t.size - 3000
+    backwards = t.copy()
+    backwards[[inside, inside + 1]] = backwards[[inside + 1, inside]]
+    return {
+        "nan output": (t, injp, np.where(np.arange(t.size) == inside, np.nan, out)),
+        "nan input": (t, np.where(np.arange(t.size) == inside, np.nan, injp), out),
+        "time not rising": (backwards, injp, out),
+        "text": (t, injp, np.full(t.size, "high")),
+    }
+
+
+@pytest.mark.parametrize("case", ["nan output", "nan input", "time not rising", "text"])
+def test_garbled_waveform_fails(case):
+    _, step, waves = one_step(0.3 + 2 * np.arange(10))
+    t, injp, out = garbled(*waves)[case]
+    with pytest.raises(MeasureError):
+        step_lock(t, injp, out, step, VDD)
+
+
+def test_step_without_its_times_fails():
+    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
+    del step["stop"]
+    with pytest.raises(KeyError):
+        step_lock(t, injp, out, step, VDD)
+
+
+# Step plan
+
+def test_plan_walks_outward_from_the_centre():
+    ends = {"low_comp": 3.9, "low": 4.0, "high": 4.5, "high_comp": 4.6}
+    steps = qdiv_lock.plan(ends)
+    table = [(step["side"], step["kind"], step["offset"], round(step["ghz"], 6)) for step in steps]
+
+    assert table == [
+        ("acquire", "centre", 0.0, 4.25),
+        ("low", "span", 0.0, 4.0), ("low", "span", 1.0, 3.96), ("low", "compliance", 0.0, 3.9),
+        ("low", "span", 3.0, 3.88), ("low", "compliance", 3.0, 3.783),
+        ("acquire", "centre", 0.0, 4.25),
+        ("high", "span", 0.0, 4.5), ("high", "span", 1.0, 4.545), ("high", "compliance", 0.0, 4.6),
+        ("high", "span", 3.0, 4.635), ("high", "compliance", 3.0, 4.738),
+    ]
+    assert [step["cycles"] for step in steps] == [36] + [20] * 5 + [36] + [20] * 5
+
+
+def test_stimulus_keeps_each_step_frequency():
+    steps = qdiv_lock.plan({"low_comp": 3.9, "low": 4.0, "high": 4.5, "high_comp": 4.6})
+    times, values, stop = qdiv_lock.stimulus(steps, VDD)
+    t = np.arange(0.0, stop, 0.5 * PS)
+    rises = qdiv_lock.measure.crossings(t, np.interp(t, times, values), VDD / 2)
+
+    assert rises.size == sum(step["cycles"] for step in steps)
+    assert stop == steps[-1]["stop"]
+    for before, after in zip(steps[:-1], steps[1:]):
+        assert after["start"] == before["stop"]
+    for step in steps:
+        inside = rises[(rises > step["start"]) & (rises < step["stop"])]
+        assert inside.size == step["cycles"]
+        assert np.diff(inside) == pytest.approx(np.full(inside.size - 1, 1e-9 / step["ghz"]), abs=1e-3 * PS)
+
+
+# Margin bookkeeping
+
+def judged(side, kind, verdicts):
+    offsets = qdiv_lock.SPAN_OFFSETS if kind == "span" else qdiv_lock.COMPLIANCE_OFFSETS
+    return [{"side": side, "kind": kind, "offset": offset, "locked": locked}
+            for offset, locked in zip(offsets, verdicts)]
+
+
+@pytest.mark.parametrize("kind, verdicts, margin", [
+    ("span", (True, True, True), 3.0),
+    ("span", (True, True, False), 1.0),
+    ("span", (True, False, True), 0.0),
+    ("span", (False, True, True), UNLOCKED),
+    ("compliance", (True, False), 0.0),
+    ("compliance", (False, True), UNLOCKED),
+])
+@pytest.mark.parametrize("side", ["low", "high"])
+@pytest.mark.parametrize("order", ["outward", "inward"])
+def test_side_margin_is_the_largest_offset_locked_all_the_way(kind, verdicts, margin, side, order):
+    other = "high" if side == "low" else "low"
+    steps = judged(side, kind, verdicts) + judged(other, kind, [False] * 3) + judged(side, "centre", [False])
+    if order == "inward":
+        steps.reverse()
+
+    assert side_margin(steps, side, kind) == margin
+
+
+def test_side_margin_without_its_steps_fails():
+    with pytest.raises(LockError, match="no compliance step on the high side"):
+        side_margin(judged("high", "span", [True] * 3), "high", "compliance")
+    with pytest.raises(KeyError):
+        side_margin([{"side": "low", "kind": "span", "offset": 0.0}], "low", "span")
+
+
+MARGINS = {
+    "low span": ((3.0, 3.0, 0.0, 0.0), (1.0, 3.0, 0.0, 0.0), 1.0, 0.0),
+    "high span": ((3.0, 3.0, 0.0, 0.0), (3.0, 1.0, 0.0, 0.0), 1.0, 0.0),
+    "span unlocked": ((3.0, UNLOCKED, 0.0, 0.0), (3.0, 1.0, 0.0, 0.0), UNLOCKED, 0.0),
+    "low compliance": ((3.0, 3.0, 3.0, 3.0), (3.0, 3.0, UNLOCKED, 3.0), 3.0, UNLOCKED),
+    "high compliance": ((3.0, 3.0, 3.0, 0.0), (3.0, 3.0, 3.0, 3.0), 3.0, 0.0),
+}
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+@pytest.mark.parametrize("good, bad, margin, compliance", MARGINS.values(), ids=MARGINS.keys())
+def test_lock_ranges_take_the_worst_band_in_either_order(monkeypatch, tmp_path, good, bad, margin,
+                                                         compliance, worst_first):
+    figures = {3: bad, 9: good} if worst_first else {3: good, 9: bad}
+
+    def run_band(band, ends, folder):
+        names = ("span_low", "span_high", "comp_low", "comp_high")
+        return {"band": band, "steps": [], **dict(zip(names, figures[band]))}
+
+    monkeypatch.setattr(qdiv_lock, "run_band", run_band)
+    result = qdiv_lock.lock_ranges(tmp_path, {3: {}, 9: {}})
+
+    assert result["margin_pct"] == margin
+    assert result["compliance_margin_pct"] == compliance
+    assert [entry["band"] for entry in result["bands"]] == [3, 9]
+
+
+# One band end to end, with the simulator replaced by a divider that locks from 3.70 to 4.30 GHz
+
+def divider_table(steps, lock_range=(3.70, 4.30), free_ghz=1.98):
+    times, values, stop = qdiv_lock.stimulus(steps, VDD)
+    edges = []
+    for step in steps:
+        period = 1e-9 / step["ghz"]
+        first = step["start"] + qdiv_lock.EDGE / 2
+        if lock_range[0] <= step["ghz"] <= lock_range[1]:
+            edges += list(first + 0.3 * period + 2 * period * np.arange(step["cycles"] // 2))
+        else:
+            edges += list(np.arange(first + 0.3 * period, step["stop"], 1e-9 / free_ghz))
+    edges = np.array(edges)
+    t = np.arange(0.0, stop + 1e-9, 1 * PS)
+    widths = 0.4 * np.diff(edges, append=edges[-1] + 1e-9)
+    return {"time": t, "v(injp)": np.interp(t, times, values), "v(i)": output_wave(t, edges, widths),
+            "v(q)": np.zeros_like(t), "i(vdd)": np.zeros_like(t)}
+
+
+def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
+    ends = qdiv_lock.nominal_ends([5])[5]
+    decks = []
+
+    def run(deck, folder, name="run"):
+        decks.append(deck)
+        write_table(folder / "lock.txt", divider_table(qdiv_lock.plan(ends)))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    result = qdiv_lock.run_band(5, ends, tmp_path)
+
+    assert decks[0].startswith("* qdiv lock, band 5\n")
+    assert "vb0 b0 0 0.7\nvb1 b1 0 0\nvb2 b2 0 0.7\nvb3 b3 0 0\n" in decks[0]
+    assert (tmp_path / "band5.txt").is_file()
+    assert result["span_low"] == 1.0
+    assert result["comp_low"] == UNLOCKED
+    assert result["span_high"] == 3.0
+    assert result["comp_high"] == 0.0
+    assert all(step["count"] == 6 for step in result["steps"] if step["locked"])
+
+
+def test_report_lists_every_step():
+    steps = [{"side": "low", "kind": "span", "offset": 1.0, "ghz": 3.7125, "count": 6,
+              "phase_spread": 0.012, "locked": True},
+             {"side": "low", "kind": "span", "offset": 3.0, "ghz": 3.6375}]
+    text = qdiv_lock.report({"bands": [{"band": 5, "steps": steps}]})
+
+    assert text.splitlines() == ["band side kind offset_pct ghz count phase_spread locked",
+                                 "5 low span 1 3.7125 6 0.0120 1",
+                                 "5 low span 3 3.6375 -1 nan 0"]
+
+
+# Oscillator band ends
+
+BAND_PERIODS_PS = {2: [400.0, 380.0, 330.0, 290.0], 7: [330.0, 310.0, 270.0, 250.0]}
+
+
+def write_bands(folder, periods=BAND_PERIODS_PS):
+    for band, table in periods.items():
+        write_table(folder / f"band{band}.txt", run_table(table))
+
+
+def test_band_ends_read_each_vctl_point(tmp_path):
+    write_bands(tmp_path)
+    ends = qdiv_lock.read_band_ends(tmp_path, [2, 7], VDD)
+
+    assert sorted(ends) == [2, 7]
+    for band, periods in BAND_PERIODS_PS.items():
+        expected = dict(zip(("low_comp", "low", "high", "high_comp"), [1e3 / p for p in periods]))
+        assert ends[band] == pytest.approx(expected, rel=2e-3)
+
+
+def test_band_ends_from_a_band_run(monkeypatch, tmp_path, typical):
+    def run(deck, folder, name="run"):
+        write_bands(folder)
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    ends, cpu = qdiv_lock.band_ends(tmp_path, [2, 7])
+
+    assert ends[7]["high"] == pytest.approx(1e3 / 270.0, rel=2e-3)
+    assert cpu >= 0.0
+
+
+def test_band_ends_fail_on_a_falling_band(tmp_path):
+    write_bands(tmp_path, {4: [400.0, 330.0, 380.0, 290.0]})
+    with pytest.raises(LockError, match="band 4 is not monotonic"):
+        qdiv_lock.read_band_ends(tmp_path, [4], VDD)
+
+
+def test_band_ends_fail_on_a_missing_band(tmp_path):
+    write_bands(tmp_path)
+    with pytest.raises(spice.SpiceError, match="missing waveform"):
+        qdiv_lock.read_band_ends(tmp_path, [2, 3], VDD)
+
+
+def test_nominal_ends_follow_the_band_plan():
+    ends = qdiv_lock.nominal_ends([0, 5])
+
+    assert ends[5]["low"] == pytest.approx(3.75)
+    assert ends[5]["high"] == pytest.approx(4.17)
+    # 0.42 GHz over the 0.26 V window, extended 40 mV each way
+    assert ends[5]["low_comp"] == pytest.approx(3.75 - 0.42 * 0.04 / 0.26)
+    assert ends[5]["high_comp"] == pytest.approx(4.17 + 0.42 * 0.04 / 0.26)
+    assert ends[0]["low"] == pytest.approx(2.5)

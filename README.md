@@ -1,0 +1,76 @@
+# fabricpll: quadrature fabric-clock PLL
+
+fabricpll is a clock PLL for the network-on-chip of a switch ASIC. It locks to a
+250 MHz reference and delivers four phases (I, Q, Ib, Qb) at 1.75, 2.0 or 2.25 GHz
+to mesochronous router links that sample on quarter-cycle edges. It is designed on
+the ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V and is simulated in
+ngspice. This is pre-layout IP: every circuit is a hand-written SPICE subcircuit.
+
+The design turns on a direct-injection quadrature divider. A four-stage
+pseudo-differential current-starved ring runs at twice the output frequency under a
+4-bit band switch, and its 0 and 180 degree outputs inject the two stages of a ring
+divide-by-2, whose own loop phase places its outputs 90 degrees apart. The divider's
+tail current follows the band code, so each band stays inside its lock range.
+
+```
+ ref ──► pfd ──► cp ──► lpf ──vctl──► vtoi ──itune──► vco (band b[3:0])
+          ▲ rst            │                            │ op (0°), on (180°)
+          │                └──► wincmp ──hi, lo──► logic ◄── fb
+          │                                          │ b[3:0] s[1:0] preset fbsync rel byp pd fast
+          fb ◄── tspc ÷7/8/9 ◄── tap buffer ◄── I    ▼
+                                    qdiv ÷2 (tail DAC follows b) ──► I Q Ib Qb
+                                                    ──► release gate ──► qbuf ×4 ──► 20 fF each
+```
+
+| Ratio | s1 s0 | TSPC | Oscillator | Outputs |
+|---|---|---|---|---|
+| 14 | 0 0 | ÷7 | 3.5 GHz | 1.75 GHz |
+| 16 | 0 1 | ÷8 | 4.0 GHz | 2.0 GHz |
+| 18 | 1 0 | ÷9 | 4.5 GHz | 2.25 GHz |
+
+## Results
+
+RESULTS_TABLE
+
+Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
+which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every figure against the
+specification's locked rows (`signoff/fabricpll.limits.toml`, an unchanged copy of
+the lock). Only a run whose last line reads SIGNOFF PASS is signed off. While rows
+stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+## Set-up and commands
+
+The machine needs ngspice, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and the
+`signoff` command. On a fresh machine two commands do all the set-up:
+
+```
+make lock   # the whole transistor loop at typical, its figures and doc/plots/lock-transient.png
+make test   # the tests and the whole sign-off run, as CI makes them
+```
+
+Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
+first use. `.ci/run` installs what it uses and calls `make test`. CI_TIME
+
+| Target | What it does |
+|---|---|
+| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, about 360 ns |
+| `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
+| `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
+| `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one subcircuit per block; `pll.sp` wires them and is included by the benches |
+| `benches/` | the sign-off benches (blocks, qdiv_lock, loop, cycles); `behavioural/` holds the behavioural blocks used to close the loop first, never by a row |
+| `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), band, pump, TSPC and divider measurements, whole-loop decks |
+| `scripts/` | generators: kit tables and the oscillator cell |
+| `tables/` | gm/ID and delay tables swept from the kit (generated) |
+| `tests/` | pytest tests; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `doc/` | design notes per block with the failures met, the design review table and plots |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
