@@ -92,10 +92,17 @@ def _at(volts, values, point):
     return float(values[index[0]])
 
 
+def _finite(values, name):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise PumpError(f"{name} holds non-finite values")
+    return values
+
+
 def mismatch_pct(up, down):
     """Signed up/down mismatch in percent of their mean, at each point."""
-    up = np.asarray(up, dtype=float)
-    down = np.asarray(down, dtype=float)
+    up = _finite(up, "up current")
+    down = _finite(down, "down current")
     if np.any(up <= 0) or np.any(down <= 0):
         raise PumpError("a pump current has the wrong sign or is zero")
     return 100 * (up - down) / ((up + down) / 2)
@@ -103,7 +110,7 @@ def mismatch_pct(up, down):
 
 def worst(values):
     """The entry of largest magnitude, sign kept."""
-    values = np.asarray(values, dtype=float)
+    values = _finite(values, "values")
     if values.size == 0:
         raise PumpError("nothing to take the worst of")
     return float(values[np.argmax(np.abs(values))])
@@ -177,6 +184,10 @@ def pfd_deck(offset_ps, ratio=16):
 
 def cycle_charge(time, current, start, cycles):
     """Net charge in each whole reference cycle from start."""
+    time = _finite(time, "time")
+    current = _finite(current, "current")
+    if time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise PumpError("time and current must be equal arrays with time rising")
     charges = []
     for k in range(cycles):
         low = start + (k - 0.25) * REF_PERIOD

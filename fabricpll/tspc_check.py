@@ -148,8 +148,15 @@ def count_division(t, clk, fb, rst, vdd, ratio, counted=COUNTED):
 
     # every rise from the release on must run rail to rail, the first one too
     after = t > release[0]
-    rises = [crossings(t[after], fb[after], level * vdd, "rise").size for level in (0.1, 0.5, 0.9)]
-    runts = max(abs(rises[0] - rises[1]), abs(rises[2] - rises[1]))
+    # each excursion above 10 % must cross 90 % exactly once
+    starts = crossings(t[after], fb[after], 0.1 * vdd, "rise")
+    ends = crossings(t[after], fb[after], 0.1 * vdd, "fall")
+    tops = crossings(t[after], fb[after], 0.9 * vdd, "rise")
+    runts = 0
+    for start in starts:
+        later = ends[ends > start]
+        stop = later[0] if later.size else t[-1]
+        runts += abs(int(np.sum((tops > start) & (tops < stop))) - 1)
     if len(counts):
         measured = float(np.sum(counts) / len(counts))
     else:
