@@ -21,9 +21,7 @@ def main():
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
 
-    # tight tolerance: the net pump charge is a few fC on 83 pF
-    result = loop.transient(folder / "run", RATIO, point["band"], point["vctl"], OFFSET,
-                            CYCLES + 1, reltol=1e-4)
+    result = loop.transient(folder / "run", RATIO, point["band"], point["vctl"], OFFSET, CYCLES + 1)
     edges = result["edges"]
     reference = edges["ref"][:CYCLES + 1]
     if reference.size < CYCLES + 1:

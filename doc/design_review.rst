@@ -78,3 +78,45 @@ Findings of the first review
      - moderate
      - Chosen code recounted over 128 cycles and moved by one if more than half a step off
      - logic bench case near a band boundary (pending)
+
+Findings of the second review
+-----------------------------
+
+A second reading of the plan against the specification gave five more cases. Each
+was checked with the shortest run that shows it where its part exists; the others
+carry their rule into the part's entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The feedback Gray count is sampled on the reference edge that the PFD aligns with fb, so corner-dependent clock-tree delays decide whether a 64-cycle window reads 63, 64 or 65, and a healthy loop declares loss of lock
+     - serious
+     - Sample the Gray count on the reference's falling edge, half a period away from the aligned edges
+     - Logic bench case with fb jittering to both sides of the reference edge. The logic is not built; the rule stands in its pending entry
+   * - R2-2
+     - A released drift step through a 1 us RC moves the frequency by about 0.27 % (limit 0.1 %) and the phase by about 1.1 ns, enough to change a 64-cycle count, so ordinary drift stops the outputs
+     - serious
+     - The changing band cell's current, not only its gate, ramps with at least 5 us at the fast corner; hold-off lengthened to suit; one released step simulated on transistors
+     - The band cell's gate now ramps with 6.4 us at the fast corner (vco ramp run ``ramp_t6_fast``, schematic), but the cell current had not moved after 399 ns, so the current's own ramp is not yet measured. Still open, listed in ``signoff/pending`` (drift-step)
+   * - R2-3
+     - Cold start at the slow corner: 528 cycles to close the loop plus a frequency-offset tail of 4.2 us from a half-step band error, about 6.3 us against 5 us
+     - serious
+     - Count for the frequency-offset tail in the cold-start budget, for example C1 near 52 pF and 32-cycle counts in the first two search steps, checked against the bandwidth and peaking rows
+     - Cold-start row from the logic closed around the model. Neither is built; the rule stands in the pending entries of the logic and the model
+   * - R2-4
+     - A quadrature bench that drives the divider from an ideal source has exactly complementary op and on for every seed, so it misses the oscillator's own mismatch (2 ps of skew uses over half the 3 degree limit at 2.25 GHz)
+     - serious
+     - The quadrature bench drives qdiv from the transistor vco, with mismatch on both, and sets vctl per seed for 4.5 GHz
+     - Quadrature bench, not built; the rule stands in its pending entry
+   * - R2-5
+     - Both even-stage rings can sit in the latched state with both sides equal and never start, which no planned run from preset or in-lock conditions shows
+     - serious
+     - Cross-coupling that breaks the latch. The oscillator's latch got its own sources, which left the equal state stable (48 ns without starting at typical and fast), so a small kick stack that conducts only while both sides agree was added. The divider's rail latch breaks its equal state
+     - startup bench at every corner (rows vco_startup and qdiv_startup), from the latched state with pd falling and a fixed-seed mismatch

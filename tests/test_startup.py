@@ -1,0 +1,314 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from fabricpll import spice, startup
+from fabricpll.measure import MeasureError
+from fabricpll.startup import (
+    RELEASE, STEADY, StartupError, figures, latched_state, mismatch, qdiv_start_ns, vco_start_ns)
+from test_measure import VDD, square
+
+NS = 1e-9
+PS = 1e-12
+OP_PERIOD = 250 * PS
+RUN = 60 * NS
+GRID = 1.3 * PS
+
+
+@pytest.fixture
+def typical(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                 "SIGNOFF_VT_SIGMA_1FIN"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("FABRICPLL_CORNER", "typical")
+
+
+def wave(edges, high=0.4):
+    """A clock with rising edges at edges, high for a share of each following period, over RUN."""
+    edges = np.asarray(edges, dtype=float)
+    widths = high * np.diff(edges, append=edges[-1] + OP_PERIOD) if edges.size else []
+    if not edges.size:
+        t = np.arange(0.0, RUN, GRID)
+        return t, np.zeros_like(t)
+    return square(edges, widths, step=GRID, stop=RUN)
+
+
+def steady_edges(first, period=OP_PERIOD, stop=RUN - 0.2 * NS):
+    return np.arange(first, stop, period)
+
+
+# Oscillator start
+
+def test_vco_start_at_30_ns_reads_30():
+    # slow and then 5 % long periods before the ring settles at 30 ns
+    early = RELEASE + np.array([18.0, 22.0, 24.5]) * NS
+    settling = RELEASE + 25 * NS + 1.05 * OP_PERIOD * np.arange(19)
+    settling = settling[settling < RELEASE + 30 * NS - 0.5 * OP_PERIOD]
+    edges = np.concatenate((early, settling, steady_edges(RELEASE + 30 * NS)))
+    t, op = wave(edges)
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(30.0, abs=0.01)
+
+
+def test_vco_start_counts_from_pd_falling():
+    t, op = wave(steady_edges(RELEASE + 12 * NS))
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(12.0, abs=0.01)
+    assert vco_start_ns(t, op, VDD, release=4 * NS) == pytest.approx(10.0, abs=0.01)
+
+
+def test_vco_edges_before_pd_falls_are_ignored():
+    edges = np.concatenate((np.arange(0.2, 1.9, 0.25) * NS, steady_edges(RELEASE + 20 * NS)))
+    t, op = wave(edges)
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(20.0, abs=0.01)
+
+
+def test_vco_never_started_reads_run_length():
+    t, op = wave([])
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_vco_too_few_periods_read_run_length():
+    t, op = wave(RELEASE + 50 * NS + OP_PERIOD * np.arange(STEADY - 1))
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_vco_period_never_steady_reads_run_length():
+    periods = OP_PERIOD * np.where(np.arange(200) % 2, 1.05, 0.95)
+    edges = RELEASE + 10 * NS + np.concatenate(([0.0], np.cumsum(periods)))
+    t, op = wave(edges[edges < RUN - 0.2 * NS])
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+# Divider lock
+
+OP_FIRST = RELEASE + 30 * NS - 40 * PS - 100 * OP_PERIOD
+
+
+def divider(ratio, lock_at=30 * NS, free_period=610 * PS):
+    """op steady from OP_FIRST, out free-running until lock_at and then every ratio op periods."""
+    op_edges = steady_edges(OP_FIRST)
+    locked = op_edges[op_edges >= RELEASE + lock_at - 41 * PS][::ratio] + 40 * PS
+    free = np.arange(OP_FIRST + 0.1 * NS, locked[0] - 0.3 * NS, free_period)
+    t, op = wave(op_edges, 0.5)
+    _, out = wave(np.concatenate((free, locked)), 0.5 / ratio)
+    return t, op, out
+
+
+def test_qdiv_lock_at_30_ns_reads_30():
+    t, op, out = divider(2)
+
+    assert qdiv_start_ns(t, op, out, VDD) == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("ratio", [1, 3])
+def test_qdiv_wrong_division_never_locks(ratio):
+    t, op, out = divider(ratio)
+
+    assert qdiv_start_ns(t, op, out, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_qdiv_drifting_phase_never_locks():
+    # two op periods and 1 % more: the phase walks 0.2 op periods in ten output periods
+    op_edges = steady_edges(RELEASE + 5 * NS)
+    t, op = wave(op_edges, 0.5)
+    _, out = wave(steady_edges(RELEASE + 5 * NS + 40 * PS, 2.02 * OP_PERIOD))
+
+    assert qdiv_start_ns(t, op, out, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_qdiv_without_op_reads_run_length():
+    t, op = wave([])
+    _, out = wave(steady_edges(RELEASE + 5 * NS, 2 * OP_PERIOD))
+
+    assert qdiv_start_ns(t, op, out, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_figures_of_a_run_table():
+    t, op, out = divider(2, lock_at=35 * NS)
+    table = {"time": t, "v(op)": op, "v(i)": out}
+
+    result = figures(table, VDD)
+
+    assert result["vco_start_ns"] == pytest.approx((OP_FIRST - RELEASE) / NS, abs=0.01)
+    assert result["qdiv_start_ns"] == pytest.approx(35.0, abs=0.3)
+
+
+# Garbled and missing input
+
+def test_garbled_waveforms_raise():
+    t, op, out = divider(2)
+    broken = op.copy()
+    broken[1000] = np.nan
+
+    with pytest.raises(MeasureError):
+        vco_start_ns(t, broken, VDD)
+    with pytest.raises(MeasureError):
+        qdiv_start_ns(t, op, out[:-5], VDD)
+    with pytest.raises(MeasureError):
+        vco_start_ns(t[::-1], op, VDD)
+
+
+def test_missing_vector_raises():
+    t, op, _ = divider(2)
+
+    with pytest.raises(StartupError, match="v\\(i\\)"):
+        figures({"time": t, "v(op)": op}, VDD)
+
+
+def test_missing_waveform_file_raises(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(tmp_path / "startup.txt")
+
+
+# Threshold mismatch
+
+NETLIST = """\
+.subckt vco vdd vss a y
+Nmp y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: switch
+Nmn y a vss vss nmos_lvt l=20n nfin=4
+Nsrc s a vss vss nmos_lvt l=40n nfin=16 ; 16 fins: source
+Rk y s 1Meg
+.ends vco
+.subckt bias vdd vss a y
+Nb y a vss vss nmos_lvt l=40n nfin=2
+.ends bias
+.subckt qdiv vdd vss a y
+Ninj y a vss vss nmos_lvt l=20n nfin=9 ; 9 fins: injection
+.ends qdiv
+"""
+SIGMA = 0.015
+
+
+def device_lines(text, cell):
+    body = text.split(f".subckt {cell} ")[1].split(".ends")[0]
+    return [line for line in body.splitlines() if line.startswith("N")]
+
+
+def test_mismatch_on_every_device_of_the_named_cells():
+    text, offsets = mismatch(NETLIST, seed=7, sigma=SIGMA)
+
+    devices = device_lines(text, "vco") + device_lines(text, "qdiv")
+    assert len(devices) == 4
+    assert all(re.search(r"nfin=\d+ delvtrand=\S+", line) for line in devices)
+    assert "delvtrand" not in "\n".join(device_lines(text, "bias"))
+    assert "Rk y s 1Meg" in text
+    assert "delvtrand=" in device_lines(text, "vco")[0].split(";")[0]
+    assert device_lines(text, "vco")[0].endswith("; 1 fin: switch")
+    assert list(offsets) == ["vco.Nmp", "vco.Nmn", "vco.Nsrc", "qdiv.Ninj"]
+
+
+def test_mismatch_sigma_scales_with_fins():
+    text, offsets = mismatch(NETLIST, seed=7, sigma=SIGMA)
+
+    fins = np.array([1, 4, 16, 9])
+    draws = np.random.default_rng(7).standard_normal(fins.size)
+    assert np.array(list(offsets.values())) == pytest.approx(SIGMA / np.sqrt(fins) * draws, rel=1e-12)
+    written = [float(value) for value in re.findall(r"delvtrand=(\S+)", text)]
+    assert written == pytest.approx(list(offsets.values()), rel=1e-6)
+
+
+def test_mismatch_spread_over_many_devices():
+    lines = [".subckt vco vdd vss a y"]
+    lines += [f"N{k} y a vss vss nmos_lvt l=20n nfin={1 if k % 2 else 16}" for k in range(4000)]
+    lines += [".ends vco", ".subckt qdiv vdd vss a y", ".ends qdiv"]
+    _, offsets = mismatch("\n".join(lines), seed=3, sigma=SIGMA)
+
+    values = np.array(list(offsets.values()))
+    assert np.std(values[1::2]) == pytest.approx(SIGMA, rel=0.06)
+    assert np.std(values[0::2]) == pytest.approx(SIGMA / 4, rel=0.06)
+
+
+def test_mismatch_same_seed_same_values():
+    first, _ = mismatch(NETLIST, seed=1, sigma=SIGMA)
+    again, _ = mismatch(NETLIST, seed=1, sigma=SIGMA)
+    other, _ = mismatch(NETLIST, seed=2, sigma=SIGMA)
+
+    assert first == again
+    assert first != other
+
+
+def test_mismatch_rejects_bad_netlists():
+    with pytest.raises(StartupError, match="nfin"):
+        mismatch(NETLIST.replace("nfin=4", ""), sigma=SIGMA)
+    with pytest.raises(StartupError, match="qdiv"):
+        mismatch(NETLIST.split(".subckt qdiv")[0], sigma=SIGMA)
+    with pytest.raises(StartupError, match="delvtrand"):
+        mismatch(NETLIST.replace("nfin=16", "nfin=16 delvtrand=0.01"), sigma=SIGMA)
+
+
+def test_mismatch_covers_the_cells(typical):
+    netlist = spice.netlist()
+    text, offsets = mismatch(netlist)
+
+    for cell in ("vco", "qdiv"):
+        lines = device_lines(text, cell)
+        assert len(lines) == len(device_lines(netlist, cell)) > 0
+        assert all("delvtrand=" in line for line in lines)
+    for cell in ("bias", "vtoi", "qbuf"):
+        assert device_lines(text, cell) == device_lines(netlist, cell)
+    nfin = {f"vco.{line.split()[0]}": int(re.search(r"nfin=(\d+)", line).group(1))
+            for line in device_lines(netlist, "vco")}
+    largest = max(nfin, key=nfin.get)
+    assert abs(offsets[largest]) < 6 * 0.015 / math.sqrt(nfin[largest])
+
+
+# Start state
+
+def test_latched_state_has_equal_sides_and_alternating_stages():
+    state = latched_state(VDD)
+
+    for stage in range(1, 5):
+        assert state[f"ra{stage}"] == state[f"rb{stage}"]
+    assert [state[f"ra{stage}"] for stage in range(1, 5)] == [0.0, VDD, 0.0, VDD]
+
+
+def test_deck_starts_latched_and_releases_pd(typical):
+    text = startup.deck(VDD, "mismatch.sp", stop=200 * NS)
+
+    initial = next(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(xvco.ra1)=0" in initial and "v(xvco.rb1)=0" in initial
+    assert f"v(i)={VDD:.4g} v(ib)={VDD:.4g} v(q)=0 v(qb)=0" in initial
+    assert " uic" not in text
+    assert "vpd pd 0 pwl(0 0.7 2e-09 0.7 2.02e-09 0)" in text
+    assert "vfast fast 0 pwl(0 0.7 2e-07 0.7" in text
+    assert ".include mismatch.sp" in text
+    assert text.count(" qbuf\n") == 4
+
+
+def test_fast_falls_at_256_ns_in_a_longer_run(typical):
+    text = startup.deck(VDD, "mismatch.sp", stop=300 * NS)
+
+    assert "vfast fast 0 pwl(0 0.7 2.56e-07 0.7 2.5602e-07 0)" in text
+    assert "rshunt=1e10" in text
+
+
+def test_vco_that_stops_again_reads_run_length():
+    t, op = wave(steady_edges(RELEASE + 10 * NS, stop=40 * NS))
+
+    assert vco_start_ns(t, op, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_qdiv_that_slips_before_the_end_reads_run_length():
+    op_edges = steady_edges(OP_FIRST)
+    locked = op_edges[op_edges >= RELEASE + 30 * NS - 41 * PS][::2] + 40 * PS
+    slipped = np.concatenate((locked[locked < 45 * NS], steady_edges(45.1 * NS, 3 * OP_PERIOD)))
+    t, op = wave(op_edges, 0.5)
+    _, out = wave(slipped, 0.25)
+
+    assert qdiv_start_ns(t, op, out, VDD) == pytest.approx(t[-1] * 1e9)
+
+
+def test_qdiv_that_stops_reads_run_length():
+    op_edges = steady_edges(OP_FIRST)
+    locked = op_edges[op_edges >= RELEASE + 30 * NS - 41 * PS][::2] + 40 * PS
+    t, op = wave(op_edges, 0.5)
+    _, out = wave(locked[locked < 45 * NS], 0.25)
+
+    assert qdiv_start_ns(t, op, out, VDD) == pytest.approx(t[-1] * 1e9)
