@@ -73,9 +73,14 @@ Nupo po yo vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: rising output, the slow path 
 Ndnco po clk pmo vss nmos_lvt l=20n nfin=1 ; 1 fin: clock next to the output so a held high sees no charge sharing
 Ndnyo pmo yo vss vss nmos_lvt l=20n nfin=1 ; 1 fin: weak against y falling, held-high dip stays near 0.21 V
 
-* fb driver
-Nb1n fbn po vss vss nmos_lvt l=20n nfin=1 ; 1 fin: light load on the output flip-flop
+* fb driver, gated by rst
+* While rst is high fb is held low at once, because the synchronised reset takes six clk
+* edges to reach the output flip-flop, and an fb edge from the power-up state would
+* latch the PFD's down output until the first reference edge.
+Nb1n fbn po fbg vss nmos_lvt l=20n nfin=2 ; 2 fins: the stack keeps the 1-fin inverter's fall
+Nb1g fbg ra vss vss nmos_lvt l=20n nfin=2 ; 2 fins: stacked with the data device
 Nb1p fbn po vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: light load on the output flip-flop
+Nb1r fbn ra vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls fbn high while rst is high
 Nb2n fb fbn vss vss nmos_lvt l=20n nfin=2 ; 2 fins: two 2-fin inverters and wire in the pfd
 Nb2p fb fbn vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: two 2-fin inverters and wire in the pfd
 
@@ -168,6 +173,7 @@ Cw_ymo ymo vss {cwire*cscale}
 Cw_po po vss {cwire*cscale}
 Cw_pmo pmo vss {cwire*cscale}
 Cw_fbn fbn vss {cwire*cscale}
+Cw_fbg fbg vss {cwire*cscale}
 Cw_fb fb vss {cwire*cscale}
 Cw_ra ra vss {cwire*cscale}
 Cw_xma xma vss {cwire*cscale}

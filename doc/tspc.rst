@@ -189,6 +189,12 @@ source stepping)                         well-posed DC solution                 
 Timestep too small on clkin at fast      qbuf input node had no capacitance but     wire load on clkin and a 2 ps maximum
                                          gates and 1 kohm, and the 4.8 ps step      step
                                          was too coarse
+fb edge 0.8 ns after power-up in the     reset reaches the output flip-flop only    fb driver's first stage is a NAND of po
+whole-loop deck, with fbsync high; the   after six clk edges, so the power-up       and not-rst, so fb is low as long as rst
+PFD held dn high until the first         state of the counter made one fb edge      is high; all ratios still divide
+reference edge and pulled vctl down by                                              correctly at 4.2 GHz at typical, slow
+36 mV (cycles bench, typical)                                                       and fast, first edge 5 cycles after
+                                                                                    release (tspc_check, schematic)
 =======================================  =========================================  ==========================================
 
 Not covered
