@@ -39,9 +39,21 @@ Operating point of the whole deck
   during that ramp, so it is not used.
 
 Time step on the reference node
-  With a 5 ps maximum step the run stopped at 0.38 ns with "Timestep too small" and
-  trouble at node ref. With 2 ps it runs through, at about 125 accepted points per
-  oscillator period. The step is fixed at 2 ps for both benches.
+  With the first start state (release gate open from the start) and a 5 ps maximum
+  step the run stopped at 0.38 ns with "Timestep too small" and trouble at node ref,
+  and with 2 ps it ran through at about 112 accepted points per oscillator period. With
+  the present start state, probe runs at ratio 18 ran through with 3 and 4 ps (5355 and
+  4020 points for 16 ns, 140 and 123 CPU seconds). Both benches use 4 ps, about 56
+  points per period at 4.5 GHz.
+
+Power-up fb edge latched the PFD
+  The first cycles run started 20 ps off but ended 360 ps off, with one reference
+  cycle counting 17 oscillator cycles. Its probe showed an fb edge 0.74 ns after the
+  start, although fbsync held the TSPC in reset. The synchronised reset reaches the
+  TSPC's output flip-flop only after six clk edges, so the counter's power-up state
+  made one fb edge, and the PFD held dn high until the first reference edge 7 ns later,
+  pulling vctl down by 36 mV. The TSPC's fb driver now gates fb with rst, so fb is low
+  as long as rst is high (see the TSPC note).
 
 Tighter tolerance for the charge
   The cycles bench first ran with reltol 1e-4, because the net pump charge over ten

@@ -180,3 +180,9 @@ build/qdiv/proto and build/qdiv/dbg).
    comes from the reference diode rather than the bias cell. That cleared typical, but the
    same stop remains open at band 3 at the fast corner (at 0.242 ns whatever the initial state,
    nb decoupling, gmin or xmu) and at band 11 at the slow corner (initial timepoint).
+#. **Floating decode nodes.** The stop at band 3 (fast) and band 11 (slow) has the same
+   cause as the oscillator's decoder failure at the fast corner: the middle node of each
+   two-device decode stack (row1_s, col1_s, row3_s, col3_s) is left with only leakage when
+   both of its devices are off, which happens for codes with b0 and b1 both high (col1_s)
+   and the like. At the corners the operating point then throws that node far outside the
+   supply. Fix: a 100 Mohm tie from each middle node to its stack's own rail.

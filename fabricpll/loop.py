@@ -17,8 +17,8 @@ RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
 # TSPC reset held while the oscillator and divider start, release gate opened early
 RELEASE = 6e-9
 RELEASE_GATE = 0.5e-9
-# a 5 ps step ends in "Timestep too small" on ref within the first nanosecond
-MAX_STEP = 2e-12
+# about 60 points per oscillator period; see doc/integration.rst for the 5 ps failure
+MAX_STEP = 4e-12
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
 OSC_WINDOW = 2.5e-9
