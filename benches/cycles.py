@@ -21,7 +21,9 @@ def main():
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
 
-    result = loop.transient(folder / "run", RATIO, point["band"], point["vctl"], OFFSET, CYCLES + 1)
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES + 1)
+    print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
+    print(f"preset_whole_deck_error_ppm = {result['preset_error_ppm']:.2f}")
     edges = result["edges"]
     reference = edges["ref"][:CYCLES + 1]
     if reference.size < CYCLES + 1:

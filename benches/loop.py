@@ -41,7 +41,7 @@ def plot(result, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--plot", help="write the lock-transient PNG here")
+    parser.add_argument("--plot", help="write the lock-transient PNG here (default: the run folder)")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
 
@@ -51,7 +51,9 @@ def main():
     print(f"preset_vctl_v = {point['vctl']:.6f}")
     print(f"preset_error_ppm = {point['error_ppm']:.2f}")
 
-    result = loop.transient(folder / "run", RATIO, point["band"], point["vctl"], OFFSET, args.cycles)
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles)
+    print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
+    print(f"preset_whole_deck_error_ppm = {result['preset_error_ppm']:.2f}")
     edges = result["edges"]
     target = RATIO * loop.REFERENCE_HZ / 2
     reference, errors = measure.edge_errors(edges["ref"], edges["fb"])
@@ -66,8 +68,7 @@ def main():
     print(f"last_error_above_20ps_ns = {(settled - result['first']) * 1e9:.1f}")
     print(f"cpu_seconds = {result['cpu_seconds']:.0f}")
     print(f"points_per_period = {result['points_per_period']:.1f}")
-    if args.plot:
-        plot(result, args.plot)
+    plot(result, args.plot or folder / "lock-transient.png")
 
 
 if __name__ == "__main__":

@@ -218,3 +218,23 @@ def plot_bands(result, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def main():
+    import argparse
+    import os
+
+    parser = argparse.ArgumentParser(description="Oscillator band table and tuning curves on transistors.")
+    parser.add_argument("--plot", help="write the tuning-curve PNG here")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "tuning" / spice.corner_name())
+    result = measure_bands(folder)
+    for key in ("vco_fmin_ghz", "vco_fmax_ghz", "band_overlap_pct"):
+        print(f"{key} = {result[key]:.4f}")
+    if args.plot:
+        Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
+        plot_bands(result, args.plot)
+
+
+if __name__ == "__main__":
+    main()

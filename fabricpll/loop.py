@@ -19,6 +19,8 @@ RELEASE = 6e-9
 RELEASE_GATE = 0.5e-9
 # about 60 points per oscillator period; see doc/integration.rst for the 5 ps failure
 MAX_STEP = 4e-12
+# the probe's oscillator frequency is taken after this
+PROBE_SETTLE = 2e-9
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
 OSC_WINDOW = 2.5e-9
@@ -115,7 +117,7 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
         error = (frequency - target) / target * 1e6
         if abs(error) <= tolerance_ppm:
             return {"band": band, "vctl": vctl, "error_ppm": error, "history": history,
-                    "table": table}
+                    "table": table, "gain_hz_per_v": gain}
         if len(history) >= 2 and history[-1][0] != history[-2][0]:
             (v0, f0), (v1, f1) = history[-2], history[-1]
             if f1 != f0:
@@ -200,22 +202,58 @@ def run(folder, name, text):
     return wave, cpu, int(found.group(1))
 
 
-def first_feedback(folder, ratio, band, vctl):
-    """Probe run with the reference held low: the first fb rising edge after release."""
+def probe(folder, ratio, band, vctl, name="probe"):
+    """Run with the reference held low: the first fb edge after release and the oscillator's frequency.
+
+    The pump idles throughout, so vctl stays at its preset and the run gives the
+    oscillator's frequency in the whole deck, with the divider, release gate and buffers
+    loading it as they do in lock.
+    """
     stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
-    wave, cpu, points = run(folder, "probe", deck(ratio, band, vctl, stop))
+    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop))
     vdd = spice.corner_value("vdd")
     edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     edges = edges[edges > RELEASE]
     if edges.size == 0:
         raise LoopError("probe run: no fb edge after the divider's reset is released")
-    return edges[0], cpu, points
+    oscillator = measure.crossings(wave["time"], wave["v(xpll.op)"], vdd / 2, "rise")
+    oscillator = oscillator[oscillator > PROBE_SETTLE]
+    if oscillator.size < 20:
+        raise LoopError("probe run: the oscillator does not run")
+    return {"feedback": edges[0], "frequency": measure.frequency(oscillator),
+            "cpu": cpu, "points": points}
 
 
-def transient(folder, ratio, band, vctl, offset, cycles, reltol=None):
-    """Closed-loop run starting with the reference offset ahead of fb by offset seconds."""
-    feedback, probe_cpu, probe_points = first_feedback(folder, ratio, band, vctl)
-    first = feedback - offset
+def preset(folder, ratio, band, vctl, gain, tolerance_ppm=20, tries=4):
+    """Refine vctl in the whole deck until the oscillator is on ratio x 250 MHz."""
+    target = ratio * REFERENCE_HZ
+    history, cpu = [], 0.0
+    for attempt in range(tries):
+        result = probe(folder, ratio, band, vctl, f"probe{attempt}")
+        cpu += result["cpu"]
+        history.append((vctl, result["frequency"]))
+        error = (result["frequency"] - target) / target * 1e6
+        if abs(error) <= tolerance_ppm:
+            return {**result, "vctl": vctl, "error_ppm": error, "cpu": cpu, "history": history}
+        if len(history) >= 2 and history[-1][1] != history[-2][1]:
+            (v0, f0), (v1, f1) = history[-2], history[-1]
+            gain = (f1 - f0) / (v1 - v0)
+        vctl += (target - result["frequency"]) / gain
+    raise LoopError(f"whole-deck oscillator not within {tolerance_ppm} ppm of "
+                    f"{target / 1e9:g} GHz in {tries} probes: {history}")
+
+
+def transient(folder, ratio, point, offset, cycles, reltol=None):
+    """Closed-loop run from the preset, the reference offset ahead of fb by offset seconds.
+
+    point is lock_point's result. Its vctl comes from the oscillator with the divider as
+    its only load; the whole deck runs up to 0.2 % off that, so the probes refine it first.
+    """
+    band = point["band"]
+    gain = point["gain_hz_per_v"]
+    start = preset(folder, ratio, band, point["vctl"], gain)
+    vctl = start["vctl"]
+    first = start["feedback"] - offset
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
     wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, first, reltol=reltol))
     vdd = spice.corner_value("vdd")
@@ -226,6 +264,7 @@ def transient(folder, ratio, band, vctl, offset, cycles, reltol=None):
     edges["ref"] = edges["ref"][edges["ref"] >= first - REFERENCE_PERIOD / 4]
     if edges["ref"].size < cycles:
         raise LoopError(f"only {edges['ref'].size} reference edges in the run")
-    return {"wave": wave, "edges": edges, "first": first, "stop": stop,
-            "cpu_seconds": cpu + probe_cpu, "points": points,
+    return {"wave": wave, "edges": edges, "first": first, "stop": stop, "vctl": vctl,
+            "preset_error_ppm": start["error_ppm"], "probes": len(start["history"]),
+            "cpu_seconds": cpu + start["cpu"], "points": points,
             "points_per_period": points / (stop * ratio * REFERENCE_HZ)}

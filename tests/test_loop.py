@@ -58,7 +58,7 @@ def test_deck_static_controls(typical):
     assert levels["ref"] == "0"
     assert text.startswith("* fabricpll whole loop, ratio 16, band 5\n")
     assert ".ic v(xpll.vctl)=0.331200 v(xpll.xlpf.zero)=0.331200\n" in text
-    assert "\ntran 2.0000e-12 1.000000e-08 0 2.0000e-12\n" in text
+    assert f"\ntran {loop.MAX_STEP:.4e} 1.000000e-08 0 {loop.MAX_STEP:.4e}\n" in text
     assert ".option reltol" not in text
     assert ".option reltol=0.0001\n" in loop.deck(16, 5, 0.3312, 10e-9, reltol=1e-4)
 
