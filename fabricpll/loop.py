@@ -15,7 +15,7 @@ REFERENCE_OHMS = 500.0
 # ratio: (s1, s0)
 RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
 # TSPC reset held while the oscillator and divider start, release gate opened early
-RELEASE = 6e-9
+RELEASE = 10e-9
 RELEASE_GATE = 0.5e-9
 # about 60 points per oscillator period; see doc/integration.rst for the 5 ps failure
 MAX_STEP = 4e-12
@@ -205,9 +205,9 @@ def run(folder, name, text):
 def probe(folder, ratio, band, vctl, name="probe"):
     """Run with the reference held low: the first fb edge after release and the oscillator's frequency.
 
-    The pump idles throughout, so vctl stays at its preset and the run gives the
-    oscillator's frequency in the whole deck, with the divider, release gate and buffers
-    loading it as they do in lock.
+    Until the first fb edge the pump idles, so vctl stays at its preset and the run gives
+    the oscillator's frequency in the whole deck, with the divider, release gate and
+    buffers loading it as they do in lock.
     """
     stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
     wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop))
@@ -216,8 +216,9 @@ def probe(folder, ratio, band, vctl, name="probe"):
     edges = edges[edges > RELEASE]
     if edges.size == 0:
         raise LoopError("probe run: no fb edge after the divider's reset is released")
+    # the first fb edge sets the PFD's dn, which then pumps until the run ends
     oscillator = measure.crossings(wave["time"], wave["v(xpll.op)"], vdd / 2, "rise")
-    oscillator = oscillator[oscillator > PROBE_SETTLE]
+    oscillator = oscillator[(oscillator > PROBE_SETTLE) & (oscillator < edges[0])]
     if oscillator.size < 20:
         raise LoopError("probe run: the oscillator does not run")
     return {"feedback": edges[0], "frequency": measure.frequency(oscillator),
