@@ -12,13 +12,6 @@ C1 = 80e-12
 C2 = 2.7e-12
 
 
-@pytest.fixture
-def typical(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("FABRICPLL_CORNER", "typical")
-
-
 def sources(text):
     """Voltage sources to ground in a deck, keyed by source name less its v."""
     return dict(re.findall(r"^v(\w+) \w+ 0 (.+)$", text, re.M))

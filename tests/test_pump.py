@@ -10,13 +10,6 @@ from test_measure import pump as pump_wave
 UA = 1e-6
 
 
-@pytest.fixture
-def typical(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("FABRICPLL_CORNER", "typical")
-
-
 # Mismatch and worst
 
 def test_mismatch_reads_its_sign_and_size():

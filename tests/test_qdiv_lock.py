@@ -11,13 +11,6 @@ GHZ = 4.0
 PERIOD = 1e-9 / GHZ
 
 
-@pytest.fixture
-def typical(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_CSCALE"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("FABRICPLL_CORNER", "typical")
-
-
 def write_table(path, table):
     """A waveform file as wrdata writes it with wr_singlescale and wr_vecnames."""
     names = list(table)

@@ -17,14 +17,6 @@ RUN = 60 * NS
 GRID = 1.3 * PS
 
 
-@pytest.fixture
-def typical(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-                 "SIGNOFF_VT_SIGMA_1FIN"):
-        monkeypatch.delenv(name, raising=False)
-    monkeypatch.setenv("FABRICPLL_CORNER", "typical")
-
-
 def wave(edges, high=0.4):
     """A clock with rising edges at edges, high for a share of each following period, over RUN."""
     edges = np.asarray(edges, dtype=float)

@@ -30,7 +30,41 @@ tail current follows the band code, so each band stays inside its lock range.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the transistor cells simulated in ngspice at
+the named corner, with 0.15 fF of wire on every local net and 20 fF on each output phase.
+The runs are the project's benches, run one corner at a time with
+`signoff sim signoff/fabricpll.toml BENCH --corner CORNER` while the design was closed,
+except where the table says otherwise. CI's whole sign-off run repeats them all. No
+figure here comes from a model: the phase-domain model is not built yet.
+
+| Figure | typical | slow | fast | Limit | Bench |
+|---|---|---|---|---|---|
+| Oscillator, band 0 at vctl 0.22 V | 2.711 GHz | 3.206 GHz | 2.267 GHz | at most 3.5 | blocks |
+| Oscillator, band 15 at vctl 0.48 V | 5.931 GHz | 6.291 GHz | 5.348 GHz | at least 4.5 | blocks |
+| Smallest overlap of adjacent bands | 57.3 % | 50.0 % | 63.8 % | at least 30 % | blocks |
+| Kvco over the 16 bands | 1.62 to 1.85 GHz/V | 1.27 to 1.61 GHz/V | 1.84 to 1.99 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
+| Pump current, ratio 18 | 22.77 uA | 22.67 uA | 23.73 uA | | blocks |
+| Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.11 % | -0.41 % | +0.13 % | within 2 % | blocks (typical: pump measurement) |
+| TSPC wrong divisions, I at 4.2 GHz | 0 | 0 | 0 | 0 | blocks |
+| Divider lock margin beyond each band's span | 3 % | no figure | 3 % | at least 0 | qdiv_lock |
+| The same, wire loads doubled | 3 % | no figure | 3 % | at least 0 | qdiv_lock |
+| Divider margin at the pump's compliance ends | 3 % | no figure | 3 % | at least 0 (stretch) | qdiv_lock |
+| Oscillator running after pd falls, from the latched state | 62.4 ns | 131.1 ns | 33.5 ns | at most 256 ns | startup |
+| Divider locked after pd falls, from the equal state | 17.0 ns | 17.4 ns | 11.4 ns | at most 256 ns | startup |
+| Count error in ten reference cycles, ratio 18 | 0 | 0 | no figure | 0 | cycles |
+| Pump correction against edge error, ten cycles | 0.82 | 0.85 | no figure | 0.5 to 2 | cycles |
+| Power in lock at 2.25 GHz | 2.02 mW | | | at most 20 mW | cycles |
+LOOP_ROWS
+
+The divider's slow-corner runs stop with "Timestep too small" at band 12, and the whole
+deck's operating point fails at the fast corner, so those cells have no figure. Both stand
+in `signoff/pending`, as does every row of the model, the logic, the settle and the
+quadrature benches, which are not built yet.
+
+Plots, both from the schematic at typical: `doc/plots/tuning-curves.png` (all 16 bands,
+`make tuning`) and `doc/plots/lock-transient.png` (edge error and vctl of the loop bench,
+`make lock`).
+
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
