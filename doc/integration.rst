@@ -61,3 +61,13 @@ Tighter tolerance for the charge
   run (the probe, at the default tolerance, had passed). The bench runs at the
   default tolerance, and the charge is read from the two capacitor voltages averaged
   over 20 ps at each end of the window.
+
+Open: the loop run stops at 210 ns
+  The loop bench at typical, ratio 16, with the 4 ps step stopped at 209.9 ns with
+  "Timestep too small" and trouble at node ref, on the 50th falling edge of the
+  reference. The release gate's bypass flip-flops are clocked on that edge and the PFD
+  sees it only as an input. The earlier stop at 0.38 ns with a 5 ps step was also at
+  node ref. Not mended yet. The candidates are the reference input's node, which has
+  only gate capacitance behind the 500 ohm source, and the release gate's ref-clocked
+  flip-flops. The cycles bench runs the same deck through its ten cycles at typical
+  and slow without this stop.
