@@ -54,17 +54,19 @@ figure here comes from a model: the phase-domain model is not built yet.
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | no figure | 0 | cycles |
 | Pump correction against edge error, ten cycles | 0.82 | 0.85 | no figure | 0.5 to 2 | cycles |
 | Power in lock at 2.25 GHz | 2.02 mW | | | at most 20 mW | cycles |
-LOOP_ROWS
+| Whole loop, ratio 16, from a 100 ps start error | no figure | | | lock within 20 ps, 100 ppm | loop |
 
-The divider's slow-corner runs stop with "Timestep too small" at band 12, and the whole
-deck's operating point fails at the fast corner, so those cells have no figure. Both stand
+The whole-loop run at typical stops at 210 ns of its 372 ns with "Timestep too small" at
+the reference input, so the loop rows have no figure yet. The cycles bench runs the same
+whole-transistor deck for ten reference cycles at typical and slow. The divider's
+slow-corner runs stop with "Timestep too small" at band 12, and the whole deck's
+operating point fails at the fast corner, so those cells have no figure either. All of these stand
 in `signoff/pending`, as does every row of the model, the logic, the settle and the
 quadrature benches, which are not built yet.
 
-Plots, both from the schematic at typical: `doc/plots/tuning-curves.png` (all 16 bands,
-`make tuning`) and `doc/plots/lock-transient.png` (edge error and vctl of the loop bench,
-`make lock`).
-
+The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
+`doc/plots/tuning-curves.png`. `make lock` writes the lock transient to
+`doc/plots/lock-transient.png` once the loop run goes through.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
