@@ -44,7 +44,7 @@ figure here comes from a model: the phase-domain model is not built yet.
 | Smallest overlap of adjacent bands | 57.3 % | 50.0 % | 63.8 % | at least 30 % | blocks |
 | Kvco over the 16 bands | 1.62 to 1.85 GHz/V | 1.27 to 1.61 GHz/V | 1.84 to 1.99 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
 | Pump current, ratio 18 | 22.77 uA | 22.67 uA | 23.73 uA | | blocks |
-| Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.11 % | -0.41 % | +0.13 % | within 2 % | blocks (typical: pump measurement) |
+| Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.11 % | -0.41 % | +0.13 % | within 2 % | blocks |
 | TSPC wrong divisions, I at 4.2 GHz | 0 | 0 | 0 | 0 | blocks |
 | Divider lock margin beyond each band's span | 3 % | no figure | 3 % | at least 0 | qdiv_lock |
 | The same, wire loads doubled | 3 % | no figure | 3 % | at least 0 | qdiv_lock |
@@ -89,7 +89,8 @@ make test   # the tests and the whole sign-off run, as CI makes them
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
-first use. `.ci/run` installs what it uses and calls `make test`. CI_TIME
+first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run on a clean clone took 3448 s (57 minutes) of wall time on an 8-core
+machine, with the loop bench's whole-transistor run on its critical path.
 
 | Target | What it does |
 |---|---|
