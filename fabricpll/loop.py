@@ -4,7 +4,6 @@ import re
 import resource
 from pathlib import Path
 
-import numpy as np
 
 from fabricpll import bands, measure, spice
 
