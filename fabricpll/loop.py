@@ -4,7 +4,6 @@ import re
 import resource
 from pathlib import Path
 
-
 from fabricpll import bands, measure, spice
 
 REFERENCE_HZ = 250e6
