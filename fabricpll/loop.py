@@ -142,12 +142,13 @@ def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
         width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
         reference = (f"vref refsrc 0 pulse(0 {vdd} {delay:.6e} {REFERENCE_EDGE:.3e} "
                      f"{REFERENCE_EDGE:.3e} {width:.6e} {REFERENCE_PERIOD:.6e})")
-    levels = {"pd": 0, "fast": 0, "preset": 0, "rel": 0, "byp": 0, "slow": 1,
+    # the order of the sources matters: the operating point converges with rel fourth
+    rel = f"pwl(0 0 {RELEASE_GATE:.4e} 0 {RELEASE_GATE + 20e-12:.4e} {vdd})"
+    levels = {"pd": 0, "fast": 0, "preset": 0, "rel": rel, "byp": 0, "slow": 1,
               "s0": s0, "s1": s1, "b0": bits[0], "b1": bits[1], "b2": bits[2], "b3": bits[3]}
-    controls = "\n".join(f"v{name} {name} 0 {value * vdd}" for name, value in levels.items())
+    controls = "\n".join(f"v{name} {name} 0 {value if isinstance(value, str) else value * vdd}"
+                         for name, value in levels.items())
     options = f".option reltol={reltol}\n" if reltol else ""
-    controls = controls.replace("vrel rel 0 0.0", f"vrel rel 0 pwl(0 0 {RELEASE_GATE:.4e} 0 "
-                                                  f"{RELEASE_GATE + 20e-12:.4e} {vdd})")
     probes = " ".join(SAVED)
     return f"""* fabricpll whole loop, ratio {ratio}, band {band}
 {spice.header()}
