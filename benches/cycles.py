@@ -18,12 +18,14 @@ CYCLES = 10
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cycles" / spice.corner_name())
     point = loop.lock_point(folder / "lockpoint", RATIO)
+    print(f"searched_bands = {' '.join(str(band) for band in point['searched'])}")
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
 
     result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES + 1)
+    print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
-    print(f"preset_whole_deck_error_ppm = {result['preset_error_ppm']:.2f}")
+    print(f"reference_driver_delay_ps = {result['driver_delay'] * 1e12:.2f}")
     edges = result["edges"]
     reference = edges["ref"][:CYCLES + 1]
     if reference.size < CYCLES + 1:

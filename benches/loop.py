@@ -13,7 +13,7 @@ from fabricpll import loop, measure, spice  # noqa: E402
 
 RATIO = 16
 OFFSET = 100e-12
-CYCLES = 90
+CYCLES = 48
 LAST = 16
 
 
@@ -47,13 +47,15 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / spice.corner_name())
     point = loop.lock_point(folder / "lockpoint", RATIO)
+    print(f"searched_bands = {' '.join(str(band) for band in point['searched'])}")
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
     print(f"preset_error_ppm = {point['error_ppm']:.2f}")
 
     result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles)
+    print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
-    print(f"preset_whole_deck_error_ppm = {result['preset_error_ppm']:.2f}")
+    print(f"reference_driver_delay_ps = {result['driver_delay'] * 1e12:.2f}")
     edges = result["edges"]
     target = RATIO * loop.REFERENCE_HZ / 2
     reference, errors = measure.edge_errors(edges["ref"], edges["fb"])

@@ -35,7 +35,6 @@ Nbup bo preset vdd vdd pmos_lvt l=20n nfin=1 ; holds bo at vdd when off
 
 * wire loads
 Cw_zero zero vss {cwire*cscale}
-Cw_vctl vctl vss {cwire*cscale}
 Cw_pref pref vss {cwire*cscale}
 Cw_mid mid vss {cwire*cscale}
 Cw_presetb presetb vss {cwire*cscale}

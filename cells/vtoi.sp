@@ -27,7 +27,6 @@ Nt2 s2 nbf vss vss nmos_lvt l=40n nfin=32 ; 32 fins: 160 uA tail
 Nmd md md vdd vdd pmos_lvt l=40n nfin=384 ; 384 fins: under 1 uA a fin, keeps md above s2 at the slow corner
 Nmo itune md vdd vdd pmos_lvt l=40n nfin=384 ; 384 fins: 1:1 copy into the header
 
-Cw_itune itune vss {cwire*cscale}
 Cw_rp rp vss {cwire*cscale}
 Cw_vref vref vss {cwire*cscale}
 Cw_vs vs vss {cwire*cscale}

@@ -3,25 +3,39 @@ Whole-loop decks
 
 The loop and cycles benches run the whole PLL on transistors from ``cells/pll.sp``.
 ``fabricpll.loop`` builds both decks. The band and the vctl preset come from the
-bench's own oscillator runs at the corner: ``fabricpll.bands`` measures every band
-at 0.22, 0.35 and 0.48 V, the search's band is taken for the ratio's target, and
-up to five runs of bias, vtoi, vco and the divider at a fixed vctl refine the preset
-by secant steps until the oscillator is within 20 ppm of ratio x 250 MHz.
+bench's own oscillator runs at the corner. ``fabricpll.loop.search_band`` walks the
+band code from its top bit as the logic's search does, measuring each band it tries
+(bias, vtoi, vco and the divider as load) at 0.22, 0.35 and 0.48 V, and takes the code
+it ends on or the one above, whichever locks nearer the window's middle. At ratio 16
+and typical that is four oscillator runs (bands 8, 4, 6 and 5) against the sixteen of
+the whole band table. Up to five runs at a fixed vctl then refine the preset by secant
+steps until the oscillator alone is within 20 ppm of ratio x 250 MHz.
+
+The reference reaches the PLL as it would on the chip, through a driver. A pulse
+source with 20 ps edges feeds 500 ohm and 20 fF, which is the source's own capacitance,
+into two inverters (2/3 and 4/5 fins) on their own supply, so the PLL's power leaves
+them out. The ref pin carries 2 fF of bench routing beside its own wire load. Inside
+the PLL the reference passes its input buffer (a qbuf) before the PFD and the release
+gate, and fb passes an identical buffer before the PFD, so the loop aligns the two
+pins. A short run of the driver into the pin's load gives its delay (17.0 ps at
+typical), which the deck takes off the source's edge time.
 
 Each bench then makes two transients of the same deck. In the probe run the
 reference is held low, the TSPC is held in reset by fbsync for the first 6 ns and
-the release gate opens at 0.5 ns. The probe finds the first fb rising edge after the
-reset is released. The loop run is the same deck with the reference's first edge
-placed the start offset ahead of that fb edge (100 ps for the loop bench, 20 ps for
-the cycles bench). The two runs are identical until that edge, so the start offset
-is exact to within the edge's interpolation.
+the release gate opens at 0.5 ns. The probe gives the oscillator's frequency in the
+whole deck and the first fb rising edge after the reset is released. The whole deck
+runs about 0.2 % slower than the oscillator alone, so vctl is moved once along the
+band's measured gain onto the target. Because the ring starts at time zero, fb's first
+edge scales with the ring's period, and the loop run places the reference's first edge
+at the pin the start offset ahead of that scaled edge (100 ps for the loop bench, 20 ps
+for the cycles bench). The bench prints the start error that the run itself measured.
 
 The starting state is set by ``.ic`` without ``uic``: vctl and C1's node at the
 preset, the oscillator's ring nodes on one side of its latch, the release gate's
 flip-flops cleared, the PFD's flip-flops cleared and the window comparator's outputs
 low. ngspice holds these nodes during the operating point and frees them at the
-first time step. The reference enters through 500 ohm with 20 ps edges, every output
-phase drives 20 fF and pd, fast and preset are low, slow is high.
+first time step. Every output phase drives 20 fF, and pd, fast and preset are low
+while slow is high.
 
 Failures met
 ------------
@@ -62,12 +76,28 @@ Tighter tolerance for the charge
   default tolerance, and the charge is read from the two capacitor voltages averaged
   over 20 ps at each end of the window.
 
-Open: the loop run stops at 210 ns
+The loop run stopped at 210 ns
   The loop bench at typical, ratio 16, with the 4 ps step stopped at 209.9 ns with
   "Timestep too small" and trouble at node ref, on the 50th falling edge of the
-  reference. The release gate's bypass flip-flops are clocked on that edge and the PFD
-  sees it only as an input. The earlier stop at 0.38 ns with a 5 ps step was also at
-  node ref. Not mended yet. The candidates are the reference input's node, which has
-  only gate capacitance behind the 500 ohm source, and the release gate's ref-clocked
-  flip-flops. The cycles bench runs the same deck through its ten cycles at typical
-  and slow without this stop.
+  reference. The ref pin was a net with no capacitance of its own, fed through
+  500 ohm onto gates, and ref-gated devices in the PFD and the release gate left stack
+  nodes floating behind it. The pin now carries its wire load, enters through the
+  reference input buffer of the architecture, and is driven in the benches by the
+  two-inverter driver above. The loop bench at typical then ran through 190 ns (44
+  reference cycles after the start edge, ``signoff sim`` loop bench, schematic): start
+  error 99.94 ps, last 16 cycles within 5.1 ps, static phase -3.5 ps, 1766 CPU seconds
+  for the probe and the loop run.
+
+Time step of 5 ps
+  To save CPU we tried a 5 ps step with the driver in place. With 4 fF at the driver's
+  input the loop run stopped at 20.0 ns, on the first reference edge, with trouble at
+  node refin (500 ohm on 4 fF is 2 ps). With 20 fF there the probe stopped at 1.39 ns
+  with trouble at node vdd. Both benches stay at 4 ps, about 62 points a period at
+  4 GHz, which has run through every probe and loop run so far.
+
+Frequency error of the 44-cycle run
+  The 190 ns run met the edge error but read 109 ppm over its last 16 cycles, against
+  100 ppm. The edge error was still drifting from +2.0 ps to -5.1 ps across that window,
+  which is the slow tail that the filter's zero gives the phase-step response (the
+  architecture's linear model gives 100 ppm by 290 ns). The window's slope falls fast
+  after the undershoot's bottom at 184 ns, so the bench now runs 48 cycles.

@@ -134,8 +134,13 @@ def lock_point(curve, points, target):
     return float(np.interp(target, curve, points))
 
 
-def derive(freq, points):
-    """Range, overlap, gain and search picks from a table {band: [GHz at each vctl]}."""
+def derive(freq, points, ratios=None):
+    """Range, overlap, gain and search picks from a table {band: [GHz at each vctl]}.
+
+    ratios maps each ratio to its oscillator target in GHz (default RATIOS); an empty
+    mapping picks no band.
+    """
+    ratios = RATIOS if ratios is None else ratios
     bands = sorted(freq)
     if not bands:
         raise BandError("empty band table")
@@ -157,7 +162,7 @@ def derive(freq, points):
             result["band_overlap_pct"] = min(overlap)
             result["step_ghz"] = {b: freq[b][low] - freq[a][low] for a, b in pairs}
     picks = {}
-    for ratio, target in RATIOS.items():
+    for ratio, target in ratios.items():
         found = [(abs(vctl - MIDDLE), band, vctl) for band in bands
                  for vctl in [lock_point(freq[band], points, target)] if vctl is not None]
         if not found:
@@ -168,7 +173,7 @@ def derive(freq, points):
     return result
 
 
-def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS):
+def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None):
     """Frequency of op per band and vctl (GHz) with the figures derived from it."""
     bands = list(bands)
     points = [float(v) for v in vctl]
@@ -186,7 +191,7 @@ def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS):
         freq[band], power[band] = band_figures(spice.read_table(folder / f"band{band}.txt"), points, vdd)
     result = {"vctl": points, "freq_ghz": freq, "power_mw": power, "corner": spice.corner_name(),
               "cpu_s": cpu}
-    result.update(derive(freq, points))
+    result.update(derive(freq, points, ratios))
     return result
 
 

@@ -10,15 +10,20 @@ REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 REFERENCE_EDGE = 20e-12
 REFERENCE_OHMS = 500.0
+# Bench routing on the ref pin, and the source's own capacitance at the driver's input,
+# which keeps the 500 ohm node's time constant (10 ps) above the time step.
+REFERENCE_INPUT_CAP = 20e-15
+REFERENCE_PIN_CAP = 2e-15
 # ratio: (s1, s0)
 RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
 # TSPC reset held while the oscillator and divider start, release gate opened early
-RELEASE = 10e-9
+RELEASE = 6e-9
 RELEASE_GATE = 0.5e-9
 # about 60 points per oscillator period; see doc/integration.rst for the 5 ps failure
 MAX_STEP = 4e-12
 # the probe's oscillator frequency is taken after this
 PROBE_SETTLE = 2e-9
+WINDOW_LOW, WINDOW_HIGH = bands.WINDOW
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
 OSC_WINDOW = 2.5e-9
@@ -48,6 +53,64 @@ def filter_charge(time, zero, vctl, start, stop, cscale=1.0, average=20e-12):
                  - measure.mean(time, wave, start - average, start))
         charge += capacitance * cscale * level
     return charge
+
+
+def reference_driver(source):
+    """The reference pin's driver: a source through REFERENCE_OHMS into two inverters.
+
+    The driver sits on its own supply (vdrv), so the PLL's power leaves it out.
+    """
+    return f"""vdrv vdrv 0 {{vdd}}
+{source}
+rref refsrc refin {REFERENCE_OHMS}
+cref_in refin 0 {REFERENCE_INPUT_CAP:.3e}
+Ndrv1n refmid refin 0 0 nmos_lvt l=20n nfin=2
+Ndrv1p refmid refin vdrv vdrv pmos_lvt l=20n nfin=3
+Ndrv2n ref refmid 0 0 nmos_lvt l=20n nfin=4
+Ndrv2p ref refmid vdrv vdrv pmos_lvt l=20n nfin=5
+cref_mid refmid 0 {{cwire}}
+cref_pin ref 0 {REFERENCE_PIN_CAP:.3e}
+"""
+
+
+def reference_pulse(first, delay=0.0):
+    """Reference pulse source whose rising edges cross half vdd at the pin from first on.
+
+    delay is the driver's delay from the source to the pin (reference_delay).
+    """
+    vdd = spice.corner_value("vdd")
+    start = first - delay - REFERENCE_EDGE / 2
+    if start <= 0:
+        raise LoopError("first reference edge before time zero")
+    width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
+    return (f"vref refsrc 0 pulse(0 {vdd} {start:.6e} {REFERENCE_EDGE:.3e} "
+            f"{REFERENCE_EDGE:.3e} {width:.6e} {REFERENCE_PERIOD:.6e})")
+
+
+def reference_delay(folder):
+    """Rising-edge delay of the reference driver into the pin's load, in seconds.
+
+    The pin's load is the PLL's own: its wire load and the reference input buffer,
+    which drives the PFD-sized load of one more qbuf.
+    """
+    first = 1e-9
+    lines = ["* reference driver delay", spice.header(), spice.OPTIONS, spice.netlist(),
+             "vdd vdd 0 {vdd}", reference_driver(reference_pulse(first)),
+             "cw_ref ref 0 {cwire*cscale}", "xrefbuf vdd 0 ref refb qbuf", "xload vdd 0 refb load qbuf",
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"tran 0.5p {first + REFERENCE_PERIOD * 0.75:.4e} 0 0.5p",
+             "wrdata wave.txt v(refsrc) v(ref)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "driver")
+    wave = spice.read_table(Path(folder) / "wave.txt")
+    vdd = spice.corner_value("vdd")
+    source = measure.crossings(wave["time"], wave["v(refsrc)"], vdd / 2, "rise")
+    pin = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
+    if source.size != 1 or pin.size != 1:
+        raise LoopError(f"driver run: {source.size} source and {pin.size} pin edges, one each expected")
+    delay = float(pin[0] - source[0])
+    if not 0 < delay < 100e-12:
+        raise LoopError(f"reference driver delay {delay * 1e12:.1f} ps is not a driver's")
+    return delay
 
 
 def band_bits(band):
@@ -100,14 +163,49 @@ def oscillator_frequency(folder, band, vctl, name):
     return measure.frequency(edges)
 
 
+def search_band(folder, target_hz):
+    """Band by successive approximation on the code at the window's middle, as the logic searches.
+
+    Returns the band whose lock vctl lies nearest the middle, among the code found and the
+    one above it, with that band's curve at 0.22, 0.35 and 0.48 V (GHz).
+    """
+    folder = Path(folder)
+    points = (WINDOW_LOW, bands.MIDDLE, WINDOW_HIGH)
+    curves = {}
+
+    def curve(band):
+        if band not in curves:
+            table = bands.measure_bands(folder / f"band{band}", bands=[band], vctl=points, ratios={})
+            curves[band] = table["freq_ghz"][band]
+        return curves[band]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if curve(code | bit)[1] * 1e9 <= target_hz:
+            code |= bit
+    found = []
+    for band in (code, code + 1):
+        if band > 15:
+            continue
+        vctl = bands.lock_point(curve(band), points, target_hz / 1e9)
+        if vctl is not None:
+            found.append((abs(vctl - bands.MIDDLE), band, vctl))
+    if not found:
+        raise LoopError(f"no band near code {code} reaches {target_hz / 1e9:g} GHz: "
+                        f"{ {band: [round(f, 3) for f in c] for band, c in sorted(curves.items())} }")
+    _, band, vctl = min(found)
+    return {"band": band, "vctl": vctl, "curve": curves[band], "points": points,
+            "searched": sorted(curves)}
+
+
 def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
-    """Band a search would pick and the vctl that puts the oscillator on ratio x 250 MHz."""
+    """Band the search picks and the vctl that puts the oscillator on ratio x 250 MHz."""
     folder = Path(folder)
     target = ratio * REFERENCE_HZ
-    table = bands.measure_bands(folder / "bands", vctl=(0.22, bands.MIDDLE, 0.48))
-    pick = table["search"][ratio]
+    pick = search_band(folder / "search", target)
     band, vctl = pick["band"], pick["vctl"]
-    gain = table["kvco_ghz_per_v"][band] * 1e9
+    curve = pick["curve"]
+    gain = (curve[-1] - curve[0]) / (WINDOW_HIGH - WINDOW_LOW) * 1e9
     history = []
     for attempt in range(tries):
         frequency = oscillator_frequency(folder / "refine", band, vctl, f"refine{attempt}")
@@ -115,7 +213,7 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
         error = (frequency - target) / target * 1e6
         if abs(error) <= tolerance_ppm:
             return {"band": band, "vctl": vctl, "error_ppm": error, "history": history,
-                    "table": table, "gain_hz_per_v": gain}
+                    "searched": pick["searched"], "gain_hz_per_v": gain}
         if len(history) >= 2 and history[-1][0] != history[-2][0]:
             (v0, f0), (v1, f1) = history[-2], history[-1]
             if f1 != f0:
@@ -125,8 +223,11 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
                     f"in {tries} runs: {history}")
 
 
-def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
-    """Whole PLL, outputs released after RELEASE_GATE; reference held low until reference_first."""
+def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None, driver_delay=0.0):
+    """Whole PLL, outputs released after RELEASE_GATE; reference held low until reference_first.
+
+    reference_first is the first rising edge at the ref pin, behind the driver's delay.
+    """
     if ratio not in RATIO_SELECT:
         raise LoopError(f"unknown ratio {ratio}")
     vdd = spice.corner_value("vdd")
@@ -136,12 +237,7 @@ def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
     if reference_first is None:
         reference = "vref refsrc 0 0"
     else:
-        delay = reference_first - REFERENCE_EDGE / 2
-        if delay <= 0:
-            raise LoopError("first reference edge before time zero")
-        width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
-        reference = (f"vref refsrc 0 pulse(0 {vdd} {delay:.6e} {REFERENCE_EDGE:.3e} "
-                     f"{REFERENCE_EDGE:.3e} {width:.6e} {REFERENCE_PERIOD:.6e})")
+        reference = reference_pulse(reference_first, driver_delay)
     # the order of the sources matters: the operating point converges with rel fourth
     rel = f"pwl(0 0 {RELEASE_GATE:.4e} 0 {RELEASE_GATE + 20e-12:.4e} {vdd})"
     levels = {"pd": 0, "fast": 0, "preset": 0, "rel": rel, "byp": 0, "slow": 1,
@@ -157,10 +253,8 @@ def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None):
 {(spice.CELLS / "pll.sp").read_text()}
 vdd vdd 0 {vdd}
 
-* reference through a real source impedance
-{reference}
-rref refsrc ref {REFERENCE_OHMS}
-
+* reference through a real driver
+{reference_driver(reference)}
 * static controls: loop closed, outputs released
 {controls}
 vfbsync fbsync 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 20e-12:.4e} 0)
@@ -201,7 +295,7 @@ def run(folder, name, text):
     return wave, cpu, int(found.group(1))
 
 
-def probe(folder, ratio, band, vctl, name="probe"):
+def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
     """Run with the reference held low: the first fb edge after release and the oscillator's frequency.
 
     Until the first fb edge the pump idles, so vctl stays at its preset and the run gives
@@ -209,7 +303,7 @@ def probe(folder, ratio, band, vctl, name="probe"):
     buffers loading it as they do in lock.
     """
     stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
-    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop))
+    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, driver_delay=driver_delay))
     vdd = spice.corner_value("vdd")
     edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     edges = edges[edges > RELEASE]
@@ -224,38 +318,41 @@ def probe(folder, ratio, band, vctl, name="probe"):
             "cpu": cpu, "points": points}
 
 
-def preset(folder, ratio, band, vctl, gain, tolerance_ppm=20, tries=4):
-    """Refine vctl in the whole deck until the oscillator is on ratio x 250 MHz."""
+def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03):
+    """One probe of the whole deck, and vctl moved along the band's gain onto ratio x 250 MHz.
+
+    The oscillator-alone lock point is refined to 20 ppm, and the whole deck runs up to
+    0.2 % off it. A straight-line step of that size leaves a few ppm, which the loop
+    takes up in its first cycles.
+    """
     target = ratio * REFERENCE_HZ
-    history, cpu = [], 0.0
-    for attempt in range(tries):
-        result = probe(folder, ratio, band, vctl, f"probe{attempt}")
-        cpu += result["cpu"]
-        history.append((vctl, result["frequency"]))
-        error = (result["frequency"] - target) / target * 1e6
-        if abs(error) <= tolerance_ppm:
-            return {**result, "vctl": vctl, "error_ppm": error, "cpu": cpu, "history": history}
-        if len(history) >= 2 and history[-1][1] != history[-2][1]:
-            (v0, f0), (v1, f1) = history[-2], history[-1]
-            gain = (f1 - f0) / (v1 - v0)
-        vctl += (target - result["frequency"]) / gain
-    raise LoopError(f"whole-deck oscillator not within {tolerance_ppm} ppm of "
-                    f"{target / 1e9:g} GHz in {tries} probes: {history}")
+    result = probe(folder, ratio, band, vctl, driver_delay=driver_delay)
+    error = (result["frequency"] - target) / target * 1e6
+    corrected = vctl + (target - result["frequency"]) / gain
+    if abs(corrected - vctl) > limit:
+        raise LoopError(f"whole-deck oscillator {error:.0f} ppm off at vctl {vctl:.4f} V, "
+                        f"a step of more than {limit * 1e3:.0f} mV")
+    # The ring starts at time zero, so its edges, and fb's, scale with its period.
+    feedback = result["feedback"] * result["frequency"] / target
+    return {**result, "vctl": corrected, "probe_vctl": vctl, "error_ppm": error,
+            "probe_feedback": result["feedback"], "feedback": feedback}
 
 
 def transient(folder, ratio, point, offset, cycles, reltol=None):
     """Closed-loop run from the preset, the reference offset ahead of fb by offset seconds.
 
     point is lock_point's result. Its vctl comes from the oscillator with the divider as
-    its only load; the whole deck runs up to 0.2 % off that, so the probes refine it first.
+    its only load; the whole deck runs up to 0.2 % off that, so one probe corrects it first.
     """
     band = point["band"]
     gain = point["gain_hz_per_v"]
-    start = preset(folder, ratio, band, point["vctl"], gain)
+    delay = reference_delay(Path(folder) / "driver")
+    start = preset(folder, ratio, band, point["vctl"], gain, delay)
     vctl = start["vctl"]
     first = start["feedback"] - offset
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
-    wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, first, reltol=reltol))
+    wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, first, reltol=reltol,
+                                                 driver_delay=delay))
     vdd = spice.corner_value("vdd")
     time = wave["time"]
     edges = {name: measure.crossings(time, wave[f"v({node})"], vdd / 2, "rise")
@@ -265,6 +362,7 @@ def transient(folder, ratio, point, offset, cycles, reltol=None):
     if edges["ref"].size < cycles:
         raise LoopError(f"only {edges['ref'].size} reference edges in the run")
     return {"wave": wave, "edges": edges, "first": first, "stop": stop, "vctl": vctl,
-            "preset_error_ppm": start["error_ppm"], "probes": len(start["history"]),
+            "probe_error_ppm": start["error_ppm"], "probe_vctl": start["probe_vctl"],
+            "driver_delay": delay,
             "cpu_seconds": cpu + start["cpu"], "points": points,
             "points_per_period": points / (stop * ratio * REFERENCE_HZ)}

@@ -187,3 +187,142 @@ def test_ring_starts_differential(typical):
     assert len(values) == 8
     for k in range(1, 5):
         assert float(values[f"ra{k}"]) + float(values[f"rb{k}"]) == pytest.approx(0.7)
+
+
+# Reference driver
+
+@pytest.mark.parametrize("delay", [0.0, 17e-12, 40e-12])
+def test_reference_pulse_leads_the_pin_by_the_driver_delay(typical, delay):
+    pulse = loop.reference_pulse(3e-9, delay)
+    start, rise = (float(word) for word in pulse.split("(")[1].split()[2:4])
+
+    assert pulse.startswith("vref refsrc 0 pulse(0 0.7 ")
+    assert start + rise / 2 + delay == pytest.approx(3e-9, abs=1e-3 * PS)
+
+
+def test_reference_pulse_fails_when_the_delay_puts_its_edge_before_time_zero(typical):
+    loop.reference_pulse(40e-12, 20e-12)
+    with pytest.raises(LoopError, match="before time zero"):
+        loop.reference_pulse(40e-12, 35e-12)
+
+
+def test_deck_drives_the_pin_through_the_bench_driver(typical):
+    text = loop.deck(16, 5, 0.35, 10e-9, reference_first=3e-9, driver_delay=17e-12)
+
+    assert "rref refsrc refin 500.0\n" in text
+    assert re.search(r"^Ndrv2n ref refmid 0 0 nmos_lvt", text, re.M)
+    assert re.search(r"^Ndrv2p ref refmid vdrv vdrv pmos_lvt", text, re.M)
+    assert re.search(r"^vdrv vdrv 0 \{vdd\}$", text, re.M)
+    assert not re.search(r"^r\w* refsrc ref ", text, re.M | re.I)
+    start, rise = (float(word) for word in sources(text)["ref"].split("(")[1].split()[2:4])
+    assert start + rise / 2 == pytest.approx(3e-9 - 17e-12, abs=1e-3 * PS)
+
+
+# Band search
+
+def fake_bands(monkeypatch, step=0.25, bottom=2.7, gain=1.6):
+    """Bands f = bottom + step * band + gain * (vctl - 0.35) GHz, recording each band measured."""
+    measured = []
+
+    def measure_bands(folder, bands, vctl, ratios=None):
+        measured.extend(bands)
+        return {"freq_ghz": {band: [bottom + step * band + gain * (v - 0.35) for v in vctl]
+                             for band in bands}}
+
+    monkeypatch.setattr(loop.bands, "measure_bands", measure_bands)
+    return measured
+
+
+@pytest.mark.parametrize("target, band, vctl", [
+    (4.0e9, 5, 0.35 + 0.05 / 1.6),      # band 5 at 3.95 GHz beats band 6 at 4.20
+    (4.2e9, 6, 0.35),
+    (4.35e9, 7, 0.35 - 0.1 / 1.6),      # band 6 needs +0.094 V, band 7 -0.0625 V
+    (2.8e9, 0, 0.35 + 0.1 / 1.6),
+    (6.5e9, 15, 0.35 + 0.05 / 1.6)])
+def test_search_band_picks_the_lock_point_nearest_the_middle(tmp_path, monkeypatch, target, band, vctl):
+    measured = fake_bands(monkeypatch)
+    pick = loop.search_band(tmp_path, target)
+
+    assert pick["band"] == band
+    assert pick["vctl"] == pytest.approx(vctl, abs=1e-9)
+    assert len(set(measured)) == len(measured) <= 6
+
+
+def test_search_band_walks_the_code_from_its_top_bit(tmp_path, monkeypatch):
+    measured = fake_bands(monkeypatch)
+    loop.search_band(tmp_path, 4.0e9)
+
+    # 8 (4.7 GHz) too fast, 4 (3.7) slow, 6 (4.2) fast, 5 (3.95) slow, then 6 is known
+    assert measured == [8, 4, 6, 5]
+
+
+@pytest.mark.parametrize("target", [1.5e9, 9.0e9])
+def test_search_band_fails_when_no_band_reaches_the_target(tmp_path, monkeypatch, target):
+    fake_bands(monkeypatch)
+    with pytest.raises(LoopError, match="reaches"):
+        loop.search_band(tmp_path, target)
+
+
+# One probe corrects the preset
+
+def fake_probe(monkeypatch, frequency, feedback=12e-9):
+    def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
+        return {"feedback": feedback, "frequency": frequency, "cpu": 1.0, "points": 10}
+
+    monkeypatch.setattr(loop, "probe", probe)
+
+
+@pytest.mark.parametrize("frequency, step", [(4.008e9, -0.005), (3.992e9, 0.005), (4.0e9, 0.0)])
+def test_preset_moves_vctl_against_the_probe_error(tmp_path, monkeypatch, frequency, step):
+    fake_probe(monkeypatch, frequency)
+    start = loop.preset(tmp_path, 16, 5, 0.35, 1.6e9)
+
+    assert start["vctl"] == pytest.approx(0.35 + step, abs=1e-9)
+    assert start["probe_vctl"] == 0.35
+    assert start["error_ppm"] == pytest.approx((frequency - 4e9) / 4e9 * 1e6)
+    # the ring starts at time zero, so a slower ring reaches fb's edge later
+    assert start["feedback"] == pytest.approx(12e-9 * frequency / 4e9, rel=1e-12)
+
+
+def test_preset_fails_on_a_step_past_its_limit(tmp_path, monkeypatch):
+    fake_probe(monkeypatch, 4.1e9)
+    with pytest.raises(LoopError, match="ppm off"):
+        loop.preset(tmp_path, 16, 5, 0.35, 1.6e9)
+
+
+# Wire loads of the top level
+
+def subcircuits():
+    cells = {}
+    for path in spice.CELLS.glob("*.sp"):
+        name, ports, loads, instances = None, [], [], []
+        for line in path.read_text().splitlines():
+            words = line.split(";")[0].split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                name, ports = words[1], words[2:]
+            elif words[0][0] in "Cc" and "{cwire" in line:
+                loads.append(words[1])
+            elif words[0][0] in "Xx":
+                instances.append((words[-1], words[1:-1]))
+        cells[name] = {"ports": ports, "loads": loads, "instances": instances}
+    return cells
+
+
+def test_every_net_of_the_top_level_carries_exactly_one_wire_load():
+    cells = subcircuits()
+    top = cells["pll"]
+    count = {}
+    for net in top["ports"] + [net for _, nets in top["instances"] for net in nets]:
+        count.setdefault(net, 0)
+    for net in top["loads"]:
+        count[net] += 1
+    for cell, nets in top["instances"]:
+        assert len(nets) == len(cells[cell]["ports"]), cell
+        for port, net in zip(cells[cell]["ports"], nets):
+            count[net] += cells[cell]["loads"].count(port)
+    del count["vdd"], count["vss"]
+
+    assert {net: n for net, n in count.items() if n != 1} == {}
+    assert "ref" in count and "refb" in count and "fbb" in count

@@ -13,14 +13,17 @@ divide-by-2, whose own loop phase places its outputs 90 degrees apart. The divid
 tail current follows the band code, so each band stays inside its lock range.
 
 ```
- ref ──► pfd ──► cp ──► lpf ──vctl──► vtoi ──itune──► vco (band b[3:0])
-          ▲ rst            │                            │ op (0°), on (180°)
-          │                └──► wincmp ──hi, lo──► logic ◄── fb
-          │                                          │ b[3:0] s[1:0] preset fbsync rel byp pd fast
-          fb ◄── tspc ÷7/8/9 ◄── tap buffer ◄── I    ▼
-                                    qdiv ÷2 (tail DAC follows b) ──► I Q Ib Qb
-                                                    ──► release gate ──► qbuf ×4 ──► 20 fF each
+ ref ──► buf ──► pfd ──► cp ──► lpf ──vctl──► vtoi ──itune──► vco (band b[3:0])
+                  ▲ rst          │                             │ op (0°), on (180°)
+                 buf             └──► wincmp ──hi, lo──► logic ◄── fb
+                  ▲                                        │ b[3:0] s[1:0] preset fbsync rel byp pd fast
+                  fb ◄── tspc ÷7/8/9 ◄── tap buffer ◄── I  ▼
+                                         qdiv ÷2 (tail DAC follows b) ──► I Q Ib Qb
+                                                           ──► release gate ──► qbuf ×4 ──► 20 fF each
 ```
+
+The reference enters through an input buffer, and fb reaches the PFD through an
+identical one, so the loop aligns the ref and fb pins.
 
 | Ratio | s1 s0 | TSPC | Oscillator | Outputs |
 |---|---|---|---|---|
