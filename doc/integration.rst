@@ -12,13 +12,13 @@ the whole band table. Up to five runs at a fixed vctl then refine the preset by 
 steps until the oscillator alone is within 20 ppm of ratio x 250 MHz.
 
 The reference reaches the PLL as it would on the chip, through a driver. A pulse
-source with 20 ps edges feeds 500 ohm and 20 fF, which is the source's own capacitance,
-into two inverters (2/3 and 4/5 fins) on their own supply, so the PLL's power leaves
-them out. The ref pin carries 2 fF of bench routing beside its own wire load. Inside
+source with 20 ps edges drives two inverters (2/3 and 4/5 fins) on their own supply,
+so the PLL's power leaves them out. The ref pin carries 2 fF of bench routing beside
+its own wire load. Inside
 the PLL the reference passes its input buffer (a qbuf) before the PFD and the release
 gate, and fb passes an identical buffer before the PFD, so the loop aligns the two
-pins. A short run of the driver into the pin's load gives its delay (17.0 ps at
-typical), which the deck takes off the source's edge time.
+pins. A short run of the driver into the pin's load gives its delay, which the deck
+takes off the source's edge time.
 
 Each bench then makes two transients of the same deck. In the probe run the
 reference is held low, the TSPC is held in reset by fbsync for the first 6 ns and
@@ -83,21 +83,34 @@ The loop run stopped at 210 ns
   500 ohm onto gates, and ref-gated devices in the PFD and the release gate left stack
   nodes floating behind it. The pin now carries its wire load, enters through the
   reference input buffer of the architecture, and is driven in the benches by the
-  two-inverter driver above. The loop bench at typical then ran through 190 ns (44
-  reference cycles after the start edge, ``signoff sim`` loop bench, schematic): start
+  two-inverter driver above. The loop bench at typical, with that driver fed through
+  500 ohm and 4 fF and the TSPC reset held for 10 ns, ran through 190 ns
+  (44 reference cycles after the start edge, ``signoff sim`` loop bench, schematic): start
   error 99.94 ps, last 16 cycles within 5.1 ps, static phase -3.5 ps, 1766 CPU seconds
   for the probe and the loop run.
 
 Time step of 5 ps
-  To save CPU we tried a 5 ps step with the driver in place. With 4 fF at the driver's
-  input the loop run stopped at 20.0 ns, on the first reference edge, with trouble at
-  node refin (500 ohm on 4 fF is 2 ps). With 20 fF there the probe stopped at 1.39 ns
-  with trouble at node vdd. Both benches stay at 4 ps, about 62 points a period at
+  To save CPU we tried a 5 ps step with the driver in place, fed through 500 ohm. With
+  4 fF at the driver's input the loop run stopped at 20.0 ns, on the first reference
+  edge, with trouble at node refin (500 ohm on 4 fF is 2 ps). With 20 fF there the probe
+  stopped at 1.39 ns with trouble at node vdd. Both benches stay at 4 ps, about 62 points a period at
   4 GHz, which has run through every probe and loop run so far.
+
+Trouble at the driver's input node
+  The source first reached the driver through 500 ohm. With 4 fF on that node the
+  5 ps run above stopped on its first reference edge. With 20 fF the 4 ps loop run
+  (48 cycles) stopped at 176.0 ns with "Timestep too small" and trouble at node refin,
+  165 ps before a rising edge, while the source was flat. The pulse source now drives
+  the first inverter's gate itself, so the pin still sees a real driver's impedance
+  and edges and the deck has no resistor node left in front of it.
 
 Frequency error of the 44-cycle run
   The 190 ns run met the edge error but read 109 ppm over its last 16 cycles, against
   100 ppm. The edge error was still drifting from +2.0 ps to -5.1 ps across that window,
   which is the slow tail that the filter's zero gives the phase-step response (the
   architecture's linear model gives 100 ppm by 290 ns). The window's slope falls fast
-  after the undershoot's bottom at 184 ns, so the bench now runs 48 cycles.
+  after the undershoot's bottom at 184 ns, so the bench now runs 48 cycles. With the
+  source driving the driver's gate directly and the TSPC reset held for 6 ns, the loop
+  bench at typical ran through 202 ns (``signoff sim`` loop bench, schematic): start
+  error 100.1 ps, last 16 cycles within 2.54 ps, 37.7 ppm, static phase 0.98 ps,
+  1970 CPU seconds for the probe and the loop run and 2152 s for the whole bench.

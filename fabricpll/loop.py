@@ -9,10 +9,7 @@ from fabricpll import bands, measure, spice
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 REFERENCE_EDGE = 20e-12
-REFERENCE_OHMS = 500.0
-# Bench routing on the ref pin, and the source's own capacitance at the driver's input,
-# which keeps the 500 ohm node's time constant (10 ps) above the time step.
-REFERENCE_INPUT_CAP = 20e-15
+# bench routing on the ref pin
 REFERENCE_PIN_CAP = 2e-15
 # ratio: (s1, s0)
 RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
@@ -56,14 +53,13 @@ def filter_charge(time, zero, vctl, start, stop, cscale=1.0, average=20e-12):
 
 
 def reference_driver(source):
-    """The reference pin's driver: a source through REFERENCE_OHMS into two inverters.
+    """The reference pin's driver: a pulse source into two inverters on their own supply.
 
-    The driver sits on its own supply (vdrv), so the PLL's power leaves it out.
+    The pin sees the second inverter's output impedance and edges. The driver's supply
+    (vdrv) keeps its power out of the PLL's.
     """
     return f"""vdrv vdrv 0 {{vdd}}
 {source}
-rref refsrc refin {REFERENCE_OHMS}
-cref_in refin 0 {REFERENCE_INPUT_CAP:.3e}
 Ndrv1n refmid refin 0 0 nmos_lvt l=20n nfin=2
 Ndrv1p refmid refin vdrv vdrv pmos_lvt l=20n nfin=3
 Ndrv2n ref refmid 0 0 nmos_lvt l=20n nfin=4
@@ -83,7 +79,7 @@ def reference_pulse(first, delay=0.0):
     if start <= 0:
         raise LoopError("first reference edge before time zero")
     width = REFERENCE_PERIOD / 2 - REFERENCE_EDGE
-    return (f"vref refsrc 0 pulse(0 {vdd} {start:.6e} {REFERENCE_EDGE:.3e} "
+    return (f"vref refin 0 pulse(0 {vdd} {start:.6e} {REFERENCE_EDGE:.3e} "
             f"{REFERENCE_EDGE:.3e} {width:.6e} {REFERENCE_PERIOD:.6e})")
 
 
@@ -99,11 +95,11 @@ def reference_delay(folder):
              "cw_ref ref 0 {cwire*cscale}", "xrefbuf vdd 0 ref refb qbuf", "xload vdd 0 refb load qbuf",
              ".control", spice.WRDATA_SETUP.strip(),
              f"tran 0.5p {first + REFERENCE_PERIOD * 0.75:.4e} 0 0.5p",
-             "wrdata wave.txt v(refsrc) v(ref)", ".endc", ".end"]
+             "wrdata wave.txt v(refin) v(ref)", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "driver")
     wave = spice.read_table(Path(folder) / "wave.txt")
     vdd = spice.corner_value("vdd")
-    source = measure.crossings(wave["time"], wave["v(refsrc)"], vdd / 2, "rise")
+    source = measure.crossings(wave["time"], wave["v(refin)"], vdd / 2, "rise")
     pin = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
     if source.size != 1 or pin.size != 1:
         raise LoopError(f"driver run: {source.size} source and {pin.size} pin edges, one each expected")
@@ -235,7 +231,7 @@ def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None, 
     bits = band_bits(band)
     step = step or MAX_STEP
     if reference_first is None:
-        reference = "vref refsrc 0 0"
+        reference = "vref refin 0 0"
     else:
         reference = reference_pulse(reference_first, driver_delay)
     # the order of the sources matters: the operating point converges with rel fourth

@@ -196,7 +196,7 @@ def test_reference_pulse_leads_the_pin_by_the_driver_delay(typical, delay):
     pulse = loop.reference_pulse(3e-9, delay)
     start, rise = (float(word) for word in pulse.split("(")[1].split()[2:4])
 
-    assert pulse.startswith("vref refsrc 0 pulse(0 0.7 ")
+    assert pulse.startswith("vref refin 0 pulse(0 0.7 ")
     assert start + rise / 2 + delay == pytest.approx(3e-9, abs=1e-3 * PS)
 
 
@@ -209,11 +209,12 @@ def test_reference_pulse_fails_when_the_delay_puts_its_edge_before_time_zero(typ
 def test_deck_drives_the_pin_through_the_bench_driver(typical):
     text = loop.deck(16, 5, 0.35, 10e-9, reference_first=3e-9, driver_delay=17e-12)
 
-    assert "rref refsrc refin 500.0\n" in text
+    assert re.search(r"^vref refin 0 pulse\(", text, re.M)
+    assert re.search(r"^Ndrv1n refmid refin 0 0 nmos_lvt", text, re.M)
     assert re.search(r"^Ndrv2n ref refmid 0 0 nmos_lvt", text, re.M)
     assert re.search(r"^Ndrv2p ref refmid vdrv vdrv pmos_lvt", text, re.M)
     assert re.search(r"^vdrv vdrv 0 \{vdd\}$", text, re.M)
-    assert not re.search(r"^r\w* refsrc ref ", text, re.M | re.I)
+    assert not re.search(r"^v\w* ref 0 ", text, re.M | re.I)
     start, rise = (float(word) for word in sources(text)["ref"].split("(")[1].split()[2:4])
     assert start + rise / 2 == pytest.approx(3e-9 - 17e-12, abs=1e-3 * PS)
 
