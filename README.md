@@ -34,11 +34,10 @@ identical one, so the loop aligns the ref and fb pins.
 ## Results
 
 Every figure below comes from the schematic: the transistor cells simulated in ngspice at
-the named corner, with 0.15 fF of wire on every local net and 20 fF on each output phase.
-The runs are the project's benches, run one corner at a time with
-`signoff sim signoff/fabricpll.toml BENCH --corner CORNER` while the design was closed,
-except where the table says otherwise. CI's whole sign-off run repeats them all. No
-figure here comes from a model: the phase-domain model is not built yet.
+the named corner, with 0.15 fF of wire on every net and 20 fF on each output phase. All
+come from one run, CI's whole sign-off run (`.ci/run` on a clean clone, `signoff run
+signoff/fabricpll.toml`), and each names its bench. No figure here comes from a model:
+the phase-domain model is not built yet.
 
 | Figure | typical | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -55,21 +54,32 @@ figure here comes from a model: the phase-domain model is not built yet.
 | Oscillator running after pd falls, from the latched state | 62.4 ns | 131.1 ns | 33.5 ns | at most 256 ns | startup |
 | Divider locked after pd falls, from the equal state | 17.0 ns | 17.4 ns | 11.4 ns | at most 256 ns | startup |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | no figure | 0 | cycles |
-| Pump correction against edge error, ten cycles | 0.82 | 0.85 | no figure | 0.5 to 2 | cycles |
+| Pump correction against edge error, ten cycles | 0.80 | 0.72 | no figure | 0.5 to 2 | cycles |
 | Power in lock at 2.25 GHz | 2.02 mW | | | at most 20 mW | cycles |
-| Whole loop, ratio 16, from a 100 ps start error | no figure | | | lock within 20 ps, 100 ppm | loop |
+| Whole loop, ratio 16, largest edge error over the last 16 cycles | 2.54 ps | | | at most 20 ps | loop |
+| The same run, output frequency error | 37.7 ppm | | | at most 100 ppm | loop |
+| The same run, static phase | 0.98 ps | | | at most 3 ps (stretch) | loop |
 
-The whole-loop run at typical stops at 210 ns of its 372 ns with "Timestep too small" at
-the reference input, so the loop rows have no figure yet. The cycles bench runs the same
-whole-transistor deck for ten reference cycles at typical and slow. The divider's
-slow-corner runs stop with "Timestep too small" at band 12, and the whole deck's
-operating point fails at the fast corner, so those cells have no figure either. All of these stand
-in `signoff/pending`, as does every row of the model, the logic, the settle and the
-quadrature benches, which are not built yet.
+The whole-loop run starts from preset codes with the reference 100.1 ps ahead of fb and
+runs 48 reference cycles. Its edge error stays within 20 ps from 84 ns on. The two
+margins by 3 % are the largest step the divider bench tries, not the edge of the lock
+range.
+
+At the two crossings the blocks bench has no figure. At fast_hot (ff, 0.665 V, 125 C)
+band 0 runs at 3.99 GHz at vctl 0.22 V, above the 3.5 GHz limit, so no band reaches
+3.5 GHz and the bench stops. At slow_cold the operating point of the band run fails on
+two bands, and band 15 reaches only 4.46 GHz at 0.48 V in a `signoff sim` run of the same
+bench. The bias current still rises with absolute temperature, and the resistor-referenced
+bias of the architecture is the repair. The divider's slow-corner runs stop with
+"Timestep too small" at band 12, and the whole deck's operating point fails at the fast
+corner, so those cells have no figure either. All of these stand in `signoff/pending`,
+as does every row of the model, the logic, the settle and the quadrature benches, which
+are not built yet.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
-`doc/plots/tuning-curves.png`. `make lock` writes the lock transient to
-`doc/plots/lock-transient.png` once the loop run goes through.
+`doc/plots/tuning-curves.png`. The lock transient of the loop bench at typical
+(schematic, the `signoff sim` run of the loop bench with the code of this commit; `make
+lock` makes it again) is in `doc/plots/lock-transient.png`.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
@@ -92,12 +102,18 @@ make test   # the tests and the whole sign-off run, as CI makes them
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
-first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run on a clean clone took 3448 s (57 minutes) of wall time on an 8-core
-machine, with the loop bench's whole-transistor run on its critical path.
+first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run
+on a clean clone (with `CI=true` and an empty HOME) took 3836 s (64 minutes) of wall time
+on an 8-core machine. Its bench runs, faults included, add up to about 389 minutes, each
+on one core. Inside that run the slowest corner of each bench ran for, in minutes
+against the bench's limit:
+loop 37 of 110, qdiv_lock 23 of 50, cycles 17 of 65, startup 16 of 45 and blocks 15 of
+50. On a 2-core machine the same run would take over three hours, past CI's two-hour
+limit.
 
 | Target | What it does |
 |---|---|
-| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, about 360 ns |
+| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, 48 reference cycles (about 200 ns, 36 CPU minutes) |
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
 | `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
