@@ -162,8 +162,8 @@ def oscillator_frequency(folder, band, vctl, name):
 def search_band(folder, target_hz):
     """Band by successive approximation on the code at the window's middle, as the logic searches.
 
-    Returns the band whose lock vctl lies nearest the middle, among the code found and the
-    one above it, with that band's curve at 0.22, 0.35 and 0.48 V (GHz).
+    Of the code found and the one above it, the band whose lock vctl lies nearest the
+    middle is picked by the band table's own rule (bands.derive), with its gain in Hz/V.
     """
     folder = Path(folder)
     points = (WINDOW_LOW, bands.MIDDLE, WINDOW_HIGH)
@@ -179,18 +179,14 @@ def search_band(folder, target_hz):
     for bit in (8, 4, 2, 1):
         if curve(code | bit)[1] * 1e9 <= target_hz:
             code |= bit
-    found = []
-    for band in (code, code + 1):
-        if band > 15:
-            continue
-        vctl = bands.lock_point(curve(band), points, target_hz / 1e9)
-        if vctl is not None:
-            found.append((abs(vctl - bands.MIDDLE), band, vctl))
-    if not found:
-        raise LoopError(f"no band near code {code} reaches {target_hz / 1e9:g} GHz: "
-                        f"{ {band: [round(f, 3) for f in c] for band, c in sorted(curves.items())} }")
-    _, band, vctl = min(found)
-    return {"band": band, "vctl": vctl, "curve": curves[band], "points": points,
+    candidates = {band: curve(band) for band in (code, code + 1) if band <= 15}
+    try:
+        table = bands.derive(candidates, points, {"target": target_hz / 1e9})
+    except bands.BandError as error:
+        raise LoopError(f"{error} near code {code}: "
+                        f"{ {band: [round(f, 3) for f in c] for band, c in sorted(curves.items())} }") from None
+    pick = table["search"]["target"]
+    return {**pick, "gain_hz_per_v": table["kvco_ghz_per_v"][pick["band"]] * 1e9,
             "searched": sorted(curves)}
 
 
@@ -199,9 +195,7 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
     folder = Path(folder)
     target = ratio * REFERENCE_HZ
     pick = search_band(folder / "search", target)
-    band, vctl = pick["band"], pick["vctl"]
-    curve = pick["curve"]
-    gain = (curve[-1] - curve[0]) / (WINDOW_HIGH - WINDOW_LOW) * 1e9
+    band, vctl, gain = pick["band"], pick["vctl"], pick["gain_hz_per_v"]
     history = []
     for attempt in range(tries):
         frequency = oscillator_frequency(folder / "refine", band, vctl, f"refine{attempt}")
@@ -331,7 +325,7 @@ def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03):
     # The ring starts at time zero, so its edges, and fb's, scale with its period.
     feedback = result["feedback"] * result["frequency"] / target
     return {**result, "vctl": corrected, "probe_vctl": vctl, "error_ppm": error,
-            "probe_feedback": result["feedback"], "feedback": feedback}
+            "feedback": feedback}
 
 
 def transient(folder, ratio, point, offset, cycles, reltol=None):

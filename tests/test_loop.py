@@ -246,6 +246,7 @@ def test_search_band_picks_the_lock_point_nearest_the_middle(tmp_path, monkeypat
 
     assert pick["band"] == band
     assert pick["vctl"] == pytest.approx(vctl, abs=1e-9)
+    assert pick["gain_hz_per_v"] == pytest.approx(1.6e9, rel=1e-9)
     assert len(set(measured)) == len(measured) <= 6
 
 
