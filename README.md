@@ -125,7 +125,7 @@ limit.
 | `cells/` | one subcircuit per block; `pll.sp` wires them and is included by the benches |
 | `benches/` | the sign-off benches (blocks, qdiv_lock, loop, cycles); `behavioural/` holds the behavioural blocks used to close the loop first, never by a row |
 | `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), band, pump, TSPC and divider measurements, whole-loop decks |
-| `scripts/` | generators: kit tables and the oscillator cell |
+| `scripts/` | the generator of the kit tables |
 | `tables/` | gm/ID and delay tables swept from the kit (generated) |
 | `tests/` | pytest tests; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
 | `doc/` | design notes per block with the failures met, the design review table and plots |
