@@ -103,13 +103,12 @@ make test   # the tests and the whole sign-off run, as CI makes them
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
 first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run
-on a clean clone (with `CI=true` and an empty HOME) took 3836 s (64 minutes) of wall time
-on an 8-core machine. Its bench runs, faults included, add up to about 389 minutes, each
+on a clean clone (with `CI=true` and an empty HOME) took 3791 s (63 minutes) of wall time
+on an 8-core machine. Its bench runs, faults included, add up to about 387 minutes, each
 on one core. Inside that run the slowest corner of each bench ran for, in minutes
-against the bench's limit:
-loop 37 of 110, qdiv_lock 23 of 50, cycles 17 of 65, startup 16 of 45 and blocks 15 of
-50. On a 2-core machine the same run would take over three hours, past CI's two-hour
-limit.
+against the bench's limit: loop 36 of 110, qdiv_lock 22 of 50, cycles 16 of 65, blocks
+15 of 50 and startup 15 of 45. On a 2-core machine the same run would take over three
+hours, past CI's two-hour limit.
 
 | Target | What it does |
 |---|---|
