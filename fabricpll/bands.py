@@ -98,9 +98,12 @@ def band_figures(table, points, vdd):
     missing = [name for name in ("time", "v(op)", "i(vddo)") if name not in table]
     if missing:
         raise BandError(f"band run lacks {', '.join(missing)}")
-    t = table["time"]
-    op = table["v(op)"]
-    supply = -table["i(vddo)"]
+    t = np.asarray(table["time"], dtype=float)
+    op = np.asarray(table["v(op)"], dtype=float)
+    supply = -np.asarray(table["i(vddo)"], dtype=float)
+    for name, values in (("time", t), ("v(op)", op), ("i(vddo)", supply)):
+        if values.shape != t.shape or not np.all(np.isfinite(values)):
+            raise BandError(f"band run's {name} is not a finite column as long as time")
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise BandError("band run time axis is not rising")
     if t[-1] < windows(len(points))[-1][1]:

@@ -28,6 +28,11 @@ FATAL = (
 )
 
 
+# Echoed by every deck's control script as its last line. ngspice keeps going after an
+# aborted analysis and writes no end of its own, so a log without it was cut off.
+END_MARKER = "fabricpll-end-of-run"
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -112,6 +117,18 @@ def check_log(text, returncode):
         if found:
             line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
             raise SpiceError(f"ngspice log: {line.strip()}")
+    if not re.search(rf"^{END_MARKER}\s*$", text, re.M):
+        raise SpiceError("ngspice log ends before the end of its control script (run cut off)")
+
+
+def marked(deck):
+    """The deck with an echo of END_MARKER as the last line of its control script."""
+    lines = deck.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise SpiceError("deck has no .control section, so its end of run can't be checked")
+    lines.insert(ends[-1], f"echo {END_MARKER}")
+    return "\n".join(lines) + "\n"
 
 
 def run(deck, folder, name="run"):
@@ -119,6 +136,7 @@ def run(deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
+    deck = marked(deck)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,

@@ -139,10 +139,12 @@ def count_division(t, clk, fb, rst, vdd, ratio, counted=COUNTED):
     fb_edges = fb_edges[fb_edges > release[0]]
     first_cycles = None
     if fb_edges.size:
-        first_cycles = int(np.sum((clk_edges > release[0]) & (clk_edges < fb_edges[0])))
+        first_cycles = int(np.sum((clk_edges > release[0]) & (clk_edges <= fb_edges[0])))
 
+    # Windows are closed at their end, so a clock edge on an fb edge counts once, in the
+    # period that it ends.
     window = fb_edges[SKIPPED:SKIPPED + counted + 1]
-    counts = [int(np.sum((clk_edges > a) & (clk_edges < b))) for a, b in zip(window[:-1], window[1:])]
+    counts = [int(np.sum((clk_edges > a) & (clk_edges <= b))) for a, b in zip(window[:-1], window[1:])]
     missing = counted - len(counts)
     wrong = sum(count != ratio for count in counts) + missing
 

@@ -1,3 +1,4 @@
+import re
 import resource
 import subprocess
 import sys
@@ -106,6 +107,22 @@ def test_band_figures_rejects_garbled():
     short = {key: value[: value.size // 2] for key, value in table.items()}
     with pytest.raises(BandError, match="before its last window"):
         band_figures(short, POINTS, VDD)
+
+
+@pytest.mark.parametrize("name", ["time", "v(op)", "i(vddo)"])
+def test_band_figures_rejects_a_nan(name):
+    table = run_table([400.0] * 5)
+    table[name] = table[name].copy()
+    table[name][table[name].size // 2] = np.nan
+    with pytest.raises(BandError, match=f"band run's {re.escape(name)} is not a finite column"):
+        band_figures(table, POINTS, VDD)
+
+
+def test_band_figures_rejects_a_short_column():
+    table = run_table([400.0] * 5)
+    table["i(vddo)"] = table["i(vddo)"][:-3]
+    with pytest.raises(BandError, match="not a finite column as long as time"):
+        band_figures(table, POINTS, VDD)
 
 
 def test_spice_cpu_counts_children():

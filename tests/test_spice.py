@@ -31,6 +31,31 @@ def test_clean_log_with_a_bad_exit_code_fails():
         spice.check_log((CASES / "clean.log").read_text(), 1)
 
 
+def test_log_cut_off_mid_transient_with_exit_code_zero_fails():
+    with pytest.raises(spice.SpiceError, match="cut off"):
+        spice.check_log((CASES / "cut_off.log").read_text(), 0)
+
+
+def test_marker_inside_a_line_does_not_pass():
+    text = (CASES / "cut_off.log").read_text() + f"echo {spice.END_MARKER}\n"
+    with pytest.raises(spice.SpiceError, match="cut off"):
+        spice.check_log(text, 0)
+
+
+def test_marker_is_the_last_line_of_the_control_script():
+    deck = "* two sections\n.control\nop\n.endc\nr1 a 0 1k\n.control\ntran 1p 1n\n.endc\n.end\n"
+    lines = spice.marked(deck).splitlines()
+
+    assert lines.count(f"echo {spice.END_MARKER}") == 1
+    assert lines[lines.index(f"echo {spice.END_MARKER}") + 1] == ".endc"
+    assert lines.index(f"echo {spice.END_MARKER}") > lines.index("tran 1p 1n")
+
+
+def test_deck_without_a_control_script_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no .control section"):
+        spice.run("* bare\nr1 a 0 1k\n.op\n.end\n", tmp_path, "bare")
+
+
 # Waveform tables
 
 def test_table_reads_names_and_columns():
@@ -101,6 +126,7 @@ def test_rc_step_through_ngspice(tmp_path):
     t = table["time"]
 
     assert (tmp_path / "rc.log").is_file()
+    assert spice.END_MARKER in (tmp_path / "rc.log").read_text()
     assert np.interp(1e-9, t, table["v(out)"]) == pytest.approx(0.7 * (1 - math.exp(-1)), rel=2e-3)
     assert measure.crossings(t, table["v(out)"], 0.35)[0] == pytest.approx(math.log(2) * 1e-9, rel=2e-3)
     assert measure.power(t, 0.7, table["i(vdd)"], 1e-9, 4e-9) == pytest.approx(0.49e-3, rel=1e-6)

@@ -18,7 +18,7 @@ def clock_edges(count):
     return FIRST_CLOCK + PERIOD * np.arange(count)
 
 
-def divider_run(ratio, pulses=SKIPPED + COUNTED + 2, dropped=(), extra=()):
+def divider_run(ratio, pulses=SKIPPED + COUNTED + 2, dropped=(), extra=(), clock_to_fb=CLOCK_TO_FB):
     """clk, fb and rst of a divider by ratio, with fb pulses dropped by index or added at given times."""
     first = int(np.ceil((RELEASE - FIRST_CLOCK) / PERIOD)) + LATENCY
     clocks = clock_edges(first + ratio * pulses + 2)
@@ -26,7 +26,7 @@ def divider_run(ratio, pulses=SKIPPED + COUNTED + 2, dropped=(), extra=()):
     t, clk = square(clocks, PERIOD / 2, stop=stop)
 
     kept = [index for index in range(pulses) if index not in dropped]
-    fb_edges = [clocks[first + ratio * index] + CLOCK_TO_FB for index in kept]
+    fb_edges = [clocks[first + ratio * index] + clock_to_fb for index in kept]
     fb_edges = np.sort(np.concatenate((fb_edges, extra)))
     _, fb = square(fb_edges, 2 * PERIOD, stop=stop)
 
@@ -67,6 +67,20 @@ def test_division_by_the_wrong_ratio_reads_wrong(divides, checked, wrong):
     assert result["wrong"] == wrong
     assert result["ratio"] == float(divides)
     assert result["counts"] == [divides] * COUNTED
+
+
+@pytest.mark.parametrize("ratio", [7, 9])
+def test_fb_edge_on_a_clock_edge_counts_that_clock_edge_once(ratio):
+    run = divider_run(ratio, clock_to_fb=0.0)
+    clk_edges = tspc_check.crossings(run[0], run[1], VDD / 2, "rise")
+    fb_edges = tspc_check.crossings(run[0], run[2], VDD / 2, "rise")
+    assert np.isin(fb_edges, clk_edges).all()
+
+    result = count_division(*run, VDD, ratio)
+
+    assert result["counts"] == [ratio] * COUNTED
+    assert result["wrong"] == 0
+    assert result["first_edge_cycles"] == LATENCY + 1
 
 
 def test_fewer_counted_periods():
