@@ -25,6 +25,7 @@ FATAL = (
     re.compile(r"unknown (subckt|model|parameter)", re.I),
     re.compile(r"no such vector", re.I),
     re.compile(r"measure .* failed", re.I),
+    re.compile(r"\bPPerror\b", re.I),
 )
 
 

@@ -31,6 +31,11 @@ def test_clean_log_with_a_bad_exit_code_fails():
         spice.check_log((CASES / "clean.log").read_text(), 1)
 
 
+def test_control_script_syntax_error_with_exit_code_zero_fails():
+    with pytest.raises(spice.SpiceError, match="PPerror: syntax error"):
+        spice.check_log((CASES / "syntax_error.log").read_text(), 0)
+
+
 def test_log_cut_off_mid_transient_with_exit_code_zero_fails():
     with pytest.raises(spice.SpiceError, match="cut off"):
         spice.check_log((CASES / "cut_off.log").read_text(), 0)
