@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock tuning tables clean
+.PHONY: venv test pytest signoff lock tuning tables buffers buffer-mismatch clean
 
 venv: .venv/.installed
 
@@ -32,6 +32,16 @@ lock: venv
 # oscillator tuning curves at typical
 tuning: venv
 	FABRICPLL_CORNER=typical $(PYTHON) -m fabricpll.bands --plot doc/plots/tuning-curves.png
+
+# release gate and phase buffers at one corner, outside CI (BUFFERS_FLAGS=--wire2x or --power-up)
+CORNER ?= typical
+buffers: venv
+	$(PYTHON) benches/buffers.py --corner $(CORNER) $(BUFFERS_FLAGS)
+
+# threshold mismatch of the release gate and buffers, 20 seeds, until the quadrature bench
+# runs it (MISMATCH_FLAGS=--wire2x or --sensitivity)
+buffer-mismatch: venv
+	$(PYTHON) -m fabricpll.quadrature --corner $(CORNER) $(MISMATCH_FLAGS)
 
 # gm/ID and delay tables from the kit
 tables: venv
