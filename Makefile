@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock tuning tables buffers buffer-mismatch clean
+.PHONY: venv test pytest signoff lock tuning tables buffers buffer-mismatch pump tspc clean
 
 venv: .venv/.installed
 
@@ -39,9 +39,17 @@ buffers: venv
 	$(PYTHON) benches/buffers.py --corner $(CORNER) $(BUFFERS_FLAGS)
 
 # threshold mismatch of the release gate and buffers, 20 seeds, until the quadrature bench
-# runs it (MISMATCH_FLAGS=--wire2x or --sensitivity)
+# runs it (MISMATCH_FLAGS=--wire2x, --sensitivity, --seeds or --max-step)
 buffer-mismatch: venv
 	$(PYTHON) -m fabricpll.quadrature --corner $(CORNER) $(MISMATCH_FLAGS)
+
+# pump currents, PFD charge, preset and window comparator at one corner, outside CI
+pump: venv
+	FABRICPLL_CORNER=$(CORNER) $(PYTHON) -m fabricpll.pump build/pump/$(CORNER) pump preset preset-bench window window-bench
+
+# TSPC division check at one corner, outside CI (TSPC_FLAGS=--sweep, --clk-ghz, --ratios, --release-periods)
+tspc: venv
+	$(PYTHON) -m fabricpll.tspc_check build/tspc/$(CORNER) --corner $(CORNER) $(TSPC_FLAGS)
 
 # gm/ID and delay tables from the kit
 tables: venv

@@ -7,9 +7,10 @@ bench's own oscillator runs at the corner. ``fabricpll.loop.search_band`` walks 
 band code from its top bit as the logic's search does, measuring each band it tries
 (bias, vtoi, vco and the divider as load) at 0.22, 0.35 and 0.48 V, and takes the code
 it ends on or the one above, whichever locks nearer the window's middle. At ratio 16
-and typical that is four oscillator runs (bands 8, 4, 6 and 5) against the sixteen of
-the whole band table. Up to five runs at a fixed vctl then refine the preset by secant
-steps until the oscillator alone is within 20 ppm of ratio x 250 MHz.
+and typical that is four oscillator runs (bands 8, 4, 6 and 5, ``searched_bands`` of
+the loop bench) against the sixteen of the whole band table. Up to five runs at a
+fixed vctl then refine the preset by secant steps until the oscillator alone is within
+20 ppm of ratio x 250 MHz.
 
 The reference reaches the PLL as it would on the chip, through a driver. A pulse
 source with 20 ps edges drives two inverters (2/3 and 4/5 fins) on their own supply,
@@ -20,15 +21,16 @@ gate, and fb passes an identical buffer before the PFD, so the loop aligns the t
 pins. A short run of the driver into the pin's load gives its delay, which the deck
 takes off the source's edge time.
 
-Each bench then makes two transients of the same deck. In the probe run the
-reference is held low, the TSPC is held in reset by fbsync for the first 6 ns and
-the release gate opens at 0.5 ns. The probe gives the oscillator's frequency in the
-whole deck and the first fb rising edge after the reset is released. The whole deck
-runs about 0.2 % slower than the oscillator alone, so vctl is moved once along the
-band's measured gain onto the target. Because the ring starts at time zero, fb's first
-edge scales with the ring's period, and the loop run places the reference's first edge
-at the pin the start offset ahead of that scaled edge (100 ps for the loop bench, 20 ps
-for the cycles bench). The bench prints the start error that the run itself measured.
+Each bench then makes two transients of the same deck. In the probe run the reference
+is held low, the TSPC is held in reset by fbsync for the first 6 ns and the release
+gate opens at 0.5 ns. The probe gives the oscillator's frequency in the whole deck and
+the first fb rising edge after the reset is released. The whole deck runs about 0.2 %
+slower than the oscillator alone (``probe_error_ppm`` of the loop bench), so vctl is
+moved once along the band's measured gain onto the target. Because the ring starts at
+time zero, fb's first edge scales with the ring's period, and the loop run places the
+reference's first edge at the pin the start offset ahead of that scaled edge (100 ps
+for the loop bench, 20 ps for the cycles bench). The bench prints the start error that
+the run itself measured.
 
 The starting state is set by ``.ic`` without ``uic``: vctl and C1's node at the
 preset, the oscillator's ring nodes on one side of its latch, the release gate's

@@ -3,7 +3,7 @@ Phase detector, charge pump, loop filter and window comparator
 
 These four cells turn the phase error between ref and fb into the control voltage vctl and
 watch vctl for the drift tracker. Every figure below comes from ngspice runs of the schematic
-(transistors, ASAP7 low-threshold devices) made by ``python -m fabricpll.pump`` at the corner
+(transistors, ASAP7 low-threshold devices) made by ``make pump CORNER=...`` at the corner
 named, with the bias cell from ``cells/bias.sp`` unless the row says "bench current". The bench
 current is an ideal 10 uA/rscale into a diode, which is what the bias convention promises.
 

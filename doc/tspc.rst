@@ -128,10 +128,13 @@ holds 106 devices.
 Results
 -------
 
-Each figure below is from the schematic (transistors), made with
-``python -m fabricpll.tspc_check FOLDER --corner CORNER``. The two crossings
-used the same check with the corner's header edited for temperature and
-supply. The clock comes from a 20 ps pulse source through 1 kohm into the
+Each figure below is from the schematic (transistors), made with the
+division check ``make tspc CORNER=...``, which passes TSPC_FLAGS on to it
+(for example ``TSPC_FLAGS="--clk-ghz 1.0 --ratios 9 --counted 2"`` for the
+1.0 GHz row). The two crossings were run before they were corners of their
+own, with the check's header edited to the same supply and temperature. They
+have not been rerun as ``CORNER=slow_cold`` and ``CORNER=fast_hot``.
+The clock comes from a 20 ps pulse source through 1 kohm into the
 qbuf cell, fb drives two 2-fin inverters and wire, rst is released 12.37 clk
 periods in, and the division is counted over eight fb periods after the
 first two.

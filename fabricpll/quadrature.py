@@ -239,20 +239,30 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="seeds 1 to this")
     parser.add_argument("--wire2x", action="store_true", help="every quadrature wire load doubled")
     parser.add_argument("--sensitivity", action="store_true", help="delay and duty per sigma of each role")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, seconds")
     args = parser.parse_args()
-    name = args.corner + ("_wire2x" if args.wire2x else "") + ("_sensitivity" if args.sensitivity else "")
+    name = args.corner + ("_wire2x" if args.wire2x else "") + ("_sensitivity" if args.sensitivity else "") \
+        + ("" if args.max_step == MAX_STEP else f"_step{args.max_step:g}")
     folder = spice.ROOT / "build" / "buffer_mismatch" / name
     try:
         if args.sensitivity:
             if args.wire2x:
                 raise QuadratureError("the sensitivity run has no wire2x variant")
-            _, result, cpu = run_sensitivity(folder, args.corner, report=lambda line: print(line, file=sys.stderr))
+            terms, result, cpu = run_sensitivity(folder, args.corner,
+                                                 report=lambda line: print(line, file=sys.stderr))
+            for term in terms:
+                role = term["role"].replace("_{p}", "")
+                result[f"{role}_delay_ps"] = term["delay_ps"]
+                result[f"{role}_duty_pct"] = term["duty_pct"]
         else:
             nominal, runs, cpu = run_seeds(folder, args.corner, range(1, args.seeds + 1), args.wire2x,
-                                           report=lambda line: print(line, file=sys.stderr))
-            result = {"nominal_delay_ps": float(np.mean(list(nominal["delay_ps"].values()))),
+                                           args.max_step, report=lambda line: print(line, file=sys.stderr))
+            delays = list(nominal["delay_ps"].values())
+            result = {"nominal_delay_ps": float(np.mean(delays)),
+                      "nominal_delay_spread_ps": max(delays) - min(delays),
                       "nominal_load_ff": float(np.mean(list(nominal["load_ff"].values())))}
-            result.update(summary(runs))
+            if runs:
+                result.update(summary(runs))
     except (spice.SpiceError, MeasureError, QuadratureError, startup.StartupError) as error:
         sys.exit(f"buffer-mismatch {name}: {error}")
     for key, value in result.items():
