@@ -16,6 +16,7 @@ from fabricpll.measure import MeasureError
 SEEDS = range(1, 21)
 CYCLES = 10
 MAX_STEP = 2e-12
+TABLE = "mismatch.txt"
 
 # sensitivity runs: a 10 mV step on one role in each path at a time, role 4k+j on path j
 STEP = 0.01
@@ -114,7 +115,7 @@ def deck(corner, cells, wire2x=False, max_step=MAX_STEP):
     probes = [f"v({p}) v(y{p}) i(vpin_{p})" for p in PHASES]
     lines += [".control", spice.WRDATA_SETUP.strip(),
               f"tran 0.5p {(CYCLES + 2) * buffers.PERIOD:.6e} 0 {max_step:.3e}",
-              "wrdata mismatch.txt " + " ".join(probes), ".endc", ".end"]
+              f"wrdata {TABLE} " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -192,7 +193,7 @@ def run_seeds(folder, corner, seeds=SEEDS, wire2x=False, max_step=MAX_STEP, repo
     for seed in [0, *seeds]:
         cells, _ = seeded_cells(corner, seed, text)
         spice.run(deck(corner, cells, wire2x, max_step), folder, "mismatch")
-        result = figures(spice.read_table(folder / "mismatch.txt"), vdd)
+        result = figures(spice.read_table(folder / TABLE), vdd)
         result["seed"] = seed
         report(f"seed {seed}: quarter added " + " ".join(f"{v:+.3f}" for v in result["quarter_added_deg"].values())
                + " deg, duty added " + " ".join(f"{v:+.3f}" for v in result["duty_added_pct"].values()) + " %")
@@ -209,7 +210,7 @@ def run_sensitivity(folder, corner, report=print):
     cells = copies(text)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(deck(corner, cells), folder, "sensitivity")
-    nominal = figures(spice.read_table(folder / "sensitivity.txt"), vdd)
+    nominal = figures(spice.read_table(folder / TABLE), vdd)
     terms = []
     for group in range(len(ROLES) // len(PHASES)):
         devices = {}
@@ -220,7 +221,7 @@ def run_sensitivity(folder, corner, report=print):
             roles[phase] = (cell, role.format(p=phase))
             devices.setdefault(cell, set()).add(role.format(p=phase))
         spice.run(deck(corner, stepped(cells, devices)), folder, "sensitivity")
-        result = figures(spice.read_table(folder / "sensitivity.txt"), vdd)
+        result = figures(spice.read_table(folder / TABLE), vdd)
         for phase, (cell, device) in roles.items():
             count = fins(cells, cell, device)
             scale = sigma / math.sqrt(count) / STEP
