@@ -244,7 +244,7 @@ def worst(values):
 
 
 def edge_time(t, v, vdd, edge, start=None, stop=None):
-    """Mean 20-80 % time of the rising or falling edges whose 20 % crossing lies between start and stop."""
+    """Mean 20-80 % time of the rising or falling edges that begin between start and stop."""
     if edge not in ("rise", "fall"):
         raise MeasureError(f"unknown edge '{edge}'")
     first, second = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
