@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -432,3 +434,12 @@ def test_wire2x_doubles_the_quadrature_wire_load(typical):
 def test_unknown_corner_fails():
     with pytest.raises(spice.SpiceError, match="unknown corner 'nokit'"):
         buffers.corner("nokit")
+
+
+def test_bench_fails_clearly_on_an_unknown_corner():
+    bench = Path(__file__).parent.parent / "benches" / "buffers.py"
+    run = subprocess.run([sys.executable, str(bench), "--corner", "nokit"], capture_output=True, text=True)
+
+    assert run.returncode != 0
+    assert "unknown corner 'nokit'" in run.stderr
+    assert run.stdout == ""

@@ -1,5 +1,7 @@
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -200,3 +202,13 @@ def test_deck_releases_every_path_with_its_own_copies(typical):
         assert f"xtap_{phase} sup 0 {phase} t{phase} qtap_{phase}" in text
         assert f"v(xrelease.en_{phase})=0.7 v(xrelease.en_{phase}_m)=0.7" in text
     assert "v(xrelease.refen)=0 " in text
+
+
+@pytest.mark.parametrize("arguments, message", [(["--corner", "nokit"], "unknown corner 'nokit'"),
+                                                (["--sensitivity", "--wire2x"], "no wire2x variant")])
+def test_mismatch_run_fails_clearly(arguments, message):
+    run = subprocess.run([sys.executable, "-m", "fabricpll.quadrature", *arguments],
+                         capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+
+    assert run.returncode != 0
+    assert message in run.stderr
