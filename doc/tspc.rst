@@ -197,7 +197,7 @@ whole-loop deck, with fbsync high; the   after six clk edges, so the power-up   
 PFD held dn high until the first         state of the counter made one fb edge      is high; all ratios still divide
 reference edge and pulled vctl down by                                              correctly at 4.2 GHz at typical, slow
 36 mV (cycles bench, typical)                                                       and fast, first edge 5 cycles after
-                                                                                    release (tspc_check, schematic)
+                                                                                    release (make tspc, schematic)
 =======================================  =========================================  ==========================================
 
 Not covered
