@@ -1,417 +1,32 @@
 * vco: four-stage pseudo-differential current-starved ring with a 15-cell unary band DAC
 .subckt vco vdd vss nbf itune b0 b1 b2 b3 slow op on
 
-* header (itune): base, band cells and vtoi sink from it, and the ring mirrors it 1:8
-Nhd itune itune vdd vdd pmos_lvt l=40n nfin=864 ; 864 fins: 8x a ring source, so a 55 uA cell moves each stage by 6.875 uA
-Nbase itune nbf vss vss nmos_lvt l=40n nfin=177 ; 177 fins: 885 uA base current sets band 0 together with the vtoi offset
-Ncp nbr itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: one stage's current into the nmos side
-Ncn nbr nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: diode for the nmos sources
+* header
+Nhd itune itune vdd vdd pmos_lvt l=40n nfin=864 ; 864 fins: 8x a ring source, so a 55 uA band cell moves each source by 6.9 uA
+Nbase itune nbf vss vss nmos_lvt l=40n nfin=177 ; 177 fins: 885 uA from the 10 uA unit sets band 0 with the vtoi offset
+Ncp nbr itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: one ring source's current into the nbr diode
+Ncn nbr nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: same size as an nmos ring source, so it copies 1:1
 
-* ring
-* The cross-coupled pair of each node has its own sources at a quarter of the main ones. On shared sources it took the whole source current from the node it fought, so the edges waited on the switches' thresholds instead of the current.
-Nspra1 ptra1 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnra1 ntra1 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmpra1 ra1 rb4 ptra1 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnra1 ra1 rb4 ntra1 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlpra1 plra1 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnra1 nlra1 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxpra1 ra1 rb1 plra1 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnra1 ra1 rb1 nlra1 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nspra2 ptra2 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnra2 ntra2 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmpra2 ra2 ra1 ptra2 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnra2 ra2 ra1 ntra2 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlpra2 plra2 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnra2 nlra2 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxpra2 ra2 rb2 plra2 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnra2 ra2 rb2 nlra2 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nspra3 ptra3 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnra3 ntra3 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmpra3 ra3 ra2 ptra3 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnra3 ra3 ra2 ntra3 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlpra3 plra3 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnra3 nlra3 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxpra3 ra3 rb3 plra3 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnra3 ra3 rb3 nlra3 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nspra4 ptra4 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnra4 ntra4 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmpra4 ra4 ra3 ptra4 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnra4 ra4 ra3 ntra4 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlpra4 plra4 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnra4 nlra4 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxpra4 ra4 rb4 plra4 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnra4 ra4 rb4 nlra4 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nsprb1 ptrb1 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnrb1 ntrb1 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmprb1 rb1 ra4 ptrb1 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnrb1 rb1 ra4 ntrb1 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlprb1 plrb1 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnrb1 nlrb1 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxprb1 rb1 ra1 plrb1 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnrb1 rb1 ra1 nlrb1 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nsprb2 ptrb2 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnrb2 ntrb2 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmprb2 rb2 rb1 ptrb2 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnrb2 rb2 rb1 ntrb2 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlprb2 plrb2 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnrb2 nlrb2 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxprb2 rb2 ra2 plrb2 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnrb2 rb2 ra2 nlrb2 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nsprb3 ptrb3 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnrb3 ntrb3 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmprb3 rb3 rb2 ptrb3 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnrb3 rb3 rb2 ntrb3 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlprb3 plrb3 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnrb3 nlrb3 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxprb3 rb3 ra3 plrb3 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnrb3 rb3 ra3 nlrb3 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
-Nsprb4 ptrb4 itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nsnrb4 ntrb4 nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: starving source, l=40n for flicker
-Nmprb4 rb4 rb3 ptrb4 vdd pmos_lvt l=20n nfin=36 ; 36 fins: l=20n keeps the switch delay small beside the current-limited ramp
-Nmnrb4 rb4 rb3 ntrb4 vss nmos_lvt l=20n nfin=36 ; 36 fins: l=20n switch
-Nlprb4 plrb4 itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: latch source, a quarter of the main one
-Nlnrb4 nlrb4 nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: latch source
-Nxprb4 rb4 ra4 plrb4 vdd pmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling at half the main switch
-Nxnrb4 rb4 ra4 nlrb4 vss nmos_lvt l=20n nfin=18 ; 18 fins: cross-coupling
+* band DAC
+xdac vdd vss nbf itune b0 b1 b2 b3 slow vco_dac
 
-* Common-mode kick on ra1. With the latch weaker than the main path, a ring held with both sides equal stays latched, so each stack feeds ra1 from its own idle source only while ra1 and rb1 agree.
-Nstp1 stp ra1 ptra1 vdd pmos_lvt l=20n nfin=12 ; 12 fins: passes more than the latch lacks, at full gate drive
-Nstp2 ra1 rb1 stp vdd pmos_lvt l=20n nfin=12 ; 12 fins: second of the stack
-Nstn1 stn ra1 ntra1 vss nmos_lvt l=20n nfin=12 ; 12 fins: pulls ra1 down while both sides are high
-Nstn2 ra1 rb1 stn vss nmos_lvt l=20n nfin=12 ; 12 fins: second of the stack
-* With both gates of a stack off its middle node floats, and at -40 C the model then returns NaN in the operating point, so each middle node is tied to its source through 1 Mohm.
-Rstp stp ptra1 {1meg*rscale}
-Rstn stn ntra1 {1meg*rscale}
+* ring, with rb4 crossing into ra1 and ra4 into rb1
+xra1 vdd vss itune nbr rb4 rb1 ra1 vco_kicked
+xra2 vdd vss itune nbr ra1 rb2 ra2 vco_half
+xra3 vdd vss itune nbr ra2 rb3 ra3 vco_half
+xra4 vdd vss itune nbr ra3 rb4 ra4 vco_half
+xrb1 vdd vss itune nbr ra4 ra1 rb1 vco_half
+xrb2 vdd vss itune nbr rb1 ra2 rb2 vco_half
+xrb3 vdd vss itune nbr rb2 ra3 rb3 vco_half
+xrb4 vdd vss itune nbr rb3 ra4 rb4 vco_half
 
-* output buffers
-Npo1ra xra ra4 vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: first buffer, light load on the ring
-Nno1ra xra ra4 vss vss nmos_lvt l=20n nfin=4 ; 4 fins: first buffer, light load on the ring
-Npo2ra op xra vdd vdd pmos_lvt l=20n nfin=8 ; 8 fins: drives the injection gates with 10-20 ps edges
-Nno2ra op xra vss vss nmos_lvt l=20n nfin=8 ; 8 fins: drives the injection gates with 10-20 ps edges
-Npo1rb xrb rb4 vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: first buffer, light load on the ring
-Nno1rb xrb rb4 vss vss nmos_lvt l=20n nfin=4 ; 4 fins: first buffer, light load on the ring
-Npo2rb on xrb vdd vdd pmos_lvt l=20n nfin=8 ; 8 fins: drives the injection gates with 10-20 ps edges
-Nno2rb on xrb vss vss nmos_lvt l=20n nfin=8 ; 8 fins: drives the injection gates with 10-20 ps edges
-
-* local copy of nbf that charges the ramp capacitors, so cell switching never disturbs nbf
-Nq1 qp nbf vss vss nmos_lvt l=40n nfin=2 ; 2 fins: 10 uA copy of nbf
-Nq2 qp qp vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: pmos diode
-Nq3 nbd qp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: 40 uA into the nbd diode
-Nq4 nbd nbd vss vss nmos_lvt l=40n nfin=8 ; 8 fins: nbd diode at the density of nb, low impedance for the ramp capacitors
-
-Npsl slowb slow vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nnsl slowb slow vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-* band decoder, built from pass-gate muxes: no stacked devices, so no node floats at any code (floating stack nodes broke the operating point at the fast corner)
-Npi0 b0n b0 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nni0 b0n b0 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Npi1 b1n b1 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nni1 b1n b1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Npi2 b2n b2 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nni2 b2n b2 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Npi3 b3n b3 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nni3 b3n b3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nth1n h1 b3n b2 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nth1p h1 b3 b2 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkh1 h1 b3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Nth3n h3 b3 b2 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nth3p h3 b3n b2 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkh3 h3 b3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Nph1i h1n h1 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nnh1i h1n h1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nph3i h3n h3 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nnh3i h3n h3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntl1n l1 b1n b0 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntl1p l1 b1 b0 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkl1 l1 b1n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Ntl3n l3 b1 b0 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntl3p l3 b1n b0 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkl3 l3 b1n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Npl1i l1n l1 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nnl1i l1n l1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Npl3i l3n l3 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nnl3i l3n l3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntd1n en1 h1n l1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd1p en1 h1 l1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd1 en1 h1n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe1 enb1 en1 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne1 enb1 en1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntd2n en2 h1n b1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd2p en2 h1 b1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd2 en2 h1n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe2 enb2 en2 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne2 enb2 en2 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntd3n en3 h1n l3 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd3p en3 h1 l3 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd3 en3 h1n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe3 enb3 en3 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne3 enb3 en3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nta5n a5 h1 l1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nta5p a5 h1n l1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nka5 a5 h1n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Ntd5n en5 b3n a5 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd5p en5 b3 a5 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd5 en5 b3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe5 enb5 en5 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne5 enb5 en5 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nta6n a6 h1 b1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nta6p a6 h1n b1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nka6 a6 h1n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Ntd6n en6 b3n a6 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd6p en6 b3 a6 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd6 en6 b3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe6 enb6 en6 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne6 enb6 en6 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nta7n a7 h1 l3 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nta7p a7 h1n l3 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nka7 a7 h1n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Ntd7n en7 b3n a7 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd7p en7 b3 a7 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd7 en7 b3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe7 enb7 en7 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne7 enb7 en7 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nta9n a9 b3 l1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nta9p a9 b3n l1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nka9 a9 b3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Ntd9n en9 h3n a9 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd9p en9 h3 a9 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd9 en9 h3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe9 enb9 en9 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne9 enb9 en9 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nta10n a10 b3 b1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nta10p a10 b3n b1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nka10 a10 b3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Ntd10n en10 h3n a10 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd10p en10 h3 a10 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd10 en10 h3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe10 enb10 en10 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne10 enb10 en10 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nta11n a11 b3 l3 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nta11p a11 b3n l3 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nka11 a11 b3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Ntd11n en11 h3n a11 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd11p en11 h3 a11 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd11 en11 h3n vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls high while s is high
-Npe11 enb11 en11 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne11 enb11 en11 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntd13n en13 h3 l1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd13p en13 h3n l1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd13 en13 h3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Npe13 enb13 en13 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne13 enb13 en13 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntd14n en14 h3 b1 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd14p en14 h3n b1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd14 en14 h3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Npe14 enb14 en14 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne14 enb14 en14 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Ntd15n en15 h3 l3 vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Ntd15p en15 h3n l3 vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate
-Nkd15 en15 h3n vss vss nmos_lvt l=20n nfin=1 ; 1 fin: pulls low while s is low
-Npe15 enb15 en15 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-Nne15 enb15 en15 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
-
-* band DAC, 15 unary cells; with slow high each cell's gate ramps through Rramp and Cramp
-Ncell1 itune g1 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass1 d1 en1 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff1 d1 enb1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp1 g1 slowb d1 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp1 g1 d1 {100meg*rscale}
-Cramp1 g1 vss {0.1p*cscale}
-Ncell2 itune g2 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass2 d2 en2 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff2 d2 enb2 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp2 g2 slowb d2 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp2 g2 d2 {100meg*rscale}
-Cramp2 g2 vss {0.1p*cscale}
-Ncell3 itune g3 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass3 d3 en3 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff3 d3 enb3 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp3 g3 slowb d3 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp3 g3 d3 {100meg*rscale}
-Cramp3 g3 vss {0.1p*cscale}
-Ncell4 itune g4 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass4 d4 h1 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff4 d4 h1n vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp4 g4 slowb d4 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp4 g4 d4 {100meg*rscale}
-Cramp4 g4 vss {0.1p*cscale}
-Ncell5 itune g5 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass5 d5 en5 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff5 d5 enb5 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp5 g5 slowb d5 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp5 g5 d5 {100meg*rscale}
-Cramp5 g5 vss {0.1p*cscale}
-Ncell6 itune g6 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass6 d6 en6 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff6 d6 enb6 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp6 g6 slowb d6 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp6 g6 d6 {100meg*rscale}
-Cramp6 g6 vss {0.1p*cscale}
-Ncell7 itune g7 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass7 d7 en7 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff7 d7 enb7 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp7 g7 slowb d7 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp7 g7 d7 {100meg*rscale}
-Cramp7 g7 vss {0.1p*cscale}
-Ncell8 itune g8 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass8 d8 b3 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff8 d8 b3n vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp8 g8 slowb d8 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp8 g8 d8 {100meg*rscale}
-Cramp8 g8 vss {0.1p*cscale}
-Ncell9 itune g9 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass9 d9 en9 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff9 d9 enb9 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp9 g9 slowb d9 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp9 g9 d9 {100meg*rscale}
-Cramp9 g9 vss {0.1p*cscale}
-Ncell10 itune g10 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass10 d10 en10 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff10 d10 enb10 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp10 g10 slowb d10 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp10 g10 d10 {100meg*rscale}
-Cramp10 g10 vss {0.1p*cscale}
-Ncell11 itune g11 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass11 d11 en11 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff11 d11 enb11 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp11 g11 slowb d11 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp11 g11 d11 {100meg*rscale}
-Cramp11 g11 vss {0.1p*cscale}
-Ncell12 itune g12 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass12 d12 h3 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff12 d12 h3n vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp12 g12 slowb d12 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp12 g12 d12 {100meg*rscale}
-Cramp12 g12 vss {0.1p*cscale}
-Ncell13 itune g13 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass13 d13 en13 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff13 d13 enb13 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp13 g13 slowb d13 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp13 g13 d13 {100meg*rscale}
-Cramp13 g13 vss {0.1p*cscale}
-Ncell14 itune g14 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass14 d14 en14 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff14 d14 enb14 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp14 g14 slowb d14 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp14 g14 d14 {100meg*rscale}
-Cramp14 g14 vss {0.1p*cscale}
-Ncell15 itune g15 vss vss nmos_lvt l=40n nfin=11 ; 11 fins: 55 uA unit, one band step
-Npass15 d15 en15 nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd
-Noff15 d15 enb15 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
-Nbyp15 g15 slowb d15 vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
-Rramp15 g15 d15 {100meg*rscale}
-Cramp15 g15 vss {0.1p*cscale}
+* outputs
+xbufa vdd vss ra4 op vco_buffer
+xbufb vdd vss rb4 on vco_buffer
 
 * wire loads
-Cw_a10 a10 vss {cwire*cscale}
-Cw_a11 a11 vss {cwire*cscale}
-Cw_a5 a5 vss {cwire*cscale}
-Cw_a6 a6 vss {cwire*cscale}
-Cw_a7 a7 vss {cwire*cscale}
-Cw_a9 a9 vss {cwire*cscale}
-Cw_b0n b0n vss {cwire*cscale}
-Cw_b1n b1n vss {cwire*cscale}
-Cw_b2n b2n vss {cwire*cscale}
-Cw_b3n b3n vss {cwire*cscale}
-Cw_d1 d1 vss {cwire*cscale}
-Cw_d10 d10 vss {cwire*cscale}
-Cw_d11 d11 vss {cwire*cscale}
-Cw_d12 d12 vss {cwire*cscale}
-Cw_d13 d13 vss {cwire*cscale}
-Cw_d14 d14 vss {cwire*cscale}
-Cw_d15 d15 vss {cwire*cscale}
-Cw_d2 d2 vss {cwire*cscale}
-Cw_d3 d3 vss {cwire*cscale}
-Cw_d4 d4 vss {cwire*cscale}
-Cw_d5 d5 vss {cwire*cscale}
-Cw_d6 d6 vss {cwire*cscale}
-Cw_d7 d7 vss {cwire*cscale}
-Cw_d8 d8 vss {cwire*cscale}
-Cw_d9 d9 vss {cwire*cscale}
-Cw_en1 en1 vss {cwire*cscale}
-Cw_en10 en10 vss {cwire*cscale}
-Cw_en11 en11 vss {cwire*cscale}
-Cw_en13 en13 vss {cwire*cscale}
-Cw_en14 en14 vss {cwire*cscale}
-Cw_en15 en15 vss {cwire*cscale}
-Cw_en2 en2 vss {cwire*cscale}
-Cw_en3 en3 vss {cwire*cscale}
-Cw_en5 en5 vss {cwire*cscale}
-Cw_en6 en6 vss {cwire*cscale}
-Cw_en7 en7 vss {cwire*cscale}
-Cw_en9 en9 vss {cwire*cscale}
-Cw_enb1 enb1 vss {cwire*cscale}
-Cw_enb10 enb10 vss {cwire*cscale}
-Cw_enb11 enb11 vss {cwire*cscale}
-Cw_enb13 enb13 vss {cwire*cscale}
-Cw_enb14 enb14 vss {cwire*cscale}
-Cw_enb15 enb15 vss {cwire*cscale}
-Cw_enb2 enb2 vss {cwire*cscale}
-Cw_enb3 enb3 vss {cwire*cscale}
-Cw_enb5 enb5 vss {cwire*cscale}
-Cw_enb6 enb6 vss {cwire*cscale}
-Cw_enb7 enb7 vss {cwire*cscale}
-Cw_enb9 enb9 vss {cwire*cscale}
-Cw_g1 g1 vss {cwire*cscale}
-Cw_g10 g10 vss {cwire*cscale}
-Cw_g11 g11 vss {cwire*cscale}
-Cw_g12 g12 vss {cwire*cscale}
-Cw_g13 g13 vss {cwire*cscale}
-Cw_g14 g14 vss {cwire*cscale}
-Cw_g15 g15 vss {cwire*cscale}
-Cw_g2 g2 vss {cwire*cscale}
-Cw_g3 g3 vss {cwire*cscale}
-Cw_g4 g4 vss {cwire*cscale}
-Cw_g5 g5 vss {cwire*cscale}
-Cw_g6 g6 vss {cwire*cscale}
-Cw_g7 g7 vss {cwire*cscale}
-Cw_g8 g8 vss {cwire*cscale}
-Cw_g9 g9 vss {cwire*cscale}
-Cw_h1 h1 vss {cwire*cscale}
-Cw_h1n h1n vss {cwire*cscale}
-Cw_h3 h3 vss {cwire*cscale}
-Cw_h3n h3n vss {cwire*cscale}
 Cw_itune itune vss {cwire*cscale}
-Cw_l1 l1 vss {cwire*cscale}
-Cw_l1n l1n vss {cwire*cscale}
-Cw_l3 l3 vss {cwire*cscale}
-Cw_l3n l3n vss {cwire*cscale}
-Cw_nbd nbd vss {cwire*cscale}
 Cw_nbr nbr vss {cwire*cscale}
-Cw_nlra1 nlra1 vss {cwire*cscale}
-Cw_nlra2 nlra2 vss {cwire*cscale}
-Cw_nlra3 nlra3 vss {cwire*cscale}
-Cw_nlra4 nlra4 vss {cwire*cscale}
-Cw_nlrb1 nlrb1 vss {cwire*cscale}
-Cw_nlrb2 nlrb2 vss {cwire*cscale}
-Cw_nlrb3 nlrb3 vss {cwire*cscale}
-Cw_nlrb4 nlrb4 vss {cwire*cscale}
-Cw_ntra1 ntra1 vss {cwire*cscale}
-Cw_ntra2 ntra2 vss {cwire*cscale}
-Cw_ntra3 ntra3 vss {cwire*cscale}
-Cw_ntra4 ntra4 vss {cwire*cscale}
-Cw_ntrb1 ntrb1 vss {cwire*cscale}
-Cw_ntrb2 ntrb2 vss {cwire*cscale}
-Cw_ntrb3 ntrb3 vss {cwire*cscale}
-Cw_ntrb4 ntrb4 vss {cwire*cscale}
-Cw_on on vss {cwire*cscale}
-Cw_op op vss {cwire*cscale}
-Cw_plra1 plra1 vss {cwire*cscale}
-Cw_plra2 plra2 vss {cwire*cscale}
-Cw_plra3 plra3 vss {cwire*cscale}
-Cw_plra4 plra4 vss {cwire*cscale}
-Cw_plrb1 plrb1 vss {cwire*cscale}
-Cw_plrb2 plrb2 vss {cwire*cscale}
-Cw_plrb3 plrb3 vss {cwire*cscale}
-Cw_plrb4 plrb4 vss {cwire*cscale}
-Cw_ptra1 ptra1 vss {cwire*cscale}
-Cw_ptra2 ptra2 vss {cwire*cscale}
-Cw_ptra3 ptra3 vss {cwire*cscale}
-Cw_ptra4 ptra4 vss {cwire*cscale}
-Cw_ptrb1 ptrb1 vss {cwire*cscale}
-Cw_ptrb2 ptrb2 vss {cwire*cscale}
-Cw_ptrb3 ptrb3 vss {cwire*cscale}
-Cw_ptrb4 ptrb4 vss {cwire*cscale}
-Cw_qp qp vss {cwire*cscale}
 Cw_ra1 ra1 vss {cwire*cscale}
 Cw_ra2 ra2 vss {cwire*cscale}
 Cw_ra3 ra3 vss {cwire*cscale}
@@ -420,9 +35,226 @@ Cw_rb1 rb1 vss {cwire*cscale}
 Cw_rb2 rb2 vss {cwire*cscale}
 Cw_rb3 rb3 vss {cwire*cscale}
 Cw_rb4 rb4 vss {cwire*cscale}
-Cw_slowb slowb vss {cwire*cscale}
-Cw_stn stn vss {cwire*cscale}
-Cw_stp stp vss {cwire*cscale}
-Cw_xra xra vss {cwire*cscale}
-Cw_xrb xrb vss {cwire*cscale}
+Cw_op op vss {cwire*cscale}
+Cw_on on vss {cwire*cscale}
 .ends vco
+
+* One side of a ring stage. The cross-coupled pair has its own sources at a quarter of the
+* main ones. On shared sources it took the whole source current from the node it fought,
+* so the edges waited on the switches' thresholds instead of the current.
+.subckt vco_half vdd vss itune nbr in opp out
+Nsp pt itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: 1:8 of the header, l=40n for flicker
+Nsn nt nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: 1:1 of the nbr diode, l=40n for flicker
+Nmp out in pt vdd pmos_lvt l=20n nfin=36 ; 36 fins at l=20n: switch delay stays small beside the current-limited ramp
+Nmn out in nt vss nmos_lvt l=20n nfin=36 ; 36 fins at l=20n: as the pmos switch
+Nlp pl itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: a quarter of the main source, so the latch returns about a tenth of the edge current
+Nln nl nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: a quarter of the main source
+Nxp out opp pl vdd pmos_lvt l=20n nfin=18 ; 18 fins: half the main switch, its source sets the current
+Nxn out opp nl vss nmos_lvt l=20n nfin=18 ; 18 fins: half the main switch
+
+* wire loads
+Cw_pt pt vss {cwire*cscale}
+Cw_nt nt vss {cwire*cscale}
+Cw_pl pl vss {cwire*cscale}
+Cw_nl nl vss {cwire*cscale}
+.ends vco_half
+
+* ra1's side of the first stage, with the common-mode kick. With the latch weaker than the
+* main path, a ring held with both sides equal stays latched, so each stack feeds out from
+* its own idle main source only while out and opp agree.
+.subckt vco_kicked vdd vss itune nbr in opp out
+Nsp pt itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: 1:8 of the header, l=40n for flicker
+Nsn nt nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: 1:1 of the nbr diode, l=40n for flicker
+Nmp out in pt vdd pmos_lvt l=20n nfin=36 ; 36 fins at l=20n: switch delay stays small beside the current-limited ramp
+Nmn out in nt vss nmos_lvt l=20n nfin=36 ; 36 fins at l=20n: as the pmos switch
+Nlp pl itune vdd vdd pmos_lvt l=40n nfin=27 ; 27 fins: a quarter of the main source, so the latch returns about a tenth of the edge current
+Nln nl nbr vss vss nmos_lvt l=40n nfin=27 ; 27 fins: a quarter of the main source
+Nxp out opp pl vdd pmos_lvt l=20n nfin=18 ; 18 fins: half the main switch, its source sets the current
+Nxn out opp nl vss nmos_lvt l=20n nfin=18 ; 18 fins: half the main switch
+
+* kick stacks
+Nstp1 stp out pt vdd pmos_lvt l=20n nfin=12 ; 12 fins: passes more than the latch lacks, at full gate drive
+Nstp2 out opp stp vdd pmos_lvt l=20n nfin=12 ; 12 fins: same as its partner in the stack
+Nstn1 stn out nt vss nmos_lvt l=20n nfin=12 ; 12 fins: pulls out down while both sides are high
+Nstn2 out opp stn vss nmos_lvt l=20n nfin=12 ; 12 fins: same as its partner in the stack
+* With both gates of a stack off its middle node floats, and at -40 C the model then
+* returns NaN in the operating point, so each middle node is tied to its source through 1 Mohm.
+Rstp stp pt {1meg*rscale}
+Rstn stn nt {1meg*rscale}
+
+* wire loads
+Cw_pt pt vss {cwire*cscale}
+Cw_nt nt vss {cwire*cscale}
+Cw_pl pl vss {cwire*cscale}
+Cw_nl nl vss {cwire*cscale}
+Cw_stp stp vss {cwire*cscale}
+Cw_stn stn vss {cwire*cscale}
+.ends vco_kicked
+
+.subckt vco_buffer vdd vss in out
+Np1 x in vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: light load on the ring node
+Nn1 x in vss vss nmos_lvt l=20n nfin=4 ; 4 fins: light load on the ring node
+Np2 out x vdd vdd pmos_lvt l=20n nfin=8 ; 8 fins: drives the divider's injection gates with 10-20 ps edges
+Nn2 out x vss vss nmos_lvt l=20n nfin=8 ; 8 fins: drives the divider's injection gates with 10-20 ps edges
+Cw_x x vss {cwire*cscale}
+.ends vco_buffer
+
+* Band DAC. Cell k sinks 55 uA from the header for codes k and above. With slow high a cell's
+* gate ramps through Rramp and Cramp, otherwise it settles in about a nanosecond.
+.subckt vco_dac vdd vss nbf itune b0 b1 b2 b3 slow
+
+* local copy of nbf for the ramp capacitors, so cell switching never disturbs nbf
+Nq1 qp nbf vss vss nmos_lvt l=40n nfin=2 ; 2 fins: 10 uA copy of nbf
+Nq2 qp qp vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: pmos diode at the unit
+Nq3 nbd qp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: 40 uA into the nbd diode
+Nq4 nbd nbd vss vss nmos_lvt l=40n nfin=8 ; 8 fins: 5 uA a fin as in the cells, and low impedance for the ramp capacitors
+
+* inputs
+xslow vdd vss slow slowb vco_inv
+xinv0 vdd vss b0 b0n vco_inv
+xinv1 vdd vss b1 b1n vco_inv
+xinv2 vdd vss b2 b2n vco_inv
+xinv3 vdd vss b3 b3n vco_inv
+
+* Thermometer decode of b3 b2 (h) and b1 b0 (l) from pass-gate muxes, so that no node sits
+* between two stacked devices (floating stack nodes broke the operating point at the fast corner).
+xh1 vdd vss b2 b3 b3n h1 vco_or
+xh3 vdd vss b2 b3 b3n h3 vco_and
+xh1n vdd vss h1 h1n vco_inv
+xh3n vdd vss h3 h3n vco_inv
+xl1 vdd vss b0 b1 b1n l1 vco_or
+xl3 vdd vss b0 b1 b1n l3 vco_and
+xl1n vdd vss l1 l1n vco_inv
+xl3n vdd vss l3 l3n vco_inv
+* b0n, b2n, l1n and l3n drive nothing. Their inverters only load b0, b2, l1 and l3, and
+* every band figure was measured with them in place.
+
+* cell enables (cells 4, 8 and 12 use h1, b3 and h3 directly)
+xen1 vdd vss l1 h1 h1n en1 vco_or
+xen2 vdd vss b1 h1 h1n en2 vco_or
+xen3 vdd vss l3 h1 h1n en3 vco_or
+xa5 vdd vss l1 h1 h1n a5 vco_and
+xen5 vdd vss a5 b3 b3n en5 vco_or
+xa6 vdd vss b1 h1 h1n a6 vco_and
+xen6 vdd vss a6 b3 b3n en6 vco_or
+xa7 vdd vss l3 h1 h1n a7 vco_and
+xen7 vdd vss a7 b3 b3n en7 vco_or
+xa9 vdd vss l1 b3 b3n a9 vco_and
+xen9 vdd vss a9 h3 h3n en9 vco_or
+xa10 vdd vss b1 b3 b3n a10 vco_and
+xen10 vdd vss a10 h3 h3n en10 vco_or
+xa11 vdd vss l3 b3 b3n a11 vco_and
+xen11 vdd vss a11 h3 h3n en11 vco_or
+xen13 vdd vss l1 h3 h3n en13 vco_and
+xen14 vdd vss b1 h3 h3n en14 vco_and
+xen15 vdd vss l3 h3 h3n en15 vco_and
+xenb1 vdd vss en1 enb1 vco_inv
+xenb2 vdd vss en2 enb2 vco_inv
+xenb3 vdd vss en3 enb3 vco_inv
+xenb5 vdd vss en5 enb5 vco_inv
+xenb6 vdd vss en6 enb6 vco_inv
+xenb7 vdd vss en7 enb7 vco_inv
+xenb9 vdd vss en9 enb9 vco_inv
+xenb10 vdd vss en10 enb10 vco_inv
+xenb11 vdd vss en11 enb11 vco_inv
+xenb13 vdd vss en13 enb13 vco_inv
+xenb14 vdd vss en14 enb14 vco_inv
+xenb15 vdd vss en15 enb15 vco_inv
+
+* cells
+xcell1 vss itune nbd slowb en1 enb1 vco_bandcell
+xcell2 vss itune nbd slowb en2 enb2 vco_bandcell
+xcell3 vss itune nbd slowb en3 enb3 vco_bandcell
+xcell4 vss itune nbd slowb h1 h1n vco_bandcell
+xcell5 vss itune nbd slowb en5 enb5 vco_bandcell
+xcell6 vss itune nbd slowb en6 enb6 vco_bandcell
+xcell7 vss itune nbd slowb en7 enb7 vco_bandcell
+xcell8 vss itune nbd slowb b3 b3n vco_bandcell
+xcell9 vss itune nbd slowb en9 enb9 vco_bandcell
+xcell10 vss itune nbd slowb en10 enb10 vco_bandcell
+xcell11 vss itune nbd slowb en11 enb11 vco_bandcell
+xcell12 vss itune nbd slowb h3 h3n vco_bandcell
+xcell13 vss itune nbd slowb en13 enb13 vco_bandcell
+xcell14 vss itune nbd slowb en14 enb14 vco_bandcell
+xcell15 vss itune nbd slowb en15 enb15 vco_bandcell
+
+* wire loads
+Cw_qp qp vss {cwire*cscale}
+Cw_nbd nbd vss {cwire*cscale}
+Cw_slowb slowb vss {cwire*cscale}
+Cw_b0n b0n vss {cwire*cscale}
+Cw_b1n b1n vss {cwire*cscale}
+Cw_b2n b2n vss {cwire*cscale}
+Cw_b3n b3n vss {cwire*cscale}
+Cw_h1 h1 vss {cwire*cscale}
+Cw_h3 h3 vss {cwire*cscale}
+Cw_h1n h1n vss {cwire*cscale}
+Cw_h3n h3n vss {cwire*cscale}
+Cw_l1 l1 vss {cwire*cscale}
+Cw_l3 l3 vss {cwire*cscale}
+Cw_l1n l1n vss {cwire*cscale}
+Cw_l3n l3n vss {cwire*cscale}
+Cw_a5 a5 vss {cwire*cscale}
+Cw_a6 a6 vss {cwire*cscale}
+Cw_a7 a7 vss {cwire*cscale}
+Cw_a9 a9 vss {cwire*cscale}
+Cw_a10 a10 vss {cwire*cscale}
+Cw_a11 a11 vss {cwire*cscale}
+Cw_en1 en1 vss {cwire*cscale}
+Cw_en2 en2 vss {cwire*cscale}
+Cw_en3 en3 vss {cwire*cscale}
+Cw_en5 en5 vss {cwire*cscale}
+Cw_en6 en6 vss {cwire*cscale}
+Cw_en7 en7 vss {cwire*cscale}
+Cw_en9 en9 vss {cwire*cscale}
+Cw_en10 en10 vss {cwire*cscale}
+Cw_en11 en11 vss {cwire*cscale}
+Cw_en13 en13 vss {cwire*cscale}
+Cw_en14 en14 vss {cwire*cscale}
+Cw_en15 en15 vss {cwire*cscale}
+Cw_enb1 enb1 vss {cwire*cscale}
+Cw_enb2 enb2 vss {cwire*cscale}
+Cw_enb3 enb3 vss {cwire*cscale}
+Cw_enb5 enb5 vss {cwire*cscale}
+Cw_enb6 enb6 vss {cwire*cscale}
+Cw_enb7 enb7 vss {cwire*cscale}
+Cw_enb9 enb9 vss {cwire*cscale}
+Cw_enb10 enb10 vss {cwire*cscale}
+Cw_enb11 enb11 vss {cwire*cscale}
+Cw_enb13 enb13 vss {cwire*cscale}
+Cw_enb14 enb14 vss {cwire*cscale}
+Cw_enb15 enb15 vss {cwire*cscale}
+.ends vco_dac
+
+* One band cell. d is nbd while the cell is enabled and vss otherwise, and the gate g
+* follows d directly while slow is low or through Rramp while slow is high.
+.subckt vco_bandcell vss itune nbd slowb en enb
+Ncell itune g vss vss nmos_lvt l=40n nfin=11 ; 11 fins at 5 uA a fin: 55 uA, one band step
+Npass d en nbd vss nmos_lvt l=20n nfin=2 ; 2 fins: passes nbd, carries only the ramp charge
+Noff d enb vss vss nmos_lvt l=20n nfin=2 ; 2 fins: holds the cell off
+Nbyp g slowb d vss nmos_lvt l=20n nfin=2 ; 2 fins: shorts Rramp, about 1 ns with 0.1 pF
+Rramp g d {100meg*rscale} ; 100 Mohm: 10 us with Cramp
+Cramp g vss {0.1p*cscale} ; 0.1 pF: 0.5 pF dragged the other cells' gates through nbd
+Cw_g g vss {cwire*cscale}
+Cw_d d vss {cwire*cscale}
+.ends vco_bandcell
+
+* decode gates
+.subckt vco_inv vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic, drives a few gates
+Nn y a vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic, drives a few gates
+.ends vco_inv
+
+* y = a while s is high, else 0
+.subckt vco_and vdd vss a s sn y
+Nn y s a vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few gates
+Np y sn a vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few gates
+Nk y sn vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds y low while s is low
+.ends vco_and
+
+* y = a while s is low, else vdd
+.subckt vco_or vdd vss a s sn y
+Nn y sn a vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few gates
+Np y s a vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few gates
+Nk y sn vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: holds y high while s is high
+.ends vco_or

@@ -45,39 +45,86 @@ DEVICE = re.compile(r"^N\S*\s")
 NFIN = re.compile(r"\bnfin\s*=\s*(\d+)\b", re.I)
 
 
+def definitions(lines):
+    """{lower-case subcircuit name: (first line, .ends line)} of a netlist's lines."""
+    found, start = {}, None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
+            start, name = index, words[1]
+        elif words[:1] and words[0].lower() == ".ends" and start is not None:
+            found[name.lower()] = (start, index)
+            start = None
+    return found
+
+
 def mismatch(text, cells=MISMATCHED, seed=SEED, sigma=None):
     """Netlist copy with delvtrand on every FinFET of the named subcircuits, and the offsets.
 
-    Each offset is drawn in netlist order as sigma / sqrt(nfin) times one standard normal
-    draw from numpy's default_rng(seed), so the same netlist and seed give the same deck.
+    A subcircuit instanced inside a named one is copied for each instance, so every device
+    of the flattened cell draws its own offset. Each offset is drawn in netlist order, depth
+    first through the instances, as sigma / sqrt(nfin) times one standard normal draw from
+    numpy's default_rng(seed), so the same netlist and seed give the same deck.
     """
     if sigma is None:
         sigma = spice.corner_value("vt_sigma_1fin")
     rng = np.random.default_rng(seed)
-    lines, offsets, inside, seen = [], {}, None, set()
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1:
-            inside = words[1] if words[1] in cells else None
-            if inside:
-                seen.add(inside)
-        elif words[:1] and words[0].lower() == ".ends":
-            inside = None
-        elif inside and DEVICE.match(line):
-            code, mark, comment = line.partition(";")
-            if re.search(r"\bdelvtrand\s*=", code, re.I):
-                raise StartupError(f"{inside} already sets delvtrand: {line.strip()}")
-            found = NFIN.search(code)
-            if not found:
-                raise StartupError(f"no nfin on a device of {inside}: {line.strip()}")
-            offset = float(rng.normal(0.0, sigma / math.sqrt(int(found.group(1)))))
-            offsets[f"{inside}.{words[0]}"] = offset
-            line = f"{code.rstrip()} delvtrand={offset:.6e}" + (f" {mark}{comment}" if mark else "")
-        lines.append(line)
-    missing = [cell for cell in cells if cell not in seen]
+    lines = text.splitlines()
+    defined = definitions(lines)
+    missing = [cell for cell in cells if cell.lower() not in defined]
     if missing:
         raise StartupError(f"the netlist has no {', '.join(missing)}")
-    return "\n".join(lines) + "\n", offsets
+    offsets, copies = {}, []
+
+    def device(line, path):
+        code, mark, comment = line.partition(";")
+        if re.search(r"\bdelvtrand\s*=", code, re.I):
+            raise StartupError(f"{path} already sets delvtrand: {line.strip()}")
+        found = NFIN.search(code)
+        if not found:
+            raise StartupError(f"no nfin on a device of {path}: {line.strip()}")
+        offset = float(rng.normal(0.0, sigma / math.sqrt(int(found.group(1)))))
+        offsets[f"{path}.{line.split()[0]}"] = offset
+        return f"{code.rstrip()} delvtrand={offset:.6e}" + (f" {mark}{comment}" if mark else "")
+
+    def instance(line, path):
+        code, mark, comment = line.partition(";")
+        words = code.split()
+        names = [index for index, word in enumerate(words) if "=" not in word]
+        inner = words[names[-1]] if len(names) > 1 else ""
+        if inner.lower() not in defined:
+            raise StartupError(f"{path} instances a subcircuit the netlist lacks: {line.strip()}")
+        inner_path = f"{path}.{words[0]}"
+        if len(inner_path.split(".")) > 20:
+            raise StartupError(f"{inner_path} nests too deep (a subcircuit instances itself)")
+        copy = f"{inner}_{inner_path.replace('.', '_')}"
+        if copy.lower() in defined:
+            raise StartupError(f"the netlist already has a subcircuit {copy}")
+        copies.extend(body(inner, inner_path, copy))
+        words[names[-1]] = copy
+        return " ".join(words) + (f" {mark}{comment}" if mark else "")
+
+    def body(name, path, rename=None):
+        first, last = defined[name.lower()]
+        out = []
+        for line in lines[first:last + 1]:
+            if DEVICE.match(line):
+                line = device(line, path)
+            elif line[:1] in ("x", "X"):
+                line = instance(line, path)
+            out.append(line)
+        if rename:
+            out[0] = " ".join([".subckt", rename] + lines[first].split()[2:])
+            out[-1] = f".ends {rename}"
+        return out
+
+    result, done = [], 0
+    for first, last in sorted(defined[cell.lower()] for cell in cells):
+        name = lines[first].split()[1]
+        result += lines[done:first] + body(name, name)
+        done = last + 1
+    result += lines[done:] + copies
+    return "\n".join(result) + "\n", offsets
 
 
 # Deck

@@ -297,19 +297,36 @@ def test_preset_fails_on_a_step_past_its_limit(tmp_path, monkeypatch):
 def subcircuits():
     cells = {}
     for path in spice.CELLS.glob("*.sp"):
-        name, ports, loads, instances = None, [], [], []
+        cell = None
         for line in path.read_text().splitlines():
             words = line.split(";")[0].split()
             if not words:
                 continue
             if words[0].lower() == ".subckt":
-                name, ports = words[1], words[2:]
-            elif words[0][0] in "Cc" and "{cwire" in line:
-                loads.append(words[1])
+                cell = cells[words[1]] = {"ports": words[2:], "loads": [], "instances": [], "nets": set()}
+            elif words[0].lower() == ".ends":
+                cell = None
+            elif not cell or words[0].startswith("*"):
+                continue
             elif words[0][0] in "Xx":
-                instances.append((words[-1], words[1:-1]))
-        cells[name] = {"ports": ports, "loads": loads, "instances": instances}
+                cell["instances"].append((words[-1], words[1:-1]))
+                cell["nets"].update(words[1:-1])
+            elif words[0][0] in "Nn":
+                cell["nets"].update(words[1:5])
+            elif words[0][0] in "RrCc":
+                cell["nets"].update(words[1:3])
+                if "{cwire" in line:
+                    cell["loads"].append(words[1])
     return cells
+
+
+def port_loads(cells, cell, port):
+    """Wire loads on a port, counting those the cell's own instances put on it."""
+    count = cells[cell]["loads"].count(port)
+    for inner, nets in cells[cell]["instances"]:
+        count += sum(port_loads(cells, inner, name)
+                     for name, net in zip(cells[inner]["ports"], nets) if net == port)
+    return count
 
 
 def test_every_net_of_the_top_level_carries_exactly_one_wire_load():
@@ -323,8 +340,21 @@ def test_every_net_of_the_top_level_carries_exactly_one_wire_load():
     for cell, nets in top["instances"]:
         assert len(nets) == len(cells[cell]["ports"]), cell
         for port, net in zip(cells[cell]["ports"], nets):
-            count[net] += cells[cell]["loads"].count(port)
+            count[net] += port_loads(cells, cell, port)
     del count["vdd"], count["vss"]
 
     assert {net: n for net, n in count.items() if n != 1} == {}
     assert "ref" in count and "refb" in count and "fbb" in count
+
+
+def test_every_local_net_of_a_cell_carries_exactly_one_wire_load():
+    cells = subcircuits()
+    wrong = {}
+    for name, cell in cells.items():
+        for net in cell["nets"] - set(cell["ports"]) - {"0"}:
+            count = port_loads(cells, name, net)
+            if count != 1:
+                wrong[f"{name}.{net}"] = count
+
+    assert wrong == {}
+    assert {"vco_half", "vco_dac", "vco_bandcell"} <= set(cells)

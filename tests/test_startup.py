@@ -249,6 +249,51 @@ def test_mismatch_covers_the_cells(typical):
             for line in device_lines(netlist, "vco")}
     largest = max(nfin, key=nfin.get)
     assert abs(offsets[largest]) < 6 * 0.015 / math.sqrt(nfin[largest])
+    ring = [name for name in offsets if name.startswith("vco.xr")]
+    assert len(ring) == len({offsets[name] for name in ring}) == 8 * 8 + 4
+
+
+HIERARCHY = """\
+.subckt vco vdd vss a y
+Nhd y a vdd vdd pmos_lvt l=40n nfin=4 ; 4 fins: header
+xone vdd vss a m half
+xtwo vdd vss m y half ; second side
+.ends vco
+.subckt half vdd vss in out
+Nsw out in s vss nmos_lvt l=20n nfin=1
+xinv vdd vss out inv
+.ends half
+.subckt inv vdd vss a
+Np b a vdd vdd pmos_lvt l=20n nfin=16
+.ends inv
+.subckt qdiv vdd vss a y
+.ends qdiv
+"""
+
+
+def test_mismatch_gives_every_instance_its_own_offsets():
+    text, offsets = mismatch(HIERARCHY, seed=7, sigma=SIGMA)
+
+    assert list(offsets) == ["vco.Nhd", "vco.xone.Nsw", "vco.xone.xinv.Np",
+                             "vco.xtwo.Nsw", "vco.xtwo.xinv.Np"]
+    fins = np.array([4, 1, 16, 1, 16])
+    draws = np.random.default_rng(7).standard_normal(fins.size)
+    assert np.array(list(offsets.values())) == pytest.approx(SIGMA / np.sqrt(fins) * draws, rel=1e-12)
+    assert "xone vdd vss a m half_vco_xone\n" in text
+    assert "xtwo vdd vss m y half_vco_xtwo ; second side\n" in text
+    assert "xinv vdd vss out inv_vco_xone_xinv\n" in text
+    copy = text.split(".subckt half_vco_xtwo vdd vss in out\n")[1].split(".ends half_vco_xtwo")[0]
+    assert f"delvtrand={offsets['vco.xtwo.Nsw']:.6e}" in copy
+    assert f"delvtrand={offsets['vco.xone.Nsw']:.6e}" not in copy
+    assert "delvtrand" not in HIERARCHY.split(".subckt half")[1]
+    assert device_lines(text, "half") == device_lines(HIERARCHY, "half")
+
+
+def test_mismatch_rejects_an_instance_of_a_missing_subcircuit():
+    with pytest.raises(StartupError, match="lacks: xone"):
+        mismatch(HIERARCHY.replace("a m half", "a m nokit_cell"), sigma=SIGMA)
+    with pytest.raises(StartupError, match="lacks"):
+        mismatch(HIERARCHY.replace("xtwo vdd vss m y half", "xtwo"), sigma=SIGMA)
 
 
 # Start state
