@@ -77,10 +77,6 @@ Nstp1 stp out pt vdd pmos_lvt l=20n nfin=12 ; 12 fins: passes more than the latc
 Nstp2 out opp stp vdd pmos_lvt l=20n nfin=12 ; 12 fins: same as its partner in the stack
 Nstn1 stn out nt vss nmos_lvt l=20n nfin=12 ; 12 fins: pulls out down while both sides are high
 Nstn2 out opp stn vss nmos_lvt l=20n nfin=12 ; 12 fins: same as its partner in the stack
-* With both gates of a stack off its middle node floats, and at -40 C the model then
-* returns NaN in the operating point, so each middle node is tied to its source through 1 Mohm.
-Rstp stp pt {1meg*rscale}
-Rstn stn nt {1meg*rscale}
 
 * wire loads
 Cw_pt pt vss {cwire*cscale}
