@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""blocks bench: oscillator bands, pump currents and TSPC speed on transistors."""
+"""blocks bench: bias unit, oscillator bands, pump currents and TSPC speed on transistors."""
 
 import os
 import sys
@@ -8,13 +8,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fabricpll import bands, pump, spice, tspc_check  # noqa: E402
+from fabricpll import bands, bias, pump, spice, tspc_check  # noqa: E402
 
 TSPC_CLOCK_GHZ = 4.2
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / spice.corner_name())
+
+    # bias unit and its start
+    for name, value in bias.measure_bias(folder / "bias").items():
+        print(f"{name} = {value:.4f}")
 
     # oscillator bands over the window and the pump's compliance
     table = bands.measure_bands(folder / "bands")
