@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock tuning tables clean
+.PHONY: venv test pytest signoff lock tuning crossings tables clean
 
 venv: .venv/.installed
 
@@ -32,6 +32,22 @@ lock: venv
 # oscillator tuning curves at typical
 tuning: venv
 	FABRICPLL_CORNER=typical $(PYTHON) -m fabricpll.bands --plot doc/plots/tuning-curves.png
+
+# Each block's shortest bench at the two crossing corners and the two pairings of passives
+# against transistors, outside CI. Every run's figures land in build/crossings/BENCH-CORNER.txt;
+# make -j2 crossings runs two at a time.
+CROSSING_CORNERS := slow_cold fast_hot slow_passives_low fast_passives_high
+CROSSING_BENCHES := blocks pump startup qdiv_lock
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner).txt))
+
+crossings: venv $(CROSSING_RUNS)
+
+build/crossings/%.txt: venv
+	@mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+		--out build/crossings/$* > $@.log 2>&1 || { cat $@.log; exit 1; }
+	mv $@.log $@
+	cat $@
 
 # gm/ID and delay tables from the kit
 tables: venv

@@ -3,22 +3,22 @@
 
 * reference: a diode near its zero-TC current, forced across Rref, so the unit goes as 1/R
 Npr src pb vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: unit into Rref, sets the pb convention
-Rref src vss {44k*rscale}
+Rref src vss {44k*rscale} ; 44 kohm: 10 uA from the diode's 0.44 V
 Npv vref pb vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: 1:1 copy of the unit into the diode
 Nnv vref vref vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 10 uA a fin is its zero-TC point, about 0.435 V
 
 * amplifier holding src at vref through pb
-* Rdeg lowers the pair's gm tenfold, so 0.15 pF at pb is enough for the dominant pole and
+* Rdeg lowers the pair's gm about sevenfold, so 0.15 pF at pb is enough for the dominant pole and
 * the tails slew it in nanoseconds. The vref path feeds back with the wrong sign, but at
 * 1/gm of the diode against Rref it is a tenth of the main loop.
 Nt1 s1 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA tail, half the nb diode
 Nt2 s2 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA tail
 Na1 amd src s1 vss nmos_lvt l=40n nfin=8 ; 8 fins: weak inversion, 7.5 mV offset sigma
 Na2 pb vref s2 vss nmos_lvt l=40n nfin=8 ; 8 fins: matches Na1
-Rdeg s1 s2 {80k*rscale}
+Rdeg s1 s2 {80k*rscale} ; 80 kohm: about six times 2/gm of the pair
 Na3 amd amd vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: mirror load
 Na4 pb amd vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: mirror load
-Cc pb vdd {0.15p*cscale}
+Cc pb vdd {0.15p*cscale} ; 0.15 pF: dominant pole of the loop
 
 * outputs
 Npb nb pb vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: 1:1 copy of the unit into the nb diode

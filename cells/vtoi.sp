@@ -5,8 +5,8 @@
 Nrn rp nbf vss vss nmos_lvt l=40n nfin=2 ; 2 fins: 10 uA copy of nbf
 Nrd rp rp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: low density so that the copies keep a small knee
 Nrp vref rp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: 10 uA into the reference diode
-* The reference is a diode, not 10 uA into a resistor, because the bias unit is PTAT over R and
-* I*R moved vref by 0.2 V over temperature. At 3 fins the diode sits near its zero-TC current.
+* At the unit current the 3-fin diode sits below its zero-TC density, so vref falls as the
+* temperature rises and shifts the tuning curves along vctl by as much.
 Nrr vref vref vss vss nmos_lvt l=40n nfin=3 ; 3 fins: 0.34 V at 10 uA
 Cref vref vss {2p*cscale}
 
