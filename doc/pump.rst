@@ -173,6 +173,54 @@ hi on / off, bias cell (V)                  0.454 / 0.432    0.502 / 0.487    0.
 lo on / off, bias cell (V)                  0.234 / 0.257    0.277 / 0.310    0.195 / 0.217
 ==========================================  ===============  ===============  ===============
 
+With the present bias cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables above were made with the previous bias cell, whose unit rose with absolute
+temperature over R. The present cell's unit goes as 1/R (Bias cell), and the blocks bench
+(``signoff sim signoff/fabricpll.toml blocks --corner CORNER``, schematic) gives the pump
+currents at 0.35 V below. Mismatch is the worst over the window, and the sign is checked at
+0.18 and 0.52 V.
+
+=========  ======  ======  ======  ======  ==============  ==========  ====  ==========
+Corner     rscale  Icp 14  Icp 16  Icp 18  Icp 16 x        Mismatch    Sign  Idle
+                   (uA)    (uA)    (uA)    rscale (uA)     (%)               (nA)
+=========  ======  ======  ======  ======  ==============  ==========  ====  ==========
+typical    1.0     17.99   20.53   23.07   20.53           +0.11       yes   -0.02
+slow       1.2     15.17   17.29   19.41   20.75           +0.34       yes   +0.47
+fast       0.8     21.91   25.01   28.10   20.01           +0.13       yes   -0.02
+fast_hot   0.8     22.01   25.10   28.17   20.08           +0.26       yes   +0.57
+=========  ======  ======  ======  ======  ==============  ==========  ====  ==========
+
+Icp times R now holds within -2.5 and +1.1 % of typical, where it moved from 0.83 to 1.19
+times with the previous cell. slow_cold has no pump figure, because the blocks bench stops in
+its band run before the pump runs (Oscillator and fine tune, section Results).
+
+The pump bench (benches/pump.py, ``signoff sim benches/crossings.toml pump --corner CORNER``,
+schematic) runs the pump currents, the PFD charge, the preset and the window comparator with
+the present bias cell. Its window trips and preset level, against the highest lock vctl that
+the blocks bench's band search picks at the same corner:
+
+==========================  ===============  ===============  ===============  ===============
+Figure                      typical          fast             slow_cold        fast_hot
+==========================  ===============  ===============  ===============  ===============
+hi on / off (V)             0.459 / 0.437    0.450 / 0.429    no figure        0.440 / 0.423
+lo on / off (V)             0.237 / 0.260    0.233 / 0.254    no figure        0.230 / 0.250
+Preset level (V)            0.345            0.338            no figure        0.336
+Highest lock vctl (V)       0.367            0.351            no figure        0.390
+Bench CPU (s)               409              476              no figure        455
+==========================  ===============  ===============  ===============  ===============
+
+With the previous cell hi tripped at 0.387 V at the fast corner, above a lock point of
+0.384 V. It now trips at 0.44 to 0.46 V at the corners run, at least 50 mV above every lock
+point, and both thresholds hold within the unit's spread. The preset run's largest time step is
+20 ps, because with 0.5 ns the bias cell's start from zero stopped the run at fast and
+fast_hot with a time step too small at its resistor node. At slow_cold the bench stops in
+the PFD run, whose operating point fails with the deck's 1 Tohm shunt, with an ideal 10 uA
+source in place of the bias cell as well. It converges with 10 Gohm, as the band run does
+(Oscillator and fine tune, section Results). The pump bench has not been run at slow or at
+the two pairings.
+
 Power
 ~~~~~
 
@@ -223,12 +271,7 @@ Failures met
 Open items
 ----------
 
-The bias cell's current does not follow 1/R over the corners. The pump current at ratio 16 is
-20.3, 20.2 and 21.1 uA at typical, slow and fast, where 1/R would give 16.9 uA at slow and
-25.3 uA at fast, so Icp times R moves with the resistor spread. The comparator thresholds and the
-preset level, which assume an I times R that holds, move with it (table above).
-
 The comparator offset is the calculation above and has not been simulated with mismatch. The
-crossings (slow and cold, fast and hot at low supply) have not been run. The reference spur has
-not been derived from these figures yet. Measurement tests for ``fabricpll/pump.py`` are not
-written.
+pump bench has not been run at slow or at the pairings of passives against transistors, and
+the pump current tables above still come from the previous bias cell. The reference spur has
+not been derived from these figures yet.

@@ -260,7 +260,9 @@ def preset_deck(start, bench_bias=False):
         "xlpf vddl 0 nb vctl preset lpf",
         f".ic v(xlpf.zero)={start} v(vctl)={start}",
     ]
-    control = [f"tran 0.1n {PRESET_END + 200e-9:.4e} 0 0.5n uic",
+    # 20 ps at most: with 0.5 ns the bias cell's start from zero stopped the run at fast_hot
+    # (time step too small at its resistor node)
+    control = [f"tran 0.1n {PRESET_END + 200e-9:.4e} 0 20p uic",
                "wrdata preset.txt v(vctl) v(xlpf.zero) i(vddl)"]
     return _deck(f"filter preset from {start} V", body, control, bench_bias)
 
