@@ -37,12 +37,12 @@ def deck(power_on=False):
     if power_on:
         supply = f"vdd vdd 0 pwl(0 0 {RAMP:.4g} {vdd})"
         pd = "vpd pd 0 0"
-        fast = f"vfast fast 0 pwl(0 0 {RAMP:.4g} {vdd} {FAST_END:.4g} {vdd} {FAST_END + EDGE:.4g} 0)"
+        fast = f"vfast fast 0 pwl(0 0 {RAMP:.4g} {vdd} {FAST_END:.4g} {vdd} {FAST_END + EDGE:.6g} 0)"
         start = "uic"
     else:
         supply = "vdd vdd 0 {vdd}"
-        pd = f"vpd pd 0 pwl(0 {vdd} {RELEASE:.4g} {vdd} {RELEASE + EDGE:.4g} 0)"
-        fast = f"vfast fast 0 pwl(0 {vdd} {FAST_END:.4g} {vdd} {FAST_END + EDGE:.4g} 0)"
+        pd = f"vpd pd 0 pwl(0 {vdd} {RELEASE:.4g} {vdd} {RELEASE + EDGE:.6g} 0)"
+        fast = f"vfast fast 0 pwl(0 {vdd} {FAST_END:.4g} {vdd} {FAST_END + EDGE:.6g} 0)"
         start = ""
     lines = [
         "* bias cell unit and start-up", spice.header(), spice.OPTIONS, spice.netlist(),
