@@ -30,11 +30,12 @@ edge scales with the ring's period, and the loop run places the reference's firs
 at the pin the start offset ahead of that scaled edge (100 ps for the loop bench, 20 ps
 for the cycles bench). The bench prints the start error that the run itself measured.
 
-The starting state is set by ``.ic`` without ``uic``: vctl and C1's node at the
-preset, the oscillator's ring nodes on one side of its latch, the release gate's
-flip-flops cleared, the PFD's flip-flops cleared and the window comparator's outputs
-low. ngspice holds these nodes during the operating point and frees them at the
-first time step. Every output phase drives 20 fF, and pd, fast and preset are low
+No run of the whole deck solves an operating point. Each starts with ``uic`` from the
+operating point of the analog cells alone, the ring kicked apart, vctl and C1's node
+at the preset, and the clock paths, the PFD, the release gate's flip-flops and the
+window comparator's outputs at their idle levels. Closing the loop block by block,
+section "Starting the whole transistor deck", gives the method and the failures
+that led to it. Every output phase drives 20 fF, and pd, fast and preset are low
 while slow is high.
 
 Failures met
@@ -57,8 +58,10 @@ Time step on the reference node
   step the run stopped at 0.38 ns with "Timestep too small" and trouble at node ref,
   and with 2 ps it ran through at about 112 accepted points per oscillator period. With
   the present start state, probe runs at ratio 18 ran through with 3 and 4 ps (5355 and
-  4020 points for 16 ns, 140 and 123 CPU seconds). Both benches use 4 ps, about 56
-  points per period at 4.5 GHz.
+  4020 points for 16 ns, 140 and 123 CPU seconds). Both benches used 4 ps, about 56
+  points per period at 4.5 GHz, until the fast corner ran for the first time. There
+  every 4 ps run stopped within 1.5 ns, so both benches now use 3 ps (see the note on
+  the start).
 
 Power-up fb edge latched the PFD
   The first cycles run started 20 ps off but ended 360 ps off, with one reference

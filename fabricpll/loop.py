@@ -1,5 +1,6 @@
 """Whole-PLL transient decks on transistors: the loop and cycles benches."""
 
+import math
 import re
 import resource
 from pathlib import Path
@@ -16,14 +17,28 @@ RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
 # TSPC reset held while the oscillator and divider start, release gate opened early
 RELEASE = 6e-9
 RELEASE_GATE = 0.5e-9
-# about 60 points per oscillator period; see doc/integration.rst for the 5 ps failure
-MAX_STEP = 4e-12
+# about 74 points per oscillator period at 4.5 GHz; see doc/integration.rst for the 4 and 5 ps failures
+MAX_STEP = 3e-12
+# Nodes behind the microsecond filters: nbf, the divider's tail gate and the band-cell
+# gates. The start's offsets on these and on vctl are read here in a short run.
+SLOW_NODES = ("xpll.nbf", "xpll.xqdiv.pg", *(f"xpll.xvco.g{cell}" for cell in range(1, 16)))
+TRIM_WINDOW = (0.2e-9, 0.3e-9)
+TRIM_LIMIT = 10e-3
 # the probe's oscillator frequency is taken after this
 PROBE_SETTLE = 2e-9
 WINDOW_LOW, WINDOW_HIGH = bands.WINDOW
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
 OSC_WINDOW = 2.5e-9
+# The whole deck starts from the operating point of these cells and top-level nets, solved
+# on their own.
+CORE = ("xbias", "xvtoi", "xwin", "xvco", "xqdiv", "xcp", "xlpf")
+CORE_NETS = ("nb", "pb", "nbf", "itune", "op", "on", "i", "ib", "q", "qb", "up", "upb", "dn", "dnb")
+# PFD flip-flops cleared, with ref, fb and rst low, in units of vdd
+PFD_IDLE = {"ckbu": 1, "xu": 0, "mu": 1, "yu": 1, "qu": 0, "qub": 1, "qut": 0,
+            "ckbd": 1, "xd": 0, "md": 1, "yd": 1, "qd": 0, "qdb": 1, "qdt": 0,
+            "both": 1, "dl0": 0, "dl1": 1, "dl2": 0, "dl3": 1, "rstb": 1, "r": 0}
+RELEASE_LATCHES = ("sync", "en_i", "en_q", "en_ib", "en_qb", "refsync", "refen")
 SAVED = ("v(ref)", "v(fb)", "v(yi)", "v(yq)", "v(xpll.op)", "v(xpll.vctl)",
          "v(xpll.xlpf.zero)", "v(vdd)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)")
 
@@ -121,10 +136,58 @@ def ring_start(prefix):
     return ".ic " + " ".join(f"v({prefix}.xvco.{node})={value:.4g}" for node, value in state.items())
 
 
-def release_start(prefix):
-    """Release-gate flip-flops cleared, as after two cycles with rel and byp low."""
-    names = ("sync", "en_i", "en_q", "en_ib", "en_qb", "refsync", "refen")
-    return ".ic " + " ".join(f"v({prefix}.xrel.{name})=0 v({prefix}.xrel.{name}_m)=0" for name in names)
+def core_deck(ratio, band, vctl):
+    """Operating point of the analog cells at the whole deck's controls, PFD idle, vctl held."""
+    if ratio not in RATIO_SELECT:
+        raise LoopError(f"unknown ratio {ratio}")
+    vdd = spice.corner_value("vdd")
+    s1, s0 = RATIO_SELECT[ratio]
+    levels = {"pd": 0, "fast": 0, "preset": 0, "slow": 1, "s0": s0, "s1": s1,
+              **{f"b{bit}": level for bit, level in enumerate(band_bits(band))},
+              "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    lines = [f"* analog core, ratio {ratio}, band {band}, vctl {vctl:.6f}", spice.header(),
+             spice.OPTIONS, spice.netlist(), f"vdd vdd 0 {vdd}",
+             *[f"v{name} {name} 0 {level * vdd}" for name, level in levels.items()],
+             f"vctl vctl 0 {vctl:.6f}",
+             "xbias vdd 0 pd fast nb pb nbf bias",
+             "xvtoi vdd 0 nbf vctl itune vtoi",
+             "xwin vdd 0 nb vctl hi lo wincmp",
+             "xvco vdd 0 nbf itune b0 b1 b2 b3 slow op on vco",
+             "xqdiv vdd 0 nb b0 b1 b2 b3 slow op on i ib q qb qdiv",
+             "xcp vdd 0 nb up upb dn dnb s0 s1 vctl cp",
+             "xlpf vdd 0 nb vctl preset lpf",
+             ring_start("x").replace("v(x.xvco.", "v(xvco."),
+             ".control", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def core_voltages(log):
+    """Node voltages of the analog core from the log of core_deck's run, named as inside pll."""
+    values = {}
+    for name, value in re.findall(r"^\s*(\S+) = (\S+)$", log, re.M):
+        if "#" in name:
+            continue
+        if name.split(".")[0] in CORE or name in CORE_NETS:
+            try:
+                values[f"xpll.{name}"] = float(value)
+            except ValueError:
+                raise LoopError(f"core operating point: {name} = {value} is not a number") from None
+    missing = [name for name in CORE_NETS if f"xpll.{name}" not in values]
+    if missing:
+        raise LoopError(f"core operating point lacks {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise LoopError("core operating point holds a non-finite voltage")
+    return values
+
+
+def core_state(folder, ratio, band, vctl):
+    return core_voltages(spice.run(core_deck(ratio, band, vctl), folder, "core"))
+
+
+def initial_lines(values, per_line=6):
+    items = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[index:index + per_line])
+                     for index in range(0, len(items), per_line))
 
 
 def oscillator_deck(band, vctl, stop):
@@ -213,10 +276,14 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
                     f"in {tries} runs: {history}")
 
 
-def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None, driver_delay=0.0):
+def deck(ratio, band, vctl, stop, core, reference_first=None, step=None, reltol=None,
+         driver_delay=0.0, trim=None, saved=SAVED):
     """Whole PLL, outputs released after RELEASE_GATE; reference held low until reference_first.
 
-    reference_first is the first rising edge at the ref pin, behind the driver's delay.
+    core holds the analog cells' node voltages (core_state). trim holds the offsets that
+    the start leaves on vctl and the slow nodes (start_trim), which their starting values
+    take off. reference_first is the first rising edge at the ref pin, behind the
+    driver's delay.
     """
     if ratio not in RATIO_SELECT:
         raise LoopError(f"unknown ratio {ratio}")
@@ -228,14 +295,27 @@ def deck(ratio, band, vctl, stop, reference_first=None, step=None, reltol=None, 
         reference = "vref refin 0 0"
     else:
         reference = reference_pulse(reference_first, driver_delay)
-    # the order of the sources matters: the operating point converges with rel fourth
     rel = f"pwl(0 0 {RELEASE_GATE:.4e} 0 {RELEASE_GATE + 20e-12:.4e} {vdd})"
     levels = {"pd": 0, "fast": 0, "preset": 0, "rel": rel, "byp": 0, "slow": 1,
               "s0": s0, "s1": s1, "b0": bits[0], "b1": bits[1], "b2": bits[2], "b3": bits[3]}
     controls = "\n".join(f"v{name} {name} 0 {value if isinstance(value, str) else value * vdd}"
                          for name, value in levels.items())
     options = f".option reltol={reltol}\n" if reltol else ""
-    probes = " ".join(SAVED)
+    probes = " ".join(saved)
+
+    # starting state, from the supplies and controls inwards
+    start = {"vdd": vdd, "vdrv": vdd, "fbsync": vdd, "refin": 0.0,
+             **{name: 0.0 if isinstance(value, str) else value * vdd for name, value in levels.items()}}
+    start.update(core)
+    start.update({f"xpll.xvco.{node}": value for node, value in bands.start_state(vdd).items()})
+    start.update({"xpll.vctl": vctl, "xpll.xlpf.zero": vctl})
+    start.update({"refmid": vdd, "ref": 0.0, "xpll.xrefbuf.mid": vdd, "xpll.refb": 0.0,
+                  "xpll.xtspc.fbn": vdd, "fb": 0.0, "xpll.xfbbuf.mid": vdd, "xpll.fbb": 0.0})
+    start.update({f"xpll.xrel.{name}{suffix}": 0.0 for name in RELEASE_LATCHES for suffix in ("", "_m")})
+    start.update({f"xpll.xpfd.{node}": level * vdd for node, level in PFD_IDLE.items()})
+    start.update({"hi": 0.0, "lo": 0.0})
+    for node, offset in (trim or {}).items():
+        start[node] -= offset
     return f"""* fabricpll whole loop, ratio {ratio}, band {band}
 {spice.header()}
 {spice.OPTIONS}{options}
@@ -255,15 +335,14 @@ cyq yq 0 {{cload}}
 cyib yib 0 {{cload}}
 cyqb yqb 0 {{cload}}
 
-* Starting state. The latches of the release gate, the PFD and the window comparator
-* are pinned, because the operating point does not converge with them left free.
-.ic v(xpll.vctl)={vctl:.6f} v(xpll.xlpf.zero)={vctl:.6f}
-{ring_start("xpll")}
-{release_start("xpll")}
-.ic v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(hi)=0 v(lo)=0
+* Starting state. The run starts with uic, so no whole-deck operating point is solved.
+* The analog cells start from their own operating point, the ring from its kick, the
+* filter from the preset, and the clock paths, the PFD and the latches from their idle
+* levels. Every other node starts at 0 V and settles within a few picoseconds.
+{initial_lines(start)}
 .save {probes}
 .control
-{spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e}
+{spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 wrdata wave.txt {probes}
 rusage all
 .endc
@@ -285,6 +364,42 @@ def run(folder, name, text):
     return wave, cpu, int(found.group(1))
 
 
+def start_trim(folder, ratio, band, vctl, core, driver_delay=0.0):
+    """Offsets that the start leaves on vctl and on the slow nodes, from a short run of the deck.
+
+    The devices' inner drain and source nodes take no .ic and start at 0 V, so the first
+    picoseconds draw charge through every node. The fast nodes settle again at once,
+    but the slow nodes keep their offset for microseconds, and on C2 vctl is left about
+    a millivolt off C1's node, which would then decay with the filter's 22 ns. vctl's
+    offset is taken against C1's node and every slow node's against its own start.
+    """
+    low, high = TRIM_WINDOW
+    wave, cpu, _ = run(folder, "start", deck(ratio, band, vctl, high, core, driver_delay=driver_delay,
+                                            saved=SAVED + tuple(f"v({node})" for node in SLOW_NODES)))
+    time = wave["time"]
+    trim = {"xpll.vctl": (measure.mean(time, wave["v(xpll.vctl)"], low, high)
+                          - measure.mean(time, wave["v(xpll.xlpf.zero)"], low, high))}
+    for node in SLOW_NODES:
+        if node not in core:
+            raise LoopError(f"slow node {node} is not in the analog cells' operating point")
+        trim[node] = measure.mean(time, wave[f"v({node})"], low, high) - core[node]
+    worst = max(trim, key=lambda node: abs(trim[node]))
+    if not abs(trim[worst]) < TRIM_LIMIT:
+        raise LoopError(f"the start moves {worst} by {trim[worst] * 1e3:.2f} mV, "
+                        f"more than {TRIM_LIMIT * 1e3:.0f} mV")
+    return trim, cpu
+
+
+def start_state(folder, ratio, band, vctl, driver_delay=0.0):
+    """The analog cells' operating point and the start's offsets, with their CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core = core_state(Path(folder) / "core", ratio, band, vctl)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    trim, cpu = start_trim(folder, ratio, band, vctl, core, driver_delay)
+    cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return core, trim, cpu
+
+
 def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
     """Run with the reference held low: the first fb edge after release and the oscillator's frequency.
 
@@ -293,7 +408,9 @@ def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
     buffers loading it as they do in lock.
     """
     stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
-    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, driver_delay=driver_delay))
+    core, trim, start_cpu = start_state(folder, ratio, band, vctl, driver_delay)
+    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, core,
+                                               driver_delay=driver_delay, trim=trim))
     vdd = spice.corner_value("vdd")
     edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     edges = edges[edges > RELEASE]
@@ -305,7 +422,7 @@ def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
     if oscillator.size < 20:
         raise LoopError("probe run: the oscillator does not run")
     return {"feedback": edges[0], "frequency": measure.frequency(oscillator),
-            "cpu": cpu, "points": points}
+            "cpu": cpu + start_cpu, "points": points}
 
 
 def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03):
@@ -341,8 +458,9 @@ def transient(folder, ratio, point, offset, cycles, reltol=None):
     vctl = start["vctl"]
     first = start["feedback"] - offset
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
-    wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, first, reltol=reltol,
-                                                 driver_delay=delay))
+    core, trim, start_cpu = start_state(folder, ratio, band, vctl, delay)
+    wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, core, first,
+                                                 reltol=reltol, driver_delay=delay, trim=trim))
     vdd = spice.corner_value("vdd")
     time = wave["time"]
     edges = {name: measure.crossings(time, wave[f"v({node})"], vdd / 2, "rise")
@@ -354,5 +472,5 @@ def transient(folder, ratio, point, offset, cycles, reltol=None):
     return {"wave": wave, "edges": edges, "first": first, "stop": stop, "vctl": vctl,
             "probe_error_ppm": start["error_ppm"], "probe_vctl": start["probe_vctl"],
             "driver_delay": delay,
-            "cpu_seconds": cpu + start["cpu"], "points": points,
+            "cpu_seconds": cpu + start_cpu + start["cpu"], "points": points,
             "points_per_period": points / (stop * ratio * REFERENCE_HZ)}

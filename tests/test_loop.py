@@ -10,6 +10,7 @@ from test_measure import PS
 
 C1 = 80e-12
 C2 = 2.7e-12
+CORE = {"xpll.nb": 0.36, "xpll.nbf": 0.36, "xpll.xvco.g1": 0.355}
 
 
 def sources(text):
@@ -35,14 +36,14 @@ def test_band_outside_the_code_range_fails(band):
 
 @pytest.mark.parametrize("ratio, s1, s0", [(14, "0.0", "0.0"), (16, "0.0", "0.7"), (18, "0.7", "0.0")])
 def test_deck_selects_the_ratio(typical, ratio, s1, s0):
-    levels = sources(loop.deck(ratio, 5, 0.35, 10e-9))
+    levels = sources(loop.deck(ratio, 5, 0.35, 10e-9, CORE))
 
     assert levels["s1"] == s1
     assert levels["s0"] == s0
 
 
 def test_deck_static_controls(typical):
-    text = loop.deck(16, 5, 0.3312, 10e-9)
+    text = loop.deck(16, 5, 0.3312, 10e-9, CORE)
     levels = sources(text)
 
     assert [levels[f"b{bit}"] for bit in range(4)] == ["0.7", "0.0", "0.7", "0.0"]
@@ -50,15 +51,14 @@ def test_deck_static_controls(typical):
     assert levels["rel"] == "pwl(0 0 5.0000e-10 0 5.2000e-10 0.7)"
     assert levels["ref"] == "0"
     assert text.startswith("* fabricpll whole loop, ratio 16, band 5\n")
-    assert ".ic v(xpll.vctl)=0.331200 v(xpll.xlpf.zero)=0.331200\n" in text
-    assert f"\ntran {loop.MAX_STEP:.4e} 1.000000e-08 0 {loop.MAX_STEP:.4e}\n" in text
+    assert f"\ntran {loop.MAX_STEP:.4e} 1.000000e-08 0 {loop.MAX_STEP:.4e} uic\n" in text
     assert ".option reltol" not in text
-    assert ".option reltol=0.0001\n" in loop.deck(16, 5, 0.3312, 10e-9, reltol=1e-4)
+    assert ".option reltol=0.0001\n" in loop.deck(16, 5, 0.3312, 10e-9, CORE, reltol=1e-4)
 
 
 @pytest.mark.parametrize("first", [3e-9, 0.137e-9])
 def test_deck_reference_crosses_half_vdd_at_its_first_edge(typical, first):
-    pulse = sources(loop.deck(16, 5, 0.35, 10e-9, reference_first=first))["ref"]
+    pulse = sources(loop.deck(16, 5, 0.35, 10e-9, CORE, reference_first=first))["ref"]
     low, high, delay, rise, fall, width, period = (float(word) for word in
                                                    re.fullmatch(r"pulse\((.+)\)", pulse).group(1).split())
 
@@ -71,24 +71,24 @@ def test_deck_reference_crosses_half_vdd_at_its_first_edge(typical, first):
 @pytest.mark.parametrize("first", [-1e-9, 0.0, 5e-12, 10e-12])
 def test_deck_fails_on_a_reference_edge_before_time_zero(typical, first):
     with pytest.raises(LoopError, match="before time zero"):
-        loop.deck(16, 5, 0.35, 10e-9, reference_first=first)
+        loop.deck(16, 5, 0.35, 10e-9, CORE, reference_first=first)
 
 
 @pytest.mark.parametrize("ratio", [15, 17, 8, 0])
 def test_deck_fails_on_an_unknown_ratio(typical, ratio):
     with pytest.raises(LoopError, match=f"unknown ratio {ratio}"):
-        loop.deck(ratio, 5, 0.35, 10e-9)
+        loop.deck(ratio, 5, 0.35, 10e-9, CORE)
 
 
 def test_deck_fails_on_a_band_outside_the_code_range(typical):
     with pytest.raises(LoopError, match="band 16 outside"):
-        loop.deck(16, 16, 0.35, 10e-9)
+        loop.deck(16, 16, 0.35, 10e-9, CORE)
 
 
 def test_deck_fails_on_an_unknown_corner(monkeypatch, typical):
     monkeypatch.setenv("FABRICPLL_CORNER", "nokit")
     with pytest.raises((spice.SpiceError, KeyError)):
-        loop.deck(16, 5, 0.35, 10e-9)
+        loop.deck(16, 5, 0.35, 10e-9, CORE)
 
 
 # Net charge into the loop filter
@@ -172,13 +172,74 @@ def test_filter_charge_fails_on_a_garbled_waveform(case):
 
 # Probe points
 
-def test_release_gate_starts_cleared():
-    line = loop.release_start("xpll")
+def starting_values(text):
+    return dict(re.findall(r"v\(([\w.]+)\)=(\S+)", "\n".join(
+        line for line in text.splitlines() if line.startswith(".ic "))))
 
-    assert line.startswith(".ic ")
+
+def test_deck_starts_without_an_operating_point(typical):
+    text = loop.deck(16, 5, 0.3312, 10e-9, CORE)
+    start = starting_values(text)
+
+    assert re.search(r"^tran .* uic$", text, re.M)
+    assert start["xpll.nbf"] == "0.36" and start["xpll.xvco.g1"] == "0.355"
+    assert start["vdd"] == "0.7" and start["slow"] == "0.7" and start["rel"] == "0"
+    assert start["xpll.vctl"] == start["xpll.xlpf.zero"] == "0.3312"
+    assert start["ref"] == start["fb"] == start["xpll.refb"] == start["xpll.fbb"] == "0"
     for name in ("sync", "en_i", "en_q", "en_ib", "en_qb", "refsync", "refen"):
-        assert f"v(xpll.xrel.{name})=0 " in line + " "
-        assert f"v(xpll.xrel.{name}_m)=0 " in line + " "
+        assert start[f"xpll.xrel.{name}"] == start[f"xpll.xrel.{name}_m"] == "0"
+    assert start["xpll.xpfd.qu"] == start["xpll.xpfd.qd"] == start["xpll.xpfd.r"] == "0"
+    assert start["xpll.xpfd.qub"] == start["xpll.xpfd.qdb"] == start["xpll.xpfd.dl3"] == "0.7"
+    assert start["hi"] == start["lo"] == "0"
+    assert float(start["xpll.xvco.ra1"]) + float(start["xpll.xvco.rb1"]) == pytest.approx(0.7)
+
+
+def test_core_deck_solves_the_operating_point_at_the_whole_deck_controls(typical):
+    text = loop.core_deck(18, 11, 0.3312)
+    levels = sources(text)
+
+    assert [levels[name] for name in ("pd", "fast", "preset", "slow")] == ["0.0", "0.0", "0.0", "0.7"]
+    assert [levels[name] for name in ("s1", "s0")] == ["0.7", "0.0"]
+    assert [levels[f"b{bit}"] for bit in range(4)] == ["0.7", "0.7", "0.0", "0.7"]
+    assert [levels[name] for name in ("up", "upb", "dn", "dnb")] == ["0.0", "0.7", "0.0", "0.7"]
+    assert levels["ctl"] == "0.331200"
+    for cell in loop.CORE:
+        assert re.search(rf"^{cell} vdd 0 ", text, re.M), cell
+    assert "\nop\nprint all\n" in text
+    assert "tran" not in text
+
+
+def test_core_deck_fails_on_an_unknown_ratio(typical):
+    with pytest.raises(LoopError, match="unknown ratio 17"):
+        loop.core_deck(17, 5, 0.35)
+
+
+def core_log(extra=""):
+    nets = "\n".join(f"{name} = 3.500000e-01" for name in loop.CORE_NETS)
+    return (f"Note: Starting dynamic gmin stepping\n{nets}\nxvco.g1 = 3.460000e-01\n"
+            f"xtspc.x1 = 7.000000e-01\nvdd = 7.000000e-01\nvdd#branch = -1.2e-03\n"
+            f"xqdiv.pg = 3.610000e-01\n{extra}")
+
+
+def test_core_voltages_are_named_as_inside_pll():
+    values = loop.core_voltages(core_log())
+
+    assert values["xpll.xvco.g1"] == pytest.approx(0.346)
+    assert values["xpll.xqdiv.pg"] == pytest.approx(0.361)
+    assert values["xpll.nbf"] == pytest.approx(0.35)
+    # supplies, branch currents and cells outside the core are not taken
+    assert not any(name.startswith(("xpll.vdd", "xpll.xtspc")) for name in values)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Error: no convergence\n", "lacks nb, pb, nbf"),
+    (core_log().replace("nbf = 3.500000e-01\n", ""), "lacks nbf"),
+    (core_log().replace("upb = 3.500000e-01\n", ""), "lacks upb"),
+    (core_log("xvco.ra1 = nan\n"), "non-finite"),
+    (core_log("xvco.ra1 = 0.3x\n"), "not a number")])
+def test_core_voltages_fail_on_a_missing_or_garbled_operating_point(log, message):
+    with pytest.raises(LoopError, match=message):
+        loop.core_voltages(log)
 
 
 def test_ring_starts_differential(typical):
@@ -207,7 +268,7 @@ def test_reference_pulse_fails_when_the_delay_puts_its_edge_before_time_zero(typ
 
 
 def test_deck_drives_the_pin_through_the_bench_driver(typical):
-    text = loop.deck(16, 5, 0.35, 10e-9, reference_first=3e-9, driver_delay=17e-12)
+    text = loop.deck(16, 5, 0.35, 10e-9, CORE, reference_first=3e-9, driver_delay=17e-12)
 
     assert re.search(r"^vref refin 0 pulse\(", text, re.M)
     assert re.search(r"^Ndrv1n refmid refin 0 0 nmos_lvt", text, re.M)
@@ -328,3 +389,81 @@ def test_every_net_of_the_top_level_carries_exactly_one_wire_load():
 
     assert {net: n for net, n in count.items() if n != 1} == {}
     assert "ref" in count and "refb" in count and "fbb" in count
+
+
+# Offsets that the start leaves
+
+def fake_start_run(monkeypatch, vctl_offset, zero_offset=0.0, slow_offset=0.0, stop=0.3e-9,
+                   nan=False):
+    """A start run in which vctl, C1's node and the slow nodes settle by 0.1 ns to their offsets."""
+    decks = []
+    core = {node: 0.30 for node in loop.SLOW_NODES}
+
+    def run(folder, name, text):
+        decks.append(text)
+        time = np.arange(0.0, stop + 0.5 * PS, PS)
+        settle = np.clip(time / 0.1e-9, 0.0, 1.0)
+        vctl = 0.35 + vctl_offset * settle
+        if nan:
+            vctl = np.where(time > 0.25e-9, np.nan, vctl)
+        wave = {"time": time, "v(xpll.vctl)": vctl, "v(xpll.xlpf.zero)": 0.35 + zero_offset * settle}
+        for index, node in enumerate(loop.SLOW_NODES):
+            wave[f"v({node})"] = 0.30 + slow_offset * (index + 1) / len(loop.SLOW_NODES) * settle
+        return wave, 7.0, time.size
+
+    monkeypatch.setattr(loop, "run", run)
+    return decks, core
+
+
+@pytest.mark.parametrize("vctl_offset, zero_offset", [(0.9e-3, 0.03e-3), (-1.3e-3, 0.05e-3),
+                                                      (0.03e-3, 0.9e-3)])
+@pytest.mark.parametrize("slow_offset", [2.4e-3, -0.6e-3])
+def test_start_trim_reads_vctl_against_c1_and_each_slow_node_against_its_start(
+        typical, monkeypatch, vctl_offset, zero_offset, slow_offset):
+    decks, core = fake_start_run(monkeypatch, vctl_offset, zero_offset, slow_offset)
+    trim, cpu = loop.start_trim("unused", 18, 8, 0.35, core)
+
+    assert trim["xpll.vctl"] == pytest.approx(vctl_offset - zero_offset, abs=1e-9)
+    last = loop.SLOW_NODES[-1]
+    assert trim[last] == pytest.approx(slow_offset, abs=1e-9)
+    assert trim[loop.SLOW_NODES[0]] == pytest.approx(slow_offset / len(loop.SLOW_NODES), abs=1e-9)
+    assert set(trim) == {"xpll.vctl", *loop.SLOW_NODES}
+    assert cpu == 7.0
+    assert f"tran {loop.MAX_STEP:.4e} {loop.TRIM_WINDOW[1]:.6e} 0 " in decks[0]
+    assert f"v({last})" in decks[0].split(".save ")[1].splitlines()[0]
+
+
+def test_deck_takes_the_trim_off_the_starting_values(typical):
+    text = loop.deck(18, 8, 0.35, 10e-9, CORE, trim={"xpll.vctl": 0.9e-3, "xpll.nbf": -2e-3})
+
+    start = starting_values(text)
+
+    assert start["xpll.vctl"] == "0.3491"
+    assert start["xpll.xlpf.zero"] == "0.35"
+    assert start["xpll.nbf"] == "0.362"
+    assert start["xpll.xvco.g1"] == "0.355"
+
+
+@pytest.mark.parametrize("vctl_offset, slow_offset, node", [(12e-3, 0.0, "xpll.vctl"),
+                                                            (-12e-3, 0.0, "xpll.vctl"),
+                                                            (0.9e-3, -15e-3, "xpll.xvco.g15")])
+def test_start_trim_fails_past_its_limit(typical, monkeypatch, vctl_offset, slow_offset, node):
+    _, core = fake_start_run(monkeypatch, vctl_offset, slow_offset=slow_offset)
+    with pytest.raises(LoopError, match=rf"moves {re.escape(node)} by .* more than 10 mV"):
+        loop.start_trim("unused", 18, 8, 0.35, core)
+
+
+def test_start_trim_fails_on_a_slow_node_missing_from_the_core(typical, monkeypatch):
+    _, core = fake_start_run(monkeypatch, 0.9e-3)
+    del core["xpll.xqdiv.pg"]
+    with pytest.raises(LoopError, match="xpll.xqdiv.pg is not in"):
+        loop.start_trim("unused", 18, 8, 0.35, core)
+
+
+def test_start_trim_fails_on_a_short_or_garbled_run(typical, monkeypatch):
+    _, core = fake_start_run(monkeypatch, 0.9e-3, stop=0.25e-9)
+    with pytest.raises(MeasureError):
+        loop.start_trim("unused", 18, 8, 0.35, core)
+    _, core = fake_start_run(monkeypatch, 0.9e-3, nan=True)
+    with pytest.raises(MeasureError):
+        loop.start_trim("unused", 18, 8, 0.35, core)
