@@ -305,6 +305,200 @@ from locking.
   near the 3 ps stretch limit on static phase error, and a figure from a settled run is
   needed before it is judged.
 
+Starting the whole transistor deck
+----------------------------------
+
+The whole transistor deck of the loop and cycles benches starts its transient with
+``uic``, so ngspice never solves its operating point. Several stack nodes in the TSPC,
+the PFD and the release gate sit between two devices that are both off while ref, fb
+and clk are idle, so only leakage sets their voltage. At the fast corner (-40 C) the
+model returns nan there, and gmin stepping, source stepping and the transient ramp all
+fail. A shunt on every node that mends one corner breaks another (see the failures
+below), so we build the starting state ourselves.
+
+* The analog cells (bias, vtoi, wincmp, vco, qdiv, cp and lpf) get an operating point
+  of their own, at the whole deck's controls and band, with vctl held by a source, the
+  PFD's outputs idle and the ring kicked apart by ``.ic`` as in the band runs. Every
+  node there has a DC path, and it converges at typical, slow and fast in about 10 CPU
+  seconds. Its node voltages start the same nodes of the whole deck.
+* The logic starts at its idle levels with ref and fb low: the reference driver and
+  both input buffers, the TSPC's fb driver, every node of the PFD's flip-flops and reset
+  path, the release gate's flip-flops (cleared) and the window comparator's outputs
+  (low). vctl and C1's node start at the preset.
+* Every other node (the TSPC, held in reset by fbsync, and the tap and output buffers)
+  starts at 0 V and settles within a few picoseconds.
+
+The devices' inner drain and source nodes cannot take an ``.ic``, so they start at 0 V
+and draw charge through every node in the first picoseconds. Fast nodes settle again at
+once. Three kinds of node keep their offset, because they sit behind filters of
+microseconds: nbf (2.5 Mohm and 1.2 pF), the divider's tail gate pg (20 Mohm and
+0.5 pF) and the fifteen band-cell gates (100 Mohm and 0.1 pF each). vctl is left above
+C1's node, which would decay with the filter's 22 ns. A 0.3 ns run of the same deck
+reads these offsets between 0.2 and 0.3 ns, vctl's against C1's node and each slow
+node's against its own start, and the probe and loop runs start those nodes that much
+lower. The offsets are a few millivolts at most, and a run fails if one exceeds 10 mV.
+
+.. list-table:: Offsets of the start and the oscillator in the probe deck
+   (``benches/dev/start_probe.py``, band and vctl of the cycles bench, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - vctl against C1's node
+     - nbf
+     - pg
+     - Band-cell gates, on / off
+     - op at 2 ns, offsets taken off
+     - op at 2 ns, offsets left on
+   * - typical, band 8, 0.3567 V
+     - 0.87 mV
+     - 1.36 mV
+     - 2.40 mV
+     - 0.68 / 0.48 mV
+     - 4.4948 GHz
+     - 4.5509 GHz
+   * - slow, band 6, 0.2922 V
+     - 0.54 mV
+     - 1.06 mV
+     - 1.91 mV
+     - 0.54 / 0.38 mV
+     - 4.4942 GHz
+     - not run
+   * - fast, band 11, 0.3758 V
+     - 1.30 mV
+     - 1.85 mV
+     - 3.22 mV
+     - 0.93 / 0.66 mV
+     - 4.4940 GHz
+     - 4.5921 GHz
+
+With the offsets taken off, vctl stays within 0.02 mV of C1's node, and the oscillator
+in the whole deck runs 0.12 to 0.13 % below the 4.5 GHz of the oscillator alone at
+every corner, close to the -0.18 % that the cycles bench's probe gave at typical with the
+operating-point start. Left on, the offsets make it 1.2 % fast at typical and 2.2 %
+fast at fast.
+
+The method adds no element and no leak. The decks keep the 1 Tohm ``rshunt`` they had
+before, which draws 0.38 pA from vctl and as much from C1's node at 0.38 V. In lock the
+pump replaces those 0.76 pA with a static phase offset of 0.76 pA / 22.8 uA x 4 ns, or
+0.13 fs, far below the 3 ps limit. The start costs one operating point and one 0.3 ns
+run, about 15 CPU seconds together, before each of the probe and the loop run.
+
+Cycles bench at the three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With this start the cycles bench runs at every corner (``signoff sim`` cycles bench,
+schematic). The typical and fast runs had the ties named under the failures below
+taken out of the cells. The slow run has them in, because without them the band
+search's oscillator-alone run of band 8 stopped at 0.12 ns with "Timestep too small"
+(node xvco.ra4), before any whole deck ran. CPU is that of the probe, the loop run and
+their two starts, as the bench prints it. The first edge error is fb less ref on the
+first reference edge, where the bench aims at +20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, preset
+     - Probe error, whole-deck vctl
+     - First edge error
+     - Count error
+     - Correction
+     - CPU
+   * - typical
+     - 8, 0.3567 V
+     - -1356 ppm, 0.3602 V
+     - +19.8 ps
+     - 0
+     - 0.754
+     - 805 s
+   * - slow
+     - 6, 0.2922 V
+     - -1431 ppm, 0.2966 V
+     - +19.7 ps
+     - 0
+     - 0.729
+     - 797 s
+   * - fast
+     - 11, 0.3758 V
+     - -1531 ppm, 0.3840 V
+     - +4.4 ps
+     - 0
+     - 1.078
+     - 856 s
+
+At fast the edge error then falls by about 8 ps a cycle (from +4.4 to -71.1 ps over
+the twelve edges), so the run starts some 2000 ppm fast rather than in lock. The
+probe's correction of +8.1 mV used a gain of 0.85 GHz/V, the secant over the last two
+oscillator-alone runs of the preset search, 0.18 mV apart, where frequency noise of a
+few ppm decides the slope. The band table gives 1.84 to 1.99 GHz/V at fast. The count
+and the correction ratio are still the figures the rows ask for, since the ratio
+compares the pump's charge with the edge errors that the run actually had. A secant
+taken only over steps of a millivolt or more would mend the start, but it has not been
+tried.
+
+The bench runs one probe per corner (earlier versions ran four), and the probe and the
+loop run cost about 200 and 620 CPU seconds, some 12 s per nanosecond of the whole
+deck at the 3 ps step. The architecture's 6 CPU minutes per corner are out of reach
+while the loop run must cover 54 ns (8 ns to the first fb edge and eleven and a half
+reference cycles). The probe still runs for about 8 ns after the first fb edge (it
+stops at 15.8 ns, and fb's first edge comes at 8.0 ns). A stop 1.25 x (ratio/2 + 2)
+clock periods after the reset's release (12.1 ns at ratio 18) would save about 50 s a
+corner. That has not been run either.
+
+Failures of the start
+~~~~~~~~~~~~~~~~~~~~~
+
+Every run below had the 1 Mohm ties of the vco's kick stack and the 100 Mohm ties of
+the divider's decode stacks taken out of the cells, because those ties are being
+removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - Operating point of the cycles deck at fast, with the latches pinned as before
+       (gmin stepping, source stepping and the transient ramp fail, singular matrix at
+       TSPC, PFD and release-gate stack nodes)
+     - Stack nodes with both devices off have no DC state, and at -40 C the model
+       returns nan at them
+     - No operating point of the whole deck (``uic``)
+   * - A 10 Gohm ``rshunt`` converged the cycles deck at fast but not at typical
+     - The shunt gives every node a DC path but leaves Newton's way to the solution
+       to chance
+     - Not used
+   * - ``uic`` with every node at 0 V but vctl, the ring and the latches: the
+       oscillator had not started after 3 ns at fast
+     - nbf, the band-cell gates and pg start at 0 V behind their filters, and even
+       with fast high the 10 uA bias unit needs about 40 ns to charge nbf's 1.2 pF
+     - The analog cells' own operating point starts those nodes
+   * - With bias, vtoi, vco and qdiv started from their operating point, vctl was 3 mV
+       above C1's node after the first femtoseconds at typical, with up and dn at 0.15 V
+     - The PFD and the pump started at 0 V with upb low, so the up switch was on for
+       the first picoseconds
+     - cp, lpf and wincmp joined the analog cells, and the PFD starts at its idle
+       levels
+   * - Operating point (no ``uic``) with all of these starting values pinned by
+       ``.ic``: gmin stepping had not finished after 3.5 CPU minutes at typical and
+       at fast
+     - Not found
+     - Stopped, ``uic`` kept
+   * - The whole-deck oscillator ran 1.1 % fast at typical and 2.0 % fast at fast, so
+       the cycles bench at fast stopped at the preset's 30 mV limit
+     - The inner nodes' charge moved the band-cell gates, pg and nbf by up to 3 mV,
+       which their filters keep for microseconds
+     - The 0.3 ns run reads those offsets and the runs take them off
+   * - At fast every run with a 4 ps step stopped with "Timestep too small" between
+       0.34 and 1.47 ns, on an edge of op, whatever we changed: rshunt 1e10 or 1e11,
+       KLU, abstol 1e-10 or 1e-11, gear, the driver on the PLL's own supply, or no
+       driver. The node that ngspice names (refmid, ref or the reference buffer's mid
+       node) is only the first node in its list that has not converged
+     - Not found. The same runs went through 3 ns with 2 and 3 ps steps
+     - Both benches use 3 ps. That gives a third more points (74.8 a period against
+       56.2), but the cycles bench at typical took 805 CPU seconds against 873 s in
+       its last run with 4 ps and the operating-point start
+
 Cost of the whole loop
 ----------------------
 
