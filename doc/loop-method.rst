@@ -445,6 +445,21 @@ stops at 15.8 ns, and fb's first edge comes at 8.0 ns). A stop 1.25 x (ratio/2 +
 clock periods after the reset's release (12.1 ns at ratio 18) would save about 50 s a
 corner. That has not been run either.
 
+Loop bench at typical
+~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench ran once with this start (``signoff sim`` loop bench, typical,
+schematic, ties taken out), 202 ns and 2502 CPU seconds. It started 100.13 ps off,
+stayed within 20 ps from 68 ns on, and read 15.25 ps for the largest edge error and
+37.7 ppm over the last 16 cycles, so both rows are still met. The static phase read
+14.5 ps against the 3 ps stretch limit, where the run before this change read 0.98 ps.
+The edge error reaches its undershoot's bottom of -15.2 ps at about 165 ns and is still
+at -14.3 ps when the run ends, so the figure is the undershoot's slow tail rather than
+a static offset. C1's node ends 0.25 mV above the preset, which puts the loop run's
+start about 100 ppm slow. The probe's step along a secant gain, as at fast above, is
+the likely cause of that start error and of the deeper undershoot. We have not yet
+separated it from the start itself by a second run.
+
 Failures of the start
 ~~~~~~~~~~~~~~~~~~~~~
 
