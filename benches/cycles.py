@@ -26,6 +26,8 @@ def main():
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
     print(f"reference_driver_delay_ps = {result['driver_delay'] * 1e12:.2f}")
+    for node, offset in result["start_offsets"].items():
+        print(f"start_offset_{node.replace('xpll.', '').replace('.', '_')}_mv = {offset * 1e3:.4f}")
     edges = result["edges"]
     reference = edges["ref"][:CYCLES + 1]
     if reference.size < CYCLES + 1:
