@@ -56,8 +56,13 @@ def main():
     # divider lock, one transient per band
     result = qdiv_lock.lock_ranges(folder / "lock", ends)
     (folder / "steps.txt").write_text(qdiv_lock.report(result))
-    print(f"cpu: bands {band_cpu:.0f} s, divider {result['cpu_s']:.0f} s", file=sys.stderr)
+    if result["lower_bound"]:
+        print("every band end locked at the largest step, so margin_pct is a lower bound",
+              file=sys.stderr)
+    print(f"worst end: band {result['worst_band']}, {result['worst_side']} side", file=sys.stderr)
 
+    print(f"bands_cpu_s = {band_cpu:.0f}")
+    print(f"divider_cpu_s = {result['cpu_s']:.0f}")
     print(f"margin_pct = {result['margin_pct']:g}")
     print(f"compliance_margin_pct = {result['compliance_margin_pct']:g}")
 

@@ -27,13 +27,9 @@ Nn_col3_2 col3_s b1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
 Np_col3 col3 col3b vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
 Nn_col3 col3 col3b vss vss nmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
 
-* Each decode stack's middle node floats when both its devices are off, and at the slow
-* and fast corners the operating point then fails (nb goes to nan). A 100 Mohm tie to the
-* stack's own rail gives it a DC path and costs 7 nA at most.
-Rrow1 row1_s vdd {100meg*rscale}
-Rcol1 col1_s vdd {100meg*rscale}
-Rrow3 row3_s vss {100meg*rscale}
-Rcol3 col3_s vss {100meg*rscale}
+* Each decode stack's middle node floats when both of its devices are off (row1_s, col1_s
+* with both inputs high, row3_s, col3_s with both low). The cell leaves it so, and a deck
+* that needs an operating point at the corners must set that node itself.
 
 * tail DAC: base plus 15 unary cells into the diode at dac
 * Cell k = 4m + n is on for code >= k. Its switches form row m+1 or (row m and column n),

@@ -8,7 +8,7 @@ import numpy as np
 from fabricpll import bands, measure, spice
 
 # span offsets and compliance offsets beyond each end, in %
-SPAN_OFFSETS = (0.0, 1.0, 3.0)
+SPAN_OFFSETS = (0.0, 1.0, 3.0, 6.0, 10.0, 15.0, 20.0)
 COMPLIANCE_OFFSETS = (0.0, 3.0)
 COMPLIANCE_VCTL = (0.18, 0.52)
 BAND_POINTS = (COMPLIANCE_VCTL[0], bands.WINDOW[0], bands.WINDOW[1], COMPLIANCE_VCTL[1])
@@ -26,6 +26,10 @@ POINTS_PER_CYCLE = 30
 PHASE_TOLERANCE = 0.05
 
 OUTPUTS = ("i", "ib", "q", "qb")
+COLUMNS = ("time", "v(injp)", "v(i)", "v(q)", "i(vdd)")
+
+# a supply current above this is a non-physical solution, not the divider
+SUPPLY_LIMIT = 0.1
 
 
 class LockError(RuntimeError):
@@ -138,12 +142,22 @@ def load_lines(netlist):
 
 
 def bias_lines(netlist):
-    """nb as the bias convention gives it: 10 uA (as 1/R) into the reference diode.
+    """The bias cell as in normal operation after its settle: pd low, fast low."""
+    if ".subckt bias " not in netlist:
+        raise LockError("the netlist has no bias cell to give nb")
+    return ["vpd pd 0 0", "vfast fast 0 0", "xbias vdd 0 pd fast nb pb nbf bias"]
 
-    The bias cell itself is left out because its unloaded pb node stops the transient at the
-    first input edge (timestep too small) in this deck.
+
+def decode_pins(band, vdd):
+    """.ic terms for the decode stack nodes that float at this code, each at its stack's rail.
+
+    Both devices of such a stack are off, so the pin holds nothing against a device.
     """
-    return ["Iref 0 nb {10u/rscale}", "Nref nb nb 0 0 nmos_lvt l=40n nfin=2"]
+    b0, b1, b2, b3 = [(band >> bit) & 1 for bit in range(4)]
+    floating = {"row1_s": b2 and b3, "col1_s": b0 and b1,
+                "row3_s": not (b2 or b3), "col3_s": not (b0 or b1)}
+    rails = {"row1_s": vdd, "col1_s": vdd, "row3_s": 0, "col3_s": 0}
+    return [f"v(xqdiv.{node})={rails[node]:g}" for node in rails if floating[node]]
 
 
 def deck(band, steps, vdd):
@@ -161,9 +175,10 @@ def deck(band, steps, vdd):
              *sources,
              "xqdiv vdd 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv",
              *load_lines(netlist),
-             # The operating point leaves the ring balanced on its unstable point, and the first
-             # injection edge then stops the transient (timestep too small), so start it decided.
-             f".ic v(i)={vdd} v(ib)=0 v(q)={vdd} v(qb)=0",
+             # The operating point leaves the ring balanced on its unstable point, so stage 1 is
+             # started decided. Stage 2 is left free because on is high at t = 0 and its injection
+             # device shorts q to qb.
+             ".ic " + " ".join([f"v(i)={vdd:g}", "v(ib)=0", *decode_pins(band, vdd)]),
              ".control", spice.WRDATA_SETUP.strip(),
              f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
              "wrdata lock.txt v(injp) v(i) v(q) i(vdd)",
@@ -171,8 +186,28 @@ def deck(band, steps, vdd):
     return "\n".join(lines) + "\n"
 
 
+def check_run(table):
+    """Stop on a run that lacks a column, holds a non-finite value or draws a non-physical current."""
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise LockError(f"the lock run lacks {', '.join(missing)}")
+    for name in COLUMNS:
+        values = np.asarray(table[name], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise LockError(f"the lock run holds non-finite values in {name}")
+    if np.any(np.diff(table["time"]) <= 0):
+        raise LockError("the lock run's time does not rise")
+    worst = np.argmax(np.abs(table["i(vdd)"]))
+    if abs(table["i(vdd)"][worst]) > SUPPLY_LIMIT:
+        raise LockError(f"supply current {table['i(vdd)'][worst]:.3g} A at "
+                        f"{table['time'][worst] * 1e9:.3f} ns, a non-physical solution")
+
+
 def step_lock(t, injp, out, step, vdd):
     """Lock in a step's window: exactly one output period per two input periods, steady phase."""
+    t = np.asarray(t, dtype=float)
+    if not np.all(np.isfinite(t)):
+        raise LockError("non-finite time in the lock run")
     period = 1e-9 / step["ghz"]
     begin = step["stop"] - WINDOW * period
     inside = (t >= begin - period) & (t <= step["stop"])
@@ -220,6 +255,7 @@ def run_band(band, ends, folder):
     spice.run(deck(band, steps, vdd), folder, f"band{band}")
     table = spice.read_table(Path(folder) / "lock.txt")
     (Path(folder) / "lock.txt").rename(Path(folder) / f"band{band}.txt")
+    check_run(table)
     for step in steps:
         step_lock(table["time"], table["v(injp)"], table["v(i)"], step, vdd)
     return {"band": band, "steps": steps,
@@ -236,9 +272,11 @@ def lock_ranges(folder, ends):
     results = [run_band(band, ends[band], folder) for band in sorted(ends)]
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
-    margin = min(min(r["span_low"], r["span_high"]) for r in results)
+    margins = [(r[f"span_{side}"], r["band"], side) for r in results for side in ("low", "high")]
+    margin, band, side = min(margins, key=lambda entry: entry[0])
     compliance = min(min(r["comp_low"], r["comp_high"]) for r in results)
     return {"margin_pct": margin, "compliance_margin_pct": compliance,
+            "worst_band": band, "worst_side": side, "lower_bound": margin >= SPAN_OFFSETS[-1],
             "bands": results, "cpu_s": cpu}
 
 

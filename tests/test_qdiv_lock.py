@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +12,7 @@ from test_measure import PS, VDD, square
 
 GHZ = 4.0
 PERIOD = 1e-9 / GHZ
+CASES = Path(__file__).parent / "cases"
 
 
 def write_table(path, table):
@@ -139,6 +143,56 @@ def test_step_without_its_times_fails():
         step_lock(t, injp, out, step, VDD)
 
 
+def test_nan_time_fails():
+    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
+    t = t.copy()
+    t[10] = np.nan
+    with pytest.raises(LockError, match="non-finite time"):
+        step_lock(t, injp, out, step, VDD)
+
+
+# Whole-run checks
+
+def lock_run():
+    _, _, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
+    return {"time": t, "v(injp)": injp, "v(i)": out, "v(q)": np.zeros_like(t),
+            "i(vdd)": np.full(t.size, -250e-6)}
+
+
+def test_a_clean_run_passes_its_checks():
+    qdiv_lock.check_run(lock_run())
+
+
+@pytest.mark.parametrize("name", ["time", "i(vdd)", "v(i)"])
+def test_nan_in_the_run_fails(name):
+    table = lock_run()
+    table[name][123] = np.nan
+    with pytest.raises(LockError, match=rf"non-finite values in {re.escape(name)}"):
+        qdiv_lock.check_run(table)
+
+
+@pytest.mark.parametrize("current", [-1e7, 1e7, -0.2])
+def test_a_non_physical_supply_current_fails(current):
+    table = lock_run()
+    table["i(vdd)"][0] = current
+    with pytest.raises(LockError, match=r"supply current .* at 0.000 ns, a non-physical solution"):
+        qdiv_lock.check_run(table)
+
+
+def test_a_run_without_its_supply_fails():
+    table = lock_run()
+    del table["i(vdd)"]
+    with pytest.raises(LockError, match=r"lacks i\(vdd\)"):
+        qdiv_lock.check_run(table)
+
+
+def test_a_run_with_time_going_back_fails():
+    table = lock_run()
+    table["time"][[50, 51]] = table["time"][[51, 50]]
+    with pytest.raises(LockError, match="time does not rise"):
+        qdiv_lock.check_run(table)
+
+
 # Step plan
 
 def test_plan_walks_outward_from_the_centre():
@@ -149,12 +203,14 @@ def test_plan_walks_outward_from_the_centre():
     assert table == [
         ("acquire", "centre", 0.0, 4.25),
         ("low", "span", 0.0, 4.0), ("low", "span", 1.0, 3.96), ("low", "compliance", 0.0, 3.9),
-        ("low", "span", 3.0, 3.88), ("low", "compliance", 3.0, 3.783),
+        ("low", "span", 3.0, 3.88), ("low", "compliance", 3.0, 3.783), ("low", "span", 6.0, 3.76),
+        ("low", "span", 10.0, 3.6), ("low", "span", 15.0, 3.4), ("low", "span", 20.0, 3.2),
         ("acquire", "centre", 0.0, 4.25),
         ("high", "span", 0.0, 4.5), ("high", "span", 1.0, 4.545), ("high", "compliance", 0.0, 4.6),
-        ("high", "span", 3.0, 4.635), ("high", "compliance", 3.0, 4.738),
+        ("high", "span", 3.0, 4.635), ("high", "compliance", 3.0, 4.738), ("high", "span", 6.0, 4.77),
+        ("high", "span", 10.0, 4.95), ("high", "span", 15.0, 5.175), ("high", "span", 20.0, 5.4),
     ]
-    assert [step["cycles"] for step in steps] == [36] + [20] * 5 + [36] + [20] * 5
+    assert [step["cycles"] for step in steps] == [36] + [20] * 9 + [36] + [20] * 9
 
 
 def test_stimulus_keeps_each_step_frequency():
@@ -182,10 +238,13 @@ def judged(side, kind, verdicts):
 
 
 @pytest.mark.parametrize("kind, verdicts, margin", [
-    ("span", (True, True, True), 3.0),
-    ("span", (True, True, False), 1.0),
-    ("span", (True, False, True), 0.0),
-    ("span", (False, True, True), UNLOCKED),
+    ("span", (True,) * 7, 20.0),
+    ("span", (True,) * 6 + (False,), 15.0),
+    ("span", (True,) * 4 + (False, True, True), 6.0),
+    ("span", (True, True, True, False, False, False, False), 3.0),
+    ("span", (True, True, False, True, True, True, True), 1.0),
+    ("span", (True, False, True, True, True, True, True), 0.0),
+    ("span", (False,) + (True,) * 6, UNLOCKED),
     ("compliance", (True, False), 0.0),
     ("compliance", (False, True), UNLOCKED),
 ])
@@ -193,7 +252,7 @@ def judged(side, kind, verdicts):
 @pytest.mark.parametrize("order", ["outward", "inward"])
 def test_side_margin_is_the_largest_offset_locked_all_the_way(kind, verdicts, margin, side, order):
     other = "high" if side == "low" else "low"
-    steps = judged(side, kind, verdicts) + judged(other, kind, [False] * 3) + judged(side, "centre", [False])
+    steps = judged(side, kind, verdicts) + judged(other, kind, [False] * 7) + judged(side, "centre", [False])
     if order == "inward":
         steps.reverse()
 
@@ -208,18 +267,18 @@ def test_side_margin_without_its_steps_fails():
 
 
 MARGINS = {
-    "low span": ((3.0, 3.0, 0.0, 0.0), (1.0, 3.0, 0.0, 0.0), 1.0, 0.0),
-    "high span": ((3.0, 3.0, 0.0, 0.0), (3.0, 1.0, 0.0, 0.0), 1.0, 0.0),
-    "span unlocked": ((3.0, UNLOCKED, 0.0, 0.0), (3.0, 1.0, 0.0, 0.0), UNLOCKED, 0.0),
-    "low compliance": ((3.0, 3.0, 3.0, 3.0), (3.0, 3.0, UNLOCKED, 3.0), 3.0, UNLOCKED),
-    "high compliance": ((3.0, 3.0, 3.0, 0.0), (3.0, 3.0, 3.0, 3.0), 3.0, 0.0),
+    "low span": ((20.0, 20.0, 0.0, 0.0), (6.0, 15.0, 0.0, 0.0), 6.0, 0.0, "low"),
+    "high span": ((20.0, 15.0, 0.0, 0.0), (15.0, 10.0, 0.0, 0.0), 10.0, 0.0, "high"),
+    "span unlocked": ((3.0, 1.0, 0.0, 0.0), (3.0, UNLOCKED, 0.0, 0.0), UNLOCKED, 0.0, "high"),
+    "low compliance": ((20.0, 20.0, 3.0, 3.0), (20.0, 15.0, UNLOCKED, 3.0), 15.0, UNLOCKED, "high"),
+    "high compliance": ((20.0, 20.0, 3.0, 0.0), (10.0, 20.0, 3.0, 3.0), 10.0, 0.0, "low"),
 }
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
-@pytest.mark.parametrize("good, bad, margin, compliance", MARGINS.values(), ids=MARGINS.keys())
+@pytest.mark.parametrize("good, bad, margin, compliance, side", MARGINS.values(), ids=MARGINS.keys())
 def test_lock_ranges_take_the_worst_band_in_either_order(monkeypatch, tmp_path, good, bad, margin,
-                                                         compliance, worst_first):
+                                                         compliance, side, worst_first):
     figures = {3: bad, 9: good} if worst_first else {3: good, 9: bad}
 
     def run_band(band, ends, folder):
@@ -231,7 +290,23 @@ def test_lock_ranges_take_the_worst_band_in_either_order(monkeypatch, tmp_path, 
 
     assert result["margin_pct"] == margin
     assert result["compliance_margin_pct"] == compliance
+    assert result["worst_band"] == (3 if worst_first else 9)
+    assert result["worst_side"] == side
+    assert result["lower_bound"] is False
     assert [entry["band"] for entry in result["bands"]] == [3, 9]
+
+
+@pytest.mark.parametrize("last, bound", [(20.0, True), (15.0, False)])
+def test_a_margin_at_the_last_step_is_a_lower_bound(monkeypatch, tmp_path, last, bound):
+    def run_band(band, ends, folder):
+        return {"band": band, "steps": [], "span_low": 20.0, "span_high": last,
+                "comp_low": 3.0, "comp_high": 3.0}
+
+    monkeypatch.setattr(qdiv_lock, "run_band", run_band)
+    result = qdiv_lock.lock_ranges(tmp_path, {0: {}, 15: {}})
+
+    assert result["margin_pct"] == last
+    assert result["lower_bound"] is bound
 
 
 # One band end to end, with the simulator replaced by a divider that locks from 3.70 to 4.30 GHz
@@ -273,6 +348,75 @@ def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
     assert result["span_high"] == 3.0
     assert result["comp_high"] == 0.0
     assert all(step["count"] == 6 for step in result["steps"] if step["locked"])
+
+
+@pytest.mark.parametrize("lock_range, low, high", [((3.20, 4.90), 10.0, 15.0),
+                                                    ((3.40, 5.20), 6.0, 20.0)])
+def test_band_margins_find_the_edge_of_a_wide_lock_range(monkeypatch, tmp_path, typical,
+                                                         lock_range, low, high):
+    # band 5 spans 3.75 to 4.17 GHz: 3.20 GHz is 14.7 % below, 4.90 GHz 17.5 % above
+    ends = qdiv_lock.nominal_ends([5])[5]
+
+    def run(deck, folder, name="run"):
+        write_table(folder / "lock.txt", divider_table(qdiv_lock.plan(ends), lock_range))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    result = qdiv_lock.run_band(5, ends, tmp_path)
+
+    assert result["span_low"] == low
+    assert result["span_high"] == high
+
+
+@pytest.mark.parametrize("case, error", [("qdiv_lock_supply_spike.txt", LockError),
+                                         ("qdiv_lock_nan_time.txt", spice.SpiceError)])
+def test_band_run_with_a_broken_waveform_fails(monkeypatch, tmp_path, typical, case, error):
+    def run(deck, folder, name="run"):
+        (folder / "lock.txt").write_text((CASES / case).read_text())
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(error, match="non-physical|non-finite"):
+        qdiv_lock.run_band(5, qdiv_lock.nominal_ends([5])[5], tmp_path)
+
+
+def test_band_run_without_its_waveform_fails(monkeypatch, tmp_path, typical):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run": "")
+    with pytest.raises(spice.SpiceError, match="missing waveform"):
+        qdiv_lock.run_band(5, qdiv_lock.nominal_ends([5])[5], tmp_path)
+
+
+# Deck
+
+@pytest.mark.parametrize("band, pins", [
+    (0, ["v(xqdiv.row3_s)=0", "v(xqdiv.col3_s)=0"]),
+    (5, []),
+    (12, ["v(xqdiv.row1_s)=0.7", "v(xqdiv.col3_s)=0"]),
+    (3, ["v(xqdiv.col1_s)=0.7", "v(xqdiv.row3_s)=0"]),
+    (15, ["v(xqdiv.row1_s)=0.7", "v(xqdiv.col1_s)=0.7"]),
+])
+def test_only_floating_decode_nodes_are_pinned(band, pins):
+    assert qdiv_lock.decode_pins(band, VDD) == pins
+
+
+def test_deck_pins_stage_one_and_takes_nb_from_the_bias_cell(typical):
+    steps = qdiv_lock.plan(qdiv_lock.nominal_ends([12])[12])
+    qdiv_lock.stimulus(steps, VDD)
+    lines = qdiv_lock.deck(12, steps, VDD).splitlines()
+
+    assert [line for line in lines if line.startswith(".ic")] == [
+        ".ic v(i)=0.7 v(ib)=0 v(xqdiv.row1_s)=0.7 v(xqdiv.col3_s)=0"]
+    assert "xbias vdd 0 pd fast nb pb nbf bias" in lines
+    assert "vpd pd 0 0" in lines and "vfast fast 0 0" in lines
+    assert not [line for line in lines if line.lower().startswith("i")]
+
+
+def test_deck_without_a_bias_cell_fails(monkeypatch, typical):
+    cells = spice.netlist().replace(".subckt bias ", ".subckt other ")
+    monkeypatch.setattr(spice, "netlist", lambda extra=(): cells)
+    steps = qdiv_lock.plan(qdiv_lock.nominal_ends([5])[5])
+    with pytest.raises(LockError, match="no bias cell"):
+        qdiv_lock.deck(5, steps, VDD)
 
 
 def test_report_lists_every_step():
