@@ -76,36 +76,66 @@ With slow low a transmission gate bypasses the resistor, and pg should settle in
 Lock bench
 ----------
 
-benches/qdiv_lock.py measures the oscillator's bands on transistors first
-(fabricpll.bands.measure_bands, with this divider as the oscillator's load) at vctl 0.18,
-0.22, 0.48 and 0.52 V. It then runs one transient per band on the divider alone. The divider
-is driven by op and on with 15 ps linear edges through 1.5 kohm each, about the output
-resistance of the oscillator's 4-fin output inverter. Every output drives a qbuf and a copy of
-the release gate's 1-fin input inverter. nb comes from 10 uA (as 1/R) into the reference
-diode, as the bias convention gives it.
+benches/qdiv_lock.py measures the oscillator's bands on transistors first (the bands deck of
+fabricpll.bands, with this divider as the oscillator's load) at vctl 0.18, 0.22, 0.48 and
+0.52 V. It then runs one transient per band on the divider alone. The divider is driven by op
+and on with 15 ps linear edges through 1.5 kohm each, about the output resistance of the
+oscillator's 4-fin output inverter. Every output drives a qbuf and a copy of the release
+gate's 1-fin input inverter. nb comes from the bias cell, instanced with pd low and fast low as
+in normal operation after its settle, so the bench follows whatever current that cell gives
+at the corner.
 
 Each band's transient steps the frequency, with the phase continuous, through these points:
 
 #. the span centre (24 settling cycles),
-#. the span's low end, then 1 % and 3 % below it, and the frequency at vctl 0.18 V and 3 %
-   below that, in falling order,
+#. the span's low end, then 1, 3, 6, 10, 15 and 20 % below it, with the frequency at vctl
+   0.18 V and 3 % below that fitted in, all in falling order,
 #. the span centre again,
-#. the high end, 1 % and 3 % above it, and the frequency at vctl 0.52 V and 3 % above that.
+#. the high end and the same offsets above it, with the frequency at vctl 0.52 V and 3 %
+   above that.
 
 Every step after a centre settles for 8 input cycles and is then judged over 12 input
 cycles. A step is locked when i has exactly 6 rising edges in the window and each lies within
 0.05 input periods of the same phase against the input's rising edges. The margin at an end is
-the largest offset that is locked together with every smaller offset at that end. An end that
-is not locked itself counts as -1 %.
+the largest offset that is locked together with every smaller offset at that end, so the first
+step that drops ends the search there. An end that is not locked itself counts as -1 %. The
+steps of one band share one transient, so the steps beyond a drop are still simulated, but
+they are not judged. A margin of 20 % means that the divider held at every step tried, and it
+is then a lower bound of the lock range, not its edge. The bench says so on stderr, and it
+names the band and end that set the figure.
+
+Before any step is judged, the run must hold every column it writes, finite, with time
+rising, and a supply current under 0.1 A. A run that fails any of these stops the bench with
+an error, because such a run is a non-physical solution rather than a divider.
 
 ========================== ===========================================================
 Figure                     Meaning
 ========================== ===========================================================
-margin_pct                 smallest span margin over both ends of every band (0, 1 or
-                           3 %, or -1 when a span end does not lock)
+margin_pct                 smallest span margin over both ends of every band (0 to
+                           20 %, or -1 when a span end does not lock)
 compliance_margin_pct      the same beyond the frequencies at vctl 0.18 and 0.52 V (0 or
                            3 %, or -1)
+bands_cpu_s                ngspice CPU seconds of the band deck
+divider_cpu_s              ngspice CPU seconds of the 16 lock transients
 ========================== ===========================================================
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The deck gives the operating point two aids. Neither adds a leak to the transient, because
+.ic holds a node through the operating point only and .nodeset is only Newton's first guess.
+
+* Stage 1 starts decided by .ic (i at vdd, ib at 0). At t = 0 op is low and on is high, so
+  stage 1's injection device is off and stage 2's shorts q to qb. Stage 2 is therefore left
+  free, and stage 1's drivers (gated by q and qb at the same level) hold nothing against the
+  pin.
+* The middle node of each two-device decode stack gets a .nodeset at its stack's rail at the
+  codes where both of its devices are off (row1_s and col1_s at vdd when both inputs are high,
+  row3_s and col3_s at 0 when both are low). At every other code the node is left alone. A
+  guess is used rather than a pin, so that a divider that decodes the code some other way
+  still finds its own operating point (see the failures below).
+
+Every deck of the project also carries rshunt=1e12, which leaks 0.7 pA from each node.
 
 Outside signoff, ``--nominal-bands`` uses the band plan's figures and ``--ends`` reuses a
 band table from an earlier run, so the divider can be iterated without remeasuring the
@@ -176,13 +206,35 @@ build/qdiv/proto and build/qdiv/dbg).
 #. **Bench stopped at the first injection edge.** The operating point leaves the ring balanced
    on its unstable point, and the first op edge stopped the transient at some bands
    ("Timestep too small", trouble at nb or, with the bias cell in the deck, at its pb node).
-   The lock deck now starts from a decided state (i and q high, ib and qb low) by .ic, and nb
-   comes from the reference diode rather than the bias cell. That cleared typical, but the
-   same stop remains open at band 3 at the fast corner (at 0.242 ns whatever the initial state,
-   nb decoupling, gmin or xmu) and at band 11 at the slow corner (initial timepoint).
+   The lock deck then started from a decided state (i and q high, ib and qb low) by .ic, with
+   nb from an ideal 10 uA source into a reference diode. That cleared typical, but the stop
+   stayed at band 3 at the fast corner and at band 11 at the slow corner. See the next two
+   items for the causes.
 #. **Floating decode nodes.** The stop at band 3 (fast) and band 11 (slow) has the same
    cause as the oscillator's decoder failure at the fast corner: the middle node of each
    two-device decode stack (row1_s, col1_s, row3_s, col3_s) is left with only leakage when
    both of its devices are off, which happens for codes with b0 and b1 both high (col1_s)
    and the like. At the corners the operating point then throws that node far outside the
-   supply. Fix: a 100 Mohm tie from each middle node to its stack's own rail.
+   supply. A 100 Mohm tie from each middle node to its rail cleared it, but the ties served
+   only the simulator, so they were taken out of the cell again. Fix: the lock deck sets just
+   the nodes that float at its code to their rail (see Operating point).
+#. **Decode pin against a conducting device.** The first form of that fix pinned the floating
+   nodes by .ic. With the band bits reversed (the planted fault), the cell floats other nodes
+   than the deck expects, and at band 2 (code 4 in the cell) row3_s was held at 0 against a
+   conducting nmos. The operating point went to NaN and the transient stopped at the initial
+   time point (node pb, typical). A bench that stops like this fails its row for a reason
+   that has nothing to do with the lock range. Fix: a .nodeset in place of the .ic, after
+   which that band ran and locked at every step.
+#. **Pins against a conducting device.** With the ties, the slow corner still stopped at band
+   12 with "Timestep too small" at the initial time point, naming nb. The old .ic held q and
+   qb 0.665 V apart while on is high and stage 2's injection device shorts them, and it set i
+   against the drivers gated by that q. The clamped operating point drew -1e7 A from vdd at
+   t = 0, and the first step failed. Fix: only stage 1 is pinned (its injection input is low at
+   t = 0), and the bench now fails on a non-finite or non-physical supply current rather than
+   judging such a run. Slow band 12 then locked at every step.
+#. **Ideal bias source.** nb came from an ideal 10 uA/rscale source, which gives 8.3 uA at slow
+   and 12.5 uA at fast whatever the bias cell does. Fix: the bias cell itself gives nb. With the
+   two fixes above, its pb node no longer stops the transient.
+#. **Margin capped at the largest step.** With steps of 0, 1 and 3 % the figure could not
+   exceed 3 %, so it said nothing about how far the lock range reaches. Fix: steps out to 20 %,
+   with the first drop ending the search at that end.

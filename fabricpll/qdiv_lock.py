@@ -148,10 +148,11 @@ def bias_lines(netlist):
     return ["vpd pd 0 0", "vfast fast 0 0", "xbias vdd 0 pd fast nb pb nbf bias"]
 
 
-def decode_pins(band, vdd):
-    """.ic terms for the decode stack nodes that float at this code, each at its stack's rail.
+def decode_guesses(band, vdd):
+    """.nodeset terms for the decode stack nodes that float at this code, each at its stack's rail.
 
-    Both devices of such a stack are off, so the pin holds nothing against a device.
+    A guess rather than a pin, so a cell that decodes the code differently (a wrong bit order)
+    still gets its own operating point instead of a node held against a conducting device.
     """
     b0, b1, b2, b3 = [(band >> bit) & 1 for bit in range(4)]
     floating = {"row1_s": b2 and b3, "col1_s": b0 and b1,
@@ -178,7 +179,8 @@ def deck(band, steps, vdd):
              # The operating point leaves the ring balanced on its unstable point, so stage 1 is
              # started decided. Stage 2 is left free because on is high at t = 0 and its injection
              # device shorts q to qb.
-             ".ic " + " ".join([f"v(i)={vdd:g}", "v(ib)=0", *decode_pins(band, vdd)]),
+             f".ic v(i)={vdd:g} v(ib)=0",
+             *([".nodeset " + " ".join(decode_guesses(band, vdd))] if decode_guesses(band, vdd) else []),
              ".control", spice.WRDATA_SETUP.strip(),
              f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
              "wrdata lock.txt v(injp) v(i) v(q) i(vdd)",

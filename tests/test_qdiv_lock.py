@@ -395,8 +395,15 @@ def test_band_run_without_its_waveform_fails(monkeypatch, tmp_path, typical):
     (3, ["v(xqdiv.col1_s)=0.7", "v(xqdiv.row3_s)=0"]),
     (15, ["v(xqdiv.row1_s)=0.7", "v(xqdiv.col1_s)=0.7"]),
 ])
-def test_only_floating_decode_nodes_are_pinned(band, pins):
-    assert qdiv_lock.decode_pins(band, VDD) == pins
+def test_only_floating_decode_nodes_get_a_guess(band, pins):
+    assert qdiv_lock.decode_guesses(band, VDD) == pins
+
+
+def test_deck_without_floating_decode_nodes_has_no_nodeset(typical):
+    steps = qdiv_lock.plan(qdiv_lock.nominal_ends([5])[5])
+    qdiv_lock.stimulus(steps, VDD)
+
+    assert ".nodeset" not in qdiv_lock.deck(5, steps, VDD)
 
 
 def test_deck_pins_stage_one_and_takes_nb_from_the_bias_cell(typical):
@@ -404,8 +411,8 @@ def test_deck_pins_stage_one_and_takes_nb_from_the_bias_cell(typical):
     qdiv_lock.stimulus(steps, VDD)
     lines = qdiv_lock.deck(12, steps, VDD).splitlines()
 
-    assert [line for line in lines if line.startswith(".ic")] == [
-        ".ic v(i)=0.7 v(ib)=0 v(xqdiv.row1_s)=0.7 v(xqdiv.col3_s)=0"]
+    assert [line for line in lines if line.startswith((".ic", ".nodeset"))] == [
+        ".ic v(i)=0.7 v(ib)=0", ".nodeset v(xqdiv.row1_s)=0.7 v(xqdiv.col3_s)=0"]
     assert "xbias vdd 0 pd fast nb pb nbf bias" in lines
     assert "vpd pd 0 0" in lines and "vfast fast 0 0" in lines
     assert not [line for line in lines if line.lower().startswith("i")]
