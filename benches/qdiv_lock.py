@@ -65,6 +65,8 @@ def main():
     print(f"divider_cpu_s = {result['cpu_s']:.0f}")
     print(f"margin_pct = {result['margin_pct']:g}")
     print(f"compliance_margin_pct = {result['compliance_margin_pct']:g}")
+    if result["tail_step_ua"] is not None:
+        print(f"tail_step_ua = {result['tail_step_ua']:.2f}")
 
 
 if __name__ == "__main__":

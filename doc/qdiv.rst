@@ -104,6 +104,10 @@ they are not judged. A margin of 20 % means that the divider held at every step 
 is then a lower bound of the lock range, not its edge. The bench says so on stderr, and it
 names the band and end that set the figure.
 
+The tail DAC must make the current rise with every code, so tail_step_ua is positive in a
+healthy divider and falls below zero when the code reaches the tail in the wrong order. It
+costs no run of its own.
+
 Before any step is judged, the run must hold every column it writes, finite, with time
 rising, and a supply current under 0.1 A. A run that fails any of these stops the bench with
 an error, because such a run is a non-physical solution rather than a divider.
@@ -115,6 +119,9 @@ margin_pct                 smallest span margin over both ends of every band (0 
                            20 %, or -1 when a span end does not lock)
 compliance_margin_pct      the same beyond the frequencies at vctl 0.18 and 0.52 V (0 or
                            3 %, or -1)
+tail_step_ua               smallest rise of the mean supply current (divider, its loads
+                           and the bias cell) from one band to the next, over the
+                           first centre step's window
 bands_cpu_s                ngspice CPU seconds of the band deck
 divider_cpu_s              ngspice CPU seconds of the 16 lock transients
 ========================== ===========================================================
@@ -147,21 +154,51 @@ Results
 
 All figures are from the schematic (transistors). The lock runs use band ends measured on
 transistors by the bands deck at the same corner, with this divider as the oscillator's load.
+Each corner was run with ``signoff sim signoff/fabricpll.toml qdiv_lock -j 1 --corner CORNER
+--at cwire_quad=1.5e-16`` on a shared machine. The --at setting (the nominal wire load) keeps
+signoff from running the doubled-wire case of the same bench alongside.
 
-=========== ============ ===================== ===================================================
-Corner      margin_pct   compliance_margin_pct Run
-=========== ============ ===================== ===================================================
-typical     3            3                     build/qdiv/typical, all 16 bands, 443 s of divider
-                                               CPU plus about 325 s for the band deck
-slow        not given    not given             build/qdiv/slow, bands 0 to 10 locked at every
-                                               step, band 11 stopped at the initial timepoint
-                                               (timestep too small), bands 11 to 15 not judged
-fast        not given    not given             the band deck found no oscillation at band 0 and
-                                               band 2, band 1 locked at every step, band 3
-                                               stopped at the first input edge
-=========== ============ ===================== ===================================================
+=========== ============ ===================== ============ ============== =====================
+Corner      margin_pct   compliance_margin_pct bands_cpu_s  divider_cpu_s  Wall time
+=========== ============ ===================== ============ ============== =====================
+typical     20 (bound)   3                     902          1430           47 min
+slow        20 (bound)   3                     849          1417           47 min
+fast        20 (bound)   3                     662          1348           41 min
+=========== ============ ===================== ============ ============== =====================
 
-Output quality at typical (``--quality``, build/qdiv/typical/quality_*):
+Every band locked at every step at all three corners, out to 20 % beyond both ends of its span
+and 3 % beyond its compliance frequencies, so 20 % is a lower bound of the lock range and not
+its edge. These three runs pinned the floating decode nodes by .ic, the form that the failures
+below replace by .nodeset. The two forms differ only in the operating point of nodes that no
+device drives, and the .nodeset form was rerun at the bands that used to stop (band 11 and 12
+at slow, band 3 at fast), where every step locked as well.
+
+The lock range reaches much further than 20 %. In a design run with steps out to 50 %
+(typical, bands 3 and 12, band ends from the run above), both bands held at every step at
+both ends.
+
+With the band bits reversed in a copy of the cell (the planted fault, typical, band ends from
+the typical run above), every band again locked at every step and margin_pct stayed at 20 %.
+Bands 3 and 12, which the fault moves by nine codes, still held out to 50 % at both ends in
+the same design run as above. The injection devices are strong enough to clock the ring like a
+master-slave pair at any code, so the lock range can't show a wrong tail current.
+
+The supply current does show it. The mean current at each band's centre, read from the same
+transients after the runs, is below (uA, bands 0 to 15).
+
+=========== ========================================================================= ============
+Run         Supply current                                                            tail_step_ua
+=========== ========================================================================= ============
+typical     291 302 313 324 335 346 357 368 379 390 401 413 424 435 446 457            10.89
+slow        281 292 304 315 326 336 347 358 369 380 390 401 411 421 432 442            10.11
+fast        338 349 359 370 381 392 403 414 425 437 448 460 471 483 494 506            10.53
+fault       291 367 330 409 317 393 357 435 318 390 356 432 343 416 381 457            -117.13
+=========== ========================================================================= ============
+
+The fault row is the typical corner with the band bits reversed.
+
+Output quality at typical (``--quality``, build/qdiv/typical/quality_*, run while nb still
+came from an ideal 10 uA source and not rerun since):
 
 =========== ==== ======= ============ ============== ===================== =========
 Input       Band I/Q     Duty i, q    Duty at qbuf   Swing                 Power
@@ -173,7 +210,8 @@ Input       Band I/Q     Duty i, q    Duty at qbuf   Swing                 Power
 The duty at the qbuf output is below the quadrature bench's 47.5 % limit. The qbuf in this deck
 drives only its own wire load, so the figure must be rechecked with the release gate and 20 fF.
 
-Start-up at typical (``--startup``, build/qdiv/typical/startup): the outputs start equal
+Start-up at typical (``--startup``, build/qdiv/typical/startup, nb from a ramped ideal
+source): the outputs start equal
 (i and ib at vdd, q and qb at 0) with nb off and op and on running at 4.0 GHz, and nb comes up
 at 10 ns. The rail latches already split the stages before nb came up (nb off leaves them
 unstarved), and the divider was locked 5.2 ns after nb came up, well inside 256 ns.
@@ -181,8 +219,8 @@ unstarved), and the divider was locked 5.2 ns after nb came up, well inside 256 
 Failures met
 ------------
 
-Each of these was met on the schematic while sizing the cell (prototype decks in
-build/qdiv/proto and build/qdiv/dbg).
+The first three were met on the schematic while sizing the cell (prototype decks in
+build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
 
 #. **Stages at different common modes.** With one header and footer shared by both stages, a
    2-fin starved latch and 3-fin injection, the two stages settled at mean levels of 0.365 V

@@ -260,7 +260,10 @@ def run_band(band, ends, folder):
     check_run(table)
     for step in steps:
         step_lock(table["time"], table["v(injp)"], table["v(i)"], step, vdd)
-    return {"band": band, "steps": steps,
+    centre = steps[0]
+    window = centre["stop"] - WINDOW * 1e-9 / centre["ghz"]
+    supply = -measure.mean(table["time"], table["i(vdd)"], window, centre["stop"]) * 1e6
+    return {"band": band, "steps": steps, "supply_ua": supply,
             "span_low": side_margin(steps, "low", "span"),
             "span_high": side_margin(steps, "high", "span"),
             "comp_low": side_margin(steps, "low", "compliance"),
@@ -278,8 +281,20 @@ def lock_ranges(folder, ends):
     margin, band, side = min(margins, key=lambda entry: entry[0])
     compliance = min(min(r["comp_low"], r["comp_high"]) for r in results)
     return {"margin_pct": margin, "compliance_margin_pct": compliance,
+            "tail_step_ua": tail_step(results),
             "worst_band": band, "worst_side": side, "lower_bound": margin >= SPAN_OFFSETS[-1],
             "bands": results, "cpu_s": cpu}
+
+
+def tail_step(results):
+    """Smallest rise of the supply current at the span centre from one band to the next (uA).
+
+    The divider's tail follows the code, so the current must rise with every band. None when
+    the run holds no two neighbouring bands.
+    """
+    supply = {r["band"]: r["supply_ua"] for r in results}
+    steps = [supply[band + 1] - supply[band] for band in sorted(supply) if band + 1 in supply]
+    return min(steps) if steps else None
 
 
 def report(result):

@@ -283,7 +283,7 @@ def test_lock_ranges_take_the_worst_band_in_either_order(monkeypatch, tmp_path, 
 
     def run_band(band, ends, folder):
         names = ("span_low", "span_high", "comp_low", "comp_high")
-        return {"band": band, "steps": [], **dict(zip(names, figures[band]))}
+        return {"band": band, "steps": [], "supply_ua": 300.0, **dict(zip(names, figures[band]))}
 
     monkeypatch.setattr(qdiv_lock, "run_band", run_band)
     result = qdiv_lock.lock_ranges(tmp_path, {3: {}, 9: {}})
@@ -300,13 +300,46 @@ def test_lock_ranges_take_the_worst_band_in_either_order(monkeypatch, tmp_path, 
 def test_a_margin_at_the_last_step_is_a_lower_bound(monkeypatch, tmp_path, last, bound):
     def run_band(band, ends, folder):
         return {"band": band, "steps": [], "span_low": 20.0, "span_high": last,
-                "comp_low": 3.0, "comp_high": 3.0}
+                "comp_low": 3.0, "comp_high": 3.0, "supply_ua": 300.0}
 
     monkeypatch.setattr(qdiv_lock, "run_band", run_band)
     result = qdiv_lock.lock_ranges(tmp_path, {0: {}, 15: {}})
 
     assert result["margin_pct"] == last
     assert result["lower_bound"] is bound
+
+
+# Supply current from band to band
+
+def supplies(currents):
+    return [{"band": band, "supply_ua": current} for band, current in currents.items()]
+
+
+@pytest.mark.parametrize("currents, step", [
+    ({0: 291.0, 1: 302.0, 2: 313.0, 3: 324.0}, 11.0),
+    ({0: 291.0, 1: 302.0, 2: 307.0, 3: 324.0}, 5.0),
+    ({0: 291.0, 1: 367.0, 2: 330.0, 3: 409.0}, -37.0),
+    ({3: 409.0, 2: 330.0, 1: 367.0, 0: 291.0}, -37.0),
+    ({0: 291.0, 1: 302.0, 5: 200.0, 6: 220.0}, 11.0),
+])
+def test_tail_step_is_the_smallest_rise_between_neighbouring_bands(currents, step):
+    assert qdiv_lock.tail_step(supplies(currents)) == pytest.approx(step)
+
+
+def test_tail_step_needs_two_neighbouring_bands():
+    assert qdiv_lock.tail_step(supplies({4: 300.0})) is None
+    assert qdiv_lock.tail_step(supplies({4: 300.0, 9: 200.0})) is None
+
+
+def test_lock_ranges_give_the_tail_step(monkeypatch, tmp_path):
+    currents = {0: 291.0, 1: 302.0, 2: 290.0}
+
+    def run_band(band, ends, folder):
+        return {"band": band, "steps": [], "span_low": 20.0, "span_high": 20.0,
+                "comp_low": 3.0, "comp_high": 3.0, "supply_ua": currents[band]}
+
+    monkeypatch.setattr(qdiv_lock, "run_band", run_band)
+    assert qdiv_lock.lock_ranges(tmp_path, {2: {}, 0: {}, 1: {}})["tail_step_ua"] == pytest.approx(-12.0)
 
 
 # One band end to end, with the simulator replaced by a divider that locks from 3.70 to 4.30 GHz
@@ -325,7 +358,7 @@ def divider_table(steps, lock_range=(3.70, 4.30), free_ghz=1.98):
     t = np.arange(0.0, stop + 1e-9, 1 * PS)
     widths = 0.4 * np.diff(edges, append=edges[-1] + 1e-9)
     return {"time": t, "v(injp)": np.interp(t, times, values), "v(i)": output_wave(t, edges, widths),
-            "v(q)": np.zeros_like(t), "i(vdd)": np.zeros_like(t)}
+            "v(q)": np.zeros_like(t), "i(vdd)": np.where(t < steps[0]["stop"], -300e-6, -500e-6)}
 
 
 def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
@@ -348,6 +381,8 @@ def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
     assert result["span_high"] == 3.0
     assert result["comp_high"] == 0.0
     assert all(step["count"] == 6 for step in result["steps"] if step["locked"])
+    # the supply figure reads the centre step only, which draws 300 uA
+    assert result["supply_ua"] == pytest.approx(300.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("lock_range, low, high", [((3.20, 4.90), 10.0, 15.0),
