@@ -169,6 +169,7 @@ def deck(band, steps, vdd):
     fastest = max(step["ghz"] for step in steps) * 1e9
     max_step = 1 / (fastest * POINTS_PER_CYCLE)
     bits = [(band >> bit) & 1 for bit in range(4)]
+    guesses = decode_guesses(band, vdd)
     lines = [f"* qdiv lock, band {band}", spice.header(), spice.OPTIONS, netlist,
              "vdd vdd 0 {vdd}", *bias_lines(netlist),
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
@@ -180,7 +181,7 @@ def deck(band, steps, vdd):
              # started decided. Stage 2 is left free because on is high at t = 0 and its injection
              # device shorts q to qb.
              f".ic v(i)={vdd:g} v(ib)=0",
-             *([".nodeset " + " ".join(decode_guesses(band, vdd))] if decode_guesses(band, vdd) else []),
+             *([".nodeset " + " ".join(guesses)] if guesses else []),
              ".control", spice.WRDATA_SETUP.strip(),
              f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
              "wrdata lock.txt v(injp) v(i) v(q) i(vdd)",
