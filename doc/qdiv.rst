@@ -164,14 +164,20 @@ Corner      margin_pct   compliance_margin_pct bands_cpu_s  divider_cpu_s  Wall 
 typical     20 (bound)   3                     902          1430           47 min
 slow        20 (bound)   3                     849          1417           47 min
 fast        20 (bound)   3                     662          1348           41 min
+slow, wires 20 (bound)   3                     683          1285           40 min
 =========== ============ ===================== ============ ============== =====================
+
+The last line is the doubled-wire case (``--at cwire_quad=3.0e-16``, row divider_lock_wire2x),
+run at the slow corner only.
 
 Every band locked at every step at all three corners, out to 20 % beyond both ends of its span
 and 3 % beyond its compliance frequencies, so 20 % is a lower bound of the lock range and not
-its edge. These three runs pinned the floating decode nodes by .ic, the form that the failures
-below replace by .nodeset. The two forms differ only in the operating point of nodes that no
-device drives, and the .nodeset form was rerun at the bands that used to stop (band 11 and 12
-at slow, band 3 at fast), where every step locked as well.
+its edge. The typical, slow and fast runs pinned the floating decode nodes by .ic, the form that the
+failures below replace by .nodeset. The two forms differ only in the operating point of nodes
+that no device drives. The .nodeset form was run for the doubled-wire case above, for all 16
+bands at typical with the band ends of the typical run (``--ends``, 1225 s of divider CPU,
+20 % and tail_step_ua 10.89 uA), and at the bands that used to stop (band 11 and 12 at slow,
+band 3 at fast), where every step locked as well.
 
 The lock range reaches much further than 20 %. In a design run with steps out to 50 %
 (typical, bands 3 and 12, band ends from the run above), both bands held at every step at
