@@ -76,36 +76,73 @@ With slow low a transmission gate bypasses the resistor, and pg should settle in
 Lock bench
 ----------
 
-benches/qdiv_lock.py measures the oscillator's bands on transistors first
-(fabricpll.bands.measure_bands, with this divider as the oscillator's load) at vctl 0.18,
-0.22, 0.48 and 0.52 V. It then runs one transient per band on the divider alone. The divider
-is driven by op and on with 15 ps linear edges through 1.5 kohm each, about the output
-resistance of the oscillator's 4-fin output inverter. Every output drives a qbuf and a copy of
-the release gate's 1-fin input inverter. nb comes from 10 uA (as 1/R) into the reference
-diode, as the bias convention gives it.
+benches/qdiv_lock.py measures the oscillator's bands on transistors first (the bands deck of
+fabricpll.bands, with this divider as the oscillator's load) at vctl 0.18, 0.22, 0.48 and
+0.52 V. It then runs one transient per band on the divider alone. The divider is driven by op
+and on with 15 ps linear edges through 1.5 kohm each, about the output resistance of the
+oscillator's 4-fin output inverter. Every output drives a qbuf and a copy of the release
+gate's 1-fin input inverter. nb comes from the bias cell, instanced with pd low and fast low as
+in normal operation after its settle, so the bench follows whatever current that cell gives
+at the corner.
 
 Each band's transient steps the frequency, with the phase continuous, through these points:
 
 #. the span centre (24 settling cycles),
-#. the span's low end, then 1 % and 3 % below it, and the frequency at vctl 0.18 V and 3 %
-   below that, in falling order,
+#. the span's low end, then 1, 3, 6, 10, 15 and 20 % below it, with the frequency at vctl
+   0.18 V and 3 % below that fitted in, all in falling order,
 #. the span centre again,
-#. the high end, 1 % and 3 % above it, and the frequency at vctl 0.52 V and 3 % above that.
+#. the high end and the same offsets above it, with the frequency at vctl 0.52 V and 3 %
+   above that.
 
 Every step after a centre settles for 8 input cycles and is then judged over 12 input
 cycles. A step is locked when i has exactly 6 rising edges in the window and each lies within
 0.05 input periods of the same phase against the input's rising edges. The margin at an end is
-the largest offset that is locked together with every smaller offset at that end. An end that
-is not locked itself counts as -1 %.
+the largest offset that is locked together with every smaller offset at that end, so the first
+step that drops ends the search there. An end that is not locked itself counts as -1 %. The
+steps of one band share one transient, so the steps beyond a drop are still simulated, but
+they are not judged. A margin of 20 % means that the divider held at every step tried, and it
+is then a lower bound of the lock range, not its edge. The bench says so on stderr, and it
+names the band and end that set the figure.
+
+The tail DAC must make the current rise with every code, so tail_step_ua is positive in a
+healthy divider and falls below zero when the code reaches the tail in the wrong order. It
+costs no run of its own.
+
+Before any step is judged, the run must hold every column it writes, finite, with time
+rising, and a supply current under 0.1 A. A run that fails any of these stops the bench with
+an error, because such a run is a non-physical solution rather than a divider.
 
 ========================== ===========================================================
 Figure                     Meaning
 ========================== ===========================================================
-margin_pct                 smallest span margin over both ends of every band (0, 1 or
-                           3 %, or -1 when a span end does not lock)
+margin_pct                 smallest span margin over both ends of every band (0 to
+                           20 %, or -1 when a span end does not lock)
 compliance_margin_pct      the same beyond the frequencies at vctl 0.18 and 0.52 V (0 or
                            3 %, or -1)
+tail_step_ua               smallest rise of the mean supply current (divider, its loads
+                           and the bias cell) from one band to the next, over the
+                           first centre step's window
+bands_cpu_s                ngspice CPU seconds of the band deck
+divider_cpu_s              ngspice CPU seconds of the 16 lock transients
 ========================== ===========================================================
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The deck gives the operating point two aids. Neither adds a leak to the transient, because
+.ic holds a node through the operating point only and .nodeset is only Newton's first guess.
+
+* Stage 1 starts decided by .ic (i at vdd, ib at 0). At t = 0 op is low and on is high, so
+  stage 1's injection device is off and stage 2's shorts q to qb. Stage 2 is therefore left
+  free, and stage 1's drivers (gated by q and qb at the same level) hold nothing against the
+  pin.
+* The middle node of each two-device decode stack gets a .nodeset at its stack's rail at the
+  codes where both of its devices are off (row1_s and col1_s at vdd when both inputs are high,
+  row3_s and col3_s at 0 when both are low). At every other code the node is left alone. A
+  guess is used rather than a pin, so that a divider that decodes the code some other way
+  still finds its own operating point (see the failures below).
+
+Every deck of the project also carries rshunt=1e12, which leaks 0.7 pA from each node.
 
 Outside signoff, ``--nominal-bands`` uses the band plan's figures and ``--ends`` reuses a
 band table from an earlier run, so the divider can be iterated without remeasuring the
@@ -117,21 +154,57 @@ Results
 
 All figures are from the schematic (transistors). The lock runs use band ends measured on
 transistors by the bands deck at the same corner, with this divider as the oscillator's load.
+Each corner was run with ``signoff sim signoff/fabricpll.toml qdiv_lock -j 1 --corner CORNER
+--at cwire_quad=1.5e-16`` on a shared machine. The --at setting (the nominal wire load) keeps
+signoff from running the doubled-wire case of the same bench alongside.
 
-=========== ============ ===================== ===================================================
-Corner      margin_pct   compliance_margin_pct Run
-=========== ============ ===================== ===================================================
-typical     3            3                     build/qdiv/typical, all 16 bands, 443 s of divider
-                                               CPU plus about 325 s for the band deck
-slow        not given    not given             build/qdiv/slow, bands 0 to 10 locked at every
-                                               step, band 11 stopped at the initial timepoint
-                                               (timestep too small), bands 11 to 15 not judged
-fast        not given    not given             the band deck found no oscillation at band 0 and
-                                               band 2, band 1 locked at every step, band 3
-                                               stopped at the first input edge
-=========== ============ ===================== ===================================================
+=========== ============ ===================== ============ ============== =====================
+Corner      margin_pct   compliance_margin_pct bands_cpu_s  divider_cpu_s  Wall time
+=========== ============ ===================== ============ ============== =====================
+typical     20 (bound)   3                     902          1430           47 min
+slow        20 (bound)   3                     849          1417           47 min
+fast        20 (bound)   3                     662          1348           41 min
+slow, wires 20 (bound)   3                     683          1285           40 min
+=========== ============ ===================== ============ ============== =====================
 
-Output quality at typical (``--quality``, build/qdiv/typical/quality_*):
+The last line is the doubled-wire case (``--at cwire_quad=3.0e-16``, row divider_lock_wire2x),
+run at the slow corner only.
+
+Every band locked at every step at all three corners, out to 20 % beyond both ends of its span
+and 3 % beyond its compliance frequencies, so 20 % is a lower bound of the lock range and not
+its edge. The typical, slow and fast runs pinned the floating decode nodes by .ic, the form that the
+failures below replace by .nodeset. The two forms differ only in the operating point of nodes
+that no device drives. The .nodeset form was run for the doubled-wire case above, for all 16
+bands at typical with the band ends of the typical run (``--ends``, 1225 s of divider CPU,
+20 % and tail_step_ua 10.89 uA), and at the bands that used to stop (band 11 and 12 at slow,
+band 3 at fast), where every step locked as well.
+
+The lock range reaches much further than 20 %. In a design run with steps out to 50 %
+(typical, bands 3 and 12, band ends from the run above), both bands held at every step at
+both ends.
+
+With the band bits reversed in a copy of the cell (the planted fault, typical, band ends from
+the typical run above), every band again locked at every step and margin_pct stayed at 20 %.
+Bands 3 and 12, which the fault moves by nine codes, still held out to 50 % at both ends in
+the same design run as above. The injection devices are strong enough to clock the ring like a
+master-slave pair at any code, so the lock range can't show a wrong tail current.
+
+The supply current does show it. The mean current at each band's centre, read from the same
+transients after the runs, is below (uA, bands 0 to 15).
+
+=========== ========================================================================= ============
+Run         Supply current                                                            tail_step_ua
+=========== ========================================================================= ============
+typical     291 302 313 324 335 346 357 368 379 390 401 413 424 435 446 457            10.89
+slow        281 292 304 315 326 336 347 358 369 380 390 401 411 421 432 442            10.11
+fast        338 349 359 370 381 392 403 414 425 437 448 460 471 483 494 506            10.53
+fault       291 367 330 409 317 393 357 435 318 390 356 432 343 416 381 457            -117.13
+=========== ========================================================================= ============
+
+The fault row is the typical corner with the band bits reversed.
+
+Output quality at typical (``--quality``, build/qdiv/typical/quality_*, run while nb still
+came from an ideal 10 uA source and not rerun since):
 
 =========== ==== ======= ============ ============== ===================== =========
 Input       Band I/Q     Duty i, q    Duty at qbuf   Swing                 Power
@@ -143,7 +216,8 @@ Input       Band I/Q     Duty i, q    Duty at qbuf   Swing                 Power
 The duty at the qbuf output is below the quadrature bench's 47.5 % limit. The qbuf in this deck
 drives only its own wire load, so the figure must be rechecked with the release gate and 20 fF.
 
-Start-up at typical (``--startup``, build/qdiv/typical/startup): the outputs start equal
+Start-up at typical (``--startup``, build/qdiv/typical/startup, nb from a ramped ideal
+source): the outputs start equal
 (i and ib at vdd, q and qb at 0) with nb off and op and on running at 4.0 GHz, and nb comes up
 at 10 ns. The rail latches already split the stages before nb came up (nb off leaves them
 unstarved), and the divider was locked 5.2 ns after nb came up, well inside 256 ns.
@@ -151,8 +225,8 @@ unstarved), and the divider was locked 5.2 ns after nb came up, well inside 256 
 Failures met
 ------------
 
-Each of these was met on the schematic while sizing the cell (prototype decks in
-build/qdiv/proto and build/qdiv/dbg).
+The first three were met on the schematic while sizing the cell (prototype decks in
+build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
 
 #. **Stages at different common modes.** With one header and footer shared by both stages, a
    2-fin starved latch and 3-fin injection, the two stages settled at mean levels of 0.365 V
@@ -176,13 +250,35 @@ build/qdiv/proto and build/qdiv/dbg).
 #. **Bench stopped at the first injection edge.** The operating point leaves the ring balanced
    on its unstable point, and the first op edge stopped the transient at some bands
    ("Timestep too small", trouble at nb or, with the bias cell in the deck, at its pb node).
-   The lock deck now starts from a decided state (i and q high, ib and qb low) by .ic, and nb
-   comes from the reference diode rather than the bias cell. That cleared typical, but the
-   same stop remains open at band 3 at the fast corner (at 0.242 ns whatever the initial state,
-   nb decoupling, gmin or xmu) and at band 11 at the slow corner (initial timepoint).
+   The lock deck then started from a decided state (i and q high, ib and qb low) by .ic, with
+   nb from an ideal 10 uA source into a reference diode. That cleared typical, but the stop
+   stayed at band 3 at the fast corner and at band 11 at the slow corner. See the next two
+   items for the causes.
 #. **Floating decode nodes.** The stop at band 3 (fast) and band 11 (slow) has the same
    cause as the oscillator's decoder failure at the fast corner: the middle node of each
    two-device decode stack (row1_s, col1_s, row3_s, col3_s) is left with only leakage when
    both of its devices are off, which happens for codes with b0 and b1 both high (col1_s)
    and the like. At the corners the operating point then throws that node far outside the
-   supply. Fix: a 100 Mohm tie from each middle node to its stack's own rail.
+   supply. A 100 Mohm tie from each middle node to its rail cleared it, but the ties served
+   only the simulator, so they were taken out of the cell again. Fix: the lock deck sets just
+   the nodes that float at its code to their rail (see Operating point).
+#. **Decode pin against a conducting device.** The first form of that fix pinned the floating
+   nodes by .ic. With the band bits reversed (the planted fault), the cell floats other nodes
+   than the deck expects, and at band 2 (code 4 in the cell) row3_s was held at 0 against a
+   conducting nmos. The operating point went to NaN and the transient stopped at the initial
+   time point (node pb, typical). A bench that stops like this fails its row for a reason
+   that has nothing to do with the lock range. Fix: a .nodeset in place of the .ic, after
+   which that band ran and locked at every step.
+#. **Pins against a conducting device.** With the ties, the slow corner still stopped at band
+   12 with "Timestep too small" at the initial time point, naming nb. The old .ic held q and
+   qb 0.665 V apart while on is high and stage 2's injection device shorts them, and it set i
+   against the drivers gated by that q. The clamped operating point drew -1e7 A from vdd at
+   t = 0, and the first step failed. Fix: only stage 1 is pinned (its injection input is low at
+   t = 0), and the bench now fails on a non-finite or non-physical supply current rather than
+   judging such a run. Slow band 12 then locked at every step.
+#. **Ideal bias source.** nb came from an ideal 10 uA/rscale source, which gives 8.3 uA at slow
+   and 12.5 uA at fast whatever the bias cell does. Fix: the bias cell itself gives nb. With the
+   two fixes above, its pb node no longer stops the transient.
+#. **Margin capped at the largest step.** With steps of 0, 1 and 3 % the figure could not
+   exceed 3 %, so it said nothing about how far the lock range reaches. Fix: steps out to 20 %,
+   with the first drop ending the search at that end.
