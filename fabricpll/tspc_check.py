@@ -146,6 +146,14 @@ def count_division(t, clk, fb, rst, vdd, ratio, counted=COUNTED):
     window = fb_edges[SKIPPED:SKIPPED + counted + 1]
     counts = [int(np.sum((clk_edges > a) & (clk_edges <= b))) for a, b in zip(window[:-1], window[1:])]
     missing = counted - len(counts)
+
+    # clk-to-fb delay of each counted fb edge, from the clock edge that launched it
+    delays = []
+    for edge in window:
+        launched = clk_edges[clk_edges <= edge]
+        if not launched.size:
+            raise TspcError("fb rises before the first clock edge")
+        delays.append(edge - launched[-1])
     wrong = sum(count != ratio for count in counts) + missing
 
     # every rise from the release on must run rail to rail, the first one too
@@ -171,6 +179,8 @@ def count_division(t, clk, fb, rst, vdd, ratio, counted=COUNTED):
         "edges_in_reset": int(early.size),
         "first_edge_cycles": first_cycles,
         "period_ps": float(period * 1e12),
+        "fb_delay_ps": float(np.mean(delays) * 1e12) if delays else None,
+        "fb_delay_spread_ps": float(np.ptp(delays) * 1e12) if delays else None,
     }
 
 

@@ -18,15 +18,16 @@ def clock_edges(count):
     return FIRST_CLOCK + PERIOD * np.arange(count)
 
 
-def divider_run(ratio, pulses=SKIPPED + COUNTED + 2, dropped=(), extra=(), clock_to_fb=CLOCK_TO_FB):
-    """clk, fb and rst of a divider by ratio, with fb pulses dropped by index or added at given times."""
+def divider_run(ratio, pulses=SKIPPED + COUNTED + 2, dropped=(), extra=(), clock_to_fb=CLOCK_TO_FB, late=None):
+    """clk, fb and rst of a divider by ratio, with fb pulses dropped or delayed by index or added at given times."""
+    late = late or {}
     first = int(np.ceil((RELEASE - FIRST_CLOCK) / PERIOD)) + LATENCY
     clocks = clock_edges(first + ratio * pulses + 2)
     stop = clocks[-1] + 2 * PERIOD
     t, clk = square(clocks, PERIOD / 2, stop=stop)
 
     kept = [index for index in range(pulses) if index not in dropped]
-    fb_edges = [clocks[first + ratio * index] + clock_to_fb for index in kept]
+    fb_edges = [clocks[first + ratio * index] + clock_to_fb + late.get(index, 0.0) for index in kept]
     fb_edges = np.sort(np.concatenate((fb_edges, extra)))
     _, fb = square(fb_edges, 2 * PERIOD, stop=stop)
 
@@ -90,6 +91,31 @@ def test_fewer_counted_periods():
     assert result["wrong"] == 0
 
 
+# Clock-to-fb delay
+
+@pytest.mark.parametrize("delay_ps", [12.0, 30.0, 61.0])
+def test_fb_delay_is_taken_from_the_launching_clock_edge(delay_ps):
+    result = count_division(*divider_run(8, clock_to_fb=delay_ps * PS), VDD, 8)
+
+    assert result["fb_delay_ps"] == pytest.approx(delay_ps, abs=0.01)
+    assert result["fb_delay_spread_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("index", [SKIPPED, SKIPPED + COUNTED])
+def test_fb_delay_spread_covers_the_first_and_last_counted_edge(index):
+    result = count_division(*divider_run(9, late={index: 4 * PS}), VDD, 9)
+
+    assert result["fb_delay_spread_ps"] == pytest.approx(4.0, abs=0.01)
+    assert result["fb_delay_ps"] == pytest.approx(30.0 + 4.0 / (COUNTED + 1), abs=0.01)
+    assert result["wrong"] == 0
+
+
+def test_fb_delay_leaves_out_the_skipped_periods():
+    result = count_division(*divider_run(7, late={0: 20 * PS, SKIPPED + COUNTED + 1: 20 * PS}), VDD, 7)
+
+    assert result["fb_delay_spread_ps"] == pytest.approx(0.0, abs=0.01)
+
+
 # Missing fb edges
 
 def test_missing_fb_edge_in_the_window_is_counted():
@@ -114,6 +140,7 @@ def test_dead_fb_reads_every_period_wrong():
     assert result["wrong"] == COUNTED
     assert result["ratio"] == float("inf")
     assert result["first_edge_cycles"] is None
+    assert result["fb_delay_ps"] is None
 
 
 def test_extra_fb_edge_in_the_window_is_counted():
