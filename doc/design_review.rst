@@ -6,6 +6,10 @@ it, then fixed. The table keeps each finding, its severity, the fix (or why
 there is none) and the bench or test that covers it now. Where the covering
 part is not built yet, the test is named and stands in ``signoff/pending``.
 
+The figures in the failing cases of both reviews are hand calculations on the
+plan's values and its linear model. They were not simulated, and no bench
+repeats them.
+
 Findings of the first review
 ----------------------------
 
@@ -104,7 +108,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - A released drift step through a 1 us RC moves the frequency by about 0.27 % (limit 0.1 %) and the phase by about 1.1 ns, enough to change a 64-cycle count, so ordinary drift stops the outputs
      - serious
      - The changing band cell's current, not only its gate, ramps with at least 5 us at the fast corner; hold-off lengthened to suit; one released step simulated on transistors
-     - The band cell's gate now ramps with 6.4 us at the fast corner (vco ramp run ``ramp_t6_fast``, schematic), but the cell current had not moved after 399 ns, so the current's own ramp is not yet measured. Still open, listed in ``signoff/pending`` (drift-step)
+     - The band cell's gate ramps through 100 Mohm and 0.1 pF, a time constant of 6.4 us at the fast corner by calculation. No committed bench runs the ramp of the gate or of the cell current, so neither has been measured. Still open, listed in ``signoff/pending`` (drift-step)
    * - R2-3
      - Cold start at the slow corner: 528 cycles to close the loop plus a frequency-offset tail of 4.2 us from a half-step band error, about 6.3 us against 5 us
      - serious
@@ -118,5 +122,5 @@ carry their rule into the part's entry in ``signoff/pending``.
    * - R2-5
      - Both even-stage rings can sit in the latched state with both sides equal and never start, which no planned run from preset or in-lock conditions shows
      - serious
-     - Cross-coupling that breaks the latch. The oscillator's latch got its own sources, which left the equal state stable (48 ns without starting at typical and fast), so a small kick stack that conducts only while both sides agree was added. The divider's rail latch breaks its equal state
+     - Cross-coupling that breaks the latch. The oscillator's latch got its own sources, which left the equal state stable in a development run of that earlier cell (not repeated), so a small kick stack that conducts only while both sides agree was added. The divider's rail latch breaks its equal state
      - startup bench at every corner (rows vco_startup and qdiv_startup), from the latched state with pd falling and a fixed-seed mismatch

@@ -51,68 +51,70 @@ Operating point of the whole deck
   release flip-flops cleared, raises rel at 0.5 ns, and pins the PFD and comparator
   outputs. The divider's outputs then start the release gate, as they do in a real
   start. The transient ramp that ngspice tries last (optran) converged once, but
-  with vctl pumped 90 mV away from its preset, because ``.ic`` does not hold nodes
+  with vctl pumped well away from its preset, because ``.ic`` does not hold nodes
   during that ramp, so it is not used.
 
 Time step on the reference node
-  With the first start state (release gate open from the start) and a 5 ps maximum
-  step the run stopped at 0.38 ns with "Timestep too small" and trouble at node ref,
-  and with 2 ps it ran through at about 112 accepted points per oscillator period. With
-  the present start state, probe runs at ratio 18 ran through with 3 and 4 ps (5355 and
-  4020 points for 16 ns, 140 and 123 CPU seconds). Both benches use 4 ps, about 56
-  points per period at 4.5 GHz.
+  With the first start state (release gate open from the start) a 5 ps maximum step
+  stopped the run early with "Timestep too small" and trouble at node ref, and a 2 ps
+  step ran through. With the present start state, probe runs at ratio 18 also ran
+  through with 3 and 4 ps. Both benches use 4 ps, about 56 points per period at
+  4.5 GHz. These step trials were made on earlier decks during development, and the
+  present benches do not repeat them.
 
 Power-up fb edge latched the PFD
-  The first cycles run started 20 ps off but ended 360 ps off, with one reference
-  cycle counting 17 oscillator cycles. Its probe showed an fb edge 0.74 ns after the
-  start, although fbsync held the TSPC in reset. The synchronised reset reaches the
-  TSPC's output flip-flop only after six clk edges, so the counter's power-up state
-  made one fb edge, and the PFD held dn high until the first reference edge 7 ns later,
-  pulling vctl down by 36 mV. The TSPC's fb driver now gates fb with rst, so fb is low
-  as long as rst is high (see the TSPC note).
+  The first cycles run drifted far from its start offset, and one reference cycle
+  counted an extra oscillator cycle. Its probe showed an fb edge
+  shortly after the start, although fbsync held the TSPC in reset. The synchronised
+  reset reaches the TSPC's output flip-flop only after six clk edges, so the counter's
+  power-up state made one fb edge, and the PFD held dn high until the first reference
+  edge and pulled vctl down. The TSPC's fb driver now gates fb with rst, so fb is low
+  as long as rst is high (see the TSPC note). That run was on the earlier TSPC cell
+  and is not repeated.
 
 Tighter tolerance for the charge
-  The cycles bench first ran with reltol 1e-4, because the net pump charge over ten
-  cycles is a few femtocoulombs on 83 pF. Its operating point then failed in the loop
-  run (the probe, at the default tolerance, had passed). The bench runs at the
-  default tolerance, and the charge is read from the two capacitor voltages averaged
-  over 20 ps at each end of the window.
+  The cycles bench first ran with a tighter reltol than the default, because the net
+  pump charge over ten cycles is a few femtocoulombs on 83 pF. Its operating point then
+  failed in the loop run (the probe, at the default tolerance, had passed). The bench
+  runs at the default tolerance, and the charge is read from the two capacitor voltages
+  averaged over 20 ps at each end of the window. The tighter run was a development
+  trial and is not repeated.
 
-The loop run stopped at 210 ns
-  The loop bench at typical, ratio 16, with the 4 ps step stopped at 209.9 ns with
-  "Timestep too small" and trouble at node ref, on the 50th falling edge of the
+The loop run stopped short
+  The loop bench at typical, ratio 16, with the 4 ps step stopped near the end of its
+  run with "Timestep too small" and trouble at node ref, on a falling edge of the
   reference. The ref pin was a net with no capacitance of its own, fed through
   500 ohm onto gates, and ref-gated devices in the PFD and the release gate left stack
   nodes floating behind it. The pin now carries its wire load, enters through the
   reference input buffer of the architecture, and is driven in the benches by the
-  two-inverter driver above. The loop bench at typical, with that driver fed through
-  500 ohm and 4 fF and the TSPC reset held for 10 ns, ran through 190 ns
-  (44 reference cycles after the start edge, ``signoff sim`` loop bench, schematic): start
-  error 99.94 ps, last 16 cycles within 5.1 ps, static phase -3.5 ps, 1766 CPU seconds
-  for the probe and the loop run.
+  two-inverter driver above. The next loop run fed that driver through 500 ohm and
+  4 fF, held the TSPC reset for 10 ns and ran 44 reference cycles after the start
+  edge. It ran through and met the edge error.
 
 Time step of 5 ps
   To save CPU we tried a 5 ps step with the driver in place, fed through 500 ohm. With
-  4 fF at the driver's input the loop run stopped at 20.0 ns, on the first reference
-  edge, with trouble at node refin (500 ohm on 4 fF is 2 ps). With 20 fF there the probe
-  stopped at 1.39 ns with trouble at node vdd. Both benches stay at 4 ps, about 62 points a period at
-  4 GHz, which has run through every probe and loop run so far.
+  4 fF at the driver's input the loop run stopped on the first reference edge, with
+  trouble at node refin (500 ohm on 4 fF is 2 ps). With 20 fF there the probe stopped
+  early with trouble at node vdd. Both benches stay at 4 ps, about 62 points a period
+  at 4 GHz, which has run through every probe and loop run so far. The 5 ps trials
+  were development runs and are not repeated.
 
 Trouble at the driver's input node
   The source first reached the driver through 500 ohm. With 4 fF on that node the
   5 ps run above stopped on its first reference edge. With 20 fF the 4 ps loop run
-  (48 cycles) stopped at 176.0 ns with "Timestep too small" and trouble at node refin,
-  165 ps before a rising edge, while the source was flat. The pulse source now drives
+  (48 cycles) stopped late in the run with "Timestep too small" and trouble at node
+  refin, just before a rising edge, while the source was flat. The pulse source now drives
   the first inverter's gate itself, so the pin still sees a real driver's impedance
   and edges and the deck has no resistor node left in front of it.
 
 Frequency error of the 44-cycle run
-  The 190 ns run met the edge error but read 109 ppm over its last 16 cycles, against
-  100 ppm. The edge error was still drifting from +2.0 ps to -5.1 ps across that window,
-  which is the slow tail that the filter's zero gives the phase-step response (the
-  architecture's linear model gives 100 ppm by 290 ns). The window's slope falls fast
-  after the undershoot's bottom at 184 ns, so the bench now runs 48 cycles. With the
-  source driving the driver's gate directly and the TSPC reset held for 6 ns, the loop
-  bench at typical ran through 202 ns (``signoff sim`` loop bench, schematic): start
+  The 44-cycle run met the edge error but not the 100 ppm frequency limit over its last
+  16 cycles. The edge error was still drifting across that window, which is the slow
+  tail that the filter's zero gives the phase-step response (the architecture's linear
+  model gives 100 ppm by 290 ns). The window's slope falls fast after the undershoot's
+  bottom, so the bench now runs 48 cycles. The 44-cycle runs were made on earlier decks
+  and are not repeated. With the source driving the driver's gate directly and the TSPC
+  reset held for 6 ns, the loop bench at typical ran through 202 ns (``signoff sim``
+  loop bench, ``make lock``, schematic): start
   error 100.1 ps, last 16 cycles within 2.54 ps, 37.7 ppm, static phase 0.98 ps,
   1970 CPU seconds for the probe and the loop run and 2152 s for the whole bench.
