@@ -64,11 +64,11 @@ Time step on the reference node
 
 Power-up fb edge latched the PFD
   The first cycles run drifted far from its start offset, and one reference cycle
-  counted an extra oscillator cycle. Its probe showed an fb edge
-  shortly after the start, although fbsync held the TSPC in reset. The synchronised
-  reset reaches the TSPC's output flip-flop only after six clk edges, so the counter's
-  power-up state made one fb edge, and the PFD held dn high until the first reference
-  edge and pulled vctl down. The TSPC's fb driver now gates fb with rst, so fb is low
+  counted an extra oscillator cycle. Its probe showed an fb edge shortly after the
+  start, although fbsync held the TSPC in reset. The synchronised reset reaches the
+  TSPC's output flip-flop only after six clk edges, so the counter's power-up state
+  made one fb edge, and the PFD held dn high until the first reference edge and
+  pulled vctl down. The TSPC's fb driver now gates fb with rst, so fb is low
   as long as rst is high (see the TSPC note). That run was on the earlier TSPC cell
   and is not repeated.
 
@@ -103,8 +103,8 @@ Trouble at the driver's input node
   The source first reached the driver through 500 ohm. With 4 fF on that node the
   5 ps run above stopped on its first reference edge. With 20 fF the 4 ps loop run
   (48 cycles) stopped late in the run with "Timestep too small" and trouble at node
-  refin, just before a rising edge, while the source was flat. The pulse source now drives
-  the first inverter's gate itself, so the pin still sees a real driver's impedance
+  refin, just before a rising edge, while the source was flat. The pulse source now
+  drives the first inverter's gate itself, so the pin still sees a real driver's impedance
   and edges and the deck has no resistor node left in front of it.
 
 Frequency error of the 44-cycle run
@@ -115,6 +115,6 @@ Frequency error of the 44-cycle run
   bottom, so the bench now runs 48 cycles. The 44-cycle runs were made on earlier decks
   and are not repeated. With the source driving the driver's gate directly and the TSPC
   reset held for 6 ns, the loop bench at typical ran through 202 ns (``signoff sim``
-  loop bench, ``make lock``, schematic): start
-  error 100.1 ps, last 16 cycles within 2.54 ps, 37.7 ppm, static phase 0.98 ps,
-  1970 CPU seconds for the probe and the loop run and 2152 s for the whole bench.
+  loop bench, ``make lock``, schematic): start error 100.1 ps, last 16 cycles within
+  2.54 ps, 37.7 ppm, static phase 0.98 ps, 1970 CPU seconds for the probe and the loop
+  run and 2152 s for the whole bench.

@@ -62,6 +62,40 @@ def test_every_state_reaches_the_loop_in_time(ratio, s1, s0, longest):
     assert max(cycles_to_loop(state, loop, s1, s0) for state in STATES) == longest
 
 
+def fb_rises(start, s1, s0, edges=60):
+    """clk edges, counted from 1, on which fb rises; the output flip-flop latches the decode."""
+    state, po, rises = start, 0, []
+    for edge in range(1, edges + 1):
+        latched = decode(state)
+        state = step(state, s1, s0)
+        if latched and not po:
+            rises.append(edge)
+        po = latched
+    return rises
+
+
+def settled_edge(start, ratio, s1, s0):
+    """The fb rise from which every fb period is the ratio."""
+    rises = fb_rises(start, s1, s0)
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    last_wrong = max((index + 1 for index, period in enumerate(periods) if period != ratio), default=0)
+    return rises[last_wrong]
+
+
+@pytest.mark.parametrize("ratio, s1, s0, latest", [(7, 0, 0, 9), (8, 0, 1, 10), (9, 1, 0, 14)])
+def test_fb_periods_are_right_from_a_fixed_edge_after_power_up(ratio, s1, s0, latest):
+    assert max(settled_edge(state, ratio, s1, s0) for state in STATES) == latest
+    assert settled_edge((0, 1, 1, 1, 0), 9, 1, 0) == 14
+
+
+def test_farthest_state_gives_short_fb_periods_before_it_settles():
+    rises = fb_rises((0, 1, 1, 1, 0), 1, 0)
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+
+    assert periods[-1] == 9
+    assert any(period != 9 for period in periods)
+
+
 def test_ratio_8_runs_through_the_documented_states():
     state = (1, 1, 0, 1, 0)
     seen = []
