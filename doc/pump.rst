@@ -24,7 +24,7 @@ zone.
 up is q through two inverters and upb is q through a pass gate and one inverter, so the two
 complements cross together. A weak cross-coupled inverter pair between them keeps the crossings
 aligned. The up drivers have 2 fins against 4 on dn. We found that the pmos switch's slower turn-on
-left up short by about 3 ps at zero phase error, and slowing its drive evens the charge out.
+left up short at zero phase error, and slowing its drive evens the charge out.
 
 Charge pump
 ~~~~~~~~~~~
@@ -67,7 +67,7 @@ leave the tail 0.12 V at a 0.35 V input, and a 60-fin mirror. Its reference is 1
 With preset low the tail gate goes to vss, the mirror gate to vdd and the output node (bo) to vdd,
 and a 100-fin nmos pass device between bo and C1 has its gate at vss. That device's gate then sits
 below both of its terminals by at least vctl, so it leaks under a nanoampere even at 125 C. A
-plain off pmos on C1 leaked 190 nA there (see the failures below).
+plain off pmos on C1 leaked far more there (see the failures below).
 
 Window comparator
 ~~~~~~~~~~~~~~~~~
@@ -180,10 +180,14 @@ With the bias cell and preset low, the four cells draw 85 uW at typical: 42 uW i
 at 250 MHz (pump run), 14 uW in the filter's reference and 29 uW in the window comparator (preset
 and window runs). While preset is high the preset buffer adds 217 uW at typical (preset run).
 
-Each corner's pump run took 145 to 148 s of CPU, and its preset and window runs 136 to 150 s.
+``make pump`` took 384, 448 and 464 s of CPU at typical, slow and fast (``cpu_total_s``), of which
+the pump run took 192, 224 and 253 s (``cpu_s``) and the preset and window runs the rest.
 
 Failures met
 ------------
+
+These were met on earlier versions of the cells, which ``make pump`` cannot run again, so
+each is kept in words and only the present figure is given.
 
 .. list-table::
    :header-rows: 1
@@ -192,32 +196,32 @@ Failures met
    * - What failed
      - Cause
      - Fix
-   * - Up/down mismatch -2.7 % at 0.47 V at the slow corner, with rep 24 mV below out
-     - The matching amplifier's nmos pair had its drain on vn (0.25 V), in triode at high out, so the loop had little gain
-     - The nmos pair is folded through mirrors, so only mirror devices sit on vn. Now -0.4 % worst
-   * - PFD-plus-pump gain 0.87
+   * - Up/down mismatch outside 2 % near the top of the window at the slow corner, with rep below out
+     - The matching amplifier's nmos pair had its drain on vn, in triode at high out, so the loop had little gain
+     - The nmos pair is folded through mirrors, so only mirror devices sit on vn. Now -0.41 % worst (table above)
+   * - PFD-plus-pump gain well under 1
      - steer was left to the buffer, which cannot follow a one-sided pulse, and the charge came back as sharing at the next edge
-     - 1 pF on steer. The gain is now 0.997 to 1.012
+     - 1 pF on steer. The gain is now 0.997 to 1.012 (table above)
    * - Pump transient aborted (timestep too small) at the second ref edge
      - The bench source sat directly on out and the maximum step was 2 ps
      - 100 ohm in the holding source and a 1 ps maximum step
-   * - Static offset -3.4 ps at typical
+   * - Static offset at typical, with up short of dn at zero phase error
      - The pmos switch turns on later and off earlier than the nmos switch
      - 2-fin up drivers against 4 on dn. Half-size compensation devices on out changed nothing and were taken out
-   * - Preset buffer leaked 190 nA into C1 at 125 C, about 40 ps of static phase error
+   * - Preset buffer leaked into C1 at 125 C, enough to add a large static phase error
      - A stacked off pmos on C1, at Vgs = 0 and 125 C
-     - An nmos pass device whose gate sits below both terminals when off. Now under 1 nA
-   * - Preset level 6 % low at the slow corner
+     - An nmos pass device whose gate sits below both terminals when off. Now under 1 nA (table above, the slow corner is at 125 C)
+   * - Preset level low at the slow corner
      - 2-fin mirrors at high density lost current to their drain voltages
      - 8-fin mirrors and 34.3 kohm
    * - Window comparator aborted ngspice at its trips, and chattered on release
      - Hysteresis switches that opened the fin's drain node, and the fin's gate charge kicking rg and both thresholds with it
      - pmos and nmos steering on one gate, 20 fF on the pair outputs, 1 pF on rg, and a 10 ps maximum step in its bench
-   * - Hysteresis 3 mV at the slow corner
+   * - Hysteresis far under its design value at the slow corner
      - A pmos steering pair with one gate at tlo could not turn its off side off at 125 C
      - Replaced by the pmos and nmos steering above
-   * - lo threshold 0.254 V
-     - The mirror runs 5 % high with its drain at 0.24 V
+   * - lo threshold above 0.24 V
+     - The mirror runs high with its drain at 0.24 V
      - 30.3 kohm for tlo
 
 Open items
