@@ -51,12 +51,11 @@ chosen against charge sharing:
 
 The known weakness of this register is that a p which stays high across an
 edge dips while y is still falling. We keep the output stage's pull-down at
-one fin against a two-fin evaluate stack, which holds the dip at 0.21 V at
-the fast and slow corners (p4, ratio 9, 4.2 GHz, schematic, a copy of the
-check's deck that saves the internal nodes). The dip reaches the first stages
-only while clk is high, where it can only switch an nmos off, and it passes
-the feedback NAND as a 14 mV bump on t. fb itself is
-never taken from a p that holds high (see below).
+one fin against a two-fin evaluate stack to keep the dip small. The dip
+reaches the first stages only while clk is high, where it can only switch an
+nmos off, and the feedback NAND passes only a small bump of it on t. fb itself
+is never taken from a p that holds high (see below). The division check saves
+only the cell's pins, so the dip and the bump have not been measured with it.
 
 Counter
 -------
@@ -72,8 +71,10 @@ static gate. The three feedback functions were picked by an exhaustive search
 at logic level over the 32 states of the ring, so that each ratio has exactly
 one loop and every other state falls into it. From any state the loop is
 reached within 6 clk cycles at ratios 7 and 8 and within 10 at ratio 9. The plain
-Johnson counter (t alone) divides by 8 as well, but it has a second loop that
-a power-up can land in.
+Johnson counter (t alone) divides by 8 as well, but it has a second loop of 8
+states that a power-up can land in. These figures come from the logic-level
+model of the equations in ``tests/test_tspc_logic.py``, which runs with the
+unit tests.
 
 For example at ratio 8 the ring p1..p5 runs through 11010, 10010, 10110,
 00100, 01101, 01001, 01011, 01010 and back.
@@ -86,9 +87,10 @@ of every loop, so po is high for one clk cycle and low for the rest. po is
 never high across an edge, so it never dips. fb is po through two inverters
 (1 and 2 fins), sized for the pfd's input of two 2-fin inverters and wire.
 Its rising edge comes from the path clk, yo falling, po rising and two
-inverters, and its delay from clk is 15.3 ps at the fast corner and 30.8 ps
-at the slow corner with a spread under 0.01 ps over 46 cycles (ratio 9,
-4.2 GHz, schematic).
+inverters. Its delay from clk is 21.0 ps at typical, 15.2 ps at the fast
+corner and 30.4 ps at the slow corner, and it moves by less than 0.01 ps
+over the 27 counted fb edges of the three ratios (fb delay in the results
+below).
 
 Reset
 -----
@@ -121,60 +123,68 @@ All devices are l=20n, because the divider needs speed and has no matching or
 noise duty beyond its clk-to-fb delay. Plain first stages are 2-fin pmos
 pairs and a 1-fin nmos, the precharged stages a 1-fin pmos and 2-fin nmos,
 and the output stages a 2-fin pmos and 1-fin nmos pair. The four-high pull-up
-of flip-flop 1 uses 2 fins per device, and x1 is up 78 ps before the next
-edge at the slow corner and 4.2 GHz. The clk pin loads 48 fins. The cell
-holds 106 devices.
+of flip-flop 1 uses 2 fins per device, so that x1 is up in time for the next
+edge at the slow corner and 4.2 GHz, where every ratio divides correctly
+(results below). The clk pin loads 48 fins. The cell holds 106 devices.
 
 Results
 -------
 
 Each figure below is from the schematic (transistors), made with the
-division check ``make tspc CORNER=...``, which passes TSPC_FLAGS on to it
-(for example ``TSPC_FLAGS="--clk-ghz 1.0 --ratios 9 --counted 2"`` for the
-1.0 GHz row). The two crossings were run before they were corners of their
-own, with the check's header edited to the same supply and temperature. They
-have not been rerun as ``CORNER=slow_cold`` and ``CORNER=fast_hot``.
-The clock comes from a 20 ps pulse source through 1 kohm into the
-qbuf cell, fb drives two 2-fin inverters and wire, rst is released 12.37 clk
-periods in, and the division is counted over eight fb periods after the
-first two.
+division check ``make tspc CORNER=...`` at the corner in the first column,
+which passes TSPC_FLAGS on to it (``TSPC_FLAGS="--clk-ghz 1.0 --ratios 9
+--counted 2"`` for the 1.0 GHz row and ``TSPC_FLAGS="--clk-ghz 2.25"`` for
+the 2.25 GHz row). The clock comes from a 20 ps pulse source through 1 kohm
+into the qbuf cell, fb drives two 2-fin inverters and wire, rst is released
+12.37 clk periods in, and the division is counted over eight fb periods after
+the first two.
 
-=====================  =========  =========  =============  ========  ========
-Run                    clk (GHz)  Wrong      Ratio          First fb  Power
-=====================  =========  =========  =============  ========  ========
-typical                4.2        0 0 0      7.0 8.0 9.0    5 edges   6.4 uW
-slow                   4.2        0 0 0      7.0 8.0 9.0    5 edges   6.3 uW
-fast                   4.2        0 0 0      7.0 8.0 9.0    5 edges   6.7 uW
-slow, -40 C            4.2        0 0 0      7.0 8.0 9.0    5 edges   5.7 uW
-fast, 125 C, 0.665 V   4.2        0 0 0      7.0 8.0 9.0    5 edges   6.0 uW
-fast, 125 C, 0.665 V   1.0        0          9.0            5 edges
-typical                2.25       0 0 0      7.0 8.0 9.0    5 edges   3.2 uW
-=====================  =========  =========  =============  ========  ========
+==========  =========  =======  ===========  ========  ========  ========  =======
+Corner      clk (GHz)  Wrong    Ratio        First fb  fb delay  Power     CPU
+==========  =========  =======  ===========  ========  ========  ========  =======
+typical     4.2        0 0 0    7.0 8.0 9.0  5 edges   21.0 ps   6.4 uW    103 s
+slow        4.2        0 0 0    7.0 8.0 9.0  5 edges   30.4 ps   6.4 uW    119 s
+fast        4.2        0 0 0    7.0 8.0 9.0  5 edges   15.2 ps   6.7 uW    102 s
+slow_cold   4.2        0 0 0    7.0 8.0 9.0  5 edges   26.1 ps   5.7 uW    129 s
+fast_hot    4.2        0 0 0    7.0 8.0 9.0  5 edges   19.2 ps   6.1 uW    137 s
+fast_hot    1.0        0        9.0          5 edges   19.2 ps   1.6 uW    97 s
+typical     2.25       0 0 0    7.0 8.0 9.0  5 edges   21.0 ps   3.2 uW    232 s
+==========  =========  =======  ===========  ========  ========  ========  =======
 
-Power is the cell's own supply at ratio 7 (ratio 9 at 2.25 GHz), averaged
-over the counted periods. It leaves out the tap buffer's work on the clk pin.
-The 1.0 GHz run has ratio 9 only, with two counted periods. It checks that the
-dynamic nodes hold through a long half cycle with the most leakage.
+Power is the cell's own supply at ratio 7 (ratio 9 at 1.0 and 2.25 GHz),
+averaged over the counted periods. It leaves out the tap buffer's work on the
+clk pin. The fb delay runs from the clk pin's rising edge to fb's, both at half
+the supply, averaged over the counted fb edges. CPU is the processor time of
+the whole make target. The crossing slow_cold is the slow process at -40 C and
+fast_hot the fast process at 125 C, both at 0.665 V. The 1.0 GHz run has
+ratio 9 only, with two counted periods. It checks that the dynamic nodes hold
+through a long half cycle with the most leakage.
 
-The highest clk at which every ratio divides correctly (``--sweep``, four
-periods counted) is 28 GHz at typical. At 28.5 GHz ratio 8 divides by 9, and
-at 30 GHz ratio 7 divides by 8 as well, so the loops fall back to the longer
-one when the p3 term comes late. At the slow corner the limit is 18 GHz, with
-the same failure at 19 GHz, which is 4.3 times the 4.2 GHz that the band
-search needs. These runs include the qbuf cell as the clock driver.
+The highest clk at which every ratio divides correctly is 28.0 GHz at typical
+(``TSPC_FLAGS="--sweep --clk-ghz 27.2 --step-ghz 0.4 --stop-ghz 30.4"``, four
+periods counted, 0.4 GHz steps). At 28.4 GHz ratio 8 divides by 9, and at
+30 GHz ratio 7 divides by 8 as well and ratio 9 gives a runt, so the loops
+fall back to the longer one when the p3 term comes late (``--clk-ghz 28.4
+--counted 4`` and ``--clk-ghz 30.0 --counted 4``). At the slow corner the
+limit is 18.4 GHz (the same sweep from 17.2 GHz), with ratio 8 dividing by 9
+at 18.8 GHz, which is 4.4 times the 4.2 GHz that the band search needs. These
+runs include the qbuf cell as the clock driver, and took 185 s and 212 s of
+CPU for the two sweeps.
 
-The release phase was swept over ten points of one clk period at typical
-(ratio 7, two counted periods, ``--release-periods`` 12.0 to 12.6). The first
-fb edge came five clk edges after the release at eight points, and six at the
-two points that fell in the setup window. Every fb rise ran rail to rail and
-no fb edge appeared in reset.
+The release phase was swept at typical with ratio 7 and two counted periods
+(``--ratios 7 --counted 2 --release-periods`` from 12.0 to 12.9 in steps of
+0.1, then 12.12 to 12.18 in steps of 0.02, about 20 s of CPU each). The first
+fb edge came five clk edges after the release at every point but 12.12, where
+the release fell in the first flip-flop's setup window and the count was six.
+Every fb rise ran rail to rail and no fb edge appeared in reset.
 
-Self-correction was run on transistors at typical with copies of the check's
-deck, rst held low and the ring started by .ic in the state farthest from the
-loop (p1..p5 = 01110 at ratio 9, 11001 at ratio 8). fb settled into ratio 9
-by the 14th clk edge and into ratio 8 by the 10th. Before that fb gives short
-but full-swing periods (2, 3 and 6 cycles), so the logic must hold rst, or
-discard counts, for the first 16 clk cycles after power-up.
+Self-correction from a power-up state off the loop has not been run on
+transistors with the division check, which always starts from reset. In the
+logic-level model (``tests/test_tspc_logic.py``) every fb period is right from
+the 9th, 10th and 14th clk edge at ratios 7, 8 and 9. The slowest start is
+p1..p5 = 01110 at ratio 9, which gives fb periods of 2, 3 and 6 cycles before
+the first period of 9. The logic must therefore hold rst, or discard counts,
+for the first 16 clk cycles after power-up.
 
 Failures met
 ------------
@@ -192,18 +202,18 @@ source stepping)                         well-posed DC solution                 
 Timestep too small on clkin at fast      qbuf input node had no capacitance but     wire load on clkin and a 2 ps maximum
                                          gates and 1 kohm, and the 4.8 ps step      step
                                          was too coarse
-fb edge 0.8 ns after power-up in the     reset reaches the output flip-flop only    fb driver's first stage is a NAND of po
+fb edge soon after power-up in the       reset reaches the output flip-flop only    fb driver's first stage is a NAND of po
 whole-loop deck, with fbsync high; the   after six clk edges, so the power-up       and not-rst, so fb is low as long as rst
 PFD held dn high until the first         state of the counter made one fb edge      is high; all ratios still divide
-reference edge and pulled vctl down by                                              correctly at 4.2 GHz at typical, slow
-36 mV (cycles bench, typical)                                                       and fast, first edge 5 cycles after
-                                                                                    release (make tspc, schematic)
+reference edge and pulled vctl down                                                 correctly at 4.2 GHz at typical, slow
+(cycles bench on the earlier cell,                                                  and fast, first edge 5 cycles after
+typical)                                                                            release (make tspc, schematic)
 =======================================  =========================================  ==========================================
 
 Not covered
 -----------
 
 Mismatch was not run. The divider has no analog matching duty, and the slow
-corner still divides at 18 GHz. The fb delay's sensitivity to supply noise,
+corner still divides at 18.4 GHz. The fb delay's sensitivity to supply noise,
 which the jitter budget needs, has not been measured. The power figure leaves
 out the clk pin's load on the tap buffer.
