@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock tuning tables clean
+.PHONY: venv test pytest signoff lock settle tuning tables clean
 
 venv: .venv/.installed
 
@@ -28,6 +28,10 @@ signoff: venv
 # whole transistor loop at typical, ratio 16, with the lock-transient plot
 lock: venv
 	FABRICPLL_CORNER=typical $(PYTHON) benches/loop.py --plot doc/plots/lock-transient.png
+
+# settling run at typical, behavioural oscillator and dividers, with its transient plot
+settle: venv
+	FABRICPLL_CORNER=typical $(PYTHON) benches/settle.py --plot doc/plots/settle-transient.png
 
 # oscillator tuning curves at typical
 tuning: venv

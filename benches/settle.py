@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""settle bench: the loop at ratio 16 from preset codes, oscillator and dividers behavioural and fitted at the corner."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fabricpll import loop, settle, spice  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the settling-transient PNG here (default: the run folder)")
+    parser.add_argument("--cycles", type=int, default=settle.CYCLES)
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "settle" / spice.corner_name())
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # band as the logic's search picks it, on transistors
+    pick = loop.search_band(folder / "search", settle.TARGET_HZ)
+    band = pick["band"]
+    print(f"searched_bands = {' '.join(str(code) for code in pick['searched'])}")
+    print(f"band = {band}")
+    print(f"search_vctl_v = {pick['vctl']:.4f}")
+
+    # oscillator fit in that band, on transistors
+    fit = settle.measure_fit(folder / "fit", band)
+    figures = fit["figures"]
+    for vctl, freq, header, current in zip(figures["vctl"], figures["freq"], figures["header"],
+                                           figures["current"]):
+        tag = f"{round(vctl * 100):03d}"
+        print(f"fit_f_{tag}_ghz = {freq / 1e9:.5f}")
+        print(f"fit_header_{tag}_v = {header:.5f}")
+        print(f"fit_vtoi_{tag}_ua = {current * 1e6:.3f}")
+    low, high = (list(figures["vctl"]).index(edge) for edge in (0.22, 0.48))
+    print(f"fit_f_low_ghz = {figures['freq'][low] / 1e9:.5f}")
+    print(f"fit_f_high_ghz = {figures['freq'][high] / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {fit['gain_hz_per_v'] / 1e9:.4f}")
+    print(f"fit_current_residual_ua = {fit['current_residual_ua']:.3f}")
+    print(f"fit_freq_residual_mhz = {fit['freq_residual_mhz']:.3f}")
+
+    # settling run from preset
+    result = settle.transient(folder / "run", fit["law"], args.cycles)
+    print(f"preset_vctl_v = {result['preset_vctl']:.5f}")
+    print(f"preset_freq_ghz = {result['preset_freq_hz'] / 1e9:.5f}")
+    print(f"preset_error_ppm = {(result['preset_freq_hz'] / settle.TARGET_HZ - 1) * 1e6:.0f}")
+    print(f"run_after_preset_ns = {(result['stop'] - settle.PRESET_FALL) * 1e9:.1f}")
+    out = settle.settle_figures(result["wave"])
+    print(f"start_error_ps = {out['start_error_ps']:.2f}")
+    print(f"lock_error_ps = {out['lock_error_ps']:.3f}")
+    print(f"freq_error_ppm = {out['freq_error_ppm']:.3f}")
+    print(f"fb_freq_error_ppm = {out['fb_freq_error_ppm']:.3f}")
+    print(f"static_phase_ps = {out['static_phase_ps']:.3f}")
+    print(f"last_error_above_20ps_ns = {out['settled_ns']:.1f}")
+    print(f"final_vctl_v = {result['wave']['v(vctl)'][-1]:.5f}")
+    print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
+    print(f"run_points = {result['points']}")
+    print(f"cpu_seconds = {settle.cpu_since(started):.0f}")
+    settle.plot(result["wave"], out, args.plot or folder / "settle-transient.png", spice.corner_name())
+
+
+if __name__ == "__main__":
+    main()

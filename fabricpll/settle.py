@@ -1,0 +1,365 @@
+"""Settling run at one corner: behavioural oscillator and dividers fitted on transistors in the same run."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from fabricpll import bands, loop, measure, spice
+
+RATIO = 16
+TARGET_HZ = RATIO * loop.REFERENCE_HZ
+OFFSET = 100e-12
+LAST = 16
+SETTLED = 20e-12
+
+# oscillator fit: one transient, vctl stepped through the points
+FIT_POINTS = (0.18, 0.22, 0.35, 0.48, 0.52)
+FIT_START = 1.0e-9
+FIT_SETTLE = 0.5e-9
+FIT_WINDOW = 1.0e-9
+FIT_EDGE = 20e-12
+
+# settling run
+BEHAVIOURAL = spice.ROOT / "benches" / "behavioural" / "settle_vco.sp"
+PRESET_FALL = 4.5e-9
+FIRST = 5.5e-9
+CYCLES = 300
+PROBE_STOP = FIRST + 5e-9
+PROBE_PHASE = 12.0
+# Step control, see doc/settle.rst. The kit's devices need steps of a few ps on their
+# edges, and only a charge tolerance far below the wire loads' charge makes the
+# truncation estimate shorten the step there; 20 ps is the longest step between edges
+# that ran through.
+MAX_STEP = 20e-12
+CHARGE_TOLERANCE = 1e-16
+TRUNCATION_TOLERANCE = 1
+SAVED = ("v(refb)", "v(fbb)", "v(vctl)", "v(xlpf.zero)", "v(itune)", "v(phase)", "v(xosc.freq)")
+
+
+class SettleError(RuntimeError):
+    pass
+
+
+def cpu_since(started):
+    now = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
+
+
+# Oscillator fit on transistors
+
+def fit_plan(points):
+    """PWL text for vctl, the run's stop time and the averaging window of each point."""
+    pairs = [(0.0, points[0])]
+    windows = []
+    time = FIT_START
+    for index, value in enumerate(points):
+        if index:
+            pairs += [(time, points[index - 1]), (time + FIT_EDGE, value)]
+            time += FIT_SETTLE
+        windows.append((time, time + FIT_WINDOW))
+        time += FIT_WINDOW
+    return " ".join(f"{a:.6g} {b:.6g}" for a, b in pairs), time, windows
+
+
+def fit_deck(band, points):
+    """Bias, vtoi and vco with the divider as load, vctl stepped by a bench source.
+
+    A 0 V source between vtoi's output and the header reads the current vtoi sources
+    into itune.
+    """
+    vdd = spice.corner_value("vdd")
+    wave, stop, _ = fit_plan(points)
+    bits = loop.band_bits(band)
+    lines = [f"* oscillator fit at band {band}", spice.header(), spice.OPTIONS,
+             spice.netlist(), f"vdd vdd 0 {vdd}", "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
+             *[f"vb{bit} b{bit} 0 {level * vdd}" for bit, level in enumerate(bits)],
+             f"vctl vctl 0 pwl({wave})",
+             "xbias vdd 0 pd fast nb pb nbf bias",
+             "xvtoi vdd 0 nbf vctl tap vtoi",
+             "vtap tap itune 0",
+             "xvco vdd 0 nbf itune b0 b1 b2 b3 slow op on vco",
+             *bands.load_text(),
+             loop.ring_start("x").replace("v(x.xvco.", "v(xvco."),
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"tran 1p {stop:.6e} 0 {bands.MAX_STEP:.4e}",
+             "wrdata wave.txt v(op) v(itune) i(vtap)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_figures(table, points, vdd):
+    """Frequency of op (Hz), header voltage below vdd (V) and vtoi's current (A) at each point.
+
+    Each figure is an average over the whole op periods inside the point's window.
+    """
+    missing = [name for name in ("time", "v(op)", "v(itune)", "i(vtap)") if name not in table]
+    if missing:
+        raise SettleError(f"fit run lacks {', '.join(missing)}")
+    time = table["time"]
+    _, stop, windows = fit_plan(points)
+    if time[-1] < windows[-1][1]:
+        raise SettleError(f"fit run stops at {time[-1] * 1e9:.3f} ns, before its last window")
+    edges = measure.crossings(time, table["v(op)"], vdd / 2, "rise")
+    figures = {"vctl": np.asarray(points, dtype=float), "freq": [], "header": [], "current": []}
+    for (start, stop), vctl in zip(windows, points):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 3:
+            raise SettleError(f"op does not oscillate at vctl {vctl:.3f} V")
+        figures["freq"].append(measure.frequency(inside))
+        figures["header"].append(vdd - measure.mean(time, table["v(itune)"], inside[0], inside[-1]))
+        figures["current"].append(measure.mean(time, table["i(vtap)"], inside[0], inside[-1]))
+    return {key: np.asarray(value, dtype=float) for key, value in figures.items()}
+
+
+def _monotonic(coefficients, centre, low, high, sign):
+    slopes = [coefficients[1] + 2 * coefficients[2] * (x - centre) for x in (low, high)]
+    return all(np.sign(slope) == sign for slope in slopes)
+
+
+def fit_law(figures):
+    """The behavioural oscillator's parameters: vtoi's current against the header voltage
+    (uA against V) and the frequency against that current (GHz against uA), each a
+    quadratic about its mean.
+    """
+    header = np.asarray(figures["header"], dtype=float)
+    current = np.asarray(figures["current"], dtype=float) * 1e6
+    freq = np.asarray(figures["freq"], dtype=float) / 1e9
+    vctl = np.asarray(figures["vctl"], dtype=float)
+    arrays = (header, current, freq, vctl)
+    if len({array.shape for array in arrays}) != 1 or header.ndim != 1 or header.size < 4:
+        raise SettleError("the fit needs four or more points with a frequency, header voltage and current each")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise SettleError("non-finite figure in the fit points")
+    if np.any(np.diff(vctl) <= 0) or np.any(np.diff(freq) <= 0):
+        raise SettleError(f"frequency does not rise with vctl: {np.round(freq, 4)} GHz")
+
+    ucentre, icentre = float(np.mean(header)), float(np.mean(current))
+    a2, a1, a0 = np.polyfit(header - ucentre, current, 2)
+    b2, b1, b0 = np.polyfit(current - icentre, freq, 2)
+    law = {"ucentre": ucentre, "ulow": float(header.min()), "uhigh": float(header.max()),
+           "a0": a0, "a1": a1, "a2": a2,
+           "icentre": icentre, "ilow": float(current.min()), "ihigh": float(current.max()),
+           "b0": b0, "b1": b1, "b2": b2}
+
+    # The node must load vtoi like a conductance, and the frequency must fall as vtoi
+    # sources more, or the loop's sign turns.
+    if not _monotonic((a0, a1, a2), ucentre, law["ulow"], law["uhigh"], -1):
+        raise SettleError("vtoi's current does not fall monotonically with the header voltage")
+    if not _monotonic((b0, b1, b2), icentre, law["ilow"], law["ihigh"], -1):
+        raise SettleError("the frequency does not fall monotonically with vtoi's current")
+    current_fit = np.polyval((a2, a1, a0), header - ucentre)
+    freq_fit = np.polyval((b2, b1, b0), current - icentre)
+    return {"law": {key: float(value) for key, value in law.items()},
+            "current_residual_ua": float(np.max(np.abs(current_fit - current))),
+            "freq_residual_mhz": float(np.max(np.abs(freq_fit - freq)) * 1e3)}
+
+
+def window_gain(figures):
+    """Gain over the control window, from the fit points at its two ends, in Hz/V."""
+    vctl = list(np.round(figures["vctl"], 6))
+    low, high = bands.WINDOW
+    if low not in vctl or high not in vctl:
+        raise SettleError("the fit points do not hold both ends of the window")
+    freq = figures["freq"]
+    return (freq[vctl.index(high)] - freq[vctl.index(low)]) / (high - low)
+
+
+def measure_fit(folder, band, points=FIT_POINTS):
+    folder = Path(folder)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(fit_deck(band, points), folder, "fit")
+    figures = fit_figures(spice.read_table(folder / "wave.txt"), points, spice.corner_value("vdd"))
+    fit = fit_law(figures)
+    return {**fit, "figures": figures, "gain_hz_per_v": window_gain(figures),
+            "cpu_seconds": cpu_since(started)}
+
+
+# Settling deck
+
+def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP):
+    """Bias, vtoi, wincmp, the two input buffers, pfd, cp and lpf on transistors, wired as
+    the top level wires them, around the behavioural oscillator and dividers.
+
+    law holds the fitted parameters of settle_vco. With preset False, preset stays high
+    all run, so the filter holds vctl and the PFD stays in reset (the probe run).
+    """
+    vdd = spice.corner_value("vdd")
+    s1, s0 = loop.RATIO_SELECT[RATIO]
+    if preset:
+        hold = f"pwl(0 {vdd} {PRESET_FALL:.4e} {vdd} {PRESET_FALL + loop.REFERENCE_EDGE:.4e} 0)"
+    else:
+        hold = f"{vdd}"
+    params = " ".join(f"{key}={value:.9g}" for key, value in law.items())
+    probes = " ".join(SAVED)
+    return f"""* fabricpll settling run, ratio {RATIO}, behavioural oscillator and dividers
+{spice.header()}
+{spice.OPTIONS}.option chgtol={CHARGE_TOLERANCE:.1e} trtol={TRUNCATION_TOLERANCE}
+{spice.netlist()}
+{BEHAVIOURAL.read_text()}
+vdd vdd 0 {vdd}
+
+* reference through a real driver
+{loop.reference_driver(loop.reference_pulse(FIRST))}
+* controls: ratio 16, preset falls once the start state is set
+vpd pd 0 0
+vfast fast 0 0
+vs0 s0 0 {s0 * vdd}
+vs1 s1 0 {s1 * vdd}
+vpreset preset 0 {hold}
+
+* transistor blocks, wired as the top level
+xrefbuf vdd 0 ref refb qbuf
+xfbbuf vdd 0 fb fbb qbuf
+xbias vdd 0 pd fast nb pb nbf bias
+xvtoi vdd 0 nbf vctl itune vtoi
+xwin vdd 0 nb vctl hi lo wincmp
+xpfd vdd 0 preset refb fbb up upb dn dnb pfd
+xcp vdd 0 nb up upb dn dnb s0 s1 vctl cp
+xlpf vdd 0 nb vctl preset lpf
+
+* the release gate's reference inputs, the other load of the reference buffer
+Nrl1n rl1 refb 0 0 nmos_lvt l=20n nfin=1 ; the release gate's clock inverter
+Nrl1p rl1 refb vdd vdd pmos_lvt l=20n nfin=1 ; the release gate's clock inverter
+Nrl2n rl2 refb 0 0 nmos_lvt l=20n nfin=4 ; the release gate's bypass pair
+Nrl2p rl2 refb vdd vdd pmos_lvt l=20n nfin=3 ; the release gate's bypass pair
+
+* behavioural oscillator and dividers
+xosc vdd 0 itune phase settle_vco fnom={TARGET_HZ:.6e} {params}
+xdiv vdd 0 phase fb settle_div fnom={TARGET_HZ:.6e}
+
+* wire loads of the nets no cell drives
+Cw_ref ref 0 {{cwire*cscale}}
+Cw_pd pd 0 {{cwire*cscale}}
+Cw_fast fast 0 {{cwire*cscale}}
+Cw_preset preset 0 {{cwire*cscale}}
+Cw_s0 s0 0 {{cwire*cscale}}
+Cw_s1 s1 0 {{cwire*cscale}}
+Cw_rl1 rl1 0 {{cwire*cscale}}
+Cw_rl2 rl2 0 {{cwire*cscale}}
+
+* Start state. The integrator needs its phase set, and the comparator's latches are
+* pinned because their operating point has no preferred side.
+.ic v(phase)={phase0:.9g} v(hi)=0 v(lo)=0
+.save {probes}
+.control
+{spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata wave.txt {probes}
+rusage all
+.endc
+.end
+"""
+
+
+def rising(wave, name, after):
+    vdd = spice.corner_value("vdd")
+    edges = measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
+    return edges[edges > after]
+
+
+def start_phase(reference, feedback, frequency, phase, offset=OFFSET):
+    """Initial phase that moves the first feedback edge to offset after the first reference edge.
+
+    reference and feedback are the probe run's edges after preset would fall, frequency
+    the oscillator's (Hz) and phase the probe's initial phase, in oscillator cycles.
+    Moving an edge later takes phase away at the oscillator's frequency.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise SettleError("the probe run has no reference or no feedback edge after preset")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise SettleError(f"oscillator frequency {frequency} is not a frequency")
+    target = reference[0] + offset
+    nearest = feedback[np.argmin(np.abs(feedback - target))]
+    return phase - frequency * (target - nearest)
+
+
+def probe(folder, law):
+    """Run with preset held: the oscillator's frequency at the preset and the edges it gives."""
+    wave, cpu, points = loop.run(folder, "probe", settle_deck(law, PROBE_PHASE, PROBE_STOP, preset=False))
+    time = wave["time"]
+    frequency = measure.mean(time, wave["v(xosc.freq)"], 1e-9, time[-1]) * 1e9
+    vctl = measure.mean(time, wave["v(vctl)"], 1e-9, time[-1])
+    reference = rising(wave, "v(refb)", PRESET_FALL)
+    feedback = rising(wave, "v(fbb)", PRESET_FALL)
+    return {"frequency": frequency, "vctl": vctl, "cpu": cpu, "points": points,
+            "phase": start_phase(reference, feedback, frequency, PROBE_PHASE)}
+
+
+def transient(folder, law, cycles=CYCLES):
+    """The probe, then the settling run from preset with the first fb edge OFFSET late."""
+    folder = Path(folder)
+    start = probe(folder, law)
+    stop = FIRST + (cycles + 0.5) * loop.REFERENCE_PERIOD
+    wave, cpu, points = loop.run(folder, "settle", settle_deck(law, start["phase"], stop))
+    return {"wave": wave, "stop": stop, "preset_freq_hz": start["frequency"],
+            "preset_vctl": start["vctl"], "phase0": start["phase"],
+            "cpu_seconds": cpu + start["cpu"], "points": points}
+
+
+# Figures
+
+def oscillator_error_ppm(time, phase, reference, fnom, target, cycles=LAST):
+    """Oscillator frequency error against target over the last reference cycles, in ppm.
+
+    phase is the behavioural oscillator's lead over a clock at fnom, in cycles, so the
+    mean frequency between two instants is fnom plus the lead gained over the time.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.ndim != 1 or reference.size < cycles + 1 or not np.all(np.isfinite(reference)):
+        raise SettleError(f"{cycles + 1} finite reference edges needed")
+    time = np.asarray(time, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if time.shape != phase.shape or time.ndim != 1 or time.size < 2:
+        raise SettleError("time and phase must be equal 1-D arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(phase))):
+        raise SettleError("the phase holds non-finite values")
+    start, stop = reference[-cycles - 1], reference[-1]
+    if start < time[0] or stop > time[-1]:
+        raise SettleError("the reference window lies outside the phase waveform")
+    gained = np.interp(stop, time, phase) - np.interp(start, time, phase)
+    frequency = fnom + gained / (stop - start)
+    return (frequency / target - 1.0) * 1e6
+
+
+def settle_figures(wave, after=PRESET_FALL, cycles=LAST, fnom=TARGET_HZ, target=TARGET_HZ):
+    """Edge errors of the buffered fb against the buffered reference and the run's figures."""
+    missing = [name for name in ("time", "v(refb)", "v(fbb)", "v(phase)") if name not in wave]
+    if missing:
+        raise SettleError(f"settling run lacks {', '.join(missing)}")
+    reference = rising(wave, "v(refb)", after)
+    feedback = rising(wave, "v(fbb)", after)
+    times, errors = measure.edge_errors(reference, feedback)
+    late = times[np.abs(errors) > SETTLED]
+    return {
+        "times": times, "errors": errors,
+        "start_error_ps": errors[0] * 1e12,
+        "lock_error_ps": measure.lock_error(reference, feedback, cycles) * 1e12,
+        "static_phase_ps": abs(measure.static_phase(reference, feedback, cycles)) * 1e12,
+        "freq_error_ppm": abs(oscillator_error_ppm(wave["time"], wave["v(phase)"], reference,
+                                                   fnom, target, cycles)),
+        "fb_freq_error_ppm": abs(measure.freq_error_ppm(feedback, reference, target / RATIO, cycles)),
+        "settled_ns": ((late[-1] if late.size else times[0]) - times[0]) * 1e9,
+    }
+
+
+def plot(wave, figures, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(4.8, 3.8), dpi=110, sharex=True)
+    top.plot(figures["times"] * 1e9, figures["errors"] * 1e12, marker=".", markersize=2, linewidth=0.6)
+    top.axhspan(-20, 20, color="0.9")
+    top.set_ylabel("fb - ref (ps)")
+    top.set_title(f"settling run, ratio {RATIO}, {corner} (behavioural oscillator and dividers)",
+                  fontsize=8)
+    bottom.plot(wave["time"] * 1e9, wave["v(vctl)"] * 1e3, linewidth=0.5)
+    bottom.set_ylabel("vctl (mV)")
+    bottom.set_xlabel("time (ns)")
+    for axes in (top, bottom):
+        axes.tick_params(labelsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
