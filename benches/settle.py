@@ -16,7 +16,9 @@ from fabricpll import loop, settle, spice  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the settling-transient PNG here (default: the run folder)")
-    parser.add_argument("--cycles", type=int, default=settle.CYCLES)
+    parser.add_argument("--start", choices=("lock", "midpoint"), default="lock",
+                        help="vctl on its lock value, or at the filter's preset midpoint until preset falls")
+    parser.add_argument("--cycles", type=int, help="reference cycles after the first edge")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "settle" / spice.corner_name())
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -44,13 +46,16 @@ def main():
     print(f"fit_current_residual_ua = {fit['current_residual_ua']:.3f}")
     print(f"fit_freq_residual_mhz = {fit['freq_residual_mhz']:.3f}")
 
-    # settling run from preset
-    result = settle.transient(folder / "run", fit["law"], args.cycles)
-    print(f"preset_vctl_v = {result['preset_vctl']:.5f}")
-    print(f"preset_freq_ghz = {result['preset_freq_hz'] / 1e9:.5f}")
-    print(f"preset_error_ppm = {(result['preset_freq_hz'] / settle.TARGET_HZ - 1) * 1e6:.0f}")
-    print(f"run_after_preset_ns = {(result['stop'] - settle.PRESET_FALL) * 1e9:.1f}")
-    out = settle.settle_figures(result["wave"])
+    # settling run
+    cycles = args.cycles or (settle.LOCK_CYCLES if args.start == "lock" else settle.CYCLES)
+    result = settle.transient(folder / "run", fit["law"], cycles, args.start)
+    print(f"midpoint_vctl_v = {result['preset_vctl']:.5f}")
+    print(f"midpoint_freq_ghz = {result['preset_freq_hz'] / 1e9:.5f}")
+    print(f"midpoint_error_ppm = {(result['preset_freq_hz'] / settle.TARGET_HZ - 1) * 1e6:.0f}")
+    if args.start == "lock":
+        print(f"lock_vctl_v = {result['lock_vctl']:.5f}")
+    print(f"run_after_start_ns = {result['length'] * 1e9:.1f}")
+    out = settle.settle_figures(result["wave"], after=result["after"])
     print(f"start_error_ps = {out['start_error_ps']:.2f}")
     print(f"lock_error_ps = {out['lock_error_ps']:.3f}")
     print(f"freq_error_ppm = {out['freq_error_ppm']:.3f}")

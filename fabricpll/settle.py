@@ -20,13 +20,15 @@ FIT_SETTLE = 0.5e-9
 FIT_WINDOW = 1.0e-9
 FIT_EDGE = 20e-12
 
-# settling run
+# settling run, from the lock value of vctl or from the filter's preset midpoint
 BEHAVIOURAL = spice.ROOT / "benches" / "behavioural" / "settle_vco.sp"
 PRESET_FALL = 4.5e-9
 FIRST = 5.5e-9
 CYCLES = 300
 PROBE_STOP = FIRST + 5e-9
 PROBE_PHASE = 12.0
+LOCK_FIRST = 3.0e-9
+LOCK_CYCLES = 256
 # Step control, see doc/settle.rst. The kit's devices need steps of a few ps on their
 # edges, and only a charge tolerance far below the wire loads' charge makes the
 # truncation estimate shorten the step there; 20 ps is the longest step between edges
@@ -176,16 +178,25 @@ def measure_fit(folder, band, points=FIT_POINTS):
 
 # Settling deck
 
-def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP):
+def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP, lock=None):
     """Bias, vtoi, wincmp, the two input buffers, pfd, cp and lpf on transistors, wired as
     the top level wires them, around the behavioural oscillator and dividers.
 
     law holds the fitted parameters of settle_vco. With preset False, preset stays high
-    all run, so the filter holds vctl and the PFD stays in reset (the probe run).
+    all run, so the filter holds vctl and the PFD stays in reset (the probe run). lock, a
+    voltage, starts the run with preset low and vctl and C1's node set to it, as the loop
+    bench starts, with the reference from LOCK_FIRST.
     """
     vdd = spice.corner_value("vdd")
     s1, s0 = loop.RATIO_SELECT[RATIO]
-    if preset:
+    first = FIRST
+    start = ""
+    if lock is not None:
+        hold = "0"
+        first = LOCK_FIRST
+        start = (f" v(vctl)={lock:.6f} v(xlpf.zero)={lock:.6f}"
+                 " v(xpfd.qu)=0 v(xpfd.qd)=0")
+    elif preset:
         hold = f"pwl(0 {vdd} {PRESET_FALL:.4e} {vdd} {PRESET_FALL + loop.REFERENCE_EDGE:.4e} 0)"
     else:
         hold = f"{vdd}"
@@ -199,7 +210,7 @@ def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP):
 vdd vdd 0 {vdd}
 
 * reference through a real driver
-{loop.reference_driver(loop.reference_pulse(FIRST))}
+{loop.reference_driver(loop.reference_pulse(first))}
 * controls: ratio 16, preset falls once the start state is set
 vpd pd 0 0
 vfast fast 0 0
@@ -239,7 +250,7 @@ Cw_rl2 rl2 0 {{cwire*cscale}}
 
 * Start state. The integrator needs its phase set, and the comparator's latches are
 * pinned because their operating point has no preferred side.
-.ic v(phase)={phase0:.9g} v(hi)=0 v(lo)=0
+.ic v(phase)={phase0:.9g} v(hi)=0 v(lo)=0{start}
 .save {probes}
 .control
 {spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e}
@@ -274,6 +285,68 @@ def start_phase(reference, feedback, frequency, phase, offset=OFFSET):
     return phase - frequency * (target - nearest)
 
 
+def curve_deck(law, low=FIT_POINTS[0], high=FIT_POINTS[-1], step=1e-3):
+    """DC sweep of vctl into bias, vtoi and the behavioural oscillator: its static tuning curve."""
+    vdd = spice.corner_value("vdd")
+    params = " ".join(f"{key}={value:.9g}" for key, value in law.items())
+    lines = ["* behavioural oscillator's tuning curve", spice.header(), spice.OPTIONS,
+             spice.netlist(), BEHAVIOURAL.read_text(), f"vdd vdd 0 {vdd}", "vpd pd 0 0",
+             "vfast fast 0 0", f"vctl vctl 0 {low}",
+             "xbias vdd 0 pd fast nb pb nbf bias",
+             "xvtoi vdd 0 nbf vctl itune vtoi",
+             f"xosc vdd 0 itune phase settle_vco fnom={TARGET_HZ:.6e} {params}",
+             # the integrator has no DC state, so its node is held for the sweep
+             "vphase phase 0 0",
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"dc vctl {low} {high} {step}",
+             "wrdata curve.txt v(vctl) v(xosc.freq)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lock_vctl(vctl, freq, target=TARGET_HZ):
+    """vctl where a rising tuning curve (V, Hz) crosses target, interpolated."""
+    vctl = np.asarray(vctl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctl.shape != freq.shape or vctl.size < 2 or not np.all(np.isfinite(freq)):
+        raise SettleError("the tuning curve needs two or more finite points")
+    if np.any(np.diff(vctl) <= 0) or np.any(np.diff(freq) <= 0):
+        raise SettleError("the tuning curve does not rise with vctl")
+    if not freq[0] <= target <= freq[-1]:
+        raise SettleError(f"the tuning curve does not reach {target / 1e9:g} GHz "
+                          f"({freq[0] / 1e9:.4f} to {freq[-1] / 1e9:.4f} GHz)")
+    return float(np.interp(target, freq, vctl))
+
+
+def tuning_curve(folder, law):
+    folder = Path(folder)
+    spice.run(curve_deck(law), folder, "curve")
+    table = spice.read_table(folder / "curve.txt")
+    return table["v(vctl)"], table["v(xosc.freq)"] * 1e9
+
+
+def lock_phase(reference, feedback, frequency, phase, shift, lock_frequency=TARGET_HZ,
+               offset=OFFSET):
+    """Initial phase of the lock start: its first fb edge is its first rising edge, offset
+    after the first reference edge, which comes shift seconds earlier than in the probe.
+
+    The probe's edges give the delay from the phase's crossing to fbb, and its first
+    reference edge gives the reference's own delay.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise SettleError("the probe run has no reference or no feedback edge after preset")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise SettleError(f"oscillator frequency {frequency} is not a frequency")
+    cycle = round((phase + frequency * feedback[0]) / RATIO)
+    delay = feedback[0] - (RATIO * cycle - phase) / frequency
+    target = reference[0] - shift + offset
+    start = RATIO - lock_frequency * (target - delay)
+    if not 0.05 * RATIO < start < 0.45 * RATIO:
+        raise SettleError(f"fb would not start high and clear of its edges (phase {start:.3f})")
+    return start
+
+
 def probe(folder, law):
     """Run with preset held: the oscillator's frequency at the preset and the edges it gives."""
     wave, cpu, points = loop.run(folder, "probe", settle_deck(law, PROBE_PHASE, PROBE_STOP, preset=False))
@@ -283,18 +356,34 @@ def probe(folder, law):
     reference = rising(wave, "v(refb)", PRESET_FALL)
     feedback = rising(wave, "v(fbb)", PRESET_FALL)
     return {"frequency": frequency, "vctl": vctl, "cpu": cpu, "points": points,
+            "reference": reference, "feedback": feedback,
             "phase": start_phase(reference, feedback, frequency, PROBE_PHASE)}
 
 
-def transient(folder, law, cycles=CYCLES):
-    """The probe, then the settling run from preset with the first fb edge OFFSET late."""
+def transient(folder, law, cycles=LOCK_CYCLES, start="lock"):
+    """The probe, then the settling run with the first fb edge OFFSET late.
+
+    start "lock" sets vctl on its lock value with preset low, as the loop bench does.
+    start "midpoint" holds vctl at the filter's preset midpoint until preset falls.
+    """
     folder = Path(folder)
-    start = probe(folder, law)
-    stop = FIRST + (cycles + 0.5) * loop.REFERENCE_PERIOD
-    wave, cpu, points = loop.run(folder, "settle", settle_deck(law, start["phase"], stop))
-    return {"wave": wave, "stop": stop, "preset_freq_hz": start["frequency"],
-            "preset_vctl": start["vctl"], "phase0": start["phase"],
-            "cpu_seconds": cpu + start["cpu"], "points": points}
+    held = probe(folder, law)
+    result = {"preset_freq_hz": held["frequency"], "preset_vctl": held["vctl"]}
+    if start == "lock":
+        vctl = lock_vctl(*tuning_curve(folder, law))
+        phase = lock_phase(held["reference"], held["feedback"], held["frequency"], PROBE_PHASE,
+                           FIRST - LOCK_FIRST)
+        first, after = LOCK_FIRST, LOCK_FIRST - 1e-9
+        result["lock_vctl"] = vctl
+    elif start == "midpoint":
+        vctl, phase, first, after = None, held["phase"], FIRST, PRESET_FALL
+    else:
+        raise SettleError(f"unknown start '{start}'")
+    stop = first + (cycles + 0.5) * loop.REFERENCE_PERIOD
+    wave, cpu, points = loop.run(folder, "settle", settle_deck(law, phase, stop, lock=vctl))
+    length = stop - (PRESET_FALL if start == "midpoint" else 0.0)
+    return {**result, "wave": wave, "length": length, "after": after, "phase0": phase,
+            "cpu_seconds": cpu + held["cpu"], "points": points}
 
 
 # Figures

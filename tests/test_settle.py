@@ -371,3 +371,59 @@ def test_behavioural_oscillator_has_no_voltage_source_at_the_header():
     assert not re.search(r"^V", body, re.M | re.I)
     assert re.search(r"^Bheader itune vss I=", body, re.M)
     assert "Cw_itune itune vss {cwire*cscale}" in body
+
+
+# Lock start
+
+def test_curve_deck_sweeps_vctl_into_the_behavioural_oscillator(typical):
+    text = settle.curve_deck(LAW)
+
+    assert "xvtoi vdd 0 nbf vctl itune vtoi\n" in text
+    assert re.search(r"^xosc vdd 0 itune phase settle_vco fnom=4.000000e\+09 .*a1=-18400 ", text, re.M)
+    assert "vphase phase 0 0\n" in text
+    assert "dc vctl 0.18 0.52 0.001\n" in text
+    assert not re.search(r"^x\S* .* (vco|qdiv|tspc)$", text, re.M)
+
+
+def test_lock_vctl_interpolates_the_curve():
+    vctl = np.linspace(0.30, 0.45, 151)
+    freq = 3.9e9 + 1.8e9 * (vctl - 0.30)
+
+    assert settle.lock_vctl(vctl, freq) == pytest.approx(0.30 + 0.1 / 1.8, abs=1e-9)
+
+
+def test_lock_vctl_fails_when_the_curve_misses_the_target():
+    vctl = np.linspace(0.30, 0.45, 151)
+    with pytest.raises(SettleError, match="does not reach 4 GHz"):
+        settle.lock_vctl(vctl, 3.5e9 + 1.8e9 * (vctl - 0.30))
+
+
+def test_lock_vctl_fails_on_a_falling_curve():
+    vctl = np.linspace(0.30, 0.45, 151)
+    with pytest.raises(SettleError, match="does not rise"):
+        settle.lock_vctl(vctl, 4.1e9 - 1.8e9 * (vctl - 0.30))
+
+
+@pytest.mark.parametrize("frequency", [4.0e9, 3.9e9])
+def test_lock_phase_places_the_first_rising_edge(frequency):
+    # the probe's phase crosses 16 cycles at 4/f and fbb follows 80 ps later; the lock run's
+    # reference comes 2.5 ns earlier than the probe's 5.52 ns, so fbb must rise at 3.12 ns
+    feedback = [4 / frequency + 80 * PS, 16 / frequency + 4 / frequency + 80 * PS]
+    phase = settle.lock_phase([5.52e-9, 9.52e-9], feedback, frequency, 12.0, 2.5e-9)
+
+    assert phase == pytest.approx(16 - 4e9 * (3.12e-9 - 80 * PS))
+
+
+def test_lock_phase_fails_when_fb_would_rise_before_its_place():
+    with pytest.raises(SettleError, match="would not start high"):
+        settle.lock_phase([8e-9], [1.08e-9], 4e9, 12.0, 2.5e-9)
+
+
+def test_lock_deck_starts_with_preset_low_and_vctl_set(typical):
+    text = settle.settle_deck(LAW, 3.84, 50e-9, lock=0.3879)
+
+    assert "vpreset preset 0 0\n" in text
+    assert ".ic v(phase)=3.84 v(hi)=0 v(lo)=0 v(vctl)=0.387900 v(xlpf.zero)=0.387900 " \
+           "v(xpfd.qu)=0 v(xpfd.qd)=0\n" in text
+    first = settle.LOCK_FIRST - 10 * PS
+    assert re.search(rf"^vref refin 0 pulse\(0 0.7 {first:.6e} ", text, re.M)
