@@ -66,7 +66,8 @@ def main():
     print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
     print(f"run_points = {result['points']}")
     print(f"cpu_seconds = {settle.cpu_since(started):.0f}")
-    settle.plot(result["wave"], out, args.plot or folder / "settle-transient.png", spice.corner_name())
+    settle.plot(result["wave"], out, args.plot or folder / "settle-transient.png", spice.corner_name(),
+                args.start)
 
 
 if __name__ == "__main__":

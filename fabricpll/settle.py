@@ -211,7 +211,7 @@ vdd vdd 0 {vdd}
 
 * reference through a real driver
 {loop.reference_driver(loop.reference_pulse(first))}
-* controls: ratio 16, preset falls once the start state is set
+* controls: ratio 16, preset as the start needs
 vpd pd 0 0
 vfast fast 0 0
 vs0 s0 0 {s0 * vdd}
@@ -432,7 +432,7 @@ def settle_figures(wave, after=PRESET_FALL, cycles=LAST, fnom=TARGET_HZ, target=
     }
 
 
-def plot(wave, figures, path, corner):
+def plot(wave, figures, path, corner, start="lock"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -441,10 +441,11 @@ def plot(wave, figures, path, corner):
     top.plot(figures["times"] * 1e9, figures["errors"] * 1e12, marker=".", markersize=2, linewidth=0.6)
     top.axhspan(-20, 20, color="0.9")
     top.set_ylabel("fb - ref (ps)")
-    top.set_title(f"settling run, ratio {RATIO}, {corner} (behavioural oscillator and dividers)",
-                  fontsize=8)
-    bottom.plot(wave["time"] * 1e9, wave["v(vctl)"] * 1e3, linewidth=0.5)
-    bottom.set_ylabel("vctl (mV)")
+    top.set_title(f"settle bench, ratio {RATIO}, {corner}, {start} start", fontsize=9)
+    bottom.plot(wave["time"] * 1e9, wave["v(vctl)"] * 1e3, linewidth=0.5, label="vctl")
+    bottom.plot(wave["time"] * 1e9, wave["v(xlpf.zero)"] * 1e3, linewidth=0.8, label="C1")
+    bottom.legend(fontsize=7, frameon=False)
+    bottom.set_ylabel("voltage (mV)")
     bottom.set_xlabel("time (ns)")
     for axes in (top, bottom):
         axes.tick_params(labelsize=8)
