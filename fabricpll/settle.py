@@ -31,9 +31,9 @@ LOCK_FIRST = 3.0e-9
 LOCK_CYCLES = 256
 # Step control, see doc/settle.rst. The kit's devices need steps of a few ps on their
 # edges, and only a charge tolerance far below the wire loads' charge makes the
-# truncation estimate shorten the step there; 20 ps is the longest step between edges
-# that ran through.
-MAX_STEP = 20e-12
+# truncation estimate shorten the step there. 20 ps between edges ran through at typical
+# and slow but stopped at fast.
+MAX_STEP = 10e-12
 CHARGE_TOLERANCE = 1e-16
 TRUNCATION_TOLERANCE = 1
 SAVED = ("v(refb)", "v(fbb)", "v(vctl)", "v(xlpf.zero)", "v(itune)", "v(phase)", "v(xosc.freq)")
