@@ -121,15 +121,16 @@ Lock start
 
 Preset-midpoint start
   The operating point is taken with preset high, as in the probe, and preset falls at
-  4.5 ns. The oscillator then runs at the fitted frequency of the midpoint, which is up
-  to half a band step off 4 GHz. The integrator starts with the phase that puts the first
+  4.5 ns. The oscillator then runs at the fitted frequency of the midpoint, which is off
+  4 GHz by the band's own offset and by the midpoint's spread over the corners (2 to 4 %
+  in the runs below). The integrator starts with the phase that puts the first
   fbb edge after preset falls 100 ps after the first refb edge, at 5.5 ns. The run lasts
   1.2 us after preset falls (``--cycles`` sets either length).
 
 The fit's own tuning curve is not used for the lock value. Near 0.39 V the deck's curve
 runs about 0.1 % faster than the fitted points, which at 1.8 GHz/V is 2.5 mV of vctl. The
-fitted laws are averages over the ring's cycle, while vtoi in the deck works into a
-header that holds still. A first lock start, with vctl from the fitted points moved
+likely cause is that the fitted laws are averages over the ring's cycle, while vtoi in the
+deck works into a header that holds still. A first lock start, with vctl from the fitted points moved
 through the probe's frequency, was 2.5 mV high. In its 21-cycle test run the edge error
 went through zero at 52 ns and on to -41 ps, about 1700 ppm fast.
 
@@ -165,24 +166,24 @@ dividers behavioural and the rest schematic.
 ==================================  ============  ============  ============  ==============
 Figure                              typical       slow          fast          Limit
 ==================================  ============  ============  ============  ==============
-Band picked (bands searched)        5 (4 5 6 8)   SLOWBAND      8 (8 9 10 12)
+Band picked (bands searched)        5 (4 5 6 8)   3 (2 3 4 8)   8 (8 9 10 12)
 Gain over the window (fit)          1.786 GHz/V   1.560 GHz/V   1.935 GHz/V
-vctl at 4 GHz (deck's curve)        0.3879 V      SLOWLOCK      0.3781 V
-Start error                         99.89 ps      SLOWSTART     99.88 ps
-Last edge error beyond 20 ps        76 ns         SLOWLAST      76 ns
-Largest edge error, last 16 cycles  0.671 ps      SLOWLOCKERR   0.133 ps      at most 20 ps
-Oscillator frequency error          2.94 ppm      SLOWFREQ      3.90 ppm      at most 100 ppm
-Static phase                        0.581 ps      SLOWSTATIC    0.023 ps      at most 3 ps
-CPU, whole bench (settling run)     1089 s (899)  SLOWCPU       1142 s (958)
+vctl at 4 GHz (deck's curve)        0.3879 V      0.3387 V      0.3781 V
+Start error                         99.89 ps      99.92 ps      99.88 ps
+Last edge error beyond 20 ps        76 ns         76 ns         76 ns
+Largest edge error, last 16 cycles  0.671 ps      0.496 ps      0.133 ps      at most 20 ps
+Oscillator frequency error          2.94 ppm      2.75 ppm      3.90 ppm      at most 100 ppm
+Static phase                        0.581 ps      0.396 ps      0.023 ps      at most 3 ps
+CPU, whole bench (settling run)     1089 s (899)  806 s (642)   1142 s (958)
 ==================================  ============  ============  ============  ==============
 
 At every corner the error falls through 20 ps 76 ns after the first edge, undershoots to
-about -7 ps (-8.7 ps at fast) near 170 ns and creeps back to zero along the loop's slow
-pole. ``doc/plots/settle-transient.png`` shows the typical run. It was drawn by
+about -7 ps (-12.5 ps at slow, -8.7 ps at fast) near 170 ns and creeps back to zero along
+the loop's slow pole. ``doc/plots/settle-transient.png`` shows the typical run. It was drawn by
 ``fabricpll.settle.plot`` from the waveform of the typical run above, and ``make settle``
 makes it again.
 
-The CPU is about six times the architecture's 3 minutes a corner, and most of it is the
+The CPU is four to six times the architecture's 3 minutes a corner, and most of it is the
 settling run. Its deck holds 236 FinFETs, and the step control needs some 140 accepted
 points a nanosecond (see the time step below). The search, fit and curve runs take about
 3 minutes together.
@@ -216,7 +217,7 @@ The start from the preset midpoint does not settle in 1.2 us
   loop's slow pole (about 0.6 us at typical, 0.9 us at slow). The runs below ended with the
   error still falling along that tail. Extrapolated along it, the error would fall within
   20 ps after about 2.6 us at typical and 3.8 us at slow, which the bench did not run. This
-  is the slow tail of the phase-frequency step response that the phase step does not show,
+  is the slow tail of the response to a frequency step, which a phase step hardly excites,
   and it bears on the cold-start row as well. The bench now starts from the lock value of
   vctl by default, as the loop bench does, and keeps the midpoint start as an option.
 
@@ -243,3 +244,10 @@ from its waveform. At fast the filter's midpoint is 0.2937 V, where the oscillat
 20 ps step. It was not rerun to its end. Note that the midpoint moves from 0.294 V at fast
 to 0.395 V at slow, because it is the bias current into a resistor and the bias cell is
 still the beta multiplier.
+
+Not run
+-------
+
+The settle bench runs ratio 16 only and was not run at the two crossing corners. The fast
+corner's midpoint start was not run to its end, and the bench prints no model agreement
+figure, since the phase-domain model is not built.
