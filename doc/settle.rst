@@ -163,19 +163,19 @@ All three corners were run with the lock start through ``signoff sim`` (the sett
 code of this commit). The figures are from the settling run, with the oscillator and
 dividers behavioural and the rest schematic.
 
-==================================  ============  ============  ============  ==============
-Figure                              typical       slow          fast          Limit
-==================================  ============  ============  ============  ==============
-Band picked (bands searched)        5 (4 5 6 8)   3 (2 3 4 8)   8 (8 9 10 12)
-Gain over the window (fit)          1.786 GHz/V   1.560 GHz/V   1.935 GHz/V
-vctl at 4 GHz (deck's curve)        0.3879 V      0.3387 V      0.3781 V
-Start error                         99.89 ps      99.92 ps      99.88 ps
-Last edge error beyond 20 ps        76 ns         76 ns         76 ns
-Largest edge error, last 16 cycles  0.671 ps      0.496 ps      0.133 ps      at most 20 ps
-Oscillator frequency error          2.94 ppm      2.75 ppm      3.90 ppm      at most 100 ppm
-Static phase                        0.581 ps      0.396 ps      0.023 ps      at most 3 ps
-CPU, whole bench (settling run)     1089 s (899)  806 s (642)   1142 s (958)
-==================================  ============  ============  ============  ==============
+==================================  ==============  ==============  ==============  ===============
+Figure                              typical         slow            fast            Limit
+==================================  ==============  ==============  ==============  ===============
+Band picked (bands searched)        5 (4 5 6 8)     3 (2 3 4 8)     8 (8 9 10 12)
+Gain over the window (fit)          1.786 GHz/V     1.560 GHz/V     1.935 GHz/V
+vctl at 4 GHz (deck's curve)        0.3879 V        0.3387 V        0.3781 V
+Start error                         99.89 ps        99.92 ps        99.88 ps
+Last edge error beyond 20 ps        76 ns           76 ns           76 ns
+Largest edge error, last 16 cycles  0.671 ps        0.496 ps        0.133 ps        at most 20 ps
+Oscillator frequency error          2.94 ppm        2.75 ppm        3.90 ppm        at most 100 ppm
+Static phase                        0.581 ps        0.396 ps        0.023 ps        at most 3 ps
+CPU, whole bench (settling run)     1089 s (899)    806 s (642)     1142 s (958)
+==================================  ==============  ==============  ==============  ===============
 
 At every corner the error falls through 20 ps 76 ns after the first edge, undershoots to
 about -7 ps (-12.5 ps at slow, -8.7 ps at fast) near 170 ns and creeps back to zero along
