@@ -33,6 +33,10 @@ def main():
     for ratio, pick in sorted(table["search"].items()):
         print(f"lock_band_r{ratio} = {pick['band']}")
         print(f"lock_vctl_r{ratio}_v = {pick['vctl']:.4f}")
+    # the divider's tail follows the band code, so its supply rises with every band
+    if table["divider_step_ua"] is None:
+        sys.exit("the band runs give no two neighbouring bands for the divider's supply step")
+    print(f"qdiv_tail_step_ua = {table['divider_step_ua']:.3f}")
     print(f"bands_cpu_s = {table['cpu_s']:.0f}")
 
     # pump currents for each ratio over the window and at the compliance ends

@@ -88,7 +88,7 @@ def deck(bands, points, vdd):
     for band in bands:
         lines += [f"alter vb{bit} dc={level * vdd:.4g}" for bit, level in enumerate(band_bits(band))]
         lines += [f"tran 1p {stop:.4g} 0 {MAX_STEP:.4g}",
-                  f"wrdata band{band}.txt v(op) i(vddo)"]
+                  f"wrdata band{band}.txt v(op) i(vddo) i(vdd)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -118,6 +118,28 @@ def band_figures(table, points, vdd):
         span = (t >= edges[0]) & (t <= edges[-1])
         powers.append(np.trapezoid(supply[span], t[span]) / (t[span][-1] - t[span][0]) * vdd * 1e3)
     return freqs, powers
+
+
+def divider_supply(table, points):
+    """Mean current (uA) from vdd, which feeds the bias and the divider, in the middle vctl window."""
+    if "time" not in table or "i(vdd)" not in table:
+        raise BandError("band run lacks i(vdd)")
+    t = np.asarray(table["time"], dtype=float)
+    supply = -np.asarray(table["i(vdd)"], dtype=float)
+    if supply.shape != t.shape or not np.all(np.isfinite(supply)) or not np.all(np.isfinite(t)):
+        raise BandError("band run's i(vdd) is not a finite column as long as time")
+    start, stop = windows(len(points))[len(points) // 2]
+    if t[-1] < stop:
+        raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its middle window")
+    return measure.mean(t, supply, start, stop) * 1e6
+
+
+def divider_step(supplies):
+    """Smallest rise of the divider's supply from one band to the next (uA), or None."""
+    pairs = [(band, band + 1) for band in sorted(supplies) if band + 1 in supplies]
+    if not pairs:
+        return None
+    return float(min(supplies[high] - supplies[low] for low, high in pairs))
 
 
 def check_curve(band, curve, points):
@@ -189,11 +211,13 @@ def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None):
     cpu = spice_cpu(started)
     if "IC on non-existent node" in log:
         raise BandError("an .ic names a node the oscillator does not have")
-    freq, power = {}, {}
+    freq, power, divider = {}, {}, {}
     for band in bands:
-        freq[band], power[band] = band_figures(spice.read_table(folder / f"band{band}.txt"), points, vdd)
-    result = {"vctl": points, "freq_ghz": freq, "power_mw": power, "corner": spice.corner_name(),
-              "cpu_s": cpu}
+        table = spice.read_table(folder / f"band{band}.txt")
+        freq[band], power[band] = band_figures(table, points, vdd)
+        divider[band] = divider_supply(table, points)
+    result = {"vctl": points, "freq_ghz": freq, "power_mw": power, "divider_ua": divider,
+              "divider_step_ua": divider_step(divider), "corner": spice.corner_name(), "cpu_s": cpu}
     result.update(derive(freq, points, ratios))
     return result
 

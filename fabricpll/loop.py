@@ -253,6 +253,9 @@ def search_band(folder, target_hz):
             "searched": sorted(curves)}
 
 
+GAIN_SPAN = 1e-3
+
+
 def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
     """Band the search picks and the vctl that puts the oscillator on ratio x 250 MHz."""
     folder = Path(folder)
@@ -267,9 +270,11 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
         if abs(error) <= tolerance_ppm:
             return {"band": band, "vctl": vctl, "error_ppm": error, "history": history,
                     "searched": pick["searched"], "gain_hz_per_v": gain}
-        if len(history) >= 2 and history[-1][0] != history[-2][0]:
+        # A secant over a step of a fraction of a millivolt is mostly the run's own
+        # frequency noise, so the gain is taken from it only over GAIN_SPAN or more.
+        if len(history) >= 2:
             (v0, f0), (v1, f1) = history[-2], history[-1]
-            if f1 != f0:
+            if abs(v1 - v0) >= GAIN_SPAN and f1 != f0:
                 gain = (f1 - f0) / (v1 - v0)
         vctl += (target - frequency) / gain
     raise LoopError(f"vctl for {target / 1e9:g} GHz not found within {tolerance_ppm} ppm "

@@ -179,8 +179,8 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-# The fast corner's operating point fails at -40 C without a shunt on every node;
-# 1 Tohm leaks under a picoampere.
-OPTIONS = ".option method=trap rshunt=1e12\n"
+# Operating points at -40 C fail without a shunt on every node (the fast corner at
+# 1 Tohm, the slow_cold band runs until 10 Gohm). 10 Gohm leaks 70 pA at 0.7 V.
+OPTIONS = ".option method=trap rshunt=1e10\n"
 
 WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"

@@ -28,7 +28,8 @@ def run_table(periods_ps, vdd=VDD, step=0.5e-12, supply_ma=2.0):
         inside = t >= (start - bands.SETTLE if index else 0.0)
         phase[inside] = (t[inside] - t[inside][0]) / period
     op = np.where(np.sin(2 * np.pi * phase) > 0, vdd, 0.0)
-    return {"time": t, "v(op)": op, "i(vddo)": np.full_like(t, -supply_ma * 1e-3)}
+    return {"time": t, "v(op)": op, "i(vddo)": np.full_like(t, -supply_ma * 1e-3),
+            "i(vdd)": np.full_like(t, -0.3e-3)}
 
 
 def test_derive_known_plan():
@@ -123,6 +124,48 @@ def test_band_figures_rejects_a_short_column():
     table["i(vddo)"] = table["i(vddo)"][:-3]
     with pytest.raises(BandError, match="not a finite column as long as time"):
         band_figures(table, POINTS, VDD)
+
+
+# Divider supply from the band runs
+
+def test_divider_supply_is_the_mean_of_the_middle_window():
+    table = run_table([400.0] * 5)
+    start, stop = bands.windows(5)[2]
+    t = table["time"]
+    # 300 uA everywhere, 350 uA inside the middle window only
+    table["i(vdd)"] = np.where((t >= start) & (t <= stop), -350e-6, -300e-6)
+    assert bands.divider_supply(table, POINTS) == pytest.approx(350.0, rel=2e-3)
+
+
+def test_divider_supply_fails_on_a_missing_or_nan_column():
+    table = run_table([400.0] * 5)
+    with pytest.raises(BandError, match=r"lacks i\(vdd\)"):
+        bands.divider_supply({key: value for key, value in table.items() if key != "i(vdd)"}, POINTS)
+    table["i(vdd)"] = table["i(vdd)"].copy()
+    table["i(vdd)"][10] = np.nan
+    with pytest.raises(BandError, match="not a finite column"):
+        bands.divider_supply(table, POINTS)
+
+
+def test_divider_supply_fails_on_a_short_run():
+    table = {key: value[: value.size // 3] for key, value in run_table([400.0] * 5).items()}
+    with pytest.raises(BandError, match="before its middle window"):
+        bands.divider_supply(table, POINTS)
+
+
+@pytest.mark.parametrize("supplies, step", [
+    ({0: 300.0, 1: 311.0, 2: 320.0, 3: 332.0}, 9.0),
+    ({3: 332.0, 2: 320.0, 1: 311.0, 0: 300.0}, 9.0),
+    ({0: 300.0, 1: 420.0, 2: 303.0, 3: 315.0}, -117.0),
+    ({0: 300.0, 1: 311.0, 5: 100.0}, 11.0),
+])
+def test_divider_step_is_the_smallest_rise_between_neighbouring_bands(supplies, step):
+    assert bands.divider_step(supplies) == pytest.approx(step)
+
+
+def test_divider_step_needs_two_neighbouring_bands():
+    assert bands.divider_step({4: 300.0}) is None
+    assert bands.divider_step({4: 300.0, 9: 200.0}) is None
 
 
 def test_spice_cpu_counts_children():

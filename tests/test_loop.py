@@ -280,6 +280,42 @@ def test_deck_drives_the_pin_through_the_bench_driver(typical):
     assert start + rise / 2 == pytest.approx(3e-9 - 17e-12, abs=1e-3 * PS)
 
 
+# Lock point
+
+def fake_oscillator(monkeypatch, gain_hz_per_v, noise_hz, start=0.35):
+    """Search at band 5 and start, 1.6 GHz/V; the oscillator runs gain (vctl - 0.34) plus noise."""
+    pick = {"band": 5, "vctl": start, "gain_hz_per_v": 1.6e9, "searched": [5]}
+    monkeypatch.setattr(loop, "search_band", lambda folder, target: dict(pick))
+    runs = []
+
+    def oscillator_frequency(folder, band, vctl, name):
+        runs.append(vctl)
+        return 4.5e9 + gain_hz_per_v * (vctl - 0.34) + noise_hz[len(runs) - 1]
+
+    monkeypatch.setattr(loop, "oscillator_frequency", oscillator_frequency)
+    return runs
+
+
+def test_lock_point_keeps_the_table_gain_over_a_tiny_secant(tmp_path, monkeypatch):
+    # 50 ppm off at the start, so the first step is 0.14 mV, and 150 kHz of noise on the
+    # second run would make the secant over it 2.9 GHz/V
+    runs = fake_oscillator(monkeypatch, 1.9e9, [0.0, -150e3, 0.0, 0.0, 0.0], start=0.34 + 225e3 / 1.9e9)
+    point = loop.lock_point(tmp_path, 18)
+
+    assert abs(runs[1] - runs[0]) < loop.GAIN_SPAN
+    assert abs(point["error_ppm"]) <= 20
+    assert point["gain_hz_per_v"] == pytest.approx(1.6e9)
+
+
+def test_lock_point_takes_the_secant_over_a_millivolt_or_more(tmp_path, monkeypatch):
+    runs = fake_oscillator(monkeypatch, 1.0e9, [0.0] * 5)
+    point = loop.lock_point(tmp_path, 18)
+
+    assert abs(point["error_ppm"]) <= 20
+    assert abs(runs[1] - runs[0]) >= loop.GAIN_SPAN
+    assert point["gain_hz_per_v"] == pytest.approx(1.0e9, rel=1e-6)
+
+
 # Band search
 
 def fake_bands(monkeypatch, step=0.25, bottom=2.7, gain=1.6):
