@@ -46,7 +46,7 @@ Findings of the first review
      - Divider drop-out beyond the span runs the loop away
      - serious
      - At least 3 % lock margin beyond each span and over the pump's compliance, model divider that drops out, search reading a falling count as too fast
-     - qdiv_lock bench: ``margin_pct`` (row divider_lock) and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Model and logic cases pending
+     - qdiv_lock bench: ``margin_pct`` (row divider_lock), a measured step beyond each span, and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Model and logic cases pending
    * - DR-6
      - TSPC rated to 2.25 GHz while search trials put I at up to 4.2 GHz
      - serious
@@ -71,7 +71,7 @@ Findings of the first review
      - 200 ps start needed 410 ns at slow, a whole-loop deck needs 40 CPU minutes for 360 ns
      - serious
      - vctl preset to its measured lock value with 100 ps phase error, whole loop at typical only, two-run form at every corner
-     - loop bench (rows lock_typical, lock_typical_frequency) and cycles bench (cycles_count, cycles_correction, power). The settle bench is pending
+     - loop bench (rows lock_typical, lock_typical_frequency) and cycles bench (cycles_count, cycles_correction, power) on transistors, and the settle bench at typical, slow and fast (lock_every_corner, lock_every_corner_frequency) with the oscillator and dividers behavioural
    * - DR-11
      - Up source and switch share 145 mV at 0.52 V, 0.665 V, 125 C
      - moderate
@@ -124,3 +124,71 @@ carry their rule into the part's entry in ``signoff/pending``.
      - serious
      - Cross-coupling that breaks the latch. The oscillator's latch got its own sources, which left the equal state stable in a development run of that earlier cell (not repeated), so a small kick stack that conducts only while both sides agree was added. The divider's rail latch breaks its equal state
      - startup bench at every corner (rows vco_startup and qdiv_startup), from the latched state with pd falling and a fixed-seed mismatch
+
+Findings of the review of the first loop
+----------------------------------------
+
+The first transistor loop was read as a designer would at a design review: every cell,
+the decks that the benches build, and the runs. Each finding below names the case that
+showed it, and the bench or test that now covers it. Figures of the covering runs are in
+the block notes and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The bias unit was a weak-inversion beta multiplier, so its current rose with absolute temperature over R. At the named corners temperature and resistance cancelled, but at the crossings the unit was 6.4 and 16.8 uA, which put band 0 at 3.99 GHz at fast_hot and moved the window comparator's hi trip onto the lock point at fast
+     - serious
+     - A zero-TC nmos diode voltage forced across Rref by a small amplifier, so the unit goes as 1/R and holds over temperature. Start-up, power-down and the nbf filter kept (see Bias cell)
+     - blocks bench at all five corners of the lock: ``bias_*`` figures, oscillator rows and the crossing rows vco_low_edge_crossings, vco_high_edge_crossings and band_overlap_crossings. tests/test_bias.py for the bias measurement
+   * - RV-2
+     - No cell loaded ref, pd, fast, preset, fbsync, rel, byp, slow, s0, s1 or b0..b3 with a wire, and vctl and itune carried two. ref was a net with no capacitance of its own behind 500 ohm, and the loop run stopped on it
+     - serious
+     - One wire load on every net of cells/pll.sp. ref enters through a qbuf input buffer, with a twin on fb, and the benches drive the pin from a two-inverter driver with 2 fF of routing, the same in the probe and the run
+     - tests/test_loop.py (every net of the top level and every local net of every cell carries exactly one wire load); loop and cycles benches
+   * - RV-3
+     - The whole deck's operating point failed at fast, because stack nodes of the TSPC, PFD and release gate have no DC state while ref, fb and clk idle. No deck option served every corner. Simulator-only ties sat in qdiv.sp (four of 100 Mohm) and vco.sp (two of 1 Mohm)
+     - serious
+     - The whole deck starts with uic from an operating point of the analog cells alone and the logic's idle levels, with the start's offsets on vctl and the slow nodes taken off (see the loop method). The ties are removed. The decks' shunt on every node is 10 Gohm (70 pA at 0.7 V), whose static-phase cost is a few femtoseconds
+     - cycles bench at typical, slow and fast (rows cycles_count, cycles_correction); loop bench at typical; tests/test_loop.py for the start's offsets
+   * - RV-4
+     - The divider bench held q and qb 0.665 V apart by .ic while stage 2's injection device shorted them, which gave -1e7 A at t = 0 at slow band 12. nb came from an ideal source, and margin_pct was capped at the largest step tried
+     - serious
+     - Only i and ib are pinned, floating decode nodes get a .nodeset, nb comes from the bias cell, and the bench steps out 0, 1, 3, 6, 10, 15 and 20 % beyond each band end until the divider drops. The margin printed is the last step held, and a lower bound when nothing drops
+     - qdiv_lock bench at typical, slow and fast, both wire loads (rows divider_lock, divider_lock_wire2x); tests/test_qdiv_lock.py
+   * - RV-5
+     - cells/vco.sp was written by a script, with template comments beside its devices
+     - moderate
+     - The cell is hand-written as small subcircuits in the one file, instanced by hand, with a reason beside each size. The generator is gone and the vco fault patch applies to the cell itself
+     - tests/test_loop.py wire-load test over every subcircuit; fault vco_reversed_band_bits (row band_overlap)
+   * - RV-6
+     - spice.run passed a log cut off mid-transient with exit code 0; band figures and the divider's step check accepted a NaN; the TSPC check dropped a clock edge that coincided with an fb edge
+     - serious
+     - Every deck echoes an end-of-run marker as the last line of its control script and a log without it fails; a control-script syntax error fails too. NaN and short columns fail with a clear error. TSPC count windows are closed at their end
+     - tests/test_spice.py, tests/test_bands.py, tests/test_qdiv_lock.py, tests/test_tspc_check.py
+   * - RV-7
+     - benches/dev/ held development scripts that no row ran
+     - moderate
+     - Removed. The release-gate and buffer checks are the ``make buffers`` target, their mismatch run is the first part of the quadrature bench (``make buffer-mismatch``)
+     - tests/test_buffers.py and tests/test_quadrature.py
+   * - RV-8
+     - Figures in doc/ came from development runs in uncommitted folders
+     - moderate
+     - Every figure now names the bench or make target that gives it, or was removed with a sentence saying what was not repeated. Hand calculations of the plan are said to be calculations
+     - the block notes; figures of the whole CI run are in the README
+   * - RV-9
+     - A clean-clone CI run timed out the cycles bench (four 20 ns probes), the startup bench and qdiv_lock, so rows met in the landing run had no value
+     - serious
+     - One probe per whole-deck run, a loop run of about 200 ns, and every bench's minutes at least twice its CPU measured in a whole CI run. The divider fault is aimed at the blocks bench through the new row divider_tail_step instead of the divider's lock range. The README gives the whole run's wall time and CPU minutes
+     - .ci/run; the README's table of bench minutes
+   * - RV-10
+     - Power in lock is 2.0 mW for the whole PLL. A first-order ring estimate (FOM -150 dBc/Hz, 4 MHz bandwidth) gives about 3 to 4 ps rms at 1 to 2 mW in the ring, against the 4 ps row and the plan's 2.0 ps share
+     - serious
+     - The ring's phase noise is measured first in the model work, and if its share exceeds 2 ps the ring's current rises (the plan allows 2.5 mW for vco and vtoi)
+     - jitter row, pending with the noise model

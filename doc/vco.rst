@@ -36,6 +36,22 @@ vco    slow     in      high: a code change reaches the band cells through a 10 
 vco    op, on   out     ring outputs (ra4 and rb4 through two inverters)
 =====  =======  ======  =========================================================
 
+Cell organisation
+-----------------
+
+The vco cell is one file holding the top subcircuit vco and the small subcircuits below
+it, each instanced by hand. vco contains the header devices, the eight ring sides, the two
+output buffers and the band DAC. vco_half is one side of a ring stage: the main sources and
+switches of its node and the cross-coupled pair on its own quarter-size sources. ra1 is
+built from vco_kicked, which is vco_half with the two kick stacks added. vco_buffer is the
+two-inverter buffer on ra4 and rb4. vco_dac holds the nbd copy, the inverters on slow and
+b0 to b3, the thermometer decode and the 15 band cells (vco_bandcell). The decode is made
+of vco_inv, vco_and (a pass gate with a pull-down) and vco_or (a pass gate with a pull-up).
+Each net carries its wire load in the subcircuit where it is local, so the ring nodes,
+nbr, itune, op and on are loaded in vco itself. The inverters that make b0n, b2n, l1n and
+l3n drive nothing. They are kept because the figures in this note were measured with them
+in place.
+
 Ring
 ----
 
@@ -80,9 +96,9 @@ source, which is idle while ra1 is low, so it only conducts while ra1 and rb1
 are both low. The nmos stack does the same for both high. In normal operation
 one gate of each stack is off except near the crossing of the two sides. The
 kick is drawn from ra1's own sources and so can never exceed the ring current.
-The middle node of each stack is tied to its source node through 1 Mohm
-(scaled by rscale, under 1 uA), because a floating middle node made the
-operating point fail at the fast corner.
+In the common-mode state the middle node of the stack that is off floats. The
+cell carries nothing for it, and the decks' 10 Gohm shunt on every node gives
+the operating point its DC path.
 
 Header and band DAC
 -------------------
@@ -290,7 +306,10 @@ Floating kick stack node at the fast corner
   In the common-mode state the middle node of the stack that is off floats,
   and at the fast corner with band 15 the operating point failed with NaN in
   every node, as the first decoder's stacked nodes did. Each middle node was
-  tied to its source node through 1 Mohm.
+  first tied to its source node through 1 Mohm. The ties served only the
+  simulator and were removed. The band runs then converge at slow (where band
+  11 had failed) and at fast (band 3) with no aid in the deck beyond its shunt
+  on every node (blocks bench, schematic).
 
 Start-up run aborted at the fast corner
   With a largest time step of 5 ps the start-up run stopped with a time step
