@@ -267,6 +267,16 @@ def rising(wave, name, after):
     return edges[edges > after]
 
 
+def probe_edges(reference, feedback, frequency):
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise SettleError("the probe run has no reference or no feedback edge after preset")
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise SettleError(f"oscillator frequency {frequency} is not a frequency")
+    return reference, feedback
+
+
 def start_phase(reference, feedback, frequency, phase, offset=OFFSET):
     """Initial phase that moves the first feedback edge to offset after the first reference edge.
 
@@ -274,12 +284,7 @@ def start_phase(reference, feedback, frequency, phase, offset=OFFSET):
     the oscillator's (Hz) and phase the probe's initial phase, in oscillator cycles.
     Moving an edge later takes phase away at the oscillator's frequency.
     """
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if reference.size == 0 or feedback.size == 0:
-        raise SettleError("the probe run has no reference or no feedback edge after preset")
-    if not np.isfinite(frequency) or frequency <= 0:
-        raise SettleError(f"oscillator frequency {frequency} is not a frequency")
+    reference, feedback = probe_edges(reference, feedback, frequency)
     target = reference[0] + offset
     nearest = feedback[np.argmin(np.abs(feedback - target))]
     return phase - frequency * (target - nearest)
@@ -332,12 +337,7 @@ def lock_phase(reference, feedback, frequency, phase, shift, lock_frequency=TARG
     The probe's edges give the delay from the phase's crossing to fbb, and its first
     reference edge gives the reference's own delay.
     """
-    reference = np.asarray(reference, dtype=float)
-    feedback = np.asarray(feedback, dtype=float)
-    if reference.size == 0 or feedback.size == 0:
-        raise SettleError("the probe run has no reference or no feedback edge after preset")
-    if not np.isfinite(frequency) or frequency <= 0:
-        raise SettleError(f"oscillator frequency {frequency} is not a frequency")
+    reference, feedback = probe_edges(reference, feedback, frequency)
     cycle = round((phase + frequency * feedback[0]) / RATIO)
     delay = feedback[0] - (RATIO * cycle - phase) / frequency
     target = reference[0] - shift + offset
