@@ -39,7 +39,7 @@ def bias_lines(cells_text, bench=False):
 
 def _deck(title, body, control, bench_bias=False):
     cells = spice.netlist()
-    lines = [f"* {title}", spice.header(), spice.OPTIONS, cells, "vdd vdd 0 {vdd}"]
+    lines = [f"* {title}", spice.header(), spice.LOW_SHUNT_OPTIONS, cells, "vdd vdd 0 {vdd}"]
     lines += bias_lines(cells, bench_bias) + body + [".control", spice.WRDATA_SETUP.strip()] + control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -179,8 +179,14 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-# Operating points at -40 C fail without a shunt on every node (the fast corner at
-# 1 Tohm, the slow_cold band runs until 10 Gohm). 10 Gohm leaks 70 pA at 0.7 V.
-OPTIONS = ".option method=trap rshunt=1e10\n"
+# The fast corner's operating point fails at -40 C without a shunt on every node;
+# 1 Tohm leaks under a picoampere.
+OPTIONS = ".option method=trap rshunt=1e12\n"
+
+# The band and pump decks at slow_cold need 10 Gohm (70 pA at 0.7 V) for their operating
+# points. Only decks with slow low may take it: with slow high a band cell's gate sits
+# behind 100 Mohm, and 10 Gohm to ground pulls it 1 % low, which ran the whole loop's
+# oscillator 2.3 % slow at typical.
+LOW_SHUNT_OPTIONS = ".option method=trap rshunt=1e10\n"
 
 WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"

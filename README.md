@@ -112,9 +112,15 @@ hours, past CI's two-hour limit.
 
 | Target | What it does |
 |---|---|
-| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, 48 reference cycles (about 200 ns, 36 CPU minutes) |
+| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, 48 reference cycles (about 200 ns, 42 CPU minutes) |
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
+| `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 18 CPU minutes) |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
+| `make crossings` | blocks, pump, startup and qdiv_lock at slow_cold, fast_hot and the two pairings of passives against transistors (`benches/crossings.toml`), outside CI; `make -j2 crossings` runs two at a time |
+| `make buffers CORNER=slow` | release gate and phase buffers at one corner (`BUFFERS_FLAGS=--wire2x` or `--power-up`), outside CI, about 4 CPU minutes |
+| `make buffer-mismatch CORNER=slow` | threshold mismatch of the release gate and buffers over 20 seeds (`MISMATCH_FLAGS=--wire2x`, `--sensitivity`, `--seeds`, `--max-step`), outside CI, about 6 CPU minutes |
+| `make pump CORNER=typical` | pump currents, PFD charge, preset and window comparator at one corner, outside CI, about 7 CPU minutes |
+| `make tspc CORNER=typical` | TSPC division check at one corner (`TSPC_FLAGS` passed on), outside CI, about 2 CPU minutes |
 | `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
 
 ## Layout of the repository
@@ -122,8 +128,8 @@ hours, past CI's two-hour limit.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block; `pll.sp` wires them and is included by the benches |
-| `benches/` | the sign-off benches (blocks, qdiv_lock, loop, cycles); `behavioural/` holds the behavioural blocks used to close the loop first, never by a row |
-| `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), band, pump, TSPC and divider measurements, whole-loop decks |
+| `benches/` | the sign-off benches (blocks, qdiv_lock, settle, startup, cycles, loop), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
+| `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), bias, band, pump, TSPC, divider, buffer and settling measurements, whole-loop decks |
 | `scripts/` | the generator of the kit tables |
 | `tables/` | gm/ID and delay tables swept from the kit (generated) |
 | `tests/` | pytest tests; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
