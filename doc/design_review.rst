@@ -155,7 +155,7 @@ the block notes and the README.
    * - RV-3
      - The whole deck's operating point failed at fast, because stack nodes of the TSPC, PFD and release gate have no DC state while ref, fb and clk idle. No deck option served every corner. Simulator-only ties sat in qdiv.sp (four of 100 Mohm) and vco.sp (two of 1 Mohm)
      - serious
-     - The whole deck starts with uic from an operating point of the analog cells alone and the logic's idle levels, with the start's offsets on vctl and the slow nodes taken off (see the loop method). The ties are removed. The decks' shunt on every node is 10 Gohm (70 pA at 0.7 V), whose static-phase cost is a few femtoseconds
+     - The whole deck starts with uic from an operating point of the analog cells alone and the logic's idle levels, with the start's offsets on vctl and the slow nodes taken off (see the loop method). The ties are removed. The whole-loop decks keep their 1 Tohm shunt on every node (0.13 fs of static phase). The band and pump decks, whose operating points at slow_cold need it, take 10 Gohm, which no deck with slow high may take: against a band cell's 100 Mohm ramp it pulls the gate 1 % low
      - cycles bench at typical, slow and fast (rows cycles_count, cycles_correction); loop bench at typical; tests/test_loop.py for the start's offsets
    * - RV-4
      - The divider bench held q and qb 0.665 V apart by .ic while stage 2's injection device shorted them, which gave -1e7 A at t = 0 at slow band 12. nb came from an ideal source, and margin_pct was capped at the largest step tried
