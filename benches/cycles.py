@@ -13,6 +13,9 @@ from fabricpll import loop, measure, pump, spice  # noqa: E402
 RATIO = 18
 OFFSET = 20e-12
 CYCLES = 10
+# At the fast corner the closed-loop run stopped at 20.5 ns with the loop bench's 3 ps
+# (time step too small at the reference driver); 2 ps ran through.
+STEP = 2e-12
 
 
 def main():
@@ -22,7 +25,7 @@ def main():
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
 
-    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES + 1)
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES + 1, step=STEP)
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
     print(f"reference_driver_delay_ps = {result['driver_delay'] * 1e12:.2f}")

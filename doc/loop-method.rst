@@ -400,9 +400,8 @@ probe's correction of +8.1 mV used a gain of 0.85 GHz/V, the secant over the las
 oscillator-alone runs of the preset search, 0.18 mV apart, where frequency noise of a
 few ppm decides the slope. The band table gives 1.84 to 1.99 GHz/V at fast. The count
 and the correction ratio are still the figures the rows ask for, since the ratio
-compares the pump's charge with the edge errors that the run actually had. A secant
-taken only over steps of a millivolt or more would mend the start, but it has not been
-tried.
+compares the pump's charge with the edge errors that the run actually had. The lock
+point now takes a secant only over steps of a millivolt or more (tests/test_loop.py).
 
 The bench runs one probe per corner (earlier versions ran four), and the probe and the
 loop run cost about 200 and 620 CPU seconds, some 12 s per nanosecond of the whole
@@ -427,6 +426,18 @@ a static offset. C1's node ends 0.25 mV above the preset, which puts the loop ru
 start about 100 ppm slow. The probe's step along a secant gain, as at fast above, is
 the likely cause of that start error and of the deeper undershoot. We have not yet
 separated it from the start itself by a second run.
+
+In the whole CI run of commit 8dbf01a, with the 1/R bias cell, the secant fix and the ties
+out (``signoff run``, loop bench, typical, schematic), the loop bench read 15.35 ps, 17.7 ppm
+and a static phase of 14.69 ps, within 20 ps from 68 ns on, in 2288 CPU seconds. The
+static phase is the same as before the secant fix, so the probe's gain is not its cause.
+The probe of the same start shows the bias cell's inner node src still settling 2 to 8 ns
+into the run (0.4236 to 0.4247 V against 0.4248 V in the cells' operating point), and the
+oscillator creeping up by about 100 ppm a nanosecond while it does (a development run of
+the probe deck with extra saved nodes, not kept). A loop that tracks such a drift sits
+off in phase, which may be the offset, but that has not been shown. The same CI run's
+cycles bench met its rows at typical and slow (count 0, correction 0.76 and 0.74, 790 and
+732 CPU s) but stopped at fast (below).
 
 Failures of the start
 ~~~~~~~~~~~~~~~~~~~~~
@@ -481,6 +492,18 @@ removed.
      - Both benches use 3 ps. That gives a third more points (74.8 a period against
        56.2), but the cycles bench at typical took 805 CPU seconds against 873 s in
        its last run with 4 ps and the operating-point start
+   * - In the whole CI run of commit 8dbf01a the cycles bench's closed-loop run at fast
+       stopped at 20.5 ns with "Timestep too small" at refmid, with the 3 ps step
+     - Not found, as for the 4 ps stops
+     - The same deck rerun at 2 ps ran through (27199 points, 866 s of analysis time)
+       with 18, 9 and 1 edges of op, yi and fb in every window. The cycles bench runs its
+       closed loop at 2 ps; no whole CI run has checked it yet
+   * - The whole-deck oscillator ran 2.3 % slow at typical once the shared deck options
+       took a 10 Gohm shunt for slow_cold's band runs
+     - With slow high a band cell's gate sits behind its 100 Mohm ramp resistor, and
+       10 Gohm to ground pulled it 1 % low
+     - Only the band and pump decks, whose slow is low, take 10 Gohm; the whole-loop
+       decks keep 1 Tohm
 
 Cost of the whole loop
 ----------------------

@@ -193,8 +193,9 @@ fast_hot   0.8     22.01   25.10   28.17   20.08           +0.26       yes   +0.
 =========  ======  ======  ======  ======  ==============  ==========  ====  ==========
 
 Icp times R now holds within -2.5 and +1.1 % of typical, where it moved from 0.83 to 1.19
-times with the previous cell. slow_cold has no pump figure, because the blocks bench stops in
-its band run before the pump runs (Oscillator and fine tune, section Results).
+times with the previous cell. In the whole CI run of commit 8dbf01a (blocks bench, schematic)
+the ratio-18 pump current is 19.10 uA at slow_cold with +0.11 % up/down mismatch, after the
+band decks took their 10 Gohm shunt (Oscillator and fine tune, section Results).
 
 The pump bench (benches/pump.py, ``signoff sim benches/crossings.toml pump --corner CORNER``,
 schematic) runs the pump currents, the PFD charge, the preset and the window comparator with
@@ -217,9 +218,9 @@ point, and both thresholds hold within the unit's spread. The preset run's large
 20 ps, because with 0.5 ns the bias cell's start from zero stopped the run at fast and
 fast_hot with a time step too small at its resistor node. At slow_cold the bench stops in
 the PFD run, whose operating point fails with the deck's 1 Tohm shunt, with an ideal 10 uA
-source in place of the bias cell as well. It converges with 10 Gohm, as the band run does
-(Oscillator and fine tune, section Results). The pump bench has not been run at slow or at
-the two pairings.
+source in place of the bias cell as well. The pump decks now take 10 Gohm, as the band decks do
+(Oscillator and fine tune, section Results), but the pump bench has not been rerun at
+slow_cold since, nor at slow or at the two pairings.
 
 Power
 ~~~~~

@@ -169,20 +169,18 @@ is a band's span over 0.22 to 0.48 V.
 Corner               Band 0   Band 15  Overlap  Kvco         3.5 GHz      4.0 GHz      4.5 GHz      CPU
                      (GHz)    (GHz)    (%)      (GHz/V)      pick         pick         pick         (s)
 ===================  =======  =======  =======  ===========  ===========  ===========  ===========  =====
-typical              2.746    5.988    56.8     1.61..1.84   3 (0.304)    5 (0.367)    8 (0.332)    1047
-slow                 2.745    5.655    53.1     1.32..1.59   3 (0.348)    6 (0.330)    9 (0.328)    757
-fast                 2.704    6.169    59.7     1.86..2.04   3 (0.304)    5 (0.351)    8 (0.303)    852
-slow_cold            none     none     none     none         none         none         none         none
-fast_hot             3.168    6.740    54.4     1.67..1.97   0 (0.390)    3 (0.303)    5 (0.338)    1021
+typical              2.740    5.978    57.0     1.61..1.85   3 (0.308)    5 (0.370)    8 (0.337)    728
+slow                 2.739    5.639    53.2     1.29..1.60   3 (0.352)    6 (0.335)    9 (0.333)    700
+fast                 2.699    6.160    59.9     1.86..2.04   3 (0.307)    5 (0.354)    8 (0.308)    762
+slow_cold            2.660    5.570    56.9     1.42..1.65   3 (0.400)    6 (0.386)    9 (0.387)    646
+fast_hot             3.164    6.728    54.4     1.65..1.96   0 (0.392)    3 (0.305)    5 (0.341)    640
 slow_passives_low    none     none     none     none         none         none         none         none
 fast_passives_high   none     none     none     none         none         none         none         none
 ===================  =======  =======  =======  ===========  ===========  ===========  ===========  =====
 
-The bench stops in the band run at slow_cold and at both pairings, so those rows have no
-figure (see below and section Crossings). CPU is the band run's ngspice CPU time
-(bands_cpu_s). The whole blocks bench, with the bias, pump and TSPC runs, took 926 s of CPU
-at slow and 987 s at fast. Typical and fast_hot ran 1366 and 1348 s of wall time with no CPU
-timer around the whole bench.
+The five corners of the lock come from the whole CI run of commit 8dbf01a (``signoff run``,
+blocks bench, schematic). The bench stops in the band run at both pairings, so those rows
+have no figure (section Crossings). CPU is the band run's ngspice CPU time (bands_cpu_s).
 
 Every band is monotonic with the right sign from 0.18 to 0.52 V at every corner that has a
 figure, since the band measurement fails otherwise. Because the unit now goes as 1/R, the
@@ -192,12 +190,13 @@ ring swings only 0.665 V at the ff corner, and it is still 0.33 GHz below 3.5 GH
 tuning curves at typical are plotted by ``make tuning`` (doc/plots/tuning-curves.png, which
 predates the present bias cell).
 
-At slow_cold the blocks bench stops in the band run, whose operating point fails on bands 0,
-4 and 5 ("Transient op failed", then "Timestep too small" at the initial time point). It
-fails the same way with an ideal 10 uA source in place of the bias cell, and it converges in
-11 s with a 10 Gohm shunt in the deck in place of the 1 Tohm one, so the cause is a node with
-almost no DC path at -40 C in the oscillator or the divider, not the bias. The shunt lives in
-the shared deck options, which this change leaves alone, so slow_cold stays pending.
+At slow_cold the band run's operating point first failed on bands 0, 4 and 5 ("Transient
+op failed", then "Timestep too small" at the initial time point), with an ideal 10 uA source
+in place of the bias cell as well, so the cause is a node with almost no DC path at -40 C in
+the oscillator or the divider, not the bias. The band decks (and the pump decks) now take a
+10 Gohm shunt on every node in place of 1 Tohm, 70 pA at 0.7 V, and converge there. The
+whole-loop decks keep 1 Tohm, because with slow high a band cell's gate sits behind its
+100 Mohm ramp resistor and 10 Gohm to ground would pull it 1 % low.
 
 Crossings
 ~~~~~~~~~
@@ -206,9 +205,11 @@ Crossings
 slow_cold and fast_hot and at two pairings of passives against transistors, defined in
 benches/crossings.toml: slow_passives_low (ss, 0.665 V, 125 C, R and C x0.8) and
 fast_passives_high (ff, 0.735 V, -40 C, R and C x1.2). The blocks bench has been run at
-these four corners (table above) and the pump bench at slow_cold, where it stops as the band
-run does, and at fast_hot (Phase detector, charge pump, loop filter and window comparator,
-section Results). The startup and qdiv_lock benches have not been run there.
+these four corners (table above; the two crossings also in CI, since rows hold there) and
+the pump bench at slow_cold, where it stopped with the earlier 1 Tohm shunt, and at fast_hot
+(Phase detector, charge pump, loop filter and window comparator, section Results). The pump
+bench has not been rerun at slow_cold with the 10 Gohm shunt, and the startup and qdiv_lock
+benches have not been run at the crossings.
 
 Both pairings miss the range. Every current of the oscillator copies the unit, which goes as
 1/R, so passives 20 % low raise the whole frequency scale and passives 20 % high lower it, on
@@ -349,5 +350,4 @@ Open items
 * The duty cycle and skew of op and on, and the ring's frequency per header
   current, have no committed bench.
 * Both pairings of passives against transistors miss the range (section
-  Crossings), and slow_cold has no figure until the band run's operating point
-  converges with the deck's own shunt.
+  Crossings).

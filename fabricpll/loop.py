@@ -450,7 +450,7 @@ def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03):
             "feedback": feedback}
 
 
-def transient(folder, ratio, point, offset, cycles, reltol=None):
+def transient(folder, ratio, point, offset, cycles, reltol=None, step=None):
     """Closed-loop run from the preset, the reference offset ahead of fb by offset seconds.
 
     point is lock_point's result. Its vctl comes from the oscillator with the divider as
@@ -465,7 +465,7 @@ def transient(folder, ratio, point, offset, cycles, reltol=None):
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
     core, trim, start_cpu = start_state(folder, ratio, band, vctl, delay)
     wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, core, first,
-                                                 reltol=reltol, driver_delay=delay, trim=trim))
+                                                 reltol=reltol, step=step, driver_delay=delay, trim=trim))
     vdd = spice.corner_value("vdd")
     time = wave["time"]
     edges = {name: measure.crossings(time, wave[f"v({node})"], vdd / 2, "rise")

@@ -33,53 +33,60 @@ identical one, so the loop aligns the ref and fb pins.
 
 ## Results
 
-Every figure below comes from the schematic: the transistor cells simulated in ngspice at
-the named corner, with 0.15 fF of wire on every net and 20 fF on each output phase. All
-come from one run, CI's whole sign-off run (`.ci/run` on a clean clone, `signoff run
-signoff/fabricpll.toml`), and each names its bench. No figure here comes from a model:
-the phase-domain model is not built yet.
+Every figure below comes from one run, CI's whole sign-off run of commit 8dbf01a (`.ci/run`
+on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
+from the schematic (the transistor cells simulated in ngspice at the named corner, with
+0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
+oscillator and dividers are behavioural, fitted on transistors at the corner in the same
+bench run, with every other block on transistors. No figure comes from the phase-domain
+model, which is not built yet.
 
 | Figure | typical | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Oscillator, band 0 at vctl 0.22 V | 2.711 GHz | 3.206 GHz | 2.267 GHz | at most 3.5 | blocks |
-| Oscillator, band 15 at vctl 0.48 V | 5.931 GHz | 6.291 GHz | 5.348 GHz | at least 4.5 | blocks |
-| Smallest overlap of adjacent bands | 57.3 % | 50.0 % | 63.8 % | at least 30 % | blocks |
-| Kvco over the 16 bands | 1.62 to 1.85 GHz/V | 1.27 to 1.61 GHz/V | 1.84 to 1.99 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
-| Pump current, ratio 18 | 22.77 uA | 22.67 uA | 23.73 uA | | blocks |
-| Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.11 % | -0.41 % | +0.13 % | within 2 % | blocks |
+| Bias unit (2-fin copy of nb) | 9.92 uA | 8.23 uA | 12.04 uA | | blocks |
+| Oscillator, band 0 at vctl 0.22 V | 2.740 GHz | 2.739 GHz | 2.699 GHz | at most 3.5 | blocks |
+| Oscillator, band 15 at vctl 0.48 V | 5.978 GHz | 5.639 GHz | 6.160 GHz | at least 4.5 | blocks |
+| Smallest overlap of adjacent bands | 57.0 % | 53.2 % | 59.9 % | at least 30 % | blocks |
+| Kvco over the 16 bands | 1.61 to 1.85 GHz/V | 1.29 to 1.60 GHz/V | 1.86 to 2.04 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
+| Pump current, ratio 18 | 23.07 uA | 19.41 uA | 28.10 uA | | blocks |
+| Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.12 % | +0.36 % | +0.13 % | within 2 % | blocks |
 | TSPC wrong divisions, I at 4.2 GHz | 0 | 0 | 0 | 0 | blocks |
-| Divider lock margin beyond each band's span | 3 % | no figure | 3 % | at least 0 | qdiv_lock |
-| The same, wire loads doubled | 3 % | no figure | 3 % | at least 0 | qdiv_lock |
-| Divider margin at the pump's compliance ends | 3 % | no figure | 3 % | at least 0 (stretch) | qdiv_lock |
-| Oscillator running after pd falls, from the latched state | 62.4 ns | 131.1 ns | 33.5 ns | at most 256 ns | startup |
-| Divider locked after pd falls, from the equal state | 17.0 ns | 17.4 ns | 11.4 ns | at most 256 ns | startup |
+| Divider supply, smallest rise from band to band | 10.78 uA | 8.27 uA | 13.33 uA | at least 0 | blocks |
+| Divider lock margin beyond each band's span | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
+| Divider margin at the pump's compliance ends | 3 % | 3 % | 3 % | at least 0 (stretch) | qdiv_lock |
+| Oscillator running after pd falls, from the latched state | 63.35 ns | 60.62 ns | FAST_VCO | at most 256 ns | startup |
+| Divider locked after pd falls, from the equal state | 13.69 ns | 21.76 ns | FAST_QDIV | at most 256 ns | startup |
+| Settling run, ratio 16, largest edge error over the last 16 cycles | 0.601 ps | 0.386 ps | 0.717 ps | at most 20 ps | settle |
+| The same runs, oscillator frequency error | 2.93 ppm | 3.21 ppm | 2.92 ppm | at most 100 ppm | settle |
+| The same runs, static phase | 0.527 ps | 0.304 ps | 0.639 ps | at most 3 ps (stretch) | settle |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | no figure | 0 | cycles |
-| Pump correction against edge error, ten cycles | 0.80 | 0.72 | no figure | 0.5 to 2 | cycles |
-| Power in lock at 2.25 GHz | 2.02 mW | | | at most 20 mW | cycles |
-| Whole loop, ratio 16, largest edge error over the last 16 cycles | 2.54 ps | | | at most 20 ps | loop |
-| The same run, output frequency error | 37.7 ppm | | | at most 100 ppm | loop |
-| The same run, static phase | 0.98 ps | | | at most 3 ps (stretch) | loop |
+| Pump correction against edge error, ten cycles | 0.76 | 0.74 | no figure | 0.5 to 2 | cycles |
+| Power in lock at 2.25 GHz | 2.04 mW | 1.67 mW | no figure | at most 20 mW | cycles |
+| Whole loop, ratio 16, largest edge error over the last 16 cycles | 15.35 ps | | | at most 20 ps | loop |
+| The same run, output frequency error | 17.7 ppm | | | at most 100 ppm | loop |
+| The same run, static phase | 14.69 ps | | | at most 3 ps (stretch) | loop |
 
-The whole-loop run starts from preset codes with the reference 100.1 ps ahead of fb and
-runs 48 reference cycles. Its edge error stays within 20 ps from 84 ns on. The two
-margins by 3 % are the largest step the divider bench tries, not the edge of the lock
-range.
+At the crossings the same run gives band 0 at 2.660 GHz and 3.164 GHz, band 15 at 5.570 and
+6.728 GHz and an overlap of 56.9 and 54.4 % (slow_cold and fast_hot, blocks bench), against
+the same limits. The divider margins are the largest step the divider bench tries (20 %)
+with every band still locked, so the lock range's edge lies further out. The settling runs
+start from the lock value of vctl with the reference 100 ps ahead of fb and run 1.03 us.
 
-At the two crossings the blocks bench has no figure. At fast_hot (ff, 0.665 V, 125 C)
-band 0 runs at 3.99 GHz at vctl 0.22 V, above the 3.5 GHz limit, so no band reaches
-3.5 GHz and the bench stops. At slow_cold the operating point of the band run fails on
-two bands, and band 15 reaches only 4.46 GHz at 0.48 V in a `signoff sim` run of the same
-bench. The bias current still rises with absolute temperature, and the resistor-referenced
-bias of the architecture is the repair. The divider's slow-corner runs stop with
-"Timestep too small" at band 12, and the whole deck's operating point fails at the fast
-corner, so those cells have no figure either. All of these stand in `signoff/pending`,
-as does every row of the model, the logic, the settle and the quadrature benches, which
-are not built yet.
+The whole-loop run starts from preset codes with the reference 100.04 ps ahead of fb and
+runs 48 reference cycles (about 200 ns). Its edge error stays within 20 ps from 68 ns on,
+but it ends 14.7 ps off, on the tail of an undershoot, against the 3 ps stretch row; the
+run before the uic start of the whole deck ended 0.98 ps off. At the fast corner the cycles
+bench's closed-loop run stopped at 20.5 ns with a time step too small at the reference
+driver, so the cycles rows have no fast figure in this run. The same deck with a 2 ps step
+ran through with the right count in every window, and the cycles bench now runs at 2 ps,
+which no whole CI run has checked yet. Both stand in `signoff/pending`, as does every row
+of the model, the logic and the quadrature bench, which are not built yet.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
-`doc/plots/tuning-curves.png`. The lock transient of the loop bench at typical
-(schematic, the `signoff sim` run of the loop bench with the code of this commit; `make
-lock` makes it again) is in `doc/plots/lock-transient.png`.
+`doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
+at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`. The lock
+transient in `doc/plots/lock-transient.png` predates the uic start of the whole deck; `make
+lock` makes it again.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
