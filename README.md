@@ -53,9 +53,10 @@ model, which is not built yet.
 | TSPC wrong divisions, I at 4.2 GHz | 0 | 0 | 0 | 0 | blocks |
 | Divider supply, smallest rise from band to band | 10.78 uA | 8.27 uA | 13.33 uA | at least 0 | blocks |
 | Divider lock margin beyond each band's span | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
+| The same, wire loads doubled | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
 | Divider margin at the pump's compliance ends | 3 % | 3 % | 3 % | at least 0 (stretch) | qdiv_lock |
-| Oscillator running after pd falls, from the latched state | 63.35 ns | 60.62 ns | FAST_VCO | at most 256 ns | startup |
-| Divider locked after pd falls, from the equal state | 13.69 ns | 21.76 ns | FAST_QDIV | at most 256 ns | startup |
+| Oscillator running after pd falls, from the latched state | 63.35 ns | 60.62 ns | 35.78 ns | at most 256 ns | startup |
+| Divider locked after pd falls, from the equal state | 13.69 ns | 21.76 ns | 7.37 ns | at most 256 ns | startup |
 | Settling run, ratio 16, largest edge error over the last 16 cycles | 0.601 ps | 0.386 ps | 0.717 ps | at most 20 ps | settle |
 | The same runs, oscillator frequency error | 2.93 ppm | 3.21 ppm | 2.92 ppm | at most 100 ppm | settle |
 | The same runs, static phase | 0.527 ps | 0.304 ps | 0.639 ps | at most 3 ps (stretch) | settle |
@@ -109,17 +110,21 @@ make test   # the tests and the whole sign-off run, as CI makes them
 ```
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
-first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run
-on a clean clone (with `CI=true` and an empty HOME) took 3791 s (63 minutes) of wall time
-on an 8-core machine. Its bench runs, faults included, add up to about 387 minutes, each
-on one core. Inside that run the slowest corner of each bench ran for, in minutes
-against the bench's limit: loop 36 of 110, qdiv_lock 22 of 50, cycles 16 of 65, blocks
-15 of 50 and startup 15 of 45. On a 2-core machine the same run would take over three
-hours, past CI's two-hour limit.
+first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run on a
+clean clone (commit 8dbf01a, with `CI=true` and no HOME) took about 82 minutes of wall time
+on an 8-core machine and ended SIGNOFF FAIL, on the cycles bench at the fast corner only
+(see Results). Its bench runs, faults included, add up to about 510 minutes, each on one
+core: blocks 5 runs and 6 fault runs of 13 to 14 minutes, qdiv_lock 6 runs of 30 to 33,
+settle 3 of 14 to 15, startup 3 of 14 to 17, cycles 3 of 10 to 16 and loop 1 of 41. Inside
+that run the slowest corner of each bench ran for, in minutes against the bench's limit:
+loop 41 of 110, qdiv_lock 33 of 100, startup 17 of 45, cycles 16 of 65, settle 15 of 70 and
+blocks 14 of 60. The cycles bench now runs its closed loop at 2 ps, which will add about
+half to its run. On a 2-core machine the whole run would take over four hours, past CI's
+two-hour limit.
 
 | Target | What it does |
 |---|---|
-| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, 48 reference cycles (about 200 ns, 42 CPU minutes) |
+| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, 48 reference cycles (about 200 ns, 38 CPU minutes) |
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
 | `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 18 CPU minutes) |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
