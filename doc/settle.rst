@@ -160,8 +160,11 @@ Results
 -------
 
 All three corners were run with the lock start through ``signoff sim`` (the settle bench,
-code of this commit). The figures are from the settling run, with the oscillator and
-dividers behavioural and the rest schematic.
+with the earlier beta-multiplier bias cell). The figures are from the settling run, with the
+oscillator and dividers behavioural and the rest schematic. The whole CI run of commit
+8dbf01a, with the 1/R bias cell, gave 0.601, 0.386 and 0.717 ps, 2.93, 3.21 and 2.92 ppm and
+a static phase of 0.527, 0.304 and 0.639 ps at typical, slow and fast, in 910, 895 and
+952 CPU seconds (README, Results).
 
 ==================================  ==============  ==============  ==============  ===============
 Figure                              typical         slow            fast            Limit
@@ -241,9 +244,10 @@ CPU, whole bench                    1206 s        1062 s
 ``doc/plots/settle-midpoint.png`` shows the typical run, drawn by ``fabricpll.settle.plot``
 from its waveform. At fast the filter's midpoint is 0.2937 V, where the oscillator runs
 4.2 % slow, and the midpoint run stopped with "Timestep too small" at 105.6 ns with the
-20 ps step. It was not rerun to its end. Note that the midpoint moves from 0.294 V at fast
-to 0.395 V at slow, because it is the bias current into a resistor and the bias cell is
-still the beta multiplier.
+20 ps step. It was not rerun to its end. Note that the midpoint moved from 0.294 V at fast
+to 0.395 V at slow in these runs, because it is the bias current into a resistor and the
+bias cell was then still the beta multiplier. These midpoint runs were made before the 1/R
+bias cell and have not been repeated with it.
 
 Not run
 -------
