@@ -80,7 +80,7 @@ run before the uic start of the whole deck ended 0.98 ps off. At the fast corner
 bench's closed-loop run stopped at 20.5 ns with a time step too small at the reference
 driver, so the cycles rows have no fast figure in this run. The same deck with a 2 ps step
 ran through with the right count in every window, and the cycles bench now runs at 2 ps,
-which no whole CI run has checked yet. A `signoff sim` run of it at fast gives a count error of 0 but a correction of 0.265, below the row's 0.5, not yet explained. Both stand in `signoff/pending`, as does every row
+which no whole CI run has checked yet. A `signoff sim` run of it at fast gives a count error of 0 but a correction of 0.265, below the row's 0.5, not yet explained. The correction at fast stands in `signoff/pending`, as does every row
 of the model, the logic and the quadrature bench, which are not built yet.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
