@@ -93,17 +93,22 @@ def deck(bands, points, vdd):
     return "\n".join(lines) + "\n"
 
 
-def band_figures(table, points, vdd):
-    """Frequency (GHz) and power (mW) of op in each vctl window of one band's run."""
-    missing = [name for name in ("time", "v(op)", "i(vddo)") if name not in table]
+def columns(table, names):
+    """The named columns of a band run as float arrays; the first is time."""
+    missing = [name for name in names if name not in table]
     if missing:
         raise BandError(f"band run lacks {', '.join(missing)}")
-    t = np.asarray(table["time"], dtype=float)
-    op = np.asarray(table["v(op)"], dtype=float)
-    supply = -np.asarray(table["i(vddo)"], dtype=float)
-    for name, values in (("time", t), ("v(op)", op), ("i(vddo)", supply)):
-        if values.shape != t.shape or not np.all(np.isfinite(values)):
+    values = [np.asarray(table[name], dtype=float) for name in names]
+    for name, column in zip(names, values):
+        if column.shape != values[0].shape or not np.all(np.isfinite(column)):
             raise BandError(f"band run's {name} is not a finite column as long as time")
+    return values
+
+
+def band_figures(table, points, vdd):
+    """Frequency (GHz) and power (mW) of op in each vctl window of one band's run."""
+    t, op, supply = columns(table, ("time", "v(op)", "i(vddo)"))
+    supply = -supply
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise BandError("band run time axis is not rising")
     if t[-1] < windows(len(points))[-1][1]:
@@ -122,12 +127,8 @@ def band_figures(table, points, vdd):
 
 def divider_supply(table, points):
     """Mean current (uA) from vdd, which feeds the bias and the divider, in the middle vctl window."""
-    if "time" not in table or "i(vdd)" not in table:
-        raise BandError("band run lacks i(vdd)")
-    t = np.asarray(table["time"], dtype=float)
-    supply = -np.asarray(table["i(vdd)"], dtype=float)
-    if supply.shape != t.shape or not np.all(np.isfinite(supply)) or not np.all(np.isfinite(t)):
-        raise BandError("band run's i(vdd) is not a finite column as long as time")
+    t, supply = columns(table, ("time", "i(vdd)"))
+    supply = -supply
     start, stop = windows(len(points))[len(points) // 2]
     if t[-1] < stop:
         raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its middle window")

@@ -293,9 +293,7 @@ def tail_step(results):
     The divider's tail follows the code, so the current must rise with every band. None when
     the run holds no two neighbouring bands.
     """
-    supply = {r["band"]: r["supply_ua"] for r in results}
-    steps = [supply[band + 1] - supply[band] for band in sorted(supply) if band + 1 in supply]
-    return min(steps) if steps else None
+    return bands.divider_step({r["band"]: r["supply_ua"] for r in results})
 
 
 def report(result):
