@@ -497,7 +497,17 @@ removed.
      - Not found, as for the 4 ps stops
      - The same deck rerun at 2 ps ran through (27199 points, 866 s of analysis time)
        with 18, 9 and 1 edges of op, yi and fb in every window. The cycles bench runs its
-       closed loop at 2 ps; no whole CI run has checked it yet
+       closed loop at 2 ps
+   * - At 2 ps the cycles bench at fast read a correction of 0.265 against at least 0.5,
+       with a count error of 0 (signoff sim cycles bench, fast, 994 CPU s)
+     - Its probe ran at 3 ps and the closed loop at 2 ps, and the step moves the ring's
+       frequency: band 8 at fast read -82 ppm at 3 ps and +385 ppm at 2 ps at the same
+       vctl. The loop started 650 ppm fast, its edge error crossed zero within the ten
+       cycles, and the summed error (42 ps) left the pump's own offset to dominate the
+       ratio
+     - The probe and the start run use the closed-loop run's step. The fast run then
+       started in lock (edge errors from 20.1 to 4.6 ps) and read 0.80 (signoff sim
+       cycles bench, fast, 1020 CPU s)
    * - The whole-deck oscillator ran 2.3 % slow at typical once the shared deck options
        took a 10 Gohm shunt for slow_cold's band runs
      - With slow high a band cell's gate sits behind its 100 Mohm ramp resistor, and

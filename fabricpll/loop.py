@@ -369,7 +369,7 @@ def run(folder, name, text):
     return wave, cpu, int(found.group(1))
 
 
-def start_trim(folder, ratio, band, vctl, core, driver_delay=0.0):
+def start_trim(folder, ratio, band, vctl, core, driver_delay=0.0, step=None):
     """Offsets that the start leaves on vctl and on the slow nodes, from a short run of the deck.
 
     The devices' inner drain and source nodes take no .ic and start at 0 V, so the first
@@ -379,7 +379,7 @@ def start_trim(folder, ratio, band, vctl, core, driver_delay=0.0):
     offset is taken against C1's node and every slow node's against its own start.
     """
     low, high = TRIM_WINDOW
-    wave, cpu, _ = run(folder, "start", deck(ratio, band, vctl, high, core, driver_delay=driver_delay,
+    wave, cpu, _ = run(folder, "start", deck(ratio, band, vctl, high, core, driver_delay=driver_delay, step=step,
                                             saved=SAVED + tuple(f"v({node})" for node in SLOW_NODES)))
     time = wave["time"]
     trim = {"xpll.vctl": (measure.mean(time, wave["v(xpll.vctl)"], low, high)
@@ -395,17 +395,17 @@ def start_trim(folder, ratio, band, vctl, core, driver_delay=0.0):
     return trim, cpu
 
 
-def start_state(folder, ratio, band, vctl, driver_delay=0.0):
+def start_state(folder, ratio, band, vctl, driver_delay=0.0, step=None):
     """The analog cells' operating point and the start's offsets, with their CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     core = core_state(Path(folder) / "core", ratio, band, vctl)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    trim, cpu = start_trim(folder, ratio, band, vctl, core, driver_delay)
+    trim, cpu = start_trim(folder, ratio, band, vctl, core, driver_delay, step)
     cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return core, trim, cpu
 
 
-def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
+def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0, step=None):
     """Run with the reference held low: the first fb edge after release and the oscillator's frequency.
 
     Until the first fb edge the pump idles, so vctl stays at its preset and the run gives
@@ -413,8 +413,8 @@ def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
     buffers loading it as they do in lock.
     """
     stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
-    core, trim, start_cpu = start_state(folder, ratio, band, vctl, driver_delay)
-    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, core,
+    core, trim, start_cpu = start_state(folder, ratio, band, vctl, driver_delay, step)
+    wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, core, step=step,
                                                driver_delay=driver_delay, trim=trim))
     vdd = spice.corner_value("vdd")
     edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
@@ -430,15 +430,17 @@ def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
             "cpu": cpu + start_cpu, "points": points}
 
 
-def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03):
+def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03, step=None):
     """One probe of the whole deck, and vctl moved along the band's gain onto ratio x 250 MHz.
 
     The oscillator-alone lock point is refined to 20 ppm, and the whole deck runs up to
     0.2 % off it. A straight-line step of that size leaves a few ppm, which the loop
-    takes up in its first cycles.
+    takes up in its first cycles. The probe runs at the closed-loop run's time step,
+    because the step moves the ring's frequency: at the fast corner, band 8, the same
+    vctl read -82 ppm at 3 ps and +385 ppm at 2 ps.
     """
     target = ratio * REFERENCE_HZ
-    result = probe(folder, ratio, band, vctl, driver_delay=driver_delay)
+    result = probe(folder, ratio, band, vctl, driver_delay=driver_delay, step=step)
     error = (result["frequency"] - target) / target * 1e6
     corrected = vctl + (target - result["frequency"]) / gain
     if abs(corrected - vctl) > limit:
@@ -459,11 +461,11 @@ def transient(folder, ratio, point, offset, cycles, reltol=None, step=None):
     band = point["band"]
     gain = point["gain_hz_per_v"]
     delay = reference_delay(Path(folder) / "driver")
-    start = preset(folder, ratio, band, point["vctl"], gain, delay)
+    start = preset(folder, ratio, band, point["vctl"], gain, delay, step=step)
     vctl = start["vctl"]
     first = start["feedback"] - offset
     stop = first + (cycles + 0.5) * REFERENCE_PERIOD
-    core, trim, start_cpu = start_state(folder, ratio, band, vctl, delay)
+    core, trim, start_cpu = start_state(folder, ratio, band, vctl, delay, step)
     wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, core, first,
                                                  reltol=reltol, step=step, driver_delay=delay, trim=trim))
     vdd = spice.corner_value("vdd")

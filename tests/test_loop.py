@@ -364,8 +364,10 @@ def test_search_band_fails_when_no_band_reaches_the_target(tmp_path, monkeypatch
 
 # One probe corrects the preset
 
-def fake_probe(monkeypatch, frequency, feedback=12e-9):
-    def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0):
+def fake_probe(monkeypatch, frequency, feedback=12e-9, steps=None):
+    def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0, step=None):
+        if steps is not None:
+            steps.append(step)
         return {"feedback": feedback, "frequency": frequency, "cpu": 1.0, "points": 10}
 
     monkeypatch.setattr(loop, "probe", probe)
@@ -381,6 +383,38 @@ def test_preset_moves_vctl_against_the_probe_error(tmp_path, monkeypatch, freque
     assert start["error_ppm"] == pytest.approx((frequency - 4e9) / 4e9 * 1e6)
     # the ring starts at time zero, so a slower ring reaches fb's edge later
     assert start["feedback"] == pytest.approx(12e-9 * frequency / 4e9, rel=1e-12)
+
+
+def test_preset_probes_at_the_runs_time_step(tmp_path, monkeypatch):
+    steps = []
+    fake_probe(monkeypatch, 4.0e9, steps=steps)
+    loop.preset(tmp_path, 16, 5, 0.35, 1.6e9, step=2e-12)
+    loop.preset(tmp_path, 16, 5, 0.35, 1.6e9)
+    assert steps == [2e-12, None]
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("step", [2e-12, None])
+def test_transient_starts_and_probes_at_its_own_time_step(tmp_path, monkeypatch, step):
+    seen = {}
+
+    def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03, step=None):
+        seen["preset"] = step
+        return {"vctl": vctl, "feedback": 12e-9, "error_ppm": 0.0, "probe_vctl": vctl, "cpu": 1.0}
+
+    def start_state(folder, ratio, band, vctl, driver_delay=0.0, step=None):
+        seen["start"] = step
+        raise Stop
+
+    monkeypatch.setattr(loop, "reference_delay", lambda folder: 0.0)
+    monkeypatch.setattr(loop, "preset", preset)
+    monkeypatch.setattr(loop, "start_state", start_state)
+    with pytest.raises(Stop):
+        loop.transient(tmp_path, 18, {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}, 20e-12, 11, step=step)
+    assert seen == {"preset": step, "start": step}
 
 
 def test_preset_fails_on_a_step_past_its_limit(tmp_path, monkeypatch):
@@ -533,3 +567,10 @@ def test_start_trim_fails_on_a_short_or_garbled_run(typical, monkeypatch):
     _, core = fake_start_run(monkeypatch, 0.9e-3, nan=True)
     with pytest.raises(MeasureError):
         loop.start_trim("unused", 18, 8, 0.35, core)
+
+
+@pytest.mark.parametrize("step, line", [(2e-12, "tran 2.0000e-12 "), (None, "tran 3.0000e-12 ")])
+def test_start_trim_runs_at_the_step_it_is_given(typical, monkeypatch, step, line):
+    decks, core = fake_start_run(monkeypatch, 0.5e-3)
+    loop.start_trim("unused", 18, 8, 0.35, core, step=step)
+    assert line in decks[0]

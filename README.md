@@ -80,8 +80,14 @@ run before the uic start of the whole deck ended 0.98 ps off. At the fast corner
 bench's closed-loop run stopped at 20.5 ns with a time step too small at the reference
 driver, so the cycles rows have no fast figure in this run. The same deck with a 2 ps step
 ran through with the right count in every window, and the cycles bench now runs at 2 ps,
-which no whole CI run has checked yet. A `signoff sim` run of it at fast gives a count error of 0 but a correction of 0.265, below the row's 0.5, not yet explained. The correction at fast stands in `signoff/pending`, as does every row
-of the model, the logic and the quadrature bench, which are not built yet.
+which no whole CI run has checked yet. Its first `signoff sim` run at fast gave a
+correction of 0.265, because its probe ran at 3 ps and the step moves the ring's frequency
+(band 8 at fast, -82 ppm at 3 ps and +385 ppm at 2 ps at the same vctl), so the loop
+started 650 ppm fast. With the probe and start run at the loop's own step, the cycles bench
+read a count error of 0 and corrections of 0.76, 0.74 and 0.80 at typical, slow and fast
+(`signoff sim` runs of the cycles bench, 935, 868 and 1020 CPU seconds). Every row of the
+model, the logic and the quadrature bench stands in `signoff/pending`, as they are not
+built yet.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
