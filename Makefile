@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump tspc clean
+.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump tspc logic logic-lint clean
 
 venv: .venv/.installed
 
@@ -70,6 +70,21 @@ build/crossings/%.txt: venv
 		--out build/crossings/$* > $@.log 2>&1 || { cat $@.log; exit 1; }
 	mv $@.log $@
 	cat $@
+
+# the logic's closed-loop cases and reset test (LOGIC_FLAGS=--standin before the model lands)
+logic: venv
+	$(PYTHON) benches/logic.py $(LOGIC_FLAGS)
+
+# the logic read by slang and synthesised by yosys; no latch may be inferred
+LOGIC_SOURCES ?= $(sort $(wildcard rtl/*.sv))
+LOGIC_TOP ?= pll_control
+LOGIC_LINT_LOG ?= build/logic-lint.log
+
+logic-lint:
+	@mkdir -p $(dir $(LOGIC_LINT_LOG))
+	yosys -q -l $(LOGIC_LINT_LOG) -p "read_slang $(LOGIC_SOURCES) --top $(LOGIC_TOP); \
+		synth -top $(LOGIC_TOP); check -assert; \
+		select -assert-none t:\$$_DLATCH* t:\$$dlatch* t:\$$_SR_* t:\$$sr; stat"
 
 # gm/ID and delay tables from the kit
 tables: venv

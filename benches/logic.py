@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""logic bench: the closed-loop cases of the logic in Icarus through cocotb, and the reset test."""
+
+import argparse
+import json
+import os
+import pickle
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fabricpll import logic  # noqa: E402
+
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "benches" / "logic_cases.py"
+MISSES = ROOT / "benches" / "logic_misses.toml"
+
+
+def fail(message):
+    print(f"logic bench: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def reset_test(folder):
+    binary = folder / "reset.vvp"
+    log = folder / "reset.log"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_reset_test",
+                            *map(str, SOURCES), str(ROOT / "benches" / "logic_reset.sv")],
+                           capture_output=True, text=True)
+    if build.returncode:
+        fail(f"iverilog could not build the reset test:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode:
+        fail(f"the reset test stopped with code {run.returncode}, see {log}")
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown output:"):
+            print(line)
+    return logic.unknown_outputs(run.stdout)
+
+
+def loop_fit(folder):
+    """The model's fit at typical, measured on transistors, stored for the cocotb process."""
+    try:
+        from fabricpll.model.fit import measure
+    except ImportError as exc:
+        fail(f"the loop model can't be imported ({exc}); --standin runs the stand-in of the tests")
+    fit = measure(folder / "fit", "typical")
+    path = folder / "fit.pickle"
+    with open(path, "wb") as file:
+        pickle.dump(fit, file)
+    return path
+
+
+def run_cases(folder, standin, names):
+    from cocotb_tools.runner import get_runner
+
+    figures = folder / "figures.jsonl"
+    figures.unlink(missing_ok=True)
+    environment = {"LOGIC_FIGURES": str(figures), "PYTHONPATH": str(ROOT / "benches")}
+    if standin:
+        environment["LOGIC_MODEL"] = "standin"
+    else:
+        environment["LOGIC_MODEL"] = "model"
+        environment["LOGIC_FIT"] = str(loop_fit(folder))
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    try:
+        runner.build(sources=[*SOURCES, ROOT / "benches" / "logic_top.sv"], hdl_toplevel="logic_bench_top",
+                     build_dir=build, timescale=("1ps", "1ps"), build_args=["-g2012"],
+                     log_file=folder / "build.log", always=True)
+        runner.test(test_module="logic_cases", hdl_toplevel="logic_bench_top", build_dir=build,
+                    test_dir=folder, results_xml=str(results), extra_env=environment,
+                    testcase=names or None, log_file=folder / "cases.log", timescale=("1ps", "1ps"))
+    except Exception as exc:  # the runner raises plain exceptions for a failed build or simulation
+        fail(f"the cocotb run did not complete ({exc}), see {folder}")
+    if not results.exists():
+        fail(f"the cocotb run wrote no results, see {folder / 'cases.log'}")
+    values = []
+    if figures.exists():
+        values = [json.loads(line) for line in figures.read_text().splitlines() if line.strip()]
+    return logic.read_results(results), values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--standin", action="store_true",
+                        help="close the loop around the stand-in of tests/logic, not the model")
+    parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not installed")
+
+    unknown = reset_test(folder)
+    results, values = run_cases(folder, args.standin, args.case)
+
+    expected = args.case or logic.case_names(CASES)
+    misses = logic.read_misses(MISSES)
+    try:
+        tally = logic.tally(expected, results, {name: reason for name, reason in misses.items()
+                                                 if name in expected})
+    except logic.LogicBenchError as exc:
+        fail(str(exc))
+
+    for name in expected:
+        verdict = "pass" if results[name] else "listed miss" if name in misses else "FAIL"
+        print(f"case {name}: {verdict}")
+    for name in tally["stale"]:
+        print(f"note: {name} passes and is still listed as a miss")
+    by_case = {entry["case"]: entry for entry in values}
+    for case, entry in by_case.items():
+        print(f"figures {case}: " + ", ".join(f"{key} {value}" for key, value in entry.items() if key != "case"))
+    for ratio in (14, 16, 18):
+        entry = by_case.get(f"cold_start_r{ratio}")
+        if entry:
+            print(f"cold_start_r{ratio}_us = {entry['cold_start_us']}")
+    print(f"loop model: {'the stand-in of tests/logic' if args.standin else 'fabricpll.model at typical'}")
+    print(f"failures = {len(tally['failures'])}")
+    print(f"listed_misses = {len(tally['listed'])}")
+    print(f"cases = {tally['cases']}")
+    print(f"unknown_outputs = {unknown}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    print(f"logic_cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    main()

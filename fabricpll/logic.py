@@ -1,0 +1,143 @@
+"""Figures and tallies of the logic's bench: settling, peak errors, case results and listed misses."""
+
+import ast
+import math
+import re
+import tomllib
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+
+class LogicBenchError(ValueError):
+    pass
+
+
+def _series(values, name):
+    try:
+        values = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise LogicBenchError(f"{name} must be numbers") from None
+    if not values:
+        raise LogicBenchError(f"{name} is empty")
+    return values
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise LogicBenchError(f"{name} must be a number, not {value!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise LogicBenchError(f"{name} must be finite and positive")
+    return value
+
+
+def settled_from(phase_errors, frequencies, target_hz, phase_limit=20e-12, ppm_limit=100.0):
+    """First cycle from which every later cycle holds the phase and frequency limits.
+
+    A cycle with no feedback edge (nan phase) counts as outside. Raises when the last cycle
+    is outside, because the run then never settled.
+    """
+    phases = _series(phase_errors, "phase errors")
+    frequencies = _series(frequencies, "frequencies")
+    if len(phases) != len(frequencies):
+        raise LogicBenchError("phase errors and frequencies differ in length")
+    target_hz = _finite(target_hz, "target frequency")
+    start = len(phases)
+    for index in range(len(phases) - 1, -1, -1):
+        phase = phases[index]
+        ppm = (frequencies[index] / target_hz - 1) * 1e6
+        if not (math.isfinite(phase) and abs(phase) <= phase_limit and math.isfinite(ppm)
+                and abs(ppm) <= ppm_limit):
+            break
+        start = index
+    if start == len(phases):
+        raise LogicBenchError("the run ends outside the phase or frequency limit")
+    return start
+
+
+def peak_errors(phase_errors, frequencies, target_hz):
+    """Largest phase error (s) and frequency error (ppm) by magnitude, keeping the sign."""
+    phases = _series(phase_errors, "phase errors")
+    frequencies = _series(frequencies, "frequencies")
+    target_hz = _finite(target_hz, "target frequency")
+    if not all(math.isfinite(value) for value in phases + frequencies):
+        raise LogicBenchError("a cycle has no phase or frequency")
+    ppm = [(frequency / target_hz - 1) * 1e6 for frequency in frequencies]
+    return max(phases, key=abs), max(ppm, key=abs)
+
+
+def case_names(module):
+    """Names of the cocotb tests in a bench module, in their order."""
+    try:
+        tree = ast.parse(Path(module).read_text(), filename=str(module))
+    except (OSError, SyntaxError) as exc:
+        raise LogicBenchError(f"can't read the cases in {module}: {exc}") from None
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for decorator in node.decorator_list:
+                target = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if ast.unparse(target) == "cocotb.test":
+                    names.append(node.name)
+    if not names:
+        raise LogicBenchError(f"{module} holds no cocotb test")
+    return names
+
+
+def read_results(path):
+    """Case name to passed, from cocotb's JUnit results file."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as exc:
+        raise LogicBenchError(f"can't read the results {path}: {exc}") from None
+    results = {}
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise LogicBenchError(f"a result in {path} has no name")
+        failed = any(child.tag in ("failure", "error", "skipped") for child in case)
+        results[name] = not failed
+    return results
+
+
+def read_misses(path):
+    """Case name to the reason it is listed as a miss."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise LogicBenchError(f"can't read the listed misses {path}: {exc}") from None
+    misses = {}
+    for entry in data.get("miss", []):
+        name = entry.get("case")
+        reason = entry.get("reason")
+        if not isinstance(name, str) or not isinstance(reason, str) or not reason.strip():
+            raise LogicBenchError(f"a listed miss in {path} needs a case and a reason")
+        misses[name] = reason
+    return misses
+
+
+def tally(expected, results, misses):
+    """Failures off the list, listed misses that failed, and cases run.
+
+    Every expected case must have reported, and every listed miss must name a case.
+    """
+    missing = [name for name in expected if name not in results]
+    if missing:
+        raise LogicBenchError(f"cases that did not report: {', '.join(missing)}")
+    unknown = [name for name in misses if name not in expected]
+    if unknown:
+        raise LogicBenchError(f"listed misses that name no case: {', '.join(unknown)}")
+    failed = [name for name in expected if not results[name]]
+    failures = [name for name in failed if name not in misses]
+    listed = [name for name in failed if name in misses]
+    return {"failures": failures, "listed": listed, "cases": len(expected),
+            "stale": [name for name in misses if results[name]]}
+
+
+def unknown_outputs(log):
+    """The count printed by the reset test; a log without exactly one count fails."""
+    counts = re.findall(r"^unknown_outputs = (\d+)\s*$", log, flags=re.MULTILINE)
+    if len(counts) != 1 or "reset test done" not in log:
+        raise LogicBenchError("the reset test did not finish with one unknown_outputs line")
+    return int(counts[0])

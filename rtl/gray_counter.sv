@@ -1,0 +1,25 @@
+// Feedback-cycle counter in the fb domain, Gray-coded so that a sample taken mid-change is off by one at most
+module gray_counter #(
+    parameter int WIDTH = 5
+) (
+    input  logic             fb,
+    input  logic             reset_n,
+    output logic [WIDTH-1:0] gray
+);
+
+    logic [WIDTH-1:0] binary;
+    logic [WIDTH-1:0] binary_next;
+
+    assign binary_next = binary + 1'b1;
+
+    always_ff @(posedge fb or negedge reset_n) begin
+        if (!reset_n) begin
+            binary <= '0;
+            gray <= '0;
+        end else begin
+            binary <= binary_next;
+            gray <= binary_next ^ (binary_next >> 1);
+        end
+    end
+
+endmodule

@@ -1,0 +1,339 @@
+// Start-up, band calibration and lock supervision of the PLL, in the reference domain.
+// After reset it settles the bias for 64 cycles, then finds the oscillator band by a binary search on
+// the feedback count of 64-cycle windows, checks the chosen band over 128 cycles and closes the loop.
+// Two clean 64-cycle windows declare lock and release the outputs. While released it watches for
+// loss of lock and steps the band when the window comparator sees the control voltage near a rail.
+module sequencer (
+    input  logic       clock,
+    input  logic       reset_n,
+
+    // feedback edges in the last reference cycle
+    input  logic [4:0] delta,
+    input  logic       hi,
+    input  logic       lo,
+
+    // registers
+    input  logic [1:0] ratio,
+    input  logic       band_hold,
+    input  logic [3:0] band_value,
+    input  logic       changed,
+    input  logic       clear,
+
+    // analog controls
+    output logic [3:0] band,
+    output logic [1:0] select,
+    output logic       preset,
+    output logic       fbsync,
+    output logic       release_outputs,
+    output logic       slow,
+    output logic       power_down,
+    output logic       fast,
+
+    // status
+    output logic       locked,
+    output logic       loss_of_lock,
+    output logic       calibration_failure,
+    output logic       drift_reversal
+);
+
+    localparam int SETTLE_CYCLES = 64;
+    localparam int WAIT_CYCLES = 16;
+    localparam int SEARCH_CYCLES = 64;
+    localparam int CHECK_CYCLES = 128;
+    localparam int LOCK_CYCLES = 64;
+    localparam int ACQUIRE_LIMIT = 2048;
+    localparam int HOLD_OFF = 2048;
+
+    typedef enum logic [3:0] {
+        SETTLE,
+        SEARCH_WAIT,
+        SEARCH_COUNT,
+        CHECK_WAIT,
+        CHECK_COUNT,
+        ENABLE,
+        ACQUIRE,
+        RELEASED,
+        FAILED
+    } state_t;
+
+    state_t state;
+
+    logic [7:0]  timer;
+    logic [8:0]  count;
+    logic [3:0]  trial;
+    logic [7:0]  slow_count;
+    logic [11:0] acquire_timer;
+    logic        retried;
+    logic        clean_window;
+    logic        window_bad;
+    logic [12:0] since_step;
+    logic        last_step_up;
+    logic        last_step_valid;
+    logic [11:0] end_held;
+
+    // window arithmetic
+    logic [8:0] total;
+    logic       slip;
+    logic       window_end_search;
+    logic       window_end_check;
+    logic       window_end_lock;
+    logic       too_fast;
+    logic [3:0] kept;
+    logic       check_high;
+    logic       check_low;
+    logic [3:0] half_step;
+
+    assign total = count + 9'(delta);
+    assign slip = delta != 5'd1;
+    assign window_end_search = timer == 8'(SEARCH_CYCLES - 1);
+    assign window_end_check = timer == 8'(CHECK_CYCLES - 1);
+    assign window_end_lock = timer == 8'(LOCK_CYCLES - 1);
+
+    // A count below that of a lower code means the divider has dropped out, so it is read as too fast.
+    assign too_fast = total > 9'(SEARCH_CYCLES) || total < 9'(slow_count);
+    assign kept = too_fast ? band & ~trial : band;
+
+    // Half a 0.25 GHz band step in counts of a 128-cycle window: 64/N, rounded down
+    assign half_step = ratio == 2'b10 ? 4'd3 : 4'd4;
+    assign check_high = total > 9'(CHECK_CYCLES) + 9'(half_step);
+    assign check_low = total + 9'(half_step) < 9'(CHECK_CYCLES);
+
+    // drift requests
+    logic at_end;
+    logic step_due;
+    logic step_up;
+    logic reversed;
+
+    assign at_end = (hi && band == 4'd15) || (lo && band == 4'd0);
+    assign step_up = hi;
+    assign step_due = !band_hold && since_step >= 13'(HOLD_OFF)
+                      && ((hi && band != 4'd15) || (lo && band != 4'd0));
+    assign reversed = last_step_valid && last_step_up != step_up && since_step < 13'(2 * HOLD_OFF);
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= SETTLE;
+            timer <= '0;
+            count <= '0;
+            trial <= 4'b1000;
+            band <= 4'd8;
+            slow_count <= '0;
+            acquire_timer <= '0;
+            retried <= 1'b0;
+            clean_window <= 1'b0;
+            window_bad <= 1'b0;
+            since_step <= '0;
+            last_step_up <= 1'b0;
+            last_step_valid <= 1'b0;
+            end_held <= '0;
+            select <= 2'b01;
+            preset <= 1'b1;
+            fbsync <= 1'b0;
+            release_outputs <= 1'b0;
+            slow <= 1'b0;
+            power_down <= 1'b1;
+            fast <= 1'b1;
+            locked <= 1'b0;
+            loss_of_lock <= 1'b0;
+            calibration_failure <= 1'b0;
+            drift_reversal <= 1'b0;
+        end else begin
+            power_down <= 1'b0;
+            fbsync <= 1'b0;
+            select <= ratio == 2'b11 ? 2'b10 : ratio;
+            if (clear) begin
+                loss_of_lock <= 1'b0;
+                drift_reversal <= 1'b0;
+            end
+
+            case (state)
+                SETTLE: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 8'(SETTLE_CYCLES - 1))
+                        restart();
+                end
+
+                SEARCH_WAIT: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 8'(WAIT_CYCLES - 1)) begin
+                        timer <= '0;
+                        count <= '0;
+                        if (band_hold)
+                            enable();
+                        else
+                            state <= SEARCH_COUNT;
+                    end
+                end
+
+                SEARCH_COUNT: begin
+                    timer <= timer + 1'b1;
+                    count <= total;
+                    if (window_end_search) begin
+                        timer <= '0;
+                        count <= '0;
+                        if (!too_fast)
+                            slow_count <= total[7:0];
+                        if (trial == 4'b0001) begin
+                            band <= kept;
+                            state <= CHECK_WAIT;
+                        end else begin
+                            band <= kept | (trial >> 1);
+                            trial <= trial >> 1;
+                            state <= SEARCH_WAIT;
+                        end
+                    end
+                end
+
+                CHECK_WAIT: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 8'(WAIT_CYCLES - 1)) begin
+                        timer <= '0;
+                        count <= '0;
+                        state <= CHECK_COUNT;
+                    end
+                end
+
+                CHECK_COUNT: begin
+                    timer <= timer + 1'b1;
+                    count <= total;
+                    if (window_end_check) begin
+                        if ((check_high && band == 4'd0) || (check_low && band == 4'd15)) begin
+                            fail();
+                        end else begin
+                            if (check_high)
+                                band <= band - 1'b1;
+                            else if (check_low)
+                                band <= band + 1'b1;
+                            enable();
+                        end
+                    end
+                end
+
+                // fbsync is high for this one cycle
+                ENABLE: begin
+                    state <= ACQUIRE;
+                end
+
+                ACQUIRE: begin
+                    timer <= timer + 1'b1;
+                    count <= total;
+                    acquire_timer <= acquire_timer + 1'b1;
+                    window_bad <= window_bad || slip || hi || lo;
+                    if (window_end_lock) begin
+                        timer <= '0;
+                        count <= '0;
+                        window_bad <= 1'b0;
+                        clean_window <= total == 9'(LOCK_CYCLES) && !(window_bad || slip || hi || lo);
+                    end
+                    if (window_end_lock && clean_window && total == 9'(LOCK_CYCLES)
+                        && !(window_bad || slip || hi || lo)) begin
+                        state <= RELEASED;
+                        release_outputs <= 1'b1;
+                        slow <= 1'b1;
+                        locked <= 1'b1;
+                        retried <= 1'b0;
+                        since_step <= '0;
+                        last_step_valid <= 1'b0;
+                        end_held <= '0;
+                    end else if (acquire_timer == 12'(ACQUIRE_LIMIT - 1)) begin
+                        if (retried) begin
+                            fail();
+                        end else begin
+                            retried <= 1'b1;
+                            restart();
+                        end
+                    end
+                end
+
+                RELEASED: begin
+                    timer <= timer + 1'b1;
+                    count <= total;
+                    end_held <= at_end ? end_held + 1'b1 : '0;
+                    if (since_step < 13'(2 * HOLD_OFF))
+                        since_step <= since_step + 1'b1;
+
+                    if (slip || (window_end_lock && total != 9'(LOCK_CYCLES))
+                        || end_held == 12'(HOLD_OFF - 1)) begin
+                        loss_of_lock <= 1'b1;
+                        locked <= 1'b0;
+                        release_outputs <= 1'b0;
+                        slow <= 1'b0;
+                        restart();
+                    end else begin
+                        if (window_end_lock) begin
+                            timer <= '0;
+                            count <= '0;
+                        end
+                        if (step_due) begin
+                            if (reversed) begin
+                                drift_reversal <= 1'b1;
+                            end else begin
+                                band <= step_up ? band + 1'b1 : band - 1'b1;
+                                since_step <= '0;
+                                last_step_up <= step_up;
+                                last_step_valid <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                FAILED: begin
+                end
+
+                default: begin
+                    fail();
+                end
+            endcase
+
+            // A change of ratio or held band starts a new calibration
+            if (changed && state != SETTLE) begin
+                calibration_failure <= 1'b0;
+                locked <= 1'b0;
+                release_outputs <= 1'b0;
+                slow <= 1'b0;
+                retried <= 1'b0;
+                restart();
+            end
+
+            if (band_hold)
+                band <= band_value;
+        end
+    end
+
+    // back to the search, vctl preset and the PFD in reset
+    task automatic restart();
+        state <= SEARCH_WAIT;
+        timer <= '0;
+        count <= '0;
+        trial <= 4'b1000;
+        band <= 4'd8;
+        slow_count <= '0;
+        acquire_timer <= '0;
+        clean_window <= 1'b0;
+        window_bad <= 1'b0;
+        preset <= 1'b1;
+        fast <= 1'b0;
+    endtask
+
+    // preset falls and the TSPC realigns on the same edge
+    task automatic enable();
+        state <= ENABLE;
+        timer <= '0;
+        count <= '0;
+        acquire_timer <= '0;
+        clean_window <= 1'b0;
+        window_bad <= 1'b0;
+        preset <= 1'b0;
+        fbsync <= 1'b1;
+    endtask
+
+    task automatic fail();
+        state <= FAILED;
+        calibration_failure <= 1'b1;
+        locked <= 1'b0;
+        release_outputs <= 1'b0;
+        slow <= 1'b0;
+        preset <= 1'b1;
+    endtask
+
+endmodule

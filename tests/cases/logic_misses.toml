@@ -1,0 +1,3 @@
+[[miss]]
+case = "released_drift_step"
+reason = "the band cell's ramp is too fast for the loop"

@@ -1,0 +1,151 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from fabricpll.logic import (
+    LogicBenchError, case_names, peak_errors, read_misses, read_results, settled_from, tally,
+    unknown_outputs)
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+TARGET = 4e9
+
+
+# settling
+
+def test_settled_from_finds_the_last_entry_into_the_limits():
+    phases = [100 * PS, 30 * PS, 10 * PS, 25 * PS, 15 * PS, 5 * PS, 1 * PS]
+    frequencies = [TARGET] * len(phases)
+    assert settled_from(phases, frequencies, TARGET) == 4
+
+
+def test_settled_from_reads_the_frequency_limit_in_ppm():
+    phases = [0.0] * 5
+    frequencies = [TARGET * (1 + 150e-6), TARGET * (1 - 150e-6), TARGET * (1 + 90e-6), TARGET, TARGET]
+    assert settled_from(phases, frequencies, TARGET) == 2
+    assert settled_from(phases, frequencies, TARGET, ppm_limit=200) == 0
+
+
+def test_settled_from_takes_both_signs_of_phase():
+    frequencies = [TARGET] * 3
+    assert settled_from([-30 * PS, 10 * PS, 0.0], frequencies, TARGET) == 1
+    assert settled_from([30 * PS, -10 * PS, 0.0], frequencies, TARGET) == 1
+
+
+def test_settled_from_counts_a_missing_edge_as_outside():
+    assert settled_from([0.0, math.nan, 0.0, 0.0], [TARGET] * 4, TARGET) == 2
+
+
+def test_settled_from_fails_when_the_run_ends_outside():
+    with pytest.raises(LogicBenchError, match="ends outside"):
+        settled_from([0.0, 0.0, 50 * PS], [TARGET] * 3, TARGET)
+
+
+@pytest.mark.parametrize("phases, frequencies, target", [
+    ([], [], TARGET),
+    ([0.0, 0.0], [TARGET], TARGET),
+    (["x"], [TARGET], TARGET),
+    ([0.0], [TARGET], 0.0),
+    ([0.0], [TARGET], math.nan),
+])
+def test_settled_from_refuses_garbled_input(phases, frequencies, target):
+    with pytest.raises(LogicBenchError):
+        settled_from(phases, frequencies, target)
+
+
+# peaks
+
+def test_peak_errors_keep_the_sign_of_the_largest():
+    phase, ppm = peak_errors([10 * PS, -40 * PS, 30 * PS], [TARGET * (1 + 2e-3), TARGET * (1 - 3e-3)] + [TARGET],
+                             TARGET)
+    assert phase == pytest.approx(-40 * PS)
+    assert ppm == pytest.approx(-3000)
+
+
+def test_peak_errors_do_not_depend_on_order():
+    phases = [5 * PS, -12 * PS]
+    frequencies = [TARGET * (1 + 500e-6), TARGET * (1 - 100e-6)]
+    forward = peak_errors(phases, frequencies, TARGET)
+    backward = peak_errors(phases[::-1], frequencies[::-1], TARGET)
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx((-12 * PS, 500))
+
+
+def test_peak_errors_refuse_a_cycle_without_an_edge():
+    with pytest.raises(LogicBenchError, match="no phase"):
+        peak_errors([0.0, math.nan], [TARGET, TARGET], TARGET)
+
+
+# cases, results and misses
+
+def test_case_names_lists_only_cocotb_tests_in_order():
+    assert case_names(CASES / "logic_cases_sample.py") == ["first_case", "second_case"]
+
+
+def test_case_names_fails_on_a_file_without_cases(tmp_path):
+    module = tmp_path / "empty.py"
+    module.write_text("async def helper(dut):\n    pass\n")
+    with pytest.raises(LogicBenchError, match="no cocotb test"):
+        case_names(module)
+    with pytest.raises(LogicBenchError, match="can't read"):
+        case_names(tmp_path / "missing.py")
+
+
+def test_read_results_marks_failures():
+    assert read_results(CASES / "logic_results.xml") == {
+        "cold_start_r16": True, "feedback_jitter": False, "released_drift_step": False}
+
+
+def test_read_results_fails_on_a_garbled_or_missing_file(tmp_path):
+    with pytest.raises(LogicBenchError, match="can't read"):
+        read_results(CASES / "logic_results_garbled.xml")
+    with pytest.raises(LogicBenchError, match="can't read"):
+        read_results(tmp_path / "results.xml")
+
+
+def test_read_misses():
+    assert list(read_misses(CASES / "logic_misses.toml")) == ["released_drift_step"]
+    with pytest.raises(LogicBenchError, match="needs a case and a reason"):
+        read_misses(CASES / "logic_misses_no_reason.toml")
+    with pytest.raises(LogicBenchError, match="can't read"):
+        read_misses(CASES / "logic_results.xml")
+
+
+def test_tally_separates_failures_from_listed_misses():
+    results = read_results(CASES / "logic_results.xml")
+    misses = read_misses(CASES / "logic_misses.toml")
+    counted = tally(["cold_start_r16", "feedback_jitter", "released_drift_step"], results, misses)
+    assert counted["failures"] == ["feedback_jitter"]
+    assert counted["listed"] == ["released_drift_step"]
+    assert counted["cases"] == 3
+    assert counted["stale"] == []
+
+
+def test_tally_notes_a_listed_case_that_passes():
+    results = {"a": True, "b": False}
+    counted = tally(["a", "b"], results, {"a": "reason"})
+    assert counted["failures"] == ["b"] and counted["listed"] == [] and counted["stale"] == ["a"]
+
+
+def test_tally_fails_on_a_case_that_did_not_report():
+    with pytest.raises(LogicBenchError, match="did not report: b"):
+        tally(["a", "b"], {"a": True}, {})
+
+
+def test_tally_fails_on_a_miss_that_names_no_case():
+    with pytest.raises(LogicBenchError, match="name no case: c"):
+        tally(["a"], {"a": True}, {"c": "reason"})
+
+
+# reset test log
+
+def test_unknown_outputs_reads_the_count():
+    assert unknown_outputs((CASES / "logic_reset.log").read_text()) == 2
+
+
+def test_unknown_outputs_fails_on_a_cut_off_log():
+    with pytest.raises(LogicBenchError, match="did not finish"):
+        unknown_outputs((CASES / "logic_reset_cut_off.log").read_text())
+    with pytest.raises(LogicBenchError, match="did not finish"):
+        unknown_outputs("reset test done\n")
