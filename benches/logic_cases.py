@@ -446,13 +446,15 @@ async def pump_idle_during_search(dut):
     bench = await cold_start(dut, 16)
     search = [record for record in bench.records[bench.reset_released + 2:] if not record.fast
               and not record.rel and record.preset]
-    enable = next(index for index, record in enumerate(bench.records) if record.fbsync)
-    before = bench.records[bench.reset_released + 2:enable]
+    closed = next(index for index, record in enumerate(bench.records) if index > bench.reset_released
+                  and not record.preset)
+    before = bench.records[bench.reset_released + 2:closed]
     drift = max(abs(record.vctl - bench.fit.preset_vctl) for record in search)
     save_figures("pump_idle_during_search", search_cycles=len(search), vctl_drift_mv=round(drift * 1e3, 3))
-    assert all(record.preset for record in before), "preset fell before loop enable"
-    assert not bench.records[enable].preset, "preset and fbsync not on the same edge"
-    assert sum(record.fbsync for record in bench.records) == 1, "fbsync pulsed more than once"
+    assert all(record.preset for record in before), "preset fell before the loop closed"
+    assert [record.fbsync for record in bench.records[closed - 3:closed + 1]] == [False, True, True, False], \
+        "fbsync not high for the two cycles before preset falls"
+    assert sum(record.fbsync for record in bench.records) == 2, "fbsync pulsed more than once"
     assert drift < 1e-3, f"vctl moved {drift * 1e3:.1f} mV during the search"
     bench.check()
 

@@ -38,6 +38,7 @@ module sequencer (
 
     localparam int SETTLE_CYCLES = 64;
     localparam int WAIT_CYCLES = 16;
+    localparam int ALIGN_CYCLES = 2;
     localparam int SEARCH_CYCLES = 64;
     localparam int CHECK_CYCLES = 128;
     localparam int LOCK_CYCLES = 64;
@@ -50,7 +51,7 @@ module sequencer (
         SEARCH_COUNT,
         CHECK_WAIT,
         CHECK_COUNT,
-        ENABLE,
+        ALIGN,
         ACQUIRE,
         RELEASED,
         FAILED
@@ -209,9 +210,19 @@ module sequencer (
                     end
                 end
 
-                // fbsync is high for this one cycle
-                ENABLE: begin
-                    state <= ACQUIRE;
+                // The TSPC needs eight clk cycles in reset, and a reference cycle holds only seven at ratio 14.
+                // Its reset and the PFD's are released together.
+                ALIGN: begin
+                    timer <= timer + 1'b1;
+                    if (timer == 8'(ALIGN_CYCLES - 1)) begin
+                        timer <= '0;
+                        count <= '0;
+                        fbsync <= 1'b0;
+                        preset <= 1'b0;
+                        state <= ACQUIRE;
+                    end else begin
+                        fbsync <= 1'b1;
+                    end
                 end
 
                 ACQUIRE: begin
@@ -315,15 +326,14 @@ module sequencer (
         fast <= 1'b0;
     endtask
 
-    // preset falls and the TSPC realigns on the same edge
+    // TSPC held in reset, then released on the edge where preset falls
     task automatic enable();
-        state <= ENABLE;
+        state <= ALIGN;
         timer <= '0;
         count <= '0;
         acquire_timer <= '0;
         clean_window <= 1'b0;
         window_bad <= 1'b0;
-        preset <= 1'b0;
         fbsync <= 1'b1;
     endtask
 

@@ -111,6 +111,8 @@ class Loop:
         self.hi = False
         self.lo = False
         self.last_edge = math.nan
+        self.in_reset = False
+        self.was_preset = True
 
     def _frequency(self, vctl):
         low = math.floor(self.band)
@@ -151,16 +153,21 @@ class Loop:
         low, high = fit.divider_range[round(self.band)]
         divided = frequency / 2 if low <= frequency <= high else 0.45 * low
         fb_hz = divided / (controls.ratio / 2)
-        if controls.fbsync:
-            self.fb_phase = -fit.tspc_delay * fb_hz
 
+        # fbsync holds the TSPC in reset; its first edge comes on the fifth clk edge after release
         edges = []
-        n = math.ceil(self.fb_phase)
-        while (n - self.fb_phase) / fb_hz < PERIOD:
-            edges.append((n - self.fb_phase) / fb_hz)
-            n += 1
-        self.fb_phase += fb_hz * PERIOD
-        self.fb_phase -= math.floor(self.fb_phase)
+        if controls.fbsync:
+            self.in_reset = True
+        else:
+            if self.in_reset:
+                self.fb_phase = -(fit.tspc_delay + 5 / divided) * fb_hz
+                self.in_reset = False
+            n = math.ceil(self.fb_phase)
+            while (n - self.fb_phase) / fb_hz < PERIOD:
+                edges.append((n - self.fb_phase) / fb_hz)
+                n += 1
+            self.fb_phase += fb_hz * PERIOD
+            self.fb_phase -= math.floor(self.fb_phase)
 
         previous = self.last_edge - PERIOD if not math.isnan(self.last_edge) else math.nan
         candidates = [t for t in ([previous] + edges[:1]) if not math.isnan(t) and abs(t) < PERIOD / 2]
@@ -171,8 +178,10 @@ class Loop:
         mismatch = fit.icp_mismatch[controls.ratio]
         up = fit.icp[controls.ratio] * (1 + mismatch / 2)
         down = fit.icp[controls.ratio] * (1 - mismatch / 2)
+        # preset falls just after the reference edge, so the PFD misses that edge
         now = 0.0
-        events = [(0.0, +1)] + [(t, -1) for t in edges]
+        events = ([] if self.was_preset else [(0.0, +1)]) + [(t, -1) for t in edges]
+        self.was_preset = controls.preset
         for time, step in sorted(events):
             current = (up if self.pfd > 0 else -down if self.pfd < 0 else 0.0) + fit.leak
             if not controls.preset:
