@@ -1,0 +1,265 @@
+Control logic
+=============
+
+The logic starts the PLL, finds its oscillator band, closes the loop, decides when it is
+locked and releases the outputs. While the outputs run it watches for loss of lock and
+follows slow drift by stepping the band. It is synthesisable SystemVerilog in ``rtl/``,
+with ``pll_control`` as its top. Everything runs on the 250 MHz reference (4 ns) except a
+Gray-coded counter of feedback cycles, which runs on fb and is timed at 1.6 ns.
+
+================================  ===================================================
+Module                            Function
+================================  ===================================================
+``pll_control``                   top: wiring, pins of the analog part, status word
+``sequencer``                     states, band search, lock, loss of lock, drift
+``registers``                     control word and its write strobe
+``gray_counter``                  fb-domain counter, Gray output
+``count_sampler``                 Gray count sampled into the reference domain
+``synchronizer``                  two flops for hi and lo
+``reset_synchronizer``            asynchronous assertion, release on the clock
+================================  ===================================================
+
+Ports
+-----
+
+=============  ====  =========================================================================
+Port           Dir   Function
+=============  ====  =========================================================================
+ref_clock      in    reference, 250 MHz
+reset_n        in    low resets everything, asynchronous; released through a synchronizer
+fb             in    feedback clock from the TSPC
+hi, lo         in    window comparator, asynchronous, synchronized inside
+write          in    high for one reference cycle loads write_data into the control word
+write_data     in    control word (table below)
+clear          in    high for one reference cycle clears the two sticky status bits
+status         out   status word (table below)
+b0..b3         out   band code
+s0, s1         out   ratio select: 00 for 14, 01 for 16, 10 for 18
+preset         out   high holds the PFD in reset and vctl at the preset midpoint
+fbsync         out   high holds the TSPC in reset
+rel            out   high releases the outputs
+slow           out   high makes a band change ramp in the band cells
+byp            out   high passes ref to the outputs
+pd             out   high powers everything down
+fast           out   high shorts the bias filter's resistor
+=============  ====  =========================================================================
+
+In reset pd, fast and preset are high, every other output is low, the band code is 8 and
+the ratio 16. The analog part's pins in ``cells/pll.sp`` carry the same names.
+
+Sequence
+--------
+
+==================  ====================  ======================================================
+State               Cycles                What the logic does
+==================  ====================  ======================================================
+bias settle         64                    pd low, fast and preset high
+band search         4 x (16 + 64)         fast low; each step sets a code, waits 16 cycles and
+                                          counts fb over 64
+check               16 + 128              the chosen code counted again, moved by one if it is
+                                          more than half a step off
+align               2                     fbsync high, preset still high
+acquire             64-cycle windows      preset and fbsync fall on the same edge; lock after
+                                          two clean windows
+released            until loss of lock    rel and slow high, drift tracking
+failed              until reset or a      calibration failure; outputs never released
+                    new ratio
+==================  ====================  ======================================================
+
+In lock the feedback runs at 250 MHz at every ratio, because the TSPC divides I (the
+oscillator over two) by 7, 8 or 9. A 64-cycle window therefore counts 64 and a 128-cycle
+window 128 whatever the ratio.
+
+The search is a successive approximation from the top bit. A code is kept when its count
+is at most 64, and it is read as too fast when the count is above 64 or below the count of
+the last code that was kept. The second rule catches a divider that has dropped out on a
+code above the target: it then runs near its own free-running frequency, so its count
+falls although the code rose. For example, at ratio 16 with the stand-in's band laws the
+search tries codes 8, 4, 6 and 5 and keeps 5.
+
+The check step takes half a band step (0.25 GHz) in counts of 128 cycles, 64/N, rounded
+down to 4, 4 and 3 at ratios 14, 16 and 18. A count further off than that moves the code
+by one towards the target. At code 0 too fast, or at code 15 too slow, the calibration
+fails instead.
+
+The TSPC needs eight clk cycles in reset, and a reference cycle holds only seven of them at
+ratio 14, so fbsync is held for two reference cycles. It falls together with preset, which
+releases the TSPC and the PFD on the same reference edge.
+
+A window is clean when it counts exactly 64, every one of its reference cycles saw exactly
+one feedback edge, and hi and lo stayed low. Two clean windows in a row declare lock, which
+raises rel and slow and sets the locked bit. If no lock comes within 2048 cycles of closing
+the loop, the search runs once more. A second miss sets the calibration failure.
+
+Loss of lock
+------------
+
+While released, any window that does not count 64, any reference cycle without exactly one
+feedback edge, or hi held at code 15 (lo at code 0) for 2048 cycles is a loss of lock. It
+sets the sticky loss-of-lock bit, clears locked, drops rel and slow and restarts the search
+with preset high. With the band held the search is skipped: the logic presets the filter
+for 16 cycles and closes the loop again on the held band.
+
+Drift tracking
+--------------
+
+hi and lo pass two flops into the reference domain. While released and with the band not
+held, hi steps the band up by one and lo steps it down, at most once in 2048 cycles (the
+hold-off, counted from the release or the last step). The band saturates at 0 and 15. A step
+against the direction of the last one within two hold-offs of it is not taken: the band
+stays and the sticky drift-reversal bit is set. After two hold-offs the step is taken again.
+
+Registers
+---------
+
+A write strobe loads the whole control word. A write that changes the ratio, band_hold, or
+the band while it is held starts a new calibration: it clears the calibration failure,
+drops the outputs and restarts the search. A write during bias settle only takes effect
+when the search starts. Bypass changes nothing else.
+
+==========  ==========  ======  ======================================================
+Bits        Name        Reset   Meaning
+==========  ==========  ======  ======================================================
+1:0         ratio       01      s1 s0; 11 acts as 10
+5:2         band        8       band used while band_hold is set
+6           band_hold   0       hold the band, with no search and no drift step
+7           bypass      0       drives byp
+==========  ==========  ======  ======================================================
+
+=========  ====================  =======================================================
+Bits       Name                  Meaning
+=========  ====================  =======================================================
+0          locked                outputs released
+1          loss of lock          sticky, cleared by clear or reset
+2          calibration failure   set until reset or a new calibration
+3          drift reversal        sticky, cleared by clear or reset
+7:4        band                  the code on b3..b0
+=========  ====================  =======================================================
+
+Feedback count
+--------------
+
+The counter on fb is five bits wide and registers its Gray code, so a sample taken while it
+changes is off by at most one. The reference domain samples it through two flops, both on
+the reference's falling edge, converts to binary and takes the difference from the last
+cycle. In lock the feedback edges sit on the reference's rising edge, and any jitter or
+clock-tree skew would put them on both sides of a rising-edge sample, which reads as 0 and
+2 edges in neighbouring cycles. The falling edge is 2 ns away from them. The difference
+gives both the window counts and the one-edge-per-cycle slip check.
+
+Verification
+------------
+
+The bench (``benches/logic.py``, bench ``logic``) runs two things. The reset test
+(``benches/logic_reset.sv``, Icarus) holds reset with no clock, then runs the reference
+with and without fb, resets in the middle of a run and counts every output bit that reads x
+or z at any of about a thousand checks (``unknown_outputs``). The closed-loop cases
+(``benches/logic_cases.py``, cocotb on Icarus) run the RTL against a loop model that
+advances one reference cycle at a time. The outputs that the logic registers on a
+reference edge are the controls of the model's next cycle, so each cycle is computed half
+a nanosecond after the edge before it, and its fb edges, hi and lo are driven into the RTL
+on time. The bench prints ``failures`` (failed cases not in ``benches/logic_misses.toml``),
+``listed_misses``, ``cases``, ``unknown_outputs`` and the cold start at each ratio
+(``cold_start_r14_us`` and so on). A case that does not report, a simulator that is
+missing or stops, and an unknown output all end the bench with an error.
+
+The loop model is the time-domain model of ``fabricpll.model``, fitted on transistors at
+typical, which the bench loads by default. Until that model lands, ``--standin`` closes
+the loop around ``tests/logic/standin.py`` instead: a tristate PFD, the pump into R, C1 and
+C2 solved exactly between edges, band laws of 2.55 GHz + 0.25 GHz x band + 1.6 GHz/V x
+(vctl - 0.22 V), a divider that runs at 0.45 times its range's low end when it drops out,
+the band cell's 1 us ramp while slow is high, and a TSPC whose first edge comes five clk
+cycles after fbsync falls. It has the plan's values, no noise and no mismatch.
+
+Every case checks the outputs each cycle: rel never high with preset high, with the
+calibration failure set or without the locked bit, rel and slow together, and the status
+band equal to b3..b0. A lock point is right when the band brackets the target at the preset
+midpoint, vctl lies inside the comparator window and the oscillator is within 100 ppm.
+
+Results
+-------
+
+All figures below come from ``make logic LOGIC_FLAGS=--standin``, the RTL in Icarus
+closed around the stand-in loop model with the plan's values. None comes from the fitted
+model or the schematic. The run takes about 13 s of CPU for 23 cases and the reset test,
+which reads no unknown output.
+
+=================================  ===========  ==================================================
+Case                               Result       Figures
+=================================  ===========  ==================================================
+cold_start_r14                     pass         released at 2.896 us, within 20 ps and 100 ppm by
+                                                then, band 3
+cold_start_r16                     pass         2.896 us, band 5
+cold_start_r18                     pass         2.896 us, band 7
+band_boundary_45                   pass         target 0.45 of a step above band 5: band 5,
+                                                vctl 0.421 V
+band_boundary_55                   pass         0.55 of a step above band 5: band 6, vctl 0.280 V
+band15_short_0p5, _1p2, _3         pass         calibration failure at 2.12 us on code 15,
+                                                never released
+band0_long_0p5, _1p2, _3           pass         calibration failure at 2.12 us on code 0,
+                                                never released
+divider_drops_out                  pass         band 6's divider out of range: codes 8, 4, 6, 5
+                                                tried, lock on 5
+pump_idle_during_search            pass         vctl held within 1 mV over the 466 cycles of
+                                                search, fbsync high only the two cycles before
+                                                preset falls
+released_drift_step                listed miss  step from band 5 to 6 at vctl 0.46 V: peak
+                                                3057 ppm (0.1 % needed), peak phase -1.10 ns, no
+                                                loss of lock
+drift_step_reversed                pass         lo 1598 cycles after the step, reversal flagged
+                                                2049 cycles after it, band kept
+loss_of_lock_and_reacquisition     pass         12 cycles of divider drop-out: flag, search,
+                                                released again 2.60 us later on band 5
+feedback_jitter                    pass         1000 cycles of fb within +-40 ps of the
+                                                reference edge (515 before, 485 after), lock held
+reset_during_search                pass         all outputs at their reset values, then a cold
+                                                start at ratio 18
+bypass_while_released              pass         byp follows the register, lock and rel held
+ratio_change                       pass         16 to 18 while released: released again 2.63 us
+                                                later on band 7
+rail_at_top_band                   pass         hi held at code 15: loss of lock 2051 cycles
+                                                after hi, calibration failure 5028 cycles later
+band_held                          pass         band 5 held: 18 cycles of preset, no search, a
+                                                loss of lock keeps band 5
+no_feedback_clock                  pass         calibration failure on code 15, never released
+=================================  ===========  ==================================================
+
+In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
+below 4.5 GHz at the pump's upper compliance (0.52 V), or band 0 bottoms out as far above
+3.5 GHz at 0.18 V. The target then cannot be reached at all, and the check step finds code
+15 or 0 more than half a step off. In the boundary cases the laws are scaled so that the
+target lies 0.45 or 0.55 of a step above band 5 at the preset midpoint. The cold start runs
+from the first reference edge after reset to the later of the release and the last entry
+of the loop into 20 ps and 100 ppm. With the stand-in it is set by the sequence's fixed
+lengths (530 cycles to close the loop and three windows), because the stand-in's loop
+settles before the second clean window.
+
+``make logic-lint`` reads the RTL with slang in yosys, synthesises it and fails on a latch
+or on ``check``. It gives 768 generic cells, 130 of them flip-flops, and no latch. The
+test ``tests/test_logic_lint.py`` runs it, fails on any warning that it does not list
+with its reason, and checks that a planted latch fails the target. The planted fault
+``tests/faults/logic_rising_edge_sample.patch`` samples the feedback count on the rising
+edge. With it three cases fail (cold_start_r14, drift_step_reversed, feedback_jitter), so
+``failures`` reads 3.
+
+Not run yet: the cases on the fitted model, at any corner, and the flow through OpenROAD.
+
+Failures met
+------------
+
+#. **fbsync held for one reference cycle.** The first RTL pulsed fbsync for one cycle on
+   the edge where preset fell. The TSPC needs eight clk cycles in reset, and a reference
+   cycle holds seven at ratio 14. fbsync is now high for two cycles while preset still
+   holds the PFD, and both fall on the same edge.
+#. **Released band step too fast for the loop.** With the band cell's 1 us ramp, a released
+   step moves the oscillator by about 0.3 %, against the 0.1 % that the architecture gives
+   for the ramp (Blocks, vco), and leaves 1.1 ns of phase error at fb. The design review
+   found the same by calculation (second review, R2-2: about 0.27 % and 1.1 ns) and asks
+   for a ramp of at least 5 us. The logic steps the band as it should, so the case stays
+   listed until the model brings the measured ramp. The 1.1 ns leaves 0.9 ns before the
+   falling-edge sample, so no count changed.
+#. **Reset held from time zero.** The first reset test held reset_n low from time zero.
+   Flip-flops with an asynchronous reset act on its falling edge in simulation, so they
+   stayed unknown. The test now drives the pin from unknown to low, as a pin does at power-up.
+#. **An instance named sequence.** ``sequence`` is a SystemVerilog keyword, and Icarus
+   refused the top. The instance is now ``sequencing``.
