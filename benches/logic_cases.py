@@ -366,6 +366,12 @@ async def band_boundary_55(dut):
     await boundary_case(dut, 0.55)
 
 
+@cocotb.test()
+async def band_boundary_75(dut):
+    """Band 6 counts 65 and is refused, so only the 128-cycle check moves the code off band 5."""
+    await boundary_case(dut, 0.75)
+
+
 # ------------------------------------------------------------------ bands that can't reach
 
 async def unreachable_case(dut, name, ratio, factor):
@@ -425,16 +431,32 @@ async def band0_long_3(dut):
 
 # ------------------------------------------------------------------ divider drop-out
 
+def search_path(fit, ratio):
+    """Codes that the search tries at the preset midpoint, and the code it keeps."""
+    code = 0
+    path = []
+    for bit in (8, 4, 2, 1):
+        path.append(code | bit)
+        if fit.bands[code | bit].frequency(fit.preset_vctl) <= target_hz(ratio):
+            code |= bit
+    return path, code
+
+
 @cocotb.test()
 async def divider_drops_out(dut):
-    """Band 6's divider drops out at ratio 16, so its count reads low on a code above a slow one."""
-    fit = FIT.with_divider_range(6, 0.5 * FIT.bands[6].frequency(0.18), 0.9 * FIT.bands[6].frequency(0.18))
+    """A code above the target, tried after a kept one, loses its divider; its count reads low."""
+    path, kept = search_path(FIT, 16)
+    dropped = next((code for index, code in enumerate(path) if code > kept
+                    and any(earlier <= kept for earlier in path[:index])), None)
+    assert dropped is not None, f"no code to drop on the search path {path}"
+    low = FIT.bands[dropped].frequency(0.18)
+    fit = FIT.with_divider_range(dropped, 0.5 * low, 0.9 * low)
     bench = await cold_start(dut, 16, fit)
     await hold_lock(bench, 400)
     final = bench.records[-1]
     visited = sorted({record.band for record in bench.records if record.preset and not record.pd})
-    save_figures("divider_drops_out", band=final.band, codes_tried=visited)
-    assert 6 in visited, "the search never tried band 6"
+    save_figures("divider_drops_out", band=final.band, dropped=dropped, codes_tried=visited)
+    assert dropped in visited, f"the search never tried band {dropped}"
     check_lock_point(bench, 16)
     bench.check()
 

@@ -30,7 +30,7 @@ reset_n        in    low resets everything, asynchronous; released through a syn
 fb             in    feedback clock from the TSPC
 hi, lo         in    window comparator, asynchronous, synchronized inside
 write          in    high for one reference cycle loads write_data into the control word
-write_data     in    control word (table below)
+write_data     in    control word (table below), held while write is high
 clear          in    high for one reference cycle clears the two sticky status bits
 status         out   status word (table below)
 b0..b3         out   band code
@@ -44,8 +44,9 @@ pd             out   high powers everything down
 fast           out   high shorts the bias filter's resistor
 =============  ====  =========================================================================
 
-In reset pd, fast and preset are high, every other output is low, the band code is 8 and
-the ratio 16. The analog part's pins in ``cells/pll.sp`` carry the same names.
+write, write_data and clear are synchronous to ref_clock. In reset pd, fast and preset are
+high, every other output is low, the band code is 8 and the ratio 16. The analog part's pins
+in ``cells/pll.sp`` carry the same names.
 
 Sequence
 --------
@@ -87,7 +88,9 @@ ratio 14, so fbsync is held for two reference cycles. It falls together with pre
 releases the TSPC and the PFD on the same reference edge.
 
 A window is clean when it counts exactly 64, every one of its reference cycles saw exactly
-one feedback edge, and hi and lo stayed low. Two clean windows in a row declare lock, which
+one feedback edge, and hi and lo stayed low. One edge in every cycle is the phase check: the
+count is sampled on the falling edge, so a cycle with none or two means that fb has moved
+more than half a reference period from the rising edge, which is a slip. Two clean windows in a row declare lock, which
 raises rel and slow and sets the locked bit. If no lock comes within 2048 cycles of closing
 the loop, the search runs once more. A second miss sets the calibration failure.
 
@@ -181,7 +184,7 @@ Results
 
 All figures below come from ``make logic LOGIC_FLAGS=--standin``, the RTL in Icarus
 closed around the stand-in loop model with the plan's values. None comes from the fitted
-model or the schematic. The run takes about 13 s of CPU for 23 cases and the reset test,
+model or the schematic. The run takes about 12 s of CPU for 24 cases and the reset test,
 which reads no unknown output.
 
 =================================  ===========  ==================================================
@@ -194,12 +197,16 @@ cold_start_r18                     pass         2.896 us, band 7
 band_boundary_45                   pass         target 0.45 of a step above band 5: band 5,
                                                 vctl 0.421 V
 band_boundary_55                   pass         0.55 of a step above band 5: band 6, vctl 0.280 V
+band_boundary_75                   pass         0.75 of a step above band 5: band 6 counts 65
+                                                and is refused, the check moves 5 to 6,
+                                                vctl 0.311 V
 band15_short_0p5, _1p2, _3         pass         calibration failure at 2.12 us on code 15,
                                                 never released
 band0_long_0p5, _1p2, _3           pass         calibration failure at 2.12 us on code 0,
                                                 never released
-divider_drops_out                  pass         band 6's divider out of range: codes 8, 4, 6, 5
-                                                tried, lock on 5
+divider_drops_out                  pass         band 6's divider out of range (the first code
+                                                above the target tried after a kept one):
+                                                codes 8, 4, 6, 5 tried, lock on 5
 pump_idle_during_search            pass         vctl held within 1 mV over the 466 cycles of
                                                 search, fbsync high only the two cycles before
                                                 preset falls
@@ -224,7 +231,9 @@ band_held                          pass         band 5 held: 18 cycles of preset
 no_feedback_clock                  pass         calibration failure on code 15, never released
 =================================  ===========  ==================================================
 
-In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
+The boundary case at 0.75 needs the check step, and the divider case needs the rule on a
+falling count. Each fails with its rule taken out of the RTL (runs of a changed copy, not
+kept). In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
 below 4.5 GHz at the pump's upper compliance (0.52 V), or band 0 bottoms out as far above
 3.5 GHz at 0.18 V. The target then cannot be reached at all, and the check step finds code
 15 or 0 more than half a step off. In the boundary cases the laws are scaled so that the

@@ -78,6 +78,7 @@ module sequencer (
     logic       window_end_search;
     logic       window_end_check;
     logic       window_end_lock;
+    logic       window_clean;
     logic       too_fast;
     logic [3:0] kept;
     logic       check_high;
@@ -89,13 +90,14 @@ module sequencer (
     assign window_end_search = timer == 8'(SEARCH_CYCLES - 1);
     assign window_end_check = timer == 8'(CHECK_CYCLES - 1);
     assign window_end_lock = timer == 8'(LOCK_CYCLES - 1);
+    assign window_clean = total == 9'(LOCK_CYCLES) && !(window_bad || slip || hi || lo);
 
     // A count below that of a lower code means the divider has dropped out, so it is read as too fast.
     assign too_fast = total > 9'(SEARCH_CYCLES) || total < 9'(slow_count);
     assign kept = too_fast ? band & ~trial : band;
 
     // Half a 0.25 GHz band step in counts of a 128-cycle window: 64/N, rounded down
-    assign half_step = ratio == 2'b10 ? 4'd3 : 4'd4;
+    assign half_step = ratio[1] ? 4'd3 : 4'd4;
     assign check_high = total > 9'(CHECK_CYCLES) + 9'(half_step);
     assign check_low = total + 9'(half_step) < 9'(CHECK_CYCLES);
 
@@ -210,8 +212,8 @@ module sequencer (
                     end
                 end
 
-                // The TSPC needs eight clk cycles in reset, and a reference cycle holds only seven at ratio 14.
-                // Its reset and the PFD's are released together.
+                // Hold fbsync for two cycles, because the TSPC needs eight clk cycles in reset and a
+                // reference cycle holds only seven at ratio 14. The TSPC and the PFD leave reset together.
                 ALIGN: begin
                     timer <= timer + 1'b1;
                     if (timer == 8'(ALIGN_CYCLES - 1)) begin
@@ -234,10 +236,9 @@ module sequencer (
                         timer <= '0;
                         count <= '0;
                         window_bad <= 1'b0;
-                        clean_window <= total == 9'(LOCK_CYCLES) && !(window_bad || slip || hi || lo);
+                        clean_window <= window_clean;
                     end
-                    if (window_end_lock && clean_window && total == 9'(LOCK_CYCLES)
-                        && !(window_bad || slip || hi || lo)) begin
+                    if (window_end_lock && clean_window && window_clean) begin
                         state <= RELEASED;
                         release_outputs <= 1'b1;
                         slow <= 1'b1;
