@@ -7,7 +7,6 @@ import os
 import pickle
 import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,24 +23,6 @@ MISSES = ROOT / "benches" / "logic_misses.toml"
 def fail(message):
     print(f"logic bench: {message}", file=sys.stderr)
     sys.exit(2)
-
-
-def reset_test(folder):
-    binary = folder / "reset.vvp"
-    log = folder / "reset.log"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_reset_test",
-                            *map(str, SOURCES), str(ROOT / "benches" / "logic_reset.sv")],
-                           capture_output=True, text=True)
-    if build.returncode:
-        fail(f"iverilog could not build the reset test:\n{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode:
-        fail(f"the reset test stopped with code {run.returncode}, see {log}")
-    for line in run.stdout.splitlines():
-        if line.startswith("unknown output:"):
-            print(line)
-    return logic.unknown_outputs(run.stdout)
 
 
 def loop_fit(folder):
@@ -103,7 +84,12 @@ def main():
         if shutil.which(tool) is None:
             fail(f"{tool} is not installed")
 
-    unknown = reset_test(folder)
+    try:
+        unknown, names = logic.run_reset_test(folder, SOURCES, ROOT / "benches" / "logic_reset.sv")
+    except logic.LogicBenchError as exc:
+        fail(str(exc))
+    for name in names:
+        print(f"unknown output after reset: {name}")
     results, values = run_cases(folder, args.standin, args.case)
 
     expected = args.case or logic.case_names(CASES)

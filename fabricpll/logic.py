@@ -3,6 +3,7 @@
 import ast
 import math
 import re
+import subprocess
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -141,3 +142,27 @@ def unknown_outputs(log):
     if len(counts) != 1 or "reset test done" not in log:
         raise LogicBenchError("the reset test did not finish with one unknown_outputs line")
     return int(counts[0])
+
+
+def run_reset_test(folder, sources, bench):
+    """Build and run the Icarus reset test; the count of unknown outputs and their names."""
+    folder = Path(folder)
+    binary = folder / "reset.vvp"
+    log = folder / "reset.log"
+    try:
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "logic_reset_test",
+                                *map(str, sources), str(bench)], capture_output=True, text=True)
+        if build.returncode:
+            raise LogicBenchError(f"iverilog could not build the reset test:\n{build.stderr}")
+        run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        raise LogicBenchError(f"the reset test could not run: {exc}") from None
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise LogicBenchError(f"the reset test stopped with code {run.returncode}, see {log}")
+    names = [line.split(":", 1)[1].strip() for line in run.stdout.splitlines()
+             if line.startswith("unknown output:")]
+    count = unknown_outputs(run.stdout)
+    if count != len(names):
+        raise LogicBenchError(f"the reset test counts {count} unknown outputs but names {len(names)}")
+    return count, names

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from fabricpll.logic import (
-    LogicBenchError, case_names, peak_errors, read_misses, read_results, settled_from, tally,
-    unknown_outputs)
+    LogicBenchError, case_names, peak_errors, read_misses, read_results, run_reset_test, settled_from,
+    tally, unknown_outputs)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -149,3 +149,33 @@ def test_unknown_outputs_fails_on_a_cut_off_log():
         unknown_outputs((CASES / "logic_reset_cut_off.log").read_text())
     with pytest.raises(LogicBenchError, match="did not finish"):
         unknown_outputs("reset test done\n")
+
+
+# reset test
+
+ROOT = Path(__file__).resolve().parent.parent
+RESET_BENCH = ROOT / "benches" / "logic_reset.sv"
+
+
+def test_reset_test_passes_the_logic(tmp_path):
+    assert run_reset_test(tmp_path, sorted((ROOT / "rtl").glob("*.sv")), RESET_BENCH) == (0, [])
+
+
+def test_reset_test_finds_an_output_without_reset(tmp_path):
+    sources = []
+    for source in sorted((ROOT / "rtl").glob("*.sv")):
+        text = source.read_text()
+        if source.name == "registers.sv":
+            assert "            bypass <= 1'b0;\n" in text
+            text = text.replace("            bypass <= 1'b0;\n", "", 1)
+        copy = tmp_path / source.name
+        copy.write_text(text)
+        sources.append(copy)
+    assert run_reset_test(tmp_path, sources, RESET_BENCH) == (1, ["byp"])
+
+
+def test_reset_test_fails_on_a_broken_source(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken (\n")
+    with pytest.raises(LogicBenchError, match="could not build"):
+        run_reset_test(tmp_path, [broken], RESET_BENCH)
