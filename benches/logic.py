@@ -33,8 +33,11 @@ def loop_fit(folder):
         fail(f"the loop model can't be imported ({exc}); --standin runs the stand-in of the tests")
     fit = measure(folder / "fit", "typical")
     path = folder / "fit.pickle"
-    with open(path, "wb") as file:
-        pickle.dump(fit, file)
+    try:
+        with open(path, "wb") as file:
+            pickle.dump(fit, file)
+    except (pickle.PicklingError, TypeError, AttributeError) as exc:
+        fail(f"the fit can't be handed to the cocotb process: {exc}")
     return path
 
 
@@ -68,7 +71,10 @@ def run_cases(folder, standin, names):
     values = []
     if figures.exists():
         values = [json.loads(line) for line in figures.read_text().splitlines() if line.strip()]
-    return logic.read_results(results), values
+    try:
+        return logic.read_results(results), values
+    except logic.LogicBenchError as exc:
+        fail(str(exc))
 
 
 def main():
@@ -92,9 +98,9 @@ def main():
         print(f"unknown output after reset: {name}")
     results, values = run_cases(folder, args.standin, args.case)
 
-    expected = args.case or logic.case_names(CASES)
-    misses = logic.read_misses(MISSES)
     try:
+        expected = args.case or logic.case_names(CASES)
+        misses = logic.read_misses(MISSES)
         tally = logic.tally(expected, results, {name: reason for name, reason in misses.items()
                                                  if name in expected})
     except logic.LogicBenchError as exc:
@@ -105,6 +111,8 @@ def main():
         print(f"case {name}: {verdict}")
     for name in tally["stale"]:
         print(f"note: {name} passes and is still listed as a miss")
+    if tally["failures"] or tally["listed"]:
+        print(f"the failed checks are in {folder / 'cases.log'}")
     by_case = {entry["case"]: entry for entry in values}
     for case, entry in by_case.items():
         print(f"figures {case}: " + ", ".join(f"{key} {value}" for key, value in entry.items() if key != "case"))
