@@ -64,7 +64,7 @@ acquire             64-cycle windows      preset and fbsync fall on the same edg
                                           two clean windows
 released            until loss of lock    rel and slow high, drift tracking
 failed              until reset or a      calibration failure; outputs never released
-                    new ratio
+                    new calibration
 ==================  ====================  ======================================================
 
 In lock the feedback runs at 250 MHz at every ratio, because the TSPC divides I (the
@@ -90,8 +90,8 @@ releases the TSPC and the PFD on the same reference edge.
 A window is clean when it counts exactly 64, every one of its reference cycles saw exactly
 one feedback edge, and hi and lo stayed low. One edge in every cycle is the phase check: the
 count is sampled on the falling edge, so a cycle with none or two means that fb has moved
-more than half a reference period from the rising edge, which is a slip. Two clean windows in a row declare lock, which
-raises rel and slow and sets the locked bit. If no lock comes within 2048 cycles of closing
+more than half a reference period from the rising edge, which is a slip. Two clean windows
+in a row declare lock, which raises rel and slow and sets the locked bit. If no lock comes within 2048 cycles of closing
 the loop, the search runs once more. A second miss sets the calibration failure.
 
 Loss of lock
@@ -111,6 +111,8 @@ held, hi steps the band up by one and lo steps it down, at most once in 2048 cyc
 hold-off, counted from the release or the last step). The band saturates at 0 and 15. A step
 against the direction of the last one within two hold-offs of it is not taken: the band
 stays and the sticky drift-reversal bit is set. After two hold-offs the step is taken again.
+The hold-off must outlast the band cell's ramp, so that hi or lo has cleared before the next
+step is allowed. It is one parameter of the sequencer (``HOLD_OFF``).
 
 Registers
 ---------
@@ -118,7 +120,7 @@ Registers
 A write strobe loads the whole control word. A write that changes the ratio, band_hold, or
 the band while it is held starts a new calibration: it clears the calibration failure,
 drops the outputs and restarts the search. A write during bias settle only takes effect
-when the search starts. Bypass changes nothing else.
+when the search starts. Bypass changes nothing else. The control word is:
 
 ==========  ==========  ======  ======================================================
 Bits        Name        Reset   Meaning
@@ -128,6 +130,8 @@ Bits        Name        Reset   Meaning
 6           band_hold   0       hold the band, with no search and no drift step
 7           bypass      0       drives byp
 ==========  ==========  ======  ======================================================
+
+The status word is:
 
 =========  ====================  =======================================================
 Bits       Name                  Meaning
@@ -231,17 +235,18 @@ band_held                          pass         band 5 held: 18 cycles of preset
 no_feedback_clock                  pass         calibration failure on code 15, never released
 =================================  ===========  ==================================================
 
-The boundary case at 0.75 needs the check step, and the divider case needs the rule on a
-falling count. Each fails with its rule taken out of the RTL (runs of a changed copy, not
-kept). In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
+In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
 below 4.5 GHz at the pump's upper compliance (0.52 V), or band 0 bottoms out as far above
 3.5 GHz at 0.18 V. The target then cannot be reached at all, and the check step finds code
 15 or 0 more than half a step off. In the boundary cases the laws are scaled so that the
-target lies 0.45 or 0.55 of a step above band 5 at the preset midpoint. The cold start runs
-from the first reference edge after reset to the later of the release and the last entry
-of the loop into 20 ps and 100 ppm. With the stand-in it is set by the sequence's fixed
-lengths (530 cycles to close the loop and three windows), because the stand-in's loop
-settles before the second clean window.
+target lies 0.45, 0.55 or 0.75 of a step above band 5 at the preset midpoint. The case at
+0.75 needs the check step, and the divider case needs the rule on a falling count: each
+failed when its rule was taken out of a copy of the RTL (runs not kept).
+
+The cold start runs from the first reference edge after reset to the later of the release
+and the last entry of the loop into 20 ps and 100 ppm. With the stand-in it is set by the
+sequence's fixed lengths (530 cycles to close the loop and three windows), because the
+stand-in's loop settles before the second clean window.
 
 ``make logic-lint`` reads the RTL with slang in yosys, synthesises it and fails on a latch
 or on ``check``. It gives 768 generic cells, 130 of them flip-flops, and no latch. The
