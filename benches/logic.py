@@ -25,13 +25,13 @@ def fail(message):
     sys.exit(2)
 
 
-def loop_fit(folder):
-    """The model's fit at typical, measured on transistors, stored for the cocotb process."""
+def loop_fit(folder, plan):
+    """The model's fit, measured on transistors at typical or the plan's, stored for the cocotb process."""
     try:
-        from fabricpll.model.fit import measure
+        from fabricpll.model.fit import measure, nominal
     except ImportError as exc:
         fail(f"the loop model can't be imported ({exc}); --standin runs the stand-in of the tests")
-    fit = measure(folder / "fit", "typical")
+    fit = nominal() if plan else measure(folder / "fit", "typical")
     path = folder / "fit.pickle"
     try:
         with open(path, "wb") as file:
@@ -41,7 +41,7 @@ def loop_fit(folder):
     return path
 
 
-def run_cases(folder, standin, names):
+def run_cases(folder, standin, plan, names):
     from cocotb_tools.runner import get_runner
 
     figures = folder / "figures.jsonl"
@@ -51,7 +51,7 @@ def run_cases(folder, standin, names):
         environment["LOGIC_MODEL"] = "standin"
     else:
         environment["LOGIC_MODEL"] = "model"
-        environment["LOGIC_FIT"] = str(loop_fit(folder))
+        environment["LOGIC_FIT"] = str(loop_fit(folder, plan))
 
     runner = get_runner("icarus")
     build = folder / "sim_build"
@@ -81,6 +81,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standin", action="store_true",
                         help="close the loop around the stand-in of tests/logic, not the model")
+    parser.add_argument("--plan", action="store_true",
+                        help="the model with the plan's values (fabricpll.model.fit.nominal), no transistor runs")
     parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
     args = parser.parse_args()
 
@@ -96,7 +98,9 @@ def main():
         fail(str(exc))
     for name in names:
         print(f"unknown output after reset: {name}")
-    results, values = run_cases(folder, args.standin, args.case)
+    if args.standin and args.plan:
+        fail("--standin and --plan exclude each other")
+    results, values = run_cases(folder, args.standin, args.plan, args.case)
 
     try:
         expected = args.case or logic.case_names(CASES)
@@ -120,7 +124,9 @@ def main():
         entry = by_case.get(f"cold_start_r{ratio}")
         if entry:
             print(f"cold_start_r{ratio}_us = {entry['cold_start_us']}")
-    print(f"loop model: {'the stand-in of tests/logic' if args.standin else 'fabricpll.model at typical'}")
+    model = ("the stand-in of tests/logic" if args.standin else "fabricpll.model, plan values" if args.plan
+             else "fabricpll.model, fitted at typical")
+    print(f"loop model: {model}")
     print(f"failures = {len(tally['failures'])}")
     print(f"listed_misses = {len(tally['listed'])}")
     print(f"cases = {tally['cases']}")

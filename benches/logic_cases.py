@@ -349,9 +349,14 @@ async def boundary_case(dut, fraction):
     factor = target_hz(16) / (lower + fraction * (upper - lower))
     fit = scaled(FIT, factor)
     bench = await cold_start(dut, 16, fit)
-    await hold_lock(bench, 400)
+    release = len(bench.records) - 1
+    await hold_lock(bench, 1000)
     final = bench.records[-1]
-    save_figures(f"band_boundary_{round(fraction * 100)}", band=final.band, vctl=round(final.vctl, 4))
+    settled = settle_check(bench, 16, release)
+    start = bench.cycle_time(bench.reset_released)
+    save_figures(f"band_boundary_{round(fraction * 100)}", band=final.band, vctl=round(final.vctl, 4),
+                 settled_after_release_us=round((settled.time - bench.records[release].time) * 1e6, 3),
+                 cold_start_us=round((max(settled.time, bench.records[release].time) - start) * 1e6, 3))
     check_lock_point(bench, 16)
     bench.check()
 
