@@ -199,11 +199,12 @@ cold_start_r14                     pass         released at 2.896 us, within 20 
 cold_start_r16                     pass         2.896 us, band 5
 cold_start_r18                     pass         2.896 us, band 7
 band_boundary_45                   pass         target 0.45 of a step above band 5: band 5,
-                                                vctl 0.421 V
-band_boundary_55                   pass         0.55 of a step above band 5: band 6, vctl 0.280 V
+                                                vctl 0.420 V, cold start 4.784 us
+band_boundary_55                   pass         0.55 of a step above band 5: band 6, vctl 0.280 V,
+                                                cold start 5.072 us
 band_boundary_75                   pass         0.75 of a step above band 5: band 6 counts 65
                                                 and is refused, the check moves 5 to 6,
-                                                vctl 0.311 V
+                                                vctl 0.311 V, cold start 4.632 us
 band15_short_0p5, _1p2, _3         pass         calibration failure at 2.12 us on code 15,
                                                 never released
 band0_long_0p5, _1p2, _3           pass         calibration failure at 2.12 us on code 0,
@@ -244,9 +245,14 @@ target lies 0.45, 0.55 or 0.75 of a step above band 5 at the preset midpoint. Th
 failed when its rule was taken out of a copy of the RTL (runs not kept).
 
 The cold start runs from the first reference edge after reset to the later of the release
-and the last entry of the loop into 20 ps and 100 ppm. With the stand-in it is set by the
-sequence's fixed lengths (530 cycles to close the loop and three windows), because the
-stand-in's loop settles before the second clean window.
+and the last entry of the loop into 20 ps and 100 ppm. With the stand-in's band laws every
+target lies 0.03 of a step below a band's law at the preset midpoint, and the cold start is set
+by the sequence's fixed lengths (530 cycles to close the loop and three windows), because
+the loop settles before the second clean window. A target near half a step off is
+different: the frequency tail after the release then takes 1.9 to 2.2 us, and the cold
+start reaches 5.07 us in band_boundary_55, above the specification's 5 us. This is the
+case of the second design review's R2-3. The boundary cases do not hold it to 5 us,
+because they check the band choice, and the cold-start row is the model's.
 
 ``make logic-lint`` reads the RTL with slang in yosys, synthesises it and fails on a latch
 or on ``check``. It gives 768 generic cells, 130 of them flip-flops, and no latch. The
