@@ -1,4 +1,4 @@
-// Control word loaded by a write strobe, and the status word
+// Control word, loaded whole by a write strobe
 module registers (
     input  logic       clock,
     input  logic       reset_n,
