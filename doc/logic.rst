@@ -176,7 +176,8 @@ the loop around ``tests/logic/standin.py`` instead: a tristate PFD, the pump int
 C2 solved exactly between edges, band laws of 2.55 GHz + 0.25 GHz x band + 1.6 GHz/V x
 (vctl - 0.22 V), a divider that runs at 0.45 times its range's low end when it drops out,
 the band cell's 1 us ramp while slow is high, and a TSPC whose first edge comes five clk
-cycles after fbsync falls. It has the plan's values, no noise and no mismatch.
+cycles after fbsync falls. It has the plan's values, no noise and no mismatch. ``--plan``
+runs the model package with the plan's values (its ``nominal`` fit), with no transistor run.
 
 Every case checks the outputs each cycle: rel never high with preset high, with the
 calibration failure set or without the locked bit, rel and slow together, and the status
@@ -188,7 +189,7 @@ Results
 
 All figures below come from ``make logic LOGIC_FLAGS=--standin``, the RTL in Icarus
 closed around the stand-in loop model with the plan's values. None comes from the fitted
-model or the schematic. The run takes about 12 s of CPU for 24 cases and the reset test,
+model or the schematic. The run takes about 13 s of CPU for 24 cases and the reset test,
 which reads no unknown output.
 
 =================================  ===========  ==================================================
