@@ -33,7 +33,7 @@ identical one, so the loop aligns the ref and fb pins.
 
 ## Results
 
-Every figure below comes from one run, CI's whole sign-off run of commit 8dbf01a (`.ci/run`
+Every figure below comes from one run, CI's whole sign-off run of commit 3d8952d (`.ci/run`
 on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
@@ -60,9 +60,9 @@ model, which is not built yet.
 | Settling run, ratio 16, largest edge error over the last 16 cycles | 0.601 ps | 0.386 ps | 0.717 ps | at most 20 ps | settle |
 | The same runs, oscillator frequency error | 2.93 ppm | 3.21 ppm | 2.92 ppm | at most 100 ppm | settle |
 | The same runs, static phase | 0.527 ps | 0.304 ps | 0.639 ps | at most 3 ps (stretch) | settle |
-| Count error in ten reference cycles, ratio 18 | 0 | 0 | no figure | 0 | cycles |
-| Pump correction against edge error, ten cycles | 0.76 | 0.74 | no figure | 0.5 to 2 | cycles |
-| Power in lock at 2.25 GHz | 2.04 mW | 1.67 mW | no figure | at most 20 mW | cycles |
+| Count error in ten reference cycles, ratio 18 | 0 | 0 | 0 | 0 | cycles |
+| Pump correction against edge error, ten cycles | 0.76 | 0.74 | 0.80 | 0.5 to 2 | cycles |
+| Power in lock at 2.25 GHz | 2.04 mW | 1.67 mW | 2.60 mW | at most 20 mW | cycles |
 | Whole loop, ratio 16, largest edge error over the last 16 cycles | 15.35 ps | | | at most 20 ps | loop |
 | The same run, output frequency error | 17.7 ppm | | | at most 100 ppm | loop |
 | The same run, static phase | 14.69 ps | | | at most 3 ps (stretch) | loop |
@@ -76,18 +76,13 @@ start from the lock value of vctl with the reference 100 ps ahead of fb and run 
 The whole-loop run starts from preset codes with the reference 100.04 ps ahead of fb and
 runs 48 reference cycles (about 200 ns). Its edge error stays within 20 ps from 68 ns on,
 but it ends 14.7 ps off, on the tail of an undershoot, against the 3 ps stretch row; the
-run before the uic start of the whole deck ended 0.98 ps off. At the fast corner the cycles
-bench's closed-loop run stopped at 20.5 ns with a time step too small at the reference
-driver, so the cycles rows have no fast figure in this run. The same deck with a 2 ps step
-ran through with the right count in every window, and the cycles bench now runs at 2 ps,
-which no whole CI run has checked yet. Its first `signoff sim` run at fast gave a
-correction of 0.265, because its probe ran at 3 ps and the step moves the ring's frequency
-(band 8 at fast, -82 ppm at 3 ps and +385 ppm at 2 ps at the same vctl), so the loop
-started 650 ppm fast. With the probe and start run at the loop's own step, the cycles bench
-read a count error of 0 and corrections of 0.76, 0.74 and 0.80 at typical, slow and fast
-(`signoff sim` runs of the cycles bench, 935, 868 and 1020 CPU seconds). Every row of the
-model, the logic and the quadrature bench stands in `signoff/pending`, as they are not
-built yet.
+run before the uic start of the whole deck ended 0.98 ps off. The cycles bench runs its
+closed loop at 2 ps, because at the fast corner a 3 ps run stopped at 20.5 ns with a time
+step too small at the reference driver. Its probe and start run take the same step, since
+the step moves the ring's frequency (band 8 at fast read -82 ppm at 3 ps and +385 ppm at
+2 ps at the same vctl), and a probe at 3 ps had started the fast loop 650 ppm off, with a
+correction of 0.265. Every row of the model, the logic and the quadrature bench stands in
+`signoff/pending`.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
@@ -117,16 +112,17 @@ make test   # the tests and the whole sign-off run, as CI makes them
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
 first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run on a
-clean clone (commit 8dbf01a, with `CI=true` and no HOME) took about 82 minutes of wall time
-on an 8-core machine and ended SIGNOFF FAIL, on the cycles bench at the fast corner only
-(see Results). Its bench runs, faults included, add up to about 510 minutes, each on one
-core: blocks 5 runs and 6 fault runs of 13 to 14 minutes, qdiv_lock 6 runs of 30 to 33,
-settle 3 of 14 to 15, startup 3 of 14 to 17, cycles 3 of 10 to 16 and loop 1 of 41. Inside
-that run the slowest corner of each bench ran for, in minutes against the bench's limit:
-loop 41 of 110, qdiv_lock 33 of 100, startup 17 of 45, cycles 16 of 65, settle 15 of 70 and
-blocks 14 of 60. The cycles bench now runs its closed loop at 2 ps, which will add about
-half to its run. On a 2-core machine the whole run would take over four hours, past CI's
-two-hour limit.
+clean clone (commit 3d8952d, with `CI=true` and no HOME) took 6591 s (110 minutes) of wall
+time on an 8-core machine that was also running other simulations (load average about 10),
+and ended SIGNOFF OPEN with every failing row in `signoff/pending`. The benches' own
+printed CPU figures add up to 442 minutes: qdiv_lock 6 runs of 31 to 35 minutes, blocks 5
+runs of 10 to 13 (bands and bias only, as it prints no CPU for its pump and TSPC parts),
+cycles 3 of 17 to 18, startup 3 of 13 to 19, settle 3 of 14 to 18 and loop 1 of 38. The ten
+fault runs of the blocks bench took 1359 s of wall time together. In wall time against each
+bench's limit the slowest corner ran: loop 56 of 110 minutes, qdiv_lock 45 of 100, cycles 29
+of 70, settle 25 of 70, startup 20 of 45 and blocks 18 of 60. The previous whole run (commit
+8dbf01a, the machine otherwise idle) took about 82 minutes, with loop at 41 of 110. On a
+2-core machine the whole run would take over four hours, past CI's two-hour limit.
 
 | Target | What it does |
 |---|---|
