@@ -41,12 +41,12 @@ Findings of the first review
      - Pump active during the band search, moving vctl by up to 0.25 V
      - serious
      - preset holds the PFD in reset, the preset buffer settles C1 within bias settle, fbsync realigns the TSPC
-     - PFD reset and lpf preset buffer are built. The loop and cycles benches start from preset codes and vctl. The search case needs the logic bench (pending)
+     - PFD reset and lpf preset buffer are built. The loop and cycles benches start from preset codes and vctl. Logic bench case pump_idle_during_search (vctl moved 0.0 mV over the search on the stand-in loop)
    * - DR-5
      - Divider drop-out beyond the span runs the loop away
      - serious
      - At least 3 % lock margin beyond each span and over the pump's compliance, model divider that drops out, search reading a falling count as too fast
-     - qdiv_lock bench: ``margin_pct`` (row divider_lock), a measured step beyond each span, and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Model and logic cases pending
+     - qdiv_lock bench: ``margin_pct`` (row divider_lock), a measured step beyond each span, and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Logic bench case divider_drops_out on the stand-in loop. The model's divider is pending
    * - DR-6
      - TSPC rated to 2.25 GHz while search trials put I at up to 4.2 GHz
      - serious
@@ -56,12 +56,12 @@ Findings of the first review
      - One count in 128 cycles tolerated, so a part 0.5 % short of band 15 locks and releases at the wrong frequency
      - serious
      - Zero count error in two windows, hi and lo low, no slip; calibration failure at a code end
-     - logic bench cases with 0.5, 1.2 and 3 % shortfalls (logic not built, pending)
+     - Logic bench cases band15_short and band0_long at 0.5, 1.2 and 3 % (calibration failure, outputs never released)
    * - DR-8
      - Released band step of 0.7 span moved the outputs by 5 to 8 %
      - serious
      - Changing cell ramps through an RC while released; hold-off 2048 cycles
-     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench case with a released step (pending)
+     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench case released_drift_step, a listed miss (3057 ppm peak on the stand-in loop with a 1 us ramp, see R2-2)
    * - DR-9
      - Hysteresis of 27 mV at 0.665 V from a ladder across vdd
      - moderate
@@ -81,7 +81,7 @@ Findings of the first review
      - Plain successive approximation can end a full step off
      - moderate
      - Chosen code recounted over 128 cycles and moved by one if more than half a step off
-     - logic bench case near a band boundary (pending)
+     - Logic bench cases band_boundary_45, band_boundary_55 and band_boundary_75
 
 Findings of the second review
 -----------------------------
@@ -103,7 +103,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - The feedback Gray count is sampled on the reference edge that the PFD aligns with fb, so corner-dependent clock-tree delays decide whether a 64-cycle window reads 63, 64 or 65, and a healthy loop declares loss of lock
      - serious
      - Sample the Gray count on the reference's falling edge, half a period away from the aligned edges
-     - Logic bench case with fb jittering to both sides of the reference edge. The logic is not built; the rule stands in its pending entry
+     - Logic bench case feedback_jitter (fb 40 ps to both sides of the reference edge), and the logic fault logic_rising_edge_sample, which samples on the rising edge
    * - R2-2
      - A released drift step through a 1 us RC moves the frequency by about 0.27 % (limit 0.1 %) and the phase by about 1.1 ns, enough to change a 64-cycle count, so ordinary drift stops the outputs
      - serious
@@ -113,7 +113,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - Cold start at the slow corner: 528 cycles to close the loop plus a frequency-offset tail of 4.2 us from a half-step band error, about 6.3 us against 5 us
      - serious
      - Count for the frequency-offset tail in the cold-start budget, for example C1 near 52 pF and 32-cycle counts in the first two search steps, checked against the bandwidth and peaking rows
-     - Cold-start row from the logic closed around the model. Neither is built; the rule stands in the pending entries of the logic and the model
+     - Cold-start row from the logic closed around the model, which is not built. On the stand-in loop with the plan's values the logic bench's band_boundary_55 case took 5.07 us, as this case predicts; the row stands in ``signoff/pending``
    * - R2-4
      - A quadrature bench that drives the divider from an ideal source has exactly complementary op and on for every seed, so it misses the oscillator's own mismatch (2 ps of skew uses over half the 3 degree limit at 2.25 GHz)
      - serious
