@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""blocks bench: bias unit, oscillator bands, pump currents and TSPC speed on transistors."""
+"""blocks bench: bias unit, oscillator bands, pump currents and TSPC speed on transistors, and the model fitted to them."""
 
 import os
 import sys
@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from fabricpll import bands, bias, pump, spice, tspc_check  # noqa: E402
+from fabricpll.model import fit as model_fit, linear, spur  # noqa: E402
 
 TSPC_CLOCK_GHZ = 4.2
 
@@ -40,14 +41,59 @@ def main():
     print(f"bands_cpu_s = {table['cpu_s']:.0f}")
 
     # pump currents for each ratio over the window and at the compliance ends
-    for name, value in pump.measure_currents(folder / "pump").items():
+    currents = pump.measure_currents(folder / "pump")
+    for name, value in currents.items():
         print(f"{name} = {value:.4f}")
+
+    # PFD's reset pulse and charge at zero phase error, for the model
+    started = model_fit._cpu()
+    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
+    for name, value in pfd.items():
+        print(f"{name} = {value:.4f}")
+    print(f"pfd_cpu_s = {model_fit._cpu() - started:.0f}")
+
+    # loop filter's R, C1 and C2 from its admittance, for the model
+    started = model_fit._cpu()
+    resistance, c1, c2 = model_fit.measure_filter(folder / "filter")
+    print(f"lpf_r_kohm = {resistance / 1e3:.4f}")
+    print(f"lpf_c1_pf = {c1 * 1e12:.4f}")
+    print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
+    print(f"filter_cpu_s = {model_fit._cpu() - started:.0f}")
 
     # TSPC dividing with I at the fast corner's top band
     check = tspc_check.check_tspc(folder / "tspc", clk_ghz=TSPC_CLOCK_GHZ)
     for ratio, entry in sorted(check["ratios"].items()):
         print(f"tspc_wrong_div{ratio} = {entry['wrong']}")
     print(f"tspc_wrong_divisions = {check['wrong']}")
+    delays = [entry["fb_delay_ps"] for entry in check["ratios"].values() if entry["fb_delay_ps"] is not None]
+    if not delays:
+        sys.exit("the TSPC runs give no clk-to-fb delay for the model")
+    print(f"tspc_fb_delay_ps = {sum(delays) / len(delays):.2f}")
+
+    # the model, fitted to the runs above
+    fit = model_fit.build(spice.corner_name(), spice.corner_value("vdd"), table, currents, pfd=pfd,
+                          tspc_delay=sum(delays) / len(delays) * 1e-12, filter_rc=(resistance, c1, c2),
+                          rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))
+    fit.save(folder)
+    for note in fit.notes:
+        print(f"model fit: {note}", file=sys.stderr)
+    rows = linear.loop_table(fit)
+    for row in rows:
+        tag = f"r{row['ratio']}_b{row['band']:02d}"
+        print(f"model_bw_{tag}_mhz = {row['bandwidth_hz'] / 1e6:.4f}")
+        print(f"model_peaking_{tag}_db = {row['peaking_db']:.4f}")
+    worst = linear.extremes(rows)
+    print(f"bw_min_mhz = {worst['bw_min_mhz']:.4f}")
+    print(f"bw_max_mhz = {worst['bw_max_mhz']:.4f}")
+    print(f"peaking_db = {worst['peaking_db']:.4f}")
+    print(f"phase_margin_min_deg = {worst['phase_margin_min_deg']:.2f}")
+    for key in ("bw_min", "bw_max", "peaking", "phase_margin"):
+        ratio, band = worst[f"{key}_at"]
+        print(f"{key}_ratio = {ratio}")
+        print(f"{key}_band = {band}")
+    found = spur.worst_spur(fit)
+    print(f"ref_spur_dbc = {found['ref_spur_dbc']:.2f}")
+    print(f"ref_spur_ratio = {found['ratio']}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,338 @@
+"""Per-reference-cycle simulator of the loop, for the logic's bench and the model's agreement rows.
+
+Between events the pump current is constant, so the R-C1-C2 filter is solved exactly,
+and the oscillator's phase is integrated through its band law with Simpson's rule on
+short steps. Events are the reference edge, feedback edges (found where the divided
+phase crosses the ratio), the end of the PFD's reset pulse and the pump's turn-on after
+the dead zone.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from fabricpll.model.fit import ModelError
+
+STEP = 0.25e-9
+# The preset buffer's 400 uA tail slews C1, and vctl follows through R.
+PRESET_CURRENT = 400e-6
+LOWEST_HZ = 1e8
+
+
+@dataclass
+class Controls:
+    band: int = 0
+    ratio: int = 16
+    preset: bool = False
+    fbsync: bool = False
+    slow: bool = False
+    pd: bool = False
+    fast: bool = False
+
+
+@dataclass
+class Cycle:
+    fb_edges: tuple
+    hi: bool
+    lo: bool
+    vctl: float
+    frequency: float
+    phase_error: float
+
+
+class Loop:
+    """The loop at power-up: pd is taken as high until a cycle says otherwise, vctl and C1 at 0 V."""
+
+    def __init__(self, fit, seed=1):
+        self.fit = fit
+        self.offset_ppm = 0.0
+        self.random = np.random.default_rng(seed)
+        self.time = 0.0
+        self.vctl = 0.0
+        self.vzero = 0.0
+        self.code = 0.0
+        self.target = 0
+        self.count = 0.0
+        self.running = False
+        self.up = self.down = False
+        self.up_since = self.down_since = None
+        self.reset_end = None
+        self.pending = []
+        self.last_fb = -math.inf
+        self.hi = self.lo = False
+        self.ratio = 16
+        self.held = self.preset_on = self.code_slow = False
+        self.code_tau = fit.slow_tau
+
+    # oscillator and divider
+
+    def _code_at(self, time, start, code0):
+        if self.code_slow and self.code_tau > 0:
+            return self.target + (code0 - self.target) * math.exp(-(time - start) / self.code_tau)
+        return float(self.target)
+
+    def frequency(self, vctl, code=None):
+        """Oscillator frequency (Hz) at vctl with the band cells at code (fractional while ramping)."""
+        code = self.code if code is None else code
+        bands = self.fit.bands
+        low = int(math.floor(code))
+        high = min(low + 1, 15)
+        fraction = code - low
+        if low not in bands or (fraction > 0 and high not in bands):
+            raise ModelError(f"the fit has no law for band {low if low not in bands else high}")
+        value = bands[low].frequency(vctl)
+        if fraction > 1e-12:
+            value += fraction * (bands[high].frequency(vctl) - value)
+        value *= 1 + self.offset_ppm * 1e-6
+        return max(value, LOWEST_HZ)
+
+    def _divided_rate(self, frequency):
+        """Rate (oscillator cycles a second) at which the TSPC counts."""
+        low, high = self.fit.divider_range.get(self.target, (0.0, math.inf))
+        if low <= frequency <= high:
+            return frequency
+        return self.fit.divider_free_hz(self.target)
+
+    # filter
+
+    def _current(self, time):
+        fit = self.fit
+        if not self.running or self.held:
+            return 0.0
+        icp = fit.pump_current(self.ratio, self.vctl)
+        mismatch = fit.pump_mismatch(self.ratio, self.vctl)
+        current = fit.leak
+        if self.up and time - self.up_since >= fit.dead_zone - 1e-18:
+            current += icp * (1 + mismatch / 2)
+        if self.down and time - self.down_since >= fit.dead_zone - 1e-18:
+            current -= icp * (1 - mismatch / 2)
+        return current
+
+    def _filter(self, vctl, vzero, current, span):
+        """vctl and C1's node after span seconds of a constant current into vctl."""
+        fit = self.fit
+        if self.preset_on:
+            # C1 slews to the preset and vctl follows it through R
+            step = PRESET_CURRENT / fit.c1 * span
+            target = fit.preset_vctl
+            zero = target if abs(target - vzero) <= step else vzero + math.copysign(step, target - vzero)
+            vc = zero + (vctl - zero) * math.exp(-span / (fit.r * fit.c2))
+            return vc, zero
+        total = fit.c1 + fit.c2
+        tau = fit.r * fit.c1 * fit.c2 / total
+        mean = (fit.c1 * vzero + fit.c2 * vctl) / total + current * span / total
+        settled = current * fit.r * fit.c1 / total
+        difference = settled + (vctl - vzero - settled) * math.exp(-span / tau)
+        return mean + difference * fit.c1 / total, mean - difference * fit.c2 / total
+
+    # one segment of constant pump current
+
+    def _rate(self, start, code0, vctl0, vzero0, current, time):
+        vctl, _ = self._filter(vctl0, vzero0, current, time - start)
+        return self._divided_rate(self.frequency(vctl, self._code_at(time, start, code0)))
+
+    def _advance(self, start, stop):
+        """Move the loop from start towards stop with the pump's state fixed.
+
+        The segment ends early at a feedback edge, so the PFD sees it. Returns the end
+        time and the divider's crossings.
+        """
+        crossings = []
+        current = self._current(start)
+        code0, vctl0, vzero0 = self.code, self.vctl, self.vzero
+        time = start
+        # Steps start at the filter's own time constant and double, so a pump edge
+        # that moves vctl faster than STEP is still followed.
+        fit = self.fit
+        step = max(min(STEP, fit.r * fit.c1 * fit.c2 / (fit.c1 + fit.c2)), 0.1e-12)
+        while time < stop - 1e-18:
+            step = min(step, stop - time)
+            if not self.running:
+                time += step
+                continue
+            rates = [self._rate(start, code0, vctl0, vzero0, current, time + k * step / 2) for k in range(3)]
+            gained = step / 6 * (rates[0] + 4 * rates[1] + rates[2])
+            if self.count + gained < self.ratio:
+                self.count += gained
+                time += step
+                step = min(2 * step, STEP)
+                continue
+            # crossing by Newton steps on the quadratic rate through the three samples
+            needed = max(self.ratio - self.count, 0.0)
+            a, b, c = rates
+            slope = (-3 * a + 4 * b - c) / step
+            curve = 4 * (a - 2 * b + c) / step ** 2
+            tau = min(needed / a, step)
+            for _ in range(4):
+                integral = a * tau + slope * tau ** 2 / 2 + curve * tau ** 3 / 6
+                rate = a + slope * tau + curve * tau ** 2 / 2
+                tau = min(max(tau - (integral - needed) / rate, 0.0), step)
+            time += tau
+            self.count = 0.0
+            crossings.append(time)
+            stop = min(stop, time + self.fit.tspc_delay)
+        time = stop
+        self.vctl, self.vzero = self._filter(vctl0, vzero0, current, time - start)
+        self.code = self._code_at(time, start, code0)
+        return time, crossings
+
+    # PFD
+
+    def _set(self, side, time):
+        if not self.running or self.held or (self.reset_end is not None and time < self.reset_end):
+            return
+        if side == "up" and not self.up:
+            self.up, self.up_since = True, time
+        elif side == "down" and not self.down:
+            self.down, self.down_since = True, time
+        if self.up and self.down and self.reset_end is None:
+            self.reset_end = time + self.fit.min_pulse
+
+    def _clear(self):
+        self.up = self.down = False
+        self.up_since = self.down_since = None
+        self.reset_end = None
+        self.vctl += self.fit.pfd_charge / self.fit.c2
+
+    def compare(self, vctl):
+        """The window comparator's outputs at vctl, each with its hysteresis."""
+        high, low = self.fit.window
+        self.hi = vctl > (high - self.fit.window_hysteresis if self.hi else high)
+        self.lo = vctl < (low + self.fit.window_hysteresis if self.lo else low)
+        return self.hi, self.lo
+
+    # one reference cycle
+
+    def cycle(self, controls):
+        fit = self.fit
+        if controls.ratio not in fit.icp:
+            raise ModelError(f"ratio {controls.ratio} is not in the fit")
+        if controls.band not in fit.bands:
+            raise ModelError(f"band {controls.band} is not in the fit")
+        period = 1 / fit.reference_hz
+        start, stop = self.time, self.time + period
+        self.ratio = controls.ratio
+        self.held = controls.preset or controls.pd
+        self.preset_on = controls.preset and not controls.pd
+        self.code_slow = controls.slow
+        self.code_tau = fit.slow_tau
+        if controls.band != self.target:
+            self.target = controls.band
+            if not controls.slow:
+                self.code = float(controls.band)
+
+        if controls.pd:
+            self.running = False
+            self.count = 0.0
+            self.pending = []
+        elif not self.running:
+            self.running = True
+            self.count = float(self.random.uniform(0, self.ratio))
+            self.code = float(self.target)
+        if self.held:
+            self.up = self.down = False
+            self.up_since = self.down_since = self.reset_end = None
+        if controls.fbsync and self.running:
+            self.count = 0.0
+            self.pending = [edge for edge in self.pending if edge < start]
+
+        # the reference edge at the start, then events in time order
+        edges = []
+        self._set("up", start)
+        time = start
+        while True:
+            events = [stop] + [edge for edge in self.pending if time <= edge < stop]
+            if self.reset_end is not None:
+                events.append(self.reset_end)
+            for since in (self.up_since, self.down_since):
+                if since is not None and since + fit.dead_zone > time:
+                    events.append(since + fit.dead_zone)
+            following = min(events)
+            time, crossings = self._advance(time, following)
+            self.pending += [crossing + fit.tspc_delay for crossing in crossings]
+            for edge in sorted(edge for edge in self.pending if edge <= time and edge < stop):
+                self.pending.remove(edge)
+                edges.append(edge)
+                self._set("down", edge)
+            if self.reset_end is not None and self.reset_end <= time:
+                self._clear()
+            if time >= stop:
+                break
+        self.time = stop
+
+        phase_error = math.nan
+        candidates = [edge for edge in [self.last_fb, *edges] if math.isfinite(edge)]
+        if candidates:
+            nearest = min(candidates, key=lambda edge: abs(edge - start))
+            if abs(nearest - start) < period / 2:
+                phase_error = nearest - start
+        if edges:
+            self.last_fb = edges[-1]
+
+        if controls.pd:
+            self.hi = self.lo = False
+        else:
+            self.compare(self.vctl)
+        frequency = self.frequency(self.vctl) if self.running else 0.0
+        return Cycle(fb_edges=tuple(edge - start for edge in edges), hi=self.hi, lo=self.lo,
+                     vctl=self.vctl, frequency=frequency, phase_error=phase_error)
+
+
+def step_response(fit, ratio, band, vctl, phase_step_s, cycles, anchor=True):
+    """Phase error at each reference edge from a bench's start: preset codes, vctl on C1 and
+    C2, the PFD idle and the first fb edge phase_step_s after the first reference edge.
+
+    With anchor the band's law is scaled so that it gives ratio x reference at vctl, as the
+    bench's start does; the scale is returned as law_scale.
+    """
+    if band not in fit.bands:
+        raise ModelError(f"band {band} is not in the fit")
+    if cycles < 1:
+        raise ModelError("the step response needs one cycle or more")
+    target = ratio * fit.reference_hz
+    scale = 1.0
+    if anchor:
+        scale = target / fit.bands[band].frequency(vctl)
+        fit = fit.with_band_scale(band, scale)
+    loop = Loop(fit)
+    loop.running = True
+    loop.ratio = ratio
+    loop.target, loop.code = band, float(band)
+    loop.vctl = loop.vzero = vctl
+    frequency = loop.frequency(vctl)
+    crossing = phase_step_s - fit.tspc_delay
+    if crossing >= 0:
+        loop.count = ratio - frequency * crossing
+    else:
+        loop.count = -frequency * crossing
+        if phase_step_s >= 0:
+            loop.pending = [phase_step_s]
+        else:
+            loop.down, loop.down_since, loop.last_fb = True, phase_step_s, phase_step_s
+    if not 0 <= loop.count <= ratio:
+        raise ModelError(f"phase step {phase_step_s * 1e12:.1f} ps is more than one fb period")
+    controls = Controls(band=band, ratio=ratio)
+    loop.target = band
+    rows = [loop.cycle(controls) for _ in range(cycles)]
+    period = 1 / fit.reference_hz
+    return {"time": np.arange(cycles) * period,
+            "phase_error": np.array([row.phase_error for row in rows]),
+            "vctl": np.array([row.vctl for row in rows]),
+            "frequency": np.array([row.frequency for row in rows]),
+            "law_scale": scale}
+
+
+def agreement_pct(measured, model, step):
+    """Largest difference of two phase-error responses, edge by edge, as a percent of step."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or model.ndim != 1 or min(measured.size, model.size) < 2:
+        raise ModelError("both responses need two or more edges")
+    if not step or not math.isfinite(step):
+        raise ModelError(f"the initial step {step!r} is not a phase step")
+    count = min(measured.size, model.size)
+    difference = measured[:count] - model[:count]
+    if not np.all(np.isfinite(difference)):
+        raise ModelError("a response holds an edge with no partner (nan)")
+    return float(np.max(np.abs(difference)) / abs(step) * 100)

@@ -1,0 +1,137 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from fabricpll.model import linear, timedomain
+from fabricpll.model.fit import ModelError, nominal
+from fabricpll.model.timedomain import Controls, Loop, agreement_pct, step_response
+
+PS = 1e-12
+RATIO = 16
+BAND = 5
+TARGET = RATIO * 250e6
+
+
+def plan(**changes):
+    fit = nominal()
+    return dataclasses.replace(fit, tspc_delay=0.0, **changes)
+
+
+def lock_vctl(fit):
+    return fit.bands[BAND].vctl_for(TARGET)
+
+
+def test_proportional_loop_decays_with_its_time_constant():
+    # C1 so large that only R acts: each pulse of width e raises the oscillator by
+    # a = Kvco Icp R / f for e, so every edge comes 1 / (1 + a) of the one before
+    fit = plan(c1=1.0, c2=1e-16, r=4762.0)
+    a = 1.6e9 * 21e-6 * 4762.0 / TARGET
+    result = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 60)
+    expected = 100 * PS / (1 + a) ** np.arange(1, 61)
+    assert result["phase_error"] == pytest.approx(expected, rel=2e-3)
+    # the loop's time constant is about 25 reference cycles
+    assert 4e-9 / math.log(1 + a) == pytest.approx(102e-9, rel=0.01)
+
+
+def test_phase_step_follows_the_linear_loop():
+    fit = plan()
+    cycles = 100
+    result = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, cycles)
+    error = linear.transfers(fit, RATIO)["oscillator"]
+    times = np.arange(cycles) * 4e-9
+    _, expected = signal.step(signal.TransferFunction(error.num[0][0], error.den[0][0]), T=times)
+    assert np.max(np.abs(result["phase_error"] - 100 * PS * expected)) < 4 * PS
+    # the undershoot of the plan's loop is about 8 ps near 160 ns
+    assert np.min(result["phase_error"]) == pytest.approx(np.min(100 * PS * expected), abs=1.5 * PS)
+
+
+def test_anchor_puts_the_band_on_the_target():
+    fit = plan()
+    result = step_response(fit, RATIO, BAND, 0.36, 100 * PS, 3)
+    assert result["law_scale"] == pytest.approx(TARGET / fit.bands[BAND].frequency(0.36))
+    loose = step_response(fit, RATIO, BAND, 0.36, 100 * PS, 3, anchor=False)
+    assert loose["law_scale"] == 1.0
+
+
+# A fb edge 3.077 ps early lets down alone take back what 5 % more up gives in 60 ps of
+# both currents, 0.05 x 60 / 0.975.
+@pytest.mark.parametrize("mismatch, leak, offset_ps", [
+    (0.05, 0.0, -3.077), (-0.05, 0.0, 3.077), (0.0, 10e-9, -1.905), (0.0, -10e-9, 1.905),
+], ids=["up strong", "down strong", "leak up", "leak down"])
+def test_lock_offset_cancels_the_pump_error(mismatch, leak, offset_ps):
+    fit = plan(min_pulse=60 * PS, leak=leak, icp_mismatch={14: mismatch, 16: mismatch, 18: mismatch})
+    result = step_response(fit, RATIO, BAND, lock_vctl(fit), 0.0, 500)
+    assert np.mean(result["phase_error"][-20:]) == pytest.approx(offset_ps * PS, abs=0.05 * PS)
+
+
+def test_divider_drops_out_to_its_free_rate():
+    fit = plan(preset_vctl=0.345).with_divider_range(BAND, 2.0e9, 3.0e9)
+    loop = Loop(fit)
+    edges = sum(len(loop.cycle(Controls(band=BAND, preset=True)).fb_edges) for _ in range(80))
+    # 2.5 GHz free-running over 16 gives 0.625 fb edges a cycle
+    assert edges == pytest.approx(50, abs=1)
+
+
+def test_fbsync_realigns_the_count_to_the_reference():
+    fit = dataclasses.replace(plan(preset_vctl=lock_vctl(plan())), tspc_delay=21 * PS)
+    loop = Loop(fit, seed=3)
+    for _ in range(70):
+        loop.cycle(Controls(band=BAND, preset=True))
+    loop.cycle(Controls(band=BAND, preset=True, fbsync=True))
+    after = loop.cycle(Controls(band=BAND, preset=True))
+    assert after.phase_error == pytest.approx(21 * PS, abs=0.1 * PS)
+    assert after.fb_edges == pytest.approx((21 * PS,), abs=0.1 * PS)
+
+
+def test_power_down_gives_no_edges():
+    loop = Loop(plan())
+    cycle = loop.cycle(Controls(band=BAND, pd=True))
+    assert cycle.fb_edges == () and math.isnan(cycle.phase_error)
+    assert (cycle.hi, cycle.lo, cycle.frequency) == (False, False, 0.0)
+
+
+def test_released_band_step_ramps_through_the_slow_constant():
+    fit = plan(preset_vctl=0.35, slow_tau=40e-9)
+    loop = Loop(fit)
+    for _ in range(100):
+        loop.cycle(Controls(band=BAND, preset=True))
+    before = fit.bands[BAND].frequency(loop.vctl)
+    after = fit.bands[BAND + 1].frequency(loop.vctl)
+    for _ in range(10):
+        cycle = loop.cycle(Controls(band=BAND + 1, preset=True, slow=True))
+    assert cycle.frequency == pytest.approx(before + (after - before) * (1 - math.exp(-1)), rel=1e-4)
+    stepped = loop.cycle(Controls(band=BAND + 2, preset=True))
+    assert stepped.frequency == pytest.approx(fit.bands[BAND + 2].frequency(loop.vctl), rel=1e-6)
+
+
+def test_window_comparator_has_hysteresis():
+    loop = Loop(plan())
+    assert [loop.compare(v) for v in (0.45, 0.461, 0.45, 0.438)] == [
+        (False, False), (True, False), (True, False), (False, False)]
+    assert [loop.compare(v) for v in (0.25, 0.239, 0.255, 0.262)] == [
+        (False, False), (False, True), (False, True), (False, False)]
+
+
+def test_unknown_band_or_ratio_fails():
+    loop = Loop(plan())
+    with pytest.raises(ModelError, match="ratio 15"):
+        loop.cycle(Controls(ratio=15))
+    with pytest.raises(ModelError, match="band 16"):
+        loop.cycle(Controls(band=16))
+
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    measured = [100 * PS, 50 * PS, 0.0, -5 * PS]
+    model = [100 * PS, 40 * PS, 5 * PS, -5 * PS]
+    assert agreement_pct(measured, model, 100 * PS) == pytest.approx(10.0)
+    assert agreement_pct(model, measured, 100 * PS) == pytest.approx(10.0)
+    assert agreement_pct(measured, model[:2], -100 * PS) == pytest.approx(10.0)
+    with pytest.raises(ModelError, match="no partner"):
+        agreement_pct(measured, [100 * PS, math.nan, 0.0], 100 * PS)
+    with pytest.raises(ModelError, match="not a phase step"):
+        agreement_pct(measured, model, 0.0)
+    with pytest.raises(ModelError, match="two or more"):
+        agreement_pct(measured[:1], model, 100 * PS)
