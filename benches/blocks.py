@@ -16,6 +16,7 @@ TSPC_CLOCK_GHZ = 4.2
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / spice.corner_name())
+    begun = model_fit._cpu()
 
     # bias unit and its start
     for name, value in bias.measure_bias(folder / "bias").items():
@@ -94,6 +95,7 @@ def main():
     found = spur.worst_spur(fit)
     print(f"ref_spur_dbc = {found['ref_spur_dbc']:.2f}")
     print(f"ref_spur_ratio = {found['ratio']}")
+    print(f"cpu_seconds = {model_fit._cpu() - begun:.0f}")
 
 
 if __name__ == "__main__":

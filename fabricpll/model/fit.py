@@ -512,6 +512,30 @@ def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter")):
     return fit, cpu
 
 
+def measure_lock_band(folder, band, vctl, freq_hz):
+    """A fit for a bench that measured one band's frequency (Hz) at vctl points itself.
+
+    The pump, the PFD and the filter are measured here, as measure() does. Returns (fit, cpu).
+    """
+    from fabricpll import pump, spice
+
+    folder = Path(folder)
+    cpu = {}
+    start = _cpu()
+    currents = pump.measure_currents(folder / "pump")
+    cpu["pump"] = _cpu() - start
+    start = _cpu()
+    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
+    cpu["pfd"] = _cpu() - start
+    start = _cpu()
+    filter_rc = measure_filter(folder / "filter")
+    cpu["filter"] = _cpu() - start
+    table = {"vctl": [float(v) for v in vctl], "freq_ghz": {band: [float(f) / 1e9 for f in freq_hz]}}
+    fit = build(spice.corner_name(), spice.corner_value("vdd"), table, currents, pfd=pfd, filter_rc=filter_rc,
+                rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))
+    return fit, cpu
+
+
 def fit_from_bench(folder):
     """The Fit that a blocks bench run wrote into its folder."""
     folder = Path(folder)

@@ -336,3 +336,12 @@ def agreement_pct(measured, model, step):
     if not np.all(np.isfinite(difference)):
         raise ModelError("a response holds an edge with no partner (nan)")
     return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+def compare_step(fit, ratio, band, vctl, errors):
+    """The model from a bench's start against the bench's edge errors (s), edge by edge."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise ModelError("the bench's response needs two or more edge errors")
+    result = step_response(fit, ratio, band, vctl, float(errors[0]), errors.size)
+    return {**result, "error_pct": agreement_pct(errors, result["phase_error"], errors[0])}
