@@ -139,7 +139,88 @@ and ``Fit.with_divider_range`` give the variants the logic's bench needs.
 Results
 -------
 
+Blocks bench at typical (``signoff sim signoff/fabricpll.toml blocks --corner typical``,
+schematic, model fitted in the same run):
+
+=========================================  ==========  ================
+Figure                                     typical     Where
+=========================================  ==========  ================
+Lowest bandwidth (``bw_min_mhz``)          3.82 MHz    ratio 16, band 4
+Highest bandwidth (``bw_max_mhz``)         4.62 MHz    ratio 14, band 3
+Largest peaking (``peaking_db``)           0.67 dB     ratio 16, band 4
+Smallest phase margin                      63.2 deg    ratio 14, band 3
+Reference spur (``ref_spur_dbc``)          -119.6 dBc  ratio 14
+=========================================  ==========  ================
+
+Band 4 holds 4.0 GHz only near the top of the window, where its gain is lowest, so it
+gives the lowest bandwidth. The fit read R, C1 and C2 as 8.500 kohm, 80.00 pF and 2.700 pF,
+a reset pulse of 64.4 and 64.8 ps (up and dn), -0.045 fC of PFD charge at zero phase error
+and 21.0 ps from clk to fb. The spur is far below the -35 dBc row because the measured
+mismatch (under 0.1 %) and leakage (0.17 nA at worst) are small. In lock the model puts
+fb about 2.2 ps late, almost all of it from the PFD's charge.
+
+Model against the benches, from each bench's own start (``model_error_pct``):
+
+==============  =======  ======  ==========  ===========  ============  ======
+Bench           Corner   Band    vctl        Start error  Model error   CPU
+==============  =======  ======  ==========  ===========  ============  ======
+settle          typical  5       0.36371 V   99.93 ps     1.05 %        1019 s
+loop            typical  5       0.36694 V   100.04 ps    10.47 %       2513 s
+==============  =======  ======  ==========  ===========  ============  ======
+
+The CPU is the whole bench's. The model's own pump, PFD and filter runs took 49 s of the
+settle bench's and 77 s of the loop bench's, and the simulator itself well under a second.
+Each bench scales its band law by a few hundred to a few thousand ppm (752 ppm in the
+settle bench, 1502 ppm in the loop bench, which also carries the whole deck's 1140 ppm
+offset from the oscillator alone).
+
+The settling run's oscillator and dividers are behavioural, so it tests the model's
+loop against the transistor PFD, pump and filter. The whole transistor loop responds
+faster than the model. The difference grows to 10.3 ps at the 25th edge and the loop
+undershoots to -15.4 ps, against -7.1 ps in the model, so the bench's static phase of
+14.7 ps is mostly the tail of that undershoot. The model gives 1.75 GHz/V and 20.4 uA at
+the lock point. More pump current in the model does not close the gap (7.6 % at best,
+with 15 % more, replayed on the bench's waveforms). The difference stays between -7 and
+-10 ps from the 20th edge on, which is what a type-2 loop shows while it tracks a steady
+frequency drift. The whole deck's oscillator was seen creeping up while the bias cell
+settles (Closing the loop block by block, section "Loop bench at typical"), but that has
+not been shown to be the cause.
+
+========  ===============  ===========
+Edge      Whole loop (ps)  Model (ps)
+========  ===============  ===========
+0         100.04           100.03
+8         67.12            71.77
+16        25.34            34.00
+24        -1.45            8.89
+32        -12.79           -3.01
+40        -15.35           -6.77
+48        -14.02           -6.86
+========  ===============  ===========
+
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
 step decaying by 1/(1 + a) a cycle, the static offset that mismatch and leakage leave,
 and a band law through known points.
+
+Failures
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The first simulator ran a 100 ps step off to several nanoseconds within ten cycles
+     - A segment of fixed pump state ran to the end of the cycle before its fb edge was
+       placed, so up stayed on for the whole cycle
+     - A segment now ends at its fb edge, and the PFD sees the edge there
+   * - A proportional loop with a 0.5 ps filter constant decayed at half its known rate
+     - The crossing was found on a quadratic through samples 0.25 ns apart, which
+       can't follow vctl's step when the pump turns on
+     - Steps start at the filter's own time constant and double up to 0.25 ns
+   * - The simulator stopped making progress in a preset cycle with fb edges
+     - A segment ended a rounding error short of a pending fb edge, so the edge was
+       never reached
+     - A segment ends exactly at its end time

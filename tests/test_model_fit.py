@@ -170,3 +170,9 @@ def test_filter_values_refuse_what_is_not_the_filter():
         model_fit.filter_values(hz, 1 / (2j * np.pi * hz * 1e-6))
     with pytest.raises(ModelError, match="four or more"):
         model_fit.filter_values(hz[:3], hz[:3] * 1j)
+
+
+def test_measure_refuses_a_corner_other_than_the_run_s(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    with pytest.raises(ModelError, match="at corner slow, not typical"):
+        model_fit.measure(tmp_path, "typical")

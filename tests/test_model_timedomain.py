@@ -135,3 +135,14 @@ def test_agreement_is_the_largest_difference_over_the_step():
         agreement_pct(measured, model, 0.0)
     with pytest.raises(ModelError, match="two or more"):
         agreement_pct(measured[:1], model, 100 * PS)
+
+
+def test_compare_step_reads_zero_against_itself_and_the_change_of_a_loop():
+    fit = plan()
+    own = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 40)["phase_error"]
+    assert timedomain.compare_step(fit, RATIO, BAND, lock_vctl(fit), own)["error_pct"] < 0.1
+    # half the pump current slows the response by a large share of the step
+    slow = dataclasses.replace(fit, icp={ratio: current / 2 for ratio, current in fit.icp.items()})
+    assert timedomain.compare_step(slow, RATIO, BAND, lock_vctl(fit), own)["error_pct"] > 10
+    with pytest.raises(ModelError, match="two or more"):
+        timedomain.compare_step(fit, RATIO, BAND, lock_vctl(fit), own[:1])
