@@ -127,8 +127,8 @@ from the plan:
 
    loop = timedomain.Loop(nominal(), seed=1)
    for _ in range(64):
-       loop.cycle(timedomain.Controls(band=8, ratio=16, preset=True))
-   cycle = loop.cycle(timedomain.Controls(band=8, ratio=16, fbsync=True))
+       loop.cycle(timedomain.Controls(band=5, ratio=16, preset=True))
+   cycle = loop.cycle(timedomain.Controls(band=5, ratio=16, fbsync=True))
    print(cycle.fb_edges, cycle.vctl, cycle.hi, cycle.lo)
 
 ``measure(folder, corner)`` runs the bands, pump, PFD and filter runs itself through
@@ -197,6 +197,12 @@ Edge      Whole loop (ps)  Model (ps)
 40        -15.35           -6.77
 48        -14.02           -6.86
 ========  ===============  ===========
+
+The fault ``tests/faults/lpf_low_zero_resistor.patch`` enters the filter's zero resistor
+as 850 ohm. In the blocks bench at typical on a patched copy, the fit read 0.850 kohm, and
+the model gave 10.34 dB of peaking, 1.24 to 1.37 MHz of bandwidth and an 18.3 degree phase
+margin, so the peaking row (at most 2 dB) and the bandwidth_low row (at least 2.5 MHz)
+both fail. R moves with rscale alike at every corner, and only that run has been made.
 
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
