@@ -198,6 +198,13 @@ Edge      Whole loop (ps)  Model (ps)
 48        -14.02           -6.86
 ========  ===============  ===========
 
+The slow tail from a frequency step is in the model as well. The settle bench's preset
+midpoint start at typical (Settling run at every corner, the midpoint table) began 1.996 %
+slow and ended with 194.9 ps of largest edge error and 185.9 ps of static phase over its
+last 16 cycles. The model with this typical fit, started 1.996 % slow with the same
+100 ps step and run 300 cycles, gives 196.9 and 187.9 ps. That bench run predates the
+present bias cell, and this is a replay in Python, not a bench figure.
+
 The fault ``tests/faults/lpf_low_zero_resistor.patch`` enters the filter's zero resistor
 as 850 ohm. In the blocks bench at typical on a patched copy, the fit read 0.850 kohm, and
 the model gave 10.34 dB of peaking, 1.24 to 1.37 MHz of bandwidth and an 18.3 degree phase
