@@ -139,23 +139,29 @@ and ``Fit.with_divider_range`` give the variants the logic's bench needs.
 Results
 -------
 
-Blocks bench at typical (``signoff sim signoff/fabricpll.toml blocks --corner typical``,
-schematic, model fitted in the same run):
+Blocks bench (``signoff sim signoff/fabricpll.toml blocks --corner CORNER``, schematic,
+model fitted in the same run). The ratio and band of each worst figure are in brackets.
 
-=========================================  ==========  ================
-Figure                                     typical     Where
-=========================================  ==========  ================
-Lowest bandwidth (``bw_min_mhz``)          3.82 MHz    ratio 16, band 4
-Highest bandwidth (``bw_max_mhz``)         4.62 MHz    ratio 14, band 3
-Largest peaking (``peaking_db``)           0.67 dB     ratio 16, band 4
-Smallest phase margin                      63.2 deg    ratio 14, band 3
-Reference spur (``ref_spur_dbc``)          -119.6 dBc  ratio 14
-=========================================  ==========  ================
+=========================================  =====================  =====================
+Figure                                     typical                slow
+=========================================  =====================  =====================
+Lowest bandwidth (``bw_min_mhz``)          3.82 MHz (16, 4)       3.45 MHz (14, 4)
+Highest bandwidth (``bw_max_mhz``)         4.62 MHz (14, 3)       3.83 MHz (14, 2)
+Largest peaking (``peaking_db``)           0.67 dB (16, 4)        0.58 dB (14, 4)
+Smallest phase margin                      63.2 deg (14, 3)       60.5 deg (14, 2)
+Reference spur (``ref_spur_dbc``)          -119.6 dBc (14)        -119.4 dBc (16)
+R, C1, C2 from the lpf cell                8.500 k, 80.00 p,      10.20 k, 96.00 p,
+                                           2.700 p                3.240 p
+Reset pulse, up and dn                     64.4, 64.8 ps          93.9, 94.7 ps
+clk to fb in the TSPC                      21.0 ps                30.4 ps
+Bench CPU (``cpu_seconds``)                not printed            1126 s
+=========================================  =====================  =====================
 
-Band 4 holds 4.0 GHz only near the top of the window, where its gain is lowest, so it
-gives the lowest bandwidth. The fit read R, C1 and C2 as 8.500 kohm, 80.00 pF and 2.700 pF,
-a reset pulse of 64.4 and 64.8 ps (up and dn), -0.045 fC of PFD charge at zero phase error
-and 21.0 ps from clk to fb. The spur is far below the -35 dBc row because the measured
+At typical band 4 holds 4.0 GHz only near the top of the window, where its gain is
+lowest, so it gives the lowest bandwidth. The PFD's charge at zero phase error is
+-0.045 fC at typical. The typical run printed no total CPU. Its band runs took 625 s and
+the PFD run 44 s, and the slow run was made while the machine carried about eight runs,
+so its CPU is high. The spur is far below the -35 dBc row because the measured
 mismatch (under 0.1 %) and leakage (0.17 nA at worst) are small. In lock the model puts
 fb about 2.2 ps late, almost all of it from the PFD's charge.
 
