@@ -1,0 +1,245 @@
+Phase-domain model
+==================
+
+The model describes the loop in the phase domain with figures taken from the transistor
+cells at one corner. It has four parts in ``fabricpll/model/``. ``fit.py`` turns the block
+runs into a ``Fit``, ``linear.py`` builds the loop's transfer functions with the control
+package, ``timedomain.py`` steps the loop one reference cycle at a time, and ``spur.py``
+estimates the reference spur. The noise model (``noise.py``, ``isf.py``) builds on the
+same ``Fit`` and is described with the jitter figures.
+
+The fit
+-------
+
+The blocks bench measures every figure below on transistors at its corner and writes the
+``Fit`` to ``fit.json`` in its run folder. A figure the bench does not measure comes from
+the plan or from a calculation, and the fit lists it in ``Fit.notes``, which the bench
+prints on stderr.
+
+=====================  ==========================================================  ==============
+Field                  Source                                                      Measured
+=====================  ==========================================================  ==============
+``bands``              band runs, f(vctl) of every band at 0.18, 0.22, 0.35,       yes
+                       0.48 and 0.52 V, a monotone cubic through the points
+``lock_vctl``          the band table's search pick for each ratio                 yes
+``icp``, mismatch      pump sweeps, up and down at the same five points            yes
+``leak``               pump sweep with both switches off (worst over vctl)         yes
+``min_pulse``          PFD into the pump at zero phase error, shortest up and dn   yes
+``pfd_charge``         net charge per comparison at zero phase error               yes
+``r``, ``c1``, ``c2``  AC admittance of the lpf cell at vctl, fitted               yes
+``tspc_delay``         TSPC runs, clk to fb                                        yes
+``window``             the plan's 0.46 and 0.24 V, 21 mV hysteresis                no
+``preset_vctl``        the plan's 0.35 V                                           no
+``divider_range``      20 % beyond each band's compliance frequencies              no
+``slow_tau``           100 Mohm times 0.1 pF at the corner's rscale and cscale     calculated
+=====================  ==========================================================  ==============
+
+The divider range is the lower bound that the qdiv_lock bench shows at every corner. A
+qdiv_lock run costs about 30 CPU minutes, which the blocks bench can't afford. Note that
+the band cell's ramp is 10 us at typical by the cell's values, ten times the plan's 1 us.
+
+The filter is fitted rather than read from the plan, so that a wrong value in the lpf cell
+reaches the model rows. The AC run costs under a second.
+
+The linear loop
+---------------
+
+The PFD and pump give Icp/2pi amperes per radian of fb phase, the filter is R in series
+with C1 and C2 across both, and the oscillator integrates 2 pi Kvco. The loop gain is then
+G(s) = Icp Kvco Z(s) / (N s) with Kvco in Hz/V. ``transfers`` returns:
+
+==============  ==================================================  ================
+Key             From, to                                            At low frequency
+==============  ==================================================  ================
+``open_loop``   loop gain G                                         large
+``reference``   reference phase to oscillator phase, N G / (1+G)    N
+``oscillator``  oscillator phase noise to output, 1 / (1+G)         0
+``pump``        current at vctl (A) to oscillator phase             0
+``resistor``    R's noise voltage to oscillator phase               0
+``control``     voltage at vctl to oscillator phase                 0
+==============  ==================================================  ================
+
+For every ratio and every band that reaches ratio x 250 MHz inside the window (0.22 to
+0.48 V), the blocks bench takes Kvco from that band's law and Icp from the pump sweep at
+the lock vctl, and prints the closed-loop -3 dB bandwidth of ``reference`` against its DC
+gain, its peaking and the phase margin. The rows take the lowest and highest bandwidth and
+the largest peaking.
+
+The per-cycle simulator
+-----------------------
+
+``Loop.cycle(controls)`` advances one reference period. Between events the pump's state is
+fixed, so the filter's two voltages follow their exact solution, and the oscillator's phase
+is integrated through the band law. The events are the reference edge, each fb edge, the
+end of the PFD's reset pulse and, when ``dead_zone`` is set, each pump side's turn-on.
+
+* The PFD sets up on the reference edge and dn on the fb edge. Once both are set, both
+  currents flow for ``min_pulse`` before they clear, and an edge inside the pulse is lost.
+  The PFD's own charge is added when they clear.
+* The pump gives Icp(1 + m/2) up and Icp(1 - m/2) down, with m the mismatch, and the leak
+  flows whenever the loop runs.
+* The TSPC counts oscillator cycles and gives an fb edge ``tspc_delay`` after every
+  ``ratio`` of them. Outside ``divider_range`` of the band, the quadrature divider runs at
+  its own rate, taken as the middle of its range. Above the range fb then runs slow and
+  the count falls, as the logic's search expects.
+* ``fbsync`` restarts the count on this reference edge, so the next fb edge comes
+  ``ratio`` oscillator cycles and ``tspc_delay`` later.
+* ``preset`` holds the PFD in reset and slews C1 to ``preset_vctl`` at 400 uA, and vctl
+  follows through R. ``pd`` stops the oscillator and the PFD. The loop powers up with
+  vctl at 0 V and a random count drawn from the seed.
+* A band change steps at once, or with ``slow`` the band cells ramp with ``slow_tau``.
+* hi and lo compare vctl with ``window`` at the end of each cycle, each with its
+  hysteresis.
+
+``step_response`` starts the loop as the loop and settle benches start theirs: the band
+and vctl preset, C1 at vctl, the PFD idle and the first fb edge a given time after the
+first reference edge. The bench's vctl puts its own oscillator on ratio x 250 MHz, so the
+model's band law is scaled by the small factor that puts it there too (``law_scale``, the
+benches print it in ppm). The response is the fb edge nearest each reference edge.
+
+Reference spur
+--------------
+
+In lock the pump's net charge per cycle is zero, so the lone current flows for the
+static offset that pays back the leak, the mismatch during the reset pulse and the PFD's
+charge. ``spur.py`` takes the fundamental of that current, passes it through the filter's
+impedance at 250 MHz and gives each sideband at the outputs as 20 log10(beta/2), where
+beta is the output's phase deviation (half the oscillator's). It covers ripple only; the
+pump's switching transients are not in the fit.
+
+Use
+---
+
+The integration kit ships these functions. A fit comes from a blocks bench run folder or
+from the plan:
+
+.. code-block:: python
+
+   from fabricpll.model import fit_from_bench, nominal
+   from fabricpll.model import linear, timedomain
+
+   fit = fit_from_bench("build/signoff/run/spec/blocks/typical")
+   print(linear.bandwidth_hz(fit, 16) / 1e6, linear.peaking_db(fit, 16))
+
+   step = timedomain.step_response(fit, ratio=16, band=5, vctl=0.37, phase_step_s=100e-12,
+                                   cycles=64)
+   print(step["phase_error"][-1])
+
+   loop = timedomain.Loop(nominal(), seed=1)
+   for _ in range(64):
+       loop.cycle(timedomain.Controls(band=5, ratio=16, preset=True))
+   cycle = loop.cycle(timedomain.Controls(band=5, ratio=16, fbsync=True))
+   print(cycle.fb_edges, cycle.vctl, cycle.hi, cycle.lo)
+
+``measure(folder, corner)`` runs the bands, pump, PFD and filter runs itself through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and returns the same kind of ``Fit``. A
+missing or garbled folder raises ``ModelError`` with the reason. ``Fit.with_band_scale``
+and ``Fit.with_divider_range`` give the variants the logic's bench needs.
+
+Results
+-------
+
+Blocks bench (``signoff sim signoff/fabricpll.toml blocks --corner CORNER``, schematic,
+model fitted in the same run). The ratio and band of each worst figure are in brackets.
+
+=========================================  =====================  =====================
+Figure                                     typical                slow
+=========================================  =====================  =====================
+Lowest bandwidth (``bw_min_mhz``)          3.82 MHz (16, 4)       3.45 MHz (14, 4)
+Highest bandwidth (``bw_max_mhz``)         4.62 MHz (14, 3)       3.83 MHz (14, 2)
+Largest peaking (``peaking_db``)           0.67 dB (16, 4)        0.58 dB (14, 4)
+Smallest phase margin                      63.2 deg (14, 3)       60.5 deg (14, 2)
+Reference spur (``ref_spur_dbc``)          -119.6 dBc (14)        -119.4 dBc (16)
+R, C1, C2 from the lpf cell                8.500 k, 80.00 p,      10.20 k, 96.00 p,
+                                           2.700 p                3.240 p
+Reset pulse, up and dn                     64.4, 64.8 ps          93.9, 94.7 ps
+clk to fb in the TSPC                      21.0 ps                30.4 ps
+Bench CPU (``cpu_seconds``)                not printed            1126 s
+=========================================  =====================  =====================
+
+At typical band 4 holds 4.0 GHz only near the top of the window, where its gain is
+lowest, so it gives the lowest bandwidth. The PFD's charge at zero phase error is
+-0.045 fC at typical. The typical run printed no total CPU. Its band runs took 625 s and
+the PFD run 44 s, and the slow run was made while the machine carried about eight runs,
+so its CPU is high. The spur is far below the -35 dBc row because the measured
+mismatch (under 0.1 %) and leakage (0.17 nA at worst) are small. In lock the model puts
+fb about 2.2 ps late, almost all of it from the PFD's charge.
+
+Model against the benches, from each bench's own start (``model_error_pct``):
+
+==============  =======  ======  ==========  ===========  ============  ======
+Bench           Corner   Band    vctl        Start error  Model error   CPU
+==============  =======  ======  ==========  ===========  ============  ======
+settle          typical  5       0.36371 V   99.93 ps     1.05 %        1019 s
+loop            typical  5       0.36694 V   100.04 ps    10.47 %       2513 s
+==============  =======  ======  ==========  ===========  ============  ======
+
+The CPU is the whole bench's. The model's own pump, PFD and filter runs took 49 s of the
+settle bench's and 77 s of the loop bench's, and the simulator itself well under a second.
+Each bench scales its band law by a few hundred to a few thousand ppm (752 ppm in the
+settle bench, 1502 ppm in the loop bench, which also carries the whole deck's 1140 ppm
+offset from the oscillator alone).
+
+The settling run's oscillator and dividers are behavioural, so it tests the model's
+loop against the transistor PFD, pump and filter. The whole transistor loop responds
+faster than the model. The difference grows to 10.3 ps at the 25th edge and the loop
+undershoots to -15.4 ps, against -7.1 ps in the model, so the bench's static phase of
+14.7 ps is mostly the tail of that undershoot. The model gives 1.75 GHz/V and 20.4 uA at
+the lock point. More pump current in the model does not close the gap (7.6 % at best,
+with 15 % more, replayed on the bench's waveforms). The difference stays between -7 and
+-10 ps from the 20th edge on, which is what a type-2 loop shows while it tracks a steady
+frequency drift. The whole deck's oscillator was seen creeping up while the bias cell
+settles (Closing the loop block by block, section "Loop bench at typical"), but that has
+not been shown to be the cause.
+
+========  ===============  ===========
+Edge      Whole loop (ps)  Model (ps)
+========  ===============  ===========
+0         100.04           100.03
+8         67.12            71.77
+16        25.34            34.00
+24        -1.45            8.89
+32        -12.79           -3.01
+40        -15.35           -6.77
+48        -14.02           -6.86
+========  ===============  ===========
+
+The slow tail from a frequency step is in the model as well. The settle bench's preset
+midpoint start at typical (Settling run at every corner, the midpoint table) began 1.996 %
+slow and ended with 194.9 ps of largest edge error and 185.9 ps of static phase over its
+last 16 cycles. The model with this typical fit, started 1.996 % slow with the same
+100 ps step and run 300 cycles, gives 196.9 and 187.9 ps. That bench run predates the
+present bias cell, and this is a replay in Python, not a bench figure.
+
+The fault ``tests/faults/lpf_low_zero_resistor.patch`` enters the filter's zero resistor
+as 850 ohm. In the blocks bench at typical on a patched copy, the fit read 0.850 kohm, and
+the model gave 10.34 dB of peaking, 1.24 to 1.37 MHz of bandwidth and an 18.3 degree phase
+margin, so the peaking row (at most 2 dB) and the bandwidth_low row (at least 2.5 MHz)
+both fail. R moves with rscale alike at every corner, and only that run has been made.
+
+Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
+margin of a second-order loop against their closed forms, a proportional loop's phase
+step decaying by 1/(1 + a) a cycle, the static offset that mismatch and leakage leave,
+and a band law through known points.
+
+Failures
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The first simulator ran a 100 ps step off to several nanoseconds within ten cycles
+     - A segment of fixed pump state ran to the end of the cycle before its fb edge was
+       placed, so up stayed on for the whole cycle
+     - A segment now ends at its fb edge, and the PFD sees the edge there
+   * - A proportional loop with a 0.5 ps filter constant decayed at half its known rate
+     - The crossing was found on a quadratic through samples 0.25 ns apart, which
+       can't follow vctl's step when the pump turns on
+     - Steps start at the filter's own time constant and double up to 0.25 ns
+   * - The simulator stopped making progress in a preset cycle with fb edges
+     - A segment ended a rounding error short of a pending fb edge, so the edge was
+       never reached
+     - A segment ends exactly at its end time
