@@ -1,0 +1,251 @@
+Random jitter estimate
+======================
+
+The jitter rows (blocks.jitter_rms_ps) hold an estimate of the random jitter at the outputs,
+integrated from 10 kHz to 125 MHz. ngspice devices are silent in a transient, so no run of the
+PLL shows random jitter. We measure instead how sensitive the circuit is to a small
+disturbance, take each device's current noise density from ``.noise`` at the circuit's bias
+points, and shape every source by its transfer through the loop. Every figure in this note is
+a model figure, an estimate from simulated sensitivities and device noise on the schematic
+(transistors, ASAP7 compact model, wire loads). None of it is a measured jitter.
+
+The code is ``fabricpll/model/isf.py`` (the oscillator's sources) and
+``fabricpll/model/noise.py`` (the other sources, the shaping and the integration). A corner is
+run with::
+
+    .venv/bin/python -m fabricpll.model.noise --corner typical \
+        --pick 14:3:0.308 --pick 16:5:0.370 --pick 18:8:0.337 --plot doc/plots/phase-noise.png
+
+where each ``--pick`` gives a ratio's band and vctl as the blocks bench's band search picks
+them ("Oscillator and fine tune", section Results). The blocks bench is meant to call
+``noise.print_figures`` with the picks of its own band run. The kick and step sources below are
+ideal current and voltage sources, used as measurement stimuli only, and no source stands in
+for a block. The noise decks select the Sparse solver, because KLU breaks ``.noise``.
+
+Sources
+-------
+
+=============  ======================================  ===========================================  ====================
+Source         Devices                                 Measurement                                  Transfer
+=============  ======================================  ===========================================  ====================
+ring           the eight ring nodes' stages            kicks for the sensitivity, ``.noise`` of     oscillator
+                                                       one stage at 24 points of the cycle
+header         header diode, base device, band DAC     ``.noise`` into itune and nbr, times the     oscillator
+               and its local nbf copy, nbr mirror      ring's df/dI
+vtoi           vtoi                                    as the header                                oscillator
+bias           bias cell, nbf low-pass and its         as the header                                oscillator
+               resistor
+pump           cp and the bias unit feeding it         ``.noise`` of the output with up and dn      pump
+                                                       both on, times the PFD's duty
+resistor       the filter's R                          4kTR                                         resistor
+qdiv           quadrature divider                      edge estimate, 2 stages                      none (at outputs)
+buffers        release gate, qbuf                      edge estimate, 4 stages                      none (at outputs)
+tspc           tap buffer, TSPC                        edge estimate, 5 stages                      reference
+pfd            reference buffer, PFD                   edge estimate, 5 stages                      reference
+=============  ======================================  ===========================================  ====================
+
+The reference itself is taken as noiseless. The divider's tail current, which comes from the
+unfiltered nb, is not counted, because an injection-locked divider follows its injection
+inside the lock range.
+
+Ring
+~~~~
+
+The ring deck is the one the band runs use (bias, vtoi and vco, with the divider as load, vctl
+held by a source) at the ratio's band and vctl. One transient carries 24 current pulses of
+0.5 fC each (a 5 ps trapezoid) into ra1, 4.382 periods apart, so the kicks walk through the
+cycle. The rising edges of op between kicks are fitted with one common period and one offset
+for each gap, and the jump in offset across a kick is its phase shift. The kick's phase is read
+from ra1's rising mid-rail crossing before it. Dividing the shift by the charge gives the
+sensitivity h(x) = Gamma(x)/q_max in rad/C directly, so q_max never has to be guessed. The
+table of 24 points is read by periodic linear interpolation, since a ring's sensitivity is
+sharp at its edges. The largest kick moves the edges by 2 to 3 ps, about one percent of the
+period.
+
+For the device noise, the ports of ra1's stage (in, opp, itune, nbr and out) are sampled at 24
+points of one quiet cycle. Each point becomes a fixture of the stage with its ports held at
+those voltages and out held through 1 ohm, so that ``.noise`` gives each device's short-circuit
+noise current into the node, split into white and flicker parts. This is done for the kicked
+stage and for a plain stage driven with the same voltages, which stands for the other seven
+nodes.
+
+The phase noise of the free-running ring is then
+
+.. math::
+
+   S_\phi(f) = \frac{1}{(2\pi f)^2} \sum_{\rm nodes} \sum_d
+   \left[ \overline{h^2 W_d} + \left( \overline{h \sqrt{F_d(f)}} \right)^2 \right],
+   \qquad L(f) = S_\phi(f)/2,
+
+where the bars are means over the cycle, W_d is device d's white density and F_d(f) its flicker
+density. This is the theory of "A General Theory of Phase Noise in Electrical Oscillators"
+(Hajimiri and Lee) with the cyclostationary noise folded into the sensitivity: the white term
+is its Gamma_rms^2 i_n^2 / (q_max^2 8 pi^2 f^2) and the flicker term its Gamma_dc^2 form, each
+device taken on its own because their noises are independent.
+
+Header, vtoi and bias
+~~~~~~~~~~~~~~~~~~~~~
+
+The same transient ends with three steps, each held for 1.8 ns: 10 uA into itune, 2 uA into
+nbr, and 10 mV on vctl. The frequency of op before and after each step gives df/dI at itune,
+df/dI at nbr and Kvco. A second deck holds bias, vtoi and vco at the lock point (the ring at
+its metastable operating point, which the header sees only through gates) and runs ``.noise``
+with a current source into itune, then into nbr, as the input. Each device's output density
+divided by the gain squared is its noise current into that node. The nbr mirror's two devices
+are read from the nbr run and every other device from the itune run. The frequency noise is
+(df/dI)^2 times the current density, and the phase noise is that over f^2. The bias's noise
+reaches itune through the nbf low-pass and every device that nbf feeds, so its filtering is in
+the figure without any assumption.
+
+Pump, resistor and logic edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pump deck holds up and dn on, the ratio's segments selected and out at the lock vctl through
+1 ohm, with the bias cell feeding nb. In lock both currents flow only for the PFD's minimum
+pulse (64, 94 and 47 ps at typical, slow and fast, from "Phase detector, charge pump, loop
+filter and window comparator", section Results), so the white density is scaled by the duty
+(pulse over reference period) and the flicker density by its square. The filter resistor gives
+4kTR at the corner's temperature and rscale.
+
+The logic blocks are a simple and stated estimate. One output buffer with its output held at
+mid-rail gives the on device's white noise S and current I, and the edge's charge noise over
+the time to mid-rail, tau = cload vdd / 2I, gives sigma_t^2 = S tau / (2 I^2) for one stage (33
+fs at typical). Each block counts the stages in the table above. The divider and buffers add
+white phase noise at the outputs, and the TSPC and PFD add white timing noise at the 250 MHz
+reference, which the loop passes as reference noise.
+
+Loop and integration
+~~~~~~~~~~~~~~~~~~~~
+
+``noise_by_source`` takes every source's density with the key of its transfer to the
+oscillator's phase, and divides the result by 4 for the outputs at half the oscillator's
+frequency. ``jitter_rms`` integrates the output phase noise from 10 kHz to 125 MHz, exactly for
+power laws between the points, and divides by 2 pi times the output frequency. The transfers
+should be the linear model's. Until it is merged, ``noise.py`` uses a stand-in of its own, the
+standard charge-pump loop with R 8.5 kohm, C1 80 pF and C2 2.7 pF scaled by the corner,
+the nominal pump current over rscale, and the Kvco measured in the ring run. The stand-in is
+to be replaced by the linear model's transfers at integration.
+
+Results
+-------
+
+The figures come from one run of the command above at each corner, with the picks of the
+oscillator's note (band and vctl in the second table). The row takes the worst ratio, which
+is ratio 18 at all three corners: 17.83 ps at typical, 19.29 ps at slow and 17.40 ps at fast,
+against a limit of 4 ps. CPU is the ngspice time of one ratio (ring transient, stage and
+header noise, pump noise), from the kernel's accounting of the child processes. A corner with
+all three ratios takes 14 to 18 CPU minutes.
+
+Jitter by source in ps rms at the outputs, 10 kHz to 125 MHz (estimate from simulated
+sensitivities and device noise, stand-in loop):
+
+========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
+Corner    Ratio  Total  Ring   Header  vtoi  Bias   Pump  Resistor  Logic  CPU (s)
+========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
+typical   14     16.92  4.41   6.87    2.21  14.62  0.53  0.70      0.04   289
+typical   16     16.67  4.44   7.84    1.83  13.89  0.52  0.61      0.04   311
+typical   18     17.83  4.19   9.69    1.63  14.26  0.52  0.53      0.03   271
+slow      14     17.34  5.79   7.91    2.83  13.98  0.66  0.82      0.07   260
+slow      16     18.59  5.36  10.26    2.49  14.30  0.64  0.70      0.06   275
+slow      18     19.29  4.90  11.92    2.15  14.16  0.63  0.60      0.06   275
+fast      14     17.38  3.91   5.66    1.73  15.85  0.42  0.57      0.02   376
+fast      16     16.74  3.45   6.59    1.45  14.91  0.42  0.51      0.02   356
+fast      18     17.40  3.13   8.07    1.28  15.03  0.42  0.44      0.02   330
+========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
+
+Logic is the root sum of the qdiv, buffers, tspc and pfd shares. The stage figure behind it
+is 33, 59 and 18 fs per edge at typical, slow and fast.
+
+Oscillator measurements from the same runs. df/dI is the frequency's slope against a current
+into the node, h_rms the rms sensitivity per charge, L(1 MHz) the free-running ring stages'
+phase noise at the oscillator, and the last column the vco and vtoi current that would bring
+the ring stages' share to 2 ps (section Findings).
+
+========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
+Corner    Ratio  Band (vctl)  f      Kvco     df/dI     df/dI     h_rms   L(1 MHz)  Current  For 2
+                              (GHz)  (GHz/V)  itune     nbr       (rad/   (dBc/Hz)  (mA)     ps (mA)
+                                              (GHz/mA)  (GHz/mA)  fC)
+========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
+typical   14     3 (0.308)    3.502  1.90     -3.78     14.27     0.046   -81.8     1.83     8.9
+typical   16     5 (0.370)    4.003  1.88     -3.65     13.73     0.050   -80.6     1.99     9.8
+typical   18     8 (0.337)    4.506  1.79     -3.51     13.78     0.051   -80.2     2.20     9.6
+slow      14     3 (0.352)    3.508  1.64     -4.25     15.46     0.057   -80.4     1.54     12.9
+slow      16     6 (0.335)    4.010  1.55     -4.12     15.25     0.056   -80.1     1.71     12.3
+slow      18     9 (0.333)    4.512  1.47     -3.89     14.78     0.055   -80.0     1.88     11.3
+fast      14     3 (0.307)    3.498  2.02     -3.12     11.90     0.041   -82.1     2.23     8.5
+fast      16     5 (0.354)    3.999  2.09     -3.11     11.87     0.041   -81.9     2.43     7.2
+fast      18     8 (0.308)    4.501  2.02     -2.96     11.70     0.039   -81.9     2.69     6.6
+========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
+
+The Kvco here is the local slope of a 10 mV step, and it lies near the band runs' spans over
+the window (1.61 to 1.85 GHz/V at typical).
+
+The plot (doc/plots/phase-noise.png) shows L(f) at the outputs by source at typical, ratio
+18, from the run above. The dashed line is the free-running ring stages' noise moved to the
+outputs, which the loop's high-pass leaves alone above about 5 MHz.
+
+Findings
+--------
+
+At every corner and ratio the estimate is four to five times the 4 ps row. Three sources
+outside the ring stages carry most of it, and the ring stages alone miss their 2 ps share as
+well. The figures below (ps rms, ratio 18, the same stand-in loop) are groups of devices
+within the header and bias sources, each the root sum of its devices' shares. None of these
+cells has been changed by this work.
+
+========================================  ========  ========  ========
+Device                                    typical   slow      fast
+========================================  ========  ========  ========
+nbf low-pass resistor (bias, Rfilt)       13.82     13.58     14.78
+band DAC's nbf copy (vco, Nq1 to Nq4)     8.20      10.09     6.96
+nbr mirror (vco, Ncp and Ncn)             3.24      3.79      2.67
+========================================  ========  ========  ========
+
+Bias low-pass resistor (bias cell)
+  The 2.5 Mohm resistor of the nbf low-pass is itself the largest source. Its 4kTR sits on
+  nbf unfiltered up to the 53 kHz corner and falls as 1/f^2 above it, and nbf sets well over
+  1 mA of header, DAC and vtoi current. As frequency noise it falls as 1/f^4 in phase, while the
+  loop's high-pass rises as f^4 below its bandwidth, so the product is flat from about 100 kHz
+  to the bandwidth and integrates to about 14 ps. Above the corner the density goes as
+  1/(R C^2), so a larger capacitor helps most. Reaching the bias's 0.6 ps share needs the
+  density about 500 times lower, for example C ten times larger with R five times larger.
+  The fast switch that shorts the resistor during bias settle keeps the longer time constant
+  out of the start-up.
+
+Band DAC's copy of nbf (oscillator cell)
+  The DAC copies nbf with a 2-fin device at 10 uA and mirrors it into its cells with a gain of
+  44 at band 8, with no filter after the copy. The copy's white noise then reaches the header
+  unfiltered up to the nbd node's pole, some tens of MHz. This is the fault that DR-2 fixed for the bias,
+  brought back inside the cell. A low-pass on nbd after the copy, or a copy at a higher
+  current with a smaller mirror gain, would remove it.
+
+nbr mirror (oscillator cell)
+  Ncp and Ncn copy the header into nbr at 1:8, and their noise moves every nmos ring source
+  together. A larger copy current or a capacitor on nbr would lower it.
+
+Ring stages (oscillator cell)
+  The ring stages' own share is 3.1 to 5.8 ps, against the 2.0 ps share of vco and vtoi in the
+  plan. The free-running ring gives about -80 dBc/Hz at 1 MHz from 4.5 GHz, a figure of merit
+  near -151 dBc/Hz with the vco and vtoi's 1.5 mW. Scaling every ring device and its current
+  by m divides its phase noise by m, so the share reaches 2 ps with the vco and vtoi current
+  of the last column of the oscillator table. At the worst ratio of each corner that is 9.8 mA
+  at typical, 12.9 mA at slow and 8.5 mA at fast (6.9, 8.6 and 6.3 mW), against the 1.5 to
+  2.7 mA drawn today and the plan's 2.5 mW. The white part dominates, and flicker gives under 0.5 ps of it.
+
+What was not run
+----------------
+
+- The crossing corners (slow_cold and fast_hot) were not run, so the jitter_crossings row
+  has no figure.
+- The loop's transfers are the stand-in in ``noise.py``, not the linear model's, and the
+  fit's pump current, minimum pulse and filter values are not used yet. The pump current is
+  the nominal over rscale and the minimum pulse the pump note's value above (94 ps at a
+  corner it does not list).
+- The blocks bench does not call the estimate yet, so ``signoff`` has no jitter figure.
+- The kicks were run at one charge (0.5 fC). A second charge to confirm that the response is
+  linear was not run. The kicks move the edges by at most 3 ps of a 222 to 286 ps period.
+- The logic blocks' figure rests on one output buffer's stage and a count of stages. It is
+  under 0.1 ps at every corner, so a factor of several would not change the total.
+- The divider's tail noise through the unfiltered nb is not counted.
+- The header and pump decks take a 10 Gohm shunt on every node for their operating points,
+  70 pA at 0.7 V.
