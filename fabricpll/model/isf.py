@@ -55,8 +55,9 @@ def plan(frequency):
             "stop": windows[-1][1]}
 
 
-def kick_wave(kicks, charge=KICK_CHARGE):
+def kick_wave(kicks, charge=None):
     """PWL of trapezoidal current pulses, each carrying charge, centred on the kicks."""
+    charge = KICK_CHARGE if charge is None else charge
     height = charge / (KICK_WIDTH - KICK_EDGE)
     half = KICK_WIDTH / 2
     pairs = [(0.0, 0.0)]
@@ -135,13 +136,14 @@ def edge_offsets(edges, intervals, period):
     return solution[:-1], solution[-1]
 
 
-def kick_sensitivity(t, output, kicked, vdd, kicks, period, charge=KICK_CHARGE):
+def kick_sensitivity(t, output, kicked, vdd, kicks, period, charge=None):
     """Phase of each kick in the kicked node's cycle (rad) and its phase shift per charge (rad/C).
 
     Phase zero is the kicked node's rising mid-rail crossing, and a positive shift is an
     earlier edge on the output.
     """
     kicks = np.asarray(kicks, dtype=float)
+    charge = KICK_CHARGE if charge is None else charge
     edges = measure.crossings(t, output, vdd / 2, "rise")
     starts = np.concatenate(([kicks[0] - (SPACING - RECOVER) * period], kicks + RECOVER * period))
     stops = np.concatenate((kicks - 0.2 * period, [kicks[-1] + SPACING * period]))
@@ -450,17 +452,32 @@ def header_phase_noise(folder, slopes, offsets):
 # ---------------------------------------------------------------- one corner
 
 def measure_ring(folder, band, vctl, frequency, offsets):
-    """Ring, header, bias and vtoi phase noise of the free-running oscillator at one lock point."""
+    """Ring, header, bias and vtoi phase noise of the free-running oscillator at one lock point.
+
+    The kicks are placed from the expected frequency. If they bunch in the cycle because the
+    ring runs off it, the transient runs once more at the frequency it measured.
+    """
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck, schedule = ring_deck(band, vctl, vdd, frequency)
-    spice.run(deck, folder, "ring")
-    columns = ring_columns(spice.read_table(folder / "ring.txt"))
+    for attempt in range(2):
+        deck, schedule = ring_deck(band, vctl, vdd, frequency)
+        spice.run(deck, folder, "ring")
+        columns = ring_columns(spice.read_table(folder / "ring.txt"))
+        slopes = sensitivities(columns["time"], columns["op"], vdd, schedule["windows"])
+        phases, shifts, _ = kick_sensitivity(columns["time"], columns["op"], columns["ra1"], vdd,
+                                             schedule["kicks"], 1.0 / slopes["frequency"])
+        try:
+            fit_isf(phases, shifts)
+            break
+        except NoiseError:
+            if attempt:
+                raise
+            frequency = slopes["frequency"]
+    (folder / "kick_frequency.txt").write_text(f"{frequency:.9e}\n")
     transient_cpu = spice_cpu(started)
 
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    slopes = sensitivities(columns["time"], columns["op"], vdd, schedule["windows"])
     _, ports = stage_samples(columns, 1.0 / slopes["frequency"], schedule["kicks"], vdd)
     spice.run(stage_deck(ports, vdd)[0], folder / "stage", "stage")
     spice.run(header_deck(band, vctl, vdd), folder / "header", "header")
@@ -475,6 +492,9 @@ def analyse_ring(folder, band, vctl, frequency, offsets, columns=None):
     """The figures of measure_ring from the outputs its runs left in folder."""
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
+    recorded = folder / "kick_frequency.txt"
+    if recorded.is_file():
+        frequency = float(recorded.read_text())
     schedule = plan(frequency)
     if columns is None:
         columns = ring_columns(spice.read_table(folder / "ring.txt"))
