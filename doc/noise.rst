@@ -61,7 +61,7 @@ for each gap, and the jump in offset across a kick is its phase shift. The kick'
 from ra1's rising mid-rail crossing before it. Dividing the shift by the charge gives the
 sensitivity h(x) = Gamma(x)/q_max in rad/C directly, so q_max never has to be guessed. The
 table of 24 points is read by periodic linear interpolation, since a ring's sensitivity is
-sharp at its edges. The largest kick moves the edges by 2 to 3 ps, about one percent of the
+sharp at its edges. The largest kick moves the edges by 2 to 4 ps, about one percent of the
 period. A development run with 1 fC kicks at typical, ratio 18, gave h_rms 0.0499 rad/fC against
 0.0506 and the ring's L(1 MHz) within 0.12 dB, so the response is linear at 0.5 fC.
 
@@ -132,29 +132,39 @@ to be replaced by the linear model's transfers at integration.
 Results
 -------
 
-The figures come from one run of the command above at each corner, with the picks of the
-oscillator's note (band and vctl in the second table). The row takes the worst ratio, which
-is ratio 18 at all three corners: 17.83 ps at typical, 19.29 ps at slow and 17.40 ps at fast,
-against a limit of 4 ps. CPU is the ngspice time of one ratio (ring transient, stage and
+The figures come from one run of the command above at each of the five corners, with the
+picks of the oscillator's note (band and vctl in the second table). The rows take the worst
+ratio, which is ratio 18 at every corner: 17.83 ps at typical, 19.29 ps at slow and 17.40 ps at
+fast (row jitter), and 19.43 ps at slow_cold and 16.61 ps at fast_hot (row jitter_crossings),
+against a limit of 4 ps. The fast figures are that run's outputs read again by the committed
+code (``--reuse``), which adds the bias cell's resistors to the pump's sum. A second run at
+slow with the committed code gave the same figures. At slow_cold the ratio 16 transient ran twice, because
+the ring ran 0.36 % off its target and the kicks bunched. CPU is the ngspice time of one ratio (ring transient, stage and
 header noise, pump noise), from the kernel's accounting of the child processes. A corner with
-all three ratios takes 14 to 18 CPU minutes.
+all three ratios takes 14 to 29 CPU minutes.
 
 Jitter by source in ps rms at the outputs, 10 kHz to 125 MHz (estimate from simulated
 sensitivities and device noise, stand-in loop):
 
-========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
-Corner    Ratio  Total  Ring   Header  vtoi  Bias   Pump  Resistor  Logic  CPU (s)
-========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
-typical   14     16.92  4.41   6.87    2.21  14.62  0.53  0.70      0.04   289
-typical   16     16.67  4.44   7.84    1.83  13.89  0.52  0.61      0.04   311
-typical   18     17.83  4.19   9.69    1.63  14.26  0.52  0.53      0.03   271
-slow      14     17.34  5.79   7.91    2.83  13.98  0.66  0.82      0.07   260
-slow      16     18.59  5.36  10.26    2.49  14.30  0.64  0.70      0.06   275
-slow      18     19.29  4.90  11.92    2.15  14.16  0.63  0.60      0.06   275
-fast      14     17.38  3.91   5.66    1.73  15.85  0.42  0.57      0.02   376
-fast      16     16.74  3.45   6.59    1.45  14.91  0.42  0.51      0.02   356
-fast      18     17.40  3.13   8.07    1.28  15.03  0.42  0.44      0.02   330
-========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
+==========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
+Corner      Ratio  Total  Ring   Header  vtoi  Bias   Pump  Resistor  Logic  CPU (s)
+==========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
+typical     14     16.92  4.41   6.87    2.21  14.62  0.53  0.70      0.04   289
+typical     16     16.67  4.44   7.84    1.83  13.89  0.52  0.61      0.04   311
+typical     18     17.83  4.19   9.69    1.63  14.26  0.52  0.53      0.03   271
+slow        14     17.34  5.79   7.91    2.83  13.98  0.66  0.82      0.07   260
+slow        16     18.59  5.36   10.26   2.49  14.30  0.64  0.70      0.06   275
+slow        18     19.29  4.90   11.92   2.15  14.16  0.63  0.60      0.06   275
+fast        14     17.38  3.91   5.66    1.73  15.85  0.42  0.57      0.02   376
+fast        16     16.74  3.45   6.59    1.45  14.91  0.42  0.51      0.02   356
+fast        18     17.40  3.13   8.07    1.28  15.03  0.42  0.44      0.02   330
+slow_cold   14     18.02  5.74   8.41    2.21  14.67  0.59  0.61      0.04   446
+slow_cold   16     17.60  4.98   10.16   1.80  13.33  0.61  0.55      0.04   655
+slow_cold   18     19.43  4.79   12.26   1.61  14.19  0.59  0.47      0.04   647
+fast_hot    14     16.18  4.28   4.41    2.34  14.75  0.62  0.74      0.04   417
+fast_hot    16     16.29  3.90   5.72    2.10  14.57  0.63  0.65      0.04   419
+fast_hot    18     16.61  3.79   6.74    1.83  14.56  0.62  0.57      0.04   399
+==========  =====  =====  =====  ======  ====  =====  ====  ========  =====  =======
 
 Logic is the root sum of the qdiv, buffers, tspc and pfd shares. The stage figure behind it
 is 33, 59 and 18 fs per edge at typical, slow and fast.
@@ -164,21 +174,27 @@ into the node, h_rms the rms sensitivity per charge, L(1 MHz) the free-running r
 phase noise at the oscillator, and the last column the vco and vtoi current that would bring
 the ring stages' share to 2 ps (section Findings).
 
-========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
-Corner    Ratio  Band (vctl)  f      Kvco     df/dI     df/dI     h_rms   L(1 MHz)  Current  For 2
-                              (GHz)  (GHz/V)  itune     nbr       (rad/   (dBc/Hz)  (mA)     ps (mA)
-                                              (GHz/mA)  (GHz/mA)  fC)
-========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
-typical   14     3 (0.308)    3.502  1.90     -3.78     14.27     0.046   -81.8     1.83     8.9
-typical   16     5 (0.370)    4.003  1.88     -3.65     13.73     0.050   -80.6     1.99     9.8
-typical   18     8 (0.337)    4.506  1.79     -3.51     13.78     0.051   -80.2     2.20     9.6
-slow      14     3 (0.352)    3.508  1.64     -4.25     15.46     0.057   -80.4     1.54     12.9
-slow      16     6 (0.335)    4.010  1.55     -4.12     15.25     0.056   -80.1     1.71     12.3
-slow      18     9 (0.333)    4.512  1.47     -3.89     14.78     0.055   -80.0     1.88     11.3
-fast      14     3 (0.307)    3.498  2.02     -3.12     11.90     0.041   -82.1     2.23     8.5
-fast      16     5 (0.354)    3.999  2.09     -3.11     11.87     0.041   -81.9     2.43     7.2
-fast      18     8 (0.308)    4.501  2.02     -2.96     11.70     0.039   -81.9     2.69     6.6
-========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
+==========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
+Corner      Ratio  Band (vctl)  f      Kvco     df/dI     df/dI     h_rms   L(1 MHz)  Current  For 2
+                                (GHz)  (GHz/V)  itune     nbr       (rad/   (dBc/Hz)  (mA)     ps (mA)
+                                                (GHz/mA)  (GHz/mA)  fC)
+==========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
+typical     14     3 (0.308)    3.502  1.90     -3.78     14.27     0.046   -81.8     1.83     8.9
+typical     16     5 (0.370)    4.003  1.88     -3.65     13.73     0.050   -80.6     1.99     9.8
+typical     18     8 (0.337)    4.506  1.79     -3.51     13.78     0.051   -80.2     2.20     9.6
+slow        14     3 (0.352)    3.508  1.64     -4.25     15.46     0.057   -80.4     1.54     12.9
+slow        16     6 (0.335)    4.010  1.55     -4.12     15.25     0.056   -80.1     1.71     12.3
+slow        18     9 (0.333)    4.512  1.47     -3.89     14.78     0.055   -80.0     1.88     11.3
+fast        14     3 (0.307)    3.498  2.02     -3.12     11.90     0.041   -82.1     2.23     8.5
+fast        16     5 (0.354)    3.999  2.09     -3.11     11.87     0.041   -81.9     2.43     7.2
+fast        18     8 (0.308)    4.501  2.02     -2.96     11.70     0.039   -81.9     2.69     6.6
+slow_cold   14     3 (0.400)    3.523  1.57     -4.17     16.53     0.063   -80.5     1.53     12.6
+slow_cold   16     6 (0.386)    4.015  1.65     -3.94     15.71     0.062   -80.5     1.70     10.5
+slow_cold   18     9 (0.387)    4.516  1.51     -3.81     15.87     0.062   -80.1     1.86     10.7
+fast_hot    14     0 (0.392)    3.508  2.02     -3.57     12.97     0.042   -81.3     2.01     9.2
+fast_hot    16     3 (0.305)    4.001  2.02     -3.46     12.63     0.041   -81.0     2.25     8.6
+fast_hot    18     5 (0.341)    4.505  1.94     -3.38     12.46     0.043   -80.3     2.43     8.7
+==========  =====  ===========  =====  =======  ========  ========  ======  ========  =======  =======
 
 The Kvco here is the local slope of a 10 mV step, and it lies near the band runs' spans over
 the window (1.61 to 1.85 GHz/V at typical).
@@ -190,19 +206,19 @@ outputs, which the loop's high-pass leaves alone above about 5 MHz.
 Findings
 --------
 
-At every corner and ratio the estimate is four to five times the 4 ps row. Three sources
+At every corner and ratio the estimate is four to five times the 4 ps rows. Three sources
 outside the ring stages carry most of it, and the ring stages alone miss their 2 ps share as
 well. The figures below (ps rms, ratio 18, the same stand-in loop) are groups of devices
 within the header and bias sources, each the root sum of its devices' shares. None of these
 cells has been changed by this work.
 
-========================================  ========  ========  ========
-Device                                    typical   slow      fast
-========================================  ========  ========  ========
-nbf low-pass resistor (bias, Rfilt)       13.82     13.58     14.78
-band DAC's nbf copy (vco, Nq1 to Nq4)     8.20      10.09     6.96
-nbr mirror (vco, Ncp and Ncn)             3.24      3.79      2.67
-========================================  ========  ========  ========
+========================================  ========  ========  ========  =========  ========
+Device                                    typical   slow      fast      slow_cold  fast_hot
+========================================  ========  ========  ========  =========  ========
+nbf low-pass resistor (bias, Rfilt)       13.82     13.58     14.78     13.49      14.21
+band DAC's nbf copy (vco, Nq1 to Nq4)     8.20      10.09     6.96      9.90       4.94
+nbr mirror (vco, Ncp and Ncn)             3.24      3.79      2.67      3.72       3.00
+========================================  ========  ========  ========  =========  ========
 
 Bias low-pass resistor (bias cell)
   The 2.5 Mohm resistor of the nbf low-pass is itself the largest source. Its 4kTR sits on
@@ -212,14 +228,14 @@ Bias low-pass resistor (bias cell)
   to the bandwidth and integrates to about 14 ps. Above the corner the density goes as
   1/(R C^2), so a larger capacitor helps most. Reaching the bias's 0.6 ps share needs the
   density about 500 times lower, for example C ten times larger with R five times larger.
-  The fast switch that shorts the resistor during bias settle keeps the longer time constant
-  out of the start-up.
+  The switch that shorts the resistor while fast is high (bias settle) keeps the longer time
+  constant out of the start-up.
 
 Band DAC's copy of nbf (oscillator cell)
   The DAC copies nbf with a 2-fin device at 10 uA and mirrors it into its cells with a gain of
   44 at band 8, with no filter after the copy. The copy's white noise then reaches the header
-  unfiltered up to the nbd node's pole, some tens of MHz. This is the fault that DR-2 fixed for the bias,
-  brought back inside the cell. A low-pass on nbd after the copy, or a copy at a higher
+  unfiltered up to the nbd node's pole, some tens of MHz. This is the fault that the design
+  review's finding DR-2 fixed for the bias, brought back inside the cell. A low-pass on nbd after the copy, or a copy at a higher
   current with a smaller mirror gain, would remove it.
 
 nbr mirror (oscillator cell)
@@ -232,14 +248,13 @@ Ring stages (oscillator cell)
   near -151 dBc/Hz with the vco and vtoi's 1.5 mW. Scaling every ring device and its current
   by m divides its phase noise by m, so the share reaches 2 ps with the vco and vtoi current
   of the last column of the oscillator table. At the worst ratio of each corner that is 9.8 mA
-  at typical, 12.9 mA at slow and 8.5 mA at fast (6.9, 8.6 and 6.3 mW), against the 1.5 to
-  2.7 mA drawn today and the plan's 2.5 mW. The white part dominates, and flicker gives under 0.5 ps of it.
+  at typical, 12.9 mA at slow and 8.5 mA at fast (6.9, 8.6 and 6.3 mW), and 12.6 and 9.2 mA at
+  slow_cold and fast_hot, against the 1.5 to 2.7 mA drawn today and the plan's 2.5 mW. The
+  white part dominates, and flicker gives under 0.5 ps of it.
 
 What was not run
 ----------------
 
-- The crossing corners (slow_cold and fast_hot) were not run, so the jitter_crossings row
-  has no figure.
 - The loop's transfers are the stand-in in ``noise.py``, not the linear model's, and the
   fit's pump current, minimum pulse and filter values are not used yet. The pump current is
   the nominal over rscale and the minimum pulse the pump note's value above (94 ps at a
