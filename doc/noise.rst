@@ -138,8 +138,8 @@ ratio, which is ratio 18 at every corner: 17.83 ps at typical, 19.29 ps at slow 
 fast (row jitter), and 19.43 ps at slow_cold and 16.61 ps at fast_hot (row jitter_crossings),
 against a limit of 4 ps. The fast figures are that run's outputs read again by the committed
 code (``--reuse``), which adds the bias cell's resistors to the pump's sum. A second run at
-slow with the committed code gave the same figures. At slow_cold the ratio 16 transient ran twice, because
-the ring ran 0.36 % off its target and the kicks bunched. CPU is the ngspice time of one ratio (ring transient, stage and
+slow with the committed code gave the same figures. At slow_cold the ratio 16 and 18 transients ran twice,
+because the ring ran 0.36 and 0.35 % off its target and the kicks bunched. CPU is the ngspice time of one ratio (ring transient, stage and
 header noise, pump noise), from the kernel's accounting of the child processes. A corner with
 all three ratios takes 14 to 29 CPU minutes.
 
