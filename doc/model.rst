@@ -171,14 +171,16 @@ Model against the benches, from each bench's own start (``model_error_pct``):
 Bench           Corner   Band    vctl        Start error  Model error   CPU
 ==============  =======  ======  ==========  ===========  ============  ======
 settle          typical  5       0.36371 V   99.93 ps     1.05 %        1019 s
+settle          slow     6       0.32470 V   99.90 ps     3.17 %        1200 s
 loop            typical  5       0.36694 V   100.04 ps    10.47 %       2513 s
 ==============  =======  ======  ==========  ===========  ============  ======
 
-The CPU is the whole bench's. The model's own pump, PFD and filter runs took 49 s of the
-settle bench's and 77 s of the loop bench's, and the simulator itself well under a second.
-Each bench scales its band law by a few hundred to a few thousand ppm (752 ppm in the
-settle bench, 1502 ppm in the loop bench, which also carries the whole deck's 1140 ppm
-offset from the oscillator alone).
+The CPU is the whole bench's. The model's own pump, PFD and filter runs took 49 and 48 s
+of the settle bench's (typical, slow) and 77 s of the loop bench's, and the simulator
+itself well under a second. Each bench scales its band law by a small factor (752 and
+374 ppm in the settle bench at typical and slow, 1502 ppm in the loop bench, which also
+carries the whole deck's 1140 ppm offset from the oscillator alone). The settle bench
+was not run at fast.
 
 The settling run's oscillator and dividers are behavioural, so it tests the model's
 loop against the transistor PFD, pump and filter. The whole transistor loop responds
