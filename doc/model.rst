@@ -142,26 +142,26 @@ Results
 Blocks bench (``signoff sim signoff/fabricpll.toml blocks --corner CORNER``, schematic,
 model fitted in the same run). The ratio and band of each worst figure are in brackets.
 
-=========================================  =====================  =====================
-Figure                                     typical                slow
-=========================================  =====================  =====================
-Lowest bandwidth (``bw_min_mhz``)          3.82 MHz (16, 4)       3.45 MHz (14, 4)
-Highest bandwidth (``bw_max_mhz``)         4.62 MHz (14, 3)       3.83 MHz (14, 2)
-Largest peaking (``peaking_db``)           0.67 dB (16, 4)        0.58 dB (14, 4)
-Smallest phase margin                      63.2 deg (14, 3)       60.5 deg (14, 2)
-Reference spur (``ref_spur_dbc``)          -119.6 dBc (14)        -119.4 dBc (16)
-R, C1, C2 from the lpf cell                8.500 k, 80.00 p,      10.20 k, 96.00 p,
-                                           2.700 p                3.240 p
-Reset pulse, up and dn                     64.4, 64.8 ps          93.9, 94.7 ps
-clk to fb in the TSPC                      21.0 ps                30.4 ps
-Bench CPU (``cpu_seconds``)                not printed            1126 s
-=========================================  =====================  =====================
+=========================================  =====================  =====================  =====================
+Figure                                     typical                slow                   fast
+=========================================  =====================  =====================  =====================
+Lowest bandwidth (``bw_min_mhz``)          3.82 MHz (16, 4)       3.45 MHz (14, 4)       4.19 MHz (16, 4)
+Highest bandwidth (``bw_max_mhz``)         4.62 MHz (14, 3)       3.83 MHz (14, 2)       4.90 MHz (14, 3)
+Largest peaking (``peaking_db``)           0.67 dB (16, 4)        0.58 dB (14, 4)        0.84 dB (16, 4)
+Smallest phase margin                      63.2 deg (14, 3)       60.5 deg (14, 2)       67.3 deg (14, 3)
+Reference spur (``ref_spur_dbc``)          -119.6 dBc (14)        -119.4 dBc (16)        -120.1 dBc (14)
+R, C1, C2 from the lpf cell                8.500 k, 80.00 p,      10.20 k, 96.00 p,      6.800 k, 64.00 p,
+                                           2.700 p                3.240 p                2.160 p
+Reset pulse, up and dn                     64.4, 64.8 ps          93.9, 94.7 ps          46.8, 47.0 ps
+clk to fb in the TSPC                      21.0 ps                30.4 ps                15.2 ps
+Bench CPU (``cpu_seconds``)                not printed            1126 s                 1136 s
+=========================================  =====================  =====================  =====================
 
 At typical band 4 holds 4.0 GHz only near the top of the window, where its gain is
 lowest, so it gives the lowest bandwidth. The PFD's charge at zero phase error is
 -0.045 fC at typical. The typical run printed no total CPU. Its band runs took 625 s and
-the PFD run 44 s, and the slow run was made while the machine carried about eight runs,
-so its CPU is high. The spur is far below the -35 dBc row because the measured
+the PFD run 44 s, and the slow and fast runs were made while the machine carried about eight runs,
+so their CPU is high. The spur is far below the -35 dBc row because the measured
 mismatch (under 0.1 %) and leakage (0.17 nA at worst) are small. In lock the model puts
 fb about 2.2 ps late, almost all of it from the PFD's charge.
 
@@ -218,6 +218,7 @@ as 850 ohm. In the blocks bench at typical on a patched copy, the fit read 0.850
 the model gave 10.34 dB of peaking, 1.24 to 1.37 MHz of bandwidth and an 18.3 degree phase
 margin, so the peaking row (at most 2 dB) and the bandwidth_low row (at least 2.5 MHz)
 both fail. R moves with rscale alike at every corner, and only that run has been made.
+The blocks bench has not run the model at slow_cold or fast_hot.
 
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
