@@ -38,8 +38,8 @@ on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its benc
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
 oscillator and dividers are behavioural, fitted on transistors at the corner in the same
-bench run, with every other block on transistors. No figure comes from the phase-domain
-model, which is not built yet.
+bench run, with every other block on transistors. No figure in the table comes from the
+phase-domain model, which landed after that run.
 
 | Figure | typical | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -84,6 +84,25 @@ the step moves the ring's frequency (band 8 at fast read -82 ppm at 3 ps and +38
 correction of 0.265. Every row of the model, the logic and the quadrature bench stands in
 `signoff/pending`.
 
+The phase-domain model (doc/model.rst) is fitted inside the blocks bench's own run. Its
+`signoff sim` runs of the blocks bench give closed-loop bandwidths over every ratio and band
+of 3.82 to 4.62, 3.45 to 3.83 and 4.19 to 4.90 MHz and a worst peaking of 0.67, 0.58 and
+0.84 dB at typical, slow and fast (limits 2.5 to 6 MHz and 2 dB), and a reference spur of
+about -120 dBc (ripple only). Against the transistors on the same start the model differs
+by at most 1.05 and 3.17 % of the 100 ps step in the settling runs at typical and slow, and
+by 10.47 % in the whole loop at typical (limit 20 %). The random jitter estimate
+(`.venv/bin/python -m fabricpll.model.noise`, outside CI, from simulated sensitivities and
+device noise through a stand-in loop) gives 17.83, 19.29 and 17.40 ps rms at typical, slow
+and fast, and 19.43 and 16.61 ps at slow_cold and fast_hot, against the 4 ps rows. Its
+largest sources are the bias cell's nbf low-pass resistor, the band DAC's unfiltered copy of
+nbf and the ring stages (doc/noise.rst, doc/plots/phase-noise.png).
+
+The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around a stand-in loop with
+the plan's values (`make logic LOGIC_FLAGS=--standin`, no corner): 24 cases, none failed
+outside the one listed miss (a released band step with the band cell's 1 us ramp, 3057 ppm
+at its peak against 0.1 %), no unknown output after reset, and a cold start of 2.90 us at
+every ratio, 5.07 us with the target half a step off a band.
+
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
 at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`. The lock
@@ -102,15 +121,16 @@ stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Set-up and commands
 
-The machine needs ngspice, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and the
-`signoff` command. On a fresh machine two commands do all the set-up:
+The machine needs ngspice, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus Verilog,
+yosys with read_slang and the `signoff` command. On a fresh machine two commands do all the set-up:
 
 ```
 make lock   # the whole transistor loop at typical, its figures and doc/plots/lock-transient.png
 make test   # the tests and the whole sign-off run, as CI makes them
 ```
 
-Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest) on
+Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest, control,
+cocotb) on
 first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run on a
 clean clone (commit 3d8952d, with `CI=true` and no HOME) took 6591 s (110 minutes) of wall
 time on an 8-core machine that was also running other simulations (load average about 10),
