@@ -246,8 +246,8 @@ def main():
         "points_per_vco_period": run_figures["accepted"] / (args.stop * VCO_HZ),
     })
     (folder / "result.json").write_text(json.dumps(result, indent=1))
-    brief = {k: v for k, v in result.items() if k != "trace"}
-    print(json.dumps(brief, indent=1))
+    summary = {k: v for k, v in result.items() if k != "trace"}
+    print(json.dumps(summary, indent=1))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ import dataclasses
 import math
 from dataclasses import dataclass, field
 
+from fabricpll.model.timedomain import Controls, Cycle  # noqa: F401
+
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 WINDOW_LOW = 0.22
@@ -73,27 +75,6 @@ def nominal():
         law = bands[band]
         lock[ratio] = (band, WINDOW_LOW + (target / law.scale - law.base_hz) / law.kvco)
     return Fit(bands=bands, lock_vctl=lock, divider_range=_nominal_divider_range(bands))
-
-
-@dataclass
-class Controls:
-    band: int = 8
-    ratio: int = 16
-    preset: bool = True
-    fbsync: bool = False
-    slow: bool = False
-    pd: bool = True
-    fast: bool = True
-
-
-@dataclass
-class Cycle:
-    fb_edges: list
-    hi: bool
-    lo: bool
-    vctl: float
-    frequency: float
-    phase_error: float
 
 
 class Loop:
