@@ -223,9 +223,10 @@ nbr mirror (vco, Ncp and Ncn)             3.24      3.79      2.67      3.72    
 Bias low-pass resistor (bias cell)
   The 2.5 Mohm resistor of the nbf low-pass is itself the largest source. Its 4kTR sits on
   nbf unfiltered up to the 53 kHz corner and falls as 1/f^2 above it, and nbf sets well over
-  1 mA of header, DAC and vtoi current. As frequency noise it falls as 1/f^4 in phase, while the
-  loop's high-pass rises as f^4 below its bandwidth, so the product is flat from about 100 kHz
-  to the bandwidth and integrates to about 14 ps. Above the corner the density goes as
+  1 mA of header, DAC and vtoi current. As phase noise it falls as 1/f^4 above the corner,
+  while the loop's high-pass rises as f^4 below the filter's zero (234 kHz) and as f^2 from
+  there to the bandwidth, so the product peaks near 100 kHz, falls slowly up to the bandwidth
+  and integrates to about 14 ps. Above the corner the density goes as
   1/(R C^2), so a larger capacitor helps most. Reaching the bias's 0.6 ps share needs the
   density about 500 times lower, for example C ten times larger with R five times larger.
   The switch that shorts the resistor while fast is high (bias settle) keeps the longer time
