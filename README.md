@@ -33,13 +33,14 @@ identical one, so the loop aligns the ref and fb pins.
 
 ## Results
 
-Every figure below comes from one run, CI's whole sign-off run of commit 3d8952d (`.ci/run`
+Every figure below comes from one run, CI's whole sign-off run of commit 9921d3c (`.ci/run`
 on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
 oscillator and dividers are behavioural, fitted on transistors at the corner in the same
-bench run, with every other block on transistors. No figure in the table comes from the
-phase-domain model, which landed after that run.
+bench run, with every other block on transistors, and the rows marked (model), which come
+from the phase-domain model fitted to the transistor runs of the same bench run
+(doc/model.rst).
 
 | Figure | typical | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
@@ -57,19 +58,28 @@ phase-domain model, which landed after that run.
 | Divider margin at the pump's compliance ends | 3 % | 3 % | 3 % | at least 0 (stretch) | qdiv_lock |
 | Oscillator running after pd falls, from the latched state | 63.35 ns | 60.62 ns | 35.78 ns | at most 256 ns | startup |
 | Divider locked after pd falls, from the equal state | 13.69 ns | 21.76 ns | 7.37 ns | at most 256 ns | startup |
+| Closed-loop bandwidth, every ratio and band (model) | 3.82 to 4.62 MHz | 3.45 to 3.83 MHz | 4.19 to 4.90 MHz | 2.5 to 6 MHz | blocks |
+| Jitter-transfer peaking, worst (model) | 0.67 dB | 0.58 dB | 0.84 dB | at most 2 dB | blocks |
+| Phase margin, worst (model) | 63.2 deg | 60.5 deg | 67.3 deg | | blocks |
+| Reference spur at the outputs, ripple only (model) | -119.6 dBc | -119.4 dBc | -120.1 dBc | at most -35 dBc (stretch) | blocks |
 | Settling run, ratio 16, largest edge error over the last 16 cycles | 0.601 ps | 0.386 ps | 0.717 ps | at most 20 ps | settle |
 | The same runs, oscillator frequency error | 2.93 ppm | 3.21 ppm | 2.92 ppm | at most 100 ppm | settle |
 | The same runs, static phase | 0.527 ps | 0.304 ps | 0.639 ps | at most 3 ps (stretch) | settle |
+| Model against the settling run, largest difference, share of the 100 ps step | 1.05 % | 3.17 % | 1.30 % | at most 20 % | settle |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | 0 | 0 | cycles |
 | Pump correction against edge error, ten cycles | 0.76 | 0.74 | 0.80 | 0.5 to 2 | cycles |
 | Power in lock at 2.25 GHz | 2.04 mW | 1.67 mW | 2.60 mW | at most 20 mW | cycles |
 | Whole loop, ratio 16, largest edge error over the last 16 cycles | 15.35 ps | | | at most 20 ps | loop |
 | The same run, output frequency error | 17.7 ppm | | | at most 100 ppm | loop |
 | The same run, static phase | 14.69 ps | | | at most 3 ps (stretch) | loop |
+| Model against the whole loop, largest difference | 10.47 % | | | at most 20 % | loop |
+| Logic cases failed, not counting the listed miss (stand-in loop, no corner) | 0 of 24 | | | 0 | logic |
+| Logic outputs unknown after reset (no corner) | 0 | | | 0 | logic |
 
 At the crossings the same run gives band 0 at 2.660 GHz and 3.164 GHz, band 15 at 5.570 and
-6.728 GHz and an overlap of 56.9 and 54.4 % (slow_cold and fast_hot, blocks bench), against
-the same limits. The divider margins are the largest step the divider bench tries (20 %)
+6.728 GHz and an overlap of 56.9 and 54.4 % (slow_cold and fast_hot, blocks bench), and
+bandwidths of 3.66 to 4.34 and 4.13 to 4.73 MHz with a peaking of 0.65 and 0.85 dB (model),
+against the same limits. The divider margins are the largest step the divider bench tries (20 %)
 with every band still locked, so the lock range's edge lies further out. The settling runs
 start from the lock value of vctl with the reference 100 ps ahead of fb and run 1.03 us.
 
@@ -81,24 +91,17 @@ closed loop at 2 ps, because at the fast corner a 3 ps run stopped at 20.5 ns wi
 step too small at the reference driver. Its probe and start run take the same step, since
 the step moves the ring's frequency (band 8 at fast read -82 ppm at 3 ps and +385 ppm at
 2 ps at the same vctl), and a probe at 3 ps had started the fast loop 650 ppm off, with a
-correction of 0.265. Every row of the model, the logic and the quadrature bench stands in
-`signoff/pending`.
+correction of 0.265. The rows still open (jitter, cold start, the quadrature bench and
+the logic's flow) stand in `signoff/pending`, with their figures where they have one.
 
-The phase-domain model (doc/model.rst) is fitted inside the blocks bench's own run. Its
-`signoff sim` runs of the blocks bench give closed-loop bandwidths over every ratio and band
-of 3.82 to 4.62, 3.45 to 3.83 and 4.19 to 4.90 MHz and a worst peaking of 0.67, 0.58 and
-0.84 dB at typical, slow and fast (limits 2.5 to 6 MHz and 2 dB), and a reference spur of
-about -120 dBc (ripple only). Against the transistors on the same start the model differs
-by at most 1.05 and 3.17 % of the 100 ps step in the settling runs at typical and slow, and
-by 10.47 % in the whole loop at typical (limit 20 %). The random jitter estimate
-(`.venv/bin/python -m fabricpll.model.noise`, outside CI, from simulated sensitivities and
-device noise through a stand-in loop) gives 17.83, 19.29 and 17.40 ps rms at typical, slow
+The random jitter estimate (`.venv/bin/python -m fabricpll.model.noise`, run outside CI at
+each corner, from simulated sensitivities and device noise through a stand-in loop) gives 17.83, 19.29 and 17.40 ps rms at typical, slow
 and fast, and 19.43 and 16.61 ps at slow_cold and fast_hot, against the 4 ps rows. Its
 largest sources are the bias cell's nbf low-pass resistor, the band DAC's unfiltered copy of
 nbf and the ring stages (doc/noise.rst, doc/plots/phase-noise.png).
 
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around a stand-in loop with
-the plan's values (`make logic LOGIC_FLAGS=--standin`, no corner): 24 cases, none failed
+the plan's values (logic bench, no corner, same CI run): 24 cases, none failed
 outside the one listed miss (a released band step with the band cell's 1 us ramp, 3057 ppm
 at its peak against 0.1 %), no unknown output after reset, and a cold start of 2.90 us at
 every ratio, 5.07 us with the target half a step off a band.
@@ -131,18 +134,21 @@ make test   # the tests and the whole sign-off run, as CI makes them
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest, control,
 cocotb) on
-first use. `.ci/run` installs what it uses and calls `make test`. The last whole CI run on a
-clean clone (commit 3d8952d, with `CI=true` and no HOME) took 6591 s (110 minutes) of wall
-time on an 8-core machine that was also running other simulations (load average about 10),
-and ended SIGNOFF OPEN with every failing row in `signoff/pending`. The benches' own
-printed CPU figures add up to 442 minutes: qdiv_lock 6 runs of 31 to 35 minutes, blocks 5
-runs of 10 to 13 (bands and bias only, as it prints no CPU for its pump and TSPC parts),
-cycles 3 of 17 to 18, startup 3 of 13 to 19, settle 3 of 14 to 18 and loop 1 of 38. The ten
-fault runs of the blocks bench took 1359 s of wall time together. In wall time against each
-bench's limit the slowest corner ran: loop 56 of 110 minutes, qdiv_lock 45 of 100, cycles 29
-of 70, settle 25 of 70, startup 20 of 45 and blocks 18 of 60. The previous whole run (commit
-8dbf01a, the machine otherwise idle) took about 82 minutes, with loop at 41 of 110. On a
-2-core machine the whole run would take over four hours, past CI's two-hour limit.
+first use. `.ci/run` installs what it uses and calls `make test`. In the last whole CI run on a clean
+clone (commit 9921d3c, with `CI=true` and no HOME, the 8-core machine otherwise idle) the
+spec phase took 5499 s (92 minutes) and passed or stood in `signoff/pending` on every row.
+Its fault phase, with nine reruns of the blocks bench (the filter fault included), was
+still running when these notes were written, so that run's total wall time is not known.
+The filter fault has since left the configuration until the blocks bench is back inside its
+budget (`signoff/pending`, fault-model), which leaves six blocks reruns. The benches' own
+printed CPU figures add up to 617 minutes: qdiv_lock 6 runs of 42 to 46 minutes, blocks 5
+of 20 to 23, cycles 3 of 21 to 25, settle 3 of 21 to 24, startup 3 of 18 to 22, loop 1 of
+52 and logic 1 of 0.4. These CPU figures are about a third higher than the same decks gave
+in earlier whole runs (loop 3130 s against 2288 s). In wall time against each bench's limit
+the slowest corner ran: loop 57 of 110 minutes (now 120), qdiv_lock 45 of 100, cycles 30
+of 70, settle 24 of 70, startup 22 of 45 (now 50) and blocks 22 of 60. The run of commit
+3d8952d, green with the machine shared (load about 10), took 6591 s in all. On a 2-core
+machine the whole run would take over four hours, past CI's two-hour limit.
 
 | Target | What it does |
 |---|---|
