@@ -7,8 +7,48 @@ import pytest
 from fabricpll.model import isf, noise
 from fabricpll.model.isf import NoiseError
 
-CASES = Path(__file__).parent / "cases"
 F = np.logspace(3, 9, 241)
+
+# one device's densities as the one-nmos deck below gave them (V/sqrt(Hz) at its drain)
+WHITE = 3.0225e-12
+FLICKER_1K = 9.264e-11
+RECORDED_WHITE = 9.135465920115887e-24
+RECORDED_FLICKER_1K = 8.582324687981063e-21
+
+
+def write_raw(path, columns, cut=0, nan=False):
+    """An ngspice ASCII noise file with these vectors, optionally cut short or with a NaN."""
+    names = list(columns)
+    points = len(columns["frequency"])
+    lines = ["Title: * one nmos, drain held through 1 ohm", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        values = [columns[name][point] for name in names]
+        if nan and point == 1:
+            values[2] = float("nan")
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
+    if cut:
+        lines = lines[:-cut]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def one_device(path, **options):
+    """A drain held through 1 ohm with one nmos (n.xa.n1) and the 1 ohm resistor (rs)."""
+    frequency = np.logspace(3, 7, 9)
+    flicker = FLICKER_1K * np.sqrt(1e3 / frequency)
+    device = np.sqrt(WHITE ** 2 + flicker ** 2)
+    resistor = np.full_like(frequency, 1.287e-10)
+    columns = {"frequency": frequency, "inoise_spectrum": device / 0.05,
+               "onoise_n.xa.n1": device, "onoise_n.xa.n1_1overf": flicker,
+               "onoise_n.xa.n1_id": np.full_like(frequency, WHITE),
+               "onoise_rs": resistor, "onoise_rs_1overf": np.zeros_like(frequency),
+               "onoise_spectrum": np.sqrt(device ** 2 + resistor ** 2)}
+    return write_raw(path, columns, **options)
 
 
 # Integration
@@ -171,14 +211,15 @@ def test_ring_phase_noise_from_known_isf_and_densities():
 
 # ngspice noise output
 
-def test_noise_output_of_one_device_is_read():
-    table = isf.read_raw(CASES / "noise_one_device.raw")
+def test_noise_output_of_one_device_is_read(tmp_path):
+    table = isf.read_raw(one_device(tmp_path / "noise0.raw"))
     devices = isf.device_noise(table, prefix="n.xa.")
     entry = devices["n.xa.n1"]
 
     assert table["frequency"][0] == pytest.approx(1e3)
-    assert entry["white"] == pytest.approx(3.0225e-12 ** 2, rel=0.01)
-    assert entry["flicker"][0] == pytest.approx(9.264e-11 ** 2, rel=0.01)
+    assert set(devices) == {"n.xa.n1"}
+    assert entry["white"] == pytest.approx(WHITE ** 2, rel=0.01)
+    assert entry["flicker"][0] == pytest.approx(FLICKER_1K ** 2, rel=0.01)
 
 
 def test_missing_noise_output_fails(tmp_path):
@@ -186,15 +227,15 @@ def test_missing_noise_output_fails(tmp_path):
         isf.read_raw(tmp_path / "noise0.raw")
 
 
-@pytest.mark.parametrize("name, message", [("noise_cut_off.raw", "garbled"), ("noise_nan.raw", "non-finite")])
-def test_garbled_noise_output_fails(name, message):
+@pytest.mark.parametrize("options, message", [({"cut": 12}, "garbled"), ({"nan": True}, "non-finite")])
+def test_garbled_noise_output_fails(tmp_path, options, message):
     with pytest.raises(NoiseError, match=message):
-        isf.read_raw(CASES / name)
+        isf.read_raw(one_device(tmp_path / "noise0.raw", **options))
 
 
-def test_noise_output_without_the_device_fails():
+def test_noise_output_without_the_device_fails(tmp_path):
     with pytest.raises(NoiseError, match="names no device"):
-        isf.device_noise(isf.read_raw(CASES / "noise_one_device.raw"), prefix="n.xkicked0.")
+        isf.device_noise(isf.read_raw(one_device(tmp_path / "noise0.raw")), prefix="n.xkicked0.")
 
 
 def test_ring_run_without_a_column_fails():
@@ -287,7 +328,6 @@ def test_one_device_noise_through_ngspice_matches_its_case(tmp_path, typical):
         ".ends", "xa d g inv", "vac ac 0 dc 0 ac 1", ".control", *isf.noise_control(["d"]), ".endc", ".end"])
     noise.spice.run(deck, tmp_path, "one")
     measured = isf.device_noise(isf.read_raw(tmp_path / "noise0.raw"), prefix="n.xa.")["n.xa.n1"]
-    recorded = isf.device_noise(isf.read_raw(CASES / "noise_one_device.raw"), prefix="n.xa.")["n.xa.n1"]
 
-    assert measured["white"] == pytest.approx(recorded["white"], rel=0.01)
-    assert measured["flicker"][0] == pytest.approx(recorded["flicker"][0], rel=0.01)
+    assert measured["white"] == pytest.approx(RECORDED_WHITE, rel=0.01)
+    assert measured["flicker"][0] == pytest.approx(RECORDED_FLICKER_1K, rel=0.01)
