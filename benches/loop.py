@@ -79,15 +79,8 @@ def main():
     table = spice.read_table(folder / "lockpoint" / "search" / f"band{band}" / f"band{band}.txt")
     freq, _ = bands.band_figures(table, points, spice.corner_value("vdd"))
     model, model_cpu = model_fit.measure_lock_band(folder / "model", band, points, [f * 1e9 for f in freq])
-    compared = timedomain.compare_step(model, RATIO, band, result["vctl"], errors)
-    print(f"model_band = {band}")
-    print(f"model_vctl_v = {result['vctl']:.6f}")
-    print(f"model_step_ps = {errors[0] * 1e12:.2f}")
-    print(f"model_law_scale_ppm = {(compared['law_scale'] - 1) * 1e6:.0f}")
-    print(f"model_icp_ua = {model.pump_current(RATIO, result['vctl']) * 1e6:.3f}")
-    print(f"model_kvco_ghz_per_v = {model.bands[band].gain(result['vctl']) / 1e9:.4f}")
-    print(f"model_last_error_ps = {compared['phase_error'][-1] * 1e12:.3f}")
-    print(f"model_error_pct = {compared['error_pct']:.2f}")
+    for line in timedomain.comparison_lines(model, RATIO, band, result["vctl"], errors):
+        print(line)
     print(f"model_cpu_s = {sum(model_cpu.values()):.0f}")
     plot(result, args.plot or folder / "lock-transient.png")
 

@@ -70,15 +70,8 @@ def main():
     # the model from the same start, with the pump, PFD and filter measured in this run
     if args.start == "lock":
         model, model_cpu = model_fit.measure_lock_band(folder / "model", band, figures["vctl"], figures["freq"])
-        compared = timedomain.compare_step(model, settle.RATIO, band, result["lock_vctl"], out["errors"])
-        print(f"model_band = {band}")
-        print(f"model_vctl_v = {result['lock_vctl']:.5f}")
-        print(f"model_step_ps = {out['errors'][0] * 1e12:.2f}")
-        print(f"model_law_scale_ppm = {(compared['law_scale'] - 1) * 1e6:.0f}")
-        print(f"model_icp_ua = {model.pump_current(settle.RATIO, result['lock_vctl']) * 1e6:.3f}")
-        print(f"model_kvco_ghz_per_v = {model.bands[band].gain(result['lock_vctl']) / 1e9:.4f}")
-        print(f"model_last_error_ps = {compared['phase_error'][-1] * 1e12:.3f}")
-        print(f"model_error_pct = {compared['error_pct']:.2f}")
+        for line in timedomain.comparison_lines(model, settle.RATIO, band, result["lock_vctl"], out["errors"]):
+            print(line)
         print(f"model_cpu_s = {sum(model_cpu.values()):.0f}")
     print(f"cpu_seconds = {settle.cpu_since(started):.0f}")
     settle.plot(result["wave"], out, args.plot or folder / "settle-transient.png", spice.corner_name(),

@@ -146,3 +146,20 @@ def test_compare_step_reads_zero_against_itself_and_the_change_of_a_loop():
     assert timedomain.compare_step(slow, RATIO, BAND, lock_vctl(fit), own)["error_pct"] > 10
     with pytest.raises(ModelError, match="two or more"):
         timedomain.compare_step(fit, RATIO, BAND, lock_vctl(fit), own[:1])
+
+
+def test_comparison_lines_print_the_step_and_the_agreement():
+    fit = plan()
+    own = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 40)["phase_error"]
+    slow = dataclasses.replace(fit, icp={ratio: current / 2 for ratio, current in fit.icp.items()})
+    figures = dict(line.split(" = ") for line in
+                   timedomain.comparison_lines(slow, RATIO, BAND, lock_vctl(fit), own))
+
+    assert figures["model_band"] == str(BAND)
+    assert float(figures["model_step_ps"]) == pytest.approx(own[0] * 1e12, abs=0.01)
+    assert own[0] == pytest.approx(100 * PS, abs=0.1 * PS)
+    assert float(figures["model_icp_ua"]) == pytest.approx(slow.pump_current(RATIO, lock_vctl(fit)) * 1e6,
+                                                          abs=1e-3)
+    assert float(figures["model_error_pct"]) == pytest.approx(
+        timedomain.compare_step(slow, RATIO, BAND, lock_vctl(fit), own)["error_pct"], abs=0.01)
+    assert float(figures["model_error_pct"]) > 10

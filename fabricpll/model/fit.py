@@ -114,14 +114,7 @@ class BandLaw:
         low, high = self.frequency(self.vctl[0]), self.frequency(self.vctl[-1])
         if not low <= hz <= high:
             return None
-        a, b = self.vctl[0], self.vctl[-1]
-        for _ in range(60):
-            middle = 0.5 * (a + b)
-            if self.frequency(middle) < hz:
-                a = middle
-            else:
-                b = middle
-        return 0.5 * (a + b)
+        return _solve(self, hz, self.vctl[0], self.vctl[-1])
 
     def scaled(self, factor):
         return dataclasses.replace(self, scale=self.scale * factor)
@@ -274,6 +267,7 @@ class Fit:
 
 
 def _solve(law, target, low, high):
+    """vctl between low and high at which the rising law gives target, by bisection."""
     a, b = low, high
     for _ in range(60):
         middle = 0.5 * (a + b)

@@ -345,3 +345,16 @@ def compare_step(fit, ratio, band, vctl, errors):
         raise ModelError("the bench's response needs two or more edge errors")
     result = step_response(fit, ratio, band, vctl, float(errors[0]), errors.size)
     return {**result, "error_pct": agreement_pct(errors, result["phase_error"], errors[0])}
+
+
+def comparison_lines(fit, ratio, band, vctl, errors):
+    """The printed figures of compare_step for a bench's start, as 'name = value' lines."""
+    compared = compare_step(fit, ratio, band, vctl, errors)
+    return [f"model_band = {band}",
+            f"model_vctl_v = {vctl:.6f}",
+            f"model_step_ps = {errors[0] * 1e12:.2f}",
+            f"model_law_scale_ppm = {(compared['law_scale'] - 1) * 1e6:.0f}",
+            f"model_icp_ua = {fit.pump_current(ratio, vctl) * 1e6:.3f}",
+            f"model_kvco_ghz_per_v = {fit.bands[band].gain(vctl) / 1e9:.4f}",
+            f"model_last_error_ps = {compared['phase_error'][-1] * 1e12:.3f}",
+            f"model_error_pct = {compared['error_pct']:.2f}"]
