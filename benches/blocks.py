@@ -16,7 +16,7 @@ TSPC_CLOCK_GHZ = 4.2
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / spice.corner_name())
-    begun = model_fit._cpu()
+    begun = pump._cpu()
 
     # bias unit and its start
     for name, value in bias.measure_bias(folder / "bias").items():
@@ -47,19 +47,19 @@ def main():
         print(f"{name} = {value:.4f}")
 
     # PFD's reset pulse and charge at zero phase error, for the model
-    started = model_fit._cpu()
+    started = pump._cpu()
     pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
     for name, value in pfd.items():
         print(f"{name} = {value:.4f}")
-    print(f"pfd_cpu_s = {model_fit._cpu() - started:.0f}")
+    print(f"pfd_cpu_s = {pump._cpu() - started:.0f}")
 
     # loop filter's R, C1 and C2 from its admittance, for the model
-    started = model_fit._cpu()
+    started = pump._cpu()
     resistance, c1, c2 = model_fit.measure_filter(folder / "filter")
     print(f"lpf_r_kohm = {resistance / 1e3:.4f}")
     print(f"lpf_c1_pf = {c1 * 1e12:.4f}")
     print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
-    print(f"filter_cpu_s = {model_fit._cpu() - started:.0f}")
+    print(f"filter_cpu_s = {pump._cpu() - started:.0f}")
 
     # TSPC dividing with I at the fast corner's top band
     check = tspc_check.check_tspc(folder / "tspc", clk_ghz=TSPC_CLOCK_GHZ)
@@ -95,7 +95,7 @@ def main():
     found = spur.worst_spur(fit)
     print(f"ref_spur_dbc = {found['ref_spur_dbc']:.2f}")
     print(f"ref_spur_ratio = {found['ratio']}")
-    print(f"cpu_seconds = {model_fit._cpu() - begun:.0f}")
+    print(f"cpu_seconds = {pump._cpu() - begun:.0f}")
 
 
 if __name__ == "__main__":

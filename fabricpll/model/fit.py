@@ -5,7 +5,6 @@ import functools
 import json
 import math
 import os
-import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -456,11 +455,6 @@ def measure_filter(folder):
     return filter_values(table["hz"], table["yr"] + 1j * table["yi"])
 
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _use_corner(corner):
     from fabricpll import spice
 
@@ -485,22 +479,22 @@ def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter")):
 
     folder = Path(folder)
     cpu = {}
-    start = _cpu()
+    start = pump._cpu()
     table = band_runs.measure_bands(folder / "bands")
-    cpu["bands"] = _cpu() - start
-    start = _cpu()
+    cpu["bands"] = pump._cpu() - start
+    start = pump._cpu()
     currents = pump.measure_currents(folder / "pump")
-    cpu["pump"] = _cpu() - start
+    cpu["pump"] = pump._cpu() - start
     pfd = None
     if "pfd" in parts:
-        start = _cpu()
+        start = pump._cpu()
         pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
-        cpu["pfd"] = _cpu() - start
+        cpu["pfd"] = pump._cpu() - start
     filter_rc = None
     if "filter" in parts:
-        start = _cpu()
+        start = pump._cpu()
         filter_rc = measure_filter(folder / "filter")
-        cpu["filter"] = _cpu() - start
+        cpu["filter"] = pump._cpu() - start
     fit = build(corner, spice.corner_value("vdd"), table, currents, pfd=pfd, filter_rc=filter_rc,
                 rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))
     return fit, cpu
@@ -515,15 +509,15 @@ def measure_lock_band(folder, band, vctl, freq_hz):
 
     folder = Path(folder)
     cpu = {}
-    start = _cpu()
+    start = pump._cpu()
     currents = pump.measure_currents(folder / "pump")
-    cpu["pump"] = _cpu() - start
-    start = _cpu()
+    cpu["pump"] = pump._cpu() - start
+    start = pump._cpu()
     pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
-    cpu["pfd"] = _cpu() - start
-    start = _cpu()
+    cpu["pfd"] = pump._cpu() - start
+    start = pump._cpu()
     filter_rc = measure_filter(folder / "filter")
-    cpu["filter"] = _cpu() - start
+    cpu["filter"] = pump._cpu() - start
     table = {"vctl": [float(v) for v in vctl], "freq_ghz": {band: [float(f) / 1e9 for f in freq_hz]}}
     fit = build(spice.corner_name(), spice.corner_value("vdd"), table, currents, pfd=pfd, filter_rc=filter_rc,
                 rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))

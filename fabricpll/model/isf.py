@@ -36,11 +36,6 @@ class NoiseError(RuntimeError):
     pass
 
 
-def spice_cpu(started):
-    now = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
-
-
 # ---------------------------------------------------------------- kick transient
 
 def plan(frequency):
@@ -475,13 +470,13 @@ def measure_ring(folder, band, vctl, frequency, offsets):
                 raise
             frequency = slopes["frequency"]
     (folder / "kick_frequency.txt").write_text(f"{frequency:.9e}\n")
-    transient_cpu = spice_cpu(started)
+    transient_cpu = bands.spice_cpu(started)
 
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     _, ports = stage_samples(columns, 1.0 / slopes["frequency"], schedule["kicks"], vdd)
     spice.run(stage_deck(ports, vdd)[0], folder / "stage", "stage")
     spice.run(header_deck(band, vctl, vdd), folder / "header", "header")
-    noise_cpu = spice_cpu(started)
+    noise_cpu = bands.spice_cpu(started)
 
     result = analyse_ring(folder, band, vctl, frequency, offsets, columns)
     result["cpu"] = {"transient": transient_cpu, "noise": noise_cpu}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fabricpll import spice
+from fabricpll import bands, spice
 from fabricpll.model import isf
 from fabricpll.model.isf import NoiseError
 
@@ -292,7 +292,7 @@ def estimate(folder, picks, fit=None, offsets=OFFSETS, rerun=True):
     if rerun:
         spice.run(edge_deck(vdd), folder / "edge", "edge")
     edge_sigma = edge_jitter(folder / "edge", vdd, spice.corner_value("cload"))
-    cpu["edges"] = isf.spice_cpu(started)
+    cpu["edges"] = bands.spice_cpu(started)
     for ratio, (band, vctl) in sorted(picks.items()):
         if rerun:
             ring = isf.measure_ring(folder / f"ring_r{ratio}", band, vctl, RATIO_OSCILLATOR_HZ[ratio], offsets)
@@ -303,7 +303,7 @@ def estimate(folder, picks, fit=None, offsets=OFFSETS, rerun=True):
         if rerun:
             spice.run(pump_deck(ratio, vctl, vdd), folder / f"pump_r{ratio}", "pump")
         pump = pump_noise(folder / f"pump_r{ratio}")
-        cpu[f"pump_r{ratio}"] = isf.spice_cpu(started)
+        cpu[f"pump_r{ratio}"] = bands.spice_cpu(started)
         cpu[f"ring_r{ratio}"] = ring["cpu"]["transient"]
         cpu[f"noise_r{ratio}"] = ring["cpu"]["noise"]
         transfers = loop_transfers(fit, ratio, ring["slopes"]["vctl"], (rscale, cscale))
