@@ -13,12 +13,22 @@ RATIOS = {14: 3.5, 16: 4.0, 18: 4.5}
 VCTL_POINTS = (0.18, 0.22, 0.35, 0.48, 0.52)
 
 # transient plan for one band, in seconds
-START = 0.8e-9
-SETTLE = 0.25e-9
-WINDOW_TIME = 1.4e-9
+# The ring's frequency follows a vctl step with a tail of about half a nanosecond (through
+# vtoi into the ring's tails): at typical, bands 0 and 15, a 0.25 ns settle and 1.4 ns window
+# read 0.2 to 0.3 % under a 2 ns settle, and 0.7 ns with a 0.8 ns window (3 ps step) within
+# 0.1 %. A window of 0.8 ns holds at least two op periods above 2.5 GHz, so at least two
+# rising edges.
+START = 0.6e-9
+SETTLE = 0.7e-9
+WINDOW_TIME = 0.8e-9
 EDGE = 20e-12
+# A 3 ps step read within 0.07 % of this for a fifth less CPU at typical, but two of the 16
+# band runs at the fast corner stopped with a time step too small at the bias cell's src node.
 MAX_STEP = 2.5e-12
-MIN_EDGES = 3
+MIN_EDGES = 2
+# the band table's runs go this far past the last window, so the last window never ends on
+# the run's last point
+TAIL = 50e-12
 
 
 class BandError(RuntimeError):
@@ -87,7 +97,7 @@ def deck(bands, points, vdd):
              ".control", spice.WRDATA_SETUP.strip()]
     for band in bands:
         lines += [f"alter vb{bit} dc={level * vdd:.4g}" for bit, level in enumerate(band_bits(band))]
-        lines += [f"tran 1p {stop:.4g} 0 {MAX_STEP:.4g}",
+        lines += [f"tran 1p {stop + TAIL:.4g} 0 {MAX_STEP:.4g}",
                   f"wrdata band{band}.txt v(op) i(vddo) i(vdd)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -7,8 +7,10 @@ import numpy as np
 
 from fabricpll import bands, measure, spice
 
-# span offsets and compliance offsets beyond each end, in %
-SPAN_OFFSETS = (0.0, 1.0, 3.0, 6.0, 10.0, 15.0, 20.0)
+# span offsets and compliance offsets beyond each end, in %. Every band at typical, slow and
+# fast, at both wire loads, held lock at every step of 0, 1, 3, 6, 10, 15 and 20 % (whole CI
+# run, schematic), so the steps between are coarse: the figure is a margin to 5 % or better.
+SPAN_OFFSETS = (0.0, 5.0, 10.0, 20.0)
 COMPLIANCE_OFFSETS = (0.0, 3.0)
 COMPLIANCE_VCTL = (0.18, 0.52)
 BAND_POINTS = (COMPLIANCE_VCTL[0], bands.WINDOW[0], bands.WINDOW[1], COMPLIANCE_VCTL[1])
@@ -18,10 +20,11 @@ UNLOCKED = -1.0
 EDGE = 15e-12
 SOURCE_OHMS = 1500
 
-# step lengths in input cycles; the window count must be even
-ACQUIRE = 24
-SETTLE = 8
-WINDOW = 12
+# step lengths in input cycles; the window count must be even. Bands 0 and 15 at typical gave
+# the same lock, margins and supply with 16, 6 and 8 as with 24, 8 and 12, at half the CPU.
+ACQUIRE = 16
+SETTLE = 6
+WINDOW = 8
 POINTS_PER_CYCLE = 30
 PHASE_TOLERANCE = 0.05
 

@@ -99,6 +99,12 @@ def test_band_figures_known_periods():
     assert powers == pytest.approx([1.4] * len(periods), rel=1e-6)
 
 
+def test_band_figures_needs_a_whole_period_in_each_window():
+    # 900 ps is longer than the 0.8 ns window, so the middle window holds one rising edge
+    with pytest.raises(BandError, match="no oscillation"):
+        band_figures(run_table([400.0, 380.0, 900.0, 290.0, 280.0]), POINTS, VDD)
+
+
 def test_band_figures_rejects_garbled():
     table = run_table([400.0] * 5)
     with pytest.raises(BandError, match="no oscillation"):

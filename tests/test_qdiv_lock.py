@@ -45,11 +45,12 @@ def test_divide_by_two_reads_locked():
 
     assert locked is True
     assert step["locked"] is True
-    assert step["count"] == 6
+    assert step["count"] == 4
     assert step["phase_spread"] == pytest.approx(0.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("ratio, count", [(1, 12), (3, 4)])
+# the window is the last 8 of the step's 20 input periods
+@pytest.mark.parametrize("ratio, count", [(1, 8), (3, 3)])
 def test_wrong_division_reads_unlocked(ratio, count):
     locked, step, _ = one_step(np.arange(0.3, 20, ratio))
 
@@ -57,23 +58,24 @@ def test_wrong_division_reads_unlocked(ratio, count):
     assert step["count"] == count
 
 
-@pytest.mark.parametrize("drift, locked", [(0.002, True), (0.008, False), (-0.008, False)])
+@pytest.mark.parametrize("drift, locked", [(0.002, True), (0.01, False), (-0.01, False)])
 def test_drifting_phase_reads_unlocked(drift, locked):
-    # the phase moves 2 * drift input periods per output period, 10 * drift over the window
+    # the phase moves 2 * drift input periods per output period, 6 * drift over the window's
+    # four output periods
     result, step, _ = one_step(0.3 + 2 * (1 + drift) * np.arange(10))
 
-    assert step["count"] == 6
-    assert step["phase_spread"] == pytest.approx(10 * abs(drift), abs=1e-3)
+    assert step["count"] == 4
+    assert step["phase_spread"] == pytest.approx(6 * abs(drift), abs=1e-3)
     assert result is locked
 
 
-# Window opens 8 input periods in. One output period of three or one input periods
-# slips a cycle, which either moves an edge out of the window or keeps the count at 6.
+# Window opens 12 input periods in. One output period of three or one input periods
+# slips a cycle inside it, which either moves an edge out of the window or keeps the count at 4.
 SLIPS = {
-    "slow, count 6": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 15.3, 17.3, 19.3],
-    "slow, count 5": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 16.3, 18.3],
-    "fast, count 7": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 13.3, 15.3, 17.3, 19.3],
-    "fast, count 6": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 14.3, 16.3, 18.3],
+    "slow, count 4": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 15.3, 17.3, 19.3],
+    "slow, count 3": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 16.3, 18.3],
+    "fast, count 5": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 13.3, 15.3, 17.3, 19.3],
+    "fast, count 4": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 14.3, 16.3, 18.3],
 }
 
 
@@ -89,7 +91,7 @@ def test_output_on_the_input_edge_reads_locked():
     # 2.5 ps either side of the input rise, so the phase sits on the wrap point
     locked, step, _ = one_step(1 + 2 * np.arange(10) + 0.01 * (-1) ** np.arange(10))
 
-    assert step["count"] == 6
+    assert step["count"] == 4
     assert step["phase_spread"] == pytest.approx(0.02, abs=1e-3)
     assert locked is True
 
@@ -202,15 +204,13 @@ def test_plan_walks_outward_from_the_centre():
 
     assert table == [
         ("acquire", "centre", 0.0, 4.25),
-        ("low", "span", 0.0, 4.0), ("low", "span", 1.0, 3.96), ("low", "compliance", 0.0, 3.9),
-        ("low", "span", 3.0, 3.88), ("low", "compliance", 3.0, 3.783), ("low", "span", 6.0, 3.76),
-        ("low", "span", 10.0, 3.6), ("low", "span", 15.0, 3.4), ("low", "span", 20.0, 3.2),
+        ("low", "span", 0.0, 4.0), ("low", "compliance", 0.0, 3.9), ("low", "span", 5.0, 3.8),
+        ("low", "compliance", 3.0, 3.783), ("low", "span", 10.0, 3.6), ("low", "span", 20.0, 3.2),
         ("acquire", "centre", 0.0, 4.25),
-        ("high", "span", 0.0, 4.5), ("high", "span", 1.0, 4.545), ("high", "compliance", 0.0, 4.6),
-        ("high", "span", 3.0, 4.635), ("high", "compliance", 3.0, 4.738), ("high", "span", 6.0, 4.77),
-        ("high", "span", 10.0, 4.95), ("high", "span", 15.0, 5.175), ("high", "span", 20.0, 5.4),
+        ("high", "span", 0.0, 4.5), ("high", "compliance", 0.0, 4.6), ("high", "span", 5.0, 4.725),
+        ("high", "compliance", 3.0, 4.738), ("high", "span", 10.0, 4.95), ("high", "span", 20.0, 5.4),
     ]
-    assert [step["cycles"] for step in steps] == [36] + [20] * 9 + [36] + [20] * 9
+    assert [step["cycles"] for step in steps] == [24] + [14] * 6 + [24] + [14] * 6
 
 
 def test_stimulus_keeps_each_step_frequency():
@@ -238,13 +238,12 @@ def judged(side, kind, verdicts):
 
 
 @pytest.mark.parametrize("kind, verdicts, margin", [
-    ("span", (True,) * 7, 20.0),
-    ("span", (True,) * 6 + (False,), 15.0),
-    ("span", (True,) * 4 + (False, True, True), 6.0),
-    ("span", (True, True, True, False, False, False, False), 3.0),
-    ("span", (True, True, False, True, True, True, True), 1.0),
-    ("span", (True, False, True, True, True, True, True), 0.0),
-    ("span", (False,) + (True,) * 6, UNLOCKED),
+    ("span", (True,) * 4, 20.0),
+    ("span", (True, True, True, False), 10.0),
+    ("span", (True, True, False, True), 5.0),
+    ("span", (True, True, False, False), 5.0),
+    ("span", (True, False, True, True), 0.0),
+    ("span", (False, True, True, True), UNLOCKED),
     ("compliance", (True, False), 0.0),
     ("compliance", (False, True), UNLOCKED),
 ])
@@ -367,29 +366,34 @@ def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
 
     def run(deck, folder, name="run"):
         decks.append(deck)
-        write_table(folder / "lock.txt", divider_table(qdiv_lock.plan(ends)))
+        write_table(folder / "lock.txt", divider_table(qdiv_lock.plan(ends), (3.50, 4.30)))
         return ""
 
     monkeypatch.setattr(spice, "run", run)
     result = qdiv_lock.run_band(5, ends, tmp_path)
 
+    # band 5 spans 3.75 to 4.17 GHz, its compliance ends 3.685 and 4.235 GHz: against a lock
+    # range of 3.50 to 4.30 GHz, 5 % below (3.5625) locks and 10 % (3.375) does not, 3 % below
+    # the low compliance end (3.574) locks, 5 % above (4.3785) and 3 % above the high
+    # compliance end (4.362) do not
     assert decks[0].startswith("* qdiv lock, band 5\n")
     assert "vb0 b0 0 0.7\nvb1 b1 0 0\nvb2 b2 0 0.7\nvb3 b3 0 0\n" in decks[0]
     assert (tmp_path / "band5.txt").is_file()
-    assert result["span_low"] == 1.0
-    assert result["comp_low"] == UNLOCKED
-    assert result["span_high"] == 3.0
+    assert result["span_low"] == 5.0
+    assert result["comp_low"] == 3.0
+    assert result["span_high"] == 0.0
     assert result["comp_high"] == 0.0
-    assert all(step["count"] == 6 for step in result["steps"] if step["locked"])
+    assert all(step["count"] == 4 for step in result["steps"] if step["locked"])
     # the supply figure reads the centre step only, which draws 300 uA
     assert result["supply_ua"] == pytest.approx(300.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("lock_range, low, high", [((3.20, 4.90), 10.0, 15.0),
-                                                    ((3.40, 5.20), 6.0, 20.0)])
+@pytest.mark.parametrize("lock_range, low, high", [((3.20, 4.50), 10.0, 5.0),
+                                                    ((3.40, 5.20), 5.0, 20.0)])
 def test_band_margins_find_the_edge_of_a_wide_lock_range(monkeypatch, tmp_path, typical,
                                                          lock_range, low, high):
-    # band 5 spans 3.75 to 4.17 GHz: 3.20 GHz is 14.7 % below, 4.90 GHz 17.5 % above
+    # band 5 spans 3.75 to 4.17 GHz: 3.20 GHz is 14.7 % below, 3.40 GHz 9.3 %; 4.50 GHz is
+    # 7.9 % above, 5.20 GHz 24.7 %
     ends = qdiv_lock.nominal_ends([5])[5]
 
     def run(deck, folder, name="run"):
