@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""blocks bench: bias unit, oscillator bands, pump currents and TSPC speed on transistors, and the model fitted to them."""
+"""blocks bench: bias unit, oscillator bands, pump currents and TSPC speed on transistors, the model fitted to them, and the logic's cold start around that model."""
 
 import os
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fabricpll import bands, bias, pump, spice, tspc_check  # noqa: E402
+from fabricpll import bands, bias, logic, pump, spice, tspc_check  # noqa: E402
 from fabricpll.model import fit as model_fit, linear, spur  # noqa: E402
 
 TSPC_CLOCK_GHZ = 4.2
@@ -95,6 +95,22 @@ def main():
     found = spur.worst_spur(fit)
     print(f"ref_spur_dbc = {found['ref_spur_dbc']:.2f}")
     print(f"ref_spur_ratio = {found['ratio']}")
+
+    # cold start: the logic's RTL closed around the model fitted above
+    started = pump._cpu()
+    cases = folder / "logic"
+    cases.mkdir(parents=True, exist_ok=True)
+    try:
+        results, figures = logic.run_cases(cases, logic.save_fit(fit, cases / "fit.pickle"),
+                                           list(logic.COLD_STARTS.values()))
+        times, worst = logic.cold_start_figures(results, figures)
+    except logic.LogicBenchError as exc:
+        sys.exit(f"cold start: {exc}")
+    for ratio, value in sorted(times.items()):
+        print(f"cold_start_r{ratio}_us = {value:.3f}")
+    print(f"cold_start_us = {times[worst]:.3f}")
+    print(f"cold_start_ratio = {worst}")
+    print(f"cold_start_cpu_s = {pump._cpu() - started:.0f}")
     print(f"cpu_seconds = {pump._cpu() - begun:.0f}")
 
 

@@ -2,9 +2,7 @@
 """logic bench: the closed-loop cases of the logic in Icarus through cocotb, and the reset test."""
 
 import argparse
-import json
 import os
-import pickle
 import resource
 import shutil
 import sys
@@ -15,8 +13,6 @@ sys.path.insert(0, str(ROOT))
 
 from fabricpll import logic  # noqa: E402
 
-SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
-CASES = ROOT / "benches" / "logic_cases.py"
 MISSES = ROOT / "benches" / "logic_misses.toml"
 
 
@@ -32,47 +28,8 @@ def loop_fit(folder, plan):
     except ImportError as exc:
         fail(f"the loop model can't be imported ({exc}); --standin runs the stand-in of the tests")
     fit = nominal() if plan else measure(folder / "fit", "typical")
-    path = folder / "fit.pickle"
     try:
-        with open(path, "wb") as file:
-            pickle.dump(fit, file)
-    except (pickle.PicklingError, TypeError, AttributeError) as exc:
-        fail(f"the fit can't be handed to the cocotb process: {exc}")
-    return path
-
-
-def run_cases(folder, standin, plan, names):
-    from cocotb_tools.runner import get_runner
-
-    figures = folder / "figures.jsonl"
-    figures.unlink(missing_ok=True)
-    environment = {"LOGIC_FIGURES": str(figures), "PYTHONPATH": str(ROOT / "benches")}
-    if standin:
-        environment["LOGIC_MODEL"] = "standin"
-    else:
-        environment["LOGIC_MODEL"] = "model"
-        environment["LOGIC_FIT"] = str(loop_fit(folder, plan))
-
-    runner = get_runner("icarus")
-    build = folder / "sim_build"
-    results = folder / "results.xml"
-    results.unlink(missing_ok=True)
-    try:
-        runner.build(sources=[*SOURCES, ROOT / "benches" / "logic_top.sv"], hdl_toplevel="logic_bench_top",
-                     build_dir=build, timescale=("1ps", "1ps"), build_args=["-g2012"],
-                     log_file=folder / "build.log", always=True)
-        runner.test(test_module="logic_cases", hdl_toplevel="logic_bench_top", build_dir=build,
-                    test_dir=folder, results_xml=str(results), extra_env=environment,
-                    testcase=names or None, log_file=folder / "cases.log", timescale=("1ps", "1ps"))
-    except Exception as exc:  # the runner raises plain exceptions for a failed build or simulation
-        fail(f"the cocotb run did not complete ({exc}), see {folder}")
-    if not results.exists():
-        fail(f"the cocotb run wrote no results, see {folder / 'cases.log'}")
-    values = []
-    if figures.exists():
-        values = [json.loads(line) for line in figures.read_text().splitlines() if line.strip()]
-    try:
-        return logic.read_results(results), values
+        return logic.save_fit(fit, folder / "fit.pickle")
     except logic.LogicBenchError as exc:
         fail(str(exc))
 
@@ -93,17 +50,21 @@ def main():
             fail(f"{tool} is not installed")
 
     try:
-        unknown, names = logic.run_reset_test(folder, SOURCES, ROOT / "benches" / "logic_reset.sv")
+        unknown, names = logic.run_reset_test(folder, logic.SOURCES, ROOT / "benches" / "logic_reset.sv")
     except logic.LogicBenchError as exc:
         fail(str(exc))
     for name in names:
         print(f"unknown output after reset: {name}")
     if args.standin and args.plan:
         fail("--standin and --plan exclude each other")
-    results, values = run_cases(folder, args.standin, args.plan, args.case)
+    fit_path = None if args.standin else loop_fit(folder, args.plan)
+    try:
+        results, by_case = logic.run_cases(folder, fit_path, args.case)
+    except logic.LogicBenchError as exc:
+        fail(str(exc))
 
     try:
-        expected = args.case or logic.case_names(CASES)
+        expected = args.case or logic.case_names(logic.CASES)
         misses = logic.read_misses(MISSES)
         tally = logic.tally(expected, results, {name: reason for name, reason in misses.items()
                                                  if name in expected})
@@ -117,7 +78,6 @@ def main():
         print(f"note: {name} passes and is still listed as a miss")
     if tally["failures"] or tally["listed"]:
         print(f"the failed checks are in {folder / 'cases.log'}")
-    by_case = {entry["case"]: entry for entry in values}
     for case, entry in by_case.items():
         print(f"figures {case}: " + ", ".join(f"{key} {value}" for key, value in entry.items() if key != "case"))
     for ratio in (14, 16, 18):

@@ -24,6 +24,8 @@ RATIO_CODE = {14: 0, 16: 1, 18: 2}
 CODE_RATIO = {0: 14, 1: 16, 2: 18}
 FB_HIGH_PS = 800
 COLD_START_LIMIT_US = 5.0
+# cycles held after the release before a cold start is taken as never settled (10 us)
+TAIL_CYCLES = 2500
 RELEASED_STEP_PPM = 1000.0
 
 
@@ -309,15 +311,32 @@ async def hold_lock(bench, cycles, flagged=False):
 
 # ------------------------------------------------------------------ cold start at every ratio
 
+def inside(record, ratio):
+    ppm = (record.frequency / target_hz(ratio) - 1) * 1e6
+    return abs(record.phase_error) <= 20e-12 and abs(ppm) <= 100
+
+
 async def cold_start_case(dut, ratio):
     bench = await cold_start(dut, ratio)
     release = bench.records[-1]
     await hold_lock(bench, 600)
+    # A target near half a step off a band leaves a frequency tail of some microseconds after
+    # the release, so the run goes on until the loop is inside the limits, up to a cap.
+    held = 600
+    while not inside(bench.records[-1], ratio) and held < TAIL_CYCLES:
+        await hold_lock(bench, 100)
+        held += 100
     first = bench.reset_released
-    settled = settle_check(bench, ratio, first)
     start = bench.cycle_time(first)
-    cold_start_us = (max(release.time, settled.time) - start) * 1e6
     final = bench.records[-1]
+    if not inside(final, ratio):
+        end_us = (final.time - start) * 1e6
+        save_figures(f"cold_start_r{ratio}", cold_start_us=round(end_us, 3), band=final.band,
+                     release_us=round((release.time - start) * 1e6, 3), vctl=round(final.vctl, 4),
+                     settled=False)
+        raise AssertionError(f"not inside 20 ps and 100 ppm {end_us:.2f} us after reset")
+    settled = settle_check(bench, ratio, first)
+    cold_start_us = (max(release.time, settled.time) - start) * 1e6
     save_figures(f"cold_start_r{ratio}", cold_start_us=round(cold_start_us, 3), band=final.band,
                  release_us=round((release.time - start) * 1e6, 3), vctl=round(final.vctl, 4))
     check_lock_point(bench, ratio)

@@ -1,9 +1,12 @@
 """Figures and tallies of the logic's bench: settling, peak errors, case results and listed misses."""
 
 import ast
+import json
 import math
+import pickle
 import re
 import subprocess
+import sys
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -166,3 +169,80 @@ def run_reset_test(folder, sources, bench):
     if count != len(names):
         raise LogicBenchError(f"the reset test counts {count} unknown outputs but names {len(names)}")
     return count, names
+
+
+# Closed-loop cases in Icarus through cocotb
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "benches" / "logic_cases.py"
+TOP = ROOT / "benches" / "logic_top.sv"
+COLD_STARTS = {ratio: f"cold_start_r{ratio}" for ratio in (14, 16, 18)}
+
+
+def save_fit(fit, path):
+    """The fit pickled for the cocotb process, which runs the model in its own interpreter."""
+    try:
+        with open(path, "wb") as file:
+            pickle.dump(fit, file)
+    except (pickle.PicklingError, TypeError, AttributeError) as exc:
+        raise LogicBenchError(f"the fit can't be handed to the cocotb process: {exc}") from None
+    return Path(path)
+
+
+def run_cases(folder, fit_path=None, names=None):
+    """Cases of benches/logic_cases.py around the model fitted in fit_path, or around the
+    stand-in of tests/logic when fit_path is None; (results by case, figures by case)."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder)
+    figures = folder / "figures.jsonl"
+    figures.unlink(missing_ok=True)
+    # The runner hands its own sys.path to the simulator as PYTHONPATH, whatever the
+    # environment says, so the cases' folder must be on it.
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
+    environment = {"LOGIC_FIGURES": str(figures)}
+    if fit_path is None:
+        environment["LOGIC_MODEL"] = "standin"
+    else:
+        environment["LOGIC_MODEL"] = "model"
+        environment["LOGIC_FIT"] = str(fit_path)
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    try:
+        runner.build(sources=[*SOURCES, TOP], hdl_toplevel="logic_bench_top", build_dir=build,
+                     timescale=("1ps", "1ps"), build_args=["-g2012"], log_file=folder / "build.log",
+                     always=True)
+        runner.test(test_module="logic_cases", hdl_toplevel="logic_bench_top", build_dir=build,
+                    test_dir=folder, results_xml=str(results), extra_env=environment,
+                    testcase=names or None, log_file=folder / "cases.log", timescale=("1ps", "1ps"))
+    except Exception as exc:  # the runner raises plain exceptions for a failed build or simulation
+        raise LogicBenchError(f"the cocotb run did not complete ({exc}), see {folder}") from None
+    if not results.exists():
+        raise LogicBenchError(f"the cocotb run wrote no results, see {folder / 'cases.log'}")
+    values = []
+    if figures.exists():
+        values = [json.loads(line) for line in figures.read_text().splitlines() if line.strip()]
+    return read_results(results), {entry["case"]: entry for entry in values}
+
+
+def cold_start_figures(results, figures):
+    """Cold start (us) by ratio and the worst ratio, from the cold-start cases' records.
+
+    A case that wrote no figure (it stopped before release) fails; a case that ran past the
+    limit keeps its figure, so that the row shows it.
+    """
+    times = {}
+    for ratio, case in COLD_STARTS.items():
+        if case not in results:
+            raise LogicBenchError(f"{case} did not run")
+        entry = figures.get(case)
+        if entry is None or "cold_start_us" not in entry:
+            raise LogicBenchError(f"{case} {'passed' if results[case] else 'failed'} without a cold-start figure")
+        times[ratio] = _finite(entry["cold_start_us"], f"{case}'s cold start")
+    worst = max(times, key=times.get)
+    return times, worst

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from fabricpll.logic import (
-    LogicBenchError, case_names, peak_errors, read_misses, read_results, run_reset_test, settled_from,
-    tally, unknown_outputs)
+    LogicBenchError, case_names, cold_start_figures, peak_errors, read_misses, read_results,
+    run_reset_test, save_fit, settled_from, tally, unknown_outputs)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -179,3 +179,50 @@ def test_reset_test_fails_on_a_broken_source(tmp_path):
     broken.write_text("module broken (\n")
     with pytest.raises(LogicBenchError, match="could not build"):
         run_reset_test(tmp_path, [broken], RESET_BENCH)
+
+
+# Cold start from the cases' records
+
+def cold_records(times):
+    results = {f"cold_start_r{ratio}": True for ratio in times}
+    figures = {f"cold_start_r{ratio}": {"case": f"cold_start_r{ratio}", "cold_start_us": value, "band": 5}
+               for ratio, value in times.items()}
+    return results, figures
+
+
+@pytest.mark.parametrize("times, worst", [({14: 3.4, 16: 3.32, 18: 3.25}, 14),
+                                          ({14: 3.25, 16: 3.32, 18: 3.4}, 18),
+                                          ({14: 3.3, 16: 6.1, 18: 3.2}, 16)])
+def test_cold_start_takes_the_slowest_ratio(times, worst):
+    found, ratio = cold_start_figures(*cold_records(times))
+    assert ratio == worst
+    assert found == times
+
+
+def test_cold_start_keeps_the_figure_of_a_failed_case():
+    results, figures = cold_records({14: 3.3, 16: 6.1, 18: 3.2})
+    results["cold_start_r16"] = False
+    assert cold_start_figures(results, figures)[0][16] == 6.1
+
+
+def test_cold_start_fails_without_a_figure_or_a_case():
+    results, figures = cold_records({14: 3.3, 16: 3.4, 18: 3.2})
+    del figures["cold_start_r18"]
+    with pytest.raises(LogicBenchError, match="cold_start_r18 passed without a cold-start figure"):
+        cold_start_figures(results, figures)
+    results, figures = cold_records({14: 3.3, 16: 3.4})
+    with pytest.raises(LogicBenchError, match="cold_start_r18 did not run"):
+        cold_start_figures(results, figures)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1.0, "fast"])
+def test_cold_start_fails_on_a_garbled_figure(value):
+    results, figures = cold_records({14: 3.3, 16: 3.4, 18: 3.2})
+    figures["cold_start_r16"]["cold_start_us"] = value
+    with pytest.raises(LogicBenchError, match="cold_start_r16's cold start"):
+        cold_start_figures(results, figures)
+
+
+def test_an_unpicklable_fit_fails(tmp_path):
+    with pytest.raises(LogicBenchError, match="can't be handed to the cocotb process"):
+        save_fit(lambda: None, tmp_path / "fit.pickle")

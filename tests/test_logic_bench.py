@@ -38,3 +38,13 @@ def test_bench_fails_on_an_unknown_case(tmp_path):
     run = bench(tmp_path, "--standin", "--case", "no_such_case")
     assert run.returncode != 0
     assert "no_such_case" in run.stderr
+
+
+def test_bench_runs_a_case_on_the_model_with_plan_values(tmp_path):
+    run = bench(tmp_path, "--plan", "--case", "cold_start_r16")
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert values["failures"] == "0"
+    assert "loop model: fabricpll.model, plan values" in run.stdout
+    assert 2.0 < float(values["cold_start_r16_us"]) < 5.0
+    assert (tmp_path / "fit.pickle").is_file()
