@@ -338,6 +338,17 @@ Oscillator range at the crossings
   zero-TC diode voltage across its resistor (Bias cell, section Design
   failures met), and both crossings meet the range with margin (table above).
 
+Band table read low after each vctl step
+  The band runs held each vctl point for a 0.25 ns settle and a 1.4 ns window. The
+  ring's frequency follows a vctl step with a tail of about half a nanosecond through
+  vtoi, so the window's mean read 0.2 to 0.3 % low after the 0.13 V steps (bands 0 and
+  15 at typical, against a 2 ns settle). The runs now settle 0.7 ns after a step of
+  more than 50 mV and 0.3 ns after the 40 mV steps to the compliance ends, and count
+  over 0.8 ns. That reads within 0.04 % of the long settle in 6.8 ns of run a band
+  instead of 9.05 ns. A 3 ps largest step saved another fifth of the CPU, but two of
+  the 16 band runs at the fast corner stopped with a time step too small at the bias
+  cell's src node, so the step stays 2.5 ps.
+
 Open items
 ----------
 

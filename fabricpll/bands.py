@@ -14,13 +14,15 @@ VCTL_POINTS = (0.18, 0.22, 0.35, 0.48, 0.52)
 
 # transient plan for one band, in seconds
 # The ring's frequency follows a vctl step with a tail of about half a nanosecond (through
-# vtoi into the ring's tails): at typical, bands 0 and 15, a 0.25 ns settle and 1.4 ns window
-# read 0.2 to 0.3 % under a 2 ns settle, and 0.7 ns with a 0.8 ns window (3 ps step) within
-# 0.1 %. A window of 0.8 ns holds at least two op periods above 2.5 GHz, so at least two
-# rising edges.
-START = 0.6e-9
+# vtoi into the ring's tails). At typical, bands 0 and 15, a 0.25 ns settle and 1.4 ns window
+# read 0.2 to 0.3 % under a 2 ns settle; the plan below reads within 0.04 % of it. A window
+# of 0.8 ns holds at least two op periods above 2.5 GHz, so at least two rising edges.
+START = 0.8e-9
 SETTLE = 0.7e-9
 WINDOW_TIME = 0.8e-9
+# the 0.04 V steps to and from the pump's compliance ends leave a third of the tail
+SMALL_STEP = 0.05
+SMALL_SETTLE = 0.3e-9
 EDGE = 20e-12
 # A 3 ps step read within 0.07 % of this for a fifth less CPU at typical, but two of the 16
 # band runs at the fast corner stopped with a time step too small at the bias cell's src node.
@@ -49,20 +51,30 @@ def start_state(vdd):
     return state
 
 
+def schedule(points):
+    """(step time, window start, window end) for each vctl point; the first point has no step.
+
+    A step of more than SMALL_STEP waits SETTLE before its window, a smaller one SMALL_SETTLE.
+    """
+    rows = [(0.0, START, START + WINDOW_TIME)]
+    for before, after in zip(points[:-1], points[1:]):
+        settle = SETTLE if abs(after - before) > SMALL_STEP else SMALL_SETTLE
+        step = rows[-1][2]
+        rows.append((step, step + settle, step + settle + WINDOW_TIME))
+    return rows
+
+
 def vctl_wave(points):
-    """PWL for vctl: the first point through the start, then one step per point."""
+    """PWL for vctl: the first point through the start, then one step per point; and the end."""
+    rows = schedule(points)
     pairs = [(0.0, points[0])]
-    t = START + SETTLE + WINDOW_TIME
-    for value in points[1:]:
-        pairs += [(t, pairs[-1][1]), (t + EDGE, value)]
-        t += SETTLE + WINDOW_TIME
-    return " ".join(f"{a:.4g} {b:.4g}" for a, b in pairs), t
+    for (step, _, _), value in zip(rows[1:], points[1:]):
+        pairs += [(step, pairs[-1][1]), (step + EDGE, value)]
+    return " ".join(f"{a:.4g} {b:.4g}" for a, b in pairs), rows[-1][2]
 
 
-def windows(count):
-    first = START
-    return [(first + index * (SETTLE + WINDOW_TIME) + (SETTLE if index else 0.0),
-             first + (index + 1) * (SETTLE + WINDOW_TIME)) for index in range(count)]
+def windows(points):
+    return [(start, stop) for _, start, stop in schedule(points)]
 
 
 def load_text():
@@ -121,10 +133,10 @@ def band_figures(table, points, vdd):
     supply = -supply
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise BandError("band run time axis is not rising")
-    if t[-1] < windows(len(points))[-1][1]:
+    if t[-1] < windows(points)[-1][1]:
         raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its last window")
     freqs, powers = [], []
-    for start, stop in windows(len(points)):
+    for start, stop in windows(points):
         inside = (t >= start) & (t <= stop)
         edges = measure.crossings(t[inside], op[inside], vdd / 2, "rise")
         if edges.size < MIN_EDGES:
@@ -139,7 +151,7 @@ def divider_supply(table, points):
     """Mean current (uA) from vdd, which feeds the bias and the divider, in the middle vctl window."""
     t, supply = columns(table, ("time", "i(vdd)"))
     supply = -supply
-    start, stop = windows(len(points))[len(points) // 2]
+    start, stop = windows(points)[len(points) // 2]
     if t[-1] < stop:
         raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its middle window")
     return measure.mean(t, supply, start, stop) * 1e6

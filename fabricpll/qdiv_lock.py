@@ -21,10 +21,10 @@ EDGE = 15e-12
 SOURCE_OHMS = 1500
 
 # step lengths in input cycles; the window count must be even. Bands 0 and 15 at typical gave
-# the same lock, margins and supply with 16, 6 and 8 as with 24, 8 and 12, at half the CPU.
-ACQUIRE = 16
-SETTLE = 6
-WINDOW = 8
+# the same lock, margins and supply with 12, 4 and 6 as with 24, 8 and 12, at a third of the CPU.
+ACQUIRE = 12
+SETTLE = 4
+WINDOW = 6
 POINTS_PER_CYCLE = 30
 PHASE_TOLERANCE = 0.05
 

@@ -18,14 +18,14 @@ def plan(count=16, gain=1.6):
     return {k: [2.5 + 0.25 * k + gain * (v - 0.22) for v in POINTS] for k in range(count)}
 
 
-def run_table(periods_ps, vdd=VDD, step=0.5e-12, supply_ma=2.0):
-    """A square op whose period changes per vctl window, and a steady supply current."""
-    windows = bands.windows(len(periods_ps))
-    t = np.arange(0.0, windows[-1][1] + 50e-12, step)
+def run_table(periods_ps, vdd=VDD, step=0.5e-12, supply_ma=2.0, points=None):
+    """A square op whose period changes at each vctl step, and a steady supply current."""
+    rows = bands.schedule(points or POINTS[:len(periods_ps)])
+    t = np.arange(0.0, rows[-1][2] + 50e-12, step)
     phase = np.zeros_like(t)
-    for index, (start, stop) in enumerate(windows):
+    for index, (change, start, stop) in enumerate(rows):
         period = periods_ps[index] * 1e-12
-        inside = t >= (start - bands.SETTLE if index else 0.0)
+        inside = t >= change
         phase[inside] = (t[inside] - t[inside][0]) / period
     op = np.where(np.sin(2 * np.pi * phase) > 0, vdd, 0.0)
     return {"time": t, "v(op)": op, "i(vddo)": np.full_like(t, -supply_ma * 1e-3),
@@ -136,7 +136,7 @@ def test_band_figures_rejects_a_short_column():
 
 def test_divider_supply_is_the_mean_of_the_middle_window():
     table = run_table([400.0] * 5)
-    start, stop = bands.windows(5)[2]
+    start, stop = bands.windows(POINTS)[2]
     t = table["time"]
     # 300 uA everywhere, 350 uA inside the middle window only
     table["i(vdd)"] = np.where((t >= start) & (t <= stop), -350e-6, -300e-6)
@@ -188,3 +188,13 @@ def test_start_state_is_differential():
         assert state[f"ra{k}"] + state[f"rb{k}"] == pytest.approx(VDD)
     for k in range(1, 4):
         assert state[f"ra{k}"] != state[f"ra{k + 1}"]
+
+
+def test_schedule_waits_longer_after_a_large_step():
+    rows = bands.schedule([0.18, 0.22, 0.35, 0.48, 0.52, 0.35])
+    expected_ns = [(0.0, 0.8, 1.6), (1.6, 1.9, 2.7), (2.7, 3.4, 4.2), (4.2, 4.9, 5.7),
+                   (5.7, 6.0, 6.8), (6.8, 7.5, 8.3)]
+    assert np.array(rows) * 1e9 == pytest.approx(np.array(expected_ns), abs=1e-9)
+    wave, stop = bands.vctl_wave([0.18, 0.22, 0.35])
+    assert wave == "0 0.18 1.6e-09 0.18 1.62e-09 0.22 2.7e-09 0.22 2.72e-09 0.35"
+    assert stop == pytest.approx(4.2e-9)

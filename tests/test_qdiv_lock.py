@@ -45,12 +45,12 @@ def test_divide_by_two_reads_locked():
 
     assert locked is True
     assert step["locked"] is True
-    assert step["count"] == 4
+    assert step["count"] == 3
     assert step["phase_spread"] == pytest.approx(0.0, abs=1e-3)
 
 
-# the window is the last 8 of the step's 20 input periods
-@pytest.mark.parametrize("ratio, count", [(1, 8), (3, 3)])
+# the window is the last 6 of the step's 20 input periods
+@pytest.mark.parametrize("ratio, count", [(1, 6), (3, 2)])
 def test_wrong_division_reads_unlocked(ratio, count):
     locked, step, _ = one_step(np.arange(0.3, 20, ratio))
 
@@ -58,24 +58,24 @@ def test_wrong_division_reads_unlocked(ratio, count):
     assert step["count"] == count
 
 
-@pytest.mark.parametrize("drift, locked", [(0.002, True), (0.01, False), (-0.01, False)])
+@pytest.mark.parametrize("drift, locked", [(0.002, True), (0.015, False), (-0.015, False)])
 def test_drifting_phase_reads_unlocked(drift, locked):
-    # the phase moves 2 * drift input periods per output period, 6 * drift over the window's
-    # four output periods
+    # the phase moves 2 * drift input periods per output period, 4 * drift over the window's
+    # three output edges
     result, step, _ = one_step(0.3 + 2 * (1 + drift) * np.arange(10))
 
-    assert step["count"] == 4
-    assert step["phase_spread"] == pytest.approx(6 * abs(drift), abs=1e-3)
+    assert step["count"] == 3
+    assert step["phase_spread"] == pytest.approx(4 * abs(drift), abs=1e-3)
     assert result is locked
 
 
-# Window opens 12 input periods in. One output period of three or one input periods
-# slips a cycle inside it, which either moves an edge out of the window or keeps the count at 4.
+# Window opens 14 input periods in. One output period of three or one input periods
+# slips a cycle inside it, which either moves an edge out of the window or keeps the count at 3.
 SLIPS = {
-    "slow, count 4": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 15.3, 17.3, 19.3],
-    "slow, count 3": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 16.3, 18.3],
-    "fast, count 5": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 13.3, 15.3, 17.3, 19.3],
-    "fast, count 4": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 14.3, 16.3, 18.3],
+    "slow, count 3": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 14.3, 17.3, 19.3],
+    "slow, count 2": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 15.3, 18.3],
+    "fast, count 4": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 14.3, 15.3, 17.3, 19.3],
+    "fast, count 3": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 15.3, 16.3, 18.3],
 }
 
 
@@ -91,7 +91,7 @@ def test_output_on_the_input_edge_reads_locked():
     # 2.5 ps either side of the input rise, so the phase sits on the wrap point
     locked, step, _ = one_step(1 + 2 * np.arange(10) + 0.01 * (-1) ** np.arange(10))
 
-    assert step["count"] == 4
+    assert step["count"] == 3
     assert step["phase_spread"] == pytest.approx(0.02, abs=1e-3)
     assert locked is True
 
@@ -210,7 +210,7 @@ def test_plan_walks_outward_from_the_centre():
         ("high", "span", 0.0, 4.5), ("high", "compliance", 0.0, 4.6), ("high", "span", 5.0, 4.725),
         ("high", "compliance", 3.0, 4.738), ("high", "span", 10.0, 4.95), ("high", "span", 20.0, 5.4),
     ]
-    assert [step["cycles"] for step in steps] == [24] + [14] * 6 + [24] + [14] * 6
+    assert [step["cycles"] for step in steps] == [18] + [10] * 6 + [18] + [10] * 6
 
 
 def test_stimulus_keeps_each_step_frequency():
@@ -383,7 +383,7 @@ def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
     assert result["comp_low"] == 3.0
     assert result["span_high"] == 0.0
     assert result["comp_high"] == 0.0
-    assert all(step["count"] == 4 for step in result["steps"] if step["locked"])
+    assert all(step["count"] == 3 for step in result["steps"] if step["locked"])
     # the supply figure reads the centre step only, which draws 300 uA
     assert result["supply_ua"] == pytest.approx(300.0, rel=1e-3)
 
@@ -483,7 +483,7 @@ BAND_PERIODS_PS = {2: [400.0, 380.0, 330.0, 290.0], 7: [330.0, 310.0, 270.0, 250
 
 def write_bands(folder, periods=BAND_PERIODS_PS):
     for band, table in periods.items():
-        write_table(folder / f"band{band}.txt", run_table(table))
+        write_table(folder / f"band{band}.txt", run_table(table, points=list(qdiv_lock.BAND_POINTS)))
 
 
 def test_band_ends_read_each_vctl_point(tmp_path):
