@@ -550,9 +550,12 @@ async def drift_step_reversed(dut):
     stepped = await drift_up(bench)
     step_cycle = len(bench.records)
 
+    # Around the fitted model the band cell's ramp (10 us at typical) is still moving vctl
+    # down after the step, so the drift back must be fast enough to reach lo within the
+    # first hold-off.
     def ramp(bench):
         if not bench.records[-1].lo:
-            bench.loop.offset_ppm += 15.0
+            bench.loop.offset_ppm += 40.0
 
     bench.on_cycle = ramp
     for _ in range(2 * 2048 - 200):
