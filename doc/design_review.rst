@@ -26,12 +26,12 @@ Findings of the first review
      - Pump current 50 uA, R 6.5 kohm, C1 25 pF: 6.4 MHz bandwidth at ratio 18 and 2.1 to 2.3 dB peaking at the fast corner, because Kvco grew with N
      - serious
      - Same fine-tune range in Hz in every band (Kvco 1.6 GHz/V), pump 18.4, 21 and 23.6 uA, R 8.5 kohm, C1 80 pF, C2 2.7 pF
-     - Filter and pump values are in cells/lpf.sp and cells/cp.sp. The blocks bench prints Kvco for every band (``kvco_bNN_ghz_per_v``) and the pump current for every ratio (``cp_icp_rNN_ua``). Bandwidth and peaking rows need the model (pending)
+     - Filter and pump values are in cells/lpf.sp and cells/cp.sp. The blocks bench prints Kvco for every band (``kvco_bNN_ghz_per_v``) and the pump current for every ratio (``cp_icp_rNN_ua``), and fits the linear model to them at its corner: ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` over every ratio and every band that holds its frequency (rows bandwidth_low, bandwidth_high, peaking and their crossings rows). The filter fault lpf_low_zero_resistor (zero resistor a decade low) fails the peaking row
    * - DR-2
      - Reference-current noise into the ring with no filter: 10 to 17 ps rms at ratio 18
      - serious
      - vco and vtoi take nbf, the bias through a low-pass of at most 100 kHz, shorted by fast during bias settle
-     - nbf filter in cells/bias.sp. The jitter row needs the noise model (pending)
+     - nbf filter in cells/bias.sp. The jitter estimate (doc/noise.rst, run outside CI) finds the filter's own resistor the largest source, so the row stands in ``signoff/pending`` with its figures
    * - DR-3
      - Binary DAC with span proportional to frequency: 18 % overlap at the bottom band, end ratios at the window edges at slow and fast
      - serious
@@ -41,12 +41,12 @@ Findings of the first review
      - Pump active during the band search, moving vctl by up to 0.25 V
      - serious
      - preset holds the PFD in reset, the preset buffer settles C1 within bias settle, fbsync realigns the TSPC
-     - PFD reset and lpf preset buffer are built. The loop and cycles benches start from preset codes and vctl. Logic bench case pump_idle_during_search (vctl moved 0.0 mV over the search on the stand-in loop)
+     - PFD reset and lpf preset buffer are built. The loop and cycles benches start from preset codes and vctl. Logic bench case pump_idle_during_search, around the model fitted at typical (``vctl_drift_mv``)
    * - DR-5
      - Divider drop-out beyond the span runs the loop away
      - serious
      - At least 3 % lock margin beyond each span and over the pump's compliance, model divider that drops out, search reading a falling count as too fast
-     - qdiv_lock bench: ``margin_pct`` (row divider_lock), a measured step beyond each span, and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Logic bench case divider_drops_out on the stand-in loop. The model's divider is pending
+     - qdiv_lock bench: ``margin_pct`` (row divider_lock), a measured step beyond each span, and ``compliance_margin_pct`` (stretch row divider_lock_compliance). Logic bench case divider_drops_out around the model fitted at typical, whose divider drops out beyond its range. The fit takes that range from the qdiv_lock bench's lower bound (20 % beyond the compliance ends), not from a run of its own
    * - DR-6
      - TSPC rated to 2.25 GHz while search trials put I at up to 4.2 GHz
      - serious
@@ -56,17 +56,17 @@ Findings of the first review
      - One count in 128 cycles tolerated, so a part 0.5 % short of band 15 locks and releases at the wrong frequency
      - serious
      - Zero count error in two windows, hi and lo low, no slip; calibration failure at a code end
-     - Logic bench cases band15_short and band0_long at 0.5, 1.2 and 3 % (calibration failure, outputs never released)
+     - Logic bench cases band15_short and band0_long at 0.5, 1.2 and 3 %, with the band laws of the model fitted at typical scaled (calibration failure, outputs never released)
    * - DR-8
      - Released band step of 0.7 span moved the outputs by 5 to 8 %
      - serious
      - Changing cell ramps through an RC while released; hold-off 2048 cycles
-     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench case released_drift_step, a listed miss (3057 ppm peak on the stand-in loop with a 1 us ramp, see R2-2)
+     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench case released_drift_step around the model fitted at typical, whose ramp is the cell's 10 us by calculation (``peak_frequency_ppm``, ``peak_phase_ps``). The ramp on transistors is not measured (R2-2)
    * - DR-9
      - Hysteresis of 27 mV at 0.665 V from a ladder across vdd
      - moderate
      - Thresholds from the 1/R bias current into resistors, offset sigma at most 5 mV
-     - cells/wincmp.sp. The wincmp bench at both supply ends is not built (pending)
+     - cells/wincmp.sp. The wincmp bench at both supply ends is not built (pending). The model takes the plan's trips, 0.46 and 0.24 V with 21 mV of hysteresis, and the logic cases band_held and rail_at_top_band use them
    * - DR-10
      - 200 ps start needed 410 ns at slow, a whole-loop deck needs 40 CPU minutes for 360 ns
      - serious
@@ -81,7 +81,7 @@ Findings of the first review
      - Plain successive approximation can end a full step off
      - moderate
      - Chosen code recounted over 128 cycles and moved by one if more than half a step off
-     - Logic bench cases band_boundary_45, band_boundary_55 and band_boundary_75
+     - Logic bench cases band_boundary_45, band_boundary_55 and band_boundary_75, with the band laws of the model fitted at typical scaled so that the target lies 0.45, 0.55 and 0.75 of a step above band 5
 
 Findings of the second review
 -----------------------------
@@ -113,7 +113,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - Cold start at the slow corner: 528 cycles to close the loop plus a frequency-offset tail of 4.2 us from a half-step band error, about 6.3 us against 5 us
      - serious
      - Count for the frequency-offset tail in the cold-start budget, for example C1 near 52 pF and 32-cycle counts in the first two search steps, checked against the bandwidth and peaking rows
-     - Cold-start row from the logic closed around the model, which is not built. On the stand-in loop with the plan's values the logic bench's band_boundary_55 case took 5.07 us, as this case predicts; the row stands in ``signoff/pending``
+     - Row cold_start: the blocks bench runs the cold-start cases around the model it fits at its corner. Where a ratio's target lies near half a step off a band the frequency tail takes the cold start past 5 us, as this case predicts, and the row stands in ``signoff/pending`` with its figures. The remedy is not yet tried
    * - R2-4
      - A quadrature bench that drives the divider from an ideal source has exactly complementary op and on for every seed, so it misses the oscillator's own mismatch (2 ps of skew uses over half the 3 degree limit at 2.25 GHz)
      - serious

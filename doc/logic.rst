@@ -170,9 +170,13 @@ on time. The bench prints ``failures`` (failed cases not in ``benches/logic_miss
 (``cold_start_r14_us`` and so on). A case that does not report, a simulator that is
 missing or stops, and an unknown output all end the bench with an error.
 
-The loop model is the time-domain model of ``fabricpll.model``, fitted on transistors at
-typical, which the bench loads by default. Until that model lands, ``--standin`` closes
-the loop around ``tests/logic/standin.py`` instead: a tristate PFD, the pump into R, C1 and
+The loop model is the time-domain model of ``fabricpll.model`` (doc/model.rst). By default
+the bench fits it at typical from its own transistor runs (the band table, the pump, the
+PFD's minimum pulse and the filter, as the blocks bench measures them), so a run takes
+about a quarter of an hour of CPU. The blocks bench runs the three cold-start cases around
+the model it fits at its own corner, and prints the worst as ``cold_start_us`` (row
+cold_start). ``--standin`` closes the loop around ``tests/logic/standin.py`` instead, for
+quick runs of the logic alone: a tristate PFD, the pump into R, C1 and
 C2 solved exactly between edges, band laws of 2.55 GHz + 0.25 GHz x band + 1.6 GHz/V x
 (vctl - 0.22 V), a divider that runs at 0.45 times its range's low end when it drops out,
 the band cell's 1 us ramp while slow is high, and a TSPC whose first edge comes five clk

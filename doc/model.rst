@@ -220,6 +220,28 @@ margin, so the peaking row (at most 2 dB) and the bandwidth_low row (at least 2.
 both fail. R moves with rscale alike at every corner, and only that run has been made.
 The blocks bench has not run the model at slow_cold or fast_hot.
 
+Cold start
+~~~~~~~~~~
+
+The blocks bench pickles its fit and runs the logic's three cold-start cases around it in
+Icarus (doc/logic.rst), which takes about 20 CPU seconds. In the CI run of commit b479ad5
+(schematic fit, model loop, RTL) the worst ratio took 5.07 us at typical (ratio 14),
+6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14), against the 5 us row. The two
+misses are the second design review's R2-3. Where a ratio's target lies near half a step
+off a band, the search may end on either band, vctl then settles near a window edge
+(0.41 V at typical, ratio 14, and 0.44 V at slow, ratio 16) and the frequency tail after
+the release decays with the filter's zero, about R C1. The outputs are released 2.90 us
+after reset at every corner, so the tail is what the row sees.
+
+The review's remedy is a smaller C1. Replayed on the fits of development blocks runs
+(model only, C1 scaled with the corner's cscale), C1 of 60 pF gives 4.30 us at typical
+and slow, and 52 pF gives 3.90 and 4.00 us. Bandwidth stays inside 3.5 to 4.7 MHz and
+peaking rises from 0.69 to 0.91 dB (60 pF) and 1.05 dB (52 pF) at typical. The same
+replays put the loop bench's largest edge error over its last 16 cycles at 9.3 and
+10.5 ps against 7.2 ps with 80 pF. The whole transistor loop undershoots about twice as
+deep as the model (table above), so the whole loop must be rerun with the new C1 before
+the cell changes.
+
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
 step decaying by 1/(1 + a) a cycle, the static offset that mismatch and leakage leave,

@@ -31,6 +31,28 @@ identical one, so the loop aligns the ref and fb pins.
 | 16 | 0 1 | ÷8 | 4.0 GHz | 2.0 GHz |
 | 18 | 1 0 | ÷9 | 4.5 GHz | 2.25 GHz |
 
+## Registers
+
+The logic (rtl/, doc/logic.rst) takes a control word with a write strobe and gives a
+status word. A write that changes the ratio, band_hold, or the band while it is held
+starts a new calibration: it clears the calibration failure, drops the outputs and
+restarts the search. Bypass changes nothing else.
+
+| Control bits | Name | Reset | Meaning |
+|---|---|---|---|
+| 1:0 | ratio | 01 | s1 s0; 11 acts as 10 |
+| 5:2 | band | 8 | band used while band_hold is set |
+| 6 | band_hold | 0 | hold the band, with no search and no drift step |
+| 7 | bypass | 0 | drives byp |
+
+| Status bits | Name | Meaning |
+|---|---|---|
+| 0 | locked | outputs released |
+| 1 | loss of lock | sticky, cleared by clear or reset |
+| 2 | calibration failure | set until reset or a new calibration |
+| 3 | drift reversal | sticky, cleared by clear or reset |
+| 7:4 | band | the code on b3..b0 |
+
 ## Results
 
 Every figure below comes from one run, CI's whole sign-off run of commit 9921d3c (`.ci/run`
