@@ -25,7 +25,7 @@ Findings of the first review
    * - DR-1
      - Pump current 50 uA, R 6.5 kohm, C1 25 pF: 6.4 MHz bandwidth at ratio 18 and 2.1 to 2.3 dB peaking at the fast corner, because Kvco grew with N
      - serious
-     - Same fine-tune range in Hz in every band (Kvco 1.6 GHz/V), pump 18.4, 21 and 23.6 uA, R 8.5 kohm, C1 80 pF, C2 2.7 pF
+     - Same fine-tune range in Hz in every band (Kvco 1.6 GHz/V), pump 18.4, 21 and 23.6 uA, R 8.5 kohm, C1 80 pF, C2 2.7 pF (C1 later 60 pF for R2-3)
      - Filter and pump values are in cells/lpf.sp and cells/cp.sp. The blocks bench prints Kvco for every band (``kvco_bNN_ghz_per_v``) and the pump current for every ratio (``cp_icp_rNN_ua``), and fits the linear model to them at its corner: ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` over every ratio and every band that holds its frequency (rows bandwidth_low, bandwidth_high, peaking and their crossings rows). The filter fault lpf_low_zero_resistor (zero resistor a decade low) fails the peaking row
    * - DR-2
      - Reference-current noise into the ring with no filter: 10 to 17 ps rms at ratio 18
@@ -113,7 +113,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - Cold start at the slow corner: 528 cycles to close the loop plus a frequency-offset tail of 4.2 us from a half-step band error, about 6.3 us against 5 us
      - serious
      - Count for the frequency-offset tail in the cold-start budget, for example C1 near 52 pF and 32-cycle counts in the first two search steps, checked against the bandwidth and peaking rows
-     - Row cold_start: the blocks bench runs the cold-start cases around the model it fits at its corner. Where a ratio's target lies near half a step off a band the frequency tail takes the cold start past 5 us, as this case predicts, and the row stands in ``signoff/pending`` with its figures. The remedy is not yet tried
+     - Row cold_start: the blocks bench runs the cold-start cases around the model it fits at its corner. With C1 at 80 pF a ratio whose target lay near half a step off a band took 5.07 us at typical and 6.67 us at slow, as this case predicts. C1 is now 60 pF (cells/lpf.sp); the 32-cycle counts were not needed. The whole-loop rows were rerun with it (doc/model.rst, section Cold start)
    * - R2-4
      - A quadrature bench that drives the divider from an ideal source has exactly complementary op and on for every seed, so it misses the oscillator's own mismatch (2 ps of skew uses over half the 3 degree limit at 2.25 GHz)
      - serious

@@ -43,7 +43,7 @@ SAVED = ("v(ref)", "v(fb)", "v(yi)", "v(yq)", "v(xpll.op)", "v(xpll.vctl)",
          "v(xpll.xlpf.zero)", "v(vdd)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)")
 
 
-C1 = 80e-12
+C1 = 60e-12
 C2 = 2.7e-12
 
 

@@ -18,6 +18,8 @@ REF_EDGE = 15e-12
 SOURCE_OHMS = 1000.0
 CLOCK_OHMS = 500.0
 CYCLES = 4
+# the filter cell's C1, for the leakage into it
+FILTER_C1 = 60e-12
 
 
 class PumpError(RuntimeError):
@@ -286,7 +288,7 @@ def measure_preset(folder, bench_bias=False):
         late = time > PRESET_END + 100e-9
         if np.count_nonzero(late) < 10:
             raise PumpError("too few points after preset")
-        leaks.append(np.polyfit(time[late], zero[late], 1)[0] * 80e-12 * cscale)
+        leaks.append(np.polyfit(time[late], zero[late], 1)[0] * FILTER_C1 * cscale)
         figures["lpf_preset_v"] = held
         during = (time > PRESET_END - 50e-9) & (time < PRESET_END - 1e-9)
         figures["lpf_preset_power_uw"] = -float(np.mean(_column(table, "i(vddl)")[during])) * vdd * 1e6
