@@ -294,6 +294,35 @@ def test_header_currents_are_referred_to_the_injection_node():
     assert isf.group("r.xbias.rfilt") == "bias" and isf.group("n.xvco.ncp") == "header"
 
 
+def test_device_noise_goes_through_its_node_slope_and_into_groups(tmp_path):
+    table = header_table()
+    table["onoise_n.xvco.xdac.nq1"] = np.array([10.0, 10.0])
+    table["onoise_n.xvco.xdac.nq1_1overf"] = np.array([0.0, 0.0])
+    for node in ("itune", "nbr"):
+        write_raw(tmp_path / f"noise_{node}.raw", table)
+    offsets = np.array([1e3, 1e6])
+    slopes = {"itune": 3.0, "nbr": 5.0}
+
+    devices = isf.device_phase_noise(tmp_path, slopes, offsets)
+
+    # (output / gain 2)^2 times the slope squared over f squared
+    assert devices["n.xvco.nhd"] == pytest.approx(9.0 * 4.0 / offsets ** 2)
+    assert devices["n.xvco.ncp"] == pytest.approx(25.0 * 9.0 / offsets ** 2)
+    assert devices["r.xbias.rfilt"] == pytest.approx(9.0 * 16.0 / offsets ** 2)
+    sources = isf.header_phase_noise({**devices, "n.xvtoi.n1": devices["n.xvco.nhd"]})
+    assert sources["header"] == pytest.approx((36.0 + 225.0 + 225.0) / offsets ** 2)
+    assert sources["bias"] == pytest.approx(144.0 / offsets ** 2)
+    groups = isf.group_phase_noise(devices, {"filter": ("r.xbias.rfilt",),
+                                            "mirror": ("n.xvco.ncp", "n.xvco.nhd")})
+    assert groups["filter"] == pytest.approx(144.0 / offsets ** 2)
+    assert groups["mirror"] == pytest.approx((225.0 + 36.0) / offsets ** 2)
+
+
+def test_device_group_without_its_device_fails(tmp_path):
+    with pytest.raises(NoiseError, match="names no n.xvco.xdac.nq2"):
+        isf.group_phase_noise({"r.xbias.rfilt": np.ones(2), "n.xvco.xdac.nq1": np.ones(2)})
+
+
 def test_header_output_without_its_gain_fails():
     table = header_table()
     del table["inoise_spectrum"]

@@ -426,21 +426,48 @@ def group(device):
     return "other"
 
 
-def header_phase_noise(folder, slopes, offsets):
-    """Oscillator phase noise (rad^2/Hz) of the bias, vtoi and header through df/dI."""
+# devices named apart in the figures, each group a part of the bias or header source
+DEVICE_GROUPS = {
+    "nbf_filter": ("r.xbias.rfilt",),
+    "dac_copy": ("n.xvco.xdac.nq1", "n.xvco.xdac.nq2", "n.xvco.xdac.nq3", "n.xvco.xdac.nq4"),
+    "nbr_mirror": NBR_DEVICES,
+}
+
+
+def device_phase_noise(folder, slopes, offsets):
+    """Oscillator phase noise (rad^2/Hz) of every bias, vtoi and header device through df/dI."""
     folder = Path(folder)
     result = {}
     offsets = np.asarray(offsets, dtype=float)
     for node in ("itune", "nbr"):
         table = read_raw(folder / f"noise_{node}.raw")
         for device, density in header_currents(table, node).items():
-            key = group(device)
             shaped = np.exp(_extrapolated(np.log(offsets), np.log(table["frequency"]),
                                           np.log(np.clip(density, 1e-300, None))))
-            result[key] = result.get(key, 0.0) + slopes[node] ** 2 * shaped / offsets ** 2
+            result[device] = slopes[node] ** 2 * shaped / offsets ** 2
+    return result
+
+
+def header_phase_noise(devices):
+    """The device phase noise summed into the bias, vtoi and header sources."""
+    result = {}
+    for device, density in devices.items():
+        key = group(device)
+        result[key] = result.get(key, 0.0) + density
     for key in ("bias", "vtoi", "header"):
         if key not in result:
             raise NoiseError(f"header noise names no {key} device")
+    return result
+
+
+def group_phase_noise(devices, groups=None):
+    """The device phase noise summed over each of DEVICE_GROUPS; a missing device fails."""
+    result = {}
+    for name, members in (groups or DEVICE_GROUPS).items():
+        missing = [device for device in members if device not in devices]
+        if missing:
+            raise NoiseError(f"header noise names no {', '.join(missing)} (group {name})")
+        result[name] = sum(devices[device] for device in members)
     return result
 
 
@@ -502,9 +529,10 @@ def analyse_ring(folder, band, vctl, frequency, offsets, columns=None):
     sample_phases, _ = stage_samples(columns, period, schedule["kicks"], vdd)
     stages = stage_noise(folder / "stage")
     ring = ring_phase_noise(coefficients, sample_phases, stages, offsets)
-    header = header_phase_noise(folder / "header", slopes, offsets)
+    devices = device_phase_noise(folder / "header", slopes, offsets)
     return {"band": band, "vctl": vctl, "frequency": slopes["frequency"], "period": period,
             "slopes": slopes, "kick_phases": phases, "kick_shifts": shifts,
             "isf": coefficients, "isf_rms": isf_rms(coefficients), "isf_dc": isf_dc(coefficients),
             "largest_shift_s": float(np.max(np.abs(shifts)) * KICK_CHARGE / (2 * np.pi) * period),
-            "supply_a": supply, "vdd": vdd, "ring": ring, "header": header}
+            "supply_a": supply, "vdd": vdd, "ring": ring, "header": header_phase_noise(devices),
+            "devices": group_phase_noise(devices)}

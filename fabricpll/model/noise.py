@@ -314,7 +314,10 @@ def estimate(folder, picks, fit=None, offsets=OFFSETS, rerun=True):
         oscillator = shaped["ring"] + shaped["header"] + shaped["vtoi"]
         shares["vco_vtoi"] = jitter_rms(oscillator, offsets, carrier=carrier)
         total = jitter_rms(sum(shaped.values()), offsets, carrier=carrier)
+        devices = noise_by_source({name: ("oscillator", density) for name, density in ring["devices"].items()},
+                                  transfers, offsets)
         results[ratio] = {"ring": ring, "shaped": shaped, "shares": shares, "total": total,
+                          "devices": {name: jitter_rms(psd, offsets, carrier=carrier) for name, psd in devices.items()},
                           "carrier": carrier, "edge_sigma": edge_sigma, "pump": pump,
                           "free_running": ring["ring"], "duty": pulse * REFERENCE_HZ}
     worst = max(results, key=lambda ratio: results[ratio]["total"])
@@ -339,6 +342,8 @@ def figures(result):
     worst = result["ratios"][result["worst"]]
     lines = {"jitter_rms_ps": worst["total"] * 1e12, "jitter_ratio": result["worst"]}
     for name, value in worst["shares"].items():
+        lines[f"jitter_{name}_ps"] = value * 1e12
+    for name, value in worst["devices"].items():
         lines[f"jitter_{name}_ps"] = value * 1e12
     for ratio, entry in sorted(result["ratios"].items()):
         lines[f"jitter_r{ratio}_ps"] = entry["total"] * 1e12
