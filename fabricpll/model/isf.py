@@ -431,6 +431,7 @@ DEVICE_GROUPS = {
     "nbf_filter": ("r.xbias.rfilt",),
     "dac_copy": ("n.xvco.xdac.nq1", "n.xvco.xdac.nq2", "n.xvco.xdac.nq3", "n.xvco.xdac.nq4"),
     "nbr_mirror": NBR_DEVICES,
+    "cell_switches": tuple(f"n.xvco.xdac.xcell{cell}.{device}" for cell in range(1, 16) for device in ("npass", "nbyp")),
 }
 
 
