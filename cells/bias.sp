@@ -42,11 +42,25 @@ Nnk s1 pd vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds the pair's sources, s2 th
 Npo short pdb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: pulls short high in power-down
 Ntn short pdb fast vss nmos_lvt l=20n nfin=1 ; 1 fin: passes fast while pd is low
 Ntp short pd fast vdd pmos_lvt l=20n nfin=1 ; 1 fin: passes fast while pd is low
-Nsw nb short nbf vss nmos_lvt l=20n nfin=8 ; 8 fins: shorts Rfilt, only 0.3 V of gate drive at slow and cold
+Nsw nb short nbf vss nmos_lvt l=20n nfin=100 ; 100 fins: shorts Rfilt and charges the 15 pF, only 0.3 V of gate drive at slow and cold
 
-* nbf low-pass, 3 us at typical (1.9 us and 83 kHz at the fast corner)
-Rfilt nb nbf {2.5meg*rscale}
-Cfilt nbf vss {1.2p*cscale}
+* Charge boost while short is high. Eight more units flow into eight more nb diodes, so nb
+* sits at its own level but can charge Cfilt nine times faster. Both go off with fast.
+Nbi shortb short vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
+Nbj shortb short vss vss nmos_lvt l=20n nfin=1 ; 1 fin: logic inverter
+Nbpn pb short bpg vss nmos_lvt l=20n nfin=1 ; 1 fin: passes pb to the boost copy
+Nbpp pb shortb bpg vdd pmos_lvt l=20n nfin=1 ; 1 fin: passes pb to the boost copy
+Nbpu bpg short vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: holds the boost copy off
+Nbnn nb short bng vss nmos_lvt l=20n nfin=1 ; 1 fin: passes nb to the boost diode
+Nbnp nb shortb bng vdd pmos_lvt l=20n nfin=1 ; 1 fin: passes nb to the boost diode
+Nbnd bng shortb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds the boost diode off
+Nbp nb bpg vdd vdd pmos_lvt l=40n nfin=16 ; 16 fins: eight units into nb
+Nbn nb bng vss vss nmos_lvt l=40n nfin=16 ; 16 fins: eight nb diodes, the same density as Nna
+
+* nbf low-pass, 150 us at typical. Above its corner the resistor's noise on nbf goes as
+* 1/(R C^2), 625 times below the former 2.5 Mohm and 1.2 pF.
+Rfilt nb nbf {10meg*rscale} ; 10 Mohm: a larger one would drop more of the nbf loads' gate leakage across it
+Cfilt nbf vss {15p*cscale} ; 15 pF: sets the corner at 1.1 kHz, below the jitter band
 
 * wire loads
 Cw_pb pb vss {cwire*cscale}
@@ -61,4 +75,7 @@ Cw_sense sense vss {cwire*cscale}
 Cw_supa supa vss {cwire*cscale}
 Cw_pdb pdb vss {cwire*cscale}
 Cw_short short vss {cwire*cscale}
+Cw_shortb shortb vss {cwire*cscale}
+Cw_bpg bpg vss {cwire*cscale}
+Cw_bng bng vss {cwire*cscale}
 .ends bias

@@ -4,8 +4,8 @@
 * header
 Nhd itune itune vdd vdd pmos_lvt l=40n nfin=864 ; 864 fins: 8x a ring source, so a 55 uA band cell moves each source by 6.9 uA
 Nbase itune nbf vss vss nmos_lvt l=40n nfin=177 ; 177 fins: 885 uA from the 10 uA unit sets band 0 with the vtoi offset
-Ncp nbr itune vdd vdd pmos_lvt l=40n nfin=108 ; 108 fins: one ring source's current into the nbr diode
-Ncn nbr nbr vss vss nmos_lvt l=40n nfin=108 ; 108 fins: same size as an nmos ring source, so it copies 1:1
+Ncp nbr itune vdd vdd pmos_lvt l=40n nfin=432 ; 432 fins: four ring sources' current into the nbr diode, which quarters the mirror's relative noise
+Ncn nbr nbr vss vss nmos_lvt l=40n nfin=432 ; 432 fins: four nmos ring sources, so each source copies 1:4 at the same density
 
 * band DAC
 xdac vdd vss nbf itune b0 b1 b2 b3 slow vco_dac
@@ -99,11 +99,13 @@ Cw_x x vss {cwire*cscale}
 * gate ramps through Rramp and Cramp, otherwise it settles in about a nanosecond.
 .subckt vco_dac vdd vss nbf itune b0 b1 b2 b3 slow
 
-* local copy of nbf for the ramp capacitors, so cell switching never disturbs nbf
-Nq1 qp nbf vss vss nmos_lvt l=40n nfin=2 ; 2 fins: 10 uA copy of nbf
-Nq2 qp qp vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins: pmos diode at the unit
-Nq3 nbd qp vdd vdd pmos_lvt l=40n nfin=8 ; 8 fins: 40 uA into the nbd diode
-Nq4 nbd nbd vss vss nmos_lvt l=40n nfin=8 ; 8 fins: 5 uA a fin as in the cells, and low impedance for the ramp capacitors
+* Local copy of nbf for the ramp capacitors, so cell switching never disturbs nbf. The cells
+* repeat the copy's noise at their gain, and there is no filter after it, so the copy runs at
+* 320 uA through a 1:1 pmos mirror.
+Nq1 qp nbf vss vss nmos_lvt l=40n nfin=64 ; 64 fins: 320 uA copy of nbf, 32 units, so its relative white noise falls 32 times
+Nq2 qp qp vdd vdd pmos_lvt l=40n nfin=64 ; 64 fins: pmos diode at the copy's current
+Nq3 nbd qp vdd vdd pmos_lvt l=40n nfin=64 ; 64 fins: 1:1, so the mirror adds no gain to Nq1 and Nq2's noise
+Nq4 nbd nbd vss vss nmos_lvt l=40n nfin=64 ; 64 fins: 5 uA a fin as in the cells, and low impedance for the ramp capacitors
 
 * inputs
 xslow vdd vss slow slowb vco_inv

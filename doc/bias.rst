@@ -25,9 +25,17 @@ diode is about a tenth of Rref, so the main loop wins.
 
 With no current the cell rests at zero, so a start-up pulls pb down while nb is near vss and
 lets go once nb is up. With pd high, pb and the pair's sources are pulled to their rails, nb
-is pulled to vss and the start-up is cut off. nbf is nb through 2.5 Mohm and 1.2 pF (3 us at
-typical, 83 kHz at the fast corner), and an 8-fin nmos shorts the resistor while fast or pd
-is high.
+is pulled to vss and the start-up is cut off.
+
+nbf is nb through 10 Mohm and 15 pF (150 us, a corner of 1.1 kHz at typical). The resistor's
+own noise is the reason for these values. Above the corner its density on nbf goes as
+1/(R C^2), and with the former 2.5 Mohm and 1.2 pF it was the largest source of random
+jitter (Random jitter estimate, section Attempts). A 100-fin nmos shorts the resistor while
+fast or pd is high. At nb's own 10 uA the 15 pF would take several hundred nanoseconds to
+charge, so while fast is high a charge boost adds eight more unit copies of pb into nb and
+eight more nb diodes beside Nna. nb then sits at its normal level but charges the capacitor
+nine times faster. The boost's gates are muxed onto pb and nb, or onto vdd and vss, with pass
+gates, so no stacked node floats when it is off.
 
 =====  ======  ==================================================================
 Port   Dir     Function
@@ -35,10 +43,10 @@ Port   Dir     Function
 vdd    supply  0.7 V (0.665 V slow, 0.735 V fast)
 vss    supply  ground
 pd     in      high: power-down, nb to vss, pb to vdd, start-up off
-fast   in      high: shorts the nbf filter resistor for bias settling
+fast   in      high: shorts the nbf resistor and boosts nb for bias settling
 nb     out     nmos gate, 10 uA per nmos_lvt l=40n nfin=2
 pb     out     pmos gate, 10 uA per pmos_lvt l=40n nfin=2
-nbf    out     nb through 2.5 Mohm and 1.2 pF
+nbf    out     nb through 10 Mohm and 15 pF
 =====  ======  ==================================================================
 
 Measurement
@@ -81,6 +89,24 @@ fast_passives_high   1.2     7.22       8.66     72.6        69.8         172.1 
 The unit is the nb copy at the end of the release run, the settling times are those of the
 nbf copy, and the power is the cell's supply current with its three copies. The undershoot
 is 0.0 % in both starts at every corner.
+
+The table is that of the cell with 2.5 Mohm, 1.2 pF and an 8-fin bypass. With the present
+low-pass and its charge boost the bias measurement alone (``FABRICPLL_CORNER=CORNER python
+-m fabricpll.bias``, schematic) gives the figures below. The unit and power are unchanged.
+The nbf settling is slower, and at slow it uses 140 of the 256 ns of bias settle. The boost's
+off devices add leakage in power-down at the hot corners. The blocks bench has since run at
+typical only.
+
+==========  =========  ==========  ===========  ==========  =======
+Corner      Unit (uA)  nbf settle  Power-on     Overshoot   pd
+                       (ns)        settle (ns)  (%)         (nA)
+==========  =========  ==========  ===========  ==========  =======
+typical     9.92       68.5        65.7         0.0         3.8
+slow        8.24       139.6       136.4        0.0         128.5
+fast        12.04      36.4        33.6         15.3        0.3
+slow_cold   8.54       126.1       123.3        0.0         0.2
+fast_hot    11.89      57.4        54.5         0.0         210.0
+==========  =========  ==========  ===========  ==========  =======
 
 Unit times rscale would read the typical unit everywhere if the unit went exactly as 1/R. It
 stays within -4.1 and +3.3 % of typical over the five corners, where the previous cell's moved

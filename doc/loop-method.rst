@@ -331,7 +331,7 @@ below), so we build the starting state ourselves.
 The devices' inner drain and source nodes cannot take an ``.ic``, so they start at 0 V
 and draw charge through every node in the first picoseconds. Fast nodes settle again at
 once. Three kinds of node keep their offset, because they sit behind filters of
-microseconds: nbf (2.5 Mohm and 1.2 pF), the divider's tail gate pg (20 Mohm and
+microseconds: nbf (10 Mohm and 15 pF), the divider's tail gate pg (20 Mohm and
 0.5 pF) and the fifteen band-cell gates (100 Mohm and 0.1 pF each). vctl is left above
 C1's node, which would decay with the filter's 22 ns. A 0.3 ns run of the same deck
 reads these offsets between 0.2 and 0.3 ns, vctl's against C1's node and each slow

@@ -132,8 +132,9 @@ to be replaced by the linear model's transfers at integration.
 Results
 -------
 
-The figures come from one run of the command above at each of the five corners, with the
-picks of the oscillator's note (band and vctl in the second table). The rows take the worst
+The figures in this section are those of the cells as first built, before the three
+attempts below (section Attempts). They come from one run of the command above at each of
+the five corners, with the picks of the oscillator's note (band and vctl in the second table). The rows take the worst
 ratio, which is ratio 18 at every corner: 17.83 ps at typical, 19.29 ps at slow and 17.40 ps at
 fast (row jitter), and 19.43 ps at slow_cold and 16.61 ps at fast_hot (row jitter_crossings),
 against a limit of 4 ps. The fast figures are that run's outputs read again by the committed
@@ -206,11 +207,13 @@ outputs, which the loop's high-pass leaves alone above about 5 MHz.
 Findings
 --------
 
-At every corner and ratio the estimate is four to five times the 4 ps rows. Three sources
-outside the ring stages carry most of it, and the ring stages alone miss their 2 ps share as
-well. The figures below (ps rms, ratio 18, the same stand-in loop) are groups of devices
-within the header and bias sources, each the root sum of its devices' shares. None of these
-cells has been changed by this work.
+For the cells as first built the estimate is four to five times the 4 ps rows at every
+corner and ratio. Three sources outside the ring stages carried most of it, and the ring
+stages alone miss their 2 ps share as well. The figures below (ps rms, ratio 18, the same
+stand-in loop, cells as first built) are groups of devices within the header and bias
+sources, each the root sum of its devices' shares. The command prints them as
+``jitter_nbf_filter_ps``, ``jitter_dac_copy_ps`` and ``jitter_nbr_mirror_ps``. Each group has
+since had one attempt (section Attempts).
 
 ========================================  ========  ========  ========  =========  ========
 Device                                    typical   slow      fast      slow_cold  fast_hot
@@ -221,27 +224,26 @@ nbr mirror (vco, Ncp and Ncn)             3.24      3.79      2.67      3.72    
 ========================================  ========  ========  ========  =========  ========
 
 Bias low-pass resistor (bias cell)
-  The 2.5 Mohm resistor of the nbf low-pass is itself the largest source. Its 4kTR sits on
+  The 2.5 Mohm resistor of the nbf low-pass was itself the largest source. Its 4kTR sits on
   nbf unfiltered up to the 53 kHz corner and falls as 1/f^2 above it, and nbf sets well over
   1 mA of header, DAC and vtoi current. As phase noise it falls as 1/f^4 above the corner,
   while the loop's high-pass rises as f^4 below the filter's zero (234 kHz) and as f^2 from
   there to the bandwidth, so the product peaks near 100 kHz, falls slowly up to the bandwidth
   and integrates to about 14 ps. Above the corner the density goes as
   1/(R C^2), so a larger capacitor helps most. Reaching the bias's 0.6 ps share needs the
-  density about 500 times lower, for example C ten times larger with R five times larger.
-  The switch that shorts the resistor while fast is high (bias settle) keeps the longer time
-  constant out of the start-up.
+  density about 500 times lower. Attempt 1 made it 625 times lower (10 Mohm and 15 pF), and
+  the resistor's share fell to 0.62 ps.
 
 Band DAC's copy of nbf (oscillator cell)
-  The DAC copies nbf with a 2-fin device at 10 uA and mirrors it into its cells with a gain of
-  44 at band 8, with no filter after the copy. The copy's white noise then reaches the header
-  unfiltered up to the nbd node's pole, some tens of MHz. This is the fault that the design
-  review's finding DR-2 fixed for the bias, brought back inside the cell. A low-pass on nbd after the copy, or a copy at a higher
-  current with a smaller mirror gain, would remove it.
+  The DAC copied nbf with a 2-fin device at 10 uA and mirrored it into its cells with a gain
+  of 44 at band 8, with no filter after the copy. The copy's white noise then reached the
+  header unfiltered up to the nbd node's pole, some tens of MHz. This is the fault that the
+  design review's finding DR-2 fixed for the bias, brought back inside the cell. Attempt 2
+  runs the copy at 320 uA with a gain of 1.4 at band 8, and its share fell to 1.91 ps.
 
 nbr mirror (oscillator cell)
-  Ncp and Ncn copy the header into nbr at 1:8, and their noise moves every nmos ring source
-  together. A larger copy current or a capacitor on nbr would lower it.
+  Ncp and Ncn copied the header into nbr at 1:8, and their noise moves every nmos ring source
+  together. Attempt 3 copies it at 1:2, and its share fell to 1.59 ps.
 
 Ring stages (oscillator cell)
   The ring stages' own share is 3.1 to 5.8 ps, against the 2.0 ps share of vco and vtoi in the
@@ -252,6 +254,131 @@ Ring stages (oscillator cell)
   at typical, 12.9 mA at slow and 8.5 mA at fast (6.9, 8.6 and 6.3 mW), and 12.6 and 9.2 mA at
   slow_cold and fast_hot, against the 1.5 to 2.7 mA drawn today and the plan's 2.5 mW. The
   white part dominates, and flicker gives under 0.5 ps of it.
+
+Attempts
+--------
+
+Three circuit changes were tried, one on each device group of the findings. Each keeps the
+DC current of the header, the band cells and the ring, and the band table. Every row below
+is one run of::
+
+    .venv/bin/python -m fabricpll.model.noise --corner typical --pick 18:8:0.337
+
+on the cells with that attempt and every attempt above it, so each row's "before" is the row
+above it. Attempt 3 was run at vctl 0.364 V (``--pick 18:8:0.364``), which brings the ring
+back to 4.50 GHz after attempt 1 had moved it (below). The blocks bench then picked 0.370 V.
+The figures are estimates from simulated sensitivities and device noise (schematic, stand-in
+loop), in ps rms at the outputs, typical, ratio 18.
+
+=======  ==========================================  =====  =====  ======  ======  ======  ======  =====  =======  ====
+Attempt  Change                                      Total  Bias   Header  Rfilt   DAC     nbr     Ring   CPU (s)  Kept
+                                                                                   copy    mirror
+=======  ==========================================  =====  =====  ======  ======  ======  ======  =====  =======  ====
+none     cells as first built                        17.83  14.26  9.69    13.82   8.20    3.24    4.19   345      
+1        bias: Rfilt 10 Mohm, Cfilt 15 pF, 100-fin   10.90  0.63   9.85    0.62    8.38    3.19    4.26   719      yes
+         Nsw, charge boost while fast is high
+2        vco_dac: nbf copy at 320 uA, 1:1 mirror     7.19   0.61   5.48    0.60    1.91    3.18    4.25   742      yes
+3        vco: nbr copy 432 fins (1:2 of the header)  6.57   0.62   4.76    0.62    1.92    1.59    4.12   382      yes
+=======  ==========================================  =====  =====  ======  ======  ======  ======  =====  =======  ====
+
+The vtoi, pump, filter resistor and logic shares stay at 1.6, 0.5, 0.5 and under 0.1 ps. The
+ring transients of attempts 1 and 2 ran twice, because the ring ran about 1.2 % below its
+target and the kicks bunched, which doubles their CPU. Attempt 3 at vctl 0.337 V ran twice
+as well, and its second transient stopped with "Timestep too small" on a kick's edge.
+
+After the three attempts the ring stages are the largest source (4.12 ps), and the header
+source (4.76 ps) comes next. Within the header the largest group is now the band cells'
+pass and bypass switches (Npass and Nbyp, 2 fins each, in series with every enabled cell's
+gate while slow is low). Their channel noise sits on the cell gates and gives 3.34 ps
+(3.29 ps for the cells as first built, printed as ``jitter_cell_switches_ps``). The
+blocks bench at typical (``signoff sim signoff/fabricpll.toml blocks --corner typical``) meets
+every row it measures, before and after (jitter and cold start print no figure yet). The figures that moved are below, and the others
+(Kvco 1.61 to 1.84 GHz/V, divider tail step 10.79 uA, reference spur -119.7 dBc) moved by
+under 0.5 %.
+
+==========================  ======  =====
+Figure                      Before  After
+==========================  ======  =====
+vco_fmin_ghz                2.740   2.699
+vco_fmax_ghz                5.978   5.910
+band_overlap_pct            57.00   57.43
+lock_vctl_r18_v (band 8)    0.337   0.370
+bw_min_mhz                  3.82    3.74
+bw_max_mhz                  4.62    4.50
+peaking_db                  0.67    0.68
+bias_settle_ns              34.6    68.5
+CPU (s)                     1198    1289
+==========================  ======  =====
+
+The curves sit 1.1 to 1.5 % lower at the same vctl, so the lock points rise by 0.026 to
+0.033 V at ratios 14, 16 and 18. The cause is the larger nbf resistor of attempt 1 (below).
+
+With all three attempts the estimate also ran at slow and fast, ratio 18 (``--corner slow
+--pick 18:9:0.366`` and ``--corner fast --pick 18:8:0.341``). The blocks bench has not run
+there since, so these picks are the oscillator note's raised by the 0.033 V that typical
+rose. The slow ring ran at 4.516 GHz and its transient ran twice. The figures are estimates
+from simulated sensitivities and device noise (schematic, stand-in loop), in ps rms. The DAC
+copy, nbr mirror and cell switches are parts of the header source, and Rfilt is part of the
+bias source.
+
+=========  ======  ======  =====  =====  ======  ====  ====  ====  ======  ========  =======
+Corner     Total   Total   Ring   vtoi   Header  DAC   nbr   Bias  Rfilt   Cell      CPU (s)
+           before  after                         copy  mir.                switches
+=========  ======  ======  =====  =====  ======  ====  ====  ====  ======  ========  =======
+typical    17.83   6.57    4.12   1.62   4.76    1.92  1.59  0.62  0.62    3.34      382
+slow       19.29   8.04    5.03   2.06   5.83    2.35  1.83  0.57  0.56    4.19      576
+fast       17.40   5.44    3.40   1.32   3.94    1.66  1.51  0.73  0.72    2.59      392
+=========  ======  ======  =====  =====  ======  ====  ====  ====  ======  ========  =======
+
+Attempt 1, nbf low-pass (bias cell)
+  Rfilt went from 2.5 to 10 Mohm and Cfilt from 1.2 to 15 pF, which puts the density above
+  the corner 625 times lower and the corner at 1.1 kHz. At nb's own 10 uA the 15 pF would not
+  charge within the 256 ns of bias settle, so the bypass switch went from 8 to 100 fins and a
+  charge boost adds eight units into nb and eight nb diodes while fast is high (Bias cell,
+  section Design). The bias measurement (``python -m fabricpll.bias``) gives the nbf settling
+  times below, before and after. The startup bench at typical (``signoff sim
+  signoff/fabricpll.toml startup --corner typical``, 1310 CPU s) gives 30.83 ns for the
+  oscillator and 17.32 ns for the divider, against 63.35 and 13.69 ns in the CI run of
+  commit 9921d3c and the 256 ns rows. It has not run at slow or fast since.
+
+  ==========  ======================  ======================
+  Corner      nbf settle before (ns)  nbf settle after (ns)
+  ==========  ======================  ======================
+  typical     34.6                    68.5
+  slow        105.4                   139.6
+  fast        33.1                    36.4
+  slow_cold   98.5                    126.1
+  fast_hot    40.1                    57.4
+  ==========  ======================  ======================
+
+  The larger resistor carries the gate leakage of nbf's loads and the wider switch's leakage,
+  so nbf sits about a millivolt under nb. An operating point of bias, vtoi and vco at the
+  lock point, run by hand with the decks' 10 Gohm shunts, put it 1.4 mV under nb at typical
+  (0.2 mV before), 0.4 mV of it through the shunt. In the estimate's ring run at band 8 and
+  vctl 0.337 V the ring ran at 4.451 GHz against 4.506 GHz before.
+  The loop takes such an offset up in vctl, and the blocks bench's lock points rose by
+  0.03 V. The resistor stays at 10 Mohm because a larger one would move the band curves
+  further.
+
+Attempt 2, band DAC's copy of nbf (oscillator cell)
+  Nq1 to Nq4 went from 2, 2, 8 and 8 fins to 64 fins each, so the copy carries 320 uA through
+  a 1:1 pmos mirror and nbd keeps its 5 uA a fin. The copy's white noise relative to its
+  current falls about 32 times, and the 1:4 mirror no longer multiplies Nq1 and Nq2's noise.
+  The cells' current is unchanged, but the oscillator cell draws 0.56 mA more. A hand-run
+  operating point of bias, vtoi and vco at band 8 and vctl 0.364 V gives 2.25 and 2.81 mA of
+  supply before and after, with nbd and itune within 0.1 mV of their former levels. A low-pass on nbd after the copy was not
+  tried. Its corner would have to lie far below the loop's bandwidth, so the cells would
+  settle over tens of microseconds after power-down, and the oscillator cell has no fast
+  input for a bypass like the bias cell's.
+
+Attempt 3, nbr mirror (oscillator cell)
+  Ncp and Ncn went from 108 to 432 fins. The nbr diode keeps its current density, so every
+  nmos ring source copies the same current, and the mirror's noise relative to its current
+  falls four times. The copy draws 0.44 mA more (2.81 to 3.25 mA in the same operating
+  point), and itune and nbr stay within 0.1 mV. A capacitor on nbr was not tried. nbr
+  is a diode of a few hundred ohms, so a pole below the loop's bandwidth would need
+  nanofarads. A resistor before the capacitor would make the nmos sources lag the header,
+  and the oscillator's gain would then fall above the filter's corner.
 
 What was not run
 ----------------
@@ -266,3 +393,16 @@ What was not run
 - The divider's tail noise through the unfiltered nb is not counted.
 - The header and pump decks take a 10 Gohm shunt on every node for their operating points,
   70 pA at 0.7 V.
+- Every deck holds slow low, as in band search and lock. Once the outputs are released slow
+  is high, and each enabled band cell's gate then sits behind its 100 Mohm and 0.1 pF
+  (16 kHz). That filters the DAC copy's and the cell switches' noise and adds the 100 Mohm
+  resistors' own. One hand run at typical, ratio 18, with all three attempts, reran only the
+  header deck with slow at vdd and read it with ``--reuse`` (the ring transient kept slow
+  low). It gave 6.56 ps in all, with the DAC copy at 0.06 ps and the cell switches at
+  0.07 ps, but the fifteen 100 Mohm resistors, read per device from the same outputs, at
+  3.9 ps. The released state thus trades the switches' share for the ramp resistors', and
+  the committed decks do not run it.
+- After the attempts the estimate ran at typical, slow and fast, ratio 18 only (section
+  Attempts). Ratios 14 and 16 and the crossings have not run. The blocks and startup benches
+  have run at typical only, and the qdiv_lock, settle, cycles (power row) and loop benches
+  have not run on the changed cells.

@@ -74,7 +74,7 @@ met).
 Device                     Fins    l      Note
 =========================  ======  =====  =====================================
 header diode (itune)       864     40n    8 times one ring source
-nbr copy and diode         108     40n    gate for the nmos sources
+nbr copy and diode         432     40n    gate for the nmos sources
 main source, per node      108     40n    pmos on itune, nmos on nbr
 latch source, per node     27      40n    a quarter of the main source
 main switch                36      20n    gated by the previous node
@@ -103,15 +103,19 @@ the operating point its DC path.
 Header and band DAC
 -------------------
 
-The header is an 864-fin pmos diode, and each ring source mirrors it 1:8. The
-base device on nbf is 177 fins (885 uA) and sets band 0 together with the
-vtoi offset. Each band cell is an 11-fin l=40n nmos (55 uA), which moves each
+The header is an 864-fin pmos diode, and each ring source mirrors it 1:8. A
+432-fin pmos copy feeds the 432-fin nbr diode, so each nmos source copies nbr
+at 1:4. The copy carries four ring sources' current, because its noise moves
+every nmos source together. The base device on nbf is 177 fins (885 uA) and
+sets band 0 together with the vtoi offset. Each band cell is an 11-fin l=40n nmos (55 uA), which moves each
 ring source by about 6.9 uA. Cell k is on for codes k and above, so the steps
 are monotonic by construction.
 
 Each cell's gate sits on 0.1 pF and is fed through 100 Mohm from a switched
-node d_k, which is either nbd or vss. nbd is a local copy of nbf (an 8-fin
-diode carrying 40 uA), so switching cells do not pull nbf. With slow low, an
+node d_k, which is either nbd or vss. nbd is a local copy of nbf (a 64-fin
+diode carrying 320 uA through a 1:1 pmos mirror), so switching cells do not
+pull nbf. The copy runs at 32 units because nothing filters it, and the cells
+repeat its white noise at their gain. With slow low, an
 nmos shorts the 100 Mohm and a cell follows its code at once. With slow
 high the gate ramps with a time constant of 10 us at typical and 6.4 us at the
 fast corner, where R and C are both 0.8 times nominal.
@@ -268,7 +272,7 @@ Ramp capacitors dragged the bias
   With 0.5 pF per cell charged from a 10 uA copy of nbf, a step of three cells
   pulled the other cells' gates down and took tens of nanoseconds to recover.
   The capacitor is now 0.1 pF behind 100 Mohm, and the nbd copy carries
-  40 uA.
+  40 uA (320 uA today, for its noise).
 
 Floating decoder nodes at the fast corner
   At the fast corner the operating point failed with most cells on, even with
