@@ -258,9 +258,10 @@ Ring stages (oscillator cell)
 Attempts
 --------
 
-Three circuit changes were tried, one on each device group of the findings. Each keeps the
-DC current of the header, the band cells and the ring, and the band table. Every row below
-is one run of::
+Three circuit changes were tried, one on each device group of the findings. Each was meant
+to keep the DC current of the header, the band cells and the ring, and the band table.
+Attempts 2 and 3 do, while attempt 1 moves nbf by about a millivolt through leakage (below).
+Every row below is one run of::
 
     .venv/bin/python -m fabricpll.model.noise --corner typical --pick 18:8:0.337
 
@@ -290,11 +291,12 @@ After the three attempts the ring stages are the largest source (4.12 ps), and t
 source (4.76 ps) comes next. Within the header the largest group is now the band cells'
 pass and bypass switches (Npass and Nbyp, 2 fins each, in series with every enabled cell's
 gate while slow is low). Their channel noise sits on the cell gates and gives 3.34 ps
-(3.29 ps for the cells as first built, printed as ``jitter_cell_switches_ps``). The
-blocks bench at typical (``signoff sim signoff/fabricpll.toml blocks --corner typical``) meets
-every row it measures, before and after (jitter and cold start print no figure yet). The figures that moved are below, and the others
-(Kvco 1.61 to 1.84 GHz/V, divider tail step 10.79 uA, reference spur -119.7 dBc) moved by
-under 0.5 %.
+(3.29 ps for the cells as first built, printed as ``jitter_cell_switches_ps``).
+
+The blocks bench at typical (``signoff sim signoff/fabricpll.toml blocks --corner typical``)
+meets every row it measures, before and after (jitter and cold start print no figure yet).
+The figures that moved are below. The others (Kvco 1.61 to 1.84 GHz/V, divider tail step
+10.79 uA, reference spur -119.7 dBc) moved by under 0.5 %.
 
 ==========================  ======  =====
 Figure                      Before  After
