@@ -341,7 +341,8 @@ Attempt 1, nbf low-pass (bias cell)
   times below, before and after. The startup bench at typical (``signoff sim
   signoff/fabricpll.toml startup --corner typical``, 1310 CPU s) gives 30.83 ns for the
   oscillator and 17.32 ns for the divider, against 63.35 and 13.69 ns in the CI run of
-  commit 9921d3c and the 256 ns rows. It has not run at slow or fast since.
+  commit 9921d3c and the 256 ns rows. At slow (1208 CPU s) it gives 93.05 and 27.63 ns,
+  against 60.62 and 21.76 ns in that run.
 
   ==========  ======================  ======================
   Corner      nbf settle before (ns)  nbf settle after (ns)
@@ -405,6 +406,6 @@ What was not run
   3.9 ps. The released state thus trades the switches' share for the ramp resistors', and
   the committed decks do not run it.
 - After the attempts the estimate ran at typical, slow and fast, ratio 18 only (section
-  Attempts). Ratios 14 and 16 and the crossings have not run. The blocks and startup benches
-  have run at typical only, and the qdiv_lock, settle, cycles (power row) and loop benches
-  have not run on the changed cells.
+  Attempts). Ratios 14 and 16 and the crossings have not run. The blocks bench has run at
+  typical only and the startup bench at typical and slow, and the qdiv_lock, settle, cycles
+  (power row) and loop benches have not run on the changed cells.
