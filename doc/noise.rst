@@ -342,7 +342,8 @@ Attempt 1, nbf low-pass (bias cell)
   signoff/fabricpll.toml startup --corner typical``, 1310 CPU s) gives 30.83 ns for the
   oscillator and 17.32 ns for the divider, against 63.35 and 13.69 ns in the CI run of
   commit 9921d3c and the 256 ns rows. At slow (1208 CPU s) it gives 93.05 and 27.63 ns,
-  against 60.62 and 21.76 ns in that run.
+  against 60.62 and 21.76 ns in that run, and at fast (1416 CPU s) 38.44 and 8.86 ns,
+  against 35.78 and 7.37 ns.
 
   ==========  ======================  ======================
   Corner      nbf settle before (ns)  nbf settle after (ns)
@@ -407,5 +408,5 @@ What was not run
   the committed decks do not run it.
 - After the attempts the estimate ran at typical, slow and fast, ratio 18 only (section
   Attempts). Ratios 14 and 16 and the crossings have not run. The blocks bench has run at
-  typical only and the startup bench at typical and slow, and the qdiv_lock, settle, cycles
-  (power row) and loop benches have not run on the changed cells.
+  typical only and the startup bench at typical, slow and fast. The qdiv_lock, settle,
+  cycles (power row) and loop benches have not run on the changed cells.
