@@ -116,11 +116,13 @@ the step moves the ring's frequency (band 8 at fast read -82 ppm at 3 ps and +38
 correction of 0.265. The rows still open (jitter, cold start, the quadrature bench and
 the logic's flow) stand in `signoff/pending`, with their figures where they have one.
 
-The random jitter estimate (`.venv/bin/python -m fabricpll.model.noise`, run outside CI at
-each corner, from simulated sensitivities and device noise through a stand-in loop) gives 17.83, 19.29 and 17.40 ps rms at typical, slow
-and fast, and 19.43 and 16.61 ps at slow_cold and fast_hot, against the 4 ps rows. Its
-largest sources are the bias cell's nbf low-pass resistor, the band DAC's unfiltered copy of
-nbf and the ring stages (doc/noise.rst, doc/plots/phase-noise.png).
+The random jitter estimate (`.venv/bin/python -m fabricpll.model.noise`, run outside CI, from
+simulated sensitivities and device noise through a stand-in loop) gave 17.83, 19.29 and 17.40 ps
+rms at typical, slow and fast, and 19.43 and 16.61 ps at slow_cold and fast_hot, for the cells
+as first built. After three attempts on its largest sources (the bias cell's nbf low-pass, the
+band DAC's copy of nbf and the nbr mirror) it gives 6.57, 8.04 and 5.44 ps at typical, slow and
+fast, ratio 18, against the 4 ps rows; the crossings have not run since. The largest sources
+are now the ring stages and the band cells' switches (doc/noise.rst, section Attempts).
 
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around a stand-in loop with
 the plan's values (logic bench, no corner, same CI run): 24 cases, none failed
