@@ -282,3 +282,9 @@ build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
 #. **Margin capped at the largest step.** With steps of 0, 1 and 3 % the figure could not
    exceed 3 %, so it said nothing about how far the lock range reaches. Fix: steps out to 20 %,
    with the first drop ending the search at that end.
+#. **Band 10 stopped at the fast corner after the nbf change.** With the bias cell's nbf
+   low-pass at 10 Mohm and 15 pF (a jitter attempt, doc/noise.rst), band 10 at the fast corner
+   stopped at 2.3 ns with "Timestep too small" at node vdd, under the 1 Tohm shunt. A halved
+   step stopped as well, the former bias cell ran through, and method=gear stopped at the
+   first point. Fix: the lock deck takes the 10 Gohm shunt of the band decks, under which the
+   same deck runs through. nbf feeds nothing in the lock deck.

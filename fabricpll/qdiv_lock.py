@@ -173,7 +173,10 @@ def deck(band, steps, vdd):
     max_step = 1 / (fastest * POINTS_PER_CYCLE)
     bits = [(band >> bit) & 1 for bit in range(4)]
     guesses = decode_guesses(band, vdd)
-    lines = [f"* qdiv lock, band {band}", spice.header(), spice.OPTIONS, netlist,
+    # With the bias cell's nbf low-pass at 10 Mohm and 15 pF, band 10 at the fast corner stopped
+    # at 2.3 ns with a time step too small (node vdd) under the 1 Tohm shunt, and ran through
+    # under 10 Gohm. nbf feeds nothing here, and 10 Gohm leaks under 0.1 nA a node.
+    lines = [f"* qdiv lock, band {band}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
              "vdd vdd 0 {vdd}", *bias_lines(netlist),
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
              "vslow slow 0 0",
