@@ -191,55 +191,56 @@ midpoint, vctl lies inside the comparator window and the oscillator is within 10
 Results
 -------
 
-All figures below come from ``make logic LOGIC_FLAGS=--standin``, the RTL in Icarus
-closed around the stand-in loop model with the plan's values. None comes from the fitted
-model or the schematic. The run takes about 13 s of CPU for 24 cases and the reset test,
-which reads no unknown output.
+All figures below come from the logic bench in the CI run of commit 6812d76: the RTL in
+Icarus closed around the model fitted at typical from the bench's own transistor runs (model
+and RTL, fit from the schematic). The bench took 1106 CPU seconds, most of it the fit's
+transistor runs. The reset test read no unknown output, and no case is listed as a miss.
 
 =================================  ===========  ==================================================
 Case                               Result       Figures
 =================================  ===========  ==================================================
-cold_start_r14                     pass         released at 2.896 us, within 20 ps and 100 ppm by
-                                                then, band 3
-cold_start_r16                     pass         2.896 us, band 5
-cold_start_r18                     pass         2.896 us, band 7
+cold_start_r14                     pass         released at 2.896 us, within 20 ps and 100 ppm
+                                                at 3.92 us, band 3, vctl 0.332 V
+cold_start_r16                     pass         4.104 us, band 5, vctl 0.397 V
+cold_start_r18                     pass         3.56 us, band 8, vctl 0.367 V
 band_boundary_45                   pass         target 0.45 of a step above band 5: band 5,
-                                                vctl 0.420 V, cold start 4.784 us
-band_boundary_55                   pass         0.55 of a step above band 5: band 6, vctl 0.280 V,
-                                                cold start 5.072 us
-band_boundary_75                   pass         0.75 of a step above band 5: band 6 counts 65
-                                                and is refused, the check moves 5 to 6,
-                                                vctl 0.311 V, cold start 4.632 us
+                                                vctl 0.397 V, cold start 4.096 us
+band_boundary_55                   pass         0.55 of a step above band 5: band 5, vctl 0.407 V,
+                                                cold start 4.184 us
+band_boundary_75                   pass         0.75 of a step above band 5: band 6,
+                                                vctl 0.324 V, cold start 3.988 us
 band15_short_0p5, _1p2, _3         pass         calibration failure at 2.12 us on code 15,
                                                 never released
 band0_long_0p5, _1p2, _3           pass         calibration failure at 2.12 us on code 0,
                                                 never released
-divider_drops_out                  pass         band 6's divider out of range (the first code
-                                                above the target tried after a kept one):
-                                                codes 8, 4, 6, 5 tried, lock on 5
-pump_idle_during_search            pass         vctl held within 1 mV over the 466 cycles of
-                                                search, fbsync high only the two cycles before
-                                                preset falls
-released_drift_step                listed miss  step from band 5 to 6 at vctl 0.46 V: peak
-                                                3057 ppm (0.1 % needed), peak phase -1.10 ns, no
-                                                loss of lock
-drift_step_reversed                pass         lo 1598 cycles after the step, reversal flagged
+divider_drops_out                  pass         band 6's divider out of range: codes 8, 4, 6, 5
+                                                tried, lock on 5
+pump_idle_during_search            pass         vctl moved 0.019 mV over the 466 cycles of search
+released_drift_step                pass         step from band 5 to 6 at vctl 0.46 V: peak
+                                                288 ppm (0.1 % allowed), peak phase -118 ps,
+                                                no loss of lock
+drift_step_reversed                pass         lo 1881 cycles after the step, reversal flagged
                                                 2049 cycles after it, band kept
 loss_of_lock_and_reacquisition     pass         12 cycles of divider drop-out: flag, search,
                                                 released again 2.60 us later on band 5
 feedback_jitter                    pass         1000 cycles of fb within +-40 ps of the
-                                                reference edge (515 before, 485 after), lock held
+                                                reference edge (471 before, 529 after), lock held
 reset_during_search                pass         all outputs at their reset values, then a cold
                                                 start at ratio 18
 bypass_while_released              pass         byp follows the register, lock and rel held
 ratio_change                       pass         16 to 18 while released: released again 2.63 us
-                                                later on band 7
+                                                later on band 8
 rail_at_top_band                   pass         hi held at code 15: loss of lock 2051 cycles
-                                                after hi, calibration failure 5028 cycles later
+                                                after hi, calibration failure 464 cycles later
 band_held                          pass         band 5 held: 18 cycles of preset, no search, a
                                                 loss of lock keeps band 5
 no_feedback_clock                  pass         calibration failure on code 15, never released
 =================================  ===========  ==================================================
+
+The band cell's ramp in the fitted model is the cell's 100 Mohm and 0.1 pF at the corner
+(10 us at typical, by calculation), so the released drift step now stays well inside 0.1 %.
+With the stand-in's 1 us ramp it peaked at 3057 ppm. The reversed step drifts back by 40 ppm
+a reference cycle, so that lo trips inside the first hold-off while the ramp still moves vctl.
 
 In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
 below 4.5 GHz at the pump's upper compliance (0.52 V), or band 0 bottoms out as far above
@@ -250,14 +251,13 @@ target lies 0.45, 0.55 or 0.75 of a step above band 5 at the preset midpoint. Th
 failed when its rule was taken out of a copy of the RTL (runs not kept).
 
 The cold start runs from the first reference edge after reset to the later of the release
-and the last entry of the loop into 20 ps and 100 ppm. With the stand-in's band laws every
-target lies 0.03 of a step below a band's law at the preset midpoint, and the cold start is set
-by the sequence's fixed lengths (530 cycles to close the loop and three windows), because
-the loop settles before the second clean window. A target near half a step off is
-different: the frequency tail after the release then takes 1.9 to 2.2 us, and the cold
-start reaches 5.07 us in band_boundary_55, above the specification's 5 us. This is the
-case of the second design review's R2-3. The boundary cases do not hold it to 5 us,
-because they check the band choice, and the cold-start row is the model's.
+and the last entry of the loop into 20 ps and 100 ppm, and a case holds lock until the loop is
+inside those limits (up to 2500 cycles after the release). A target near half a step off a
+band leaves a frequency tail after the release, which the second design review's R2-3
+predicted. With C1 at 80 pF that tail took the cold start to 5.07 us at typical and 6.67 us at
+slow (blocks bench, CI run of commit b479ad5). With C1 at 60 pF the boundary cases above take
+4.0 to 4.2 us, and the blocks bench's cold start is 4.10, 4.67 and 3.39 us at typical, slow and
+fast (doc/model.rst, section Cold start).
 
 ``make logic-lint`` reads the RTL with slang in yosys, synthesises it and fails on a latch
 or on ``check``. It gives 768 generic cells, 130 of them flip-flops, and no latch. The

@@ -55,66 +55,67 @@ restarts the search. Bypass changes nothing else.
 
 ## Results
 
-Every figure below comes from one run, CI's whole sign-off run of commit 9921d3c (`.ci/run`
+Every figure below comes from one run, CI's whole sign-off run of commit 6812d76 (`.ci/run`
 on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
 oscillator and dividers are behavioural, fitted on transistors at the corner in the same
 bench run, with every other block on transistors, and the rows marked (model), which come
 from the phase-domain model fitted to the transistor runs of the same bench run
-(doc/model.rst).
+(doc/model.rst). The cold start is the logic's RTL in Icarus closed around that model.
 
 | Figure | typical | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Bias unit (2-fin copy of nb) | 9.92 uA | 8.23 uA | 12.04 uA | | blocks |
-| Oscillator, band 0 at vctl 0.22 V | 2.740 GHz | 2.739 GHz | 2.699 GHz | at most 3.5 | blocks |
-| Oscillator, band 15 at vctl 0.48 V | 5.978 GHz | 5.639 GHz | 6.160 GHz | at least 4.5 | blocks |
-| Smallest overlap of adjacent bands | 57.0 % | 53.2 % | 59.9 % | at least 30 % | blocks |
-| Kvco over the 16 bands | 1.61 to 1.85 GHz/V | 1.29 to 1.60 GHz/V | 1.86 to 2.04 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
-| Pump current, ratio 18 | 23.07 uA | 19.41 uA | 28.10 uA | | blocks |
+| Bias unit (2-fin copy of nb) | 9.92 uA | 8.24 uA | 12.04 uA | | blocks |
+| Oscillator, band 0 at vctl 0.22 V | 2.697 GHz | 2.701 GHz | 2.655 GHz | at most 3.5 | blocks |
+| Oscillator, band 15 at vctl 0.48 V | 5.915 GHz | 5.601 GHz | 6.075 GHz | at least 4.5 | blocks |
+| Smallest overlap of adjacent bands | 58.6 % | 55.8 % | 60.6 % | at least 30 % | blocks |
+| Kvco over the 16 bands | 1.64 to 1.87 GHz/V | 1.35 to 1.63 GHz/V | 1.83 to 2.03 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
+| Pump current, ratio 18 | 23.07 uA | 19.43 uA | 28.10 uA | | blocks |
 | Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.12 % | +0.36 % | +0.13 % | within 2 % | blocks |
 | TSPC wrong divisions, I at 4.2 GHz | 0 | 0 | 0 | 0 | blocks |
-| Divider supply, smallest rise from band to band | 10.78 uA | 8.27 uA | 13.33 uA | at least 0 | blocks |
+| Divider supply, smallest rise from band to band | 10.31 uA | 8.21 uA | 12.91 uA | at least 0 | blocks |
 | Divider lock margin beyond each band's span | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
 | The same, wire loads doubled | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
 | Divider margin at the pump's compliance ends | 3 % | 3 % | 3 % | at least 0 (stretch) | qdiv_lock |
-| Oscillator running after pd falls, from the latched state | 63.35 ns | 60.62 ns | 35.78 ns | at most 256 ns | startup |
-| Divider locked after pd falls, from the equal state | 13.69 ns | 21.76 ns | 7.37 ns | at most 256 ns | startup |
-| Closed-loop bandwidth, every ratio and band (model) | 3.82 to 4.62 MHz | 3.45 to 3.83 MHz | 4.19 to 4.90 MHz | 2.5 to 6 MHz | blocks |
-| Jitter-transfer peaking, worst (model) | 0.67 dB | 0.58 dB | 0.84 dB | at most 2 dB | blocks |
-| Phase margin, worst (model) | 63.2 deg | 60.5 deg | 67.3 deg | | blocks |
-| Reference spur at the outputs, ripple only (model) | -119.6 dBc | -119.4 dBc | -120.1 dBc | at most -35 dBc (stretch) | blocks |
-| Settling run, ratio 16, largest edge error over the last 16 cycles | 0.601 ps | 0.386 ps | 0.717 ps | at most 20 ps | settle |
-| The same runs, oscillator frequency error | 2.93 ppm | 3.21 ppm | 2.92 ppm | at most 100 ppm | settle |
-| The same runs, static phase | 0.527 ps | 0.304 ps | 0.639 ps | at most 3 ps (stretch) | settle |
-| Model against the settling run, largest difference, share of the 100 ps step | 1.05 % | 3.17 % | 1.30 % | at most 20 % | settle |
+| Oscillator running after pd falls, from the latched state | 30.83 ns | 93.05 ns | 38.44 ns | at most 256 ns | startup |
+| Divider locked after pd falls, from the equal state | 17.32 ns | 27.63 ns | 8.86 ns | at most 256 ns | startup |
+| Closed-loop bandwidth, every ratio and band (model) | 3.61 to 4.58 MHz | 3.25 to 3.92 MHz | 4.49 to 4.91 MHz | 2.5 to 6 MHz | blocks |
+| Jitter-transfer peaking, worst (model) | 0.92 dB | 0.79 dB | 1.06 dB | at most 2 dB | blocks |
+| Phase margin, worst (model) | 62.1 deg | 59.2 deg | 65.5 deg | | blocks |
+| Reference spur at the outputs, ripple only (model) | -119.8 dBc | -119.6 dBc | -120.1 dBc | at most -35 dBc (stretch) | blocks |
+| Cold start to released outputs within 20 ps and 100 ppm, worst ratio (model, RTL) | 4.10 us | 4.67 us | 3.39 us | at most 5 us | blocks |
+| Settling run, ratio 16, largest edge error over the last 16 cycles | 1.034 ps | 0.285 ps | 1.162 ps | at most 20 ps | settle |
+| The same runs, oscillator frequency error | 3.22 ppm | 4.12 ppm | 2.30 ppm | at most 100 ppm | settle |
+| The same runs, static phase | 0.931 ps | 0.121 ps | 1.101 ps | at most 3 ps (stretch) | settle |
+| Model against the settling run, largest difference, share of the 100 ps step | 0.54 % | 4.06 % | 0.34 % | at most 20 % | settle |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | 0 | 0 | cycles |
-| Pump correction against edge error, ten cycles | 0.76 | 0.74 | 0.80 | 0.5 to 2 | cycles |
-| Power in lock at 2.25 GHz | 2.04 mW | 1.67 mW | 2.60 mW | at most 20 mW | cycles |
-| Whole loop, ratio 16, largest edge error over the last 16 cycles | 15.35 ps | | | at most 20 ps | loop |
-| The same run, output frequency error | 17.7 ppm | | | at most 100 ppm | loop |
-| The same run, static phase | 14.69 ps | | | at most 3 ps (stretch) | loop |
-| Model against the whole loop, largest difference | 10.47 % | | | at most 20 % | loop |
-| Logic cases failed, not counting the listed miss (stand-in loop, no corner) | 0 of 24 | | | 0 | logic |
+| Pump correction against edge error, ten cycles | 0.75 | 0.71 | 0.79 | 0.5 to 2 | cycles |
+| Power in lock at 2.25 GHz | 2.73 mW | 2.22 mW | 3.50 mW | at most 20 mW | cycles |
+| Whole loop, ratio 16, largest edge error over the last 16 cycles | 18.06 ps | | | at most 20 ps | loop |
+| The same run, output frequency error | 21.7 ppm | | | at most 100 ppm | loop |
+| The same run, static phase | 17.47 ps | | | at most 3 ps (stretch) | loop |
+| Model against the whole loop, largest difference | 11.02 % | | | at most 20 % | loop |
+| Logic cases failed, none listed as a miss (model fitted at typical, no corner) | 0 of 24 | | | 0 | logic |
 | Logic outputs unknown after reset (no corner) | 0 | | | 0 | logic |
 
-At the crossings the same run gives band 0 at 2.660 GHz and 3.164 GHz, band 15 at 5.570 and
-6.728 GHz and an overlap of 56.9 and 54.4 % (slow_cold and fast_hot, blocks bench), and
-bandwidths of 3.66 to 4.34 and 4.13 to 4.73 MHz with a peaking of 0.65 and 0.85 dB (model),
+At the crossings the same run gives band 0 at 2.614 GHz and 3.126 GHz, band 15 at 5.498 and
+6.685 GHz and an overlap of 57.4 and 55.7 % (slow_cold and fast_hot, blocks bench), and
+bandwidths of 3.36 to 4.22 and 3.82 to 4.95 MHz with a peaking of 0.78 and 1.18 dB (model),
 against the same limits. The divider margins are the largest step the divider bench tries (20 %)
 with every band still locked, so the lock range's edge lies further out. The settling runs
 start from the lock value of vctl with the reference 100 ps ahead of fb and run 1.03 us.
 
-The whole-loop run starts from preset codes with the reference 100.04 ps ahead of fb and
-runs 48 reference cycles (about 200 ns). Its edge error stays within 20 ps from 68 ns on,
-but it ends 14.7 ps off, on the tail of an undershoot, against the 3 ps stretch row; the
-run before the uic start of the whole deck ended 0.98 ps off. The cycles bench runs its
-closed loop at 2 ps, because at the fast corner a 3 ps run stopped at 20.5 ns with a time
-step too small at the reference driver. Its probe and start run take the same step, since
-the step moves the ring's frequency (band 8 at fast read -82 ppm at 3 ps and +385 ppm at
-2 ps at the same vctl), and a probe at 3 ps had started the fast loop 650 ppm off, with a
-correction of 0.265. The rows still open (jitter, cold start, the quadrature bench and
-the logic's flow) stand in `signoff/pending`, with their figures where they have one.
+The filter's C1 is 60 pF, down from the plan's 80 pF. With 80 pF the cold start took 5.07 us
+at typical and 6.67 us at slow (blocks bench, CI run of commit b479ad5), because a target near
+half a step off a band leaves a frequency tail after the release (doc/model.rst, section Cold
+start). The whole-loop run starts from preset codes with the reference 99.85 ps ahead of fb and
+runs 48 reference cycles (about 200 ns). Its edge error stays within 20 ps from 64 ns on, but
+it ends 17.5 ps off on the tail of an undershoot, against the 3 ps stretch row. With 80 pF the
+same run gave 15.35 ps over the last 16 cycles (CI run of commit 9921d3c). The cycles bench
+runs its closed loop at 2 ps, because at the fast corner a 3 ps run stopped at 20.5 ns with a
+time step too small at the reference driver. The rows still open (jitter, the quadrature bench
+and the logic's flow) stand in `signoff/pending`, with their figures where they have one.
 
 The random jitter estimate (`.venv/bin/python -m fabricpll.model.noise`, run outside CI, from
 simulated sensitivities and device noise through a stand-in loop) gave 17.83, 19.29 and 17.40 ps
@@ -124,11 +125,10 @@ band DAC's copy of nbf and the nbr mirror) it gives 6.57, 8.04 and 5.44 ps at ty
 fast, ratio 18, against the 4 ps rows; the crossings have not run since. The largest sources
 are now the ring stages and the band cells' switches (doc/noise.rst, section Attempts).
 
-The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around a stand-in loop with
-the plan's values (logic bench, no corner, same CI run): 24 cases, none failed
-outside the one listed miss (a released band step with the band cell's 1 us ramp, 3057 ppm
-at its peak against 0.1 %), no unknown output after reset, and a cold start of 2.90 us at
-every ratio, 5.07 us with the target half a step off a band.
+The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around the model fitted at typical
+from the logic bench's own transistor runs (same CI run): 24 cases, none failed and none listed
+as a miss, no unknown output after reset, and a cold start of 3.56 to 4.10 us over the three
+ratios, 4.18 us with the target 0.55 of a step off a band.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
@@ -159,20 +159,18 @@ make test   # the tests and the whole sign-off run, as CI makes them
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest, control,
 cocotb) on
 first use. `.ci/run` installs what it uses and calls `make test`. In the last whole CI run on a clean
-clone (commit 9921d3c, with `CI=true` and no HOME, the 8-core machine otherwise idle) the
-spec phase took 5499 s (92 minutes) and passed or stood in `signoff/pending` on every row.
-Its fault phase, with nine reruns of the blocks bench (the filter fault included), was
-still running when these notes were written, so that run's total wall time is not known.
-The filter fault has since left the configuration until the blocks bench is back inside its
-budget (`signoff/pending`, fault-model), which leaves six blocks reruns. The benches' own
-printed CPU figures add up to 617 minutes: qdiv_lock 6 runs of 42 to 46 minutes, blocks 5
-of 20 to 23, cycles 3 of 21 to 25, settle 3 of 21 to 24, startup 3 of 18 to 22, loop 1 of
-52 and logic 1 of 0.4. These CPU figures are about a third higher than the same decks gave
-in earlier whole runs (loop 3130 s against 2288 s). In wall time against each bench's limit
-the slowest corner ran: loop 57 of 110 minutes (now 120), qdiv_lock 45 of 100, cycles 30
-of 70, settle 24 of 70, startup 22 of 45 (now 50) and blocks 22 of 60. The run of commit
-3d8952d, green with the machine shared (load about 10), took 6591 s in all. On a 2-core
-machine the whole run would take over four hours, past CI's two-hour limit.
+clone (commit 6812d76, with `CI=true` and no HOME, the 8-core machine otherwise idle) the
+spec phase took 4525 s (75 minutes) and passed or stood in `signoff/pending` on every row.
+The benches' own printed CPU figures add up to about 500 minutes: qdiv_lock 6 runs of 21 to
+23 minutes, blocks 5 of 17 to 18, cycles 3 of 23 to 27, settle 3 of 22 to 26, startup 3 of
+20 to 23, loop 1 of 52 and logic 1 of 18. Each bench's minutes are at least twice its
+largest CPU figure. In wall time against its limit the slowest corner ran: loop 57 of 120
+minutes, qdiv_lock 23 of 100, cycles 30 of 70, settle 26 of 70, startup 23 of 50, blocks 18
+of 60 and logic 18 of 40. That run still planted four faults, and signoff gives each fault
+the cores divided by the number of faults, so its fault phase reran the blocks bench in two
+rounds; it had not ended when these notes were written. The configuration now plants two
+faults (the filter and the logic), whose reruns take one round of about 20 minutes, and the
+two band-bit faults stand in `signoff/pending`.
 
 | Target | What it does |
 |---|---|
