@@ -80,8 +80,8 @@ def main():
         print(f"the failed checks are in {folder / 'cases.log'}")
     for case, entry in by_case.items():
         print(f"figures {case}: " + ", ".join(f"{key} {value}" for key, value in entry.items() if key != "case"))
-    for ratio in (14, 16, 18):
-        entry = by_case.get(f"cold_start_r{ratio}")
+    for ratio, case in logic.COLD_STARTS.items():
+        entry = by_case.get(case)
         if entry:
             print(f"cold_start_r{ratio}_us = {entry['cold_start_us']}")
     model = ("the stand-in of tests/logic" if args.standin else "fabricpll.model, plan values" if args.plan

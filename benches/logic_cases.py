@@ -313,7 +313,7 @@ async def hold_lock(bench, cycles, flagged=False):
 
 def inside(record, ratio):
     ppm = (record.frequency / target_hz(ratio) - 1) * 1e6
-    return abs(record.phase_error) <= 20e-12 and abs(ppm) <= 100
+    return abs(record.phase_error) <= figures.PHASE_LIMIT and abs(ppm) <= figures.PPM_LIMIT
 
 
 async def cold_start_case(dut, ratio):

@@ -36,7 +36,12 @@ def _finite(value, name):
     return value
 
 
-def settled_from(phase_errors, frequencies, target_hz, phase_limit=20e-12, ppm_limit=100.0):
+# a loop counts as settled within these
+PHASE_LIMIT = 20e-12
+PPM_LIMIT = 100.0
+
+
+def settled_from(phase_errors, frequencies, target_hz, phase_limit=PHASE_LIMIT, ppm_limit=PPM_LIMIT):
     """First cycle from which every later cycle holds the phase and frequency limits.
 
     A cycle with no feedback edge (nan phase) counts as outside. Raises when the last cycle

@@ -5,7 +5,7 @@ import re
 import resource
 from pathlib import Path
 
-from fabricpll import bands, measure, spice
+from fabricpll import bands, measure, pump, spice
 
 REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -43,7 +43,7 @@ SAVED = ("v(ref)", "v(fb)", "v(yi)", "v(yq)", "v(xpll.op)", "v(xpll.vctl)",
          "v(xpll.xlpf.zero)", "v(vdd)", "i(vdd)", "v(xpll.up)", "v(xpll.dn)")
 
 
-C1 = 60e-12
+C1 = pump.FILTER_C1
 C2 = 2.7e-12
 
 

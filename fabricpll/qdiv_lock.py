@@ -9,7 +9,8 @@ from fabricpll import bands, measure, spice
 
 # span offsets and compliance offsets beyond each end, in %. Every band at typical, slow and
 # fast, at both wire loads, held lock at every step of 0, 1, 3, 6, 10, 15 and 20 % (whole CI
-# run, schematic), so the steps between are coarse: the figure is a margin to 5 % or better.
+# run, schematic), so the steps between are coarse: the figure resolves the margin to 5 % up
+# to 10 % and to 10 % beyond.
 SPAN_OFFSETS = (0.0, 5.0, 10.0, 20.0)
 COMPLIANCE_OFFSETS = (0.0, 3.0)
 COMPLIANCE_VCTL = (0.18, 0.52)
