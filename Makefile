@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump tspc logic logic-lint clean
+.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump tspc band-ramp logic logic-lint clean
 
 venv: .venv/.installed
 
@@ -54,6 +54,11 @@ pump: venv
 # TSPC division check at one corner, outside CI (TSPC_FLAGS=--sweep, --clk-ghz, --ratios, --release-periods)
 tspc: venv
 	$(PYTHON) -m fabricpll.tspc_check build/tspc/$(CORNER) --corner $(CORNER) $(TSPC_FLAGS)
+
+# band cells with slow high at one corner, outside CI: the operating-point pair at bands 15 and 5
+# and the current ramp of a code step
+band-ramp: venv
+	$(PYTHON) -m fabricpll.band_ramp --corner $(CORNER) --band 5
 
 # Each block's shortest bench at the two crossing corners and the two pairings of passives
 # against transistors, outside CI. Every run's figures land in build/crossings/BENCH-CORNER.txt;

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fabricpll import bands, bias, logic, pump, spice, tspc_check  # noqa: E402
+from fabricpll import band_ramp, bands, bias, logic, pump, spice, tspc_check  # noqa: E402
 from fabricpll.model import fit as model_fit, linear, spur  # noqa: E402
 
 TSPC_CLOCK_GHZ = 4.2
@@ -61,6 +61,10 @@ def main():
     print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
     print(f"filter_cpu_s = {pump._cpu() - started:.0f}")
 
+    # band cells with slow high: the leakage step and the current ramp, for the model
+    ramp, shape = band_ramp.measure(folder / "ramp")
+    band_ramp.print_figures(ramp)
+
     # TSPC dividing with I at the fast corner's top band
     check = tspc_check.check_tspc(folder / "tspc", clk_ghz=TSPC_CLOCK_GHZ)
     for ratio, entry in sorted(check["ratios"].items()):
@@ -74,7 +78,8 @@ def main():
     # the model, fitted to the runs above
     fit = model_fit.build(spice.corner_name(), spice.corner_value("vdd"), table, currents, pfd=pfd,
                           tspc_delay=sum(delays) / len(delays) * 1e-12, filter_rc=(resistance, c1, c2),
-                          rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))
+                          rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"),
+                          ramp=band_ramp.model_inputs(ramp, shape))
     fit.save(folder)
     for note in fit.notes:
         print(f"model fit: {note}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Fit of the phase-domain model to the block benches' transistor runs."""
 
+import bisect
 import dataclasses
 import functools
 import json
@@ -89,8 +90,27 @@ class BandLaw:
         low, high = self.vctl[0], self.vctl[-1]
         return (low, self.hz[0], float(slope(low))), (high, self.hz[-1], float(slope(high)))
 
+    @functools.cached_property
+    def _pieces(self):
+        return self._curve.x.tolist(), self._curve.c.T.tolist()
+
+    def _at(self, v):
+        """frequency() for one float, without numpy's per-call cost (the per-cycle model's inner loop)."""
+        (low, f_low, g_low), (high, f_high, g_high) = self._ends
+        if v < low:
+            return (f_low + g_low * (v - low)) * self.scale
+        if v > high:
+            return (f_high + g_high * (v - high)) * self.scale
+        points, pieces = self._pieces
+        index = min(max(bisect.bisect_right(points, v) - 1, 0), len(pieces) - 1)
+        a, b, c, d = pieces[index]
+        x = v - points[index]
+        return (((a * x + b) * x + c) * x + d) * self.scale
+
     def frequency(self, vctl):
         """Oscillator frequency in Hz."""
+        if isinstance(vctl, float):
+            return self._at(vctl)
         v = np.asarray(vctl, dtype=float)
         (low, f_low, g_low), (high, f_high, g_high) = self._ends
         inside = np.clip(v, low, high)
@@ -149,6 +169,10 @@ class Fit:
     dead_zone: float = 0.0
     # ratio -> ((vctl...), (up A...), (down A...)) where the pump was swept
     icp_points: dict = field(default_factory=dict)
+    # band cells while slow is high (fabricpll.model.ramp): slow_tau is a gate's rise
+    ramp_fall_tau: float = 0.0
+    ramp_shape: tuple = ()
+    slow_step: float = 0.0
     # what came from the plan or a calculation rather than a run
     notes: tuple = ()
 
@@ -167,6 +191,7 @@ class Fit:
         high, low = self.window
         if not low < high:
             raise ModelError(f"window {self.window} must be (hi_trip, lo_trip) with lo below hi")
+        _check_ramp(self.ramp_fall_tau, self.ramp_shape, self.slow_step)
 
     # derived
 
@@ -250,6 +275,7 @@ class Fit:
                                     for ratio, rows in data.get("icp_points", {}).items()}
             values["window"] = tuple(float(v) for v in data["window"])
             values["notes"] = tuple(data.get("notes", ()))
+            values["ramp_shape"] = tuple(float(v) for v in data.get("ramp_shape", ()))
             names = {item.name for item in dataclasses.fields(cls)}
             unknown = set(values) - names
             if unknown:
@@ -263,6 +289,14 @@ class Fit:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(self.as_dict(), indent=1) + "\n")
         return path
+
+
+def _check_ramp(fall_tau, shape, slow_step):
+    if not (math.isfinite(fall_tau) and fall_tau >= 0 and math.isfinite(slow_step) and 0 <= slow_step < 1):
+        raise ModelError(f"ramp_fall_tau {fall_tau!r} and slow_step {slow_step!r} must be finite and not negative")
+    if shape and (len(shape) < 2 or shape[0] != 0 or shape[-1] != 1
+                  or any(b < a for a, b in zip(shape[:-1], shape[1:]))):
+        raise ModelError("ramp_shape must rise from 0 to 1")
 
 
 def _solve(law, target, low, high):
@@ -337,13 +371,13 @@ def pump_points(figures, points=(0.18, 0.22, 0.35, 0.48, 0.52)):
 
 
 def build(corner, vdd, band_table, currents, pfd=None, tspc_delay=None, preset=None, window=None,
-          filter_rc=None, rscale=1.0, cscale=1.0):
+          filter_rc=None, rscale=1.0, cscale=1.0, ramp=None):
     """A Fit from the block runs' results; whatever is None is taken from the plan with a note.
 
     band_table is fabricpll.bands.measure_bands' result, currents is
     fabricpll.pump.measure_currents' figures, pfd is fabricpll.pump.measure_pfd's figures
-    at zero offset, preset is measure_preset's, window is measure_window's and filter_rc
-    is measure_filter's (R, C1, C2).
+    at zero offset, preset is measure_preset's, window is measure_window's, filter_rc
+    is measure_filter's (R, C1, C2) and ramp is fabricpll.band_ramp.model_inputs'.
     """
     notes = []
     if filter_rc is None:
@@ -386,13 +420,22 @@ def build(corner, vdd, band_table, currents, pfd=None, tspc_delay=None, preset=N
                             + (window["win_lo_off_v"] - window["win_lo_on_v"]))
     notes.append(f"divider_range is {DIVIDER_MARGIN:.0%} beyond each band's compliance frequencies, "
                  "the lower bound of the qdiv_lock bench, not measured here")
-    notes.append("slow_tau is the band cell's 100 Mohm and 0.1 pF at the corner's rscale and cscale, by calculation")
+    band_cells = ramp_fields(ramp, rscale, cscale, notes)
     return Fit(corner=corner, vdd=vdd, bands=bands, lock_vctl=picks, icp=icp, icp_mismatch=mismatch,
                leak=leak, min_pulse=min_pulse, r=filter_rc[0], c1=filter_rc[1], c2=filter_rc[2],
                window=tuple(trips), window_hysteresis=hysteresis, divider_range=divider_ranges(bands),
-               tspc_delay=tspc_delay, preset_vctl=preset_vctl,
-               slow_tau=RAMP_OHMS * rscale * RAMP_FARADS * cscale, pfd_charge=pfd_charge,
-               icp_points=points, notes=tuple(notes))
+               tspc_delay=tspc_delay, preset_vctl=preset_vctl, pfd_charge=pfd_charge,
+               icp_points=points, notes=tuple(notes), **band_cells)
+
+
+def ramp_fields(ramp, rscale, cscale, notes):
+    """The Fit's band-cell fields from the band ramp runs, or the cell's RC with no shape and no slow step."""
+    if ramp is None:
+        notes.append("slow_tau is the band cell's 100 Mohm and 0.1 pF at the corner's rscale and cscale, "
+                     "by calculation, with the current following the gate and no slow step (band ramp runs not made)")
+        return {"slow_tau": RAMP_OHMS * rscale * RAMP_FARADS * cscale}
+    return {"slow_tau": ramp["rise_tau"], "ramp_fall_tau": ramp["fall_tau"], "ramp_shape": tuple(ramp["shape"]),
+            "slow_step": ramp["slow_step"]}
 
 
 # Loop filter on transistors: admittance at vctl with preset low, fitted to R, C1 and C2
@@ -471,7 +514,7 @@ def measure(folder, corner):
     return measure_parts(folder, corner)[0]
 
 
-def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter")):
+def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter", "ramp")):
     """measure(), returning (fit, cpu) with cpu the CPU seconds of each part's ngspice runs."""
     spice = _use_corner(corner)
     from fabricpll import bands as band_runs
@@ -495,9 +538,21 @@ def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter")):
         start = pump._cpu()
         filter_rc = measure_filter(folder / "filter")
         cpu["filter"] = pump._cpu() - start
+    ramp = None
+    if "ramp" in parts:
+        ramp = measure_ramp(folder / "ramp", cpu)
     fit = build(corner, spice.corner_value("vdd"), table, currents, pfd=pfd, filter_rc=filter_rc,
-                rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))
+                rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"), ramp=ramp)
     return fit, cpu
+
+
+def measure_ramp(folder, cpu):
+    """The band cells' slow step and current ramp for build(), with the runs' CPU in cpu["ramp"]."""
+    from fabricpll import band_ramp
+
+    figures, shape = band_ramp.measure(folder)
+    cpu["ramp"] = figures["band_ramp_cpu_s"]
+    return band_ramp.model_inputs(figures, shape)
 
 
 def measure_lock_band(folder, band, vctl, freq_hz):

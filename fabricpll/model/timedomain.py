@@ -13,6 +13,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from fabricpll.model.fit import ModelError
+from fabricpll.model.ramp import BandCells
 
 STEP = 0.25e-9
 # The preset buffer's 400 uA tail slews C1, and vctl follows through R.
@@ -51,7 +52,7 @@ class Loop:
         self.time = 0.0
         self.vctl = 0.0
         self.vzero = 0.0
-        self.code = 0.0
+        self.cells = BandCells(fit)
         self.target = 0
         self.count = 0.0
         self.running = False
@@ -62,15 +63,17 @@ class Loop:
         self.last_fb = -math.inf
         self.hi = self.lo = False
         self.ratio = 16
-        self.held = self.preset_on = self.code_slow = False
-        self.code_tau = fit.slow_tau
+        self.held = self.preset_on = False
 
     # oscillator and divider
 
-    def _code_at(self, time, start, code0):
-        if self.code_slow and self.code_tau > 0:
-            return self.target + (code0 - self.target) * math.exp(-(time - start) / self.code_tau)
-        return float(self.target)
+    @property
+    def code(self):
+        return self.cells.code(self.time)
+
+    @code.setter
+    def code(self, value):
+        self.cells.snap(value, self.time)
 
     def frequency(self, vctl, code=None):
         """Oscillator frequency (Hz) at vctl with the band cells at code (fractional while ramping)."""
@@ -128,9 +131,9 @@ class Loop:
 
     # one segment of constant pump current
 
-    def _rate(self, start, code0, vctl0, vzero0, current, time):
+    def _rate(self, start, vctl0, vzero0, current, time):
         vctl, _ = self._filter(vctl0, vzero0, current, time - start)
-        return self._divided_rate(self.frequency(vctl, self._code_at(time, start, code0)))
+        return self._divided_rate(self.frequency(vctl, self.cells.code(time)))
 
     def _advance(self, start, stop):
         """Move the loop from start towards stop with the pump's state fixed.
@@ -140,22 +143,26 @@ class Loop:
         """
         crossings = []
         current = self._current(start)
-        code0, vctl0, vzero0 = self.code, self.vctl, self.vzero
+        vctl0, vzero0 = self.vctl, self.vzero
         time = start
         # Steps start at the filter's own time constant and double, so a pump edge
         # that moves vctl faster than STEP is still followed.
         fit = self.fit
         step = max(min(STEP, fit.r * fit.c1 * fit.c2 / (fit.c1 + fit.c2)), 0.1e-12)
+        carried = None
         while time < stop - 1e-18:
             step = min(step, stop - time)
             if not self.running:
                 time += step
                 continue
-            rates = [self._rate(start, code0, vctl0, vzero0, current, time + k * step / 2) for k in range(3)]
+            # a step's first rate is the last one's end
+            first = self._rate(start, vctl0, vzero0, current, time) if carried is None else carried
+            rates = [first] + [self._rate(start, vctl0, vzero0, current, time + k * step / 2) for k in (1, 2)]
             gained = step / 6 * (rates[0] + 4 * rates[1] + rates[2])
             if self.count + gained < self.ratio:
                 self.count += gained
                 time += step
+                carried = rates[2]
                 step = min(2 * step, STEP)
                 continue
             # crossing by Newton steps on the quadratic rate through the three samples
@@ -169,12 +176,12 @@ class Loop:
                 rate = a + slope * tau + curve * tau ** 2 / 2
                 tau = min(max(tau - (integral - needed) / rate, 0.0), step)
             time += tau
+            carried = None
             self.count = 0.0
             crossings.append(time)
             stop = min(stop, time + self.fit.tspc_delay)
         time = stop
         self.vctl, self.vzero = self._filter(vctl0, vzero0, current, time - start)
-        self.code = self._code_at(time, start, code0)
         return time, crossings
 
     # PFD
@@ -215,12 +222,8 @@ class Loop:
         self.ratio = controls.ratio
         self.held = controls.preset or controls.pd
         self.preset_on = controls.preset and not controls.pd
-        self.code_slow = controls.slow
-        self.code_tau = fit.slow_tau
-        if controls.band != self.target:
-            self.target = controls.band
-            if not controls.slow:
-                self.code = float(controls.band)
+        self.target = controls.band
+        self.cells.set(controls.band, controls.slow, start)
 
         if controls.pd:
             self.running = False
