@@ -2,6 +2,7 @@
 
 import heapq
 import json
+import math
 import os
 import pickle
 import random
@@ -26,7 +27,7 @@ FB_HIGH_PS = 800
 COLD_START_LIMIT_US = 5.0
 # cycles held after the release before a cold start is taken as never settled (10 us)
 TAIL_CYCLES = 2500
-RELEASED_STEP_PPM = 1000.0
+HOLD_OFF = figures.hold_off()
 
 
 def load_model():
@@ -61,6 +62,7 @@ class Record:
     loss_of_lock: bool
     calibration_failure: bool
     drift_reversal: bool
+    drift_step: bool
     status_band: int
     fb_edges: int
     hi: bool
@@ -99,6 +101,7 @@ class Bench:
         self.reset_released = None
         self.violations = []
         self.on_cycle = None
+        self.judged = False
 
         dut.ref_clock.value = 0
         dut.fb.value = 0
@@ -170,7 +173,7 @@ class Bench:
             "pd": bool(controls >> 11 & 1), "fast": bool(controls >> 12 & 1),
             "locked": bool(status & 1), "loss_of_lock": bool(status >> 1 & 1),
             "calibration_failure": bool(status >> 2 & 1), "drift_reversal": bool(status >> 3 & 1),
-            "status_band": status >> 4,
+            "status_band": status >> 4 & 15, "drift_step": bool(status >> 8 & 1),
         }
 
     async def step(self):
@@ -215,13 +218,22 @@ class Bench:
         return record
 
     def _invariants(self, record):
-        if record.rel and (record.calibration_failure or record.preset or not record.locked):
+        if record.rel and (record.calibration_failure or record.preset
+                           or not (record.locked or record.drift_step)):
             self.violations.append(f"cycle {record.index}: released with failure {record.calibration_failure}, "
-                                   f"preset {record.preset}, locked {record.locked}")
-        if record.rel != record.slow:
-            self.violations.append(f"cycle {record.index}: rel {record.rel} but slow {record.slow}")
+                                   f"preset {record.preset}, locked {record.locked}, "
+                                   f"drift step {record.drift_step}")
+        if record.locked and record.drift_step:
+            self.violations.append(f"cycle {record.index}: locked during a drift step")
+        if record.slow == record.preset:
+            self.violations.append(f"cycle {record.index}: slow {record.slow} with preset {record.preset}")
         if record.status_band != record.band:
             self.violations.append(f"cycle {record.index}: status band {record.status_band}, pins {record.band}")
+        # once judged, locked stands for the lock criterion
+        if self.judged and record.locked and not inside(record, record.ratio):
+            ppm = (record.frequency / target_hz(record.ratio) - 1) * 1e6
+            self.violations.append(f"cycle {record.index}: locked at {record.phase_error * 1e12:.1f} ps "
+                                   f"and {ppm:.0f} ppm")
 
     async def run(self, cycles, until=None):
         for _ in range(cycles):
@@ -507,70 +519,163 @@ async def pump_idle_during_search(dut):
 
 # ------------------------------------------------------------------ drift tracking while released
 
-async def drift_up(bench, fast_ppm=20.0, slow_ppm=2.0, knee=0.42, limit=20000):
-    """Lower the oscillator's frequency until hi trips and the band steps up."""
-    start_band = bench.records[-1].band
+# The drift moves the oscillator slowly enough for the loop to track it inside the lock criterion.
+DRIFT_PPM = 6.0
+
+
+async def hold_released(bench, cycles):
+    """Run on with the outputs released and no loss of lock; locked may rest while a drift step settles."""
+    for _ in range(cycles):
+        record = await bench.step()
+        assert record.rel and not record.loss_of_lock, \
+            f"cycle {record.index}: outputs stopped (rel {record.rel}, loss of lock {record.loss_of_lock})"
+
+
+def drifting(up, rate_ppm, until):
+    """A per-cycle hook that slows the oscillator (so vctl rises towards hi) when up, else speeds it,
+    until until(record) holds for the last cycle."""
+    sign = -1.0 if up else 1.0
 
     def ramp(bench):
-        if bench.records and bench.records[-1].band != start_band:
-            return
-        if bench.records and bench.records[-1].hi:
-            return
-        vctl = bench.records[-1].vctl if bench.records else 0
-        bench.loop.offset_ppm -= fast_ppm if vctl < knee else slow_ppm
+        if bench.records and not until(bench.records[-1]):
+            bench.loop.offset_ppm += sign * rate_ppm
 
-    bench.on_cycle = ramp
-    stepped = await bench.run(limit, until=lambda record: record.band != start_band or not record.rel)
+    return ramp
+
+
+async def drift_step(bench, up, rate_ppm=DRIFT_PPM):
+    """Drift until the window comparator trips and the logic steps the band by one."""
+    start = bench.records[-1].band
+    tripped = (lambda record: record.hi) if up else (lambda record: record.lo)
+    bench.on_cycle = drifting(up, rate_ppm, lambda record: tripped(record) or record.band != start)
+    stepped = await bench.run(3 * HOLD_OFF, until=lambda record: record.band != start or not record.rel)
     bench.on_cycle = None
     assert stepped and stepped.rel, "no band step while released"
-    assert stepped.band == start_band + 1, f"band stepped from {start_band} to {stepped.band}"
+    assert stepped.band == start + (1 if up else -1), f"band stepped from {start} to {stepped.band}"
     return stepped
+
+
+def resting(records):
+    """Cycles from the first record on while drift_step stays high."""
+    count = 0
+    for record in records:
+        if not record.drift_step:
+            break
+        count += 1
+    return count
+
+
+def step_figures(bench, first, ratio=16):
+    """Peak errors after a step, the cycles locked rested and the worst errors while locked again."""
+    after = bench.records[first:]
+    phase, ppm = figures.peak_errors([r.phase_error for r in after], [r.frequency for r in after],
+                                     target_hz(ratio))
+    again = [r for r in after if r.locked]
+    worst_phase, worst_ppm = (figures.peak_errors([r.phase_error for r in again], [r.frequency for r in again],
+                                                  target_hz(ratio)) if again else (math.nan, math.nan))
+    return {"peak_phase_ps": round(phase * 1e12, 2), "peak_frequency_ppm": round(ppm, 1),
+            "locked_rests_cycles": resting(after),
+            "locked_phase_ps": round(worst_phase * 1e12, 2), "locked_frequency_ppm": round(worst_ppm, 1)}
+
+
+def check_rest(bench, first):
+    """locked rests from the step for exactly the hold-off, and comes back."""
+    rest = resting(bench.records[first:])
+    assert bench.records[first].drift_step and not bench.records[first].locked, "locked held through the step"
+    assert HOLD_OFF <= rest <= HOLD_OFF + 2, f"locked rested {rest} cycles, hold-off {HOLD_OFF}"
+    assert bench.records[first + rest].locked, "locked did not come back after the hold-off"
 
 
 @cocotb.test()
 async def released_drift_step(dut):
+    """A step up: the new cell's current ramps in through its gate's RC while locked rests."""
     bench = await cold_start(dut, 16)
-    stepped = await drift_up(bench)
-    first = len(bench.records)
-    await hold_lock(bench, 1500)
-    after = bench.records[first - 1:]
-    phase, ppm = figures.peak_errors([r.phase_error for r in after], [r.frequency for r in after],
-                                     target_hz(16))
-    save_figures("released_drift_step", band=stepped.band, offset_ppm=round(bench.loop.offset_ppm),
-                 step_vctl=round(stepped.vctl, 4), peak_phase_ps=round(phase * 1e12, 2),
-                 peak_frequency_ppm=round(ppm, 1), final_vctl=round(bench.records[-1].vctl, 4))
-    assert abs(ppm) <= RELEASED_STEP_PPM, f"frequency moved {ppm:.0f} ppm"
+    stepped = await drift_step(bench, up=True)
+    first = len(bench.records) - 1
+    bench.judged = True
+    await hold_released(bench, HOLD_OFF + 400)
+    save_figures("released_drift_step", band=stepped.band, step_vctl=round(stepped.vctl, 4),
+                 offset_ppm=round(bench.loop.offset_ppm), final_vctl=round(bench.records[-1].vctl, 4),
+                 **step_figures(bench, first))
+    check_rest(bench, first)
     assert bench.records[-1].band == stepped.band
+    bench.check()
+
+
+async def reversal_case(dut, name, up):
+    """A step, then a drift back that trips the other comparator within two hold-offs: refused and flagged."""
+    bench = await cold_start(dut, 16)
+    stepped = await drift_step(bench, up)
+    first = len(bench.records) - 1
+    bench.judged = True
+    tripped = (lambda record: record.lo) if up else (lambda record: record.hi)
+    bench.on_cycle = drifting(not up, DRIFT_PPM, tripped)
+    flagged = None
+    for _ in range(2 * HOLD_OFF):
+        record = await bench.step()
+        assert record.rel and not record.loss_of_lock, f"cycle {record.index}: lock lost"
+        assert record.band == stepped.band, f"cycle {record.index}: band moved to {record.band}"
+        if record.drift_reversal:
+            flagged = record
+            break
+    bench.on_cycle = None
+    await hold_released(bench, 300)
+    back = next((r.index for r in bench.records[first:] if tripped(r)), None)
+    save_figures(name, band=bench.records[-1].band, tripped_after_step=None if back is None else back - stepped.index,
+                 flagged_after_step=None if flagged is None else flagged.index - stepped.index,
+                 **step_figures(bench, first))
+    assert back is not None, "the drift back never tripped the comparator"
+    assert flagged, "no drift reversal flagged"
+    assert bench.records[-1].band == stepped.band, "the band moved after the reversal"
+    check_rest(bench, first)
     bench.check()
 
 
 @cocotb.test()
 async def drift_step_reversed(dut):
-    bench = await cold_start(dut, 16)
-    stepped = await drift_up(bench)
-    step_cycle = len(bench.records)
+    await reversal_case(dut, "drift_step_reversed", up=True)
 
-    # Around the fitted model the band cell's ramp (10 us at typical) is still moving vctl
-    # down after the step, so the drift back must be fast enough to reach lo within the
-    # first hold-off.
+
+@cocotb.test()
+async def drift_step_down_then_up(dut):
+    await reversal_case(dut, "drift_step_down_then_up", up=False)
+
+
+# A band step is about 6.5 % of the frequency, so a drift of 12 ppm a cycle brings vctl back to hi
+# within one hold-off of the first step.
+BACK_TO_BACK_PPM = 12.0
+
+
+@cocotb.test()
+async def drift_steps_back_to_back(dut):
+    """A drift that keeps vctl just above hi: the second step comes as soon as the hold-off allows."""
+    bench = await cold_start(dut, 16)
+    start = bench.records[-1].band
+    above = bench.fit.window[0] + 0.005
+
     def ramp(bench):
-        if not bench.records[-1].lo:
-            bench.loop.offset_ppm += 40.0
+        record = bench.records[-1]
+        if record.band < start + 2 and record.vctl < above:
+            bench.loop.offset_ppm -= BACK_TO_BACK_PPM
 
     bench.on_cycle = ramp
-    for _ in range(2 * 2048 - 200):
-        record = await bench.step()
-        assert record.rel and record.locked, f"cycle {record.index}: lock lost"
-        assert record.band == stepped.band, f"cycle {record.index}: band moved to {record.band}"
-        if record.drift_reversal:
-            break
+    first = await bench.run(3 * HOLD_OFF, until=lambda record: record.band != start or not record.rel)
+    assert first and first.rel and first.band == start + 1, "no first step up while released"
+    first_index = len(bench.records) - 1
+    bench.judged = True
+    second = await bench.run(2 * HOLD_OFF, until=lambda record: record.band != first.band or not record.rel)
     bench.on_cycle = None
-    final = bench.records[-1]
-    lo_cycle = next((r.index for r in bench.records[step_cycle:] if r.lo), None)
-    save_figures("drift_step_reversed", band=final.band, lo_after_step=None if lo_cycle is None
-                 else lo_cycle - stepped.index, flagged_after_step=final.index - stepped.index)
-    assert lo_cycle is not None, "lo never tripped"
-    assert final.drift_reversal, "no drift reversal flagged"
+    assert second and second.rel, "no second step while released"
+    share = bench.loop.cells.share(start + 1, bench.loop.time)
+    second_index = len(bench.records) - 1
+    await hold_released(bench, HOLD_OFF + 400)
+    save_figures("drift_steps_back_to_back", band=bench.records[-1].band, spacing=second.index - first.index,
+                 first_cell_share=round(share, 4), **step_figures(bench, first_index))
+    assert second.band == start + 2, f"second step to band {second.band}"
+    assert HOLD_OFF <= second.index - first.index <= HOLD_OFF + 2, \
+        f"second step {second.index - first.index} cycles after the first"
+    assert resting(bench.records[first_index:]) > second_index - first_index, "locked came back between the steps"
+    check_rest(bench, second_index)
     bench.check()
 
 
@@ -619,7 +724,7 @@ async def feedback_jitter(dut):
 
 RESET_PINS = {"band": 8, "preset": True, "fbsync": False, "rel": False, "slow": False, "pd": True,
               "fast": True, "byp": False, "locked": False, "loss_of_lock": False,
-              "calibration_failure": False, "drift_reversal": False}
+              "calibration_failure": False, "drift_reversal": False, "drift_step": False}
 
 
 @cocotb.test()
@@ -700,7 +805,7 @@ async def rail_at_top_band(dut):
     bench.on_cycle = ramp
     high = await bench.run(6000, until=lambda record: record.hi)
     assert high, "hi never tripped"
-    lost = await bench.run(2200, until=lambda record: not record.rel)
+    lost = await bench.run(HOLD_OFF + 200, until=lambda record: not record.rel)
     bench.on_cycle = None
     assert lost and lost.loss_of_lock, "no loss of lock with hi held at band 15"
     held = lost.index - high.index
@@ -708,7 +813,7 @@ async def rail_at_top_band(dut):
     released_again = any(record.rel for record in bench.records if record.index > lost.index)
     save_figures("rail_at_top_band", hi_to_loss_cycles=held, offset_ppm=round(bench.loop.offset_ppm),
                  failure_after_loss_cycles=None if not failed else failed.index - lost.index)
-    assert 2048 <= held <= 2048 + 8, f"loss of lock {held} cycles after hi"
+    assert HOLD_OFF <= held <= HOLD_OFF + 8, f"loss of lock {held} cycles after hi"
     assert not released_again, "released again with vctl on the rail"
     assert failed, "no calibration failure"
     bench.check()

@@ -11,14 +11,14 @@ module logic_reset_test;
     logic write = 1'b0;
     logic clear = 1'b0;
     logic [7:0] write_data = 8'h00;
-    logic [7:0] status;
+    logic [8:0] status;
     logic b0, b1, b2, b3, s0, s1, preset, fbsync, rel, slow, byp, pd, fast;
 
     pll_control control (.*);
 
-    localparam int OUTPUTS = 21;
+    localparam int OUTPUTS = 22;
     wire [OUTPUTS-1:0] outputs = {status, fast, pd, byp, slow, rel, fbsync, preset, s1, s0, b3, b2, b1, b0};
-    string names [OUTPUTS] = '{"status[7]", "status[6]", "status[5]", "status[4]", "status[3]",
+    string names [OUTPUTS] = '{"status[8]", "status[7]", "status[6]", "status[5]", "status[4]", "status[3]",
                                "status[2]", "status[1]", "status[0]", "fast", "pd", "byp", "slow",
                                "rel", "fbsync", "preset", "s1", "s0", "b3", "b2", "b1", "b0"};
     logic [OUTPUTS-1:0] unknown = '0;

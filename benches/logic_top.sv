@@ -8,7 +8,7 @@ module logic_bench_top (
     input  logic        write,
     input  logic [7:0]  write_data,
     input  logic        clear,
-    output logic [7:0]  status,
+    output logic [8:0]  status,
     output logic [12:0] controls
 );
 

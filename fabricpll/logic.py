@@ -181,8 +181,21 @@ def run_reset_test(folder, sources, bench):
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "benches" / "logic_cases.py"
+SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 TOP = ROOT / "benches" / "logic_top.sv"
 COLD_STARTS = {ratio: f"cold_start_r{ratio}" for ratio in (14, 16, 18)}
+
+
+def hold_off(path=SEQUENCER):
+    """The drift hold-off in reference cycles, as the sequencer's RTL sets it."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise LogicBenchError(f"can't read the sequencer {path}: {exc}") from None
+    found = re.findall(r"^\s*localparam\s+int\s+HOLD_OFF\s*=\s*(\d+)\s*;", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise LogicBenchError(f"{path} does not set HOLD_OFF exactly once")
+    return int(found[0])
 
 
 def save_fit(fit, path):

@@ -9,7 +9,7 @@ module pll_control (
     input  logic       write,
     input  logic [7:0] write_data,
     input  logic       clear,
-    output logic [7:0] status,
+    output logic [8:0] status,
 
     output logic       b0,
     output logic       b1,
@@ -42,6 +42,7 @@ module pll_control (
     logic       loss_of_lock;
     logic       calibration_failure;
     logic       drift_reversal;
+    logic       drift_step;
 
     // resets
     reset_synchronizer reference_reset (
@@ -112,11 +113,12 @@ module pll_control (
         .locked(locked),
         .loss_of_lock(loss_of_lock),
         .calibration_failure(calibration_failure),
-        .drift_reversal(drift_reversal)
+        .drift_reversal(drift_reversal),
+        .drift_step(drift_step)
     );
 
     assign {b3, b2, b1, b0} = band;
     assign {s1, s0} = select;
-    assign status = {band, drift_reversal, calibration_failure, loss_of_lock, locked};
+    assign status = {drift_step, band, drift_reversal, calibration_failure, loss_of_lock, locked};
 
 endmodule

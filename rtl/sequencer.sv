@@ -1,8 +1,10 @@
 // Start-up, band calibration and lock supervision of the PLL, in the reference domain.
 // After reset it settles the bias for 64 cycles, then finds the oscillator band by a binary search on
 // the feedback count of 64-cycle windows, checks the chosen band over 128 cycles and closes the loop.
-// Two clean 64-cycle windows declare lock and release the outputs. While released it watches for
-// loss of lock and steps the band when the window comparator sees the control voltage near a rail.
+// slow rises as the loop closes, so the loop acquires in the state it holds once released. Two clean
+// 64-cycle windows declare lock and release the outputs. While released it watches for loss of lock
+// and steps the band when the window comparator sees the control voltage near a rail; locked is low
+// and drift_step high for a hold-off after each step, while the band cell ramps.
 module sequencer (
     input  logic       clock,
     input  logic       reset_n,
@@ -33,7 +35,8 @@ module sequencer (
     output logic       locked,
     output logic       loss_of_lock,
     output logic       calibration_failure,
-    output logic       drift_reversal
+    output logic       drift_reversal,
+    output logic       drift_step
 );
 
     localparam int SETTLE_CYCLES = 64;
@@ -43,7 +46,10 @@ module sequencer (
     localparam int CHECK_CYCLES = 128;
     localparam int LOCK_CYCLES = 64;
     localparam int ACQUIRE_LIMIT = 2048;
-    localparam int HOLD_OFF = 2048;
+    // At least three time constants of the band cell's slower ramp at the fast corner
+    localparam int HOLD_OFF = 15000;
+    localparam int SINCE_WIDTH = $clog2(2 * HOLD_OFF + 1);
+    localparam int HELD_WIDTH = $clog2(HOLD_OFF);
 
     typedef enum logic [3:0] {
         SETTLE,
@@ -67,10 +73,10 @@ module sequencer (
     logic        retried;
     logic        clean_window;
     logic        window_bad;
-    logic [12:0] since_step;
+    logic [SINCE_WIDTH-1:0] since_step;
     logic        last_step_up;
     logic        last_step_valid;
-    logic [11:0] end_held;
+    logic [HELD_WIDTH-1:0] end_held;
 
     // window arithmetic
     logic [8:0] total;
@@ -109,9 +115,9 @@ module sequencer (
 
     assign at_end = (hi && band == 4'd15) || (lo && band == 4'd0);
     assign step_up = hi;
-    assign step_due = !band_hold && since_step >= 13'(HOLD_OFF)
+    assign step_due = !band_hold && since_step >= SINCE_WIDTH'(HOLD_OFF)
                       && ((hi && band != 4'd15) || (lo && band != 4'd0));
-    assign reversed = last_step_valid && last_step_up != step_up && since_step < 13'(2 * HOLD_OFF);
+    assign reversed = last_step_valid && last_step_up != step_up && since_step < SINCE_WIDTH'(2 * HOLD_OFF);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -140,6 +146,7 @@ module sequencer (
             loss_of_lock <= 1'b0;
             calibration_failure <= 1'b0;
             drift_reversal <= 1'b0;
+            drift_step <= 1'b0;
         end else begin
             power_down <= 1'b0;
             fbsync <= 1'b0;
@@ -221,6 +228,7 @@ module sequencer (
                         count <= '0;
                         fbsync <= 1'b0;
                         preset <= 1'b0;
+                        slow <= 1'b1;
                         state <= ACQUIRE;
                     end else begin
                         fbsync <= 1'b1;
@@ -241,7 +249,6 @@ module sequencer (
                     if (window_end_lock && clean_window && window_clean) begin
                         state <= RELEASED;
                         release_outputs <= 1'b1;
-                        slow <= 1'b1;
                         locked <= 1'b1;
                         retried <= 1'b0;
                         since_step <= '0;
@@ -261,20 +268,24 @@ module sequencer (
                     timer <= timer + 1'b1;
                     count <= total;
                     end_held <= at_end ? end_held + 1'b1 : '0;
-                    if (since_step < 13'(2 * HOLD_OFF))
+                    if (since_step < SINCE_WIDTH'(2 * HOLD_OFF))
                         since_step <= since_step + 1'b1;
 
                     if (slip || (window_end_lock && total != 9'(LOCK_CYCLES))
-                        || end_held == 12'(HOLD_OFF - 1)) begin
+                        || end_held == HELD_WIDTH'(HOLD_OFF - 1)) begin
                         loss_of_lock <= 1'b1;
                         locked <= 1'b0;
                         release_outputs <= 1'b0;
-                        slow <= 1'b0;
                         restart();
                     end else begin
                         if (window_end_lock) begin
                             timer <= '0;
                             count <= '0;
+                        end
+                        // the band cell has ramped, so the loop is back inside the lock criterion
+                        if (drift_step && since_step >= SINCE_WIDTH'(HOLD_OFF)) begin
+                            drift_step <= 1'b0;
+                            locked <= 1'b1;
                         end
                         if (step_due) begin
                             if (reversed) begin
@@ -284,6 +295,8 @@ module sequencer (
                                 since_step <= '0;
                                 last_step_up <= step_up;
                                 last_step_valid <= 1'b1;
+                                locked <= 1'b0;
+                                drift_step <= 1'b1;
                             end
                         end
                     end
@@ -302,7 +315,6 @@ module sequencer (
                 calibration_failure <= 1'b0;
                 locked <= 1'b0;
                 release_outputs <= 1'b0;
-                slow <= 1'b0;
                 retried <= 1'b0;
                 restart();
             end
@@ -312,7 +324,7 @@ module sequencer (
         end
     end
 
-    // back to the search, vctl preset and the PFD in reset
+    // back to the search, vctl preset and the PFD in reset, the band cells following their code at once
     task automatic restart();
         state <= SEARCH_WAIT;
         timer <= '0;
@@ -324,6 +336,8 @@ module sequencer (
         clean_window <= 1'b0;
         window_bad <= 1'b0;
         preset <= 1'b1;
+        slow <= 1'b0;
+        drift_step <= 1'b0;
         fast <= 1'b0;
     endtask
 
@@ -344,6 +358,7 @@ module sequencer (
         locked <= 1'b0;
         release_outputs <= 1'b0;
         slow <= 1'b0;
+        drift_step <= 1'b0;
         preset <= 1'b1;
     endtask
 

@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from fabricpll.logic import (
-    LogicBenchError, case_names, cold_start_figures, peak_errors, read_misses, read_results,
+    LogicBenchError, case_names, cold_start_figures, hold_off, peak_errors, read_misses, read_results,
     run_reset_test, save_fit, settled_from, tally, unknown_outputs)
+from fabricpll.spice import corners
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -226,3 +227,32 @@ def test_cold_start_fails_on_a_garbled_figure(value):
 def test_an_unpicklable_fit_fails(tmp_path):
     with pytest.raises(LogicBenchError, match="can't be handed to the cocotb process"):
         save_fit(lambda: None, tmp_path / "fit.pickle")
+
+
+# drift hold-off
+
+def test_hold_off_reads_the_sequencer(tmp_path):
+    source = tmp_path / "sequencer.sv"
+    source.write_text("module sequencer;\n    localparam int WAIT_CYCLES = 16;\n    localparam int HOLD_OFF = 1234;\n"
+                      "    logic [$clog2(HOLD_OFF)-1:0] held;\nendmodule\n")
+    assert hold_off(source) == 1234
+
+
+@pytest.mark.parametrize("text", ["module sequencer;\nendmodule\n",
+                                  "localparam int HOLD_OFF = 10;\nlocalparam int HOLD_OFF = 20;\n",
+                                  "localparam int HOLD_OFF = 2 * 1024;\n"])
+def test_hold_off_refuses_a_missing_doubled_or_computed_value(tmp_path, text):
+    source = tmp_path / "sequencer.sv"
+    source.write_text(text)
+    with pytest.raises(LogicBenchError, match="HOLD_OFF exactly once"):
+        hold_off(source)
+    with pytest.raises(LogicBenchError, match="can't read"):
+        hold_off(tmp_path / "missing.sv")
+
+
+def test_hold_off_outlasts_four_band_cell_ramps_at_every_corner():
+    # the band cell's gate ramps through 100 Mohm and 0.1 pF, scaled as the corner scales R and C
+    slowest = max(100e6 * corner["params"]["rscale"] * 0.1e-12 * corner["params"]["cscale"]
+                  for corner in corners().values())
+    assert slowest == pytest.approx(14.4e-6)
+    assert hold_off() * 4e-9 >= 4 * slowest
