@@ -24,10 +24,18 @@ def fail(message):
 def loop_fit(folder, plan):
     """The model's fit, measured on transistors at typical or the plan's, stored for the cocotb process."""
     try:
-        from fabricpll.model.fit import measure, nominal
+        from fabricpll.model.fit import measure_parts, nominal
     except ImportError as exc:
         fail(f"the loop model can't be imported ({exc}); --standin runs the stand-in of the tests")
-    fit = nominal() if plan else measure(folder / "fit", "typical")
+    if plan:
+        fit = nominal()
+    else:
+        fit, cpu = measure_parts(folder / "fit", "typical")
+        for part, seconds in cpu.items():
+            print(f"fit_{part}_cpu_s = {seconds:.0f}")
+    print(f"model_ramp_rise_tau_us = {fit.slow_tau * 1e6:.3f}")
+    print(f"model_ramp_fall_tau_us = {(fit.ramp_fall_tau or fit.slow_tau) * 1e6:.3f}")
+    print(f"model_slow_step_per_cell = {fit.slow_step:.6f}")
     try:
         return logic.save_fit(fit, folder / "fit.pickle")
     except logic.LogicBenchError as exc:
