@@ -60,8 +60,8 @@ Findings of the first review
    * - DR-8
      - Released band step of 0.7 span moved the outputs by 5 to 8 %
      - serious
-     - Changing cell ramps through an RC while released; hold-off 2048 cycles
-     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench case released_drift_step around the model fitted at typical, whose ramp is the cell's 10 us by calculation (``peak_frequency_ppm``, ``peak_phase_ps``). The ramp on transistors is not measured (R2-2)
+     - Changing cell ramps through an RC while released; hold-off 2048 cycles, now 15000 (four gate time constants at the slow corners), with locked low and the drift-step status bit set for one hold-off after each step
+     - Ramp built in cells/vco.sp and cells/qdiv.sp. Logic bench cases released_drift_step, drift_step_reversed, drift_step_down_then_up and drift_steps_back_to_back around the model fitted at typical, whose band cells ramp as the band ramp run measures them (``peak_frequency_ppm``, ``peak_phase_ps``), each checking the lock criterion in every cycle that reports locked after a step. The cell current's ramp is measured at every corner (doc/vco.rst); no released step has run on transistors (R2-2)
    * - DR-9
      - Hysteresis of 27 mV at 0.665 V from a ladder across vdd
      - moderate
@@ -108,7 +108,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - A released drift step through a 1 us RC moves the frequency by about 0.27 % (limit 0.1 %) and the phase by about 1.1 ns, enough to change a 64-cycle count, so ordinary drift stops the outputs
      - serious
      - The changing band cell's current, not only its gate, ramps with at least 5 us at the fast corner; hold-off lengthened to suit; one released step simulated on transistors
-     - The band cell's gate ramps through 100 Mohm and 0.1 pF, a time constant of 6.4 us at the fast corner by calculation. No committed bench runs the ramp of the gate or of the cell current, so neither has been measured. Still open, listed in ``signoff/pending`` (drift-step)
+     - The band cell's gate ramps through 100 Mohm and 0.1 pF. The band ramp run (``fabricpll.band_ramp``, in the blocks and logic benches' fits and ``make band-ramp``) measures the cell current: at the fast corner it rises from 10 to 90 % between 8.5 and 25.6 us after a step up, but falls between 0.12 and 1.98 us after a step down, and between 0.06 and 0.95 us at fast_hot. The hold-off is 15000 cycles. Still open for the step down and for a released step on transistors, listed in ``signoff/pending`` (drift-step)
    * - R2-3
      - Cold start at the slow corner: 528 cycles to close the loop plus a frequency-offset tail of 4.2 us from a half-step band error, about 6.3 us against 5 us
      - serious

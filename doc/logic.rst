@@ -60,9 +60,9 @@ band search         4 x (16 + 64)         fast low; each step sets a code, waits
 check               16 + 128              the chosen code counted again, moved by one if it is
                                           more than half a step off
 align               2                     fbsync high, preset still high
-acquire             64-cycle windows      preset and fbsync fall on the same edge; lock after
-                                          two clean windows
-released            until loss of lock    rel and slow high, drift tracking
+acquire             64-cycle windows      preset and fbsync fall and slow rises on the same
+                                          edge; lock after two clean windows
+released            until loss of lock    rel high, drift tracking
 failed              until reset or a      calibration failure; outputs never released
                     new calibration
 ==================  ====================  ======================================================
@@ -91,15 +91,25 @@ A window is clean when it counts exactly 64, every one of its reference cycles s
 one feedback edge, and hi and lo stayed low. One edge in every cycle is the phase check: the
 count is sampled on the falling edge, so a cycle with none or two means that fb has moved
 more than half a reference period from the rising edge, which is a slip. Two clean windows
-in a row declare lock, which raises rel and slow and sets the locked bit. If no lock comes within 2048 cycles of closing
-the loop, the search runs once more. A second miss sets the calibration failure.
+in a row declare lock, which raises rel and sets the locked bit. If no lock comes within 2048
+cycles of closing the loop, the search runs once more. A second miss sets the calibration
+failure.
+
+slow rises on the edge where the loop closes, not at the release, so the loop acquires in the
+state it holds once released. During the search slow must be low, because every code then has
+to reach the band cells at once. With slow high each band cell's gate sits behind its 100 Mohm
+ramp resistor, and its gate leakage pulls it down by about 0.14 mV. That takes 441 ppm off the
+oscillator at band 5 (typical, doc/vco.rst). The drop ramps in with the gate's 10 us, so most
+of it still comes after the release, but the loop tracks it. In a replay of the model fitted by
+the logic bench at typical (script not kept), the step moved fb by at most 1.1 ps and the output
+frequency by 2.6 ppm, whether slow rose at the release or as the loop closed.
 
 Loss of lock
 ------------
 
 While released, any window that does not count 64, any reference cycle without exactly one
-feedback edge, or hi held at code 15 (lo at code 0) for 2048 cycles is a loss of lock. It
-sets the sticky loss-of-lock bit, clears locked, drops rel and slow and restarts the search
+feedback edge, or hi held at code 15 (lo at code 0) for a hold-off (below) is a loss of lock.
+It sets the sticky loss-of-lock bit, clears locked, drops rel and slow and restarts the search
 with preset high. With the band held the search is skipped: the logic presets the filter
 for 16 cycles and closes the loop again on the held band.
 
@@ -107,12 +117,27 @@ Drift tracking
 --------------
 
 hi and lo pass two flops into the reference domain. While released and with the band not
-held, hi steps the band up by one and lo steps it down, at most once in 2048 cycles (the
-hold-off, counted from the release or the last step). The band saturates at 0 and 15. A step
-against the direction of the last one within two hold-offs of it is not taken: the band
+held, hi steps the band up by one and lo steps it down, at most once in a hold-off of 15000
+cycles (60 us), counted from the release or the last step. The band saturates at 0 and 15. A
+step against the direction of the last one within two hold-offs of it is not taken: the band
 stays and the sticky drift-reversal bit is set. After two hold-offs the step is taken again.
-The hold-off must outlast the band cell's ramp, so that hi or lo has cleared before the next
-step is allowed. It is one parameter of the sequencer (``HOLD_OFF``).
+
+While the changed cell ramps, the loop can't hold 20 ps. Its current moves a whole band step
+(about 5 % of the frequency) within tens of microseconds, and the loop's phase error follows
+the rate. So a step clears locked and sets the drift-step bit for one hold-off, and the
+outputs keep running. locked then comes back on its own, as long as no loss of lock came
+meanwhile. With the model fitted at typical a step up peaks at -62 ps and a step down at
+475 ps, and the loop is back within 1 to 3 ps when locked returns (Results).
+
+The hold-off is four time constants of the band cell's gate at its slowest corner (14.4 us
+by values at slow and slow_cold, 14.5 us measured at slow_cold), nine at fast. A step up's
+current is then within a tenth of its end at the slow corners and a hundredth at typical.
+It lags the gate, because it only starts to move once the gate is about two thirds up. A shorter hold-off would let a second step start
+while the first still ramps (at the earlier 2048 cycles, 56 % of the way at typical by
+calculation), and would return locked while the loop is still off. With 11264 cycles the
+model with the slow_cold ramp returned locked at -18.7 ps, so that corner sets the count.
+It is one parameter of the sequencer (``HOLD_OFF``), and ``tests/test_logic.py`` holds it
+to at least four of the cell's RC at every corner of the lock.
 
 Registers
 ---------
@@ -136,11 +161,13 @@ The status word is:
 =========  ====================  =======================================================
 Bits       Name                  Meaning
 =========  ====================  =======================================================
-0          locked                outputs released
+0          locked                outputs released and no drift step settling
 1          loss of lock          sticky, cleared by clear or reset
 2          calibration failure   set until reset or a new calibration
 3          drift reversal        sticky, cleared by clear or reset
 7:4        band                  the code on b3..b0
+8          drift step            outputs released while a drift step settles, for one
+                                 hold-off after it; locked is low meanwhile
 =========  ====================  =======================================================
 
 Feedback count
@@ -172,8 +199,11 @@ missing or stops, and an unknown output all end the bench with an error.
 
 The loop model is the time-domain model of ``fabricpll.model`` (doc/model.rst). By default
 the bench fits it at typical from its own transistor runs (the band table, the pump, the
-PFD's minimum pulse and the filter, as the blocks bench measures them), so a run takes
-about a quarter of an hour of CPU. The blocks bench runs the three cold-start cases around
+PFD's minimum pulse, the filter and the band cells' pair and ramp runs, as the blocks bench
+measures them), so a run takes about seven CPU minutes, most of them in the band table. It
+prints the CPU of each part (``fit_bands_cpu_s`` and so on) and the band cells' figures the
+fit took (``model_ramp_rise_tau_us``, ``model_ramp_fall_tau_us``,
+``model_slow_step_per_cell``). The blocks bench runs the three cold-start cases around
 the model it fits at its own corner, and prints the worst as ``cold_start_us`` (row
 cold_start). ``--standin`` closes the loop around ``tests/logic/standin.py`` instead, for
 quick runs of the logic alone: a tristate PFD, the pump into R, C1 and
@@ -184,31 +214,56 @@ cycles after fbsync falls. It has the plan's values, no noise and no mismatch. `
 runs the model package with the plan's values (its ``nominal`` fit), with no transistor run.
 
 Every case checks the outputs each cycle: rel never high with preset high, with the
-calibration failure set or without the locked bit, rel and slow together, and the status
-band equal to b3..b0. A lock point is right when the band brackets the target at the preset
+calibration failure set, or with neither locked nor the drift step; locked and the drift
+step never together; slow high exactly while preset is low; and the status band equal to
+b3..b0. From a drift case's first step on, every cycle that reports locked must also hold
+the lock criterion, 20 ps and 100 ppm (``fabricpll.logic``'s ``PHASE_LIMIT`` and
+``PPM_LIMIT``). A lock point is right when the band brackets the target at the preset
 midpoint, vctl lies inside the comparator window and the oscillator is within 100 ppm.
+
+The drift cases move the oscillator by a fixed share each cycle (the model's ``offset_ppm``)
+until hi or lo trips, 6 ppm a cycle, slow enough for the loop to track inside the lock
+criterion. Each checks that locked rests for exactly one hold-off after a step and comes
+back, with the outputs released throughout:
+
+==========================  ================================================================
+Case                        Drift
+==========================  ================================================================
+released_drift_step         oscillator slowed until hi: one step up
+drift_step_reversed         one step up, then the oscillator sped up until lo: the step down
+                            is refused and flagged within two hold-offs
+drift_step_down_then_up     the same in the other order
+drift_steps_back_to_back    oscillator slowed by 12 ppm a cycle while vctl is below hi + 5 mV,
+                            so hi is high when the first hold-off ends: the second step comes
+                            then, and locked stays low through both
+==========================  ================================================================
+
+The hold-off from the release comes first in each, so the drift cases take most of the
+cases' cycles.
 
 Results
 -------
 
-All figures below come from the logic bench in the CI run of commit 6812d76: the RTL in
-Icarus closed around the model fitted at typical from the bench's own transistor runs (model
-and RTL, fit from the schematic). The bench took 1106 CPU seconds, most of it the fit's
-transistor runs. The reset test read no unknown output, and no case is listed as a miss.
+All figures below come from the logic bench run as ``signoff sim signoff/fabricpll.toml logic
+--corner typical`` at commit 3467af2: the RTL in Icarus closed around the model fitted at
+typical from the bench's own transistor runs (model and RTL, fit from the schematic). The
+bench took 430 CPU seconds (``logic_cpu_s``), 342 of them the fit's transistor runs (302 the
+band table, 9 the band cells' pair and ramp). The reset test read no unknown output, and no
+case is listed as a miss.
 
 =================================  ===========  ==================================================
 Case                               Result       Figures
 =================================  ===========  ==================================================
 cold_start_r14                     pass         released at 2.896 us, within 20 ps and 100 ppm
-                                                at 3.92 us, band 3, vctl 0.332 V
-cold_start_r16                     pass         4.104 us, band 5, vctl 0.397 V
-cold_start_r18                     pass         3.56 us, band 8, vctl 0.367 V
+                                                at 3.904 us, band 3, vctl 0.332 V
+cold_start_r16                     pass         4.132 us, band 5, vctl 0.398 V
+cold_start_r18                     pass         3.600 us, band 8, vctl 0.367 V
 band_boundary_45                   pass         target 0.45 of a step above band 5: band 5,
-                                                vctl 0.397 V, cold start 4.096 us
+                                                vctl 0.397 V, cold start 4.124 us
 band_boundary_55                   pass         0.55 of a step above band 5: band 5, vctl 0.407 V,
-                                                cold start 4.184 us
+                                                cold start 4.212 us
 band_boundary_75                   pass         0.75 of a step above band 5: band 6,
-                                                vctl 0.324 V, cold start 3.988 us
+                                                vctl 0.324 V, cold start 3.964 us
 band15_short_0p5, _1p2, _3         pass         calibration failure at 2.12 us on code 15,
                                                 never released
 band0_long_0p5, _1p2, _3           pass         calibration failure at 2.12 us on code 0,
@@ -216,31 +271,45 @@ band0_long_0p5, _1p2, _3           pass         calibration failure at 2.12 us o
 divider_drops_out                  pass         band 6's divider out of range: codes 8, 4, 6, 5
                                                 tried, lock on 5
 pump_idle_during_search            pass         vctl moved 0.019 mV over the 466 cycles of search
-released_drift_step                pass         step from band 5 to 6 at vctl 0.46 V: peak
-                                                288 ppm (0.1 % allowed), peak phase -118 ps,
-                                                no loss of lock
-drift_step_reversed                pass         lo 1881 cycles after the step, reversal flagged
-                                                2049 cycles after it, band kept
+released_drift_step                pass         step from band 5 to 6 at vctl 0.460 V: peak
+                                                -62.3 ps and -100.0 ppm while locked rests
+                                                (15001 cycles), then at most 0.92 ps and 2.1 ppm
+drift_step_reversed                pass         lo 9506 cycles after the step up, the step down
+                                                refused and flagged 15001 cycles after it, band
+                                                kept; peak -100.2 ps and -172.7 ppm
+drift_step_down_then_up            pass         step from band 5 to 4 at vctl 0.240 V: peak
+                                                475.4 ps and -1402.1 ppm while locked rests, then
+                                                at most 2.31 ps; hi 9584 cycles after it, the
+                                                step up refused and flagged 15001 cycles after it
+drift_steps_back_to_back           pass         bands 5, 6, 7, the second step 15001 cycles after
+                                                the first, with the first cell at 98.9 % of its
+                                                current; locked rests 30002 cycles, peak
+                                                -62.8 ps and 131.1 ppm, then at most 0.93 ps
 loss_of_lock_and_reacquisition     pass         12 cycles of divider drop-out: flag, search,
                                                 released again 2.60 us later on band 5
 feedback_jitter                    pass         1000 cycles of fb within +-40 ps of the
-                                                reference edge (471 before, 529 after), lock held
+                                                reference edge (461 before, 539 after), lock held
 reset_during_search                pass         all outputs at their reset values, then a cold
                                                 start at ratio 18
 bypass_while_released              pass         byp follows the register, lock and rel held
 ratio_change                       pass         16 to 18 while released: released again 2.63 us
                                                 later on band 8
-rail_at_top_band                   pass         hi held at code 15: loss of lock 2051 cycles
+rail_at_top_band                   pass         hi held at code 15: loss of lock 15003 cycles
                                                 after hi, calibration failure 464 cycles later
 band_held                          pass         band 5 held: 18 cycles of preset, no search, a
                                                 loss of lock keeps band 5
 no_feedback_clock                  pass         calibration failure on code 15, never released
 =================================  ===========  ==================================================
 
-The band cell's ramp in the fitted model is the cell's 100 Mohm and 0.1 pF at the corner
-(10 us at typical, by calculation), so the released drift step now stays well inside 0.1 %.
-With the stand-in's 1 us ramp it peaked at 3057 ppm. The reversed step drifts back by 40 ppm
-a reference cycle, so that lo trips inside the first hold-off while the ramp still moves vctl.
+The peaks of the drift cases are the loop's excursions while the band cell ramps, with the
+outputs running and locked low. A step down moves the loop about eight times as far as a step
+up, because the cell's current falls within the top of its gate's swing (doc/vco.rst, section
+Band cells with slow high). The same cases replayed around this fit with the fast_hot corner's
+ramp put in (typical band laws and loop, a development run) peaked at 1039 ps and -5029 ppm for
+the step down and -101 ps for the step up, with no slip. The limit on the step down is the
+oscillator's, and it stands in ``signoff/pending`` (drift-step).
+With the hold-off at 8192 cycles the same step up came back to locked at -20.6 ps at typical,
+and at 11264 cycles with the slow_cold ramp at -18.7 ps (development runs).
 
 In the shortfall cases every band law is scaled so that band 15 tops out 0.5, 1.2 or 3 %
 below 4.5 GHz at the pump's upper compliance (0.52 V), or band 0 bottoms out as far above
@@ -256,18 +325,20 @@ inside those limits (up to 2500 cycles after the release). A target near half a 
 band leaves a frequency tail after the release, which the second design review's R2-3
 predicted. With C1 at 80 pF that tail took the cold start to 5.07 us at typical and 6.67 us at
 slow (blocks bench, CI run of commit b479ad5). With C1 at 60 pF the boundary cases above take
-4.0 to 4.2 us, and the blocks bench's cold start is 4.10, 4.67 and 3.39 us at typical, slow and
-fast (doc/model.rst, section Cold start).
+4.0 to 4.2 us, and the blocks bench's cold start was 4.10, 4.67 and 3.39 us at typical, slow
+and fast in the CI run of commit 6812d76, before slow rose with the loop (doc/model.rst,
+section Cold start).
 
 ``make logic-lint`` reads the RTL with slang in yosys, synthesises it and fails on a latch
-or on ``check``. It gives 768 generic cells, 130 of them flip-flops, and no latch. The
+or on ``check``. It gives 841 generic cells, 137 of them flip-flops, and no latch. The
 test ``tests/test_logic_lint.py`` runs it, fails on any warning that it does not list
 with its reason, and checks that a planted latch fails the target. The planted fault
 ``tests/faults/logic_rising_edge_sample.patch`` samples the feedback count on the rising
-edge. With it three cases fail (cold_start_r14, drift_step_reversed, feedback_jitter), so
-``failures`` reads 3.
+edge. On a patched copy at commit 3467af2, around a typical fit from a development run with
+the same band cell figures, seven cases failed (cold_start_r14, band_boundary_75, the four
+drift cases and feedback_jitter), so ``failures`` would read 7.
 
-Not run yet: the cases on the fitted model, at any corner, and the flow through OpenROAD.
+Not run yet: the cases around fits at other corners, and the flow through OpenROAD.
 
 Failures met
 ------------
@@ -280,9 +351,19 @@ Failures met
    step moves the oscillator by about 0.3 %, against the 0.1 % that the architecture gives
    for the ramp (Blocks, vco), and leaves 1.1 ns of phase error at fb. The design review
    found the same by calculation (second review, R2-2: about 0.27 % and 1.1 ns) and asks
-   for a ramp of at least 5 us. The logic steps the band as it should, so the case stays
-   listed until the model brings the measured ramp. The 1.1 ns leaves 0.9 ns before the
-   falling-edge sample, so no count changed.
+   for a ramp of at least 5 us. The 1.1 ns leaves 0.9 ns before the falling-edge sample, so
+   no count changed. The model now takes the cell's measured ramp (next two items).
+#. **slow raised at the release.** The first RTL raised slow with rel. The band cells' ramp
+   resistors then carried their gate leakage only once the outputs ran, so the loop was judged
+   in one state and released in another. slow now rises as the loop closes. The leakage step
+   itself is the cells' (441 ppm of the oscillator at band 5, typical), so it hardly changed,
+   and the model carries it.
+#. **Drift steps judged against ten times the lock criterion.** The released step case passed
+   at 288 ppm and -118 ps against a bound of 1000 ppm while locked stayed set, and the hold-off
+   of 2048 cycles (8.2 us) was shorter than the band cell's 10 us ramp, so a second step could
+   start when the first was 56 % done. A step now clears locked and sets the drift-step bit for
+   a hold-off of 15000 cycles, and the cases hold every cycle that reports locked to 20 ps and
+   100 ppm. The cases for a step down then up and for two steps back to back were added then.
 #. **Reset held from time zero.** The first reset test held reset_n low from time zero.
    Flip-flops with an asynchronous reset act on its falling edge in simulation, so they
    stayed unknown. The test now drives the pin from unknown to low, as a pin does at power-up.

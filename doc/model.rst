@@ -31,12 +31,20 @@ Field                  Source                                                   
 ``window``             the plan's 0.46 and 0.24 V, 21 mV hysteresis                no
 ``preset_vctl``        the plan's 0.35 V                                           no
 ``divider_range``      20 % beyond each band's compliance frequencies              no
-``slow_tau``           100 Mohm times 0.1 pF at the corner's rscale and cscale     calculated
+``slow_tau``,          band ramp run: the band DAC stepped from code 0 to 15 and   yes
+``ramp_fall_tau``,     back with slow high, each cell's current against its gate,
+``ramp_shape``         and the gate constants that reproduce the current after a
+                       step up and a step down
+``slow_step``          pair of operating points at band 15 with slow low and       yes
+                       high: ring current lost per enabled cell, in band steps
 =====================  ==========================================================  ==============
 
 The divider range is the lower bound that the qdiv_lock bench shows at every corner. A
-qdiv_lock run costs about 30 CPU minutes, which the blocks bench can't afford. Note that
-the band cell's ramp is 10 us at typical by the cell's values, ten times the plan's 1 us.
+qdiv_lock run costs about 30 CPU minutes, which the blocks bench can't afford. The band
+cells' runs cost about 15 CPU seconds, and their figures at every corner are in Oscillator
+and fine tune, section Band cells with slow high. Without them ``build`` falls back on the
+cell's RC by calculation, with the current following the gate and no slow step, and says so
+in the notes.
 
 The filter is fitted rather than read from the plan, so that a wrong value in the lpf cell
 reaches the model rows. The AC run costs under a second.
@@ -87,9 +95,19 @@ end of the PFD's reset pulse and, when ``dead_zone`` is set, each pump side's tu
 * ``preset`` holds the PFD in reset and slews C1 to ``preset_vctl`` at 400 uA, and vctl
   follows through R. ``pd`` stops the oscillator and the PFD. The loop powers up with
   vctl at 0 V and a random count drawn from the seed.
-* A band change steps at once, or with ``slow`` the band cells ramp with ``slow_tau``.
+* The band code is the sum of the 15 cells' currents (``fabricpll/model/ramp.py``). With
+  ``slow`` low a cell follows its code at once. With ``slow`` high its gate moves towards
+  its target with ``slow_tau`` while it rises and ``ramp_fall_tau`` while it falls, and its
+  current follows through ``ramp_shape``. A cell that turns back midway leaves from where
+  its gate stands. From the edge where ``slow`` rises, every enabled cell also loses
+  ``slow_step`` of a band step, which ramps in with ``slow_tau``. A fractional code
+  interpolates between the two band laws around it.
 * hi and lo compare vctl with ``window`` at the end of each cycle, each with its
   hysteresis.
+
+A band law is evaluated for one float without numpy, and each Simpson step takes its first
+rate from the end of the step before. Neither changes a result, and a reference cycle costs
+about 0.3 ms of CPU, against 1.4 ms before.
 
 ``step_response`` starts the loop as the loop and settle benches start theirs: the band
 and vctl preset, C1 at vctl, the PFD idle and the first fb edge a given time after the
@@ -224,10 +242,11 @@ Cold start
 ~~~~~~~~~~
 
 The blocks bench pickles its fit and runs the logic's three cold-start cases around it in
-Icarus (doc/logic.rst), which takes about 20 CPU seconds. With C1 at the plan's 80 pF, the CI
-run of commit b479ad5 (schematic fit, model loop, RTL) gave 5.07 us at typical (ratio 14),
-6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14) for the worst ratio, against the
-5 us row. The misses are the second design review's R2-3. Where a ratio's target lies near
+Icarus (doc/logic.rst), which took about 20 CPU seconds and takes about 6 since the
+simulator's speed-up (the three cases around the logic bench's fit at typical, a development
+run). With C1 at the plan's 80 pF, the CI run of commit b479ad5 (schematic fit, model loop,
+RTL) gave 5.07 us at typical (ratio 14), 6.67 us at slow (ratio 16) and 3.93 us at fast
+(ratio 14) for the worst ratio, against the 5 us row. The misses are the second design review's R2-3. Where a ratio's target lies near
 half a step off a band, the search may end on either band, vctl then settles near a window
 edge (0.41 V at typical, ratio 14, and 0.44 V at slow, ratio 16) and the frequency tail
 after the release decays with the filter's zero, about R C1. The outputs are released
@@ -243,10 +262,18 @@ at typical with C1 at 60 pF (signoff sim, schematic) gave 16.49 ps over the last
 (at most 20), 23.1 ppm and a model error of 9.08 %, against 15.35 ps, 17.7 ppm and 10.47 %
 with 80 pF. C1 is now 60 pF in cells/lpf.sp.
 
+slow now rises as the loop closes, and the fit carries the band cells' slow step, so the cold
+start includes the step's first microseconds. Around the logic bench's fit at typical the three
+ratios took 3.90, 4.13 and 3.60 us (logic bench, signoff sim at typical, commit 3467af2),
+against 3.92, 4.10 and 3.56 us without the step (CI run of commit 6812d76).
+
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
 step decaying by 1/(1 + a) a cycle, the static offset that mismatch and leakage leave,
-and a band law through known points.
+a band law through known points, and a band cell's rise, fall, reversal and slow step
+against their closed forms (``tests/test_model_ramp.py``). ``tests/test_band_ramp.py`` checks
+the ramp fit on a cell whose current goes as its gate cubed, with unequal rise and fall in
+both orders.
 
 Failures
 --------

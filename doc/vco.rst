@@ -245,12 +245,74 @@ oscillation. Most of that time is the bias waking up through nbf. It has not bee
 since the bias cell changed, so this note gives no start-up figure. The bias cell's own
 settling is in Bias cell, section Results.
 
-Band cell ramp
-~~~~~~~~~~~~~~
+Band cells with slow high
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With slow high a band cell's gate ramps through 100 Mohm and 0.1 pF, 10 us at typical and
-6.4 us at the fast corner by calculation. No committed bench measures the ramp or the cell
-current that follows it yet (drift-step in the pending list).
+``fabricpll.band_ramp`` measures what slow does to the band cells, in two short runs. The
+pair run takes operating points of bias, vtoi and vco at vctl 0.35 V with slow low and
+then high, at band 15 (every cell on) and band 14 for the size of one step. The ramp run
+steps the band DAC alone from code 0 to 15 and back with slow high, its output held at
+the header's voltage from the pair run, so the ring doesn't run and the steps can be as
+long as the ramp needs. The blocks bench and the logic bench's fit run both at their corner
+(about 15 CPU seconds). ``make band-ramp CORNER=...`` adds the pair at band 5, as the design
+review read it. The figures below are schematic, from ``make band-ramp`` at commit 3467af2
+at each corner.
+
+When slow rises, the bypass device stops shorting the 100 Mohm, and the leakage out of the
+gate node then drops across it. At typical the cell's own gate current is about a quarter of
+that leakage (operating point of the pair run), and the rest leaves through the bypass
+device. Every enabled cell's gate falls by the same amount, so the ring current falls with
+the code.
+
+==========  ==============  ==============  ===============  ===============  ============
+Corner      Gate drop       Gate drop       Ring current     Ring current     Per enabled
+            band 5 (mV)     band 15 (mV)    band 5 (ppm)     band 15 (ppm)    cell (step)
+==========  ==============  ==============  ===============  ===============  ============
+typical     0.144           0.144           482              944              0.00186
+slow        0.192           0.205           532              1112             0.00225
+fast        0.131           0.125           505              987              0.00191
+slow_cold   0.139           0.135           480              979              0.00196
+fast_hot    0.153           0.157           433              868              0.00173
+==========  ==============  ==============  ===============  ===============  ============
+
+The ring current is the header diode's, and the last column is the band-15 loss divided
+by 15 and by one band step of ring current (51 uA at typical). At typical, band 5 loses
+0.0093 of a step, 441 ppm of its frequency, which the loop takes back with 0.97 mV of
+vctl. The drop hardly moves with the corner. Both operating points of each pair are the same circuit, so the pair holds before and
+after the logic's change to raise slow as the loop closes; only the moment of the step
+moved (doc/logic.rst). The design review read 0.21 mV at band 5 with the decks' 1 Tohm
+shunt on every node, which carried about a third of the drop. The pair deck has no shunt.
+Its ring starts at mid-rail by .nodeset, because without a start slow_cold failed, and
+from the band runs' kicked state the fast corner failed.
+
+The ramp run gives each cell's current against its own gate, and the gate time constant
+that, through that curve, reproduces the measured current after a step up (rise) and
+after a step down (fall). The model takes exactly these (doc/model.rst). The 10 to 90 %
+times are those of the current itself.
+
+==========  ========  ========  ===========  ===========  ============  ============  =========
+Corner      Rise      Fall      On 10 %      On 90 %      Off 10 %      Off 90 %      Fit error
+            (us)      (us)      (us)         (us)         (us)          (us)          (%)
+==========  ========  ========  ===========  ===========  ============  ============  =========
+typical     10.05     9.42      11.69        38.39        0.21          3.52          0.31
+slow        13.73     5.96      12.34        51.06        0.17          2.79          1.97
+fast        6.46      6.39      8.54         25.57        0.12          1.98          0.39
+slow_cold   14.50     14.33     19.48        57.45        0.27          4.35          0.39
+fast_hot    5.96      1.97      4.97         22.28        0.06          0.95          2.95
+==========  ========  ========  ===========  ===========  ============  ============  =========
+
+The rise follows the cell's RC (10 us at typical, 6.4 us at fast and 14.4 us at the slow
+corners, by values). The current is not a copy of the gate, though. The cell carries 5 uA a
+fin, so its current grows steeply near the top of the gate's swing: at typical it is 28 % of
+its end value with the gate at 80 %, and 78 % at 95 %. A step up therefore waits about one
+time constant before the current moves and then ramps over two more. A step down loses most
+of the current in the first tenth of the gate's fall, so it is over in 2 to 3.5 us at the
+named corners. At 125 C the bypass device, whose gate is at vss while slow is high, leaks
+from the falling gate to d at vss and speeds the fall further (gate fall 3.8 us at slow and
+1.2 us at fast_hot, against a rise of 14.3 and 6.3 us). While the gate rises, d sits at nbd
+and the device's gate is below both its ends, so it is off. The second review asked for a
+current ramp of at least 5 us at the fast corner. A step up meets that, and a step down does
+not (open items).
 
 Design failures met
 -------------------
@@ -342,6 +404,13 @@ Oscillator range at the crossings
   zero-TC diode voltage across its resistor (Bias cell, section Design
   failures met), and both crossings meet the range with margin (table above).
 
+Ramp run stopped after the code edge
+  The band DAC's ramp run stopped a few tens of picoseconds after the code edge with a time
+  step too small at the bias cell's src node. It did so with trap and with gear, and with a
+  largest step anywhere from 200 ns down to 10 ps; only a 1 ps step got through. With the
+  charge tolerance at 1e-16 (chgtol, 1e-14 by default) the run passes at 50 points a time
+  constant, in about 3 CPU seconds.
+
 Band table read low after each vctl step
   The band runs held each vctl point for a 0.25 ns settle and a 1.4 ns window. The
   ring's frequency follows a vctl step with a tail of about half a nanosecond through
@@ -359,7 +428,13 @@ Open items
 * vtoi's reference is a 3-fin diode, which falls as the temperature rises at a
   constant unit. 10 uA into a resistor of the filter's kind would now hold,
   since the unit goes as 1/R, but that change has not been run.
-* The band cell's current ramp with slow high has not been measured.
+* A released step down moves the oscillator far faster than a step up, because the cell's
+  current falls within the top of its gate's swing (0.06 to 0.95 us from 10 to 90 % at
+  fast_hot). Around the model fitted at typical it peaks at 475 ps and -1402 ppm while the
+  outputs run (logic bench at typical, commit 3467af2, doc/logic.rst). A current ramp that
+  follows the gate, for example a cell degenerated enough to be linear in its gate, or a
+  slower fall, would need the band DAC reworked, and no released step has been simulated on
+  transistors.
 * The ring's noise with the latch sources and the ninefold sizing has not been
   estimated.
 * The duty cycle and skew of op and on, and the ring's frequency per header

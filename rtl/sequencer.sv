@@ -46,7 +46,8 @@ module sequencer (
     localparam int CHECK_CYCLES = 128;
     localparam int LOCK_CYCLES = 64;
     localparam int ACQUIRE_LIMIT = 2048;
-    // At least three time constants of the band cell's slower ramp at the fast corner
+    // Four time constants of the band cell's gate at its slowest corner (14.5 us at slow_cold), so a
+    // stepped cell's current has settled before locked returns or the next step comes.
     localparam int HOLD_OFF = 15000;
     localparam int SINCE_WIDTH = $clog2(2 * HOLD_OFF + 1);
     localparam int HELD_WIDTH = $clog2(HOLD_OFF);

@@ -47,11 +47,12 @@ restarts the search. Bypass changes nothing else.
 
 | Status bits | Name | Meaning |
 |---|---|---|
-| 0 | locked | outputs released |
+| 0 | locked | outputs released and no drift step settling |
 | 1 | loss of lock | sticky, cleared by clear or reset |
 | 2 | calibration failure | set until reset or a new calibration |
 | 3 | drift reversal | sticky, cleared by clear or reset |
 | 7:4 | band | the code on b3..b0 |
+| 8 | drift step | outputs released while a drift step settles, for one hold-off (60 us) after it; locked is low meanwhile |
 
 ## Results
 
