@@ -242,15 +242,15 @@ Cold start
 ~~~~~~~~~~
 
 The blocks bench pickles its fit and runs the logic's three cold-start cases around it in
-Icarus (doc/logic.rst), which took about 20 CPU seconds and takes about 6 since the
-simulator's speed-up (the three cases around the logic bench's fit at typical, a development
-run). With C1 at the plan's 80 pF, the CI run of commit b479ad5 (schematic fit, model loop,
-RTL) gave 5.07 us at typical (ratio 14), 6.67 us at slow (ratio 16) and 3.93 us at fast
-(ratio 14) for the worst ratio, against the 5 us row. The misses are the second design review's R2-3. Where a ratio's target lies near
-half a step off a band, the search may end on either band, vctl then settles near a window
-edge (0.41 V at typical, ratio 14, and 0.44 V at slow, ratio 16) and the frequency tail
-after the release decays with the filter's zero, about R C1. The outputs are released
-2.90 us after reset at every corner, so the tail is what the row sees.
+Icarus (doc/logic.rst), which took about 20 CPU seconds and takes 5 since the simulator's
+speed-up (``cold_start_cpu_s``, blocks bench at typical, signoff sim, commit 3467af2). With C1
+at the plan's 80 pF, the CI run of commit b479ad5 (schematic fit, model loop, RTL) gave 5.07 us
+at typical (ratio 14), 6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14) for the worst
+ratio, against the 5 us row. The misses are the second design review's R2-3. Where a ratio's
+target lies near half a step off a band, the search may end on either band, vctl then settles
+near a window edge (0.41 V at typical, ratio 14, and 0.44 V at slow, ratio 16) and the
+frequency tail after the release decays with the filter's zero, about R C1. The outputs are
+released 2.90 us after reset at every corner, so the tail is what the row sees.
 
 The review's remedy is a smaller C1. Replayed on the fits of development blocks runs (model
 only, C1 scaled with the corner's cscale), 60 pF gave 4.30 us at typical and slow and 52 pF
@@ -265,7 +265,8 @@ with 80 pF. C1 is now 60 pF in cells/lpf.sp.
 slow now rises as the loop closes, and the fit carries the band cells' slow step, so the cold
 start includes the step's first microseconds. Around the logic bench's fit at typical the three
 ratios took 3.90, 4.13 and 3.60 us (logic bench, signoff sim at typical, commit 3467af2),
-against 3.92, 4.10 and 3.56 us without the step (CI run of commit 6812d76).
+against 3.92, 4.10 and 3.56 us without the step (CI run of commit 6812d76). The blocks bench
+at typical gave the same three figures around its own fit (signoff sim, commit 3467af2).
 
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
