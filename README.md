@@ -183,6 +183,7 @@ two band-bit faults stand in `signoff/pending`.
 | `make buffers CORNER=slow` | release gate and phase buffers at one corner (`BUFFERS_FLAGS=--wire2x` or `--power-up`), outside CI, about 4 CPU minutes |
 | `make buffer-mismatch CORNER=slow` | threshold mismatch of the release gate and buffers over 20 seeds (`MISMATCH_FLAGS=--wire2x`, `--sensitivity`, `--seeds`, `--max-step`), outside CI, about 6 CPU minutes |
 | `make pump CORNER=typical` | pump currents, PFD charge, preset and window comparator at one corner, outside CI, about 7 CPU minutes |
+| `make band-ramp CORNER=typical` | the band cells with slow high at one corner: the operating-point pair at bands 15 and 5 and the current ramp of a code step, outside CI, about 15 CPU seconds |
 | `make tspc CORNER=typical` | TSPC division check at one corner (`TSPC_FLAGS` passed on), outside CI, about 2 CPU minutes |
 | `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
 
