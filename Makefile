@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump tspc logic logic-lint clean
+.PHONY: venv test pytest signoff lock settle tuning phase-noise crossings tables buffers buffer-mismatch pump tspc logic logic-lint clean
 
 venv: .venv/.installed
 
@@ -36,6 +36,10 @@ settle: venv
 # oscillator tuning curves at typical
 tuning: venv
 	FABRICPLL_CORNER=typical $(PYTHON) -m fabricpll.bands --plot doc/plots/tuning-curves.png
+
+# phase noise by source in lock at typical, the noise bench's worst ratio
+phase-noise: venv
+	FABRICPLL_CORNER=typical $(PYTHON) benches/noise.py --plot doc/plots/phase-noise.png
 
 # release gate and phase buffers at one corner, outside CI (BUFFERS_FLAGS=--wire2x or --power-up)
 CORNER ?= typical

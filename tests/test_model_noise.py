@@ -121,59 +121,82 @@ def test_transfer_function_of_s_is_evaluated_on_the_imaginary_axis():
     assert shaped["ring"][np.argmin(abs(F - 1e6))] == pytest.approx(0.5, rel=0.05)
 
 
-# Loop stand-in
-
-def test_stand_in_transfers_have_the_right_ends():
-    transfers = noise._stand_in_transfers(23.6e-6, 1.6e9, 18)
-
-    assert abs(transfers["reference"](np.array([1e3]))[0]) == pytest.approx(18, rel=1e-3)
-    assert abs(transfers["oscillator"](np.array([1e3]))[0]) < 1e-3
-    assert abs(transfers["oscillator"](np.array([1e9]))[0]) == pytest.approx(1, rel=1e-2)
-    # in band the pump's current moves the phase by 2 pi N / Icp per ampere
-    assert abs(transfers["pump"](np.array([1e3]))[0]) == pytest.approx(2 * np.pi * 18 / 23.6e-6, rel=1e-3)
-
-
 # Impulse sensitivity
 
 def known_isf(phase, scale=1.0):
     return scale * (0.2e14 + 1.0e14 * np.sin(phase) + 0.3e14 * np.cos(phase) - 0.2e14 * np.sin(2 * phase))
 
 
-def synthetic_ring(isf_of, period=222e-12, charge=isf.KICK_CHARGE, step=0.05e-12, vdd=0.7):
-    """A sine ring whose phase jumps by ISF(phase) * charge at each kick."""
-    kicks = isf.plan(1 / period)["kicks"]
-    t = np.arange(0.0, kicks[-1] + (isf.SPACING + 1) * period, step)
+def synthetic_ring(isf_of, period=222e-12, planned=222e-12, charge=isf.KICK_CHARGE, step=0.05e-12):
+    """Sine waves on every edge node whose common phase jumps by ISF(phase) * charge at each kick.
+
+    ra1 crosses mid-rail rising at phase zero, the other nodes sit at fixed places in the cycle.
+    """
+    schedule = isf.plan(1 / planned)
+    kicks = schedule["kicks"]
+    t = np.arange(0.0, schedule["stop"] + 20e-12, step)
     phase = np.zeros_like(t)
     jump = 0.0
     for centre in kicks:
         theta = (2 * np.pi * centre / period + jump) % (2 * np.pi)
         jump += isf_of(theta) * charge
         phase[t >= centre] = jump
-    wave = vdd / 2 * (1 + np.sin(2 * np.pi * t / period + phase))
-    return t, wave, kicks
+    columns = {"time": t}
+    for index, node in enumerate(isf.EDGE_NODES):
+        place = 0.0 if node == isf.KICKED else 2 * np.pi * index / 9.7
+        columns[node] = 0.35 * (1 + np.sin(2 * np.pi * t / period + phase - place))
+    return isf.edge_sets(columns, 0.7), schedule
 
 
 GRID = np.linspace(0, 2 * np.pi, 400, endpoint=False)
 
 
-def test_isf_of_a_known_ring_is_recovered():
-    t, wave, kicks = synthetic_ring(known_isf)
-    phases, shifts, period = isf.kick_sensitivity(t, wave, wave, 0.7, kicks, 222e-12)
+@pytest.mark.parametrize("offset", [0.0, -0.006, 0.009], ids=["on plan", "0.6 % slow", "0.9 % fast"])
+def test_isf_of_a_known_ring_is_recovered(offset):
+    period = 222e-12 / (1 + offset)
+    edges, schedule = synthetic_ring(known_isf, period=period)
+    phases, shifts, fitted = isf.kick_sensitivity(edges, schedule["intervals"], schedule["kicks"])
     table = isf.fit_isf(phases, shifts)
 
-    assert period == pytest.approx(222e-12, rel=1e-6)
+    assert fitted == pytest.approx(period, rel=1e-6)
     assert isf.isf_value(table, GRID) == pytest.approx(known_isf(GRID), abs=0.05e14)
     assert isf.isf_rms(table) == pytest.approx(np.sqrt(np.mean(known_isf(GRID) ** 2)), rel=0.02)
     assert isf.isf_dc(table) == pytest.approx(0.2e14, rel=0.1)
 
 
 def test_isf_sign_and_scale_follow_the_kick():
-    t, wave, kicks = synthetic_ring(lambda phase: known_isf(phase, -2.0))
-    phases, shifts, _ = isf.kick_sensitivity(t, wave, wave, 0.7, kicks, 222e-12)
+    edges, schedule = synthetic_ring(lambda phase: known_isf(phase, -2.0))
+    phases, shifts, _ = isf.kick_sensitivity(edges, schedule["intervals"], schedule["kicks"])
     table = isf.fit_isf(phases, shifts)
 
     assert isf.isf_value(table, GRID) == pytest.approx(known_isf(GRID, -2.0), abs=0.1e14)
     assert isf.isf_dc(table) == pytest.approx(-0.4e14, rel=0.1)
+
+
+def test_kick_phase_is_read_from_the_kicked_node():
+    # shifting every node but ra1 leaves the phases where they were
+    edges, schedule = synthetic_ring(known_isf)
+    moved = {kind: (times + 17e-12 if kind[0] != isf.KICKED else times) for kind, times in edges.items()}
+    phases, _, _ = isf.kick_sensitivity(edges, schedule["intervals"], schedule["kicks"])
+    again, _, _ = isf.kick_sensitivity(moved, schedule["intervals"], schedule["kicks"])
+
+    assert again == pytest.approx(phases, abs=1e-6)
+
+
+def test_interval_without_edges_fails():
+    edges, schedule = synthetic_ring(known_isf)
+    intervals = list(schedule["intervals"])
+    intervals[3] = (intervals[3][0], intervals[3][0] + 1e-15)
+
+    with pytest.raises(NoiseError, match="no edge between"):
+        isf.kick_sensitivity(edges, intervals, schedule["kicks"])
+
+
+def test_first_interval_with_every_edge_once_fails():
+    edges = {("ra1", "rise"): np.array([1e-10, 3e-10]), ("op", "rise"): np.array([1.5e-10, 3.5e-10])}
+
+    with pytest.raises(NoiseError, match="no kind of edge twice"):
+        isf.fit_timeline(edges, [(0.9e-10, 2e-10), (2.5e-10, 4e-10)])
 
 
 def test_kicks_bunched_in_half_a_cycle_fail():
@@ -239,23 +262,30 @@ def test_noise_output_without_the_device_fails(tmp_path):
 
 
 def test_ring_run_without_a_column_fails():
+    table = {"time": [0, 1], **{name: [0, 1] for name in isf.COLUMNS.values()}}
+    del table["v(xvco.nbr)"]
+
     with pytest.raises(NoiseError, match="lacks v\\(xvco.nbr\\)"):
-        isf.ring_columns({"time": [0, 1], "v(op)": [0, 1], "v(xvco.ra1)": [0, 1], "v(xvco.rb4)": [0, 1],
-                          "v(xvco.rb1)": [0, 1], "v(itune)": [0, 1], "i(vddo)": [0, 1]})
+        isf.ring_columns(table)
 
 
 # Frequency sensitivities
 
-def test_frequency_slopes_from_the_step_windows():
+def stepped_ring(frequencies, stop=None):
     schedule = isf.plan(4.5e9)
-    frequencies = [4.50e9, 4.46e9, 4.49e9, 4.52e9]
-    t = np.arange(0.0, schedule["stop"] + 50e-12, 0.1e-12)
+    t = np.arange(0.0, stop or schedule["stop"] + 50e-12, 0.1e-12)
     rate = np.full_like(t, frequencies[0])
     for step, value in zip(schedule["steps"], frequencies[1:]):
         rate[t >= step] = value
     phase = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(t))))
-    wave = 0.35 * (1 + np.sin(2 * np.pi * phase))
-    slopes = isf.sensitivities(t, wave, 0.7, schedule["windows"])
+    columns = {"time": t, **{node: 0.35 * (1 + np.sin(2 * np.pi * phase - index)) for index, node in
+                             enumerate(isf.EDGE_NODES)}}
+    return isf.edge_sets(columns, 0.7), schedule, t[-1]
+
+
+def test_frequency_slopes_from_the_step_windows():
+    edges, schedule, stop = stepped_ring([4.50e9, 4.46e9, 4.49e9, 4.52e9])
+    slopes = isf.sensitivities(edges, schedule["windows"], stop)
 
     assert slopes["frequency"] == pytest.approx(4.50e9, rel=1e-5)
     assert slopes["itune"] == pytest.approx(-0.04e9 / isf.ITUNE_STEP, rel=1e-3)
@@ -265,11 +295,65 @@ def test_frequency_slopes_from_the_step_windows():
 
 def test_ring_run_that_stops_early_fails():
     schedule = isf.plan(4.5e9)
-    t = np.arange(0.0, schedule["windows"][2][1], 1e-12)
-    wave = 0.35 * (1 + np.sin(2 * np.pi * 4.5e9 * t))
+    edges, _, stop = stepped_ring([4.5e9] * 4, stop=schedule["windows"][2][1])
 
     with pytest.raises(NoiseError, match="before its last step window"):
-        isf.sensitivities(t, wave, 0.7, schedule["windows"])
+        isf.sensitivities(edges, schedule["windows"], stop)
+
+
+def test_kick_plan_keeps_its_phases_spread_off_the_planned_rate():
+    for offset in (-0.008, 0.0, 0.008, 0.014):
+        schedule = isf.plan(4.5e9)
+        phases = (schedule["kicks"] * 4.5e9 * (1 + offset)) % 1.0 * 2 * np.pi
+        isf.fit_isf(phases, np.ones_like(phases))
+
+
+# Stage noise, one run for every fixture
+
+def stage_table(skip=None):
+    frequency = np.logspace(3, 9, 4)
+    columns = {"frequency": frequency, "inoise_spectrum": np.ones(4), "onoise_spectrum": np.ones(4)}
+    for kind in ("kicked", "half"):
+        for j in range(isf.PHASES):
+            device = f"n.x{kind}{j}.nsp"
+            if device == skip:
+                continue
+            white = 1e-12 * (j + 1) * (2 if kind == "half" else 1)
+            columns[f"onoise_{device}"] = np.full(4, white)
+            columns[f"onoise_{device}_1overf"] = np.zeros(4)
+    return columns
+
+
+def test_stage_noise_reads_every_fixture_from_one_run(tmp_path):
+    write_raw(tmp_path / "noise_stages.raw", stage_table())
+    stages = isf.stage_noise(tmp_path)
+
+    assert stages["half"][5]["nsp"]["white"] == pytest.approx((12e-12) ** 2, rel=1e-6)
+    assert stages["kicked"][23]["nsp"]["white"] == pytest.approx((24e-12) ** 2, rel=1e-6)
+
+
+def test_stage_noise_without_a_fixture_fails(tmp_path):
+    write_raw(tmp_path / "noise_stages.raw", stage_table(skip="n.xhalf23.nsp"))
+
+    with pytest.raises(NoiseError, match="names no device under 'n.xhalf23.'"):
+        isf.stage_noise(tmp_path)
+
+
+def test_missing_or_garbled_stage_noise_fails(tmp_path):
+    with pytest.raises(NoiseError, match="missing noise output"):
+        isf.stage_noise(tmp_path)
+    write_raw(tmp_path / "noise_stages.raw", stage_table(), cut=40)
+    with pytest.raises(NoiseError, match="garbled"):
+        isf.stage_noise(tmp_path)
+
+
+def test_stage_deck_sums_every_fixture_into_one_output():
+    ports = {node: np.full(isf.PHASES, 0.3) for node in ("rb4", "rb1", "ra1", "itune", "nbr")}
+    deck = isf.stage_deck(ports, 0.7)
+
+    assert deck.count("noise v(") == 1
+    assert deck.count("\nesum_") == 2 * isf.PHASES
+    assert "noise v(sum_half23)" in deck
 
 
 # Header currents
@@ -344,7 +428,7 @@ def test_edge_currents_are_read_from_the_log():
     log = "i(vhold_fall) = -7.5e-04\ni(vhold_rise) = 6.9e-04\n"
 
     assert noise.read_currents(log, ("vhold_fall", "vhold_rise")) == {"vhold_fall": -7.5e-4, "vhold_rise": 6.9e-4}
-    with pytest.raises(NoiseError, match="no current for vhold_rise"):
+    with pytest.raises(NoiseError, match="no value for i\\(vhold_rise\\)"):
         noise.read_currents(log.splitlines()[0], ("vhold_fall", "vhold_rise"))
 
 
@@ -360,3 +444,196 @@ def test_one_device_noise_through_ngspice_matches_its_case(tmp_path, typical):
 
     assert measured["white"] == pytest.approx(RECORDED_WHITE, rel=0.01)
     assert measured["flicker"][0] == pytest.approx(RECORDED_FLICKER_1K, rel=0.01)
+
+
+# A source of known density through the loop
+
+def test_ring_source_of_known_density_gives_its_known_jitter():
+    level = 1e-2  # rad^2 Hz at the oscillator, so S(f) = level / f^2
+    carrier = 2.25e9
+    transfers = {"oscillator": lambda f: np.ones_like(f)}
+    shaped = noise.noise_by_source({"ring": ("oscillator", level / F ** 2)}, transfers, F)
+    expected = math.sqrt(level / 4 * (1 / 10e3 - 1 / 125e6)) / (2 * math.pi * carrier)
+
+    assert noise.jitter_rms(shaped["ring"], F, carrier=carrier) == pytest.approx(expected, rel=1e-6)
+    # twice the density is root two more jitter, and the output side is not divided again
+    doubled = noise.noise_by_source({"ring": ("oscillator", 2 * level / F ** 2)}, transfers, F)
+    assert noise.jitter_rms(doubled["ring"], F, carrier=carrier) == pytest.approx(math.sqrt(2) * expected, rel=1e-6)
+    outside = noise.noise_by_source({"ring": (None, level / 4 / F ** 2)}, transfers, F)
+    assert noise.jitter_rms(outside["ring"], F, carrier=carrier) == pytest.approx(expected, rel=1e-6)
+
+
+def test_resistor_source_is_four_k_t_r_through_its_transfer():
+    sources = noise.sources_at(
+        {"frequency": 4.5e9, "ring": {"white": np.zeros_like(F), "flicker": np.zeros_like(F)},
+         "header": {"header": np.zeros_like(F), "vtoi": np.zeros_like(F), "bias": np.zeros_like(F)}},
+        {"white": 0.0, "flicker": lambda f: np.zeros_like(f)}, 30e-15, F, 25.0, 8.5e3, 65e-12)
+
+    assert sources["resistor"][0] == "resistor"
+    assert sources["resistor"][1] == pytest.approx(np.full_like(F, 4 * noise.BOLTZMANN * 298.15 * 8.5e3))
+
+
+# Worst ratio
+
+@pytest.mark.parametrize("totals, worst", [({14: 6.8e-12, 16: 6.7e-12, 18: 6.5e-12}, 14),
+                                           ({14: 6.5e-12, 16: 6.7e-12, 18: 6.8e-12}, 18),
+                                           ({18: 6.5e-12, 16: 6.9e-12, 14: 6.7e-12}, 16),
+                                           ({14: 6.7e-12, 18: 6.7e-12}, 18)],
+                         ids=["first", "last", "middle", "tie"])
+def test_worst_ratio_is_the_largest_in_any_order(totals, worst):
+    assert noise.worst_ratio(totals) == worst
+
+
+@pytest.mark.parametrize("totals", [{}, {14: float("nan"), 16: 1e-12}, {14: -1e-12}, {14: None}])
+def test_worst_ratio_without_valid_figures_fails(totals):
+    with pytest.raises(NoiseError):
+        noise.worst_ratio(totals)
+
+
+# Band search as the sequencer makes it
+
+def banded(step=0.27e9, bottom=3.0e9):
+    """Oscillator frequency at the preset level of each code, and a log of the codes asked for."""
+    asked = []
+
+    def frequencies_at(codes):
+        asked.append(list(codes))
+        return {code: bottom + step * code for code in codes}
+
+    return frequencies_at, asked
+
+
+def test_search_walks_the_bits_from_the_top_and_keeps_the_highest_slow_code():
+    frequencies_at, asked = banded()
+    # ratio 16: 4.0 GHz lies 0.26 of a step above code 3 (3.81) below code 4 (4.08)
+    picks, _ = noise.search_bands(frequencies_at, (16,), 0.35)
+
+    assert picks[16]["tried"] == [8, 4, 2, 3]
+    assert picks[16]["searched"] == 3
+    # 128 x 3.81 / 4.0 = 121.9, more than half a step (4 counts) low, so the check moves up
+    assert picks[16]["band"] == 4
+    assert asked == [[8], [4], [2], [3]]
+
+
+def test_check_keeps_a_code_within_half_a_step():
+    frequencies_at, _ = banded(bottom=3.10e9)
+    # code 3 at 3.91 GHz counts 125.1 of 128, within the 4 counts of ratio 16
+    picks, _ = noise.search_bands(frequencies_at, (16,), 0.35)
+
+    assert picks[16]["searched"] == 3 and picks[16]["band"] == 3
+
+
+def test_check_uses_three_counts_at_ratio_18():
+    # code 5 at 4.39 GHz counts 124.9 of 128: kept at ratio 18 it is more than 3 counts low
+    frequencies_at, _ = banded(bottom=3.04e9)
+    picks, _ = noise.search_bands(frequencies_at, (18,), 0.35)
+
+    assert picks[18]["searched"] == 5 and picks[18]["band"] == 6
+
+
+def test_ratios_share_the_runs_of_their_codes():
+    frequencies_at, asked = banded()
+    picks, measured = noise.search_bands(frequencies_at, (14, 16, 18), 0.35)
+
+    assert asked[0] == [8]
+    assert sum(len(codes) for codes in asked) == len(measured)
+    assert [picks[ratio]["band"] for ratio in (14, 16, 18)] == [2, 4, 6]
+
+
+def test_a_code_counting_below_a_kept_one_reads_as_too_fast():
+    # code 12 has lost its divider and counts below the kept code 8
+    def frequencies_at(codes):
+        return {code: (2.0e9 if code >= 12 else 3.02e9 + 0.15e9 * code) for code in codes}
+
+    picks, _ = noise.search_bands(frequencies_at, (18,), 0.35)
+
+    assert picks[18]["tried"] == [8, 12, 10, 9]
+    assert picks[18]["searched"] == 9
+
+
+def test_search_with_every_band_too_slow_fails_calibration():
+    frequencies_at, _ = banded(step=0.05e9)
+
+    with pytest.raises(NoiseError, match="calibration fails at ratio 18: band 15"):
+        noise.search_bands(frequencies_at, (18,), 0.35)
+
+
+def test_search_with_a_run_that_leaves_out_a_code_fails():
+    with pytest.raises(NoiseError, match="no frequency for codes \\[8\\]"):
+        noise.search_bands(lambda codes: {}, (16,), 0.35)
+
+
+def test_lock_vctl_on_the_line_through_the_band_points():
+    assert noise.lock_vctl(0.35, 4.4e9, 0.48, 4.62e9, 4.5e9) == pytest.approx(0.35 + 0.13 * 0.1 / 0.22)
+    assert noise.lock_vctl(0.35, 4.6e9, 0.22, 4.38e9, 4.5e9) == pytest.approx(0.35 - 0.13 * 0.1 / 0.22)
+    with pytest.raises(NoiseError, match="outside"):
+        noise.lock_vctl(0.35, 4.4e9, 0.48, 4.45e9, 4.5e9)
+    with pytest.raises(NoiseError, match="no rising frequency"):
+        noise.lock_vctl(0.35, 4.6e9, 0.48, 4.4e9, 4.5e9)
+
+
+# PFD pulse, printed values and the loop's fit
+
+def pulses(up_width, down_width, count=2, start=noise.PULSE_START):
+    t = np.arange(0.0, start + noise.pump.REF_PERIOD + 0.5e-9, 1e-12)
+    up = np.zeros_like(t)
+    down = np.zeros_like(t)
+    for k in range(count):
+        edge = start + k * noise.pump.REF_PERIOD
+        up[(t >= edge) & (t < edge + up_width)] = 0.7
+        down[(t >= edge + 2e-12) & (t < edge + 2e-12 + down_width)] = 0.7
+    return {"time": t, "v(up)": up, "v(dn)": down}
+
+
+def test_pulse_width_is_the_mean_of_up_and_dn_at_the_second_comparison():
+    width, widths = noise.pulse_width(pulses(60e-12, 70e-12), 0.7)
+
+    assert width == pytest.approx(65e-12, abs=1.5e-12)
+    assert widths[0] == pytest.approx(60e-12, abs=1.5e-12)
+
+
+def test_pulse_run_without_its_second_pulse_or_a_column_fails():
+    with pytest.raises(NoiseError, match="no whole pulse"):
+        noise.pulse_width(pulses(60e-12, 70e-12, count=1), 0.7)
+    table = pulses(60e-12, 70e-12)
+    del table["v(dn)"]
+    with pytest.raises(NoiseError, match="lacks v\\(dn\\)"):
+        noise.pulse_width(table, 0.7)
+
+
+def test_printed_values_are_read_and_a_garbled_one_fails():
+    log = "Circuit: x\nv(vctl) = 3.485e-01\n"
+
+    assert noise.printed_values(log, ("v(vctl)",)) == {"v(vctl)": pytest.approx(0.3485)}
+    with pytest.raises(NoiseError, match="garbled"):
+        noise.printed_values("v(vctl) = 3.4x5e-01\n", ("v(vctl)",))
+    with pytest.raises(NoiseError, match="no value for v\\(vctl\\)"):
+        noise.printed_values("Circuit: x\n", ("v(vctl)",))
+
+
+def pump_figures(icp=20e-6):
+    figures = {"cp_idle_leak_na": 0.02}
+    for ratio in (14, 16, 18):
+        for point in (0.18, 0.22, 0.35, 0.48, 0.52):
+            tag = f"r{ratio}_{round(point * 1000)}mv"
+            figures[f"cp_up_{tag}_ua"] = icp * ratio / 16 * 1e6
+            figures[f"cp_dn_{tag}_ua"] = icp * ratio / 16 * 1e6
+    return figures
+
+
+def test_loop_fit_takes_the_measured_gain_pump_and_filter(typical):
+    fit = noise.loop_fit(18, 8, 0.366, 4.53e9, 1.76e9, pump_figures(), (8.5e3, 60e-12, 2.7e-12))
+    band, vctl, gain, icp = noise.linear.operating_point(fit, 18)
+    transfers = noise.linear.transfers(fit, 18)
+
+    assert (band, vctl) == (8, 0.366)
+    assert gain == pytest.approx(1.76e9, rel=1e-6)
+    assert icp == pytest.approx(22.5e-6, rel=1e-6)
+    assert (fit.r, fit.c1, fit.c2) == (8.5e3, 60e-12, 2.7e-12)
+    # in band the pump's current moves the phase by 2 pi N / Icp per ampere
+    assert abs(transfers["pump"](2j * np.pi * 1e3)) == pytest.approx(2 * np.pi * 18 / 22.5e-6, rel=1e-3)
+
+
+def test_loop_fit_with_a_falling_gain_fails(typical):
+    with pytest.raises(NoiseError, match="gain at the lock point"):
+        noise.loop_fit(18, 8, 0.366, 4.53e9, -1e8, pump_figures(), (8.5e3, 60e-12, 2.7e-12))

@@ -4,6 +4,7 @@ import resource
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from fabricpll import bands, measure, spice
 
@@ -11,25 +12,34 @@ KICKED = "ra1"
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 5e-12
 KICK_EDGE = 2e-12
-KICKS = 24
-SPACING = 4.382  # periods between kicks; the fraction walks the kicks through the cycle
-SETTLE = 2e-9
-RECOVER = 1.5  # periods after a kick before its edges are read
+KICKS = 32
+# Periods from one kick to the next. With this fraction the 32 kick phases leave no gap
+# above a tenth of a cycle while the ring runs within 1.3 % of the planned rate.
+SPACING = 1.465
+SETTLE = 1.0e-9
+QUIET = 0.3e-9
+RECOVER = 1.0  # periods after a kick before its edges are read
+GUARD = 0.2  # periods before a kick whose edges are left out
 MAX_STEP = 2e-12
 
-# sensitivity steps after the kicks: current into itune, into nbr, then vctl
+# Sensitivity steps after the kicks: current into itune, into nbr, then vctl. The ring
+# follows a current step within 0.2 ns but a vctl step, through vtoi, only after 0.5 ns.
 ITUNE_STEP = 10e-6
-NBR_STEP = 2e-6
-VCTL_STEP = 0.01
-STEP_SETTLE = 0.6e-9
-STEP_WINDOW = 1.2e-9
+NBR_STEP = 8e-6
+VCTL_STEP = 0.02
+STEP_SETTLE = (0.3e-9, 0.3e-9, 0.7e-9)
+WINDOW = 0.4e-9
 
 MIN_KICKS = 16
 MAX_GAP = 0.1
 PHASES = 24
 HALF_STAGES = 7
 NOISE_FREQUENCIES = (1e3, 1e9, 4)  # start, stop, points a decade
-NODES = ("op", "ra1", "rb4", "rb1", "itune", "nbr")
+RING_NODES = tuple(f"{side}{k}" for side in ("ra", "rb") for k in range(1, 5))
+EDGE_NODES = RING_NODES + ("op",)
+COLUMNS = {"op": "v(op)", **{node: f"v(xvco.{node})" for node in RING_NODES},
+           "itune": "v(itune)", "nbr": "v(xvco.nbr)", "supply": "i(vddo)",
+           "nbd": "v(xvco.xdac.nbd)", "gate": "v(xvco.xdac.xcell1.g)"}
 
 
 class NoiseError(RuntimeError):
@@ -39,15 +49,21 @@ class NoiseError(RuntimeError):
 # ---------------------------------------------------------------- kick transient
 
 def plan(frequency):
-    """Kick centres and the step windows of one ring transient, from the expected frequency."""
+    """Kick centres, the edge intervals between them and the step windows of one ring run."""
     period = 1.0 / frequency
-    kicks = SETTLE + period * SPACING * np.arange(1, KICKS + 1)
-    base = kicks[-1] + SPACING * period
-    windows = [(base + index * (STEP_SETTLE + STEP_WINDOW) + STEP_SETTLE,
-                base + (index + 1) * (STEP_SETTLE + STEP_WINDOW)) for index in range(4)]
-    return {"period": period, "kicks": kicks, "windows": windows,
-            "steps": [window[0] - STEP_SETTLE for window in windows[1:]],
-            "stop": windows[-1][1]}
+    kicks = SETTLE + period * SPACING * np.arange(KICKS)
+    base = (kicks[-1] + RECOVER * period, kicks[-1] + RECOVER * period + WINDOW)
+    windows = [base]
+    steps = []
+    for settle in STEP_SETTLE:
+        steps.append(windows[-1][1])
+        windows.append((steps[-1] + settle, steps[-1] + settle + WINDOW))
+    intervals = [(QUIET, kicks[0] - GUARD * period)]
+    intervals += [(kick + RECOVER * period, following - GUARD * period)
+                  for kick, following in zip(kicks[:-1], kicks[1:])]
+    intervals.append(base)
+    return {"period": period, "kicks": kicks, "intervals": intervals, "windows": windows,
+            "steps": steps, "stop": windows[-1][1]}
 
 
 def kick_wave(kicks, charge=None):
@@ -67,100 +83,147 @@ def step_wave(at, value):
     return f"0 0 {at:.6e} 0 {at + 20e-12:.6e} {value:.6e}"
 
 
+def oscillator_lines(band, vctl_source, vdd, slow=True, supply="vddo"):
+    """Bias, vtoi and the oscillator with the divider as its load, slow high as in lock."""
+    return [f"vdd vdd 0 {{vdd}}", f"{supply} {supply} 0 {{vdd}}" if supply != "vdd" else "",
+            "vpd pd 0 0", "vfast fast 0 0", f"vslow slow 0 {vdd if slow else 0:.4g}",
+            *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(bands.band_bits(band))],
+            vctl_source,
+            "xbias vdd 0 pd fast nb pb nbf bias",
+            f"xvtoi {supply} 0 nbf vctl itune vtoi",
+            f"xvco {supply} 0 nbf itune b0 b1 b2 b3 slow op on vco",
+            *bands.load_text()]
+
+
 def ring_deck(band, vctl, vdd, frequency):
     schedule = plan(frequency)
     state = bands.start_state(vdd)
     itune_at, nbr_at, vctl_at = schedule["steps"]
-    lines = ["* ring impulse sensitivity and frequency sensitivities", spice.header(),
-             spice.LOW_SHUNT_OPTIONS, spice.netlist(),
-             "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}",
-             "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
-             *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(bands.band_bits(band))],
-             f"vctl vctl 0 pwl(0 {vctl:.6g} {vctl_at:.6e} {vctl:.6g} {vctl_at + 20e-12:.6e} {vctl + VCTL_STEP:.6g})",
-             "xbias vdd 0 pd fast nb pb nbf bias",
-             "xvtoi vddo 0 nbf vctl itune vtoi",
-             "xvco vddo 0 nbf itune b0 b1 b2 b3 slow op on vco",
-             *bands.load_text(),
+    source = (f"vctl vctl 0 pwl(0 {vctl:.6g} {vctl_at:.6e} {vctl:.6g} "
+              f"{vctl_at + 20e-12:.6e} {vctl + VCTL_STEP:.6g})")
+    lines = ["* ring impulse sensitivity and frequency sensitivities, slow high", spice.header(),
+             spice.OPTIONS, spice.netlist(),
+             *oscillator_lines(band, source, vdd),
              "* measurement stimuli, not part of the circuit",
              f"ikick 0 xvco.{KICKED} pwl({kick_wave(schedule['kicks'])})",
              f"iitune 0 itune pwl({step_wave(itune_at, ITUNE_STEP)})",
              f"inbr 0 xvco.nbr pwl({step_wave(nbr_at, NBR_STEP)})",
              ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
              ".control", spice.WRDATA_SETUP.strip(),
-             f"tran 0.5p {schedule['stop'] + 0.1e-9:.6e} 0 {MAX_STEP:.3g}",
-             "wrdata ring.txt v(op) v(xvco.ra1) v(xvco.rb4) v(xvco.rb1) v(itune) v(xvco.nbr) i(vddo)",
+             f"tran 0.5p {schedule['stop'] + 0.05e-9:.6e} 0 {MAX_STEP:.3g}",
+             "wrdata ring.txt " + " ".join(COLUMNS.values()),
              ".endc", ".end"]
-    return "\n".join(lines) + "\n", schedule
+    return "\n".join(line for line in lines if line) + "\n", schedule
 
 
 def ring_columns(table):
-    names = ["time", "v(op)", "v(xvco.ra1)", "v(xvco.rb4)", "v(xvco.rb1)", "v(itune)",
-             "v(xvco.nbr)", "i(vddo)"]
-    missing = [name for name in names if name not in table]
+    missing = [name for name in ("time", *COLUMNS.values()) if name not in table]
     if missing:
         raise NoiseError(f"ring run lacks {', '.join(missing)}")
     t = np.asarray(table["time"], dtype=float)
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise NoiseError("ring run time axis is not rising")
-    return {key: np.asarray(table[name], dtype=float) for key, name in
-            zip(("time", *NODES, "supply"), names)}
+    columns = {key: np.asarray(table[name], dtype=float) for key, name in COLUMNS.items()}
+    columns["time"] = t
+    return columns
+
+
+def edge_sets(columns, vdd):
+    """Mid-rail crossings of every ring node and op, keyed by (node, direction)."""
+    t = columns["time"]
+    return {(node, direction): measure.crossings(t, columns[node], vdd / 2, direction)
+            for node in EDGE_NODES if node in columns for direction in ("rise", "fall")}
+
+
+# ---------------------------------------------------------------- edge timeline
+
+def fit_timeline(edges, intervals):
+    """One period, an offset for each interval and one for each kind of edge, by least squares.
+
+    edges maps a kind (node and direction) to its crossing times. Every kind keeps a fixed
+    place in the cycle, and a kick moves the offsets of the intervals after it. The edges are
+    counted in periods from each kind's first edge, with the period taken first from the
+    first interval alone, which must be free of kicks.
+    Returns the interval offsets, the period, the kind offsets and the largest residual;
+    a kind's edges in interval i lie at offsets[i] + kind offset + n period.
+    """
+    kinds = list(edges)
+    rows = []
+    for index, (start, stop) in enumerate(intervals):
+        found = 0
+        for number, kind in enumerate(kinds):
+            times = np.asarray(edges[kind], dtype=float)
+            inside = times[(times >= start) & (times <= stop)]
+            rows += [(index, number, value) for value in inside]
+            found += inside.size
+        if found == 0:
+            raise NoiseError(f"no edge between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    labels = np.array([row[0] for row in rows])
+    kind = np.array([row[1] for row in rows])
+    times = np.array([row[2] for row in rows])
+
+    anchor = _anchor_period(times[labels == 0], kind[labels == 0])
+    used = sorted(set(kind.tolist()))
+    origin = {number: times[kind == number].min() for number in used}
+    counts = np.round((times - np.array([origin[number] for number in kind])) / anchor)
+
+    matrix = np.zeros((times.size, len(intervals) + len(used)))
+    matrix[np.arange(times.size), labels] = 1.0
+    matrix[:, len(intervals)] = counts
+    for position, number in enumerate(used[1:]):
+        matrix[kind == number, len(intervals) + 1 + position] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
+    residual = float(np.max(np.abs(times - matrix @ solution)))
+    kind_offsets = {kinds[used[0]]: 0.0}
+    for position, number in enumerate(used[1:]):
+        kind_offsets[kinds[number]] = float(solution[len(intervals) + 1 + position])
+    return solution[:len(intervals)], float(solution[len(intervals)]), kind_offsets, residual
+
+
+def _anchor_period(times, kind):
+    """The period from one quiet interval's edges, each kind's edges counted one a period."""
+    kinds = np.unique(kind)
+    counts = np.zeros(times.size)
+    for number in kinds:
+        members = np.nonzero(kind == number)[0]
+        counts[members[np.argsort(times[members])]] = np.arange(members.size)
+    if not np.any(counts):
+        raise NoiseError("the first interval holds no kind of edge twice")
+    matrix = np.zeros((times.size, 1 + kinds.size))
+    matrix[:, 0] = counts
+    for position, number in enumerate(kinds):
+        matrix[kind == number, 1 + position] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
+    return float(solution[0])
 
 
 # ---------------------------------------------------------------- sensitivity from kicks
 
-def edge_offsets(edges, intervals, period):
-    """Offset of each interval's edges from one common period, by least squares.
-
-    Every interval gets its own offset and all share the slope, since a kick moves the
-    phase but not the frequency.
-    """
-    rows, times, labels = [], [], []
-    for index, (start, stop) in enumerate(intervals):
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 2:
-            raise NoiseError(f"fewer than two edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-        times.append(inside)
-        labels.append(np.full(inside.size, index))
-    times = np.concatenate(times)
-    labels = np.concatenate(labels)
-    counts = np.round((times - times[0]) / period)
-    matrix = np.zeros((times.size, len(intervals) + 1))
-    matrix[np.arange(times.size), labels] = 1.0
-    matrix[:, -1] = counts
-    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
-    return solution[:-1], solution[-1]
-
-
-def kick_sensitivity(t, output, kicked, vdd, kicks, period, charge=None):
+def kick_sensitivity(edges, intervals, kicks, charge=None):
     """Phase of each kick in the kicked node's cycle (rad) and its phase shift per charge (rad/C).
 
-    Phase zero is the kicked node's rising mid-rail crossing, and a positive shift is an
-    earlier edge on the output.
+    Phase zero is the kicked node's rising mid-rail crossing, placed on the fitted timeline
+    of the interval before the kick, and a positive shift is an earlier edge.
     """
     kicks = np.asarray(kicks, dtype=float)
     charge = KICK_CHARGE if charge is None else charge
-    edges = measure.crossings(t, output, vdd / 2, "rise")
-    starts = np.concatenate(([kicks[0] - (SPACING - RECOVER) * period], kicks + RECOVER * period))
-    stops = np.concatenate((kicks - 0.2 * period, [kicks[-1] + SPACING * period]))
-    if stops[-1] > t[-1]:
-        raise NoiseError(f"ring run stops at {t[-1] * 1e9:.2f} ns, before its last kick is read")
-    offsets, fitted = edge_offsets(edges, list(zip(starts, stops)), period)
+    if len(intervals) != kicks.size + 1:
+        raise NoiseError(f"{len(intervals)} edge intervals for {kicks.size} kicks")
+    offsets, fitted, kind_offsets, _ = fit_timeline(edges, intervals)
+    if (KICKED, "rise") not in kind_offsets:
+        raise NoiseError(f"no rising edge of the kicked node {KICKED}")
     shift = -2 * np.pi * np.diff(offsets) / fitted
-    rises = measure.crossings(t, kicked, vdd / 2, "rise")
-    phases = []
-    for centre in kicks:
-        before = rises[rises <= centre]
-        if before.size == 0:
-            raise NoiseError(f"no rising edge of the kicked node before the kick at {centre * 1e9:.3f} ns")
-        phases.append(2 * np.pi * ((centre - before[-1]) / fitted % 1.0))
-    return np.array(phases), shift / charge, fitted
+    rise = kind_offsets[(KICKED, "rise")]
+    phases = 2 * np.pi * (((kicks - offsets[:-1] - rise) / fitted) % 1.0)
+    return phases, shift / charge, fitted
 
 
 def fit_isf(phases, sensitivity):
     """The sensitivity over the cycle as a sorted table (phases in [0, 2 pi), rad/C).
 
-    It is read by periodic linear interpolation, since a ring's sensitivity is sharp at
-    its edges and a few harmonics would smear it.
+    It is read through a periodic cubic spline. The sensitivity peaks near the kicked
+    node's edges, and straight lines between 24 kicks cut those peaks and read its rms 2 to
+    8 % low against 96 kicks at typical, where the spline came within 3 %.
     """
     phases = np.asarray(phases, dtype=float) % (2 * np.pi)
     sensitivity = np.asarray(sensitivity, dtype=float)
@@ -173,12 +236,17 @@ def fit_isf(phases, sensitivity):
     gap = np.max(np.diff(np.concatenate((phases, [phases[0] + 2 * np.pi]))))
     if gap > 2 * np.pi * MAX_GAP:
         raise NoiseError(f"kicks leave a gap of {gap / (2 * np.pi):.2f} of a cycle")
+    if np.min(np.diff(phases)) < 1e-6:
+        raise NoiseError("two kicks fall on the same phase")
     return np.stack((phases, sensitivity))
 
 
 def isf_value(table, phases):
     phases = np.asarray(phases, dtype=float) % (2 * np.pi)
-    return np.interp(phases, table[0], table[1], period=2 * np.pi)
+    knots = np.concatenate((table[0], [table[0][0] + 2 * np.pi]))
+    values = np.concatenate((table[1], [table[1][0]]))
+    curve = CubicSpline(knots, values, bc_type="periodic")
+    return curve(np.where(phases < knots[0], phases + 2 * np.pi, phases))
 
 
 def isf_rms(table):
@@ -193,19 +261,20 @@ def isf_dc(table):
 
 # ---------------------------------------------------------------- frequency sensitivities
 
-def window_frequency(t, output, vdd, window):
-    inside = (t >= window[0]) & (t <= window[1])
-    edges = measure.crossings(t[inside], output[inside], vdd / 2, "rise")
-    if edges.size < 3:
-        raise NoiseError(f"no oscillation between {window[0] * 1e9:.2f} and {window[1] * 1e9:.2f} ns")
-    return measure.frequency(edges)
+def window_frequency(edges, window):
+    try:
+        _, fitted, _, _ = fit_timeline(edges, [window])
+    except NoiseError as error:
+        raise NoiseError(f"no oscillation between {window[0] * 1e9:.2f} and {window[1] * 1e9:.2f} ns "
+                         f"({error})") from None
+    return 1.0 / fitted
 
 
-def sensitivities(t, output, vdd, windows):
+def sensitivities(edges, windows, stop):
     """Oscillator frequency and its slopes against current into itune and nbr and against vctl."""
-    if t[-1] < windows[-1][1]:
-        raise NoiseError(f"ring run stops at {t[-1] * 1e9:.2f} ns, before its last step window")
-    base, itune, nbr, vctl = (window_frequency(t, output, vdd, window) for window in windows)
+    if stop < windows[-1][1]:
+        raise NoiseError(f"ring run stops at {stop * 1e9:.2f} ns, before its last step window")
+    base, itune, nbr, vctl = (window_frequency(edges, window) for window in windows)
     return {"frequency": base, "itune": (itune - base) / ITUNE_STEP,
             "nbr": (nbr - itune) / NBR_STEP, "vctl": (vctl - nbr) / VCTL_STEP}
 
@@ -225,9 +294,12 @@ def read_raw(path):
         values = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise NoiseError(f"garbled noise output {path}") from None
-    names = [line.split()[1] for line in lines[start:start + count]]
+    try:
+        names = [line.split()[1] for line in lines[start:start + count]]
+    except IndexError:
+        raise NoiseError(f"garbled noise output {path}: a variable line has no name") from None
     tokens = " ".join(lines[values:]).split()
-    if count < 2 or points < 1 or len(tokens) != points * (count + 1):
+    if count < 2 or points < 1 or len(names) != count or len(tokens) != points * (count + 1):
         raise NoiseError(f"garbled noise output {path}: {len(tokens)} numbers for {points} points")
     try:
         data = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
@@ -273,10 +345,10 @@ def noise_control(outputs):
 
 
 def stage_samples(columns, period, kicks, vdd):
-    """Ports of the kicked stage at PHASES points over the cycle before the first kick."""
+    """Ports of the kicked stage at PHASES points over a cycle of the quiet stretch before the first kick."""
     t = columns["time"]
-    rises = measure.crossings(t, columns["ra1"], vdd / 2, "rise")
-    usable = rises[rises + period < kicks[0] - 0.1 * period]
+    rises = measure.crossings(t, columns[KICKED], vdd / 2, "rise")
+    usable = rises[(rises >= QUIET) & (rises + period < kicks[0] - 0.1 * period)]
     if usable.size == 0:
         raise NoiseError("no whole quiet cycle before the first kick")
     start = usable[-1]
@@ -289,12 +361,13 @@ def stage_samples(columns, period, kicks, vdd):
 def stage_deck(ports, vdd):
     """One stage fixture per phase, inputs and supplies held, output held through 1 ohm.
 
-    The 1 ohm makes the output voltage the short-circuit noise current into the node,
-    and only the stage's own devices are read from it.
+    The 1 ohm makes the output voltage the short-circuit noise current into the node.
+    Noiseless controlled sources add every fixture's output into one node, so a single
+    .noise run gives each device's density at its own output.
     """
     lines = ["* ring stage noise at points of the cycle", spice.header(),
              ".options sparse", spice.netlist(), "vdd vdd 0 {vdd}", "vac ac 0 dc 0 ac 1"]
-    outputs = []
+    previous = "0"
     for kind in ("kicked", "half"):
         for j in range(PHASES):
             name = f"{kind}{j}"
@@ -304,27 +377,27 @@ def stage_deck(ports, vdd):
                       f"vnbr_{name} nbr_{name} 0 dc {ports['nbr'][j]:.6g}",
                       f"vhold_{name} hold_{name} 0 dc {ports['ra1'][j]:.6g}",
                       f"rhold_{name} out_{name} hold_{name} 1",
-                      f"x{name} vdd 0 itune_{name} nbr_{name} in_{name} opp_{name} out_{name} vco_{kind}"]
-            outputs.append(f"out_{name}")
-    lines += [".control", *noise_control(outputs), ".endc", ".end"]
-    return "\n".join(lines) + "\n", outputs
+                      f"x{name} vdd 0 itune_{name} nbr_{name} in_{name} opp_{name} out_{name} vco_{kind}",
+                      f"esum_{name} sum_{name} {previous} out_{name} hold_{name} 1"]
+            previous = f"sum_{name}"
+    start, stop, points = NOISE_FREQUENCIES
+    lines += [".control", "set filetype=ascii",
+              f"noise v({previous}) vac dec {points} {start:g} {stop:g} 1", "setplot noise1",
+              "write noise_stages.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def stage_noise(folder):
     """Per-device white density (A^2/Hz) and flicker spectra at each phase, for both stage kinds."""
-    folder = Path(folder)
-    result = {}
-    index = 0
+    table = read_raw(Path(folder) / "noise_stages.raw")
+    result = {"frequency": table["frequency"]}
     for kind in ("kicked", "half"):
         per_phase = []
         for j in range(PHASES):
-            table = read_raw(folder / f"noise{index}.raw")
             prefix = f"n.x{kind}{j}."
             devices = device_noise(table, prefix=prefix)
             per_phase.append({name[len(prefix):]: entry for name, entry in devices.items()})
-            index += 1
         result[kind] = per_phase
-        result["frequency"] = table["frequency"]
     return result
 
 
@@ -370,19 +443,14 @@ def ring_phase_noise(coefficients, phases, stages, offsets, counts=None):
 # ---------------------------------------------------------------- header noise through df/dI
 
 def header_deck(band, vctl, vdd):
-    """Bias, vtoi and oscillator at the lock point for .noise into itune and nbr.
+    """Bias, vtoi and oscillator at the lock point, slow high, for .noise into itune and nbr.
 
     The ring sits at its metastable operating point here, which only its gates see from
     the header side.
     """
-    lines = ["* header current noise", spice.header(),
-             ".options sparse rshunt=1e10", spice.netlist(),
-             "vdd vdd 0 {vdd}", "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
-             *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(bands.band_bits(band))],
-             f"vctl vctl 0 dc {vctl:.6g}",
-             "xbias vdd 0 pd fast nb pb nbf bias",
-             "xvtoi vdd 0 nbf vctl itune vtoi",
-             "xvco vdd 0 nbf itune b0 b1 b2 b3 slow op on vco",
+    lines = ["* header current noise, slow high", spice.header(), spice.OPTIONS, ".options sparse",
+             spice.netlist(),
+             *oscillator_lines(band, f"vctl vctl 0 dc {vctl:.6g}", vdd, supply="vdd"),
              "iitune 0 itune dc 0 ac 1", "inbr 0 xvco.nbr dc 0 ac 1",
              ".control", "set filetype=ascii"]
     start, stop, points = NOISE_FREQUENCIES
@@ -390,7 +458,7 @@ def header_deck(band, vctl, vdd):
               "write noise_itune.raw",
               f"noise v(xvco.nbr) inbr dec {points} {start:g} {stop:g} 1", "setplot noise3",
               "write noise_nbr.raw", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(line for line in lines if line) + "\n"
 
 
 NBR_DEVICES = ("n.xvco.ncp", "n.xvco.ncn")
@@ -432,6 +500,8 @@ DEVICE_GROUPS = {
     "dac_copy": ("n.xvco.xdac.nq1", "n.xvco.xdac.nq2", "n.xvco.xdac.nq3", "n.xvco.xdac.nq4"),
     "nbr_mirror": NBR_DEVICES,
     "cell_switches": tuple(f"n.xvco.xdac.xcell{cell}.{device}" for cell in range(1, 16) for device in ("npass", "nbyp")),
+    "ramp_resistors": tuple(f"r.xvco.xdac.xcell{cell}.rramp" for cell in range(1, 16)),
+    "cell_sinks": tuple(f"n.xvco.xdac.xcell{cell}.ncell" for cell in range(1, 16)),
 }
 
 
@@ -472,10 +542,52 @@ def group_phase_noise(devices, groups=None):
     return result
 
 
-# ---------------------------------------------------------------- one corner
+# ---------------------------------------------------------------- one lock point
+
+def run_ring(folder, band, vctl, frequency, vdd):
+    """The kick transient, once more at the measured rate if the kicks bunched in the cycle."""
+    for attempt in range(2):
+        deck, schedule = ring_deck(band, vctl, vdd, frequency)
+        spice.run(deck, folder, "ring")
+        try:
+            analysis = ring_analysis(folder, frequency, vdd)
+            break
+        except KickGapError as error:
+            if attempt:
+                raise
+            frequency = error.frequency
+    (Path(folder) / "kick_frequency.txt").write_text(f"{frequency:.9e}\n")
+    return analysis
+
+
+class KickGapError(NoiseError):
+    def __init__(self, message, frequency):
+        super().__init__(message)
+        self.frequency = frequency
+
+
+def ring_analysis(folder, frequency, vdd):
+    """Kick sensitivity, frequency slopes and supply of the ring run in folder, planned at frequency."""
+    schedule = plan(frequency)
+    columns = ring_columns(spice.read_table(Path(folder) / "ring.txt"))
+    edges = edge_sets(columns, vdd)
+    slopes = sensitivities(edges, schedule["windows"], columns["time"][-1])
+    phases, shifts, period = kick_sensitivity(edges, schedule["intervals"], schedule["kicks"])
+    try:
+        table = fit_isf(phases, shifts)
+    except NoiseError as error:
+        if "gap" in str(error):
+            raise KickGapError(str(error), slopes["frequency"]) from None
+        raise
+    supply = -measure.mean(columns["time"], columns["supply"], *schedule["windows"][0])
+    # the first band cell's gate sits behind its ramp resistor while slow is high
+    drop = measure.mean(columns["time"], columns["nbd"] - columns["gate"], *schedule["windows"][0])
+    return {"schedule": schedule, "columns": columns, "slopes": slopes, "kick_phases": phases,
+            "kick_shifts": shifts, "isf": table, "period": period, "supply_a": supply, "ramp_drop_v": drop}
+
 
 def measure_ring(folder, band, vctl, frequency, offsets):
-    """Ring, header, bias and vtoi phase noise of the free-running oscillator at one lock point.
+    """Ring, header, bias and vtoi phase noise of the oscillator at one lock point, slow high.
 
     The kicks are placed from the expected frequency. If they bunch in the cycle because the
     ring runs off it, the transient runs once more at the frequency it measured.
@@ -483,57 +595,40 @@ def measure_ring(folder, band, vctl, frequency, offsets):
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt in range(2):
-        deck, schedule = ring_deck(band, vctl, vdd, frequency)
-        spice.run(deck, folder, "ring")
-        columns = ring_columns(spice.read_table(folder / "ring.txt"))
-        slopes = sensitivities(columns["time"], columns["op"], vdd, schedule["windows"])
-        phases, shifts, _ = kick_sensitivity(columns["time"], columns["op"], columns["ra1"], vdd,
-                                             schedule["kicks"], 1.0 / slopes["frequency"])
-        try:
-            fit_isf(phases, shifts)
-            break
-        except NoiseError:
-            if attempt:
-                raise
-            frequency = slopes["frequency"]
-    (folder / "kick_frequency.txt").write_text(f"{frequency:.9e}\n")
+    analysis = run_ring(folder, band, vctl, frequency, vdd)
     transient_cpu = bands.spice_cpu(started)
 
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    _, ports = stage_samples(columns, 1.0 / slopes["frequency"], schedule["kicks"], vdd)
-    spice.run(stage_deck(ports, vdd)[0], folder / "stage", "stage")
+    _, ports = stage_samples(analysis["columns"], analysis["period"], analysis["schedule"]["kicks"], vdd)
+    spice.run(stage_deck(ports, vdd), folder / "stage", "stage")
+    stage_cpu = bands.spice_cpu(started)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(header_deck(band, vctl, vdd), folder / "header", "header")
-    noise_cpu = bands.spice_cpu(started)
+    header_cpu = bands.spice_cpu(started)
 
-    result = analyse_ring(folder, band, vctl, frequency, offsets, columns)
-    result["cpu"] = {"transient": transient_cpu, "noise": noise_cpu}
+    result = analyse_ring(folder, band, vctl, offsets, analysis)
+    result["cpu"] = {"transient": transient_cpu, "stage": stage_cpu, "header": header_cpu}
     return result
 
 
-def analyse_ring(folder, band, vctl, frequency, offsets, columns=None):
+def analyse_ring(folder, band, vctl, offsets, analysis=None):
     """The figures of measure_ring from the outputs its runs left in folder."""
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
-    recorded = folder / "kick_frequency.txt"
-    if recorded.is_file():
-        frequency = float(recorded.read_text())
-    schedule = plan(frequency)
-    if columns is None:
-        columns = ring_columns(spice.read_table(folder / "ring.txt"))
-    t = columns["time"]
-    slopes = sensitivities(t, columns["op"], vdd, schedule["windows"])
-    phases, shifts, period = kick_sensitivity(t, columns["op"], columns["ra1"], vdd,
-                                              schedule["kicks"], 1.0 / slopes["frequency"])
-    coefficients = fit_isf(phases, shifts)
-    supply = -measure.mean(t, columns["supply"], *schedule["windows"][0])
-    sample_phases, _ = stage_samples(columns, period, schedule["kicks"], vdd)
+    if analysis is None:
+        recorded = folder / "kick_frequency.txt"
+        if not recorded.is_file():
+            raise NoiseError(f"{folder} holds no kick_frequency.txt")
+        analysis = ring_analysis(folder, float(recorded.read_text()), vdd)
+    slopes = analysis["slopes"]
+    sample_phases, _ = stage_samples(analysis["columns"], analysis["period"], analysis["schedule"]["kicks"], vdd)
     stages = stage_noise(folder / "stage")
-    ring = ring_phase_noise(coefficients, sample_phases, stages, offsets)
+    ring = ring_phase_noise(analysis["isf"], sample_phases, stages, offsets)
     devices = device_phase_noise(folder / "header", slopes, offsets)
-    return {"band": band, "vctl": vctl, "frequency": slopes["frequency"], "period": period,
-            "slopes": slopes, "kick_phases": phases, "kick_shifts": shifts,
-            "isf": coefficients, "isf_rms": isf_rms(coefficients), "isf_dc": isf_dc(coefficients),
-            "largest_shift_s": float(np.max(np.abs(shifts)) * KICK_CHARGE / (2 * np.pi) * period),
-            "supply_a": supply, "vdd": vdd, "ring": ring, "header": header_phase_noise(devices),
-            "devices": group_phase_noise(devices)}
+    shifts = analysis["kick_shifts"]
+    return {"band": band, "vctl": vctl, "frequency": slopes["frequency"], "period": analysis["period"],
+            "slopes": slopes, "kick_phases": analysis["kick_phases"], "kick_shifts": shifts,
+            "isf": analysis["isf"], "isf_rms": isf_rms(analysis["isf"]), "isf_dc": isf_dc(analysis["isf"]),
+            "largest_shift_s": float(np.max(np.abs(shifts)) * KICK_CHARGE / (2 * np.pi) * analysis["period"]),
+            "supply_a": analysis["supply_a"], "ramp_drop_v": analysis["ramp_drop_v"], "vdd": vdd, "ring": ring,
+            "header": header_phase_noise(devices), "devices": group_phase_noise(devices)}

@@ -1,20 +1,19 @@
-"""Random jitter estimate: device noise densities shaped by the loop and integrated at the outputs."""
+"""Random jitter estimate in lock: device noise densities shaped by the loop and integrated at the outputs."""
 
 import math
-import os
 import resource
 from pathlib import Path
 
 import numpy as np
 
-from fabricpll import bands, spice
-from fabricpll.model import isf
+from fabricpll import bands, measure, pump, spice
+from fabricpll.model import fit as model_fit
+from fabricpll.model import isf, linear
 from fabricpll.model.isf import NoiseError
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_HZ = 250e6
-RATIO_OSCILLATOR_HZ = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
-PUMP_CURRENT = {14: 18.4e-6, 16: 21e-6, 18: 23.6e-6}
+RATIOS = (14, 16, 18)
 SELECT = {14: (0, 0), 16: (1, 0), 18: (0, 1)}  # s0, s1
 F_LOW = 10e3
 F_HIGH = 125e6
@@ -23,6 +22,23 @@ RING_SHARE_PS = 2.0
 
 # stages counted for the edge jitter of the logic blocks, a stated estimate
 EDGE_STAGES = {"qdiv": 2, "buffers": 4, "tspc": 5, "pfd": 5}
+
+# band search and check as the sequencer makes them
+SEARCH_CYCLES = 64
+CHECK_CYCLES = 128
+HALF_STEP = {14: 4, 16: 4, 18: 3}
+TOP_BAND = 15
+WINDOW = (0.22, 0.48)
+# a band run reads the ring from 0.4 ns on
+BAND_START = 0.4e-9
+
+# PFD reset pulse: two comparisons at zero phase error, the second one read
+PULSE_START = 1.5e-9
+PULSE_STEP = 2e-12
+
+
+def target_hz(ratio):
+    return ratio * REFERENCE_HZ
 
 
 # ---------------------------------------------------------------- shaping and integration
@@ -112,43 +128,232 @@ def jitter_rms(psd, f, f_low=F_LOW, f_high=F_HIGH, carrier=None):
     return math.sqrt(integrate(evaluate(psd, f), f, f_low, f_high)) / (2 * math.pi * carrier)
 
 
-# ---------------------------------------------------------------- loop stand-in
+def worst_ratio(totals):
+    """The ratio with the largest jitter; a tie goes to the higher ratio."""
+    if not totals:
+        raise NoiseError("no ratio has a jitter figure")
+    for ratio, value in totals.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise NoiseError(f"ratio {ratio} has no valid jitter figure ({value!r})")
+    return max(totals, key=lambda ratio: (totals[ratio], ratio))
 
-def _stand_in_transfers(icp, kvco, ratio, r=8.5e3, c1=80e-12, c2=2.7e-12):
-    """Charge-pump loop transfers (callables of f in Hz) with the linear model's keys.
 
-    Stand-in for the linear model's transfers, to be replaced by them at integration.
-    kvco is in Hz/V, icp in A.
+# ---------------------------------------------------------------- printed values
+
+def printed_values(log, names, what="run"):
+    """Values that a deck's control script printed as 'name = value', by lower-case name."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0].lower() in names:
+            try:
+                values[parts[0].lower()] = float(parts[1])
+            except ValueError:
+                raise NoiseError(f"{what} prints a garbled value: {line.strip()}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise NoiseError(f"{what} prints no value for {', '.join(missing)}")
+    return values
+
+
+# ---------------------------------------------------------------- band search in the search state
+
+def search_bands(frequencies_at, ratios, preset):
+    """Band for each ratio by the sequencer's search and check, at the filter's preset level.
+
+    frequencies_at(codes) returns the oscillator frequency (Hz) of each code at vctl preset,
+    with slow low. A count is taken as its mean, cycles x f / target. A code whose count
+    is above the window or below that of the last kept code is read as too fast, and the
+    check moves the kept code by one when its 128-cycle count is more than half a step off.
     """
-    gain = 2 * np.pi * kvco
+    measured = {}
 
-    def impedance(s):
-        return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    def frequency(code):
+        if code not in measured:
+            raise NoiseError(f"the search needs code {code}, which was not measured")
+        return measured[code]
 
-    def open_loop(s):
-        return icp / (2 * np.pi) * impedance(s) * gain / s / ratio
+    state = {ratio: {"band": 0, "slow_count": 0.0, "tried": []} for ratio in ratios}
+    for bit in (8, 4, 2, 1):
+        trials = {ratio: state[ratio]["band"] | bit for ratio in ratios}
+        needed = sorted(set(trials.values()) - set(measured))
+        if needed:
+            measured.update(_checked(frequencies_at(needed), needed))
+        for ratio, trial in trials.items():
+            count = SEARCH_CYCLES * frequency(trial) / target_hz(ratio)
+            state[ratio]["tried"].append(trial)
+            if count <= SEARCH_CYCLES and count >= state[ratio]["slow_count"]:
+                state[ratio]["band"] = trial
+                state[ratio]["slow_count"] = count
 
-    def at(function):
-        return lambda f: function(2j * np.pi * np.asarray(f, dtype=float))
+    moves = {}
+    for ratio in ratios:
+        band = state[ratio]["band"]
+        count = CHECK_CYCLES * frequency(band) / target_hz(ratio)
+        high = count > CHECK_CYCLES + HALF_STEP[ratio]
+        low = count + HALF_STEP[ratio] < CHECK_CYCLES
+        if (high and band == 0) or (low and band == TOP_BAND):
+            raise NoiseError(f"calibration fails at ratio {ratio}: band {band} counts {count:.1f} "
+                             f"of {CHECK_CYCLES} at vctl {preset:.3f} V")
+        moves[ratio] = band - 1 if high else band + 1 if low else band
+        state[ratio]["check_count"] = count
+    needed = sorted(set(moves.values()) - set(measured))
+    if needed:
+        measured.update(_checked(frequencies_at(needed), needed))
+    return {ratio: {"band": moves[ratio], "searched": state[ratio]["band"], "tried": state[ratio]["tried"],
+                    "check_count": state[ratio]["check_count"], "preset_hz": frequency(moves[ratio])}
+            for ratio in ratios}, measured
 
-    return {
-        "open_loop": at(open_loop),
-        "reference": at(lambda s: ratio * open_loop(s) / (1 + open_loop(s))),
-        "oscillator": at(lambda s: 1 / (1 + open_loop(s))),
-        "pump": at(lambda s: impedance(s) * gain / s / (1 + open_loop(s))),
-        "resistor": at(lambda s: c1 / (c1 + c2 + s * r * c1 * c2) * gain / s / (1 + open_loop(s))),
-        "control": at(lambda s: gain / s / (1 + open_loop(s))),
-    }
+
+def _checked(found, codes):
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise NoiseError(f"the band runs give no frequency for codes {missing}")
+    for code in codes:
+        if not (math.isfinite(found[code]) and found[code] > 0):
+            raise NoiseError(f"band run of code {code} gives {found[code]!r} Hz")
+    return {code: float(found[code]) for code in codes}
 
 
-def loop_transfers(fit, ratio, kvco, corner_scales):
-    """The linear model's transfers when a fit is given, else the stand-in at this corner."""
-    if fit is not None:
-        from fabricpll.model import linear
-        return linear.transfers(fit, ratio)
-    rscale, cscale = corner_scales
-    return _stand_in_transfers(PUMP_CURRENT[ratio] / rscale, kvco, ratio,
-                               r=8.5e3 * rscale, c1=80e-12 * cscale, c2=2.7e-12 * cscale)
+def lock_vctl(preset, preset_hz, edge, edge_hz, target):
+    """vctl on the straight line through the two band-run points that gives target."""
+    if edge == preset or (edge_hz - preset_hz) / (edge - preset) <= 0:
+        raise NoiseError(f"the band runs give no rising frequency between {preset:.3f} and {edge:.3f} V")
+    low, high = sorted((preset_hz, edge_hz))
+    if not low <= target <= high:
+        raise NoiseError(f"{target / 1e9:g} GHz lies outside {low / 1e9:.4f}..{high / 1e9:.4f} GHz "
+                         f"between {preset:.3f} and {edge:.3f} V")
+    return preset + (target - preset_hz) * (edge - preset) / (edge_hz - preset_hz)
+
+
+def band_deck(codes, vctl, vdd):
+    """The oscillator at one vctl for each code in turn, slow low as in the search.
+
+    The deck takes the project's deck options, not the band table's 10 Gohm shunt, which
+    pulls nbf 0.7 mV low through its filter resistor and runs the ring 0.7 % slow at typical.
+    """
+    stop = BAND_START + isf.WINDOW
+    state = bands.start_state(vdd)
+    lines = [f"* oscillator frequency at {vctl:.4f} V, search state", spice.header(),
+             spice.OPTIONS, spice.netlist(),
+             *isf.oscillator_lines(codes[0], f"vctl vctl 0 dc {vctl:.6g}", vdd, slow=False),
+             ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
+             ".control", spice.WRDATA_SETUP.strip()]
+    for code in codes:
+        lines += [f"alter vb{bit} dc={level * vdd:.4g}" for bit, level in enumerate(bands.band_bits(code))]
+        lines += [f"tran 0.5p {stop + 20e-12:.4e} 0 {isf.MAX_STEP:.3g}",
+                  f"wrdata band{code}.txt " + " ".join(isf.COLUMNS[node] for node in isf.EDGE_NODES)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def band_frequencies(folder, codes, vctl):
+    """Oscillator frequency (Hz) of each code at one vctl, slow low as in the search."""
+    vdd = spice.corner_value("vdd")
+    folder = Path(folder)
+    log = spice.run(band_deck(list(codes), vctl, vdd), folder, "bands")
+    if "IC on non-existent node" in log:
+        raise NoiseError("an .ic names a node the oscillator does not have")
+    found = {}
+    for code in codes:
+        table = spice.read_table(folder / f"band{code}.txt")
+        missing = [isf.COLUMNS[node] for node in isf.EDGE_NODES if isf.COLUMNS[node] not in table]
+        if missing or "time" not in table:
+            raise NoiseError(f"band run of code {code} lacks {', '.join(missing) or 'time'}")
+        columns = {node: np.asarray(table[isf.COLUMNS[node]], dtype=float) for node in isf.EDGE_NODES}
+        columns["time"] = np.asarray(table["time"], dtype=float)
+        if columns["time"][-1] < BAND_START + isf.WINDOW:
+            raise NoiseError(f"band run of code {code} stops at {columns['time'][-1] * 1e9:.2f} ns")
+        edges = isf.edge_sets(columns, vdd)
+        found[code] = isf.window_frequency(edges, (BAND_START, BAND_START + isf.WINDOW))
+    return found
+
+
+def lock_points(folder, preset, ratios=RATIOS):
+    """Band and vctl of each ratio: the search at the preset level, then one more band-run point.
+
+    The second point is the window's edge on the target's side of the preset level, and vctl
+    is read on the line through both, as the band table reads its points.
+    """
+    folder = Path(folder)
+    runs = []
+
+    def frequencies_at(codes):
+        runs.append(codes)
+        return band_frequencies(folder / f"search{len(runs)}", codes, preset)
+
+    picks, measured = search_bands(frequencies_at, ratios, preset)
+    edges = {}
+    for ratio, pick in picks.items():
+        edge = WINDOW[1] if pick["preset_hz"] <= target_hz(ratio) else WINDOW[0]
+        edges.setdefault(edge, set()).add(pick["band"])
+    edge_hz = {}
+    for edge, codes in sorted(edges.items()):
+        found = band_frequencies(folder / f"edge_{round(edge * 1000)}mv", sorted(codes), edge)
+        edge_hz.update({(code, edge): value for code, value in found.items()})
+    for ratio, pick in picks.items():
+        edge = WINDOW[1] if pick["preset_hz"] <= target_hz(ratio) else WINDOW[0]
+        pick["edge"] = edge
+        pick["edge_hz"] = edge_hz[(pick["band"], edge)]
+        pick["vctl"] = lock_vctl(preset, pick["preset_hz"], edge, pick["edge_hz"], target_hz(ratio))
+    return picks, measured
+
+
+# ---------------------------------------------------------------- filter preset and PFD pulse
+
+def preset_deck():
+    cells = spice.netlist()
+    lines = ["* filter preset level", spice.header(), spice.OPTIONS, cells, "vdd vdd 0 {vdd}",
+             *pump.bias_lines(cells), "vpreset preset 0 {vdd}", "xlpf vdd 0 nb vctl preset lpf",
+             ".control", "op", "print v(vctl)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_preset(folder):
+    """The level at which preset holds vctl during the search (operating point of bias and filter)."""
+    log = spice.run(preset_deck(), folder, "preset")
+    level = printed_values(log, ("v(vctl)",), "preset run")["v(vctl)"]
+    if not WINDOW[0] < level < WINDOW[1]:
+        raise NoiseError(f"preset holds vctl at {level:.4f} V, outside the window")
+    return level
+
+
+def pulse_deck():
+    """PFD into the pump with ref and fb in step, out held at mid-window."""
+    vdd = spice.corner_value("vdd")
+    body = pump._clock("ref", "ref", PULSE_START, vdd) + pump._clock("fb", "fb", PULSE_START, vdd)
+    body += ["vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)", "vs0 s0 0 0", "vs1 s1 0 0",
+             "vout outx 0 0.35", "rout outx out 100",
+             "xpfd vdd 0 rst ref fb up upb dn dnb pfd",
+             "xcp vdd 0 nb up upb dn dnb s0 s1 out cp"]
+    stop = PULSE_START + pump.REF_PERIOD + 0.5e-9
+    control = [f"tran 0.5p {stop:.6e} 0 {PULSE_STEP:.3g}", "wrdata pulse.txt v(up) v(dn)"]
+    return pump._deck("pfd reset pulse at zero phase error", body, control)
+
+
+def pulse_width(table, vdd):
+    """Mean of the up and dn pulse widths (s) at the second comparison."""
+    for name in ("time", "v(up)", "v(dn)"):
+        if name not in table:
+            raise NoiseError(f"pulse run lacks {name}")
+    t = np.asarray(table["time"], dtype=float)
+    late = t > PULSE_START + pump.REF_PERIOD / 2
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        try:
+            found = pump.pulse_widths(t[late], np.asarray(table[name], dtype=float)[late], vdd / 2)
+        except (pump.PumpError, measure.MeasureError) as error:
+            raise NoiseError(f"pulse run, {name}: {error}") from None
+        if found.size != 1:
+            raise NoiseError(f"pulse run, {name}: {found.size} pulses at the second comparison, one expected")
+        widths.append(float(found[0]))
+    return 0.5 * sum(widths), widths
+
+
+def measure_pulse(folder):
+    folder = Path(folder)
+    spice.run(pulse_deck(), folder, "pulse")
+    return pulse_width(spice.read_table(folder / "pulse.txt"), spice.corner_value("vdd"))
 
 
 # ---------------------------------------------------------------- pump and logic edges
@@ -188,16 +393,8 @@ def edge_deck(vdd):
 
 
 def read_currents(log, names):
-    values = {}
-    for name in names:
-        for line in log.splitlines():
-            parts = line.replace("=", " ").split()
-            if len(parts) == 2 and parts[0].lower() == f"i({name})":
-                values[name] = float(parts[1])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise NoiseError(f"edge run prints no current for {', '.join(missing)}")
-    return values
+    values = printed_values(log, tuple(f"i({name})" for name in names), "edge run")
+    return {name: values[f"i({name})"] for name in names}
 
 
 def edge_jitter(folder, vdd, load):
@@ -227,41 +424,6 @@ def white_timing(sigma, rate, f):
     return np.full_like(np.asarray(f, dtype=float), 2 * sigma ** 2 / rate)
 
 
-# ---------------------------------------------------------------- one corner
-
-def corner_scales():
-    return spice.corner_value("rscale"), spice.corner_value("cscale")
-
-
-def min_pulse(fit):
-    """The PFD's reset pulse: the fit's figure, else the pump note's value at this corner."""
-    if fit is not None:
-        return fit.min_pulse
-    return {"typical": 64e-12, "slow": 94e-12, "fast": 47e-12}.get(spice.corner_name(), 94e-12)
-
-
-def sources_at(ring, pump, edge_sigma, f, temperature, rscale, pulse):
-    """Every source as (transfer key, density over f)."""
-    oscillator = ring["frequency"]
-    output = oscillator / 2
-    duty = pulse * REFERENCE_HZ
-    flicker = pump["flicker"](f)
-    reference_phase = (2 * np.pi * REFERENCE_HZ) ** 2
-    output_phase = (2 * np.pi * output) ** 2
-    return {
-        "ring": ("oscillator", ring["ring"]["white"] + ring["ring"]["flicker"]),
-        "header": ("oscillator", ring["header"]["header"]),
-        "vtoi": ("oscillator", ring["header"]["vtoi"]),
-        "bias": ("oscillator", ring["header"]["bias"]),
-        "pump": ("pump", duty * pump["white"] + duty ** 2 * flicker),
-        "resistor": ("resistor", np.full_like(f, 4 * BOLTZMANN * (temperature + 273.15) * 8.5e3 * rscale)),
-        "qdiv": (None, output_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["qdiv"]), output, f)),
-        "buffers": (None, output_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["buffers"]), output, f)),
-        "tspc": ("reference", reference_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["tspc"]), REFERENCE_HZ, f)),
-        "pfd": ("reference", reference_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["pfd"]), REFERENCE_HZ, f)),
-    }
-
-
 def pump_noise(folder):
     """White density (A^2/Hz) and flicker spectrum of the pump output with both sources on."""
     table = isf.read_raw(Path(folder) / "noise_pump.raw")
@@ -275,107 +437,193 @@ def pump_noise(folder):
             "flicker": lambda f: isf.flicker_at(frequency, spectrum, np.asarray(f, dtype=float))}
 
 
-def estimate(folder, picks, fit=None, offsets=OFFSETS, rerun=True):
-    """Jitter estimate at this corner for each ratio in picks {ratio: (band, vctl)}.
+# ---------------------------------------------------------------- loop and sources
 
-    With rerun False the outputs of an earlier run in folder are read again and no CPU
-    time is counted.
-    """
+def loop_fit(ratio, band, vctl, frequency, kvco, currents, filter_rc):
+    """A fit whose band law is the lock band's local line, for the linear model's transfers."""
+    if not kvco > 0:
+        raise NoiseError(f"ratio {ratio}: the oscillator gain at the lock point is {kvco / 1e9:.3f} GHz/V")
+    step = isf.VCTL_STEP
+    table = {"vctl": [vctl, vctl + step], "freq_ghz": {band: [frequency / 1e9, (frequency + kvco * step) / 1e9]},
+             "search": {ratio: {"band": band, "vctl": vctl}}}
+    try:
+        return model_fit.build(spice.corner_name(), spice.corner_value("vdd"), table, currents,
+                               filter_rc=filter_rc, rscale=spice.corner_value("rscale"),
+                               cscale=spice.corner_value("cscale"))
+    except model_fit.ModelError as error:
+        raise NoiseError(f"ratio {ratio}: {error}") from None
+
+
+def sources_at(ring, pump_density, edge_sigma, f, temperature, resistance, pulse):
+    """Every source as (transfer key, density over f)."""
+    output = ring["frequency"] / 2
+    duty = pulse * REFERENCE_HZ
+    flicker = pump_density["flicker"](f)
+    reference_phase = (2 * np.pi * REFERENCE_HZ) ** 2
+    output_phase = (2 * np.pi * output) ** 2
+    return {
+        "ring": ("oscillator", ring["ring"]["white"] + ring["ring"]["flicker"]),
+        "header": ("oscillator", ring["header"]["header"]),
+        "vtoi": ("oscillator", ring["header"]["vtoi"]),
+        "bias": ("oscillator", ring["header"]["bias"]),
+        "pump": ("pump", duty * pump_density["white"] + duty ** 2 * flicker),
+        "resistor": ("resistor", np.full_like(f, 4 * BOLTZMANN * (temperature + 273.15) * resistance)),
+        "qdiv": (None, output_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["qdiv"]), output, f)),
+        "buffers": (None, output_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["buffers"]), output, f)),
+        "tspc": ("reference", reference_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["tspc"]), REFERENCE_HZ, f)),
+        "pfd": ("reference", reference_phase * white_timing(edge_sigma * math.sqrt(EDGE_STAGES["pfd"]), REFERENCE_HZ, f)),
+    }
+
+
+def shares(shaped, groups, offsets, carrier):
+    """Jitter (s) of each source, of the oscillator sources together, of the device groups, and in all."""
+    result = {name: jitter_rms(psd, offsets, carrier=carrier) for name, psd in shaped.items()}
+    result["vco_vtoi"] = jitter_rms(shaped["ring"] + shaped["header"] + shaped["vtoi"], offsets, carrier=carrier)
+    grouped = {name: jitter_rms(psd, offsets, carrier=carrier) for name, psd in groups.items()}
+    return result, grouped, jitter_rms(sum(shaped.values()), offsets, carrier=carrier)
+
+
+# ---------------------------------------------------------------- one corner
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
+def estimate(folder, ratios=RATIOS, offsets=OFFSETS):
+    """Jitter estimate in lock at this corner for each ratio, with every input measured here."""
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     temperature = spice.corner_value("temp")
-    rscale, cscale = corner_scales()
-    pulse = min_pulse(fit)
-    results = {}
     cpu = {}
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if rerun:
-        spice.run(edge_deck(vdd), folder / "edge", "edge")
+    mark = _cpu()
+
+    def lap(name):
+        nonlocal mark
+        now = _cpu()
+        cpu[name] = cpu.get(name, 0.0) + now - mark
+        mark = now
+
+    preset = measure_preset(folder / "preset")
+    lap("preset")
+    picks, searched = lock_points(folder / "search", preset, ratios)
+    lap("search")
+    currents = pump.measure_currents(folder / "pump")
+    lap("pump_currents")
+    pulse, widths = measure_pulse(folder / "pulse")
+    lap("pulse")
+    filter_rc = model_fit.measure_filter(folder / "filter")
+    lap("filter")
+    spice.run(edge_deck(vdd), folder / "edge", "edge")
     edge_sigma = edge_jitter(folder / "edge", vdd, spice.corner_value("cload"))
-    cpu["edges"] = bands.spice_cpu(started)
-    for ratio, (band, vctl) in sorted(picks.items()):
-        if rerun:
-            ring = isf.measure_ring(folder / f"ring_r{ratio}", band, vctl, RATIO_OSCILLATOR_HZ[ratio], offsets)
-        else:
-            ring = isf.analyse_ring(folder / f"ring_r{ratio}", band, vctl, RATIO_OSCILLATOR_HZ[ratio], offsets)
-            ring["cpu"] = {"transient": 0.0, "noise": 0.0}
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        if rerun:
-            spice.run(pump_deck(ratio, vctl, vdd), folder / f"pump_r{ratio}", "pump")
-        pump = pump_noise(folder / f"pump_r{ratio}")
-        cpu[f"pump_r{ratio}"] = bands.spice_cpu(started)
-        cpu[f"ring_r{ratio}"] = ring["cpu"]["transient"]
-        cpu[f"noise_r{ratio}"] = ring["cpu"]["noise"]
-        transfers = loop_transfers(fit, ratio, ring["slopes"]["vctl"], (rscale, cscale))
-        sources = sources_at(ring, pump, edge_sigma, offsets, temperature, rscale, pulse)
+    lap("edges")
+
+    results = {}
+    for ratio in ratios:
+        pick = picks[ratio]
+        ring = isf.measure_ring(folder / f"ring_r{ratio}", pick["band"], pick["vctl"], target_hz(ratio), offsets)
+        lap(f"ring_r{ratio}")
+        spice.run(pump_deck(ratio, pick["vctl"], vdd), folder / f"pump_r{ratio}", "pump")
+        pump_density = pump_noise(folder / f"pump_r{ratio}")
+        lap(f"pump_noise_r{ratio}")
+        fit = loop_fit(ratio, pick["band"], pick["vctl"], ring["frequency"], ring["slopes"]["vctl"],
+                       currents, filter_rc)
+        transfers = linear.transfers(fit, ratio)
+        sources = sources_at(ring, pump_density, edge_sigma, offsets, temperature, fit.r, pulse)
         shaped = noise_by_source(sources, transfers, offsets)
+        groups = noise_by_source({name: ("oscillator", density) for name, density in ring["devices"].items()},
+                                 transfers, offsets)
         carrier = ring["frequency"] / 2
-        shares = {name: jitter_rms(psd, offsets, carrier=carrier) for name, psd in shaped.items()}
-        oscillator = shaped["ring"] + shaped["header"] + shaped["vtoi"]
-        shares["vco_vtoi"] = jitter_rms(oscillator, offsets, carrier=carrier)
-        total = jitter_rms(sum(shaped.values()), offsets, carrier=carrier)
-        devices = noise_by_source({name: ("oscillator", density) for name, density in ring["devices"].items()},
-                                  transfers, offsets)
-        results[ratio] = {"ring": ring, "shaped": shaped, "shares": shares, "total": total,
-                          "devices": {name: jitter_rms(psd, offsets, carrier=carrier) for name, psd in devices.items()},
-                          "carrier": carrier, "edge_sigma": edge_sigma, "pump": pump,
-                          "free_running": ring["ring"], "duty": pulse * REFERENCE_HZ}
-    worst = max(results, key=lambda ratio: results[ratio]["total"])
+        by_source, by_group, total = shares(shaped, groups, offsets, carrier)
+        results[ratio] = {"pick": pick, "ring": ring, "shaped": shaped, "groups_shaped": groups, "shares": by_source,
+                          "groups": by_group, "total": total, "carrier": carrier,
+                          "icp": fit.pump_current(ratio, pick["vctl"]),
+                          "bandwidth_hz": linear.closed_bandwidth(transfers["reference"], ratio),
+                          "free_running": ring["ring"]}
+        lap(f"model_r{ratio}")
+    worst = worst_ratio({ratio: entry["total"] for ratio, entry in results.items()})
     return {"ratios": results, "worst": worst, "cpu": cpu, "offsets": np.asarray(offsets),
-            "corner": spice.corner_name()}
+            "corner": spice.corner_name(), "preset": preset, "searched": searched, "pulse": pulse,
+            "pulse_widths": widths, "filter": filter_rc, "edge_sigma": edge_sigma}
 
 
-def ring_current_for(result, ratio):
+def ring_current_for(entry):
     """Supply current (A) of vco and vtoi that would bring the ring stages' share to RING_SHARE_PS.
 
     Scaling every ring device and its current by m leaves the frequency and divides the
     ring's phase noise by m, so its share goes as 1/sqrt(m).
     """
-    entry = result["ratios"][ratio]
     share = entry["shares"]["ring"] * 1e12
     factor = max(1.0, (share / RING_SHARE_PS) ** 2)
-    return entry["ring"]["supply_a"] * factor, factor
+    return entry["ring"]["supply_a"] * factor
 
 
 def figures(result):
-    """Row figure and shares, as name -> value, for the blocks bench to print."""
-    worst = result["ratios"][result["worst"]]
-    lines = {"jitter_rms_ps": worst["total"] * 1e12, "jitter_ratio": result["worst"]}
-    for name, value in worst["shares"].items():
-        lines[f"jitter_{name}_ps"] = value * 1e12
-    for name, value in worst["devices"].items():
-        lines[f"jitter_{name}_ps"] = value * 1e12
+    """Every printed figure, as name -> value."""
+    worst = result["worst"]
+    lines = {"jitter_rms_ps": result["ratios"][worst]["total"] * 1e12, "jitter_ratio": worst}
     for ratio, entry in sorted(result["ratios"].items()):
         lines[f"jitter_r{ratio}_ps"] = entry["total"] * 1e12
-        lines[f"ring_isf_rms_r{ratio}_rad_per_fc"] = entry["ring"]["isf_rms"] * 1e-15
-        lines[f"ring_power_r{ratio}_mw"] = entry["ring"]["supply_a"] * entry["ring"]["vdd"] * 1e3
-        current, factor = ring_current_for(result, ratio)
-        lines[f"ring_current_r{ratio}_ma"] = entry["ring"]["supply_a"] * 1e3
-        lines[f"ring_current_for_share_r{ratio}_ma"] = current * 1e3
-        lines[f"ring_power_for_share_r{ratio}_mw"] = current * entry["ring"]["vdd"] * 1e3
-    lines["noise_cpu_s"] = sum(result["cpu"].values())
+    for ratio, entry in sorted(result["ratios"].items()):
+        tag = f"r{ratio}"
+        for name, value in {**entry["shares"], **entry["groups"]}.items():
+            lines[f"share_{name}_{tag}_ps"] = value * 1e12
+    lines["preset_vctl_v"] = result["preset"]
+    for ratio, entry in sorted(result["ratios"].items()):
+        tag = f"r{ratio}"
+        pick, ring = entry["pick"], entry["ring"]
+        lines[f"searched_codes_{tag}"] = " ".join(str(code) for code in pick["tried"])
+        lines[f"lock_band_{tag}"] = pick["band"]
+        lines[f"lock_vctl_{tag}_v"] = pick["vctl"]
+        lines[f"ring_freq_{tag}_ghz"] = ring["frequency"] / 1e9
+        lines[f"lock_offset_{tag}_ppm"] = (ring["frequency"] / target_hz(ratio) - 1) * 1e6
+        lines[f"kvco_{tag}_ghz_per_v"] = ring["slopes"]["vctl"] / 1e9
+        lines[f"dfdi_itune_{tag}_ghz_per_ma"] = ring["slopes"]["itune"] / 1e12
+        lines[f"dfdi_nbr_{tag}_ghz_per_ma"] = ring["slopes"]["nbr"] / 1e12
+        lines[f"icp_{tag}_ua"] = entry["icp"] * 1e6
+        lines[f"bandwidth_{tag}_mhz"] = entry["bandwidth_hz"] / 1e6
+        lines[f"ring_isf_rms_{tag}_rad_per_fc"] = ring["isf_rms"] * 1e-15
+        lines[f"ring_current_{tag}_ma"] = ring["supply_a"] * 1e3
+        lines[f"ring_current_for_share_{tag}_ma"] = ring_current_for(entry) * 1e3
+        lines[f"ramp_drop_{tag}_mv"] = ring["ramp_drop_v"] * 1e3
+        for part, seconds in ring["cpu"].items():
+            lines[f"cpu_ring_{part}_{tag}_s"] = seconds
+    resistance, c1, c2 = result["filter"]
+    lines["lpf_r_kohm"] = resistance / 1e3
+    lines["lpf_c1_pf"] = c1 * 1e12
+    lines["lpf_c2_pf"] = c2 * 1e12
+    lines["pfd_pulse_ps"] = result["pulse"] * 1e12
+    lines["edge_sigma_fs"] = result["edge_sigma"] * 1e15
+    for part, seconds in result["cpu"].items():
+        lines[f"cpu_{part}_s"] = seconds
+    lines["cpu_seconds"] = sum(result["cpu"].values())
     return lines
 
 
-def print_figures(folder, picks, fit=None, rerun=True):
-    """Run the estimate and print its figures as name = value lines."""
-    result = estimate(folder, picks, fit, rerun=rerun)
+def print_figures(result):
     for name, value in figures(result).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return result
 
 
-def plot(result, path, ratio=18):
+def plot(result, path, ratio=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    ratio = ratio or result["worst"]
     entry = result["ratios"][ratio]
     f = result["offsets"]
-    figure, axes = plt.subplots(figsize=(6.2, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=110)
     total = sum(entry["shaped"].values())
-    axes.semilogx(f, 10 * np.log10(total / 2), color="black", linewidth=1.4, label="total")
+    axes.semilogx(f, 10 * np.log10(total / 2), color="black", linewidth=1.4,
+                  label=f"total, {entry['total'] * 1e12:.2f} ps")
     for name, psd in entry["shaped"].items():
-        axes.semilogx(f, 10 * np.log10(np.clip(psd / 2, 1e-30, None)), linewidth=0.9, label=name)
+        share = entry["shares"][name] * 1e12
+        axes.semilogx(f, 10 * np.log10(np.clip(psd / 2, 1e-30, None)), linewidth=0.9,
+                      label=f"{name}, {share:.2f} ps")
+    ramp = entry["groups_shaped"]["ramp_resistors"]
+    axes.semilogx(f, 10 * np.log10(np.clip(ramp / 2, 1e-30, None)), color="tab:orange", linestyle="--",
+                  linewidth=0.8, label=f"ramp resistors (in header), {entry['groups']['ramp_resistors'] * 1e12:.2f} ps")
     axes.semilogx(f, 10 * np.log10((entry["free_running"]["white"] + entry["free_running"]["flicker"]) / 8),
                   color="0.5", linestyle="--", linewidth=0.8, label="ring, free-running")
     for edge in (F_LOW, F_HIGH):
@@ -383,43 +631,12 @@ def plot(result, path, ratio=18):
     axes.set_ylim(-190, -60)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at the outputs (dBc/Hz)")
-    axes.set_title(f"phase noise by source, {result['corner']}, ratio {ratio}\n(estimate from simulated sensitivities and device noise)", fontsize=8)
-    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    pick = entry["pick"]
+    axes.set_title(f"phase noise by source in lock, {result['corner']}, ratio {ratio}, band {pick['band']} at "
+                   f"{pick['vctl']:.3f} V, slow high\nestimate from simulated sensitivities and device noise "
+                   f"(noise bench, make phase-noise)", fontsize=7.5)
+    axes.legend(fontsize=6.5, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axes.tick_params(labelsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-
-
-def main():
-    import argparse
-
-    parser = argparse.ArgumentParser(description="Random jitter estimate on transistors at one corner.")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--pick", action="append", default=[], metavar="RATIO:BAND:VCTL",
-                        help="lock point of a ratio, as the blocks bench's band search picks it")
-    parser.add_argument("--plot", help="write the phase-noise PNG of ratio 18 here")
-    parser.add_argument("--reuse", action="store_true", help="read the outputs of an earlier run again")
-    args = parser.parse_args()
-    if args.corner:
-        os.environ["FABRICPLL_CORNER"] = args.corner
-    if not args.pick:
-        parser.error("give at least one --pick RATIO:BAND:VCTL")
-    picks = {}
-    for item in args.pick:
-        try:
-            ratio, band, vctl = item.split(":")
-            picks[int(ratio)] = (int(band), float(vctl))
-        except ValueError:
-            parser.error(f"bad --pick {item}")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "noise" / spice.corner_name())
-    result = print_figures(folder, picks, rerun=not args.reuse)
-    for part, seconds in sorted(result["cpu"].items()):
-        print(f"cpu_{part}_s = {seconds:.1f}")
-    if args.plot:
-        Path(args.plot).parent.mkdir(parents=True, exist_ok=True)
-        plot(result, args.plot)
-
-
-if __name__ == "__main__":
-    main()
