@@ -13,9 +13,10 @@ KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 5e-12
 KICK_EDGE = 2e-12
 KICKS = 32
-# Periods from one kick to the next. With this fraction the 32 kick phases leave no gap
-# above a tenth of a cycle while the ring runs within 1.3 % of the planned rate.
-SPACING = 1.465
+# Periods from one kick to the next. With this fraction the 32 kicks fall on 24 or more
+# distinct phases with no gap above 0.07 of a cycle while the ring runs within 0.2 % of the
+# planned rate; further off, the run is made again at the rate it measured.
+SPACING = 1.482
 SETTLE = 1.0e-9
 QUIET = 0.3e-9
 RECOVER = 1.0  # periods after a kick before its edges are read
@@ -32,6 +33,10 @@ WINDOW = 0.4e-9
 
 MIN_KICKS = 16
 MAX_GAP = 0.1
+MERGE = 0.01
+# a first run with fewer distinct kick phases or a wider gap is made again
+GOOD_KICKS = 24
+GOOD_GAP = 0.07
 PHASES = 24
 HALF_STAGES = 7
 NOISE_FREQUENCIES = (1e3, 1e9, 4)  # start, stop, points a decade
@@ -223,22 +228,47 @@ def fit_isf(phases, sensitivity):
 
     It is read through a periodic cubic spline. The sensitivity peaks near the kicked
     node's edges, and straight lines between 24 kicks cut those peaks and read its rms 2 to
-    8 % low against 96 kicks at typical, where the spline came within 3 %.
+    8 % low against 96 kicks at typical, where the spline came within 3 %. Kicks closer
+    than MERGE of a cycle are averaged into one point first, because a spline through two
+    nearly equal phases with slightly different shifts swings far off between them.
     """
     phases = np.asarray(phases, dtype=float) % (2 * np.pi)
     sensitivity = np.asarray(sensitivity, dtype=float)
     if phases.shape != sensitivity.shape or phases.ndim != 1 or not np.all(np.isfinite(sensitivity)):
         raise NoiseError("kick phases and shifts are not finite arrays of one length")
-    if phases.size < MIN_KICKS:
-        raise NoiseError(f"{phases.size} kicks are too few, at least {MIN_KICKS} are needed")
     order = np.argsort(phases)
-    phases, sensitivity = phases[order], sensitivity[order]
+    phases, sensitivity = _merged(phases[order], sensitivity[order])
+    if phases.size < MIN_KICKS:
+        raise NoiseError(f"{phases.size} kick phases are too few, at least {MIN_KICKS} are needed")
     gap = np.max(np.diff(np.concatenate((phases, [phases[0] + 2 * np.pi]))))
     if gap > 2 * np.pi * MAX_GAP:
         raise NoiseError(f"kicks leave a gap of {gap / (2 * np.pi):.2f} of a cycle")
-    if np.min(np.diff(phases)) < 1e-6:
-        raise NoiseError("two kicks fall on the same phase")
     return np.stack((phases, sensitivity))
+
+
+def coverage(table):
+    """Distinct kick phases of a table and its widest gap, in cycles."""
+    gaps = np.diff(np.concatenate((table[0], [table[0][0] + 2 * np.pi])))
+    return table.shape[1], float(np.max(gaps) / (2 * np.pi))
+
+
+def _merged(phases, values):
+    """Sorted phases with every run closer than MERGE of a cycle, the wrap included, averaged."""
+    limit = 2 * np.pi * MERGE
+    groups = [[0]]
+    for index in range(1, phases.size):
+        if phases[index] - phases[groups[-1][0]] < limit:
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    unwrapped = phases.copy()
+    if len(groups) > 1 and phases[groups[0][-1]] + 2 * np.pi - phases[groups[-1][0]] < limit:
+        unwrapped[groups[0]] += 2 * np.pi
+        groups[-1] += groups.pop(0)
+    merged = np.array([np.mean(unwrapped[group]) % (2 * np.pi) for group in groups])
+    means = np.array([np.mean(values[group]) for group in groups])
+    order = np.argsort(merged)
+    return merged[order], means[order]
 
 
 def isf_value(table, phases):
@@ -547,16 +577,15 @@ def group_phase_noise(devices, groups=None):
 def run_ring(folder, band, vctl, frequency, vdd):
     """The kick transient, once more at the measured rate if the kicks bunched in the cycle."""
     for attempt in range(2):
-        deck, schedule = ring_deck(band, vctl, vdd, frequency)
+        deck, _ = ring_deck(band, vctl, vdd, frequency)
         spice.run(deck, folder, "ring")
         try:
-            analysis = ring_analysis(folder, frequency, vdd)
+            analysis = ring_analysis(folder, frequency, vdd, strict=attempt == 0)
             break
         except KickGapError as error:
-            if attempt:
-                raise
             frequency = error.frequency
     (Path(folder) / "kick_frequency.txt").write_text(f"{frequency:.9e}\n")
+    analysis["attempts"] = attempt + 1
     return analysis
 
 
@@ -566,8 +595,12 @@ class KickGapError(NoiseError):
         self.frequency = frequency
 
 
-def ring_analysis(folder, frequency, vdd):
-    """Kick sensitivity, frequency slopes and supply of the ring run in folder, planned at frequency."""
+def ring_analysis(folder, frequency, vdd, strict=False):
+    """Kick sensitivity, frequency slopes and supply of the ring run in folder, planned at frequency.
+
+    With strict set, kicks that cover the cycle worse than GOOD_KICKS and GOOD_GAP raise
+    KickGapError with the measured frequency, so that the run can be planned again.
+    """
     schedule = plan(frequency)
     columns = ring_columns(spice.read_table(Path(folder) / "ring.txt"))
     edges = edge_sets(columns, vdd)
@@ -576,9 +609,12 @@ def ring_analysis(folder, frequency, vdd):
     try:
         table = fit_isf(phases, shifts)
     except NoiseError as error:
-        if "gap" in str(error):
+        if strict:
             raise KickGapError(str(error), slopes["frequency"]) from None
         raise
+    count, gap = coverage(table)
+    if strict and (count < GOOD_KICKS or gap > GOOD_GAP):
+        raise KickGapError(f"{count} distinct kick phases, widest gap {gap:.3f} of a cycle", slopes["frequency"])
     supply = -measure.mean(columns["time"], columns["supply"], *schedule["windows"][0])
     # the first band cell's gate sits behind its ramp resistor while slow is high
     drop = measure.mean(columns["time"], columns["nbd"] - columns["gate"], *schedule["windows"][0])
@@ -631,4 +667,5 @@ def analyse_ring(folder, band, vctl, offsets, analysis=None):
             "isf": analysis["isf"], "isf_rms": isf_rms(analysis["isf"]), "isf_dc": isf_dc(analysis["isf"]),
             "largest_shift_s": float(np.max(np.abs(shifts)) * KICK_CHARGE / (2 * np.pi) * analysis["period"]),
             "supply_a": analysis["supply_a"], "ramp_drop_v": analysis["ramp_drop_v"], "vdd": vdd, "ring": ring,
+            "coverage": coverage(analysis["isf"]), "attempts": analysis.get("attempts", 1),
             "header": header_phase_noise(devices), "devices": group_phase_noise(devices)}

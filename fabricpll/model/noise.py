@@ -584,6 +584,9 @@ def figures(result):
         lines[f"icp_{tag}_ua"] = entry["icp"] * 1e6
         lines[f"bandwidth_{tag}_mhz"] = entry["bandwidth_hz"] / 1e6
         lines[f"ring_isf_rms_{tag}_rad_per_fc"] = ring["isf_rms"] * 1e-15
+        lines[f"kick_phases_{tag}"] = ring["coverage"][0]
+        lines[f"kick_gap_{tag}_cycles"] = ring["coverage"][1]
+        lines[f"ring_runs_{tag}"] = ring["attempts"]
         lines[f"ring_current_{tag}_ma"] = ring["supply_a"] * 1e3
         lines[f"ring_current_for_share_{tag}_ma"] = ring_current_for(entry) * 1e3
         lines[f"ramp_drop_{tag}_mv"] = ring["ramp_drop_v"] * 1e3
