@@ -40,6 +40,11 @@ GOOD_GAP = 0.07
 PHASES = 24
 HALF_STAGES = 7
 NOISE_FREQUENCIES = (1e3, 1e9, 4)  # start, stop, points a decade
+# Every node of the oscillator decks is shunted by 300 Gohm (2.2 pA at 0.665 V). The
+# project's 1 Tohm left the operating point unsolved at slow_cold, and 10 Gohm pulls a band
+# cell's gate, which sits behind 100 Mohm while slow is high, 7 mV low at typical. Against no
+# shunt, 300 Gohm puts that gate 0.26 mV and nbf 24 uV lower at typical (band 8, 0.346 V).
+SHUNT_OPTIONS = ".option method=trap rshunt=3e11\n"
 RING_NODES = tuple(f"{side}{k}" for side in ("ra", "rb") for k in range(1, 5))
 EDGE_NODES = RING_NODES + ("op",)
 COLUMNS = {"op": "v(op)", **{node: f"v(xvco.{node})" for node in RING_NODES},
@@ -107,7 +112,7 @@ def ring_deck(band, vctl, vdd, frequency):
     source = (f"vctl vctl 0 pwl(0 {vctl:.6g} {vctl_at:.6e} {vctl:.6g} "
               f"{vctl_at + 20e-12:.6e} {vctl + VCTL_STEP:.6g})")
     lines = ["* ring impulse sensitivity and frequency sensitivities, slow high", spice.header(),
-             spice.OPTIONS, spice.netlist(),
+             SHUNT_OPTIONS, spice.netlist(),
              *oscillator_lines(band, source, vdd),
              "* measurement stimuli, not part of the circuit",
              f"ikick 0 xvco.{KICKED} pwl({kick_wave(schedule['kicks'])})",
@@ -478,7 +483,7 @@ def header_deck(band, vctl, vdd):
     The ring sits at its metastable operating point here, which only its gates see from
     the header side.
     """
-    lines = ["* header current noise, slow high", spice.header(), spice.OPTIONS, ".options sparse",
+    lines = ["* header current noise, slow high", spice.header(), SHUNT_OPTIONS, ".options sparse",
              spice.netlist(),
              *oscillator_lines(band, f"vctl vctl 0 dc {vctl:.6g}", vdd, supply="vdd"),
              "iitune 0 itune dc 0 ac 1", "inbr 0 xvco.nbr dc 0 ac 1",

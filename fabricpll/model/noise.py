@@ -229,13 +229,13 @@ def lock_vctl(preset, preset_hz, edge, edge_hz, target):
 def band_deck(codes, vctl, vdd):
     """The oscillator at one vctl for each code in turn, slow low as in the search.
 
-    The deck takes the project's deck options, not the band table's 10 Gohm shunt, which
-    pulls nbf 0.7 mV low through its filter resistor and runs the ring 0.7 % slow at typical.
+    The deck takes the ring deck's shunt, not the band table's 10 Gohm, which pulls nbf
+    0.7 mV low through its filter resistor and runs the ring 0.7 % slow at typical.
     """
     stop = BAND_START + isf.WINDOW
     state = bands.start_state(vdd)
     lines = [f"* oscillator frequency at {vctl:.4f} V, search state", spice.header(),
-             spice.OPTIONS, spice.netlist(),
+             isf.SHUNT_OPTIONS, spice.netlist(),
              *isf.oscillator_lines(codes[0], f"vctl vctl 0 dc {vctl:.6g}", vdd, slow=False),
              ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
              ".control", spice.WRDATA_SETUP.strip()]
@@ -303,7 +303,7 @@ def lock_points(folder, preset, ratios=RATIOS):
 
 def preset_deck():
     cells = spice.netlist()
-    lines = ["* filter preset level", spice.header(), spice.OPTIONS, cells, "vdd vdd 0 {vdd}",
+    lines = ["* filter preset level", spice.header(), isf.SHUNT_OPTIONS, cells, "vdd vdd 0 {vdd}",
              *pump.bias_lines(cells), "vpreset preset 0 {vdd}", "xlpf vdd 0 nb vctl preset lpf",
              ".control", "op", "print v(vctl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
