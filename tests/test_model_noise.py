@@ -578,6 +578,23 @@ def test_a_code_counting_below_a_kept_one_reads_as_too_fast():
     assert picks[18]["searched"] == 9
 
 
+def test_search_with_every_trial_too_fast_counts_code_0_in_the_check():
+    frequencies_at, asked = banded(step=0.1e9, bottom=3.42e9)
+    # every trial runs fast at ratio 14, and code 0 at 3.42 GHz is within half a step
+    picks, _ = noise.search_bands(frequencies_at, (14,), 0.35)
+
+    assert picks[14]["tried"] == [8, 4, 2, 1]
+    assert picks[14]["band"] == 0
+    assert asked[-1] == [0]
+
+
+def test_search_with_code_0_too_fast_fails_calibration():
+    frequencies_at, _ = banded(step=0.1e9, bottom=3.7e9)
+
+    with pytest.raises(NoiseError, match="calibration fails at ratio 14: band 0"):
+        noise.search_bands(frequencies_at, (14,), 0.35)
+
+
 def test_search_with_every_band_too_slow_fails_calibration():
     frequencies_at, _ = banded(step=0.05e9)
 

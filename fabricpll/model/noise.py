@@ -186,6 +186,9 @@ def search_bands(frequencies_at, ratios, preset):
                 state[ratio]["band"] = trial
                 state[ratio]["slow_count"] = count
 
+    kept = sorted({state[ratio]["band"] for ratio in ratios} - set(measured))
+    if kept:
+        measured.update(_checked(frequencies_at(kept), kept))
     moves = {}
     for ratio in ratios:
         band = state[ratio]["band"]
