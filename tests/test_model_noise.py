@@ -610,10 +610,18 @@ def test_search_with_a_run_that_leaves_out_a_code_fails():
 def test_lock_vctl_on_the_line_through_the_band_points():
     assert noise.lock_vctl(0.35, 4.4e9, 0.48, 4.62e9, 4.5e9) == pytest.approx(0.35 + 0.13 * 0.1 / 0.22)
     assert noise.lock_vctl(0.35, 4.6e9, 0.22, 4.38e9, 4.5e9) == pytest.approx(0.35 - 0.13 * 0.1 / 0.22)
-    with pytest.raises(NoiseError, match="outside"):
+    # a little beyond the probe, on the same line
+    assert noise.lock_vctl(0.35, 4.40e9, 0.40, 4.48e9, 4.5e9) == pytest.approx(0.4125)
+    with pytest.raises(NoiseError, match="outside the window"):
         noise.lock_vctl(0.35, 4.4e9, 0.48, 4.45e9, 4.5e9)
     with pytest.raises(NoiseError, match="no rising frequency"):
         noise.lock_vctl(0.35, 4.6e9, 0.48, 4.4e9, 4.5e9)
+
+
+def test_probe_sits_near_the_lock_point_with_the_plan_gain():
+    assert noise.probe_vctl(0.35, 4.42e9, 4.5e9) == pytest.approx(0.35 + 0.08e9 / 1.6e9)
+    assert noise.probe_vctl(0.35, 4.62e9, 4.5e9) == pytest.approx(0.35 - 0.12e9 / 1.6e9)
+    assert noise.probe_vctl(0.35, 3.9e9, 4.5e9) == noise.PROBE_RANGE[1]
 
 
 # PFD pulse, printed values and the loop's fit

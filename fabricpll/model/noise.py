@@ -29,6 +29,7 @@ CHECK_CYCLES = 128
 HALF_STEP = {14: 4, 16: 4, 18: 3}
 TOP_BAND = 15
 WINDOW = (0.22, 0.48)
+PROBE_RANGE = (0.18, 0.52)
 # a band run reads the ring from 0.4 ns on
 BAND_START = 0.4e-9
 
@@ -218,87 +219,89 @@ def _checked(found, codes):
     return {code: float(found[code]) for code in codes}
 
 
-def lock_vctl(preset, preset_hz, edge, edge_hz, target):
-    """vctl on the straight line through the two band-run points that gives target."""
-    if edge == preset or (edge_hz - preset_hz) / (edge - preset) <= 0:
-        raise NoiseError(f"the band runs give no rising frequency between {preset:.3f} and {edge:.3f} V")
-    low, high = sorted((preset_hz, edge_hz))
-    if not low <= target <= high:
-        raise NoiseError(f"{target / 1e9:g} GHz lies outside {low / 1e9:.4f}..{high / 1e9:.4f} GHz "
-                         f"between {preset:.3f} and {edge:.3f} V")
-    return preset + (target - preset_hz) * (edge - preset) / (edge_hz - preset_hz)
+def lock_vctl(preset, preset_hz, probe, probe_hz, target):
+    """vctl on the straight line through the two band-run points that gives target, inside the window."""
+    if probe == preset or (probe_hz - preset_hz) / (probe - preset) <= 0:
+        raise NoiseError(f"the band runs give no rising frequency between {preset:.3f} and {probe:.3f} V")
+    vctl = preset + (target - preset_hz) * (probe - preset) / (probe_hz - preset_hz)
+    if not WINDOW[0] <= vctl <= WINDOW[1]:
+        raise NoiseError(f"{target / 1e9:g} GHz needs vctl {vctl:.3f} V, outside the window "
+                         f"{WINDOW[0]}..{WINDOW[1]} V")
+    return vctl
 
 
-def band_deck(codes, vctl, vdd):
-    """The oscillator at one vctl for each code in turn, slow low as in the search.
+def band_deck(points, vdd):
+    """The oscillator at each (code, vctl) in turn, slow low as in the search.
 
     The deck takes the ring deck's shunt, not the band table's 10 Gohm, which pulls nbf
     0.7 mV low through its filter resistor and runs the ring 0.7 % slow at typical.
     """
     stop = BAND_START + isf.WINDOW
     state = bands.start_state(vdd)
-    lines = [f"* oscillator frequency at {vctl:.4f} V, search state", spice.header(),
+    code, vctl = points[0]
+    lines = [f"* oscillator frequency at {len(points)} points, search state", spice.header(),
              isf.SHUNT_OPTIONS, spice.netlist(),
-             *isf.oscillator_lines(codes[0], f"vctl vctl 0 dc {vctl:.6g}", vdd, slow=False),
+             *isf.oscillator_lines(code, f"vctl vctl 0 dc {vctl:.6g}", vdd, slow=False),
              ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
              ".control", spice.WRDATA_SETUP.strip()]
-    for code in codes:
+    for index, (code, vctl) in enumerate(points):
         lines += [f"alter vb{bit} dc={level * vdd:.4g}" for bit, level in enumerate(bands.band_bits(code))]
-        lines += [f"tran 0.5p {stop + 20e-12:.4e} 0 {isf.MAX_STEP:.3g}",
-                  f"wrdata band{code}.txt " + " ".join(isf.COLUMNS[node] for node in isf.EDGE_NODES)]
+        lines += [f"alter vctl dc={vctl:.6g}", f"tran 0.5p {stop + 20e-12:.4e} 0 {isf.MAX_STEP:.3g}",
+                  f"wrdata point{index}.txt " + " ".join(isf.COLUMNS[node] for node in isf.EDGE_NODES)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def band_frequencies(folder, codes, vctl):
-    """Oscillator frequency (Hz) of each code at one vctl, slow low as in the search."""
+def band_frequencies(folder, points):
+    """Oscillator frequency (Hz) at each (code, vctl), slow low as in the search."""
     vdd = spice.corner_value("vdd")
     folder = Path(folder)
-    log = spice.run(band_deck(list(codes), vctl, vdd), folder, "bands")
+    points = list(points)
+    log = spice.run(band_deck(points, vdd), folder, "bands")
     if "IC on non-existent node" in log:
         raise NoiseError("an .ic names a node the oscillator does not have")
     found = {}
-    for code in codes:
-        table = spice.read_table(folder / f"band{code}.txt")
+    for index, point in enumerate(points):
+        table = spice.read_table(folder / f"point{index}.txt")
         missing = [isf.COLUMNS[node] for node in isf.EDGE_NODES if isf.COLUMNS[node] not in table]
         if missing or "time" not in table:
-            raise NoiseError(f"band run of code {code} lacks {', '.join(missing) or 'time'}")
+            raise NoiseError(f"band run of code {point[0]} lacks {', '.join(missing) or 'time'}")
         columns = {node: np.asarray(table[isf.COLUMNS[node]], dtype=float) for node in isf.EDGE_NODES}
         columns["time"] = np.asarray(table["time"], dtype=float)
         if columns["time"][-1] < BAND_START + isf.WINDOW:
-            raise NoiseError(f"band run of code {code} stops at {columns['time'][-1] * 1e9:.2f} ns")
-        edges = isf.edge_sets(columns, vdd)
-        found[code] = isf.window_frequency(edges, (BAND_START, BAND_START + isf.WINDOW))
+            raise NoiseError(f"band run of code {point[0]} stops at {columns['time'][-1] * 1e9:.2f} ns")
+        found[point] = isf.window_frequency(isf.edge_sets(columns, vdd), (BAND_START, BAND_START + isf.WINDOW))
     return found
+
+
+def probe_vctl(preset, preset_hz, target):
+    """A second band-run point near the lock point, placed with the plan's gain."""
+    guess = preset + (target - preset_hz) / model_fit.PLAN_GAIN
+    return float(np.clip(guess, *PROBE_RANGE))
 
 
 def lock_points(folder, preset, ratios=RATIOS):
     """Band and vctl of each ratio: the search at the preset level, then one more band-run point.
 
-    The second point is the window's edge on the target's side of the preset level, and vctl
-    is read on the line through both, as the band table reads its points.
+    The second point is placed near the lock point with the plan's gain, and vctl is read
+    on the line through both, so the curve's bend between them hardly matters.
     """
     folder = Path(folder)
     runs = []
 
     def frequencies_at(codes):
         runs.append(codes)
-        return band_frequencies(folder / f"search{len(runs)}", codes, preset)
+        found = band_frequencies(folder / f"search{len(runs)}", [(code, preset) for code in codes])
+        return {code: value for (code, _), value in found.items()}
 
     picks, measured = search_bands(frequencies_at, ratios, preset)
-    edges = {}
+    probes = {ratio: (pick["band"], probe_vctl(preset, pick["preset_hz"], target_hz(ratio)))
+              for ratio, pick in picks.items()}
+    found = band_frequencies(folder / "probe", sorted(set(probes.values())))
     for ratio, pick in picks.items():
-        edge = WINDOW[1] if pick["preset_hz"] <= target_hz(ratio) else WINDOW[0]
-        edges.setdefault(edge, set()).add(pick["band"])
-    edge_hz = {}
-    for edge, codes in sorted(edges.items()):
-        found = band_frequencies(folder / f"edge_{round(edge * 1000)}mv", sorted(codes), edge)
-        edge_hz.update({(code, edge): value for code, value in found.items()})
-    for ratio, pick in picks.items():
-        edge = WINDOW[1] if pick["preset_hz"] <= target_hz(ratio) else WINDOW[0]
-        pick["edge"] = edge
-        pick["edge_hz"] = edge_hz[(pick["band"], edge)]
-        pick["vctl"] = lock_vctl(preset, pick["preset_hz"], edge, pick["edge_hz"], target_hz(ratio))
+        pick["probe"] = probes[ratio][1]
+        pick["probe_hz"] = found[probes[ratio]]
+        pick["vctl"] = lock_vctl(preset, pick["preset_hz"], pick["probe"], pick["probe_hz"], target_hz(ratio))
     return picks, measured
 
 
@@ -578,6 +581,7 @@ def figures(result):
         pick, ring = entry["pick"], entry["ring"]
         lines[f"searched_codes_{tag}"] = " ".join(str(code) for code in pick["tried"])
         lines[f"lock_band_{tag}"] = pick["band"]
+        lines[f"probe_vctl_{tag}_v"] = pick["probe"]
         lines[f"lock_vctl_{tag}_v"] = pick["vctl"]
         lines[f"ring_freq_{tag}_ghz"] = ring["frequency"] / 1e9
         lines[f"lock_offset_{tag}_ppm"] = (ring["frequency"] / target_hz(ratio) - 1) * 1e6
