@@ -31,7 +31,7 @@ Findings of the first review
      - Reference-current noise into the ring with no filter: 10 to 17 ps rms at ratio 18
      - serious
      - vco and vtoi take nbf, the bias through a low-pass of at most 100 kHz, shorted by fast during bias settle
-     - nbf filter in cells/bias.sp. The jitter estimate (doc/noise.rst, run outside CI) finds the filter's own resistor the largest source, so the row stands in ``signoff/pending`` with its figures
+     - nbf filter in cells/bias.sp. The noise bench (doc/noise.rst) runs the jitter estimate in lock at every ratio and corner and prints the bias source and the filter resistor apart (0.4 to 0.6 ps). The jitter rows stand in ``signoff/pending`` with its figures
    * - DR-3
      - Binary DAC with span proportional to frequency: 18 % overlap at the bottom band, end ratios at the window edges at slow and fast
      - serious
@@ -191,4 +191,4 @@ the block notes and the README.
      - Power in lock is 2.0 mW for the whole PLL. A first-order ring estimate (FOM -150 dBc/Hz, 4 MHz bandwidth) gives about 3 to 4 ps rms at 1 to 2 mW in the ring, against the 4 ps row and the plan's 2.0 ps share
      - serious
      - The ring's phase noise is measured first in the model work, and if its share exceeds 2 ps the ring's current rises (the plan allows 2.5 mW for vco and vtoi)
-     - jitter row, pending with the noise model
+     - noise bench (rows jitter and jitter_crossings, pending): the ring stages give 3.6 to 6.1 ps in lock, and their 2 ps share needs 12 to 21 mA of vco and vtoi current (doc/noise.rst, section Findings)

@@ -232,7 +232,7 @@ def fit_isf(phases, sensitivity):
     """The sensitivity over the cycle as a sorted table (phases in [0, 2 pi), rad/C).
 
     It is read through a periodic cubic spline. The sensitivity peaks near the kicked
-    node's edges, and straight lines between 24 kicks cut those peaks and read its rms 2 to
+    node's edges, and straight lines between 24 kicks cut those peaks and read its rms 1 to
     8 % low against 96 kicks at typical, where the spline came within 3 %. Kicks closer
     than MERGE of a cycle are averaged into one point first, because a spline through two
     nearly equal phases with slightly different shifts swings far off between them.

@@ -117,13 +117,18 @@ runs its closed loop at 2 ps, because at the fast corner a 3 ps run stopped at 2
 time step too small at the reference driver. The rows still open (jitter, the quadrature bench
 and the logic's flow) stand in `signoff/pending`, with their figures where they have one.
 
-The random jitter estimate (`.venv/bin/python -m fabricpll.model.noise`, run outside CI, from
-simulated sensitivities and device noise through a stand-in loop) gave 17.83, 19.29 and 17.40 ps
-rms at typical, slow and fast, and 19.43 and 16.61 ps at slow_cold and fast_hot, for the cells
-as first built. After three attempts on its largest sources (the bias cell's nbf low-pass, the
-band DAC's copy of nbf and the nbr mirror) it gives 6.57, 8.04 and 5.44 ps at typical, slow and
-fast, ratio 18, against the 4 ps rows; the crossings have not run since. The largest sources
-are now the ring stages and the band cells' switches (doc/noise.rst, section Attempts).
+The jitter rows now read the noise bench (`benches/noise.py`, doc/noise.rst), which runs the
+random jitter estimate in lock (slow high) at every ratio, from its own band search, pump, PFD
+and filter runs and the linear model's transfers. Random jitter is an estimate from simulated
+sensitivities and device noise, not a measured figure. Its `signoff sim` runs of commit 217e674
+(schematic) give 7.06, 8.41 and 6.15 ps rms at typical, slow and fast and 8.19 and 6.62 ps at
+slow_cold and fast_hot for the worst ratio (14, except 18 at fast), against the 4 ps rows, in
+235 to 286 CPU seconds a corner. The largest sources are the ring stages (3.6 to 6.1 ps), the
+band cells' 100 Mohm ramp resistors (2.1 to 4.1 ps), vtoi and the nbr mirror. The earlier
+estimate outside CI held slow low and gave 17.83, 19.29 and 17.40 ps at typical, slow and fast
+for the cells as first built, and 6.57, 8.04 and 5.44 ps at ratio 18 after three attempts on
+its largest sources (doc/noise.rst, section Attempts). The bench has not yet run in a whole CI
+run.
 
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around the model fitted at typical
 from the logic bench's own transistor runs (same CI run): 24 cases, none failed and none listed
@@ -132,9 +137,10 @@ ratios, 4.18 us with the target 0.55 of a step off a band.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
-at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`. The lock
-transient in `doc/plots/lock-transient.png` predates the uic start of the whole deck; `make
-lock` makes it again.
+at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`, and the
+phase noise by source in lock at typical (noise bench, `make phase-noise`, an estimate) in
+`doc/plots/phase-noise.png`. The lock transient in `doc/plots/lock-transient.png` predates
+the uic start of the whole deck; `make lock` makes it again.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
@@ -178,6 +184,7 @@ two band-bit faults stand in `signoff/pending`.
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
 | `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 18 CPU minutes) |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
+| `make phase-noise` | noise bench at typical and doc/plots/phase-noise.png, phase noise by source in lock at the worst ratio (about 4 CPU minutes) |
 | `make crossings` | blocks, pump, startup and qdiv_lock at slow_cold, fast_hot and the two pairings of passives against transistors (`benches/crossings.toml`), outside CI; `make -j2 crossings` runs two at a time |
 | `make buffers CORNER=slow` | release gate and phase buffers at one corner (`BUFFERS_FLAGS=--wire2x` or `--power-up`), outside CI, about 4 CPU minutes |
 | `make buffer-mismatch CORNER=slow` | threshold mismatch of the release gate and buffers over 20 seeds (`MISMATCH_FLAGS=--wire2x`, `--sensitivity`, `--seeds`, `--max-step`), outside CI, about 6 CPU minutes |
@@ -190,7 +197,7 @@ two band-bit faults stand in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block; `pll.sp` wires them and is included by the benches |
-| `benches/` | the sign-off benches (blocks, qdiv_lock, settle, startup, cycles, loop), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
+| `benches/` | the sign-off benches (blocks, qdiv_lock, settle, startup, cycles, loop, noise), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
 | `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), bias, band, pump, TSPC, divider, buffer and settling measurements, whole-loop decks |
 | `scripts/` | the generator of the kit tables |
 | `tables/` | gm/ID and delay tables swept from the kit (generated) |
