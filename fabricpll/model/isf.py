@@ -579,6 +579,12 @@ def group_phase_noise(devices, groups=None):
 
 # ---------------------------------------------------------------- one lock point
 
+class KickGapError(NoiseError):
+    def __init__(self, message, frequency):
+        super().__init__(message)
+        self.frequency = frequency
+
+
 def run_ring(folder, band, vctl, frequency, vdd):
     """The kick transient, once more at the measured rate if the kicks bunched in the cycle."""
     for attempt in range(2):
@@ -592,12 +598,6 @@ def run_ring(folder, band, vctl, frequency, vdd):
     (Path(folder) / "kick_frequency.txt").write_text(f"{frequency:.9e}\n")
     analysis["attempts"] = attempt + 1
     return analysis
-
-
-class KickGapError(NoiseError):
-    def __init__(self, message, frequency):
-        super().__init__(message)
-        self.frequency = frequency
 
 
 def ring_analysis(folder, frequency, vdd, strict=False):
