@@ -14,23 +14,31 @@ RATIO = 18
 OFFSET = 20e-12
 CYCLES = 10
 # At the fast corner the closed-loop run stopped at 20.5 ns with the loop bench's 3 ps
-# (time step too small at the reference driver); 2 ps ran through.
-STEP = 2e-12
+# (time step too small at the reference driver) and 2 ps ran through. Typical and slow
+# keep 3 ps, because 2 ps costs half as much CPU again.
+FAST_STEP = 2e-12
+# The last count window ends half a period after the last reference edge, so the run
+# ends a little later.
+TAIL = 0.6
 
 
 def main():
+    started = loop.process_cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cycles" / spice.corner_name())
     point = loop.lock_point(folder / "lockpoint", RATIO)
     print(f"searched_bands = {' '.join(str(band) for band in point['searched'])}")
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
 
-    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES + 1, step=STEP)
+    step = FAST_STEP if spice.corner_name().startswith("fast") else loop.MAX_STEP
+    print(f"time_step_ps = {step * 1e12:.1f}")
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES, step=step, tail=TAIL)
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
+    print(f"start_offset_ppm = {result['start_offset_ppm']:.2f}")
     print(f"reference_driver_delay_ps = {result['driver_delay'] * 1e12:.2f}")
     for node, offset in result["start_offsets"].items():
-        print(f"start_offset_{node.replace('xpll.', '').replace('.', '_')}_mv = {offset * 1e3:.4f}")
+        print(f"start_trim_{node.replace('xpll.', '').replace('.', '_')}_mv = {offset * 1e3:.4f}")
     edges = result["edges"]
     reference = edges["ref"][:CYCLES + 1]
     if reference.size < CYCLES + 1:
@@ -58,8 +66,9 @@ def main():
     print(f"correction_ratio = {charge / (current * errors.sum()):.4f}")
 
     print(f"power_mw = {measure.power(wave['time'], wave['v(vdd)'], wave['i(vdd)'], reference[0], reference[CYCLES]) * 1e3:.3f}")
-    print(f"cpu_seconds = {result['cpu_seconds']:.0f}")
+    print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
     print(f"points_per_period = {result['points_per_period']:.1f}")
+    print(f"cpu_seconds = {loop.process_cpu() - started:.0f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""loop bench: the whole PLL on transistors, ratio 16, from preset codes with a 100 ps phase error."""
+"""loop bench: the whole PLL on transistors, ratio 16, started on frequency with a 100 ps phase error."""
 
 import argparse
 import os
@@ -46,6 +46,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
 
+    started = loop.process_cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / spice.corner_name())
     point = loop.lock_point(folder / "lockpoint", RATIO)
     print(f"searched_bands = {' '.join(str(band) for band in point['searched'])}")
@@ -56,6 +57,7 @@ def main():
     result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles)
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
+    print(f"start_offset_ppm = {result['start_offset_ppm']:.2f}")
     print(f"reference_driver_delay_ps = {result['driver_delay'] * 1e12:.2f}")
     edges = result["edges"]
     target = RATIO * loop.REFERENCE_HZ / 2
@@ -67,21 +69,25 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_error_ps = {measure.lock_error(edges['ref'], edges['fb'], LAST) * 1e12:.3f}")
     print(f"freq_error_ppm = {abs(measure.freq_error_ppm(edges['yi'], edges['ref'], target, LAST)):.3f}")
-    print(f"static_phase_ps = {abs(measure.static_phase(edges['ref'], edges['fb'], LAST)) * 1e12:.3f}")
+    mean = measure.static_phase(edges["ref"], edges["fb"], LAST)
+    print(f"static_phase_ps = {abs(mean) * 1e12:.3f}")
+    print(f"mean_error_ps = {mean * 1e12:.3f}")
     print(f"last_error_above_20ps_ns = {(settled - result['first']) * 1e9:.1f}")
-    print(f"cpu_seconds = {result['cpu_seconds']:.0f}")
+    print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
     print(f"points_per_period = {result['points_per_period']:.1f}")
 
-    # The model from the same start. Its band law is the search's own run of the lock band,
-    # and the pump, PFD and filter are measured here.
+    # The model from the same start, its band law set that far off at vctl. The law is the
+    # search's own run of the lock band, and the pump, PFD and filter are measured here.
     band = point["band"]
     points = [loop.WINDOW_LOW, bands.MIDDLE, loop.WINDOW_HIGH]
     table = spice.read_table(folder / "lockpoint" / "search" / f"band{band}" / f"band{band}.txt")
     freq, _ = bands.band_figures(table, points, spice.corner_value("vdd"))
     model, model_cpu = model_fit.measure_lock_band(folder / "model", band, points, [f * 1e9 for f in freq])
-    for line in timedomain.comparison_lines(model, RATIO, band, result["vctl"], errors):
+    for line in timedomain.comparison_lines(model, RATIO, band, result["vctl"], errors,
+                                            start_offset_ppm=result["start_offset_ppm"]):
         print(line)
     print(f"model_cpu_s = {sum(model_cpu.values()):.0f}")
+    print(f"cpu_seconds = {loop.process_cpu() - started:.0f}")
     plot(result, args.plot or folder / "lock-transient.png")
 
 

@@ -5,6 +5,8 @@ import re
 import resource
 from pathlib import Path
 
+import numpy as np
+
 from fabricpll import bands, measure, pump, spice
 
 REFERENCE_HZ = 250e6
@@ -19,13 +21,19 @@ RELEASE = 6e-9
 RELEASE_GATE = 0.5e-9
 # about 74 points per oscillator period at 4.5 GHz; see doc/integration.rst for the 4 and 5 ps failures
 MAX_STEP = 3e-12
-# Nodes behind the microsecond filters: nbf, the divider's tail gate and the band-cell
-# gates. The start's offsets on these and on vctl are read here in a short run.
-SLOW_NODES = ("xpll.nbf", "xpll.xqdiv.pg", *(f"xpll.xvco.xdac.xcell{cell}.g" for cell in range(1, 16)))
+# Nodes that hold the start's offset longer than the start run: behind the microsecond
+# filters nbf, the divider's tail gate and the band-cell gates, and behind the nanosecond
+# ones the bias amplifier's output pb (0.15 pF) and vtoi's reference (2 pF, about 12 ns).
+# Left on, the last two ran the ring about 220 ppm slow at first, recovering over some 40 ns.
+SLOW_NODES = ("xpll.nbf", "xpll.xqdiv.pg", *(f"xpll.xvco.xdac.xcell{cell}.g" for cell in range(1, 16)),
+              "xpll.pb", "xpll.xvtoi.vref")
 TRIM_WINDOW = (0.2e-9, 0.3e-9)
 TRIM_LIMIT = 10e-3
-# the probe's oscillator frequency is taken after this
-PROBE_SETTLE = 2e-9
+# Every whole-deck run reads the free-running oscillator over this window, after the start
+# has settled and before the first reference edge.
+FREE_START = 2e-9
+FREE_STOP = 7.5e-9
+FREE_EDGES = 16
 WINDOW_LOW, WINDOW_HIGH = bands.WINDOW
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
@@ -355,6 +363,13 @@ rusage all
 """
 
 
+def process_cpu():
+    """CPU seconds of this process and of its finished children (the ngspice runs)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(folder, name, text):
     """Run a deck, returning its waveforms, CPU seconds and accepted time points."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -405,14 +420,46 @@ def start_state(folder, ratio, band, vctl, driver_delay=0.0, step=None):
     return core, trim, cpu
 
 
-def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0, step=None):
-    """Run with the reference held low: the first fb edge after release and the oscillator's frequency.
+def free_frequency(edges, start=FREE_START, stop=FREE_STOP, least=FREE_EDGES):
+    """Frequency of a train of rising edges between start and stop, in Hz.
 
-    Until the first fb edge the pump idles, so vctl stays at its preset and the run gives
-    the oscillator's frequency in the whole deck, with the divider, release gate and
-    buffers loading it as they do in lock.
+    It is the least-squares slope of count against edge time, which averages out the
+    time grid's error on single edges (about 0.1 ps at the 3 ps step, 50 ppm over 2 ns).
     """
-    stop = RELEASE + 2 * (ratio / 2 + 2) / (ratio * REFERENCE_HZ / 2)
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise LoopError("edges are not numeric") from None
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise LoopError("edges must be a 1-D array of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise LoopError("edges must rise strictly")
+    if not start < stop:
+        raise LoopError(f"free-running window {start:.3g}..{stop:.3g} s must run forward")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < least:
+        raise LoopError(f"{inside.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, "
+                        f"at least {least} needed")
+    slope, _ = np.polyfit(inside, np.arange(inside.size), 1)
+    return float(slope)
+
+
+def offset_ppm(frequency, target):
+    if not target > 0:
+        raise LoopError(f"target frequency {target!r} must be positive")
+    return (frequency / target - 1) * 1e6
+
+
+def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0, step=None):
+    """Run with the reference held low: the oscillator's free-running frequency and the first fb edge.
+
+    The frequency is read over the free-running window, where the loop run reads its own
+    start. Until the first fb edge the pump idles, so vctl stays at its preset and the
+    divider, release gate and buffers load the ring as they do in lock. fb's first edge
+    comes about ratio / 4 output cycles after the TSPC's reset is released, and the run
+    stops two cycles after that.
+    """
+    stop = RELEASE + (ratio / 4 + 2) / (ratio * REFERENCE_HZ / 2)
     core, trim, start_cpu = start_state(folder, ratio, band, vctl, driver_delay, step)
     wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, core, step=step,
                                                driver_delay=driver_delay, trim=trim))
@@ -420,13 +467,12 @@ def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0, step=None):
     edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     edges = edges[edges > RELEASE]
     if edges.size == 0:
-        raise LoopError("probe run: no fb edge after the divider's reset is released")
-    # the first fb edge sets the PFD's dn, which then pumps until the run ends
+        raise LoopError(f"{name} run: no fb edge after the divider's reset is released")
+    if edges[0] <= FREE_STOP:
+        raise LoopError(f"{name} run: fb's first edge at {edges[0] * 1e9:.2f} ns comes "
+                        "inside the free-running window")
     oscillator = measure.crossings(wave["time"], wave["v(xpll.op)"], vdd / 2, "rise")
-    oscillator = oscillator[(oscillator > PROBE_SETTLE) & (oscillator < edges[0])]
-    if oscillator.size < 20:
-        raise LoopError("probe run: the oscillator does not run")
-    return {"feedback": edges[0], "frequency": measure.frequency(oscillator),
+    return {"feedback": edges[0], "frequency": free_frequency(oscillator),
             "cpu": cpu + start_cpu, "points": points}
 
 
@@ -434,14 +480,14 @@ def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03, step=N
     """One probe of the whole deck, and vctl moved along the band's gain onto ratio x 250 MHz.
 
     The oscillator-alone lock point is refined to 20 ppm, and the whole deck runs up to
-    0.2 % off it. A straight-line step of that size leaves a few ppm, which the loop
-    takes up in its first cycles. The probe runs at the closed-loop run's time step,
+    0.2 % off it. A straight-line step of that size leaves a few ppm, which the loop run
+    measures itself (start_offset_ppm). The probe runs at the closed-loop run's time step,
     because the step moves the ring's frequency: at the fast corner, band 8, the same
     vctl read -82 ppm at 3 ps and +385 ppm at 2 ps.
     """
     target = ratio * REFERENCE_HZ
     result = probe(folder, ratio, band, vctl, driver_delay=driver_delay, step=step)
-    error = (result["frequency"] - target) / target * 1e6
+    error = offset_ppm(result["frequency"], target)
     corrected = vctl + (target - result["frequency"]) / gain
     if abs(corrected - vctl) > limit:
         raise LoopError(f"whole-deck oscillator {error:.0f} ppm off at vctl {vctl:.4f} V, "
@@ -452,11 +498,13 @@ def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03, step=N
             "feedback": feedback}
 
 
-def transient(folder, ratio, point, offset, cycles, reltol=None, step=None):
+def transient(folder, ratio, point, offset, cycles, reltol=None, step=None, tail=0.5):
     """Closed-loop run from the preset, the reference offset ahead of fb by offset seconds.
 
     point is lock_point's result. Its vctl comes from the oscillator with the divider as
-    its only load; the whole deck runs up to 0.2 % off that, so one probe corrects it first.
+    its only load; the whole deck runs up to 0.2 % off that, so one probe corrects it
+    first. The run reads its own start over the free-running window (start_offset_ppm)
+    and ends tail reference periods after the last of cycles periods.
     """
     band = point["band"]
     gain = point["gain_hz_per_v"]
@@ -464,7 +512,9 @@ def transient(folder, ratio, point, offset, cycles, reltol=None, step=None):
     start = preset(folder, ratio, band, point["vctl"], gain, delay, step=step)
     vctl = start["vctl"]
     first = start["feedback"] - offset
-    stop = first + (cycles + 0.5) * REFERENCE_PERIOD
+    if first - REFERENCE_EDGE <= FREE_STOP:
+        raise LoopError(f"first reference edge at {first * 1e9:.2f} ns falls inside the free-running window")
+    stop = first + (cycles + tail) * REFERENCE_PERIOD
     core, trim, start_cpu = start_state(folder, ratio, band, vctl, delay, step)
     wave, cpu, points = run(folder, "loop", deck(ratio, band, vctl, stop, core, first,
                                                  reltol=reltol, step=step, driver_delay=delay, trim=trim))
@@ -478,6 +528,7 @@ def transient(folder, ratio, point, offset, cycles, reltol=None, step=None):
         raise LoopError(f"only {edges['ref'].size} reference edges in the run")
     return {"wave": wave, "edges": edges, "first": first, "stop": stop, "vctl": vctl,
             "probe_error_ppm": start["error_ppm"], "probe_vctl": start["probe_vctl"],
+            "start_offset_ppm": offset_ppm(free_frequency(edges["op"]), ratio * REFERENCE_HZ),
             "driver_delay": delay, "start_offsets": trim,
             "cpu_seconds": cpu + start_cpu + start["cpu"], "points": points,
             "points_per_period": points / (stop * ratio * REFERENCE_HZ)}

@@ -365,6 +365,79 @@ def test_search_band_fails_when_no_band_reaches_the_target(tmp_path, monkeypatch
         loop.search_band(tmp_path, target)
 
 
+# Free-running frequency
+
+def ring_edges(frequency, start=0.3e-9, stop=12e-9, jitter=0.0):
+    """Rising edges at frequency from start, each moved by +-jitter in turn."""
+    edges = np.arange(start, stop, 1 / frequency)
+    return edges + jitter * (-1.0) ** np.arange(edges.size)
+
+
+@pytest.mark.parametrize("ppm", [190.0, -190.0, 3.0, -865.0])
+def test_free_frequency_reads_the_offset_and_its_sign(ppm):
+    edges = ring_edges(4e9 * (1 + ppm * 1e-6))
+
+    assert loop.offset_ppm(loop.free_frequency(edges), 16 * 250e6) == pytest.approx(ppm, abs=0.01)
+
+
+def test_free_frequency_of_the_outputs_reads_half_the_oscillator():
+    # I runs at half op, so I against ratio x 250 MHz reads 500000 ppm slow
+    assert loop.offset_ppm(loop.free_frequency(ring_edges(2e9), least=8), 4e9) == pytest.approx(-5e5, abs=1)
+    assert loop.offset_ppm(loop.free_frequency(ring_edges(8e9)), 4e9) == pytest.approx(1e6, abs=1)
+
+
+def test_free_frequency_averages_the_jitter_of_single_edges():
+    # 0.1 ps on alternate edges reads 38 ppm between the window's first and last edge
+    edges = ring_edges(4e9, jitter=0.1 * PS)
+    window = edges[(edges >= loop.FREE_START) & (edges <= loop.FREE_STOP)]
+    ends = loop.offset_ppm((window.size - 1) / (window[-1] - window[0]), 4e9)
+    fitted = loop.offset_ppm(loop.free_frequency(edges), 4e9)
+
+    assert abs(ends) > 30
+    assert abs(fitted) < abs(ends) / 5
+
+
+def test_free_frequency_reads_only_its_window():
+    # the start's first nanoseconds and the pump after the first fb edge are left out
+    early = ring_edges(3.9e9, start=0.1e-9, stop=2e-9)
+    window = ring_edges(4.001e9, start=early[-1] + 1 / 4.001e9, stop=7.6e-9)
+    late = ring_edges(3.8e9, start=window[-1] + 1 / 3.8e9, stop=12e-9)
+    edges = np.concatenate([early, window, late])
+
+    assert loop.offset_ppm(loop.free_frequency(edges), 4e9) == pytest.approx(250, abs=0.5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("few", "at least 16"), ("none", "0 edges"), ("nan", "finite"), ("backwards", "rise strictly"),
+    ("window", "run forward"), ("text", "not numeric"), ("matrix", "1-D")])
+def test_free_frequency_fails_on_a_missing_or_garbled_train(case, message):
+    edges = ring_edges(4e9)
+    window = {}
+    if case == "few":
+        edges = ring_edges(4e9, start=4e-9, stop=7.5e-9)[:10]
+    elif case == "none":
+        edges = np.array([])
+    elif case == "nan":
+        edges = np.where(np.arange(edges.size) == 20, np.nan, edges)
+    elif case == "backwards":
+        edges = edges.copy()
+        edges[[20, 21]] = edges[[21, 20]]
+    elif case == "window":
+        window = {"start": 7.5e-9, "stop": 2e-9}
+    elif case == "text":
+        edges = ["2e-9", "edge"]
+    else:
+        edges = edges[:40].reshape(2, 20)
+    with pytest.raises(LoopError, match=message):
+        loop.free_frequency(edges, **window)
+
+
+@pytest.mark.parametrize("target", [0.0, -4e9])
+def test_offset_fails_on_a_target_that_is_not_a_frequency(target):
+    with pytest.raises(LoopError, match="must be positive"):
+        loop.offset_ppm(4e9, target)
+
+
 # One probe corrects the preset
 
 def fake_probe(monkeypatch, frequency, feedback=12e-9, steps=None):
@@ -396,6 +469,44 @@ def test_preset_probes_at_the_runs_time_step(tmp_path, monkeypatch):
     assert steps == [2e-12, None]
 
 
+def fake_probe_run(monkeypatch, fb_first, ppm=-865.0):
+    """A probe run whose op runs ppm off 4 GHz and whose fb rises first at fb_first."""
+    decks = []
+    monkeypatch.setattr(loop, "start_state", lambda *args, **kwargs: ({}, {}, 2.0))
+
+    def deck(ratio, band, vctl, stop, core, **kwargs):
+        decks.append(stop)
+        return ""
+
+    def run(folder, name, text):
+        time = np.arange(0.0, decks[-1], 0.5 * PS)
+        op = 0.35 + 0.35 * np.sin(2 * np.pi * 4e9 * (1 + ppm * 1e-6) * time)
+        fb = np.where(time > fb_first, 0.7, 0.0)
+        return {"time": time, "v(xpll.op)": op, "v(fb)": fb}, 5.0, time.size
+
+    monkeypatch.setattr(loop, "deck", deck)
+    monkeypatch.setattr(loop, "run", run)
+    return decks
+
+
+def test_probe_reads_the_free_running_window_and_stops_after_fb(typical, tmp_path, monkeypatch):
+    stops = fake_probe_run(monkeypatch, 8.1e-9)
+    result = loop.probe(tmp_path, 16, 5, 0.38)
+
+    assert loop.offset_ppm(result["frequency"], 4e9) == pytest.approx(-865, abs=0.5)
+    assert result["feedback"] == pytest.approx(8.1e-9, abs=1 * PS)
+    # fb's first edge about ratio / 4 output cycles after the release, the stop two more
+    assert stops == [pytest.approx(loop.RELEASE + 6 * 0.5e-9)]
+    assert result["cpu"] == 7.0
+
+
+@pytest.mark.parametrize("fb_first, message", [(9.5e-9, "no fb edge"), (7.0e-9, "inside the free-running window")])
+def test_probe_fails_without_a_usable_fb_edge(typical, tmp_path, monkeypatch, fb_first, message):
+    fake_probe_run(monkeypatch, fb_first)
+    with pytest.raises(LoopError, match=message):
+        loop.probe(tmp_path, 16, 5, 0.38)
+
+
 class Stop(Exception):
     pass
 
@@ -418,6 +529,51 @@ def test_transient_starts_and_probes_at_its_own_time_step(tmp_path, monkeypatch,
     with pytest.raises(Stop):
         loop.transient(tmp_path, 18, {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}, 20e-12, 11, step=step)
     assert seen == {"preset": step, "start": step}
+
+
+def fake_loop_run(monkeypatch, feedback, ppm, cycles=11):
+    """A loop run whose op runs ppm off 4.5 GHz and whose ref and fb edges follow the preset."""
+    monkeypatch.setattr(loop, "reference_delay", lambda folder: 0.0)
+    monkeypatch.setattr(loop, "preset", lambda *args, **kwargs: {
+        "vctl": 0.3, "feedback": feedback, "error_ppm": -865.0, "probe_vctl": 0.3, "cpu": 1.0})
+    monkeypatch.setattr(loop, "start_state", lambda *args, **kwargs: ({}, {}, 2.0))
+    monkeypatch.setattr(loop, "deck", lambda *args, **kwargs: "")
+
+    def run(folder, name, text):
+        time = np.arange(0.0, feedback + (cycles + 1) * 4e-9, 0.5 * PS)
+        op = 0.35 + 0.35 * np.sin(2 * np.pi * 4.5e9 * (1 + ppm * 1e-6) * time)
+        ref = 0.35 - 0.35 * np.cos(2 * np.pi * 250e6 * (time - feedback + 20 * PS))
+        fb = 0.35 - 0.35 * np.cos(2 * np.pi * 250e6 * (time - feedback))
+        yi = 0.35 + 0.35 * np.sin(2 * np.pi * 2.25e9 * time)
+        return {"time": time, "v(ref)": ref, "v(fb)": fb, "v(yi)": yi, "v(xpll.op)": op}, 5.0, time.size
+
+    monkeypatch.setattr(loop, "run", run)
+
+
+@pytest.mark.parametrize("ppm", [4.0, -12.0])
+def test_transient_reads_its_own_start_over_the_free_running_window(typical, tmp_path, monkeypatch, ppm):
+    fake_loop_run(monkeypatch, 8.1e-9, ppm)
+    result = loop.transient(tmp_path, 18, {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}, 20e-12, 11)
+
+    assert result["start_offset_ppm"] == pytest.approx(ppm, abs=0.5)
+    assert result["probe_error_ppm"] == -865.0
+    assert result["cpu_seconds"] == 8.0
+
+
+@pytest.mark.parametrize("cycles, tail", [(10, 0.6), (48, 0.5)])
+def test_transient_ends_its_tail_after_the_last_cycle(typical, tmp_path, monkeypatch, cycles, tail):
+    fake_loop_run(monkeypatch, 8.1e-9, 0.0, cycles=cycles)
+    stops = []
+    monkeypatch.setattr(loop, "deck", lambda ratio, band, vctl, stop, *args, **kwargs: stops.append(stop) or "")
+    loop.transient(tmp_path, 18, {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}, 20e-12, cycles, tail=tail)
+
+    assert stops == [pytest.approx(8.1e-9 - 20e-12 + (cycles + tail) * 4e-9)]
+
+
+def test_transient_fails_when_the_reference_starts_inside_the_free_running_window(typical, tmp_path, monkeypatch):
+    fake_loop_run(monkeypatch, 7.0e-9, 0.0)
+    with pytest.raises(LoopError, match="inside the free-running window"):
+        loop.transient(tmp_path, 18, {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}, 20e-12, 11)
 
 
 def test_preset_fails_on_a_step_past_its_limit(tmp_path, monkeypatch):
@@ -549,7 +705,7 @@ def test_deck_takes_the_trim_off_the_starting_values(typical):
 
 @pytest.mark.parametrize("vctl_offset, slow_offset, node", [(12e-3, 0.0, "xpll.vctl"),
                                                             (-12e-3, 0.0, "xpll.vctl"),
-                                                            (0.9e-3, -15e-3, "xpll.xvco.xdac.xcell15.g")])
+                                                            (0.9e-3, -15e-3, "xpll.xvtoi.vref")])
 def test_start_trim_fails_past_its_limit(typical, monkeypatch, vctl_offset, slow_offset, node):
     _, core = fake_start_run(monkeypatch, vctl_offset, slow_offset=slow_offset)
     with pytest.raises(LoopError, match=rf"moves {re.escape(node)} by .* more than 10 mV"):

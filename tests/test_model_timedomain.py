@@ -163,3 +163,58 @@ def test_comparison_lines_print_the_step_and_the_agreement():
     assert float(figures["model_error_pct"]) == pytest.approx(
         timedomain.compare_step(slow, RATIO, BAND, lock_vctl(fit), own)["error_pct"], abs=0.01)
     assert float(figures["model_error_pct"]) > 10
+
+
+# Start off frequency
+
+def test_start_offset_runs_the_law_that_far_off_at_vctl():
+    fit = plan()
+    anchored = step_response(fit, RATIO, BAND, 0.36, 100 * PS, 3)
+    fast = step_response(fit, RATIO, BAND, 0.36, 100 * PS, 3, start_offset_ppm=190)
+    assert fast["law_scale"] == pytest.approx(anchored["law_scale"] * (1 + 190e-6), rel=1e-12)
+    assert fit.bands[BAND].frequency(0.36) * fast["law_scale"] == pytest.approx(TARGET * (1 + 190e-6), rel=1e-12)
+
+
+@pytest.mark.parametrize("ppm", [190.0, -190.0, 20.0])
+def test_start_offset_moves_fb_by_its_own_share_of_each_reference_period(ppm):
+    # before the pump has moved vctl, a ring started fast brings fb earlier by ppm x 4 ns a cycle
+    fit = plan()
+    level = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 48)["phase_error"]
+    off = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 48, start_offset_ppm=ppm)["phase_error"]
+    difference = off - level
+    assert difference[0] == pytest.approx(0.0, abs=1e-3 * PS)
+    assert difference[1] == pytest.approx(-ppm * 1e-6 * 4e-9, rel=0.02)
+    # and a tail of about ppm / wc that a 48-cycle run keeps
+    assert difference[-1] / (-ppm * 1e-6) == pytest.approx(0.051e-6, rel=0.1)
+
+
+def test_compare_step_from_the_measured_start_reads_its_own_response():
+    fit = plan()
+    own = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 48, start_offset_ppm=190)["phase_error"]
+    assert timedomain.compare_step(fit, RATIO, BAND, lock_vctl(fit), own, start_offset_ppm=190)["error_pct"] < 0.1
+    assert timedomain.compare_step(fit, RATIO, BAND, lock_vctl(fit), own)["error_pct"] > 8
+    assert timedomain.compare_step(fit, RATIO, BAND, lock_vctl(fit), own, start_offset_ppm=-190)["error_pct"] > 16
+
+
+@pytest.mark.parametrize("ppm", [math.nan, math.inf, 2e5])
+def test_start_offset_that_is_not_near_lock_fails(ppm):
+    with pytest.raises(ModelError, match="not a start near lock"):
+        step_response(plan(), RATIO, BAND, 0.36, 100 * PS, 3, start_offset_ppm=ppm)
+
+
+def test_start_offset_needs_the_anchored_law():
+    with pytest.raises(ModelError, match="anchored"):
+        step_response(plan(), RATIO, BAND, 0.36, 100 * PS, 3, anchor=False, start_offset_ppm=50)
+
+
+def test_comparison_lines_print_the_start_offset_and_the_models_mean_error():
+    fit = plan()
+    response = step_response(fit, RATIO, BAND, lock_vctl(fit), 100 * PS, 48, start_offset_ppm=-40)
+    figures = dict(line.split(" = ") for line in timedomain.comparison_lines(
+        fit, RATIO, BAND, lock_vctl(fit), response["phase_error"], start_offset_ppm=-40))
+
+    assert float(figures["model_start_offset_ppm"]) == -40
+    assert float(figures["model_law_scale_ppm"]) == pytest.approx((response["law_scale"] - 1) * 1e6, abs=1)
+    assert float(figures["model_mean_error_ps"]) == pytest.approx(np.mean(response["phase_error"][-16:]) * 1e12,
+                                                                  abs=0.01)
+    assert float(figures["model_error_pct"]) < 0.1

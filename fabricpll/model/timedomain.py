@@ -279,22 +279,26 @@ class Loop:
                      vctl=self.vctl, frequency=frequency, phase_error=phase_error)
 
 
-def step_response(fit, ratio, band, vctl, phase_step_s, cycles, anchor=True):
+def step_response(fit, ratio, band, vctl, phase_step_s, cycles, anchor=True, start_offset_ppm=0.0):
     """Phase error at each reference edge from a bench's start: preset codes, vctl on C1 and
     C2, the PFD idle and the first fb edge phase_step_s after the first reference edge.
 
-    With anchor the band's law is scaled so that it gives ratio x reference at vctl, as the
-    bench's start does; the scale is returned as law_scale.
+    With anchor the band's law is scaled so that at vctl it runs start_offset_ppm off ratio
+    x reference, where the bench measured its own start; the scale is returned as law_scale.
     """
     if band not in fit.bands:
         raise ModelError(f"band {band} is not in the fit")
     if cycles < 1:
         raise ModelError("the step response needs one cycle or more")
+    if not math.isfinite(start_offset_ppm) or abs(start_offset_ppm) >= 1e5:
+        raise ModelError(f"start offset {start_offset_ppm!r} ppm is not a start near lock")
     target = ratio * fit.reference_hz
     scale = 1.0
     if anchor:
-        scale = target / fit.bands[band].frequency(vctl)
+        scale = target * (1 + start_offset_ppm * 1e-6) / fit.bands[band].frequency(vctl)
         fit = fit.with_band_scale(band, scale)
+    elif start_offset_ppm:
+        raise ModelError("a start offset needs the band's law anchored at vctl")
     loop = Loop(fit)
     loop.running = True
     loop.ratio = ratio
@@ -338,23 +342,30 @@ def agreement_pct(measured, model, step):
     return float(np.max(np.abs(difference)) / abs(step) * 100)
 
 
-def compare_step(fit, ratio, band, vctl, errors):
+def compare_step(fit, ratio, band, vctl, errors, start_offset_ppm=0.0):
     """The model from a bench's start against the bench's edge errors (s), edge by edge."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 2:
         raise ModelError("the bench's response needs two or more edge errors")
-    result = step_response(fit, ratio, band, vctl, float(errors[0]), errors.size)
+    result = step_response(fit, ratio, band, vctl, float(errors[0]), errors.size,
+                           start_offset_ppm=start_offset_ppm)
     return {**result, "error_pct": agreement_pct(errors, result["phase_error"], errors[0])}
 
 
-def comparison_lines(fit, ratio, band, vctl, errors):
-    """The printed figures of compare_step for a bench's start, as 'name = value' lines."""
-    compared = compare_step(fit, ratio, band, vctl, errors)
+def comparison_lines(fit, ratio, band, vctl, errors, start_offset_ppm=0.0, last=16):
+    """The printed figures of compare_step for a bench's start, as 'name = value' lines.
+
+    model_mean_error_ps is the model's signed mean error over the last edges, over which
+    the benches take static phase.
+    """
+    compared = compare_step(fit, ratio, band, vctl, errors, start_offset_ppm)
     return [f"model_band = {band}",
             f"model_vctl_v = {vctl:.6f}",
             f"model_step_ps = {errors[0] * 1e12:.2f}",
+            f"model_start_offset_ppm = {start_offset_ppm:.2f}",
             f"model_law_scale_ppm = {(compared['law_scale'] - 1) * 1e6:.0f}",
             f"model_icp_ua = {fit.pump_current(ratio, vctl) * 1e6:.3f}",
             f"model_kvco_ghz_per_v = {fit.bands[band].gain(vctl) / 1e9:.4f}",
             f"model_last_error_ps = {compared['phase_error'][-1] * 1e12:.3f}",
+            f"model_mean_error_ps = {np.mean(compared['phase_error'][-last:]) * 1e12:.3f}",
             f"model_error_pct = {compared['error_pct']:.2f}"]
