@@ -21,16 +21,27 @@ gate, and fb passes an identical buffer before the PFD, so the loop aligns the t
 pins. A short run of the driver into the pin's load gives its delay, which the deck
 takes off the source's edge time.
 
-Each bench then makes two transients of the same deck. In the probe run the reference
-is held low, the TSPC is held in reset by fbsync for the first 6 ns and the release
-gate opens at 0.5 ns. The probe gives the oscillator's frequency in the whole deck and
-the first fb rising edge after the reset is released. The whole deck runs about 0.2 %
-slower than the oscillator alone (``probe_error_ppm`` of the loop bench), so vctl is
-moved once along the band's measured gain onto the target. Because the ring starts at
-time zero, fb's first edge scales with the ring's period, and the loop run places the
-reference's first edge at the pin the start offset ahead of that scaled edge (100 ps
-for the loop bench, 20 ps for the cycles bench). The bench prints the start error that
-the run itself measured.
+Each bench then makes two transients of the same deck, a probe and the closed-loop run.
+In the probe the reference is held low, the TSPC is held in reset by fbsync for the first
+6 ns and the release gate opens at 0.5 ns. Both runs read the oscillator's free-running
+frequency over the same window, from 2 to 7.5 ns, after the start has settled and before
+the first reference edge. The frequency is the least-squares slope of op's rising-edge
+count against time, which is good to about 5 ppm over the window's 22 periods, where the
+first and last edge alone scatter by some 40 ppm at the 3 ps step.
+
+The whole deck runs about 0.07 to 0.09 % slower than the oscillator alone
+(``probe_error_ppm``), so the probe moves vctl along the band table's gain onto the
+target. The probe also gives fb's first rising edge, about ratio / 4 output cycles after
+the reset is released, and stops two cycles later. Because the ring starts at time zero,
+that edge scales with the ring's period, and the closed-loop run places the reference's
+first edge at the pin the start offset ahead of the scaled edge (100 ps for the loop
+bench, 20 ps for the cycles bench).
+
+The closed-loop run reads its own window before the reference's first edge and prints
+it as ``start_offset_ppm``, op against ratio x 250 MHz. What the probe's step along the
+table's gain leaves shows there, a few ppm at typical. The loop bench gives the model
+that start: its band law is scaled so that it runs ``start_offset_ppm`` off the target
+at the run's vctl. The benches also print the start error that the run itself measured.
 
 No run of the whole deck solves an operating point. Each starts with ``uic`` from the
 operating point of the analog cells alone, the ring kicked apart, vctl and C1's node
@@ -120,3 +131,102 @@ Frequency error of the 44-cycle run
   loop bench, ``make lock``, schematic): start error 100.1 ps, last 16 cycles within
   2.54 ps, 37.7 ppm, static phase 0.98 ps, 1970 CPU seconds for the probe and the loop
   run and 2152 s for the whole bench.
+
+The loop run started 190 ppm fast
+  In the CI run of commit 6812d76 the loop bench (typical, schematic) ended 17.47 ps off
+  over its last 16 cycles and the model differed from it by 11.02 % of the step, with
+  the difference near -7 to -10 ps from the 20th edge on. The cause was the start. The
+  ``uic`` start leaves the bias amplifier's output pb about 0.5 mV high and vtoi's
+  reference vref 0.55 mV high, and they recover in about 3 and 12 ns. Until then the
+  ring runs slow, about 220 ppm at first. The probe read the ring from 2 ns to its first
+  fb edge near 8 ns, in the middle of that recovery. On a development run of the
+  free-running deck at the loop bench's lock point (typical, TSPC held in reset) the
+  probe's reading gave -1064 ppm where the same deck ran -888 ppm from 25 to 39 ns and
+  was still rising, so the probe's step put the settled deck some 190 ppm fast. A type-2
+  loop started off by a fraction d keeps about d/wc of phase, 0.05 ps a ppm here, which
+  decays over about 530 ns, so a 200 ns run ends on that tail. Replayed in Python on the
+  fit and start of the new run below, the model started 190 ppm fast ends at -17.48 ps,
+  where the old run ended. The bench's model had been put exactly on frequency, so it
+  could not follow. pb and vref now take a start trim like the slow nodes, the probe
+  and the loop run read the same free-running window from 2 to 7.5 ns, and the loop
+  run's own reading is the model's start.
+
+Loop bench figures
+------------------
+
+Before is the CI run of commit 6812d76 (``signoff run``, loop bench at typical,
+schematic). After is ``signoff sim`` of the loop bench at typical on commit 6df15ff
+(schematic, the model from the same start), with the machine loaded by about eight
+runs.
+
+================================  ==========  ============  ====================
+Figure                            Before      After         Row
+================================  ==========  ============  ====================
+Start (``start_offset_ppm``)      not read    +2.21 ppm
+Largest edge error, last 16       18.06 ps    7.388 ps      at most 20 ps
+Output frequency error, last 16   21.7 ppm    42.56 ppm     at most 100 ppm
+Static phase, last 16             17.47 ps    6.825 ps      at most 3 ps (stretch)
+Model against the whole loop      11.02 %     2.17 %        at most 20 %
+Model's mean error, last 16       not read    -8.42 ps
+================================  ==========  ============  ====================
+
+The probe read the whole deck 857 ppm slow at the oscillator-alone lock point and moved
+vctl by 1.89 mV. A development run just before that commit, with a second probe at the
+new vctl, read +2.21 ppm there and moved vctl by 5 uV, and its loop run gave the same
+figures to within 0.01 ps and 0.01 %. The loop run reads that start itself, so the bench
+keeps one probe.
+
+Static phase still misses its stretch row, and the run has not shed every tail. A
+start within 2.2 ppm leaves about 0.1 ps of start tail, but the 100 ps step has a tail
+of its own. The loop must give back on C1 the charge that the step put there, so the
+response undershoots and creeps back over the same 530 ns. Over the last 16 cycles the
+model from the same start reads -8.42 ps and the transistors -6.83 ps. The model from
+that start (replay, as above) comes within 0.5 ps of its own lock offset of +2.25 ps
+only after about 390 reference cycles (1.56 us), nearly eight times the run and about
+three CPU hours. The run stays at 48 cycles, the shortest in steps of four that meets
+the frequency row. In the model fb drifts 144 ppm over the last 16 cycles of a 44-cycle
+run and 65 ppm over those of a 48-cycle run. The transistors stay within 0.2 ps of the
+model up to the 24th edge and then rise above it, by 0.65 ps at the 32nd edge and 2.2 ps
+at the 48th. Whether that is a larger static offset of the transistor PFD and pump or a
+slow drift, a 200 ns run does not tell.
+
+Each bench now prints the CPU of the whole bench as ``cpu_seconds`` (lock point, driver,
+probe, starts, closed-loop run and the model's runs), and the probe and the closed-loop
+run with their starts as ``run_cpu_seconds``, which is what ``cpu_seconds`` held before.
+The loop bench took 1580 s, 1456 s of them in the probe and the loop run. For the probe
+and the loop run the CI run of commit 6812d76 printed 52 CPU minutes, and the design
+review (section Review of the corners, the model and the logic) gives about 20 for a
+later clean-clone CI run, so the same work costs very different CPU with the machine's
+load.
+
+Cycles bench figures
+--------------------
+
+The cycles bench reads its start the same way, with one probe, and prints it as
+``start_offset_ppm``. It now runs its closed loop at 3 ps at typical and slow and at
+2 ps at fast only, its probe stops after fb's first edge as the loop bench's does, and
+its closed-loop run ends 0.6 of a reference period after the eleventh reference edge
+instead of 1.5. All three runs are ``signoff sim`` of the cycles bench on commit
+6df15ff (schematic), with the machine loaded by about eight runs. Before is the CI run
+of commit 6812d76.
+
+=============================  ================  ===========  ===========  ===========
+Figure                         Before (t, s, f)  typical      slow         fast
+=============================  ================  ===========  ===========  ===========
+Time step                      2 ps              3 ps         3 ps         2 ps
+Probe against the target       not kept          -1185 ppm    -1503 ppm    -705 ppm
+Start (``start_offset_ppm``)   not read          +15.95 ppm   +82.35 ppm   -4.42 ppm
+Count error                    0, 0, 0           0            0            0
+Correction ratio               0.75, 0.71, 0.79  0.778        0.715        0.823
+Power (mW)                     2.73, 2.22, 3.50  2.730 mW     2.224 mW     3.496 mW
+Bench CPU (``cpu_seconds``)    not printed       479 s        452 s        737 s
+Probe and run, with starts     23 to 27 min      380 s        333 s        626 s
+=============================  ================  ===========  ===========  ===========
+
+The probe's one step along the band table's gain leaves up to 82 ppm here, because the
+table's gain is a mean over the window and the step at slow is 1500 ppm. Over ten
+cycles that is 0.3 ps a cycle, which neither the count nor the correction ratio
+notices. A development run at typical with the 2 ps step everywhere, before the step
+and the run's end were changed, read +7.55 ppm, count 0, a correction of 0.788 and
+725 s for the whole bench. At fast the bench takes 737 s against its 10 minutes, 626 s
+of it in the probe and the closed-loop run at 2 ps.

@@ -332,14 +332,20 @@ The devices' inner drain and source nodes cannot take an ``.ic``, so they start 
 and draw charge through every node in the first picoseconds. Fast nodes settle again at
 once. Three kinds of node keep their offset, because they sit behind filters of
 microseconds: nbf (10 Mohm and 15 pF), the divider's tail gate pg (20 Mohm and
-0.5 pF) and the fifteen band-cell gates (100 Mohm and 0.1 pF each). vctl is left above
+0.5 pF) and the fifteen band-cell gates (100 Mohm and 0.1 pF each). Two more keep it for
+tens of nanoseconds: the bias amplifier's output pb (0.15 pF, about 3 ns, and nb with
+it) and vtoi's reference vref (2 pF on a 10 uA diode, about 12 ns). vctl is left above
 C1's node, which would decay with the filter's 22 ns. A 0.3 ns run of the same deck
 reads these offsets between 0.2 and 0.3 ns, vctl's against C1's node and each slow
 node's against its own start, and the probe and loop runs start those nodes that much
 lower. The offsets are a few millivolts at most, and a run fails if one exceeds 10 mV.
+With pb and vref among them, the free-running deck holds its frequency from the first
+nanosecond: over 4 ns windows from 1 to 37 ns it read -862 to -869 ppm at typical
+(development run at the loop bench's lock point, TSPC held in reset, 3 ps step), where
+without them it rose from -1086 to -882 ppm over the same windows.
 
-The cycles bench prints each offset it took off as ``start_offset_NODE_mv`` (for
-example ``start_offset_vctl_mv``), and its ``probe_error_ppm`` is the whole deck's
+The cycles bench prints each offset it took off as ``start_trim_NODE_mv`` (for
+example ``start_trim_vctl_mv``), and its ``probe_error_ppm`` is the whole deck's
 oscillator against the oscillator alone after the offsets are taken off. The figures of
 the last whole CI run are in the README. Left on, the offsets make the oscillator in the
 whole deck run fast by more than the probe's one correction can take back, mostly
@@ -407,10 +413,11 @@ The bench runs one probe per corner (earlier versions ran four), and the probe a
 loop run cost about 200 and 620 CPU seconds, some 12 s per nanosecond of the whole
 deck at the 3 ps step. The architecture's 6 CPU minutes per corner are out of reach
 while the loop run must cover 54 ns (8 ns to the first fb edge and eleven and a half
-reference cycles). The probe still runs for about 8 ns after the first fb edge (it
-stops at 15.8 ns, and fb's first edge comes at 8.0 ns). A stop 1.25 x (ratio/2 + 2)
-clock periods after the reset's release (12.1 ns at ratio 18) would save about 50 s a
-corner. That has not been run either.
+reference cycles). The probe then ran for about 8 ns after the first fb edge (it
+stopped at 15.8 ns, and fb's first edge came at 8.0 ns). It now stops two output cycles
+after the edge is due, ratio / 4 output cycles after the reset's release (8.9 ns at
+ratio 18), and the loop run ends 0.6 of a reference period after the eleventh reference
+edge (doc/integration.rst, section Cycles bench figures).
 
 Loop bench at typical
 ~~~~~~~~~~~~~~~~~~~~~
@@ -438,6 +445,13 @@ the probe deck with extra saved nodes, not kept). A loop that tracks such a drif
 off in phase, which may be the offset, but that has not been shown. The same CI run's
 cycles bench met its rows at typical and slow (count 0, correction 0.76 and 0.74, 790 and
 732 CPU s) but stopped at fast (below).
+
+It was the start after all, though through the probe rather than through a drift in the
+loop run. pb and vtoi's reference recover over some 40 ns from the start, the probe read
+the ring while they did and set vctl about 190 ppm fast, and the loop run then carried
+that start's slow tail. Both nodes now take a start trim, and the loop run reads its
+own start for the model (doc/integration.rst, the note "The loop run started 190 ppm
+fast").
 
 Failures of the start
 ~~~~~~~~~~~~~~~~~~~~~

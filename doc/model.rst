@@ -93,9 +93,14 @@ end of the PFD's reset pulse and, when ``dead_zone`` is set, each pump side's tu
 
 ``step_response`` starts the loop as the loop and settle benches start theirs: the band
 and vctl preset, C1 at vctl, the PFD idle and the first fb edge a given time after the
-first reference edge. The bench's vctl puts its own oscillator on ratio x 250 MHz, so the
-model's band law is scaled by the small factor that puts it there too (``law_scale``, the
-benches print it in ppm). The response is the fb edge nearest each reference edge.
+first reference edge. The model's band law is scaled by the small factor that puts it
+where the bench's own oscillator starts (``law_scale``, the benches print it in ppm). The
+settle bench's vctl puts its oscillator on ratio x 250 MHz. The loop bench measures how
+far its whole deck starts off that (``start_offset_ppm``, doc/integration.rst) and passes
+it as ``start_offset_ppm``, so the model's law starts that far off too. A few hundred
+ppm matter, because a type-2 loop started off by a fraction d keeps a phase
+tail of about d/wc (about 0.05 ps a ppm here) that decays with wc/wn^2, some 530 ns. The
+response is the fb edge nearest each reference edge.
 
 Reference spur
 --------------
@@ -172,39 +177,47 @@ Bench           Corner   Band    vctl        Start error  Model error   CPU
 ==============  =======  ======  ==========  ===========  ============  ======
 settle          typical  5       0.36371 V   99.93 ps     1.05 %        1019 s
 settle          slow     6       0.32470 V   99.90 ps     3.17 %        1200 s
-loop            typical  5       0.36694 V   100.04 ps    10.47 %       2513 s
+loop            typical  5       0.38192 V   100.01 ps    2.17 %        1580 s
 ==============  =======  ======  ==========  ===========  ============  ======
 
-The CPU is the whole bench's. The model's own pump, PFD and filter runs took 49 and 48 s
-of the settle bench's (typical, slow) and 77 s of the loop bench's, and the simulator
-itself well under a second. Each bench scales its band law by a small factor (752 and
-374 ppm in the settle bench at typical and slow, 1502 ppm in the loop bench, which also
-carries the whole deck's 1140 ppm offset from the oscillator alone). The settle bench
-was not run at fast.
+The loop row is ``signoff sim`` of the loop bench at typical on commit 6df15ff
+(schematic), and the settle rows are earlier runs, not repeated here. The CPU is the whole
+bench's. The model's own pump, PFD and filter runs took 49 and 48 s of the settle
+bench's (typical, slow) and 32 s of the loop bench's, and the simulator itself well
+under a second. Each bench scales its band law by a small factor (752 and 374 ppm in the
+settle bench at typical and slow, 7411 ppm in the loop bench, which also carries the
+whole deck's 857 ppm offset from the oscillator alone and the loop bench's own start of
++2.21 ppm). The settle bench was not run at fast.
 
 The settling run's oscillator and dividers are behavioural, so it tests the model's
-loop against the transistor PFD, pump and filter. The whole transistor loop responds
-faster than the model. The difference grows to 10.3 ps at the 25th edge and the loop
-undershoots to -15.4 ps, against -7.1 ps in the model, so the bench's static phase of
-14.7 ps is mostly the tail of that undershoot. The model gives 1.75 GHz/V and 20.4 uA at
-the lock point. More pump current in the model does not close the gap (7.6 % at best,
-with 15 % more, replayed on the bench's waveforms). The difference stays between -7 and
--10 ps from the 20th edge on, which is what a type-2 loop shows while it tracks a steady
-frequency drift. The whole deck's oscillator was seen creeping up while the bias cell
-settles (Closing the loop block by block, section "Loop bench at typical"), but that has
-not been shown to be the cause.
+loop against the transistor PFD, pump and filter. The loop bench tests it against the
+whole transistor loop. In the CI run of commit 6812d76 the loop bench read 11.02 %, and
+the difference stayed between -7 and -10 ps from the 20th edge on. The cause was the
+start. The whole deck started about 190 ppm fast (doc/integration.rst, section Failures
+met) while the model started on frequency. Given the measured start, the model follows the
+transistors within 0.2 ps up to the 24th edge. The model gives 1.76 GHz/V and 20.3 uA
+at the lock point.
 
-========  ===============  ===========
-Edge      Whole loop (ps)  Model (ps)
-========  ===============  ===========
-0         100.04           100.03
-8         67.12            71.77
-16        25.34            34.00
-24        -1.45            8.89
-32        -12.79           -3.01
-40        -15.35           -6.77
-48        -14.02           -6.86
-========  ===============  ===========
+========  ===============  ===========  ====================
+Edge      Whole loop (ps)  Model (ps)   Model, 190 ppm fast
+========  ===============  ===========  ====================
+0         100.01           100.00       100.00
+8         71.66            71.48        66.07
+16        33.24            33.22        24.61
+24        7.65             7.50         -2.26
+32        -4.25            -4.91        -14.60
+40        -7.35            -8.93        -18.05
+48        -6.89            -9.06        -17.48
+========  ===============  ===========  ====================
+
+The model columns are replays in Python of the bench's own model, with the pump, PFD and
+filter measured again at typical and the lock band's law from the same run. Started
+190 ppm fast, the model ends where the CI run of commit 6812d76 ended (17.47 ps of
+static phase over its last 16 cycles against the model's 17.48 ps). From the 32nd edge
+on the transistors sit above the model, by 2.2 ps at the 48th edge. A larger static
+offset in the transistor PFD and pump would give that, and so would a slow drift, which
+a 200 ns run can't tell apart. The model's own lock offset from this fit is +2.25 ps
+(1000 cycles in the replay).
 
 The slow tail from a frequency step is in the model as well. The settle bench's preset
 midpoint start at typical (Settling run at every corner, the midpoint table) began 1.996 %

@@ -112,9 +112,16 @@ half a step off a band leaves a frequency tail after the release (doc/model.rst,
 start). The whole-loop run starts from preset codes with the reference 99.85 ps ahead of fb and
 runs 48 reference cycles (about 200 ns). Its edge error stays within 20 ps from 64 ns on, but
 it ends 17.5 ps off on the tail of an undershoot, against the 3 ps stretch row. With 80 pF the
-same run gave 15.35 ps over the last 16 cycles (CI run of commit 9921d3c). The cycles bench
-runs its closed loop at 2 ps, because at the fast corner a 3 ps run stopped at 20.5 ns with a
-time step too small at the reference driver. The rows still open (jitter, the quadrature bench
+same run gave 15.35 ps over the last 16 cycles (CI run of commit 9921d3c). That run started
+about 190 ppm fast, because its probe read the ring while the start's offsets on the bias
+amplifier and vtoi's reference decayed. Since commit 6df15ff the whole deck starts with
+them trimmed, and the loop run reads its own start (`start_offset_ppm`) and gives it to the
+model. At typical (`signoff sim`, loop bench, schematic) it started 2.21 ppm off and read
+7.39 ps, 42.6 ppm, a static phase of 6.83 ps and a model error of 2.17 %. That static phase
+is the 100 ps step's own undershoot, which the model puts at 8.42 ps over the same cycles
+(doc/integration.rst, section Loop bench figures). The cycles bench runs its closed loop
+at 2 ps at the fast corner, where a 3 ps run stopped at 20.5 ns with a time step too small
+at the reference driver, and at 3 ps elsewhere. The rows still open (jitter, the quadrature bench
 and the logic's flow) stand in `signoff/pending`, with their figures where they have one.
 
 The random jitter estimate (`.venv/bin/python -m fabricpll.model.noise`, run outside CI, from
@@ -133,8 +140,8 @@ ratios, 4.18 us with the target 0.55 of a step off a band.
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
 at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`. The lock
-transient in `doc/plots/lock-transient.png` predates the uic start of the whole deck; `make
-lock` makes it again.
+transient in `doc/plots/lock-transient.png` is the loop bench's at typical on commit 6df15ff
+(`signoff sim`); `make lock` makes it again.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
@@ -174,7 +181,7 @@ two band-bit faults stand in `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make lock` | loop bench at typical: ratio 16, preset codes, 100 ps start error, 48 reference cycles (about 200 ns, 38 CPU minutes) |
+| `make lock` | loop bench at typical: ratio 16, preset codes started on frequency, 100 ps start error, 48 reference cycles (about 200 ns, 27 CPU minutes) |
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
 | `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 18 CPU minutes) |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
