@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump tspc logic logic-lint clean
+.PHONY: venv test pytest signoff lock settle tuning crossings tables buffers buffer-mismatch pump wincmp tspc logic logic-lint clean
 
 venv: .venv/.installed
 
@@ -49,7 +49,12 @@ buffer-mismatch: venv
 
 # pump currents, PFD charge, preset and window comparator at one corner, outside CI
 pump: venv
-	FABRICPLL_CORNER=$(CORNER) $(PYTHON) -m fabricpll.pump build/pump/$(CORNER) pump preset preset-bench window window-bench
+	FABRICPLL_CORNER=$(CORNER) $(PYTHON) -m fabricpll.pump build/pump/$(CORNER) pump preset preset-bench window
+
+# window comparator trips and preset level at both supply ends with the blocks bench's seed, outside CI
+# (WINCMP_FLAGS=--seed N, or --sensitivity for each device's share of the trips' sigma)
+wincmp: venv
+	$(PYTHON) -m fabricpll.wincmp --corner $(CORNER) $(WINCMP_FLAGS)
 
 # TSPC division check at one corner, outside CI (TSPC_FLAGS=--sweep, --clk-ghz, --ratios, --release-periods)
 tspc: venv

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""blocks bench: bias unit, oscillator bands, pump currents and TSPC speed on transistors, the model fitted to them, and the logic's cold start around that model."""
+"""blocks bench: bias unit, oscillator bands, pump currents, window comparator and TSPC speed on transistors, the model fitted to them, and the logic's cold start around that model."""
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -8,10 +9,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fabricpll import bands, bias, logic, pump, spice, tspc_check  # noqa: E402
+from fabricpll import bands, bias, logic, pump, spice, tspc_check, wincmp  # noqa: E402
 from fabricpll.model import fit as model_fit, linear, spur  # noqa: E402
 
 TSPC_CLOCK_GHZ = 4.2
+# The TSPC passes through the same states in every division, so three counted divisions after
+# the two skipped ones show a wrong division as eight do, for a third less CPU.
+TSPC_COUNTED = 3
+# one cycle of PFD charge after the two that follow rst
+PFD_CYCLES = 3
 
 
 def main():
@@ -23,7 +29,7 @@ def main():
         print(f"{name} = {value:.4f}")
 
     # oscillator bands over the window and the pump's compliance
-    table = bands.measure_bands(folder / "bands")
+    table = bands.measure_bands(folder / "bands", short=True)
     print(f"vco_fmin_ghz = {table['vco_fmin_ghz']:.4f}")
     print(f"vco_fmax_ghz = {table['vco_fmax_ghz']:.4f}")
     print(f"band_overlap_pct = {table['band_overlap_pct']:.2f}")
@@ -39,6 +45,7 @@ def main():
     if table["divider_step_ua"] is None:
         sys.exit("the band runs give no two neighbouring bands for the divider's supply step")
     print(f"qdiv_tail_step_ua = {table['divider_step_ua']:.3f}")
+    print(f"bands_long_plan = {len(table['long_plan_bands'])}")
     print(f"bands_cpu_s = {table['cpu_s']:.0f}")
 
     # pump currents for each ratio over the window and at the compliance ends
@@ -48,7 +55,7 @@ def main():
 
     # PFD's reset pulse and charge at zero phase error, for the model
     started = pump._cpu()
-    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
+    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,), cycles=PFD_CYCLES)
     for name, value in pfd.items():
         print(f"{name} = {value:.4f}")
     print(f"pfd_cpu_s = {pump._cpu() - started:.0f}")
@@ -61,8 +68,18 @@ def main():
     print(f"lpf_c2_pf = {c2 * 1e12:.4f}")
     print(f"filter_cpu_s = {pump._cpu() - started:.0f}")
 
+    # window comparator and preset level at both supply ends, with a fixed-seed mismatch
+    window = wincmp.measure_window(folder / "window")
+    print(f"win_seed = {window.pop('win_seed')}")
+    print(f"win_devices = {window.pop('win_devices')}")
+    window_cpu = window.pop("win_cpu_s")
+    for name, value in window.items():
+        print(f"{name} = {value:.4f}")
+    print(f"window_cpu_s = {window_cpu:.0f}")
+
     # TSPC dividing with I at the fast corner's top band
-    check = tspc_check.check_tspc(folder / "tspc", clk_ghz=TSPC_CLOCK_GHZ)
+    started = pump._cpu()
+    check = tspc_check.check_tspc(folder / "tspc", clk_ghz=TSPC_CLOCK_GHZ, counted=TSPC_COUNTED)
     for ratio, entry in sorted(check["ratios"].items()):
         print(f"tspc_wrong_div{ratio} = {entry['wrong']}")
     print(f"tspc_wrong_divisions = {check['wrong']}")
@@ -70,11 +87,19 @@ def main():
     if not delays:
         sys.exit("the TSPC runs give no clk-to-fb delay for the model")
     print(f"tspc_fb_delay_ps = {sum(delays) / len(delays):.2f}")
+    print(f"tspc_cpu_s = {pump._cpu() - started:.0f}")
 
     # the model, fitted to the runs above
-    fit = model_fit.build(spice.corner_name(), spice.corner_value("vdd"), table, currents, pfd=pfd,
-                          tspc_delay=sum(delays) / len(delays) * 1e-12, filter_rc=(resistance, c1, c2),
+    vdd = spice.corner_value("vdd")
+    held = wincmp.for_fit(window, vdd)
+    fit = model_fit.build(spice.corner_name(), vdd, table, currents, pfd=pfd,
+                          tspc_delay=sum(delays) / len(delays) * 1e-12, preset=held, window=held,
+                          filter_rc=(resistance, c1, c2),
                           rscale=spice.corner_value("rscale"), cscale=spice.corner_value("cscale"))
+    if not any(abs(vdd - supply) < 1e-9 for supply in wincmp.SUPPLIES):
+        note = (f"window and preset_vctl interpolated to {vdd:g} V between the supply ends "
+                f"{' and '.join(f'{supply:g}' for supply in wincmp.SUPPLIES)} V")
+        fit = dataclasses.replace(fit, notes=fit.notes + (note,))
     fit.save(folder)
     for note in fit.notes:
         print(f"model fit: {note}", file=sys.stderr)

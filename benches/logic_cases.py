@@ -26,6 +26,8 @@ FB_HIGH_PS = 800
 COLD_START_LIMIT_US = 5.0
 # cycles held after the release before a cold start is taken as never settled (10 us)
 TAIL_CYCLES = 2500
+# cycles from the ratio's write to the release before a cold start is taken as never released
+RELEASE_CYCLES = 3000
 RELEASED_STEP_PPM = 1000.0
 
 
@@ -279,7 +281,7 @@ def check_lock_point(bench, ratio):
     assert abs(error_ppm) < 100, f"frequency off by {error_ppm:.0f} ppm"
 
 
-async def cold_start(dut, ratio, fit=None, limit=3000):
+async def cold_start(dut, ratio, fit=None, limit=RELEASE_CYCLES):
     """Reset, pick the ratio during bias settle, and run until the outputs are released."""
     bench = Bench(dut, fit)
     await bench.reset()
@@ -317,27 +319,46 @@ def inside(record, ratio):
 
 
 async def cold_start_case(dut, ratio):
-    bench = await cold_start(dut, ratio)
-    release = bench.records[-1]
-    await hold_lock(bench, 600)
+    """One cold start. It writes its figure on every way out, so that a start that fails shows
+    in the cold-start row alone: the time to settle, or else the length of the run."""
+    name = f"cold_start_r{ratio}"
+    bench = Bench(dut)
+    await bench.reset()
+    await bench.run(2)
+    bench.write(ratio=ratio)
+    start = bench.cycle_time(bench.reset_released)
+
+    def give_up(reason, release=None):
+        final = bench.records[-1]
+        end_us = (final.time - start) * 1e6
+        values = {"release_us": round((release.time - start) * 1e6, 3)} if release else {"released": False}
+        save_figures(name, cold_start_us=round(end_us, 3), band=final.band, vctl=round(final.vctl, 4),
+                     settled=False, **values)
+        raise AssertionError(f"{reason}, {end_us:.2f} us after reset")
+
+    release = await bench.run(RELEASE_CYCLES, until=lambda record: record.rel)
+    if not release:
+        give_up(f"outputs not released within {RELEASE_CYCLES} cycles")
+
     # A target near half a step off a band leaves a frequency tail of some microseconds after
     # the release, so the run goes on until the loop is inside the limits, up to a cap.
-    held = 600
-    while not inside(bench.records[-1], ratio) and held < TAIL_CYCLES:
-        await hold_lock(bench, 100)
-        held += 100
-    first = bench.reset_released
-    start = bench.cycle_time(first)
-    final = bench.records[-1]
-    if not inside(final, ratio):
-        end_us = (final.time - start) * 1e6
-        save_figures(f"cold_start_r{ratio}", cold_start_us=round(end_us, 3), band=final.band,
-                     release_us=round((release.time - start) * 1e6, 3), vctl=round(final.vctl, 4),
-                     settled=False)
-        raise AssertionError(f"not inside 20 ps and 100 ppm {end_us:.2f} us after reset")
-    settled = settle_check(bench, ratio, first)
+    try:
+        await hold_lock(bench, 600)
+        held = 600
+        while not inside(bench.records[-1], ratio) and held < TAIL_CYCLES:
+            await hold_lock(bench, 100)
+            held += 100
+    except AssertionError as error:
+        # run on to the cap, as a start that never settles does
+        after = len(bench.records) - bench.records.index(release) - 1
+        await bench.run(TAIL_CYCLES - after)
+        give_up(str(error), release)
+    if not inside(bench.records[-1], ratio):
+        give_up("not inside 20 ps and 100 ppm", release)
+    settled = settle_check(bench, ratio, bench.reset_released)
     cold_start_us = (max(release.time, settled.time) - start) * 1e6
-    save_figures(f"cold_start_r{ratio}", cold_start_us=round(cold_start_us, 3), band=final.band,
+    final = bench.records[-1]
+    save_figures(name, cold_start_us=round(cold_start_us, 3), band=final.band,
                  release_us=round((release.time - start) * 1e6, 3), vctl=round(final.vctl, 4))
     check_lock_point(bench, ratio)
     assert cold_start_us <= COLD_START_LIMIT_US, f"cold start {cold_start_us:.2f} us"

@@ -8,14 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fabricpll import pump, spice  # noqa: E402
+from fabricpll import pump, spice, wincmp  # noqa: E402
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "pump" / spice.corner_name())
     figures = pump.measure_pump(folder / "pump")
     figures.update(pump.measure_preset(folder / "preset"))
-    figures.update(pump.measure_window(folder / "window"))
+    figures.update(wincmp.measure_window(folder / "window"))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -32,9 +32,28 @@ MIN_EDGES = 2
 # the run's last point
 TAIL = 50e-12
 
+# The blocks bench's shorter plan. Each band's window holds two op periods at the slowest that
+# band may run, 2.5 GHz for band 0 as above and 4 % more for each band up (the bands step by
+# about 5 % at every corner run), and the first window opens after 0.4 ns. At typical it read
+# within 0.05 % of the plan above, the scatter of a window of two periods.
+SHORT_START = 0.4e-9
+FLOOR_HZ = 2.5e9
+FLOOR_STEP = 1.04
+
+
+def plan(band=None):
+    """(first window's start, window length) of a band: the long plan, or the short one for a band."""
+    if band is None:
+        return START, WINDOW_TIME
+    return SHORT_START, 2 / (FLOOR_HZ * FLOOR_STEP ** band)
+
 
 class BandError(RuntimeError):
     pass
+
+
+class ShortWindowError(BandError):
+    """A window held fewer than two rising edges of op."""
 
 
 def ring_nodes():
@@ -51,30 +70,32 @@ def start_state(vdd):
     return state
 
 
-def schedule(points):
+def schedule(points, band=None):
     """(step time, window start, window end) for each vctl point; the first point has no step.
 
     A step of more than SMALL_STEP waits SETTLE before its window, a smaller one SMALL_SETTLE.
+    With a band the short plan's start and window are used.
     """
-    rows = [(0.0, START, START + WINDOW_TIME)]
+    start, window = plan(band)
+    rows = [(0.0, start, start + window)]
     for before, after in zip(points[:-1], points[1:]):
         settle = SETTLE if abs(after - before) > SMALL_STEP else SMALL_SETTLE
         step = rows[-1][2]
-        rows.append((step, step + settle, step + settle + WINDOW_TIME))
+        rows.append((step, step + settle, step + settle + window))
     return rows
 
 
-def vctl_wave(points):
+def vctl_wave(points, band=None):
     """PWL for vctl: the first point through the start, then one step per point; and the end."""
-    rows = schedule(points)
+    rows = schedule(points, band)
     pairs = [(0.0, points[0])]
     for (step, _, _), value in zip(rows[1:], points[1:]):
         pairs += [(step, pairs[-1][1]), (step + EDGE, value)]
     return " ".join(f"{a:.4g} {b:.4g}" for a, b in pairs), rows[-1][2]
 
 
-def windows(points):
-    return [(start, stop) for _, start, stop in schedule(points)]
+def windows(points, band=None):
+    return [(start, stop) for _, start, stop in schedule(points, band)]
 
 
 def load_text():
@@ -93,9 +114,10 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def deck(bands, points, vdd):
-    wave, stop = vctl_wave(points)
+def deck(bands, points, vdd, short=False):
+    """One transient per band; with short each band takes the short plan."""
     state = start_state(vdd)
+    wave, _ = vctl_wave(points)
     lines = ["* oscillator band table", spice.header(), spice.LOW_SHUNT_OPTIONS, spice.netlist(),
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}",
              "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
@@ -108,7 +130,9 @@ def deck(bands, points, vdd):
              ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
              ".control", spice.WRDATA_SETUP.strip()]
     for band in bands:
+        wave, stop = vctl_wave(points, band if short else None)
         lines += [f"alter vb{bit} dc={level * vdd:.4g}" for bit, level in enumerate(band_bits(band))]
+        lines += [f"alter vctl pwl = [ {wave} ]"] if short else []
         lines += [f"tran 1p {stop + TAIL:.4g} 0 {MAX_STEP:.4g}",
                   f"wrdata band{band}.txt v(op) i(vddo) i(vdd)"]
     lines += [".endc", ".end"]
@@ -127,31 +151,32 @@ def columns(table, names):
     return values
 
 
-def band_figures(table, points, vdd):
-    """Frequency (GHz) and power (mW) of op in each vctl window of one band's run."""
+def band_figures(table, points, vdd, band=None):
+    """Frequency (GHz) and power (mW) of op in each vctl window of one band's run; band for the short plan."""
     t, op, supply = columns(table, ("time", "v(op)", "i(vddo)"))
     supply = -supply
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise BandError("band run time axis is not rising")
-    if t[-1] < windows(points)[-1][1]:
+    if t[-1] < windows(points, band)[-1][1]:
         raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its last window")
     freqs, powers = [], []
-    for start, stop in windows(points):
+    for start, stop in windows(points, band):
         inside = (t >= start) & (t <= stop)
         edges = measure.crossings(t[inside], op[inside], vdd / 2, "rise")
         if edges.size < MIN_EDGES:
-            raise BandError(f"no oscillation on op between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+            raise ShortWindowError(f"{edges.size} rising edges of op between {start * 1e9:.2f} and "
+                                   f"{stop * 1e9:.2f} ns: no oscillation, or slower than the window allows")
         freqs.append(measure.frequency(edges) / 1e9)
         span = (t >= edges[0]) & (t <= edges[-1])
         powers.append(np.trapezoid(supply[span], t[span]) / (t[span][-1] - t[span][0]) * vdd * 1e3)
     return freqs, powers
 
 
-def divider_supply(table, points):
+def divider_supply(table, points, band=None):
     """Mean current (uA) from vdd, which feeds the bias and the divider, in the middle vctl window."""
     t, supply = columns(table, ("time", "i(vdd)"))
     supply = -supply
-    start, stop = windows(points)[len(points) // 2]
+    start, stop = windows(points, band)[len(points) // 2]
     if t[-1] < stop:
         raise BandError(f"band run stops at {t[-1] * 1e9:.2f} ns, before its middle window")
     return measure.mean(t, supply, start, stop) * 1e6
@@ -221,8 +246,9 @@ def derive(freq, points, ratios=None):
     return result
 
 
-def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None):
-    """Frequency of op per band and vctl (GHz) with the figures derived from it."""
+def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None, short=False):
+    """Frequency of op per band and vctl (GHz) with the figures derived from it; short for the
+    blocks bench's shorter plan."""
     bands = list(bands)
     points = [float(v) for v in vctl]
     if not bands or len(points) < 2 or np.any(np.diff(points) <= 0):
@@ -230,19 +256,38 @@ def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None):
     vdd = spice.corner_value("vdd")
     folder = Path(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(deck(bands, points, vdd), folder, "bands")
-    cpu = spice_cpu(started)
-    if "IC on non-existent node" in log:
-        raise BandError("an .ic names a node the oscillator does not have")
     freq, power, divider = {}, {}, {}
-    for band in bands:
-        table = spice.read_table(folder / f"band{band}.txt")
-        freq[band], power[band] = band_figures(table, points, vdd)
-        divider[band] = divider_supply(table, points)
+    slow = read_runs(folder, bands, points, vdd, short, freq, power, divider)
+    # A band that runs below the floor its short plan assumes (its code out of order, say)
+    # runs again on the long plan, whose windows hold two periods down to 2.5 GHz.
+    if slow:
+        read_runs(folder / "long", slow, points, vdd, False, freq, power, divider)
+    cpu = spice_cpu(started)
     result = {"vctl": points, "freq_ghz": freq, "power_mw": power, "divider_ua": divider,
-              "divider_step_ua": divider_step(divider), "corner": spice.corner_name(), "cpu_s": cpu}
+              "divider_step_ua": divider_step(divider), "corner": spice.corner_name(), "cpu_s": cpu,
+              "long_plan_bands": slow}
     result.update(derive(freq, points, ratios))
     return result
+
+
+def read_runs(folder, bands, points, vdd, short, freq, power, divider):
+    """Run the bands and fill freq, power and divider; the bands whose short windows were too short."""
+    log = spice.run(deck(bands, points, vdd, short), folder, "bands")
+    if "IC on non-existent node" in log:
+        raise BandError("an .ic names a node the oscillator does not have")
+    slow = []
+    for band in bands:
+        table = spice.read_table(Path(folder) / f"band{band}.txt")
+        plan_band = band if short else None
+        try:
+            freq[band], power[band] = band_figures(table, points, vdd, plan_band)
+        except ShortWindowError:
+            if not short:
+                raise
+            slow.append(band)
+            continue
+        divider[band] = divider_supply(table, points, plan_band)
+    return slow
 
 
 def spice_cpu(started):

@@ -238,8 +238,8 @@ def run_cases(folder, fit_path=None, names=None):
 def cold_start_figures(results, figures):
     """Cold start (us) by ratio and the worst ratio, from the cold-start cases' records.
 
-    A case that wrote no figure (it stopped before release) fails; a case that ran past the
-    limit keeps its figure, so that the row shows it.
+    A case writes its figure on every way out, the length of its run when it never released
+    or never settled, so the row shows it. A case with no figure stopped on an error and fails.
     """
     times = {}
     for ratio, case in COLD_STARTS.items():

@@ -162,7 +162,7 @@ def _clock(name, node, delay, vdd):
             f"r{name} {node}x {node} {CLOCK_OHMS}"]
 
 
-def pfd_deck(offset_ps, ratio=16):
+def pfd_deck(offset_ps, ratio=16, cycles=CYCLES):
     """PFD into the pump with fb offset from ref; out held at mid-window by a bench source."""
     s1, s0 = RATIOS[ratio]
     vdd = spice.corner_value("vdd")
@@ -178,7 +178,7 @@ def pfd_deck(offset_ps, ratio=16):
         "xpfd vddp 0 rst ref fb up upb dn dnb pfd",
         "xcp vddc 0 nb up upb dn dnb s0 s1 out cp",
     ]
-    stop = start + CYCLES * REF_PERIOD
+    stop = start + cycles * REF_PERIOD
     control = [f"tran 0.5p {stop:.6e} 0 1p",
                "wrdata pfd.txt v(up) v(dn) v(upb) v(dnb) i(vsense) i(vddp) i(vddc)"]
     return _deck(f"pfd and pump, fb offset {offset_ps} ps", body, control)
@@ -210,8 +210,13 @@ def pulse_widths(time, wave, level):
     return np.array(widths)
 
 
-def measure_pfd(folder, icp_ua, offsets=OFFSETS_PS):
-    """Charge per cycle and pulse widths for each fb offset, with icp_ua the ratio-16 pump current."""
+def measure_pfd(folder, icp_ua, offsets=OFFSETS_PS, cycles=CYCLES):
+    """Charge per cycle and pulse widths for each fb offset, with icp_ua the ratio-16 pump current.
+
+    The charge is the mean of the cycles after the first two, so three cycles give one.
+    """
+    if cycles < 3:
+        raise PumpError("the PFD run needs three cycles or more")
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     figures = {}
@@ -219,12 +224,12 @@ def measure_pfd(folder, icp_ua, offsets=OFFSETS_PS):
     for offset in offsets:
         tag = f"{offset:+d}ps".replace("+", "p").replace("-", "m")
         work = folder / f"pfd_{tag}"
-        spice.run(pfd_deck(offset), work, "pfd")
+        spice.run(pfd_deck(offset, cycles=cycles), work, "pfd")
         table = spice.read_table(work / "pfd.txt")
         time = _column(table, "time")
         current = -_column(table, "i(vsense)")
         # the first cycle follows rst and the matching loop's start, so it is left out
-        charges[offset] = float(np.mean(cycle_charge(time, current, 2e-9 + REF_PERIOD, CYCLES - 1)[1:]))
+        charges[offset] = float(np.mean(cycle_charge(time, current, 2e-9 + REF_PERIOD, cycles - 1)[1:]))
         figures[f"pfd_charge_{tag}_fc"] = charges[offset] * 1e15
         if offset == 0:
             figures["pfd_up_min_ps"] = float(np.min(pulse_widths(time, _column(table, "v(up)"), vdd / 2))) * 1e12
@@ -248,8 +253,6 @@ def measure_pfd(folder, icp_ua, offsets=OFFSETS_PS):
 PRESET_STARTS = (0.0, 0.52)
 PRESET_END = 400e-9
 SETTLE_TIME = 256e-9
-WINDOW_RAMP = ((0, 0.15), (50e-9, 0.20), (400e-9, 0.29), (450e-9, 0.36), (800e-9, 0.49), (850e-9, 0.55),
-               (900e-9, 0.49), (1250e-9, 0.40), (1300e-9, 0.29), (1650e-9, 0.20), (1700e-9, 0.15))
 
 
 def preset_deck(start, bench_bias=False):
@@ -299,50 +302,6 @@ def measure_preset(folder, bench_bias=False):
     return figures
 
 
-def window_deck(bench_bias=False):
-    """vctl ramped slowly through each trip point and back, outputs loaded by logic inputs."""
-    ramp = " ".join(f"{time:.4g} {volts}" for time, volts in WINDOW_RAMP)
-    body = [
-        "vddw vddw 0 {vdd}",
-        f"vc vcx 0 pwl({ramp})", f"rc vcx vctl {SOURCE_OHMS}",
-        "xwin vddw 0 nb vctl hi lo wincmp",
-        "Nhin hix hi 0 0 nmos_lvt l=20n nfin=1", "Nhip hix hi vdd vdd pmos_lvt l=20n nfin=1",
-        "Nlon lox lo 0 0 nmos_lvt l=20n nfin=1", "Nlop lox lo vdd vdd pmos_lvt l=20n nfin=1",
-    ]
-    # 10 ps at most: with larger steps ngspice aborted at the comparators' trips
-    control = [f"tran 1p {WINDOW_RAMP[-1][0]:.4e} 0 10p",
-               "wrdata window.txt v(vctl) v(hi) v(lo) i(vddw)"]
-    return _deck("window comparator thresholds", body, control, bench_bias)
-
-
-def _trip(time, vctl, wave, level, edge):
-    found = measure.crossings(time, wave, level, edge)
-    if found.size != 1:
-        raise PumpError(f"expected one {edge} edge, found {found.size}")
-    return float(np.interp(found[0], time, vctl))
-
-
-def measure_window(folder, bench_bias=False):
-    folder = Path(folder)
-    vdd = spice.corner_value("vdd")
-    work = folder / "window"
-    spice.run(window_deck(bench_bias), work, "window")
-    table = spice.read_table(work / "window.txt")
-    time = _column(table, "time")
-    vctl = _column(table, "v(vctl)")
-    hi = _column(table, "v(hi)")
-    lo = _column(table, "v(lo)")
-    figures = {
-        "win_hi_on_v": _trip(time, vctl, hi, vdd / 2, "rise"),
-        "win_hi_off_v": _trip(time, vctl, hi, vdd / 2, "fall"),
-        "win_lo_on_v": _trip(time, vctl, lo, vdd / 2, "rise"),
-        "win_lo_off_v": _trip(time, vctl, lo, vdd / 2, "fall"),
-    }
-    quiet = (time > 420e-9) & (time < 440e-9)
-    figures["win_power_uw"] = -float(np.mean(_column(table, "i(vddw)")[quiet])) * vdd * 1e6
-    return figures
-
-
 def measure_pump(folder, offsets=OFFSETS_PS):
     """Every pump figure for the corner of this run; any failed simulation raises."""
     before = _cpu()
@@ -366,9 +325,10 @@ if __name__ == "__main__":
         elif part in ("preset", "preset-bench"):
             found = measure_preset(folder / part, part.endswith("bench"))
             result.update({f"{key}{'_bench' if part.endswith('bench') else ''}": value for key, value in found.items()})
-        elif part in ("window", "window-bench"):
-            found = measure_window(folder / part, part.endswith("bench"))
-            result.update({f"{key}{'_bench' if part.endswith('bench') else ''}": value for key, value in found.items()})
+        elif part == "window":
+            from fabricpll import wincmp
+
+            result.update(wincmp.measure_window(folder / part))
         else:
             raise SystemExit(f"unknown part {part}")
     result["cpu_total_s"] = _cpu() - before

@@ -2,6 +2,7 @@ import re
 import resource
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,9 +19,9 @@ def plan(count=16, gain=1.6):
     return {k: [2.5 + 0.25 * k + gain * (v - 0.22) for v in POINTS] for k in range(count)}
 
 
-def run_table(periods_ps, vdd=VDD, step=0.5e-12, supply_ma=2.0, points=None):
+def run_table(periods_ps, vdd=VDD, step=0.5e-12, supply_ma=2.0, points=None, band=None):
     """A square op whose period changes at each vctl step, and a steady supply current."""
-    rows = bands.schedule(points or POINTS[:len(periods_ps)])
+    rows = bands.schedule(points or POINTS[:len(periods_ps)], band)
     t = np.arange(0.0, rows[-1][2] + 50e-12, step)
     phase = np.zeros_like(t)
     for index, (change, start, stop) in enumerate(rows):
@@ -198,3 +199,69 @@ def test_schedule_waits_longer_after_a_large_step():
     wave, stop = bands.vctl_wave([0.18, 0.22, 0.35])
     assert wave == "0 0.18 1.6e-09 0.18 1.62e-09 0.22 2.7e-09 0.22 2.72e-09 0.35"
     assert stop == pytest.approx(4.2e-9)
+
+
+# The blocks bench's short plan
+
+def test_short_plan_holds_two_periods_at_each_bands_floor():
+    assert bands.plan() == (bands.START, bands.WINDOW_TIME)
+    start, window = bands.plan(0)
+    assert start == pytest.approx(0.4e-9)
+    assert window == pytest.approx(0.8e-9)
+    # band 15 may run as slow as 2.5 GHz x 1.04^15 = 4.50 GHz
+    assert bands.plan(15)[1] == pytest.approx(2 / 4.502e9, rel=1e-3)
+    rows = bands.schedule([0.18, 0.22, 0.35], band=15)
+    window = bands.plan(15)[1]
+    expected = [(0.0, 0.4e-9, 0.4e-9 + window)]
+    expected.append((expected[-1][2], expected[-1][2] + 0.3e-9, expected[-1][2] + 0.3e-9 + window))
+    expected.append((expected[-1][2], expected[-1][2] + 0.7e-9, expected[-1][2] + 0.7e-9 + window))
+    assert np.array(rows) == pytest.approx(np.array(expected), abs=1e-15)
+
+
+def test_short_plan_reads_known_periods():
+    # band 12 at 4.0 GHz: its 0.50 ns windows hold two periods of 240 ps and more
+    periods = [240.0, 235.0, 215.0, 200.0, 196.0]
+    freqs, _ = band_figures(run_table(periods, band=12, step=0.1e-12), POINTS, VDD, band=12)
+    assert freqs == pytest.approx([1e3 / p for p in periods], rel=1e-3)
+    table = run_table(periods, band=12)
+    assert bands.divider_supply(table, POINTS, band=12) == pytest.approx(300.0, rel=1e-6)
+
+
+def test_short_plan_fails_on_a_band_below_its_floor():
+    # 300 ps at band 12 is slower than its floor, and a 0.50 ns window may hold one edge
+    with pytest.raises(BandError, match="slower than the window allows"):
+        band_figures(run_table([240.0, 235.0, 300.0, 200.0, 196.0], band=12), POINTS, VDD, band=12)
+
+
+def test_short_deck_gives_each_band_its_own_plan(typical):
+    text = bands.deck([0, 15], POINTS, VDD, short=True)
+    waves = re.findall(r"^alter vctl pwl = \[ (.*) \]$", text, flags=re.M)
+    stops = [float(value) for value in re.findall(r"^tran 1p (\S+) ", text, flags=re.M)]
+    assert waves == [bands.vctl_wave(POINTS, band)[0] for band in (0, 15)]
+    assert stops == pytest.approx([bands.vctl_wave(POINTS, band)[1] + bands.TAIL for band in (0, 15)], rel=1e-3)
+    assert stops[1] < stops[0]
+    assert "alter vctl" not in bands.deck([0, 15], POINTS, VDD)
+
+
+def test_a_band_below_its_floor_runs_again_on_the_long_plan(monkeypatch, tmp_path, typical):
+    # code 12 runs at 3.3 GHz, as a band code out of order would
+    periods = {11: [240.0, 235.0, 215.0, 200.0, 196.0], 12: [310.0, 305.0, 300.0, 295.0, 290.0]}
+    runs = []
+
+    def run(text, folder, name):
+        runs.append((Path(folder).name, "alter vctl" not in text))
+        return ""
+
+    def read_table(path):
+        band = int(Path(path).stem[4:])
+        return run_table(periods[band], band=None if runs[-1][1] else band, step=0.1e-12)
+
+    monkeypatch.setattr(bands.spice, "run", run)
+    monkeypatch.setattr(bands.spice, "read_table", read_table)
+    result = bands.measure_bands(tmp_path, bands=[11, 12], ratios={})
+    assert runs == [(tmp_path.name, True)]
+    result = bands.measure_bands(tmp_path, bands=[11, 12], ratios={}, short=True)
+    assert runs[1:] == [(tmp_path.name, False), ("long", True)]
+    assert result["long_plan_bands"] == [12]
+    assert result["freq_ghz"][12] == pytest.approx([1e3 / p for p in periods[12]], rel=1e-3)
+    assert result["freq_ghz"][11] == pytest.approx([1e3 / p for p in periods[11]], rel=1e-3)

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -48,3 +50,22 @@ def test_bench_runs_a_case_on_the_model_with_plan_values(tmp_path):
     assert "loop model: fabricpll.model, plan values" in run.stdout
     assert 2.0 < float(values["cold_start_r16_us"]) < 5.0
     assert (tmp_path / "fit.pickle").is_file()
+
+
+def test_a_cold_start_that_never_releases_writes_its_run_length(tmp_path, monkeypatch):
+    import dataclasses
+
+    from fabricpll import logic
+    from fabricpll.model import fit as model_fit
+
+    # every band at half its frequency: the search ends short on code 15 and never releases
+    fit = model_fit.nominal()
+    fit = dataclasses.replace(fit, bands={band: law.scaled(0.5) for band, law in fit.bands.items()})
+    # cocotb's runner exits on a failed case when it sees pytest, where the bench reads the results
+    monkeypatch.delenv("PYTEST_CURRENT_TEST", raising=False)
+    results, figures = logic.run_cases(tmp_path, logic.save_fit(fit, tmp_path / "fit.pickle"), ["cold_start_r16"])
+    assert results == {"cold_start_r16": False}
+    entry = figures["cold_start_r16"]
+    assert entry["released"] is False and entry["settled"] is False
+    # the ratio is written two cycles after reset, then 3000 cycles of 4 ns
+    assert entry["cold_start_us"] == pytest.approx(12.008, abs=0.01)

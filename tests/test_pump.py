@@ -274,20 +274,6 @@ def test_pulse_widths_fail_on_a_garbled_waveform():
         pulse_widths(t[:-1], wave, VDD / 2)
 
 
-# Comparator trip points
-
-def test_trip_reads_vctl_at_the_crossing():
-    time = np.linspace(0.0, 1e-6, 1001)
-    vctl = 0.1 + 0.4 * time / 1e-6
-    wave = np.clip((vctl - 0.29) / 0.02, 0.0, 1.0) * VDD
-
-    assert pump._trip(time, vctl, wave, VDD / 2, "rise") == pytest.approx(0.30, abs=1e-6)
-    with pytest.raises(PumpError, match="expected one fall edge, found 0"):
-        pump._trip(time, vctl, wave, VDD / 2, "fall")
-    with pytest.raises(PumpError, match="expected one rise edge, found 2"):
-        pump._trip(time, vctl, np.where((time > 0.1e-6) & (time < 0.15e-6), VDD, wave), VDD / 2, "rise")
-
-
 # Deck controls
 
 def test_bias_lines_use_the_cell_unless_the_bench_is_asked_for():
@@ -309,3 +295,8 @@ def test_current_deck_selects_the_ratio(typical, ratio, s1, s0):
 def test_current_deck_fails_on_an_unknown_ratio(typical):
     with pytest.raises(KeyError):
         pump.dc_deck(15)
+
+
+def test_pfd_run_needs_three_cycles(tmp_path):
+    with pytest.raises(PumpError, match="three cycles"):
+        pump.measure_pfd(tmp_path, 20.0, offsets=(0,), cycles=2)

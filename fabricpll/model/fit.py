@@ -342,8 +342,8 @@ def build(corner, vdd, band_table, currents, pfd=None, tspc_delay=None, preset=N
 
     band_table is fabricpll.bands.measure_bands' result, currents is
     fabricpll.pump.measure_currents' figures, pfd is fabricpll.pump.measure_pfd's figures
-    at zero offset, preset is measure_preset's, window is measure_window's and filter_rc
-    is measure_filter's (R, C1, C2).
+    at zero offset, preset and window are fabricpll.wincmp.for_fit's (or measure_preset's
+    for preset) and filter_rc is measure_filter's (R, C1, C2).
     """
     notes = []
     if filter_rc is None:
