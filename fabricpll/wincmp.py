@@ -11,9 +11,12 @@ SUPPLIES = (0.665, 0.735)
 SEED = 1
 MISMATCHED = ("wincmp", "lpf")
 
-# rising trips: a DC sweep of vctl
+# Rising trips: a DC sweep of vctl. A sweep point that lands on a fold, where the output jumps,
+# can stop ngspice (time step too small in its fallback), so the sweep runs again on a grid
+# shifted by a third of a step before it gives up.
 SWEEP = (0.10, 0.60)
 SWEEP_STEP = 0.5e-3
+SWEEP_SHIFTS = (0.0, 1 / 3, 2 / 3)
 
 # Falling trips: a transient down-ramp through each hysteresis band. A DC sweep can't take
 # them, because the falling side ends on a branch where the steering pmos conducts backwards,
@@ -60,10 +63,11 @@ def _deck(title, cells, supply, body, control):
     return "\n".join(lines) + "\n"
 
 
-def rising_deck(cells, supply):
+def rising_deck(cells, supply, shift=0.0):
     """vctl swept up through both comparators, outputs loaded by logic inputs."""
-    body = [f"vc vctl 0 {SWEEP[0]}", "xwin vdd 0 nb vctl hi lo wincmp", *LOADS]
-    control = [f"dc vc {SWEEP[0]} {SWEEP[1]} {SWEEP_STEP}", "wrdata rising.txt v(hi) v(lo)"]
+    start = SWEEP[0] + shift * SWEEP_STEP
+    body = [f"vc vctl 0 {start:.6f}", "xwin vdd 0 nb vctl hi lo wincmp", *LOADS]
+    control = [f"dc vc {start:.6f} {SWEEP[1]} {SWEEP_STEP}", "wrdata rising.txt v(hi) v(lo)"]
     return _deck(f"window comparator rising trips at {supply:.4g} V", cells, supply, body, control)
 
 
@@ -213,12 +217,24 @@ def for_fit(figures, vdd, supplies=SUPPLIES):
     return result
 
 
-def measure_supply(folder, cells, supply):
-    """(hi on, hi off, lo on, lo off, preset) at one supply end."""
+def rising_run(folder, cells, supply):
+    """(hi on, lo off) and the number of shifted sweeps it took."""
     folder = Path(folder)
-    spice.run(rising_deck(cells, supply), folder, "rising")
+    for retries, shift in enumerate(SWEEP_SHIFTS):
+        try:
+            spice.run(rising_deck(cells, supply, shift), folder, "rising")
+            break
+        except spice.SpiceError:
+            if retries == len(SWEEP_SHIFTS) - 1:
+                raise
     volts, hi, lo = _columns(spice.read_table(folder / "rising.txt"), ("v-sweep", "v(hi)", "v(lo)"), "rising sweep")
-    hi_on, lo_off = rising_trips(volts, hi, lo, supply)
+    return rising_trips(volts, hi, lo, supply), retries
+
+
+def measure_supply(folder, cells, supply):
+    """(hi on, hi off, lo on, lo off, preset) at one supply end, and the shifted sweeps it took."""
+    folder = Path(folder)
+    (hi_on, lo_off), retries = rising_run(folder, cells, supply)
 
     spice.run(falling_deck(cells, supply, (hi_on, lo_off)), folder, "falling")
     table = spice.read_table(folder / "falling.txt")
@@ -231,7 +247,7 @@ def measure_supply(folder, cells, supply):
     (preset,) = _columns(spice.read_table(folder / "preset.txt"), ("v(vctl)",), "preset run")
     if preset.size != 1:
         raise WindowError("the preset run gives more than one point")
-    return hi_on, hi_off, lo_on, lo_off, float(preset[0])
+    return (hi_on, hi_off, lo_on, lo_off, float(preset[0])), retries
 
 
 def measure_window(folder, seed=SEED, supplies=SUPPLIES):
@@ -239,9 +255,13 @@ def measure_window(folder, seed=SEED, supplies=SUPPLIES):
     folder = Path(folder)
     begun = _cpu()
     cells, offsets = mismatched(seed)
-    trips = {supply: measure_supply(folder / tag(supply), cells, supply) for supply in supplies}
+    trips, retries = {}, 0
+    for supply in supplies:
+        trips[supply], shifted = measure_supply(folder / tag(supply), cells, supply)
+        retries += shifted
     figures = summarize(trips)
-    figures.update({"win_seed": seed, "win_devices": len(offsets), "win_cpu_s": _cpu() - begun})
+    figures.update({"win_seed": seed, "win_devices": len(offsets), "win_sweep_retries": retries,
+                    "win_cpu_s": _cpu() - begun})
     return figures
 
 
@@ -278,9 +298,7 @@ def sensitivity(folder, supply, step=STEP):
     sigma = spice.corner_value("vt_sigma_1fin")
 
     def rising(cells, work):
-        spice.run(rising_deck(cells, supply), work, "rising")
-        volts, hi, lo = _columns(spice.read_table(work / "rising.txt"), ("v-sweep", "v(hi)", "v(lo)"), "rising sweep")
-        return np.array(rising_trips(volts, hi, lo, supply))
+        return np.array(rising_run(work, cells, supply)[0])
 
     def preset(cells, work):
         spice.run(preset_deck(cells, supply), work, "preset")

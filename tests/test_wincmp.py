@@ -220,3 +220,31 @@ def test_decks_apply_the_mismatch_and_the_supply(typical):
     assert "vdd vdd 0 0.735" in deck and "delvtrand=" in deck
     assert "{vdd}" not in deck
     assert "dc vpre 0.665 0.665" in wincmp.preset_deck(cells, 0.665)
+
+
+def test_a_sweep_stopped_on_a_fold_runs_again_on_a_shifted_grid(monkeypatch, tmp_path, typical):
+    starts = []
+
+    def run(text, folder, name):
+        start = float(text.split("dc vc ")[1].split()[0])
+        starts.append(start)
+        if len(starts) < fails + 1:
+            raise wincmp.spice.SpiceError("ngspice log: doAnalyses: DC:  Timestep too small")
+        return ""
+
+    def read_table(path):
+        volts, hi, lo = sweep(0.46, 0.26)
+        return {"v-sweep": volts + starts[-1] - 0.15, "v(hi)": hi, "v(lo)": lo}
+
+    monkeypatch.setattr(wincmp.spice, "run", run)
+    monkeypatch.setattr(wincmp.spice, "read_table", read_table)
+    fails = 1
+    (hi_on, lo_off), retries = wincmp.rising_run(tmp_path, "", SUPPLY)
+    assert retries == 1
+    assert starts == [pytest.approx(0.10), pytest.approx(0.10 + wincmp.SWEEP_STEP / 3, abs=1e-6)]
+    assert hi_on == pytest.approx(0.46 + starts[-1] - 0.15, abs=0.3e-3)
+    starts.clear()
+    fails = 3
+    with pytest.raises(wincmp.spice.SpiceError):
+        wincmp.rising_run(tmp_path, "", SUPPLY)
+    assert len(starts) == 3
