@@ -72,7 +72,7 @@ def main():
     window = wincmp.measure_window(folder / "window")
     print(f"win_seed = {window.pop('win_seed')}")
     print(f"win_devices = {window.pop('win_devices')}")
-    print(f"win_sweep_retries = {window.pop('win_sweep_retries')}")
+    print(f"win_reruns = {window.pop('win_reruns')}")
     window_cpu = window.pop("win_cpu_s")
     for name, value in window.items():
         print(f"{name} = {value:.4f}")

@@ -28,8 +28,10 @@ FAST_RATE = 20e6
 HOLD = 30e-9
 MARGIN = 0.5e-3
 SOURCE_OHMS = 1000.0
-# 20 ps at most: with 50 ps ngspice stopped at the comparators' trips (time step too small)
-MAX_STEP = 20e-12
+# With 50 ps at most ngspice stopped at the comparators' trips (time step too small), and with
+# 20 ps it stopped once at slow_cold (lo on at 0.665 V), where 10 ps ran through. A ramp that
+# stops runs again with the next smaller step before it gives up.
+MAX_STEPS = (20e-12, 10e-12, 5e-12)
 
 LOADS = ["Nhin hix hi 0 0 nmos_lvt l=20n nfin=1", "Nhip hix hi vdd vdd pmos_lvt l=20n nfin=1",
          "Nlon lox lo 0 0 nmos_lvt l=20n nfin=1", "Nlop lox lo vdd vdd pmos_lvt l=20n nfin=1"]
@@ -110,11 +112,11 @@ def falling_ramp(rising, top=None, search=None, rate=None, fast=None):
     return points
 
 
-def falling_deck(cells, supply, rising):
+def falling_deck(cells, supply, rising, max_step=MAX_STEPS[0]):
     points = falling_ramp(rising)
     ramp = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
     body = [f"vc vcx 0 pwl({ramp})", f"rc vcx vctl {SOURCE_OHMS:g}", "xwin vdd 0 nb vctl hi lo wincmp", *LOADS]
-    control = [f"tran 1p {points[-1][0]:.6e} 0 {MAX_STEP:.3g}", "wrdata falling.txt v(vctl) v(hi) v(lo)"]
+    control = [f"tran 1p {points[-1][0]:.6e} 0 {max_step:.3g}", "wrdata falling.txt v(vctl) v(hi) v(lo)"]
     return _deck(f"window comparator falling trips at {supply:.4g} V", cells, supply, body, control)
 
 
@@ -217,26 +219,32 @@ def for_fit(figures, vdd, supplies=SUPPLIES):
     return result
 
 
-def rising_run(folder, cells, supply):
-    """(hi on, lo off) and the number of shifted sweeps it took."""
-    folder = Path(folder)
-    for retries, shift in enumerate(SWEEP_SHIFTS):
+def run_first(decks, folder, name):
+    """Run the decks in turn until one runs through; the number of runs that stopped."""
+    for reruns, deck in enumerate(decks):
         try:
-            spice.run(rising_deck(cells, supply, shift), folder, "rising")
-            break
+            spice.run(deck, folder, name)
+            return reruns
         except spice.SpiceError:
-            if retries == len(SWEEP_SHIFTS) - 1:
+            if reruns == len(decks) - 1:
                 raise
+
+
+def rising_run(folder, cells, supply):
+    """(hi on, lo off) and the number of sweeps that stopped."""
+    folder = Path(folder)
+    reruns = run_first([rising_deck(cells, supply, shift) for shift in SWEEP_SHIFTS], folder, "rising")
     volts, hi, lo = _columns(spice.read_table(folder / "rising.txt"), ("v-sweep", "v(hi)", "v(lo)"), "rising sweep")
-    return rising_trips(volts, hi, lo, supply), retries
+    return rising_trips(volts, hi, lo, supply), reruns
 
 
 def measure_supply(folder, cells, supply):
-    """(hi on, hi off, lo on, lo off, preset) at one supply end, and the shifted sweeps it took."""
+    """(hi on, hi off, lo on, lo off, preset) at one supply end, and the runs that stopped."""
     folder = Path(folder)
-    (hi_on, lo_off), retries = rising_run(folder, cells, supply)
+    (hi_on, lo_off), reruns = rising_run(folder, cells, supply)
 
-    spice.run(falling_deck(cells, supply, (hi_on, lo_off)), folder, "falling")
+    reruns += run_first([falling_deck(cells, supply, (hi_on, lo_off), step) for step in MAX_STEPS],
+                        folder, "falling")
     table = spice.read_table(folder / "falling.txt")
     time, vctl, hi, lo = _columns(table, ("time", "v(vctl)", "v(hi)", "v(lo)"), "falling run")
     hi_off, lo_on = falling_trips(time, vctl, hi, lo, supply)
@@ -247,7 +255,7 @@ def measure_supply(folder, cells, supply):
     (preset,) = _columns(spice.read_table(folder / "preset.txt"), ("v(vctl)",), "preset run")
     if preset.size != 1:
         raise WindowError("the preset run gives more than one point")
-    return (hi_on, hi_off, lo_on, lo_off, float(preset[0])), retries
+    return (hi_on, hi_off, lo_on, lo_off, float(preset[0])), reruns
 
 
 def measure_window(folder, seed=SEED, supplies=SUPPLIES):
@@ -255,12 +263,12 @@ def measure_window(folder, seed=SEED, supplies=SUPPLIES):
     folder = Path(folder)
     begun = _cpu()
     cells, offsets = mismatched(seed)
-    trips, retries = {}, 0
+    trips, reruns = {}, 0
     for supply in supplies:
-        trips[supply], shifted = measure_supply(folder / tag(supply), cells, supply)
-        retries += shifted
+        trips[supply], stopped = measure_supply(folder / tag(supply), cells, supply)
+        reruns += stopped
     figures = summarize(trips)
-    figures.update({"win_seed": seed, "win_devices": len(offsets), "win_sweep_retries": retries,
+    figures.update({"win_seed": seed, "win_devices": len(offsets), "win_reruns": reruns,
                     "win_cpu_s": _cpu() - begun})
     return figures
 

@@ -239,8 +239,8 @@ def test_a_sweep_stopped_on_a_fold_runs_again_on_a_shifted_grid(monkeypatch, tmp
     monkeypatch.setattr(wincmp.spice, "run", run)
     monkeypatch.setattr(wincmp.spice, "read_table", read_table)
     fails = 1
-    (hi_on, lo_off), retries = wincmp.rising_run(tmp_path, "", SUPPLY)
-    assert retries == 1
+    (hi_on, lo_off), reruns = wincmp.rising_run(tmp_path, "", SUPPLY)
+    assert reruns == 1
     assert starts == [pytest.approx(0.10), pytest.approx(0.10 + wincmp.SWEEP_STEP / 3, abs=1e-6)]
     assert hi_on == pytest.approx(0.46 + starts[-1] - 0.15, abs=0.3e-3)
     starts.clear()
@@ -248,3 +248,18 @@ def test_a_sweep_stopped_on_a_fold_runs_again_on_a_shifted_grid(monkeypatch, tmp
     with pytest.raises(wincmp.spice.SpiceError):
         wincmp.rising_run(tmp_path, "", SUPPLY)
     assert len(starts) == 3
+
+
+def test_a_ramp_that_stops_runs_again_with_a_smaller_step(monkeypatch, tmp_path, typical):
+    steps = []
+
+    def run(text, folder, name):
+        steps.append(float(text.split("tran 1p ")[1].split()[2]))
+        if len(steps) < 2:
+            raise wincmp.spice.SpiceError("ngspice log: doAnalyses: TRAN:  Timestep too small")
+        return ""
+
+    monkeypatch.setattr(wincmp.spice, "run", run)
+    decks = [wincmp.falling_deck("", SUPPLY, (0.46, 0.26), step) for step in wincmp.MAX_STEPS]
+    assert wincmp.run_first(decks, tmp_path, "falling") == 1
+    assert steps == [pytest.approx(20e-12), pytest.approx(10e-12)]
