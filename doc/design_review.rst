@@ -66,7 +66,7 @@ Findings of the first review
      - Hysteresis of 27 mV at 0.665 V from a ladder across vdd
      - moderate
      - Thresholds from the 1/R bias current into resistors, offset sigma at most 5 mV
-     - cells/wincmp.sp. The wincmp bench at both supply ends is not built (pending). The model takes the plan's trips, 0.46 and 0.24 V with 21 mV of hysteresis, and the logic cases band_held and rail_at_top_band use them
+     - cells/wincmp.sp. The blocks bench measures the trips and the preset level at 0.665 and 0.735 V with a fixed-seed threshold mismatch (rows window_hi_inside, window_lo_inside, window_hysteresis), and the fit takes them. The pairs' offset sigma is 4.4 to 4.5 mV, but the reference mirrors put the thresholds' sigma at 44 to 67 mV (sensitivity run at typical, pending)
    * - DR-10
      - 200 ps start needed 410 ns at slow, a whole-loop deck needs 40 CPU minutes for 360 ns
      - serious

@@ -252,7 +252,10 @@ failed when its rule was taken out of a copy of the RTL (runs not kept).
 
 The cold start runs from the first reference edge after reset to the later of the release
 and the last entry of the loop into 20 ps and 100 ppm, and a case holds lock until the loop is
-inside those limits (up to 2500 cycles after the release). A target near half a step off a
+inside those limits (up to 2500 cycles after the release). A case writes its cold start on
+every way out, so that a failed start shows in the cold_start row and voids no other row: a
+start that is never released within 3000 cycles writes the length of its run (12.008 us), and
+one that loses lock after the release runs on to the cap and writes its length as well. A target near half a step off a
 band leaves a frequency tail after the release, which the second design review's R2-3
 predicted. With C1 at 80 pF that tail took the cold start to 5.07 us at typical and 6.67 us at
 slow (blocks bench, CI run of commit b479ad5). With C1 at 60 pF the boundary cases above take

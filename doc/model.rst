@@ -28,11 +28,21 @@ Field                  Source                                                   
 ``pfd_charge``         net charge per comparison at zero phase error               yes
 ``r``, ``c1``, ``c2``  AC admittance of the lpf cell at vctl, fitted               yes
 ``tspc_delay``         TSPC runs, clk to fb                                        yes
-``window``             the plan's 0.46 and 0.24 V, 21 mV hysteresis                no
-``preset_vctl``        the plan's 0.35 V                                           no
+``window``             window comparator run: hi on and lo on, and the mean        yes
+                       hysteresis of both comparators (note below)
+``preset_vctl``        the same run: the filter's output with preset high          yes
 ``divider_range``      20 % beyond each band's compliance frequencies              no
 ``slow_tau``           100 Mohm times 0.1 pF at the corner's rscale and cscale     calculated
 =====================  ==========================================================  ==============
+
+The window comparator run (Window comparator) measures the trips and the preset level at
+both supply ends, 0.665 and 0.735 V, with a fixed-seed threshold mismatch on the comparator and
+the filter. The fit takes them at the corner's supply, which is one of the ends at every corner
+but typical. At typical each figure is the mean of the two ends, and the fit lists that in
+``Fit.notes``. At typical (blocks bench, commit 354cac4) the fit has hi at 0.4430 V, lo at
+0.2710 V, 22.7 mV of hysteresis and a preset level of 0.3483 V, where the plan had 0.46, 0.24 V,
+21 mV and 0.35 V. Replayed on that run's fit with the plan's window and preset instead, the
+cold start is 4.108 us against the run's 4.124 us (model only).
 
 The divider range is the lower bound that the qdiv_lock bench shows at every corner. A
 qdiv_lock run costs about 30 CPU minutes, which the blocks bench can't afford. Note that
@@ -224,7 +234,13 @@ Cold start
 ~~~~~~~~~~
 
 The blocks bench pickles its fit and runs the logic's three cold-start cases around it in
-Icarus (doc/logic.rst), which takes about 20 CPU seconds. With C1 at the plan's 80 pF, the CI
+Icarus (Control logic, section Results), which takes 9 to 20 CPU seconds. A case writes its
+figure on every way out. When the outputs are never released, or lock is lost after the
+release, the figure is the length of the run, 12.008 us for a start that never releases, so
+only the cold_start row fails. With the oscillator's band bits reversed
+(``tests/faults/vco_reversed_band_bits.patch`` on a copy of commit 2ff9fbc, blocks bench at
+typical, schematic fit), ratios 16 and 18 never released and the bench printed a cold start of
+12.008 us with every other figure, among them a band overlap of -217.74 %. With C1 at the plan's 80 pF, the CI
 run of commit b479ad5 (schematic fit, model loop, RTL) gave 5.07 us at typical (ratio 14),
 6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14) for the worst ratio, against the
 5 us row. The misses are the second design review's R2-3. Where a ratio's target lies near

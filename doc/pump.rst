@@ -74,12 +74,8 @@ plain off pmos on C1 leaked far more there (see the failures below).
 Window comparator
 ~~~~~~~~~~~~~~~~~
 
-The thresholds are a reference current (0.625 uA a fin) into 32 kohm (thi) and 30.3 kohm (tlo).
-hi compares vctl with thi through an nmos pair, lo with tlo through a pmos pair, each with 48 fins
-in the pair and 48 in the mirror load. In weak inversion both pairs contribute alike, so the offset
-sigma is 15 mV times sqrt(2 (1/48 + 1/48)), or 4.3 mV. One fin of threshold current is steered
-onto or off the ladder by the comparator's own output, which gives about 21 mV of hysteresis. The
-steering uses a pmos and an nmos on the same gate, so the fin's drain never floats.
+The window comparator, its measurement in the blocks bench and its figures have notes of their
+own (Window comparator).
 
 Ports
 -----
@@ -156,10 +152,10 @@ Preset and window comparator
 
 The preset run starts C1 and vctl at 0 V and at 0.52 V, holds preset high for 400 ns and then
 releases it (``measure_preset``). The C1 error is taken at 256 ns against the level held at
-400 ns, worst of the two starts, and the leakage is the drift of C1 after release. The window run
-ramps vctl at 0.2 mV/ns through each trip and back, with each output driving a logic inverter
-(``measure_window``). The fast corner's window run ramps on down to 0.15 V, because lo trips
-below 0.20 V there with the bias cell.
+400 ns, worst of the two starts, and the leakage is the drift of C1 after release. The hi and lo
+rows come from the earlier window run, which ramped vctl at 0.2 mV/ns through each trip and back
+with no mismatch. The blocks bench's measurement at both supply ends with mismatch has replaced
+it, and ``make pump`` now runs that one (Window comparator).
 
 ==========================================  ===============  ===============  ===============
 Figure                                      typical          slow             fast
@@ -201,8 +197,9 @@ band decks took their 10 Gohm shunt (Oscillator and fine tune, section Results).
 
 The pump bench (benches/pump.py, ``signoff sim benches/crossings.toml pump --corner CORNER``,
 schematic) runs the pump currents, the PFD charge, the preset and the window comparator with
-the present bias cell. Its window trips and preset level, against the highest lock vctl that
-the blocks bench's band search picks at the same corner:
+the present bias cell. Its window trips and preset level from the earlier window run (no
+mismatch, the corner's own supply), against the highest lock vctl that the blocks bench's band
+search picks at the same corner:
 
 ==========================  ===============  ===============  ===============  ===============
 Figure                      typical          fast             slow_cold        fast_hot
@@ -278,7 +275,6 @@ each is kept in words and only the present figure is given.
 Open items
 ----------
 
-The comparator offset is the calculation above and has not been simulated with mismatch. The
-pump bench has not been run at slow or at the pairings of passives against transistors, and
+The pump bench has not been run at slow or at the pairings of passives against transistors, and
 the pump current tables above still come from the previous bias cell. The reference spur has
 not been derived from these figures yet.

@@ -152,11 +152,27 @@ Band measurement
 transistors, pd, fast and slow low, and the outputs loaded by the quadrature
 divider (a logic gate on each of its outputs). The ring is kicked with ``.ic`` on its eight nodes. Every
 band is one transient in the same ngspice run (the band bits are altered
-between them), and vctl steps through its points with 0.25 ns of settling and
-1.4 ns of measurement each. The frequency of op is taken over the whole
-periods in each window. A band with fewer than three rising edges in a window,
-a run that stops short, an ``.ic`` on a missing node, or a curve that is not
-monotonic in vctl raises an error. ``derive`` then picks, for each target, the
+between them). vctl steps through its points and settles 0.7 ns after a step of
+0.13 V and 0.3 ns after one of 0.04 V, and each point is measured over 0.8 ns,
+the first after 0.8 ns. The frequency of op is taken over the whole periods in
+each window. A band with fewer than two rising edges in a window, a run that
+stops short, an ``.ic`` on a missing node, or a curve that is not monotonic in
+vctl raises an error.
+
+The blocks bench runs a shorter plan (``measure_bands(..., short=True)``). The
+first window opens after 0.4 ns, and each band's windows hold two periods at the
+slowest that band may run, 2.5 GHz for band 0 and 4 % more for each band up
+(0.80 ns for band 0, 0.44 ns for band 15). A band whose code is out of order
+runs below that floor, and its windows may then hold a single edge. Such a band
+runs again on the long plan, and the bench prints how many did
+(``bands_long_plan``). At typical the short plan read band 0 at 2.6974 GHz,
+band 15 at 5.9178 GHz, an overlap of 58.63 %, Kvco of 1.645 to 1.868 GHz/V
+and a divider step of 10.246 uA, against 2.6968 GHz, 5.9152 GHz, 58.55 %, 1.638
+to 1.868 GHz/V and 10.307 uA on the long plan (blocks bench at typical, commits
+354cac4 and fcf46d9 on the same day, schematic). The 80 frequencies moved by
+0.02 % on average and 0.07 % at most, about the scatter of a two-period window
+(0.05 % on the long plan's own waveforms read over shorter windows), and the band
+runs took 257 s of CPU against 295 s. ``derive`` then picks, for each target, the
 band and vctl that lock it nearest the middle of the window. The CPU figure is
 the ngspice child's CPU time from the kernel's accounting.
 

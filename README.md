@@ -182,6 +182,7 @@ two band-bit faults stand in `signoff/pending`.
 | `make buffers CORNER=slow` | release gate and phase buffers at one corner (`BUFFERS_FLAGS=--wire2x` or `--power-up`), outside CI, about 4 CPU minutes |
 | `make buffer-mismatch CORNER=slow` | threshold mismatch of the release gate and buffers over 20 seeds (`MISMATCH_FLAGS=--wire2x`, `--sensitivity`, `--seeds`, `--max-step`), outside CI, about 6 CPU minutes |
 | `make pump CORNER=typical` | pump currents, PFD charge, preset and window comparator at one corner, outside CI, about 7 CPU minutes |
+| `make wincmp CORNER=typical` | window comparator trips and preset level at both supply ends with the blocks bench's seed (`WINCMP_FLAGS=--seed N` or `--sensitivity`), outside CI, under 2 CPU minutes |
 | `make tspc CORNER=typical` | TSPC division check at one corner (`TSPC_FLAGS` passed on), outside CI, about 2 CPU minutes |
 | `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
 
