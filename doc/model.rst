@@ -28,8 +28,9 @@ Field                  Source                                                   
 ``pfd_charge``         net charge per comparison at zero phase error               yes
 ``r``, ``c1``, ``c2``  AC admittance of the lpf cell at vctl, fitted               yes
 ``tspc_delay``         TSPC runs, clk to fb                                        yes
-``window``             the plan's 0.46 and 0.24 V, 21 mV hysteresis                no
-``preset_vctl``        the plan's 0.35 V                                           no
+``window``             window comparator run: hi on and lo on, and the mean        yes
+                       hysteresis of both comparators (note below)
+``preset_vctl``        the same run: the filter's output with preset high          yes
 ``divider_range``      20 % beyond each band's compliance frequencies              no
 ``slow_tau``,          band ramp run: the band DAC stepped from code 0 to 15 and   yes
 ``ramp_fall_tau``,     back with slow high, each cell's current against its gate,
@@ -38,6 +39,15 @@ Field                  Source                                                   
 ``slow_step``          pair of operating points at band 15 with slow low and       yes
                        high: ring current lost per enabled cell, in band steps
 =====================  ==========================================================  ==============
+
+The window comparator run (Window comparator) measures the trips and the preset level at
+both supply ends, 0.665 and 0.735 V, with a fixed-seed threshold mismatch on the comparator and
+the filter. The fit takes them at the corner's supply, which is one of the ends at every corner
+but typical. At typical each figure is the mean of the two ends, and the fit lists that in
+``Fit.notes``. At typical (blocks bench, commit 354cac4) the fit has hi at 0.4430 V, lo at
+0.2710 V, 22.7 mV of hysteresis and a preset level of 0.3483 V, where the plan had 0.46, 0.24 V,
+21 mV and 0.35 V. Replayed on that run's fit with the plan's window and preset instead, the
+cold start is 4.108 us against the run's 4.124 us (model only).
 
 The divider range is the lower bound that the qdiv_lock bench shows at every corner. A
 qdiv_lock run costs about 30 CPU minutes, which the blocks bench can't afford. The band
@@ -255,10 +265,16 @@ Cold start
 ~~~~~~~~~~
 
 The blocks bench pickles its fit and runs the logic's three cold-start cases around it in
-Icarus (doc/logic.rst), which took about 20 CPU seconds and takes 5 since the simulator's
-speed-up (``cold_start_cpu_s``, blocks bench at typical, signoff sim, commit 3467af2). With C1
-at the plan's 80 pF, the CI run of commit b479ad5 (schematic fit, model loop, RTL) gave 5.07 us
-at typical (ratio 14), 6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14) for the worst
+Icarus (Control logic, section Results), which took about 20 CPU seconds and takes 5 since the
+simulator's speed-up (``cold_start_cpu_s``, blocks bench at typical, signoff sim, commit
+3467af2). A case writes its figure on every way out. When the outputs are never released, or
+lock is lost after the release, the figure is the length of the run, 12.008 us for a start that
+never releases, so only the cold_start row fails. With the oscillator's band bits reversed
+(``tests/faults/vco_reversed_band_bits.patch`` on a copy of commit 2ff9fbc, blocks bench at
+typical, schematic fit), ratios 16 and 18 never released and the bench printed a cold start of
+12.008 us with every other figure, among them a band overlap of -217.74 %. With C1 at the
+plan's 80 pF, the CI run of commit b479ad5 (schematic fit, model loop, RTL) gave 5.07 us at
+typical (ratio 14), 6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14) for the worst
 ratio, against the 5 us row. The misses are the second design review's R2-3. Where a ratio's
 target lies near half a step off a band, the search may end on either band, vctl then settles
 near a window edge (0.41 V at typical, ratio 14, and 0.44 V at slow, ratio 16) and the

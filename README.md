@@ -198,6 +198,7 @@ two band-bit faults stand in `signoff/pending`.
 | `make buffer-mismatch CORNER=slow` | threshold mismatch of the release gate and buffers over 20 seeds (`MISMATCH_FLAGS=--wire2x`, `--sensitivity`, `--seeds`, `--max-step`), outside CI, about 6 CPU minutes |
 | `make pump CORNER=typical` | pump currents, PFD charge, preset and window comparator at one corner, outside CI, about 7 CPU minutes |
 | `make band-ramp CORNER=typical` | the band cells with slow high at one corner: the operating-point pair at bands 15 and 5 and the current ramp of a code step, outside CI, about 15 CPU seconds |
+| `make wincmp CORNER=typical` | window comparator trips and preset level at both supply ends with the blocks bench's seed (`WINCMP_FLAGS=--seed N` or `--sensitivity`), outside CI, under 2 CPU minutes |
 | `make tspc CORNER=typical` | TSPC division check at one corner (`TSPC_FLAGS` passed on), outside CI, about 2 CPU minutes |
 | `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
 
