@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""qdiv_lock bench: divider lock range against the measured oscillator bands (transistors)."""
+"""qdiv_lock bench: the divider's lock-range edges beyond each band's span (transistors)."""
 
 import argparse
 import json
@@ -53,18 +53,32 @@ def main():
         ends, band_cpu = qdiv_lock.band_ends(folder / "bands", args.bands)
     (folder / "band_ends.json").write_text(json.dumps(ends, indent=1))
 
-    # divider lock, one transient per band
+    # divider lock: a sweep run per band, and a refinement run for each side that drops
     result = qdiv_lock.lock_ranges(folder / "lock", ends)
     (folder / "steps.txt").write_text(qdiv_lock.report(result))
-    if result["lower_bound"]:
-        print("every band end locked at the largest step, so margin_pct is a lower bound",
+    edges = qdiv_lock.edge_lines(result, ends)
+    (folder / "edges.txt").write_text("\n".join(edges) + "\n")
+    for line in edges:
+        print(line, file=sys.stderr)
+    held = sum(entry[side]["bound"] for entry in result["bands"] for side in qdiv_lock.SIDES)
+    total = 2 * len(result["bands"])
+    dropped = f", {total - held} dropped and were stepped across" if held < total else ""
+    print(f"{held} of {total} band ends held to their largest step{dropped}", file=sys.stderr)
+    for name, key in (("a span", ""), ("compliance", "compliance_")):
+        bound = ", a lower bound: that end held to its largest step" if result[f"{key}lower_bound"] else ""
+        band = result["worst_band" if not key else "compliance_band"]
+        side = result["worst_side" if not key else "compliance_side"]
+        value = result["margin_pct" if not key else "compliance_margin_pct"]
+        print(f"smallest margin beyond {name}: {value:.2f} % at band {band}, {side} side{bound}",
               file=sys.stderr)
-    print(f"worst end: band {result['worst_band']}, {result['worst_side']} side", file=sys.stderr)
 
     print(f"bands_cpu_s = {band_cpu:.0f}")
     print(f"divider_cpu_s = {result['cpu_s']:.0f}")
-    print(f"margin_pct = {result['margin_pct']:g}")
-    print(f"compliance_margin_pct = {result['compliance_margin_pct']:g}")
+    print(f"cpu_s = {band_cpu + result['cpu_s']:.0f}")
+    print(f"margin_pct = {result['margin_pct']:.2f}")
+    print(f"margin_is_bound = {int(result['lower_bound'])}")
+    print(f"compliance_margin_pct = {result['compliance_margin_pct']:.2f}")
+    print(f"compliance_margin_is_bound = {int(result['compliance_lower_bound'])}")
     if result["tail_step_ua"] is not None:
         print(f"tail_step_ua = {result['tail_step_ua']:.2f}")
 

@@ -1,5 +1,6 @@
 """Lock range of the quadrature divider against the oscillator's measured bands (transistors)."""
 
+import math
 import resource
 from pathlib import Path
 
@@ -7,27 +8,44 @@ import numpy as np
 
 from fabricpll import bands, measure, spice
 
-# span offsets and compliance offsets beyond each end, in %. Every band at typical, slow and
-# fast, at both wire loads, held lock at every step of 0, 1, 3, 6, 10, 15 and 20 % (whole CI
-# run, schematic), so the steps between are coarse: the figure resolves the margin to 5 % up
-# to 10 % and to 10 % beyond.
-SPAN_OFFSETS = (0.0, 5.0, 10.0, 20.0)
-COMPLIANCE_OFFSETS = (0.0, 3.0)
 COMPLIANCE_VCTL = (0.18, 0.52)
 BAND_POINTS = (COMPLIANCE_VCTL[0], bands.WINDOW[0], bands.WINDOW[1], COMPLIANCE_VCTL[1])
-UNLOCKED = -1.0
+SIDES = {"low": -1, "high": 1}
 
-# stimulus shaped like the oscillator's output buffer (4-fin inverter)
-EDGE = 15e-12
-SOURCE_OHMS = 1500
+# Each side is swept out from its span end to REACH beyond it and held there. REACH covers the
+# compliance end and more than two band steps beyond it.
+REACH = 20.0
+SWEEP_RATE = 0.04
+RETURN_RATE = 0.08
+START_CYCLES = 8
+SETTLE_CYCLES = 8
+SETTLE_WINDOW = 6
+DWELL_CYCLES = 16
+DWELL_WINDOW = 12
 
-# step lengths in input cycles; the window count must be even. Bands 0 and 15 at typical gave
-# the same lock, margins and supply with 12, 4 and 6 as with 24, 8 and 12, at a third of the CPU.
-ACQUIRE = 12
-SETTLE = 4
-WINDOW = 6
+# A side that drops is stepped again across its bracket with long steps, and the beat of the
+# steps that slip places the edge.
+REFINE_STEPS = 5
+REFINE_SETTLE = 8
+REFINE_WINDOW = 40
+
+# Each ring node ramps at constant current over the whole supply in about two of the ring's
+# eight stage delays, so the buffers see a linear edge of a quarter period.
+RING_EDGE = 0.25
+RING_OHMS = 1000
+
+# Longer steps over a buffer edge stopped runs with a time step too small at the bias cell's
+# src node: 6 ps at typical, 4 ps at the fast corner, and 5 ps there under the 10 Gohm shunt.
+MAX_STEP = 3e-12
 POINTS_PER_CYCLE = 30
+
+# Lock is an exact count and a phase spread under PHASE_TOLERANCE input periods over a window.
+# On the way out the locked phase itself moves, by at most one input period from one edge of
+# an injection lock range to the other, so only a larger move from the span end's phase counts
+# as a slip.
 PHASE_TOLERANCE = 0.05
+SWEEP_TOLERANCE = 1.0
+UNLOCKED = -100.0
 
 OUTPUTS = ("i", "ib", "q", "qb")
 COLUMNS = ("time", "v(injp)", "v(i)", "v(q)", "i(vdd)")
@@ -39,6 +57,8 @@ SUPPLY_LIMIT = 0.1
 class LockError(RuntimeError):
     pass
 
+
+# oscillator band ends
 
 def band_ends(folder, band_list=range(16)):
     """Oscillator frequency (GHz) per band at 0.18, 0.22, 0.48 and 0.52 V, on transistors.
@@ -78,40 +98,73 @@ def nominal_ends(band_list=range(16)):
     return ends
 
 
-def side_steps(end, compliance, direction):
-    """Test points beyond one end, ordered outward: (kind, offset %, GHz)."""
-    steps = [("span", offset, end * (1 + direction * offset / 100)) for offset in SPAN_OFFSETS]
-    steps += [("compliance", offset, compliance * (1 + direction * offset / 100))
-              for offset in COMPLIANCE_OFFSETS]
-    return sorted(steps, key=lambda step: direction * step[2])
+# stimulus
+
+def segment(name, side, cycles, ghz, stop_ghz=None, window=0):
+    """Input cycles at one frequency, or swept geometrically from ghz to stop_ghz."""
+    if cycles < 1 or window > cycles or window % 2:
+        raise LockError(f"segment {name}: {cycles} cycles with a window of {window}")
+    return {"name": name, "side": side, "cycles": int(cycles), "ghz": float(ghz),
+            "stop_ghz": float(ghz if stop_ghz is None else stop_ghz), "window": int(window)}
 
 
-def plan(ends):
-    """Steps for one band: centre, low side outward, centre again, high side outward."""
-    centre = 0.5 * (ends["low"] + ends["high"])
-    steps = [("centre", 0.0, centre, "acquire")]
-    steps += [(kind, offset, freq, "low") for kind, offset, freq in
-              side_steps(ends["low"], ends["low_comp"], -1)]
-    steps.append(("centre", 0.0, centre, "acquire"))
-    steps += [(kind, offset, freq, "high") for kind, offset, freq in
-              side_steps(ends["high"], ends["high_comp"], +1)]
-    return [{"kind": kind, "offset": offset, "ghz": freq, "side": side,
-             "cycles": (ACQUIRE if side == "acquire" else SETTLE) + WINDOW}
-            for kind, offset, freq, side in steps]
+def glide(name, side, start_ghz, stop_ghz, rate):
+    """Cycles stepping about rate a cycle from start_ghz towards stop_ghz, both left out."""
+    steps = max(1, round(abs(math.log(stop_ghz / start_ghz)) / rate))
+    ratio = stop_ghz / start_ghz
+    return segment(name, side, steps, start_ghz * ratio ** (1 / (steps + 1)),
+                   start_ghz * ratio ** (steps / (steps + 1)))
 
 
-def stimulus(steps, vdd, start=0.2e-9):
-    """PWL points of op; the phase runs on across every step."""
+def sweep_plan(ends):
+    """Both sides of one band: settle at the span end, sweep out to REACH, dwell there.
+
+    The run glides from the low side's dwell up to the high span end rather than jumping.
+    """
+    segments = []
+    for side, sign in SIDES.items():
+        end = ends[side]
+        far = end * (1 + sign * REACH / 100)
+        if segments:
+            segments.append(glide("return", side, segments[-1]["ghz"], end, RETURN_RATE))
+        segments += [
+            segment("end", side, START_CYCLES if side == "low" else SETTLE_CYCLES, end,
+                    window=SETTLE_WINDOW),
+            glide("sweep", side, end, far, SWEEP_RATE),
+            segment("dwell", side, DWELL_CYCLES, far, window=DWELL_WINDOW)]
+    return segments
+
+
+def refine_plan(reference_ghz, drop_ghz, side):
+    """Settle at a frequency known to lock, then long steps out across the bracket and past it."""
+    step = (drop_ghz - reference_ghz) / (REFINE_STEPS - 1)
+    segments = [segment("reference", side, START_CYCLES, reference_ghz, window=SETTLE_WINDOW)]
+    segments += [segment(f"step{index}", side, REFINE_SETTLE + REFINE_WINDOW,
+                         reference_ghz + index * step, window=REFINE_WINDOW)
+                 for index in range(1, REFINE_STEPS + 1)]
+    return segments
+
+
+def stimulus(segments, vdd, start=0.2e-9):
+    """PWL points of the ring node behind op; the phase runs on across every segment.
+
+    Each segment gets its cycle start times and frequencies, and its start and stop.
+    """
     times, values = [0.0], [0.0]
     t = start
-    for step in steps:
-        period = 1e-9 / step["ghz"]
-        step["start"] = t
-        for _ in range(step["cycles"]):
-            times += [t, t + EDGE, t + period / 2, t + period / 2 + EDGE]
+    for part in segments:
+        ghz = np.geomspace(part["ghz"], part["stop_ghz"], part["cycles"])
+        part["start"] = t
+        starts = []
+        for frequency in ghz:
+            period = 1e-9 / frequency
+            starts.append(t)
+            times += [t, t + RING_EDGE * period, t + period / 2, t + (0.5 + RING_EDGE) * period]
             values += [0.0, vdd, vdd, 0.0]
             t += period
-        step["stop"] = t
+        part["cycle_starts"] = np.array(starts)
+        part["cycle_ghz"] = ghz
+        part["stop"] = t
     return np.array(times), np.array(values), t
 
 
@@ -120,17 +173,17 @@ def pwl(times, values):
     return " ".join(f"{time:.12e} {value:.4f}" for time, value in zip(times, values))
 
 
-def source_lines(steps, vdd):
-    """op and on with linear edges of EDGE, each behind SOURCE_OHMS."""
-    times, values, stop = stimulus(steps, vdd)
-    lines = [f"vop op_src 0 pwl({pwl(times, values)})",
-             f"von on_src 0 pwl({pwl(times, vdd - values)})",
-             f"Rop op_src injp {SOURCE_OHMS}", f"Ron on_src injn {SOURCE_OHMS}"]
-    return lines, stop
+def drive_lines(times, values, vdd):
+    """op and on from the oscillator's own output buffers, each fed a ring node's ramp."""
+    return [f"vra ra_src 0 pwl({pwl(times, values)})",
+            f"vrb rb_src 0 pwl({pwl(times, vdd - values)})",
+            f"Rra ra_src ra4 {RING_OHMS}", f"Rrb rb_src rb4 {RING_OHMS}",
+            "xbufa vddo 0 ra4 injp vco_buffer", "xbufb vddo 0 rb4 injn vco_buffer",
+            *[f"Cw_{node} {node} 0 {{cwire*cscale}}" for node in ("ra4", "rb4", "injp", "injn")]]
 
 
 def load_lines(netlist):
-    """Each output drives a qbuf and a copy of the release gate's input pair."""
+    """Each output drives a qbuf (tap or dummy) and a copy of the release gate's input pair."""
     lines = []
     for node in OUTPUTS:
         if ".subckt qbuf" in netlist:
@@ -165,23 +218,25 @@ def decode_guesses(band, vdd):
     return [f"v(xqdiv.{node})={rails[node]:g}" for node in rails if floating[node]]
 
 
-def deck(band, steps, vdd):
+def deck(band, segments, vdd, name="lock"):
+    """One transient of the divider in lock (slow high) through the oscillator's buffers, into name.txt."""
     netlist = spice.netlist()
-    if ".subckt qdiv" not in netlist:
-        raise LockError("the netlist has no qdiv")
-    sources, stop = source_lines(steps, vdd)
-    fastest = max(step["ghz"] for step in steps) * 1e9
-    max_step = 1 / (fastest * POINTS_PER_CYCLE)
+    for cell in ("qdiv", "vco_buffer"):
+        if f".subckt {cell} " not in netlist:
+            raise LockError(f"the netlist has no {cell}")
+    times, values, stop = stimulus(segments, vdd)
+    fastest = max(part["cycle_ghz"].max() for part in segments) * 1e9
+    max_step = min(MAX_STEP, 1 / (fastest * POINTS_PER_CYCLE))
     bits = [(band >> bit) & 1 for bit in range(4)]
     guesses = decode_guesses(band, vdd)
-    # With the bias cell's nbf low-pass at 10 Mohm and 15 pF, band 10 at the fast corner stopped
-    # at 2.3 ns with a time step too small (node vdd) under the 1 Tohm shunt, and ran through
-    # under 10 Gohm. nbf feeds nothing here, and 10 Gohm leaks under 0.1 nA a node.
-    lines = [f"* qdiv lock, band {band}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
-             "vdd vdd 0 {vdd}", *bias_lines(netlist),
+    # At the fast corner band 1 stopped under the 1 Tohm shunt (a time step too small at the
+    # bias cell's src node) and ran through under 10 Gohm. That shunt pulls pg 0.2 % low
+    # through the 20 Mohm ramp, which raised the supply by 0.8 % (band 8, typical).
+    lines = [f"* qdiv lock, band {band}, {name}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
+             "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}", *bias_lines(netlist),
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
-             "vslow slow 0 0",
-             *sources,
+             f"vslow slow 0 {vdd:.4g}",
+             *drive_lines(times, values, vdd),
              "xqdiv vdd 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv",
              *load_lines(netlist),
              # The operating point leaves the ring balanced on its unstable point, so stage 1 is
@@ -190,14 +245,14 @@ def deck(band, steps, vdd):
              f".ic v(i)={vdd:g} v(ib)=0",
              *([".nodeset " + " ".join(guesses)] if guesses else []),
              ".control", spice.WRDATA_SETUP.strip(),
-             f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
-             "wrdata lock.txt v(injp) v(i) v(q) i(vdd)",
+             f"tran {max_step / 4:.4g} {stop:.9g} 0 {max_step:.4g}",
+             f"wrdata {name}.txt v(injp) v(i) v(q) i(vdd)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def check_run(table):
-    """Stop on a run that lacks a column, holds a non-finite value or draws a non-physical current."""
+def check_run(table, stop=None):
+    """Stop on a run that lacks a column, holds a non-finite value, ends early or draws a non-physical current."""
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise LockError(f"the lock run lacks {', '.join(missing)}")
@@ -211,91 +266,229 @@ def check_run(table):
     if abs(table["i(vdd)"][worst]) > SUPPLY_LIMIT:
         raise LockError(f"supply current {table['i(vdd)'][worst]:.3g} A at "
                         f"{table['time'][worst] * 1e9:.3f} ns, a non-physical solution")
+    if stop is not None and table["time"][-1] < stop - 1e-12:
+        raise LockError(f"the lock run ends at {table['time'][-1] * 1e9:.3f} ns, "
+                        f"before its stimulus ({stop * 1e9:.3f} ns)")
 
 
-def step_lock(t, injp, out, step, vdd):
-    """Lock in a step's window: exactly one output period per two input periods, steady phase."""
+def simulate(band, segments, vdd, folder, name):
+    """Run one transient and return its checked table."""
+    folder = Path(folder)
+    spice.run(deck(band, segments, vdd, name), folder, name)
+    table = spice.read_table(folder / f"{name}.txt")
+    check_run(table, segments[-1]["stop"])
+    return table
+
+
+# phase of the divider against its input
+
+def phase_track(t, injp, out, vdd):
+    """Output rising edges of i and their position in input periods (index of the input rise before, plus the fraction)."""
     t = np.asarray(t, dtype=float)
     if not np.all(np.isfinite(t)):
         raise LockError("non-finite time in the lock run")
-    period = 1e-9 / step["ghz"]
-    begin = step["stop"] - WINDOW * period
-    inside = (t >= begin - period) & (t <= step["stop"])
-    if np.count_nonzero(inside) < 2 * WINDOW:
-        raise LockError(f"too few points in the window at {step['ghz']:.3f} GHz")
-    inputs = measure.crossings(t[inside], injp[inside], vdd / 2, "rise")
-    outputs = measure.crossings(t[inside], out[inside], vdd / 2, "rise")
-    outputs = outputs[(outputs >= begin) & (outputs < step["stop"])]
-    if inputs.size < WINDOW:
-        raise LockError(f"the input source lost edges at {step['ghz']:.3f} GHz")
-    step["count"] = int(outputs.size)
-    if outputs.size != WINDOW // 2:
-        step["locked"] = False
-        return False
+    inputs = measure.crossings(t, injp, vdd / 2, "rise")
+    outputs = measure.crossings(t, out, vdd / 2, "rise")
+    if inputs.size < 2:
+        raise LockError("the lock run holds fewer than two input edges")
+    periods = np.diff(inputs, append=2 * inputs[-1] - inputs[-2])
     before = np.searchsorted(inputs, outputs) - 1
-    if np.any(before < 0):
-        step["locked"] = False
-        return False
-    # Output edges counted in input periods, so a slipped input cycle shows as a step of 1
-    # or 3 and an edge near the input edge doesn't wrap.
-    position = before + (outputs - inputs[before]) / period
-    drift = position - 2 * np.arange(position.size)
-    step["phase_spread"] = float(np.ptp(drift))
-    step["locked"] = bool(step["phase_spread"] < PHASE_TOLERANCE)
-    return step["locked"]
+    outputs, before = outputs[before >= 0], before[before >= 0]
+    position = before + (outputs - inputs[before]) / periods[before]
+    return {"inputs": inputs, "outputs": outputs, "position": position}
 
 
-def side_margin(steps, side, kind):
-    """Largest offset that stays locked with every smaller offset on that side, else UNLOCKED."""
-    chosen = sorted((step for step in steps if step["side"] == side and step["kind"] == kind),
-                    key=lambda step: step["offset"])
-    if not chosen:
-        raise LockError(f"no {kind} step on the {side} side")
-    margin = UNLOCKED
-    for step in chosen:
-        if not step["locked"]:
-            break
-        margin = step["offset"]
-    return margin
+def window_times(part):
+    """Start and stop of a segment's judged window: its last window input cycles."""
+    if not part["window"]:
+        raise LockError(f"segment {part['name']} has no window")
+    return part["cycle_starts"][-part["window"]], part["stop"]
+
+
+def drift(track, begin, stop):
+    """Times and phase (input periods, less two a cycle) of the output edges from begin to stop."""
+    inside = (track["outputs"] >= begin) & (track["outputs"] < stop)
+    times = track["outputs"][inside]
+    return times, track["position"][inside] - 2 * np.arange(times.size)
+
+
+def window_lock(track, part):
+    """Lock over a segment's window: one output edge every two input cycles at a steady phase."""
+    begin, stop = window_times(part)
+    inputs = track["inputs"][(track["inputs"] >= begin) & (track["inputs"] < stop)]
+    if inputs.size < part["window"] - 1:
+        raise LockError(f"the input lost edges in {part['side']} {part['name']} "
+                        f"at {part['ghz']:.3f} GHz")
+    times, phase = drift(track, begin, stop)
+    part["count"] = int(times.size)
+    part["phase_spread"] = float(np.ptp(phase)) if times.size else float("nan")
+    part["locked"] = bool(times.size == part["window"] // 2 and part["phase_spread"] < PHASE_TOLERANCE)
+    return part["locked"]
+
+
+def beat_ghz(track, part):
+    """Beat of a step that slips, in input units (twice the output's), or None under two slips.
+
+    The phase moves two input periods a slip. Its crossings of the odd levels either side of
+    where the window starts are one beat apart, however unevenly the phase moves within a beat.
+    """
+    times, phase = drift(track, *window_times(part))
+    if times.size < 3:
+        return None
+    direction = 1.0 if phase[-1] >= phase[0] else -1.0
+    levels = phase[0] + direction * (1 + 2 * np.arange(int(abs(phase[-1] - phase[0]) // 2) + 1))
+    crossings = []
+    for level in levels:
+        past = np.nonzero(direction * (phase - level) >= 0)[0]
+        if not past.size or past[0] == 0:
+            continue
+        k = past[0]
+        share = (level - phase[k - 1]) / (phase[k] - phase[k - 1])
+        crossings.append(times[k - 1] + share * (times[k] - times[k - 1]))
+    if len(crossings) < 2:
+        return None
+    return 2 * (len(crossings) - 1) / (crossings[-1] - crossings[0]) / 1e9
+
+
+def frequency_at(segments, time):
+    """Input frequency (GHz) of the cycle that holds time."""
+    for part in segments:
+        if part["start"] <= time < part["stop"]:
+            index = np.searchsorted(part["cycle_starts"], time, side="right") - 1
+            return float(part["cycle_ghz"][index])
+    raise LockError(f"{time * 1e9:.3f} ns lies outside the stimulus")
+
+
+# edges
+
+def adler_edge(points, sign):
+    """Edge from two (GHz, beat GHz) points past it, by Adler: beat^2 = (f - centre)^2 - half^2.
+
+    None when the points do not fit one lock range on that side.
+    """
+    (f1, b1), (f2, b2) = points
+    if f1 == f2:
+        return None
+    centre = ((f1 ** 2 - f2 ** 2) - (b1 ** 2 - b2 ** 2)) / (2 * (f1 - f2))
+    half = (f1 - centre) ** 2 - b1 ** 2
+    if half <= 0 or sign * (f1 - centre) <= 0 or sign * (f2 - centre) <= 0:
+        return None
+    return centre + sign * math.sqrt(half)
+
+
+def judge_sweep(track, segments, side):
+    """A side of the sweep run: held out to its dwell, or the frequency where it dropped.
+
+    Returns (held, reference, drop GHz): reference is "end" when the span end itself locked.
+    """
+    parts = {part["name"]: part for part in segments if part["side"] == side}
+    end, dwell = parts["end"], parts["dwell"]
+    if not window_lock(track, end):
+        return False, "centre", end["ghz"]
+    _, settled = drift(track, *window_times(end))
+    times, phase = drift(track, window_times(end)[0], dwell["stop"])
+    departed = np.nonzero(np.abs(phase - np.mean(settled)) > SWEEP_TOLERANCE)[0]
+    dwell_locked = window_lock(track, dwell)
+    if not departed.size and dwell_locked:
+        return True, "end", dwell["ghz"]
+    if departed.size:
+        return False, "end", frequency_at(segments, times[departed[0]])
+    return False, "end", dwell["ghz"]
+
+
+def place_edge(track, segments, sign):
+    """Edge from a refinement run: (GHz, method), or (None, "unlocked") when the reference does not lock.
+
+    The edge lies between the last step that locks and the first that does not. A step just
+    inside the edge can still be settling and read unlocked without a beat, so Adler's relation
+    on the first two steps that beat places the edge between the last locked step and the
+    first beating one. Where it can't, the middle of the bracket stands. A run that locks at
+    every step gives its last step as a bound.
+    """
+    reference, *steps = segments
+    if not window_lock(track, reference):
+        return None, "unlocked"
+    verdicts = [window_lock(track, part) for part in steps]
+    if all(verdicts):
+        return steps[-1]["ghz"], "bound"
+    first = verdicts.index(False)
+    last = steps[first - 1]["ghz"] if first else reference["ghz"]
+    beats = []
+    for part, locked in zip(steps[first:], verdicts[first:]):
+        beat = None if locked else beat_ghz(track, part)
+        if beat is not None:
+            part["beat_ghz"] = beat
+            beats.append((part["ghz"], beat))
+    if len(beats) >= 2:
+        edge = adler_edge(beats[:2], sign)
+        if edge is not None and sign * (edge - last) >= 0 and sign * (beats[0][0] - edge) >= 0:
+            return edge, "beat"
+    return 0.5 * (last + steps[first]["ghz"]), "bracket"
+
+
+def margins(edge, ends, side):
+    """Margin of an edge beyond the span end and beyond the compliance end, in %."""
+    sign = SIDES[side]
+    if edge is None:
+        return UNLOCKED, UNLOCKED
+    span = sign * (edge - ends[side]) / ends[side] * 100
+    compliance = sign * (edge - ends[f"{side}_comp"]) / ends[f"{side}_comp"] * 100
+    return span, compliance
 
 
 def run_band(band, ends, folder):
+    """Both sides of one band: the sweep run, and a refinement run for each side that drops."""
+    folder = Path(folder)
     vdd = spice.corner_value("vdd")
-    steps = plan(ends)
-    spice.run(deck(band, steps, vdd), folder, f"band{band}")
-    table = spice.read_table(Path(folder) / "lock.txt")
-    (Path(folder) / "lock.txt").rename(Path(folder) / f"band{band}.txt")
-    check_run(table)
-    for step in steps:
-        step_lock(table["time"], table["v(injp)"], table["v(i)"], step, vdd)
-    centre = steps[0]
-    window = centre["stop"] - WINDOW * 1e-9 / centre["ghz"]
-    supply = -measure.mean(table["time"], table["i(vdd)"], window, centre["stop"]) * 1e6
-    return {"band": band, "steps": steps, "supply_ua": supply,
-            "span_low": side_margin(steps, "low", "span"),
-            "span_high": side_margin(steps, "high", "span"),
-            "comp_low": side_margin(steps, "low", "compliance"),
-            "comp_high": side_margin(steps, "high", "compliance")}
+    segments = sweep_plan(ends)
+    table = simulate(band, segments, vdd, folder, f"band{band}")
+    track = phase_track(table["time"], table["v(injp)"], table["v(i)"], vdd)
+    start = next(part for part in segments if part["name"] == "end")
+    supply = -measure.mean(table["time"], table["i(vdd)"], *window_times(start)) * 1e6
+    entry = {"band": band, "supply_ua": supply, "segments": segments, "refined": {}}
+    for side, sign in SIDES.items():
+        held, reference, drop = judge_sweep(track, segments, side)
+        if held:
+            edge, method = drop, "held"
+        else:
+            begin = ends[side] if reference == "end" else 0.5 * (ends["low"] + ends["high"])
+            steps = refine_plan(begin, drop, side)
+            refined = simulate(band, steps, vdd, folder, f"band{band}_{side}")
+            refined_track = phase_track(refined["time"], refined["v(injp)"], refined["v(i)"], vdd)
+            edge, method = place_edge(refined_track, steps, sign)
+            entry["refined"][side] = steps
+        span, compliance = margins(edge, ends, side)
+        entry[side] = {"edge_ghz": edge, "method": method, "bound": method in ("held", "bound"),
+                       "span_pct": span, "comp_pct": compliance}
+    return entry
+
+
+def worst(results, key):
+    """(value, band, side, bound) of the smallest margin; the figure is a bound when a bound sets it."""
+    ends = [(entry[side][key], entry["band"], side, entry[side]["bound"])
+            for entry in results for side in SIDES]
+    value, band, side, _ = min(ends, key=lambda item: item[0])
+    bound = any(item[3] and item[0] <= value for item in ends)
+    return value, band, side, bound
 
 
 def lock_ranges(folder, ends):
-    """Per-band results and the two figures: smallest span and compliance margins (%)."""
+    """Per-band edges and the two figures: smallest margins beyond the spans and the compliance ends (%)."""
     folder = Path(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = [run_band(band, ends[band], folder) for band in sorted(ends)]
     now = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (now.ru_utime - started.ru_utime) + (now.ru_stime - started.ru_stime)
-    margins = [(r[f"span_{side}"], r["band"], side) for r in results for side in ("low", "high")]
-    margin, band, side = min(margins, key=lambda entry: entry[0])
-    compliance = min(min(r["comp_low"], r["comp_high"]) for r in results)
-    return {"margin_pct": margin, "compliance_margin_pct": compliance,
-            "tail_step_ua": tail_step(results),
-            "worst_band": band, "worst_side": side, "lower_bound": margin >= SPAN_OFFSETS[-1],
-            "bands": results, "cpu_s": cpu}
+    margin, band, side, bound = worst(results, "span_pct")
+    compliance, comp_band, comp_side, comp_bound = worst(results, "comp_pct")
+    return {"margin_pct": margin, "worst_band": band, "worst_side": side, "lower_bound": bound,
+            "compliance_margin_pct": compliance, "compliance_band": comp_band,
+            "compliance_side": comp_side, "compliance_lower_bound": comp_bound,
+            "tail_step_ua": tail_step(results), "bands": results, "cpu_s": cpu}
 
 
 def tail_step(results):
-    """Smallest rise of the supply current at the span centre from one band to the next (uA).
+    """Smallest rise of the supply current at the low span end from one band to the next (uA).
 
     The divider's tail follows the code, so the current must rise with every band. None when
     the run holds no two neighbouring bands.
@@ -303,14 +496,41 @@ def tail_step(results):
     return bands.divider_step({r["band"]: r["supply_ua"] for r in results})
 
 
-def report(result):
-    """Text table of every step, for the run folder."""
-    rows = ["band side kind offset_pct ghz count phase_spread locked"]
+def edge_lines(result, ends):
+    """One line for each band end: its edge, or the largest step it held, and both margins."""
+    lines = []
     for entry in result["bands"]:
-        for step in entry["steps"]:
-            rows.append(f"{entry['band']} {step['side']} {step['kind']} {step['offset']:g} "
-                        f"{step['ghz']:.4f} {step.get('count', -1)} "
-                        f"{step.get('phase_spread', float('nan')):.4f} {int(step.get('locked', False))}")
+        band = entry["band"]
+        for side in SIDES:
+            figures = entry[side]
+            name = f"band {band:2d} {side:4s}:"
+            if figures["edge_ghz"] is None:
+                lines.append(f"{name} no lock at the span centre")
+            elif figures["bound"]:
+                lines.append(f"{name} held to {figures['edge_ghz']:.3f} GHz (the largest step), so its "
+                             f"edge lies beyond {figures['span_pct']:.1f} % past the span end "
+                             f"({ends[band][side]:.3f} GHz) and {figures['comp_pct']:.1f} % past the "
+                             f"compliance end")
+            else:
+                lines.append(f"{name} edge {figures['edge_ghz']:.3f} GHz ({figures['method']}), "
+                             f"{figures['span_pct']:.1f} % past the span end ({ends[band][side]:.3f} GHz) "
+                             f"and {figures['comp_pct']:.1f} % past the compliance end")
+    return lines
+
+
+def report(result):
+    """Text table of every judged segment, for the run folder."""
+    rows = ["band run side segment ghz count phase_spread locked beat_ghz"]
+    for entry in result["bands"]:
+        runs = [("sweep", entry["segments"])] + [(f"refine_{side}", steps)
+                                                 for side, steps in entry["refined"].items()]
+        for name, segments in runs:
+            for part in segments:
+                if not part["window"]:
+                    continue
+                rows.append(f"{entry['band']} {name} {part['side']} {part['name']} {part['ghz']:.4f} "
+                            f"{part.get('count', -1)} {part.get('phase_spread', float('nan')):.4f} "
+                            f"{int(part.get('locked', False))} {part.get('beat_ghz', float('nan')):.4f}")
     return "\n".join(rows) + "\n"
 
 
@@ -319,22 +539,22 @@ def report(result):
 def _fixed_deck(title, band, ghz, cycles, vdd, bias, initial=""):
     """One band at one input frequency, qdiv on its own supply so its power can be read."""
     netlist = spice.netlist()
-    steps = [{"kind": "fixed", "offset": 0.0, "ghz": ghz, "side": "fixed", "cycles": cycles}]
-    sources, stop = source_lines(steps, vdd)
+    parts = [segment("fixed", "fixed", cycles, ghz)]
+    times, values, stop = stimulus(parts, vdd)
     bits = [(band >> bit) & 1 for bit in range(4)]
-    max_step = 1 / (ghz * 1e9 * POINTS_PER_CYCLE)
-    lines = [f"* {title}", spice.header(), spice.OPTIONS, netlist,
-             "vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", *bias,
+    max_step = min(MAX_STEP, 1 / (ghz * 1e9 * POINTS_PER_CYCLE))
+    lines = [f"* {title}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
+             "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}", "vddq vddq 0 {vdd}", *bias,
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
-             "vslow slow 0 0", *sources,
+             f"vslow slow 0 {vdd:.4g}", *drive_lines(times, values, vdd),
              "xqdiv vddq 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv",
              *load_lines(netlist),
-             initial or f".ic v(i)={vdd} v(ib)=0 v(q)={vdd} v(qb)=0",
+             initial or f".ic v(i)={vdd} v(ib)=0",
              ".control", spice.WRDATA_SETUP.strip(),
              f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}" + (" uic" if initial else ""),
              "wrdata fixed.txt v(injp) v(i) v(ib) v(q) v(qb) v(buf_i) v(buf_q) v(nb) i(vddq)",
              ".endc", ".end"]
-    return "\n".join(lines) + "\n", steps[0]
+    return "\n".join(lines) + "\n", parts[0]
 
 
 def quality(folder, band, ghz, cycles=96):

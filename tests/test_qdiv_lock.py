@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -6,13 +7,13 @@ import pytest
 
 from fabricpll import qdiv_lock, spice
 from fabricpll.measure import MeasureError
-from fabricpll.qdiv_lock import UNLOCKED, LockError, side_margin, step_lock
+from fabricpll.qdiv_lock import UNLOCKED, LockError
 from test_bands import run_table
-from test_measure import PS, VDD, square
+from test_measure import PS, VDD
 
-GHZ = 4.0
-PERIOD = 1e-9 / GHZ
 CASES = Path(__file__).parent / "cases"
+GRID = 0.25 * PS
+DELAY = 12 * PS
 
 
 def write_table(path, table):
@@ -22,55 +23,110 @@ def write_table(path, table):
                header=" ".join(names), comments="")
 
 
-def output_wave(t, edges, width):
-    _, wave = square(edges, width, step=t[1] - t[0], stop=t[-1] + (t[1] - t[0]) / 2)
-    return wave
+def clock(t, rises, falls):
+    """0 or VDD on the grid t: high from each rise to the next fall."""
+    state = np.searchsorted(rises, t, side="right") - np.searchsorted(falls, t, side="right")
+    return np.where(state > 0, VDD, 0.0)
 
 
-def one_step(positions, cycles=20):
-    """Judge one step's window with output rises at positions, in input periods after the first input rise."""
-    step = {"kind": "span", "offset": 0.0, "ghz": GHZ, "side": "low", "cycles": cycles}
-    times, values, stop = qdiv_lock.stimulus([step], VDD)
-    t = np.arange(0.0, stop + 2 * PERIOD, 0.5 * PS)
-    injp = np.interp(t, times, values)
-    first = step["start"] + qdiv_lock.EDGE / 2
-    out = output_wave(t, first + np.asarray(positions) * PERIOD, 0.4 * PERIOD)
-    return step_lock(t, injp, out, step, VDD), step, (t, injp, out)
+def input_edges(segments):
+    starts = np.concatenate([part["cycle_starts"] for part in segments])
+    ghz = np.concatenate([part["cycle_ghz"] for part in segments])
+    return starts, ghz
 
 
-# Lock decision on one step
+def waves(segments, output_rises):
+    """injp from the stimulus (each rise DELAY after its cycle starts) and i from output_rises."""
+    _, _, stop = qdiv_lock.stimulus(segments, VDD)
+    starts, ghz = input_edges(segments)
+    t = np.arange(0.0, stop, GRID)
+    rises = starts + DELAY
+    injp = clock(t, rises, rises + 0.5e-9 / ghz)
+    output_rises = np.asarray(output_rises, dtype=float)
+    falls = output_rises + 0.5 * np.diff(output_rises, append=output_rises[-1] + 1e-9) \
+        if output_rises.size else output_rises
+    return t, injp, clock(t, output_rises, falls)
+
+
+def adler_outputs(segments, centre_ghz, half_ghz, step=0.5 * PS):
+    """Output rises of a divider that obeys Adler's equation, in input units.
+
+    The output's phase against half the input's, psi in output cycles, moves as
+    dpsi/dt = (f_in - centre) / 2 - (half / 2) sin(2 pi psi), so the divider locks for inputs
+    from centre - half to centre + half. It starts at its locked phase, or at 0 outside.
+    """
+    starts, ghz = input_edges(segments)
+    stop = segments[-1]["stop"]
+    offset = (ghz[0] - centre_ghz) / half_ghz
+    psi = math.asin(offset) / (2 * math.pi) if abs(offset) <= 1 else 0.0
+    times = np.arange(starts[0], stop, step)
+    cycle = np.searchsorted(starts, times, side="right") - 1
+    frequency = ghz[cycle] * 1e9
+    input_phase = cycle + (times - starts[cycle]) * frequency
+    psis = np.empty_like(times)
+    for index, f in enumerate(frequency):
+        psis[index] = psi
+        rate = 0.5 * (f - centre_ghz * 1e9) - 0.5 * half_ghz * 1e9 * math.sin(2 * math.pi * psi)
+        psi += rate * step
+    output_phase = input_phase / 2 - psis + 0.05
+    crossed = np.nonzero(np.floor(output_phase[1:]) > np.floor(output_phase[:-1]))[0]
+    level = np.floor(output_phase[crossed + 1])
+    share = (level - output_phase[crossed]) / (output_phase[crossed + 1] - output_phase[crossed])
+    return times[crossed] + share * step + DELAY
+
+
+def track_of(segments, output_rises):
+    t, injp, out = waves(segments, output_rises)
+    return qdiv_lock.phase_track(t, injp, out, VDD)
+
+
+def fixed(ghz, cycles=20, window=6):
+    parts = [qdiv_lock.segment("step", "high", cycles, ghz, window=window)]
+    qdiv_lock.stimulus(parts, VDD)
+    return parts
+
+
+def divided(parts, positions):
+    """Output rises at positions, in input periods after the first input rise."""
+    period = 1e-9 / parts[0]["ghz"]
+    return parts[0]["start"] + DELAY + np.asarray(positions, dtype=float) * period
+
+
+# Lock over one window
+
+def judge(positions, ghz=4.0):
+    parts = fixed(ghz)
+    track = track_of(parts, divided(parts, positions))
+    return qdiv_lock.window_lock(track, parts[0]), parts[0]
+
 
 def test_divide_by_two_reads_locked():
-    locked, step, _ = one_step(0.3 + 2 * np.arange(10))
+    locked, part = judge(0.3 + 2 * np.arange(10))
 
     assert locked is True
-    assert step["locked"] is True
-    assert step["count"] == 3
-    assert step["phase_spread"] == pytest.approx(0.0, abs=1e-3)
+    assert part["count"] == 3
+    assert part["phase_spread"] == pytest.approx(0.0, abs=1e-3)
 
 
 # the window is the last 6 of the step's 20 input periods
 @pytest.mark.parametrize("ratio, count", [(1, 6), (3, 2)])
 def test_wrong_division_reads_unlocked(ratio, count):
-    locked, step, _ = one_step(np.arange(0.3, 20, ratio))
+    locked, part = judge(np.arange(0.3, 20, ratio))
 
     assert locked is False
-    assert step["count"] == count
+    assert part["count"] == count
 
 
 @pytest.mark.parametrize("drift, locked", [(0.002, True), (0.015, False), (-0.015, False)])
 def test_drifting_phase_reads_unlocked(drift, locked):
-    # the phase moves 2 * drift input periods per output period, 4 * drift over the window's
-    # three output edges
-    result, step, _ = one_step(0.3 + 2 * (1 + drift) * np.arange(10))
+    # 2 * drift input periods per output period, 4 * drift over the window's three output edges
+    result, part = judge(0.3 + 2 * (1 + drift) * np.arange(10))
 
-    assert step["count"] == 3
-    assert step["phase_spread"] == pytest.approx(4 * abs(drift), abs=1e-3)
+    assert part["count"] == 3
+    assert part["phase_spread"] == pytest.approx(4 * abs(drift), abs=1e-3)
     assert result is locked
 
 
-# Window opens 14 input periods in. One output period of three or one input periods
-# slips a cycle inside it, which either moves an edge out of the window or keeps the count at 3.
 SLIPS = {
     "slow, count 3": [0.3, 2.3, 4.3, 6.3, 8.3, 10.3, 12.3, 14.3, 17.3, 19.3],
     "slow, count 2": [1.3, 3.3, 5.3, 7.3, 9.3, 11.3, 13.3, 15.3, 18.3],
@@ -81,41 +137,47 @@ SLIPS = {
 
 @pytest.mark.parametrize("positions", SLIPS.values(), ids=SLIPS.keys())
 def test_a_slipped_cycle_reads_unlocked(positions):
-    locked, step, _ = one_step(positions)
+    locked, part = judge(positions)
 
     assert locked is False
-    assert step["locked"] is False
+    assert part["locked"] is False
 
 
 def test_output_on_the_input_edge_reads_locked():
-    # 2.5 ps either side of the input rise, so the phase sits on the wrap point
-    locked, step, _ = one_step(1 + 2 * np.arange(10) + 0.01 * (-1) ** np.arange(10))
+    locked, part = judge(1 + 2 * np.arange(10) + 0.01 * (-1) ** np.arange(10))
 
-    assert step["count"] == 3
-    assert step["phase_spread"] == pytest.approx(0.02, abs=1e-3)
+    assert part["count"] == 3
+    assert part["phase_spread"] == pytest.approx(0.02, abs=1e-3)
     assert locked is True
 
 
 def test_dead_output_reads_unlocked():
-    locked, step, _ = one_step([])
+    locked, part = judge([])
 
     assert locked is False
-    assert step["count"] == 0
-
-
-# Missing and garbled waveforms
-
-def test_sparse_waveform_fails():
-    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
-    with pytest.raises(LockError, match="too few points"):
-        step_lock(t[::400], injp[::400], out[::400], step, VDD)
+    assert part["count"] == 0
 
 
 def test_input_that_stops_fails():
-    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
-    injp = np.where(t < step["stop"] - 6 * PERIOD, injp, 0.0)
-    with pytest.raises(LockError, match="lost edges"):
-        step_lock(t, injp, out, step, VDD)
+    parts = fixed(4.0)
+    t, injp, out = waves(parts, divided(parts, 0.3 + 2 * np.arange(10)))
+    injp = np.where(t < parts[0]["stop"] - 6e-9 / 4.0, injp, 0.0)
+    track = qdiv_lock.phase_track(t, injp, out, VDD)
+    with pytest.raises(LockError, match="input lost edges"):
+        qdiv_lock.window_lock(track, parts[0])
+
+
+def test_segment_without_a_window_fails():
+    parts = fixed(4.0, window=0)
+    track = track_of(parts, divided(parts, 0.3 + 2 * np.arange(10)))
+    with pytest.raises(LockError, match="has no window"):
+        qdiv_lock.window_lock(track, parts[0])
+
+
+@pytest.mark.parametrize("cycles, window", [(0, 0), (10, 12), (10, 5)])
+def test_a_bad_segment_fails(cycles, window):
+    with pytest.raises(LockError):
+        qdiv_lock.segment("step", "high", cycles, 4.0, window=window)
 
 
 def garbled(t, injp, out):
@@ -132,180 +194,270 @@ def garbled(t, injp, out):
 
 @pytest.mark.parametrize("case", ["nan output", "nan input", "time not rising", "text"])
 def test_garbled_waveform_fails(case):
-    _, step, waves = one_step(0.3 + 2 * np.arange(10))
-    t, injp, out = garbled(*waves)[case]
+    parts = fixed(4.0)
+    t, injp, out = garbled(*waves(parts, divided(parts, 0.3 + 2 * np.arange(10))))[case]
     with pytest.raises(MeasureError):
-        step_lock(t, injp, out, step, VDD)
-
-
-def test_step_without_its_times_fails():
-    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
-    del step["stop"]
-    with pytest.raises(KeyError):
-        step_lock(t, injp, out, step, VDD)
+        qdiv_lock.phase_track(t, injp, out, VDD)
 
 
 def test_nan_time_fails():
-    _, step, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
-    t = t.copy()
+    parts = fixed(4.0)
+    t, injp, out = waves(parts, divided(parts, 0.3 + 2 * np.arange(10)))
     t[10] = np.nan
     with pytest.raises(LockError, match="non-finite time"):
-        step_lock(t, injp, out, step, VDD)
+        qdiv_lock.phase_track(t, injp, out, VDD)
 
 
-# Whole-run checks
+# Beat of a divider that slips
 
-def lock_run():
-    _, _, (t, injp, out) = one_step(0.3 + 2 * np.arange(10))
-    return {"time": t, "v(injp)": injp, "v(i)": out, "v(q)": np.zeros_like(t),
-            "i(vdd)": np.full(t.size, -250e-6)}
+@pytest.mark.parametrize("ghz", [4.95, 5.3, 2.7, 2.35])
+def test_beat_of_a_known_adler_divider(ghz):
+    # locks from 3.0 to 4.8 GHz: outside, the beat is sqrt((f - 3.9)^2 - 0.9^2) in input units
+    parts = fixed(ghz, cycles=160, window=120)
+    track = track_of(parts, adler_outputs(parts, 3.9, 0.9))
+    expected = math.sqrt((ghz - 3.9) ** 2 - 0.9 ** 2)
 
-
-def test_a_clean_run_passes_its_checks():
-    qdiv_lock.check_run(lock_run())
-
-
-@pytest.mark.parametrize("name", ["time", "i(vdd)", "v(i)"])
-def test_nan_in_the_run_fails(name):
-    table = lock_run()
-    table[name][123] = np.nan
-    with pytest.raises(LockError, match=rf"non-finite values in {re.escape(name)}"):
-        qdiv_lock.check_run(table)
+    assert qdiv_lock.window_lock(track, parts[0]) is False
+    assert qdiv_lock.beat_ghz(track, parts[0]) == pytest.approx(expected, rel=0.02)
 
 
-@pytest.mark.parametrize("current", [-1e7, 1e7, -0.2])
-def test_a_non_physical_supply_current_fails(current):
-    table = lock_run()
-    table["i(vdd)"][0] = current
-    with pytest.raises(LockError, match=r"supply current .* at 0.000 ns, a non-physical solution"):
-        qdiv_lock.check_run(table)
+def test_beat_needs_two_slips():
+    # 4.82 GHz beats every 60 input cycles or so, and the window holds 40
+    parts = fixed(4.82, cycles=48, window=40)
+    track = track_of(parts, adler_outputs(parts, 3.9, 0.9))
+
+    assert qdiv_lock.beat_ghz(track, parts[0]) is None
 
 
-def test_a_run_without_its_supply_fails():
-    table = lock_run()
-    del table["i(vdd)"]
-    with pytest.raises(LockError, match=r"lacks i\(vdd\)"):
-        qdiv_lock.check_run(table)
+def test_a_locked_step_has_no_beat():
+    parts = fixed(4.5, cycles=48, window=40)
+    track = track_of(parts, adler_outputs(parts, 3.9, 0.9))
+
+    assert qdiv_lock.window_lock(track, parts[0]) is True
+    assert qdiv_lock.beat_ghz(track, parts[0]) is None
 
 
-def test_a_run_with_time_going_back_fails():
-    table = lock_run()
-    table["time"][[50, 51]] = table["time"][[51, 50]]
-    with pytest.raises(LockError, match="time does not rise"):
-        qdiv_lock.check_run(table)
+# Edge from beats by Adler's relation
+
+def adler_points(centre, half, frequencies):
+    return [(f, math.sqrt((f - centre) ** 2 - half ** 2)) for f in frequencies]
 
 
-# Step plan
-
-def test_plan_walks_outward_from_the_centre():
-    ends = {"low_comp": 3.9, "low": 4.0, "high": 4.5, "high_comp": 4.6}
-    steps = qdiv_lock.plan(ends)
-    table = [(step["side"], step["kind"], step["offset"], round(step["ghz"], 6)) for step in steps]
-
-    assert table == [
-        ("acquire", "centre", 0.0, 4.25),
-        ("low", "span", 0.0, 4.0), ("low", "compliance", 0.0, 3.9), ("low", "span", 5.0, 3.8),
-        ("low", "compliance", 3.0, 3.783), ("low", "span", 10.0, 3.6), ("low", "span", 20.0, 3.2),
-        ("acquire", "centre", 0.0, 4.25),
-        ("high", "span", 0.0, 4.5), ("high", "compliance", 0.0, 4.6), ("high", "span", 5.0, 4.725),
-        ("high", "compliance", 3.0, 4.738), ("high", "span", 10.0, 4.95), ("high", "span", 20.0, 5.4),
-    ]
-    assert [step["cycles"] for step in steps] == [18] + [10] * 6 + [18] + [10] * 6
+@pytest.mark.parametrize("sign, frequencies, edge", [
+    (1, (4.9, 5.1), 4.8), (1, (5.1, 4.9), 4.8), (-1, (2.9, 2.7), 3.0), (-1, (2.7, 2.9), 3.0)])
+def test_adler_edge_from_two_points(sign, frequencies, edge):
+    points = adler_points(3.9, 0.9, frequencies)
+    assert qdiv_lock.adler_edge(points, sign) == pytest.approx(edge, rel=1e-9)
 
 
-def test_stimulus_keeps_each_step_frequency():
-    steps = qdiv_lock.plan({"low_comp": 3.9, "low": 4.0, "high": 4.5, "high_comp": 4.6})
-    times, values, stop = qdiv_lock.stimulus(steps, VDD)
+def test_adler_edge_is_not_the_beat_in_output_units():
+    # beats halved, as an output-unit beat would be, put the edge well away from 4.8 GHz
+    points = [(f, beat / 2) for f, beat in adler_points(3.9, 0.9, (4.9, 5.1))]
+    assert qdiv_lock.adler_edge(points, 1) != pytest.approx(4.8, rel=0.01)
+
+
+def test_adler_edge_from_points_that_fit_no_range():
+    assert qdiv_lock.adler_edge([(4.9, 0.4), (5.1, 0.3)], 1) is None
+    assert qdiv_lock.adler_edge([(4.9, 0.4), (4.9, 0.5)], 1) is None
+    assert qdiv_lock.adler_edge(adler_points(3.9, 0.9, (4.9, 5.1)), -1) is None
+
+
+# Sweep run: held, or dropped near a known edge
+
+BAND = {"low_comp": 3.685, "low": 3.75, "high": 4.17, "high_comp": 4.235}
+FAR = {"low": 3.75 * (1 - qdiv_lock.REACH / 100), "high": 4.17 * (1 + qdiv_lock.REACH / 100)}
+
+
+def sweep(centre, half, ends=BAND):
+    segments = qdiv_lock.sweep_plan(ends)
+    qdiv_lock.stimulus(segments, VDD)
+    track = track_of(segments, adler_outputs(segments, centre, half))
+    return segments, track
+
+
+def test_sweep_plan_walks_out_from_each_span_end():
+    segments = qdiv_lock.sweep_plan(BAND)
+    table = [(part["side"], part["name"], round(part["ghz"], 4), round(part["stop_ghz"], 4))
+             for part in segments]
+
+    assert [row[:2] for row in table] == [("low", "end"), ("low", "sweep"), ("low", "dwell"),
+                                          ("high", "return"), ("high", "end"), ("high", "sweep"),
+                                          ("high", "dwell")]
+    assert table[0][2] == 3.75 and table[4][2] == 4.17
+    assert table[2][2] == pytest.approx(FAR["low"], abs=1e-4)
+    assert table[6][2] == pytest.approx(FAR["high"], abs=1e-4)
+    # the sweeps step about SWEEP_RATE a cycle between the end and the dwell, and the run
+    # glides back up from the low dwell to the high end
+    low, back, high = segments[1], segments[3], segments[5]
+    assert FAR["low"] < back["ghz"] < back["stop_ghz"] < 4.17
+    assert 3.75 > low["ghz"] > low["stop_ghz"] > FAR["low"]
+    assert 4.17 < high["ghz"] < high["stop_ghz"] < FAR["high"]
+    assert low["cycles"] == round(math.log(3.75 / FAR["low"]) / qdiv_lock.SWEEP_RATE)
+    assert segments[2]["window"] == qdiv_lock.DWELL_WINDOW
+
+
+def test_stimulus_keeps_each_cycle_frequency_and_phase():
+    segments = qdiv_lock.sweep_plan(BAND)
+    times, values, stop = qdiv_lock.stimulus(segments, VDD)
     t = np.arange(0.0, stop, 0.5 * PS)
     rises = qdiv_lock.measure.crossings(t, np.interp(t, times, values), VDD / 2)
+    starts, ghz = input_edges(segments)
 
-    assert rises.size == sum(step["cycles"] for step in steps)
-    assert stop == steps[-1]["stop"]
-    for before, after in zip(steps[:-1], steps[1:]):
+    assert rises.size == sum(part["cycles"] for part in segments) == starts.size
+    assert stop == segments[-1]["stop"]
+    for before, after in zip(segments[:-1], segments[1:]):
         assert after["start"] == before["stop"]
-    for step in steps:
-        inside = rises[(rises > step["start"]) & (rises < step["stop"])]
-        assert inside.size == step["cycles"]
-        assert np.diff(inside) == pytest.approx(np.full(inside.size - 1, 1e-9 / step["ghz"]), abs=1e-3 * PS)
+    # each rise lies a half ramp after its cycle start, and the next comes one period later
+    assert rises - starts == pytest.approx(0.5 * qdiv_lock.RING_EDGE * 1e-9 / ghz, abs=0.5 * PS)
+    assert np.diff(starts) == pytest.approx(1e-9 / ghz[:-1], rel=1e-9)
 
 
-# Margin bookkeeping
+def test_a_wide_range_holds_both_sides():
+    # locks from 2.0 to 6.0 GHz, beyond both dwells
+    segments, track = sweep(4.0, 2.0)
 
-def judged(side, kind, verdicts):
-    offsets = qdiv_lock.SPAN_OFFSETS if kind == "span" else qdiv_lock.COMPLIANCE_OFFSETS
-    return [{"side": side, "kind": kind, "offset": offset, "locked": locked}
-            for offset, locked in zip(offsets, verdicts)]
+    assert qdiv_lock.judge_sweep(track, segments, "low") == (True, "end", pytest.approx(FAR["low"]))
+    assert qdiv_lock.judge_sweep(track, segments, "high") == (True, "end", pytest.approx(FAR["high"]))
 
 
-@pytest.mark.parametrize("kind, verdicts, margin", [
-    ("span", (True,) * 4, 20.0),
-    ("span", (True, True, True, False), 10.0),
-    ("span", (True, True, False, True), 5.0),
-    ("span", (True, True, False, False), 5.0),
-    ("span", (True, False, True, True), 0.0),
-    ("span", (False, True, True, True), UNLOCKED),
-    ("compliance", (True, False), 0.0),
-    ("compliance", (False, True), UNLOCKED),
+@pytest.mark.parametrize("side, centre, half, edge", [
+    ("high", 3.585, 1.085, 4.670),   # edge 12 % beyond 4.17 GHz, other edge 2.5 GHz
+    ("low", 4.9, 1.6, 3.3),          # edge 12 % below 3.75 GHz, other edge 6.5 GHz
 ])
-@pytest.mark.parametrize("side", ["low", "high"])
-@pytest.mark.parametrize("order", ["outward", "inward"])
-def test_side_margin_is_the_largest_offset_locked_all_the_way(kind, verdicts, margin, side, order):
-    other = "high" if side == "low" else "low"
-    steps = judged(side, kind, verdicts) + judged(other, kind, [False] * 7) + judged(side, "centre", [False])
-    if order == "inward":
-        steps.reverse()
+def test_a_sweep_drops_just_past_a_known_edge(side, centre, half, edge):
+    segments, track = sweep(centre, half)
+    held, reference, drop = qdiv_lock.judge_sweep(track, segments, side)
+    other = qdiv_lock.judge_sweep(track, segments, "low" if side == "high" else "high")
+    sign = qdiv_lock.SIDES[side]
 
-    assert side_margin(steps, side, kind) == margin
-
-
-def test_side_margin_without_its_steps_fails():
-    with pytest.raises(LockError, match="no compliance step on the high side"):
-        side_margin(judged("high", "span", [True] * 3), "high", "compliance")
-    with pytest.raises(KeyError):
-        side_margin([{"side": "low", "kind": "span", "offset": 0.0}], "low", "span")
+    # the sweep only brackets the edge: it drops past it and at the dwell at the latest
+    dwell = next(part["ghz"] for part in segments if part["side"] == side and part["name"] == "dwell")
+    assert (held, reference) == (False, "end")
+    assert 0 < sign * (drop - edge) <= sign * (dwell - edge)
+    assert other[0] is True
 
 
-MARGINS = {
-    "low span": ((20.0, 20.0, 0.0, 0.0), (6.0, 15.0, 0.0, 0.0), 6.0, 0.0, "low"),
-    "high span": ((20.0, 15.0, 0.0, 0.0), (15.0, 10.0, 0.0, 0.0), 10.0, 0.0, "high"),
-    "span unlocked": ((3.0, 1.0, 0.0, 0.0), (3.0, UNLOCKED, 0.0, 0.0), UNLOCKED, 0.0, "high"),
-    "low compliance": ((20.0, 20.0, 3.0, 3.0), (20.0, 15.0, UNLOCKED, 3.0), 15.0, UNLOCKED, "high"),
-    "high compliance": ((20.0, 20.0, 3.0, 0.0), (10.0, 20.0, 3.0, 3.0), 10.0, 0.0, "low"),
+def test_a_span_end_outside_the_range_refers_to_the_centre():
+    # locks from 3.9 to 6.0 GHz, so the low span end (3.75 GHz) does not
+    segments, track = sweep(4.95, 1.05)
+
+    assert qdiv_lock.judge_sweep(track, segments, "low") == (False, "centre", 3.75)
+
+
+# Refinement: the edge placed between steps
+
+def refine(side, reference, drop, centre, half, outputs=None):
+    segments = qdiv_lock.refine_plan(reference, drop, side)
+    qdiv_lock.stimulus(segments, VDD)
+    rises = adler_outputs(segments, centre, half) if outputs is None else outputs(segments)
+    track = track_of(segments, rises)
+    return qdiv_lock.place_edge(track, segments, qdiv_lock.SIDES[side]), segments
+
+
+@pytest.mark.parametrize("side, reference, drop, centre, half, edge", [
+    ("high", 4.17, 4.95, 3.585, 1.085, 4.670),
+    ("low", 3.75, 3.10, 4.9, 1.6, 3.3),
+])
+def test_refinement_places_a_known_edge_from_the_beat(side, reference, drop, centre, half, edge):
+    (placed, method), segments = refine(side, reference, drop, centre, half)
+
+    assert method == "beat"
+    assert placed == pytest.approx(edge, rel=0.005)
+    assert [part["ghz"] for part in segments[1:]] == pytest.approx(
+        [reference + k * (drop - reference) / 4 for k in range(1, 6)])
+
+
+def test_refinement_that_locks_throughout_gives_a_bound():
+    # the last step, 4.5825 GHz, is still 1.9 % inside the edge at 4.670 GHz
+    (placed, method), _ = refine("high", 4.17, 4.5, 3.585, 1.085)
+
+    assert (placed, method) == (pytest.approx(4.5825), "bound")
+
+
+def test_refinement_without_lock_at_its_reference_gives_no_edge():
+    (placed, method), _ = refine("high", 5.0, 5.5, 3.585, 1.085)
+
+    assert (placed, method) == (None, "unlocked")
+
+
+def toggle(segments, top=4.5):
+    """A divider that divides by two up to top GHz and by three above: no beat to fit."""
+    starts, ghz = input_edges(segments)
+    rises, count = [], 0
+    for start, frequency in zip(starts, ghz):
+        if count % (2 if frequency <= top else 3) == 0:
+            rises.append(start + DELAY + 0.3e-9 / frequency)
+        count += 1
+    return np.array(rises)
+
+
+def test_refinement_of_an_abrupt_drop_falls_back_to_the_bracket():
+    (placed, method), segments = refine("high", 4.17, 4.97, 0, 0, outputs=toggle)
+
+    # steps at 4.37, 4.57, 4.77, 4.97 and 5.17 GHz: 4.37 locks, 4.57 does not
+    assert method == "bracket"
+    assert placed == pytest.approx(0.5 * (4.37 + 4.57))
+
+
+# Margins and the worst band end
+
+def test_margins_beyond_the_span_and_compliance_ends():
+    assert qdiv_lock.margins(4.670, BAND, "high") == pytest.approx(
+        (100 * (4.670 / 4.17 - 1), 100 * (4.670 / 4.235 - 1)))
+    assert qdiv_lock.margins(3.3, BAND, "low") == pytest.approx(
+        (100 * (1 - 3.3 / 3.75), 100 * (1 - 3.3 / 3.685)))
+    # an edge inside the span is a negative margin
+    assert qdiv_lock.margins(4.0, BAND, "high")[0] < 0
+    assert qdiv_lock.margins(None, BAND, "low") == (UNLOCKED, UNLOCKED)
+
+
+def band_entry(band, low, high, low_bound=False, high_bound=False):
+    return {"band": band, "supply_ua": 300.0,
+            "low": {"span_pct": low, "comp_pct": low - 2, "bound": low_bound},
+            "high": {"span_pct": high, "comp_pct": high - 2, "bound": high_bound}}
+
+
+WORST = {
+    "measured low": ([(3, 12.0, 25.0, False, True), (9, 25.0, 25.0, True, True)], 12.0, 3, "low", False),
+    "measured high": ([(3, 25.0, 25.0, True, True), (9, 25.0, 8.5, True, False)], 8.5, 9, "high", False),
+    "bound below": ([(3, 25.0, 25.0, True, True), (9, 30.0, 27.0, False, False)], 25.0, 3, "low", True),
+    "unlocked": ([(3, UNLOCKED, 25.0, False, True), (9, 4.0, 25.0, False, True)], UNLOCKED, 3, "low", False),
 }
 
 
-@pytest.mark.parametrize("worst_first", [True, False])
-@pytest.mark.parametrize("good, bad, margin, compliance, side", MARGINS.values(), ids=MARGINS.keys())
-def test_lock_ranges_take_the_worst_band_in_either_order(monkeypatch, tmp_path, good, bad, margin,
-                                                         compliance, side, worst_first):
-    figures = {3: bad, 9: good} if worst_first else {3: good, 9: bad}
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("rows, value, band, side, bound", WORST.values(), ids=WORST.keys())
+def test_worst_band_end_in_either_order(rows, value, band, side, bound, reverse):
+    results = [band_entry(*row) for row in rows]
+    if reverse:
+        results.reverse()
+
+    assert qdiv_lock.worst(results, "span_pct") == (value, band, side, bound)
+
+
+def test_a_bound_equal_to_the_smallest_edge_makes_the_figure_a_bound():
+    results = [band_entry(3, 25.0, 25.0, True, True), band_entry(9, 25.0, 30.0)]
+    assert qdiv_lock.worst(results, "span_pct")[3] is True
+
+
+def test_lock_ranges_give_both_figures_and_the_tail_step(monkeypatch, tmp_path):
+    rows = {0: (25.0, 25.0, True, True), 1: (25.0, 9.0, True, False), 2: (14.0, 25.0, False, True)}
+    currents = {0: 291.0, 1: 302.0, 2: 290.0}
 
     def run_band(band, ends, folder):
-        names = ("span_low", "span_high", "comp_low", "comp_high")
-        return {"band": band, "steps": [], "supply_ua": 300.0, **dict(zip(names, figures[band]))}
+        entry = band_entry(band, *rows[band])
+        entry["supply_ua"] = currents[band]
+        return entry
 
     monkeypatch.setattr(qdiv_lock, "run_band", run_band)
-    result = qdiv_lock.lock_ranges(tmp_path, {3: {}, 9: {}})
+    result = qdiv_lock.lock_ranges(tmp_path, {2: {}, 0: {}, 1: {}})
 
-    assert result["margin_pct"] == margin
-    assert result["compliance_margin_pct"] == compliance
-    assert result["worst_band"] == (3 if worst_first else 9)
-    assert result["worst_side"] == side
+    assert (result["margin_pct"], result["worst_band"], result["worst_side"]) == (9.0, 1, "high")
     assert result["lower_bound"] is False
-    assert [entry["band"] for entry in result["bands"]] == [3, 9]
-
-
-@pytest.mark.parametrize("last, bound", [(20.0, True), (15.0, False)])
-def test_a_margin_at_the_last_step_is_a_lower_bound(monkeypatch, tmp_path, last, bound):
-    def run_band(band, ends, folder):
-        return {"band": band, "steps": [], "span_low": 20.0, "span_high": last,
-                "comp_low": 3.0, "comp_high": 3.0, "supply_ua": 300.0}
-
-    monkeypatch.setattr(qdiv_lock, "run_band", run_band)
-    result = qdiv_lock.lock_ranges(tmp_path, {0: {}, 15: {}})
-
-    assert result["margin_pct"] == last
-    assert result["lower_bound"] is bound
+    assert (result["compliance_margin_pct"], result["compliance_band"]) == (7.0, 1)
+    assert result["tail_step_ua"] == pytest.approx(-12.0)
+    assert [entry["band"] for entry in result["bands"]] == [0, 1, 2]
+    assert result["cpu_s"] >= 0.0
 
 
 # Supply current from band to band
@@ -330,99 +482,162 @@ def test_tail_step_needs_two_neighbouring_bands():
     assert qdiv_lock.tail_step(supplies({4: 300.0, 9: 200.0})) is None
 
 
-def test_lock_ranges_give_the_tail_step(monkeypatch, tmp_path):
-    currents = {0: 291.0, 1: 302.0, 2: 290.0}
+# One band end to end, the simulator replaced by an Adler divider
 
-    def run_band(band, ends, folder):
-        return {"band": band, "steps": [], "span_low": 20.0, "span_high": 20.0,
-                "comp_low": 3.0, "comp_high": 3.0, "supply_ua": currents[band]}
-
-    monkeypatch.setattr(qdiv_lock, "run_band", run_band)
-    assert qdiv_lock.lock_ranges(tmp_path, {2: {}, 0: {}, 1: {}})["tail_step_ua"] == pytest.approx(-12.0)
+def lock_table(segments, centre, half):
+    t, injp, out = waves(segments, adler_outputs(segments, centre, half))
+    return {"time": t, "v(injp)": injp, "v(i)": out, "v(q)": np.zeros_like(t),
+            "i(vdd)": np.full(t.size, -300e-6)}
 
 
-# One band end to end, with the simulator replaced by a divider that locks from 3.70 to 4.30 GHz
+def fake_simulator(monkeypatch, centre, half, decks):
+    """spice.run writes what an Adler divider would give for the deck's plan."""
+    plans = []
+    original = qdiv_lock.refine_plan
 
-def divider_table(steps, lock_range=(3.70, 4.30), free_ghz=1.98):
-    times, values, stop = qdiv_lock.stimulus(steps, VDD)
-    edges = []
-    for step in steps:
-        period = 1e-9 / step["ghz"]
-        first = step["start"] + qdiv_lock.EDGE / 2
-        if lock_range[0] <= step["ghz"] <= lock_range[1]:
-            edges += list(first + 0.3 * period + 2 * period * np.arange(step["cycles"] // 2))
-        else:
-            edges += list(np.arange(first + 0.3 * period, step["stop"], 1e-9 / free_ghz))
-    edges = np.array(edges)
-    t = np.arange(0.0, stop + 1e-9, 1 * PS)
-    widths = 0.4 * np.diff(edges, append=edges[-1] + 1e-9)
-    return {"time": t, "v(injp)": np.interp(t, times, values), "v(i)": output_wave(t, edges, widths),
-            "v(q)": np.zeros_like(t), "i(vdd)": np.where(t < steps[0]["stop"], -300e-6, -500e-6)}
-
-
-def test_band_margins_from_a_known_lock_range(monkeypatch, tmp_path, typical):
-    ends = qdiv_lock.nominal_ends([5])[5]
-    decks = []
+    def refine_plan(reference, drop, side):
+        plans.append((reference, drop, side))
+        return original(reference, drop, side)
 
     def run(deck, folder, name="run"):
         decks.append(deck)
-        write_table(folder / "lock.txt", divider_table(qdiv_lock.plan(ends), (3.50, 4.30)))
+        segments = original(*plans.pop(0)) if "_" in name else qdiv_lock.sweep_plan(BAND)
+        qdiv_lock.stimulus(segments, VDD)
+        write_table(Path(folder) / f"{name}.txt", lock_table(segments, centre, half))
         return ""
 
     monkeypatch.setattr(spice, "run", run)
-    result = qdiv_lock.run_band(5, ends, tmp_path)
+    monkeypatch.setattr(qdiv_lock, "refine_plan", refine_plan)
 
-    # band 5 spans 3.75 to 4.17 GHz, its compliance ends 3.685 and 4.235 GHz: against a lock
-    # range of 3.50 to 4.30 GHz, 5 % below (3.5625) locks and 10 % (3.375) does not, 3 % below
-    # the low compliance end (3.574) locks, 5 % above (4.3785) and 3 % above the high
-    # compliance end (4.362) do not
-    assert decks[0].startswith("* qdiv lock, band 5\n")
+
+def test_band_run_holds_a_wide_range(monkeypatch, tmp_path, typical):
+    decks = []
+    fake_simulator(monkeypatch, 4.0, 2.0, decks)
+    entry = qdiv_lock.run_band(5, BAND, tmp_path)
+
+    assert len(decks) == 1
+    assert decks[0].startswith("* qdiv lock, band 5, band5\n")
     assert "vb0 b0 0 0.7\nvb1 b1 0 0\nvb2 b2 0 0.7\nvb3 b3 0 0\n" in decks[0]
+    for side, far in FAR.items():
+        assert entry[side]["method"] == "held" and entry[side]["bound"] is True
+        assert entry[side]["edge_ghz"] == pytest.approx(far)
+        assert entry[side]["span_pct"] == pytest.approx(qdiv_lock.REACH)
+    assert entry["supply_ua"] == pytest.approx(300.0, rel=1e-3)
     assert (tmp_path / "band5.txt").is_file()
-    assert result["span_low"] == 5.0
-    assert result["comp_low"] == 3.0
-    assert result["span_high"] == 0.0
-    assert result["comp_high"] == 0.0
-    assert all(step["count"] == 3 for step in result["steps"] if step["locked"])
-    # the supply figure reads the centre step only, which draws 300 uA
-    assert result["supply_ua"] == pytest.approx(300.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("lock_range, low, high", [((3.20, 4.50), 10.0, 5.0),
-                                                    ((3.40, 5.20), 5.0, 20.0)])
-def test_band_margins_find_the_edge_of_a_wide_lock_range(monkeypatch, tmp_path, typical,
-                                                         lock_range, low, high):
-    # band 5 spans 3.75 to 4.17 GHz: 3.20 GHz is 14.7 % below, 3.40 GHz 9.3 %; 4.50 GHz is
-    # 7.9 % above, 5.20 GHz 24.7 %
-    ends = qdiv_lock.nominal_ends([5])[5]
+def test_band_run_refines_the_side_that_drops(monkeypatch, tmp_path, typical):
+    decks = []
+    fake_simulator(monkeypatch, 3.585, 1.085, decks)
+    entry = qdiv_lock.run_band(5, BAND, tmp_path)
 
-    def run(deck, folder, name="run"):
-        write_table(folder / "lock.txt", divider_table(qdiv_lock.plan(ends), lock_range))
-        return ""
+    assert len(decks) == 2
+    assert decks[1].startswith("* qdiv lock, band 5, band5_high\n")
+    assert entry["low"]["method"] == "held"
+    assert entry["high"]["method"] == "beat" and entry["high"]["bound"] is False
+    assert entry["high"]["edge_ghz"] == pytest.approx(4.670, rel=0.005)
+    assert entry["high"]["span_pct"] == pytest.approx(100 * (4.670 / 4.17 - 1), abs=0.5)
+    assert "high" in entry["refined"] and "low" not in entry["refined"]
 
-    monkeypatch.setattr(spice, "run", run)
-    result = qdiv_lock.run_band(5, ends, tmp_path)
 
-    assert result["span_low"] == low
-    assert result["span_high"] == high
+def test_edge_lines_name_bounds_and_edges():
+    result = {"bands": [{"band": 5,
+                         "low": {"edge_ghz": 2.8125, "method": "held", "bound": True,
+                                 "span_pct": 25.0, "comp_pct": 23.68},
+                         "high": {"edge_ghz": 4.67, "method": "beat", "bound": False,
+                                  "span_pct": 11.99, "comp_pct": 10.27}},
+                        {"band": 6, "low": {"edge_ghz": None}, "high": {"edge_ghz": None}}]}
+    lines = qdiv_lock.edge_lines(result, {5: BAND, 6: BAND})
+
+    assert lines[0] == ("band  5 low : held to 2.812 GHz (the largest step), so its edge lies "
+                        "beyond 25.0 % past the span end (3.750 GHz) and 23.7 % past the "
+                        "compliance end")
+    assert lines[1] == ("band  5 high: edge 4.670 GHz (beat), 12.0 % past the span end "
+                        "(4.170 GHz) and 10.3 % past the compliance end")
+    assert lines[2] == "band  6 low : no lock at the span centre"
+
+
+# Whole-run checks
+
+def lock_run():
+    segments = fixed(4.0)
+    t, injp, out = waves(segments, divided(segments, 0.3 + 2 * np.arange(10)))
+    return {"time": t, "v(injp)": injp, "v(i)": out, "v(q)": np.zeros_like(t),
+            "i(vdd)": np.full(t.size, -250e-6)}, segments[-1]["stop"]
+
+
+def test_a_clean_run_passes_its_checks():
+    table, stop = lock_run()
+    qdiv_lock.check_run(table, stop)
+
+
+@pytest.mark.parametrize("name", ["time", "i(vdd)", "v(i)"])
+def test_nan_in_the_run_fails(name):
+    table, _ = lock_run()
+    table[name][123] = np.nan
+    with pytest.raises(LockError, match=rf"non-finite values in {re.escape(name)}"):
+        qdiv_lock.check_run(table)
+
+
+@pytest.mark.parametrize("current", [-1e7, 1e7, -0.2])
+def test_a_non_physical_supply_current_fails(current):
+    table, _ = lock_run()
+    table["i(vdd)"][0] = current
+    with pytest.raises(LockError, match=r"supply current .* at 0.000 ns, a non-physical solution"):
+        qdiv_lock.check_run(table)
+
+
+def test_a_run_without_its_supply_fails():
+    table, _ = lock_run()
+    del table["i(vdd)"]
+    with pytest.raises(LockError, match=r"lacks i\(vdd\)"):
+        qdiv_lock.check_run(table)
+
+
+def test_a_run_with_time_going_back_fails():
+    table, _ = lock_run()
+    table["time"][[50, 51]] = table["time"][[51, 50]]
+    with pytest.raises(LockError, match="time does not rise"):
+        qdiv_lock.check_run(table)
+
+
+def test_a_truncated_run_fails():
+    table, stop = lock_run()
+    short = {name: column[: column.size // 2] for name, column in table.items()}
+    with pytest.raises(LockError, match="ends at .* before its stimulus"):
+        qdiv_lock.check_run(short, stop)
 
 
 @pytest.mark.parametrize("case, error", [("qdiv_lock_supply_spike.txt", LockError),
                                          ("qdiv_lock_nan_time.txt", spice.SpiceError)])
 def test_band_run_with_a_broken_waveform_fails(monkeypatch, tmp_path, typical, case, error):
     def run(deck, folder, name="run"):
-        (folder / "lock.txt").write_text((CASES / case).read_text())
+        (Path(folder) / f"{name}.txt").write_text((CASES / case).read_text())
         return ""
 
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(error, match="non-physical|non-finite"):
-        qdiv_lock.run_band(5, qdiv_lock.nominal_ends([5])[5], tmp_path)
+        qdiv_lock.run_band(5, BAND, tmp_path)
 
 
 def test_band_run_without_its_waveform_fails(monkeypatch, tmp_path, typical):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name="run": "")
     with pytest.raises(spice.SpiceError, match="missing waveform"):
-        qdiv_lock.run_band(5, qdiv_lock.nominal_ends([5])[5], tmp_path)
+        qdiv_lock.run_band(5, BAND, tmp_path)
+
+
+def test_band_run_with_a_truncated_waveform_fails(monkeypatch, tmp_path, typical):
+    def run(deck, folder, name="run"):
+        segments = qdiv_lock.sweep_plan(BAND)
+        qdiv_lock.stimulus(segments, VDD)
+        table = lock_table(segments, 4.0, 2.0)
+        cut = {key: value[: value.size * 2 // 3] for key, value in table.items()}
+        write_table(Path(folder) / f"{name}.txt", cut)
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(LockError, match="before its stimulus"):
+        qdiv_lock.run_band(5, BAND, tmp_path)
 
 
 # Deck
@@ -438,42 +653,71 @@ def test_only_floating_decode_nodes_get_a_guess(band, pins):
     assert qdiv_lock.decode_guesses(band, VDD) == pins
 
 
-def test_deck_without_floating_decode_nodes_has_no_nodeset(typical):
-    steps = qdiv_lock.plan(qdiv_lock.nominal_ends([5])[5])
-    qdiv_lock.stimulus(steps, VDD)
-
-    assert ".nodeset" not in qdiv_lock.deck(5, steps, VDD)
+def deck_lines(band, typical_ends=BAND):
+    return qdiv_lock.deck(band, qdiv_lock.sweep_plan(typical_ends), VDD).splitlines()
 
 
-def test_deck_pins_stage_one_and_takes_nb_from_the_bias_cell(typical):
-    steps = qdiv_lock.plan(qdiv_lock.nominal_ends([12])[12])
-    qdiv_lock.stimulus(steps, VDD)
-    lines = qdiv_lock.deck(12, steps, VDD).splitlines()
+def test_deck_holds_the_divider_in_lock_behind_the_oscillator_buffers(typical):
+    lines = deck_lines(12)
 
+    assert "vslow slow 0 0.7" in lines
+    assert "xqdiv vdd 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv" in lines
+    assert "xbufa vddo 0 ra4 injp vco_buffer" in lines
+    assert "xbufb vddo 0 rb4 injn vco_buffer" in lines
+    assert f"Rra ra_src ra4 {qdiv_lock.RING_OHMS}" in lines
     assert [line for line in lines if line.startswith((".ic", ".nodeset"))] == [
         ".ic v(i)=0.7 v(ib)=0", ".nodeset v(xqdiv.row1_s)=0.7 v(xqdiv.col3_s)=0"]
     assert "xbias vdd 0 pd fast nb pb nbf bias" in lines
     assert "vpd pd 0 0" in lines and "vfast fast 0 0" in lines
-    assert not [line for line in lines if line.lower().startswith("i")]
+    # every output carries a qbuf and the release gate's input pair
+    for node in qdiv_lock.OUTPUTS:
+        assert f"xbuf_{node} vdd 0 {node} buf_{node} qbuf" in lines
+        assert f"Nrn_{node} rel_{node} {node} 0 0 nmos_lvt l=20n nfin=1" in lines
+    # nothing ideal drives op, on or nb
+    assert not [line for line in lines if line.lower().startswith(("i", "e", "g", "b"))]
+    assert not [line for line in lines if re.match(r"v\w* (injp|injn|nb) ", line)]
 
 
-def test_deck_without_a_bias_cell_fails(monkeypatch, typical):
-    cells = spice.netlist().replace(".subckt bias ", ".subckt other ")
+def test_deck_takes_the_low_shunt(typical):
+    text = "\n".join(deck_lines(10))
+    assert spice.LOW_SHUNT_OPTIONS.strip() in text
+    assert spice.OPTIONS.strip() not in text
+
+
+def test_deck_caps_its_step(typical):
+    tran = next(line for line in deck_lines(5) if line.startswith("tran "))
+    assert float(tran.split()[-1]) <= qdiv_lock.MAX_STEP
+
+
+def test_deck_without_floating_decode_nodes_has_no_nodeset(typical):
+    assert not [line for line in deck_lines(5) if line.startswith(".nodeset")]
+
+
+@pytest.mark.parametrize("cell, message", [(".subckt bias ", "no bias cell"),
+                                           (".subckt vco_buffer ", "no vco_buffer"),
+                                           (".subckt qdiv ", "no qdiv")])
+def test_deck_without_a_cell_it_needs_fails(monkeypatch, typical, cell, message):
+    cells = spice.netlist().replace(cell, ".subckt other ")
     monkeypatch.setattr(spice, "netlist", lambda extra=(): cells)
-    steps = qdiv_lock.plan(qdiv_lock.nominal_ends([5])[5])
-    with pytest.raises(LockError, match="no bias cell"):
-        qdiv_lock.deck(5, steps, VDD)
+    with pytest.raises(LockError, match=message):
+        deck_lines(5)
 
 
-def test_report_lists_every_step():
-    steps = [{"side": "low", "kind": "span", "offset": 1.0, "ghz": 3.7125, "count": 6,
-              "phase_spread": 0.012, "locked": True},
-             {"side": "low", "kind": "span", "offset": 3.0, "ghz": 3.6375}]
-    text = qdiv_lock.report({"bands": [{"band": 5, "steps": steps}]})
+def test_report_lists_every_judged_segment():
+    segments = qdiv_lock.sweep_plan(BAND)
+    segments[0].update(count=3, phase_spread=0.0012, locked=True)
+    refined = qdiv_lock.refine_plan(4.17, 4.97, "high")
+    refined[1].update(count=20, phase_spread=0.01, locked=True)
+    refined[2].update(count=22, phase_spread=3.2, locked=False, beat_ghz=0.41)
+    text = qdiv_lock.report({"bands": [{"band": 5, "segments": segments,
+                                        "refined": {"high": refined}}]})
+    rows = text.splitlines()
 
-    assert text.splitlines() == ["band side kind offset_pct ghz count phase_spread locked",
-                                 "5 low span 1 3.7125 6 0.0120 1",
-                                 "5 low span 3 3.6375 -1 nan 0"]
+    assert rows[0] == "band run side segment ghz count phase_spread locked beat_ghz"
+    assert rows[1] == "5 sweep low end 3.7500 3 0.0012 1 nan"
+    assert len(rows) == 1 + 4 + 6
+    assert rows[6] == "5 refine_high high step1 4.3700 20 0.0100 1 nan"
+    assert rows[7] == "5 refine_high high step2 4.5700 22 3.2000 0 0.4100"
 
 
 # Oscillator band ends
@@ -529,10 +773,3 @@ def test_nominal_ends_follow_the_band_plan():
     assert ends[5]["low_comp"] == pytest.approx(3.75 - 0.42 * 0.04 / 0.26)
     assert ends[5]["high_comp"] == pytest.approx(4.17 + 0.42 * 0.04 / 0.26)
     assert ends[0]["low"] == pytest.approx(2.5)
-
-
-def test_lock_deck_takes_the_low_shunt(typical):
-    ends = qdiv_lock.nominal_ends([10])[10]
-    text = qdiv_lock.deck(10, qdiv_lock.plan(ends), 0.7)
-    assert spice.LOW_SHUNT_OPTIONS in text
-    assert spice.OPTIONS not in text
