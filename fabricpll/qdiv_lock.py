@@ -20,7 +20,7 @@ RETURN_RATE = 0.08
 START_CYCLES = 8
 SETTLE_CYCLES = 8
 SETTLE_WINDOW = 6
-DWELL_CYCLES = 16
+DWELL_CYCLES = 14
 DWELL_WINDOW = 12
 
 # A side that drops is stepped again across its bracket with long steps, and the beat of the
