@@ -519,7 +519,7 @@ def edge_lines(result, ends):
 
 
 def report(result):
-    """Text table of every judged segment, for the run folder."""
+    """Text tables of every judged segment and of each band's supply current, for the run folder."""
     rows = ["band run side segment ghz count phase_spread locked beat_ghz"]
     for entry in result["bands"]:
         runs = [("sweep", entry["segments"])] + [(f"refine_{side}", steps)
@@ -531,6 +531,8 @@ def report(result):
                 rows.append(f"{entry['band']} {name} {part['side']} {part['name']} {part['ghz']:.4f} "
                             f"{part.get('count', -1)} {part.get('phase_spread', float('nan')):.4f} "
                             f"{int(part.get('locked', False))} {part.get('beat_ghz', float('nan')):.4f}")
+    rows += ["", "band supply_ua"]
+    rows += [f"{entry['band']} {entry['supply_ua']:.2f}" for entry in result["bands"]]
     return "\n".join(rows) + "\n"
 
 

@@ -709,13 +709,14 @@ def test_report_lists_every_judged_segment():
     refined = qdiv_lock.refine_plan(4.17, 4.97, "high")
     refined[1].update(count=20, phase_spread=0.01, locked=True)
     refined[2].update(count=22, phase_spread=3.2, locked=False, beat_ghz=0.41)
-    text = qdiv_lock.report({"bands": [{"band": 5, "segments": segments,
+    text = qdiv_lock.report({"bands": [{"band": 5, "segments": segments, "supply_ua": 345.678,
                                         "refined": {"high": refined}}]})
     rows = text.splitlines()
 
     assert rows[0] == "band run side segment ghz count phase_spread locked beat_ghz"
     assert rows[1] == "5 sweep low end 3.7500 3 0.0012 1 nan"
-    assert len(rows) == 1 + 4 + 6
+    assert len(rows) == 1 + 4 + 6 + 3
+    assert rows[-2:] == ["band supply_ua", "5 345.68"]
     assert rows[6] == "5 refine_high high step1 4.3700 20 0.0100 1 nan"
     assert rows[7] == "5 refine_high high step2 4.5700 22 3.2000 0 0.4100"
 
