@@ -78,53 +78,107 @@ Lock bench
 
 benches/qdiv_lock.py measures the oscillator's bands on transistors first (the bands deck of
 fabricpll.bands, with this divider as the oscillator's load) at vctl 0.18, 0.22, 0.48 and
-0.52 V. It then runs one transient per band on the divider alone. The divider is driven by op
-and on with 15 ps linear edges through 1.5 kohm each, about the output resistance of the
-oscillator's 4-fin output inverter. Every output drives a qbuf and a copy of the release
-gate's 1-fin input inverter. nb comes from the bias cell, instanced with pd low and fast low as
-in normal operation after its settle, so the bench follows whatever current that cell gives
-at the corner.
+0.52 V. These give each band's span ends (0.22 and 0.48 V) and compliance ends (0.18 and
+0.52 V). It then runs the divider at each band's code and walks the input frequency out past
+both span ends until the divider drops, or to the largest step the bench tries.
 
-Each band's transient steps the frequency, with the phase continuous, through these points:
+The divider is held in the state it has in lock. slow is high, so the headers' gate pg sits
+behind the 20 Mohm ramp, and the operating point settles it for the static code, as a ramp
+that has run its course would. op and on come from two copies of the oscillator's own output
+buffer (vco_buffer), each fed by a ring node's ramp: a linear edge over a quarter of the period
+(the ring's nodes ramp at constant current over the whole supply in about two of its eight
+stage delays) through 1 kohm, with the ring node's and op's wire loads. The buffers have a
+supply of their own (vddo), so that i(vdd) reads the divider, its loads and the bias cell. Every
+output drives a qbuf, as the tap buffer and its three dummies do in the PLL, and a copy of the
+release gate's 1-fin input pair with its wire load. nb comes from the bias cell with pd and
+fast low, as in normal operation after its settle.
 
-#. the span centre (24 settling cycles),
-#. the span's low end, then 1, 3, 6, 10, 15 and 20 % below it, with the frequency at vctl
-   0.18 V and 3 % below that fitted in, all in falling order,
-#. the span centre again,
-#. the high end and the same offsets above it, with the frequency at vctl 0.52 V and 3 %
-   above that.
+Sweep run
+~~~~~~~~~
 
-Every step after a centre settles for 8 input cycles and is then judged over 12 input
-cycles. A step is locked when i has exactly 6 rising edges in the window and each lies within
-0.05 input periods of the same phase against the input's rising edges. The margin at an end is
-the largest offset that is locked together with every smaller offset at that end, so the first
-step that drops ends the search there. An end that is not locked itself counts as -1 %. The
-steps of one band share one transient, so the steps beyond a drop are still simulated, but
-they are not judged. A margin of 20 % means that the divider held at every step tried, and it
-is then a lower bound of the lock range, not its edge. The bench says so on stderr, and it
-names the band and end that set the figure.
+One transient for each band walks out on both sides, with the phase continuous throughout:
 
-The tail DAC must make the current rise with every code, so tail_step_ua is positive in a
-healthy divider and falls below zero when the code reaches the tail in the wrong order. It
-costs no run of its own.
+=========== ============================================== ============ ==============
+Segment     Input frequency                                Input cycles Judged cycles
+=========== ============================================== ============ ==============
+end         the low span end                               8            last 6
+sweep       down about 4 % a cycle                         6            (slips)
+dwell       20 % below the low span end                    14           last 12
+return      up about 8 % a cycle to the high span end      4 or 5
+end         the high span end                              8            last 6
+sweep       up about 4 % a cycle                           5            (slips)
+dwell       20 % above the high span end                   14           last 12
+=========== ============================================== ============ ==============
 
-Before any step is judged, the run must hold every column it writes, finite, with time
-rising, and a supply current under 0.1 A. A run that fails any of these stops the bench with
-an error, because such a run is a non-physical solution rather than a divider.
+A window is locked when i has exactly one rising edge every two input cycles and the edges'
+phase against the input's rising edges spreads by less than 0.05 input periods. On the way
+out the locked phase itself moves (by up to one input period from one edge of an injection
+lock range to the other), so the sweep counts as a slip only a move of more than one input
+period from the phase at the span end. A side holds when its end and its dwell are locked
+and nothing slipped between them. Its margin is then 20 % beyond the span end, and that is a
+lower bound: the edge lies further out.
+
+The dwell's window is short beside a whole beat near an edge, but it does not need one. Past
+an edge by a frequency excess e (input units), Adler's equation moves the phase at no less
+than e input periods a second at any point of the beat, also in the slow part of the slip, so
+over n input cycles at f the phase spreads by at least n e / f input periods. Twelve cycles see
+an excess of 0.4 % past an edge. A whole beat 5 % past an edge also fits in the dwell, for a
+lock range at least as wide as the run shows it to be.
+
+Refinement run
+~~~~~~~~~~~~~~
+
+A side that drops gets a second transient. It settles at the span end (or at the span centre
+when the end itself did not lock), then makes five steps of 8 settling and 40 judged input
+cycles, spaced a quarter of the way from there to the frequency where the sweep slipped, the
+last one a quarter beyond it. The edge lies between the last step that locks and the first
+that does not. The beat of a step that slips is read from the times at which its phase
+crosses the odd levels either side of where its window starts, which lie one beat apart
+however unevenly the phase moves within a beat. With the first two beating steps, Adler's
+relation for an injection-locked divider in input units, ``beat^2 = (f - centre)^2 - half^2``,
+gives the lock range's centre and half-width, and so the edge (centre plus or minus half),
+which must fall between the last locked step and the first beating one. A step just inside
+the edge can still be settling and read unlocked without a beat, which is why the bracket's
+outer end is the first beating step. Where the two beats do not fit one range (a divider that
+simply stops dividing by two, for example), the middle of the bracket is the edge. The tests
+check the method on a divider that obeys Adler's equation with known edges, where it places a
+high and a low edge within 0.5 %.
+
+The margin of an edge is its distance beyond the span end in % of that end, and its
+compliance margin the same beyond the compliance end. A span end that does not lock gives a
+negative margin, and a band that does not lock at its span centre gives -100 %.
+
+Before anything is judged, a run must hold every column it writes, finite, with time
+rising, a supply current under 0.1 A, and time out to the end of its stimulus. A run that fails
+any of these stops the bench with an error.
 
 ========================== ===========================================================
 Figure                     Meaning
 ========================== ===========================================================
-margin_pct                 smallest span margin over both ends of every band (0 to
-                           20 %, or -1 when a span end does not lock)
-compliance_margin_pct      the same beyond the frequencies at vctl 0.18 and 0.52 V (0 or
-                           3 %, or -1)
+margin_pct                 smallest margin beyond a span end, over both ends of every
+                           band (row divider_lock, and divider_lock_wire2x with the
+                           wire loads doubled)
+margin_is_bound            1 when a band end that held to its largest step sets
+                           margin_pct, which is then a lower bound
+compliance_margin_pct      smallest margin beyond a compliance end (stretch row
+                           divider_lock_compliance)
+compliance_margin_is_bound the same for compliance_margin_pct
 tail_step_ua               smallest rise of the mean supply current (divider, its loads
-                           and the bias cell) from one band to the next, over the
-                           first centre step's window
+                           and the bias cell) from one band to the next, over the low
+                           span end's window
 bands_cpu_s                ngspice CPU seconds of the band deck
-divider_cpu_s              ngspice CPU seconds of the 16 lock transients
+divider_cpu_s              ngspice CPU seconds of the lock transients
+cpu_s                      the two together
 ========================== ===========================================================
+
+The bench prints each band end's edge, or the largest step it held, on stderr and in
+edges.txt in its run folder, with the band end that sets each figure. steps.txt lists every
+judged window with its count, phase spread and beat.
+
+The tail DAC must make the current rise with every code, so tail_step_ua is positive in a
+healthy divider and falls below zero when the code reaches the tail in the wrong order. It
+costs no run of its own. Each band's current is read at its own low span end, which rises
+about 5 % from band to band, so a part of each step is the loads' switching current.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -142,55 +196,153 @@ The deck gives the operating point two aids. Neither adds a leak to the transien
   guess is used rather than a pin, so that a divider that decodes the code some other way
   still finds its own operating point (see the failures below).
 
-Every deck of the project also carries rshunt=1e12, which leaks 0.7 pA from each node.
+The deck takes the 10 Gohm shunt of the band decks rather than the project's 1 Tohm, because
+band 1 at the fast corner stopped under 1 Tohm (see the failures below). It leaks 70 pA at
+0.7 V from each node. With slow high it also pulls pg about 0.7 mV low through the 20 Mohm
+ramp resistor, which raised the supply current at band 8's low span end by 0.8 % (391.75
+against 388.52 uA, typical, design run of the bench's band 8 under either shunt). The tails
+run that much stronger than in the PLL, which widens the lock range a little. The deck can go
+back to 1 Tohm once every decode stack node of the cell has a DC path of its own.
+
+The transient's step is at most 3 ps, or 1/30 of the shortest input period where that is
+shorter. Longer steps stopped runs at a buffer edge with a time step too small, named at the
+bias cell's src node: 6 ps at typical, 4 ps at the fast corner under 1 Tohm and 5 ps there
+under 10 Gohm.
 
 Outside signoff, ``--nominal-bands`` uses the band plan's figures and ``--ends`` reuses a
 band table from an earlier run, so the divider can be iterated without remeasuring the
 oscillator. ``--startup`` and ``--quality`` run the start-up case and the I/Q and duty check
-below.
+below, now also through the oscillator's buffers with slow high.
 
 Results
 -------
 
-All figures are from the schematic (transistors). The lock runs use band ends measured on
-transistors by the bands deck at the same corner, with this divider as the oscillator's load.
-Each corner was run with ``signoff sim signoff/fabricpll.toml qdiv_lock -j 1 --corner CORNER
---at cwire_quad=1.5e-16`` on a shared machine. The --at setting (the nominal wire load) keeps
-signoff from running the doubled-wire case of the same bench alongside.
+All figures are from the schematic (transistors). Each run is ``signoff sim
+signoff/fabricpll.toml qdiv_lock -j 1 --corner CORNER --at cwire_quad=C`` on the shared
+machine under about the load of a whole CI run, with C 1.5e-16 (rows divider_lock and
+divider_lock_compliance) or 3.0e-16 (row divider_lock_wire2x). The typical runs are of commit
+52a636b, the slow and fast runs of commit 564b95a, which only adds the supply table to
+steps.txt.
 
-=========== ============ ===================== ============ ============== =====================
-Corner      margin_pct   compliance_margin_pct bands_cpu_s  divider_cpu_s  Wall time
-=========== ============ ===================== ============ ============== =====================
-typical     20 (bound)   3                     902          1430           47 min
-slow        20 (bound)   3                     849          1417           47 min
-fast        20 (bound)   3                     662          1348           41 min
-slow, wires 20 (bound)   3                     683          1285           40 min
-=========== ============ ===================== ============ ============== =====================
+=========== ====== ========== ===================== ============ =========== ============= =====
+Corner      Wires  margin_pct compliance_margin_pct tail_step_ua bands_cpu_s divider_cpu_s cpu_s
+=========== ====== ========== ===================== ============ =========== ============= =====
+typical     1x     >= 20      >= 17.56              11.27        297         248           544
+typical     2x     >= 20      >= 17.56              11.34        283         258           542
+slow        1x     >= 20      >= 17.03              8.99         214         204           418
+slow        2x     >= 20      >= 17.03              9.09         214         201           415
+fast        1x     >= 20      >= 17.61              13.52        261         235           495
+fast        2x     >= 20      >= 17.61              13.63        257         234           492
+=========== ====== ========== ===================== ============ =========== ============= =====
 
-The last line is the doubled-wire case (``--at cwire_quad=3.0e-16``, row divider_lock_wire2x),
-run at the slow corner only.
+Every band end held to its largest step in all six runs (32 of 32 each), so no edge lies
+within 20 % of a span end, and both figures are lower bounds (margin_is_bound and
+compliance_margin_is_bound are 1). The dwells ran from 2.157 GHz (band 0, low side) to
+7.086 GHz (band 15, high side) at typical, 2.161 to 6.695 GHz at slow and 2.124 to
+7.292 GHz at fast. The phase spread over every judged window stayed under 0.0011 input
+periods, against the tolerance of 0.05. The compliance figure is smallest where a compliance
+end lies furthest past its span end: band 1's high side at typical and slow (2.1 and 2.5 %
+past) and band 0's low side at fast (2.9 %). Doubling the wire loads moved nothing but the
+supply current. Every run stayed under the 10 CPU minutes it may take (the highest was
+544 s), and about half of each is the band run.
 
-Every band locked at every step at all three corners, out to 20 % beyond both ends of its span
-and 3 % beyond its compliance frequencies, so 20 % is a lower bound of the lock range and not
-its edge. The typical, slow and fast runs pinned the floating decode nodes by .ic, the form that the
-failures below replace by .nodeset. The two forms differ only in the operating point of nodes
-that no device drives. The .nodeset form was run for the doubled-wire case above, for all 16
-bands at typical with the band ends of the typical run (``--ends``, 1225 s of divider CPU,
-20 % and tail_step_ua 10.89 uA), and at the bands that used to stop (band 11 and 12 at slow,
-band 3 at fast), where every step locked as well.
+The supply at each band's low span end rose with every code. The smallest rise from one band
+to the next was 9.0 uA at slow and 13.5 uA at fast, and the supply ran from 257 to 397 uA
+(bands 0 to 15) at slow and from 381 to 589 uA at fast.
 
-The lock range reaches much further than 20 %. In a design run with steps out to 50 %
-(typical, bands 3 and 12, band ends from the run above), both bands held at every step at
-both ends.
+Crossings
+~~~~~~~~~
 
-With the band bits reversed in a copy of the cell (the planted fault, typical, band ends from
-the typical run above), every band again locked at every step and margin_pct stayed at 20 %.
-Bands 3 and 12, which the fault moves by nine codes, still held out to 50 % at both ends in
-the same design run as above. The injection devices are strong enough to clock the ring like a
-master-slave pair at any code, so the lock range can't show a wrong tail current.
+Each crossing was run once with the nominal wire loads, ``signoff sim benches/crossings.toml
+qdiv_lock -j 1 --corner CORNER --at cwire_quad=1.5e-16`` (commit 564b95a, schematic):
 
-The supply current does show it. The mean current at each band's centre, read from the same
-transients after the runs, is below (uA, bands 0 to 15).
+================== ========== ===================== ============ =========== ============= =====
+Corner             margin_pct compliance_margin_pct tail_step_ua bands_cpu_s divider_cpu_s cpu_s
+================== ========== ===================== ============ =========== ============= =====
+slow_cold          >= 20      >= 17.83              9.61         247         246           494
+fast_hot           >= 20      >= 17.64              13.20        238         201           439
+slow_passives_low  >= 20      >= 17.73              11.24        266         210           476
+fast_passives_high stopped in the band run
+================== ========== ===================== ============ =========== ============= =====
+
+At the three that ran, every band end held to its largest step (32 of 32), with a phase spread
+under 0.0004 input periods. fast_passives_high stopped in the band run, before any divider
+run: band 0 at vctl 0.18 V runs at about 1.56 GHz there (0.64 ns periods), so the band run's
+first 0.8 ns window held one rising edge of op and fabricpll.bands stopped with "no
+oscillation on op". This is the oscillator's range at that pairing (Oscillator and fine tune,
+section Crossings, has band 15 at 0.48 V at 3.948 GHz there), which the band run's windows were
+not made for, and it stands in the pending list.
+
+At slow_cold the blocks bench had found the divider's supply falling from band 14 to band 15
+(qdiv_tail_step_ua -0.78, blocks bench, CI run of commit 6812d76). In lock this bench finds
+both bands holding to 20 % on both sides, and the supply at their low span ends rising from
+354.15 to 363.76 uA, a step of 9.61 uA, which is the smallest of the run (the steps shrink
+slowly from 10.1 uA at the low bands). The fall comes from the band deck, which starts the
+divider at its balanced operating point with slow low. A design run of that deck at
+slow_cold with v(qi) written out (bands 14 and 15, vctl held at 0.35 V, commit 564b95a) shows
+qi sitting at 0.29 to 0.34 V, following op with the divider in its equal state, until 1.6 to
+1.9 ns (band 14) and 2.7 to 3.0 ns (band 15), and dividing by two from then on. Once it
+divides the supply rises from 337.0 to 346.5 uA from band 14 to 15. With vctl first at 0.22 V,
+as in the band runs, band 15 left the equal state only between 3.1 and 3.8 ns, so the blocks
+bench's 0.35 V window partly reads the equal state. The tail DAC is sound there, and the
+blocks bench's divider reading at slow_cold needs a decided start (as the lock deck's .ic on
+stage 1) or a later window. That bench is not changed here, and the item stands in the pending
+list.
+
+Leaving the equal state took under 4 ns in these runs. The startup bench, which times the
+divider's start from the equal state against the row's 256 ns, has not run at the crossings.
+
+Where the edges lie
+~~~~~~~~~~~~~~~~~~~
+
+The bench stops at 20 % because the edges lie much further out. Before the bench took its
+final form we swept the divider through the same drive, loads and state (slow high, the
+1 Tohm shunt, steps of 2.5 to 2.8 ps) in design runs of 300 input cycles with the frequency
+rising or falling geometrically, at typical unless named (schematic, a sweep script not kept
+in the repository). The divider divided by
+two at every cycle over these ranges, with its phase moving smoothly with the frequency:
+
+============== ================= ============================================
+Band           Input frequency   Phase against op's rising edges
+============== ================= ============================================
+15             2.21 to 24.97 GHz 1.02 to 1.21 input periods
+0              3.20 to 44.87 GHz 1.04 to 1.52 input periods
+0, slow        3.00 to 19.89 GHz 1.04 to 1.27 input periods
+============== ================= ============================================
+
+The reason is in the circuit. op and on are complementary, so one of the two stages is
+always shorted by its injection device and the ring can never run on its own. Every input
+edge releases one stage, which then regenerates in the direction its drivers give it, as in
+a master-slave pair. The lock range therefore has no lower end (none showed down to
+2.21 GHz), and its upper end is the speed at which a stage released from mid-level can settle,
+far above the oscillator's top band. Band 0's phase starts to lag above 40 GHz, which the
+oscillator never comes near.
+
+The bench's refinement found that end once, in a design run of its own functions
+(``refine_plan(3.178, 60.0, "high")`` and ``place_edge`` of fabricpll.qdiv_lock, band 0 at
+typical, commit 564b95a, 55 CPU seconds). It locked at 17.4, 31.6, 45.8 and 60.0 GHz and gave
+no output edge at 74.2 GHz, so it placed band 0's upper edge at 67.1 GHz, the middle of that
+bracket, because an output that stops has no beat to fit. At those frequencies the ring-node
+ramps last under 4 ps, which no ring of ours makes, so the figure tells how far the divider
+and its buffers reach rather than anything the PLL will meet.
+
+The former figure
+~~~~~~~~~~~~~~~~~
+
+The former bench printed 20 % at every corner and wire load (CI run of commit 6812d76, and the
+runs this document recorded before), and that was its largest step, so it was a ceiling of the
+bench rather than a margin. It stepped 0, 5, 10 and 20 % past each span for 10 input cycles a
+step, judged over 6, with slow low (the tail's ramp bypassed) and op and on from ideal sources
+with 15 ps edges through 1.5 kohm. A step that short can read a slowly beating divider as
+locked, and the figure could not have moved whatever the divider did beyond 20 %. The present
+figure is still 20 %, but now as the largest step of a run that would have seen a drop (a phase
+criterion that sees 0.4 % past an edge, and the real buffers in the locked state), and the
+design runs above found no edge below 19.9 GHz at bands 0 and 15.
+
+With the band bits reversed in a copy of the cell (the planted fault, typical, former bench),
+every band also locked at every step. The lock range can't show a wrong tail current, because
+the injection clocks the ring at any code. The supply current does show it (the former bench's
+mean current at each band's centre, uA, bands 0 to 15):
 
 =========== ========================================================================= ============
 Run         Supply current                                                            tail_step_ua
@@ -203,8 +355,14 @@ fault       291 367 330 409 317 393 357 435 318 390 356 432 343 416 381 457     
 
 The fault row is the typical corner with the band bits reversed.
 
+Output quality and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These design runs predate the present drive: op and on came from ideal sources through
+1.5 kohm with slow low, and they have not been rerun since the options moved to the buffers.
+
 Output quality at typical (``--quality``, build/qdiv/typical/quality_*, run while nb still
-came from an ideal 10 uA source and not rerun since):
+came from an ideal 10 uA source):
 
 =========== ==== ======= ============ ============== ===================== =========
 Input       Band I/Q     Duty i, q    Duty at qbuf   Swing                 Power
@@ -217,10 +375,10 @@ The duty at the qbuf output is below the quadrature bench's 47.5 % limit. The qb
 drives only its own wire load, so the figure must be rechecked with the release gate and 20 fF.
 
 Start-up at typical (``--startup``, build/qdiv/typical/startup, nb from a ramped ideal
-source): the outputs start equal
-(i and ib at vdd, q and qb at 0) with nb off and op and on running at 4.0 GHz, and nb comes up
-at 10 ns. The rail latches already split the stages before nb came up (nb off leaves them
-unstarved), and the divider was locked 5.2 ns after nb came up, well inside 256 ns.
+source): the outputs start equal (i and ib at vdd, q and qb at 0) with nb off and op and on
+running at 4.0 GHz, and nb comes up at 10 ns. The rail latches already split the stages before
+nb came up (nb off leaves them unstarved), and the divider was locked 5.2 ns after nb came up,
+well inside 256 ns.
 
 Failures met
 ------------
@@ -288,3 +446,16 @@ build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
    step stopped as well, the former bias cell ran through, and method=gear stopped at the
    first point. Fix: the lock deck takes the 10 Gohm shunt of the band decks, under which the
    same deck runs through. nbf feeds nothing in the lock deck.
+#. **Margin still the bench's ceiling.** Steps out to 20 % of 10 input cycles each, with slow
+   low and op and on from ideal sources through 1.5 kohm, printed 20 % at every corner and
+   wire load. Every step held, so the figure was the largest step, and a step that short
+   could not have seen a slowly beating divider. Fix: the present bench, with the divider in
+   its locked state behind the oscillator's own buffers, a dwell judged by a phase criterion
+   that sees 0.4 % past an edge, and an edge placed by the beat when a side drops.
+#. **Lock runs stopped at the bias cell's src node.** With the buffers in the deck, steps of
+   6 ps and more stopped the run at the first buffer edge with "Timestep too small" (bands 0
+   and 5, typical). At the fast corner 4 ps stopped band 0, and 3 ps stopped band 1 under the
+   1 Tohm shunt, first at a jump of 50 % in frequency from the low side's dwell to the high
+   span end, then, with the jump replaced by a glide, at a buffer edge in the high dwell. Fix:
+   steps of at most 3 ps, the glide, and the 10 Gohm shunt, under which fast band 1 ran
+   through (see Operating point for what that shunt costs).

@@ -35,7 +35,7 @@ RING_EDGE = 0.25
 RING_OHMS = 1000
 
 # Longer steps over a buffer edge stopped runs with a time step too small at the bias cell's
-# src node: 6 ps at typical, 4 ps at the fast corner, and 5 ps there under the 10 Gohm shunt.
+# src node: 6 ps at typical and 4 ps at the fast corner under 1 Tohm, 5 ps there under 10 Gohm.
 MAX_STEP = 3e-12
 POINTS_PER_CYCLE = 30
 
@@ -219,7 +219,7 @@ def decode_guesses(band, vdd):
 
 
 def deck(band, segments, vdd, name="lock"):
-    """One transient of the divider in lock (slow high) through the oscillator's buffers, into name.txt."""
+    """One transient of the divider in lock (slow high) behind the oscillator's buffers."""
     netlist = spice.netlist()
     for cell in ("qdiv", "vco_buffer"):
         if f".subckt {cell} " not in netlist:
@@ -252,7 +252,8 @@ def deck(band, segments, vdd, name="lock"):
 
 
 def check_run(table, stop=None):
-    """Stop on a run that lacks a column, holds a non-finite value, ends early or draws a non-physical current."""
+    """Stop on a run that lacks a column, holds a non-finite value, draws a non-physical current
+    or ends before its stimulus."""
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise LockError(f"the lock run lacks {', '.join(missing)}")
@@ -283,7 +284,8 @@ def simulate(band, segments, vdd, folder, name):
 # phase of the divider against its input
 
 def phase_track(t, injp, out, vdd):
-    """Output rising edges of i and their position in input periods (index of the input rise before, plus the fraction)."""
+    """Rising edges of i, each with its position in input periods: the index of the input
+    rise before it, plus the fraction of that input period."""
     t = np.asarray(t, dtype=float)
     if not np.all(np.isfinite(t)):
         raise LockError("non-finite time in the lock run")
@@ -397,7 +399,7 @@ def judge_sweep(track, segments, side):
 
 
 def place_edge(track, segments, sign):
-    """Edge from a refinement run: (GHz, method), or (None, "unlocked") when the reference does not lock.
+    """Edge of a refinement run as (GHz, method), or (None, "unlocked") without lock at the reference.
 
     The edge lies between the last step that locks and the first that does not. A step just
     inside the edge can still be settling and read unlocked without a beat, so Adler's relation
@@ -464,7 +466,7 @@ def run_band(band, ends, folder):
 
 
 def worst(results, key):
-    """(value, band, side, bound) of the smallest margin; the figure is a bound when a bound sets it."""
+    """(value, band, side, bound) of the smallest margin, a bound when a bound end sets it."""
     ends = [(entry[side][key], entry["band"], side, entry[side]["bound"])
             for entry in results for side in SIDES]
     value, band, side, _ = min(ends, key=lambda item: item[0])
@@ -473,7 +475,7 @@ def worst(results, key):
 
 
 def lock_ranges(folder, ends):
-    """Per-band edges and the two figures: smallest margins beyond the spans and the compliance ends (%)."""
+    """Per-band edges, and the smallest margins beyond the span ends and compliance ends (%)."""
     folder = Path(folder)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     results = [run_band(band, ends[band], folder) for band in sorted(ends)]
