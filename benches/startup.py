@@ -16,9 +16,15 @@ def main():
 
     result = startup.measure_startup(folder)
     print(f"seed = {result['seed']}")
+    print(f"vco_reference_ghz = {result['reference_ghz']:.4f}")
     print(f"vco_start_ns = {result['vco_start_ns']:.2f}")
     print(f"qdiv_start_ns = {result['qdiv_start_ns']:.2f}")
+    print(f"startup_run_ns = {result['run_ns']:.2f}")
     print(f"startup_cpu_s = {result['cpu_s']:.0f}")
+    if not result["vco_started"]:
+        print("The ring never started: vco_start_ns is the run's length after pd falls.")
+    if not result["qdiv_locked"]:
+        print("The divider never locked: qdiv_start_ns is the run's length after pd falls.")
 
 
 if __name__ == "__main__":

@@ -2,38 +2,31 @@
 .subckt qdiv vdd vss nb b0 b1 b2 b3 slow injp injn i ib q qb
 
 * row and column decode (row = b3 b2, column = b1 b0)
-Np_row1_1 row1_s b2 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode (b2 or b3)
-Np_row1_2 row1b b3 row1_s vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_row1_1 row1b b2 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_row1_2 row1b b3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Np_row1 row1 row1b vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Nn_row1 row1 row1b vss vss nmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Np_row3_1 row3b b2 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode (b2 and b3)
-Np_row3_2 row3b b3 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_row3_1 row3b b2 row3_s vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_row3_2 row3_s b3 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Np_row3 row3 row3b vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Nn_row3 row3 row3b vss vss nmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Np_col1_1 col1_s b0 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode (b0 or b1)
-Np_col1_2 col1b b1 col1_s vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_col1_1 col1b b0 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_col1_2 col1b b1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Np_col1 col1 col1b vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Nn_col1 col1 col1b vss vss nmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Np_col3_1 col3b b0 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode (b0 and b1)
-Np_col3_2 col3b b1 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_col3_1 col3b b0 col3_s vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Nn_col3_2 col3_s b1 vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static decode
-Np_col3 col3 col3b vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
-Nn_col3 col3 col3b vss vss nmos_lvt l=20n nfin=1 ; 1 fin: drives three or four switch gates
+* Built from pass-gate muxes, as the oscillator's decode is, so that every node is driven at
+* every code. The former stacked NOR and NAND gates left their middle nodes on leakage alone.
+xb1n vdd vss b1 b1n qdiv_inv
+xb3n vdd vss b3 b3n qdiv_inv
+xrow1 vdd vss b2 b3 b3n row1 qdiv_or
+xrow3 vdd vss b2 b3 b3n row3 qdiv_and
+xcol1 vdd vss b0 b1 b1n col1 qdiv_or
+xcol3 vdd vss b0 b1 b1n col3 qdiv_and
+xrow1n vdd vss row1 row1n qdiv_inv
+xrow3n vdd vss row3 row3n qdiv_inv
 
-* Each decode stack's middle node floats when both of its devices are off (row1_s, col1_s
-* with both inputs high, row3_s, col3_s with both low). The cell leaves it so, and a deck
-* that needs an operating point at the corners must set that node itself.
+* cell terms (row m and column n), one switch each in place of two in series
+xa5 vdd vss col1 row1 row1n a5 qdiv_and
+xa6 vdd vss b1 row1 row1n a6 qdiv_and
+xa7 vdd vss col3 row1 row1n a7 qdiv_and
+xa9 vdd vss col1 b3 b3n a9 qdiv_and
+xa10 vdd vss b1 b3 b3n a10 qdiv_and
+xa11 vdd vss col3 b3 b3n a11 qdiv_and
+xa13 vdd vss col1 row3 row3n a13 qdiv_and
+xa14 vdd vss b1 row3 row3n a14 qdiv_and
+xa15 vdd vss col3 row3 row3n a15 qdiv_and
 
 * tail DAC: base plus 15 unary cells into the diode at dac
-* Cell k = 4m + n is on for code >= k. Its switches form row m+1 or (row m and column n),
-* so the local decode needs no gate of its own.
+* Cell k = 4m + n is on for code >= k. Its switches form row m+1 or (row m and column n).
+* While nb is up the unit device holds each cell node at vss when its switches are off.
 Nn_base dac nb vss vss nmos_lvt l=40n nfin=14 ; 14 fins: 70 uA base, sets band 0
 Nn_sw1r dac row1 cell1 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_sw1c dac col1 cell1 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
@@ -47,41 +40,32 @@ Nn_cell3 cell3 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band ste
 Nn_sw4 dac row1 cell4 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell4 cell4 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw5p dac b3 cell5 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw5r dac row1 mid5 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw5c mid5 col1 cell5 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw5a dac a5 cell5 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell5 cell5 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw6p dac b3 cell6 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw6r dac row1 mid6 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw6c mid6 b1 cell6 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw6a dac a6 cell6 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell6 cell6 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw7p dac b3 cell7 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw7r dac row1 mid7 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw7c mid7 col3 cell7 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw7a dac a7 cell7 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell7 cell7 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw8 dac b3 cell8 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell8 cell8 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw9p dac row3 cell9 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw9r dac b3 mid9 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw9c mid9 col1 cell9 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw9a dac a9 cell9 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell9 cell9 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw10p dac row3 cell10 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw10r dac b3 mid10 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw10c mid10 b1 cell10 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw10a dac a10 cell10 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell10 cell10 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw11p dac row3 cell11 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw11r dac b3 mid11 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw11c mid11 col3 cell11 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw11a dac a11 cell11 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell11 cell11 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 Nn_sw12 dac row3 cell12 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell12 cell12 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
-Nn_sw13r dac row3 mid13 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw13c mid13 col1 cell13 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw13 dac a13 cell13 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell13 cell13 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
-Nn_sw14r dac row3 mid14 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw14c mid14 b1 cell14 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw14 dac a14 cell14 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell14 cell14 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
-Nn_sw15r dac row3 mid15 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
-Nn_sw15c mid15 col3 cell15 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
+Nn_sw15 dac a15 cell15 vss nmos_lvt l=20n nfin=2 ; 2 fins: under 20 mV drop at 5 uA
 Nn_cell15 cell15 nb vss vss nmos_lvt l=40n nfin=1 ; 1 fin: 5 uA unit, one band step
 
 * tail bias with the slow ramp
@@ -134,42 +118,38 @@ Nn_cm_qb qb q vss vss nmos_lvt l=40n nfin=1 ; 1 fin: as stage 1
 Nn_inj2 q injn qb vss nmos_lvt l=20n nfin=3 ; 3 fins: as inj1
 
 * wire load
-Cw_row1_s row1_s vss {cwire_quad*cscale}
-Cw_row1b row1b vss {cwire_quad*cscale}
+Cw_b1n b1n vss {cwire_quad*cscale}
+Cw_b3n b3n vss {cwire_quad*cscale}
 Cw_row1 row1 vss {cwire_quad*cscale}
-Cw_row3b row3b vss {cwire_quad*cscale}
-Cw_row3_s row3_s vss {cwire_quad*cscale}
 Cw_row3 row3 vss {cwire_quad*cscale}
-Cw_col1_s col1_s vss {cwire_quad*cscale}
-Cw_col1b col1b vss {cwire_quad*cscale}
 Cw_col1 col1 vss {cwire_quad*cscale}
-Cw_col3b col3b vss {cwire_quad*cscale}
-Cw_col3_s col3_s vss {cwire_quad*cscale}
 Cw_col3 col3 vss {cwire_quad*cscale}
+Cw_row1n row1n vss {cwire_quad*cscale}
+Cw_row3n row3n vss {cwire_quad*cscale}
+Cw_a5 a5 vss {cwire_quad*cscale}
+Cw_a6 a6 vss {cwire_quad*cscale}
+Cw_a7 a7 vss {cwire_quad*cscale}
+Cw_a9 a9 vss {cwire_quad*cscale}
+Cw_a10 a10 vss {cwire_quad*cscale}
+Cw_a11 a11 vss {cwire_quad*cscale}
+Cw_a13 a13 vss {cwire_quad*cscale}
+Cw_a14 a14 vss {cwire_quad*cscale}
+Cw_a15 a15 vss {cwire_quad*cscale}
 Cw_dac dac vss {cwire_quad*cscale}
 Cw_cell1 cell1 vss {cwire_quad*cscale}
 Cw_cell2 cell2 vss {cwire_quad*cscale}
 Cw_cell3 cell3 vss {cwire_quad*cscale}
 Cw_cell4 cell4 vss {cwire_quad*cscale}
 Cw_cell5 cell5 vss {cwire_quad*cscale}
-Cw_mid5 mid5 vss {cwire_quad*cscale}
 Cw_cell6 cell6 vss {cwire_quad*cscale}
-Cw_mid6 mid6 vss {cwire_quad*cscale}
 Cw_cell7 cell7 vss {cwire_quad*cscale}
-Cw_mid7 mid7 vss {cwire_quad*cscale}
 Cw_cell8 cell8 vss {cwire_quad*cscale}
 Cw_cell9 cell9 vss {cwire_quad*cscale}
-Cw_mid9 mid9 vss {cwire_quad*cscale}
 Cw_cell10 cell10 vss {cwire_quad*cscale}
-Cw_mid10 mid10 vss {cwire_quad*cscale}
 Cw_cell11 cell11 vss {cwire_quad*cscale}
-Cw_mid11 mid11 vss {cwire_quad*cscale}
 Cw_cell12 cell12 vss {cwire_quad*cscale}
-Cw_mid13 mid13 vss {cwire_quad*cscale}
 Cw_cell13 cell13 vss {cwire_quad*cscale}
-Cw_mid14 mid14 vss {cwire_quad*cscale}
 Cw_cell14 cell14 vss {cwire_quad*cscale}
-Cw_mid15 mid15 vss {cwire_quad*cscale}
 Cw_cell15 cell15 vss {cwire_quad*cscale}
 Cw_pg pg vss {cwire_quad*cscale}
 Cw_slowb slowb vss {cwire_quad*cscale}
@@ -183,3 +163,23 @@ Cw_q q vss {cwire_quad*cscale}
 Cw_ib ib vss {cwire_quad*cscale}
 Cw_qb qb vss {cwire_quad*cscale}
 .ends qdiv
+
+* decode gates
+.subckt qdiv_inv vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: static logic, drives a few gates
+Nn y a vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static logic, drives a few gates
+.ends qdiv_inv
+
+* y = a while s is high, else 0
+.subckt qdiv_and vdd vss a s sn y
+Nn y s a vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few switch gates
+Np y sn a vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few switch gates
+Nk y sn vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds y low while s is low
+.ends qdiv_and
+
+* y = a while s is low, else vdd
+.subckt qdiv_or vdd vss a s sn y
+Nn y sn a vss nmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few switch gates
+Np y s a vdd pmos_lvt l=20n nfin=1 ; 1 fin: pass gate into a few switch gates
+Nk y sn vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: holds y high while s is high
+.ends qdiv_or

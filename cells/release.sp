@@ -24,14 +24,14 @@ Nn_ckb_ref ckb_ref ck_ref vss vss nmos_lvt l=20n nfin=1 ; 1 fin: clock pair for 
 Np_ckb_ref ckb_ref ck_ref vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: clock pair for the flops
 
 * release request, blocked while the reference path is on
-Nn_relb relb rel vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_relb relb rel vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_runa run_x1 relb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_runb run_x2 byp run_x1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_runc run refen run_x2 vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Nn_runa run relb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Nn_runb run byp vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Nn_runc run refen vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
+* run = rel and not byp and not refen, from two pass-gate ANDs so that no node sits between
+* two devices that are off together (a NOR3's pmos stack floated while bypassed)
+Nn_runa run_a bypb rel vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level, passes rel while byp is low
+Np_runa run_a byp rel vdd pmos_lvt l=20n nfin=1 ; 1 fin: pmos half of the pass gate
+Nk_runa run_a byp vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds run_a low while byp is high
+Nn_run run refen_s run_a vss nmos_lvt l=20n nfin=1 ; 1 fin: passes run_a while refen is low
+Np_run run refen run_a vdd pmos_lvt l=20n nfin=1 ; 1 fin: pmos half of the pass gate
+Nk_run run refen vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds run low while refen is high
 
 * two-flop synchronizer on the falling edge of i
 Nn_sync_min sync_m ckb_i run vss nmos_lvt l=20n nfin=1 ; 1 fin: master input gate
@@ -120,12 +120,14 @@ Np_en_qb_sfb en_qb_s ck_qb en_qb_sk vdd pmos_lvt l=20n nfin=1 ; 1 fin: slave kee
 * bypass request, held off until every phase has stopped
 Nn_bypb bypb byp vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
 Np_bypb bypb byp vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_passa pass_x1 bypb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_passb pass_x2 en_i pass_x1 vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Np_passc pass en_qb pass_x2 vdd pmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Nn_passa pass bypb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Nn_passb pass en_i vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
-Nn_passc pass en_qb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level
+
+* pass = byp and not en_i and not en_qb, built as run is
+Nn_passa pass_a en_i_s byp vss nmos_lvt l=20n nfin=1 ; 1 fin: slow control level, passes byp while en_i is low
+Np_passa pass_a en_i byp vdd pmos_lvt l=20n nfin=1 ; 1 fin: pmos half of the pass gate
+Nk_passa pass_a en_i vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds pass_a low while en_i is high
+Nn_pass pass en_qb_s pass_a vss nmos_lvt l=20n nfin=1 ; 1 fin: passes pass_a while en_qb is low
+Np_pass pass en_qb pass_a vdd pmos_lvt l=20n nfin=1 ; 1 fin: pmos half of the pass gate
+Nk_pass pass en_qb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: holds pass low while en_qb is high
 Nn_refsync_min refsync_m ckb_ref pass vss nmos_lvt l=20n nfin=1 ; 1 fin: master input gate
 Np_refsync_min refsync_m ck_ref pass vdd pmos_lvt l=20n nfin=1 ; 1 fin: master input gate
 Nn_refsync_m refsync_mb refsync_m vss vss nmos_lvt l=20n nfin=1 ; 1 fin: static logic, settles within a quarter cycle
@@ -210,9 +212,7 @@ Cw_ck_qb ck_qb vss {cwire_quad*cscale}
 Cw_ckb_qb ckb_qb vss {cwire_quad*cscale}
 Cw_ck_ref ck_ref vss {cwire_quad*cscale}
 Cw_ckb_ref ckb_ref vss {cwire_quad*cscale}
-Cw_relb relb vss {cwire_quad*cscale}
-Cw_run_x1 run_x1 vss {cwire_quad*cscale}
-Cw_run_x2 run_x2 vss {cwire_quad*cscale}
+Cw_run_a run_a vss {cwire_quad*cscale}
 Cw_run run vss {cwire_quad*cscale}
 Cw_sync_mb sync_mb vss {cwire_quad*cscale}
 Cw_sync_mk sync_mk vss {cwire_quad*cscale}
@@ -245,8 +245,7 @@ Cw_en_qb en_qb vss {cwire_quad*cscale}
 Cw_en_qb_sk en_qb_sk vss {cwire_quad*cscale}
 Cw_en_qb_s en_qb_s vss {cwire_quad*cscale}
 Cw_bypb bypb vss {cwire_quad*cscale}
-Cw_pass_x1 pass_x1 vss {cwire_quad*cscale}
-Cw_pass_x2 pass_x2 vss {cwire_quad*cscale}
+Cw_pass_a pass_a vss {cwire_quad*cscale}
 Cw_pass pass vss {cwire_quad*cscale}
 Cw_refsync_mb refsync_mb vss {cwire_quad*cscale}
 Cw_refsync_mk refsync_mk vss {cwire_quad*cscale}

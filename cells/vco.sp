@@ -73,6 +73,9 @@ Nxp out opp pl vdd pmos_lvt l=20n nfin=18 ; 18 fins: half the main switch, its s
 Nxn out opp nl vss nmos_lvt l=20n nfin=18 ; 18 fins: half the main switch
 
 * kick stacks
+* In the common-mode state the stack that is off has both devices off and its middle node on
+* leakage, the only such node of the running ring. A tie to either end would leave one device
+* of the stack as a lone switch that pulls against ra1's own edges, so the node is left so.
 Nstp1 stp out pt vdd pmos_lvt l=20n nfin=12 ; 12 fins: passes more than the latch lacks, at full gate drive
 Nstp2 out opp stp vdd pmos_lvt l=20n nfin=12 ; 12 fins: same as its partner in the stack
 Nstn1 stn out nt vss nmos_lvt l=20n nfin=12 ; 12 fins: pulls out down while both sides are high

@@ -96,7 +96,7 @@ def band_bits(band):
 def deck(bands, points, vdd):
     wave, stop = vctl_wave(points)
     state = start_state(vdd)
-    lines = ["* oscillator band table", spice.header(), spice.LOW_SHUNT_OPTIONS, spice.netlist(),
+    lines = ["* oscillator band table", spice.header(), spice.OPTIONS, spice.netlist(),
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}",
              "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
              *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(band_bits(bands[0]))],

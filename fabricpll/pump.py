@@ -39,9 +39,9 @@ def bias_lines(cells_text, bench=False):
     return ["ibias vdd nb {10u/rscale}", "Nbias nb nb 0 0 nmos_lvt l=40n nfin=2"]
 
 
-def _deck(title, body, control, bench_bias=False):
+def _deck(title, body, control, bench_bias=False, options=None):
     cells = spice.netlist()
-    lines = [f"* {title}", spice.header(), spice.LOW_SHUNT_OPTIONS, cells, "vdd vdd 0 {vdd}"]
+    lines = [f"* {title}", spice.header(), options or spice.OPTIONS, cells, "vdd vdd 0 {vdd}"]
     lines += bias_lines(cells, bench_bias) + body + [".control", spice.WRDATA_SETUP.strip()] + control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -312,7 +312,9 @@ def window_deck(bench_bias=False):
     # 10 ps at most: with larger steps ngspice aborted at the comparators' trips
     control = [f"tran 1p {WINDOW_RAMP[-1][0]:.4e} 0 10p",
                "wrdata window.txt v(vctl) v(hi) v(lo) i(vddw)"]
-    return _deck("window comparator thresholds", body, control, bench_bias)
+    # The comparators' operating point fails at slow_cold without a shunt. 1 Tohm moves no
+    # comparator node of it by more than 1 uV (typical against none, slow_cold against 10 Tohm).
+    return _deck("window comparator thresholds", body, control, bench_bias, spice.SHUNT_OPTIONS)
 
 
 def _trip(time, vctl, wave, level, edge):

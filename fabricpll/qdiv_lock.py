@@ -174,10 +174,7 @@ def deck(band, steps, vdd):
     max_step = 1 / (fastest * POINTS_PER_CYCLE)
     bits = [(band >> bit) & 1 for bit in range(4)]
     guesses = decode_guesses(band, vdd)
-    # With the bias cell's nbf low-pass at 10 Mohm and 15 pF, band 10 at the fast corner stopped
-    # at 2.3 ns with a time step too small (node vdd) under the 1 Tohm shunt, and ran through
-    # under 10 Gohm. nbf feeds nothing here, and 10 Gohm leaks under 0.1 nA a node.
-    lines = [f"* qdiv lock, band {band}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
+    lines = [f"* qdiv lock, band {band}", spice.header(), spice.OPTIONS, netlist,
              "vdd vdd 0 {vdd}", *bias_lines(netlist),
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
              "vslow slow 0 0",
@@ -323,7 +320,9 @@ def _fixed_deck(title, band, ghz, cycles, vdd, bias, initial=""):
     sources, stop = source_lines(steps, vdd)
     bits = [(band >> bit) & 1 for bit in range(4)]
     max_step = 1 / (ghz * 1e9 * POINTS_PER_CYCLE)
-    lines = [f"* {title}", spice.header(), spice.OPTIONS, netlist,
+    # With all four outputs pinned the first step at slow fails without a shunt. 1 Tohm moves no
+    # divider node of the operating point by more than 1 uV (typical, against none).
+    lines = [f"* {title}", spice.header(), spice.SHUNT_OPTIONS, netlist,
              "vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", *bias,
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
              "vslow slow 0 0", *sources,

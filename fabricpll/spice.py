@@ -179,14 +179,12 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-# The fast corner's operating point fails at -40 C without a shunt on every node;
-# 1 Tohm leaks under a picoampere.
-OPTIONS = ".option method=trap rshunt=1e12\n"
+# No shunt: every stack node of the cells has a DC path, and each deck's operating point
+# converges without one at the five corners of the lock (doc/integration.rst).
+OPTIONS = ".option method=trap\n"
 
-# The band and pump decks at slow_cold need 10 Gohm (70 pA at 0.7 V) for their operating
-# points. Only decks with slow low may take it: with slow high a band cell's gate sits
-# behind 100 Mohm, and 10 Gohm to ground pulls it 1 % low, which ran the whole loop's
-# oscillator 2.3 % slow at typical.
-LOW_SHUNT_OPTIONS = ".option method=trap rshunt=1e10\n"
+# For the few decks whose operating point still needs a shunt at a corner. Each names its
+# reason and the shunt's measured share beside its use.
+SHUNT_OPTIONS = ".option method=trap rshunt=1e12\n"
 
 WRDATA_SETUP = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"

@@ -531,8 +531,8 @@ def test_nominal_ends_follow_the_band_plan():
     assert ends[0]["low"] == pytest.approx(2.5)
 
 
-def test_lock_deck_takes_the_low_shunt(typical):
+def test_lock_deck_takes_no_shunt(typical):
     ends = qdiv_lock.nominal_ends([10])[10]
     text = qdiv_lock.deck(10, qdiv_lock.plan(ends), 0.7)
-    assert spice.LOW_SHUNT_OPTIONS in text
-    assert spice.OPTIONS not in text
+    assert spice.OPTIONS in text
+    assert "rshunt" not in text

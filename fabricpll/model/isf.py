@@ -72,7 +72,7 @@ def ring_deck(band, vctl, vdd, frequency):
     state = bands.start_state(vdd)
     itune_at, nbr_at, vctl_at = schedule["steps"]
     lines = ["* ring impulse sensitivity and frequency sensitivities", spice.header(),
-             spice.LOW_SHUNT_OPTIONS, spice.netlist(),
+             spice.OPTIONS, spice.netlist(),
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}",
              "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
              *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(bands.band_bits(band))],
