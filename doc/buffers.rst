@@ -65,7 +65,12 @@ Bypass
 
 With byp high the request into the synchronizer is held low, so the phases
 stop in order as above. A second request (pass) rises only when byp is high
-and both en_i and en_qb are low, which means every phase has stopped. pass goes
+and both en_i and en_qb are low, which means every phase has stopped. Each
+request is two pass-gate ANDs: run passes rel while byp is low and then
+while refen is low, and pass passes byp while en_i is low and then while
+en_qb is low, with the slave node of each flip-flop as the other select. A
+keeper pulls each AND's output low while it is closed, so no node sits
+between two devices that are off together. pass goes
 through two flip-flops clocked on the fall of ref, and their output refen
 opens the reference NAND. When byp falls, refen closes on a fall of ref, and
 the phase request is blocked until refen is low. Neither source can therefore
@@ -253,6 +258,12 @@ qbuf run wrote no table     A node named gt: ngspice's vector parser    Nodes re
                             reads it as an operator, so wrdata failed   table fails the target.
                             with a syntax error that the log check
                             does not catch.
+Request stacks floated      run and pass were NOR3 gates. pass's pmos   Both requests became pass-gate ANDs. The
+                            stack floated whenever the phases ran       release and mismatch decks then converge
+                            (byp low, both enables high), and the       at all five corners with no shunt, and
+                            release and mismatch decks' operating       ``make buffers`` gives the table's
+                            points failed at slow_cold (the mismatch    figures again at typical and slow_cold
+                            deck's at fast as well) without a shunt.    (commit 349a8e7, no failures).
 ==========================  ==========================================  ==========================================
 
 The figures of the first sizes came from development scripts that are no

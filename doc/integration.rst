@@ -40,6 +40,94 @@ section "Starting the whole transistor deck", gives the method and the failures
 that led to it. Every output phase drives 20 fF, and pd, fast and preset are low
 while slow is high.
 
+Operating points and shunts
+---------------------------
+
+The decks carry no shunt on every node. ``spice.OPTIONS`` sets only the integration
+method, because every stack node of the cells has a DC path in normal operation: the
+divider's band decode and tail DAC are built from pass-gate muxes with single switches
+(Quadrature divider, section Tail DAC), and the release gate's run and pass requests are
+each two pass-gate ANDs in place of a NOR3, whose pmos stack floated while byp was high or
+the phases were released. The nodes that still sit between two devices that are off
+together are these:
+
+=========  ===============================  ==================================  ==========================================
+Cell       Nodes                            When                                Why they are left
+=========  ===============================  ==================================  ==========================================
+vco        stp, stn of the kick stacks      the common-mode state only          a tie to either end turns the stack into a
+                                                                                lone switch against ra1's own edges
+vco, qdiv  ring sources (pt, nt, pl, nl),   pd high                             every current is cut in power-down and
+           idle unit cells, stage tails                                         neither cell has a pd input
+vtoi       vs, vsr                          pd high                             as above
+lpf        tail                             pd high                             as above
+tspc       dynamic and stack nodes          by design                           dynamic logic; its decks start with uic
+pfd        middle nodes of NAND and NOR     both inputs off                     static gates; the PFD decks converge
+           stacks (xu_s, yu_n, a_s, r_s)
+release    gate_*_x, out_*_x, refgate_x     both inputs off                     NAND stacks in the measured phase path
+=========  ===============================  ==================================  ==========================================
+
+vctl and C1's node have no DC path but the pump's output resistance and leakage, which is
+the loop's integrator.
+
+Each deck kind was checked at typical, slow, fast, slow_cold and fast_hot with its
+operating point alone: the deck as its builder writes it, with its analysis replaced by a
+0.3 ps transient so that ``.ic`` holds as in the real run (design runs with a script kept
+outside the repository, cells of commit 349a8e7). The decks that start with uic were run for
+20 ps instead.
+
+=====================================  ==============================  =========================
+Deck kind (builder)                    Operating point without shunt   Shunt now
+=====================================  ==============================  =========================
+bias (``bias.deck``), both starts      all five corners                none
+bands, all 16 codes (``bands.deck``)   all five                        none (was 10 Gohm)
+pump currents, PFD and pump, preset    all five                        none (was 10 Gohm)
+window comparator (``pump``)           fails at slow_cold              1 Tohm
+TSPC (``tspc_check.deck``, uic)        all five                        none
+release gate and buffers, quadrature   all five                        none
+divider lock (``qdiv_lock.deck``)      all five                        none (was 10 Gohm)
+divider at one input (``--startup``,   first step fails at slow        1 Tohm
+``--quality``)
+oscillator fit, settling run, curve    all five                        none
+analog core, oscillator, driver,       all five                        none (was 1 Tohm)
+whole loop (uic)
+loop filter admittance                 all five                        none
+ring sensitivity (``isf.ring_deck``)   all five                        none (was 10 Gohm)
+start-up reference                     all five                        none
+start-up, power-down state             fails at slow_cold              10 Gohm, that run only
+behavioural loop, behavioural blocks   all five                        none
+behavioural loop, all cells            slow and fast_hot only          none
+=====================================  ==============================  =========================
+
+The behavioural loop with every block on transistors solves the whole PLL's operating point,
+which fails at typical, fast and slow_cold with 1 Tohm as well; no row uses that deck. The
+noise bench's ``.noise`` decks set ``rshunt=1e10`` themselves and were not checked, and the
+kit tables (``scripts/sweep_tables.py``), whose every node is held by a source, were not
+rerun.
+
+Where a shunt stays, its share was measured once against the same operating point with
+the shunt ten times larger, or without it at a corner that converges both ways:
+
+* Window comparator deck: 1 Tohm moves no comparator node by more than 1 uV (typical
+  against none, slow_cold against 10 Tohm), nbf by 7 and 8 uV.
+* Divider at one input: 1 Tohm moves no divider node by more than 1 uV (typical against
+  none). At slow 10 Tohm fails as well.
+* Start-up: with pd high every current of the vco and the divider is cut, and the
+  power-down operating point converges at slow_cold only with 10 Gohm. That operating point
+  is solved alone, and the start-up runs start from it with every node held by ``.ic``, so
+  no shunt is in their transient. The shunt moves mostly the nodes listed above for pd high,
+  the divider's unit cells by up to 32 mV (typical, against none). Started from the
+  shunt-free operating point at typical, the start-up bench gives 30.59 ns and 17.32 ns
+  against 30.83 ns and 17.32 ns (design runs of the cells of commit 349a8e7).
+
+The shunts taken out carried a share of their own. At typical the band decks' 10 Gohm held
+nbf 0.73 mV and the band cells' gates 0.62 mV low, and without it bands 0, 7 and 15 run 0.7
+to 0.95 % faster at 0.22, 0.35 and 0.48 V (for example band 0 at 0.22 V, 2.6976 against
+2.7233 GHz). In the whole-loop decks, with slow high, 1 Tohm held the band cells' gates 77 to
+82 uV low behind their 100 Mohm. Every bench's figures move by that much once it runs
+without its shunt, and the figures in these notes that predate commit 349a8e7 were taken with
+them (design runs of the band deck and of the analog core at typical, with and without the
+shunt).
+
 Failures met
 ------------
 

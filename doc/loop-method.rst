@@ -345,10 +345,10 @@ the last whole CI run are in the README. Left on, the offsets make the oscillato
 whole deck run fast by more than the probe's one correction can take back, mostly
 through nbf and the band-cell gates.
 
-The method adds no element and no leak. The decks keep the 1 Tohm ``rshunt`` they had
-before, which draws 0.38 pA from vctl and as much from C1's node at 0.38 V. In lock the
-pump replaces those 0.76 pA with a static phase offset of 0.76 pA / 22.8 uA x 4 ns, or
-0.13 fs, far below the 3 ps limit. The start costs one operating point and one 0.3 ns
+The method adds no element and no leak. Since commit 349a8e7 the decks carry no shunt
+either. The 1 Tohm ``rshunt`` they had before drew 0.38 pA from vctl and as much from C1's
+node at 0.38 V, which in lock the pump replaced with a static phase offset of 0.76 pA /
+22.8 uA x 4 ns, or 0.13 fs. The start costs one operating point and one 0.3 ns
 run, about 15 CPU seconds together, before each of the probe and the loop run.
 
 Cycles bench at the three corners

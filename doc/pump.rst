@@ -220,9 +220,12 @@ point, and both thresholds hold within the unit's spread. The preset run's large
 20 ps, because with 0.5 ns the bias cell's start from zero stopped the run at fast and
 fast_hot with a time step too small at its resistor node. At slow_cold the bench stops in
 the PFD run, whose operating point fails with the deck's 1 Tohm shunt, with an ideal 10 uA
-source in place of the bias cell as well. The pump decks now take 10 Gohm, as the band decks do
-(Oscillator and fine tune, section Results), but the pump bench has not been rerun at
-slow_cold since, nor at slow or at the two pairings.
+source in place of the bias cell as well. The pump decks then took 10 Gohm, as the band decks
+did. With the divider's decode rebuilt they take no shunt, except the window comparator's,
+whose operating point still fails at slow_cold without one and takes 1 Tohm (Whole-loop
+decks, section Operating points and shunts). The PFD run's operating point now converges at
+slow_cold without a shunt in a design run, but the pump bench has not been rerun at slow_cold
+since, nor at slow or at the two pairings.
 
 Power
 ~~~~~

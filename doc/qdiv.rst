@@ -60,10 +60,31 @@ Tail DAC
 
 The tail current follows the band code the same way as the oscillator's band DAC does. A base
 mirror of 14 fins (70 uA) and 15 unary cells of 1 fin (5 uA each) sink from the pmos diode at
-dac. Cell k = 4m + n is on for code >= k. Row signals (b2 or b3, b3, b2 and b3) and column
-signals (b0 or b1, b1, b0 and b1) come from four static gates, and each cell's own switches
-form row m+1 or (row m and column n), so no cell needs a gate of its own and the steps stay
-monotonic. The dac node sits near 0.35 V, which leaves the 2-fin switches under 20 mV.
+dac. Cell k = 4m + n is on for code >= k. Its switches form row m+1 or (row m and column n),
+so the steps stay monotonic. The row signals (b2 or b3, b3, b2 and b3) and column signals (b0
+or b1, b1, b0 and b1) come from pass-gate muxes, as the oscillator's decode does: an AND is a
+pass gate with a pull-down and an OR a pass gate with a pull-up. Each (row m and column n)
+term is one more AND, which drives a single switch, so no node sits between two devices
+that can be off together. For example cell 6 has one switch on b3 and one on a6, which is b1
+passed while row1 is high. The dac node sits near 0.35 V, which leaves the 2-fin switches
+under 20 mV.
+
+The decode replaced two static NOR and NAND pairs and a switch pair in series for each of
+cells 5 to 15, whose middle nodes held only leakage at some codes (see the failures below).
+The tail currents and their law stayed as they were. The cell's supply current in a dc
+operating point at each code (the divider static, nb from the bias cell, design runs of the
+cell of commit 349a8e7 against the one before it) moved by at most 0.1 % of its value:
+
+=========  ====================  ===============  ===========================
+Corner     Code 0 to 15 (uA)     Largest change   Smallest step, before/after
+=========  ====================  ===============  ===========================
+typical    182.6 to 340.0        +0.33 uA         10.02 / 9.91 uA
+slow       153.2 to 281.2        +0.40 uA         8.04 / 7.88 uA
+fast       226.6 to 423.6        +0.31 uA         12.59 / 12.51 uA
+=========  ====================  ===============  ===========================
+
+The largest changes are at the codes where a cell's current now passes one switch in place
+of two in series.
 
 The dac diode is mirrored 13:48 into each stage's header and through a 48:48 pmos mirror and
 footer diode into each footer, so each stage carries 19 to 39 uA from code 0 to 15.
@@ -129,20 +150,15 @@ divider_cpu_s              ngspice CPU seconds of the 16 lock transients
 Operating point
 ~~~~~~~~~~~~~~~
 
-The deck gives the operating point two aids. Neither adds a leak to the transient, because
-.ic holds a node through the operating point only and .nodeset is only Newton's first guess.
-
-* Stage 1 starts decided by .ic (i at vdd, ib at 0). At t = 0 op is low and on is high, so
-  stage 1's injection device is off and stage 2's shorts q to qb. Stage 2 is therefore left
-  free, and stage 1's drivers (gated by q and qb at the same level) hold nothing against the
-  pin.
-* The middle node of each two-device decode stack gets a .nodeset at its stack's rail at the
-  codes where both of its devices are off (row1_s and col1_s at vdd when both inputs are high,
-  row3_s and col3_s at 0 when both are low). At every other code the node is left alone. A
-  guess is used rather than a pin, so that a divider that decodes the code some other way
-  still finds its own operating point (see the failures below).
-
-Every deck of the project also carries rshunt=1e12, which leaks 0.7 pA from each node.
+The deck gives the operating point one aid, which adds no leak to the transient, because
+.ic holds a node through the operating point only. Stage 1 starts decided by .ic (i at vdd,
+ib at 0). At t = 0 op is low and on is high, so stage 1's injection device is off and stage
+2's shorts q to qb. Stage 2 is therefore left free, and stage 1's drivers (gated by q and qb
+at the same level) hold nothing against the pin. The deck also still writes a .nodeset for
+the decode's former middle nodes (row1_s, col1_s, row3_s, col3_s). The present cell has no
+such nodes, so ngspice ignores those terms with a warning. The deck carries no shunt, and its
+operating point converges at all five corners of the lock (Whole-loop decks, section
+Operating points and shunts).
 
 Outside signoff, ``--nominal-bands`` uses the band plan's figures and ``--ends`` reuses a
 band table from an earlier run, so the divider can be iterated without remeasuring the
@@ -288,3 +304,10 @@ build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
    step stopped as well, the former bias cell ran through, and method=gear stopped at the
    first point. Fix: the lock deck takes the 10 Gohm shunt of the band decks, under which the
    same deck runs through. nbf feeds nothing in the lock deck.
+#. **Floating decode nodes, second part.** The .nodeset guesses served only the lock bench, and
+   any other deck that held the divider at a code with a floating middle node needed a shunt
+   on every node. Fix: the decode and the cell terms became pass-gate muxes and every series
+   switch pair a single switch, so every node is driven at every code with nb up (section
+   Tail DAC). With it the lock deck takes no shunt, and band 10 at the fast corner runs
+   through (qdiv_lock bench, ``--bands 10 --nominal-bands``, design run of the cells of commit
+   349a8e7).

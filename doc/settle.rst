@@ -63,8 +63,8 @@ is the fitted f(i) of that current. Each law is the quadratic inside the fitted 
 straight line with the end slope beyond it, so neither can turn back if the loop takes vctl
 past the points. The phase node integrates the frequency as the lead over a free-running
 4 GHz clock, in cycles. Integrating the whole phase would let the node grow to some 5000 V
-in a run, and the 1 Tohm shunt that every deck carries would then leak a few ppm of the
-integrator's current.
+in a run, and a shunt on every node, as the decks carried until commit 349a8e7, would then
+leak a few ppm of the integrator's current.
 
 ``settle_div`` divides that phase by 2 (the quadrature divider) and by 8 (the TSPC) and
 makes fb high over the first half of each fb cycle. The edge goes through an RC and then

@@ -97,8 +97,11 @@ are both low. The nmos stack does the same for both high. In normal operation
 one gate of each stack is off except near the crossing of the two sides. The
 kick is drawn from ra1's own sources and so can never exceed the ring current.
 In the common-mode state the middle node of the stack that is off floats. The
-cell carries nothing for it, and the decks' 10 Gohm shunt on every node gives
-the operating point its DC path.
+cell leaves it so, because a tie to either end would leave one device of the
+stack as a lone switch that pulls against ra1's own edges. Only the start-up
+bench solves an operating point in that state, and it does so in power-down,
+where the ring's sources float as well (Whole-loop decks, section Operating
+points and shunts).
 
 Header and band DAC
 -------------------
@@ -197,10 +200,12 @@ predates the present bias cell).
 At slow_cold the band run's operating point first failed on bands 0, 4 and 5 ("Transient
 op failed", then "Timestep too small" at the initial time point), with an ideal 10 uA source
 in place of the bias cell as well, so the cause is a node with almost no DC path at -40 C in
-the oscillator or the divider, not the bias. The band decks (and the pump decks) now take a
-10 Gohm shunt on every node in place of 1 Tohm, 70 pA at 0.7 V, and converge there. The
-whole-loop decks keep 1 Tohm, because with slow high a band cell's gate sits behind its
-100 Mohm ramp resistor and 10 Gohm to ground would pull it 1 % low.
+the oscillator or the divider, not the bias. The band decks then took a 10 Gohm shunt on
+every node. The node was in the divider's band decode (Quadrature divider, section Failures
+met), and with the decode rebuilt every band's operating point converges at all five corners
+of the lock with no shunt. The 10 Gohm shunt had held nbf 0.73 mV low, and the bands run 0.7
+to 0.95 % faster without it at typical (Whole-loop decks, section Operating points and
+shunts). The table above predates that change.
 
 Crossings
 ~~~~~~~~~
@@ -212,8 +217,8 @@ fast_passives_high (ff, 0.735 V, -40 C, R and C x1.2). The blocks bench has been
 these four corners (table above; the two crossings also in CI, since rows hold there) and
 the pump bench at slow_cold, where it stopped with the earlier 1 Tohm shunt, and at fast_hot
 (Phase detector, charge pump, loop filter and window comparator, section Results). The pump
-bench has not been rerun at slow_cold with the 10 Gohm shunt, and the startup and qdiv_lock
-benches have not been run at the crossings.
+bench has not been rerun at slow_cold since, and the qdiv_lock bench has not been run at the
+crossings. The startup bench has run at all four (section Start-up).
 
 Both pairings miss the range. Every current of the oscillator copies the unit, which goes as
 1/R, so passives 20 % low raise the whole frequency scale and passives 20 % high lower it, on
@@ -239,11 +244,51 @@ this has been done, so both pairings stand as open items.
 Start-up
 ~~~~~~~~
 
-The start-up bench (benches/startup.py, rows vco_startup and qdiv_startup) holds pd high
-with the ring in its latched state, releases pd with fast high and times the ring to steady
-oscillation. Most of that time is the bias waking up through nbf. It has not been rerun
-since the bias cell changed, so this note gives no start-up figure. The bias cell's own
-settling is in Bias cell, section Results.
+The start-up bench (benches/startup.py, rows vco_startup and qdiv_startup) starts the
+oscillator in its latched state (both sides of every stage equal) and the divider in its
+equal state (i and ib high, q and qb low), with pd high, band 7, vctl 0.35 V and a fixed-seed
+threshold mismatch on every device of both cells. pd falls at 2 ns with fast high, as in the
+start-up sequence, and fast would fall 256 ns later. The ring has started when ten op periods
+in a row lie within 2 % of its settled period and every later period does too. The settled
+period comes from a short reference run of the same deck with the bias at its operating
+point, fast high and the ring kicked apart. The divider has locked when ten of its output
+periods hold their phase against two op periods each.
+
+The run pauses every 4 ns and stops once the ring has held its start for five more periods
+and the divider is locked. A ring with no op edge 40 ns after pd falls is run again from the
+same start, whole, to 264 ns after pd falls, with a step that grows where nothing moves, and
+a start that never came reads that length (264 ns, with a line saying so). The power-down
+state is solved alone (Whole-loop decks, section Operating points and shunts), and the runs
+start from it with every node held by .ic, so no shunt is in their transient.
+
+Figures from the schematic, ``signoff sim signoff/fabricpll.toml startup --corner CORNER``
+and, for the crossings, ``signoff sim benches/crossings.toml startup --corner CORNER``,
+commit 349a8e7, on a machine loaded like a whole CI run:
+
+===================  =========  ========  ========  ========  =======  =====
+Corner               Reference  vco       qdiv      Run       Step     CPU
+                     (GHz)      (ns)      (ns)      (ns)      (ps)     (s)
+===================  =========  ========  ========  ========  =======  =====
+typical              4.393      30.83     17.32     38        2.5      122
+slow                 4.241      94.05     27.63     98        4        175
+fast                 4.444      39.10     9.12      46        2.5      193
+slow_cold            4.174      74.67     27.97     82        4        167
+fast_hot             4.989      34.19     11.28     38        2.5      111
+slow_passives_low    5.448      65.10     19.63     70        4        159
+fast_passives_high   2.805      80.72     13.24     86        2.5      302
+===================  =========  ========  ========  ========  =======  =====
+
+Run is the run's length after pd falls. Both starts stay far inside the 256 ns of bias settle
+at every corner, including the two pairings of passives against transistors, whose bands
+miss the range (section Crossings). The ring's time is mostly the bias waking up through nbf:
+at slow it runs within 15 % of its settled frequency from about 60 ns, and within 2 % from
+94 ns. At fast the ring first runs about 20 % fast while nbf overshoots and comes back into
+the 2 % band from above.
+
+With the kick stacks left out (tests/faults/vco_no_kick.patch, applied to a copy of commit
+349a8e7, ``python benches/startup.py`` at each corner) the ring stays latched: vco_start_ns
+and qdiv_start_ns read 264 ns at typical, slow and fast, and the row vco_startup fails. The
+runs took 128, 103 and 173 CPU seconds.
 
 Band cell ramp
 ~~~~~~~~~~~~~~
@@ -319,6 +364,17 @@ Floating kick stack node at the fast corner
 Start-up run aborted at the fast corner
   With a largest time step of 5 ps the start-up run stopped with a time step
   too small on pb. The bench now uses 2.5 ps, as the band runs do.
+
+Start-up bench over its CPU budget
+  A fixed 200 ns run at 2.5 ps took 436 to 525 CPU seconds a corner in a whole CI run.
+  Larger fixed steps stopped with a time step too small on an edge of op or on early in
+  the start, 3.5 and 4 ps at fast and 5 ps at typical, and once the iteration had failed no
+  smaller step recovered. Neither gear, KLU, 100 iterations a step nor a smaller trtol
+  changed that (design runs). A charge tolerance of 1e-16 C with trtol 1, as in the settle
+  bench, lets the step follow every edge, but takes 500 to 740 points a nanosecond while the
+  ring runs, more than the fixed step. The bench now stops once both starts are decided,
+  takes 4 ps at ss, where op's edges take twice as long, and keeps the fine tolerance for
+  the whole run of a ring that has given no edge, where nothing else moves.
 
 vtoi reference moved with temperature
   vref was first 10 uA into 35 kohm. With the earlier bias, whose unit rose

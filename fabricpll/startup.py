@@ -51,7 +51,8 @@ REFERENCE_EDGES = 6
 # kick stack that is off and the divider's idle unit cells hold only leakage. At slow_cold
 # that operating point converges only with a shunt on every node, so it is solved once
 # with this one, and the runs start from it with every node held by .ic, which adds no
-# leak to the transient.
+# leak to the transient. The shunt moves those nodes' start by up to 32 mV at typical, and
+# from the shunt-free start there the bench read 30.59 and 17.32 ns against 30.83 and 17.32.
 POWER_DOWN_SHUNT = ".option rshunt=1e10"
 
 # start criteria
