@@ -422,6 +422,7 @@ def run_checked(text, folder, name, stop, probes, done, first=FIRST_CHECK, every
     except BrokenPipeError:
         pass
     transcript.append(proc.stdout.read())
+    proc.stdout.close()
     proc.wait()
     log = "".join(transcript)
     (folder / f"{name}.log").write_text(log)

@@ -513,3 +513,47 @@ def test_qdiv_that_stops_is_none():
     _, out = wave(locked[locked < 45 * NS], 0.25)
 
     assert qdiv_start_ns(t, op, out, VDD) is None
+
+
+# Paused runs through ngspice's pipe mode
+
+RC = """* rc under a clock
+v1 a 0 pulse(0 0.7 0 10p 10p 0.5n 1n)
+r1 a b 1k
+c1 b 0 0.1p
+.tran 1p 6n 0 5p
+.save v(a) v(b)
+.end
+"""
+
+
+def test_run_checked_stops_once_done(tmp_path):
+    seen = []
+
+    def done(table):
+        seen.append(float(table["time"][-1]))
+        return table["time"][-1] > 3.5e-9
+
+    table = startup.run_checked(RC, tmp_path, "rc", 6e-9, ("v(a)", "v(b)"), done, first=2e-9, every=1e-9)
+
+    assert seen == pytest.approx([2e-9, 3e-9, 4e-9], abs=20e-12)
+    assert table["time"][-1] == pytest.approx(4e-9, abs=20e-12)
+    assert set(table) == {"time", "v(a)", "v(b)"}
+    assert spice.END_MARKER in (tmp_path / "rc.log").read_text()
+
+
+def test_run_checked_runs_to_the_end_when_never_done(tmp_path):
+    table = startup.run_checked(RC, tmp_path, "rc", 6e-9, ("v(b)",), lambda table: False,
+                                first=2e-9, every=1.5e-9)
+
+    assert table["time"][-1] == pytest.approx(6e-9)
+    assert np.all(np.diff(table["time"]) > 0)
+    assert np.interp(5.4e-9, table["time"], table["v(b)"]) > 0.6
+
+
+def test_run_checked_fails_on_a_deck_error(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        startup.run_checked(RC.replace("r1 a b 1k", "x1 a b nokit_cell"), tmp_path, "rc", 6e-9, ("v(b)",),
+                            lambda table: False, first=2e-9)
+    with pytest.raises(spice.SpiceError):
+        startup.run_checked(RC, tmp_path, "rc", 6e-9, ("v(nowhere)",), lambda table: False, first=2e-9)
