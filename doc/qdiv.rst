@@ -60,10 +60,31 @@ Tail DAC
 
 The tail current follows the band code the same way as the oscillator's band DAC does. A base
 mirror of 14 fins (70 uA) and 15 unary cells of 1 fin (5 uA each) sink from the pmos diode at
-dac. Cell k = 4m + n is on for code >= k. Row signals (b2 or b3, b3, b2 and b3) and column
-signals (b0 or b1, b1, b0 and b1) come from four static gates, and each cell's own switches
-form row m+1 or (row m and column n), so no cell needs a gate of its own and the steps stay
-monotonic. The dac node sits near 0.35 V, which leaves the 2-fin switches under 20 mV.
+dac. Cell k = 4m + n is on for code >= k. Its switches form row m+1 or (row m and column n),
+so the steps stay monotonic. The row signals (b2 or b3, b3, b2 and b3) and column signals (b0
+or b1, b1, b0 and b1) come from pass-gate muxes, as the oscillator's decode does: an AND is a
+pass gate with a pull-down and an OR a pass gate with a pull-up. Each (row m and column n)
+term is one more AND, which drives a single switch, so no node sits between two devices
+that can be off together. For example cell 6 has one switch on b3 and one on a6, which is b1
+passed while row1 is high. The dac node sits near 0.35 V, which leaves the 2-fin switches
+under 20 mV.
+
+The decode replaced two static NOR and NAND pairs and a switch pair in series for each of
+cells 5 to 15, whose middle nodes held only leakage at some codes (see the failures below).
+The tail currents and their law stayed as they were. The cell's supply current in a dc
+operating point at each code (the divider static, nb from the bias cell, design runs of the
+cell of commit 349a8e7 against the one before it) moved by at most 0.1 % of its value:
+
+=========  ====================  ===============  ===========================
+Corner     Code 0 to 15 (uA)     Largest change   Smallest step, before/after
+=========  ====================  ===============  ===========================
+typical    182.6 to 340.0        +0.33 uA         10.02 / 9.91 uA
+slow       153.2 to 281.2        +0.40 uA         8.04 / 7.88 uA
+fast       226.6 to 423.6        +0.31 uA         12.59 / 12.51 uA
+=========  ====================  ===============  ===========================
+
+The largest changes are at the codes where a cell's current now passes one switch in place
+of two in series.
 
 The dac diode is mirrored 13:48 into each stage's header and through a 48:48 pmos mirror and
 footer diode into each footer, so each stage carries 19 to 39 uA from code 0 to 15.
@@ -183,31 +204,18 @@ about 5 % from band to band, so a part of each step is the loads' switching curr
 Operating point
 ~~~~~~~~~~~~~~~
 
-The deck gives the operating point two aids. Neither adds a leak to the transient, because
-.ic holds a node through the operating point only and .nodeset is only Newton's first guess.
-
-* Stage 1 starts decided by .ic (i at vdd, ib at 0). At t = 0 op is low and on is high, so
-  stage 1's injection device is off and stage 2's shorts q to qb. Stage 2 is therefore left
-  free, and stage 1's drivers (gated by q and qb at the same level) hold nothing against the
-  pin.
-* The middle node of each two-device decode stack gets a .nodeset at its stack's rail at the
-  codes where both of its devices are off (row1_s and col1_s at vdd when both inputs are high,
-  row3_s and col3_s at 0 when both are low). At every other code the node is left alone. A
-  guess is used rather than a pin, so that a divider that decodes the code some other way
-  still finds its own operating point (see the failures below).
-
-The deck takes the 10 Gohm shunt of the band decks rather than the project's 1 Tohm, because
-band 1 at the fast corner stopped under 1 Tohm (see the failures below). It leaks 70 pA at
-0.7 V from each node. With slow high it also pulls pg about 0.7 mV low through the 20 Mohm
-ramp resistor, which raised the supply current at band 8's low span end by 0.8 % (391.75
-against 388.52 uA, typical, design run of the bench's band 8 under either shunt). The tails
-run that much stronger than in the PLL, which widens the lock range a little. The deck can go
-back to 1 Tohm once every decode stack node of the cell has a DC path of its own.
+The deck gives the operating point one aid, which adds no leak to the transient, because
+.ic holds a node through the operating point only. Stage 1 starts decided by .ic (i at vdd,
+ib at 0). At t = 0 op is low and on is high, so stage 1's injection device is off and stage
+2's shorts q to qb. Stage 2 is therefore left free, and stage 1's drivers (gated by q and qb
+at the same level) hold nothing against the pin. The deck carries no shunt. Every decode and
+tail-switch node of the cell is driven at every code (section Tail DAC), and the operating
+point converges without a shunt at all five corners of the lock (Whole-loop decks, section
+Operating points and shunts).
 
 The transient's step is at most 3 ps, or 1/30 of the shortest input period where that is
 shorter. Longer steps stopped runs at a buffer edge with a time step too small, named at the
-bias cell's src node: 6 ps at typical, 4 ps at the fast corner under 1 Tohm and 5 ps there
-under 10 Gohm.
+bias cell's src node: 6 ps at typical and 4 ps at the fast corner.
 
 Outside signoff, ``--nominal-bands`` uses the band plan's figures and ``--ends`` reuses a
 band table from an earlier run, so the divider can be iterated without remeasuring the
@@ -457,5 +465,12 @@ build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
    and 5, typical). At the fast corner 4 ps stopped band 0, and 3 ps stopped band 1 under the
    1 Tohm shunt, first at a jump of 50 % in frequency from the low side's dwell to the high
    span end, then, with the jump replaced by a glide, at a buffer edge in the high dwell. Fix:
-   steps of at most 3 ps, the glide, and the 10 Gohm shunt, under which fast band 1 ran
-   through (see Operating point for what that shunt costs).
+   steps of at most 3 ps, the glide, and for a time the 10 Gohm shunt, under which fast band 1
+   ran through. The shunt went again with the next fix.
+#. **Floating decode nodes, second part.** The .nodeset guesses of the lock deck's middle nodes
+   served only that deck, and any other deck that held the divider at a code with a floating middle node needed a shunt
+   on every node. Fix: the decode and the cell terms became pass-gate muxes and every series
+   switch pair a single switch, so every node is driven at every code with nb up (section
+   Tail DAC). With it the lock deck takes no shunt, and band 10 at the fast corner runs
+   through (qdiv_lock bench, ``--bands 10 --nominal-bands``, design run of the cells of commit
+   349a8e7).

@@ -118,7 +118,7 @@ def deck(bands, points, vdd, short=False):
     """One transient per band; with short each band takes the short plan."""
     state = start_state(vdd)
     wave, _ = vctl_wave(points)
-    lines = ["* oscillator band table", spice.header(), spice.LOW_SHUNT_OPTIONS, spice.netlist(),
+    lines = ["* oscillator band table", spice.header(), spice.OPTIONS, spice.netlist(),
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}",
              "vpd pd 0 0", "vfast fast 0 0", "vslow slow 0 0",
              *[f"vb{bit} b{bit} 0 dc {level * vdd:.4g}" for bit, level in enumerate(band_bits(bands[0]))],

@@ -39,9 +39,9 @@ def bias_lines(cells_text, bench=False):
     return ["ibias vdd nb {10u/rscale}", "Nbias nb nb 0 0 nmos_lvt l=40n nfin=2"]
 
 
-def _deck(title, body, control, bench_bias=False):
+def _deck(title, body, control, bench_bias=False, options=None):
     cells = spice.netlist()
-    lines = [f"* {title}", spice.header(), spice.LOW_SHUNT_OPTIONS, cells, "vdd vdd 0 {vdd}"]
+    lines = [f"* {title}", spice.header(), options or spice.OPTIONS, cells, "vdd vdd 0 {vdd}"]
     lines += bias_lines(cells, bench_bias) + body + [".control", spice.WRDATA_SETUP.strip()] + control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

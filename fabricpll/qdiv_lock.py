@@ -205,19 +205,6 @@ def bias_lines(netlist):
     return ["vpd pd 0 0", "vfast fast 0 0", "xbias vdd 0 pd fast nb pb nbf bias"]
 
 
-def decode_guesses(band, vdd):
-    """.nodeset terms for the decode stack nodes that float at this code, each at its stack's rail.
-
-    A guess rather than a pin, so a cell that decodes the code differently (a wrong bit order)
-    still gets its own operating point instead of a node held against a conducting device.
-    """
-    b0, b1, b2, b3 = [(band >> bit) & 1 for bit in range(4)]
-    floating = {"row1_s": b2 and b3, "col1_s": b0 and b1,
-                "row3_s": not (b2 or b3), "col3_s": not (b0 or b1)}
-    rails = {"row1_s": vdd, "col1_s": vdd, "row3_s": 0, "col3_s": 0}
-    return [f"v(xqdiv.{node})={rails[node]:g}" for node in rails if floating[node]]
-
-
 def deck(band, segments, vdd, name="lock"):
     """One transient of the divider in lock (slow high) behind the oscillator's buffers."""
     netlist = spice.netlist()
@@ -228,11 +215,7 @@ def deck(band, segments, vdd, name="lock"):
     fastest = max(part["cycle_ghz"].max() for part in segments) * 1e9
     max_step = min(MAX_STEP, 1 / (fastest * POINTS_PER_CYCLE))
     bits = [(band >> bit) & 1 for bit in range(4)]
-    guesses = decode_guesses(band, vdd)
-    # At the fast corner band 1 stopped under the 1 Tohm shunt (a time step too small at the
-    # bias cell's src node) and ran through under 10 Gohm. That shunt pulls pg 0.2 % low
-    # through the 20 Mohm ramp, which raised the supply by 0.8 % (band 8, typical).
-    lines = [f"* qdiv lock, band {band}, {name}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
+    lines = [f"* qdiv lock, band {band}, {name}", spice.header(), spice.OPTIONS, netlist,
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}", *bias_lines(netlist),
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
              f"vslow slow 0 {vdd:.4g}",
@@ -243,7 +226,6 @@ def deck(band, segments, vdd, name="lock"):
              # started decided. Stage 2 is left free because on is high at t = 0 and its injection
              # device shorts q to qb.
              f".ic v(i)={vdd:g} v(ib)=0",
-             *([".nodeset " + " ".join(guesses)] if guesses else []),
              ".control", spice.WRDATA_SETUP.strip(),
              f"tran {max_step / 4:.4g} {stop:.9g} 0 {max_step:.4g}",
              f"wrdata {name}.txt v(injp) v(i) v(q) i(vdd)",
@@ -547,7 +529,9 @@ def _fixed_deck(title, band, ghz, cycles, vdd, bias, initial=""):
     times, values, stop = stimulus(parts, vdd)
     bits = [(band >> bit) & 1 for bit in range(4)]
     max_step = min(MAX_STEP, 1 / (ghz * 1e9 * POINTS_PER_CYCLE))
-    lines = [f"* {title}", spice.header(), spice.LOW_SHUNT_OPTIONS, netlist,
+    # With all four outputs pinned the first step at slow fails without a shunt. 1 Tohm moves no
+    # divider node of the operating point by more than 1 uV (typical, against none).
+    lines = [f"* {title}", spice.header(), spice.SHUNT_OPTIONS, netlist,
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}", "vddq vddq 0 {vdd}", *bias,
              *[f"vb{bit} b{bit} 0 {level * vdd:.4g}" for bit, level in enumerate(bits)],
              f"vslow slow 0 {vdd:.4g}", *drive_lines(times, values, vdd),

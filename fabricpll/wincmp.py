@@ -59,7 +59,9 @@ def tag(supply):
 # Decks
 
 def _deck(title, cells, supply, body, control):
-    lines = [f"* {title}", spice.header(), spice.LOW_SHUNT_OPTIONS, cells, f"vdd vdd 0 {supply:.4g}"]
+    # The comparators' operating point fails at slow_cold without a shunt. 1 Tohm moves no
+    # comparator node of it by more than 1 uV (typical against none, slow_cold against 10 Tohm).
+    lines = [f"* {title}", spice.header(), spice.SHUNT_OPTIONS, cells, f"vdd vdd 0 {supply:.4g}"]
     lines += pump.bias_lines(cells) + body + [".control", spice.WRDATA_SETUP.strip()] + control
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -642,17 +642,6 @@ def test_band_run_with_a_truncated_waveform_fails(monkeypatch, tmp_path, typical
 
 # Deck
 
-@pytest.mark.parametrize("band, pins", [
-    (0, ["v(xqdiv.row3_s)=0", "v(xqdiv.col3_s)=0"]),
-    (5, []),
-    (12, ["v(xqdiv.row1_s)=0.7", "v(xqdiv.col3_s)=0"]),
-    (3, ["v(xqdiv.col1_s)=0.7", "v(xqdiv.row3_s)=0"]),
-    (15, ["v(xqdiv.row1_s)=0.7", "v(xqdiv.col1_s)=0.7"]),
-])
-def test_only_floating_decode_nodes_get_a_guess(band, pins):
-    assert qdiv_lock.decode_guesses(band, VDD) == pins
-
-
 def deck_lines(band, typical_ends=BAND):
     return qdiv_lock.deck(band, qdiv_lock.sweep_plan(typical_ends), VDD).splitlines()
 
@@ -665,8 +654,7 @@ def test_deck_holds_the_divider_in_lock_behind_the_oscillator_buffers(typical):
     assert "xbufa vddo 0 ra4 injp vco_buffer" in lines
     assert "xbufb vddo 0 rb4 injn vco_buffer" in lines
     assert f"Rra ra_src ra4 {qdiv_lock.RING_OHMS}" in lines
-    assert [line for line in lines if line.startswith((".ic", ".nodeset"))] == [
-        ".ic v(i)=0.7 v(ib)=0", ".nodeset v(xqdiv.row1_s)=0.7 v(xqdiv.col3_s)=0"]
+    assert [line for line in lines if line.startswith((".ic", ".nodeset"))] == [".ic v(i)=0.7 v(ib)=0"]
     assert "xbias vdd 0 pd fast nb pb nbf bias" in lines
     assert "vpd pd 0 0" in lines and "vfast fast 0 0" in lines
     # every output carries a qbuf and the release gate's input pair
@@ -678,19 +666,9 @@ def test_deck_holds_the_divider_in_lock_behind_the_oscillator_buffers(typical):
     assert not [line for line in lines if re.match(r"v\w* (injp|injn|nb) ", line)]
 
 
-def test_deck_takes_the_low_shunt(typical):
-    text = "\n".join(deck_lines(10))
-    assert spice.LOW_SHUNT_OPTIONS.strip() in text
-    assert spice.OPTIONS.strip() not in text
-
-
 def test_deck_caps_its_step(typical):
     tran = next(line for line in deck_lines(5) if line.startswith("tran "))
     assert float(tran.split()[-1]) <= qdiv_lock.MAX_STEP
-
-
-def test_deck_without_floating_decode_nodes_has_no_nodeset(typical):
-    assert not [line for line in deck_lines(5) if line.startswith(".nodeset")]
 
 
 @pytest.mark.parametrize("cell, message", [(".subckt bias ", "no bias cell"),
@@ -774,3 +752,9 @@ def test_nominal_ends_follow_the_band_plan():
     assert ends[5]["low_comp"] == pytest.approx(3.75 - 0.42 * 0.04 / 0.26)
     assert ends[5]["high_comp"] == pytest.approx(4.17 + 0.42 * 0.04 / 0.26)
     assert ends[0]["low"] == pytest.approx(2.5)
+
+
+def test_lock_deck_takes_no_shunt(typical):
+    text = "\n".join(deck_lines(10))
+    assert spice.OPTIONS in text
+    assert "rshunt" not in text

@@ -233,14 +233,14 @@ def lock_vctl(preset, preset_hz, probe, probe_hz, target):
 def band_deck(points, vdd):
     """The oscillator at each (code, vctl) in turn, slow low as in the search.
 
-    The deck takes the ring deck's shunt, not the band table's 10 Gohm, which pulls nbf
-    0.7 mV low through its filter resistor and runs the ring 0.7 % slow at typical.
+    The deck takes no shunt: 10 Gohm pulled nbf 0.7 mV low through its filter resistor and
+    ran the ring 0.7 % slow at typical.
     """
     stop = BAND_START + isf.WINDOW
     state = bands.start_state(vdd)
     code, vctl = points[0]
     lines = [f"* oscillator frequency at {len(points)} points, search state", spice.header(),
-             isf.SHUNT_OPTIONS, spice.netlist(),
+             spice.OPTIONS, spice.netlist(),
              *isf.oscillator_lines(code, f"vctl vctl 0 dc {vctl:.6g}", vdd, slow=False),
              ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
              ".control", spice.WRDATA_SETUP.strip()]
@@ -309,7 +309,7 @@ def lock_points(folder, preset, ratios=RATIOS):
 
 def preset_deck():
     cells = spice.netlist()
-    lines = ["* filter preset level", spice.header(), isf.SHUNT_OPTIONS, cells, "vdd vdd 0 {vdd}",
+    lines = ["* filter preset level", spice.header(), spice.OPTIONS, cells, "vdd vdd 0 {vdd}",
              *pump.bias_lines(cells), "vpreset preset 0 {vdd}", "xlpf vdd 0 nb vctl preset lpf",
              ".control", "op", "print v(vctl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -369,7 +369,7 @@ def pump_deck(ratio, vctl, vdd):
     s0, s1 = SELECT[ratio]
     start, stop, points = isf.NOISE_FREQUENCIES
     lines = ["* pump output current noise with both sources on", spice.header(),
-             ".options sparse rshunt=1e10", spice.netlist(),
+             spice.OPTIONS, ".options sparse", spice.netlist(),
              "vdd vdd 0 {vdd}", "vpd pd 0 0", "vfast fast 0 0", "vac ac 0 dc 0 ac 1",
              f"vs0 s0 0 dc {s0 * vdd:.4g}", f"vs1 s1 0 dc {s1 * vdd:.4g}",
              "vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
