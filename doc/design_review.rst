@@ -192,3 +192,61 @@ the block notes and the README.
      - serious
      - The ring's phase noise is measured first in the model work, and if its share exceeds 2 ps the ring's current rises (the plan allows 2.5 mW for vco and vtoi)
      - noise bench (rows jitter and jitter_crossings, pending): the ring stages give 3.6 to 6.1 ps in lock, and their 2 ps share needs 12 to 21 mA of vco and vtoi current (doc/noise.rst, section Findings)
+
+Findings of the review of the corners, the model and the logic
+--------------------------------------------------------------
+
+The design with its corners, model and logic was read again at a design review: cells, decks,
+the model's code, the RTL and the cases, with a clean-clone CI run and short operating-point
+runs of the cells. Each finding keeps the case that showed it. The figures in the last column
+name their runs, and the README gives those of the whole CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - The whole-loop run took vctl from a probe that read the ring while the bias amplifier's output and vtoi's reference still recovered from the start, so the loop started about 190 ppm fast while the model started on frequency. The start's tail left 17.5 ps of "static phase" and an 11.02 % model error (CI run of commit 6812d76)
+     - serious
+     - pb and vtoi's reference are trimmed at the start like the slow nodes, the probe and the loop run read the free-running frequency over the same window (2 to 7.5 ns) of the same deck and driver, and the loop run prints its measured start (``start_offset_ppm``) and hands it to the model
+     - loop bench (row model_agreement): 2.21 ppm start, model error 2.17 %, lock error 7.39 ps, static phase 6.83 ps (signoff sim at typical, commit 6df15ff). The static phase is the 100 ps step's own undershoot, which the model puts at 8.42 ps over the same cycles, so the stretch row stays unmet (``signoff/pending``, static-phase). The cycles bench prints its start too. tests/test_loop.py and tests/test_model_timedomain.py for the offset
+   * - C-2
+     - Every noise deck held slow low, where in lock slow is high and the band cells' 100 Mohm ramp resistors give about 3.9 ps. Lock points were set by hand, the loop transfer was a stand-in with C1 at 80 pF, and no CI run printed the jitter rows
+     - serious
+     - The noise bench: in lock with slow high, every ratio, at the band and vctl of its own search, with the linear model's transfers from its own pump, PFD and filter runs, at every corner of the jitter rows
+     - noise bench (rows jitter and jitter_crossings, pending with their figures): 7.06, 8.41 and 6.15 ps at typical, slow and fast and 8.19 and 6.62 ps at slow_cold and fast_hot for the worst ratio, an estimate from simulated sensitivities and device noise (signoff sim, commit 217e674). The ring stages and the band cells' ramp resistors lead. The oscillator's rework for the row comes later
+   * - C-3
+     - The divider bench printed its largest step (20 %) as the margin at every corner, with steps of 10 input cycles against a beat of about 50 ns near an edge, slow low and an ideal drive
+     - serious
+     - The divider runs in lock (slow high, its tail settled at the band's code) behind two copies of the oscillator's output buffer, loaded as in the PLL. Each side is swept out to 20 % and held, judged on its phase, and a side that drops gets long steps whose beats place the edge by Adler's relation
+     - qdiv_lock bench (rows divider_lock, divider_lock_wire2x, stretch row divider_lock_compliance): no band end dropped at any corner or wire load, so the bench prints the 20 % as a bound and says so (``margin_is_bound``), and every band stays listed in ``signoff/pending`` (divider-edge). Design runs found band 0's upper edge at 67.1 GHz at typical and no lower edge down to 2.21 GHz, because the injected divider works as a master-slave toggle (Quadrature divider, section Where the edges lie)
+   * - C-4
+     - Raising slow at release dropped every enabled band cell's gate through leakage across its 100 Mohm resistor, a frequency ramp over 10 us just after the outputs were released, which neither the model nor the logic bench held
+     - moderate
+     - slow rises on the edge where preset falls, so the loop acquires in the state it holds. The pair of operating points (slow low, slow high) is measured, and the model carries the step it gives
+     - make band-ramp and the band ramp runs of the blocks and logic benches: 0.144 mV of gate drop and 482 ppm of ring current at band 5, typical, and 0.153 to 0.157 mV at fast_hot (commit 3467af2, no shunt). In the model the step moves fb by at most 1.1 ps. The logic bench checks that slow is high exactly while preset is low
+   * - C-5
+     - A released drift step moved the outputs 288 ppm and 118 ps while locked stayed set, judged against 1000 ppm. The hold-off of 2048 cycles was shorter than the 10 us band ramp, and the reversal case ran only up then down
+     - moderate
+     - Hold-off of 15000 cycles (60 us, four gate constants at slow_cold). A drift step drops locked for one hold-off and sets status bit 8 while the outputs run; locked then holds the lock criterion (20 ps, 100 ppm). Cases for a step down then up and for two steps back to back
+     - logic bench (row logic_bench): 26 cases, none failed. Once locked returns the error stays within 2.31 ps (signoff sim at typical, commit 3467af2). The band cell's current falls within 0.12 to 1.98 us after a step down at the fast corner against the second review's 5 us (R2-2), which stays open in ``signoff/pending`` (drift-step)
+   * - C-6
+     - The 1 Tohm deck shunt carried 17 % of the band gates' leakage drop, 10 Gohm carried 0.4 mV of nbf's 1.4 mV, and qdiv's decode stack nodes had no DC path
+     - moderate
+     - qdiv's decode and tail switches and the release gate's request gates became pass-gate muxes and single switches, so every node is driven. The decks run without a shunt at all five corners, except three that state the shunt's measured share beside it: the window comparator deck and the divider's fixed-input design deck (1 Tohm, under 1 uV on any node) and the operating point of the startup bench's power-down state (10 Gohm, in that operating point only)
+     - tests/test_shunt.py (every deck kind with its shunt or none), Whole-loop decks, section Operating points and shunts
+   * - C-7
+     - qdiv_lock spent 52 CPU minutes on a figure that was its own ceiling, the loop bench 20 on a run whose tail came from its start, and two of the four circuit faults stood out of CI
+     - serious
+     - A CPU budget for every bench at one corner inside a whole CI run, and five faults in CI: the filter's zero resistor (peaking), both band-bit faults (band_overlap, divider_tail_step), the ring's kick left out (vco_startup) and the logic's rising-edge sample (logic_bench)
+     - signoff/fabricpll.toml; the README's table of bench CPU and the whole run's wall time
+   * - C-8
+     - Every oscillator current copies the 1/R unit, so the pairings of passives against transistors move the whole band plan: band 0 at 3.686 GHz at ss with passives 20 % low and band 15 at 3.948 GHz at ff with passives 20 % high
+     - serious for yield
+     - A band plan of about 2.55 to 6.75 GHz at typical in geometric steps of about 6.7 %, with the oscillator's rework for jitter
+     - not built; ``signoff/pending`` (crossings)

@@ -165,6 +165,10 @@ def core_deck(ratio, band, vctl):
              "xcp vdd 0 nb up upb dn dnb s0 s1 vctl cp",
              "xlpf vdd 0 nb vctl preset lpf",
              ring_start("x").replace("v(x.xvco.", "v(xvco."),
+             # The window comparator's hysteresis leaves Newton two pulls at the fast corner,
+             # where the operating point failed without a shunt. vctl sits inside the window,
+             # so both outputs are low; a guess, not a pin, and no leak.
+             ".nodeset v(hi)=0 v(lo)=0",
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

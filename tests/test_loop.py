@@ -210,6 +210,9 @@ def test_core_deck_solves_the_operating_point_at_the_whole_deck_controls(typical
         assert re.search(rf"^{cell} vdd 0 ", text, re.M), cell
     assert "\nop\nprint all\n" in text
     assert "tran" not in text
+    # the window comparator's outputs are guessed low, not pinned
+    assert ".nodeset v(hi)=0 v(lo)=0" in text.splitlines()
+    assert not re.search(r"^\.ic .*v\((hi|lo)\)", text, re.M)
 
 
 def test_core_deck_fails_on_an_unknown_ratio(typical):
