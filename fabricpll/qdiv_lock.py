@@ -36,7 +36,9 @@ RING_OHMS = 1000
 
 # Longer steps over a buffer edge stopped runs with a time step too small at the bias cell's
 # src node: 6 ps at typical and 4 ps at the fast corner under 1 Tohm, 5 ps there under 10 Gohm.
-MAX_STEP = 3e-12
+# With no shunt 3 ps stopped one band or another at the fast corner at either wire load (under
+# trap, gear, xmu 0.45 and 1 Tohm alike), and 2.5 ps ran every band through.
+MAX_STEP = 2.5e-12
 POINTS_PER_CYCLE = 30
 
 # Lock is an exact count and a phase spread under PHASE_TOLERANCE input periods over a window.
@@ -63,23 +65,23 @@ class LockError(RuntimeError):
 def band_ends(folder, band_list=range(16)):
     """Oscillator frequency (GHz) per band at 0.18, 0.22, 0.48 and 0.52 V, on transistors.
 
-    The band deck and its figures come from fabricpll.bands, but the band search is left out:
-    a corner where the search finds no band must still give its band ends here.
+    The band runs are the blocks bench's short plan (fabricpll.bands), with the band search
+    left out: a corner where the search finds no band must still give its band ends here.
     """
-    folder = Path(folder)
     band_list = list(band_list)
-    vdd = spice.corner_value("vdd")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(bands.deck(band_list, list(BAND_POINTS), vdd), folder, "bands")
-    ends = read_band_ends(folder, band_list, vdd)
-    return ends, bands.spice_cpu(started)
+    table = bands.measure_bands(folder, band_list, vctl=BAND_POINTS, ratios={}, short=True)
+    return ends_of(table["freq_ghz"], band_list), table["cpu_s"]
 
 
-def read_band_ends(folder, band_list, vdd):
+def ends_of(freq, band_list):
+    """{band: {low_comp, low, high, high_comp}} from each band's frequencies at BAND_POINTS."""
     ends = {}
     for band in band_list:
-        curve, _ = bands.band_figures(spice.read_table(Path(folder) / f"band{band}.txt"),
-                                      BAND_POINTS, vdd)
+        if band not in freq:
+            raise LockError(f"the band runs give no frequencies for band {band}")
+        curve = np.asarray(freq[band], dtype=float)
+        if curve.size != len(BAND_POINTS) or not np.all(np.isfinite(curve)):
+            raise LockError(f"band {band} has {curve.size} frequencies, {len(BAND_POINTS)} finite ones expected")
         if np.any(np.diff(curve) <= 0):
             raise LockError(f"band {band} is not monotonic in vctl: {np.round(curve, 3)}")
         ends[band] = dict(zip(("low_comp", "low", "high", "high_comp"), curve))

@@ -8,7 +8,6 @@ import pytest
 from fabricpll import qdiv_lock, spice
 from fabricpll.measure import MeasureError
 from fabricpll.qdiv_lock import UNLOCKED, LockError
-from test_bands import run_table
 from test_measure import PS, VDD
 
 CASES = Path(__file__).parent / "cases"
@@ -701,46 +700,44 @@ def test_report_lists_every_judged_segment():
 
 # Oscillator band ends
 
-BAND_PERIODS_PS = {2: [400.0, 380.0, 330.0, 290.0], 7: [330.0, 310.0, 270.0, 250.0]}
+BAND_GHZ = {2: [2.50, 2.63, 3.03, 3.45], 7: [3.03, 3.23, 3.70, 4.00]}
 
 
-def write_bands(folder, periods=BAND_PERIODS_PS):
-    for band, table in periods.items():
-        write_table(folder / f"band{band}.txt", run_table(table, points=list(qdiv_lock.BAND_POINTS)))
-
-
-def test_band_ends_read_each_vctl_point(tmp_path):
-    write_bands(tmp_path)
-    ends = qdiv_lock.read_band_ends(tmp_path, [2, 7], VDD)
+def test_band_ends_name_each_vctl_point():
+    ends = qdiv_lock.ends_of(BAND_GHZ, [2, 7])
 
     assert sorted(ends) == [2, 7]
-    for band, periods in BAND_PERIODS_PS.items():
-        expected = dict(zip(("low_comp", "low", "high", "high_comp"), [1e3 / p for p in periods]))
-        assert ends[band] == pytest.approx(expected, rel=2e-3)
+    assert ends[7] == {"low_comp": 3.03, "low": 3.23, "high": 3.70, "high_comp": 4.00}
+    assert ends[2]["low"] < ends[2]["high"]
 
 
-def test_band_ends_from_a_band_run(monkeypatch, tmp_path, typical):
-    def run(deck, folder, name="run"):
-        write_bands(folder)
-        return ""
+def test_band_ends_from_the_short_band_plan(monkeypatch, tmp_path, typical):
+    asked = {}
 
-    monkeypatch.setattr(spice, "run", run)
+    def measure_bands(folder, bands, vctl, ratios, short):
+        asked.update(bands=list(bands), vctl=list(vctl), ratios=ratios, short=short)
+        return {"freq_ghz": {band: BAND_GHZ[band] for band in bands}, "cpu_s": 12.5}
+
+    monkeypatch.setattr(qdiv_lock.bands, "measure_bands", measure_bands)
     ends, cpu = qdiv_lock.band_ends(tmp_path, [2, 7])
 
-    assert ends[7]["high"] == pytest.approx(1e3 / 270.0, rel=2e-3)
-    assert cpu >= 0.0
+    assert asked == {"bands": [2, 7], "vctl": list(qdiv_lock.BAND_POINTS), "ratios": {}, "short": True}
+    assert ends[7]["high"] == pytest.approx(3.70)
+    assert cpu == 12.5
 
 
-def test_band_ends_fail_on_a_falling_band(tmp_path):
-    write_bands(tmp_path, {4: [400.0, 330.0, 380.0, 290.0]})
+def test_band_ends_fail_on_a_falling_band():
     with pytest.raises(LockError, match="band 4 is not monotonic"):
-        qdiv_lock.read_band_ends(tmp_path, [4], VDD)
+        qdiv_lock.ends_of({4: [2.5, 3.0, 2.7, 3.4]}, [4])
 
 
-def test_band_ends_fail_on_a_missing_band(tmp_path):
-    write_bands(tmp_path)
-    with pytest.raises(spice.SpiceError, match="missing waveform"):
-        qdiv_lock.read_band_ends(tmp_path, [2, 3], VDD)
+def test_band_ends_fail_on_a_missing_or_short_band():
+    with pytest.raises(LockError, match="no frequencies for band 3"):
+        qdiv_lock.ends_of(BAND_GHZ, [2, 3])
+    with pytest.raises(LockError, match="band 2 has 3 frequencies"):
+        qdiv_lock.ends_of({2: [2.5, 2.6, 3.0]}, [2])
+    with pytest.raises(LockError, match="finite"):
+        qdiv_lock.ends_of({2: [2.5, float("nan"), 3.0, 3.4]}, [2])
 
 
 def test_nominal_ends_follow_the_band_plan():
