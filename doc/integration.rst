@@ -92,15 +92,15 @@ Deck kind (builder)                    Operating point without shunt   Shunt now
 bias (``bias.deck``), both starts      all five corners                none
 bands, all 16 codes (``bands.deck``)   all five                        none (was 10 Gohm)
 pump currents, PFD and pump, preset    all five                        none (was 10 Gohm)
-window comparator (``pump``)           fails at slow_cold              1 Tohm
+window comparator (``wincmp``)         fails at slow_cold              1 Tohm
 TSPC (``tspc_check.deck``, uic)        all five                        none
 release gate and buffers, quadrature   all five                        none
 divider lock (``qdiv_lock.deck``)      all five                        none (was 10 Gohm)
 divider at one input (``--startup``,   first step fails at slow        1 Tohm
 ``--quality``)
 oscillator fit, settling run, curve    all five                        none
-analog core, oscillator, driver,       all five                        none (was 1 Tohm)
-whole loop (uic)
+analog core (``loop.core_deck``),      all five (core with .nodeset)   none (was 1 Tohm)
+oscillator, driver, whole loop (uic)
 loop filter admittance                 all five                        none
 ring sensitivity (``isf.ring_deck``)   all five                        none (was 10 Gohm)
 start-up reference                     all five                        none
@@ -109,11 +109,19 @@ behavioural loop, behavioural blocks   all five                        none
 behavioural loop, all cells            slow and fast_hot only          none
 =====================================  ==============================  =========================
 
+The analog core's operating point (the start of every whole-loop run) failed at the fast
+corner with no shunt once the merged cells ran at the cycles bench's lock point (vctl
+0.323 V): the window comparator's hysteresis gives Newton two pulls. The deck now guesses hi
+and lo low by ``.nodeset``, which is what vctl inside the window gives, and converges with no
+shunt (cycles bench at fast, development run). A guess is no pin and adds no leak. The
+divider lock deck stopped at the fast corner with no shunt at a 3 ps step, which 2.5 ps
+mends (Quadrature divider, section Operating point).
+
 The behavioural loop with every block on transistors solves the whole PLL's operating point,
 which fails at typical, fast and slow_cold with 1 Tohm as well; no row uses that deck. The
-noise bench's ``.noise`` decks set ``rshunt=1e10`` themselves and were not checked, and the
-kit tables (``scripts/sweep_tables.py``), whose every node is held by a source, were not
-rerun.
+noise bench's decks carry no shunt either, and its ``.noise`` decks were run at slow_cold
+without one (noise bench, development run); the kit tables (``scripts/sweep_tables.py``),
+whose every node is held by a source, were not rerun.
 
 Where a shunt stays, its share was measured once against the same operating point with
 the shunt ten times larger, or without it at a corner that converges both ways:

@@ -213,9 +213,15 @@ tail-switch node of the cell is driven at every code (section Tail DAC), and the
 point converges without a shunt at all five corners of the lock (Whole-loop decks, section
 Operating points and shunts).
 
-The transient's step is at most 3 ps, or 1/30 of the shortest input period where that is
-shorter. Longer steps stopped runs at a buffer edge with a time step too small, named at the
-bias cell's src node: 6 ps at typical and 4 ps at the fast corner.
+The transient's step is at most 2.5 ps, or 1/30 of the shortest input period where that is
+shorter. Longer steps stopped runs with a time step too small, named at the bias cell's src
+node: 6 ps at typical and 4 ps at the fast corner with a shunt, and with no shunt 3 ps stopped
+one band or another at the fast corner at both wire loads (bands 14 and 1, then 0 and 1 with
+xmu at 0.45, 11 under 1 Tohm, 3 and 7 under gear; development runs of the bench on the merged
+cells). The bias cell's nodes held still to five digits up to the stop, so it is the
+integration, not a ringing bias loop. With 2.5 ps every band ran through at fast at both wire
+loads, at 602 and 610 CPU seconds with the old band runs. The band runs now take the blocks
+bench's short plan (fabricpll.bands), which read within 0.07 % of the long plan there.
 
 Outside signoff, ``--nominal-bands`` uses the band plan's figures and ``--ends`` reuses a
 band table from an earlier run, so the divider can be iterated without remeasuring the
