@@ -40,8 +40,10 @@ OSC_START = 1.5e-9
 OSC_WINDOW = 2.5e-9
 # The whole deck starts from the operating point of these cells and top-level nets, solved
 # on their own.
-CORE = ("xbias", "xvtoi", "xwin", "xvco", "xqdiv", "xcp", "xlpf")
+CORE = ("xbias", "xvtoi", "xvco", "xqdiv", "xcp", "xlpf")
 CORE_NETS = ("nb", "pb", "nbf", "itune", "op", "on", "i", "ib", "q", "qb", "up", "upb", "dn", "dnb")
+# the window comparator's sweep from the window's middle to the start's vctl
+WINDOW_SWEEP_STEP = 5e-3
 # PFD flip-flops cleared, with ref, fb and rst low, in units of vdd
 PFD_IDLE = {"ckbu": 1, "xu": 0, "mu": 1, "yu": 1, "qu": 0, "qub": 1, "qut": 0,
             "ckbd": 1, "xd": 0, "md": 1, "yd": 1, "qd": 0, "qdb": 1, "qdt": 0,
@@ -145,7 +147,12 @@ def ring_start(prefix):
 
 
 def core_deck(ratio, band, vctl):
-    """Operating point of the analog cells at the whole deck's controls, PFD idle, vctl held."""
+    """Operating point of the analog cells at the whole deck's controls, PFD idle, vctl held.
+
+    The window comparator is left out: its hysteresis gives Newton more than one pull, and
+    with it the whole core's operating point failed at fast (vctl 0.323 V) and at typical
+    (0.381 V), with or without guesses on its outputs. window_deck solves it on its own.
+    """
     if ratio not in RATIO_SELECT:
         raise LoopError(f"unknown ratio {ratio}")
     vdd = spice.corner_value("vdd")
@@ -159,18 +166,56 @@ def core_deck(ratio, band, vctl):
              f"vctl vctl 0 {vctl:.6f}",
              "xbias vdd 0 pd fast nb pb nbf bias",
              "xvtoi vdd 0 nbf vctl itune vtoi",
-             "xwin vdd 0 nb vctl hi lo wincmp",
              "xvco vdd 0 nbf itune b0 b1 b2 b3 slow op on vco",
              "xqdiv vdd 0 nb b0 b1 b2 b3 slow op on i ib q qb qdiv",
              "xcp vdd 0 nb up upb dn dnb s0 s1 vctl cp",
              "xlpf vdd 0 nb vctl preset lpf",
              ring_start("x").replace("v(x.xvco.", "v(xvco."),
-             # The window comparator's hysteresis leaves Newton two pulls at the fast corner,
-             # where the operating point failed without a shunt. vctl sits inside the window,
-             # so both outputs are low; a guess, not a pin, and no leak.
-             ".nodeset v(hi)=0 v(lo)=0",
              ".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def window_deck(vctl):
+    """The window comparator and its bias, vctl swept from the window's middle to vctl.
+
+    The comparator only sees nb and vctl, both on gates, so it is solved apart from the core.
+    Its operating point alone failed at some vctl inside the window (0.40 V at slow, 0.42 V at
+    fast), while a DC sweep from the middle, where it converges at every corner, carries the
+    solution over and leaves the hysteresis in the state a loop settling inside the window has.
+    It takes the window comparator decks' 1 Tohm shunt, which moves no comparator node by more
+    than 1 uV (Whole-loop decks, section Operating points and shunts).
+    """
+    vdd = spice.corner_value("vdd")
+    step = WINDOW_SWEEP_STEP if vctl >= bands.MIDDLE else -WINDOW_SWEEP_STEP
+    start = bands.MIDDLE if abs(vctl - bands.MIDDLE) >= WINDOW_SWEEP_STEP else vctl - step
+    lines = [f"* window comparator, vctl {vctl:.6f}", spice.header(), spice.SHUNT_OPTIONS,
+             spice.netlist(), f"vdd vdd 0 {vdd}", "vpd pd 0 0", "vfast fast 0 0",
+             f"vctl vctl 0 {start:.6f}",
+             "xbias vdd 0 pd fast nb pb nbf bias",
+             "xwin vdd 0 nb vctl hi lo wincmp",
+             "cw_hi hi 0 {cwire*cscale}", "cw_lo lo 0 {cwire*cscale}",
+             ".control", spice.WRDATA_SETUP.strip(),
+             f"dc vctl {start:.6f} {vctl:.6f} {step:.6f}",
+             "wrdata window.txt all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_state(table, vctl):
+    """The comparator's node voltages at the sweep's last point: inside pll, and hi and lo."""
+    if "v(vctl)" in table:
+        sweep = table["v(vctl)"]
+    elif "vctl" in table:
+        sweep = table["vctl"]
+    else:
+        raise LoopError("window comparator sweep has no vctl column")
+    if abs(sweep[-1] - vctl) > 1e-6:
+        raise LoopError(f"window comparator sweep ends at {sweep[-1]:.6f} V, not at {vctl:.6f} V")
+    found = {name: float(column[-1]) for name, column in table.items()
+             if name.startswith("xwin.") or name in ("hi", "lo")}
+    missing = [name for name in ("hi", "lo") if name not in found]
+    if missing or len(found) <= 2:
+        raise LoopError(f"window comparator sweep lacks {', '.join(missing) or 'its inner nodes'}")
+    return {name if name in ("hi", "lo") else f"xpll.{name}": value for name, value in found.items()}
 
 
 def core_voltages(log):
@@ -193,7 +238,11 @@ def core_voltages(log):
 
 
 def core_state(folder, ratio, band, vctl):
-    return core_voltages(spice.run(core_deck(ratio, band, vctl), folder, "core"))
+    folder = Path(folder)
+    core = core_voltages(spice.run(core_deck(ratio, band, vctl), folder, "core"))
+    spice.run(window_deck(vctl), folder / "window", "window")
+    core.update(window_state(spice.read_table(folder / "window" / "window.txt"), vctl))
+    return core
 
 
 def initial_lines(values, per_line=6):
@@ -330,7 +379,7 @@ def deck(ratio, band, vctl, stop, core, reference_first=None, step=None, reltol=
                   "xpll.xtspc.fbn": vdd, "fb": 0.0, "xpll.xfbbuf.mid": vdd, "xpll.fbb": 0.0})
     start.update({f"xpll.xrel.{name}{suffix}": 0.0 for name in RELEASE_LATCHES for suffix in ("", "_m")})
     start.update({f"xpll.xpfd.{node}": level * vdd for node, level in PFD_IDLE.items()})
-    start.update({"hi": 0.0, "lo": 0.0})
+    start.update({name: core.get(name, 0.0) for name in ("hi", "lo")})
     for node, offset in (trim or {}).items():
         start[node] -= offset
     return f"""* fabricpll whole loop, ratio {ratio}, band {band}

@@ -210,9 +210,24 @@ def test_core_deck_solves_the_operating_point_at_the_whole_deck_controls(typical
         assert re.search(rf"^{cell} vdd 0 ", text, re.M), cell
     assert "\nop\nprint all\n" in text
     assert "tran" not in text
-    # the window comparator's outputs are guessed low, not pinned
-    assert ".nodeset v(hi)=0 v(lo)=0" in text.splitlines()
-    assert not re.search(r"^\.ic .*v\((hi|lo)\)", text, re.M)
+    # the window comparator is solved in a deck of its own
+    assert not re.search(r"^x\S* .* wincmp$", text, re.M)
+    assert not re.search(r"^\.(ic|nodeset) .*v\((hi|lo)\)", text, re.M)
+
+
+def test_window_deck_sweeps_the_comparator_from_the_middle_to_vctl(typical):
+    up = loop.window_deck(0.4212).splitlines()
+    down = loop.window_deck(0.2788).splitlines()
+
+    assert "xwin vdd 0 nb vctl hi lo wincmp" in up
+    assert "xbias vdd 0 pd fast nb pb nbf bias" in up
+    assert spice.SHUNT_OPTIONS.strip() in up
+    assert "dc vctl 0.350000 0.421200 0.005000" in up
+    assert "dc vctl 0.350000 0.278800 -0.005000" in down
+    assert "wrdata window.txt all" in up
+    # a vctl at the middle still sweeps one step up to it
+    assert "dc vctl 0.345000 0.350000 0.005000" in loop.window_deck(0.35).splitlines()
+    assert not [line for line in up if re.match(r"^x\S* .* (vco|qdiv|cp|lpf|vtoi)$", line)]
 
 
 def test_core_deck_fails_on_an_unknown_ratio(typical):
@@ -246,6 +261,45 @@ def test_core_voltages_are_named_as_inside_pll():
 def test_core_voltages_fail_on_a_missing_or_garbled_operating_point(log, message):
     with pytest.raises(LoopError, match=message):
         loop.core_voltages(log)
+
+
+def window_table(last=0.38):
+    sweep = np.array([0.35, 0.36, 0.37, last])
+    return {"v-sweep": sweep, "vctl": sweep, "hi": np.array([0, 0, 0, 1.2e-8]),
+            "lo": np.array([0, 0, 0, 6.5e-9]), "xwin.thi": np.array([0.44, 0.44, 0.44, 0.443]),
+            "xwin.hib": np.full(4, 0.7), "xbias.src": np.full(4, 0.418), "nb": np.full(4, 0.36)}
+
+
+def test_window_state_takes_the_sweep_s_last_point():
+    values = loop.window_state(window_table(), 0.38)
+
+    assert values == pytest.approx({"hi": 1.2e-8, "lo": 6.5e-9, "xpll.xwin.thi": 0.443, "xpll.xwin.hib": 0.7})
+
+
+def test_window_state_fails_on_a_short_or_garbled_sweep():
+    with pytest.raises(LoopError, match="ends at 0.370000 V, not at 0.380000"):
+        loop.window_state(window_table(last=0.37), 0.38)
+    table = window_table()
+    del table["lo"]
+    with pytest.raises(LoopError, match="lacks lo"):
+        loop.window_state(table, 0.38)
+    with pytest.raises(LoopError, match="inner nodes"):
+        loop.window_state({key: window_table()[key] for key in ("vctl", "hi", "lo")}, 0.38)
+    with pytest.raises(LoopError, match="no vctl column"):
+        loop.window_state({"hi": np.zeros(2), "lo": np.zeros(2)}, 0.38)
+
+
+def test_core_state_joins_the_core_and_the_comparator(monkeypatch, tmp_path, typical):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name="run": core_log() if name == "core" else "")
+    monkeypatch.setattr(spice, "read_table", lambda path: window_table(last=0.35))
+    state = loop.core_state(tmp_path, 16, 6, 0.35)
+
+    assert state["xpll.nbf"] == pytest.approx(0.35)
+    assert state["xpll.xwin.thi"] == pytest.approx(0.443)
+    assert state["lo"] == pytest.approx(6.5e-9)
+    # the whole deck starts hi and lo where the comparator's own operating point has them
+    text = loop.deck(16, 6, 0.35, 1e-9, state)
+    assert "v(hi)=1.2e-08" in text and "v(xpll.xwin.thi)=0.443" in text
 
 
 def test_ring_starts_differential(typical):
