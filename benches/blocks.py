@@ -16,8 +16,6 @@ TSPC_CLOCK_GHZ = 4.2
 # The TSPC passes through the same states in every division, so three counted divisions after
 # the two skipped ones show a wrong division as eight do, for a third less CPU.
 TSPC_COUNTED = 3
-# one cycle of PFD charge after the two that follow rst
-PFD_CYCLES = 3
 
 
 def main():
@@ -55,7 +53,7 @@ def main():
 
     # PFD's reset pulse and charge at zero phase error, for the model
     started = pump._cpu()
-    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,), cycles=PFD_CYCLES)
+    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,), cycles=pump.MODEL_CYCLES)
     for name, value in pfd.items():
         print(f"{name} = {value:.4f}")
     print(f"pfd_cpu_s = {pump._cpu() - started:.0f}")

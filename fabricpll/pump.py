@@ -18,6 +18,9 @@ REF_EDGE = 15e-12
 SOURCE_OHMS = 1000.0
 CLOCK_OHMS = 500.0
 CYCLES = 4
+# The model's zero-offset PFD run: one cycle of charge after the two that follow rst, which
+# read the same pulse and charge as four at typical.
+MODEL_CYCLES = 3
 # the filter cell's C1, for the leakage into it
 FILTER_C1 = 60e-12
 

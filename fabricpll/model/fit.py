@@ -524,7 +524,7 @@ def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter", "ramp
     folder = Path(folder)
     cpu = {}
     start = pump._cpu()
-    table = band_runs.measure_bands(folder / "bands")
+    table = band_runs.measure_bands(folder / "bands", short=True)
     cpu["bands"] = pump._cpu() - start
     start = pump._cpu()
     currents = pump.measure_currents(folder / "pump")
@@ -532,7 +532,8 @@ def measure_parts(folder, corner, parts=("bands", "pump", "pfd", "filter", "ramp
     pfd = None
     if "pfd" in parts:
         start = pump._cpu()
-        pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
+        pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,),
+                               cycles=pump.MODEL_CYCLES)
         cpu["pfd"] = pump._cpu() - start
     filter_rc = None
     if "filter" in parts:
@@ -569,7 +570,8 @@ def measure_lock_band(folder, band, vctl, freq_hz):
     currents = pump.measure_currents(folder / "pump")
     cpu["pump"] = pump._cpu() - start
     start = pump._cpu()
-    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,))
+    pfd = pump.measure_pfd(folder / "pfd", currents["cp_icp_r16_ua"], offsets=(0,),
+                           cycles=pump.MODEL_CYCLES)
     cpu["pfd"] = pump._cpu() - start
     start = pump._cpu()
     filter_rc = measure_filter(folder / "filter")
