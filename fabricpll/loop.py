@@ -186,8 +186,9 @@ def window_deck(vctl):
     than 1 uV (Whole-loop decks, section Operating points and shunts).
     """
     vdd = spice.corner_value("vdd")
-    step = WINDOW_SWEEP_STEP if vctl >= bands.MIDDLE else -WINDOW_SWEEP_STEP
-    start = bands.MIDDLE if abs(vctl - bands.MIDDLE) >= WINDOW_SWEEP_STEP else vctl - step
+    # equal steps of at most WINDOW_SWEEP_STEP that land on vctl itself
+    start = bands.MIDDLE if abs(vctl - bands.MIDDLE) >= WINDOW_SWEEP_STEP else bands.MIDDLE - WINDOW_SWEEP_STEP
+    step = (vctl - start) / math.ceil(abs(vctl - start) / WINDOW_SWEEP_STEP - 1e-9)
     lines = [f"* window comparator, vctl {vctl:.6f}", spice.header(), spice.SHUNT_OPTIONS,
              spice.netlist(), f"vdd vdd 0 {vdd}", "vpd pd 0 0", "vfast fast 0 0",
              f"vctl vctl 0 {start:.6f}",
@@ -195,7 +196,8 @@ def window_deck(vctl):
              "xwin vdd 0 nb vctl hi lo wincmp",
              "cw_hi hi 0 {cwire*cscale}", "cw_lo lo 0 {cwire*cscale}",
              ".control", spice.WRDATA_SETUP.strip(),
-             f"dc vctl {start:.6f} {vctl:.6f} {step:.6f}",
+             # the stop lies a thousandth of a step past vctl, so rounding keeps the last point
+             f"dc vctl {start:.9f} {vctl + step / 1000:.9f} {step:.9f}",
              "wrdata window.txt all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

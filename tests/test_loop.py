@@ -222,11 +222,11 @@ def test_window_deck_sweeps_the_comparator_from_the_middle_to_vctl(typical):
     assert "xwin vdd 0 nb vctl hi lo wincmp" in up
     assert "xbias vdd 0 pd fast nb pb nbf bias" in up
     assert spice.SHUNT_OPTIONS.strip() in up
-    assert "dc vctl 0.350000 0.421200 0.005000" in up
-    assert "dc vctl 0.350000 0.278800 -0.005000" in down
+    assert "dc vctl 0.350000000 0.421204747 0.004746667" in up
+    assert "dc vctl 0.350000000 0.278795253 -0.004746667" in down
     assert "wrdata window.txt all" in up
     # a vctl at the middle still sweeps one step up to it
-    assert "dc vctl 0.345000 0.350000 0.005000" in loop.window_deck(0.35).splitlines()
+    assert "dc vctl 0.345000000 0.350005000 0.005000000" in loop.window_deck(0.35).splitlines()
     assert not [line for line in up if re.match(r"^x\S* .* (vco|qdiv|cp|lpf|vtoi)$", line)]
 
 
