@@ -212,6 +212,11 @@ Time step on the kit's edges
   passed those points, so the bench uses 10 ps at every corner. At typical the 10 ps run
   agrees with the 20 ps run within 0.01 ps and 0.04 ppm. The 10 ps runs take about 140
   accepted points a nanosecond (94 at 20 ps), where a 4 ps step throughout would take 250.
+  The settle bench at fast took 641 CPU seconds at 10 ps in a whole CI run (commit d7b33ce),
+  over its 10 minutes, and the bench now uses 12 ps. At fast the 12 ps run read 1.170 ps,
+  2.19 ppm, 1.101 ps of static phase and a model error of 0.49 %, against 1.169 ps,
+  2.24 ppm, 1.098 ps and 0.48 % at 10 ps, in 587 CPU seconds (signoff sim, development run
+  alongside that CI run).
 
 The start from the preset midpoint does not settle in 1.2 us
   With vctl held at the filter's midpoint until preset falls, the oscillator starts up to

@@ -32,8 +32,9 @@ LOCK_CYCLES = 256
 # Step control, see doc/settle.rst. The kit's devices need steps of a few ps on their
 # edges, and only a charge tolerance far below the wire loads' charge makes the
 # truncation estimate shorten the step there. 20 ps between edges ran through at typical
-# and slow but stopped at fast.
-MAX_STEP = 10e-12
+# and slow but stopped at fast. 12 ps read the same lock error, frequency error and model
+# error at fast as 10 ps (1.170 against 1.169 ps, 2.19 against 2.24 ppm) in 10 % less CPU.
+MAX_STEP = 12e-12
 CHARGE_TOLERANCE = 1e-16
 TRUNCATION_TOLERANCE = 1
 SAVED = ("v(refb)", "v(fbb)", "v(vctl)", "v(xlpf.zero)", "v(itune)", "v(phase)", "v(xosc.freq)")
