@@ -25,7 +25,9 @@ TAIL = 0.6
 def main():
     started = loop.process_cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cycles" / spice.corner_name())
-    point = loop.lock_point(folder / "lockpoint", RATIO)
+    # The probe of the whole deck corrects the search's vctl, and these rows need the start
+    # within the lock criterion only, so the oscillator-alone refinement is left out.
+    point = loop.lock_point(folder / "lockpoint", RATIO, refine=False)
     print(f"searched_bands = {' '.join(str(band) for band in point['searched'])}")
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")

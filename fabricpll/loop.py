@@ -297,7 +297,8 @@ def search_band(folder, target_hz):
 
     def curve(band):
         if band not in curves:
-            table = bands.measure_bands(folder / f"band{band}", bands=[band], vctl=points, ratios={})
+            table = bands.measure_bands(folder / f"band{band}", bands=[band], vctl=points, ratios={},
+                                        short=True)
             curves[band] = table["freq_ghz"][band]
         return curves[band]
 
@@ -319,12 +320,19 @@ def search_band(folder, target_hz):
 GAIN_SPAN = 1e-3
 
 
-def lock_point(folder, ratio, tolerance_ppm=20, tries=5):
-    """Band the search picks and the vctl that puts the oscillator on ratio x 250 MHz."""
+def lock_point(folder, ratio, tolerance_ppm=20, tries=5, refine=True):
+    """Band the search picks and the vctl that puts the oscillator on ratio x 250 MHz.
+
+    Without refine the vctl is the search's own, read off its band curve, for a run whose
+    probe of the whole deck corrects it anyway.
+    """
     folder = Path(folder)
     target = ratio * REFERENCE_HZ
     pick = search_band(folder / "search", target)
     band, vctl, gain = pick["band"], pick["vctl"], pick["gain_hz_per_v"]
+    if not refine:
+        return {"band": band, "vctl": vctl, "error_ppm": None, "history": [],
+                "searched": pick["searched"], "gain_hz_per_v": gain}
     history = []
     for attempt in range(tries):
         frequency = oscillator_frequency(folder / "refine", band, vctl, f"refine{attempt}")

@@ -376,13 +376,24 @@ def test_lock_point_takes_the_secant_over_a_millivolt_or_more(tmp_path, monkeypa
     assert point["gain_hz_per_v"] == pytest.approx(1.0e9, rel=1e-6)
 
 
+def test_lock_point_without_refine_takes_the_search_as_it_stands(tmp_path, monkeypatch):
+    runs = fake_oscillator(monkeypatch, 1.9e9, [0.0] * 5, start=0.3712)
+    point = loop.lock_point(tmp_path, 18, refine=False)
+
+    assert runs == []
+    assert point["band"] == 5 and point["vctl"] == 0.3712
+    assert point["error_ppm"] is None
+    assert point["gain_hz_per_v"] == pytest.approx(1.6e9)
+
+
 # Band search
 
 def fake_bands(monkeypatch, step=0.25, bottom=2.7, gain=1.6):
     """Bands f = bottom + step * band + gain * (vctl - 0.35) GHz, recording each band measured."""
     measured = []
 
-    def measure_bands(folder, bands, vctl, ratios=None):
+    def measure_bands(folder, bands, vctl, ratios=None, short=False):
+        assert short, "the search takes the blocks bench's short band plan"
         measured.extend(bands)
         return {"freq_ghz": {band: [bottom + step * band + gain * (v - 0.35) for v in vctl]
                              for band in bands}}
