@@ -238,7 +238,7 @@ name their runs, and the README gives those of the whole CI run.
    * - C-6
      - The 1 Tohm deck shunt carried 17 % of the band gates' leakage drop, 10 Gohm carried 0.4 mV of nbf's 1.4 mV, and qdiv's decode stack nodes had no DC path
      - moderate
-     - qdiv's decode and tail switches and the release gate's request gates became pass-gate muxes and single switches, so every node is driven. The decks run without a shunt at all five corners, except three that state the shunt's measured share beside it: the window comparator deck and the divider's fixed-input design deck (1 Tohm, under 1 uV on any node) and the operating point of the startup bench's power-down state (10 Gohm, in that operating point only)
+     - qdiv's decode and tail switches and the release gate's request gates became pass-gate muxes and single switches, so every node is driven. The decks run without a shunt at all five corners, except three that state the shunt's measured share beside it: the window comparator decks, among them the whole-loop start's sweep of the comparator alone, and the divider's fixed-input design deck (1 Tohm, under 1 uV on any node) and the operating point of the startup bench's power-down state (10 Gohm, in that operating point only)
      - tests/test_shunt.py (every deck kind with its shunt or none), Whole-loop decks, section Operating points and shunts
    * - C-7
      - qdiv_lock spent 52 CPU minutes on a figure that was its own ceiling, the loop bench 20 on a run whose tail came from its start, and two of the four circuit faults stood out of CI

@@ -99,8 +99,10 @@ divider lock (``qdiv_lock.deck``)      all five                        none (was
 divider at one input (``--startup``,   first step fails at slow        1 Tohm
 ``--quality``)
 oscillator fit, settling run, curve    all five                        none
-analog core (``loop.core_deck``),      all five (core with .nodeset)   none (was 1 Tohm)
+analog core (``loop.core_deck``),      all five (comparator apart)     none (was 1 Tohm)
 oscillator, driver, whole loop (uic)
+window comparator at the loop's start  all five (DC sweep)             1 Tohm
+(``loop.window_deck``)
 loop filter admittance                 all five                        none
 ring sensitivity (``isf.ring_deck``)   all five                        none (was 10 Gohm)
 start-up reference                     all five                        none
@@ -110,12 +112,17 @@ behavioural loop, all cells            slow and fast_hot only          none
 =====================================  ==============================  =========================
 
 The analog core's operating point (the start of every whole-loop run) failed at the fast
-corner with no shunt once the merged cells ran at the cycles bench's lock point (vctl
-0.323 V): the window comparator's hysteresis gives Newton two pulls. The deck now guesses hi
-and lo low by ``.nodeset``, which is what vctl inside the window gives, and converges with no
-shunt (cycles bench at fast, development run). A guess is no pin and adds no leak. The
-divider lock deck stopped at the fast corner with no shunt at a 3 ps step, which 2.5 ps
-mends (Quadrature divider, section Operating point).
+corner (vctl 0.323 V) and at typical (0.381 V, the loop bench in a clean-clone CI run of
+commit d7b33ce) with no shunt once the merged cells ran: the window comparator's hysteresis
+gives Newton more than one pull, and guesses on hi and lo by ``.nodeset`` did not mend it at
+typical. The core deck now leaves the comparator out; it sees only nb and vctl, both on gates,
+so ``loop.window_deck`` solves it with its bias alone, by a DC sweep of vctl from the window's
+middle (where its operating point converges at every corner) to the start's vctl, and the
+whole deck starts from both results. That sweep carries the window comparator decks' 1 Tohm
+shunt, which moves none of its nodes by more than 1 uV; the core deck carries none. Both
+decks were run at all five corners at the loop bench's start (development runs of commit
+ce80e24). The divider lock deck stopped at the fast corner with no shunt at a 3 ps step, which
+2.5 ps mends (Quadrature divider, section Operating point).
 
 The behavioural loop with every block on transistors solves the whole PLL's operating point,
 which fails at typical, fast and slow_cold with 1 Tohm as well; no row uses that deck. The
