@@ -9,13 +9,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fabricpll import bands, loop, measure, spice  # noqa: E402
+from fabricpll import loop, measure, spice  # noqa: E402
 from fabricpll.model import fit as model_fit, timedomain  # noqa: E402
 
 RATIO = 16
 OFFSET = 100e-12
+# The lock figures are read over the last 16 cycles. The edge error is within 20 ps from about
+# 76 ns on, but the frequency row needs the undershoot's slope to have fallen: in the model fb
+# drifts 144 ppm over the last 16 cycles of a 44-cycle run and 65 ppm over a 48-cycle run's.
 CYCLES = 48
 LAST = 16
+# The run is held to its maximum step, so its CPU goes nearly as 1 / STEP. In 48-cycle runs at
+# typical 3.5 ps read a lock error of 6.74 ps and a static phase of 6.11 ps in 1180 CPU seconds,
+# and 3 ps 7.68 and 7.15 ps in 1337 (the latter inside a whole CI run); a relative tolerance
+# of 2e-3 at 3 ps saved 3 %. The whole-deck probe runs at the same step, so the start stays
+# on frequency.
+STEP = 3.5e-12
 
 
 def plot(result, path):
@@ -54,7 +63,7 @@ def main():
     print(f"preset_vctl_v = {point['vctl']:.6f}")
     print(f"preset_error_ppm = {point['error_ppm']:.2f}")
 
-    result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles)
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles, step=STEP)
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
     print(f"start_offset_ppm = {result['start_offset_ppm']:.2f}")
@@ -77,12 +86,10 @@ def main():
     print(f"points_per_period = {result['points_per_period']:.1f}")
 
     # The model from the same start, its band law set that far off at vctl. The law is the
-    # search's own run of the lock band, and the pump, PFD and filter are measured here.
+    # search's own curve of the lock band, and the pump, PFD and filter are measured here.
     band = point["band"]
-    points = [loop.WINDOW_LOW, bands.MIDDLE, loop.WINDOW_HIGH]
-    table = spice.read_table(folder / "lockpoint" / "search" / f"band{band}" / f"band{band}.txt")
-    freq, _ = bands.band_figures(table, points, spice.corner_value("vdd"))
-    model, model_cpu = model_fit.measure_lock_band(folder / "model", band, points, [f * 1e9 for f in freq])
+    model, model_cpu = model_fit.measure_lock_band(folder / "model", band, list(point["points"]),
+                                                   [f * 1e9 for f in point["curve"]])
     for line in timedomain.comparison_lines(model, RATIO, band, result["vctl"], errors,
                                             start_offset_ppm=result["start_offset_ppm"]):
         print(line)

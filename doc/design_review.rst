@@ -219,7 +219,7 @@ name their runs, and the README gives those of the whole CI run.
      - Every noise deck held slow low, where in lock slow is high and the band cells' 100 Mohm ramp resistors give about 3.9 ps. Lock points were set by hand, the loop transfer was a stand-in with C1 at 80 pF, and no CI run printed the jitter rows
      - serious
      - The noise bench: in lock with slow high, every ratio, at the band and vctl of its own search, with the linear model's transfers from its own pump, PFD and filter runs, at every corner of the jitter rows
-     - noise bench (rows jitter and jitter_crossings, pending with their figures): 7.06, 8.41 and 6.15 ps at typical, slow and fast and 8.19 and 6.62 ps at slow_cold and fast_hot for the worst ratio, an estimate from simulated sensitivities and device noise (signoff sim, commit 217e674). The ring stages and the band cells' ramp resistors lead. The oscillator's rework for the row comes later
+     - noise bench (rows jitter and jitter_crossings, pending with their figures): 7.12, 8.42 and 6.21 ps at typical, slow and fast and 8.15 and 6.61 ps at slow_cold and fast_hot for the worst ratio (14), an estimate from simulated sensitivities and device noise (signoff run --only spec on a clean clone of commit ee4e103). The ring stages and the band cells' ramp resistors lead. The oscillator's rework for the row comes later
    * - C-3
      - The divider bench printed its largest step (20 %) as the margin at every corner, with steps of 10 input cycles against a beat of about 50 ns near an edge, slow low and an ideal drive
      - serious

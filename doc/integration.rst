@@ -254,6 +254,19 @@ The loop run started 190 ppm fast
   and the loop run read the same free-running window from 2 to 7.5 ns, and the loop
   run's own reading is the model's start.
 
+The loop bench stopped after its run
+  In the clean-clone spec run of commit ee4e103 (``signoff run --only spec``) the loop
+  bench's closed-loop run ended (start +9.63 ppm, largest edge error 7.68 ps, 42.4 ppm,
+  static phase 7.15 ps over the last 16 cycles), and then the bench stopped with "band run
+  stops at 3.82 ns, before its last window", so the three loop rows had no value and the
+  spec check failed. The CI run of commit f0990f5, which gave the search that plan, had
+  failed its spec check too; the part of its output on record does not name the item.
+  Since the band search took the blocks bench's short plan, the search's band run is
+  3.8 ns long, and the bench read that run again with the long plan's windows for the
+  model's band law. The search now hands on the picked band's curve (``points`` and
+  ``curve`` of the lock point), the model takes it, and no run is read twice;
+  tests/test_loop.py checks that the curve comes through.
+
 Loop bench figures
 ------------------
 
@@ -331,5 +344,8 @@ table's gain is a mean over the window and the step at slow is 1500 ppm. Over te
 cycles that is 0.3 ps a cycle, which neither the count nor the correction ratio
 notices. A development run at typical with the 2 ps step everywhere, before the step
 and the run's end were changed, read +7.55 ppm, count 0, a correction of 0.788 and
-725 s for the whole bench. At fast the bench takes 737 s against its 10 minutes, 626 s
-of it in the probe and the closed-loop run at 2 ps.
+725 s for the whole bench. At fast the bench took 737 s against its 10 minutes, 626 s
+of it in the probe and the closed-loop run at 2 ps, and 640 s inside the clean-clone spec
+run of commit ee4e103. It now runs fast at 2.5 ps, which ran through: a development run
+there read a correction ratio of 0.8278 against that spec run's 0.8270 at 2 ps, the same
+counts and power, in 520 CPU seconds.

@@ -234,6 +234,14 @@ fast_hot   jitter_crossings         14     6.62
 
 Every figure misses the 4 ps limit, so both rows stand in ``signoff/pending``.
 
+Inside a whole spec phase (``signoff run signoff/fabricpll.toml --only spec`` on a clean clone
+of commit ee4e103, with every bench sharing the 8 cores) the bench printed 7.12, 8.42 and
+6.21 ps at typical, slow and fast and 8.15 and 6.61 ps at slow_cold and fast_hot, ratio 14 the
+worst at every corner (at fast 6.21 ps against 6.08 ps at ratio 18, where the runs above gave
+6.13 and 6.15 ps), in 224 to 284 CPU seconds a corner. The ring stages gave 4.96, 6.06, 4.03,
+6.05 and 4.57 ps and the band cells' ramp resistors 2.94, 2.79, 3.25, 2.91 and 2.08 ps at ratio
+14. The signoff/pending rows quote that run.
+
 Jitter by source in ps rms at the outputs, 10 kHz to 125 MHz, in lock (estimate from
 simulated sensitivities and device noise, linear model's loop). Logic is the root sum of the
 qdiv, buffers, tspc and pfd shares:

@@ -1,6 +1,7 @@
 """Oscillator band table on transistors: bias, vtoi and vco with the divider as load."""
 
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,10 @@ MIN_EDGES = 2
 # the band table's runs go this far past the last window, so the last window never ends on
 # the run's last point
 TAIL = 50e-12
+# Each band's transient starts afresh, so the bands run as up to this many ngspice processes at
+# once, each single-threaded in a folder of its own: the same CPU in about a quarter of the
+# wall time, which the sign-off's fault reruns of the blocks bench wait for.
+BAND_WORKERS = 4
 
 # The blocks bench's shorter plan. Each band's window holds two op periods at the slowest that
 # band may run, 2.5 GHz for band 0 as above and 4 % more for each band up (the bands step by
@@ -270,14 +275,38 @@ def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None, short=
     return result
 
 
+def groups(bands, workers=BAND_WORKERS):
+    """The bands split into at most workers runs of consecutive bands, as even as they go."""
+    bands = [int(band) for band in bands]
+    if not bands or workers < 1:
+        raise BandError("need one band or more and one worker or more")
+    count = min(workers, len(bands))
+    size, extra = divmod(len(bands), count)
+    parts, start = [], 0
+    for index in range(count):
+        stop = start + size + (1 if index < extra else 0)
+        parts.append(bands[start:stop])
+        start = stop
+    return parts
+
+
 def read_runs(folder, bands, points, vdd, short, freq, power, divider):
-    """Run the bands and fill freq, power and divider; the bands whose short windows were too short."""
-    log = spice.run(deck(bands, points, vdd, short), folder, "bands")
-    if "IC on non-existent node" in log:
+    """Run the bands and fill freq, power and divider; the bands whose short windows were too short.
+
+    The bands run in groups (groups()), each in folder/partK, or in folder itself for one group.
+    """
+    folder = Path(folder)
+    parts = groups(bands)
+    folders = [folder] if len(parts) == 1 else [folder / f"part{index}" for index in range(len(parts))]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        logs = list(pool.map(lambda job: spice.run(deck(job[0], points, vdd, short), job[1], "bands"),
+                             zip(parts, folders)))
+    if any("IC on non-existent node" in log for log in logs):
         raise BandError("an .ic names a node the oscillator does not have")
+    where = {band: place for part, place in zip(parts, folders) for band in part}
     slow = []
     for band in bands:
-        table = spice.read_table(Path(folder) / f"band{band}.txt")
+        table = spice.read_table(where[band] / f"band{band}.txt")
         plan_band = band if short else None
         try:
             freq[band], power[band] = band_figures(table, points, vdd, plan_band)

@@ -289,7 +289,8 @@ def search_band(folder, target_hz):
     """Band by successive approximation on the code at the window's middle, as the logic searches.
 
     Of the code found and the one above it, the band whose lock vctl lies nearest the
-    middle is picked by the band table's own rule (bands.derive), with its gain in Hz/V.
+    middle is picked by the band table's own rule (bands.derive), with its gain in Hz/V
+    and its curve (GHz at the search's vctl points, "points").
     """
     folder = Path(folder)
     points = (WINDOW_LOW, bands.MIDDLE, WINDOW_HIGH)
@@ -314,7 +315,7 @@ def search_band(folder, target_hz):
                         f"{ {band: [round(f, 3) for f in c] for band, c in sorted(curves.items())} }") from None
     pick = table["search"]["target"]
     return {**pick, "gain_hz_per_v": table["kvco_ghz_per_v"][pick["band"]] * 1e9,
-            "searched": sorted(curves)}
+            "searched": sorted(curves), "points": points, "curve": list(curves[pick["band"]])}
 
 
 GAIN_SPAN = 1e-3
@@ -330,9 +331,10 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5, refine=True):
     target = ratio * REFERENCE_HZ
     pick = search_band(folder / "search", target)
     band, vctl, gain = pick["band"], pick["vctl"], pick["gain_hz_per_v"]
+    found = {"searched": pick["searched"], "points": pick["points"], "curve": pick["curve"]}
     if not refine:
         return {"band": band, "vctl": vctl, "error_ppm": None, "history": [],
-                "searched": pick["searched"], "gain_hz_per_v": gain}
+                "gain_hz_per_v": gain, **found}
     history = []
     for attempt in range(tries):
         frequency = oscillator_frequency(folder / "refine", band, vctl, f"refine{attempt}")
@@ -340,7 +342,7 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5, refine=True):
         error = (frequency - target) / target * 1e6
         if abs(error) <= tolerance_ppm:
             return {"band": band, "vctl": vctl, "error_ppm": error, "history": history,
-                    "searched": pick["searched"], "gain_hz_per_v": gain}
+                    "gain_hz_per_v": gain, **found}
         # A secant over a step of a fraction of a millivolt is mostly the run's own
         # frequency noise, so the gain is taken from it only over GAIN_SPAN or more.
         if len(history) >= 2:

@@ -246,22 +246,41 @@ def test_short_deck_gives_each_band_its_own_plan(typical):
 def test_a_band_below_its_floor_runs_again_on_the_long_plan(monkeypatch, tmp_path, typical):
     # code 12 runs at 3.3 GHz, as a band code out of order would
     periods = {11: [240.0, 235.0, 215.0, 200.0, 196.0], 12: [310.0, 305.0, 300.0, 295.0, 290.0]}
-    runs = []
+    runs = {}
 
     def run(text, folder, name):
-        runs.append((Path(folder).name, "alter vctl" not in text))
+        runs[Path(folder).relative_to(tmp_path).as_posix()] = (
+            "alter vctl" not in text, sorted(int(b) for b in re.findall(r"^wrdata band(\d+)\.txt", text, re.M)))
         return ""
 
     def read_table(path):
         band = int(Path(path).stem[4:])
-        return run_table(periods[band], band=None if runs[-1][1] else band, step=0.1e-12)
+        long_plan, held = runs[Path(path).parent.relative_to(tmp_path).as_posix()]
+        assert band in held, "each band is read from the folder of the run that holds it"
+        return run_table(periods[band], band=None if long_plan else band, step=0.1e-12)
 
     monkeypatch.setattr(bands.spice, "run", run)
     monkeypatch.setattr(bands.spice, "read_table", read_table)
     result = bands.measure_bands(tmp_path, bands=[11, 12], ratios={})
-    assert runs == [(tmp_path.name, True)]
+    assert runs == {"part0": (True, [11]), "part1": (True, [12])}
+    runs.clear()
     result = bands.measure_bands(tmp_path, bands=[11, 12], ratios={}, short=True)
-    assert runs[1:] == [(tmp_path.name, False), ("long", True)]
+    assert runs == {"part0": (False, [11]), "part1": (False, [12]), "long": (True, [12])}
     assert result["long_plan_bands"] == [12]
     assert result["freq_ghz"][12] == pytest.approx([1e3 / p for p in periods[12]], rel=1e-3)
     assert result["freq_ghz"][11] == pytest.approx([1e3 / p for p in periods[11]], rel=1e-3)
+
+
+@pytest.mark.parametrize("bands_in, workers, parts", [
+    (range(16), 4, [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10, 11], [12, 13, 14, 15]]),
+    ([3, 4, 5, 6, 7], 4, [[3, 4], [5], [6], [7]]),
+    ([5], 4, [[5]]),
+    (range(16), 1, [list(range(16))])])
+def test_band_runs_split_into_groups_of_consecutive_bands(bands_in, workers, parts):
+    assert bands.groups(bands_in, workers) == parts
+
+
+@pytest.mark.parametrize("bands_in, workers", [([], 4), ([1, 2], 0)])
+def test_band_groups_refuse_no_band_or_no_worker(bands_in, workers):
+    with pytest.raises(BandError):
+        bands.groups(bands_in, workers)

@@ -344,7 +344,8 @@ def test_deck_drives_the_pin_through_the_bench_driver(typical):
 
 def fake_oscillator(monkeypatch, gain_hz_per_v, noise_hz, start=0.35):
     """Search at band 5 and start, 1.6 GHz/V; the oscillator runs gain (vctl - 0.34) plus noise."""
-    pick = {"band": 5, "vctl": start, "gain_hz_per_v": 1.6e9, "searched": [5]}
+    pick = {"band": 5, "vctl": start, "gain_hz_per_v": 1.6e9, "searched": [5],
+            "points": (0.22, 0.35, 0.48), "curve": [3.8, 4.0, 4.2]}
     monkeypatch.setattr(loop, "search_band", lambda folder, target: dict(pick))
     runs = []
 
@@ -384,6 +385,15 @@ def test_lock_point_without_refine_takes_the_search_as_it_stands(tmp_path, monke
     assert point["band"] == 5 and point["vctl"] == 0.3712
     assert point["error_ppm"] is None
     assert point["gain_hz_per_v"] == pytest.approx(1.6e9)
+    assert point["points"] == (0.22, 0.35, 0.48) and point["curve"] == [3.8, 4.0, 4.2]
+
+
+def test_lock_point_hands_on_the_search_band_curve(tmp_path, monkeypatch):
+    # the loop bench fits its model to this curve: the search's own short-plan run of the band
+    fake_oscillator(monkeypatch, 1.0e9, [0.0] * 5)
+    point = loop.lock_point(tmp_path, 18)
+
+    assert point["points"] == (0.22, 0.35, 0.48) and point["curve"] == [3.8, 4.0, 4.2]
 
 
 # Band search
@@ -415,6 +425,7 @@ def test_search_band_picks_the_lock_point_nearest_the_middle(tmp_path, monkeypat
     assert pick["band"] == band
     assert pick["vctl"] == pytest.approx(vctl, abs=1e-9)
     assert pick["gain_hz_per_v"] == pytest.approx(1.6e9, rel=1e-9)
+    assert pick["curve"] == pytest.approx([2.7 + 0.25 * band + 1.6 * (v - 0.35) for v in pick["points"]])
     assert len(set(measured)) == len(measured) <= 6
 
 
