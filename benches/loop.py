@@ -20,11 +20,13 @@ OFFSET = 100e-12
 CYCLES = 48
 LAST = 16
 # The run is held to its maximum step, so its CPU goes nearly as 1 / STEP. In 48-cycle runs at
-# typical 3.5 ps read a lock error of 6.74 ps and a static phase of 6.11 ps in 1180 CPU seconds,
-# and 3 ps 7.68 and 7.15 ps in 1337 (the latter inside a whole CI run); a relative tolerance
-# of 2e-3 at 3 ps saved 3 %. The whole-deck probe runs at the same step, so the start stays
-# on frequency.
-STEP = 3.5e-12
+# typical 3 ps read a lock error of 7.68 ps and a static phase of 7.15 ps with 1337 CPU seconds
+# in the probe and the run (clean-clone spec run of commit ee4e103), 3.5 ps 6.74 and 6.11 ps
+# with 1180 s and a model error of 2.00 % (commit e97780e, 1508 s for the whole bench inside
+# a whole CI run, over its 25 minutes), and 4 ps 6.63 and 6.14 ps and 1.90 % (development run
+# on a loaded machine). A relative tolerance of 2e-3 at 3 ps saved 3 %. The whole-deck probe
+# runs at the same step, so the start stays on frequency.
+STEP = 4e-12
 
 
 def plot(result, path):

@@ -272,19 +272,35 @@ Loop bench figures
 
 Before is the CI run of commit 6812d76 (``signoff run``, loop bench at typical,
 schematic). After is ``signoff sim`` of the loop bench at typical on commit 6df15ff
-(schematic, the model from the same start), with the machine loaded by about eight
-runs.
+(schematic, the model from the same start, 3 ps step), with the machine loaded by about
+eight runs. At 3.5 ps is ``signoff sim`` of the loop bench at typical on commit e97780e,
+which runs the probe and the closed loop at a 3.5 ps maximum step (same deck otherwise,
+machine loaded by two to six runs). At 4 ps is a development run of the same bench with a
+4 ps step, outside the sign-off, while a CI run's fault reruns loaded the machine; the bench
+now takes 4 ps.
 
-================================  ==========  ============  ====================
-Figure                            Before      After         Row
-================================  ==========  ============  ====================
-Start (``start_offset_ppm``)      not read    +2.21 ppm
-Largest edge error, last 16       18.06 ps    7.388 ps      at most 20 ps
-Output frequency error, last 16   21.7 ppm    42.56 ppm     at most 100 ppm
-Static phase, last 16             17.47 ps    6.825 ps      at most 3 ps (stretch)
-Model against the whole loop      11.02 %     2.17 %        at most 20 %
-Model's mean error, last 16       not read    -8.42 ps
-================================  ==========  ============  ====================
+================================  ==========  ============  ============  ============  ====================
+Figure                            Before      After         At 3.5 ps     At 4 ps       Row
+================================  ==========  ============  ============  ============  ====================
+Start (``start_offset_ppm``)      not read    +2.21 ppm     -18.46 ppm    -38.25 ppm
+Largest edge error, last 16       18.06 ps    7.388 ps      6.737 ps      6.625 ps      at most 20 ps
+Output frequency error, last 16   21.7 ppm    42.56 ppm     44.31 ppm     43.13 ppm     at most 100 ppm
+Static phase, last 16             17.47 ps    6.825 ps      6.109 ps      6.137 ps      at most 3 ps (stretch)
+Model against the whole loop      11.02 %     2.17 %        2.00 %        1.90 %        at most 20 %
+Model's mean error, last 16       not read    -8.42 ps      -7.46 ps      -6.50 ps
+Whole bench CPU                   not read    1580 s        1295 s        1286 s
+================================  ==========  ============  ============  ============  ====================
+
+The 3.5 ps bench took 1508 CPU seconds inside the whole CI run of commit e97780e, over its
+25 minutes, and the 4 ps run's 1286 s were taken with the machine fully loaded; the 4 ps
+run has 63 points a period against 72.
+
+The 3 ps run in the clean-clone spec run of commit ee4e103 (the bench stopped after it, see
+the note above) started +9.63 ppm off and read 7.68 ps, 42.4 ppm and a static phase of
+7.15 ps, with 1337 CPU seconds in the probe and the closed-loop run against 1180 s at 3.5 ps.
+A development run at 3 ps with a relative tolerance of 2e-3 read an edge error of 7.05 ps and a
+static phase of 6.38 ps, with 1303 s in the probe and the closed-loop run. The
+bench takes 4 ps so that it keeps within its 25 CPU minutes inside a whole run.
 
 The probe read the whole deck 857 ppm slow at the oscillator-alone lock point and moved
 vctl by 1.89 mV. A development run just before that commit, with a second probe at the

@@ -32,10 +32,12 @@ MIN_EDGES = 2
 # the band table's runs go this far past the last window, so the last window never ends on
 # the run's last point
 TAIL = 50e-12
-# Each band's transient starts afresh, so the bands run as up to this many ngspice processes at
-# once, each single-threaded in a folder of its own: the same CPU in about a quarter of the
-# wall time, which the sign-off's fault reruns of the blocks bench wait for.
+# Each band's transient starts afresh, so the bands may run as up to this many ngspice processes
+# at once, each single-threaded in a folder of its own: the same work in about a quarter of the
+# wall time, which the sign-off's fault reruns of the blocks bench wait for. They do so only on
+# cores that nothing else is running on (spare_cores), so a full machine runs them one by one.
 BAND_WORKERS = 4
+LOADAVG = Path("/proc/loadavg")
 
 # The blocks bench's shorter plan. Each band's window holds two op periods at the slowest that
 # band may run, 2.5 GHz for band 0 as above and 4 % more for each band up (the bands step by
@@ -275,6 +277,29 @@ def measure_bands(folder, bands=range(16), vctl=VCTL_POINTS, ratios=None, short=
     return result
 
 
+def spare_cores(loadavg=LOADAVG, cores=None):
+    """Cores that nothing runs on now: the cores this process may use less the tasks that the
+    kernel counts as runnable in /proc/loadavg (its fourth field, running/total), this one aside.
+
+    Where the count can't be read the answer is 0, so the band runs go one by one.
+    """
+    import os
+
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    try:
+        running = int(Path(loadavg).read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 0
+    return max(0, cores - max(0, running - 1))
+
+
+def workers(limit=BAND_WORKERS, spare=None):
+    """How many band runs go at once: one for each spare core (this process's own among them, as it
+    waits while they run), at least one and at most limit."""
+    spare = spare_cores() if spare is None else spare
+    return max(1, min(limit, spare))
+
+
 def groups(bands, workers=BAND_WORKERS):
     """The bands split into at most workers runs of consecutive bands, as even as they go."""
     bands = [int(band) for band in bands]
@@ -296,7 +321,7 @@ def read_runs(folder, bands, points, vdd, short, freq, power, divider):
     The bands run in groups (groups()), each in folder/partK, or in folder itself for one group.
     """
     folder = Path(folder)
-    parts = groups(bands)
+    parts = groups(bands, workers())
     folders = [folder] if len(parts) == 1 else [folder / f"part{index}" for index in range(len(parts))]
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         logs = list(pool.map(lambda job: spice.run(deck(job[0], points, vdd, short), job[1], "bands"),

@@ -261,6 +261,11 @@ def test_a_band_below_its_floor_runs_again_on_the_long_plan(monkeypatch, tmp_pat
 
     monkeypatch.setattr(bands.spice, "run", run)
     monkeypatch.setattr(bands.spice, "read_table", read_table)
+    monkeypatch.setattr(bands, "workers", lambda: 1)
+    result = bands.measure_bands(tmp_path, bands=[11, 12], ratios={})
+    assert runs == {".": (True, [11, 12])}
+    runs.clear()
+    monkeypatch.setattr(bands, "workers", lambda: 4)
     result = bands.measure_bands(tmp_path, bands=[11, 12], ratios={})
     assert runs == {"part0": (True, [11]), "part1": (True, [12])}
     runs.clear()
@@ -284,3 +289,27 @@ def test_band_runs_split_into_groups_of_consecutive_bands(bands_in, workers, par
 def test_band_groups_refuse_no_band_or_no_worker(bands_in, workers):
     with pytest.raises(BandError):
         bands.groups(bands_in, workers)
+
+
+@pytest.mark.parametrize("text, cores, spare", [
+    ("8.03 9.58 7.50 9/204 11308\n", 8, 0),      # eight others running: none spare
+    ("10.6 10.1 8.66 12/230 1200\n", 8, 0),
+    ("6.00 6.00 6.00 6/180 900\n", 8, 3),        # five others: three spare
+    ("0.10 0.20 0.30 1/150 77\n", 8, 8)])        # this one alone
+def test_spare_cores_count_the_runnable_tasks_but_this_one(tmp_path, text, cores, spare):
+    path = tmp_path / "loadavg"
+    path.write_text(text)
+    assert bands.spare_cores(path, cores) == spare
+
+
+@pytest.mark.parametrize("text", ["", "garbled\n", "0.1 0.2 0.3 x/150 7\n"])
+def test_spare_cores_are_none_when_the_count_cannot_be_read(tmp_path, text):
+    path = tmp_path / "loadavg"
+    path.write_text(text)
+    assert bands.spare_cores(path, 8) == 0
+    assert bands.spare_cores(tmp_path / "missing", 8) == 0
+
+
+@pytest.mark.parametrize("spare, count", [(0, 1), (1, 1), (3, 3), (4, 4), (8, 4)])
+def test_band_runs_go_one_by_one_on_a_full_machine(spare, count):
+    assert bands.workers(4, spare) == count
