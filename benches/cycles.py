@@ -14,11 +14,13 @@ RATIO = 18
 OFFSET = 20e-12
 CYCLES = 10
 # At the fast corner the closed-loop run stopped at 20.5 ns with the loop bench's 3 ps
-# (time step too small at the reference driver) and 2 ps ran through. 2.5 ps runs through
-# too: a development run at fast read a correction ratio of 0.8278 against 0.8270 at 2 ps
-# (clean-clone spec run of commit ee4e103), the same counts and power, in 520 CPU seconds against
-# 640. Typical and slow keep the loop bench's 3 ps.
-FAST_STEP = 2.5e-12
+# (time step too small at the reference driver), and a later run at 3 ps stopped too; 2, 2.5
+# and 2.75 ps ran through. Development runs at fast read a correction ratio of 0.8348 at
+# 2.75 ps and 0.8278 at 2.5 ps against 0.8270 at 2 ps (clean-clone spec run of commit
+# ee4e103), with the same counts and power. At 2.5 ps the bench took 611 CPU seconds inside
+# the whole CI run of commit 1ed645e, over its 10 minutes, and 2.75 ps takes about 8 % less.
+# Typical and slow keep the loop module's 3 ps.
+FAST_STEP = 2.75e-12
 # The last count window ends half a period after the last reference edge, so the run
 # ends a little later.
 TAIL = 0.6

@@ -74,6 +74,7 @@ def main():
 
     print(f"bands_cpu_s = {band_cpu:.0f}")
     print(f"divider_cpu_s = {result['cpu_s']:.0f}")
+    print(f"fine_step_runs = {len(qdiv_lock.FINE_RUNS)}")
     print(f"cpu_s = {band_cpu + result['cpu_s']:.0f}")
     print(f"margin_pct = {result['margin_pct']:.2f}")
     print(f"margin_is_bound = {int(result['lower_bound'])}")

@@ -214,7 +214,7 @@ name their runs, and the README gives those of the whole CI run.
      - The whole-loop run took vctl from a probe that read the ring while the bias amplifier's output and vtoi's reference still recovered from the start, so the loop started about 190 ppm fast while the model started on frequency. The start's tail left 17.5 ps of "static phase" and an 11.02 % model error (CI run of commit 6812d76)
      - serious
      - pb and vtoi's reference are trimmed at the start like the slow nodes, the probe and the loop run read the free-running frequency over the same window (2 to 7.5 ns) of the same deck and driver, and the loop run prints its measured start (``start_offset_ppm``) and hands it to the model
-     - loop bench (row model_agreement): -18.46 ppm start, model error 2.00 %, lock error 6.74 ps, static phase 6.11 ps (signoff sim at typical, commit e97780e; 2.21 ppm, 2.17 %, 7.39 ps and 6.83 ps on commit 6df15ff at the 3 ps step). The static phase is the 100 ps step's own undershoot, which the model puts at 7.46 ps over the same cycles, so the stretch row stays unmet (``signoff/pending``, static-phase). The cycles bench prints its start too. tests/test_loop.py and tests/test_model_timedomain.py for the offset
+     - loop bench (row model_agreement): -38.25 ppm start, model error 1.90 %, lock error 6.63 ps, static phase 6.14 ps (whole CI run of commit 1ed645e at a 4 ps step; 2.21 ppm, 2.17 %, 7.39 ps and 6.83 ps on commit 6df15ff at 3 ps). The static phase is the 100 ps step's own undershoot, which the model puts at 6.50 ps over the same cycles, so the stretch row stays unmet (``signoff/pending``, static-phase). The cycles bench prints its start too. tests/test_loop.py and tests/test_model_timedomain.py for the offset
    * - C-2
      - Every noise deck held slow low, where in lock slow is high and the band cells' 100 Mohm ramp resistors give about 3.9 ps. Lock points were set by hand, the loop transfer was a stand-in with C1 at 80 pF, and no CI run printed the jitter rows
      - serious
@@ -244,7 +244,7 @@ name their runs, and the README gives those of the whole CI run.
      - qdiv_lock spent 52 CPU minutes on a figure that was its own ceiling, the loop bench 20 on a run whose tail came from its start, and two of the four circuit faults stood out of CI
      - serious
      - A CPU budget for every bench at one corner inside a whole CI run, and five faults in CI: the filter's zero resistor (peaking), both band-bit faults (band_overlap, divider_tail_step), the ring's kick left out (vco_startup) and the logic's rising-edge sample (logic_bench)
-     - signoff/fabricpll.toml; the README's table of bench CPU and the whole run's wall time
+     - signoff/fabricpll.toml; the README's table of bench CPU and the whole run's wall time. In the CI run of commit 1ed645e all five faults were caught; the run took 3302 s (55 minutes) with development runs sharing the machine, qdiv_lock (550 to 659 CPU seconds) and the cycles bench at fast (611 s) passed their 10 minutes, and every other bench kept its budget. qdiv_lock's lock runs and the cycles bench at fast have since taken larger steps
    * - C-8
      - Every oscillator current copies the 1/R unit, so the pairings of passives against transistors move the whole band plan: band 0 at 3.686 GHz at ss with passives 20 % low and band 15 at 3.948 GHz at ff with passives 20 % high
      - serious for yield

@@ -362,6 +362,34 @@ notices. A development run at typical with the 2 ps step everywhere, before the 
 and the run's end were changed, read +7.55 ppm, count 0, a correction of 0.788 and
 725 s for the whole bench. At fast the bench took 737 s against its 10 minutes, 626 s
 of it in the probe and the closed-loop run at 2 ps, and 640 s inside the clean-clone spec
-run of commit ee4e103. It now runs fast at 2.5 ps, which ran through: a development run
-there read a correction ratio of 0.8278 against that spec run's 0.8270 at 2 ps, the same
-counts and power, in 520 CPU seconds.
+run of commit ee4e103. At 2.5 ps a development run at fast read a correction ratio of
+0.8278 against that spec run's 0.8270 at 2 ps, the same counts and power, in 520 CPU
+seconds, but the bench took 611 s inside the whole CI run of commit 1ed645e. A run at 3 ps
+stopped again, and one at 2.75 ps ran through with a correction ratio of 0.8348, count 0
+and 3.497 mW in 586 s on a machine loaded by a CI run's fault phase. The bench now runs
+fast at 2.75 ps.
+
+CPU inside a whole run
+----------------------
+
+Every bench prints its CPU seconds (children's CPU from the kernel's accounting), and the
+README gives them for the CI run of commit 1ed645e against each bench's budget a corner.
+
+The band runs in parallel
+  The blocks bench's three fault reruns (peaking and both band-bit faults) each run the
+  bench at three corners one after the other, and most of a run is its 16 band transients.
+  Each band's transient starts afresh, so the band table now runs as up to four ngspice
+  processes, each single-threaded in a folder of its own, and gives the same figures (blocks
+  bench at typical, ``signoff sim``, the same printed figures as the clean-clone spec run of
+  commit ee4e103 in 198 s of wall time against about 400). In the CI run of commit e97780e
+  they ran four at a time in the spec phase too, where the 8 cores were already full, and the
+  band runs took 35 % more CPU there (qdiv_lock 263 to 316 s against 188 to 231 s). They now
+  go in parallel only on cores that nothing else runs on, counted from the runnable tasks in
+  /proc/loadavg when the runs start, so a full machine runs them one by one. The CI run of
+  commit 1ed645e ran them one by one in its spec phase.
+
+A bench's CPU moves with the load
+  The same benches printed 12 to 20 % more CPU in the CI runs of commits e97780e and 1ed645e
+  than in the clean-clone spec run of commit ee4e103, the cycles bench at typical 546 and 524 s
+  against 466 s with the same deck and step. The budgets are judged on the CI run, so a bench
+  near its budget needs that much room.

@@ -480,3 +480,15 @@ build/qdiv/proto and build/qdiv/dbg), the rest in the lock bench.
    Tail DAC). With it the lock deck takes no shunt, and band 10 at the fast corner runs
    through (qdiv_lock bench, ``--bands 10 --nominal-bands``, design run of the cells of commit
    349a8e7).
+
+The lock runs' first step
+-------------------------
+
+Each band's lock run now starts at a 3 ps largest step, and a run that stops with a time step
+too small goes again at 2.5 ps. ``signoff sim`` of the bench (development runs, two at a time,
+working tree after commit 1ed645e) printed the same margins as the CI run of commit 1ed645e
+(20 % held at every band end, 17.72 % at typical and 17.58 % at fast at the compliance ends)
+in 485 and 494 CPU seconds at typical (1x and 2x wire) and 548 and 519 s at fast, where three
+of the 32 lock runs at 1x wire went again at 2.5 ps (``fine_step_runs``). The first try
+missed ngspice's exit code 1 on a stopped transient, because the reason stands only in the
+run's log; the bench now reads the log.

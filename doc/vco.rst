@@ -494,6 +494,17 @@ Band table read low after each vctl step
   the 16 band runs at the fast corner stopped with a time step too small at the bias
   cell's src node, so the step stays 2.5 ps.
 
+The short band plan at 3 ps
+  To cut the CPU of the benches that run the band table (blocks, qdiv_lock and the
+  searches), the short plan was tried at a 3 ps largest step at every corner but the fast
+  ones, with a run that stopped going again at 2.5 ps. At typical and slow_cold (``signoff
+  sim`` of the blocks bench, development runs on a loaded machine) no run stopped, but the
+  gains of single bands moved by up to 2 % against the 2.5 ps runs of the whole CI run of
+  commit 1ed645e (band 6 at typical 1.7348 against 1.7728 GHz/V) and the overlap fell from
+  58.29 to 57.34 %: two periods a window read with the coarser grid scatter. The band runs
+  took 305 CPU seconds against 315, a saving lost in the machine's load. The change was
+  not kept.
+
 Open items
 ----------
 

@@ -39,6 +39,12 @@ RING_OHMS = 1000
 # With no shunt 3 ps stopped one band or another at the fast corner at either wire load (under
 # trap, gear, xmu 0.45 and 1 Tohm alike), and 2.5 ps ran every band through.
 MAX_STEP = 2.5e-12
+# Each band's run starts at COARSE_STEP, a sixth fewer steps, and a run that stops with a time
+# step too small (one band or another at the fast corner, as above) runs again at MAX_STEP. The
+# lock is judged on the divider's phase in input periods, which a 3 ps grid reads as well.
+COARSE_STEP = 3e-12
+# the runs of this process that went again at MAX_STEP, for the bench to print
+FINE_RUNS = []
 POINTS_PER_CYCLE = 30
 
 # Lock is an exact count and a phase spread under PHASE_TOLERANCE input periods over a window.
@@ -207,7 +213,7 @@ def bias_lines(netlist):
     return ["vpd pd 0 0", "vfast fast 0 0", "xbias vdd 0 pd fast nb pb nbf bias"]
 
 
-def deck(band, segments, vdd, name="lock"):
+def deck(band, segments, vdd, name="lock", step=MAX_STEP):
     """One transient of the divider in lock (slow high) behind the oscillator's buffers."""
     netlist = spice.netlist()
     for cell in ("qdiv", "vco_buffer"):
@@ -215,7 +221,7 @@ def deck(band, segments, vdd, name="lock"):
             raise LockError(f"the netlist has no {cell}")
     times, values, stop = stimulus(segments, vdd)
     fastest = max(part["cycle_ghz"].max() for part in segments) * 1e9
-    max_step = min(MAX_STEP, 1 / (fastest * POINTS_PER_CYCLE))
+    max_step = min(step, 1 / (fastest * POINTS_PER_CYCLE))
     bits = [(band >> bit) & 1 for bit in range(4)]
     lines = [f"* qdiv lock, band {band}, {name}", spice.header(), spice.OPTIONS, netlist,
              "vdd vdd 0 {vdd}", "vddo vddo 0 {vdd}", *bias_lines(netlist),
@@ -259,7 +265,15 @@ def check_run(table, stop=None):
 def simulate(band, segments, vdd, folder, name):
     """Run one transient and return its checked table."""
     folder = Path(folder)
-    spice.run(deck(band, segments, vdd, name), folder, name)
+    try:
+        spice.run(deck(band, segments, vdd, name, COARSE_STEP), folder, name)
+    except spice.SpiceError as error:
+        log = folder / f"{name}.log"
+        text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
+        if "timestep too small" not in text.lower():
+            raise
+        FINE_RUNS.append(name)
+        spice.run(deck(band, segments, vdd, name, MAX_STEP), folder, name)
     table = spice.read_table(folder / f"{name}.txt")
     check_run(table, segments[-1]["stop"])
     return table

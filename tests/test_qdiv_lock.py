@@ -755,3 +755,72 @@ def test_lock_deck_takes_no_shunt(typical):
     text = "\n".join(deck_lines(10))
     assert spice.OPTIONS in text
     assert "rshunt" not in text
+
+
+# The coarse step and its fallback
+
+def stepped_simulator(monkeypatch, fail_at=None, message="ngspice log: doAnalyses: TRAN:  Timestep too small",
+                      log=None):
+    """A fake ngspice that records each run's largest step and stops the runs at fail_at."""
+    steps = []
+    monkeypatch.setattr(qdiv_lock, "FINE_RUNS", [])
+
+    def run(deck, folder, name="run"):
+        step = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[-1])
+        steps.append(step)
+        if fail_at is not None and abs(step - fail_at) < 1e-16:
+            if log:
+                Path(folder).mkdir(parents=True, exist_ok=True)
+                (Path(folder) / f"{name}.log").write_text(log)
+            raise spice.SpiceError(message)
+        segments = qdiv_lock.sweep_plan(BAND)
+        qdiv_lock.stimulus(segments, VDD)
+        write_table(Path(folder) / f"{name}.txt", lock_table(segments, 4.0, 2.0))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return steps
+
+
+def test_lock_run_takes_the_coarse_step_first(monkeypatch, tmp_path, typical):
+    steps = stepped_simulator(monkeypatch)
+    qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
+    assert steps == pytest.approx([3e-12], rel=1e-6, abs=0)
+    assert qdiv_lock.FINE_RUNS == []
+
+
+def test_lock_run_that_stops_runs_again_at_the_fine_step(monkeypatch, tmp_path, typical):
+    steps = stepped_simulator(monkeypatch, fail_at=3e-12)
+    table = qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
+    assert steps == pytest.approx([3e-12, 2.5e-12], rel=1e-6, abs=0)
+    assert qdiv_lock.FINE_RUNS == ["band5"] and table["time"].size > 0
+
+
+def test_lock_run_stopping_at_the_fine_step_fails(monkeypatch, tmp_path, typical):
+    stepped_simulator(monkeypatch, fail_at=2.5e-12)
+    monkeypatch.setattr(qdiv_lock, "COARSE_STEP", 2.5e-12)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
+
+
+def test_lock_run_with_another_error_is_not_run_again(monkeypatch, tmp_path, typical):
+    steps = stepped_simulator(monkeypatch, fail_at=3e-12, message="ngspice log: unknown model nokit_nfet")
+    with pytest.raises(spice.SpiceError, match="unknown model"):
+        qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
+    assert steps == pytest.approx([3e-12], rel=1e-6, abs=0)
+
+
+def test_lock_run_reads_the_stop_from_its_log(monkeypatch, tmp_path, typical):
+    # ngspice exits 1 on a failed transient, and the log tells why
+    steps = stepped_simulator(monkeypatch, fail_at=3e-12, message="ngspice exit code 1",
+                              log='doAnalyses: TRAN:  Timestep too small; trouble with node "xbias.src"\n')
+    qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
+    assert steps == pytest.approx([3e-12, 2.5e-12], rel=1e-6, abs=0)
+
+
+def test_lock_run_failing_for_another_reason_with_its_log_is_not_run_again(monkeypatch, tmp_path, typical):
+    steps = stepped_simulator(monkeypatch, fail_at=3e-12, message="ngspice exit code 1",
+                              log="Error: unknown subckt nokit_buffer\n")
+    with pytest.raises(spice.SpiceError, match="exit code 1"):
+        qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
+    assert steps == pytest.approx([3e-12], rel=1e-6, abs=0)

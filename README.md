@@ -56,99 +56,100 @@ restarts the search. Bypass changes nothing else.
 
 ## Results
 
-Every figure below comes from one run, CI's whole sign-off run of commit 6812d76 (`.ci/run`
+Every figure below comes from one run, CI's whole sign-off run of commit 1ed645e (`.ci/run`
 on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
 oscillator and dividers are behavioural, fitted on transistors at the corner in the same
 bench run, with every other block on transistors, and the rows marked (model), which come
 from the phase-domain model fitted to the transistor runs of the same bench run
-(doc/model.rst). The cold start is the logic's RTL in Icarus closed around that model.
+(doc/model.rst). The cold start is the logic's RTL in Icarus closed around that model. Jitter
+is an estimate from simulated sensitivities and device noise, not a measured figure.
 
 | Figure | typical | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Bias unit (2-fin copy of nb) | 9.92 uA | 8.24 uA | 12.04 uA | | blocks |
-| Oscillator, band 0 at vctl 0.22 V | 2.697 GHz | 2.701 GHz | 2.655 GHz | at most 3.5 | blocks |
-| Oscillator, band 15 at vctl 0.48 V | 5.915 GHz | 5.601 GHz | 6.075 GHz | at least 4.5 | blocks |
-| Smallest overlap of adjacent bands | 58.6 % | 55.8 % | 60.6 % | at least 30 % | blocks |
-| Kvco over the 16 bands | 1.64 to 1.87 GHz/V | 1.35 to 1.63 GHz/V | 1.83 to 2.03 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
+| Oscillator, band 0 at vctl 0.22 V | 2.722 GHz | 2.722 GHz | 2.679 GHz | at most 3.5 | blocks |
+| Oscillator, band 15 at vctl 0.48 V | 5.955 GHz | 5.633 GHz | 6.125 GHz | at least 4.5 | blocks |
+| Smallest overlap of adjacent bands | 58.3 % | 55.0 % | 59.5 % | at least 30 % | blocks |
+| Kvco over the 16 bands | 1.62 to 1.87 GHz/V | 1.35 to 1.64 GHz/V | 1.87 to 2.04 GHz/V | 1.12 to 2.24 (0.7 to 1.4 x 1.6) | blocks |
 | Pump current, ratio 18 | 23.07 uA | 19.43 uA | 28.10 uA | | blocks |
-| Pump up/down mismatch, vctl 0.22 to 0.48 V | +0.12 % | +0.36 % | +0.13 % | within 2 % | blocks |
+| Pump up/down mismatch, vctl 0.22 to 0.48 V | 0.11 % | 0.34 % | 0.13 % | within 2 % | blocks |
 | TSPC wrong divisions, I at 4.2 GHz | 0 | 0 | 0 | 0 | blocks |
-| Divider supply, smallest rise from band to band | 10.31 uA | 8.21 uA | 12.91 uA | at least 0 | blocks |
+| Divider supply, smallest rise from band to band | 10.11 uA | 8.53 uA | 12.11 uA | at least 0 | blocks |
+| Window comparator, highest hi trip, both supply ends, seed 1 | 0.450 V | 0.469 V | 0.432 V | at most 0.48 V | blocks |
+| The same, lowest lo trip | 0.268 V | 0.264 V | 0.268 V | at least 0.22 V | blocks |
+| The same, smallest hysteresis | 17.5 mV | 16.4 mV | 16.6 mV | at least 0 | blocks |
 | Divider lock margin beyond each band's span | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
 | The same, wire loads doubled | 20 % (lower bound) | 20 % (lower bound) | 20 % (lower bound) | at least 0 | qdiv_lock |
-| Divider margin at the pump's compliance ends | 3 % | 3 % | 3 % | at least 0 (stretch) | qdiv_lock |
-| Oscillator running after pd falls, from the latched state | 30.83 ns | 93.05 ns | 38.44 ns | at most 256 ns | startup |
-| Divider locked after pd falls, from the equal state | 17.32 ns | 27.63 ns | 8.86 ns | at most 256 ns | startup |
-| Closed-loop bandwidth, every ratio and band (model) | 3.61 to 4.58 MHz | 3.25 to 3.92 MHz | 4.49 to 4.91 MHz | 2.5 to 6 MHz | blocks |
-| Jitter-transfer peaking, worst (model) | 0.92 dB | 0.79 dB | 1.06 dB | at most 2 dB | blocks |
-| Phase margin, worst (model) | 62.1 deg | 59.2 deg | 65.5 deg | | blocks |
-| Reference spur at the outputs, ripple only (model) | -119.8 dBc | -119.6 dBc | -120.1 dBc | at most -35 dBc (stretch) | blocks |
-| Cold start to released outputs within 20 ps and 100 ppm, worst ratio (model, RTL) | 4.10 us | 4.67 us | 3.39 us | at most 5 us | blocks |
-| Settling run, ratio 16, largest edge error over the last 16 cycles | 1.034 ps | 0.285 ps | 1.162 ps | at most 20 ps | settle |
-| The same runs, oscillator frequency error | 3.22 ppm | 4.12 ppm | 2.30 ppm | at most 100 ppm | settle |
-| The same runs, static phase | 0.931 ps | 0.121 ps | 1.101 ps | at most 3 ps (stretch) | settle |
-| Model against the settling run, largest difference, share of the 100 ps step | 0.54 % | 4.06 % | 0.34 % | at most 20 % | settle |
+| Divider margin at the pump's compliance ends | 17.72 % (lower bound) | 17.07 % (lower bound) | 17.58 % (lower bound) | at least 0 (stretch) | qdiv_lock |
+| Oscillator running after pd falls, from the latched state | 30.83 ns | 94.05 ns | 39.10 ns | at most 256 ns | startup |
+| Divider locked after pd falls, from the equal state | 17.32 ns | 27.63 ns | 9.12 ns | at most 256 ns | startup |
+| Closed-loop bandwidth, every ratio and band (model) | 3.92 to 4.66 MHz | 3.23 to 3.95 MHz | 3.87 to 5.06 MHz | 2.5 to 6 MHz | blocks |
+| Jitter-transfer peaking, worst (model) | 0.88 dB | 0.79 dB | 1.17 dB | at most 2 dB | blocks |
+| Phase margin, worst (model) | 61.9 deg | 59.1 deg | 65.3 deg | | blocks |
+| Reference spur at the outputs, ripple only (model) | -119.9 dBc | -119.5 dBc | -120.3 dBc | at most -35 dBc (stretch) | blocks |
+| Cold start to released outputs within 20 ps and 100 ppm, worst ratio (model, RTL) | 4.04 us | 3.90 us | 3.42 us | at most 5 us | blocks |
+| Random jitter in lock, worst ratio (14), estimate | 7.12 ps | 8.42 ps | 6.21 ps | at most 4 ps (open) | noise |
+| Settling run, ratio 16, largest edge error over the last 16 cycles | 0.364 ps | 1.278 ps | 0.284 ps | at most 20 ps | settle |
+| The same runs, oscillator frequency error | 5.94 ppm | 5.76 ppm | 5.95 ppm | at most 100 ppm | settle |
+| The same runs, static phase | 0.204 ps | 1.104 ps | 0.113 ps | at most 3 ps (stretch) | settle |
+| Model against the settling run, largest difference, share of the 100 ps step | 0.47 % | 3.95 % | 0.49 % | at most 20 % | settle |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | 0 | 0 | cycles |
-| Pump correction against edge error, ten cycles | 0.75 | 0.71 | 0.79 | 0.5 to 2 | cycles |
+| Pump correction against edge error, ten cycles | 0.769 | 0.740 | 0.828 | 0.5 to 2 | cycles |
 | Power in lock at 2.25 GHz | 2.73 mW | 2.22 mW | 3.50 mW | at most 20 mW | cycles |
-| Whole loop, ratio 16, largest edge error over the last 16 cycles | 18.06 ps | | | at most 20 ps | loop |
-| The same run, output frequency error | 21.7 ppm | | | at most 100 ppm | loop |
-| The same run, static phase | 17.47 ps | | | at most 3 ps (stretch) | loop |
-| Model against the whole loop, largest difference | 11.02 % | | | at most 20 % | loop |
-| Logic cases failed, none listed as a miss (model fitted at typical, no corner) | 0 of 24 | | | 0 | logic |
+| Whole loop, ratio 16, start against 4 GHz (`start_offset_ppm`) | -38.25 ppm | | | | loop |
+| The same run, largest edge error over the last 16 cycles | 6.63 ps | | | at most 20 ps | loop |
+| The same run, output frequency error | 43.1 ppm | | | at most 100 ppm | loop |
+| The same run, static phase | 6.14 ps | | | at most 3 ps (stretch, open) | loop |
+| Model against the whole loop from the same start, largest difference | 1.90 % | | | at most 20 % | loop |
+| Logic cases failed, none listed as a miss (model fitted at typical, no corner) | 0 of 26 | | | 0 | logic |
 | Logic outputs unknown after reset (no corner) | 0 | | | 0 | logic |
 
-At the crossings the same run gives band 0 at 2.614 GHz and 3.126 GHz, band 15 at 5.498 and
-6.685 GHz and an overlap of 57.4 and 55.7 % (slow_cold and fast_hot, blocks bench), and
-bandwidths of 3.36 to 4.22 and 3.82 to 4.95 MHz with a peaking of 0.78 and 1.18 dB (model),
-against the same limits. The divider margins are the largest step the divider bench tries (20 %)
-with every band still locked, so the lock range's edge lies further out. The settling runs
-start from the lock value of vctl with the reference 100 ps ahead of fb and run 1.03 us.
+At the crossings the same run gives band 0 at 2.647 GHz and 3.145 GHz, band 15 at 5.551 and
+6.713 GHz and an overlap of 57.2 and 55.7 % (slow_cold and fast_hot, blocks bench),
+bandwidths of 3.74 to 4.45 and 3.92 to 4.96 MHz with a peaking of 0.82 and 1.16 dB (model),
+window comparator trips of at most 0.454 and 0.448 V (hi) and at least 0.278 and 0.257 V
+(lo) with 19.0 and 15.1 mV of hysteresis, all against the same limits, and a jitter estimate
+of 8.15 and 6.61 ps (noise bench, ratio 14) against 4 ps. The divider margins are the
+largest step the divider bench tries (20 % beyond each band's span) with every band still
+locked, so the lock range's edge lies further out (doc/qdiv.rst). The settling runs start
+from the lock value of vctl with the reference 100 ps ahead of fb and run 192 reference
+cycles (0.77 us). The cycles bench ran the fast corner at 2.5 ps in that run and now runs it
+at 2.75 ps, which read a correction ratio of 0.835, count 0 and 3.497 mW in a development
+run (doc/integration.rst, section Cycles bench figures).
 
 The filter's C1 is 60 pF, down from the plan's 80 pF. With 80 pF the cold start took 5.07 us
 at typical and 6.67 us at slow (blocks bench, CI run of commit b479ad5), because a target near
 half a step off a band leaves a frequency tail after the release (doc/model.rst, section Cold
-start). The whole-loop run starts from preset codes with the reference 99.85 ps ahead of fb and
-runs 48 reference cycles (about 200 ns). Its edge error stays within 20 ps from 64 ns on, but
-it ends 17.5 ps off on the tail of an undershoot, against the 3 ps stretch row. With 80 pF the
-same run gave 15.35 ps over the last 16 cycles (CI run of commit 9921d3c). That run started
-about 190 ppm fast, because its probe read the ring while the start's offsets on the bias
-amplifier and vtoi's reference decayed. Since commit 6df15ff the whole deck starts with
-them trimmed, and the loop run reads its own start (`start_offset_ppm`) and gives it to the
-model. At typical (`signoff sim`, loop bench, schematic) it started 2.21 ppm off and read
-7.39 ps, 42.6 ppm, a static phase of 6.83 ps and a model error of 2.17 %. That static phase
-is the 100 ps step's own undershoot, which the model puts at 8.42 ps over the same cycles
-(doc/integration.rst, section Loop bench figures). The cycles bench runs its closed loop
-at 2 ps at the fast corner, where a 3 ps run stopped at 20.5 ns with a time step too small
-at the reference driver, and at 3 ps elsewhere. The rows still open (jitter, the quadrature bench
-and the logic's flow) stand in `signoff/pending`, with their figures where they have one.
+start). The whole-loop run starts from preset codes with the reference 100 ps ahead of fb,
+with its bias settled and its start read over the same free-running window as its probe,
+and runs 48 reference cycles (about 200 ns) at a 4 ps step. Its edge error stays within
+20 ps from 76 ns on. The model, started from the run's own measured start (-38.25 ppm),
+follows it within 1.90 % of the step. The static phase of 6.14 ps over the last 16 cycles is
+the 100 ps step's own undershoot, which the model from the same start puts at 6.50 ps; it
+misses the 3 ps stretch row and stands in `signoff/pending` (static-phase). The earlier run
+that started about 190 ppm fast and ended 17.5 ps off is described in doc/integration.rst,
+section The loop run started 190 ppm fast.
 
-The jitter rows now read the noise bench (`benches/noise.py`, doc/noise.rst), which runs the
+The jitter rows read the noise bench (`benches/noise.py`, doc/noise.rst), which runs the
 random jitter estimate in lock (slow high) at every ratio, from its own band search, pump, PFD
-and filter runs and the linear model's transfers. Random jitter is an estimate from simulated
-sensitivities and device noise, not a measured figure. Its `signoff sim` runs of commit 217e674
-(schematic) give 7.06, 8.41 and 6.15 ps rms at typical, slow and fast and 8.19 and 6.62 ps at
-slow_cold and fast_hot for the worst ratio (14, except 18 at fast), against the 4 ps rows, in
-235 to 286 CPU seconds a corner. The largest sources are the ring stages (3.6 to 6.1 ps), the
-band cells' 100 Mohm ramp resistors (2.1 to 4.1 ps), vtoi and the nbr mirror. The earlier
-estimate outside CI held slow low and gave 17.83, 19.29 and 17.40 ps at typical, slow and fast
-for the cells as first built, and 6.57, 8.04 and 5.44 ps at ratio 18 after three attempts on
-its largest sources (doc/noise.rst, section Attempts). The bench has not yet run in a whole CI
-run.
+and filter runs and the linear model's transfers. Its largest sources at typical, ratio 14,
+are the ring stages (4.96 ps), the band cells' 100 Mohm ramp resistors (2.94 ps), vtoi
+(2.22 ps) and the nbr mirror (1.92 ps). The oscillator's rework for these rows comes after
+the quadrature bench; both rows stand in `signoff/pending` with their figures.
 
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around the model fitted at typical
-from the logic bench's own transistor runs (same CI run): 24 cases, none failed and none listed
-as a miss, no unknown output after reset, and a cold start of 3.56 to 4.10 us over the three
-ratios, 4.18 us with the target 0.55 of a step off a band.
+from the logic bench's own transistor runs (same CI run): 26 cases, none failed and none listed
+as a miss, no unknown output after reset, and a cold start of 2.90 to 4.06 us over the three
+ratios, 4.21 us with the target 0.55 of a step off a band.
 
 The tuning curves of all 16 bands at typical (schematic, `make tuning`) are in
 `doc/plots/tuning-curves.png`; they predate the present bias cell. The settling transient
 at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`, and the
 phase noise by source in lock at typical (noise bench, `make phase-noise`, an estimate) in
 `doc/plots/phase-noise.png`. The lock transient in `doc/plots/lock-transient.png` is the loop
-bench's at typical on commit 6df15ff (`signoff sim`); `make lock` makes it again.
+bench's at typical in the CI run of commit 1ed645e; `make lock` makes it again.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
@@ -172,25 +173,45 @@ make test   # the tests and the whole sign-off run, as CI makes them
 
 Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest, control,
 cocotb) on
-first use. `.ci/run` installs what it uses and calls `make test`. In the last whole CI run on a clean
-clone (commit 6812d76, with `CI=true` and no HOME, the 8-core machine otherwise idle) the
-spec phase took 4525 s (75 minutes) and passed or stood in `signoff/pending` on every row.
-The benches' own printed CPU figures add up to about 500 minutes: qdiv_lock 6 runs of 21 to
-23 minutes, blocks 5 of 17 to 18, cycles 3 of 23 to 27, settle 3 of 22 to 26, startup 3 of
-20 to 23, loop 1 of 52 and logic 1 of 18. Each bench's minutes are at least twice its
-largest CPU figure. In wall time against its limit the slowest corner ran: loop 57 of 120
-minutes, qdiv_lock 23 of 100, cycles 30 of 70, settle 26 of 70, startup 23 of 50, blocks 18
-of 60 and logic 18 of 40. That run still planted four faults, and signoff gives each fault
-the cores divided by the number of faults, so its fault phase reran the blocks bench in two
-rounds; it had not ended when these notes were written. The configuration now plants two
-faults (the filter and the logic), whose reruns take one round of about 20 minutes, and the
-two band-bit faults stand in `signoff/pending`.
+first use. `.ci/run` installs what it uses and calls `make test`.
+
+In the whole CI run of commit 1ed645e on a clean clone (`CI=true`, no HOME, this 8-core
+machine) 1104 tests passed in 27 s, the spec phase took 1962 s and stood passed or in
+`signoff/pending` on every row, and the fault phase took 1292 s with all five faults caught
+(the filter's zero resistor, both band-bit faults, the ring's kick left out and the logic's
+rising-edge sample): 3302 s, 55 minutes, against the 45 minutes aimed at. Development runs
+(two to four single-threaded ngspice runs) shared the machine in the last part of its spec
+phase and its whole fault phase. The CI run of commit e97780e, with two such runs in its fault
+phase only, took 2952 s (spec 1850 s, faults 1053 s). Both were green. Each bench prints its
+CPU seconds; in the run of commit 1ed645e they were, against the budget a corner:
+
+| Bench | Runs | CPU seconds a run | Budget | Minutes allowed |
+|---|---|---|---|---|
+| blocks | typical, slow, fast, slow_cold, fast_hot | 461, 435, 577, 550, 460 | 600 | 60 |
+| qdiv_lock | typical, slow, fast, each at 1x and 2x wire | 600, 550, 624; 611, 586, 659 | 600 | 30 |
+| settle | typical, slow, fast | 499, 473, 542 | 600 | 70 |
+| cycles | typical, slow, fast | 524, 491, 611 | 600 | 70 |
+| startup | typical, slow, fast | 146, 230, 222 | 240 | 12 |
+| noise | typical, slow, fast, slow_cold, fast_hot | 283, 270, 311, 317, 249 | 720 | 20 |
+| loop | typical | 1386 | 1500 | 120 |
+| logic | no corner | 471 | 480 | 40 |
+
+They add up to 13138 CPU seconds (219 minutes) in the spec phase, and the fault reruns
+printed 5310 s more (blocks nine times, startup three times, logic once). The same benches took
+12 to 20 % less CPU in the quieter spec run of commit ee4e103 (for example qdiv_lock 472 to
+536 s), so a bench's CPU moves with the machine's load. qdiv_lock and the cycles bench at fast
+passed their 10 minutes in that run. Since then each of qdiv_lock's lock runs starts at a 3 ps
+step and goes again at 2.5 ps only where it stops (development runs, two at a time: 485 and
+494 CPU seconds at typical, 548 and 519 at fast, where three of the 32 lock runs at 1x wire
+went again), and the cycles bench runs the fast corner at 2.75 ps. The spec phase is bound by the benches' summed CPU over the 8 cores, and the fault
+phase by the blocks bench's three corners for each of three faults; the band runs go in
+parallel only on spare cores (doc/integration.rst).
 
 | Target | What it does |
 |---|---|
-| `make lock` | loop bench at typical: ratio 16, preset codes started on frequency, 100 ps start error, 48 reference cycles (about 200 ns, 27 CPU minutes) |
+| `make lock` | loop bench at typical: ratio 16, preset codes started on frequency, 100 ps start error, 48 reference cycles at a 4 ps step (about 200 ns, 20 to 23 CPU minutes) |
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
-| `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 18 CPU minutes) |
+| `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 8 CPU minutes) |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
 | `make phase-noise` | noise bench at typical and doc/plots/phase-noise.png, phase noise by source in lock at the worst ratio (about 4 CPU minutes) |
 | `make crossings` | blocks, pump, startup and qdiv_lock at slow_cold, fast_hot and the two pairings of passives against transistors (`benches/crossings.toml`), outside CI; `make -j2 crossings` runs two at a time |
