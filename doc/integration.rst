@@ -393,3 +393,8 @@ A bench's CPU moves with the load
   than in the clean-clone spec run of commit ee4e103, the cycles bench at typical 546 and 524 s
   against 466 s with the same deck and step. The budgets are judged on the CI run, so a bench
   near its budget needs that much room.
+
+  In the whole CI run of commit 9d4fae2, with nothing else on the machine, the same benches
+  printed 25 to 35 % more than in that spec run (cycles at typical 629 s, qdiv_lock at fast
+  729 s, the loop 1596 s), and the run took 3397 s; ``signoff/pending`` keeps the overruns
+  (cpu-budget).

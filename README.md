@@ -196,7 +196,12 @@ CPU seconds; in the run of commit 1ed645e they were, against the budget a corner
 | loop | typical | 1386 | 1500 | 120 |
 | logic | no corner | 471 | 480 | 40 |
 
-They add up to 13138 CPU seconds (219 minutes) in the spec phase, and the fault reruns
+The last whole CI run, of commit 9d4fae2 with nothing else on the machine, was green with all
+five faults caught in 3397 s (57 minutes: spec 2117 s, faults 1231 s), and its benches printed
+10 to 35 % more CPU than the run above (blocks 479 to 641 s, qdiv_lock 546 to 729 s, settle 567
+to 673 s, cycles 588 to 739 s, loop 1596 s, logic 522 s), over their budgets; `signoff/pending`
+lists it (cpu-budget). In the run of commit 1ed645e the benches' figures
+add up to 13138 CPU seconds (219 minutes) in the spec phase, and the fault reruns
 printed 5310 s more (blocks nine times, startup three times, logic once). The same benches took
 12 to 20 % less CPU in the quieter spec run of commit ee4e103 (for example qdiv_lock 472 to
 536 s), so a bench's CPU moves with the machine's load. qdiv_lock and the cycles bench at fast
