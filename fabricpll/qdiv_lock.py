@@ -268,9 +268,7 @@ def simulate(band, segments, vdd, folder, name):
     try:
         spice.run(deck(band, segments, vdd, name, COARSE_STEP), folder, name)
     except spice.SpiceError as error:
-        log = folder / f"{name}.log"
-        text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
-        if "timestep too small" not in text.lower():
+        if "timestep too small" not in str(error).lower():
             raise
         FINE_RUNS.append(name)
         spice.run(deck(band, segments, vdd, name, MAX_STEP), folder, name)

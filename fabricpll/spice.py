@@ -110,14 +110,22 @@ def spiceinit():
             f"osdi {osdi}\n")
 
 
-def check_log(text, returncode):
-    if returncode != 0:
-        raise SpiceError(f"ngspice exit code {returncode}")
+def fatal_line(text):
+    """The log's line that holds the first FATAL pattern found, or None."""
     for pattern in FATAL:
         found = pattern.search(text)
         if found:
-            line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
-            raise SpiceError(f"ngspice log: {line.strip()}")
+            return text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())].strip()
+    return None
+
+
+def check_log(text, returncode):
+    line = fatal_line(text)
+    if returncode != 0:
+        # the exit code alone does not say why, so the log's fatal line goes with it
+        raise SpiceError(f"ngspice exit code {returncode}" + (f": {line}" if line else ""))
+    if line:
+        raise SpiceError(f"ngspice log: {line}")
     if not re.search(rf"^{END_MARKER}\s*$", text, re.M):
         raise SpiceError("ngspice log ends before the end of its control script (run cut off)")
 

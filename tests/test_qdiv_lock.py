@@ -811,16 +811,18 @@ def test_lock_run_with_another_error_is_not_run_again(monkeypatch, tmp_path, typ
 
 
 def test_lock_run_reads_the_stop_from_its_log(monkeypatch, tmp_path, typical):
-    # ngspice exits 1 on a failed transient, and the log tells why
-    steps = stepped_simulator(monkeypatch, fail_at=3e-12, message="ngspice exit code 1",
-                              log='doAnalyses: TRAN:  Timestep too small; trouble with node "xbias.src"\n')
+    # ngspice exits 1 on a failed transient, and the error carries the log's line that says why
+    log = 'doAnalyses: TRAN:  Timestep too small; trouble with node "xbias.src"\n'
+    steps = stepped_simulator(monkeypatch, fail_at=3e-12, log=log,
+                              message=str(pytest.raises(spice.SpiceError, spice.check_log, log, 1).value))
     qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
     assert steps == pytest.approx([3e-12, 2.5e-12], rel=1e-6, abs=0)
 
 
 def test_lock_run_failing_for_another_reason_with_its_log_is_not_run_again(monkeypatch, tmp_path, typical):
-    steps = stepped_simulator(monkeypatch, fail_at=3e-12, message="ngspice exit code 1",
-                              log="Error: unknown subckt nokit_buffer\n")
+    log = "Error: unknown subckt nokit_buffer\n"
+    steps = stepped_simulator(monkeypatch, fail_at=3e-12, log=log,
+                              message=str(pytest.raises(spice.SpiceError, spice.check_log, log, 1).value))
     with pytest.raises(spice.SpiceError, match="exit code 1"):
         qdiv_lock.simulate(5, qdiv_lock.sweep_plan(BAND), VDD, tmp_path, "band5")
     assert steps == pytest.approx([3e-12], rel=1e-6, abs=0)

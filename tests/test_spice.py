@@ -31,6 +31,12 @@ def test_clean_log_with_a_bad_exit_code_fails():
         spice.check_log((CASES / "clean.log").read_text(), 1)
 
 
+def test_bad_exit_code_carries_the_logs_fatal_line():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 1.06e-08: trouble with node "xbias.src"\n'
+    with pytest.raises(spice.SpiceError, match=r"exit code 1: doAnalyses: TRAN:  Timestep too small"):
+        spice.check_log(log, 1)
+
+
 def test_control_script_syntax_error_with_exit_code_zero_fails():
     with pytest.raises(spice.SpiceError, match="PPerror: syntax error"):
         spice.check_log((CASES / "syntax_error.log").read_text(), 0)
