@@ -24,7 +24,7 @@ fit            the same blocks in the band picked, vctl stepped through 0.18, 0.
 curve          DC sweep of vctl into bias, vtoi and the behavioural oscillator       0.18 to
                                                                                      0.52 V
 probe          the settling deck with preset held high                               10.5 ns
-settling run   the settling deck from its start                                      0.77 us
+settling run   the settling deck from its start                                      1.03 us
 =============  ====================================================================  ==========
 
 The fit
@@ -117,12 +117,12 @@ Lock start
   that value by ``.ic``, with the PFD's flip-flops cleared. The first reference edge is at
   3 ns, and the integrator starts with the phase that makes fb's first rising edge reach
   fbb 100 ps after the first refb edge, so no earlier fb edge reaches the PFD. The run
-  lasts 192 reference cycles, 0.77 us. It lasted 256 cycles (1.03 us) until the
+  lasts 256 reference cycles, 1.03 us, since the architecture's bench table asks the
+  settling run for at least 1 us. A 192-cycle run (0.77 us) was tried after the
   clean-clone spec run of commit ee4e103 (``signoff run --only spec``), whose waveforms,
   read again over the 16 cycles ending at cycle 192, gave at most 1.25 ps of edge error
-  and 1.07 ps of static phase at typical, slow and fast (slow the largest), where the
-  full run's last 16 cycles gave at most 1.15 and 1.08 ps (fast): the error after 192
-  cycles wanders by about 1 ps and does not shrink.
+  and 1.07 ps of static phase at typical, slow and fast, and it ran in the CI runs of
+  commits e97780e to 9d4fae2; it was undone because it fell short of that 1 us.
 
 Preset-midpoint start
   The operating point is taken with preset high, as in the probe, and preset falls at

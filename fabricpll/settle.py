@@ -28,12 +28,11 @@ CYCLES = 300
 PROBE_STOP = FIRST + 5e-9
 PROBE_PHASE = 12.0
 LOCK_FIRST = 3.0e-9
-# The lock start's run. In the clean-clone spec run of commit ee4e103 (256 cycles) every corner
-# was within 20 ps from 76 ns on, and the last 16 cycles ending at cycle 192 read at most 1.25 ps
-# and a mean of at most 1.07 ps (slow), against 1.15 and 1.08 ps (fast) at cycle 256: the tail
-# after 192 cycles is a slow wander of about 1 ps, and 64 cycles more cost a quarter of the
-# run's CPU.
-LOCK_CYCLES = 192
+# The lock start's run: 256 reference cycles, 1.03 us, because the architecture's bench table
+# asks the settling run for at least 1 us. (Read over the 16 cycles ending at cycle 192, the
+# clean-clone spec run of commit ee4e103 gave at most 1.25 ps and 1.07 ps of static phase, so a
+# 192-cycle run was tried, and undone for that reason.)
+LOCK_CYCLES = 256
 # Step control, see doc/settle.rst. The kit's devices need steps of a few ps on their
 # edges, and only a charge tolerance far below the wire loads' charge makes the
 # truncation estimate shorten the step there. 20 ps between edges ran through at typical

@@ -114,8 +114,10 @@ window comparator trips of at most 0.454 and 0.448 V (hi) and at least 0.278 and
 of 8.15 and 6.61 ps (noise bench, ratio 14) against 4 ps. The divider margins are the
 largest step the divider bench tries (20 % beyond each band's span) with every band still
 locked, so the lock range's edge lies further out (doc/qdiv.rst). The settling runs start
-from the lock value of vctl with the reference 100 ps ahead of fb and run 192 reference
-cycles (0.77 us). The cycles bench ran the fast corner at 2.5 ps in that run and now runs it
+from the lock value of vctl with the reference 100 ps ahead of fb and ran 192 reference
+cycles (0.77 us) in that run; the bench now runs 256 cycles (1.03 us) again, the at least
+1 us that the architecture's bench table asks for, as it did in the spec run of commit
+ee4e103 (settle at fast 1.17 ps, 2.19 ppm, model 0.49 %, 613 CPU seconds). The cycles bench ran the fast corner at 2.5 ps in that run and now runs it
 at 2.75 ps, which read a correction ratio of 0.835, count 0 and 3.497 mW in a development
 run (doc/integration.rst, section Cycles bench figures).
 
@@ -216,7 +218,7 @@ parallel only on spare cores (doc/integration.rst).
 |---|---|
 | `make lock` | loop bench at typical: ratio 16, preset codes started on frequency, 100 ps start error, 48 reference cycles at a 4 ps step (about 200 ns, 20 to 23 CPU minutes) |
 | `make test` | pytest, then `signoff run signoff/fabricpll.toml` |
-| `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 8 CPU minutes) |
+| `make settle` | settle bench at typical and doc/plots/settle-transient.png (about 9 to 10 CPU minutes) |
 | `make tuning` | oscillator tuning curves at typical, doc/plots/tuning-curves.png |
 | `make phase-noise` | noise bench at typical and doc/plots/phase-noise.png, phase noise by source in lock at the worst ratio (about 4 CPU minutes) |
 | `make crossings` | blocks, pump, startup and qdiv_lock at slow_cold, fast_hot and the two pairings of passives against transistors (`benches/crossings.toml`), outside CI; `make -j2 crossings` runs two at a time |
