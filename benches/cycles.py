@@ -13,16 +13,21 @@ from fabricpll import loop, measure, pump, spice  # noqa: E402
 RATIO = 18
 OFFSET = 20e-12
 CYCLES = 10
+# Typical and slow run the probe and the closed loop at 4 ps, as the loop bench does, and both
+# again at 3 ps if a 4 ps run stops with a time step too small. A development run at typical
+# with other runs sharing the machine read a correction ratio of 0.783 at 4 ps (0.769 at 3 ps in
+# the CI run of commit 1ed645e), count 0 and 2.732 mW, with 11767 points in the closed-loop run.
+STEP = 4e-12
+FALLBACK_STEP = 3e-12
 # At the fast corner the closed-loop run stopped at 20.5 ns with the loop bench's 3 ps
 # (time step too small at the reference driver), and a later run at 3 ps stopped too; 2, 2.5
 # and 2.75 ps ran through. Development runs at fast read a correction ratio of 0.8348 at
 # 2.75 ps and 0.8278 at 2.5 ps against 0.8270 at 2 ps (clean-clone spec run of commit
 # ee4e103), with the same counts and power. At 2.5 ps the bench took 611 CPU seconds inside
 # the whole CI run of commit 1ed645e, over its 10 minutes, and 2.75 ps takes about 8 % less.
-# Typical and slow keep the loop module's 3 ps.
 FAST_STEP = 2.75e-12
-# The last count window ends half a period after the last reference edge, so the run
-# ends a little later.
+# Every figure is read over the same ten windows, each from half a period before its
+# reference edge to half a period after it. The run ends a little after the last window.
 TAIL = 0.6
 
 
@@ -36,9 +41,13 @@ def main():
     print(f"preset_band = {point['band']}")
     print(f"preset_vctl_v = {point['vctl']:.6f}")
 
-    step = FAST_STEP if spice.corner_name().startswith("fast") else loop.MAX_STEP
-    print(f"time_step_ps = {step * 1e12:.1f}")
-    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES, step=step, tail=TAIL)
+    fast = spice.corner_name().startswith("fast")
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES - 1, tail=TAIL,
+                            step=FAST_STEP if fast else STEP, fallback=None if fast else FALLBACK_STEP)
+    print(f"time_step_ps = {result['step'] * 1e12:.2f}")
+    print(f"step_fallback = {0 if result['stopped'] is None else 1}")
+    if result["stopped"]:
+        print(f"run at {STEP * 1e12:g} ps stopped: {result['stopped']}", file=sys.stderr)
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
     print(f"start_offset_ppm = {result['start_offset_ppm']:.2f}")
@@ -46,32 +55,30 @@ def main():
     for node, offset in result["start_offsets"].items():
         print(f"start_trim_{node.replace('xpll.', '').replace('.', '_')}_mv = {offset * 1e3:.4f}")
     edges = result["edges"]
-    reference = edges["ref"][:CYCLES + 1]
-    if reference.size < CYCLES + 1:
-        raise loop.LoopError("run ended before eleven reference edges")
-    half = loop.REFERENCE_PERIOD / 2
+    reference = edges["ref"][:CYCLES]
+    bounds = loop.cycle_bounds(reference, CYCLES)
+    start, stop = bounds[0], bounds[-1]
 
     expected = {"op": RATIO, "yi": RATIO // 2, "fb": 1}
     worst = 0
     for name, count in expected.items():
-        counts = measure.cycle_counts(edges[name], reference, offset=half)
+        counts = measure.cycle_counts(edges[name], bounds)
         print(f"count_{name}_min = {min(counts)}")
-        worst = max(worst, measure.count_error(edges[name], reference, count, offset=half))
+        worst = max(worst, measure.count_error(edges[name], bounds, count))
     print(f"count_error = {worst}")
 
-    # net charge into the filter from the capacitor voltages, around the ten edges
+    # net charge into the filter from the capacitor voltages
     wave = result["wave"]
-    start, stop = reference[0] - half, reference[CYCLES - 1] + half
     charge = loop.filter_charge(wave["time"], wave["v(xpll.xlpf.zero)"], wave["v(xpll.vctl)"],
                                 start, stop, spice.corner_value("cscale"))
-    _, errors = measure.edge_errors(reference[:CYCLES], edges["fb"])
+    _, errors = measure.edge_errors(reference, edges["fb"])
     current = pump.measure_currents(folder / "pump")[f"cp_icp_r{RATIO}_ua"] * 1e-6
     print(f"pump_current_ua = {current * 1e6:.3f}")
     print(f"net_charge_fc = {charge * 1e15:.4f}")
     print(f"summed_error_ps = {errors.sum() * 1e12:.3f}")
     print(f"correction_ratio = {charge / (current * errors.sum()):.4f}")
 
-    print(f"power_mw = {measure.power(wave['time'], wave['v(vdd)'], wave['i(vdd)'], reference[0], reference[CYCLES]) * 1e3:.3f}")
+    print(f"power_mw = {measure.power(wave['time'], wave['v(vdd)'], wave['i(vdd)'], start, stop) * 1e3:.3f}")
     print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
     print(f"points_per_period = {result['points_per_period']:.1f}")
     print(f"cpu_seconds = {loop.process_cpu() - started:.0f}")

@@ -25,8 +25,13 @@ LAST = 16
 # with 1180 s and a model error of 2.00 % (commit e97780e, 1508 s for the whole bench inside
 # a whole CI run, over its 25 minutes), and 4 ps 6.63 and 6.14 ps and 1.90 % (development run
 # on a loaded machine). A relative tolerance of 2e-3 at 3 ps saved 3 %. The whole-deck probe
-# runs at the same step, so the start stays on frequency.
+# runs at the same step, so the start stays on frequency. At 5 ps the probe ran through but the
+# closed-loop run stopped at 1.65 ns with a time step too small (Whole-loop decks, section
+# Loop bench figures).
 STEP = 4e-12
+# The last figure's window closes on the 49th reference edge, and fb and yi follow it within
+# a fraction of an output period.
+TAIL = 0.1
 
 
 def plot(result, path):
@@ -65,7 +70,8 @@ def main():
     print(f"preset_vctl_v = {point['vctl']:.6f}")
     print(f"preset_error_ppm = {point['error_ppm']:.2f}")
 
-    result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles, step=STEP)
+    result = loop.transient(folder / "run", RATIO, point, OFFSET, args.cycles, step=STEP, tail=TAIL)
+    print(f"time_step_ps = {result['step'] * 1e12:.2f}")
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
     print(f"start_offset_ppm = {result['start_offset_ppm']:.2f}")

@@ -32,7 +32,9 @@ first and last edge alone scatter by some 40 ppm at the 3 ps step.
 The whole deck runs about 0.07 to 0.09 % slower than the oscillator alone
 (``probe_error_ppm``), so the probe moves vctl along the band table's gain onto the
 target. The probe also gives fb's first rising edge, about ratio / 4 output cycles after
-the reset is released, and stops two cycles later. Because the ring starts at time zero,
+the reset is released. The probe's deck ends itself (``stop when``) as soon as fb has risen
+past 0.9 vdd. If fb never rises, the run ends two output cycles after the edge was due and
+the probe fails. Because the ring starts at time zero,
 that edge scales with the ring's period, and the closed-loop run places the reference's
 first edge at the pin the start offset ahead of the scaled edge (100 ps for the loop
 bench, 20 ps for the cycles bench).

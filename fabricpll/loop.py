@@ -19,7 +19,8 @@ RATIO_SELECT = {14: (0, 0), 16: (0, 1), 18: (1, 0)}
 # TSPC reset held while the oscillator and divider start, release gate opened early
 RELEASE = 6e-9
 RELEASE_GATE = 0.5e-9
-# about 74 points per oscillator period at 4.5 GHz; see doc/integration.rst for the 4 and 5 ps failures
+# about 74 points per oscillator period at 4.5 GHz (Whole-loop decks, section Failures met,
+# gives the 4 and 5 ps failures)
 MAX_STEP = 3e-12
 # Nodes that hold the start's offset longer than the start run: behind the microsecond
 # filters nbf, the divider's tail gate and the band-cell gates, and behind the nanosecond
@@ -34,6 +35,9 @@ TRIM_LIMIT = 10e-3
 FREE_START = 2e-9
 FREE_STOP = 7.5e-9
 FREE_EDGES = 16
+# The probe ends once fb is this far up its first edge, so its half-vdd crossing is in the
+# waveform.
+FEEDBACK_STOP = 0.9
 WINDOW_LOW, WINDOW_HIGH = bands.WINDOW
 # oscillator-alone runs for the lock point
 OSC_START = 1.5e-9
@@ -355,13 +359,14 @@ def lock_point(folder, ratio, tolerance_ppm=20, tries=5, refine=True):
 
 
 def deck(ratio, band, vctl, stop, core, reference_first=None, step=None, reltol=None,
-         driver_delay=0.0, trim=None, saved=SAVED):
+         driver_delay=0.0, trim=None, saved=SAVED, until_feedback=False):
     """Whole PLL, outputs released after RELEASE_GATE; reference held low until reference_first.
 
     core holds the analog cells' node voltages (core_state). trim holds the offsets that
     the start leaves on vctl and the slow nodes (start_trim), which their starting values
     take off. reference_first is the first rising edge at the ref pin, behind the
-    driver's delay.
+    driver's delay. With until_feedback the run ends once fb has risen past FEEDBACK_STOP
+    of vdd, or at stop if it never does.
     """
     if ratio not in RATIO_SELECT:
         raise LoopError(f"unknown ratio {ratio}")
@@ -380,6 +385,7 @@ def deck(ratio, band, vctl, stop, core, reference_first=None, step=None, reltol=
                          for name, value in levels.items())
     options = f".option reltol={reltol}\n" if reltol else ""
     probes = " ".join(saved)
+    halt = f"stop when v(fb) > {FEEDBACK_STOP * vdd:.4g}\n" if until_feedback else ""
 
     # starting state, from the supplies and controls inwards
     start = {"vdd": vdd, "vdrv": vdd, "fbsync": vdd, "refin": 0.0,
@@ -420,7 +426,7 @@ cyqb yqb 0 {{cload}}
 {initial_lines(start)}
 .save {probes}
 .control
-{spice.WRDATA_SETUP}tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
+{spice.WRDATA_SETUP}{halt}tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 wrdata wave.txt {probes}
 rusage all
 .endc
@@ -522,12 +528,13 @@ def probe(folder, ratio, band, vctl, name="probe", driver_delay=0.0, step=None):
     start. Until the first fb edge the pump idles, so vctl stays at its preset and the
     divider, release gate and buffers load the ring as they do in lock. fb's first edge
     comes about ratio / 4 output cycles after the TSPC's reset is released, and the run
-    stops two cycles after that.
+    stops as soon as fb is up, or two output cycles after the edge is due.
     """
     stop = RELEASE + (ratio / 4 + 2) / (ratio * REFERENCE_HZ / 2)
     core, trim, start_cpu = start_state(folder, ratio, band, vctl, driver_delay, step)
     wave, cpu, points = run(folder, name, deck(ratio, band, vctl, stop, core, step=step,
-                                               driver_delay=driver_delay, trim=trim))
+                                               driver_delay=driver_delay, trim=trim,
+                                               until_feedback=True))
     vdd = spice.corner_value("vdd")
     edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     edges = edges[edges > RELEASE]
@@ -563,17 +570,46 @@ def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03, step=N
             "feedback": feedback}
 
 
-def transient(folder, ratio, point, offset, cycles, reltol=None, step=None, tail=0.5):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def stopped_short(error):
+    """Whether a run stopped on ngspice's "Timestep too small", the one failure a finer step mends."""
+    return isinstance(error, spice.SpiceError) and "timestep too small" in str(error).lower()
+
+
+def transient(folder, ratio, point, offset, cycles, reltol=None, step=None, tail=0.5, fallback=None):
     """Closed-loop run from the preset, the reference offset ahead of fb by offset seconds.
 
     point is lock_point's result. Its vctl comes from the oscillator with the divider as
     its only load; the whole deck runs up to 0.2 % off that, so one probe corrects it
     first. The run reads its own start over the free-running window (start_offset_ppm)
     and ends tail reference periods after the last of cycles periods.
+
+    Where a run at step stops with a time step too small, the probe and the closed loop
+    both run again at the fallback step in folder/fallback, because the step moves the
+    ring's frequency and the two must share it. Any other failure is raised as it is.
     """
+    delay = reference_delay(Path(folder) / "driver")
+    before = children_cpu()
+    try:
+        result = closed_loop(folder, ratio, point, offset, cycles, delay, reltol, step, tail)
+    except spice.SpiceError as error:
+        if fallback is None or not stopped_short(error):
+            raise
+        lost = children_cpu() - before
+        result = closed_loop(Path(folder) / "fallback", ratio, point, offset, cycles, delay, reltol,
+                             fallback, tail)
+        result.update(stopped=str(error), cpu_seconds=result["cpu_seconds"] + lost)
+        return result
+    return {**result, "stopped": None}
+
+
+def closed_loop(folder, ratio, point, offset, cycles, delay, reltol, step, tail):
     band = point["band"]
     gain = point["gain_hz_per_v"]
-    delay = reference_delay(Path(folder) / "driver")
     start = preset(folder, ratio, band, point["vctl"], gain, delay, step=step)
     vctl = start["vctl"]
     first = start["feedback"] - offset
@@ -594,6 +630,22 @@ def transient(folder, ratio, point, offset, cycles, reltol=None, step=None, tail
     return {"wave": wave, "edges": edges, "first": first, "stop": stop, "vctl": vctl,
             "probe_error_ppm": start["error_ppm"], "probe_vctl": start["probe_vctl"],
             "start_offset_ppm": offset_ppm(free_frequency(edges["op"]), ratio * REFERENCE_HZ),
-            "driver_delay": delay, "start_offsets": trim,
+            "driver_delay": delay, "start_offsets": trim, "step": step or MAX_STEP,
             "cpu_seconds": cpu + start_cpu + start["cpu"], "points": points,
             "points_per_period": points / (stop * ratio * REFERENCE_HZ)}
+
+
+def cycle_bounds(reference, cycles):
+    """Window bounds of cycles reference cycles, each from half a period before its rising
+    edge to half a period after it, so the last window closes half a period after the
+    last counted edge."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.ndim != 1 or reference.size < cycles:
+        raise LoopError(f"{reference.size if reference.ndim == 1 else 0} reference edges, "
+                        f"{cycles} needed")
+    reference = reference[:cycles]
+    spacing = np.diff(reference)
+    if not np.all(np.isfinite(reference)) or np.any(np.abs(spacing - REFERENCE_PERIOD) > REFERENCE_PERIOD / 4):
+        raise LoopError("reference edges are not one reference period apart")
+    half = REFERENCE_PERIOD / 2
+    return np.append(reference - half, reference[-1] + half)

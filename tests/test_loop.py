@@ -1,9 +1,10 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from fabricpll import loop, pump, spice
+from fabricpll import loop, measure, pump, spice
 from fabricpll.loop import LoopError, band_bits
 from fabricpll.measure import MeasureError
 from test_measure import PS
@@ -579,6 +580,26 @@ def test_probe_reads_the_free_running_window_and_stops_after_fb(typical, tmp_pat
     assert result["cpu"] == 7.0
 
 
+def test_probe_asks_its_run_to_end_once_fb_is_up(typical, tmp_path, monkeypatch):
+    fake_probe_run(monkeypatch, 8.1e-9)
+    asked = []
+    deck = loop.deck
+    monkeypatch.setattr(loop, "deck", lambda *args, **kwargs: asked.append(kwargs) or deck(*args, **kwargs))
+    loop.probe(tmp_path, 16, 5, 0.38)
+
+    assert asked[0]["until_feedback"] is True
+
+
+def test_deck_stops_on_fb_only_when_asked(typical):
+    halted = loop.deck(16, 5, 0.35, 10e-9, CORE, until_feedback=True)
+    control = halted[halted.index(".control"):]
+
+    assert re.search(r"^stop when v\(fb\) > 0\.63\n(.*\n){0,3}?tran ", control, re.M)
+    assert control.index("stop when") < control.index("tran ")
+    assert "stop when" not in loop.deck(16, 5, 0.35, 10e-9, CORE)
+    assert "stop when" not in loop.deck(16, 5, 0.35, 10e-9, CORE, reference_first=9e-9)
+
+
 @pytest.mark.parametrize("fb_first, message", [(9.5e-9, "no fb edge"), (7.0e-9, "inside the free-running window")])
 def test_probe_fails_without_a_usable_fb_edge(typical, tmp_path, monkeypatch, fb_first, message):
     fake_probe_run(monkeypatch, fb_first)
@@ -647,6 +668,148 @@ def test_transient_ends_its_tail_after_the_last_cycle(typical, tmp_path, monkeyp
     loop.transient(tmp_path, 18, {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}, 20e-12, cycles, tail=tail)
 
     assert stops == [pytest.approx(8.1e-9 - 20e-12 + (cycles + tail) * 4e-9)]
+
+
+TOO_SMALL = "ngspice log: doAnalyses: TRAN:  Timestep too small; time = 2.05e-08, timestep = 1.25e-22"
+
+
+def fake_closed_loop(monkeypatch, fails):
+    """transient's two stages, where fails maps (stage, step) to the error that stage raises."""
+    calls = []
+    monkeypatch.setattr(loop, "reference_delay", lambda folder: 14e-12)
+
+    def stage(name):
+        def call(folder, ratio, band, vctl, *args, step=None, **kwargs):
+            # start_state takes the driver's delay and the step by position
+            step = args[1] if name == "start" else step
+            calls.append((name, step, Path(folder).name))
+            if (name, step) in fails:
+                raise fails[(name, step)]
+            if name == "preset":
+                return {"vctl": 0.3, "feedback": 8.1e-9, "error_ppm": -865.0, "probe_vctl": 0.3, "cpu": 1.0}
+            return {}, {}, 2.0
+        return call
+
+    monkeypatch.setattr(loop, "preset", stage("preset"))
+    monkeypatch.setattr(loop, "start_state", stage("start"))
+    monkeypatch.setattr(loop, "deck", lambda *args, step=None, **kwargs: f"step {step}")
+
+    def run(folder, name, text):
+        calls.append(("loop", text, Path(folder).name))
+        if ("loop", text) in fails:
+            raise fails[("loop", text)]
+        time = np.arange(0.0, 8.1e-9 + 10 * 4e-9, 0.5 * PS)
+        op = 0.35 + 0.35 * np.sin(2 * np.pi * 4.5e9 * time)
+        ref = 0.35 - 0.35 * np.cos(2 * np.pi * 250e6 * (time - 8.1e-9 + 20 * PS))
+        return {"time": time, "v(ref)": ref, "v(fb)": ref, "v(yi)": op, "v(xpll.op)": op}, 5.0, time.size
+
+    monkeypatch.setattr(loop, "run", run)
+    return calls
+
+
+POINT = {"band": 8, "vctl": 0.3, "gain_hz_per_v": 1e9}
+
+
+@pytest.mark.parametrize("stage, key", [("probe", ("preset", 4e-12)), ("start", ("start", 4e-12)),
+                                        ("loop", ("loop", "step 4e-12"))])
+def test_transient_runs_probe_and_loop_again_at_the_fallback_after_a_time_step_too_small(
+        typical, tmp_path, monkeypatch, stage, key):
+    calls = fake_closed_loop(monkeypatch, {key: spice.SpiceError(TOO_SMALL)})
+    result = loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=4e-12, tail=0.6, fallback=3e-12)
+
+    assert result["step"] == 3e-12
+    assert "Timestep too small" in result["stopped"]
+    # the probe goes again at the finer step too, since the step moves the ring's frequency
+    again = calls[calls.index(next(call for call in calls if call[2] == "fallback")):]
+    assert [call[:2] for call in again] == [("preset", 3e-12), ("start", 3e-12), ("loop", "step 3e-12")]
+    assert all(call[2] == "fallback" for call in again)
+    assert result["start_offset_ppm"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_transient_counts_the_stopped_run_s_cpu(typical, tmp_path, monkeypatch):
+    fake_closed_loop(monkeypatch, {("loop", "step 4e-12"): spice.SpiceError(TOO_SMALL)})
+    spent = iter([100.0, 160.0])
+    monkeypatch.setattr(loop, "children_cpu", lambda: next(spent))
+    result = loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=4e-12, tail=0.6, fallback=3e-12)
+
+    assert result["cpu_seconds"] == 8.0 + 60.0
+
+
+def test_transient_without_a_stop_keeps_its_step(typical, tmp_path, monkeypatch):
+    calls = fake_closed_loop(monkeypatch, {})
+    result = loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=4e-12, tail=0.6, fallback=3e-12)
+
+    assert result["step"] == 4e-12 and result["stopped"] is None
+    assert [call[:2] for call in calls] == [("preset", 4e-12), ("start", 4e-12), ("loop", "step 4e-12")]
+    assert result["cpu_seconds"] == 8.0
+
+
+@pytest.mark.parametrize("error", [spice.SpiceError("ngspice exit code 1: Error: no such vector fb"),
+                                   spice.SpiceError("ngspice log ends before the end of its control script"),
+                                   LoopError("only 3 reference edges in the run")])
+def test_transient_raises_any_other_failure_without_a_second_run(typical, tmp_path, monkeypatch, error):
+    calls = fake_closed_loop(monkeypatch, {("loop", "step 4e-12"): error})
+    with pytest.raises(type(error), match=str(error)[:20]):
+        loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=4e-12, tail=0.6, fallback=3e-12)
+    assert not any(call[2] == "fallback" for call in calls)
+
+
+def test_transient_without_a_fallback_raises_a_time_step_too_small(typical, tmp_path, monkeypatch):
+    calls = fake_closed_loop(monkeypatch, {("loop", "step 2.75e-12"): spice.SpiceError(TOO_SMALL)})
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=2.75e-12, tail=0.6)
+    assert len(calls) == 3
+
+
+def test_a_time_step_too_small_fails_again_at_the_fallback(typical, tmp_path, monkeypatch):
+    fake_closed_loop(monkeypatch, {("loop", "step 4e-12"): spice.SpiceError(TOO_SMALL),
+                                   ("loop", "step 3e-12"): spice.SpiceError(TOO_SMALL)})
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=4e-12, tail=0.6, fallback=3e-12)
+
+
+def test_stopped_short_reads_only_a_time_step_too_small():
+    assert loop.stopped_short(spice.SpiceError(TOO_SMALL))
+    assert loop.stopped_short(spice.SpiceError("ngspice exit code 1: timestep too small"))
+    assert not loop.stopped_short(spice.SpiceError("ngspice log: simulation(s) aborted"))
+    assert not loop.stopped_short(LoopError("Timestep too small"))
+    assert not loop.stopped_short(RuntimeError(TOO_SMALL))
+
+
+# Ten cycle windows of the cycles bench
+
+def test_cycle_bounds_centre_each_window_on_its_reference_edge():
+    reference = 8.07e-9 + 4e-9 * np.arange(11)
+    bounds = loop.cycle_bounds(reference, 10)
+
+    assert bounds.size == 11
+    assert bounds[0] == pytest.approx(6.07e-9, abs=1e-3 * PS)
+    assert bounds[-1] == pytest.approx(reference[9] + 2e-9, abs=1e-3 * PS)
+    assert np.diff(bounds) == pytest.approx(np.full(10, 4e-9), abs=1e-3 * PS)
+    # an output train of 2.25 GHz counts nine edges in each window, fb one
+    yi = 5e-9 + np.arange(200) / 2.25e9
+    fb = reference[:10] + 20 * PS
+    assert list(measure.cycle_counts(yi, bounds)) == [9] * 10
+    assert list(measure.cycle_counts(fb, bounds)) == [1] * 10
+
+
+def test_cycle_bounds_need_every_edge_of_the_ten_cycles():
+    reference = 8e-9 + 4e-9 * np.arange(9)
+    with pytest.raises(LoopError, match="9 reference edges, 10 needed"):
+        loop.cycle_bounds(reference, 10)
+    with pytest.raises(LoopError, match="0 reference edges"):
+        loop.cycle_bounds(np.zeros((2, 5)), 10)
+
+
+@pytest.mark.parametrize("reference", [
+    8e-9 + 4e-9 * np.delete(np.arange(11), 4),      # a missing edge
+    8e-9 + 2e-9 * np.arange(11),                    # twice the reference rate
+    (8e-9 + 4e-9 * np.arange(11))[::-1],            # edges in the wrong order
+    np.where(np.arange(11) == 3, np.nan, 8e-9 + 4e-9 * np.arange(11)),
+])
+def test_cycle_bounds_fail_on_edges_that_are_not_one_period_apart(reference):
+    with pytest.raises(LoopError, match="one reference period apart"):
+        loop.cycle_bounds(reference, 10)
 
 
 def test_transient_fails_when_the_reference_starts_inside_the_free_running_window(typical, tmp_path, monkeypatch):

@@ -86,3 +86,15 @@ def test_loop_frequency_follows_the_cells():
 def test_fit_refuses_a_bad_ramp(changes):
     with pytest.raises(ModelError):
         fit(**changes)
+
+
+@pytest.mark.parametrize("moves", [[(5, False, 0.0)], [(5, False, 0.0), (9, True, 1 * US)],
+                                   [(9, False, 0.0), (3, True, 2 * US), (6, True, 5 * US)]])
+def test_sampler_agrees_with_code_to_the_bit(moves):
+    cells = BandCells(fit(slow_step=0.002))
+    for code, slow, time in moves:
+        cells.set(code, slow, time)
+    sample = cells.sampler()
+    for offset in (0.0, 0.3 * US, 4 * US, 40 * US):
+        time = moves[-1][2] + offset
+        assert sample(time) == cells.code(time)

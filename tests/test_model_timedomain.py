@@ -218,3 +218,17 @@ def test_comparison_lines_print_the_start_offset_and_the_models_mean_error():
     assert float(figures["model_mean_error_ps"]) == pytest.approx(np.mean(response["phase_error"][-16:]) * 1e12,
                                                                   abs=0.01)
     assert float(figures["model_error_pct"]) < 0.1
+
+
+@pytest.mark.parametrize("preset, current", [(False, 0.0), (False, 21e-6), (False, -18e-6), (True, 0.0)])
+def test_segment_sampler_agrees_with_the_rate_to_the_bit(preset, current):
+    fit = dataclasses.replace(nominal(), slow_tau=10e-6, ramp_fall_tau=4e-6)
+    loop = Loop(fit)
+    loop.cycle(Controls(band=BAND, ratio=RATIO))
+    loop.cells.set(BAND + 2, True, loop.time)
+    loop.preset_on = preset
+    loop.offset_ppm = 35.0
+    start, vctl, vzero = loop.time, 0.41, 0.37
+    sample = loop._sampler(start, vctl, vzero, current)
+    for span in (0.0, 1.3e-12, 0.7e-9, 3.9e-9, 2e-6):
+        assert sample(start + span) == loop._rate(start, vctl, vzero, current, start + span)

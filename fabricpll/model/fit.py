@@ -107,6 +107,26 @@ class BandLaw:
         x = v - points[index]
         return (((a * x + b) * x + c) * x + d) * self.scale
 
+    def evaluator(self):
+        """_at as a plain function of one float, with the law's fields bound, for the per-cycle model."""
+        (low, f_low, g_low), (high, f_high, g_high) = self._ends
+        points, pieces = self._pieces
+        scale = self.scale
+        last = len(pieces) - 1
+        bisect_right = bisect.bisect_right
+
+        def at(v):
+            if v < low:
+                return (f_low + g_low * (v - low)) * scale
+            if v > high:
+                return (f_high + g_high * (v - high)) * scale
+            index = min(max(bisect_right(points, v) - 1, 0), last)
+            a, b, c, d = pieces[index]
+            x = v - points[index]
+            return (((a * x + b) * x + c) * x + d) * scale
+
+        return at
+
     def frequency(self, vctl):
         """Oscillator frequency in Hz."""
         if isinstance(vctl, float):
@@ -204,15 +224,24 @@ class Fit:
             raise ModelError(f"no pump current for ratio {ratio}")
         if vctl is None or ratio not in self.icp_points:
             return self.icp[ratio]
-        points, up, down = self.icp_points[ratio]
-        return float(np.interp(vctl, points, 0.5 * (np.asarray(up) + np.asarray(down))))
+        points, mean, _ = self._pump_tables[ratio]
+        return float(np.interp(vctl, points, mean))
 
     def pump_mismatch(self, ratio, vctl=None):
         """(up - down) / mean at vctl."""
         if vctl is None or ratio not in self.icp_points:
             return self.icp_mismatch.get(ratio, 0.0)
-        points, up, down = (np.asarray(item, dtype=float) for item in self.icp_points[ratio])
-        return float(np.interp(vctl, points, (up - down) / (0.5 * (up + down))))
+        points, _, mismatch = self._pump_tables[ratio]
+        return float(np.interp(vctl, points, mismatch))
+
+    @functools.cached_property
+    def _pump_tables(self):
+        """ratio -> (vctl, mean, mismatch) as arrays, so the per-cycle model builds them once."""
+        tables = {}
+        for ratio, rows in self.icp_points.items():
+            points, up, down = (np.asarray(item, dtype=float) for item in rows)
+            tables[ratio] = (points, 0.5 * (up + down), (up - down) / (0.5 * (up + down)))
+        return tables
 
     def holding_bands(self, ratio, window=WINDOW):
         """band -> vctl for every band that reaches ratio x reference within the window."""

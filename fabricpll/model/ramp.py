@@ -84,6 +84,30 @@ class BandCells:
             total += cell_current(self.shape, self._level(cell, time))
         return max(total - self._loss(time), 0.0)
 
+    def sampler(self):
+        """code() as a function of time alone, for as long as set() is not called again.
+
+        It does the same arithmetic as code() in the same order, so the two agree to the bit.
+        """
+        settled, since, rise, shape = self.settled, self.since, self.rise, self.shape
+        moving = [(self.levels[cell], self.targets[cell],
+                   self.rise if self.targets[cell] > self.levels[cell] else self.fall) for cell in self.moving]
+        loss, loss_target = self.loss, self.loss_target
+        exp = math.exp
+        if not moving and loss == loss_target:
+            fixed = max(settled - loss, 0.0)
+            return lambda time: fixed
+
+        def code(time):
+            total = settled
+            for level, target, tau in moving:
+                total += cell_current(shape, target + (level - target) * exp(-(time - since) / tau))
+            if loss != loss_target:
+                return max(total - (loss_target + (loss - loss_target) * exp(-(time - since) / rise)), 0.0)
+            return max(total - loss, 0.0)
+
+        return code
+
     def share(self, cell, time):
         """Cell's (1 to 15) share of its full current at time."""
         return cell_current(self.shape, self._level(cell - 1, time))

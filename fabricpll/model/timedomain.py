@@ -42,6 +42,18 @@ class Cycle:
     phase_error: float
 
 
+class _Laws(dict):
+    """band -> its law's evaluator, made on first use, for one fit."""
+
+    def __init__(self, fit):
+        super().__init__()
+        self.fit = fit
+
+    def __missing__(self, band):
+        law = self[band] = self.fit.bands[band].evaluator()
+        return law
+
+
 class Loop:
     """The loop at power-up: pd is taken as high until a cycle says otherwise, vctl and C1 at 0 V."""
 
@@ -64,6 +76,7 @@ class Loop:
         self.hi = self.lo = False
         self.ratio = 16
         self.held = self.preset_on = False
+        self._laws = _Laws(fit)
 
     # oscillator and divider
 
@@ -135,6 +148,64 @@ class Loop:
         vctl, _ = self._filter(vctl0, vzero0, current, time - start)
         return self._divided_rate(self.frequency(vctl, self.cells.code(time)))
 
+    def _sampler(self, start, vctl0, vzero0, current):
+        """_rate for one segment as a function of time alone.
+
+        The Simpson steps call it some forty times a reference cycle, so the segment's constants
+        are bound once here. Every sum and product is the one that _filter, frequency and
+        _divided_rate do, in the same order, so the two agree to the bit.
+        """
+        fit = self.fit
+        bands = fit.bands
+        if self._laws.fit is not fit:
+            self._laws = _Laws(fit)
+        laws = self._laws
+        code_at = self.cells.sampler()
+        exp, floor = math.exp, math.floor
+        drift = 1 + self.offset_ppm * 1e-6
+        target = self.target
+        low_hz, high_hz = fit.divider_range.get(target, (0.0, math.inf))
+        if self.preset_on:
+            slew = PRESET_CURRENT / fit.c1
+            preset, decay = fit.preset_vctl, fit.r * fit.c2
+
+            def vctl_at(span):
+                step = slew * span
+                zero = preset if abs(preset - vzero0) <= step else vzero0 + math.copysign(step, preset - vzero0)
+                return zero + (vctl0 - zero) * exp(-span / decay)
+        else:
+            c1 = fit.c1
+            total = fit.c1 + fit.c2
+            tau = fit.r * fit.c1 * fit.c2 / total
+            mean = (fit.c1 * vzero0 + fit.c2 * vctl0) / total
+            settled = current * fit.r * fit.c1 / total
+            offset = vctl0 - vzero0 - settled
+
+            def vctl_at(span):
+                return mean + current * span / total + (settled + offset * exp(-span / tau)) * c1 / total
+
+        def rate(time):
+            vctl = vctl_at(time - start)
+            code = code_at(time)
+            if not isinstance(vctl, float):
+                frequency = self.frequency(vctl, code)
+            else:
+                low = int(floor(code))
+                high = min(low + 1, 15)
+                fraction = code - low
+                if low not in bands or (fraction > 0 and high not in bands):
+                    raise ModelError(f"the fit has no law for band {low if low not in bands else high}")
+                frequency = laws[low](vctl)
+                if fraction > 1e-12:
+                    frequency += fraction * (laws[high](vctl) - frequency)
+                frequency *= drift
+                frequency = max(frequency, LOWEST_HZ)
+            if low_hz <= frequency <= high_hz:
+                return frequency
+            return fit.divider_free_hz(target)
+
+        return rate
+
     def _advance(self, start, stop):
         """Move the loop from start towards stop with the pump's state fixed.
 
@@ -150,14 +221,13 @@ class Loop:
         fit = self.fit
         step = max(min(STEP, fit.r * fit.c1 * fit.c2 / (fit.c1 + fit.c2)), 0.1e-12)
         carried = None
-        while time < stop - 1e-18:
+        # with the oscillator stopped the steps only move time, which ends at stop anyway
+        sample = self._sampler(start, vctl0, vzero0, current) if self.running else None
+        while sample and time < stop - 1e-18:
             step = min(step, stop - time)
-            if not self.running:
-                time += step
-                continue
             # a step's first rate is the last one's end
-            first = self._rate(start, vctl0, vzero0, current, time) if carried is None else carried
-            rates = [first] + [self._rate(start, vctl0, vzero0, current, time + k * step / 2) for k in (1, 2)]
+            first = sample(time) if carried is None else carried
+            rates = [first, sample(time + 1 * step / 2), sample(time + 2 * step / 2)]
             gained = step / 6 * (rates[0] + 4 * rates[1] + rates[2])
             if self.count + gained < self.ratio:
                 self.count += gained
