@@ -25,6 +25,9 @@ FALLBACK_STEP = 3e-12
 # 2.75 ps and 0.8278 at 2.5 ps against 0.8270 at 2 ps (clean-clone spec run of commit
 # ee4e103), with the same counts and power. At 2.5 ps the bench took 611 CPU seconds inside
 # the whole CI run of commit 1ed645e, over its 10 minutes, and 2.75 ps takes about 8 % less.
+# A development run at fast that tried 4 ps first stopped in the probe at 1.5 ns (time step too
+# small at the reference driver's refmid) and went on at 2.75 ps to 0.8348, count 0 and 3.496 mW,
+# 829 CPU s with other runs sharing the machine, so fast starts at 2.75 ps.
 FAST_STEP = 2.75e-12
 # Every figure is read over the same ten windows, each from half a period before its
 # reference edge to half a period after it. The run ends a little after the last window.
@@ -45,9 +48,8 @@ def main():
     result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES - 1, tail=TAIL,
                             step=FAST_STEP if fast else STEP, fallback=None if fast else FALLBACK_STEP)
     print(f"time_step_ps = {result['step'] * 1e12:.2f}")
+    # a stopped first run keeps its log in run/, and the fallback runs in run/fallback
     print(f"step_fallback = {0 if result['stopped'] is None else 1}")
-    if result["stopped"]:
-        print(f"run at {STEP * 1e12:g} ps stopped: {result['stopped']}", file=sys.stderr)
     print(f"probe_error_ppm = {result['probe_error_ppm']:.2f}")
     print(f"preset_whole_deck_vctl_v = {result['vctl']:.6f}")
     print(f"start_offset_ppm = {result['start_offset_ppm']:.2f}")
