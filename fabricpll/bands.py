@@ -25,8 +25,10 @@ WINDOW_TIME = 0.8e-9
 SMALL_STEP = 0.05
 SMALL_SETTLE = 0.3e-9
 EDGE = 20e-12
-# A 3 ps step read within 0.07 % of this for a fifth less CPU at typical, but two of the 16
-# band runs at the fast corner stopped with a time step too small at the bias cell's src node.
+# A 3 ps step saved only 6 % of the band table's CPU in side-by-side development runs of the
+# short plan at typical (488 against 517 CPU s) and moved the frequencies by up to 0.19 % (the
+# overlap from 58.29 to 57.34 %). At fast one band in 16, and in an earlier run two, stopped with
+# a time step too small at the bias cell's src node, so the table stays at 2.5 ps.
 MAX_STEP = 2.5e-12
 MIN_EDGES = 2
 # the band table's runs go this far past the last window, so the last window never ends on
