@@ -122,13 +122,13 @@ One transient for each band walks out on both sides, with the phase continuous t
 =========== ============================================== ============ ==============
 Segment     Input frequency                                Input cycles Judged cycles
 =========== ============================================== ============ ==============
-end         the low span end                               8            last 6
-sweep       down about 4 % a cycle                         6            (slips)
-dwell       20 % below the low span end                    14           last 12
+end         the low span end                               6            last 4
+sweep       down about 4.4 % a cycle                       4            (slips)
+dwell       20 % below the low span end                    10           last 8
 return      up about 8 % a cycle to the high span end      4 or 5
-end         the high span end                              8            last 6
-sweep       up about 4 % a cycle                           5            (slips)
-dwell       20 % above the high span end                   14           last 12
+end         the high span end                              6            last 4
+sweep       up about 3.7 % a cycle                         4            (slips)
+dwell       20 % above the high span end                   10           last 8
 =========== ============================================== ============ ==============
 
 A window is locked when i has exactly one rising edge every two input cycles and the edges'
@@ -142,9 +142,13 @@ lower bound: the edge lies further out.
 The dwell's window is short beside a whole beat near an edge, but it does not need one. Past
 an edge by a frequency excess e (input units), Adler's equation moves the phase at no less
 than e input periods a second at any point of the beat, also in the slow part of the slip, so
-over n input cycles at f the phase spreads by at least n e / f input periods. Twelve cycles see
-an excess of 0.4 % past an edge. A whole beat 5 % past an edge also fits in the dwell, for a
-lock range at least as wide as the run shows it to be.
+over n input cycles at f the phase spreads by at least n e / f input periods. Eight cycles see
+an excess of 0.63 % past an edge. A whole beat 5 % past an edge takes at most 7.2 input cycles
+(typical band ends) and so fits in the window, for a lock range at least as wide as the run
+shows it to be. Near an edge the phase also settles slowly after the sweep, so a divider whose
+edge lies just beyond a dwell can read as dropped there. That costs a refinement run but
+never a wrong figure. In the tests' Adler divider (edges at 2.5 and about 5 GHz, high side) an
+edge 1 % past the dwell read as dropped and one 3 % past it held.
 
 Refinement run
 ~~~~~~~~~~~~~~
@@ -492,3 +496,47 @@ in 485 and 494 CPU seconds at typical (1x and 2x wire) and 548 and 519 s at fast
 of the 32 lock runs at 1x wire went again at 2.5 ps (``fine_step_runs``). The first try
 missed ngspice's exit code 1 on a stopped transient, because the reason stands only in the
 run's log; the bench now reads the log.
+
+Run length and saved vectors
+----------------------------
+
+The sweep run was later shortened, and the lock decks now keep only the four vectors they
+write. Every window still has two settling cycles ahead of it, but the ends judge 4 cycles
+(was 6), the dwells 8 (was 12), and the sweeps take about 4 % a cycle in 4 cycles (was 5 and
+6). That makes each run a quarter shorter, with the same largest step, for example band 0 at
+typical from 21.5 to 16.2 ns and from 7921 to 5949 time points. Keeping every node and branch
+had cost about a fifth more CPU for the same points (band 0 at typical, 43.2 against
+35.8 CPU s, run side by side, with an identical table).
+
+We also tried a 4 ps first step at the fast corner (bands 0 and 1, the nominal band ends). Both
+runs stopped with a time step too small, band 0 at 15.2 ns (node nb, the first cycle after the
+return glide) and band 1 at 12.0 ns (xbias.src, the first cycle of the glide). A 4 ps first
+step would therefore send many runs again at 2.5 ps, and the 3 ps step stayed.
+
+``signoff sim`` of the bench before and after (development runs, one bench at a time beside
+other benches on the shared machine, working tree after commit 57d1953, schematic):
+
+======= ====== ============ ============= ========== ===================== ============
+Corner  Wires  Time points  divider_cpu_s margin_pct compliance_margin_pct tail_step_ua
+======= ====== ============ ============= ========== ===================== ============
+typical 1x     90794        480           >= 20      >= 17.72              10.99
+typical 2x     90794        479           >= 20      >= 17.72              11.07
+typical 1x     68174        337           >= 20      >= 17.69              11.01
+typical 2x     68172        306           >= 20      >= 17.69              11.10
+fast    1x     68022        321           >= 20      >= 17.63              13.31
+fast    2x     68076        324           >= 20      >= 17.63              13.41
+slow    1x     69704        283           >= 20      >= 17.07              8.82
+slow    2x     69704        270           >= 20      >= 17.07              8.91
+======= ====== ============ ============= ========== ===================== ============
+
+The first two rows are the bench before the change, the others after it. Every band end held to
+its largest step in every run, with a phase spread under 0.0005 input periods, and no lock run
+went again at 2.5 ps (three had at fast before, see above). The divider's CPU fell by 30 and
+36 % at typical, from a quarter fewer points and less work per point. The machine's load moved
+between the runs, so the time points are the firmer figure. The fast and slow corners were run
+only after the change. Their stimulus is a quarter shorter than the former plan's would be for
+the same band ends (178 against 238 ns over the 16 runs at fast, 183 against 245 ns at slow).
+
+The compliance figure is set by the band ends alone once every end holds, and it moved with
+the band runs, which changed between the two typical runs (fabricpll.bands). The supply at
+each band's low span end moved by at most 0.05 uA with the shorter window.

@@ -15,13 +15,16 @@ SIDES = {"low": -1, "high": 1}
 # Each side is swept out from its span end to REACH beyond it and held there. REACH covers the
 # compliance end and more than two band steps beyond it.
 REACH = 20.0
-SWEEP_RATE = 0.04
+SWEEP_RATE = 0.05
 RETURN_RATE = 0.08
-START_CYCLES = 8
-SETTLE_CYCLES = 8
-SETTLE_WINDOW = 6
-DWELL_CYCLES = 14
-DWELL_WINDOW = 12
+# Two settling cycles ahead of every window are plenty, because every locked window of the
+# bench has read a phase spread under 0.0011 input periods. The dwell's eight judged cycles
+# still see an excess of 0.63 % past an edge (0.05 / 8) and hold a whole beat 5 % past it.
+START_CYCLES = 6
+SETTLE_CYCLES = 6
+SETTLE_WINDOW = 4
+DWELL_CYCLES = 10
+DWELL_WINDOW = 8
 
 # A side that drops is stepped again across its bracket with long steps, and the beat of the
 # steps that slip places the edge.
@@ -57,6 +60,7 @@ UNLOCKED = -100.0
 
 OUTPUTS = ("i", "ib", "q", "qb")
 COLUMNS = ("time", "v(injp)", "v(i)", "v(q)", "i(vdd)")
+FIXED_VECTORS = ("v(injp)", "v(i)", "v(ib)", "v(q)", "v(qb)", "v(buf_i)", "v(buf_q)", "v(nb)", "i(vddq)")
 
 # a supply current above this is a non-physical solution, not the divider
 SUPPLY_LIMIT = 0.1
@@ -213,6 +217,17 @@ def bias_lines(netlist):
     return ["vpd pd 0 0", "vfast fast 0 0", "xbias vdd 0 pd fast nb pb nbf bias"]
 
 
+def save_line(vectors):
+    """The save command for the vectors a run writes.
+
+    With every node and branch kept, band 0's lock run at typical took 43.2 CPU s against
+    35.8 s for the same points and an identical table (3 ps step, the two run side by side).
+    """
+    if not vectors:
+        raise LockError("a run must save the vectors it writes")
+    return "save " + " ".join(vectors)
+
+
 def deck(band, segments, vdd, name="lock", step=MAX_STEP):
     """One transient of the divider in lock (slow high) behind the oscillator's buffers."""
     netlist = spice.netlist()
@@ -234,9 +249,9 @@ def deck(band, segments, vdd, name="lock", step=MAX_STEP):
              # started decided. Stage 2 is left free because on is high at t = 0 and its injection
              # device shorts q to qb.
              f".ic v(i)={vdd:g} v(ib)=0",
-             ".control", spice.WRDATA_SETUP.strip(),
+             ".control", spice.WRDATA_SETUP.strip(), save_line(COLUMNS[1:]),
              f"tran {max_step / 4:.4g} {stop:.9g} 0 {max_step:.4g}",
-             f"wrdata {name}.txt v(injp) v(i) v(q) i(vdd)",
+             f"wrdata {name}.txt {' '.join(COLUMNS[1:])}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -552,9 +567,9 @@ def _fixed_deck(title, band, ghz, cycles, vdd, bias, initial=""):
              "xqdiv vddq 0 nb b0 b1 b2 b3 slow injp injn i ib q qb qdiv",
              *load_lines(netlist),
              initial or f".ic v(i)={vdd} v(ib)=0",
-             ".control", spice.WRDATA_SETUP.strip(),
+             ".control", spice.WRDATA_SETUP.strip(), save_line(FIXED_VECTORS),
              f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}" + (" uic" if initial else ""),
-             "wrdata fixed.txt v(injp) v(i) v(ib) v(q) v(qb) v(buf_i) v(buf_q) v(nb) i(vddq)",
+             f"wrdata fixed.txt {' '.join(FIXED_VECTORS)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n", parts[0]
 

@@ -336,6 +336,26 @@ def test_a_sweep_drops_just_past_a_known_edge(side, centre, half, edge):
     assert other[0] is True
 
 
+@pytest.mark.parametrize("side, centre, half, held", [
+    ("high", 3.727, 1.227, False),   # edge 4.955 GHz, 1 % short of the dwell
+    ("high", 3.827, 1.327, True),    # edge 5.154 GHz, 3 % past the dwell
+    ("low", 4.765, 1.735, False),    # edge 3.030 GHz, 1 % short of the dwell
+    ("low", 4.706, 1.794, True),     # edge 2.912 GHz, 3 % past the dwell
+])
+def test_the_dwell_sees_an_edge_just_inside_it(side, centre, half, held):
+    # Past an edge by 1 % the phase moves at least 0.08 input periods over the eight judged
+    # cycles, beyond the 0.05 allowed. A window of four cycles would read both drops locked.
+    segments, track = sweep(centre, half)
+    dwell = next(part for part in segments if part["side"] == side and part["name"] == "dwell")
+    verdict = qdiv_lock.judge_sweep(track, segments, side)
+
+    assert dwell["ghz"] == pytest.approx(FAR[side], abs=1e-4)
+    assert verdict[0] is held and verdict[1] == "end"
+    assert dwell["locked"] is held
+    if not held:
+        assert dwell["phase_spread"] > qdiv_lock.PHASE_TOLERANCE
+
+
 def test_a_span_end_outside_the_range_refers_to_the_centre():
     # locks from 3.9 to 6.0 GHz, so the low span end (3.75 GHz) does not
     segments, track = sweep(4.95, 1.05)
@@ -668,6 +688,33 @@ def test_deck_holds_the_divider_in_lock_behind_the_oscillator_buffers(typical):
 def test_deck_caps_its_step(typical):
     tran = next(line for line in deck_lines(5) if line.startswith("tran "))
     assert float(tran.split()[-1]) <= qdiv_lock.MAX_STEP
+
+
+def test_lock_deck_saves_only_what_it_writes(typical):
+    lines = deck_lines(5)
+    save = lines.index("save v(injp) v(i) v(q) i(vdd)")
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    wrdata = next(line for line in lines if line.startswith("wrdata "))
+
+    assert save < tran
+    assert wrdata.split()[2:] == lines[save].split()[1:] == list(qdiv_lock.COLUMNS[1:])
+    assert sum(line.startswith("save") for line in lines) == 1
+
+
+def test_fixed_deck_saves_only_what_it_writes(typical):
+    text, _ = qdiv_lock._fixed_deck("quality", 5, 4.0, 12, VDD, qdiv_lock.bias_lines(spice.netlist()))
+    lines = text.splitlines()
+    save = next(line for line in lines if line.startswith("save "))
+    wrdata = next(line for line in lines if line.startswith("wrdata "))
+
+    assert lines.index(save) < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert save.split()[1:] == wrdata.split()[2:]
+    assert {"v(i)", "v(q)", "v(buf_i)", "v(buf_q)", "i(vddq)"} <= set(save.split())
+
+
+def test_a_run_that_saves_nothing_fails():
+    with pytest.raises(LockError, match="must save"):
+        qdiv_lock.save_line(())
 
 
 @pytest.mark.parametrize("cell, message", [(".subckt bias ", "no bias cell"),
