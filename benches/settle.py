@@ -50,6 +50,10 @@ def main():
     # settling run
     cycles = args.cycles or (settle.LOCK_CYCLES if args.start == "lock" else settle.CYCLES)
     result = settle.transient(folder / "run", fit["law"], cycles, args.start)
+    print(f"time_step_ps = {result['step'] * 1e12:.2f}")
+    # a stopped first run keeps its log in run/, and the fallback runs in run/fallback
+    print(f"step_fallback = {0 if result['stopped'] is None else 1}")
+    print(f"stopped_run_cpu_seconds = {result['lost_cpu_seconds']:.0f}")
     print(f"midpoint_vctl_v = {result['preset_vctl']:.5f}")
     print(f"midpoint_freq_ghz = {result['preset_freq_hz'] / 1e9:.5f}")
     print(f"midpoint_error_ppm = {(result['preset_freq_hz'] / settle.TARGET_HZ - 1) * 1e6:.0f}")

@@ -54,6 +54,13 @@ That is 1.786 GHz/V over the window. The current fit is within 0.03 uA and the f
 fit within 0.18 MHz of every point. Note that the header moves by only 9 mV while vtoi's
 current moves by 160 uA, so vtoi works into about 18 mS.
 
+The fit run keeps the 2.5 ps step of the band runs. Its deck at 3 ps (one run at typical)
+took 17 % fewer points, but its frequencies moved by up to 0.041 % and the gain over the
+window by 0.11 %, and at 4 ps the frequencies moved by up to 0.095 %. Its windows can't be
+shortened either. Read again from the typical fit run, a 0.75 ns window moves vtoi's
+current by 0.3 %, because that current is still settling 0.5 ns after the step, and a
+0.3 ns settle moves the frequencies by 0.46 %.
+
 Behavioural oscillator and dividers
 -----------------------------------
 
@@ -191,10 +198,11 @@ the loop's slow pole. ``doc/plots/settle-transient.png`` shows the typical run. 
 ``fabricpll.settle.plot`` from the waveform of the typical run above, and ``make settle``
 makes it again.
 
-The CPU is four to six times the architecture's 3 minutes a corner, and most of it is the
-settling run. Its deck holds 236 FinFETs, and the step control needs some 140 accepted
-points a nanosecond (see the time step below). The search, fit and curve runs take about
-3 minutes together.
+Most of the bench's CPU is the settling run. Its deck holds 236 FinFETs, and at its 20 ps
+step it takes some 94 accepted points a nanosecond, with about 70 % of its Newton
+iterations on the edges, where the truncation estimate sets the step (see the time step
+below). In the development runs below, the search, fit, curve and model runs took about
+2.5 minutes together, against the architecture's 10 CPU minutes a corner for the bench.
 
 Failures met
 ------------
@@ -214,14 +222,56 @@ Time step on the kit's edges
   way in the tests (``chgtol=1e-15`` at 20 ps, and a 50 ps maximum step with
   ``chgtol=1e-17``). At fast, where the edges are faster, the lock run stopped at 17.1 ns
   on a falling reference edge and the midpoint run at 105.6 ns. With 10 ps both decks
-  passed those points, so the bench uses 10 ps at every corner. At typical the 10 ps run
+  passed those points, so the bench went to 10 ps at every corner. At typical the 10 ps run
   agrees with the 20 ps run within 0.01 ps and 0.04 ppm. The 10 ps runs take about 140
   accepted points a nanosecond (94 at 20 ps), where a 4 ps step throughout would take 250.
   The settle bench at fast took 641 CPU seconds at 10 ps in a whole CI run (commit d7b33ce),
-  over its 10 minutes, and the bench now uses 12 ps. At fast the 12 ps run read 1.170 ps,
+  over its 10 minutes, and the bench then went to 12 ps. At fast the 12 ps run read 1.170 ps,
   2.19 ppm, 1.101 ps of static phase and a model error of 0.49 %, against 1.169 ps,
   2.24 ppm, 1.098 ps and 0.48 % at 10 ps, in 587 CPU seconds (signoff sim, development run
   alongside that CI run).
+
+  With the 1/R bias cell the bench takes 20 ps first, and only where the probe or the
+  settling run stops with a time step too small do both run again at 12 ps, in the run
+  folder's ``fallback``. The probe takes the settling run's step because its edges place
+  the start, and from 12 to 20 ps they moved by up to 0.035 ps. Any other failure ends
+  the bench, and so does a stop at 12 ps. The bench prints the step used
+  (``time_step_ps``), ``step_fallback`` (1 where the 20 ps run stopped) and the CPU of the
+  stopped runs (``stopped_run_cpu_seconds``), which the run's and the bench's CPU include.
+  A stop is also told in one line on stderr, with its time but without ngspice's own
+  words, because signoff takes "Timestep too small" in a bench's output for a failed run.
+
+  Both corners ran through at 20 ps in development runs (``signoff sim``), each beside a
+  run of the 12 ps bench at the same corner. The machine was loaded, so the CPU is about
+  1.8 times a lone run's:
+
+  ===============================  ===============  ===============  ===============  ===============
+  Figure                           typical, 12 ps   typical, 20 ps   fast, 12 ps      fast, 20 ps
+  ===============================  ===============  ===============  ===============  ===============
+  Largest edge error, last 16      1.047 ps         0.994 ps         1.170 ps         1.157 ps
+  Oscillator frequency error       3.108 ppm        3.126 ppm        2.191 ppm        2.218 ppm
+  Static phase                     0.928 ps         0.911 ps         1.101 ps         1.097 ps
+  Model error                      0.47 %           0.45 %           0.49 %           0.48 %
+  Accepted (rejected) points       128042 (20032)   97153 (20460)    135447 (21809)   104192 (22330)
+  Newton iterations                404767           342079           436110           373206
+  CPU, probe and settling run      791 s            666 s            884 s            755 s
+  CPU, whole bench                 1014 s           821 s            1085 s           920 s
+  ===============================  ===============  ===============  ===============  ===============
+
+  The edge errors of the two steps agree within 0.11 ps over the whole run at typical and
+  within 0.06 ps at fast. fb's frequency error, which has no row, read 2.913 against
+  3.343 ppm at typical and 2.320 against 2.297 ppm at fast, which over the 64 ns window is
+  0.03 ps of edge time. The points fall by a quarter but the CPU by only 15 to 16 %, because
+  the points saved are the quiet ones between edges at about two iterations each, while
+  some 70 % of the iterations fall on the edges.
+
+  A 30 ps first step was tried in the same way. At typical it ran through in 82091 points,
+  312558 iterations and 551 CPU seconds for the run, and read 0.982 ps, 3.075 ppm, 0.916 ps
+  of static phase and a model error of 0.43 %. At fast the probe stopped at 3.02 ns,
+  naming refmid, and the whole run went again at 12 ps. That run read the 12 ps figures
+  and points above exactly, with 6 CPU seconds in the stopped probe. The fast corner
+  would gain nothing from 30 ps, and a stop late in a run would cost more than the step
+  saves, so the bench stays at 20 ps.
 
 The start from the preset midpoint does not settle in 1.2 us
   With vctl held at the filter's midpoint until preset falls, the oscillator starts up to

@@ -427,3 +427,96 @@ def test_lock_deck_starts_with_preset_low_and_vctl_set(typical):
            "v(xpfd.qu)=0 v(xpfd.qd)=0\n" in text
     first = settle.LOCK_FIRST - 10 * PS
     assert re.search(rf"^vref refin 0 pulse\(0 0.7 {first:.6e} ", text, re.M)
+
+
+# Step fallback
+
+# as a stopped run raises it (the probe at 30 ps, fast corner)
+STOP = ('ngspice exit code 1: doAnalyses: TRAN:  Timestep too small; time = 3.02029e-09, '
+        'timestep = 3.75e-23: trouble with node "refmid"')
+
+
+def fake_runs(monkeypatch, stops, lost=7.0):
+    """settling_run replaced: each call records its folder and step and raises what stops
+    gives for that step. The stopped runs' CPU reads lost."""
+    calls = []
+
+    def run(folder, law, cycles, start, step):
+        calls.append((Path(folder), step))
+        if step in stops:
+            raise stops[step]
+        return {"cpu_seconds": 100.0, "points": 1000, "step_seen": step}
+
+    monkeypatch.setattr(settle, "settling_run", run)
+    monkeypatch.setattr(settle, "cpu_since", lambda started: lost)
+    return calls
+
+
+def test_run_through_at_the_first_step(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {})
+    result = settle.transient(tmp_path, LAW)
+
+    assert calls == [(tmp_path, 20e-12)]
+    assert result["step"] == 20e-12 and result["stopped"] is None
+    assert result["lost_cpu_seconds"] == 0.0 and result["cpu_seconds"] == 100.0
+
+
+def test_stop_at_the_first_step_reruns_at_the_fallback(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {20e-12: spice.SpiceError(STOP)})
+    result = settle.transient(tmp_path, LAW)
+
+    assert calls == [(tmp_path, 20e-12), (tmp_path / "fallback", 12e-12)]
+    assert result["step"] == 12e-12 and result["step_seen"] == 12e-12
+    assert result["stopped"] == ("the run at 20 ps stopped short at 3.020 ns, so the probe and the "
+                                 "settling run went again at 12 ps")
+    assert result["lost_cpu_seconds"] == 7.0 and result["cpu_seconds"] == 107.0
+
+
+@pytest.mark.parametrize("error", [spice.SpiceError("ngspice exit code 1: singular matrix"),
+                                   SettleError("Timestep too small, but not from ngspice")])
+def test_other_failure_raises_without_a_second_run(monkeypatch, tmp_path, error):
+    calls = fake_runs(monkeypatch, {20e-12: error})
+    with pytest.raises(type(error), match=str(error)):
+        settle.transient(tmp_path, LAW)
+    assert calls == [(tmp_path, 20e-12)]
+
+
+def test_stop_at_both_steps_raises(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {20e-12: spice.SpiceError(STOP), 12e-12: spice.SpiceError(STOP)})
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        settle.transient(tmp_path, LAW)
+    assert calls == [(tmp_path, 20e-12), (tmp_path / "fallback", 12e-12)]
+
+
+def test_stop_without_a_fallback_raises(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {20e-12: spice.SpiceError(STOP)})
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        settle.transient(tmp_path, LAW, fallback=None)
+    assert calls == [(tmp_path, 20e-12)]
+
+
+def test_probe_runs_at_the_step_of_its_settling_run(monkeypatch, tmp_path, typical):
+    decks = []
+
+    def run(folder, name, text):
+        decks.append((Path(folder), name, re.search(r"^tran (\S+) .* 0 (\S+)$", text, re.M).groups()))
+        raise spice.SpiceError(STOP)
+
+    monkeypatch.setattr(settle.loop, "run", run)
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        settle.transient(tmp_path, LAW)
+    assert decks == [(tmp_path, "probe", ("2.0000e-11", "2.0000e-11")),
+                     (tmp_path / "fallback", "probe", ("1.2000e-11", "1.2000e-11"))]
+
+
+def test_stop_note_leaves_out_the_words_of_a_failed_run():
+    note = settle.stop_note(STOP, 30e-12, 12e-12)
+
+    assert note == "the run at 30 ps stopped short at 3.020 ns, so the probe and the settling run went again at 12 ps"
+    assert "timestep" not in note.lower() and "error" not in note.lower()
+
+
+def test_stop_note_without_a_time():
+    note = settle.stop_note("ngspice exit code 1: Timestep too small", 20e-12, 12e-12)
+
+    assert note == "the run at 20 ps stopped short, so the probe and the settling run went again at 12 ps"
