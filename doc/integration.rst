@@ -371,32 +371,56 @@ stopped again, and one at 2.75 ps ran through with a correction ratio of 0.8348,
 and 3.497 mW in 586 s on a machine loaded by a CI run's fault phase. The bench now runs
 fast at 2.75 ps.
 
+Typical and slow now run at 4 ps, and go again at 3 ps only where a 4 ps run stops with a
+time step too small. Every figure is read over the same ten windows, each from half a
+reference period before its reference edge to half a period after it, so the closed loop
+ends 0.6 of a period after the tenth edge. In the whole CI run of commit e4562d1 the
+correction ratio read 0.783 and 0.729 at typical and slow (0.769 and 0.740 at 3 ps in the
+run of commit 1ed645e), with count 0 and the same power, and neither corner went again. At
+fast a development run that tried 4 ps first stopped in the probe at 1.5 ns (time step too
+small at the reference driver's refmid) and went on at 2.75 ps to the figures above, so
+fast starts at 2.75 ps. The loop bench met the same stop at refmid at 4.5 ps, 28.6 ns into
+its closed-loop run, and stays at 4 ps.
+
 CPU inside a whole run
 ----------------------
 
 Every bench prints its CPU seconds (children's CPU from the kernel's accounting), and the
-README gives them for the CI run of commit 1ed645e against each bench's budget a corner.
+README gives them for the CI run of commit e4562d1 against each bench's budget a corner.
 
 The band runs in parallel
   The blocks bench's three fault reruns (peaking and both band-bit faults) each run the
   bench at three corners one after the other, and most of a run is its 16 band transients.
-  Each band's transient starts afresh, so the band table now runs as up to four ngspice
+  Each band's transient starts afresh, so the band table runs as up to four ngspice
   processes, each single-threaded in a folder of its own, and gives the same figures (blocks
   bench at typical, ``signoff sim``, the same printed figures as the clean-clone spec run of
   commit ee4e103 in 198 s of wall time against about 400). In the CI run of commit e97780e
   they ran four at a time in the spec phase too, where the 8 cores were already full, and the
   band runs took 35 % more CPU there (qdiv_lock 263 to 316 s against 188 to 231 s). They now
   go in parallel only on cores that nothing else runs on, counted from the runnable tasks in
-  /proc/loadavg when the runs start, so a full machine runs them one by one. The CI run of
-  commit 1ed645e ran them one by one in its spec phase.
+  /proc/loadavg when the runs start, so a full machine runs them one by one.
 
 A bench's CPU moves with the load
-  The same benches printed 12 to 20 % more CPU in the CI runs of commits e97780e and 1ed645e
-  than in the clean-clone spec run of commit ee4e103, the cycles bench at typical 546 and 524 s
-  against 466 s with the same deck and step. The budgets are judged on the CI run, so a bench
-  near its budget needs that much room.
+  The same decks print very different CPU from one run to the next. The noise bench, which
+  has not changed since the CI run of commit 1ed645e, printed 249 to 317 s there, 347 to
+  398 s in the run of commit 9d4fae2 and 444 to 575 s in the run of commit e4562d1. A
+  pure-Python reference (the per-cycle model over 6000 reference cycles) took 3.4 s of user
+  time on an idle machine and 5.5 s with eight benches running, the same day. The budgets are
+  judged on the CI run, so a bench near its budget needs that much room.
 
-  In the whole CI run of commit 9d4fae2, with nothing else on the machine, the same benches
-  printed 25 to 35 % more than in that spec run (cycles at typical 629 s, qdiv_lock at fast
-  729 s, the loop 1596 s), and the run took 3397 s; ``signoff/pending`` keeps the overruns
-  (cpu-budget).
+Cuts made for the budgets
+  Three rounds of cuts are recorded. The first (commits 1ed645e and earlier) ran the band
+  table on spare cores, the loop bench at 4 ps and the cycles bench's probe and closed loop
+  shorter. The second (commits 9d4fae2 to d433a29) started qdiv_lock's lock runs at 3 ps and
+  ran the cycles bench at 2.75 ps at fast. The third (commits 6e82d75 to e4562d1) ran the
+  cycles bench at 4 ps at typical and slow, ended every probe on fb's first edge, cut the
+  loop bench's tail, bound the per-cycle model's segment constants (about a quarter less
+  Python time, the same results to the bit), cut qdiv_lock's lock runs by a quarter with only
+  the written vectors saved (the divider part 30 to 36 % less CPU in development runs), and
+  ran the settling run at 20 ps (15 to 19 % less). A 3 ps band table saved only 6 % and
+  moved the frequencies by up to 0.19 %, so it was not kept (``fabricpll/bands.py``).
+
+  The CI run of commit e4562d1 was green with all five faults caught, but on a day when the
+  machine ran about 1.6 to 1.8 times slower under load than in the run of commit 1ed645e. It
+  took 4741 s (spec 2801 s, faults 1878 s), and every bench but noise printed more than its
+  budget at one corner or more. ``signoff/pending`` keeps the overruns (cpu-budget).

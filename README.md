@@ -56,7 +56,7 @@ restarts the search. Bypass changes nothing else.
 
 ## Results
 
-Every figure below comes from one run, CI's whole sign-off run of commit 1ed645e (`.ci/run`
+Every figure below comes from one run, CI's whole sign-off run of commit e4562d1 (`.ci/run`
 on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
@@ -91,12 +91,12 @@ is an estimate from simulated sensitivities and device noise, not a measured fig
 | Reference spur at the outputs, ripple only (model) | -119.9 dBc | -119.5 dBc | -120.3 dBc | at most -35 dBc (stretch) | blocks |
 | Cold start to released outputs within 20 ps and 100 ppm, worst ratio (model, RTL) | 4.04 us | 3.90 us | 3.42 us | at most 5 us | blocks |
 | Random jitter in lock, worst ratio (14), estimate | 7.12 ps | 8.42 ps | 6.21 ps | at most 4 ps (open) | noise |
-| Settling run, ratio 16, largest edge error over the last 16 cycles | 0.364 ps | 1.278 ps | 0.284 ps | at most 20 ps | settle |
-| The same runs, oscillator frequency error | 5.94 ppm | 5.76 ppm | 5.95 ppm | at most 100 ppm | settle |
-| The same runs, static phase | 0.204 ps | 1.104 ps | 0.113 ps | at most 3 ps (stretch) | settle |
-| Model against the settling run, largest difference, share of the 100 ps step | 0.47 % | 3.95 % | 0.49 % | at most 20 % | settle |
+| Settling run, ratio 16, largest edge error over the last 16 cycles | 0.994 ps | 0.211 ps | 1.157 ps | at most 20 ps | settle |
+| The same runs, oscillator frequency error | 3.13 ppm | 4.03 ppm | 2.22 ppm | at most 100 ppm | settle |
+| The same runs, static phase | 0.911 ps | 0.114 ps | 1.097 ps | at most 3 ps (stretch) | settle |
+| Model against the settling run, largest difference, share of the 100 ps step | 0.45 % | 3.98 % | 0.48 % | at most 20 % | settle |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | 0 | 0 | cycles |
-| Pump correction against edge error, ten cycles | 0.769 | 0.740 | 0.828 | 0.5 to 2 | cycles |
+| Pump correction against edge error, ten cycles | 0.783 | 0.729 | 0.835 | 0.5 to 2 | cycles |
 | Power in lock at 2.25 GHz | 2.73 mW | 2.22 mW | 3.50 mW | at most 20 mW | cycles |
 | Whole loop, ratio 16, start against 4 GHz (`start_offset_ppm`) | -38.25 ppm | | | | loop |
 | The same run, largest edge error over the last 16 cycles | 6.63 ps | | | at most 20 ps | loop |
@@ -114,12 +114,10 @@ window comparator trips of at most 0.454 and 0.448 V (hi) and at least 0.278 and
 of 8.15 and 6.61 ps (noise bench, ratio 14) against 4 ps. The divider margins are the
 largest step the divider bench tries (20 % beyond each band's span) with every band still
 locked, so the lock range's edge lies further out (doc/qdiv.rst). The settling runs start
-from the lock value of vctl with the reference 100 ps ahead of fb and ran 192 reference
-cycles (0.77 us) in that run; the bench now runs 256 cycles (1.03 us) again, the at least
-1 us that the architecture's bench table asks for, as it did in the spec run of commit
-ee4e103 (settle at fast 1.17 ps, 2.19 ppm, model 0.49 %, 613 CPU seconds). The cycles bench ran the fast corner at 2.5 ps in that run and now runs it
-at 2.75 ps, which read a correction ratio of 0.835, count 0 and 3.497 mW in a development
-run (doc/integration.rst, section Cycles bench figures).
+from the lock value of vctl with the reference 100 ps ahead of fb and run 256 reference
+cycles (1.03 us) at a largest step of 20 ps, none of which went again at 12 ps in that run
+(doc/settle.rst). The cycles bench ran typical and slow at 4 ps and fast at 2.75 ps, where
+4 ps stops (doc/integration.rst, section Cycles bench figures).
 
 The filter's C1 is 60 pF, down from the plan's 80 pF. With 80 pF the cold start took 5.07 us
 at typical and 6.67 us at slow (blocks bench, CI run of commit b479ad5), because a target near
@@ -177,42 +175,35 @@ Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest,
 cocotb) on
 first use. `.ci/run` installs what it uses and calls `make test`.
 
-In the whole CI run of commit 1ed645e on a clean clone (`CI=true`, no HOME, this 8-core
-machine) 1104 tests passed in 27 s, the spec phase took 1962 s and stood passed or in
-`signoff/pending` on every row, and the fault phase took 1292 s with all five faults caught
-(the filter's zero resistor, both band-bit faults, the ring's kick left out and the logic's
-rising-edge sample): 3302 s, 55 minutes, against the 45 minutes aimed at. Development runs
-(two to four single-threaded ngspice runs) shared the machine in the last part of its spec
-phase and its whole fault phase. The CI run of commit e97780e, with two such runs in its fault
-phase only, took 2952 s (spec 1850 s, faults 1053 s). Both were green. Each bench prints its
-CPU seconds; in the run of commit 1ed645e they were, against the budget a corner:
+In the whole CI run of commit e4562d1 on a clean clone (`CI=true`, no HOME, nothing else on
+this 8-core machine but one 6-second Python run) 1153 tests passed in 33 s, the spec phase took 2801 s and stood passed
+or in `signoff/pending` on every row, and the fault phase took 1878 s with all five faults
+caught (the filter's zero resistor, both band-bit faults, the ring's kick left out and the
+logic's rising-edge sample): 4741 s, 79 minutes, against the 60 minutes allowed. Each bench
+prints its CPU seconds; in that run they were, against the budget a corner:
 
 | Bench | Runs | CPU seconds a run | Budget | Minutes allowed |
 |---|---|---|---|---|
-| blocks | typical, slow, fast, slow_cold, fast_hot | 461, 435, 577, 550, 460 | 600 | 60 |
-| qdiv_lock | typical, slow, fast, each at 1x and 2x wire | 600, 550, 624; 611, 586, 659 | 600 | 30 |
-| settle | typical, slow, fast | 499, 473, 542 | 600 | 70 |
-| cycles | typical, slow, fast | 524, 491, 611 | 600 | 70 |
-| startup | typical, slow, fast | 146, 230, 222 | 240 | 12 |
-| noise | typical, slow, fast, slow_cold, fast_hot | 283, 270, 311, 317, 249 | 720 | 20 |
-| loop | typical | 1386 | 1500 | 120 |
-| logic | no corner | 471 | 480 | 40 |
+| blocks | typical, slow, fast, slow_cold, fast_hot | 803, 831, 970, 883, 733 | 600 | 60 |
+| qdiv_lock | typical, slow, fast, each at 1x and 2x wire | 824, 795, 1006; 732, 625, 704 | 600 | 40 |
+| settle | typical, slow, fast | 988, 907, 1020 | 600 | 70 |
+| cycles | typical, slow, fast | 683, 638, 855 | 600 | 70 |
+| startup | typical, slow, fast | 220, 321, 314 | 240 | 15 |
+| noise | typical, slow, fast, slow_cold, fast_hot | 474, 479, 548, 575, 444 | 720 | 25 |
+| loop | typical | 2221 | 1500 | 120 |
+| logic | no corner | 642 | 480 | 40 |
 
-The last whole CI run, of commit 9d4fae2 with nothing else on the machine, was green with all
-five faults caught in 3397 s (57 minutes: spec 2117 s, faults 1231 s), and its benches printed
-10 to 35 % more CPU than the run above (blocks 479 to 641 s, qdiv_lock 546 to 729 s, settle 567
-to 673 s, cycles 588 to 739 s, loop 1596 s, logic 522 s), over their budgets; `signoff/pending`
-lists it (cpu-budget). In the run of commit 1ed645e the benches' figures
-add up to 13138 CPU seconds (219 minutes) in the spec phase, and the fault reruns
-printed 5310 s more (blocks nine times, startup three times, logic once). The same benches took
-12 to 20 % less CPU in the quieter spec run of commit ee4e103 (for example qdiv_lock 472 to
-536 s), so a bench's CPU moves with the machine's load. qdiv_lock and the cycles bench at fast
-passed their 10 minutes in that run. Since then each of qdiv_lock's lock runs starts at a 3 ps
-step and goes again at 2.5 ps only where it stops (development runs, two at a time: 485 and
-494 CPU seconds at typical, 548 and 519 at fast, where three of the 32 lock runs at 1x wire
-went again), and the cycles bench runs the fast corner at 2.75 ps. The spec phase is bound by the benches' summed CPU over the 8 cores, and the fault
-phase by the blocks bench's three corners for each of three faults; the band runs go in
-parallel only on spare cores (doc/integration.rst).
+The fault reruns printed 659 to 897 s for the blocks bench (nine runs) and 576 s for the
+logic bench. The same decks printed far less in earlier whole runs: the noise bench, which
+has not changed, printed 249 to 317 s in the run of commit 1ed645e (3302 s in all) and 444
+to 575 s here, so the machine ran 1.6 to 1.8 times slower under load that day. The cuts since
+the run of commit 9d4fae2 (the cycles bench at 4 ps at typical and slow, qdiv_lock's lock
+runs a quarter shorter, the settling run at 20 ps, every probe ended on fb's first edge, and
+a faster per-cycle model) took 15 to 36 % off those benches in development runs, which the
+slower machine more than ate. `signoff/pending` lists the overruns (cpu-budget). The spec
+phase is bound by the benches' summed CPU over the 8 cores, and the fault phase by the
+blocks bench's three corners for each of three faults; the band runs go in parallel only on
+spare cores (doc/integration.rst).
 
 | Target | What it does |
 |---|---|
