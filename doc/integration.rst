@@ -382,6 +382,11 @@ small at the reference driver's refmid) and went on at 2.75 ps to the figures ab
 fast starts at 2.75 ps. The loop bench met the same stop at refmid at 4.5 ps, 28.6 ns into
 its closed-loop run, and stays at 4 ps.
 
+In that development run at fast the bench printed the stopped run's ngspice message on
+stderr, and ``signoff sim`` took the message as the bench's failure and left all three rows
+without a value, although the fallback had run through. The benches now print only
+``step_fallback`` (0 or 1) on stdout and keep the stopped run's log in its folder.
+
 CPU inside a whole run
 ----------------------
 
