@@ -427,5 +427,5 @@ Cuts made for the budgets
 
   The CI run of commit e4562d1 was green with all five faults caught, but on a day when the
   machine ran about 1.6 to 1.8 times slower under load than in the run of commit 1ed645e. It
-  took 4741 s (spec 2801 s, faults 1878 s), and every bench but noise printed more than its
+  took 4741 s (spec 2801 s, faults 1878 s) against the 45 minutes aimed at, and every bench but noise printed more than its
   budget at one corner or more. ``signoff/pending`` keeps the overruns (cpu-budget).

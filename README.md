@@ -179,8 +179,10 @@ In the whole CI run of commit e4562d1 on a clean clone (`CI=true`, no HOME, noth
 this 8-core machine but one 6-second Python run) 1153 tests passed in 33 s, the spec phase took 2801 s and stood passed
 or in `signoff/pending` on every row, and the fault phase took 1878 s with all five faults
 caught (the filter's zero resistor, both band-bit faults, the ring's kick left out and the
-logic's rising-edge sample): 4741 s, 79 minutes, against the 60 minutes allowed. Each bench
-prints its CPU seconds; in that run they were, against the budget a corner:
+logic's rising-edge sample): 4741 s, 79 minutes, against the 45 minutes aimed at (60
+allowed). The benches' printed CPU adds up to 337 minutes in the spec phase and 136 minutes in
+the fault reruns. Each bench prints its CPU seconds; in that run they were, against the budget
+a corner:
 
 | Bench | Runs | CPU seconds a run | Budget | Minutes allowed |
 |---|---|---|---|---|
