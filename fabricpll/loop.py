@@ -570,16 +570,6 @@ def preset(folder, ratio, band, vctl, gain, driver_delay=0.0, limit=0.03, step=N
             "feedback": feedback}
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def stopped_short(error):
-    """Whether a run stopped on ngspice's "Timestep too small", the one failure a finer step mends."""
-    return isinstance(error, spice.SpiceError) and "timestep too small" in str(error).lower()
-
-
 def transient(folder, ratio, point, offset, cycles, reltol=None, step=None, tail=0.5, fallback=None):
     """Closed-loop run from the preset, the reference offset ahead of fb by offset seconds.
 
@@ -593,18 +583,10 @@ def transient(folder, ratio, point, offset, cycles, reltol=None, step=None, tail
     ring's frequency and the two must share it. Any other failure is raised as it is.
     """
     delay = reference_delay(Path(folder) / "driver")
-    before = children_cpu()
-    try:
-        result = closed_loop(folder, ratio, point, offset, cycles, delay, reltol, step, tail)
-    except spice.SpiceError as error:
-        if fallback is None or not stopped_short(error):
-            raise
-        lost = children_cpu() - before
-        result = closed_loop(Path(folder) / "fallback", ratio, point, offset, cycles, delay, reltol,
-                             fallback, tail)
-        result.update(stopped=str(error), cpu_seconds=result["cpu_seconds"] + lost)
-        return result
-    return {**result, "stopped": None}
+    result, stopped, lost = spice.with_fallback(
+        lambda where, size: closed_loop(where, ratio, point, offset, cycles, delay, reltol, size, tail),
+        folder, step, fallback)
+    return {**result, "stopped": stopped, "cpu_seconds": result["cpu_seconds"] + lost}
 
 
 def closed_loop(folder, ratio, point, offset, cycles, delay, reltol, step, tail):

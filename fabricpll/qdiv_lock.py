@@ -283,7 +283,7 @@ def simulate(band, segments, vdd, folder, name):
     try:
         spice.run(deck(band, segments, vdd, name, COARSE_STEP), folder, name)
     except spice.SpiceError as error:
-        if "timestep too small" not in str(error).lower():
+        if not spice.stopped_short(error):
             raise
         FINE_RUNS.append(name)
         spice.run(deck(band, segments, vdd, name, MAX_STEP), folder, name)

@@ -371,11 +371,6 @@ def probe(folder, law, step=MAX_STEP):
             "phase": start_phase(reference, feedback, frequency, PROBE_PHASE)}
 
 
-def stopped_short(error):
-    """Whether a run stopped on ngspice's "Timestep too small", the one failure a finer step mends."""
-    return isinstance(error, spice.SpiceError) and "timestep too small" in str(error).lower()
-
-
 def stop_note(stopped, step, fallback):
     """One line on a stopped run for the bench's output, in our words.
 
@@ -397,17 +392,11 @@ def transient(folder, law, cycles=LOCK_CYCLES, start="lock", step=MAX_STEP, fall
     fallback step in folder/fallback, and the CPU of the stopped runs is counted in.
     Any other failure is raised as it is.
     """
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = settling_run(folder, law, cycles, start, step)
-    except spice.SpiceError as error:
-        if fallback is None or not stopped_short(error):
-            raise
-        lost = cpu_since(started)
-        result = settling_run(Path(folder) / "fallback", law, cycles, start, fallback)
-        return {**result, "step": fallback, "stopped": stop_note(str(error), step, fallback),
-                "lost_cpu_seconds": lost, "cpu_seconds": result["cpu_seconds"] + lost}
-    return {**result, "step": step, "stopped": None, "lost_cpu_seconds": 0.0}
+    result, stopped, lost = spice.with_fallback(
+        lambda where, size: settling_run(where, law, cycles, start, size), folder, step, fallback)
+    return {**result, "step": fallback if stopped else step,
+            "stopped": stopped and stop_note(stopped, step, fallback),
+            "lost_cpu_seconds": lost, "cpu_seconds": result["cpu_seconds"] + lost}
 
 
 def settling_run(folder, law, cycles, start, step):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import tomllib
 import warnings
@@ -154,6 +155,31 @@ def run(deck, folder, name="run"):
     log.write_text(proc.stdout)
     check_log(proc.stdout, proc.returncode)
     return proc.stdout
+
+
+def children_cpu():
+    """CPU seconds of this process's finished children (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def stopped_short(error):
+    """Whether a run stopped on ngspice's "Timestep too small", the one failure a finer step mends."""
+    return isinstance(error, SpiceError) and "timestep too small" in str(error).lower()
+
+
+def with_fallback(attempt, folder, step, fallback):
+    """attempt(folder, step), and again as attempt(folder / "fallback", fallback) where the
+    first stops with a time step too small; (result, the stop's message or None, CPU seconds
+    of the stopped attempt). Any other failure, or a stop with no fallback, is raised."""
+    before = children_cpu()
+    try:
+        return attempt(folder, step), None, 0.0
+    except SpiceError as error:
+        if fallback is None or not stopped_short(error):
+            raise
+        lost = children_cpu() - before
+        return attempt(Path(folder) / "fallback", fallback), str(error), lost
 
 
 def _number(text):

@@ -729,7 +729,7 @@ def test_transient_runs_probe_and_loop_again_at_the_fallback_after_a_time_step_t
 def test_transient_counts_the_stopped_run_s_cpu(typical, tmp_path, monkeypatch):
     fake_closed_loop(monkeypatch, {("loop", "step 4e-12"): spice.SpiceError(TOO_SMALL)})
     spent = iter([100.0, 160.0])
-    monkeypatch.setattr(loop, "children_cpu", lambda: next(spent))
+    monkeypatch.setattr(spice, "children_cpu", lambda: next(spent))
     result = loop.transient(tmp_path, 18, POINT, 20e-12, 9, step=4e-12, tail=0.6, fallback=3e-12)
 
     assert result["cpu_seconds"] == 8.0 + 60.0
@@ -769,11 +769,11 @@ def test_a_time_step_too_small_fails_again_at_the_fallback(typical, tmp_path, mo
 
 
 def test_stopped_short_reads_only_a_time_step_too_small():
-    assert loop.stopped_short(spice.SpiceError(TOO_SMALL))
-    assert loop.stopped_short(spice.SpiceError("ngspice exit code 1: timestep too small"))
-    assert not loop.stopped_short(spice.SpiceError("ngspice log: simulation(s) aborted"))
-    assert not loop.stopped_short(LoopError("Timestep too small"))
-    assert not loop.stopped_short(RuntimeError(TOO_SMALL))
+    assert spice.stopped_short(spice.SpiceError(TOO_SMALL))
+    assert spice.stopped_short(spice.SpiceError("ngspice exit code 1: timestep too small"))
+    assert not spice.stopped_short(spice.SpiceError("ngspice log: simulation(s) aborted"))
+    assert not spice.stopped_short(LoopError("Timestep too small"))
+    assert not spice.stopped_short(RuntimeError(TOO_SMALL))
 
 
 # Ten cycle windows of the cycles bench

@@ -448,7 +448,8 @@ def fake_runs(monkeypatch, stops, lost=7.0):
         return {"cpu_seconds": 100.0, "points": 1000, "step_seen": step}
 
     monkeypatch.setattr(settle, "settling_run", run)
-    monkeypatch.setattr(settle, "cpu_since", lambda started: lost)
+    spent = iter([0.0, lost])
+    monkeypatch.setattr(spice, "children_cpu", lambda: next(spent))
     return calls
 
 
