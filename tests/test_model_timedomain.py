@@ -220,6 +220,14 @@ def test_comparison_lines_print_the_start_offset_and_the_models_mean_error():
     assert float(figures["model_error_pct"]) < 0.1
 
 
+def counting_rate(loop, start, vctl0, vzero0, current, time):
+    """The TSPC's counting rate from _filter and frequency, step by step."""
+    vctl, _ = loop._filter(vctl0, vzero0, current, time - start)
+    frequency = loop.frequency(vctl, loop.cells.code(time))
+    low, high = loop.fit.divider_range.get(loop.target, (0.0, math.inf))
+    return frequency if low <= frequency <= high else loop.fit.divider_free_hz(loop.target)
+
+
 @pytest.mark.parametrize("preset, current", [(False, 0.0), (False, 21e-6), (False, -18e-6), (True, 0.0)])
 def test_segment_sampler_agrees_with_the_rate_to_the_bit(preset, current):
     fit = dataclasses.replace(nominal(), slow_tau=10e-6, ramp_fall_tau=4e-6)
@@ -231,4 +239,4 @@ def test_segment_sampler_agrees_with_the_rate_to_the_bit(preset, current):
     start, vctl, vzero = loop.time, 0.41, 0.37
     sample = loop._sampler(start, vctl, vzero, current)
     for span in (0.0, 1.3e-12, 0.7e-9, 3.9e-9, 2e-6):
-        assert sample(start + span) == loop._rate(start, vctl, vzero, current, start + span)
+        assert sample(start + span) == counting_rate(loop, start, vctl, vzero, current, start + span)

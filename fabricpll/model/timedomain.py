@@ -103,13 +103,6 @@ class Loop:
         value *= 1 + self.offset_ppm * 1e-6
         return max(value, LOWEST_HZ)
 
-    def _divided_rate(self, frequency):
-        """Rate (oscillator cycles a second) at which the TSPC counts."""
-        low, high = self.fit.divider_range.get(self.target, (0.0, math.inf))
-        if low <= frequency <= high:
-            return frequency
-        return self.fit.divider_free_hz(self.target)
-
     # filter
 
     def _current(self, time):
@@ -144,16 +137,14 @@ class Loop:
 
     # one segment of constant pump current
 
-    def _rate(self, start, vctl0, vzero0, current, time):
-        vctl, _ = self._filter(vctl0, vzero0, current, time - start)
-        return self._divided_rate(self.frequency(vctl, self.cells.code(time)))
-
     def _sampler(self, start, vctl0, vzero0, current):
-        """_rate for one segment as a function of time alone.
+        """The rate (oscillator cycles a second) at which the TSPC counts, as a function of time
+        alone over one segment of constant pump current.
 
         The Simpson steps call it some forty times a reference cycle, so the segment's constants
-        are bound once here. Every sum and product is the one that _filter, frequency and
-        _divided_rate do, in the same order, so the two agree to the bit.
+        are bound once here. Every sum and product is the one that _filter and frequency do, in
+        the same order, so the two agree to the bit. Outside the divider's lock range the TSPC
+        counts at the divider's free-running rate.
         """
         fit = self.fit
         bands = fit.bands
