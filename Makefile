@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/fabricpll.toml
 export MPLBACKEND := Agg
 
-.PHONY: venv test pytest signoff lock settle tuning phase-noise crossings tables buffers buffer-mismatch pump wincmp tspc band-ramp logic logic-lint clean
+.PHONY: venv test pytest signoff lock settle tuning phase-noise crossings tables buffers buffer-mismatch pump wincmp tspc band-ramp logic logic-lint wire-sweep quadrature-plot clean
 
 venv: .venv/.installed
 
@@ -46,8 +46,12 @@ CORNER ?= typical
 buffers: venv
 	$(PYTHON) benches/buffers.py --corner $(CORNER) $(BUFFERS_FLAGS)
 
-# threshold mismatch of the release gate and buffers, 20 seeds, until the quadrature bench
-# runs it (MISMATCH_FLAGS=--wire2x, --sensitivity, --seeds or --max-step)
+# the four output phases of the quadrature bench's worst seed at the slow corner, all 20 seeds
+quadrature-plot: venv
+	FABRICPLL_CORNER=slow $(PYTHON) benches/quadrature.py --plot doc/plots/quadrature-phases.png
+
+# threshold mismatch of the release gate and buffers from ideal phase sources, 20 seeds
+# (MISMATCH_FLAGS=--wire2x, --sensitivity, --seeds or --max-step)
 buffer-mismatch: venv
 	$(PYTHON) -m fabricpll.quadrature --corner $(CORNER) $(MISMATCH_FLAGS)
 
@@ -106,3 +110,11 @@ tables: venv
 
 clean:
 	rm -rf build
+
+# quadrature path margins with every quadrature wire load at 1x to 4x, outside CI; writes
+# doc/wire-sweep.csv, misses and failed runs too (WIRE_CORNERS, WIRE_MULTIPLES, WIRE_JOBS)
+WIRE_CORNERS ?= typical slow fast
+WIRE_MULTIPLES ?= 1 2 3 4
+WIRE_JOBS ?= 2
+wire-sweep: venv
+	$(PYTHON) scripts/wire_sweep.py --corners $(WIRE_CORNERS) --multiples $(WIRE_MULTIPLES) --jobs $(WIRE_JOBS)
