@@ -26,10 +26,8 @@ def main():
                         help="with --plot, plot the worst seed of a finished run's folder and stop")
     parser.add_argument("--picks", type=Path, help="the search's picks from an earlier run's search.json (design runs)")
     args = parser.parse_args()
-    if (args.folder or args.picks) and os.environ.get("SIGNOFF_DIR"):
-        sys.exit("quadrature: the run folder and the search are signoff's")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "quadrature" / spice.corner_name())
-    folder.mkdir(parents=True, exist_ok=True)
+    if (args.folder or args.picks or args.replot) and os.environ.get("SIGNOFF_DIR"):
+        sys.exit("quadrature: the run folder, the search and the plot are signoff's")
     if (args.seeds is not None or args.no_nominal or args.mismatched is not None) and os.environ.get("SIGNOFF_DIR"):
         sys.exit("quadrature: fewer seeds or runs are for design runs only")
     if args.replot:
@@ -40,7 +38,13 @@ def main():
         except (OSError, ValueError, KeyError, MeasureError, spice.SpiceError) as error:
             sys.exit(f"quadrature: no plot from {args.replot}: {error}")
         return
+    if spice.corner_name() not in spice.corners():
+        sys.exit(f"quadrature: unknown corner '{spice.corner_name()}' (known: {', '.join(spice.corners())})")
     seeds = path.SEEDS if args.seeds is None else tuple(args.seeds)
+    if len(set(seeds)) != len(seeds) or any(seed < 1 for seed in seeds):
+        sys.exit("quadrature: seeds must be distinct and from 1 up")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "quadrature" / spice.corner_name())
+    folder.mkdir(parents=True, exist_ok=True)
     ratios = (path.RATIO,) + (() if args.no_nominal else path.NOMINAL_RATIOS)
 
     def report(line):
@@ -67,7 +71,9 @@ def main():
     if args.plot:
         path.replot(folder, args.plot)
 
-    print("seeds = " + " ".join(str(seed) for seed in seeds))
+    report("seeds: " + " ".join(str(seed) for seed in seeds))
+    report(f"worst I/Q error: {result['iq_error_signed_deg']:+.3f} deg on {result['iq_error_spacing']}, "
+           f"seed {result['iq_error_seed']}, ratio {result['iq_error_ratio']}")
     for ratio in ratios:
         print(f"band_r{ratio} = {picks[ratio]['band']}")
         print(f"search_vctl_r{ratio}_v = {picks[ratio]['vctl']:.4f}")
@@ -75,13 +81,14 @@ def main():
         label = f"seed{run['seed']:02d}" if run["seed"] else f"nominal_r{run['ratio']}"
         worst_run = max(abs(value) for value in run["quarter_deg"].values())
         print(f"{label}_iq_error_deg = {worst_run:.3f}")
+        print(f"{label}_duty_min_pct = {min(run['duty_pct'].values()):.3f}")
+        print(f"{label}_duty_max_pct = {max(run['duty_pct'].values()):.3f}")
         print(f"{label}_vctl_v = {run['vctl']:.4f}")
     for key in ("iq_error_deg", "iq_error_signed_deg", "duty_min_pct", "duty_max_pct",
                 "quarter_sigma_deg", "duty_sigma_pct", "change_max_deg"):
         print(f"{key} = {result[key]:.3f}")
     for key in ("iq_error_seed", "iq_error_ratio", "duty_min_seed", "duty_max_seed", "samples"):
         print(f"{key} = {result[key]}")
-    print(f"iq_error_spacing = {result['iq_error_spacing']}")
     seeded = [run for run in runs if run["seed"]]
     print(f"frequency_error_max_pct = {max(abs(run['op_ghz'] / path.TARGETS[run['ratio']] - 1) for run in runs) * 100:.3f}")
     print(f"vctl_min_v = {min(run['vctl'] for run in seeded):.4f}" if seeded else "vctl_min_v = nan")

@@ -33,9 +33,11 @@ class SweepError(RuntimeError):
 
 
 def limits():
-    """{row: (min, max)} of the locked rows the sweep judges."""
-    with open(spice.LIMITS, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
+    """{row: (min, max)} of the rows the sweep judges, from the locked limits and the configuration."""
+    rows = []
+    for path in (spice.LIMITS, ROOT / CONFIG):
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
     found = {row["name"]: (row.get("min"), row.get("max")) for row in rows}
     wanted = [row for _, _, row in FIGURES if row]
     missing = [row for row in wanted if row not in found]
@@ -98,6 +100,19 @@ def verdict(value, bounds):
     return "met"
 
 
+def merged(rows):
+    """The table's earlier rows that this sweep did not run again, then this sweep's, in order."""
+    key = ("corner", "multiple", "bench", "figure")
+    fresh = {tuple(row[name] for name in key) for row in rows}
+    kept = []
+    if TABLE.is_file():
+        lines = [line for line in TABLE.read_text().splitlines() if not line.startswith("#")]
+        kept = [row for row in csv.DictReader(lines) if tuple(row[name] for name in key) not in fresh]
+    order = {corner: index for index, corner in enumerate(("typical", "slow", "fast"))}
+    return sorted(kept + rows, key=lambda row: (order.get(row["corner"], 9), row["corner"],
+                                                float(row["multiple"]), row["bench"], row["figure"]))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=["typical", "slow", "fast"])
@@ -131,6 +146,7 @@ def main():
                          "verdict": state, "commit": made,
                          "run": f"signoff sim {CONFIG} {bench} --corner {corner}"
                                 + (f" --at cwire_quad={multiple:g}x" if multiple != 1 else "")})
+    rows = merged(rows)
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     with open(TABLE, "w", newline="") as handle:
         handle.write(BANNER)

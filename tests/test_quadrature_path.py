@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -356,3 +357,25 @@ def test_seeded_netlist_without_the_oscillator_fails(typical):
     with pytest.raises(startup.StartupError, match="vco"):
         seeded_netlist(3, CELLS)
     assert quadrature_path.MISMATCHED[:2] == ("vco", "qdiv")
+
+
+# Bench arguments
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "quadrature.py"
+
+
+@pytest.mark.parametrize("arguments, environment, message", [
+    (["--seeds", "1"], {"FABRICPLL_CORNER": "nokit"}, "unknown corner 'nokit'"),
+    (["--seeds", "1"], {"SIGNOFF_DIR": "/tmp/quadrature-refused"}, "design runs only"),
+    (["--no-nominal"], {"SIGNOFF_DIR": "/tmp/quadrature-refused"}, "design runs only"),
+    (["--replot", "/tmp/quadrature-no-such-folder"], {}, "--replot needs --plot"),
+    (["--replot", "/tmp/quadrature-no-such-folder", "--plot", "/tmp/quadrature-refused.png"], {}, "no plot from")])
+def test_bench_refuses_bad_arguments_clearly(arguments, environment, message):
+    import os
+    import subprocess
+
+    run = subprocess.run([sys.executable, str(BENCH), *arguments], capture_output=True, text=True,
+                         env={**os.environ, **environment})
+
+    assert run.returncode != 0
+    assert message in run.stderr
