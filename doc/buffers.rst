@@ -215,8 +215,9 @@ the eight qbufs its own threshold offset, drawn with sigma
 vt_sigma_1fin/sqrt(nfin) from fixed seeds 1 to 20, and runs ten released
 cycles at 2.25 GHz for each seed, after a nominal run without offsets. The
 figures are only what these cells add to ideal inputs. The divider's own
-error comes on top. This run is the first part of the quadrature bench, which
-will drive the cells from the transistor oscillator and divider.
+error comes on top. The quadrature bench (doc/quadrature.rst) drives the same
+cells from the transistor oscillator and divider, whose slower edges make the
+cells' share several times larger there.
 
 =================================  ==============  ==============  ==============
 Figure (20 seeds, schematic)       slow            typical         slow, wire 2x
@@ -230,7 +231,7 @@ CPU (s)                            378             361             403
 
 The wire 2x column has every quadrature wire load doubled
 (``MISMATCH_FLAGS=--wire2x``). The worst pair at slow takes under a third of
-the 3 degree I/Q limit, which leaves the rest for the divider. The sigma of
+the 3 degree I/Q limit from these ideal edges. The sigma of
 the 20 seeds agrees with the sensitivity run above (0.47 against 0.43
 degrees, 0.15 against 0.14 % duty).
 

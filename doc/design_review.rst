@@ -118,7 +118,7 @@ carry their rule into the part's entry in ``signoff/pending``.
      - A quadrature bench that drives the divider from an ideal source has exactly complementary op and on for every seed, so it misses the oscillator's own mismatch (2 ps of skew uses over half the 3 degree limit at 2.25 GHz)
      - serious
      - The quadrature bench drives qdiv from the transistor vco, with mismatch on both, and sets vctl per seed for 4.5 GHz
-     - Quadrature bench, not built; the rule stands in its pending entry
+     - Quadrature bench (``benches/quadrature.py``, doc/quadrature.rst), rows iq_error, duty_low, duty_high and mismatch_samples at typical, slow and fast and the same rows with every quadrature wire load doubled (iq_error_wire2x, duty_low_wire2x, duty_high_wire2x). The transistor oscillator with its own offsets drives the divider through its buffers, and vctl is set for each of the 20 seeds to give 4.5 GHz on the band the search picks. The oscillator's offsets alone give 0.28 and 0.32 degrees at slow (seeds 1 and 2), the divider's 4.67 and 5.29 degrees, so iq_error and duty_low stand in ``signoff/pending`` with their figures and the divider's attempts
    * - R2-5
      - Both even-stage rings can sit in the latched state with both sides equal and never start, which no planned run from preset or in-lock conditions shows
      - serious

@@ -97,6 +97,9 @@ pump currents, PFD and pump, preset    all five                        none (was
 window comparator (``wincmp``)         fails at slow_cold              1 Tohm
 TSPC (``tspc_check.deck``, uic)        all five                        none
 release gate and buffers, quadrature   all five                        none
+quadrature path, probe and main        typical, slow, fast, with the   none
+(``quadrature_path``)                  feedback divider's inner nodes
+                                       held at 0 V by .ic
 divider lock (``qdiv_lock.deck``)      all five                        none (was 10 Gohm)
 divider at one input (``--startup``,   first step fails at slow        1 Tohm
 ``--quality``)
@@ -429,3 +432,11 @@ Cuts made for the budgets
   machine ran about 1.6 to 1.8 times slower under load than in the run of commit 1ed645e. It
   took 4741 s (spec 2801 s, faults 1878 s) against the 45 minutes aimed at, and every bench but noise printed more than its
   budget at one corner or more. ``signoff/pending`` keeps the overruns (cpu-budget).
+
+The quadrature bench
+  The quadrature bench adds six runs (three corners, two wire loads) of 879 to 1072 CPU s
+  each in side-by-side ``signoff sim`` runs of commit 0bf763b, against its 600 s. Its seeds
+  run as up to four ngspice processes on spare cores only, as the band table does. Its main
+  run is the whole path at 2.5 ps over two output cycles, and its probes and main runs take
+  their operating point from the first seed's probe through ``.nodeset`` (doc/quadrature.rst,
+  section CPU).

@@ -50,20 +50,41 @@ def run_name(corner, multiple, bench):
     return f"{corner}_x{multiple:g}_{bench}"
 
 
+def at_option(corner, multiple):
+    """signoff sim's --at for the multiple of the corner's own cwire_quad. It is given at 1x too,
+    because without it a bench with doubled-wire rows runs at both loads."""
+    base = float(spice.corners()[corner]["params"]["cwire_quad"])
+    return f" --at cwire_quad={base * multiple:.4g}"
+
+
 def run(corner, multiple, bench):
     """One signoff sim run; its printed figures, or an error text where it failed."""
-    base = float(spice.corners()[corner]["params"]["cwire_quad"])
     folder = OUT / run_name(corner, multiple, bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
-    if multiple != 1:
-        command += ["--at", f"cwire_quad={base * multiple:.4g}"]
-    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    command += at_option(corner, multiple).split()
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit.txt").write_text(commit() + "\n")
+    proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.out").write_text(proc.stdout + proc.stderr)
-    figures = parse(proc.stdout)
+    figures = bench_figures(folder, bench)
     if proc.returncode != 0:
         return figures, (proc.stderr.strip().splitlines() or [f"exit {proc.returncode}"])[-1]
     return figures, None
+
+
+def collected(corner, multiple, bench):
+    """An earlier run's figures, or an error text where its folder holds none."""
+    figures = bench_figures(OUT / run_name(corner, multiple, bench), bench)
+    return figures, None if figures else "no run, or no figures in its log"
+
+
+def bench_figures(folder, bench):
+    """The figures the bench printed in its one run under folder (signoff sim's summary line
+    shortens long lists, so the bench's own log is read)."""
+    logs = sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
+    if len(logs) != 1:
+        return {}
+    return parse(logs[0].read_text())
 
 
 def parse(text):
@@ -89,6 +110,12 @@ def commit():
     if head.returncode != 0:
         return "unknown"
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def made_at(corner, multiple, bench):
+    """The commit a run was made from, as its folder records it."""
+    path = OUT / run_name(corner, multiple, bench) / "commit.txt"
+    return path.read_text().strip() if path.is_file() else "unknown"
 
 
 def verdict(value, bounds):
@@ -119,6 +146,8 @@ def main():
     parser.add_argument("--multiples", nargs="+", type=float, default=[1, 2, 3, 4])
     parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
     parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once")
+    parser.add_argument("--collect", action="store_true",
+                        help="read the runs already in build/wire_sweep instead of running them")
     args = parser.parse_args()
     try:
         bounds = limits()
@@ -130,10 +159,12 @@ def main():
 
     jobs = [(corner, multiple, bench) for corner in args.corners for multiple in args.multiples
             for bench in args.benches]
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+    if args.collect:
+        results = {job: collected(*job) for job in jobs}
+    else:
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
 
-    made = commit()
     rows = []
     for (corner, multiple, bench), (figures, failure) in results.items():
         for figure_bench, figure, row in FIGURES:
@@ -143,9 +174,8 @@ def main():
             state = f"failed: {failure}" if failure and value is None else (verdict(value, bounds[row]) if row else "")
             rows.append({"corner": corner, "multiple": f"{multiple:g}", "bench": bench, "figure": figure,
                          "value": "" if value is None else f"{value:.4g}", "row": row or "",
-                         "verdict": state, "commit": made,
-                         "run": f"signoff sim {CONFIG} {bench} --corner {corner}"
-                                + (f" --at cwire_quad={multiple:g}x" if multiple != 1 else "")})
+                         "verdict": state, "commit": made_at(corner, multiple, bench),
+                         "run": f"signoff sim {CONFIG} {bench} --corner {corner}" + at_option(corner, multiple)})
     rows = merged(rows)
     TABLE.parent.mkdir(parents=True, exist_ok=True)
     with open(TABLE, "w", newline="") as handle:

@@ -61,3 +61,17 @@ def test_unknown_corner_fails(capsys):
         wire_sweep.main()
 
     assert "unknown corner 'nokit'" in str(stop.value)
+
+
+def test_bench_figures_read_the_bench_log_and_need_exactly_one(tmp_path):
+    log = tmp_path / "spec" / "startup" / "typical_cwire_quad_3e-16" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("vco_start_ns = 30.83\nqdiv_start_ns = 17.32\n")
+
+    assert wire_sweep.bench_figures(tmp_path, "startup")["qdiv_start_ns"] == pytest.approx(17.32)
+    assert wire_sweep.bench_figures(tmp_path, "quadrature") == {}
+
+    second = tmp_path / "spec" / "startup" / "typical" / "command.log"
+    second.parent.mkdir(parents=True)
+    second.write_text("qdiv_start_ns = 9.0\n")
+    assert wire_sweep.bench_figures(tmp_path, "startup") == {}

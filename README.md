@@ -57,7 +57,8 @@ restarts the search. Bypass changes nothing else.
 ## Results
 
 Every figure below comes from one run, CI's whole sign-off run of commit e4562d1 (`.ci/run`
-on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
+on a clean clone, `signoff run signoff/fabricpll.toml`), but the quadrature rows, which come
+from `signoff sim signoff/fabricpll.toml quadrature` at each corner on commit 0bf763b, and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
 oscillator and dividers are behavioural, fitted on transistors at the corner in the same
@@ -85,6 +86,10 @@ is an estimate from simulated sensitivities and device noise, not a measured fig
 | Divider margin at the pump's compliance ends | 17.72 % (lower bound) | 17.07 % (lower bound) | 17.58 % (lower bound) | at least 0 (stretch) | qdiv_lock |
 | Oscillator running after pd falls, from the latched state | 30.83 ns | 94.05 ns | 39.10 ns | at most 256 ns | startup |
 | Divider locked after pd falls, from the equal state | 17.32 ns | 27.63 ns | 9.12 ns | at most 256 ns | startup |
+| I/Q error at the loaded outputs, worst of 20 seeds, 2.25 GHz (seed) | 73.0 deg (8) | 57.6 deg (12) | 77.5 deg (8) | at most 3 deg (open) | quadrature |
+| Duty of any phase, lowest and highest over the seeds | 28.2 to 51.7 % | 31.8 to 51.1 % | 26.8 to 52.0 % | 47.5 to 52.5 % (low end open) | quadrature |
+| The same two rows, wire loads doubled | 71.2 deg, 28.5 to 51.8 % | 57.6 deg, 31.5 to 51.2 % | 76.8 deg, 27.0 to 52.0 % | as above (open) | quadrature |
+| Mismatch samples behind them | 20 | 20 | 20 | at least 20 | quadrature |
 | Closed-loop bandwidth, every ratio and band (model) | 3.92 to 4.66 MHz | 3.23 to 3.95 MHz | 3.87 to 5.06 MHz | 2.5 to 6 MHz | blocks |
 | Jitter-transfer peaking, worst (model) | 0.88 dB | 0.79 dB | 1.17 dB | at most 2 dB | blocks |
 | Phase margin, worst (model) | 61.9 deg | 59.1 deg | 65.3 deg | | blocks |
@@ -139,6 +144,16 @@ are the ring stages (4.96 ps), the band cells' 100 Mohm ramp resistors (2.94 ps)
 (2.22 ps) and the nbr mirror (1.92 ps). The oscillator's rework for these rows comes after
 the quadrature bench; both rows stand in `signoff/pending` with their figures.
 
+The quadrature rows read the quadrature bench (`benches/quadrature.py`, doc/quadrature.rst):
+the transistor oscillator drives the divider through its own buffers, in lock with slow and rel
+high, and each of 20 fixed seeds draws a threshold offset for every device of the oscillator,
+divider, release gate and buffers, with vctl set for 4.5 GHz on the band the bench's own search
+picks. Without offsets the quarters are within 0.19 degrees at 1.75 and 2.0 GHz, but 17 to 19
+seeds of 20 exceed 3 degrees, and two seeds put ib about 70 degrees late. The divider's own
+offsets set most of it. Three attempts on the divider are recorded and none is in the cells,
+so iq_error and duty_low stand in `signoff/pending` at both wire loads. The bench takes 879 to
+1072 CPU seconds a run against its 600.
+
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around the model fitted at typical
 from the logic bench's own transistor runs (same CI run): 26 cases, none failed and none listed
 as a miss, no unknown output after reset, and a cold start of 2.90 to 4.06 us over the three
@@ -150,6 +165,8 @@ at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`,
 phase noise by source in lock at typical (noise bench, `make phase-noise`, an estimate) in
 `doc/plots/phase-noise.png`. The lock transient in `doc/plots/lock-transient.png` is the loop
 bench's at typical in the CI run of commit 1ed645e; `make lock` makes it again.
+The four output phases of the quadrature bench's worst seed at slow (seed 12, the same
+run as its rows) are in `doc/plots/quadrature-phases.png`; `make quadrature-plot` makes it again.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
@@ -192,6 +209,7 @@ a corner:
 | cycles | typical, slow, fast | 683, 638, 855 | 600 | 70 |
 | startup | typical, slow, fast | 220, 321, 314 | 240 | 15 |
 | noise | typical, slow, fast, slow_cold, fast_hot | 474, 479, 548, 575, 444 | 720 | 25 |
+| quadrature | typical, slow, fast, each at 1x and 2x wire | 978, 879, 1072; 979, 935, 966 (not in that run: `signoff sim` of commit 0bf763b, six runs side by side) | 600 | 45 |
 | loop | typical | 2221 | 1500 | 120 |
 | logic | no corner | 642 | 480 | 40 |
 
@@ -221,6 +239,8 @@ spare cores (doc/integration.rst).
 | `make band-ramp CORNER=typical` | the band cells with slow high at one corner: the operating-point pair at bands 15 and 5 and the current ramp of a code step, outside CI, about 15 CPU seconds |
 | `make wincmp CORNER=typical` | window comparator trips and preset level at both supply ends with the blocks bench's seed (`WINCMP_FLAGS=--seed N` or `--sensitivity`), outside CI, under 2 CPU minutes |
 | `make tspc CORNER=typical` | TSPC division check at one corner (`TSPC_FLAGS` passed on), outside CI, about 2 CPU minutes |
+| `make quadrature-plot` | quadrature bench at slow, all 20 seeds, and doc/plots/quadrature-phases.png, the worst seed's four phases (about 15 CPU minutes) |
+| `make wire-sweep` | quadrature, qdiv_lock and startup benches with every quadrature wire load at 1x to 4x (`WIRE_CORNERS`, `WIRE_MULTIPLES`, `WIRE_JOBS`), outside CI, writes doc/wire-sweep.csv with its misses and failed runs |
 | `make tables` | gm/ID and inverter-delay tables from the kit, tables/*.csv |
 
 ## Layout of the repository
@@ -228,7 +248,7 @@ spare cores (doc/integration.rst).
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block; `pll.sp` wires them and is included by the benches |
-| `benches/` | the sign-off benches (blocks, qdiv_lock, settle, startup, cycles, loop, noise), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
+| `benches/` | the sign-off benches (blocks, qdiv_lock, quadrature, settle, startup, cycles, loop, noise), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
 | `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), bias, band, pump, TSPC, divider, buffer and settling measurements, whole-loop decks |
 | `scripts/` | the generator of the kit tables |
 | `tables/` | gm/ID and delay tables swept from the kit (generated) |
