@@ -17,8 +17,7 @@ The path is held in lock as the loop holds it: slow and rel high, byp low,
 the feedback divider counting at ratio 18 behind the tap buffer, and vctl on
 the loop filter's node behind 1 Mohm from a source that stands for the pump.
 The reference pin is held low behind its 1 kohm and input buffer, because
-the judged cycles lie between two reference edges (an edge inside the run
-stopped it at the fast corner with a time step too small).
+the judged cycles lie between two reference edges.
 
 1. **Band search.** The blocks bench's short band plan runs on the cells
    without offsets at 0.22, 0.35 and 0.48 V, with slow low as in the

@@ -24,7 +24,8 @@ MISMATCHED = ("vco", "qdiv", *quadrature.copy_names())
 # vctl it gives are those of the whole table wherever they lie inside the window.
 SEARCH_POINTS = (bands.WINDOW[0], bands.MIDDLE, bands.WINDOW[1])
 SEARCH_ROUNDS = 4
-# first guesses, the typical corner's picks; each round moves by the measured step per band
+# first guesses, the typical corner's picks; a band that misses the target moves the next guess
+# by the bands' usual step
 FIRST_GUESS = {14: 3, 16: 5, 18: 8}
 BAND_STEP = 1.05
 
@@ -209,14 +210,14 @@ def probe_stop(target_ghz):
     return PROBE_START + (PROBE_PERIODS + 1.3) * 1.05 / (target_ghz * 1e9)
 
 
-def probe_deck(text, band, vctl, vdd, target_ghz, step=MAX_STEP, guess=None, stop=None):
+def probe_deck(text, band, vctl, vdd, target_ghz, step=MAX_STEP, guess=None):
     """The oscillator and divider with their taps and dummies, for op's frequency at one vctl."""
     start = _start(vdd)
     lines = [f"* quadrature probe, band {band}, vctl {vctl:.4f} V", spice.header(), spice.OPTIONS, text,
              *_supplies(band, vctl, vdd), *_core(),
              *[f"cw_{node} {node} 0 {{cwire*cscale}}" for node in ("clk", "dumq", "dumib", "dumqb")],
              *ic_lines(start), *nodeset(guess or {}, start),
-             *_control(probe_stop(target_ghz) if stop is None else stop, step, PROBE_TABLE, PROBE_WAVES)]
+             *_control(probe_stop(target_ghz), step, PROBE_TABLE, PROBE_WAVES)]
     return "\n".join(lines) + "\n"
 
 
@@ -240,9 +241,7 @@ def main_deck(text, band, vctl, vdd, ratio, step=MAX_STEP, guess=None):
              f"vfbsync fbsync 0 pwl(0 {vdd:.4g} 50p {vdd:.4g} 70p 0)",
              f"vs0 s0 0 {s0 * vdd:.4g}", f"vs1 s1 0 {s1 * vdd:.4g}",
 
-             # The judged cycles lie between two reference edges, so the pin is held low behind its
-             # source impedance and input buffer. A reference edge at 1 ns stopped the run at the
-             # fast corner with a time step too small on the pin.
+             # the judged cycles lie between two reference edges, so the pin is held low
              "vref refsrc 0 0", "rref refsrc ref 1000", "cw_ref ref 0 {cwire*cscale}",
              "xrefbuf vdd 0 ref refb qbuf",
              *_core(),
