@@ -151,8 +151,9 @@ CPU
 The main run holds every transistor of the path, each BSIM-CMG device with two
 inner nodes, and takes the 2.5 ps step throughout, so its CPU follows its
 length. A run of one corner and wire load printed 879 to 1072 CPU seconds in
-the runs above (six side by side on this 8-core machine), against the 600 s
-that the bench is given, so the bench stands in the CPU budget's entry of
+the runs above (six side by side on this 8-core machine) and 1137 to 1388 s
+inside the whole CI run of commit c0dcac1, against the 600 s that the bench
+is given, so the bench stands in the CPU budget's entry of
 ``signoff/pending``. Of that the band search took 112 to 141 s, and each seed
 30 to 45 s for its probe and main run. At the fast corner a run that stops
 with a time step too small goes again at 2 ps (three of 22 in the run above). Two output

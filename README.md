@@ -151,8 +151,8 @@ divider, release gate and buffers, with vctl set for 4.5 GHz on the band the ben
 picks. Without offsets the quarters are within 0.19 degrees at 1.75 and 2.0 GHz, but 17 to 19
 seeds of 20 exceed 3 degrees, and two seeds put ib about 70 degrees late. The divider's own
 offsets set most of it. Three attempts on the divider are recorded and none is in the cells,
-so iq_error and duty_low stand in `signoff/pending` at both wire loads. The bench takes 879 to
-1072 CPU seconds a run against its 600.
+so iq_error and duty_low stand in `signoff/pending` at both wire loads. The bench took 1137 to
+1388 CPU seconds a run inside the whole CI run of commit c0dcac1, against its 600.
 
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around the model fitted at typical
 from the logic bench's own transistor runs (same CI run): 26 cases, none failed and none listed
@@ -192,6 +192,13 @@ Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest,
 cocotb) on
 first use. `.ci/run` installs what it uses and calls `make test`.
 
+The whole CI run of commit c0dcac1, the first with the quadrature bench, on a clean clone
+(`CI=true`, no HOME, nothing else on the machine) passed 1220 tests in 43 s and took 4001 s for
+the spec phase and 2023 s for the faults, all five caught: 6091 s, 101 minutes, against the 60
+allowed, with every failing row in `signoff/pending`. Of its other rows, the band edge, overlap,
+static phase, pump correction, power and start-up rows were read against the table above and
+printed the same figures; the rest were not compared.
+
 In the whole CI run of commit e4562d1 on a clean clone (`CI=true`, no HOME, nothing else on
 this 8-core machine but one 6-second Python run) 1153 tests passed in 33 s, the spec phase took 2801 s and stood passed
 or in `signoff/pending` on every row, and the fault phase took 1878 s with all five faults
@@ -209,7 +216,7 @@ a corner:
 | cycles | typical, slow, fast | 683, 638, 855 | 600 | 70 |
 | startup | typical, slow, fast | 220, 321, 314 | 240 | 15 |
 | noise | typical, slow, fast, slow_cold, fast_hot | 474, 479, 548, 575, 444 | 720 | 25 |
-| quadrature | typical, slow, fast, each at 1x and 2x wire | 978, 879, 1072; 979, 935, 966 (not in that run: `signoff sim` of commit 0bf763b, six runs side by side) | 600 | 45 |
+| quadrature | typical, slow, fast, each at 1x and 2x wire | 1200, 1137, 1388; 1221, 1174, 1199 (not in that run: the whole CI run of commit c0dcac1) | 600 | 50 |
 | loop | typical | 2221 | 1500 | 120 |
 | logic | no corner | 642 | 480 | 40 |
 
