@@ -276,19 +276,6 @@ def op_frequency_ghz(data, vdd, start, stop=None):
     return measure.frequency(rises) / 1e9
 
 
-def quarters(rises):
-    """Error of each quarter spacing (i to q, q to ib, ib to qb, qb to i) in degrees, averaged over
-    the periods of the first phase in each pair; every phase's rising edges as given."""
-    missing = [phase for phase in PHASES if phase not in rises]
-    if missing:
-        raise MeasureError("no rising edges of " + ", ".join(missing))
-    errors = {}
-    for first, second in zip(PHASES, PHASES[1:] + PHASES[:1]):
-        phases = measure.phases_deg(rises[first], rises[second], 90.0)
-        errors[f"{first}_{second}"] = float(np.mean(phases) - 90.0)
-    return errors
-
-
 def phase_figures(data, vdd, start, cycles=MAIN_CYCLES):
     """Quarter errors and duty cycles of the four outputs over cycles whole periods from start.
 
