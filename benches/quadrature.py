@@ -79,8 +79,7 @@ def main():
         print(f"search_vctl_r{ratio}_v = {picks[ratio]['vctl']:.4f}")
     for run in runs:
         label = f"seed{run['seed']:02d}" if run["seed"] else f"nominal_r{run['ratio']}"
-        worst_run = max(abs(value) for value in run["quarter_deg"].values())
-        print(f"{label}_iq_error_deg = {worst_run:.3f}")
+        print(f"{label}_iq_error_deg = {path.worst_quarter(run['quarter_deg'])[0]:.3f}")
         print(f"{label}_duty_min_pct = {min(run['duty_pct'].values()):.3f}")
         print(f"{label}_duty_max_pct = {max(run['duty_pct'].values()):.3f}")
         print(f"{label}_vctl_v = {run['vctl']:.4f}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fabricpll import bands, measure, quadrature, spice, startup
+from fabricpll import bands, loop, measure, quadrature, spice, startup
 from fabricpll.buffers import PHASES
 from fabricpll.measure import MeasureError
 
@@ -14,7 +14,6 @@ SEEDS = tuple(range(1, 21))
 RATIO = 18
 NOMINAL_RATIOS = (14, 16)
 TARGETS = bands.RATIOS
-TAP_RATIO_BITS = {14: (0, 0), 16: (1, 0), 18: (0, 1)}
 
 # every device of these draws its own offset; qbuf_P drives output P, qtap_P is the tap or dummy on P
 MISMATCHED = ("vco", "qdiv", *quadrature.copy_names())
@@ -231,7 +230,7 @@ def main_deck(text, band, vctl, vdd, ratio, step=MAX_STEP, guess=None):
 
     guess, a probe's operating point, is given as .nodeset for the nodes the start leaves free.
     """
-    s0, s1 = TAP_RATIO_BITS[ratio]
+    s1, s0 = loop.RATIO_SELECT[ratio]
     state = _start(vdd) | released_state(vdd, text)
     lines = [f"* quadrature path, band {band}, ratio {ratio}, vctl {vctl:.4f} V", spice.header(), spice.OPTIONS,
              text, *_supplies(band, vctl, vdd),
@@ -363,10 +362,6 @@ def summarize(runs):
 
 # Band search
 
-def first_guesses(targets=TARGETS):
-    return {ratio: FIRST_GUESS[ratio] for ratio in targets}
-
-
 def next_band(curve, band, target):
     """The band to measure next for a target, from one band's curve at SEARCH_POINTS: its neighbour
     on the target's side where the band reaches the target, else a jump by the usual step."""
@@ -409,7 +404,7 @@ def search(folder, vdd, ratios, report=print):
     """{ratio: {band, vctl, gain_ghz_per_v}} from band runs on the unmismatched cells, and the curves."""
     folder = Path(folder)
     curves, picks = {}, {}
-    wanted = first_guesses({ratio: TARGETS[ratio] for ratio in ratios})
+    wanted = {ratio: FIRST_GUESS[ratio] for ratio in ratios}
     for round_index in range(SEARCH_ROUNDS):
         todo = sorted({band for band in wanted.values() if band not in curves})
         for band in todo:
