@@ -48,6 +48,8 @@ def main():
                         help="close the loop around the stand-in of tests/logic, not the model")
     parser.add_argument("--plan", action="store_true",
                         help="the model with the plan's values (fabricpll.model.fit.nominal), no transistor runs")
+    parser.add_argument("--no-reset", action="store_true",
+                        help="leave out the reset test, which the logic bench's own row judges")
     parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
     args = parser.parse_args()
 
@@ -57,12 +59,14 @@ def main():
         if shutil.which(tool) is None:
             fail(f"{tool} is not installed")
 
-    try:
-        unknown, names = logic.run_reset_test(folder, logic.SOURCES, ROOT / "benches" / "logic_reset.sv")
-    except logic.LogicBenchError as exc:
-        fail(str(exc))
-    for name in names:
-        print(f"unknown output after reset: {name}")
+    unknown = None
+    if not args.no_reset:
+        try:
+            unknown, names = logic.run_reset_test(folder, logic.SOURCES, ROOT / "benches" / "logic_reset.sv")
+        except logic.LogicBenchError as exc:
+            fail(str(exc))
+        for name in names:
+            print(f"unknown output after reset: {name}")
     if args.standin and args.plan:
         fail("--standin and --plan exclude each other")
     fit_path = None if args.standin else loop_fit(folder, args.plan)
@@ -98,7 +102,8 @@ def main():
     print(f"failures = {len(tally['failures'])}")
     print(f"listed_misses = {len(tally['listed'])}")
     print(f"cases = {tally['cases']}")
-    print(f"unknown_outputs = {unknown}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime

@@ -52,6 +52,15 @@ def test_bench_runs_a_case_on_the_model_with_plan_values(tmp_path):
     assert (tmp_path / "fit.pickle").is_file()
 
 
+def test_bench_without_the_reset_test_prints_no_unknown_count(tmp_path):
+    run = bench(tmp_path, "--plan", "--no-reset", "--case", "cold_start_r16")
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert values["failures"] == "0"
+    assert "unknown_outputs" not in values
+    assert not (tmp_path / "reset.log").exists()
+
+
 def test_a_cold_start_that_never_releases_writes_its_run_length(tmp_path, monkeypatch):
     import dataclasses
 
