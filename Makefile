@@ -57,7 +57,7 @@ buffer-mismatch: venv
 
 # pump currents, PFD charge, preset and window comparator at one corner, outside CI
 pump: venv
-	FABRICPLL_CORNER=$(CORNER) $(PYTHON) -m fabricpll.pump build/pump/$(CORNER) pump preset preset-bench window
+	FABRICPLL_CORNER=$(CORNER) $(PYTHON) benches/pump.py pump preset preset-bench window
 
 # window comparator trips and preset level at both supply ends with the blocks bench's seed, outside CI
 # (WINCMP_FLAGS=--seed N, or --sensitivity for each device's share of the trips' sigma)

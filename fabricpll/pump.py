@@ -313,26 +313,3 @@ def measure_pump(folder, offsets=OFFSETS_PS):
     figures["cpu_s"] = _cpu() - before
     return figures
 
-
-if __name__ == "__main__":
-    import json
-    import sys
-
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else spice.ROOT / "build" / "pump")
-    parts = sys.argv[2:] or ["pump"]
-    result = {}
-    before = _cpu()
-    for part in parts:
-        if part == "pump":
-            result.update(measure_pump(folder))
-        elif part in ("preset", "preset-bench"):
-            found = measure_preset(folder / part, part.endswith("bench"))
-            result.update({f"{key}{'_bench' if part.endswith('bench') else ''}": value for key, value in found.items()})
-        elif part == "window":
-            from fabricpll import wincmp
-
-            result.update(wincmp.measure_window(folder / part))
-        else:
-            raise SystemExit(f"unknown part {part}")
-    result["cpu_total_s"] = _cpu() - before
-    print(json.dumps(result, indent=1))

@@ -300,3 +300,19 @@ def test_current_deck_fails_on_an_unknown_ratio(typical):
 def test_pfd_run_needs_three_cycles(tmp_path):
     with pytest.raises(PumpError, match="three cycles"):
         pump.measure_pfd(tmp_path, 20.0, offsets=(0,), cycles=2)
+
+
+def test_pump_bench_refuses_an_unknown_part(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    run = subprocess.run([sys.executable, str(root / "benches" / "pump.py"), "pump", "nokit"], cwd=root,
+                         env=environment, capture_output=True, text=True, timeout=60)
+    assert run.returncode != 0
+    assert "unknown parts nokit" in run.stderr
+    assert not any(tmp_path.iterdir())
