@@ -41,8 +41,9 @@ the judged cycles lie between two reference edges.
    0 V for the operating point, which failed at slow and fast with them free.
    The feedback divider leaves reset at 50 ps. From 0.3 ns on,
    two output cycles of each phase are judged, each phase over its own
-   periods. The first seed runs alone, and the others start their operating
-   points from its own through ``.nodeset``.
+   periods. The first seed runs alone. Every later probe starts its operating
+   point from the first seed's probe through ``.nodeset``, and every later
+   main run, the nominal ones too, from the first seed's main run.
 4. **Nominal runs.** The cells without offsets run at 3.5 and 4.0 GHz (1.75
    and 2.0 GHz out) on the bands the search picks for ratios 14 and 16, at the
    search's vctl.
@@ -161,6 +162,35 @@ cycles read within 0.07 degrees of four (typical, seed 3, design run), and
 each cycle scatters by about 0.1 degrees with the time step. A 3 ps step
 moved the quarters by up to 0.06 degrees for 9 % less CPU and 4 ps by up to
 0.3 degrees, so the step stays at 2.5 ps.
+
+A main run started from its own probe's operating point stepped gmin at every
+start, since the probe's deck holds no release gate, output buffers or
+feedback divider and leaves their nodes without a guess. The later main runs
+therefore start from the first seed's main run, on the nodes that the sources
+and the ``.ic`` leave free, and the bench stops if a log it takes a start from
+holds no readable operating point. The band search's decks save only the
+vectors they write. We ran ``taskset -c 6,7 signoff sim
+signoff/fabricpll.toml quadrature --corner typical`` (schematic) on the tree
+of commit 0fb09d0 and then on today's uncommitted tree with this change, each
+on the same two cores while other work ran on the rest of the machine. The
+command runs the normal wire load (1x) and the doubled one (2x):
+
+=================================  ===========  ==========  ===========  ==========
+Figure                             1x before    1x after    2x before    2x after
+=================================  ===========  ==========  ===========  ==========
+CPU of the run (s)                 502          357         519          355
+Band search (s)                    60           60          60           60
+Main runs that stepped gmin        22 of 22     3 of 22     22 of 22     3 of 22
+=================================  ===========  ==========  ===========  ==========
+
+The main runs that still step gmin (as their logs note) are the first seed's
+and the two nominal runs, whose bands and ratios differ from the first seed's.
+Every other printed figure agreed within 0.004 (I/Q error 73.030 against
+73.026 degrees at 1x and 71.178 against 71.175 at 2x), vctl and the number of
+main runs were the same, and each seed's quarters agreed within 0.011 degrees
+(seed 8, whose four spacings are all about 70 degrees off). Both runs printed
+far less CPU than the whole CI run of commit c0dcac1, so only the difference
+between them carries over.
 
 Where the error comes from
 --------------------------

@@ -167,24 +167,33 @@ DRIVEN = ("vdd", "pd", "fast", "slow", "preset", "b0", "b1", "b2", "b3", "pump",
           "s0", "s1", "refsrc")
 
 
-def operating_point(log):
-    """{node: volts} of the table ngspice prints as its initial transient solution; {} without one."""
+def operating_point(log, run="run"):
+    """{node: volts} of the table ngspice prints as its initial transient solution, branch
+    currents left out. A log without the table, or with a line in it that is not a node and a
+    finite voltage, fails."""
     lines = log.splitlines()
     try:
         start = lines.index("Initial Transient Solution")
-    except ValueError:
-        return {}
+        header = next(index for index in range(start, len(lines)) if lines[index].split() == ["Node", "Voltage"])
+    except (ValueError, StopIteration):
+        raise QuadratureError(f"the {run}'s log holds no initial transient solution") from None
     found = {}
-    for line in lines[start + 1:]:
+    for line in lines[header + 2:]:
         words = line.split()
-        if found and not words:
+        if not words:
             break
-        if len(words) != 2 or words[0] in ("Node", "----") or "#" in words[0]:
-            continue
         try:
-            found[words[0].lower()] = float(words[1])
+            if len(words) != 2:
+                raise ValueError
+            value = float(words[1])
         except ValueError:
-            continue
+            raise QuadratureError(f"the {run}'s operating point has a garbled line: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise QuadratureError(f"the {run}'s operating point gives {words[0]} as {words[1]}")
+        if "#" not in words[0]:
+            found[words[0].lower()] = value
+    if not found:
+        raise QuadratureError(f"the {run}'s operating point table is empty")
     return found
 
 
@@ -197,8 +206,14 @@ def nodeset(guess, start):
             for k in range(0, len(nodes), 16)]
 
 
+def save_line(vectors):
+    if not vectors:
+        raise QuadratureError("a run must save the vectors it writes")
+    return "save " + " ".join(vectors)
+
+
 def _control(stop, step, table, waves):
-    return [".control", spice.WRDATA_SETUP.strip(), "save " + " ".join(waves),
+    return [".control", spice.WRDATA_SETUP.strip(), save_line(waves),
             f"tran {step / 4:.4g} {stop:.6e} 0 {step:.4g}",
             f"wrdata {table} {' '.join(waves)}", ".endc", ".end"]
 
@@ -228,7 +243,7 @@ def main_stop(target_ghz):
 def main_deck(text, band, vctl, vdd, ratio, step=MAX_STEP, guess=None):
     """The whole quadrature path in lock, released, each output on its 20 fF.
 
-    guess, a probe's operating point, is given as .nodeset for the nodes the start leaves free.
+    guess, an earlier run's operating point, is given as .nodeset for the nodes the start leaves free.
     """
     s1, s0 = loop.RATIO_SELECT[ratio]
     state = _start(vdd) | released_state(vdd, text)
@@ -400,6 +415,20 @@ def slope(curve, vctl):
     return (curve[index + 1] - curve[index]) / (SEARCH_POINTS[index + 1] - SEARCH_POINTS[index])
 
 
+def search_deck(todo, vdd):
+    """The blocks bench's short band deck for the bands in todo, saving only the vectors it writes."""
+    lines = bands.deck(todo, SEARCH_POINTS, vdd, short=True).splitlines()
+    written = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["wrdata"]:
+            written += [vector for vector in words[2:] if vector not in written]
+    if ".control" not in lines:
+        raise QuadratureError("the band deck has no control section")
+    place = lines.index(".control") + 1
+    return "\n".join([*lines[:place], save_line(written), *lines[place:]]) + "\n"
+
+
 def search(folder, vdd, ratios, report=print):
     """{ratio: {band, vctl, gain_ghz_per_v}} from band runs on the unmismatched cells, and the curves."""
     folder = Path(folder)
@@ -412,7 +441,7 @@ def search(folder, vdd, ratios, report=print):
                 raise QuadratureError(f"the search asks for band {band}, outside 0 to 15")
         if todo:
             place = folder / f"round{round_index}"
-            spice.run(bands.deck(todo, SEARCH_POINTS, vdd, short=True), place, "bands")
+            spice.run(search_deck(todo, vdd), place, "bands")
             for band in todo:
                 table = spice.read_table(place / f"band{band}.txt")
                 curve, _ = bands.band_figures(table, SEARCH_POINTS, vdd, band)
@@ -444,20 +473,21 @@ def probe(folder, text, band, vctl, vdd, target, guess=None):
     """op's frequency at vctl, the probe's operating point and whether it took the fallback step."""
     def attempt(place, step):
         log = spice.run(probe_deck(text, band, vctl, vdd, target, step=step, guess=guess), place, "probe")
-        return op_frequency_ghz(spice.read_table(Path(place) / PROBE_TABLE), vdd, PROBE_START), operating_point(log)
+        return (op_frequency_ghz(spice.read_table(Path(place) / PROBE_TABLE), vdd, PROBE_START),
+                operating_point(log, "probe"))
 
     (ghz, point), stopped, _ = spice.with_fallback(attempt, folder, MAX_STEP, FALLBACK_STEP)
     return ghz, point, stopped is not None
 
 
 def main_run(folder, text, band, vctl, vdd, ratio, guess):
-    """The main run's table, and whether it took the fallback step."""
+    """The main run's table, its operating point and whether it took the fallback step."""
     def attempt(place, step):
-        spice.run(main_deck(text, band, vctl, vdd, ratio, step=step, guess=guess), place, "main")
-        return spice.read_table(Path(place) / TABLE)
+        log = spice.run(main_deck(text, band, vctl, vdd, ratio, step=step, guess=guess), place, "main")
+        return spice.read_table(Path(place) / TABLE), operating_point(log, "main run")
 
-    data, stopped, _ = spice.with_fallback(attempt, folder, MAX_STEP, FALLBACK_STEP)
-    return data, stopped is not None
+    (data, point), stopped, _ = spice.with_fallback(attempt, folder, MAX_STEP, FALLBACK_STEP)
+    return data, point, stopped is not None
 
 
 def set_vctl(vctl, error_ghz, gain):
@@ -469,14 +499,15 @@ def set_vctl(vctl, error_ghz, gain):
     return value
 
 
-def run_one(folder, seed, ratio, pick_entry, vdd, text=None, report=print, keep=MISMATCHED, guess=None):
+def run_one(folder, seed, ratio, pick_entry, vdd, text=None, report=print, keep=MISMATCHED, guesses=None):
     """One seed (or the nominal run, seed 0) at one ratio: probe, vctl set, main run and its figures.
 
-    guess holds another run's operating point of the probe deck as .nodeset, which takes most of
-    the Newton steps off; the run's own is returned in figures.
+    guesses holds another run's operating points of the probe and main decks ({"probe", "main"})
+    as .nodeset, which takes most of the Newton steps off. Without a main one the main run
+    starts from the run's own probe. The run's own points are returned in figures.
     """
     folder = Path(folder)
-    guess = guess or {}
+    guesses = guesses or {}
     points = {}
     fallbacks = 0
     text = seeded_netlist(seed, text, keep=keep)
@@ -487,12 +518,14 @@ def run_one(folder, seed, ratio, pick_entry, vdd, text=None, report=print, keep=
     if seed == 0:
         tried, vctl = [], pick_entry["vctl"]
     else:
-        ghz, points["probe"], fell = probe(folder, text, band, pick_entry["vctl"], vdd, target, guess)
+        ghz, points["probe"], fell = probe(folder, text, band, pick_entry["vctl"], vdd, target,
+                                           guesses.get("probe"))
         fallbacks += fell
         tried = [(pick_entry["vctl"], ghz)]
         vctl = set_vctl(tried[0][0], tried[0][1] - target, gain)
     for attempt in range(CORRECTIONS + 1):
-        data, fell = main_run(folder, text, band, vctl, vdd, ratio, points.get("probe") or guess)
+        data, points["main"], fell = main_run(folder, text, band, vctl, vdd, ratio,
+                                              guesses.get("main") or points.get("probe"))
         fallbacks += fell
         ghz = op_frequency_ghz(data, vdd, MAIN_START)
         tried.append((vctl, ghz))
@@ -510,7 +543,7 @@ def run_one(folder, seed, ratio, pick_entry, vdd, text=None, report=print, keep=
     figures |= {"seed": seed, "ratio": ratio, "band": band, "vctl": vctl, "op_ghz": ghz,
                 "corner": spice.corner_name(), "vdd": vdd,
                 "probe_ghz": tried[0][1] if probed else None, "main_runs": len(tried) - probed,
-                "fallbacks": fallbacks, "operating_point": points.get("probe") or guess}
+                "fallbacks": fallbacks, "operating_points": points}
     start = f" (probe {tried[0][1]:.4f} GHz at {tried[0][0]:.4f} V)" if probed else ""
     report(f"ratio {ratio} seed {seed:2d}: band {band} vctl {vctl:.4f} V, op {ghz:.4f} GHz{start}, quarters "
            + " ".join(f"{v:+.3f}" for v in figures["quarter_deg"].values()) + " deg, duty "
@@ -566,15 +599,17 @@ def run_all(folder, picks, vdd, seeds=SEEDS, ratios=(RATIO, *NOMINAL_RATIOS), re
     if not jobs:
         raise QuadratureError("no seeds and no nominal runs to make")
 
-    # the first seed alone, so the others start from its operating point
+    # The first seed runs alone, and every later probe and main run starts from the first
+    # seed's own. A main run started from its own probe's point stepped gmin every time, and
+    # from the first seed's main run it does not at ratio 18, with the quarters within 0.01 degrees.
     first = run_one(*jobs[0], picks[jobs[0][2]], vdd, text, report, keep)
-    guess = first["operating_point"]
+    guesses = first["operating_points"]
     with ThreadPoolExecutor(max_workers=bands.workers()) as pool:
         rest = list(pool.map(lambda job: run_one(job[0], job[1], job[2], picks[job[2]], vdd, text, report, keep,
-                                                 guess), jobs[1:]))
+                                                 guesses), jobs[1:]))
     runs = [first, *rest]
     for run in runs:
-        run.pop("operating_point")
+        run.pop("operating_points")
     return runs
 
 

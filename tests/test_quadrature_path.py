@@ -379,3 +379,131 @@ def test_bench_refuses_bad_arguments_clearly(arguments, environment, message):
 
     assert run.returncode != 0
     assert message in run.stderr
+
+
+# Operating points
+
+def op_log(values, branches=("vdd#branch -1.2e-05",), tail="No. of Data Rows : 438\n"):
+    rows = [f"{node:<40}{value}" for node, value in values.items()] + list(branches)
+    return ("Using SPARSE 1.3 as Direct Linear Solver\n\nInitial Transient Solution\n"
+            "--------------------------\n\nNode                                   Voltage\n"
+            "----                                   -------\n" + "\n".join(rows) + "\n\n\n" + tail)
+
+
+def test_operating_point_reads_the_nodes_and_leaves_the_branches():
+    point = quadrature_path.operating_point(op_log({"vdd": "0.7", "XQDIV.N1": "0.3514", "xvco.p2": "-1.5e-03"}))
+
+    assert point == {"vdd": 0.7, "xqdiv.n1": 0.3514, "xvco.p2": -0.0015}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Doing analysis at TEMP = 27\nNo. of Data Rows : 438\n", "main run's log holds no initial transient solution"),
+    (op_log({}, branches=()), "table is empty"),
+    (op_log({}), "table is empty"),
+    (op_log({"vdd": "0.7", "xqdiv.n1": "0.35x"}), r"garbled line: 'xqdiv.n1 +0.35x'"),
+    (op_log({"vdd": "0.7", "xqdiv.n1": ""}), "garbled line: 'xqdiv.n1'"),
+    (op_log({"vdd": "0.7", "xqdiv.n1": "0.35 0.36"}), "garbled line"),
+    (op_log({"vdd": "0.7", "xqdiv.n1": "nan"}), "gives xqdiv.n1 as nan")])
+def test_missing_or_garbled_operating_point_fails(log, message):
+    with pytest.raises(QuadratureError, match=message):
+        quadrature_path.operating_point(log, "main run")
+
+
+# Starts of the later runs
+
+def path_table(target_ghz, count=COUNT):
+    """op at target_ghz and the four outputs at half its rate in quarter steps."""
+    period = 2 / (target_ghz * 1e9)
+    stop = FIRST + (count + 1) * period
+    table = {}
+    for index, phase in enumerate(PHASES):
+        t, table[f"v(y{phase})"] = square(FIRST + period * (index / 4 + np.arange(count)), period / 2,
+                                          step=GRID, stop=stop)
+    _, table["v(op)"] = square(FIRST + period / 2 * np.arange(2 * count), period / 4, step=GRID, stop=stop)
+    table["time"] = t
+    return table
+
+
+def nodesets(deck):
+    return dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(line for line in deck.splitlines()
+                                                           if line.startswith(".nodeset"))))
+
+
+def test_later_main_runs_start_from_the_first_seed_s_main_run(typical, monkeypatch, tmp_path):
+    # each run's log gives xqdiv.n1 a value of its own, so every deck's .nodeset names its source
+    decks, tables, marks = {}, {}, {}
+
+    def fake_run(deck, folder, name):
+        folder = Path(folder)
+        key = f"{folder.name}/{name}"
+        decks[key] = deck
+        ratio = int(re.search(r"ratio (\d+)", deck.splitlines()[0]).group(1)) if name == "main" else RATIO
+        tables[folder / (quadrature_path.TABLE if name == "main" else quadrature_path.PROBE_TABLE)] = \
+            path_table(TARGETS[ratio])
+        marks[key] = f"0.{len(marks) + 101}"
+        return op_log({"vdd": "0.7", "xqdiv.n1": marks[key]})
+
+    monkeypatch.setattr(quadrature_path.spice, "run", fake_run)
+    monkeypatch.setattr(quadrature_path.spice, "read_table", lambda path: tables[Path(path)])
+    picks = {ratio: {"band": band, "vctl": 0.35, "gain_ghz_per_v": 2.0} for ratio, band in ((18, 8), (14, 3))}
+    runs = quadrature_path.run_all(tmp_path, picks, VDD, seeds=(1, 2, 3), ratios=(18, 14), report=lambda line: None)
+
+    assert [(run["seed"], run["ratio"], run["main_runs"]) for run in runs] == [(1, 18, 1), (2, 18, 1), (3, 18, 1),
+                                                                             (0, 14, 1)]
+    assert not any("operating_points" in run for run in runs)
+    assert "v(xqdiv.n1)" not in decks["seed1/probe"]
+    assert nodesets(decks["seed1/main"])["xqdiv.n1"] == marks["seed1/probe"]
+    for seed in (2, 3):
+        assert nodesets(decks[f"seed{seed}/probe"])["xqdiv.n1"] == marks["seed1/probe"]
+        assert nodesets(decks[f"seed{seed}/main"])["xqdiv.n1"] == marks["seed1/main"]
+    assert nodesets(decks["nominal_r14/main"])["xqdiv.n1"] == marks["seed1/main"]
+    assert marks["seed1/main"] != marks["seed1/probe"]
+
+    # driven and .ic-held nodes take no .nodeset
+    assert "vdd" not in nodesets(decks["seed2/main"])
+    assert "i" not in nodesets(decks["seed2/main"])
+
+
+def test_a_main_run_without_an_operating_point_stops_the_bench(typical, monkeypatch, tmp_path):
+    def fake_run(deck, folder, name):
+        return "Doing analysis at TEMP = 27\n" if name == "main" else op_log({"vdd": "0.7", "xqdiv.n1": "0.35"})
+
+    monkeypatch.setattr(quadrature_path.spice, "run", fake_run)
+    monkeypatch.setattr(quadrature_path.spice, "read_table", lambda path: path_table(TARGETS[RATIO]))
+    picks = {RATIO: {"band": 8, "vctl": 0.35, "gain_ghz_per_v": 2.0}}
+
+    with pytest.raises(QuadratureError, match="main run's log holds no initial transient solution"):
+        quadrature_path.run_all(tmp_path, picks, VDD, seeds=(1, 2), ratios=(RATIO,), report=lambda line: None)
+
+
+# Band search decks
+
+def test_band_deck_saves_exactly_what_it_writes(typical):
+    lines = quadrature_path.search_deck([3, 8], VDD).splitlines()
+    saves = [line.split()[1:] for line in lines if line.split()[:1] == ["save"]]
+    written = {vector for line in lines if line.startswith("wrdata") for vector in line.split()[2:]}
+
+    assert len(saves) == 1
+    assert sorted(saves[0]) == sorted(written) == ["i(vdd)", "i(vddo)", "v(op)"]
+    assert lines.index(".control") < next(i for i, line in enumerate(lines) if line.startswith("save")) \
+        < next(i for i, line in enumerate(lines) if line.startswith("tran"))
+    assert sum(line.startswith("wrdata band") for line in lines) == 2
+
+
+def test_search_runs_the_deck_that_saves_only_what_it_writes(typical, monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        raise quadrature_path.spice.SpiceError("stopped here")
+
+    monkeypatch.setattr(quadrature_path.spice, "run", fake_run)
+    with pytest.raises(quadrature_path.spice.SpiceError, match="stopped here"):
+        quadrature_path.search(tmp_path, VDD, (RATIO,), report=lambda line: None)
+
+    assert decks == [quadrature_path.search_deck([quadrature_path.FIRST_GUESS[RATIO]], VDD)]
+
+
+def test_a_run_that_saves_nothing_fails():
+    with pytest.raises(QuadratureError, match="must save"):
+        quadrature_path.save_line([])
