@@ -63,28 +63,11 @@ The probe run then measures the band picked at a second vctl, placed near the lo
 the plan's gain of 1.6 GHz/V, and vctl is read on the line through the two points. The ring
 run, with slow high, reports its own frequency there (``lock_offset_rNN_ppm``).
 
-All oscillator decks of the bench (preset, search, probe, ring and header) shunt every node
-with 300 Gohm, 2.2 pA at 0.665 V. The project's 1 Tohm did not solve the operating point at
-slow_cold, and 10 Gohm pulls each enabled band cell's gate, which sits
-behind 100 Mohm while slow is high, 7.7 mV low at typical. The 1 Tohm failure was seen in the
-search deck at codes 4 and 12, and with slow high at code 4. Operating points of bias, vtoi and
-vco at band 8 and 0.346 V at typical, run by hand with the bench's oscillator lines, give:
-
-=================  ===============  ===============  ================  ================
-Shunt              nbf (V)          itune (V)        cell 1 gate,      cell 1 gate,
-                                                     slow low (V)      slow high (V)
-=================  ===============  ===============  ================  ================
-none               0.368091         0.389587         0.364250          0.364105
-1 Tohm             0.368084         0.389610         0.364244          0.364029
-300 Gohm           0.368067         0.389666         0.364230          0.363845
-10 Gohm            0.367361         0.391935         0.363629          0.356367
-=================  ===============  ===============  ================  ================
-
-So 300 Gohm puts the gate 0.26 mV below its level without a shunt, against its own 0.15 mV
-of leakage drop across the ramp resistor. The search decks take the same shunt as the ring
-deck. With the band table's 10 Gohm in the search, nbf sat 0.73 mV low through its 10 Mohm
-filter resistor, and the ring run in lock at the vctl that search gave ran 0.7 to 0.8 % fast
-at typical (development runs of this bench).
+The oscillator decks of the bench (preset, search, probe, ring and header) take no shunt,
+because every stack node of the cells has a DC path. The search must not take one even where
+it would help an operating point: with the band table's former 10 Gohm in the search, nbf sat
+0.73 mV low through its 10 Mohm filter resistor, and the ring run in lock at the vctl that
+search gave ran 0.7 to 0.8 % fast at typical (development runs of this bench).
 
 Sources
 -------
@@ -115,8 +98,9 @@ inside the lock range. The bench prints each source's share at each ratio
 (``share_ring_r14_ps`` and so on), and within the header and bias sources the shares of
 groups of devices: the 15 ramp resistors (``ramp_resistors``), the cells' pass and bypass
 switches (``cell_switches``), the cells' sinks (``cell_sinks``), the DAC's copy of nbf
-(``dac_copy``), the nbr mirror (``nbr_mirror``) and the nbf filter resistor
-(``nbf_filter``).
+(``dac_copy``), the nbr mirror (``nbr_mirror``), the nbf filter resistor
+(``nbf_filter``), the header diode (``header_diode``, Nhd) and the base device
+(``base_device``, Nbase).
 
 Ring
 ~~~~
@@ -296,38 +280,38 @@ Lock point and loop from the same runs. Codes are the search's trials, Offset th
 frequency in lock against ratio x 250 MHz (ppm), Kvco the vctl step's slope (GHz/V), Icp the
 pump sweep at the lock vctl (uA), BW the closed-loop bandwidth of the reference transfer
 (MHz), the two df/dI the slopes at itune and nbr (GHz/mA), h_rms the rms sensitivity
-(rad/fC), Kick the distinct kick phases, Ring the ring runs made, Current the vco and vtoi
-supply (mA) and the last column the supply that would bring the ring stages' share to 2 ps
-(mA), scaling every ring device and its current alike:
+(rad/fC), Kick the distinct kick phases, Ring the ring runs made and Current the vco and vtoi
+supply (mA). The current for the ring stages' 2 ps, which these runs printed for the whole
+supply, is now taken for the ring core alone (section Ring core):
 
-=========  =====  =========  ====  ========  ======  ====  =====  ====  =====  =====  ======  ====  ====  =======  ========
-Corner     Ratio  Codes      Band  vctl (V)  Offset  Kvco  Icp    BW    df/dI  df/dI  h_rms   Kick  Ring  Current  For 2 ps
-=========  =====  =========  ====  ========  ======  ====  =====  ====  =====  =====  ======  ====  ====  =======  ========
-typical    14     8 4 2 3    3     0.3175    -855    1.88  18.07  4.65  -3.75  3.55   0.0504  32    1     2.72     16.2
-typical    16     8 4 6 5    5     0.3800    -1173   1.81  20.34  4.42  -3.64  3.51   0.0517  32    1     2.93     16.2
-typical    18     8 4 6 7    8     0.3466    -1654   1.79  23.08  4.40  -3.53  3.42   0.0521  25    1     3.19     15.2
-slow       14     8 4 2 3    3     0.3567    -790    1.62  15.13  3.98  -4.28  3.89   0.0579  32    1     2.28     20.9
-slow       16     8 4 6 5    6     0.3393    -1384   1.56  17.35  3.86  -4.11  3.80   0.0586  25    1     2.49     19.8
-slow       18     8 12 10 9  9     0.3358    -1730   1.50  19.48  3.72  -3.93  3.68   0.0592  27    1     2.71     19.2
-fast       14     8 4 2 3    3     0.3200    -761    2.06  21.98  4.94  -3.13  3.03   0.0409  32    1     3.33     12.8
-fast       16     8 4 6 5    5     0.3676    -1194   2.02  24.88  4.80  -3.08  2.94   0.0415  25    1     3.58     12.2
-fast       18     8 4 6 7    8     0.3220    -1583   1.98  28.18  4.72  -3.02  2.92   0.0428  25    1     3.90     12.3
-slow_cold  14     8 4 2 3    3     0.3969    -745    1.54  14.68  3.69  -4.11  4.12   0.0658  27    1     2.27     21.0
-slow_cold  16     8 4 6 7    6     0.3885    -1556   1.56  16.80  3.74  -3.99  4.06   0.0656  25    1     2.48     18.8
-slow_cold  18     8 12 10 9  9     0.3899    -2077   1.52  18.86  3.65  -3.85  3.93   0.0657  32    1     2.70     17.9
-fast_hot   14     8 4 2 1    1     0.2860    -445    1.99  22.31  4.85  -3.58  3.24   0.0434  27    1     3.09     16.3
-fast_hot   16     8 4 2 3    3     0.3143    -642    1.99  25.29  4.81  -3.48  3.14   0.0441  27    1     3.33     15.2
-fast_hot   18     8 4 6 5    5     0.3488    -911    1.94  28.19  4.64  -3.38  3.11   0.0449  32    1     3.57     14.8
-=========  =====  =========  ====  ========  ======  ====  =====  ====  =====  =====  ======  ====  ====  =======  ========
+=========  =====  =========  ====  ========  ======  ====  =====  ====  =====  =====  ======  ====  ====  =======
+Corner     Ratio  Codes      Band  vctl (V)  Offset  Kvco  Icp    BW    df/dI  df/dI  h_rms   Kick  Ring  Current
+=========  =====  =========  ====  ========  ======  ====  =====  ====  =====  =====  ======  ====  ====  =======
+typical    14     8 4 2 3    3     0.3175    -855    1.88  18.07  4.65  -3.75  3.55   0.0504  32    1     2.72
+typical    16     8 4 6 5    5     0.3800    -1173   1.81  20.34  4.42  -3.64  3.51   0.0517  32    1     2.93
+typical    18     8 4 6 7    8     0.3466    -1654   1.79  23.08  4.40  -3.53  3.42   0.0521  25    1     3.19
+slow       14     8 4 2 3    3     0.3567    -790    1.62  15.13  3.98  -4.28  3.89   0.0579  32    1     2.28
+slow       16     8 4 6 5    6     0.3393    -1384   1.56  17.35  3.86  -4.11  3.80   0.0586  25    1     2.49
+slow       18     8 12 10 9  9     0.3358    -1730   1.50  19.48  3.72  -3.93  3.68   0.0592  27    1     2.71
+fast       14     8 4 2 3    3     0.3200    -761    2.06  21.98  4.94  -3.13  3.03   0.0409  32    1     3.33
+fast       16     8 4 6 5    5     0.3676    -1194   2.02  24.88  4.80  -3.08  2.94   0.0415  25    1     3.58
+fast       18     8 4 6 7    8     0.3220    -1583   1.98  28.18  4.72  -3.02  2.92   0.0428  25    1     3.90
+slow_cold  14     8 4 2 3    3     0.3969    -745    1.54  14.68  3.69  -4.11  4.12   0.0658  27    1     2.27
+slow_cold  16     8 4 6 7    6     0.3885    -1556   1.56  16.80  3.74  -3.99  4.06   0.0656  25    1     2.48
+slow_cold  18     8 12 10 9  9     0.3899    -2077   1.52  18.86  3.65  -3.85  3.93   0.0657  32    1     2.70
+fast_hot   14     8 4 2 1    1     0.2860    -445    1.99  22.31  4.85  -3.58  3.24   0.0434  27    1     3.09
+fast_hot   16     8 4 2 3    3     0.3143    -642    1.99  25.29  4.81  -3.48  3.14   0.0441  27    1     3.33
+fast_hot   18     8 4 6 5    5     0.3488    -911    1.94  28.19  4.64  -3.38  3.11   0.0449  32    1     3.57
+=========  =====  =========  ====  ========  ======  ====  =====  ====  =====  =====  ======  ====  ====  =======
 
 Where the search's last trial is below the band picked, the check moved the code up by one
 (at typical ratio 18, code 7 counted more than 3 counts short, so band 8). The ring in lock
 runs 0.04 to 0.21 % below its target at the band run's vctl, because with slow high each
-enabled cell's gate sits 0.3 to 0.5 mV below nbd (Drop, below). At typical 0.26 mV of that is
-the deck's shunt (section Lock point). In lock the loop would take the offset up with 1 to
-6 mV more vctl. The Kvco of the vctl step (1.78 to 1.88 GHz/V at typical) is a local slope and
-lies near the blocks bench's spans over the window (1.64 to 1.87 GHz/V at typical, CI run of
-commit 6812d76).
+enabled cell's gate sits 0.3 to 0.5 mV below nbd (Drop, below). These runs still shunted the
+oscillator decks with 300 Gohm, which gave 0.26 mV of that at typical. In lock the loop would
+take the offset up with 1 to 6 mV more vctl. The Kvco of the vctl step (1.78 to 1.88 GHz/V
+at typical) is a local slope and lies near the blocks bench's spans over the window (1.64 to
+1.87 GHz/V at typical, CI run of commit 6812d76).
 
 Measured inputs and CPU seconds of the same runs. Preset is the level at which preset holds
 vctl, R, C1 and C2 are the filter run's, Pulse is the PFD's reset pulse, Edge the logic stage
@@ -357,6 +341,46 @@ the outputs, which the loop's high-pass leaves alone above about 5 MHz. The ramp
 sit on each enabled cell's gate behind 100 Mohm and 0.1 pF (16 kHz), so their noise is flat
 up to there and falls as 1/f^2 above it, and as phase noise it peaks near 100 kHz inside the
 loop's bandwidth.
+
+Ring core
+~~~~~~~~~
+
+The ring core is the ring's own sources, switches and latches, the devices of the eight ring
+nodes' stages, and its noise is the ring source (``share_ring_rNN_ps``). It draws little of
+the oscillator's supply (0.31 of 2.73 mA at typical, ratio 14). The header diode, the nbr and DAC copies and vtoi draw the rest, and
+their noise is counted in the header and vtoi sources, not in the ring's. The ring run
+therefore saves the drain currents of every stage's main and latch sources (Nsp and Nlp from
+vdd, Nsn and Nln to vss), through which all of the core's current flows, and averages their
+sum over the whole periods of the window before the steps (``ring_core_rNN_ma``). The core
+draws current on its edges only, so what it takes from vdd and what it returns to vss must
+agree within 3 %, or the bench fails. In the run below they agree within 0.1 %.
+
+Scaling every core device and its current by m at the same frequency divides the ring
+stages' phase noise by m, so their share falls as 1/sqrt(m). The core current that brings the
+share to 2 ps is then I_core (share / 2 ps)^2 (``ring_core_for_2ps_rNN_ma``). At ratio 14,
+for example, the stages give 4.96 ps with 0.310 mA, so 2 ps needs 0.310 x (4.96 / 2)^2 =
+1.90 mA. The header current need not grow with the core, because the header's mirror ratio
+can be raised to feed it, and the bias path's noise then stays where it is.
+
+The figures below come from one run of the noise bench at typical on the uncommitted work of
+today's tree (``signoff sim signoff/fabricpll.toml noise --corner typical``, schematic), an
+estimate from simulated sensitivities and device noise. Jitter and shares are in ps rms at
+the outputs and currents in mA. Supply is the vco and vtoi supply
+(``vco_vtoi_supply_rNN_ma``):
+
+=====  ===========  =====  ====  ============  ===========  ======  =========  ========
+Ratio  Band (vctl)  Total  Ring  Header diode  Base device  Supply  Ring core  For 2 ps
+=====  ===========  =====  ====  ============  ===========  ======  =========  ========
+14     3 (0.317)    7.12*  4.96  1.92          1.87         2.73    0.310      1.90
+16     5 (0.380)    6.83   4.64  1.75          1.61         2.93    0.350      1.88
+18     8 (0.346)    6.65   4.33  1.60          1.41         3.19    0.390      1.83
+=====  ===========  =====  ====  ============  ===========  ======  =========  ========
+
+No jitter figure depends on the core current, and the total at ratio 14 matches the 7.12 ps
+of the whole CI run of commit e4562d1. At ratio 14 the header source's 4.49 ps holds the
+ramp resistors' 2.94 ps, the header diode's 1.92 ps, the nbr mirror's 1.92 ps and the base
+device's 1.87 ps. The run printed 205 CPU seconds (``cpu_seconds``, 51 to 59 s for each
+ratio's ring, stage and header runs), against 474 s inside that CI run on a loaded machine.
 
 What changed from the searching state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -413,13 +437,15 @@ Findings
 
 In lock the estimate is 1.5 to 2.1 times the 4 ps rows at every corner and ratio. The
 largest source is the ring stages (3.6 to 6.1 ps), then the band cells' ramp resistors (2.1
-to 4.1 ps), vtoi (1.3 to 2.9 ps) and the nbr mirror (1.4 to 2.3 ps). The ring stages alone
-miss their 2 ps share, and bringing them to it by current alone needs 12 to 21 mA of vco and
-vtoi supply against the 2.3 to 3.9 mA drawn today (last column of the lock table). The ramp
-resistors' density on the gates goes as R below their 16 kHz corner and as 1/(R C^2) above
-it, so a capacitor ten times larger with a resistor ten times smaller keeps the corner and
-lowers their density ten times and their share about three times. These changes are the
-oscillator's rework for jitter, which this bench does not make.
+to 4.1 ps), vtoi (1.3 to 2.9 ps) and the nbr mirror (1.4 to 2.3 ps). At typical the header
+diode (1.6 to 1.9 ps) and the base device (1.4 to 1.9 ps) come close behind the nbr mirror.
+The ring stages alone miss their 2 ps share. At typical the ring core would need 1.8 to
+1.9 mA for it, against the 0.31 to 0.39 mA it draws today, with the header, copies and vtoi
+left as they are (section Ring core). The ramp resistors' density on the gates goes as R
+below their 16 kHz corner and as 1/(R C^2) above it, so a capacitor ten times larger with a
+resistor ten times smaller keeps the corner and lowers their density ten times and their
+share about three times. These changes are the oscillator's rework for jitter, which this
+bench does not make.
 
 Earlier estimate
 ----------------
@@ -597,7 +623,8 @@ Failures
    * - At slow_cold the search runs stopped with "Timestep too small" at the first point
      - With the project's 1 Tohm shunt the operating point was not solved, even from node sets
        taken from a 10 Gohm solution
-     - The bench's oscillator decks take 300 Gohm (Lock point)
+     - Every stack node of the cells was given a DC path, and the oscillator decks now
+       converge there without a shunt (Lock point)
    * - At fast_hot the search stopped with no frequency for code 0 at ratio 14
      - Every trial ran fast, so the check counted code 0, which no search run had measured
      - The check measures the kept codes it lacks before it counts
@@ -613,8 +640,8 @@ What was not run
   under 0.1 ps at every corner, so a factor of several would not change the total.
 - The divider's tail noise through the unfiltered nb is not counted.
 - The reference is taken as noiseless.
-- The pump noise and pulse runs shunt every node with 10 Gohm, as the pump's own decks do.
-  The effect of the oscillator decks' 300 Gohm was measured at typical only (Lock point).
+- The ring core current and the current that brings the ring stages to 2 ps were measured at
+  typical only (section Ring core).
 - The bench has not yet run inside a whole CI run. Its CPU figures come from the runs above,
   made beside four to seven other runs.
 - The sensitivity's spline error (within 3 % of 96 kicks) was checked at typical, ratio 18,

@@ -318,6 +318,82 @@ def test_ring_run_that_stops_early_fails():
         isf.sensitivities(edges, schedule["windows"], stop)
 
 
+# Ring core current
+
+CORE_PERIOD = 0.3e-9
+CORE_WINDOW = (0.1e-9, 0.5e-9)
+
+
+def core_run(drawn=0.3e-3, returned=0.3e-3):
+    """Core currents drawn on edges, a mean of drawn from vdd and of returned to vss."""
+    t = np.arange(0.0, 0.6e-9, 0.1e-12)
+    wave = 1 + np.cos(2 * np.pi * t / CORE_PERIOD)
+    return {"time": t, "core_vdd": drawn * wave, "core_vss": returned * np.roll(wave, 1500)}
+
+
+def test_ring_core_current_is_read_over_whole_periods():
+    columns = core_run()
+
+    assert isf.core_current(columns, CORE_WINDOW, CORE_PERIOD) == pytest.approx(0.3e-3, rel=1e-3)
+    # the whole window holds 1.33 periods and reads a fifth low
+    assert noise.measure.mean(columns["time"], columns["core_vdd"], *CORE_WINDOW) < 0.25e-3
+    assert isf.core_current(core_run(0.6e-3, 0.6e-3), CORE_WINDOW, CORE_PERIOD) == pytest.approx(0.6e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("drawn, returned", [(0.3e-3, 0.15e-3), (0.15e-3, 0.3e-3), (0.3e-3, 0.32e-3)])
+def test_ring_core_that_returns_another_current_fails(drawn, returned):
+    with pytest.raises(NoiseError, match="returns"):
+        isf.core_current(core_run(drawn, returned), CORE_WINDOW, CORE_PERIOD)
+
+
+def test_ring_core_current_of_the_wrong_sign_or_not_finite_fails():
+    with pytest.raises(NoiseError, match="draws"):
+        isf.core_current(core_run(-0.3e-3, -0.3e-3), CORE_WINDOW, CORE_PERIOD)
+    columns = core_run()
+    columns["core_vdd"][2000] = np.nan
+    with pytest.raises(NoiseError, match="ring core current: waveform holds non-finite"):
+        isf.core_current(columns, CORE_WINDOW, CORE_PERIOD)
+
+
+@pytest.mark.parametrize("window, period, message", [
+    (CORE_WINDOW, 0.5e-9, "no whole period"), (CORE_WINDOW, float("nan"), "without a period"),
+    ((0.3e-9, 0.7e-9), CORE_PERIOD, "does not cover")])
+def test_ring_core_current_without_a_whole_period_in_the_run_fails(window, period, message):
+    with pytest.raises(NoiseError, match=message):
+        isf.core_current(core_run(), window, period)
+
+
+def cell_devices(name):
+    """(instance, drain, gate, source) of every FinFET of one subcircuit of the oscillator cell."""
+    text = (Path(__file__).resolve().parent.parent / "cells" / "vco.sp").read_text()
+    body = text.split(f".subckt {name} ")[1].split(f".ends {name}")[0]
+    return [tuple(line.split()[:4]) for line in body.splitlines() if line.lower().startswith("n")]
+
+
+@pytest.mark.parametrize("stage", ["vco_half", "vco_kicked"])
+def test_core_sources_are_every_supply_path_of_a_stage(stage):
+    devices = cell_devices(stage)
+    found = {"vdd": {device.lower() for device, drain, _, source in devices if "vdd" in (drain, source)},
+             "vss": {device.lower() for device, drain, _, source in devices if "vss" in (drain, source)}}
+
+    assert found == {side: set(names) for side, names in isf.CORE_SOURCES.items()}
+
+
+def test_ring_deck_sums_every_core_source_of_the_eight_nodes(typical):
+    deck, _ = isf.ring_deck(7, 0.35, 0.7, 4.2e9)
+    lets = {line.split()[1]: line for line in deck.splitlines() if line.startswith("let ")}
+
+    for side, sign in (("vdd", "-("), ("vss", "@")):
+        line = lets[isf.COLUMNS[f"core_{side}"]]
+        assert line.split("= ", 1)[1].startswith(sign)
+        assert line.count("[ids]") == 16
+        for node in isf.RING_NODES:
+            for device in isf.CORE_SOURCES[side]:
+                assert f"@n.xvco.x{node}.{device}[ids]" in line
+    assert all(name in deck.split("save all", 1)[1].split("\n", 1)[0]
+               for name in isf.core_devices("vdd") + isf.core_devices("vss"))
+
+
 @pytest.mark.parametrize("offset", [-0.002, 0.0, 0.002])
 def test_kick_plan_covers_the_cycle_near_the_planned_rate(offset):
     schedule = isf.plan(4.5e9)
@@ -499,6 +575,28 @@ def test_resistor_source_is_four_k_t_r_through_its_transfer():
     assert sources["resistor"][0] == "resistor"
     assert sources["resistor"][1] == pytest.approx(np.full_like(F, 4 * noise.BOLTZMANN * 298.15 * 8.5e3))
 
+
+
+# Ring core current for the ring stages' 2 ps
+
+def core_entry(share, core=0.29e-3):
+    return {"shares": {"ring": share}, "ring": {"core_a": core, "supply_a": 2.725e-3}}
+
+
+def test_ring_core_for_two_ps_scales_the_core_alone_as_the_share_squared():
+    assert noise.ring_core_for(core_entry(4e-12)) == pytest.approx(4 * 0.29e-3)
+    assert noise.ring_core_for(core_entry(8e-12)) == pytest.approx(16 * 0.29e-3)
+    assert noise.ring_core_for(core_entry(1e-12)) == pytest.approx(0.25 * 0.29e-3)
+    assert noise.ring_core_for(core_entry(4e-12, 0.58e-3)) == pytest.approx(8 * 0.29e-3)
+
+
+@pytest.mark.parametrize("entry", [
+    {"shares": {"ring": 4e-12}, "ring": {"supply_a": 2.725e-3}}, core_entry(4e-12, float("nan")),
+    core_entry(4e-12, 0.0), core_entry(4e-12, -0.29e-3), core_entry(4e-12, None),
+    core_entry(float("nan")), core_entry(0.0)])
+def test_ring_core_for_without_a_valid_current_or_share_fails(entry):
+    with pytest.raises(NoiseError):
+        noise.ring_core_for(entry)
 
 # Worst ratio
 

@@ -1,5 +1,6 @@
 """Ring oscillator noise sources: impulse sensitivity from charge kicks, device noise from .noise."""
 
+import math
 import resource
 from pathlib import Path
 
@@ -44,7 +45,14 @@ RING_NODES = tuple(f"{side}{k}" for side in ("ra", "rb") for k in range(1, 5))
 EDGE_NODES = RING_NODES + ("op",)
 COLUMNS = {"op": "v(op)", **{node: f"v(xvco.{node})" for node in RING_NODES},
            "itune": "v(itune)", "nbr": "v(xvco.nbr)", "supply": "i(vddo)",
-           "nbd": "v(xvco.xdac.nbd)", "gate": "v(xvco.xdac.xcell1.g)"}
+           "nbd": "v(xvco.xdac.nbd)", "gate": "v(xvco.xdac.xcell1.g)",
+           "core_vdd": "ring_core_vdd", "core_vss": "ring_core_vss"}
+
+# ring core supply path: every stage's main and latch sources
+CORE_SOURCES = {"vdd": ("nsp", "nlp"), "vss": ("nsn", "nln")}
+# The core draws its current on edges alone, so what it takes from vdd and returns to vss
+# over whole periods must agree. A wider gap means a current path the sum has missed.
+CORE_BALANCE = 0.03
 
 
 class NoiseError(RuntimeError):
@@ -100,6 +108,11 @@ def oscillator_lines(band, vctl_source, vdd, slow=True, supply="vddo"):
             *bands.load_text()]
 
 
+def core_devices(side):
+    """Drain current vectors of the ring core's sources on one side (vdd or vss)."""
+    return [f"@n.xvco.x{node}.{device}[ids]" for node in RING_NODES for device in CORE_SOURCES[side]]
+
+
 def ring_deck(band, vctl, vdd, frequency):
     schedule = plan(frequency)
     state = bands.start_state(vdd)
@@ -115,7 +128,11 @@ def ring_deck(band, vctl, vdd, frequency):
              f"inbr 0 xvco.nbr pwl({step_wave(nbr_at, NBR_STEP)})",
              ".ic " + " ".join(f"v(xvco.{node})={value:.4g}" for node, value in state.items()),
              ".control", spice.WRDATA_SETUP.strip(),
+             "save all " + " ".join(core_devices("vdd") + core_devices("vss")),
              f"tran 0.5p {schedule['stop'] + 0.05e-9:.6e} 0 {MAX_STEP:.3g}",
+             # pmos drain current is negative out of the supply
+             f"let {COLUMNS['core_vdd']} = -(" + " + ".join(core_devices("vdd")) + ")",
+             f"let {COLUMNS['core_vss']} = " + " + ".join(core_devices("vss")),
              "wrdata ring.txt " + " ".join(COLUMNS.values()),
              ".endc", ".end"]
     return "\n".join(line for line in lines if line) + "\n", schedule
@@ -307,6 +324,37 @@ def sensitivities(edges, windows, stop):
     base, itune, nbr, vctl = (window_frequency(edges, window) for window in windows)
     return {"frequency": base, "itune": (itune - base) / ITUNE_STEP,
             "nbr": (nbr - itune) / NBR_STEP, "vctl": (vctl - nbr) / VCTL_STEP}
+
+
+# ---------------------------------------------------------------- ring core current
+
+def core_current(columns, window, period):
+    """Mean current (A) that the ring core draws from vdd over the whole periods inside window.
+
+    The core draws on edges alone, so a part period would read it high or low.
+    """
+    start, stop = window
+    if not (math.isfinite(period) and period > 0):
+        raise NoiseError(f"no ring core current without a period ({period!r} s)")
+    count = math.floor((stop - start) / period * (1 + 1e-9))
+    if count < 1:
+        raise NoiseError(f"the window of {(stop - start) * 1e9:.3f} ns holds no whole period "
+                         f"of {period * 1e9:.3f} ns")
+    end = start + count * period
+    t = columns["time"]
+    if t[0] > start or t[-1] < end:
+        raise NoiseError(f"the ring run does not cover {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+    try:
+        drawn = measure.mean(t, columns["core_vdd"], start, end)
+        returned = measure.mean(t, columns["core_vss"], start, end)
+    except measure.MeasureError as error:
+        raise NoiseError(f"the ring core current: {error}") from None
+    if not (math.isfinite(drawn) and math.isfinite(returned) and drawn > 0 and returned > 0):
+        raise NoiseError(f"the ring core draws {drawn!r} A from vdd and returns {returned!r} A to vss")
+    if abs(drawn - returned) > CORE_BALANCE * max(drawn, returned):
+        raise NoiseError(f"the ring core draws {drawn * 1e3:.4f} mA from vdd but returns "
+                         f"{returned * 1e3:.4f} mA to vss")
+    return drawn
 
 
 # ---------------------------------------------------------------- device noise
@@ -532,6 +580,8 @@ DEVICE_GROUPS = {
     "cell_switches": tuple(f"n.xvco.xdac.xcell{cell}.{device}" for cell in range(1, 16) for device in ("npass", "nbyp")),
     "ramp_resistors": tuple(f"r.xvco.xdac.xcell{cell}.rramp" for cell in range(1, 16)),
     "cell_sinks": tuple(f"n.xvco.xdac.xcell{cell}.ncell" for cell in range(1, 16)),
+    "header_diode": ("n.xvco.nhd",),
+    "base_device": ("n.xvco.nbase",),
 }
 
 
@@ -616,10 +666,12 @@ def ring_analysis(folder, frequency, vdd, strict=False):
     if strict and (count < GOOD_KICKS or gap > GOOD_GAP):
         raise KickGapError(f"{count} distinct kick phases, widest gap {gap:.3f} of a cycle", slopes["frequency"])
     supply = -measure.mean(columns["time"], columns["supply"], *schedule["windows"][0])
+    core = core_current(columns, schedule["windows"][0], 1.0 / slopes["frequency"])
     # the first band cell's gate sits behind its ramp resistor while slow is high
     drop = measure.mean(columns["time"], columns["nbd"] - columns["gate"], *schedule["windows"][0])
     return {"schedule": schedule, "columns": columns, "slopes": slopes, "kick_phases": phases,
-            "kick_shifts": shifts, "isf": table, "period": period, "supply_a": supply, "ramp_drop_v": drop}
+            "kick_shifts": shifts, "isf": table, "period": period, "supply_a": supply, "core_a": core,
+            "ramp_drop_v": drop}
 
 
 def measure_ring(folder, band, vctl, frequency, offsets):
@@ -666,6 +718,7 @@ def analyse_ring(folder, band, vctl, offsets, analysis=None):
             "slopes": slopes, "kick_phases": analysis["kick_phases"], "kick_shifts": shifts,
             "isf": analysis["isf"], "isf_rms": isf_rms(analysis["isf"]), "isf_dc": isf_dc(analysis["isf"]),
             "largest_shift_s": float(np.max(np.abs(shifts)) * KICK_CHARGE / (2 * np.pi) * analysis["period"]),
-            "supply_a": analysis["supply_a"], "ramp_drop_v": analysis["ramp_drop_v"], "vdd": vdd, "ring": ring,
+            "supply_a": analysis["supply_a"], "core_a": analysis["core_a"], "ramp_drop_v": analysis["ramp_drop_v"],
+            "vdd": vdd, "ring": ring,
             "coverage": coverage(analysis["isf"]), "attempts": analysis.get("attempts", 1),
             "header": header_phase_noise(devices), "devices": group_phase_noise(devices)}

@@ -554,15 +554,20 @@ def estimate(folder, ratios=RATIOS, offsets=OFFSETS):
             "pulse_widths": widths, "filter": filter_rc, "edge_sigma": edge_sigma}
 
 
-def ring_current_for(entry):
-    """Supply current (A) of vco and vtoi that would bring the ring stages' share to RING_SHARE_PS.
+def ring_core_for(entry):
+    """Ring core current (A) that would bring the ring stages' share to RING_SHARE_PS.
 
-    Scaling every ring device and its current by m leaves the frequency and divides the
-    ring's phase noise by m, so its share goes as 1/sqrt(m).
+    Scaling every core device and its current by m at the same frequency divides the
+    stages' phase noise by m, so their share goes as 1/sqrt(m). The header, the nbr and DAC
+    copies and vtoi are left as they are, because they set noise of their own.
     """
-    share = entry["shares"]["ring"] * 1e12
-    factor = max(1.0, (share / RING_SHARE_PS) ** 2)
-    return entry["ring"]["supply_a"] * factor
+    share = entry["shares"]["ring"]
+    current = entry["ring"].get("core_a")
+    if not (isinstance(current, (int, float)) and math.isfinite(current) and current > 0):
+        raise NoiseError(f"the ring run gives no ring core current ({current!r})")
+    if not (math.isfinite(share) and share > 0):
+        raise NoiseError(f"the ring stages have no share to scale ({share!r} s)")
+    return current * (share / (RING_SHARE_PS * 1e-12)) ** 2
 
 
 def figures(result):
@@ -594,8 +599,10 @@ def figures(result):
         lines[f"kick_phases_{tag}"] = ring["coverage"][0]
         lines[f"kick_gap_{tag}_cycles"] = ring["coverage"][1]
         lines[f"ring_runs_{tag}"] = ring["attempts"]
-        lines[f"ring_current_{tag}_ma"] = ring["supply_a"] * 1e3
-        lines[f"ring_current_for_share_{tag}_ma"] = ring_current_for(entry) * 1e3
+        core_for = ring_core_for(entry)
+        lines[f"vco_vtoi_supply_{tag}_ma"] = ring["supply_a"] * 1e3
+        lines[f"ring_core_{tag}_ma"] = ring["core_a"] * 1e3
+        lines[f"ring_core_for_{RING_SHARE_PS:g}ps_{tag}_ma"] = core_for * 1e3
         lines[f"ramp_drop_{tag}_mv"] = ring["ramp_drop_v"] * 1e3
         for part, seconds in ring["cpu"].items():
             lines[f"cpu_ring_{part}_{tag}_s"] = seconds
