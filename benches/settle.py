@@ -65,7 +65,6 @@ def main():
     print(f"lock_error_ps = {out['lock_error_ps']:.3f}")
     print(f"freq_error_ppm = {out['freq_error_ppm']:.3f}")
     print(f"fb_freq_error_ppm = {out['fb_freq_error_ppm']:.3f}")
-    print(f"static_phase_ps = {out['static_phase_ps']:.3f}")
     print(f"last_error_above_20ps_ns = {out['settled_ns']:.1f}")
     print(f"final_vctl_v = {result['wave']['v(vctl)'][-1]:.5f}")
     print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
@@ -77,6 +76,31 @@ def main():
         for line in timedomain.comparison_lines(model, settle.RATIO, band, result["lock_vctl"], out["errors"]):
             print(line)
         print(f"model_cpu_s = {sum(model_cpu.values()):.0f}")
+
+        # Static phase from a short run started where the model settles, since the
+        # settling run's last cycles still carry the tail of its 100 ps step.
+        try:
+            state = settle.settled_state(model, band, result["lock_vctl"], out["errors"][0])
+        except settle.SettleError as error:
+            print(f"static phase unmeasured: {error}")
+        else:
+            print(f"model_settled_vctl_v = {state['vctl']:.6f}")
+            print(f"model_settled_c1_v = {state['zero']:.6f}")
+            print(f"model_static_phase_ps = {state['static_phase'] * 1e12:.3f}")
+            print(f"model_static_phase_change_ps = {state['change'] * 1e12:.4f}")
+            state["start_vctl"], state["start_zero"] = settle.state_before(model, state["vctl"], state["zero"],
+                                                                           settle.LOCK_FIRST)
+            held = settle.held_transient(folder / "held", fit["law"], result["probe"], state,
+                                         step=result["step"],
+                                         fallback=None if result["stopped"] else settle.FALLBACK_STEP)
+            print(f"held_time_step_ps = {held['step'] * 1e12:.2f}")
+            print(f"held_run_cycles = {settle.HELD_CYCLES}")
+            held_out = settle.held_figures(held["wave"])
+            for line in settle.static_phase_lines(held_out):
+                print(line)
+            print(f"held_run_cpu_seconds = {held['cpu_seconds']:.0f}")
+    else:
+        print("static phase unmeasured: the midpoint start has no settled model state to start from")
     print(f"cpu_seconds = {settle.cpu_since(started):.0f}")
     settle.plot(result["wave"], out, args.plot or folder / "settle-transient.png", spice.corner_name(),
                 args.start)

@@ -8,11 +8,12 @@ outputs, 250 MHz reference) with the oscillator, the quadrature divider and the 
 behavioural and every other block on transistors from ``cells/``. The behavioural blocks
 are fitted to the transistor oscillator at the same corner inside the same bench run,
 since benches share no results. The run starts from preset codes and voltages with a
-100 ps phase error and lasts just over 1 us. Every figure on this page comes from such a
-settling run (behavioural oscillator and dividers, the rest schematic), made by the settle
-bench at the corner named.
+100 ps phase error and lasts just over 1 us. Static phase is read from a second, short
+run that starts where the loop model fitted in the same bench run settles. Every figure on
+this page comes from such runs (behavioural oscillator and dividers, the rest schematic),
+made by the settle bench at the corner named.
 
-One bench run makes five ngspice runs:
+One bench run makes these ngspice runs:
 
 =============  ====================================================================  ==========
 Run            What it holds                                                         Length
@@ -25,6 +26,9 @@ curve          DC sweep of vctl into bias, vtoi and the behavioural oscillator  
                                                                                      0.52 V
 probe          the settling deck with preset held high                               10.5 ns
 settling run   the settling deck from its start                                      1.03 us
+model          ``fabricpll.model.fit.measure_lock_band``: the pump's currents, the   5 short
+               PFD and the filter on transistors, for the per-cycle model            runs
+held run       the settling deck from the model's settled state, no phase step       0.12 us
 =============  ====================================================================  ==========
 
 The fit
@@ -128,7 +132,7 @@ Lock start
   settling run for at least 1 us. A 192-cycle run (0.77 us) was tried after the
   clean-clone spec run of commit ee4e103 (``signoff run --only spec``), whose waveforms,
   read again over the 16 cycles ending at cycle 192, gave at most 1.25 ps of edge error
-  and 1.07 ps of static phase at typical, slow and fast, and it ran in the CI runs of
+  and a mean edge error of 1.07 ps at typical, slow and fast, and it ran in the CI runs of
   commits e97780e to 9d4fae2; it was undone because it fell short of that 1 us.
 
 Preset-midpoint start
@@ -146,37 +150,139 @@ deck works into a header that holds still. A first lock start, with vctl from th
 through the probe's frequency, was 2.5 mV high. In its 21-cycle test run the edge error
 went through zero at 52 ns and on to -41 ps, about 1700 ppm fast.
 
+Static phase
+------------
+
+The settling run can't give static phase. Its last 16 cycles still carry the tail of the
+100 ps step along the loop's slow pole, and that tail cancels part of the offset. In the
+typical run below, the settling run's mean edge error over those cycles is 0.911 ps (read
+again from its waveform, since the bench no longer prints it). The model reads 0.657 ps over
+the same cycles and 2.210 ps once it has settled, and the held run measures 2.271 ps.
+
+So the bench runs the per-cycle model (``fabricpll.model.timedomain``), fitted to the
+pump, PFD and filter in the same bench run, from the settling run's own start (the lock
+value of vctl and its measured first edge error) for 4000 reference cycles (16 us). The
+model counts as settled when its mean edge error over the last 16 cycles lies within
+0.01 ps of the same mean 2000 cycles earlier. Its vctl and C1's node (``xlpf.zero``) at
+the last reference edge are then run back through the filter over the 3 ns before the
+deck's first reference edge, with only the pump's leak flowing, so the deck reaches its
+first edge in the model's state. At typical the two nodes differ from the lock value by
+less than a microvolt.
+
+The held run is the lock start's deck with those two values in its ``.ic`` and with no
+phase step. The integrator's phase is placed from the same probe so that the first fbb
+edge comes the model's static phase after the first refb edge. It runs 30 reference cycles
+(0.12 us), and the bench judges the last 16.
+
+A run that starts off its settled state shows it as a drift. A straight line is fitted to
+the window's 16 edge errors, and its rise across the window is printed as
+``static_phase_drift_ps``. Static phase is measured only when that drift is 0.3 ps or less
+either way, a tenth of the row. Otherwise, and also when the model does not settle or the bench runs
+the midpoint start, the bench prints no ``static_phase_ps`` and prints a line that says
+static phase is unmeasured and why.
+
+The length was chosen from two development runs of the held run at typical, made with the
+bench's own functions outside signoff on the same tree (model from that tree's fit, the
+model's static phase 2.210 ps, band 5, 20 ps step):
+
+=========================  ===============  ===============
+Figure                     30 cycles        64 cycles
+=========================  ===============  ===============
+First edge error           2.121 ps         2.121 ps
+Mean edge error, last 16   2.271 ps         2.339 ps
+Drift across the window    0.097 ps         0.005 ps
+CPU, held run              38 s             80 s
+=========================  ===============  ===============
+
+The error starts 0.09 ps short of the model's offset, which is the probe's placement, and
+then rises by about 0.2 ps to the circuit's own offset over some 25 cycles. vctl and C1
+stayed within 10 uV of their start in both runs. 30 cycles read 0.07 ps below the longer
+run, well inside the row, for half the CPU.
+
+The model's offset is close to the circuit's at typical and fast (2.210 against 2.271 ps,
+1.694 against 1.703 ps) but not at slow, where the model settles at 2.456 ps and the circuit
+at about 0.75 ps. The held run at slow therefore starts 1.6 ps high and falls to 0.74 to
+0.76 ps over its last 8 cycles, pulling vctl down by 90 uV and C1's node by 8 uV on the way.
+Its window still holds the end of that fall, so it reads 0.802 ps with a drift of
+-0.206 ps, inside the 0.3 ps rule. The same run has the largest model error of the three
+corners (3.98 %). A longer held run or a better model of the pump and PFD at slow would
+take that residue out.
+
 Figures
 -------
 
 All edge times are the vdd/2 crossings of the buffered reference (refb) and the buffered
 feedback (fbb), the two PFD inputs. An edge error is fbb minus refb, positive when fb is
-late. The last 16 reference cycles of the run are the window.
+late. The last 16 reference cycles of a run are its window.
 
-=========================  =========================================================  ===================
-Figure                     Meaning                                                    Row
-=========================  =========================================================  ===================
-lock_error_ps              largest edge error magnitude in the window                 at most 20
-freq_error_ppm             oscillator frequency against 16 x 250 MHz, from the        at most 100
-                           phase gained between the window's first and last
-                           reference edge, magnitude
-static_phase_ps            magnitude of the mean edge error in the window             at most 3 (stretch)
-fb_freq_error_ppm          fb's frequency over the same window, from its edges        none
-start_error_ps             first edge error of the run                                none
-last_error_above_20ps_ns   time from the first edge to the last error beyond 20 ps    none
-=========================  =========================================================  ===================
-
-The bench prints no model agreement figure, because the phase-domain model is not built.
+========================  =========================================================  ===================
+Figure                    Meaning                                                    Row
+========================  =========================================================  ===================
+lock_error_ps             largest edge error magnitude in the settling run's window  at most 20
+freq_error_ppm            oscillator frequency against 16 x 250 MHz, from the phase  at most 100
+                          gained between the window's first and last reference
+                          edge, magnitude
+model_error_pct           largest difference between the model's and the settling    at most 20
+                          run's edge errors, as a share of the step
+static_phase_ps           magnitude of the mean edge error in the held run's         at most 3 (stretch)
+                          window, printed only where the run holds its state
+static_phase_signed_ps    the same mean with its sign                                none
+static_phase_drift_ps     rise of the line fitted to the held run's window           0.3 in size for a
+                                                                                     static phase
+model_static_phase_ps     the model's settled mean edge error                        none
+model_settled_vctl_v      the model's settled vctl                                   none
+model_settled_c1_v        the model's settled C1 node                                none
+held_start_error_ps       first edge error of the held run                           none
+held_lock_error_ps        largest edge error magnitude in the held run's window      none
+fb_freq_error_ppm         fb's frequency over the settling run's window              none
+start_error_ps            first edge error of the settling run                       none
+last_error_above_20ps_ns  time from the first edge to the last error beyond 20 ps    none
+========================  =========================================================  ===================
 
 Results
 -------
+
+The bench as it stands was run at the three corners with
+``signoff sim signoff/fabricpll.toml settle --corner typical`` (and ``slow``, ``fast``) on
+today's uncommitted tree. The settling and held runs have the oscillator and dividers
+behavioural and the rest schematic. The model rows come from the per-cycle model fitted in
+the same bench run. Two or three other ngspice runs shared the machine.
+
+====================================  ==============  ==============  ==============  ===============
+Figure                                typical         slow            fast            Limit
+====================================  ==============  ==============  ==============  ===============
+Band picked (bands searched)          5 (4 5 6 8)     6 (4 5 6 8)     5 (4 5 6 8)
+Gain over the window (fit)            1.771 GHz/V     1.505 GHz/V     1.964 GHz/V
+vctl at 4 GHz (deck's curve)          0.38035 V       0.34037 V       0.36763 V
+Start error                           99.92 ps        99.92 ps        99.94 ps
+Last edge error beyond 20 ps          76 ns           88 ns           64 ns
+Largest edge error, last 16 cycles    0.994 ps        0.211 ps        1.157 ps        at most 20 ps
+Oscillator frequency error            3.126 ppm       4.034 ppm       2.218 ppm       at most 100 ppm
+Model error                           0.45 %          3.98 %          0.48 %          at most 20 %
+Model, mean edge error, last 16       0.657 ps        0.103 ps        1.052 ps
+Model, settled static phase           2.210 ps        2.456 ps        1.694 ps
+Held run, first edge error            2.121 ps        2.337 ps        1.652 ps
+Held run, largest edge error          2.307 ps        1.026 ps        1.711 ps
+Held run, drift across the window     0.097 ps        -0.206 ps       -0.005 ps       0.3 ps in size
+Static phase (held run, signed)       2.271 ps        0.802 ps        1.703 ps        at most 3 ps
+CPU, whole bench (held run)           442 s (38)      416 s (37)      480 s (42)
+====================================  ==============  ==============  ==============  ===============
+
+Read again from the settling runs' waveforms, their mean edge errors over the last 16
+cycles, which the bench printed as static phase until now, are 0.911, 0.114 and 1.097 ps.
+They sit 1.4, 0.7 and 0.6 ps below the held runs, because the step's tail cancels part of
+the offset.
+
+Earlier runs
+~~~~~~~~~~~~
 
 All three corners were run with the lock start through ``signoff sim`` (the settle bench,
 with the earlier beta-multiplier bias cell). The figures are from the settling run, with the
 oscillator and dividers behavioural and the rest schematic. The whole CI run of commit
 8dbf01a, with the 1/R bias cell, gave 0.601, 0.386 and 0.717 ps, 2.93, 3.21 and 2.92 ppm and
-a static phase of 0.527, 0.304 and 0.639 ps at typical, slow and fast, in 910, 895 and
-952 CPU seconds (README, Results).
+a mean edge error over the last 16 cycles of 0.527, 0.304 and 0.639 ps at typical, slow and
+fast, in 910, 895 and 952 CPU seconds (README, Results). These mean edge errors were then
+printed as static phase, but they were read on the step's tail.
 
 ==================================  ==============  ==============  ==============  ===============
 Figure                              typical         slow            fast            Limit
@@ -188,15 +294,15 @@ Start error                         99.89 ps        99.92 ps        99.88 ps
 Last edge error beyond 20 ps        76 ns           76 ns           76 ns
 Largest edge error, last 16 cycles  0.671 ps        0.496 ps        0.133 ps        at most 20 ps
 Oscillator frequency error          2.94 ppm        2.75 ppm        3.90 ppm        at most 100 ppm
-Static phase                        0.581 ps        0.396 ps        0.023 ps        at most 3 ps
+Mean edge error, last 16 cycles     0.581 ps        0.396 ps        0.023 ps
 CPU, whole bench (settling run)     1089 s (899)    806 s (642)     1142 s (958)
 ==================================  ==============  ==============  ==============  ===============
 
-At every corner the error falls through 20 ps 76 ns after the first edge, undershoots to
-about -7 ps (-12.5 ps at slow, -8.7 ps at fast) near 170 ns and creeps back to zero along
-the loop's slow pole. ``doc/plots/settle-transient.png`` shows the typical run. It was drawn by
-``fabricpll.settle.plot`` from the waveform of the typical run above, and ``make settle``
-makes it again.
+In those runs the error fell through 20 ps 76 ns after the first edge at every corner,
+undershot to about -7 ps (-12.5 ps at slow, -8.7 ps at fast) near 170 ns and crept back to
+zero along the loop's slow pole. ``doc/plots/settle-transient.png`` shows the settling run of
+that typical run. It was drawn by ``fabricpll.settle.plot`` from its waveform, and
+``make settle`` makes it again.
 
 Most of the bench's CPU is the settling run. Its deck holds 236 FinFETs, and at its 20 ps
 step it takes some 94 accepted points a nanosecond, with about 70 % of its Newton
@@ -227,7 +333,7 @@ Time step on the kit's edges
   accepted points a nanosecond (94 at 20 ps), where a 4 ps step throughout would take 250.
   The settle bench at fast took 641 CPU seconds at 10 ps in a whole CI run (commit d7b33ce),
   over its 10 minutes, and the bench then went to 12 ps. At fast the 12 ps run read 1.170 ps,
-  2.19 ppm, 1.101 ps of static phase and a model error of 0.49 %, against 1.169 ps,
+  2.19 ppm, a mean edge error of 1.101 ps and a model error of 0.49 %, against 1.169 ps,
   2.24 ppm, 1.098 ps and 0.48 % at 10 ps, in 587 CPU seconds (signoff sim, development run
   alongside that CI run).
 
@@ -250,7 +356,7 @@ Time step on the kit's edges
   ===============================  ===============  ===============  ===============  ===============
   Largest edge error, last 16      1.047 ps         0.994 ps         1.170 ps         1.157 ps
   Oscillator frequency error       3.108 ppm        3.126 ppm        2.191 ppm        2.218 ppm
-  Static phase                     0.928 ps         0.911 ps         1.101 ps         1.097 ps
+  Mean edge error, last 16         0.928 ps         0.911 ps         1.101 ps         1.097 ps
   Model error                      0.47 %           0.45 %           0.49 %           0.48 %
   Accepted (rejected) points       128042 (20032)   97153 (20460)    135447 (21809)   104192 (22330)
   Newton iterations                404767           342079           436110           373206
@@ -266,8 +372,8 @@ Time step on the kit's edges
   some 70 % of the iterations fall on the edges.
 
   A 30 ps first step was tried in the same way. At typical it ran through in 82091 points,
-  312558 iterations and 551 CPU seconds for the run, and read 0.982 ps, 3.075 ppm, 0.916 ps
-  of static phase and a model error of 0.43 %. At fast the probe stopped at 3.02 ns,
+  312558 iterations and 551 CPU seconds for the run, and read 0.982 ps, 3.075 ppm, a mean
+  edge error of 0.916 ps and a model error of 0.43 %. At fast the probe stopped at 3.02 ns,
   naming refmid, and the whole run went again at 12 ps. That run read the 12 ps figures
   and points above exactly, with 6 CPU seconds in the stopped probe. The fast corner
   would gain nothing from 30 ps, and a stop late in a run would cost more than the step
@@ -296,7 +402,7 @@ Oscillator there, against 4 GHz     -1.996 %      +2.268 %
 Start error                         99.93 ps      100.01 ps
 Largest edge error, last 16 cycles  194.9 ps      351.5 ps
 Oscillator frequency error          295.5 ppm     370.5 ppm
-Static phase                        185.9 ps      340.3 ps
+Mean edge error, last 16 cycles     185.9 ps      340.3 ps
 Decay time of the tail at the end   0.64 us       0.92 us
 CPU, whole bench                    1206 s        1062 s
 ==================================  ============  ============
@@ -313,5 +419,6 @@ Not run
 -------
 
 The settle bench runs ratio 16 only and was not run at the two crossing corners. The fast
-corner's midpoint start was not run to its end, and the bench prints no model agreement
-figure, since the phase-domain model is not built.
+corner's midpoint start was not run to its end. The held run has not yet run inside a whole
+CI run, so its CPU there is not known, and the 12 ps fallback of the held run has not been
+needed in any run. With the midpoint start the bench prints static phase as unmeasured.

@@ -1,5 +1,6 @@
 """Settling run at one corner: behavioural oscillator and dividers fitted on transistors in the same run."""
 
+import math
 import re
 import resource
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from fabricpll import bands, loop, measure, spice
+from fabricpll.model import timedomain
 
 RATIO = 16
 TARGET_HZ = RATIO * loop.REFERENCE_HZ
@@ -47,6 +49,16 @@ FALLBACK_STEP = 12e-12
 CHARGE_TOLERANCE = 1e-16
 TRUNCATION_TOLERANCE = 1
 SAVED = ("v(refb)", "v(fbb)", "v(vctl)", "v(xlpf.zero)", "v(itune)", "v(phase)", "v(xosc.freq)")
+
+# held run: the settling deck started in the model's settled state, with no phase step
+MODEL_CYCLES = 4000
+# The model counts as settled when its mean edge error over the last LAST cycles lies within
+# MODEL_SETTLED of the same mean half its run earlier.
+MODEL_SETTLED = 0.01e-12
+HELD_CYCLES = 30
+# The held run holds its state when a straight line through the window's edge errors moves
+# by no more than DRIFT_LIMIT across the window, a tenth of the static phase row.
+DRIFT_LIMIT = 0.3e-12
 
 
 class SettleError(RuntimeError):
@@ -188,14 +200,15 @@ def measure_fit(folder, band, points=FIT_POINTS):
 
 # Settling deck
 
-def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP, lock=None):
+def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP, lock=None, zero=None):
     """Bias, vtoi, wincmp, the two input buffers, pfd, cp and lpf on transistors, wired as
     the top level wires them, around the behavioural oscillator and dividers.
 
     law holds the fitted parameters of settle_vco. With preset False, preset stays high
     all run, so the filter holds vctl and the PFD stays in reset (the probe run). lock, a
     voltage, starts the run with preset low and vctl and C1's node set to it, as the loop
-    bench starts, with the reference from LOCK_FIRST.
+    bench starts, with the reference from LOCK_FIRST. zero, where given, sets C1's node
+    apart from vctl.
     """
     vdd = spice.corner_value("vdd")
     s1, s0 = loop.RATIO_SELECT[RATIO]
@@ -204,7 +217,7 @@ def settle_deck(law, phase0, stop, preset=True, step=MAX_STEP, lock=None):
     if lock is not None:
         hold = "0"
         first = LOCK_FIRST
-        start = (f" v(vctl)={lock:.6f} v(xlpf.zero)={lock:.6f}"
+        start = (f" v(vctl)={lock:.6f} v(xlpf.zero)={lock if zero is None else zero:.6f}"
                  " v(xpfd.qu)=0 v(xpfd.qd)=0")
     elif preset:
         hold = f"pwl(0 {vdd} {PRESET_FALL:.4e} {vdd} {PRESET_FALL + loop.REFERENCE_EDGE:.4e} 0)"
@@ -417,7 +430,102 @@ def settling_run(folder, law, cycles, start, step):
     wave, cpu, points = loop.run(folder, "settle", settle_deck(law, phase, stop, step=step, lock=vctl))
     length = stop - (PRESET_FALL if start == "midpoint" else 0.0)
     return {**result, "wave": wave, "length": length, "after": after, "phase0": phase,
-            "cpu_seconds": cpu + held["cpu"], "points": points}
+            "cpu_seconds": cpu + held["cpu"], "points": points, "probe": held}
+
+
+# Held run from the model's settled state
+
+def settled_state(fit, band, vctl, step, cycles=MODEL_CYCLES, last=LAST):
+    """The model run from the bench's start (vctl on C1 and C2, the first fb edge step
+    seconds late) until it settles.
+
+    Returns vctl and C1's node at the last reference edge (V), the mean edge error over the
+    last cycles (s) and how far that mean moved since the same window half the run earlier.
+    """
+    if cycles < 4 * last:
+        raise SettleError(f"a model run of {cycles} cycles is too short to show it settles")
+    response = timedomain.step_response(fit, RATIO, band, vctl, step, cycles)
+    errors = response["phase_error"]
+    final = errors[-last:]
+    earlier = errors[cycles // 2 - last:cycles // 2]
+    if not (np.all(np.isfinite(final)) and np.all(np.isfinite(earlier))):
+        raise SettleError("the model's fb loses its reference edges late in its run")
+    static = float(np.mean(final))
+    change = static - float(np.mean(earlier))
+    if abs(change) > MODEL_SETTLED:
+        raise SettleError(f"the model has not settled in {cycles} cycles: its mean edge error "
+                          f"moved {change * 1e12:.3f} ps over the second half")
+    return {"vctl": float(response["vctl"][-1]), "zero": float(response["zero"][-1]),
+            "static_phase": static, "change": change}
+
+
+def state_before(fit, vctl, zero, span):
+    """vctl and C1's node span seconds before a reference edge, from their values at the edge,
+    with only the pump's leak flowing in between.
+
+    This is the filter of the model run backwards, so the deck can start LOCK_FIRST ahead of
+    its first reference edge and reach the edge in the model's state.
+    """
+    total = fit.c1 + fit.c2
+    tau = fit.r * fit.c1 * fit.c2 / total
+    mean = (fit.c1 * zero + fit.c2 * vctl) / total - fit.leak * span / total
+    settled = fit.leak * fit.r * fit.c1 / total
+    difference = settled + (vctl - zero - settled) * math.exp(span / tau)
+    return mean + difference * fit.c1 / total, mean - difference * fit.c2 / total
+
+
+def held_run(folder, law, probe, state, cycles=HELD_CYCLES, step=MAX_STEP):
+    """The settling deck from the model's settled state: vctl and C1's node as state gives
+    them at the deck's start, and the first fb edge at the model's static phase after the
+    first reference edge, so the run has no phase step.
+    """
+    phase = lock_phase(probe["reference"], probe["feedback"], probe["frequency"], PROBE_PHASE,
+                       FIRST - LOCK_FIRST, offset=state["static_phase"])
+    stop = LOCK_FIRST + (cycles + 0.5) * loop.REFERENCE_PERIOD
+    deck = settle_deck(law, phase, stop, step=step, lock=state["start_vctl"], zero=state["start_zero"])
+    wave, cpu, points = loop.run(folder, "held", deck)
+    return {"wave": wave, "cpu_seconds": cpu, "points": points, "phase0": phase}
+
+
+def held_transient(folder, law, probe, state, cycles=HELD_CYCLES, step=MAX_STEP, fallback=FALLBACK_STEP):
+    """held_run at step, and again at the fallback step in folder/fallback where it stops
+    with a time step too small."""
+    result, stopped, lost = spice.with_fallback(
+        lambda where, size: held_run(where, law, probe, state, cycles, size), folder, step, fallback)
+    return {**result, "step": fallback if stopped else step, "stopped": stopped is not None,
+            "lost_cpu_seconds": lost, "cpu_seconds": result["cpu_seconds"] + lost}
+
+
+def held_figures(wave, after=LOCK_FIRST - 1e-9, cycles=LAST):
+    """Static phase of the held run: the signed mean edge error over its last cycles and the
+    drift across them (s), the drift being the rise of a straight line fitted to the window's
+    errors from its first edge to its last.
+    """
+    missing = [name for name in ("time", "v(refb)", "v(fbb)") if name not in wave]
+    if missing:
+        raise SettleError(f"held run lacks {', '.join(missing)}")
+    times, errors = measure.edge_errors(rising(wave, "v(refb)", after), rising(wave, "v(fbb)", after))
+    if errors.size <= cycles:
+        raise SettleError(f"the held run has {errors.size} edge errors, and its window needs "
+                          f"{cycles} after the first")
+    window, at = errors[-cycles:], times[-cycles:]
+    slope = np.polyfit(at - at[0], window, 1)[0]
+    return {"times": times, "errors": errors, "start_error": float(errors[0]),
+            "static_phase": float(np.mean(window)), "drift": float(slope * (at[-1] - at[0])),
+            "lock_error": float(np.max(np.abs(window)))}
+
+
+def static_phase_lines(held, limit=DRIFT_LIMIT):
+    """The held run's printed figures; static_phase_ps only where the run holds its state."""
+    lines = [f"held_start_error_ps = {held['start_error'] * 1e12:.3f}",
+             f"held_lock_error_ps = {held['lock_error'] * 1e12:.3f}",
+             f"static_phase_drift_ps = {held['drift'] * 1e12:.3f}"]
+    if abs(held["drift"]) <= limit:
+        return lines + [f"static_phase_signed_ps = {held['static_phase'] * 1e12:.3f}",
+                        f"static_phase_ps = {abs(held['static_phase']) * 1e12:.3f}"]
+    return lines + [f"static phase unmeasured: the held run drifts by {held['drift'] * 1e12:.3f} ps "
+                    f"across its window, more than {limit * 1e12:g} ps, so it does not hold the "
+                    "model's settled state"]
 
 
 # Figures
@@ -458,7 +566,6 @@ def settle_figures(wave, after=PRESET_FALL, cycles=LAST, fnom=TARGET_HZ, target=
         "times": times, "errors": errors,
         "start_error_ps": errors[0] * 1e12,
         "lock_error_ps": measure.lock_error(reference, feedback, cycles) * 1e12,
-        "static_phase_ps": abs(measure.static_phase(reference, feedback, cycles)) * 1e12,
         "freq_error_ppm": abs(oscillator_error_ppm(wave["time"], wave["v(phase)"], reference,
                                                    fnom, target, cycles)),
         "fb_freq_error_ppm": abs(measure.freq_error_ppm(feedback, reference, target / RATIO, cycles)),

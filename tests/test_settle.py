@@ -1,3 +1,5 @@
+import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -6,6 +8,8 @@ import pytest
 
 from fabricpll import settle, spice
 from fabricpll.measure import MeasureError
+from fabricpll.model import timedomain
+from fabricpll.model.fit import nominal
 from fabricpll.settle import SettleError
 
 CASES = Path(__file__).parent / "cases"
@@ -244,7 +248,6 @@ def test_figures_of_the_case_wave(typical):
 
     assert figures["start_error_ps"] == pytest.approx(100.0, abs=0.01)
     assert figures["lock_error_ps"] == pytest.approx(8.0, abs=0.01)
-    assert figures["static_phase_ps"] == pytest.approx(13 / 16, abs=0.01)
     assert figures["freq_error_ppm"] == pytest.approx(50.0, abs=1e-3)
     # fb edges nearest the window's ends are 100 x 0.7^7 ps and 1 ps late
     expected = (64e-9 / (64e-9 + (1 - 100 * 0.7 ** 7) * PS) - 1) * 1e6
@@ -299,15 +302,20 @@ def test_lock_error_is_the_worst_wherever_it_falls(typical, late_ps):
     figures = settle.settle_figures(clocks(late_ps), after=5e-9)
 
     assert figures["lock_error_ps"] == pytest.approx(12.0, abs=0.01)
-    assert figures["static_phase_ps"] == pytest.approx(abs(15 * 2 - 12) / 16, abs=0.01)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_static_phase_is_a_magnitude_either_way(typical, sign):
+def test_frequency_error_is_a_magnitude_either_way(typical, sign):
     figures = settle.settle_figures(clocks([100] + [sign * 4] * 17, phase_ppm=-40 * sign), after=5e-9)
 
-    assert figures["static_phase_ps"] == pytest.approx(4.0, abs=0.01)
     assert figures["freq_error_ppm"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_settling_run_gives_no_static_phase(typical):
+    # its last cycles still carry the tail of the 100 ps step
+    figures = settle.settle_figures(clocks([100] + [4] * 17), after=5e-9)
+
+    assert not any("static" in name for name in figures)
 
 
 def test_figures_fail_when_feedback_stops(typical):
@@ -521,3 +529,204 @@ def test_stop_note_without_a_time():
     note = settle.stop_note("ngspice exit code 1: Timestep too small", 20e-12, 12e-12)
 
     assert note == "the run at 20 ps stopped short, so the probe and the settling run went again at 12 ps"
+
+
+# Settled model state
+
+def model_plan(**changes):
+    return dataclasses.replace(nominal(), tspc_delay=0.0, min_pulse=60 * PS, **changes)
+
+
+# A fb edge 1.905 ps late lets up alone put back the 10 nA the leak takes in a cycle.
+@pytest.mark.parametrize("leak, offset_ps", [(10e-9, -1.905), (-10e-9, 1.905)])
+def test_settled_state_carries_the_static_phase_of_the_leak(leak, offset_ps):
+    fit = model_plan(leak=leak)
+    vctl = fit.bands[5].vctl_for(4e9)
+    state = settle.settled_state(fit, 5, vctl, 100 * PS)
+
+    assert state["static_phase"] == pytest.approx(offset_ps * PS, abs=0.005 * PS)
+    assert abs(state["change"]) < settle.MODEL_SETTLED
+    # the law is anchored at vctl, so C1 settles there
+    assert state["zero"] == pytest.approx(vctl, abs=1e-6)
+    assert state["vctl"] == pytest.approx(vctl, abs=20e-6)
+
+
+def test_settled_state_fails_before_the_tail_is_gone():
+    fit = model_plan(leak=-10e-9)
+    with pytest.raises(SettleError, match="has not settled in 200 cycles"):
+        settle.settled_state(fit, 5, fit.bands[5].vctl_for(4e9), 100 * PS, cycles=200)
+
+
+def test_settled_state_needs_room_for_two_windows():
+    fit = model_plan()
+    with pytest.raises(SettleError, match="too short"):
+        settle.settled_state(fit, 5, fit.bands[5].vctl_for(4e9), 100 * PS, cycles=63)
+
+
+def test_step_response_reads_c1_at_each_edge():
+    fit = model_plan()
+    vctl = fit.bands[5].vctl_for(4e9)
+    response = timedomain.step_response(fit, 16, 5, vctl, 100 * PS, 40)
+
+    # a late fb pumps up, so C1 rises, and slower than vctl on C2
+    assert response["zero"].shape == (40,)
+    assert response["zero"][0] > vctl
+    assert response["vctl"][0] - vctl > 5 * (response["zero"][0] - vctl)
+
+
+@pytest.mark.parametrize("vctl, zero", [(0.381, 0.380), (0.380, 0.381)])
+@pytest.mark.parametrize("leak", [0.0, 2e-9, -2e-9])
+def test_state_before_runs_the_filter_backwards(vctl, zero, leak):
+    fit = model_plan(leak=leak)
+    early = settle.state_before(fit, vctl, zero, 3e-9)
+    loop = timedomain.Loop(fit)
+
+    assert loop._filter(*early, leak, 3e-9) == pytest.approx((vctl, zero), abs=1e-12)
+
+
+def test_state_before_with_no_leak_keeps_the_charge_and_grows_the_difference():
+    fit = model_plan(leak=0.0)
+    tau = fit.r * fit.c1 * fit.c2 / (fit.c1 + fit.c2)
+    early_vctl, early_zero = settle.state_before(fit, 0.381, 0.380, tau)
+
+    assert early_vctl - early_zero == pytest.approx(1e-3 * math.e, rel=1e-9)
+    assert fit.c1 * early_zero + fit.c2 * early_vctl == pytest.approx(fit.c1 * 0.380 + fit.c2 * 0.381, rel=1e-12)
+
+
+# Held run
+
+def test_held_deck_sets_c1_apart_from_vctl(typical):
+    text = settle.settle_deck(LAW, 3.84, 50e-9, lock=0.3879, zero=0.38781)
+
+    assert " v(vctl)=0.387900 v(xlpf.zero)=0.387810 " in text
+
+
+def held_state(static_ps=2.2):
+    return {"vctl": 0.3804, "zero": 0.38041, "static_phase": static_ps * PS, "change": 0.0,
+            "start_vctl": 0.38039, "start_zero": 0.38042}
+
+
+@pytest.mark.parametrize("static_ps", [2.0, -3.0])
+def test_held_run_starts_in_the_state_with_fb_at_the_static_phase(monkeypatch, tmp_path, typical, static_ps):
+    decks = []
+
+    def run(folder, name, text):
+        decks.append((name, text))
+        return {"time": np.zeros(2)}, 40.0, 5000
+
+    monkeypatch.setattr(settle.loop, "run", run)
+    frequency = 4e9
+    probe = {"reference": [5.52e-9, 9.52e-9], "feedback": [4 / frequency + 80 * PS, 20 / frequency + 80 * PS],
+             "frequency": frequency}
+    result = settle.held_run(tmp_path, LAW, probe, held_state(static_ps))
+
+    # as in the lock start, fbb must rise static_ps after the first refb edge at 3.02 ns
+    expected = 16 - 4e9 * (3.02e-9 + static_ps * PS - 80 * PS)
+    assert result["phase0"] == pytest.approx(expected)
+    name, text = decks[0]
+    assert name == "held"
+    assert f".ic v(phase)={expected:.9g} v(hi)=0 v(lo)=0 v(vctl)=0.380390 v(xlpf.zero)=0.380420 " in text
+    assert "vpreset preset 0 0\n" in text
+    stop = settle.LOCK_FIRST + 30.5 * 4e-9
+    assert f"tran {settle.MAX_STEP:.4e} {stop:.6e} 0 " in text
+
+
+def test_held_run_stop_reruns_at_the_fallback(monkeypatch, tmp_path):
+    calls = []
+
+    def run(folder, law, probe, state, cycles, step):
+        calls.append((Path(folder), step))
+        if step == 20e-12:
+            raise spice.SpiceError(STOP)
+        return {"cpu_seconds": 40.0}
+
+    monkeypatch.setattr(settle, "held_run", run)
+    spent = iter([0.0, 3.0])
+    monkeypatch.setattr(spice, "children_cpu", lambda: next(spent))
+    result = settle.held_transient(tmp_path, LAW, {}, held_state())
+
+    assert calls == [(tmp_path, 20e-12), (tmp_path / "fallback", 12e-12)]
+    assert result["step"] == 12e-12 and result["stopped"]
+    assert result["cpu_seconds"] == 43.0
+
+
+def ramp(first_ps, last_ps, lead=14, cycles=16):
+    """Edge errors: lead cycles at first_ps, then a straight line from first_ps to last_ps."""
+    return [first_ps] * lead + list(np.linspace(first_ps, last_ps, cycles))
+
+
+@pytest.mark.parametrize("errors_ps, static_ps, drift_ps", [
+    ([2.2] * 30, 2.2, 0.0),
+    (ramp(2.0, 2.6), 2.3, 0.6),
+    (ramp(2.6, 2.0), 2.3, -0.6),
+    (ramp(-1.0, -1.4), -1.2, -0.4),
+], ids=["flat", "rising", "falling", "negative"])
+def test_held_figures_from_known_edges(typical, errors_ps, static_ps, drift_ps):
+    figures = settle.held_figures(clocks(errors_ps), after=5e-9)
+
+    assert figures["static_phase"] == pytest.approx(static_ps * PS, abs=0.01 * PS)
+    assert figures["drift"] == pytest.approx(drift_ps * PS, abs=0.01 * PS)
+    assert figures["start_error"] == pytest.approx(errors_ps[0] * PS, abs=0.01 * PS)
+
+
+def test_held_figures_judge_only_the_window(typical):
+    # a large start that is gone before the window
+    figures = settle.held_figures(clocks([40, 20, 10] + [1.5] * 16), after=5e-9)
+
+    assert figures["static_phase"] == pytest.approx(1.5 * PS, abs=0.01 * PS)
+    assert figures["lock_error"] == pytest.approx(1.5 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("where, worst_ps", [(15, 3.5), (28, 3.5), (3, 2.0)],
+                         ids=["window start", "window end", "before the window"])
+def test_held_lock_error_is_the_worst_in_the_window(typical, where, worst_ps):
+    errors = [2.0] * 30
+    errors[where] = -3.5
+    figures = settle.held_figures(clocks(errors), after=5e-9)
+
+    assert figures["lock_error"] == pytest.approx(worst_ps * PS, abs=0.01 * PS)
+
+
+def test_held_figures_need_an_edge_before_the_window(typical):
+    with pytest.raises(SettleError, match="16 edge errors"):
+        settle.held_figures(clocks([2.0] * 16), after=5e-9)
+
+
+def test_held_figures_fail_without_fbb(typical):
+    wave = clocks([2.0] * 30)
+    del wave["v(fbb)"]
+    with pytest.raises(SettleError, match="lacks v\\(fbb\\)"):
+        settle.held_figures(wave, after=5e-9)
+
+
+def test_held_figures_fail_when_feedback_stops(typical):
+    wave = clocks([2.0] * 30)
+    wave["v(fbb)"][wave["time"] > 60e-9] = 0.0
+    with pytest.raises(MeasureError, match="feedback stops"):
+        settle.held_figures(wave, after=5e-9)
+
+
+def test_held_figures_fail_on_a_garbled_wave():
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        settle.held_figures(spice.read_table(CASES / "settle_wave_short_row.txt"))
+
+
+@pytest.mark.parametrize("static_ps", [2.3, -2.3])
+def test_static_phase_printed_as_a_magnitude_where_the_run_holds(static_ps):
+    lines = settle.static_phase_lines({"start_error": 2.1 * PS, "lock_error": 2.5 * PS,
+                                       "drift": 0.05 * PS, "static_phase": static_ps * PS})
+
+    assert "static_phase_ps = 2.300" in lines
+    assert f"static_phase_signed_ps = {static_ps:.3f}" in lines
+    assert "static_phase_drift_ps = 0.050" in lines
+
+
+@pytest.mark.parametrize("drift_ps", [0.31, -0.31])
+def test_static_phase_unmeasured_where_the_run_drifts(drift_ps):
+    lines = settle.static_phase_lines({"start_error": 2.1 * PS, "lock_error": 2.5 * PS,
+                                       "drift": drift_ps * PS, "static_phase": 2.3 * PS})
+
+    assert not any(line.startswith("static_phase_ps") or line.startswith("static_phase_signed") for line in lines)
+    assert f"static_phase_drift_ps = {drift_ps:.3f}" in lines
+    assert lines[-1].startswith("static phase unmeasured: the held run drifts by")
+    assert "=" not in lines[-1]

@@ -346,6 +346,7 @@ class Loop:
 def step_response(fit, ratio, band, vctl, phase_step_s, cycles, anchor=True, start_offset_ppm=0.0):
     """Phase error at each reference edge from a bench's start: preset codes, vctl on C1 and
     C2, the PFD idle and the first fb edge phase_step_s after the first reference edge.
+    vctl and C1's node (zero) are read at the end of each cycle.
 
     With anchor the band's law is scaled so that at vctl it runs start_offset_ppm off ratio
     x reference, where the bench measured its own start; the scale is returned as law_scale.
@@ -382,11 +383,15 @@ def step_response(fit, ratio, band, vctl, phase_step_s, cycles, anchor=True, sta
         raise ModelError(f"phase step {phase_step_s * 1e12:.1f} ps is more than one fb period")
     controls = Controls(band=band, ratio=ratio)
     loop.target = band
-    rows = [loop.cycle(controls) for _ in range(cycles)]
+    rows, zero = [], []
+    for _ in range(cycles):
+        rows.append(loop.cycle(controls))
+        zero.append(loop.vzero)
     period = 1 / fit.reference_hz
     return {"time": np.arange(cycles) * period,
             "phase_error": np.array([row.phase_error for row in rows]),
             "vctl": np.array([row.vctl for row in rows]),
+            "zero": np.array(zero),
             "frequency": np.array([row.frequency for row in rows]),
             "law_scale": scale}
 
