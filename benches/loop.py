@@ -86,9 +86,12 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_error_ps = {measure.lock_error(edges['ref'], edges['fb'], LAST) * 1e12:.3f}")
     print(f"freq_error_ppm = {abs(measure.freq_error_ppm(edges['yi'], edges['ref'], target, LAST)):.3f}")
+    # The last 16 cycles still hold the 100 ps step's undershoot, so their mean edge error is
+    # printed as such and the static phase row stays unmeasured: a settled run of this deck
+    # would cost about as much CPU again.
     mean = measure.static_phase(edges["ref"], edges["fb"], LAST)
-    print(f"static_phase_ps = {abs(mean) * 1e12:.3f}")
     print(f"mean_error_ps = {mean * 1e12:.3f}")
+    print("static phase: unmeasured, the run's last cycles hold the phase step's tail")
     print(f"last_error_above_20ps_ns = {(settled - result['first']) * 1e9:.1f}")
     print(f"run_cpu_seconds = {result['cpu_seconds']:.0f}")
     print(f"points_per_period = {result['points_per_period']:.1f}")

@@ -26,7 +26,7 @@ Findings of the first review
      - Pump current 50 uA, R 6.5 kohm, C1 25 pF: 6.4 MHz bandwidth at ratio 18 and 2.1 to 2.3 dB peaking at the fast corner, because Kvco grew with N
      - serious
      - Same fine-tune range in Hz in every band (Kvco 1.6 GHz/V), pump 18.4, 21 and 23.6 uA, R 8.5 kohm, C1 80 pF, C2 2.7 pF (C1 later 60 pF for R2-3)
-     - Filter and pump values are in cells/lpf.sp and cells/cp.sp. The blocks bench prints Kvco for every band (``kvco_bNN_ghz_per_v``) and the pump current for every ratio (``cp_icp_rNN_ua``), and fits the linear model to them at its corner: ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` over every ratio and every band that holds its frequency (rows bandwidth_low, bandwidth_high, peaking and their crossings rows). The filter fault lpf_low_zero_resistor (zero resistor a decade low) fails the peaking row
+     - Filter and pump values are in cells/lpf.sp and cells/cp.sp. The blocks bench prints Kvco for every band (``kvco_bNN_ghz_per_v``) and the pump current for every ratio (``cp_icp_rNN_ua``), and fits the linear model to them at its corner: ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` over every ratio and every band that holds its frequency (rows bandwidth_low, bandwidth_high, peaking and their crossings rows). The filter fault lpf_low_zero_resistor (zero resistor a decade low) fails the same figure at ratio 14 on the band_check bench (row peaking_lowest_ratio)
    * - DR-2
      - Reference-current noise into the ring with no filter: 10 to 17 ps rms at ratio 18
      - serious
@@ -166,7 +166,7 @@ the block notes and the README.
      - cells/vco.sp was written by a script, with template comments beside its devices
      - moderate
      - The cell is hand-written as small subcircuits in the one file, instanced by hand, with a reason beside each size. The generator is gone and the vco fault patch applies to the cell itself
-     - tests/test_loop.py wire-load test over every subcircuit; fault vco_reversed_band_bits (row band_overlap)
+     - tests/test_loop.py wire-load test over every subcircuit; fault vco_reversed_band_bits (row band_overlap_near_ratio14 of the band_check bench)
    * - RV-6
      - spice.run passed a log cut off mid-transient with exit code 0; band figures and the divider's step check accepted a NaN; the TSPC check dropped a clock edge that coincided with an fb edge
      - serious
@@ -224,7 +224,7 @@ name their runs, and the README gives those of the whole CI run.
      - The divider bench printed its largest step (20 %) as the margin at every corner, with steps of 10 input cycles against a beat of about 50 ns near an edge, slow low and an ideal drive
      - serious
      - The divider runs in lock (slow high, its tail settled at the band's code) behind two copies of the oscillator's output buffer, loaded as in the PLL. Each side is swept out to 20 % and held, judged on its phase, and a side that drops gets long steps whose beats place the edge by Adler's relation
-     - qdiv_lock bench (rows divider_lock, divider_lock_wire2x, stretch row divider_lock_compliance): no band end dropped at any corner or wire load, so the bench prints the 20 % as a bound and says so (``margin_is_bound``), and every band stays listed in ``signoff/pending`` (divider-edge). Design runs found band 0's upper edge at 67.1 GHz at typical and no lower edge down to 2.21 GHz, because the injected divider works as a master-slave toggle (Quadrature divider, section Where the edges lie)
+     - qdiv_lock bench (rows divider_lock, divider_lock_wire2x, stretch row divider_lock_compliance): no band end dropped at any corner or wire load, so the bench prints the 20 % as a bound and says so (``margin_is_bound``), and every band stays listed in ``signoff/pending`` (divider-edge). Design runs found band 0's upper edge at 67.1 GHz at typical and no lower edge down to 3.20 GHz, where its sweep stopped, because the injected divider works as a master-slave toggle (Quadrature divider, section Where the edges lie)
    * - C-4
      - Raising slow at release dropped every enabled band cell's gate through leakage across its 100 Mohm resistor, a frequency ramp over 10 us just after the outputs were released, which neither the model nor the logic bench held
      - moderate
@@ -250,3 +250,74 @@ name their runs, and the README gives those of the whole CI run.
      - serious for yield
      - A band plan of about 2.55 to 6.75 GHz at typical in geometric steps of about 6.7 %, with the oscillator's rework for jitter
      - not built; ``signoff/pending`` (crossings)
+
+Findings of the review of the quadrature path, the noise estimate and the sign-off's cost
+----------------------------------------------------------------------------------------
+
+The design was read again once the rows that measure the locked circuit and the quadrature
+bench had landed: the divider, release gate and buffers with the bench's own decks at typical,
+the noise bench's ring, stage and header runs, short divider decks driven through the
+oscillator's buffer, and copies of the CI decks, beside a clean-clone CI run of commit 0fb09d0.
+The plan was then changed and read again by a second reviewer (cases E-1 to E-5). The divider's
+rework is not made yet, so the cases that it fixes name the rows that will judge it and stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D-1
+     - With both injection devices off the divider rings at 10.78 GHz at its outputs (band 10, typical), so the injection forces each stage's state and the spacing of op and on sets the quadrature: 2 ps more high time on op moves I to Q from 90.00 to 91.62 degrees. The lock range the qdiv_lock bench guards limits nothing
+     - serious
+     - An injection-locked ring whose free-running frequency follows half the oscillator's, with weak injection and a ring's waveform. qdiv_lock prints the free-running frequency and both measured lock edges, the quadrature bench the I/Q change per ps of op's high time
+     - not made; qdiv_lock (rows divider_lock, divider_lock_wire2x, with the bound listed as divider-edge) and quadrature (iq_error, duty rows) in ``signoff/pending``
+   * - D-2
+     - A shorted stage's outputs sit on a plateau 37 to 45 mV from the release gate's single-ended threshold. Seed 12 drops stage 1's plateau under it and puts ib 64 degrees late with a 28 % duty, while the divider read at its own crossings gives 1.6 to 2.2 degrees and 49.95 %
+     - serious
+     - A receiver per stage that switches at the crossing of its two inputs (offset at most 2 mV sigma, at most 0.03 ps/mV against common mode) ahead of the release gate, and a sensitivity table of degrees per device sigma before the seeds
+     - not made; quadrature bench rows iq_error, duty_low and their wire2x rows in ``signoff/pending`` (73.0, 57.6 and 77.5 degrees at typical, slow and fast)
+   * - D-3
+     - The noise bench scaled the whole oscillator and vtoi supply (16.2 mA at typical, ratio 14) for the ring's 2 ps share, but the ring core draws 0.29 mA of 2.725 mA. The note left out the header diode (1.93 ps) and the base device (1.87 ps) and named a deck shunt the code no longer has
+     - moderate
+     - The current for the ring's share scales the ring core alone, and the note names every device group of the header
+     - noise bench, its printed ring-core current and the current its 2 ps share asks for (Random jitter estimate). The jitter rows stay in ``signoff/pending`` until the oscillator's rework
+   * - D-4
+     - Both benches read static phase over a window in which the 100 ps step has not settled: the model gives -6.42 ps over the loop bench's window (the bench printed -6.50 ps) and +2.21 ps settled
+     - moderate
+     - Static phase is judged in a run that starts settled, or printed as unmeasured
+     - loop bench prints its last cycles' mean error as ``mean_error_ps`` and static phase as unmeasured (stretch row static_phase_error, ``signoff/pending`` static-phase); the settle bench judges row static_phase_error_every_corner in a held run of 30 cycles started in the settled model's state, printed only with at most 0.3 ps of drift: 2.27, 0.80 and 1.70 ps at typical, slow and fast (signoff sim, commit 81c0dc5, Settling run at every corner)
+   * - D-5
+     - The filter fault and both band-bit faults reran the whole blocks bench at three corners on one core each, and the logic fault 18 transistor runs for a slip in the RTL: 101 minutes of CI on a loaded machine
+     - serious for CI
+     - Short rows with the same figures and limits for the faults to name: band_check (ratio 14's band searched, its four adjacent codes at 0.22, 0.35 and 0.48 V, pump, PFD, filter and the model at ratio 14) and logic_plan (the logic's cases around the plan's model). The quadrature bench's later seeds start their main runs from the first seed's operating point
+     - rows band_overlap_near_ratio14, divider_tail_step_near_ratio14, peaking_lowest_ratio and logic_plan; faults vco_reversed_band_bits, qdiv_reversed_band_bits, lpf_low_zero_resistor and logic_rising_edge_sample name them. On patched copies at typical (signoff sim of band_check and logic_plan, commit fe10dfc) they read -220.1 % of overlap, -108.3 uA of tail step, 10.92 dB of peaking and 5 failed cases, against 58.5 %, +10.95 uA, 0.80 dB and none unpatched
+   * - E-1
+     - A free-running tolerance of 15 % needs an injection ratio of about 0.66 for two stages, the strong injection that makes the plateau. At slow, band 15, vctl 0.40 V a divider 15 % slow is unlocked
+     - serious
+     - The divider's stages copy the oscillator's delay cell at a quarter of its current, mirrored from itune and nbr, so the free-running frequency tracks within 3 %, and K about 0.3 gives about 10 % of range
+     - not made; qdiv_lock's printed free-running frequency and edges
+   * - E-2
+     - The I/Q budget did not close: 5 mV of receiver offset is 0.81 to 1.35 degrees a quarter at a ring's slope, and 2 % stage mismatch about 0.9 degrees, 3.7 to 5.7 degrees at 3.5 sigma
+     - serious
+     - Receiver offset at most 2 mV sigma, stage delays matched to 1 % sigma, at least 0.4 V of differential swing at slow
+     - not made; the sensitivity table and the quadrature bench's 20 seeds
+   * - E-3
+     - An injection-locked divider settles over 5.3 to 12 ns from 90 degrees, so main runs judged from 0.3 ns would read the settling and runs long enough would cost 2 to 6.5 more CPU hours
+     - serious for CI
+     - Each seed starts by .ic from the nominal run's settled state at one phase of op, is judged once two cycles agree within 0.05 degrees, and the bench prints the time constant
+     - not made; quadrature bench
+   * - E-4
+     - On the geometric band plan band 3 no longer holds ratio 14, so a fault bench on bands 0 to 3 would measure the wrong codes
+     - serious
+     - band_check searches for ratio 14's band and measures the four adjacent codes around it, one below and two above, kept inside 0 to 15
+     - band_check bench, tests/test_band_check.py (the plan's bands and bit-reversed codes)
+   * - E-5
+     - A tap on I alone loads I by 0.5 fF more than the others once receivers drive the phases, about 1.9 degrees of systematic error for 2-fin receiver outputs
+     - serious
+     - One identical tap load on each receiver output, nothing on the divider's nodes but the receivers, and the nominal run's systematic quarter error printed
+     - not made; quadrature bench

@@ -396,9 +396,21 @@ CPU inside a whole run
 Every bench prints its CPU seconds (children's CPU from the kernel's accounting), and the
 README gives them for the CI run of commit e4562d1 against each bench's budget a corner.
 
+Short benches for the faults
+  Each fault gets one core and reruns the row it names at every corner of that row, one run
+  after another. The filter fault and both band-bit faults reran the whole blocks bench, and
+  the logic fault the logic bench with its 18 transistor runs of the fit, so the fault phase
+  of the CI run of commit c0dcac1 took 2023 s. They now name rows of two short benches with
+  the same figures and limits. band_check searches for the band that holds ratio 14 as the
+  logic does (at the filter's preset level, with the 128-cycle check), runs the four adjacent
+  codes around it (one below and two above) at 0.22, 0.35 and 0.48 V with the divider as
+  load, and fits the model at ratio 14 from its own pump, PFD and filter runs. It printed 74
+  CPU seconds at typical (``signoff sim``, commit fe10dfc, with other work on the machine).
+  logic_plan runs the logic's 26 cases around the model with the plan's values, with no
+  transistor run and no reset test, in 46 s. The ring's kick fault still names vco_startup.
+
 The band runs in parallel
-  The blocks bench's three fault reruns (peaking and both band-bit faults) each run the
-  bench at three corners one after the other, and most of a run is its 16 band transients.
+  The blocks bench's band table runs most of that bench's time in its 16 band transients.
   Each band's transient starts afresh, so the band table runs as up to four ngspice
   processes, each single-threaded in a folder of its own, and gives the same figures (blocks
   bench at typical, ``signoff sim``, the same printed figures as the clean-clone spec run of

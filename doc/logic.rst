@@ -339,7 +339,10 @@ with its reason, and checks that a planted latch fails the target. The planted f
 ``tests/faults/logic_rising_edge_sample.patch`` samples the feedback count on the rising
 edge. On a patched copy at commit 3467af2, around a typical fit from a development run with
 the same band cell figures, seven cases failed (cold_start_r14, band_boundary_75, the four
-drift cases and feedback_jitter), so ``failures`` would read 7.
+drift cases and feedback_jitter), so ``failures`` would read 7. In CI the fault names the
+row logic_plan, whose bench runs the same cases around the model with the plan's values and
+no transistor run (``benches/logic.py --plan --no-reset``). A patched copy failed 5 of 26
+cases there (the four drift cases and feedback_jitter) and the unpatched tree none (``signoff sim``, commit fe10dfc).
 
 Not run yet: the cases around fits at other corners, and the flow through OpenROAD.
 

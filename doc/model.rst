@@ -259,6 +259,9 @@ as 850 ohm. In the blocks bench at typical on a patched copy, the fit read 0.850
 the model gave 10.34 dB of peaking, 1.24 to 1.37 MHz of bandwidth and an 18.3 degree phase
 margin, so the peaking row (at most 2 dB) and the bandwidth_low row (at least 2.5 MHz)
 both fail. R moves with rscale alike at every corner, and only that run has been made.
+The fault now names the row peaking_lowest_ratio of the short band_check bench, which fits
+the same model at ratio 14 on its own band. There a patched copy at typical read 0.85 kohm
+and 10.92 dB against 0.80 dB unpatched (``signoff sim``, commit fe10dfc).
 The blocks bench has not run the model at slow_cold or fast_hot.
 
 Cold start
