@@ -1,6 +1,5 @@
 """Short band check around ratio 14's band: overlap, divider supply step and loop peaking."""
 
-import resource
 from pathlib import Path
 
 from fabricpll import bands, pump, spice
@@ -25,12 +24,6 @@ def adjacent_codes(band, count=CODES):
     return list(range(first, first + count))
 
 
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-
-
 def search(folder):
     """The band that holds ratio 14, as the logic's search and check find it at the preset level."""
     folder = Path(folder)
@@ -50,14 +43,8 @@ def measure(folder):
     """Every figure of the bench at this run's corner, with the CPU seconds of each part."""
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
-    laps = {}
-    mark = cpu()
-
-    def lap(name):
-        nonlocal mark
-        now = cpu()
-        laps[name] = now - mark
-        mark = now
+    lap = spice.Laps()
+    laps = lap.seconds
 
     found = search(folder / "search")
     lap("search")

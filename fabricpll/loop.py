@@ -434,11 +434,7 @@ rusage all
 """
 
 
-def process_cpu():
-    """CPU seconds of this process and of its finished children (the ngspice runs)."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+process_cpu = spice.process_cpu
 
 
 def run(folder, name, text):

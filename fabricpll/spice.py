@@ -163,6 +163,25 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def process_cpu():
+    """CPU seconds of this process and of its finished children (the ngspice runs)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + children_cpu()
+
+
+class Laps:
+    """A bench's CPU seconds by part: each call books the time since the last one under a name."""
+
+    def __init__(self):
+        self.seconds = {}
+        self._mark = process_cpu()
+
+    def __call__(self, name):
+        now = process_cpu()
+        self.seconds[name] = self.seconds.get(name, 0.0) + now - self._mark
+        self._mark = now
+
+
 def stopped_short(error):
     """Whether a run stopped on ngspice's "Timestep too small", the one failure a finer step mends."""
     return isinstance(error, SpiceError) and "timestep too small" in str(error).lower()

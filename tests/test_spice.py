@@ -174,3 +174,13 @@ def test_ngspice_error_fails_the_run(tmp_path):
         spice.run(deck, tmp_path, "bad")
 
     assert "could not find a valid modelname" in (tmp_path / "bad.log").read_text()
+
+
+def test_laps_book_each_part_since_the_last_call(monkeypatch):
+    readings = iter([10.0, 12.5, 20.0, 21.0])
+    monkeypatch.setattr(spice, "process_cpu", lambda: next(readings))
+    lap = spice.Laps()
+    lap("search")
+    lap("bands")
+    lap("search")
+    assert lap.seconds == {"search": 3.5, "bands": 7.5}

@@ -1,7 +1,6 @@
 """Random jitter estimate in lock: device noise densities shaped by the loop and integrated at the outputs."""
 
 import math
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -491,25 +490,13 @@ def shares(shaped, groups, offsets, carrier):
 
 # ---------------------------------------------------------------- one corner
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-
-
 def estimate(folder, ratios=RATIOS, offsets=OFFSETS):
     """Jitter estimate in lock at this corner for each ratio, with every input measured here."""
     folder = Path(folder)
     vdd = spice.corner_value("vdd")
     temperature = spice.corner_value("temp")
-    cpu = {}
-    mark = _cpu()
-
-    def lap(name):
-        nonlocal mark
-        now = _cpu()
-        cpu[name] = cpu.get(name, 0.0) + now - mark
-        mark = now
+    lap = spice.Laps()
+    cpu = lap.seconds
 
     preset = measure_preset(folder / "preset")
     lap("preset")
