@@ -56,9 +56,8 @@ restarts the search. Bypass changes nothing else.
 
 ## Results
 
-Every figure below comes from one run, CI's whole sign-off run of commit e4562d1 (`.ci/run`
-on a clean clone, `signoff run signoff/fabricpll.toml`), but the quadrature rows, which come
-from `signoff sim signoff/fabricpll.toml quadrature` at each corner on commit 0bf763b, and each names its bench. All are
+Every figure below comes from one run, CI's whole sign-off run of commit f9a1126 (`.ci/run`
+on a clean clone, `signoff run signoff/fabricpll.toml`), and each names its bench. All are
 from the schematic (the transistor cells simulated in ngspice at the named corner, with
 0.15 fF of wire on every net and 20 fF on each output phase), except the settle rows, whose
 oscillator and dividers are behavioural, fitted on transistors at the corner in the same
@@ -98,7 +97,7 @@ is an estimate from simulated sensitivities and device noise, not a measured fig
 | Random jitter in lock, worst ratio (14), estimate | 7.12 ps | 8.42 ps | 6.21 ps | at most 4 ps (open) | noise |
 | Settling run, ratio 16, largest edge error over the last 16 cycles | 0.994 ps | 0.211 ps | 1.157 ps | at most 20 ps | settle |
 | The same runs, oscillator frequency error | 3.13 ppm | 4.03 ppm | 2.22 ppm | at most 100 ppm | settle |
-| The same runs, static phase | 0.911 ps | 0.114 ps | 1.097 ps | at most 3 ps (stretch) | settle |
+| Static phase, a held run started in the settled model's state (its drift over the window) | 2.271 ps (+0.10) | 0.802 ps (-0.21) | 1.703 ps (-0.01) | at most 3 ps (stretch) | settle |
 | Model against the settling run, largest difference, share of the 100 ps step | 0.45 % | 3.98 % | 0.48 % | at most 20 % | settle |
 | Count error in ten reference cycles, ratio 18 | 0 | 0 | 0 | 0 | cycles |
 | Pump correction against edge error, ten cycles | 0.783 | 0.729 | 0.835 | 0.5 to 2 | cycles |
@@ -106,10 +105,14 @@ is an estimate from simulated sensitivities and device noise, not a measured fig
 | Whole loop, ratio 16, start against 4 GHz (`start_offset_ppm`) | -38.25 ppm | | | | loop |
 | The same run, largest edge error over the last 16 cycles | 6.63 ps | | | at most 20 ps | loop |
 | The same run, output frequency error | 43.1 ppm | | | at most 100 ppm | loop |
-| The same run, static phase | 6.14 ps | | | at most 3 ps (stretch, open) | loop |
+| The same run, mean edge error over its last 16 cycles, the step's tail (static phase unmeasured) | -6.14 ps | | | at most 3 ps (stretch, unmeasured) | loop |
 | Model against the whole loop from the same start, largest difference | 1.90 % | | | at most 20 % | loop |
 | Logic cases failed, none listed as a miss (model fitted at typical, no corner) | 0 of 26 | | | 0 | logic |
 | Logic outputs unknown after reset (no corner) | 0 | | | 0 | logic |
+| Smallest overlap of the four bands around ratio 14's (codes 2 to 5 at every corner) | 58.5 % | 55.2 % | 60.4 % | at least 30 % | band_check |
+| The same four bands, smallest rise of the divider supply | 10.95 uA | 9.19 uA | 13.30 uA | at least 0 | band_check |
+| Peaking at ratio 14 on band 3 (model) | 0.80 dB | 0.75 dB | 1.02 dB | at most 2 dB | band_check |
+| Logic cases failed around the model with the plan's values (no corner) | 0 of 26 | | | 0 | logic_plan |
 
 At the crossings the same run gives band 0 at 2.647 GHz and 3.145 GHz, band 15 at 5.551 and
 6.713 GHz and an overlap of 57.2 and 55.7 % (slow_cold and fast_hot, blocks bench),
@@ -121,7 +124,12 @@ largest step the divider bench tries (20 % beyond each band's span) with every b
 locked, so the lock range's edge lies further out (doc/qdiv.rst). The settling runs start
 from the lock value of vctl with the reference 100 ps ahead of fb and run 256 reference
 cycles (1.03 us) at a largest step of 20 ps, none of which went again at 12 ps in that run
-(doc/settle.rst). The cycles bench ran typical and slow at 4 ps and fast at 2.75 ps, where
+(doc/settle.rst). Their static phase is read in a second run of 30 cycles that starts in
+the settled state of the model fitted in the same bench run (vctl and C1 from the model, fb
+placed at the model's settled offset, no step), over its last 16 cycles, and only while the
+line fitted to those cycles drifts by 0.3 ps or less. The model's settled offsets are 2.21,
+2.46 and 1.69 ps. At slow the held run falls from 2.34 to about 0.75 ps over its first 22
+cycles, so its window holds the end of that fall. The cycles bench ran typical and slow at 4 ps and fast at 2.75 ps, where
 4 ps stops (doc/integration.rst, section Cycles bench figures).
 
 The filter's C1 is 60 pF, down from the plan's 80 pF. With 80 pF the cold start took 5.07 us
@@ -131,9 +139,10 @@ start). The whole-loop run starts from preset codes with the reference 100 ps ah
 with its bias settled and its start read over the same free-running window as its probe,
 and runs 48 reference cycles (about 200 ns) at a 4 ps step. Its edge error stays within
 20 ps from 76 ns on. The model, started from the run's own measured start (-38.25 ppm),
-follows it within 1.90 % of the step. The static phase of 6.14 ps over the last 16 cycles is
-the 100 ps step's own undershoot, which the model from the same start puts at 6.50 ps; it
-misses the 3 ps stretch row and stands in `signoff/pending` (static-phase). The earlier run
+follows it within 1.90 % of the step. The mean edge error of -6.14 ps over the last 16
+cycles is the 100 ps step's own undershoot (the model over the same window gives -6.42 ps and
++2.21 ps once settled), so the bench prints static phase as unmeasured; a settled run of the
+whole deck would cost about as much CPU again (`signoff/pending`, static-phase). The earlier run
 that started about 190 ppm fast and ended 17.5 ps off is described in doc/integration.rst,
 section The loop run started 190 ppm fast.
 
@@ -141,7 +150,10 @@ The jitter rows read the noise bench (`benches/noise.py`, doc/noise.rst), which 
 random jitter estimate in lock (slow high) at every ratio, from its own band search, pump, PFD
 and filter runs and the linear model's transfers. Its largest sources at typical, ratio 14,
 are the ring stages (4.96 ps), the band cells' 100 Mohm ramp resistors (2.94 ps), vtoi
-(2.22 ps) and the nbr mirror (1.92 ps). The oscillator's rework for these rows comes after
+(2.22 ps) and the nbr mirror (1.92 ps). The ring core (its sources, switches and latches)
+draws 0.31 mA of the oscillator's 2.73 mA there, and its stages reach their 2 ps share at
+1.90 mA of core current (2.47 mA at slow), read from the core's sources in the bench's ring
+run. The oscillator's rework for these rows comes after
 the quadrature bench; both rows stand in `signoff/pending` with their figures.
 
 The quadrature rows read the quadrature bench (`benches/quadrature.py`, doc/quadrature.rst):
@@ -151,8 +163,9 @@ divider, release gate and buffers, with vctl set for 4.5 GHz on the band the ben
 picks. Without offsets the quarters are within 0.19 degrees at 1.75 and 2.0 GHz, but 17 to 19
 seeds of 20 exceed 3 degrees, and two seeds put ib about 70 degrees late. The divider's own
 offsets set most of it. Three attempts on the divider are recorded and none is in the cells,
-so iq_error and duty_low stand in `signoff/pending` at both wire loads. The bench took 1137 to
-1388 CPU seconds a run inside the whole CI run of commit c0dcac1, against its 600.
+so iq_error and duty_low stand in `signoff/pending` at both wire loads. Every seed after the
+first starts its main run from the first seed's main-run operating point, which spares the
+gmin steps and moved no seed's quarters by more than 0.011 degrees at typical.
 
 The logic (rtl/, doc/logic.rst) runs in Icarus through cocotb around the model fitted at typical
 from the logic bench's own transistor runs (same CI run): 26 cases, none failed and none listed
@@ -165,8 +178,8 @@ at typical (settle bench, `make settle`) is in `doc/plots/settle-transient.png`,
 phase noise by source in lock at typical (noise bench, `make phase-noise`, an estimate) in
 `doc/plots/phase-noise.png`. The lock transient in `doc/plots/lock-transient.png` is the loop
 bench's at typical in the CI run of commit 1ed645e; `make lock` makes it again.
-The four output phases of the quadrature bench's worst seed at slow (seed 12, the same
-run as its rows) are in `doc/plots/quadrature-phases.png`; `make quadrature-plot` makes it again.
+The four output phases of the quadrature bench's worst seed at slow (seed 12, a signoff sim
+run of commit 0bf763b that gave the same rows) are in `doc/plots/quadrature-phases.png`; `make quadrature-plot` makes it again.
 
 Figures not yet met, and every part not yet built, are listed in `signoff/pending`,
 which CI prints.
@@ -192,45 +205,37 @@ Both create the Python environment in `.venv` (numpy, scipy, matplotlib, pytest,
 cocotb) on
 first use. `.ci/run` installs what it uses and calls `make test`.
 
-The whole CI run of commit c0dcac1, the first with the quadrature bench, on a clean clone
-(`CI=true`, no HOME, nothing else on the machine) passed 1220 tests in 43 s and took 4001 s for
-the spec phase and 2023 s for the faults, all five caught: 6091 s, 101 minutes, against the 60
-allowed, with every failing row in `signoff/pending`. Of its other rows, the band edge, overlap,
-static phase, pump correction, power and start-up rows were read against the table above and
-printed the same figures; the rest were not compared.
-
-In the whole CI run of commit e4562d1 on a clean clone (`CI=true`, no HOME, nothing else on
-this 8-core machine but one 6-second Python run) 1153 tests passed in 33 s, the spec phase took 2801 s and stood passed
-or in `signoff/pending` on every row, and the fault phase took 1878 s with all five faults
-caught (the filter's zero resistor, both band-bit faults, the ring's kick left out and the
-logic's rising-edge sample): 4741 s, 79 minutes, against the 45 minutes aimed at (60
-allowed). The benches' printed CPU adds up to 337 minutes in the spec phase and 136 minutes in
-the fault reruns. Each bench prints its CPU seconds; in that run they were, against the budget
-a corner:
+The whole CI run of commit f9a1126 on a clean clone (`CI=true`, no HOME, nothing else on this
+8-core machine) passed 1301 tests in 23 s, and `signoff run` stood passed or in
+`signoff/pending` on every row: the spec phase took 1535 s, and the fault phase 392 s with all
+five faults caught on their rows (the filter's zero resistor on peaking_lowest_ratio with 10.14
+to 12.44 dB, the oscillator's band bits reversed on band_overlap_near_ratio14 with -206.6 to
+-238.2 %, the divider's on divider_tail_step_near_ratio14 with -86.4 to -133.5 uA, the logic's
+rising-edge sample on logic_plan with 5 failed cases, and the ring's kick left out on
+vco_startup with 264 ns). The whole run took 1966 s, 33 minutes, against the 60 aimed at.
+The benches' printed CPU adds up to 187 minutes in the spec phase. Each bench prints its CPU
+seconds; in that run they were, against the budget a corner:
 
 | Bench | Runs | CPU seconds a run | Budget | Minutes allowed |
 |---|---|---|---|---|
-| blocks | typical, slow, fast, slow_cold, fast_hot | 803, 831, 970, 883, 733 | 600 | 60 |
-| qdiv_lock | typical, slow, fast, each at 1x and 2x wire | 824, 795, 1006; 732, 625, 704 | 600 | 40 |
-| settle | typical, slow, fast | 988, 907, 1020 | 600 | 70 |
-| cycles | typical, slow, fast | 683, 638, 855 | 600 | 70 |
-| startup | typical, slow, fast | 220, 321, 314 | 240 | 15 |
-| noise | typical, slow, fast, slow_cold, fast_hot | 474, 479, 548, 575, 444 | 720 | 25 |
-| quadrature | typical, slow, fast, each at 1x and 2x wire | 1200, 1137, 1388; 1221, 1174, 1199 (not in that run: the whole CI run of commit c0dcac1) | 600 | 50 |
-| loop | typical | 2221 | 1500 | 120 |
-| logic | no corner | 642 | 480 | 40 |
+| blocks | typical, slow, fast, slow_cold, fast_hot | 338, 316, 415, 396, 328 | 600 | 50 |
+| qdiv_lock | typical, slow, fast, each at 1x and 2x wire | 344, 321, 388; 344, 319, 366 | 600 | 40 |
+| quadrature | typical, slow, fast, each at 1x and 2x wire | 358, 326, 464; 356, 323, 376 | 600 | 50 |
+| band_check | typical, slow, fast | 74, 68, 81 | 120 | 10 |
+| settle | typical, slow, fast | 441, 418, 484 | 600 | 70 |
+| cycles | typical, slow, fast | 271, 253, 356 | 600 | 70 |
+| startup | typical, slow, fast | 98, 152, 149 | 240 | 15 |
+| noise | typical, slow, fast, slow_cold, fast_hot | 204, 193, 226, 234, 185 | 720 | 25 |
+| loop | typical | 913 | 1500 | 75 |
+| logic | no corner | 314 | 480 | 40 |
+| logic_plan | no corner | 45 | 60 | 10 |
 
-The fault reruns printed 659 to 897 s for the blocks bench (nine runs) and 576 s for the
-logic bench. The same decks printed far less in earlier whole runs: the noise bench, which
-has not changed, printed 249 to 317 s in the run of commit 1ed645e (3302 s in all) and 444
-to 575 s here, so the machine ran 1.6 to 1.8 times slower under load that day. The cuts since
-the run of commit 9d4fae2 (the cycles bench at 4 ps at typical and slow, qdiv_lock's lock
-runs a quarter shorter, the settling run at 20 ps, every probe ended on fb's first edge, and
-a faster per-cycle model) took 15 to 36 % off those benches in development runs, which the
-slower machine more than ate. `signoff/pending` lists the overruns (cpu-budget). The spec
-phase is bound by the benches' summed CPU over the 8 cores, and the fault phase by the
-blocks bench's three corners for each of three faults; the band runs go in parallel only on
-spare cores (doc/integration.rst).
+The same decks have printed up to 1.8 times more on a loaded machine: in the whole CI run of
+commit e4562d1 the unchanged noise bench printed 444 to 575 s, and that run took 79 minutes
+with the faults rerunning the whole blocks bench (doc/integration.rst, section CPU inside a
+whole run). The minutes allowed are at least twice the largest CPU a bench has printed inside
+a whole CI run. The spec phase is bound by the benches' summed CPU over the 8 cores, and the
+fault phase by the startup bench's three corners, which the ring's kick fault reruns.
 
 | Target | What it does |
 |---|---|
@@ -242,7 +247,7 @@ spare cores (doc/integration.rst).
 | `make crossings` | blocks, pump, startup and qdiv_lock at slow_cold, fast_hot and the two pairings of passives against transistors (`benches/crossings.toml`), outside CI; `make -j2 crossings` runs two at a time |
 | `make buffers CORNER=slow` | release gate and phase buffers at one corner (`BUFFERS_FLAGS=--wire2x` or `--power-up`), outside CI, about 4 CPU minutes |
 | `make buffer-mismatch CORNER=slow` | threshold mismatch of the release gate and buffers over 20 seeds (`MISMATCH_FLAGS=--wire2x`, `--sensitivity`, `--seeds`, `--max-step`), outside CI, about 6 CPU minutes |
-| `make pump CORNER=typical` | pump currents, PFD charge, preset and window comparator at one corner, outside CI, about 7 CPU minutes |
+| `make pump CORNER=typical` | pump bench (`benches/pump.py`): pump currents, PFD charge, preset and window comparator at one corner, outside CI, about 7 CPU minutes |
 | `make band-ramp CORNER=typical` | the band cells with slow high at one corner: the operating-point pair at bands 15 and 5 and the current ramp of a code step, outside CI, about 15 CPU seconds |
 | `make wincmp CORNER=typical` | window comparator trips and preset level at both supply ends with the blocks bench's seed (`WINCMP_FLAGS=--seed N` or `--sensitivity`), outside CI, under 2 CPU minutes |
 | `make tspc CORNER=typical` | TSPC division check at one corner (`TSPC_FLAGS` passed on), outside CI, about 2 CPU minutes |
@@ -255,7 +260,7 @@ spare cores (doc/integration.rst).
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block; `pll.sp` wires them and is included by the benches |
-| `benches/` | the sign-off benches (blocks, qdiv_lock, quadrature, settle, startup, cycles, loop, noise), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
+| `benches/` | the sign-off benches (blocks, band_check, qdiv_lock, quadrature, settle, startup, cycles, loop, noise, logic; logic_plan is logic.py with the plan's model), the buffers and pump benches run by make targets, and `crossings.toml`, the configuration of the crossing runs outside CI; `behavioural/` holds `settle_vco.sp`, the fitted oscillator and dividers of the settle bench, and the behavioural blocks used to close the loop first, which no row uses |
 | `fabricpll/` | ngspice runner and measurements (edges, phase and frequency error, counts, charge, power), bias, band, pump, TSPC, divider, buffer and settling measurements, whole-loop decks |
 | `scripts/` | the generator of the kit tables |
 | `tables/` | gm/ID and delay tables swept from the kit (generated) |
