@@ -230,6 +230,13 @@ seconds; in that run they were, against the budget a corner:
 | logic | no corner | 314 | 480 | 40 |
 | logic_plan | no corner | 45 | 60 | 10 |
 
+The whole CI run of commit 3ef90b8, which changed only how the benches count their CPU and
+text, printed the same figure on every row, caught the same five faults, and took 2351 s (spec
+1893 s, faults 405 s), with 233 CPU minutes in the spec phase. Its benches printed 15 to 35 %
+more CPU than above, and logic_plan printed 62 s against its 60 (`signoff/pending`,
+cpu-budget); the largest others were quadrature 588 s at fast (600), settle 565 s (600),
+blocks 491 s (600) and loop 1206 s (1500).
+
 The same decks have printed up to 1.8 times more on a loaded machine: in the whole CI run of
 commit e4562d1 the unchanged noise bench printed 444 to 575 s, and that run took 79 minutes
 with the faults rerunning the whole blocks bench (doc/integration.rst, section CPU inside a
