@@ -3,7 +3,7 @@
 
 * filter
 Rz vctl zero {8.5k*rscale} ; 8.5 kohm: with the pump current sets the bandwidth near 4 MHz
-C1 zero vss {60p*cscale} ; 60 pF: zero near 310 kHz, so a band picked half a step off settles inside the cold start
+C1 zero vss {52p*cscale} ; 52 pF: zero near 360 kHz, so a band picked half a step off settles inside the cold start at slow_cold
 C2 vctl vss {2.7p*cscale} ; 2.7 pF: ripple pole above the bandwidth
 
 * midpoint reference, 10 uA into a resistor
@@ -20,8 +20,8 @@ Ntgp tg presetb nb vdd pmos_lvt l=20n nfin=1 ; passes nb to the tail gate
 Ntgoff tg presetb vss vss nmos_lvt l=20n nfin=1 ; tail gate to vss when off
 Nmoff mg preset vdd vdd pmos_lvt l=20n nfin=1 ; mirror gate to vdd when off
 
-* buffer: drives C1 directly through the output switch, since through R it would take 8.5k*60p = 510 ns
-Ntail tail tg vss vss nmos_lvt l=40n nfin=80 ; 400 uA: slews 72 pF by 0.35 V well within 100 ns at the slow corner
+* buffer: drives C1 directly through the output switch, since through R it would take 8.5k*52p = 440 ns
+Ntail tail tg vss vss nmos_lvt l=40n nfin=80 ; 400 uA: slews 62 pF by 0.35 V well within 100 ns at the slow corner
 Nin1 mg mid tail vss nmos_lvt l=20n nfin=200 ; 1 uA/fin keeps Vgs near 0.23 V, so the tail has 0.12 V at 0.35 V in
 Nin2 bo zero tail vss nmos_lvt l=20n nfin=200 ; unity-gain feedback from C1
 Nld mg mg vdd vdd pmos_lvt l=40n nfin=60 ; 3.3 uA/fin holds the diode node near 0.3 V

@@ -55,9 +55,9 @@ Sequence
 State               Cycles                What the logic does
 ==================  ====================  ======================================================
 bias settle         64                    pd low, fast and preset high
-band search         4 x (16 + 64)         fast low; each step sets a code, waits 16 cycles and
+band search         4 x (8 + 64)          fast low; each step sets a code, waits 8 cycles and
                                           counts fb over 64
-check               16 + 128              the chosen code counted again, moved by one if it is
+check               8 + 128               the chosen code counted again, moved by one if it is
                                           more than half a step off
 align               2                     fbsync high, preset still high
 acquire             64-cycle windows      preset and fbsync fall and slow rises on the same

@@ -66,7 +66,7 @@ qdiv_beh       Two latches in a ring, one transparent while op is high and one w
 tspc_beh       Three toggle flip-flops in ripple (divide by 8 only, s0 s1 are ignored)
 pfd_beh        Two flip-flops with D high and a 30 ps RC in the reset path
 cp_beh         18.4, 21 or 23.6 uA by s1 s0, limited softly near the rails
-lpf_beh        The real R 8.5 kohm, C1 60 pF and C2 2.7 pF with a behavioural preset
+lpf_beh        The real R 8.5 kohm, C1 52 pF and C2 2.7 pF with a behavioural preset
 bias_beh       10 uA into the diode devices of the bias convention, nbf through an RC
 release_beh    Gates each phase with rel, or passes ref with byp
 qbuf_beh       Output stage with an 8 ps RC and 400 ohm

@@ -22,7 +22,7 @@ CYCLES = 4
 # read the same pulse and charge as four at typical.
 MODEL_CYCLES = 3
 # the filter cell's C1, for the leakage into it
-FILTER_C1 = 60e-12
+FILTER_C1 = 52e-12
 
 
 class PumpError(RuntimeError):

@@ -40,7 +40,9 @@ module sequencer (
 );
 
     localparam int SETTLE_CYCLES = 64;
-    localparam int WAIT_CYCLES = 16;
+    // With slow low a band cell settles in about a nanosecond, and delta trails fb by two cycles,
+    // so eight cycles cover a code change with room; every cycle saved shortens the cold start.
+    localparam int WAIT_CYCLES = 8;
     localparam int ALIGN_CYCLES = 2;
     localparam int SEARCH_CYCLES = 64;
     localparam int CHECK_CYCLES = 128;

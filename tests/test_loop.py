@@ -9,7 +9,7 @@ from fabricpll.loop import LoopError, band_bits
 from fabricpll.measure import MeasureError
 from test_measure import PS
 
-C1 = 60e-12
+C1 = 52e-12
 C2 = 2.7e-12
 CORE = {"xpll.nb": 0.36, "xpll.nbf": 0.36, "xpll.xvco.xdac.xcell1.g": 0.355}
 
@@ -134,11 +134,11 @@ def test_filter_charge_averages_before_each_instant():
 def test_filter_capacitors_match_the_netlist():
     text = (spice.CELLS / "lpf.sp").read_text()
 
-    assert re.search(r"^C1 zero vss \{60p\*cscale\} ;", text, re.M)
+    assert re.search(r"^C1 zero vss \{52p\*cscale\} ;", text, re.M)
     assert re.search(r"^C2 vctl vss \{2.7p\*cscale\} ;", text, re.M)
     assert loop.C1 == pump.FILTER_C1 == C1
     behavioural = (spice.ROOT / "benches" / "behavioural" / "lpf_beh.sp").read_text()
-    assert re.search(r"^C1 zero vss \{60p\*cscale\}$", behavioural, re.M)
+    assert re.search(r"^C1 zero vss \{52p\*cscale\}$", behavioural, re.M)
 
 
 def test_filter_charge_fails_on_a_window_that_does_not_run_forward():

@@ -8,7 +8,7 @@ from scipy import signal
 
 ICP = 21e-6
 R = 8.5e3
-C1 = 60e-12
+C1 = 52e-12
 C2 = 2.7e-12
 N = 16
 STEP_PS = 100
