@@ -51,8 +51,9 @@ The injection devices have 3 fins. The lock range with them is wider than plus o
 at bands 0, 4 and 15 at typical, and at band 0 and 15 at the fast and slow corners (prototype
 runs of this cell in build/qdiv/proto, schematic). At the low codes the latch is stronger
 than the starved drivers and the ring does not oscillate on its own (codes 0 to 4 at typical),
-so there it acts as a master-slave pair clocked by op and on, whose lock range has no lower
-end to speak of. From code 8 up it free-runs (2.04, 2.51 and 2.77 GHz at codes 8, 12 and 15,
+so there it acts as a master-slave pair clocked by op and on. No lower end of its lock range
+showed in the runs at typical (section Where the edges lie), but at fast_passives_high the
+divider does not divide by two at band 0. From code 8 up it free-runs (2.04, 2.51 and 2.77 GHz at codes 8, 12 and 15,
 typical, schematic).
 
 Tail DAC
@@ -331,9 +332,9 @@ Band           Input frequency   Phase against op's rising edges
 The reason is in the circuit. op and on are complementary, so one of the two stages is
 always shorted by its injection device and the ring can never run on its own. Every input
 edge releases one stage, which then regenerates in the direction its drivers give it, as in
-a master-slave pair. The lock range therefore has no lower end (none showed down to
-2.21 GHz), and its upper end is the speed at which a stage released from mid-level can settle,
-far above the oscillator's top band. Band 0's phase starts to lag above 40 GHz, which the
+a master-slave pair. No lower end showed down to 2.21 GHz at typical, but at
+fast_passives_high the divider does not divide by two at band 0. The upper end is the speed
+at which a stage released from mid-level can settle, far above the oscillator's top band. Band 0's phase starts to lag above 40 GHz, which the
 oscillator never comes near.
 
 The bench's refinement found that end once, in a design run of its own functions
