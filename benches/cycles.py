@@ -27,8 +27,11 @@ FALLBACK_STEP = 3e-12
 # the whole CI run of commit 1ed645e, over its 10 minutes, and 2.75 ps takes about 8 % less.
 # A development run at fast that tried 4 ps first stopped in the probe at 1.5 ns (time step too
 # small at the reference driver's refmid) and went on at 2.75 ps to 0.8348, count 0 and 3.496 mW,
-# 829 CPU s with other runs sharing the machine, so fast starts at 2.75 ps.
+# 829 CPU s with other runs sharing the machine, so fast starts at 2.75 ps. With C1 at 52 pF the
+# probe at 2.75 ps stopped at 5.2 ns (time step too small at refmid, whole CI run of commit
+# f59c7d8), and at 2.5 ps it ran through to 0.8267, count 0 and 3.496 mW in 400 CPU s.
 FAST_STEP = 2.75e-12
+FAST_FALLBACK_STEP = 2.5e-12
 # Every figure is read over the same ten windows, each from half a period before its
 # reference edge to half a period after it. The run ends a little after the last window.
 TAIL = 0.6
@@ -46,7 +49,7 @@ def main():
 
     fast = spice.corner_name().startswith("fast")
     result = loop.transient(folder / "run", RATIO, point, OFFSET, CYCLES - 1, tail=TAIL,
-                            step=FAST_STEP if fast else STEP, fallback=None if fast else FALLBACK_STEP)
+                            step=FAST_STEP if fast else STEP, fallback=FAST_FALLBACK_STEP if fast else FALLBACK_STEP)
     print(f"time_step_ps = {result['step'] * 1e12:.2f}")
     # a stopped first run keeps its log in run/, and the fallback runs in run/fallback
     print(f"step_fallback = {0 if result['stopped'] is None else 1}")
