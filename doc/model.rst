@@ -262,43 +262,57 @@ both fail. R moves with rscale alike at every corner, and only that run has been
 The fault now names the row peaking_lowest_ratio of the short band_check bench, which fits
 the same model at ratio 14 on its own band. There a patched copy at typical read 0.85 kohm
 and 10.92 dB against 0.80 dB unpatched (``signoff sim``, commit fe10dfc).
-The blocks bench has not run the model at slow_cold or fast_hot.
+CI's blocks bench fits the model at slow_cold and fast_hot as well, where the crossing rows
+read its bandwidth, peaking and cold start (README, section Results).
 
 Cold start
 ~~~~~~~~~~
 
 The blocks bench pickles its fit and runs the logic's three cold-start cases around it in
-Icarus (Control logic, section Results), which took about 20 CPU seconds and takes 5 since the
-simulator's speed-up (``cold_start_cpu_s``, blocks bench at typical, signoff sim, commit
-3467af2). A case writes its figure on every way out. When the outputs are never released, or
-lock is lost after the release, the figure is the length of the run, 12.008 us for a start that
-never releases, so only the cold_start row fails. With the oscillator's band bits reversed
-(``tests/faults/vco_reversed_band_bits.patch`` on a copy of commit 2ff9fbc, blocks bench at
-typical, schematic fit), ratios 16 and 18 never released and the bench printed a cold start of
-12.008 us with every other figure, among them a band overlap of -217.74 %. With C1 at the
-plan's 80 pF, the CI run of commit b479ad5 (schematic fit, model loop, RTL) gave 5.07 us at
-typical (ratio 14), 6.67 us at slow (ratio 16) and 3.93 us at fast (ratio 14) for the worst
-ratio, against the 5 us row. The misses are the second design review's R2-3. Where a ratio's
-target lies near half a step off a band, the search may end on either band, vctl then settles
-near a window edge (0.41 V at typical, ratio 14, and 0.44 V at slow, ratio 16) and the
-frequency tail after the release decays with the filter's zero, about R C1. The outputs are
-released 2.90 us after reset at every corner, so the tail is what the row sees.
+Icarus (Control logic, section Results), which takes about 5 CPU seconds
+(``cold_start_cpu_s``). A case writes its figure on every way out. When the outputs are never
+released, or lock is lost after the release, the figure is the length of the run, 12.008 us
+for a start that never releases, so only the cold-start rows fail. With the oscillator's band
+bits reversed (``tests/faults/vco_reversed_band_bits.patch`` on a copy of commit 2ff9fbc,
+blocks bench at typical, schematic fit), ratios 16 and 18 never released and the bench
+printed a cold start of 12.008 us with every other figure, among them a band overlap of
+-217.74 %.
 
-The review's remedy is a smaller C1. Replayed on the fits of development blocks runs (model
-only, C1 scaled with the corner's cscale), 60 pF gave 4.30 us at typical and slow and 52 pF
-3.90 and 4.00 us. Bandwidth stayed inside 3.5 to 4.7 MHz and peaking rose from 0.69 to 0.91
-dB (60 pF) and 1.05 dB (52 pF) at typical. The same replays put the loop bench's largest edge
-error over its last 16 cycles at 9.3 and 10.5 ps against 7.2 ps with 80 pF, and the whole
-transistor loop undershoots about twice as deep as the model (table above). The loop bench
-at typical with C1 at 60 pF (signoff sim, schematic) gave 16.49 ps over the last 16 cycles
-(at most 20), 23.1 ppm and a model error of 9.08 %, against 15.35 ps, 17.7 ppm and 10.47 %
-with 80 pF. C1 is now 60 pF in cells/lpf.sp.
+The loop closes 490 reference cycles (1.96 us) after reset: 64 of bias settle, four search
+steps of 8 + 64, the check's 8 + 128 and two of align. Two clean 64-cycle windows then
+release the outputs at 2.736 us at every corner. The check reads the band's offset over 128
+cycles to within one count, about a sixth of a band step, and moves the code only when it is
+more than 4 counts off (3 at ratio 18), so a lock point can lie up to about two thirds of a step from
+the preset level, some 80 mV of vctl. The frequency tail after the loop closes decays with
+the filter's zero, R C1: 442 ns at typical, 636 ns at slow and slow_cold and 283 ns at fast
+and fast_hot. At the slow corners that tail sets the figure.
 
-slow now rises as the loop closes, and the fit carries the band cells' slow step, so the cold
-start includes the step's first microseconds. Around the logic bench's fit at typical the three
-ratios took 3.90, 4.13 and 3.60 us (logic bench, signoff sim at typical, commit 3467af2),
-against 3.92, 4.10 and 3.56 us without the step (CI run of commit 6812d76). The blocks bench
-at typical gave the same three figures around its own fit (signoff sim, commit 3467af2).
+Around the blocks bench's own fit (model and RTL, CI run of commit 2999dec):
+
+============  ===========  ===========  ===========  ========================
+Corner        Ratio 14     Ratio 16     Ratio 18     Rows
+============  ===========  ===========  ===========  ========================
+typical       3.636 us     3.520 us     2.736 us     cold_start
+slow          3.496 us     3.436 us     3.412 us     cold_start
+fast          3.112 us     2.872 us     3.080 us     cold_start
+slow_cold     4.696 us     4.528 us     4.456 us     cold_start_crossings
+fast_hot      3.068 us     3.112 us     2.736 us     cold_start_crossings
+============  ===========  ===========  ===========  ========================
+
+A figure of 2.736 us means the loop was already inside 20 ps and 100 ppm at the release.
+At slow_cold ratio 14's band 3 settles at 0.398 V, 52 mV above the preset level.
+
+Where the process puts the target elsewhere in the step, the figure moves. In development
+replays around the blocks bench's fits of commit d15570c with C1 set to 52 pF and the RTL of
+commit aa6885d (model and RTL, script not kept), with every band law scaled so
+that a ratio's target lies 0 to 1 band step above a band at the preset level in steps of
+0.025, every placement that released came within 20 ps and 100 ppm by 4.88 us (slow_cold,
+ratio 14, 0.7 of a step), 4.84 us at slow, 3.88 us at typical, 3.18 us at fast and 3.21 us at fast_hot. Three of the 615
+placements never released, because the check kept a band whose lock point lies inside hi's
+hysteresis and hi latched while the loop acquired (``signoff/pending``, acquire-latch).
+
+slow rises as the loop closes, and the fit carries the band cells' slow step, so the cold
+start includes the step's first microseconds.
 
 Known-answer tests (``tests/test_model_*.py``) check the bandwidth, peaking and phase
 margin of a second-order loop against their closed forms, a proportional loop's phase
@@ -329,3 +343,15 @@ Failures
      - A segment ended a rounding error short of a pending fb edge, so the edge was
        never reached
      - A segment ends exactly at its end time
+   * - With C1 at the plan's 80 pF the cold start took 5.07 us at typical and 6.67 us at slow
+       (CI run of commit b479ad5)
+     - A target near half a step off a band leaves vctl near a window edge, and the
+       frequency tail after the loop closes decays with R C1 (680 ns at typical)
+     - C1 60 pF
+   * - With C1 at 60 pF the cold start took 5.31 us at slow_cold, ratio 14 (blocks bench,
+       signoff sim of commit d15570c), which no row read there
+     - Band 3 settled 52 mV above the preset level and R C1 is 734 ns with both passives
+       20 % high. The search and check waited 16 cycles after each code
+     - C1 52 pF and 8-cycle waits (4.70 us), and the row cold_start_crossings. 32-cycle
+       counts in the first two search steps were left out: in replays their count error
+       let the search end 0.6 of a step too fast at fast, ratio 18, and lo latched

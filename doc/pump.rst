@@ -58,10 +58,10 @@ s1 s0      Ratio              Segments (up and down)
 Loop filter and preset
 ~~~~~~~~~~~~~~~~~~~~~~
 
-R (8.5 kohm) and C1 (60 pF) in series and C2 (2.7 pF) run from vctl to vss. C1 was 80 pF in the
-plan; it came down to 60 pF so that a band picked half a step off settles inside the 5 us cold
-start (doc/model.rst, section Cold start). Through R, C1 would take 8.5 kohm times 60 pF (510 ns)
-to settle, so the preset buffer drives the top of C1 directly.
+R (8.5 kohm) and C1 (52 pF) in series and C2 (2.7 pF) run from vctl to vss. C1 is smaller than
+the plan's 80 pF so that a band picked up to about two thirds of a step off settles inside the
+5 us cold start at slow_cold (doc/model.rst, section Cold start). Through R, C1 would take
+8.5 kohm times 52 pF (440 ns) to settle, so the preset buffer drives the top of C1 directly.
 It is a single-stage amplifier with a 400 uA tail (80 fins on nb), wide nmos inputs (200 fins) to
 leave the tail 0.12 V at a 0.35 V input, and a 60-fin mirror. Its reference is 10 uA into
 34.3 kohm of the filter's kind.

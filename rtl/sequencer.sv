@@ -43,6 +43,9 @@ module sequencer (
     // With slow low a band cell settles in about a nanosecond, and delta trails fb by two cycles,
     // so eight cycles cover a code change with room; every cycle saved shortens the cold start.
     localparam int WAIT_CYCLES = 8;
+    // A held band skips the search, so its preset alone must slew C1 from wherever vctl was
+    // (62 pF by 0.35 V at 400 uA takes 54 ns at slow).
+    localparam int HELD_PRESET_CYCLES = 16;
     localparam int ALIGN_CYCLES = 2;
     localparam int SEARCH_CYCLES = 64;
     localparam int CHECK_CYCLES = 128;
@@ -168,13 +171,13 @@ module sequencer (
 
                 SEARCH_WAIT: begin
                     timer <= timer + 1'b1;
-                    if (timer == 8'(WAIT_CYCLES - 1)) begin
+                    if (band_hold) begin
+                        if (timer == 8'(HELD_PRESET_CYCLES - 1))
+                            enable();
+                    end else if (timer == 8'(WAIT_CYCLES - 1)) begin
                         timer <= '0;
                         count <= '0;
-                        if (band_hold)
-                            enable();
-                        else
-                            state <= SEARCH_COUNT;
+                        state <= SEARCH_COUNT;
                     end
                 end
 
